@@ -9,6 +9,7 @@ UNIT_INTERVAL = 125e-12
 SETTLE = 1.5e-9
 WORD = 4
 RUNS = {"nominal": (30e-12, 30e-12), "ends": (10e-12, 70e-12)}
+STOP = {"nominal": 6.7e-9, "ends": 6.7e-9, "margin": 9.1e-9}
 MARGIN_START = 12
 MARGIN_STEP = 1e-12
 LATE_BASE = 70e-12
@@ -20,7 +21,7 @@ COLUMNS = ["time", "v(vdd)", "i(vsupply)", "v(ckr)", "v(ck4)", "v(ck4b)", "v(ck2
            for node in ("sample", "word", "riseslave", "fallalign")]
 
 
-def load(path):
+def load(path, stop=None):
     path = Path(path)
     with path.open() as handle:
         names = handle.readline().split()
@@ -30,6 +31,10 @@ def load(path):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(names) or data.shape[0] < 100:
         raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: values that are not finite")
+    if stop is not None and data[-1, 0] < stop - 1e-12:
+        raise ValueError(f"{path}: run ends at {data[-1, 0]:.3e} s, cut short")
     return {name: data[:, names.index(name)] for name in COLUMNS}
 
 
@@ -184,12 +189,16 @@ def power(wave):
 
 
 def analyse(folder):
+    """setup slack of the first rank is the largest extra delay of d beyond the 70 ps case, and hold slack
+    the largest advance beyond the 10 ps case, that still give the right bits (1 ps steps); that is the margin
+    at the worst first-rank latch less the setup or hold it needs, which is printed against its sampling
+    clock. The second rank is its measured margin less the same requirement."""
     folder = Path(folder)
     figures = {}
     errors = compared = 0
     stage2_setup, stage2_hold = [], []
     for run, (even_offset, odd_offset) in RUNS.items():
-        wave = load(folder / f"deser_{run}.data")
+        wave = load(folder / f"deser_{run}.data", STOP[run])
         checked = compare(wave, lambda k, o=even_offset: o, lambda k, o=odd_offset: o)
         for seen, _ in checked.values():
             errors += sum(1 for ok in seen.values() if not ok)
@@ -202,7 +211,7 @@ def analyse(folder):
             figures["div_cq_ps"] = divider_delay(wave) * 1e12
             figures["deser_power_uw"] = power(wave) * 1e6
 
-    wave = load(folder / "deser_margin.data")
+    wave = load(folder / "deser_margin.data", STOP["margin"])
     late = sweep_offset(LATE_BASE, 1)
     early = sweep_offset(EARLY_BASE, -1)
     checked = compare(wave, late, early)

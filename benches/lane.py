@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -20,25 +21,29 @@ FRAME = 8 * UI
 BIT_RATE = 1 / UI
 LANES = 16
 
-# transmit timing, from the tx bench: reset ends between ck8 edges, ck2 first rises
-# about 20 ps after the next one, and the inputs change at the late edge of their window
+# transmit timing: the dividers settle in reset at the operating point and run from the
+# first ck8 edge, so the tree sends the idle frame almost at once; ck2 first rises 14 ps
+# after that edge starts, and the inputs change at the late edge of their window
 CLOCK_START = 50e-12
-RESET_END = 0.2325e-9
-FIRST_FRAME = 0.362e-9
+RESET_END = 0.0
+FIRST_FRAME = CLOCK_START + 14e-12
 INPUT_DELAY = 0.44e-9
 
 # the inputs carry the stream to the end of the run, so no repeated word reaches the eye
 # during reset the inputs hold one idle frame (the encoder's D.21.5), so the line stays balanced
 IDLE = np.array([1, 0, 1, 0, 1, 0, 1, 0])
-FRAMES = 64
+FRAMES = 58
 TAIL = 2e-9
 SENT_FRAMES = FRAMES + int(TAIL / FRAME) + 2
-COMPARE_FROM = 6.0e-9
+COMPARE_FROM = 4.5e-9
 EYE_FROM = 4.0e-9
 
 # code sweep: every code held for two clock periods in one transient
 SWEEP_HOLD = 2
 SWEEP_START = 2.0e-9
+
+
+CPU_SECONDS = {}
 
 
 class BenchError(Exception):
@@ -74,10 +79,11 @@ def includes(env, levels):
     return "\n".join(lines)
 
 
-def run_ngspice(env, name, deck, minutes):
+def run_ngspice(env, name, deck, minutes, marker="done"):
     path = env["folder"] / f"{name}.sp"
     log = env["folder"] / f"{name}.log"
     path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         result = subprocess.run(
             ["ngspice", "-b", path.name], cwd=env["folder"], capture_output=True, text=True, timeout=minutes * 60
@@ -85,6 +91,7 @@ def run_ngspice(env, name, deck, minutes):
     except subprocess.TimeoutExpired as error:
         raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from error
     log.write_text(result.stdout + result.stderr)
+    CPU_SECONDS[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = result.stdout + result.stderr
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
@@ -92,7 +99,7 @@ def run_ngspice(env, name, deck, minutes):
     for pattern in ("Error", "aborted", "Timestep too small", "singular matrix"):
         if re.search(pattern, text):
             raise BenchError(f"{name}: ngspice says '{pattern}', see {log}")
-    if "done" not in text:
+    if marker not in text:
         raise BenchError(f"{name}: no end of analysis in {log}")
     return text
 
@@ -146,7 +153,7 @@ def aperture(env):
     deck = (ROOT / "benches/aperture.sp").read_text()
     deck = re.sub(r"(?im)^\s*\.include.*$", "", deck)
     title, rest = deck.split("\n", 1)
-    text = run_ngspice(env, "aperture", f"{title}\n{includes(env, [])}\n{rest}", 10)
+    text = run_ngspice(env, "aperture", f"{title}\n{includes(env, [])}\n{rest}", 10, marker="aperture_ps")
     found = re.findall(r"^\s*aperture_ps\s*=\s*([-+0-9.eE]+)", text, re.M)
     if not found:
         raise BenchError("aperture deck printed no aperture_ps")
@@ -218,10 +225,11 @@ def sweep(env):
         *[f"Vt{bit} tz{bit} 0 0" for bit in range(6)],
         f"Xload_even vb vb cke {trim_ports('tz')} le leb vdd_dl 0 slicer",
         f"Xload_odd vb vb cko {trim_ports('tz')} lo lob vdd_dl 0 slicer",
+        # the latches have no unique operating point, so the run starts from these levels
         # coupling capacitor near its mean charge: half the pad's high level, about a quarter of vdd
         ".ic v(vb)={vdd/2} v(xclkrx.in)={vdd/2} v(rxpad_clk)={0.235*vdd}",
         ".option method=gear reltol=1e-3",
-        f".tran 0.5p {stop:.4e} 0 0.5p",
+        f".tran 1p {stop:.4e} 0 2p uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -250,10 +258,12 @@ def analyse_sweep(data, vdd, codes, hold):
     for name, edges, reference in (("even", even_rise, reference_rise), ("odd", odd_rise, reference_fall)):
         table = []
         for index in range(len(codes)):
-            end = SWEEP_START + (index + 1) * hold
-            last = edges[(edges > end - PERIOD) & (edges <= end)]
-            if last.size != 1:
-                raise BenchError(f"sweep: {name} line gave {last.size} edges in the last period of code {index}")
+            # the last edge of each code, half a period or more after the change
+            begin = SWEEP_START + index * hold + PERIOD / 2
+            last = edges[(edges > begin) & (edges <= SWEEP_START + (index + 1) * hold)]
+            if last.size == 0 or last.size > 2:
+                raise BenchError(f"sweep: {name} line gave {last.size} edges while code {index} settled")
+            last = last[-1:]
             before = reference[reference < last[0]]
             if before.size == 0:
                 raise BenchError("sweep: no reference edge before a line edge")
@@ -281,7 +291,11 @@ def choose_codes(table, aperture_delay):
     """
     codes = np.arange(table["even"].size)
     even_error = np.abs(wrap(table["even"] + aperture_delay - UI / 2, UI))
-    candidates = codes[even_error <= even_error.min() + 1.5e-12]
+    padded = np.concatenate([[np.inf], even_error, [np.inf]])
+    best = (padded[1:-1] <= padded[:-2]) & (padded[1:-1] <= padded[2:]) & (even_error < UI / 4)
+    candidates = codes[best]
+    if candidates.size == 0:
+        raise BenchError("no even code reaches the eye centre")
     even = int(candidates[np.argmin(np.abs(candidates - 64))])
     near = np.abs(wrap(table["odd"] - table["even"][even], PERIOD)) < UI / 2
     if not near.any():
@@ -310,7 +324,7 @@ def lane_deck(env, stream, codes, table):
         "Rck8b ck8b_src ck8b 50",
         "Rck8c ck8_src ck8c 50",
         "Rck8bc ck8b_src ck8bc 50",
-        f"Vrst rst_src 0 pwl(0 {vdd} {RESET_END:.4e} {vdd} {RESET_END + 20e-12:.4e} 0)",
+        f"Vrst rst_src 0 pwl({pwl(sorted(set([(0.0, vdd), (RESET_END, vdd), (RESET_END + 20e-12, 0.0)])))})",
         "Rrst rst_src rst 1k",
         "Rrst_rx rst_src rst_rx 1k",
     ]
@@ -343,11 +357,12 @@ def lane_deck(env, stream, codes, table):
         f"Xrx rxpad ck ckb vb {code_ports('ce')} {code_ports('co')} {trim_ports('te')} {trim_ports('to')} rst_rx"
         " e0 e1 e2 e3 o0 o1 o2 o3 ck2r ck2rb vdd_rx vdd_dl 0 rx_lane",
         *[f"Cload_{name} {name} 0 {{1f*cscale}}" for name in ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3", "ck2r", "ck2rb"]],
+        # the latches have no unique operating point, so the run starts from these levels
         # coupling capacitors at their mean charge
         f".ic v(vb)={{vdd/2}} v(xrx.in)={{vdd/2}} v(xclkrx.in)={{vdd/2}} v(rxpad)={table['mean_pad']:.5f}"
         f" v(rxpad_clk)={table['mean_pad']:.5f}",
         ".option method=gear reltol=1e-3",
-        f".tran 0.5p {stop:.4e} 0 0.5p",
+        f".tran 1p {stop:.4e} 0 2p uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -438,6 +453,8 @@ def input_launch(data, vdd):
     lag = changes - edges[before]
     if lag.max() - lag.min() > 5e-12:
         raise BenchError("transmit ck2 drifts against the input sources")
+    if abs(lag.mean() - INPUT_DELAY) > 20e-12:
+        raise BenchError(f"inputs changed {lag.mean() * 1e12:.1f} ps after ck2, not at {INPUT_DELAY * 1e12:.0f} ps")
     return float(lag.mean())
 
 
@@ -465,6 +482,8 @@ def main():
         return 1
     for name, value in details.items():
         print(f"# {name}: {value}")
+    for name, value in CPU_SECONDS.items():
+        print(f"# cpu_seconds_{name}: {value:.0f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

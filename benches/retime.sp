@@ -101,6 +101,28 @@ while capture lt 3
   let capture = capture + 1
 end
 
+* decisions against the bits sent, each read 60 ps after its clock crossing
+compose sent_even values 1 0 1 0 0 0 1 1 1 1 1 0 0 1 1 0 1 0 1 0 0 0 1 1 1 1 1 0 0 1 1 0
+compose sent_odd values 0 1 1 1 0 0 0 0 1 0 1 0 1 1 1 0 0 1 1 1 0 0 0 0 1 0 1 0 1 1 1 0
+let decision_errors = 0
+let n = 2
+while n lt 31
+  let edge = n + 1
+  meas tran teven when v(cke)=$&half rise=$&edge
+  meas tran todd when v(cko)=$&half rise=$&edge
+  let tread_even = teven + 60e-12
+  let tread_odd = todd + 60e-12
+  meas tran even_decision find v(de) at=$&tread_even
+  meas tran odd_decision find v(do) at=$&tread_odd
+  if (even_decision gt half) ne (sent_even[n] gt 0.5)
+    let decision_errors = decision_errors + 1
+  end
+  if (odd_decision gt half) ne (sent_odd[n] gt 0.5)
+    let decision_errors = decision_errors + 1
+  end
+  let n = n + 1
+end
+
 * capture boundary, the latest do step still taken as new data and the earliest missed
 * a flip-flop needs data before the clock crossing plus the earliest missed offset (setup)
 * and held past the crossing plus the latest taken offset (hold)
@@ -140,13 +162,18 @@ let margin_setup_ps = 1e12*setup_worst
 let margin_hold_ps = 1e12*hold_worst
 let setup_slack_ps = margin_setup_ps - flop_setup_ps
 let hold_slack_ps = margin_hold_ps - flop_hold_ps
+if decision_errors gt 0
+  echo "the slicers made $&decision_errors wrong decisions"
+  let failures = failures + 1
+end
 if failures gt 0
-  echo "a capture saw too few data transitions"
+  echo "a capture saw too few data transitions or a decision was wrong"
   let setup_slack_ps = -1000
   let hold_slack_ps = -1000
 end
 echo "setup_slack_ps = $&setup_slack_ps"
 echo "hold_slack_ps = $&hold_slack_ps"
+echo "decision_errors = $&decision_errors"
 echo "margin_setup_ps = $&margin_setup_ps"
 echo "margin_hold_ps = $&margin_hold_ps"
 echo "flop_setup_ps = $&flop_setup_ps"

@@ -30,7 +30,9 @@ Xslicer in ref ck zero zero zero zero zero zero q qb vdd vss slicer
 Cloadq q 0 1f
 Cloadqb qb 0 1f
 
-.tran 0.5p 2200p
+* the set-reset latch gives the operating point no unique solution, so the run starts from these states
+.ic v(in)={0.5*vdd} v(ref)={0.5*vdd} v(xslicer.refgate)={0.5*vdd} v(q)=0 v(qb)={vdd}
+.tran 0.5p 2200p uic
 
 .control
 run

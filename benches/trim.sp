@@ -38,36 +38,57 @@ Cinput in 0 {200f*cscale}
 Rreference vb ref 1k
 
 Xslicer in ref ck t5 t4 t3 t2 t1 t0 q qb vdd vss slicer
+
+* the set-reset latch gives the operating point no unique solution, so it is steered to one state
+* and the transient starts from these states
+.nodeset v(q)=0 v(qb)={vdd} v(xslicer.xm)={vdd} v(xslicer.xp)={vdd} v(xslicer.xmb)=0 v(xslicer.xpb)=0
+.nodeset v(xslicer.p)={vdd} v(xslicer.n)={vdd} v(xslicer.tail)={0.5*vdd} v(xslicer.refgate)={0.5*vdd}
+.ic v(in)={0.5*vdd} v(ref)={0.5*vdd} v(xslicer.refgate)={0.5*vdd} v(q)=0 v(qb)={vdd} v(trip)=0
 Cloadq q 0 1f
 Cloadqb qb 0 1f
 
 .control
 
-* shift of the reference gate over every code, clock low
-dc vcode -31 31 1
-let shift_mv = 1e3*(v(xslicer.refgate) - v(ref))
-let dc_step_mv = 0
-let dc_reversals = 0
-let k = 1
-while k le 62
-  let step = shift_mv[k] - shift_mv[k-1]
-  if step gt dc_step_mv
-    let dc_step_mv = step
+* shift of the reference gate at every code, one operating point each, clock low
+* shell variables carry the results because each operating point opens a new plot
+set dc_step = 0
+set dc_reversals = 0
+set previous = 0
+set code = -31
+while $code le 31
+  alter vcode dc = $code
+  op
+  let shift = 1e3*(v(xslicer.refgate) - v(ref))
+  if $code = -31
+    set dc_lowest = "$&shift"
   end
-  if step le 0
-    let dc_reversals = dc_reversals + 1
+  if $code = 0
+    set dc_middle = "$&shift"
   end
-  let k = k + 1
+  if $code = 31
+    set dc_highest = "$&shift"
+  end
+  if $code gt -31
+    let step = shift - $previous
+    if step gt $dc_step
+      set dc_step = "$&step"
+    end
+    if step le 0
+      let reversals = $dc_reversals + 1
+      set dc_reversals = "$&reversals"
+    end
+  end
+  set previous = "$&shift"
+  let next = $code + 1
+  set code = "$&next"
 end
-let dc_up_mv = shift_mv[62] - shift_mv[31]
-let dc_down_mv = shift_mv[31] - shift_mv[0]
-set dc_step = "$&dc_step_mv"
-set dc_reversals = "$&dc_reversals"
-set dc_up = "$&dc_up_mv"
-set dc_down = "$&dc_down_mv"
+let up = $dc_highest - $dc_middle
+let down = $dc_middle - $dc_lowest
+set dc_up = "$&up"
+set dc_down = "$&down"
 
 * trip points at the ends, around the major carry and next to zero
-tran 0.5p 91356p
+tran 0.5p 91356p uic
 compose from_times values 8.0435e-09 1.3419e-08 1.9294e-08 3.0419e-08 3.5794e-08 4.7293e-08 7.2418e-08 7.7794e-08 8.9294e-08
 compose to_times values 1.0043e-08 1.5419e-08 2.1293e-08 3.2419e-08 3.7794e-08 4.9293e-08 7.4418e-08 7.9793e-08 9.1293e-08
 compose trimcodes values (0) (1) (-1) (-15) (-16) (-31) (15) (16) (31)

@@ -7,10 +7,10 @@ Ndelaytrue1p delaytrue1 ck4b vdd vdd pmos_lvt nfin=1 m=1
 Ndelaytrue1n delaytrue1 ck4b vss vss nmos_lvt nfin=1 m=1
 Ndelaycompl1p delaycompl1 ck4 vdd vdd pmos_lvt nfin=1 m=1
 Ndelaycompl1n delaycompl1 ck4 vss vss nmos_lvt nfin=1 m=1
-Ndelaytrue2p delaytrue2 delaytrue1 vdd vdd pmos_lvt nfin=2 m=1
-Ndelaytrue2n delaytrue2 delaytrue1 vss vss nmos_lvt nfin=2 m=1
-Ndelaycompl2p delaycompl2 delaycompl1 vdd vdd pmos_lvt nfin=2 m=1
-Ndelaycompl2n delaycompl2 delaycompl1 vss vss nmos_lvt nfin=2 m=1
+Ndelaytrue2p delaytrue2 delaytrue1 vdd vdd pmos_lvt nfin=1 m=1
+Ndelaytrue2n delaytrue2 delaytrue1 vss vss nmos_lvt nfin=1 m=1
+Ndelaycompl2p delaycompl2 delaycompl1 vdd vdd pmos_lvt nfin=1 m=1
+Ndelaycompl2n delaycompl2 delaycompl1 vss vss nmos_lvt nfin=1 m=1
 Ndelaytrue3p delaytrue3 delaytrue2 vdd vdd pmos_lvt nfin=1 m=1
 Ndelaytrue3n delaytrue3 delaytrue2 vss vss nmos_lvt nfin=1 m=1
 Ndelaycompl3p delaycompl3 delaycompl2 vdd vdd pmos_lvt nfin=1 m=1

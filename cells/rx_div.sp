@@ -1,7 +1,8 @@
 .subckt rx_div ck rst ck4 ck4b ck2 ck2b vdd vss
 
 * both flip-flops toggle on the falling edge of ck
-* the deserialisers sample half a bit after the retimed data changes, because their clocks follow the falling edge
+* the retimed data changes after rising edges of ck, so clocks from the falling edge let deser4 sample late in each bit
+* input load about 1.4 fF at typical, strobe wide for the nmos enables of both slaves
 Nstrobep strobe ck vdd vdd pmos_lvt nfin=6 m=1
 Nstroben strobe ck vss vss nmos_lvt nfin=5 m=1
 Nstrobebp strobeb strobe vdd vdd pmos_lvt nfin=4 m=1
@@ -42,6 +43,7 @@ Nhalfmasterkeepn halfmasterd halfmaster vss vss nmos_lvt nfin=1 m=1
 * half rate dual-rail slave, transparent while strobe high
 * both rails leave the master together, so ck4 and ck4b switch together
 * the pull-up stacks are enabled by ck itself, one inverter ahead of strobe, to make up for the weaker pmos
+* five-fin stacks to hold clock to q within 20 ps at slow
 Nhalftruthinp halftrutha halfmasterx vdd vdd pmos_lvt nfin=5 m=1
 Nhalftruthenp halftruth ck halftrutha vdd pmos_lvt nfin=5 m=1
 Nhalftruthenn halftruth strobe halftruthb vss nmos_lvt nfin=5 m=1
@@ -71,7 +73,7 @@ Nquartermasterkeepenp quartermasterx strobeb quartermasterc vdd pmos_lvt nfin=1 
 Nquartermasterkeepenn quartermasterx strobe quartermasterd vss nmos_lvt nfin=1 m=1
 Nquartermasterkeepn quartermasterd quartermaster vss vss nmos_lvt nfin=1 m=1
 
-* quarter rate dual-rail slave
+* quarter rate dual-rail slave, six-fin stacks for the larger ck2 outputs
 Nquartertruthinp quartertrutha quartermasterx vdd vdd pmos_lvt nfin=6 m=1
 Nquartertruthenp quartertruth ck quartertrutha vdd pmos_lvt nfin=6 m=1
 Nquartertruthenn quartertruth strobe quartertruthb vss nmos_lvt nfin=6 m=1
@@ -90,6 +92,7 @@ Nquartercomplkeepenn quartercompl strobeb quartercompld vss nmos_lvt nfin=1 m=1
 Nquartercomplkeepn quartercompld quartertruth vss vss nmos_lvt nfin=1 m=1
 
 * outputs, each drives the clock inputs of both deserialisers
+* ck2 and ck2b are wider because they also drive the logic clock pin
 Nck4p ck4 halfcompl vdd vdd pmos_lvt nfin=4 m=1
 Nck4n ck4 halfcompl vss vss nmos_lvt nfin=3 m=1
 Nck4bp ck4b halftruth vdd vdd pmos_lvt nfin=4 m=1

@@ -1,6 +1,7 @@
 .subckt rx_retime de do cke cko qe qo ckr vdd vss
 
-* replica delays, about 20 ps at typical
+* replica delays, four inverters give about 20 ps at typical with the flip-flop clock loads
+* the last stage is wider because ckr also leaves the cell for rx_div
 Nevendelay1p evendelay1 cke vdd vdd pmos_lvt nfin=2 m=1
 Nevendelay1n evendelay1 cke vss vss nmos_lvt nfin=2 m=1
 Nevendelay2p evendelay2 evendelay1 vdd vdd pmos_lvt nfin=2 m=1
@@ -22,6 +23,7 @@ Noddloadp oddload oddclock vdd vdd pmos_lvt nfin=4 m=1
 Noddloadn oddload oddclock vss vss nmos_lvt nfin=4 m=1
 
 * evenfirst flip-flop, master transparent while the clock is low
+* minimum devices throughout, since each node drives one gate and the clock has 125 ps
 Nevenfirstclockbp evenfirstclockb oddclock vdd vdd pmos_lvt nfin=1 m=1
 Nevenfirstclockbn evenfirstclockb oddclock vss vss nmos_lvt nfin=1 m=1
 Nevenfirstclockp evenfirstclockd evenfirstclockb vdd vdd pmos_lvt nfin=1 m=1

@@ -12,7 +12,7 @@ EDGE = 10e-12
 UI = 125e-12
 FIRST = 100e-12
 RELEASE = 600e-12
-STOP = 6.7e-9
+STOP = 9.1e-9
 
 
 def square(time, toggles, start):
@@ -164,4 +164,11 @@ def test_missing_column_fails(tmp_path):
     margin_folder(tmp_path, 30, 40)
     text = (tmp_path / "deser_nominal.data").read_text().replace("v(qe2)", "v(qx2)", 1)
     (tmp_path / "deser_nominal.data").write_text(text)
+    assert deser_post.main(["deser_post.py", str(tmp_path)]) == 1
+
+
+def test_cut_short_run_fails(tmp_path):
+    margin_folder(tmp_path, 30, 40)
+    lines = (tmp_path / "deser_margin.data").read_text().splitlines()
+    (tmp_path / "deser_margin.data").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     assert deser_post.main(["deser_post.py", str(tmp_path)]) == 1

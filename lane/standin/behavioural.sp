@@ -82,6 +82,9 @@ Xb4 r4 out vdd vss sb_buf
 .ends
 
 .subckt slicer in ref ck t5 t4 t3 t2 t1 t0 q qb vdd vss
+* the aperture bench sets an initial level on refgate
+Rrefgate ref refgate 1k
+Crefgate refgate vss 1f
 Bcompare x vss v = v(vdd)/2*(1+tanh(400*(v(in)-v(ref))))
 Xff x ck q vdd vss sb_dff
 Xinv q qb vdd vss sb_inv
