@@ -28,32 +28,32 @@ Cslice_odd odd 0 {1.1f*cscale}
 Cw_even even 0 {0.15f*cscale*clkwire}
 Cw_odd odd 0 {0.15f*cscale*clkwire}
 
-* binary count, code n held for 250 ps from 2 ns + n x 250 ps
+* binary count, code n held for 375 ps from 2 ns + n x 375 ps
 * each bit repeats its own pattern, and every edge ends on a code boundary
-Vcode0 drive0 0 pwl(0 0 240p 0 250p {vdd} 490p {vdd} 500p 0) r=0 td=2n
+Vcode0 drive0 0 pwl(0 0 365p 0 375p {vdd} 740p {vdd} 750p 0) r=0 td=2n
 Rcode0 drive0 c0 {1k*rscale}
-Vcode1 drive1 0 pwl(0 0 490p 0 500p {vdd} 990p {vdd} 1000p 0) r=0 td=2n
+Vcode1 drive1 0 pwl(0 0 740p 0 750p {vdd} 1490p {vdd} 1500p 0) r=0 td=2n
 Rcode1 drive1 c1 {1k*rscale}
-Vcode2 drive2 0 pwl(0 0 990p 0 1000p {vdd} 1990p {vdd} 2000p 0) r=0 td=2n
+Vcode2 drive2 0 pwl(0 0 1490p 0 1500p {vdd} 2990p {vdd} 3000p 0) r=0 td=2n
 Rcode2 drive2 c2 {1k*rscale}
-Vcode3 drive3 0 pwl(0 0 1990p 0 2000p {vdd} 3990p {vdd} 4000p 0) r=0 td=2n
+Vcode3 drive3 0 pwl(0 0 2990p 0 3000p {vdd} 5990p {vdd} 6000p 0) r=0 td=2n
 Rcode3 drive3 c3 {1k*rscale}
-Vcode4 drive4 0 pwl(0 0 3990p 0 4000p {vdd} 7990p {vdd} 8000p 0) r=0 td=2n
+Vcode4 drive4 0 pwl(0 0 5990p 0 6000p {vdd} 11990p {vdd} 12000p 0) r=0 td=2n
 Rcode4 drive4 c4 {1k*rscale}
-Vcode5 drive5 0 pwl(0 0 7990p 0 8000p {vdd} 15990p {vdd} 16000p 0) r=0 td=2n
+Vcode5 drive5 0 pwl(0 0 11990p 0 12000p {vdd} 23990p {vdd} 24000p 0) r=0 td=2n
 Rcode5 drive5 c5 {1k*rscale}
-Vcode6 drive6 0 pwl(0 0 15990p 0 16000p {vdd} 31990p {vdd} 32000p 0) r=0 td=2n
+Vcode6 drive6 0 pwl(0 0 23990p 0 24000p {vdd} 47990p {vdd} 48000p 0) r=0 td=2n
 Rcode6 drive6 c6 {1k*rscale}
 
 * the self-biased amplifier holds its chain at mid-rail at dc, where the operating point fails
 * ck and ckb therefore start at the rails, and the first 2 ns settle the clock path
 .ic v(ck)=0 v(ckb)={vdd}
-.tran 1p 34n
+.tran 1p 50n
 .control
 run
 wrdata delay_waves.txt v(pad) v(ck) v(ckb) v(even) v(odd) i(Vamp) i(Veven) i(Vodd)
 echo "settle_ps = 2000" > delay_timing.txt
-echo "hold_ps = 250" >> delay_timing.txt
+echo "hold_ps = 375" >> delay_timing.txt
 echo "period_ps = 125" >> delay_timing.txt
 echo "codes = 128" >> delay_timing.txt
 .endc

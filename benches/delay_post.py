@@ -111,6 +111,8 @@ def line_delays(time, source, output, vdd, timing):
             raise WaveformError(f"code {code}: no line input edge ahead of the output edge")
         candidates = arrival - earlier
         if previous is None:
+            # code 0 is read modulo one clock period: the start-up of the amplifier swallows edges,
+            # so counting edges from the start cannot tell which period the delay lies in
             delay, launch = candidates[-1], earlier[-1]
         else:
             index = int(np.argmin(np.abs(candidates - previous)))

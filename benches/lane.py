@@ -38,8 +38,8 @@ SENT_FRAMES = FRAMES + int(TAIL / FRAME) + 2
 COMPARE_FROM = 4.5e-9
 EYE_FROM = 4.0e-9
 
-# code sweep: every code held for two clock periods in one transient
-SWEEP_HOLD = 2
+# code sweep: every code held for three clock periods in one transient
+SWEEP_HOLD = 3
 SWEEP_START = 2.0e-9
 
 
@@ -162,7 +162,7 @@ def aperture(env):
 
 # clock path sweep
 
-def code_sources(prefix, codes_or_value, vdd, start, hold):
+def code_sources(prefix, codes_or_value, vdd, start, hold, resistance="1k"):
     lines = []
     for bit in range(7):
         node = f"{prefix}{bit}"
@@ -177,7 +177,7 @@ def code_sources(prefix, codes_or_value, vdd, start, hold):
                     at = start + index * hold
                     points += [(at, points[-1][1]), (at + 10e-12, level)]
             lines.append(f"V{node} {node}_src 0 pwl({pwl(points)})")
-        lines.append(f"R{node} {node}_src {node} 1k")
+        lines.append(f"R{node} {node}_src {node} {resistance}")
     return lines
 
 
@@ -218,8 +218,9 @@ def sweep(env):
         "Rfb far_b_clk 0 50",
         "Xbias vb vdd_rxc 0 rx_bias",
         "Xclkrx rxpad_clk vb ck ckb vdd_rxc 0 clock_rx",
-        *code_sources("ce", codes, vdd, SWEEP_START, hold),
-        *code_sources("co", codes, vdd, SWEEP_START, hold),
+        # the stepped codes are driven hard, so every code has settled before its edge is read
+        *code_sources("ce", codes, vdd, SWEEP_START, hold, "100"),
+        *code_sources("co", codes, vdd, SWEEP_START, hold, "100"),
         f"Xline_even ck {code_ports('ce')} cke vdd_dl 0 delay_line",
         f"Xline_odd ckb {code_ports('co')} cko vdd_dl 0 delay_line",
         *[f"Vt{bit} tz{bit} 0 0" for bit in range(6)],
@@ -228,8 +229,9 @@ def sweep(env):
         # the latches have no unique operating point, so the run starts from these levels
         # coupling capacitor near its mean charge: half the pad's high level, about a quarter of vdd
         ".ic v(vb)={vdd/2} v(xclkrx.in)={vdd/2} v(rxpad_clk)={0.235*vdd}",
+        # a 1 ps ceiling on the step: with 2 ps the fast corner stalled in the channel ladder
         ".option method=gear reltol=1e-3",
-        f".tran 1p {stop:.4e} 0 2p uic",
+        f".tran 1p {stop:.4e} 0 1p uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -261,7 +263,7 @@ def analyse_sweep(data, vdd, codes, hold):
             # the last edge of each code, half a period or more after the change
             begin = SWEEP_START + index * hold + PERIOD / 2
             last = edges[(edges > begin) & (edges <= SWEEP_START + (index + 1) * hold)]
-            if last.size == 0 or last.size > 2:
+            if last.size == 0 or last.size > SWEEP_HOLD:
                 raise BenchError(f"sweep: {name} line gave {last.size} edges while code {index} settled")
             last = last[-1:]
             before = reference[reference < last[0]]
@@ -361,8 +363,9 @@ def lane_deck(env, stream, codes, table):
         # coupling capacitors at their mean charge
         f".ic v(vb)={{vdd/2}} v(xrx.in)={{vdd/2}} v(xclkrx.in)={{vdd/2}} v(rxpad)={table['mean_pad']:.5f}"
         f" v(rxpad_clk)={table['mean_pad']:.5f}",
+        # a 1 ps ceiling on the step: with 2 ps the fast corner stalled in the channel ladder
         ".option method=gear reltol=1e-3",
-        f".tran 1p {stop:.4e} 0 2p uic",
+        f".tran 1p {stop:.4e} 0 1p uic",
         ".control",
         "run",
         "set wr_singlescale",

@@ -1,198 +1,168 @@
 .subckt delay_line in c6 c5 c4 c3 c2 c1 c0 out vdd vss
 
-* 10 equal stages
-* 12 fins keep each node settling within half a period at slow with every unit switched in
-Nstage1p n1 in vdd vdd pmos_lvt nfin=12
-Nstage1n n1 in vss vss nmos_lvt nfin=12
-Nstage2p n2 n1 vdd vdd pmos_lvt nfin=12
-Nstage2n n2 n1 vss vss nmos_lvt nfin=12
-Nstage3p n3 n2 vdd vdd pmos_lvt nfin=12
-Nstage3n n3 n2 vss vss nmos_lvt nfin=12
-Nstage4p n4 n3 vdd vdd pmos_lvt nfin=12
-Nstage4n n4 n3 vss vss nmos_lvt nfin=12
-Nstage5p n5 n4 vdd vdd pmos_lvt nfin=12
-Nstage5n n5 n4 vss vss nmos_lvt nfin=12
-Nstage6p n6 n5 vdd vdd pmos_lvt nfin=12
-Nstage6n n6 n5 vss vss nmos_lvt nfin=12
-Nstage7p n7 n6 vdd vdd pmos_lvt nfin=12
-Nstage7n n7 n6 vss vss nmos_lvt nfin=12
-Nstage8p n8 n7 vdd vdd pmos_lvt nfin=12
-Nstage8n n8 n7 vss vss nmos_lvt nfin=12
-Nstage9p n9 n8 vdd vdd pmos_lvt nfin=12
-Nstage9n n9 n8 vss vss nmos_lvt nfin=12
-Nstage10p n10 n9 vdd vdd pmos_lvt nfin=12
-Nstage10n n10 n9 vss vss nmos_lvt nfin=12
+* 12 equal stages
+* 8 fins keep every node settling within half a period at slow with all units on
+Nstage1p n1 in vdd vdd pmos_lvt nfin=8
+Nstage1n n1 in vss vss nmos_lvt nfin=8
+Nstage2p n2 n1 vdd vdd pmos_lvt nfin=8
+Nstage2n n2 n1 vss vss nmos_lvt nfin=8
+Nstage3p n3 n2 vdd vdd pmos_lvt nfin=8
+Nstage3n n3 n2 vss vss nmos_lvt nfin=8
+Nstage4p n4 n3 vdd vdd pmos_lvt nfin=8
+Nstage4n n4 n3 vss vss nmos_lvt nfin=8
+Nstage5p n5 n4 vdd vdd pmos_lvt nfin=8
+Nstage5n n5 n4 vss vss nmos_lvt nfin=8
+Nstage6p n6 n5 vdd vdd pmos_lvt nfin=8
+Nstage6n n6 n5 vss vss nmos_lvt nfin=8
+Nstage7p n7 n6 vdd vdd pmos_lvt nfin=8
+Nstage7n n7 n6 vss vss nmos_lvt nfin=8
+Nstage8p n8 n7 vdd vdd pmos_lvt nfin=8
+Nstage8n n8 n7 vss vss nmos_lvt nfin=8
+Nstage9p n9 n8 vdd vdd pmos_lvt nfin=8
+Nstage9n n9 n8 vss vss nmos_lvt nfin=8
+Nstage10p n10 n9 vdd vdd pmos_lvt nfin=8
+Nstage10n n10 n9 vss vss nmos_lvt nfin=8
+Nstage11p n11 n10 vdd vdd pmos_lvt nfin=8
+Nstage11n n11 n10 vss vss nmos_lvt nfin=8
+Nstage12p n12 n11 vdd vdd pmos_lvt nfin=8
+Nstage12n n12 n11 vss vss nmos_lvt nfin=8
 
 * output buffer into the slicer clock input
-Nbufferp buffer n10 vdd vdd pmos_lvt nfin=12
-Nbuffern buffer n10 vss vss nmos_lvt nfin=12
+Nbufferp buffer n12 vdd vdd pmos_lvt nfin=8
+Nbuffern buffer n12 vss vss nmos_lvt nfin=8
 Noutp out buffer vdd vdd pmos_lvt nfin=8
 Noutn out buffer vss vss nmos_lvt nfin=8
 
-* switched loads, bit k is 2^k units on every node
-* 0.07 fF units, the most that a stage carries at slow before the pulse closes
-* the switch sits between plate and vss, so a loaded node sees the same capacitor on both edges
-* a 1-fin unit switch is far faster than the edge, and an open one leaves its plate floating
+* code complements
+* every unit draws its channel charge from these nets, so they are driven inside the cell
+* fins follow the bit weight to give every bit about the same settling time
+Ncomplement0p code0 c0 vdd vdd pmos_lvt nfin=1
+Ncomplement0n code0 c0 vss vss nmos_lvt nfin=1
+Ncomplement1p code1 c1 vdd vdd pmos_lvt nfin=1
+Ncomplement1n code1 c1 vss vss nmos_lvt nfin=1
+Ncomplement2p code2 c2 vdd vdd pmos_lvt nfin=2
+Ncomplement2n code2 c2 vss vss nmos_lvt nfin=2
+Ncomplement3p code3 c3 vdd vdd pmos_lvt nfin=4
+Ncomplement3n code3 c3 vss vss nmos_lvt nfin=4
+Ncomplement4p code4 c4 vdd vdd pmos_lvt nfin=8
+Ncomplement4n code4 c4 vss vss nmos_lvt nfin=8
+Ncomplement5p code5 c5 vdd vdd pmos_lvt nfin=16
+Ncomplement5n code5 c5 vss vss nmos_lvt nfin=16
+Ncomplement6p code6 c6 vdd vdd pmos_lvt nfin=32
+Ncomplement6n code6 c6 vss vss nmos_lvt nfin=32
+
+* mos capacitor loads, bit k is 2^k one-fin units on every node
+* source and drain sit on code k, so the weights are binary with no net of their own
+* with c_k high the channel forms while the node is above the threshold
+* slvt widens that window and keeps the fast corner's range near the slow corner's
 
 * node n1
-Cload0_n1 n1 plate0_n1 {0.07f*cscale}
-Nswitch0_n1 plate0_n1 c0 vss vss nmos_lvt nfin=1 m=1
-Cload1_n1 n1 plate1_n1 {0.14f*cscale}
-Nswitch1_n1 plate1_n1 c1 vss vss nmos_lvt nfin=1 m=2
-Cload2_n1 n1 plate2_n1 {0.28f*cscale}
-Nswitch2_n1 plate2_n1 c2 vss vss nmos_lvt nfin=1 m=4
-Cload3_n1 n1 plate3_n1 {0.56f*cscale}
-Nswitch3_n1 plate3_n1 c3 vss vss nmos_lvt nfin=1 m=8
-Cload4_n1 n1 plate4_n1 {1.12f*cscale}
-Nswitch4_n1 plate4_n1 c4 vss vss nmos_lvt nfin=1 m=16
-Cload5_n1 n1 plate5_n1 {2.24f*cscale}
-Nswitch5_n1 plate5_n1 c5 vss vss nmos_lvt nfin=1 m=32
-Cload6_n1 n1 plate6_n1 {4.48f*cscale}
-Nswitch6_n1 plate6_n1 c6 vss vss nmos_lvt nfin=1 m=64
+Nload0_n1 code0 n1 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n1 code1 n1 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n1 code2 n1 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n1 code3 n1 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n1 code4 n1 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n1 code5 n1 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n1 code6 n1 code6 vss nmos_slvt nfin=1 m=64
 
 * node n2
-Cload0_n2 n2 plate0_n2 {0.07f*cscale}
-Nswitch0_n2 plate0_n2 c0 vss vss nmos_lvt nfin=1 m=1
-Cload1_n2 n2 plate1_n2 {0.14f*cscale}
-Nswitch1_n2 plate1_n2 c1 vss vss nmos_lvt nfin=1 m=2
-Cload2_n2 n2 plate2_n2 {0.28f*cscale}
-Nswitch2_n2 plate2_n2 c2 vss vss nmos_lvt nfin=1 m=4
-Cload3_n2 n2 plate3_n2 {0.56f*cscale}
-Nswitch3_n2 plate3_n2 c3 vss vss nmos_lvt nfin=1 m=8
-Cload4_n2 n2 plate4_n2 {1.12f*cscale}
-Nswitch4_n2 plate4_n2 c4 vss vss nmos_lvt nfin=1 m=16
-Cload5_n2 n2 plate5_n2 {2.24f*cscale}
-Nswitch5_n2 plate5_n2 c5 vss vss nmos_lvt nfin=1 m=32
-Cload6_n2 n2 plate6_n2 {4.48f*cscale}
-Nswitch6_n2 plate6_n2 c6 vss vss nmos_lvt nfin=1 m=64
+Nload0_n2 code0 n2 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n2 code1 n2 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n2 code2 n2 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n2 code3 n2 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n2 code4 n2 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n2 code5 n2 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n2 code6 n2 code6 vss nmos_slvt nfin=1 m=64
 
 * node n3
-Cload0_n3 n3 plate0_n3 {0.07f*cscale}
-Nswitch0_n3 plate0_n3 c0 vss vss nmos_lvt nfin=1 m=1
-Cload1_n3 n3 plate1_n3 {0.14f*cscale}
-Nswitch1_n3 plate1_n3 c1 vss vss nmos_lvt nfin=1 m=2
-Cload2_n3 n3 plate2_n3 {0.28f*cscale}
-Nswitch2_n3 plate2_n3 c2 vss vss nmos_lvt nfin=1 m=4
-Cload3_n3 n3 plate3_n3 {0.56f*cscale}
-Nswitch3_n3 plate3_n3 c3 vss vss nmos_lvt nfin=1 m=8
-Cload4_n3 n3 plate4_n3 {1.12f*cscale}
-Nswitch4_n3 plate4_n3 c4 vss vss nmos_lvt nfin=1 m=16
-Cload5_n3 n3 plate5_n3 {2.24f*cscale}
-Nswitch5_n3 plate5_n3 c5 vss vss nmos_lvt nfin=1 m=32
-Cload6_n3 n3 plate6_n3 {4.48f*cscale}
-Nswitch6_n3 plate6_n3 c6 vss vss nmos_lvt nfin=1 m=64
+Nload0_n3 code0 n3 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n3 code1 n3 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n3 code2 n3 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n3 code3 n3 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n3 code4 n3 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n3 code5 n3 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n3 code6 n3 code6 vss nmos_slvt nfin=1 m=64
 
 * node n4
-Cload0_n4 n4 plate0_n4 {0.07f*cscale}
-Nswitch0_n4 plate0_n4 c0 vss vss nmos_lvt nfin=1 m=1
-Cload1_n4 n4 plate1_n4 {0.14f*cscale}
-Nswitch1_n4 plate1_n4 c1 vss vss nmos_lvt nfin=1 m=2
-Cload2_n4 n4 plate2_n4 {0.28f*cscale}
-Nswitch2_n4 plate2_n4 c2 vss vss nmos_lvt nfin=1 m=4
-Cload3_n4 n4 plate3_n4 {0.56f*cscale}
-Nswitch3_n4 plate3_n4 c3 vss vss nmos_lvt nfin=1 m=8
-Cload4_n4 n4 plate4_n4 {1.12f*cscale}
-Nswitch4_n4 plate4_n4 c4 vss vss nmos_lvt nfin=1 m=16
-Cload5_n4 n4 plate5_n4 {2.24f*cscale}
-Nswitch5_n4 plate5_n4 c5 vss vss nmos_lvt nfin=1 m=32
-Cload6_n4 n4 plate6_n4 {4.48f*cscale}
-Nswitch6_n4 plate6_n4 c6 vss vss nmos_lvt nfin=1 m=64
+Nload0_n4 code0 n4 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n4 code1 n4 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n4 code2 n4 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n4 code3 n4 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n4 code4 n4 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n4 code5 n4 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n4 code6 n4 code6 vss nmos_slvt nfin=1 m=64
 
 * node n5
-Cload0_n5 n5 plate0_n5 {0.07f*cscale}
-Nswitch0_n5 plate0_n5 c0 vss vss nmos_lvt nfin=1 m=1
-Cload1_n5 n5 plate1_n5 {0.14f*cscale}
-Nswitch1_n5 plate1_n5 c1 vss vss nmos_lvt nfin=1 m=2
-Cload2_n5 n5 plate2_n5 {0.28f*cscale}
-Nswitch2_n5 plate2_n5 c2 vss vss nmos_lvt nfin=1 m=4
-Cload3_n5 n5 plate3_n5 {0.56f*cscale}
-Nswitch3_n5 plate3_n5 c3 vss vss nmos_lvt nfin=1 m=8
-Cload4_n5 n5 plate4_n5 {1.12f*cscale}
-Nswitch4_n5 plate4_n5 c4 vss vss nmos_lvt nfin=1 m=16
-Cload5_n5 n5 plate5_n5 {2.24f*cscale}
-Nswitch5_n5 plate5_n5 c5 vss vss nmos_lvt nfin=1 m=32
-Cload6_n5 n5 plate6_n5 {4.48f*cscale}
-Nswitch6_n5 plate6_n5 c6 vss vss nmos_lvt nfin=1 m=64
+Nload0_n5 code0 n5 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n5 code1 n5 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n5 code2 n5 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n5 code3 n5 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n5 code4 n5 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n5 code5 n5 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n5 code6 n5 code6 vss nmos_slvt nfin=1 m=64
 
 * node n6
-Cload0_n6 n6 plate0_n6 {0.07f*cscale}
-Nswitch0_n6 plate0_n6 c0 vss vss nmos_lvt nfin=1 m=1
-Cload1_n6 n6 plate1_n6 {0.14f*cscale}
-Nswitch1_n6 plate1_n6 c1 vss vss nmos_lvt nfin=1 m=2
-Cload2_n6 n6 plate2_n6 {0.28f*cscale}
-Nswitch2_n6 plate2_n6 c2 vss vss nmos_lvt nfin=1 m=4
-Cload3_n6 n6 plate3_n6 {0.56f*cscale}
-Nswitch3_n6 plate3_n6 c3 vss vss nmos_lvt nfin=1 m=8
-Cload4_n6 n6 plate4_n6 {1.12f*cscale}
-Nswitch4_n6 plate4_n6 c4 vss vss nmos_lvt nfin=1 m=16
-Cload5_n6 n6 plate5_n6 {2.24f*cscale}
-Nswitch5_n6 plate5_n6 c5 vss vss nmos_lvt nfin=1 m=32
-Cload6_n6 n6 plate6_n6 {4.48f*cscale}
-Nswitch6_n6 plate6_n6 c6 vss vss nmos_lvt nfin=1 m=64
+Nload0_n6 code0 n6 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n6 code1 n6 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n6 code2 n6 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n6 code3 n6 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n6 code4 n6 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n6 code5 n6 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n6 code6 n6 code6 vss nmos_slvt nfin=1 m=64
 
 * node n7
-Cload0_n7 n7 plate0_n7 {0.07f*cscale}
-Nswitch0_n7 plate0_n7 c0 vss vss nmos_lvt nfin=1 m=1
-Cload1_n7 n7 plate1_n7 {0.14f*cscale}
-Nswitch1_n7 plate1_n7 c1 vss vss nmos_lvt nfin=1 m=2
-Cload2_n7 n7 plate2_n7 {0.28f*cscale}
-Nswitch2_n7 plate2_n7 c2 vss vss nmos_lvt nfin=1 m=4
-Cload3_n7 n7 plate3_n7 {0.56f*cscale}
-Nswitch3_n7 plate3_n7 c3 vss vss nmos_lvt nfin=1 m=8
-Cload4_n7 n7 plate4_n7 {1.12f*cscale}
-Nswitch4_n7 plate4_n7 c4 vss vss nmos_lvt nfin=1 m=16
-Cload5_n7 n7 plate5_n7 {2.24f*cscale}
-Nswitch5_n7 plate5_n7 c5 vss vss nmos_lvt nfin=1 m=32
-Cload6_n7 n7 plate6_n7 {4.48f*cscale}
-Nswitch6_n7 plate6_n7 c6 vss vss nmos_lvt nfin=1 m=64
+Nload0_n7 code0 n7 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n7 code1 n7 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n7 code2 n7 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n7 code3 n7 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n7 code4 n7 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n7 code5 n7 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n7 code6 n7 code6 vss nmos_slvt nfin=1 m=64
 
 * node n8
-Cload0_n8 n8 plate0_n8 {0.07f*cscale}
-Nswitch0_n8 plate0_n8 c0 vss vss nmos_lvt nfin=1 m=1
-Cload1_n8 n8 plate1_n8 {0.14f*cscale}
-Nswitch1_n8 plate1_n8 c1 vss vss nmos_lvt nfin=1 m=2
-Cload2_n8 n8 plate2_n8 {0.28f*cscale}
-Nswitch2_n8 plate2_n8 c2 vss vss nmos_lvt nfin=1 m=4
-Cload3_n8 n8 plate3_n8 {0.56f*cscale}
-Nswitch3_n8 plate3_n8 c3 vss vss nmos_lvt nfin=1 m=8
-Cload4_n8 n8 plate4_n8 {1.12f*cscale}
-Nswitch4_n8 plate4_n8 c4 vss vss nmos_lvt nfin=1 m=16
-Cload5_n8 n8 plate5_n8 {2.24f*cscale}
-Nswitch5_n8 plate5_n8 c5 vss vss nmos_lvt nfin=1 m=32
-Cload6_n8 n8 plate6_n8 {4.48f*cscale}
-Nswitch6_n8 plate6_n8 c6 vss vss nmos_lvt nfin=1 m=64
+Nload0_n8 code0 n8 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n8 code1 n8 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n8 code2 n8 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n8 code3 n8 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n8 code4 n8 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n8 code5 n8 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n8 code6 n8 code6 vss nmos_slvt nfin=1 m=64
 
 * node n9
-Cload0_n9 n9 plate0_n9 {0.07f*cscale}
-Nswitch0_n9 plate0_n9 c0 vss vss nmos_lvt nfin=1 m=1
-Cload1_n9 n9 plate1_n9 {0.14f*cscale}
-Nswitch1_n9 plate1_n9 c1 vss vss nmos_lvt nfin=1 m=2
-Cload2_n9 n9 plate2_n9 {0.28f*cscale}
-Nswitch2_n9 plate2_n9 c2 vss vss nmos_lvt nfin=1 m=4
-Cload3_n9 n9 plate3_n9 {0.56f*cscale}
-Nswitch3_n9 plate3_n9 c3 vss vss nmos_lvt nfin=1 m=8
-Cload4_n9 n9 plate4_n9 {1.12f*cscale}
-Nswitch4_n9 plate4_n9 c4 vss vss nmos_lvt nfin=1 m=16
-Cload5_n9 n9 plate5_n9 {2.24f*cscale}
-Nswitch5_n9 plate5_n9 c5 vss vss nmos_lvt nfin=1 m=32
-Cload6_n9 n9 plate6_n9 {4.48f*cscale}
-Nswitch6_n9 plate6_n9 c6 vss vss nmos_lvt nfin=1 m=64
+Nload0_n9 code0 n9 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n9 code1 n9 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n9 code2 n9 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n9 code3 n9 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n9 code4 n9 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n9 code5 n9 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n9 code6 n9 code6 vss nmos_slvt nfin=1 m=64
 
 * node n10
-Cload0_n10 n10 plate0_n10 {0.07f*cscale}
-Nswitch0_n10 plate0_n10 c0 vss vss nmos_lvt nfin=1 m=1
-Cload1_n10 n10 plate1_n10 {0.14f*cscale}
-Nswitch1_n10 plate1_n10 c1 vss vss nmos_lvt nfin=1 m=2
-Cload2_n10 n10 plate2_n10 {0.28f*cscale}
-Nswitch2_n10 plate2_n10 c2 vss vss nmos_lvt nfin=1 m=4
-Cload3_n10 n10 plate3_n10 {0.56f*cscale}
-Nswitch3_n10 plate3_n10 c3 vss vss nmos_lvt nfin=1 m=8
-Cload4_n10 n10 plate4_n10 {1.12f*cscale}
-Nswitch4_n10 plate4_n10 c4 vss vss nmos_lvt nfin=1 m=16
-Cload5_n10 n10 plate5_n10 {2.24f*cscale}
-Nswitch5_n10 plate5_n10 c5 vss vss nmos_lvt nfin=1 m=32
-Cload6_n10 n10 plate6_n10 {4.48f*cscale}
-Nswitch6_n10 plate6_n10 c6 vss vss nmos_lvt nfin=1 m=64
+Nload0_n10 code0 n10 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n10 code1 n10 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n10 code2 n10 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n10 code3 n10 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n10 code4 n10 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n10 code5 n10 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n10 code6 n10 code6 vss nmos_slvt nfin=1 m=64
+
+* node n11
+Nload0_n11 code0 n11 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n11 code1 n11 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n11 code2 n11 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n11 code3 n11 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n11 code4 n11 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n11 code5 n11 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n11 code6 n11 code6 vss nmos_slvt nfin=1 m=64
+
+* node n12
+Nload0_n12 code0 n12 code0 vss nmos_slvt nfin=1 m=1
+Nload1_n12 code1 n12 code1 vss nmos_slvt nfin=1 m=2
+Nload2_n12 code2 n12 code2 vss nmos_slvt nfin=1 m=4
+Nload3_n12 code3 n12 code3 vss nmos_slvt nfin=1 m=8
+Nload4_n12 code4 n12 code4 vss nmos_slvt nfin=1 m=16
+Nload5_n12 code5 n12 code5 vss nmos_slvt nfin=1 m=32
+Nload6_n12 code6 n12 code6 vss nmos_slvt nfin=1 m=64
 
 * wire loads
 Cw_n1 n1 vss {0.15f*cscale*clkwire}
@@ -205,76 +175,15 @@ Cw_n7 n7 vss {0.15f*cscale*clkwire}
 Cw_n8 n8 vss {0.15f*cscale*clkwire}
 Cw_n9 n9 vss {0.15f*cscale*clkwire}
 Cw_n10 n10 vss {0.15f*cscale*clkwire}
-Cw_plate0_n1 plate0_n1 vss {0.15f*cscale*clkwire}
-Cw_plate1_n1 plate1_n1 vss {0.15f*cscale*clkwire}
-Cw_plate2_n1 plate2_n1 vss {0.15f*cscale*clkwire}
-Cw_plate3_n1 plate3_n1 vss {0.15f*cscale*clkwire}
-Cw_plate4_n1 plate4_n1 vss {0.15f*cscale*clkwire}
-Cw_plate5_n1 plate5_n1 vss {0.15f*cscale*clkwire}
-Cw_plate6_n1 plate6_n1 vss {0.15f*cscale*clkwire}
-Cw_plate0_n2 plate0_n2 vss {0.15f*cscale*clkwire}
-Cw_plate1_n2 plate1_n2 vss {0.15f*cscale*clkwire}
-Cw_plate2_n2 plate2_n2 vss {0.15f*cscale*clkwire}
-Cw_plate3_n2 plate3_n2 vss {0.15f*cscale*clkwire}
-Cw_plate4_n2 plate4_n2 vss {0.15f*cscale*clkwire}
-Cw_plate5_n2 plate5_n2 vss {0.15f*cscale*clkwire}
-Cw_plate6_n2 plate6_n2 vss {0.15f*cscale*clkwire}
-Cw_plate0_n3 plate0_n3 vss {0.15f*cscale*clkwire}
-Cw_plate1_n3 plate1_n3 vss {0.15f*cscale*clkwire}
-Cw_plate2_n3 plate2_n3 vss {0.15f*cscale*clkwire}
-Cw_plate3_n3 plate3_n3 vss {0.15f*cscale*clkwire}
-Cw_plate4_n3 plate4_n3 vss {0.15f*cscale*clkwire}
-Cw_plate5_n3 plate5_n3 vss {0.15f*cscale*clkwire}
-Cw_plate6_n3 plate6_n3 vss {0.15f*cscale*clkwire}
-Cw_plate0_n4 plate0_n4 vss {0.15f*cscale*clkwire}
-Cw_plate1_n4 plate1_n4 vss {0.15f*cscale*clkwire}
-Cw_plate2_n4 plate2_n4 vss {0.15f*cscale*clkwire}
-Cw_plate3_n4 plate3_n4 vss {0.15f*cscale*clkwire}
-Cw_plate4_n4 plate4_n4 vss {0.15f*cscale*clkwire}
-Cw_plate5_n4 plate5_n4 vss {0.15f*cscale*clkwire}
-Cw_plate6_n4 plate6_n4 vss {0.15f*cscale*clkwire}
-Cw_plate0_n5 plate0_n5 vss {0.15f*cscale*clkwire}
-Cw_plate1_n5 plate1_n5 vss {0.15f*cscale*clkwire}
-Cw_plate2_n5 plate2_n5 vss {0.15f*cscale*clkwire}
-Cw_plate3_n5 plate3_n5 vss {0.15f*cscale*clkwire}
-Cw_plate4_n5 plate4_n5 vss {0.15f*cscale*clkwire}
-Cw_plate5_n5 plate5_n5 vss {0.15f*cscale*clkwire}
-Cw_plate6_n5 plate6_n5 vss {0.15f*cscale*clkwire}
-Cw_plate0_n6 plate0_n6 vss {0.15f*cscale*clkwire}
-Cw_plate1_n6 plate1_n6 vss {0.15f*cscale*clkwire}
-Cw_plate2_n6 plate2_n6 vss {0.15f*cscale*clkwire}
-Cw_plate3_n6 plate3_n6 vss {0.15f*cscale*clkwire}
-Cw_plate4_n6 plate4_n6 vss {0.15f*cscale*clkwire}
-Cw_plate5_n6 plate5_n6 vss {0.15f*cscale*clkwire}
-Cw_plate6_n6 plate6_n6 vss {0.15f*cscale*clkwire}
-Cw_plate0_n7 plate0_n7 vss {0.15f*cscale*clkwire}
-Cw_plate1_n7 plate1_n7 vss {0.15f*cscale*clkwire}
-Cw_plate2_n7 plate2_n7 vss {0.15f*cscale*clkwire}
-Cw_plate3_n7 plate3_n7 vss {0.15f*cscale*clkwire}
-Cw_plate4_n7 plate4_n7 vss {0.15f*cscale*clkwire}
-Cw_plate5_n7 plate5_n7 vss {0.15f*cscale*clkwire}
-Cw_plate6_n7 plate6_n7 vss {0.15f*cscale*clkwire}
-Cw_plate0_n8 plate0_n8 vss {0.15f*cscale*clkwire}
-Cw_plate1_n8 plate1_n8 vss {0.15f*cscale*clkwire}
-Cw_plate2_n8 plate2_n8 vss {0.15f*cscale*clkwire}
-Cw_plate3_n8 plate3_n8 vss {0.15f*cscale*clkwire}
-Cw_plate4_n8 plate4_n8 vss {0.15f*cscale*clkwire}
-Cw_plate5_n8 plate5_n8 vss {0.15f*cscale*clkwire}
-Cw_plate6_n8 plate6_n8 vss {0.15f*cscale*clkwire}
-Cw_plate0_n9 plate0_n9 vss {0.15f*cscale*clkwire}
-Cw_plate1_n9 plate1_n9 vss {0.15f*cscale*clkwire}
-Cw_plate2_n9 plate2_n9 vss {0.15f*cscale*clkwire}
-Cw_plate3_n9 plate3_n9 vss {0.15f*cscale*clkwire}
-Cw_plate4_n9 plate4_n9 vss {0.15f*cscale*clkwire}
-Cw_plate5_n9 plate5_n9 vss {0.15f*cscale*clkwire}
-Cw_plate6_n9 plate6_n9 vss {0.15f*cscale*clkwire}
-Cw_plate0_n10 plate0_n10 vss {0.15f*cscale*clkwire}
-Cw_plate1_n10 plate1_n10 vss {0.15f*cscale*clkwire}
-Cw_plate2_n10 plate2_n10 vss {0.15f*cscale*clkwire}
-Cw_plate3_n10 plate3_n10 vss {0.15f*cscale*clkwire}
-Cw_plate4_n10 plate4_n10 vss {0.15f*cscale*clkwire}
-Cw_plate5_n10 plate5_n10 vss {0.15f*cscale*clkwire}
-Cw_plate6_n10 plate6_n10 vss {0.15f*cscale*clkwire}
+Cw_n11 n11 vss {0.15f*cscale*clkwire}
+Cw_n12 n12 vss {0.15f*cscale*clkwire}
+Cw_code0 code0 vss {0.15f*cscale*clkwire}
+Cw_code1 code1 vss {0.15f*cscale*clkwire}
+Cw_code2 code2 vss {0.15f*cscale*clkwire}
+Cw_code3 code3 vss {0.15f*cscale*clkwire}
+Cw_code4 code4 vss {0.15f*cscale*clkwire}
+Cw_code5 code5 vss {0.15f*cscale*clkwire}
+Cw_code6 code6 vss {0.15f*cscale*clkwire}
 Cw_buffer buffer vss {0.15f*cscale*clkwire}
 Cw_out out vss {0.15f*cscale*clkwire}
 .ends delay_line

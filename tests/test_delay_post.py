@@ -112,6 +112,15 @@ def test_delays_past_one_period(tmp_path):
     assert result["reversals"] == 0
 
 
+def test_insertion_is_read_modulo_one_period(tmp_path):
+    path = write_waves(str(tmp_path), linear(150, 0.7), linear(160, 0.7))
+    result, _ = delay_post.analyse(path, VDD)
+    assert result["insertion_even_ps"] == pytest.approx(25.0, abs=0.2)
+    assert result["insertion_odd_ps"] == pytest.approx(35.0, abs=0.2)
+    assert result["range_even_ps"] == pytest.approx(0.7 * 127, abs=0.2)
+    assert result["reversals"] == 0
+
+
 def test_falling_edge_moves_duty_not_delay(tmp_path):
     path = write_waves(str(tmp_path), linear(40, 1.0), linear(45, 0.8), fall_extra=(20e-12, 0.0))
     result, _ = delay_post.analyse(path, VDD)

@@ -14,7 +14,53 @@ This release is the first cut of one lane on transistors: every block of the dat
 
 ## Results
 
-RESULTS_TABLE
+The first release closes the lane at typical: the transistor lane carries 416 bits of the encoder's PRBS7 output through pads and channel with both neighbours switching, and every bit arrives. Each figure below is from the schematic (no layout is drawn on ASAP7) and names its run. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the bit counts below are counts, not rates.
+
+The lane's codes come from the bench's own transistor sweep of the clock path (every code of both lines in one transient, through rx_coupling and clk_amp with the lane's loads), which puts each slicer's effective sampling instant, its clock crossing plus the aperture from the slicer's own aperture run, half a UI after the forwarded clock's crossing. The training logic and the model that will find these codes are later work. The lane runs without device mismatch.
+
+### Lane on transistors
+
+LANE_TABLE
+
+### Block benches
+
+| Row | Limit | Worst | Where | Status | Run |
+|---|---|---|---|---|---|
+| delay line range over its codes, each edge's line (transistor bench) | at least 75 ps | 79.6 | fast | met | signoff sim, bench delay |
+| largest delay step between adjacent codes (transistor bench) | at most 3 ps | 0.8783 | slow | met | signoff sim, bench delay |
+| code steps whose delay does not increase (transistor bench) | at most 0 steps | 0 | typical | met | signoff sim, bench delay |
+| clock edge to a full-swing decision for a 15 mV input (transistor bench) | at most 50 ps | 34.963 | slow | met | signoff run |
+| victim insertion loss at 8 GHz between 50 ohm ports, 8 mm coupled RLGC model | at least 3.4, at most 3.6 dB | 3.5 | typical | met | signoff run |
+| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 ps | 80.09 | fast clkwire=2 | met | signoff sim, bench delay |
+| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 ps | 0.9097 | slow clkwire=2 | met | signoff sim, bench delay |
+| monotonic with the clock path's wire loads doubled (transistor bench) | at most 0 steps | 0 | typical clkwire=2 | met | signoff sim, bench delay |
+| serialiser sends d0 to d7 in order, 32 bits checked (transistor bench) | at most 0 bits | 0 | typical | met | signoff run |
+| last 2:1 multiplexer clock to q (transistor bench) | at most 25 ps | 12.12 | slow | met | signoff run |
+| divider clock to q (transistor bench) | at most 20 ps | 18.26 | slow | met | signoff run |
+| duty error of the forwarded clock at the pad (transistor bench) | at most 2 ps | 1.008 | slow | met | signoff run |
+| driver output resistance, worse of pull-up and pull-down (transistor bench) | at least 45, at most 55 ohm | 49.486 | typical | met | signoff run |
+| driver output resistance over corners (transistor bench) | at least 38, at most 66 ohm | 40.701 | fast | met | signoff run |
+| driver rise, 10 to 90 %, into the pad and 50 ohm (transistor bench) | at most 20 ps | 15.805 | slow | met | signoff run |
+| rx_div and two deser4, PRBS7 launched 10, 30 and 70 ps after ckr, bits checked in order (transistor bench) | at most 0 bits | 0 | typical | met | signoff run |
+| deserialiser setup slack beyond the 70 ps launch (transistor bench) | at least 15 ps | 16 | fast | met | signoff run |
+| deserialiser hold slack beyond the 10 ps launch (transistor bench) | at least 15 ps | 21 | slow | met | signoff run |
+| receive divider, falling edge of ckr to its outputs (transistor bench) | at most 20 ps | 19.8 | slow | met | signoff run |
+| slicer clock to q with a large input, the retiming's hold needs at least 10 ps (transistor bench) | at least 10 ps | 10.36 | fast | met | signoff run |
+| slicer offset trim range, smaller of the two signs (transistor bench) | at least 60 mV | 72.724 | slow | met | signoff run |
+| largest slicer trim step (transistor bench) | at most 4 mV | 3.4197 | fast | met | signoff run |
+| slicer trim steps that do not move the trip point the right way (transistor bench) | at most 0 steps | 0 | typical | met | signoff run |
+| worst setup slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 ps | 37.046 | slow | met | signoff run |
+| worst hold slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 ps | 36.343 | slow | met | signoff run |
+| full swing on ck and ckb from 150 mV pp at the pad, 8 GHz, worse output (transistor bench) | at least 600 mV | 695.35 | slow | met | signoff run |
+| ck to ckb skew (transistor bench) | at most 8 ps | 1.264 | slow | met | signoff run |
+| clock amplifier supply power at 8 GHz (transistor bench) | at most 0.5 mW | 0.060442 | fast | met | signoff run |
+
+The runs are `signoff run signoff/gait.toml` and `signoff sim signoff/gait.toml delay` made on 2026-12-20 on the files of this commit, before the delay line's third design went in for the second of them. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 for the delay rows), at the corner named.
+
+### Not yet met or not built
+
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the logic beyond the encoder, the real-number model, the mismatch loop of the slicer trim, the OpenROAD flow, the IBIS and AMI views, the planted faults, the cases S1 to S6 of the second review of the plan (doc/design_review.rst) and two budgets of the plan that the delay line misses (130 ps of range at fast and 60 ps of insertion).
+
 
 ## Sign-off
 

@@ -1,0 +1,33 @@
+# Receiver data path
+
+The data pad is terminated in 50 ohm to ground (rx_coupling) and coupled through 200 fF into 40 kohm to vb, which rx_bias sets at half the supply with a 15 k plus 15 k divider and 5 pF of decoupling. vb is also the slicers' reference, so a balanced stream is sliced at its mean. Two StrongARM slicers sample the same input, the even one on the rising edge of the even delay line's clock and the odd one on the odd line's. rx_retime brings both decisions into one clock domain, rx_div divides that clock by two and four, and two deser4 give eight bits at 2 GHz.
+
+## Slicer
+
+The input pair is slvt NMOS, because in and ref sit at 0.35 V and leave lvt devices under 0.1 V of overdrive. Each output of the set-reset latch behind the StrongARM is pulled up by one side and pulled down by the inverted other side, with a weak rvt keeper, which resolves faster than a NAND latch at slow. The offset trim works on the reference device's gate, which is fed from ref through 20 kohm and 25 fF: a binary-weighted resistor DAC pulls that gate towards vdd or vss, t5 choosing the direction (t5 high raises the trip point) and t4 to t0 the weight, about 2.4 mV a code at typical. A new code settles in about 3 ns, so calibration must wait that long after each change, and at full code the DAC sends up to 3.7 uA into vb.
+
+| Port | Direction | Function |
+|---|---|---|
+| in, ref | input | data from rx_coupling, reference vb |
+| ck | input | sampling clock, samples on the rising edge, precharges while low |
+| t5 to t0 | input | offset trim, t5 the sign, static levels |
+| q, qb | output | decision, q high when in is above ref, held until the next rising edge |
+| vdd, vss | supply | |
+
+## Retiming, divider and deserialiser
+
+rx_retime holds three transmission-gate master-slave flip-flops and two replica delays of four inverters (about 16 ps at fast). The even decision is captured on the odd clock through its replica delay and then once more on ckr, the even clock through the same delay, and the odd decision is captured on ckr. Each decision is thus captured about 1 UI + 20 ps after it was made, and both leave in the ckr domain.
+
+The decisions change 10 to 70 ps after each rising edge of ckr, so rx_div counts the falling edges of ckr, and deser4 delays its 4 GHz clock by seven inverters to sample near 100 ps after the rising edge. Its first stage splits the stream on both edges of that clock and the second stage splits each half on the 2 GHz clock, so all four outputs change together after the rising edge of ck2. q0 carries the earliest bit and q3 the latest. A word holds the bits launched on the four ckr rising edges before the falling edge that raises ck2, and the logic takes it on the falling edge of ck2. A duty error of ckr moves the deserialiser's sampling instant one for one.
+
+| Cell | Ports | Function |
+|---|---|---|
+| rx_retime | de do cke cko qe qo ckr vdd vss | retiming of both decisions into the ckr domain |
+| rx_div | ck rst ck4 ck4b ck2 ck2b vdd vss | divide ckr by 2 and 4 on its falling edges, rst high holds ck4 and ck2 low |
+| deser4 | d ck4 ck4b ck2 ck2b q0 q1 q2 q3 vdd vss | 1:2 on 4 GHz, then 1:2 on 2 GHz, q0 earliest |
+
+## Results
+
+RECEIVER_TABLE
+
+The slicer, aperture, trim and retime figures are input-referred or taken at vdd/2 as their benches state in their labels. The retime slack is the margin from the flip-flop's data crossing to its clock crossing, less the flip-flop's own setup or hold measured on a spare rx_retime whose input steps 1 ps later each cycle. The deserialiser slack is how much later than 70 ps (setup) or earlier than 10 ps (hold) after ckr its input can change and still give the right bits.
