@@ -104,6 +104,29 @@ def run_ngspice(env, name, deck, minutes, marker="done"):
     return text
 
 
+SWEEP_VECTORS = ["v(txpad_clk)", "v(rxpad_clk)", "v(xclkrx.in)", "v(vb)", "v(cke)", "v(cko)"]
+LANE_VECTORS = (["v(xrx.in)", "v(vb)", "v(rxpad)", "v(xrx.cke)", "v(xrx.cko)", "v(ck2r)", "v(ck2t)"]
+                + [f"v(e{k})" for k in range(4)] + [f"v(o{k})" for k in range(4)]
+                + ["i(vtx)", "i(vtxc)", "i(vrx)", "i(vdl)", "i(vrxc)"])
+
+
+def transient(stop, out, vectors):
+    """Transient from the given levels, writing the vectors to out."""
+    return [
+        # a 1 ps ceiling on the step: with 2 ps the fast corner stalled in the channel ladder
+        ".option method=gear reltol=1e-3",
+        f".tran 1p {stop:.4e} 0 1p uic",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {out} " + " ".join(vectors),
+        "echo done",
+        ".endc",
+        ".end",
+    ]
+
+
 def pwl(times_values):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in times_values)
 
@@ -229,22 +252,10 @@ def sweep(env):
         # the latches have no unique operating point, so the run starts from these levels
         # coupling capacitor near its mean charge: half the pad's high level, about a quarter of vdd
         ".ic v(vb)={vdd/2} v(xclkrx.in)={vdd/2} v(rxpad_clk)={0.235*vdd}",
-        # a 1 ps ceiling on the step: with 2 ps the fast corner stalled in the channel ladder
-        ".option method=gear reltol=1e-3",
-        f".tran 1p {stop:.4e} 0 1p uic",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata sweep.txt v(txpad_clk) v(rxpad_clk) v(xclkrx.in) v(vb) v(cke) v(cko)",
-        "echo done",
-        ".endc",
-        ".end",
+        *transient(stop, "sweep.txt", SWEEP_VECTORS),
     ]
     run_ngspice(env, "sweep", "\n".join(lines) + "\n", 30)
-    data = lm.read_wrdata(
-        env["folder"] / "sweep.txt", ["v(txpad_clk)", "v(rxpad_clk)", "v(xclkrx.in)", "v(vb)", "v(cke)", "v(cko)"]
-    )
+    data = lm.read_wrdata(env["folder"] / "sweep.txt", SWEEP_VECTORS)
     return analyse_sweep(data, vdd, codes, hold)
 
 
@@ -363,19 +374,7 @@ def lane_deck(env, stream, codes, table):
         # coupling capacitors at their mean charge
         f".ic v(vb)={{vdd/2}} v(xrx.in)={{vdd/2}} v(xclkrx.in)={{vdd/2}} v(rxpad)={table['mean_pad']:.5f}"
         f" v(rxpad_clk)={table['mean_pad']:.5f}",
-        # a 1 ps ceiling on the step: with 2 ps the fast corner stalled in the channel ladder
-        ".option method=gear reltol=1e-3",
-        f".tran 1p {stop:.4e} 0 1p uic",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata lane.txt v(xrx.in) v(vb) v(rxpad) v(xrx.cke) v(xrx.cko) v(ck2r) v(ck2t)"
-        " v(e0) v(e1) v(e2) v(e3) v(o0) v(o1) v(o2) v(o3)"
-        " i(vtx) i(vtxc) i(vrx) i(vdl) i(vrxc)",
-        "echo done",
-        ".endc",
-        ".end",
+        *transient(stop, "lane.txt", LANE_VECTORS),
     ]
     return "\n".join(lines) + "\n", stop
 
@@ -475,10 +474,7 @@ def main():
         codes = choose_codes(table, aperture_delay)
         deck, stop = lane_deck(env, stream, codes, table)
         run_ngspice(env, "lane", deck, 50)
-        names = ["v(xrx.in)", "v(vb)", "v(rxpad)", "v(xrx.cke)", "v(xrx.cko)", "v(ck2r)", "v(ck2t)"]
-        names += [f"v(e{k})" for k in range(4)] + [f"v(o{k})" for k in range(4)]
-        names += ["i(vtx)", "i(vtxc)", "i(vrx)", "i(vdl)", "i(vrxc)"]
-        data = lm.read_wrdata(env["folder"] / "lane.txt", names)
+        data = lm.read_wrdata(env["folder"] / "lane.txt", LANE_VECTORS)
         figures, details = analyse_lane(env, data, stream, codes, aperture_delay, stop)
     except (BenchError, lm.MeasureError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)

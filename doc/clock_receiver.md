@@ -12,7 +12,7 @@ clk_amp is a self-biased inverter with a 10 kohm feedback resistor, a quarter of
 | ck, ckb | output | full-swing clock and complement, to the even and odd delay lines |
 | vdd, vss | supply | |
 
-Figures from `signoff run signoff/gait.toml` (bench clk_amp), 150 mV peak to peak at 8 GHz at the pad:
+Figures from `signoff run signoff/gait.toml` (bench clk_amp) on a clean clone of commit 13a29c7, 150 mV peak to peak at 8 GHz at the pad:
 
 | Corner | Swing, worse output (mV) | ck to ckb skew (ps) | Power (mW) | Pad to ck delay (ps) |
 |---|---|---|---|---|
@@ -33,14 +33,14 @@ Each slicer clock passes through its own delay line, the even line on ck and the
 
 ## Delay line results
 
-The delay bench (benches/delay.sp) drives the 8 GHz clock at 150 mV peak to peak through the coupling network into clk_amp, which feeds both lines. Each output carries 1.1 fF of slicer clock input and its wire load. The codes are counted up from 0 to 127 through 1 kohm with 10 ps edges, each held for 375 ps (three clock periods) after 2 ns of settling, in one transient. The delay of a code is taken on the last rising output edge of its hold, from ck or ckb at vdd/2 to the output at vdd/2. The run starts with ck at 0 and ckb at vdd, because the operating point of the self-biased amplifier chain does not converge. delay_post.py reads the waveforms and the timing that the deck writes beside them. Each figure is the worse of the two lines, from `signoff sim signoff/gait.toml delay` (all corners, clkwire 1 and 2).
+The delay bench (benches/delay.sp) drives the 8 GHz clock at 150 mV peak to peak through the coupling network into clk_amp, which feeds both lines. Each output carries 1.1 fF of slicer clock input and its wire load. The codes are counted up from 0 to 127 through 1 kohm with 10 ps edges, each held for 375 ps (three clock periods) after 2 ns of settling, in one transient. The delay of a code is taken on the last rising output edge of its hold, from ck or ckb at vdd/2 to the output at vdd/2. The run starts with ck at 0 and ckb at vdd, because the operating point of the self-biased amplifier chain does not converge. delay_post.py reads the waveforms and the timing that the deck writes beside them. Each figure is the worse of the two lines, from `signoff run signoff/gait.toml` (bench delay, all corners, clkwire 1 and 2) on a clean clone of commit 13a29c7.
 
 | Corner | clkwire | Range (ps) | Largest step (ps) | Reversals | Duty (%) | Both lines at code 64 (mW) |
 |---|---|---|---|---|---|---|
 | typical | 1 | 82.6 | 0.78 | 0 | 49.4 to 52.0 | 0.68 |
 | typical | 2 | 82.6 | 0.78 | 0 | 49.2 to 52.7 | 0.70 |
-| slow | 1 | 87.7 | 0.88 | 0 | 47.3 to 53.8 | 0.55 |
-| slow | 2 | 87.1 | 0.91 | 0 | 46.6 to 54.3 | 0.57 |
+| slow | 1 | 87.2 | 0.88 | 0 | 47.3 to 53.8 | 0.55 |
+| slow | 2 | 86.0 | 0.90 | 0 | 46.6 to 54.3 | 0.57 |
 | fast | 1 | 79.6 | 0.75 | 0 | 49.6 to 52.5 | 0.87 |
 | fast | 2 | 80.1 | 0.75 | 0 | 49.5 to 52.4 | 0.89 |
 
