@@ -90,6 +90,8 @@ end
 echo "aperture_ps = $&aperture_ps"
 echo "aperture_rising_ps = $&aperture_rising_ps"
 echo "aperture_falling_ps = $&aperture_falling_ps"
+* elapsed time of this single-thread run, for the CI CPU table
+rusage totalcputime
 .endc
 
 .end

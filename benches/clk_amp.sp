@@ -56,5 +56,7 @@ let delay = ck_rise - pad_rise
 let delay_ps = 1e12 * (delay - 125e-12 * floor(delay / 125e-12))
 let power_mw = -1000 * amp_current * v(vdd_amp)[0]
 print swing_min_mv skew_ps power_mw in_pp_mv delay_ps
+* elapsed time of this single-thread run, for the CI CPU table
+rusage totalcputime
 .endc
 .end

@@ -131,5 +131,7 @@ alterparam vernier=1
 reset
 tran 1p 9.1n uic
 wrdata deser_margin.data v(vdd) i(vsupply) v(ckr) v(ck4) v(ck4b) v(ck2) v(ck2b) v(even) v(odd) v(qe0) v(qe1) v(qe2) v(qe3) v(qo0) v(qo1) v(qo2) v(qo3) v(xeven.sample) v(xeven.word) v(xeven.riseslave) v(xeven.fallalign) v(xodd.sample) v(xodd.word) v(xodd.riseslave) v(xodd.fallalign)
+* elapsed time of this single-thread run, for the CI CPU table
+rusage totalcputime
 .endc
 .end

@@ -5,6 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lanemeas  # noqa: E402
+
 UNIT_INTERVAL = 125e-12
 SETTLE = 1.5e-9
 WORD = 4
@@ -39,13 +42,7 @@ def load(path, stop=None):
 
 
 def crossings(time, value, level, rising):
-    above = value > level
-    if rising:
-        index = np.where(~above[:-1] & above[1:])[0]
-    else:
-        index = np.where(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
+    return lanemeas.crossings(time, value, level, "rise" if rising else "fall")
 
 
 def level_of(wave):

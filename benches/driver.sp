@@ -42,5 +42,7 @@ meas tran fall_s trig v(pad) val=$&high_mark fall=1 targ v(pad) val=$&low_mark f
 let rise_ps = rise_s * 1e12
 let fall_ps = fall_s * 1e12
 print rise_ps fall_ps
+* elapsed time of this single-thread run, for the CI CPU table
+rusage totalcputime
 .endc
 .end

@@ -181,6 +181,8 @@ echo "flop_hold_ps = $&flop_hold_ps"
 echo "slicer_power_uw = $&slicer_power_uw"
 echo "retime_power_uw = $&retime_power_uw"
 wrdata retime_waves v(cke) v(cko) v(in) v(de) v(do) v(xretime.oddclock) v(ckr) v(xretime.qfirst) v(qe) v(qo)
+* elapsed time of this single-thread run, for the CI CPU table
+rusage totalcputime
 .endc
 
 .end

@@ -110,6 +110,8 @@ echo "resolve_low_ps = $&resolve_low_ps"
 echo "cq_17mv_ps = $&cq_17mv_ps"
 echo "cq_min_ps = $&cq_min_ps"
 wrdata slicer_waves v(ck) v(in) v(ref) v(q) v(qb) v(xslicer.xm) v(xslicer.xp) v(xslicer.refgate)
+* elapsed time of this single-thread run, for the CI CPU table
+rusage totalcputime
 .endc
 
 .end

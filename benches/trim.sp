@@ -167,6 +167,8 @@ echo "dc_up_mv = $dc_up"
 echo "dc_down_mv = $dc_down"
 echo "dc_step_mv = $dc_step"
 echo "offset_code0_mv = $&offset_code0_mv"
+* elapsed time of this single-thread run, for the CI CPU table
+rusage totalcputime
 .endc
 
 .end

@@ -80,5 +80,7 @@ Cck2b ck2b 0 2f
 .control
 run
 wrdata tx.txt v(ck8) v(xlane.ck4) v(ck2) v(xlane.serial) v(xclock.serial) v(pad) v(clockpad) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+* elapsed time of this single-thread run, for the CI CPU table
+rusage totalcputime
 .endc
 .end
