@@ -36,25 +36,31 @@ module gait_tx_gearbox (
   // toggle synchroniser and load slot
   logic [2:0]  toggle_sync;
   logic [2:0]  count;
+  logic        armed;
   logic        phased;
   logic [31:0] rest;
+  logic        changed;
   logic        load;
 
-  // the load slot is taken from the first toggle change and then held by a
-  // count of five, so a toggle edge that lands near a ck2 edge can't stretch
-  // or shorten a word
-  always_comb
-    load = phased ? count == 3'd4 : toggle_sync[2] != toggle_sync[1];
+  // The load slot is taken from the second toggle change and then held by a
+  // count of five, so a toggle edge near a ck2 edge can't stretch or shorten
+  // a word. The first change is skipped because it may have come before this
+  // side left reset and would be seen late.
+  assign changed = toggle_sync[2] != toggle_sync[1];
+  assign load = phased ? count == 3'd4 : armed && changed;
 
   always_ff @(posedge ck2 or negedge ck2_rst_n)
     if (!ck2_rst_n) begin
       toggle_sync <= '0;
       count <= '0;
+      armed <= 1'b0;
       phased <= 1'b0;
       rest <= IDLE_WORD[39:8];
       d <= IDLE_WORD[7:0];
     end else begin
       toggle_sync <= {toggle_sync[1:0], toggle};
+      if (changed)
+        armed <= 1'b1;
 
       if (load) begin
         count <= '0;

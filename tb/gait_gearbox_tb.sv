@@ -139,6 +139,20 @@ module gait_gearbox_tb;
     end
   end
 
+  // the 2 GHz side must load the word register well inside its word
+  longint clk_rise;
+  int     load_bad;
+
+  always @(posedge clk)
+    clk_rise = $time;
+
+  always @(posedge ck2t)
+    if (running && tx_gearbox.load && ($time - clk_rise < 1000 || $time - clk_rise > 1500)) begin
+      load_bad++;
+      if (load_bad <= 3)
+        $display("load %0d ps after the word clock", $time - clk_rise);
+    end
+
   // words sent and received
   logic [35:0] sent [WORDS];
   logic [35:0] received_word [RECEIVED];
@@ -199,7 +213,7 @@ module gait_gearbox_tb;
 
   // one reset and schedule; returns the offset the decoder took
   task automatic run(input int extra, input int clk_phase, input int ck2r_phase, input int flip,
-                     output int found_offset, output int errors_seen);
+                     input int release_delay, output int found_offset, output int errors_seen);
     int marker_at;
     int markers;
 
@@ -220,9 +234,11 @@ module gait_gearbox_tb;
     make_words();
 
     @(negedge clk);
+    repeat (release_delay) #1;
     rst_n = 1;
     running = 1;
     flip_at = flip;
+    @(negedge clk);
     for (int n = 0; n < WORDS; n++) begin
       data = sent[n][31:0];
       k = sent[n][35:32];
@@ -283,13 +299,14 @@ module gait_gearbox_tb;
     clk_shift = 0;
     ck2r_shift = 0;
     clk_rx_bad = 0;
+    load_bad = 0;
     random_state = 32'h6a09e667;
     for (int s = 0; s < 40; s++)
       offset_seen[s] = 0;
 
     // every bit offset of the line against the receive words
     for (int extra = 0; extra < 40; extra++) begin
-      run(extra, 0, 0, -1, found, errors);
+      run(extra, 0, 0, -1, 0, found, errors);
       offset_seen[found] = 1;
     end
     missing = 0;
@@ -301,19 +318,24 @@ module gait_gearbox_tb;
     else
       passed++;
 
-    // phases of the word clock against ck2t, and of ck2r
+    // phases of the word clock against ck2t and of ck2r, and the reset released anywhere in a word
     for (int n = 1; n < 24; n++)
-      run(n * 7, (n * 613) % 2500, (n * 97) % 500, -1, found, errors);
+      run(n * 7, (n * 613) % 2500, (n * 97) % 500, -1, (n * 311) % 2500, found, errors);
 
     // a bit flipped on the line shows as an error
     for (int n = 0; n < 6; n++) begin
       flip_line = LINE_DELAY + 40 * (COMMAS + 12 + 4 * n) + 13 * n;
-      run(n, 0, 0, flip_line, found, errors);
+      run(n, 0, 0, flip_line, 0, found, errors);
       if (errors == 0)
         fail($sformatf("bit %0d flipped on the line, no error flag", flip_line));
       else
         passed++;
     end
+
+    if (load_bad != 0)
+      fail($sformatf("%0d word loads outside 1000 to 1500 ps after the word clock", load_bad));
+    else
+      passed++;
 
     if (clk_rx_bad != 0)
       fail($sformatf("%0d clk_rx periods not five ck2r cycles", clk_rx_bad));
