@@ -35,6 +35,13 @@ module gait_gearbox_tb;
   logic [3:0]  disparity_error;
   logic        marker;
   logic [39:0] word_aligned;
+  logic        raw_mode;
+  logic [39:0] pattern;
+  logic [39:0] tx_word;
+  logic [4:0]  even_errors;
+  logic [4:0]  odd_errors;
+  logic        locked;
+  logic        transition;
 
   gait_encoder encoder (
     .clk(clk),
@@ -45,10 +52,28 @@ module gait_gearbox_tb;
     .k_invalid(k_invalid)
   );
 
+  // raw PRBS7 from the generator, checked after the receive gearbox
+  gait_prbs prbs (
+    .clk(clk),
+    .rst_n(rst_n),
+    .restart(1'b0),
+    .pattern(pattern),
+    .clk_rx(clk_rx),
+    .rst_rx_n(rst_rx_n),
+    .check_restart(1'b0),
+    .word_raw(word_raw),
+    .even_errors(even_errors),
+    .odd_errors(odd_errors),
+    .locked(locked),
+    .transition(transition)
+  );
+
+  assign tx_word = raw_mode ? pattern : code;
+
   gait_tx_gearbox tx_gearbox (
     .clk(clk),
     .rst_n(rst_n),
-    .word(code),
+    .word(tx_word),
     .ck2(ck2t),
     .d(tx_d)
   );
@@ -118,6 +143,7 @@ module gait_gearbox_tb;
   int   rx_cycle;
   int   line_extra;
   int   flip_at;
+  int   odd_shift;
 
   always @(negedge ck2t)
     if (running) begin
@@ -133,7 +159,7 @@ module gait_gearbox_tb;
         int at;
         at = 8*rx_cycle + 2*i - LINE_DELAY - line_extra;
         rx_e[i] = at >= 0 ? line[at % LINE_BITS] ^ (at == flip_at) : 1'b1;
-        rx_o[i] = at + 1 >= 0 ? line[(at + 1) % LINE_BITS] ^ (at + 1 == flip_at) : 1'b0;
+        rx_o[i] = at + odd_shift >= 0 ? line[(at + odd_shift) % LINE_BITS] ^ (at + 1 == flip_at) : 1'b0;
       end
       rx_cycle++;
     end
@@ -152,6 +178,24 @@ module gait_gearbox_tb;
       if (load_bad <= 3)
         $display("load %0d ps after the word clock", $time - clk_rise);
     end
+
+  // checker results, from word 20 on
+  int raw_words;
+  int raw_locked;
+  int raw_even;
+  int raw_odd;
+
+  always @(posedge clk_rx) begin
+    #100;
+    if (running && raw_mode) begin
+      raw_words++;
+      if (raw_words > 20 && locked === 1'b1) begin
+        raw_locked++;
+        raw_even += int'(even_errors);
+        raw_odd += int'(odd_errors);
+      end
+    end
+  end
 
   // words sent and received
   logic [35:0] sent [WORDS];
@@ -283,6 +327,45 @@ module gait_gearbox_tb;
     end
   endtask
 
+  // raw PRBS7 over the line with the odd slicer on a chosen bit (1 is the right one)
+  task automatic run_prbs(input int extra, input int shift);
+    rst_n = 0;
+    running = 0;
+    raw_mode = 1;
+    line_extra = extra;
+    odd_shift = shift;
+    flip_at = -1;
+    repeat (4) @(posedge clk);
+    for (int n = 0; n < LINE_BITS; n++)
+      line[n] = n % 2 == 0;
+    tx_cycle = 0;
+    rx_cycle = 0;
+    clk_rx_last = -1;
+    raw_words = 0;
+    raw_locked = 0;
+    raw_even = 0;
+    raw_odd = 0;
+    @(negedge clk);
+    rst_n = 1;
+    running = 1;
+    repeat (100) @(negedge clk);
+    running = 0;
+
+    if (raw_locked < 70 || raw_even != 0)
+      fail($sformatf("raw PRBS7, extra %0d, odd bit %0d: %0d words locked, %0d even errors", extra, shift,
+                     raw_locked, raw_even));
+    else
+      passed++;
+    if (shift == 1 && raw_odd != 0)
+      fail($sformatf("raw PRBS7, extra %0d: %0d odd errors", extra, raw_odd));
+    else if (shift != 1 && raw_odd < 5 * raw_locked)
+      fail($sformatf("raw PRBS7, extra %0d, odd bit %0d: only %0d odd errors in %0d words", extra, shift,
+                     raw_odd, raw_locked));
+    else
+      passed++;
+    raw_mode = 0;
+  endtask
+
   int found;
   int errors;
   int missing;
@@ -300,6 +383,8 @@ module gait_gearbox_tb;
     ck2r_shift = 0;
     clk_rx_bad = 0;
     load_bad = 0;
+    raw_mode = 0;
+    odd_shift = 1;
     random_state = 32'h6a09e667;
     for (int s = 0; s < 40; s++)
       offset_seen[s] = 0;
@@ -331,6 +416,15 @@ module gait_gearbox_tb;
       else
         passed++;
     end
+
+    // raw PRBS7 at every bit offset; the odd slicer a UI late or on the even bit must fail
+    for (int extra = 0; extra < 40; extra++)
+      run_prbs(extra, 1);
+    for (int extra = 0; extra < 4; extra++) begin
+      run_prbs(extra, 2);
+      run_prbs(extra, 0);
+    end
+    odd_shift = 1;
 
     if (load_bad != 0)
       fail($sformatf("%0d word loads outside 1000 to 1500 ps after the word clock", load_bad));

@@ -22,6 +22,7 @@ BENCHES = {
         "rtl/gait_tx_gearbox.sv",
         "rtl/gait_rx_gearbox.sv",
         "rtl/gait_decoder.sv",
+        "rtl/gait_prbs.sv",
         "tb/gait_8b10b_reference.sv",
         "tb/gait_gearbox_tb.sv",
     ], 4000),
