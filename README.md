@@ -98,7 +98,7 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 | lane/ | levels that only instantiate cells (tx_lane, tx_clock, rx_lane, clock_rx), and the bring-up stand-ins in lane/standin/ |
 | channel/ | the channel generator and the ladder it writes |
 | benches/ | ngspice decks and the scripts that turn waveforms into figures |
-| rtl/, tb/ | the encoder and its benches |
+| rtl/, tb/ | the encoder, the datapath logic and their benches |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | doc/ | design review table, block notes, design failure notes, figures |
 | tests/ | the project's own tests; tests/cases holds inputs that the project writes |
