@@ -127,7 +127,7 @@ gait_rx_fifo carries a lane's decoded words from clk_rx into the core clock. It 
 | underflow | out | 1 | a read was due with the FIFO empty; held until reset |
 | level | out | 4 | words written and not read, as the read side sees them |
 
-The marker is the first word written, so it sits at address 0 in every lane, and the read pointer waits there until start. All 16 lanes therefore read their markers on the same core edge, and their words stay aligned from then on. The level lags the writes by more than two and at most three words. The sequencer must raise start once every lane's level is at least 1, which leaves about four words in each FIFO, half full. Overflow is set at a level of 5 or more, because up to three more words may have been written, and underflow when start is high at level 0, so neither flag is raised while the level stays at 1 to 4. Writes never wait on the read side. To start again after a retry, both resets must be applied before the next marker.
+The marker is the first word written, so it sits at address 0 in every lane, and the read pointer waits there until start. All 16 lanes therefore read their markers on the same core edge, and their words stay aligned from then on. The level lags the writes by more than two and at most three words. The sequencer must raise start once every lane's level is at least 1, which leaves about four words in each FIFO, half full. Overflow is set at a level of 5 or more, because up to three more words may have been written, and underflow when start is high at level 0, so neither flag is raised while the level stays at 1 to 4. The lanes' markers must therefore arrive within two words of each other. Writes never wait on the read side. To start again after a retry, both resets must be applied before the next marker.
 
 In the FIFO bench (tb/gait_rx_fifo_tb.sv, in Icarus Verilog and in Verilator) the levels stayed between 2 and 4 after start, with one write clock walked a whole word late and a whole word early.
 
