@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """CPU seconds of every bench run that a signoff run left in its folder.
 
+A deck run leaves run.log and a command bench command.log, with what each printed.
+
 A command bench prints its own steps' child CPU as '# cpu_seconds_STEP: N'.
 A deck run is one ngspice process on one thread, whose log closes with
 'Total elapsed time (seconds) = N' (rusage totalcputime, the time since the
@@ -33,9 +35,9 @@ def run_seconds(text):
 
 def table(folder):
     folder = Path(folder)
-    logs = sorted(folder.rglob("run.log"))
+    logs = sorted(list(folder.rglob("run.log")) + list(folder.rglob("command.log")))
     if not logs:
-        raise TableError(f"no run.log under {folder}")
+        raise TableError(f"no run.log or command.log under {folder}")
     rows = {}
     for log in logs:
         run = log.parent.relative_to(folder)

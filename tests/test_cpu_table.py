@@ -18,8 +18,8 @@ Total elapsed time (seconds) = 999.000
 """
 
 
-def write(folder, run, text):
-    path = folder / run / "run.log"
+def write(folder, run, text, name="run.log"):
+    path = folder / run / name
     path.parent.mkdir(parents=True)
     path.write_text(text)
 
@@ -45,7 +45,7 @@ def test_garbled_step_line_is_not_read_as_a_figure():
 def test_corners_add_up_by_bench(tmp_path):
     write(tmp_path, "spec/delay/typical", NGSPICE_LOG)
     write(tmp_path, "spec/delay/slow", "Total elapsed time (seconds) = 60.000\n")
-    write(tmp_path, "spec/lane/fast", COMMAND_LOG)
+    write(tmp_path, "spec/lane/fast", COMMAND_LOG, "command.log")
     totals = cpu_table.by_bench(cpu_table.table(tmp_path))
     assert totals == {"spec/delay": 200.25, "spec/lane": 1241.5}
 
@@ -57,4 +57,4 @@ def test_empty_folder_fails(tmp_path):
 
 def test_command_line_fails_on_a_missing_folder(tmp_path, capsys):
     assert cpu_table.main(["cpu_table.py", str(tmp_path / "absent")]) == 1
-    assert "no run.log" in capsys.readouterr().err
+    assert "no run.log or command.log" in capsys.readouterr().err
