@@ -1,0 +1,941 @@
+#!/usr/bin/env python3
+"""Fit of the lane model from ngspice block simulations at one corner."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import lanemeas as lm  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+
+# the forwarded clock's source, as the lane deck drives it
+CLOCK_START = 50e-12
+
+# clock path: code 0, every single bit, both sides of every carry and two codes that mix the top
+# bits, each held four periods
+MEASURED_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 63, 64, 95, 127)
+ADDITIVE_BITS = 4
+KNOTS = {4: (15,), 5: (15, 31), 6: (31, 63)}
+CHECK_CODES = (3, 7, 15)
+CODE_HOLD = 4 * PERIOD
+SETTLED = 0.3e-12
+CODE_START = 1.5e-9
+CODE_BITS = 7
+TABLE_TOLERANCE = 1.0e-12
+
+# pulse run: isolated ones at line bits 12 (even), 29 (odd), 44 (even)
+PULSE_FIRST = 12
+PULSE_AFTER_EVEN = 17
+PULSE_REPEAT = 32
+PULSE_STOP = 3.2e-9
+PULSE_BEFORE = UI
+PULSE_AFTER = 11 * UI
+PULSE_STEP = 1e-12
+
+# slicer figures from benches/slicer.sp, input levels of its cycles
+SMALL_INPUT = 17e-3
+LARGE_INPUT = 250e-3
+
+TRIM_CODES = 64
+VB_STEP_AT = 1e-9
+VB_STOP = 400e-9
+
+CPU_SECONDS = {}
+
+
+class FitError(Exception):
+    pass
+
+
+# corner and files
+
+def environment(source=None):
+    source = os.environ if source is None else source
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CSCALE",
+             "SIGNOFF_RSCALE", "SIGNOFF_CLKWIRE"]
+    missing = [name for name in names if not source.get(name)]
+    if missing:
+        raise FitError("not set: " + " ".join(missing))
+    folder = Path(source["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(source.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.exists():
+        raise FitError(f"no device model at {osdi}")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    try:
+        env = {
+            "header": Path(source["SIGNOFF_HEADER"]).resolve(),
+            "netlist": Path(source["SIGNOFF_NETLIST"]).resolve(),
+            "folder": folder,
+            "vdd": float(source["SIGNOFF_VDD"]),
+            "cscale": float(source["SIGNOFF_CSCALE"]),
+            "rscale": float(source["SIGNOFF_RSCALE"]),
+            "clkwire": float(source["SIGNOFF_CLKWIRE"]),
+            "corner": source.get("SIGNOFF_CORNER", "unnamed"),
+        }
+    except ValueError as error:
+        raise FitError(f"corner figure not a number: {error}") from error
+    for name in ("header", "netlist"):
+        if not env[name].is_file():
+            raise FitError(f"no {name} at {env[name]}")
+    return env
+
+
+def includes(env, levels=()):
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / path}" for path in levels]
+    return "\n".join(lines)
+
+
+def run_ngspice(env, name, deck, minutes, marker):
+    path = env["folder"] / f"{name}.sp"
+    log = env["folder"] / f"{name}.log"
+    path.write_text(deck)
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=env["folder"], stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        # wait4 gives this run's own CPU time while other runs go on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    returncode = os.waitstatus_to_exitcode(status)
+    if returncode == -9:
+        raise FitError(f"{name}: ngspice ran past {minutes} minutes")
+    check_log(name, log.read_text(), returncode, marker)
+    return log.read_text()
+
+
+def check_log(name, text, returncode, marker):
+    if returncode != 0:
+        raise FitError(f"{name}: ngspice exit {returncode}")
+    # an aborted ASAP7 run can still exit 0
+    for pattern in ("Error", "aborted", "Timestep too small", "singular matrix"):
+        if re.search(pattern, text):
+            raise FitError(f"{name}: ngspice says '{pattern}'")
+    if marker not in text:
+        raise FitError(f"{name}: no end of analysis in the log")
+
+
+def printed(text, name):
+    """Last value that ngspice printed as 'name = value'."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not found:
+        raise FitError(f"no {name} in the log")
+    try:
+        return float(found[-1])
+    except ValueError as error:
+        raise FitError(f"{name} garbled: {found[-1]}") from error
+
+
+def bench_deck(env, bench, extra=()):
+    """A project deck with its own includes replaced by the corner's, extra lines put before .endc."""
+    deck = (ROOT / "benches" / bench).read_text()
+    deck = re.sub(r"(?im)^\s*\.include.*$", "", deck)
+    title, rest = deck.split("\n", 1)
+    if extra:
+        if ".endc" not in rest:
+            raise FitError(f"{bench} has no control block")
+        rest = rest.replace(".endc", "\n".join(extra) + "\n.endc", 1)
+    return f"{title}\n{includes(env)}\n{rest}"
+
+
+def pwl(points):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def bit_pwl(bits, start, width, edge, high, low=0.0):
+    points = [(0.0, high if bits[0] else low)]
+    level = points[0][1]
+    for index, bit in enumerate(bits):
+        value = high if bit else low
+        if value != level:
+            at = start + index * width
+            points += [(at, level), (at + edge, value)]
+            level = value
+    return pwl(points)
+
+
+def transient(step, stop, out, vectors, ceiling="1p"):
+    limit = f" 0 {ceiling}" if ceiling else ""
+    return [
+        ".option method=gear reltol=1e-3",
+        f".tran {step} {stop:.4e}{limit} uic",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {out} " + " ".join(vectors),
+        "echo fit_done",
+        ".endc",
+        ".end",
+    ]
+
+
+def clock_sources(vdd):
+    return [
+        f"Vck8 ck8_src 0 pulse(0 {vdd} {CLOCK_START:.4e} 10p 10p {UI - 10e-12:.4e} {PERIOD:.4e})",
+        f"Vck8b ck8b_src 0 pulse({vdd} 0 {CLOCK_START:.4e} 10p 10p {UI - 10e-12:.4e} {PERIOD:.4e})",
+    ]
+
+
+def code_ports(prefix, bits=CODE_BITS):
+    return " ".join(f"{prefix}{bit}" for bit in range(bits - 1, -1, -1))
+
+
+def quiet_slicer(name, node, vdd_node, clock="cklow"):
+    return f"X{name} {node} vb {clock} tz5 tz4 tz3 tz2 tz1 tz0 {name}_q {name}_qb {vdd_node} 0 slicer"
+
+
+def slicer_clock_load(name, clock, vdd_node):
+    """The gates that a slicer hangs on its clock: the tail device and the four precharge devices.
+
+    A whole slicer with its input at the reference meets a metastable decision on every edge,
+    which costs the clock-path run most of its time and does not change the clock's load.
+    """
+    return [
+        f"N{name}_tail 0 {clock} 0 0 nmos_lvt nfin=14 m=1",
+        f"N{name}_precharge {vdd_node} {clock} {vdd_node} {vdd_node} pmos_lvt nfin=2 m=3",
+    ]
+
+
+# slicer: aperture, clock to q
+
+def aperture(env):
+    text = run_ngspice(env, "aperture", bench_deck(env, "aperture.sp"), 10, "aperture_ps")
+    value = printed(text, "aperture_ps")
+    if not 0 < value < 30:
+        raise FitError(f"aperture of {value} ps is not a sampling instant")
+    return {"aperture_ps": value}
+
+
+def slicer_timing(env):
+    text = run_ngspice(env, "slicer", bench_deck(env, "slicer.sp"), 10, "cq_min_ps")
+    resolve = printed(text, "resolve_ps")
+    if resolve >= 1000:
+        raise FitError("slicer bench: the slicer did not resolve")
+    large = printed(text, "cq_min_ps")
+    small = printed(text, "cq_17mv_ps")
+    if not 0 < large <= small:
+        raise FitError(f"slicer clock to q {large} ps at 250 mV, {small} ps at 17 mV")
+    return {"slicer_cq_large_ps": large, "slicer_cq_small_ps": small,
+            "slicer_cq_large_mv": LARGE_INPUT * 1e3, "slicer_cq_small_mv": SMALL_INPUT * 1e3}
+
+
+# retiming
+
+RETIME_VECTORS = ["v(cko)", "v(oddclock)", "v(sweep)", "v(qfirst)", "v(qo)", "v(ckr)"]
+RETIME_CYCLES = 25
+RETIME_FIRST = 300e-12
+
+
+def retime(env):
+    """Replica delay, flip-flop clock to q and the capture boundary of the odd flip-flop.
+
+    do steps once a cycle, 12 ps before to 12 ps after the ckr crossing, 1 ps later each cycle;
+    de toggles in the middle of every cycle so the first even flip-flop shows its clock to q.
+    """
+    vdd = env["vdd"]
+    even_start = 100e-12
+    ckr_guess = even_start + 6e-12 + 17e-12
+    points, level = [(0.0, 0.0)], 0.0
+    for cycle in range(RETIME_CYCLES):
+        at = ckr_guess + (cycle + 2) * PERIOD - 12e-12 + cycle * 1e-12
+        level = vdd - level
+        points += [(at - 5e-12, vdd - level), (at + 5e-12, level)]
+    toggles = [(k % 2) for k in range(RETIME_CYCLES + 4)]
+    stop = ckr_guess + (RETIME_CYCLES + 3) * PERIOD
+    lines = [
+        "gait model fit retiming",
+        includes(env),
+        "Vsupply vdd 0 {vdd}",
+        f"Veven even_src 0 pulse(0 {vdd} {even_start:.4e} 12p 12p 50.5p 125p)",
+        f"Vodd odd_src 0 pulse(0 {vdd} {even_start + UI:.4e} 12p 12p 50.5p 125p)",
+        "Reven even_src cke 50",
+        "Rodd odd_src cko 50",
+        f"Vde de_src 0 pwl({bit_pwl(toggles, even_start, PERIOD, 10e-12, vdd)})",
+        "Rde de_src de 1k",
+        f"Vsweep sweep_src 0 pwl({pwl(points)})",
+        "Rsweep sweep_src sweep 1k",
+        "Xretime de sweep cke cko qe qo ckr vdd 0 rx_retime",
+        "Cload_qe qe 0 {1f*cscale}",
+        "Cload_qo qo 0 {1f*cscale}",
+        "Cload_ckr ckr 0 {2f*cscale}",
+        ".ic v(xretime.evenfirstmaster)=0 v(xretime.evensecondmaster)=0 v(xretime.oddmaster)=0",
+        ".ic v(xretime.evenfirstslave)=0.7 v(xretime.evensecondslave)=0.7 v(xretime.oddslave)=0.7",
+        *transient("0.5p", stop, "fit_retime.txt", ["v(cko)", "v(xretime.oddclock)", "v(sweep)",
+                                                     "v(xretime.qfirst)", "v(qo)", "v(ckr)"], ceiling=None),
+    ]
+    run_ngspice(env, "retime", "\n".join(lines) + "\n", 10, "fit_done")
+    data = lm.read_wrdata(env["folder"] / "fit_retime.txt", ["v(cko)", "v(xretime.oddclock)", "v(sweep)",
+                                                             "v(xretime.qfirst)", "v(qo)", "v(ckr)"])
+    data = {"time": data["time"], "v(cko)": data["v(cko)"], "v(oddclock)": data["v(xretime.oddclock)"],
+            "v(sweep)": data["v(sweep)"], "v(qfirst)": data["v(xretime.qfirst)"], "v(qo)": data["v(qo)"],
+            "v(ckr)": data["v(ckr)"]}
+    return retime_figures(data, vdd)
+
+
+def retime_figures(data, vdd):
+    time = data["time"]
+    half = vdd / 2
+    figures = {
+        "replica_delay_ps": 1e12 * edge_delay(time, data["v(cko)"], data["v(oddclock)"], half),
+        "flop_cq_ps": 1e12 * edge_delay(time, data["v(oddclock)"], data["v(qfirst)"], half, "rise", "both"),
+    }
+    clocks = lm.crossings(time, data["v(ckr)"], half, "rise")
+    changes = lm.crossings(time, data["v(sweep)"], half)
+    boundaries = []
+    for rising in (True, False):
+        taken, missed = [], []
+        for change in changes:
+            near = clocks[np.abs(clocks - change) < UI]
+            before = lm.sample(time, data["v(sweep)"], [change - 10e-12])[0] > half
+            if near.size != 1 or before == rising:
+                continue
+            captured = lm.sample(time, data["v(qo)"], [near[0] + 50e-12])[0] > half
+            (taken if captured == rising else missed).append(change - near[0])
+        if not taken or not missed or max(taken) > min(missed):
+            raise FitError("retime run: no clean capture boundary for one direction of the data")
+        boundaries.append(0.5 * (max(taken) + min(missed)))
+    # the window spans the boundaries of rising and falling data
+    figures["flop_setup_ps"] = -1e12 * min(boundaries)
+    figures["flop_hold_ps"] = 1e12 * max(boundaries)
+    return figures
+
+
+def edge_delay(time, start, end, level, start_edge="rise", end_edge="rise", limit=PERIOD / 2):
+    """Median delay from each start crossing to the next end crossing within limit."""
+    first = lm.crossings(time, start, level, start_edge)
+    second = lm.crossings(time, end, level, end_edge)
+    delays = []
+    for at in first:
+        later = second[(second > at) & (second < at + limit)]
+        if later.size:
+            delays.append(later[0] - at)
+    if len(delays) < 3:
+        raise FitError("too few edges to measure a delay")
+    return float(np.median(delays))
+
+
+# receive divider and deserialiser
+
+DIVIDER_VECTORS = ["v(ckr)", "v(ck2)", "v(q0)"]
+
+
+def divider(env):
+    vdd = env["vdd"]
+    stop = 2.6e-9
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0] * 2
+    lines = [
+        "gait model fit receive divider and deserialiser",
+        includes(env),
+        "Vsupply vdd 0 {vdd}",
+        f"Vck ck_src 0 pulse(0 {vdd} 100p 12p 12p 50.5p 125p)",
+        "Rck ck_src ckr 50",
+        f"Vrst rst_src 0 pwl(0 {vdd} 300p {vdd} 320p 0)",
+        "Rrst rst_src rst 1k",
+        # data changes 30 ps after each rising edge of ckr, as retimed decisions do
+        f"Vd d_src 0 pwl({bit_pwl(bits, 100e-12 + 6e-12 + 30e-12, PERIOD, 10e-12, vdd)})",
+        "Rd d_src d 1k",
+        "Xdivide ckr rst ck4 ck4b ck2 ck2b vdd 0 rx_div",
+        "Xdeser_even d ck4 ck4b ck2 ck2b q0 q1 q2 q3 vdd 0 deser4",
+        *[f"Cload_{name} {name} 0 {{1f*cscale}}" for name in ["q0", "q1", "q2", "q3"]],
+        ".ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0",
+        *transient("2p", stop, "fit_divider.txt", DIVIDER_VECTORS, ceiling=None),
+    ]
+    run_ngspice(env, "divider", "\n".join(lines) + "\n", 10, "fit_done")
+    data = lm.read_wrdata(env["folder"] / "fit_divider.txt", DIVIDER_VECTORS)
+    time = data["time"]
+    keep = time > 0.8e-9
+    half = vdd / 2
+    return {
+        "divider_delay_ps": 1e12 * edge_delay(time[keep], data["v(ckr)"][keep], data["v(ck2)"][keep], half,
+                                              "fall", "rise", UI),
+        "deser_delay_ps": 1e12 * edge_delay(time[keep], data["v(ck2)"][keep], data["v(q0)"][keep], half,
+                                            "rise", "both", 4 * UI),
+    }
+
+
+# trim: trip point of every code, and vb's settling
+
+def trim_bits(value):
+    """Trim code (t5..t0) of a signed sweep value; 32 stands for t5 high with zero magnitude."""
+    if value == 32:
+        return 32
+    if value > 0:
+        return 32 + value
+    return -value
+
+
+def trim(env):
+    """Reference-gate shift at every trim code, one operating point each, the clock held low."""
+    sweep = list(range(-31, 33))
+    lines = [
+        "gait model fit slicer trim",
+        includes(env),
+        "Vsupply vdd 0 {vdd}",
+        "Vbias vb 0 {0.5*vdd}",
+        "Rreference vb ref 1k",
+        "Vclock ck 0 0",
+        *[f"Vt{bit} t{bit}_src 0 0" for bit in range(6)],
+        *[f"Rt{bit} t{bit}_src t{bit} 1k" for bit in range(6)],
+        "Xslicer vb ref ck t5 t4 t3 t2 t1 t0 q qb vdd 0 slicer",
+        # the set-reset latch has two operating points, so weak resistors pick one
+        "Rhold_q q 0 100k",
+        "Rhold_qb qb vdd 100k",
+        ".control",
+    ]
+    for value in sweep:
+        code = trim_bits(value)
+        lines += [f"alter vt{bit} dc = {env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)]
+        lines += ["op", f"echo trim_code {value}", "print v(xslicer.refgate)-v(ref)"]
+    lines += ["echo fit_done", ".endc", ".end"]
+    text = run_ngspice(env, "trim", "\n".join(lines) + "\n", 5, "fit_done")
+    return trip_table(*trim_printed(text, sweep))
+
+
+def trim_printed(text, sweep):
+    """The shift that each operating point printed after its code, in sweep order."""
+    found = re.findall(r"^trim_code (\S+)\s*\n(?:.*\n)*?\s*v\(xslicer\.refgate\)-v\(ref\)\s*=\s*(\S+)\s*$", text, re.M)
+    try:
+        codes = [int(code) for code, _ in found]
+        shifts = [float(number) for _, number in found]
+    except ValueError as error:
+        raise FitError(f"trim run: garbled output: {error}") from error
+    if codes != sweep:
+        raise FitError(f"trim run printed {len(codes)} operating points, not {len(sweep)}")
+    return np.array(sweep), np.array(shifts)
+
+
+def trip_table(sweep, shift):
+    """Trip point in mV of every trim code, from the shift in volts at each signed sweep value."""
+    sweep = np.rint(np.asarray(sweep)).astype(int)
+    if sorted(sweep.tolist()) != list(range(-31, 33)) or len(shift) != len(sweep):
+        raise FitError("trim sweep does not hold every code once")
+    shift = np.asarray(shift) * 1e3
+    table = np.full(TRIM_CODES, np.nan)
+    for value, millivolts in zip(sweep, shift):
+        table[trim_bits(int(value))] = millivolts
+    check_trip_table(table)
+    return {"trip_mv": table}
+
+
+def check_trip_table(table):
+    if np.any(~np.isfinite(table)):
+        raise FitError("trim table has gaps")
+    signed = np.concatenate([table[31:0:-1], table[32:64]])
+    if np.any(np.diff(signed) <= 0):
+        raise FitError("trim trip point does not rise with the signed code")
+
+
+VB_VECTORS = ["v(vb)", "v(in)"]
+
+
+def bias_settling(env, full_scale_shift_mv):
+    vdd = env["vdd"]
+    lines = [
+        "gait model fit vb settling after a trim change",
+        includes(env),
+        "Vsupply vdd 0 {vdd}",
+        "Vclock cklow 0 0",
+        "Xbias vb vdd 0 rx_bias",
+        "Xcouple pad in vb 0 rx_coupling",
+        *[f"Vtz{bit} tz{bit} 0 0" for bit in range(6)],
+        *[f"Vtrim{bit} tf{bit}_src 0 pwl(0 0 {VB_STEP_AT:.4e} 0 {VB_STEP_AT + 10e-12:.4e} {vdd})"
+          for bit in range(6)],
+        *[f"Rtrim{bit} tf{bit}_src tf{bit} 1k" for bit in range(6)],
+        "Xeven in vb cklow tf5 tf4 tf3 tf2 tf1 tf0 eq eqb vdd 0 slicer",
+        "Xodd in vb cklow tz5 tz4 tz3 tz2 tz1 tz0 oq oqb vdd 0 slicer",
+        ".nodeset v(eq)=0 v(eqb)={vdd} v(oq)=0 v(oqb)={vdd}",
+        *transient("0.1n", VB_STOP, "fit_vb.txt", VB_VECTORS, ceiling="0.5n"),
+    ]
+    # start from the operating point: the bias network must begin settled
+    lines = [line.replace(" uic", "") for line in lines]
+    run_ngspice(env, "vb", "\n".join(lines) + "\n", 10, "fit_done")
+    data = lm.read_wrdata(env["folder"] / "fit_vb.txt", VB_VECTORS)
+    return settling(data, full_scale_shift_mv)
+
+
+def settling(data, full_scale_shift_mv):
+    """Step of vb after a full-scale trim, its time constant, and the input's lag behind it.
+
+    For a first-order step of size A the area between the final value and the response
+    is A tau; the input follows vb through a second first-order section, so the area
+    between vb and the input is A times that section's time constant.
+    """
+    time = data["time"]
+    vb = data["v(vb)"]
+    inp = data["v(in)"]
+    before = time < VB_STEP_AT
+    after = time >= VB_STEP_AT
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 10:
+        raise FitError("vb run too short")
+    start = float(np.mean(vb[before]))
+    final = float(vb[-1])
+    step = final - start
+    if abs(step) < 1e-4:
+        raise FitError("vb did not move after the trim step")
+    t = time[after]
+    tau_vb = np.trapezoid(final - vb[after], t) / step
+    tau_input = np.trapezoid(vb[after] - inp[after], t) / step
+    if not (0 < tau_input < tau_vb < (t[-1] - t[0]) / 6):
+        raise FitError(f"vb settling not first order: {tau_vb:.3e} s, input {tau_input:.3e} s")
+    return {"vb_step_mv": step * 1e3, "vb_per_trip": step * 1e3 / full_scale_shift_mv,
+            "vb_tau_ns": tau_vb * 1e9, "input_tau_ns": tau_input * 1e9}
+
+
+# clock path: pad to slicer clock for the measured codes of both lines
+
+CLOCK_VECTORS = ["v(txpad_clk)", "v(rxpad_clk)", "v(xclkrx.in)", "v(vb)", "v(cke)", "v(cko)"]
+
+
+def code_sources(prefix, codes, vdd, start, hold, bits=CODE_BITS, resistance="100", edge=10e-12):
+    lines = []
+    for bit in range(bits):
+        node = f"{prefix}{bit}"
+        points = [(0.0, vdd if codes[0] >> bit & 1 else 0.0)]
+        for index, code in enumerate(codes):
+            level = vdd if (code >> bit) & 1 else 0.0
+            if level != points[-1][1]:
+                at = start + index * hold
+                points += [(at, points[-1][1]), (at + edge, level)]
+        lines.append(f"V{node} {node}_src 0 pwl({pwl(points)})")
+        lines.append(f"R{node} {node}_src {node} {resistance}")
+    return lines
+
+
+def clock_path(env):
+    vdd = env["vdd"]
+    codes = list(MEASURED_CODES)
+    stop = CODE_START + len(codes) * CODE_HOLD
+    lines = [
+        "gait model fit clock path",
+        includes(env, ["lane/tx_clock.sp", "lane/clock_rx.sp", "channel/channel.sp"]),
+        "Vtxc vdd_txc 0 {vdd}",
+        "Vrxc vdd_rxc 0 {vdd}",
+        "Vdl vdd_dl 0 {vdd}",
+        *clock_sources(vdd),
+        "Rck8c ck8_src ck8c 50",
+        "Rck8bc ck8b_src ck8bc 50",
+        "Xtxc ck8c ck8bc txpad_clk vdd_txc 0 tx_clock",
+        "Rna1 agg_a_clk 0 50",
+        "Rnb1 agg_b_clk 0 50",
+        "Xchc agg_a_clk txpad_clk agg_b_clk far_a_clk rxpad_clk far_b_clk 0 channel3",
+        "Rfa far_a_clk 0 50",
+        "Rfb far_b_clk 0 50",
+        "Xbias vb vdd_rxc 0 rx_bias",
+        "Xclkrx rxpad_clk vb ck ckb vdd_rxc 0 clock_rx",
+        *code_sources("ce", codes, vdd, CODE_START, CODE_HOLD),
+        *code_sources("co", codes, vdd, CODE_START, CODE_HOLD),
+        f"Xline_even ck {code_ports('ce')} cke vdd_dl 0 delay_line",
+        f"Xline_odd ckb {code_ports('co')} cko vdd_dl 0 delay_line",
+        *slicer_clock_load("load_even", "cke", "vdd_dl"),
+        *slicer_clock_load("load_odd", "cko", "vdd_dl"),
+        # the latches have no unique operating point, so the run starts from these levels
+        f".ic v(vb)={{vdd/2}} v(xclkrx.in)={{vdd/2}} v(rxpad_clk)={0.235 * vdd:.5f}",
+        *transient("1p", stop, "fit_clock.txt", CLOCK_VECTORS),
+    ]
+    run_ngspice(env, "clock", "\n".join(lines) + "\n", 20, "fit_done")
+    data = lm.read_wrdata(env["folder"] / "fit_clock.txt", CLOCK_VECTORS)
+    return analyse_clock(data, vdd, codes)
+
+
+def analyse_clock(data, vdd, codes):
+    time = data["time"]
+    keep = time > CODE_START
+    reference = data["v(xclkrx.in)"] - data["v(vb)"]
+    rise = lm.crossings(time, reference, 0.0, "rise")
+    fall = lm.crossings(time, reference, 0.0, "fall")
+    even = lm.crossings(time, data["v(cke)"], vdd / 2, "rise")
+    odd = lm.crossings(time, data["v(cko)"], vdd / 2, "rise")
+    measured = {"even": {}, "odd": {}}
+    for name, edges, references in (("even", even, rise), ("odd", odd, fall)):
+        raw = []
+        for index in range(len(codes)):
+            begin = CODE_START + index * CODE_HOLD + PERIOD / 2
+            last = edges[(edges > begin) & (edges <= CODE_START + (index + 1) * CODE_HOLD)]
+            if last.size < 2:
+                raise FitError(f"clock path: too few {name} edges while code {codes[index]} settled")
+            delays = []
+            for edge in last[-2:]:
+                before = references[references < edge]
+                if before.size == 0:
+                    raise FitError("clock path: no reference edge before a line edge")
+                delays.append(edge - before[-1])
+            # many bits change at once between the measured codes, so the last two edges must agree
+            if abs(wrap(delays[1] - delays[0], PERIOD)) > SETTLED:
+                raise FitError(f"clock path: {name} line not settled at code {codes[index]}")
+            raw.append(delays[1])
+        measured[name] = unwrap_codes(codes, raw)
+    steady = rise[rise > CODE_START]
+    falls = [fall[(fall > at) & (fall < at + PERIOD)] for at in steady]
+    high = [f[0] - at for f, at in zip(falls, steady) if f.size]
+    if len(high) < 8:
+        raise FitError("clock path: too few reference periods")
+    pad = data["v(rxpad_clk)"][keep]
+    tx_edges = lm.crossings(time, data["v(txpad_clk)"],
+                            0.5 * (data["v(txpad_clk)"].max() + data["v(txpad_clk)"].min()))
+    figures = {
+        "reference_phase": circular_mean(steady, PERIOD),
+        "clock_fall_ps": 1e12 * float(np.median(high)),
+        "clock_period_ps": 1e12 * float(np.median(np.diff(steady))),
+        "mean_pad_v": float(np.trapezoid(pad, time[keep]) / (time[keep][-1] - time[keep][0])),
+        "pad_level_v": 0.5 * float(pad.max() + pad.min()),
+        "vb_v": float(np.mean(data["v(vb)"][keep])),
+        "tx_phase_ps": 1e12 * float(np.angle(np.mean(np.exp(2j * np.pi * tx_edges / UI))) % (2 * np.pi)
+                                    * UI / (2 * np.pi)),
+    }
+    for name in ("even", "odd"):
+        table, residual = build_table(measured[name])
+        figures[f"delay_{name}_ps"] = table * 1e12
+        figures[f"table_residual_{name}_ps"] = residual * 1e12
+        figures[f"measured_{name}_ps"] = {code: value * 1e12 for code, value in measured[name].items()}
+    return figures
+
+
+def unwrap_codes(codes, raw):
+    """Delays of the measured codes, modulo the clock period, placed at or above code 0's.
+
+    A line's delay grows with its code by less than a period, so each code lies a little
+    below to most of a period above code 0.
+    """
+    if len(codes) != len(raw) or codes[0] != 0:
+        raise FitError("clock path needs code 0 first and one delay a code")
+    base = raw[0] % PERIOD
+    slack = 0.1 * PERIOD
+    return {code: base + (value - base + slack) % PERIOD - slack for code, value in zip(codes, raw)}
+
+
+def build_table(measured, tolerance=TABLE_TOLERANCE):
+    """Delay of every code from bit weights, with the top bits' interaction with the bits below.
+
+    The low bits add their own weights, checked on the codes below their carries. A top bit k adds
+    its weight plus an interaction that grows with the code r of the bits below it: zero at r = 0,
+    read at the measured codes 2^k + r, straight between them. The table must rise with the code
+    and keep its steps within the specification's step limit.
+    """
+    needed = [0] + [1 << bit for bit in range(CODE_BITS)] + list(CHECK_CODES)
+    needed += [(1 << bit) + knot for bit, knots in KNOTS.items() for knot in knots]
+    missing = sorted(set(code for code in needed if code not in measured))
+    if missing:
+        raise FitError(f"no measured delay for codes {missing}")
+    base = measured[0]
+    table = np.array([base])
+    for bit in range(CODE_BITS):
+        top = 1 << bit
+        lower = np.arange(top)
+        extra = np.zeros(top)
+        if bit in KNOTS:
+            knots = np.array((0,) + KNOTS[bit])
+            values = [0.0] + [measured[top + knot] - measured[top] - (table[knot] - base) for knot in KNOTS[bit]]
+            extra = np.interp(lower, knots, values)
+        elif bit >= ADDITIVE_BITS:
+            raise FitError(f"bit {bit} has no interaction knots")
+        table = np.concatenate([table, table[lower] + measured[top] - base + extra])
+    residual = max(abs(table[code] - measured[code]) for code in CHECK_CODES)
+    if residual > tolerance:
+        raise FitError(f"bit weights miss a measured code by {residual * 1e12:.2f} ps")
+    steps = np.diff(table)
+    if steps.min() <= 0 or steps.max() > 3e-12:
+        raise FitError(f"table steps from {steps.min() * 1e12:.2f} to {steps.max() * 1e12:.2f} ps")
+    return table, residual
+
+
+# pulse response of driver, channel and coupling, and its launch from the clock pad
+
+PULSE_VECTORS = ["v(in)", "v(vb)"]
+
+
+def pulse_bits(count):
+    """Line bits with isolated ones, even and odd in turn."""
+    stream = np.zeros(count, dtype=int)
+    for start in range(PULSE_FIRST, count, PULSE_REPEAT):
+        stream[start] = 1
+        if start + PULSE_AFTER_EVEN < count:
+            stream[start + PULSE_AFTER_EVEN] = 1
+    return stream
+
+
+def pulse(env):
+    """The last multiplexer and the driver of the transmit lane into the channel and coupling network.
+
+    The serialiser's earlier stages only present bits to the last multiplexer, which samples both
+    inputs on the rising clock edge, so their sources change half a UI after each edge. The first
+    divider stays on the clock as its load.
+    """
+    vdd = env["vdd"]
+    edges = int(PULSE_STOP / PERIOD) + 2
+    stream = pulse_bits(2 * edges)
+    first_edge = CLOCK_START + 5e-12
+    lines = [
+        "gait model fit pulse response",
+        includes(env, ["channel/channel.sp"]),
+        "Vtx vdd_tx 0 {vdd}",
+        "Vrx vdd_rx 0 {vdd}",
+        *clock_sources(vdd),
+        "Rck8 ck8_src ck8 50",
+        "Rck8b ck8b_src ck8b 50",
+        f"Vrst rst_src 0 pwl(0 {vdd} 0 {vdd} 20p 0)",
+        "Rrst rst_src rst 1k",
+        f"Veven even_src 0 pwl({bit_pwl(stream[0::2], first_edge - PERIOD + UI / 2, PERIOD, 15e-12, vdd)})",
+        f"Vodd odd_src 0 pwl({bit_pwl(stream[1::2], first_edge - PERIOD + UI / 2, PERIOD, 15e-12, vdd)})",
+        "Reven even_src even 200",
+        "Rodd odd_src odd 200",
+        "Xdivide ck8 ck8b rst ck4 ck4b vdd_tx 0 tx_div2",
+        "Xmux8 even odd ck8 ck8b serial vdd_tx 0 tx_mux2",
+        "Xdriver serial txpad vdd_tx 0 tx_driver",
+        # neighbours quiet, each held at its low level through 50 ohm
+        *[f"Rquiet_{side} agg_{side} 0 50" for side in "ab"],
+        "Xchd agg_a txpad agg_b far_a rxpad far_b 0 channel3",
+        *[f"Rfar_{side} far_{side} 0 50" for side in "ab"],
+        "Xbias vb vdd_rx 0 rx_bias",
+        "Xcouple rxpad in vb 0 rx_coupling",
+        # slicers load the input with their clocks held low, so no kickback enters the pulse
+        "Vcklow cklow 0 0",
+        *[f"Vtz{bit} tz{bit} 0 0" for bit in range(6)],
+        quiet_slicer("load_even", "in", "vdd_rx"),
+        quiet_slicer("load_odd", "in", "vdd_rx"),
+        f".ic v(vb)={{vdd/2}} v(in)={{vdd/2}} v(rxpad)={0.5 * vdd * stream.mean():.5f}",
+        *transient("1p", PULSE_STOP, "fit_pulse.txt", PULSE_VECTORS),
+    ]
+    run_ngspice(env, "pulse", "\n".join(lines) + "\n", 20, "fit_done")
+    data = lm.read_wrdata(env["folder"] / "fit_pulse.txt", PULSE_VECTORS)
+    return analyse_pulse(data)
+
+
+def analyse_pulse(data):
+    """Pulse shape and the absolute launch times of its even and odd copies."""
+    time = data["time"]
+    signal = data["v(in)"] - data["v(vb)"]
+    peaks = find_pulses(time, signal)
+    gaps = np.diff(peaks) / UI
+    even_after = PULSE_AFTER_EVEN
+    odd_after = PULSE_REPEAT - PULSE_AFTER_EVEN
+    kinds = []
+    for index in range(len(peaks)):
+        gap_next = gaps[index] if index < len(gaps) else None
+        gap_previous = gaps[index - 1] if index > 0 else None
+        if (gap_next is not None and abs(gap_next - even_after) < 1) or (
+                gap_previous is not None and abs(gap_previous - odd_after) < 1):
+            kinds.append("even")
+        elif (gap_next is not None and abs(gap_next - odd_after) < 1) or (
+                gap_previous is not None and abs(gap_previous - even_after) < 1):
+            kinds.append("odd")
+        else:
+            raise FitError(f"pulse run: isolated ones {gaps} UI apart, not {even_after} and {odd_after}")
+    shapes = {"even": [], "odd": []}
+    launches = {"even": [], "odd": []}
+    for index, (peak, kind) in enumerate(zip(peaks, kinds)):
+        if index + 1 >= len(peaks) or peak - 4 * UI < time[0] + 0.5e-9:
+            continue
+        shape, launch = one_pulse(time, signal, peak, peaks[index + 1])
+        shapes[kind].append(shape)
+        launches[kind].append(launch)
+    if not shapes["even"] or not shapes["odd"]:
+        raise FitError("pulse run: no whole even and odd pulse")
+    shape = np.mean(shapes["even"], axis=0)
+    odd_shape = np.mean(shapes["odd"], axis=0)
+    return {
+        "pulse_mv": shape * 1e3,
+        "pulse_start_ps": -PULSE_BEFORE * 1e12,
+        "pulse_step_ps": PULSE_STEP * 1e12,
+        "launches_even": np.array(launches["even"]),
+        "launches_odd": np.array(launches["odd"]),
+        "pulse_peak_mv": float(shape.max() * 1e3),
+        "pulse_odd_difference_mv": float(np.max(np.abs(odd_shape - shape)) * 1e3),
+        "pulse_tail_mv": float(shape[-1] * 1e3),
+    }
+
+
+def launch_offsets(launches_even, launches_odd, reference_phase):
+    """Launch of even and odd bits after the clock reference's rising crossing, modulo the period.
+
+    The odd launch is kept about one UI after the even one.
+    """
+    even = circular_mean(np.asarray(launches_even) - reference_phase, PERIOD)
+    odd = circular_mean(np.asarray(launches_odd) - reference_phase, PERIOD)
+    odd = even + UI + wrap(odd - even - UI, PERIOD)
+    return {"launch_even_ps": even * 1e12, "launch_odd_ps": odd * 1e12}
+
+
+def wrap(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def circular_mean(values, period):
+    return float(np.angle(np.mean(np.exp(2j * np.pi * np.asarray(values) / period))) % (2 * np.pi)
+                 * period / (2 * np.pi))
+
+
+def find_pulses(time, signal):
+    """Peak times of the isolated ones, each the highest point above half the largest peak."""
+    settled = time > 0.5e-9
+    level = 0.5 * signal[settled].max()
+    above = settled & (signal > level)
+    starts = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    ends = np.nonzero(~above[1:] & above[:-1])[0] + 1
+    peaks = []
+    for start in starts:
+        after = ends[ends > start]
+        stop = after[0] if after.size else time.size
+        peaks.append(time[start + int(np.argmax(signal[start:stop]))])
+    if len(peaks) < 3:
+        raise FitError(f"pulse run: {len(peaks)} pulses found")
+    return np.array(peaks)
+
+
+def one_pulse(time, signal, peak, following):
+    """Pulse on a baseline drawn between the quiet stretches before it and before the next one.
+
+    Its time axis starts at the leading crossing of half its height.
+    """
+    def quiet(at):
+        window = (time > at - 4 * UI) & (time < at - 1.5 * UI)
+        if np.count_nonzero(window) < 5:
+            raise FitError("pulse run: no quiet stretch before a pulse")
+        return float(np.mean(time[window])), float(np.mean(signal[window]))
+
+    (t0, v0), (t1, v1) = quiet(peak), quiet(following)
+    grid = np.arange(peak - 2 * UI, peak + PULSE_AFTER, PULSE_STEP / 4)
+    values = np.interp(grid, time, signal) - (v0 + (v1 - v0) * (grid - t0) / (t1 - t0))
+    height = values.max()
+    rising = np.nonzero((values[:-1] < height / 2) & (values[1:] >= height / 2))[0]
+    first = rising[rising < np.argmax(values)]
+    if first.size == 0:
+        raise FitError("pulse run: no leading edge")
+    k = first[-1]
+    launch = grid[k] + (height / 2 - values[k]) / (values[k + 1] - values[k]) * (grid[k + 1] - grid[k])
+    axis = np.arange(-PULSE_BEFORE, PULSE_AFTER + PULSE_STEP / 2, PULSE_STEP)
+    if launch + axis[-1] > following - 2 * UI:
+        raise FitError("pulse run: the next pulse starts inside this one's window")
+    return np.interp(launch + axis, grid, values), launch
+
+
+# parameter file
+
+SCALARS = [
+    "clock_period_ps", "clock_fall_ps", "launch_even_ps", "launch_odd_ps", "pulse_start_ps", "pulse_step_ps",
+    "aperture_ps", "slicer_cq_large_ps", "slicer_cq_small_ps", "slicer_cq_large_mv", "slicer_cq_small_mv",
+    "replica_delay_ps", "flop_setup_ps", "flop_hold_ps", "flop_cq_ps", "divider_delay_ps", "deser_delay_ps",
+    "coupling_tau_ns", "vb_per_trip", "vb_tau_ns", "input_tau_ns",
+]
+TABLES = ["pulse_mv", "delay_even_ps", "delay_odd_ps", "trip_mv"]
+FIGURES = ["vb_v", "mean_pad_v", "pad_level_v", "tx_phase_ps", "vb_step_mv", "pulse_peak_mv", "pulse_tail_mv",
+           "pulse_odd_difference_mv", "table_residual_even_ps", "table_residual_odd_ps"]
+
+
+def write_params(path, corner, values, origin):
+    lines = [f"# generated by model/fit.py at corner {corner}, {origin}"]
+    for name in SCALARS + FIGURES:
+        if name not in values:
+            raise FitError(f"fit has no {name}")
+        lines.append(f"{name} {values[name]:.6g}")
+    for name in TABLES:
+        table = np.asarray(values[name], dtype=float)
+        if table.size == 0 or np.any(~np.isfinite(table)):
+            raise FitError(f"table {name} empty or not finite")
+        lines.append(f"{name}_count {table.size}")
+        lines += [f"{name} {index} {value:.6g}" for index, value in enumerate(table)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_params(path):
+    """Scalars as floats and tables as arrays, from a parameter file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"{path}: {error}") from error
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# generated by model/fit.py at corner"):
+        raise FitError(f"{path}: not a parameter file of model/fit.py")
+    scalars, entries = {}, {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            if len(fields) == 2:
+                scalars[fields[0]] = float(fields[1])
+            elif len(fields) == 3:
+                entries.setdefault(fields[0], {})[int(fields[1])] = float(fields[2])
+            else:
+                raise ValueError("wrong number of fields")
+        except ValueError as error:
+            raise FitError(f"{path}:{number}: {error}: {line!r}") from error
+    for name in SCALARS + FIGURES:
+        if name not in scalars:
+            raise FitError(f"{path}: no {name}")
+    params = dict(scalars)
+    for name in TABLES:
+        count = int(scalars.get(f"{name}_count", -1))
+        found = entries.get(name, {})
+        if count <= 0 or sorted(found) != list(range(count)):
+            raise FitError(f"{path}: table {name} incomplete")
+        params[name] = np.array([found[index] for index in range(count)])
+    return params
+
+
+def lane_figures(params):
+    """The figures the lane deck takes from a fit, in seconds and volts."""
+    return {
+        "aperture": params["aperture_ps"] * 1e-12,
+        "even": params["delay_even_ps"] * 1e-12,
+        "odd": params["delay_odd_ps"] * 1e-12,
+        "launch_even": params["launch_even_ps"] * 1e-12,
+        "launch_odd": params["launch_odd_ps"] * 1e-12,
+        "clock_fall": params["clock_fall_ps"] * 1e-12,
+        "mean_pad": params["mean_pad_v"],
+        "pad_level": params["pad_level_v"],
+        "bias": params["vb_v"],
+        "tx_phase": params["tx_phase_ps"] * 1e-12,
+    }
+
+
+# the fit
+
+def fit(env, jobs=2, origin="with the SIGNOFF_ environment of the run"):
+    """Runs every block simulation at the corner and writes params_CORNER.txt into the run folder."""
+    steps = [aperture, slicer_timing, retime, divider, trim, clock_path, pulse]
+    order = [clock_path, pulse, aperture, retime, slicer_timing, divider, trim]
+    values = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {step: pool.submit(step, env) for step in order}
+        for step in steps:
+            values.update(futures[step].result())
+    values.update(launch_offsets(values["launches_even"], values["launches_odd"], values["reference_phase"]))
+    values.update(bias_settling(env, values["trip_mv"][63] - values["trip_mv"][0]))
+    values["coupling_tau_ns"] = 40e3 * env["rscale"] * 200e-15 * env["cscale"] * 1e9
+    return write_params(env["folder"] / f"params_{env['corner']}.txt", env["corner"], values, origin)
+
+
+def main(argv):
+    origin = argv[1] if len(argv) > 1 else "with the SIGNOFF_ environment of the run"
+    try:
+        env = environment()
+        path = fit(env, origin=origin)
+        params = read_params(path)
+    except (FitError, lm.MeasureError, OSError) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
+    print(f"# parameters: {path}")
+    for name, value in CPU_SECONDS.items():
+        print(f"# cpu_seconds_{name}: {value:.1f}")
+    print(f"# cpu_seconds_total: {sum(CPU_SECONDS.values()):.1f}")
+    for name in SCALARS + FIGURES:
+        print(f"{name} = {params[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,96 @@
+`timescale 1ps/1fs
+
+// StrongARM slicer: samples the input an aperture after its clock crossing
+//   q = (v + lag - trip[trim] - offset > 0), settled tcq after the clock crossing
+//   tcq = tcq_large + tau_r ln(v_large / |margin|), never below tcq_large
+module gait_model_slicer #(
+  parameter PARAMS = ""
+) (
+  input  logic       ck,
+  input  logic [5:0] trim,
+  input  real        v,
+  input  real        lag,
+  input  real        offset_mv,
+  output logic       sample,
+  output logic       q
+);
+
+  import gait_model_file::*;
+
+  real trip [0:63];
+  int trip_count = 0;
+  real aperture = -1.0;
+  real cq_large = -1.0;
+  real cq_small = -1.0;
+  real v_large = -1.0;
+  real v_small = -1.0;
+  real tau_regeneration;
+
+  initial begin : load
+    int handle, count, index;
+    string line, name;
+    real value, first, second;
+    handle = open(path(PARAMS));
+    while ($fgets(line, handle)) begin
+      if (line.len() == 0 || line[0] == "#")
+        continue;
+      // a scalar line ends early, which simulators count differently, so it is read again
+      count = $sscanf(line, "%s %f %f", name, first, second);
+      if (count != 3)
+        count = $sscanf(line, "%s %f", name, first);
+      assert (count == 2 || count == 3) else $fatal(1, "parameter file: unreadable line '%s'", line);
+      index = int'(first);
+      value = count == 3 ? second : first;
+      if (name == "trip_mv") begin
+          assert (index >= 0 && index < 64) else $fatal(1, "trip index %0d", index);
+          trip[index] = value;
+          trip_count++;
+        end
+      else if (name == "aperture_ps")
+        aperture = value;
+      else if (name == "slicer_cq_large_ps")
+        cq_large = value;
+      else if (name == "slicer_cq_small_ps")
+        cq_small = value;
+      else if (name == "slicer_cq_large_mv")
+        v_large = value;
+      else if (name == "slicer_cq_small_mv")
+        v_small = value;
+    end
+    $fclose(handle);
+    assert (trip_count == 64) else $fatal(1, "trip table has %0d codes", trip_count);
+    assert (aperture > 0.0 && aperture < cq_large) else $fatal(1, "aperture %f ps, clock to q %f ps", aperture, cq_large);
+    assert (cq_small >= cq_large && v_large > v_small && v_small > 0.0) else $fatal(1, "slicer clock to q figures");
+    for (int i = 1; i < 32; i++)
+      assert (trip[32 + i] > trip[32 + i - 1] && trip[i] < trip[i - 1]) else $fatal(1, "trim not monotonic at %0d", i);
+    tau_regeneration = (cq_small - cq_large) / $ln(v_large / v_small);
+    sample = 1'b0;
+    q = 1'b0;
+  end
+
+  function automatic real clock_to_q(input real margin);
+    real size;
+    size = margin < 0.0 ? -margin : margin;
+    if (size >= v_large)
+      return cq_large;
+    if (size < 1.0e-3)
+      size = 1.0e-3;
+    return cq_large + tau_regeneration * $ln(v_large / size);
+  endfunction
+
+  // the channel answers the sampling strobe at once; the input is read once the strobe has settled
+  always @(posedge ck) begin : decide
+    real margin, tcq;
+    assert (!$isunknown(trim)) else $error("trim unknown");
+    #(aperture);
+    sample = 1'b1;
+    #(cq_large - aperture);
+    margin = v + lag - trip[trim] - offset_mv;
+    tcq = clock_to_q(margin);
+    sample = 1'b0;
+    if (tcq > cq_large)
+      #(tcq - cq_large);
+    q = margin > 0.0;
+  end
+
+endmodule

@@ -1,0 +1,454 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+
+UI = fit.UI
+PERIOD = fit.PERIOD
+
+
+# parsers
+
+def test_printed_takes_the_last_value():
+    text = "aperture_ps = 3.1\nnoise\naperture_ps = 3.54\naperture_rising_ps = 9\n"
+    assert fit.printed(text, "aperture_ps") == 3.54
+
+
+def test_printed_fails_on_a_missing_or_garbled_figure():
+    with pytest.raises(fit.FitError):
+        fit.printed("aperture_rising_ps = 3.4\n", "aperture_ps")
+    with pytest.raises(fit.FitError):
+        fit.printed("aperture_ps = 3.4.5\n", "aperture_ps")
+
+
+def test_log_check_fails_on_an_aborted_or_unfinished_run():
+    fit.check_log("deck", "fit_done\n", 0, "fit_done")
+    for text, code in (("fit_done\n", 1), ("Timestep too small\nfit_done\n", 0), ("doAnalyses: aborted\n", 0),
+                       ("no marker\n", 0)):
+        with pytest.raises(fit.FitError):
+            fit.check_log("deck", text, code, "fit_done")
+
+
+def test_environment_needs_every_figure_of_the_corner(tmp_path):
+    full = {"SIGNOFF_HEADER": str(tmp_path / "h.sp"), "SIGNOFF_NETLIST": str(tmp_path / "n.sp"),
+            "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "0.7", "SIGNOFF_CSCALE": "1",
+            "SIGNOFF_RSCALE": "1", "SIGNOFF_CLKWIRE": "2", "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    for name in ("h.sp", "n.sp"):
+        (tmp_path / name).write_text("* empty\n")
+    if not (Path(full["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi").exists():
+        pytest.skip("no device model on this machine")
+    assert fit.environment(full)["clkwire"] == 2.0
+    for name in ("SIGNOFF_RSCALE", "SIGNOFF_NETLIST"):
+        partial = dict(full)
+        del partial[name]
+        with pytest.raises(fit.FitError):
+            fit.environment(partial)
+    with pytest.raises(fit.FitError):
+        fit.environment(dict(full, SIGNOFF_VDD="0.7V"))
+
+
+# delay table
+
+def weights_table(base, weights, interaction=0.0):
+    """Bit weights, and for bit 5 an interaction in proportion to the code of the bits below it."""
+    codes = np.arange(128)
+    table = base + sum(((codes >> bit) & 1) * weight for bit, weight in enumerate(weights))
+    return table + interaction * ((codes >> 5) & 1) * (codes & 31) / 31
+
+
+def measured_codes(table):
+    return {code: table[code] for code in fit.MEASURED_CODES}
+
+
+def test_table_is_built_from_bit_weights_and_top_bit_interactions():
+    weights = [0.6e-12 * 2 ** bit for bit in range(7)]
+    exact = weights_table(130e-12, weights, interaction=-2.2e-12)
+    table, residual = fit.build_table(measured_codes(exact))
+    assert table == pytest.approx(exact, abs=1e-16)
+    assert residual < 1e-16
+    assert table[63] - table[32] == pytest.approx(0.6e-12 * 31 - 2.2e-12)
+    assert table[48] - table[47] == pytest.approx(0.6e-12 - 2.2e-12 / 31)
+
+
+def test_table_fails_when_a_carry_code_disagrees_with_the_bit_weights():
+    weights = [0.6e-12 * 2 ** bit for bit in range(7)]
+    measured = measured_codes(weights_table(130e-12, weights))
+    measured[7] += 2e-12
+    with pytest.raises(fit.FitError):
+        fit.build_table(measured)
+
+
+def test_table_fails_when_it_would_not_rise_with_the_code():
+    weights = [0.6e-12 * 2 ** bit for bit in range(7)]
+    measured = measured_codes(weights_table(130e-12, weights))
+    measured[95] -= 25e-12
+    with pytest.raises(fit.FitError):
+        fit.build_table(measured)
+
+
+def test_table_fails_without_a_single_bit_or_knot_code():
+    for absent in (16, 47):
+        measured = {code: 1e-12 * code for code in fit.MEASURED_CODES if code != absent}
+        with pytest.raises(fit.FitError):
+            fit.build_table(measured)
+
+
+def test_unwrap_places_codes_above_code_zero_across_the_period():
+    raw = [120e-12, 121e-12, 3e-12, 119e-12]
+    placed = fit.unwrap_codes([0, 1, 64, 127], raw)
+    assert placed[0] == pytest.approx(120e-12)
+    assert placed[64] == pytest.approx(128e-12)
+    # slightly below code 0 stays below rather than a period above
+    assert placed[127] == pytest.approx(119e-12)
+
+
+# trim
+
+def trim_sweep(step_mv, order=1):
+    sweep = np.arange(-31, 33)[::order]
+    signed = np.where(sweep == 32, 0.0, sweep)
+    return sweep, step_mv * 1e-3 * signed
+
+
+def test_trip_table_indexes_sign_and_magnitude_in_either_sweep_order():
+    for order in (1, -1):
+        table = fit.trip_table(*trim_sweep(2.4, order))["trip_mv"]
+        assert table[0] == pytest.approx(0.0)
+        assert table[1] == pytest.approx(-2.4)
+        assert table[31] == pytest.approx(-74.4)
+        assert table[33] == pytest.approx(2.4)
+        assert table[63] == pytest.approx(74.4)
+
+
+def test_trip_table_fails_on_a_missing_code_or_a_wrong_sign():
+    sweep, shift = trim_sweep(2.4)
+    with pytest.raises(fit.FitError):
+        fit.trip_table(sweep[:-1], shift[:-1])
+    with pytest.raises(fit.FitError):
+        fit.trip_table(*trim_sweep(-2.4))
+
+
+# vb settling
+
+def cascade(step, tau_vb, tau_input):
+    time = np.concatenate([np.linspace(0, fit.VB_STEP_AT, 20, endpoint=False),
+                           fit.VB_STEP_AT + np.linspace(0, fit.VB_STOP - fit.VB_STEP_AT, 40000)])
+    t = np.clip(time - fit.VB_STEP_AT, 0, None)
+    vb = 0.35 + step * (1 - np.exp(-t / tau_vb))
+    lag = -step * tau_input / (tau_vb - tau_input) * (np.exp(-t / tau_vb) - np.exp(-t / tau_input))
+    return {"time": time, "v(vb)": vb, "v(in)": vb + lag}
+
+
+def test_settling_recovers_both_time_constants_and_the_step():
+    figures = fit.settling(cascade(26e-3, 37e-9, 8e-9), 74.0)
+    assert figures["vb_step_mv"] == pytest.approx(26.0, rel=0.01)
+    assert figures["vb_tau_ns"] == pytest.approx(37.0, rel=0.02)
+    assert figures["input_tau_ns"] == pytest.approx(8.0, rel=0.02)
+    assert figures["vb_per_trip"] == pytest.approx(26.0 / 74.0, rel=0.01)
+
+
+def test_settling_fails_when_vb_does_not_move_or_the_input_leads():
+    with pytest.raises(fit.FitError):
+        fit.settling(cascade(0.0, 37e-9, 8e-9), 74.0)
+    swapped = cascade(26e-3, 37e-9, 8e-9)
+    swapped["v(in)"], swapped["v(vb)"] = swapped["v(vb)"], swapped["v(in)"]
+    with pytest.raises(fit.FitError):
+        fit.settling(swapped, 74.0)
+
+
+# pulse
+
+def pulse_signal(launches, height=0.25, width=20e-12, baseline=-0.04, drift=2e-3):
+    time = np.arange(0.0, 6e-9, 0.5e-12)
+    # the baseline drifts by drift volts a nanosecond, as the coupling capacitor's charge does
+    signal = baseline + drift * time / 1e-9
+    for launch in launches:
+        # a raised cosine of the given width whose leading half-height crossing sits at launch
+        centre = launch + width / 2
+        shape = np.where(np.abs(time - centre) < width, 0.5 * (1 + np.cos(np.pi * (time - centre) / width)), 0)
+        signal = signal + height * shape
+    return {"time": time, "v(in)": signal, "v(vb)": np.zeros_like(time)}
+
+
+def test_pulse_shape_and_launches_from_isolated_ones():
+    first = 1.5e-9 + 7e-12
+    gap_even = 17 * UI
+    gap_odd = 15 * UI
+    launches = [first, first + gap_even, first + gap_even + gap_odd, first + 2 * gap_even + gap_odd]
+    figures = fit.analyse_pulse(pulse_signal(launches))
+    assert figures["launches_even"] == pytest.approx([launches[0], launches[2]], abs=0.2e-12)
+    assert figures["launches_odd"] == pytest.approx([launches[1]], abs=0.2e-12)
+    shape = figures["pulse_mv"]
+    axis = figures["pulse_start_ps"] + figures["pulse_step_ps"] * np.arange(shape.size)
+    assert shape.max() == pytest.approx(250.0, rel=0.01)
+    assert axis[np.argmax(shape)] == pytest.approx(10.0, abs=1.0)
+    assert abs(shape[0]) < 1.0 and abs(shape[-1]) < 1.0
+
+
+def test_pulse_fails_when_the_ones_are_not_where_the_pattern_puts_them():
+    first = 1.5e-9
+    with pytest.raises(fit.FitError):
+        fit.analyse_pulse(pulse_signal([first, first + 10 * UI, first + 30 * UI, first + 50 * UI]))
+    with pytest.raises(fit.FitError):
+        fit.analyse_pulse(pulse_signal([first]))
+
+
+def test_launch_offsets_wrap_on_the_clock_period():
+    offsets = fit.launch_offsets([1000e-12 + 120e-12], [1000e-12 + 120e-12 + UI + 1e-12], 1000e-12)
+    assert offsets["launch_even_ps"] == pytest.approx(120.0)
+    assert offsets["launch_odd_ps"] == pytest.approx(183.5)
+    late = fit.launch_offsets([1000e-12 + 5e-12], [1000e-12 + 5e-12 + UI - 2e-12], 1000e-12 - 3 * PERIOD)
+    assert late["launch_even_ps"] == pytest.approx(5.0)
+    assert late["launch_odd_ps"] == pytest.approx(65.5)
+
+
+def test_edge_delay_reads_the_right_edges():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    start = (np.sin(2 * np.pi * time / PERIOD) > 0).astype(float)
+    later = (np.sin(2 * np.pi * (time - 17e-12) / PERIOD) > 0).astype(float)
+    assert fit.edge_delay(time, start, later, 0.5) == pytest.approx(17e-12, abs=0.6e-12)
+    falling = fit.edge_delay(time, start, later, 0.5, "fall", "rise", PERIOD)
+    assert falling == pytest.approx(UI + 17e-12, abs=0.6e-12)
+
+
+# parameter file
+
+def synthetic_values():
+    values = {name: 1.0 for name in fit.SCALARS + fit.FIGURES}
+    values.update(
+        clock_period_ps=125.0, clock_fall_ps=62.0, launch_even_ps=20.0, launch_odd_ps=82.0,
+        pulse_start_ps=-62.5, pulse_step_ps=1.0, aperture_ps=3.5, slicer_cq_large_ps=13.6,
+        slicer_cq_small_ps=18.9, slicer_cq_large_mv=250.0, slicer_cq_small_mv=17.0, replica_delay_ps=16.7,
+        flop_setup_ps=0.2, flop_hold_ps=6.7, flop_cq_ps=24.0, divider_delay_ps=13.2, deser_delay_ps=37.0,
+        coupling_tau_ns=8.0, vb_per_trip=0.35, vb_tau_ns=37.0, input_tau_ns=8.0)
+    axis = np.arange(-62.5, 750.0, 1.0)
+    values["pulse_mv"] = 200.0 * np.exp(-0.5 * ((axis - 40.0) / 25.0) ** 2)
+    codes = np.arange(128)
+    # even and odd steps differ, so a swapped table shows
+    values["delay_even_ps"] = 181.5 + 0.65 * (codes - 64)
+    values["delay_odd_ps"] = 182.0 + 0.8 * (codes - 64)
+    signed = np.array([-code if code < 32 else code - 32 for code in range(64)], dtype=float)
+    values["trip_mv"] = 2.4 * signed + 0.3 * (signed > 0) - 0.2 * (signed < 0)
+    return values
+
+
+def test_parameter_file_round_trip(tmp_path):
+    values = synthetic_values()
+    path = fit.write_params(tmp_path / "p.txt", "typical", values, "by a test")
+    assert path.read_text().splitlines()[0].startswith("# generated by model/fit.py at corner typical")
+    params = fit.read_params(path)
+    assert params["aperture_ps"] == 3.5
+    assert params["delay_odd_ps"][127] == pytest.approx(182.0 + 0.8 * 63)
+    assert params["pulse_mv"].size == values["pulse_mv"].size
+    figures = fit.lane_figures(params)
+    assert figures["aperture"] == pytest.approx(3.5e-12)
+    assert figures["even"][64] == pytest.approx(181.5e-12)
+
+
+def test_parameter_file_fails_garbled_incomplete_or_foreign(tmp_path):
+    good = fit.write_params(tmp_path / "p.txt", "typical", synthetic_values(), "by a test").read_text()
+    cases = {
+        "garbled": good.replace("aperture_ps 3.5", "aperture_ps three"),
+        "missing": "\n".join(line for line in good.splitlines() if not line.startswith("flop_hold_ps")),
+        "short table": "\n".join(line for line in good.splitlines() if line != "trip_mv 40 19.5"),
+        "foreign": good.replace("# generated by model/fit.py", "# written by hand"),
+    }
+    assert "trip_mv 40 19.5" in good
+    for name, text in cases.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text(text)
+        with pytest.raises(fit.FitError):
+            fit.read_params(path)
+    with pytest.raises(fit.FitError):
+        fit.read_params(tmp_path / "absent.txt")
+    values = synthetic_values()
+    values["trip_mv"][3] = math.nan
+    with pytest.raises(fit.FitError):
+        fit.write_params(tmp_path / "nan.txt", "typical", values, "by a test")
+
+
+# the SV model in both simulators
+
+MODEL = [ROOT / "model/gait_model_file.sv"] + sorted(
+    path for path in (ROOT / "model").glob("gait_model_*.sv") if path.name != "gait_model_file.sv")
+BENCHES = {"lane": ROOT / "tb/gait_model_tb.sv", "parts": ROOT / "tb/gait_model_parts_tb.sv"}
+TOPS = {"lane": "gait_model_tb", "parts": "gait_model_parts_tb"}
+
+
+@pytest.fixture(scope="module")
+def params(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    values = synthetic_values()
+    path = fit.write_params(folder / "params.txt", "synthetic", values, "by tests/test_model.py")
+    return path, fit.read_params(path)
+
+
+@pytest.fixture(scope="module", params=["icarus", "verilator"])
+def simulator(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(request.param)
+    tool = "iverilog" if request.param == "icarus" else "verilator"
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not installed")
+    builds = {}
+    for name, bench in BENCHES.items():
+        files = [str(path) for path in MODEL] + [str(bench)]
+        if request.param == "icarus":
+            output = folder / f"{name}.vvp"
+            command = ["iverilog", "-g2012", "-s", TOPS[name], "-o", str(output)] + files
+            run = ["vvp", "-n", str(output)]
+        else:
+            build = folder / name
+            command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                       "--top-module", TOPS[name], "--Mdir", str(build), "-o", "bench"] + files
+            run = [str(build / "bench")]
+        result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+        builds[name] = run
+    return request.param, builds
+
+
+def simulate(simulator, bench, params_path, *plusargs):
+    _, builds = simulator
+    result = subprocess.run(builds[bench] + [f"+gait_params={params_path}", *plusargs], capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "Assertion failed" not in result.stdout + result.stderr
+    return result.stdout.splitlines()
+
+
+def samples(lines):
+    found = {"even": [], "odd": []}
+    for line in lines:
+        if line.startswith("sample "):
+            _, kind, time, value = line.split()
+            found[kind].append((float(time), float(value)))
+    return {kind: np.array(rows) for kind, rows in found.items()}
+
+
+def clocks(lines):
+    rows = [line.split() for line in lines if line.startswith("clock ")]
+    return np.array([float(row[1]) for row in rows]), [row[2] for row in rows]
+
+
+def pulse_at(table, age):
+    axis = table["pulse_start_ps"] + table["pulse_step_ps"] * np.arange(table["pulse_mv"].size)
+    return np.interp(age, axis, table["pulse_mv"], left=0.0, right=0.0)
+
+
+def test_single_bit_gives_the_pulse_at_the_sampling_instants(simulator, params):
+    path, table = params
+    quiet = simulate(simulator, "lane", path, "+mode=pulse", "+one=0", "+cycles=40")
+    single = simulate(simulator, "lane", path, "+mode=pulse", "+one=12", "+cycles=40")
+    edges, pairs = clocks(single)
+    launched = [edge for edge, pair in zip(edges, pairs) if pair == "01"]
+    assert len(launched) == 1
+    launch = launched[0] + table["clock_period_ps"] + table["launch_even_ps"]
+    axis = table["pulse_start_ps"] + table["pulse_step_ps"] * np.arange(table["pulse_mv"].size)
+    area = np.sum(table["pulse_mv"]) * table["pulse_step_ps"]
+    centroid = np.sum(table["pulse_mv"] * axis) * table["pulse_step_ps"] / area
+    tau = table["coupling_tau_ns"] * 1e3
+    base, one = samples(quiet), samples(single)
+    peak = 0.0
+    for kind in ("even", "odd"):
+        assert np.array_equal(base[kind][:, 0], one[kind][:, 0])
+        time = one[kind][:, 0]
+        difference = one[kind][:, 1] - base[kind][:, 1]
+        age = time - launch
+        wander = np.where(age >= centroid, -area / tau * np.exp(-(age - centroid) / tau), 0.0)
+        expected = pulse_at(table, age) + wander
+        assert difference == pytest.approx(expected, abs=1e-3)
+        peak = max(peak, difference.max())
+    # the synthetic pulse peaks on an even sampling instant at code 64, where its own wander starts
+    assert 200.0 - area / tau - 0.01 <= peak <= 200.01
+
+
+def test_code_step_moves_the_sampling_instant_by_the_table_step(simulator, params):
+    path, table = params
+    instants = {}
+    for code in (40, 41):
+        lines = simulate(simulator, "lane", path, "+mode=pulse", f"+code_even={code}", f"+code_odd={code}",
+                         "+cycles=12")
+        edges, _ = clocks(lines)
+        found = samples(lines)
+        instants[code] = found
+        first = edges[0]
+        even = (found["even"][:, 0] - first - table["aperture_ps"] - table["delay_even_ps"][code]) / PERIOD * 1e-12
+        odd = (found["odd"][:, 0] - first - table["clock_fall_ps"] - table["aperture_ps"]
+               - table["delay_odd_ps"][code]) / PERIOD * 1e-12
+        assert even == pytest.approx(np.rint(even), abs=1e-4)
+        assert odd == pytest.approx(np.rint(odd), abs=1e-4)
+    count = min(len(instants[40]["even"]), len(instants[41]["even"]))
+    step = instants[41]["even"][:count, 0] - instants[40]["even"][:count, 0]
+    assert step == pytest.approx(0.65, abs=1e-3)
+    count = min(len(instants[40]["odd"]), len(instants[41]["odd"]))
+    step = instants[41]["odd"][:count, 0] - instants[40]["odd"][:count, 0]
+    assert step == pytest.approx(0.8, abs=1e-3)
+
+
+def test_prbs_passes_the_lane_bit_for_bit(simulator, params):
+    path, _ = params
+    lines = simulate(simulator, "lane", path, "+mode=prbs", "+cycles=80")
+    sent = []
+    for line in lines:
+        if line.startswith("sent "):
+            sent += [int(bit) for bit in reversed(line.split()[2])]
+    received = []
+    for line in lines:
+        if line.startswith("word "):
+            _, _, even, odd = line.split()
+            for k in range(4):
+                received += [int(even[3 - k]), int(odd[3 - k])]
+    received = received[16:]
+    assert len(received) > 400
+    best = min(sum(r != s for r, s in zip(received, sent[offset:])) for offset in range(0, 200, 2))
+    assert best == 0
+
+
+def test_trim_moves_the_trip_point_by_its_step(simulator, params):
+    path, table = params
+    lines = simulate(simulator, "parts", path, "+mode=trip")
+    trips = {int(line.split()[1]): float(line.split()[2]) for line in lines if line.startswith("trip ")}
+    assert sorted(trips) == list(range(64))
+    for code in range(64):
+        assert trips[code] == pytest.approx(table["trip_mv"][code], abs=1e-3)
+    assert trips[33] - trips[32] == pytest.approx(2.7, abs=0.02)
+    assert trips[1] - trips[0] == pytest.approx(-2.6, abs=0.02)
+
+
+def test_vb_settling_after_a_full_scale_trim(simulator, params):
+    path, table = params
+    lines = simulate(simulator, "parts", path, "+mode=bias")
+    rows = np.array([[float(value) for value in line.split()[1:]] for line in lines if line.startswith("lag ")])
+    step_edge = 10.0 + 8 * 125.0
+    target = table["vb_per_trip"] * (table["trip_mv"][63] - table["trip_mv"][0])
+    tau_vb, tau_in = table["vb_tau_ns"] * 1e3, table["input_tau_ns"] * 1e3
+    age = np.clip(rows[:, 0] - 125.0 - step_edge, 0, None)
+    expected = -target * tau_in / (tau_vb - tau_in) * (np.exp(-age / tau_vb) - np.exp(-age / tau_in))
+    assert rows[:, 1] == pytest.approx(expected, abs=1e-3)
+    assert rows[:, 1].min() < -0.1 * target
+
+
+def test_retime_window_takes_a_late_decision_wrong(simulator, params):
+    path, _ = params
+    lines = simulate(simulator, "parts", path, "+mode=flop")
+    captured = {float(line.split()[1]): line.split()[2] for line in lines if line.startswith("flop ")}
+    assert len(captured) == 24
+    for offset, value in captured.items():
+        # d rises at offset from the clock; the window is 5 ps each side
+        if offset < -5:
+            assert value == "1"
+        elif offset < 0:
+            assert value == "0"
+        elif offset < 5:
+            assert value == "1"
+        else:
+            assert value == "0"
