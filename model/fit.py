@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Fit of the lane model from ngspice block simulations at one corner."""
 
-import math
 import os
 import re
 import subprocess
@@ -30,7 +29,7 @@ KNOTS = {4: (15,), 5: (15, 31), 6: (31, 63)}
 CHECK_CODES = (3, 7, 15)
 CODE_HOLD = 4 * PERIOD
 SETTLED = 0.3e-12
-CODE_START = 1.5e-9
+CODE_START = 1.0e-9
 CODE_BITS = 7
 TABLE_TOLERANCE = 1.0e-12
 
@@ -906,16 +905,18 @@ def lane_figures(params):
 
 def fit(env, jobs=2, origin="with the SIGNOFF_ environment of the run"):
     """Runs every block simulation at the corner and writes params_CORNER.txt into the run folder."""
-    steps = [aperture, slicer_timing, retime, divider, trim, clock_path, pulse]
+    # the clock path takes about as long as all the others together
     order = [clock_path, pulse, aperture, retime, slicer_timing, divider, trim]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {step: pool.submit(step, env) for step in order}
-        for step in steps:
-            values.update(futures[step].result())
+        futures = [pool.submit(step, env) for step in order]
+        for future in futures:
+            values.update(future.result())
     values.update(launch_offsets(values["launches_even"], values["launches_odd"], values["reference_phase"]))
     values.update(bias_settling(env, values["trip_mv"][63] - values["trip_mv"][0]))
-    values["coupling_tau_ns"] = 40e3 * env["rscale"] * 200e-15 * env["cscale"] * 1e9
+    # the input's lag behind vb and the signal's high-pass share one pole, 40 kohm on the coupling
+    # capacitor and the slicer inputs
+    values["coupling_tau_ns"] = values["input_tau_ns"]
     return write_params(env["folder"] / f"params_{env['corner']}.txt", env["corner"], values, origin)
 
 

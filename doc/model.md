@@ -1,0 +1,153 @@
+# Lane model
+
+gait_model_lane is a real-number SystemVerilog model of one lane's analog part on both dies: the forwarded clock, the transmit dividers and serialiser, the driver with channel and coupling network, the clock path and delay lines, both slicers, rx_retime, rx_div and the two deser4. The logic's benches close their loops around it in Icarus Verilog (`iverilog -g2012`) and Verilator (`--binary --timing`). Every parameter comes from ngspice block simulations at one corner, which model/fit.py runs and writes into a parameter file, so one build of the model serves every corner. The files use `timescale 1ps/1fs`, times are in ps and voltages in mV.
+
+The model never steps a waveform in time. The transmitter launches two bits a clock period into a ring buffer with their arrival times, and the slicer input is evaluated only at the slicers' sampling instants, from the bits in the buffer and the coupling network's wander. With the typical parameters and tb/gait_model_tb.sv printing every sample, 1 us of PRBS7 takes 0.23 s of CPU in Verilator and 3.7 s in Icarus Verilog.
+
+## Ports
+
+| Signal | Direction | Width | Meaning |
+|---|---|---|---|
+| start | in | 1 | the forwarded clock runs from 1 ps after start is high |
+| ck2t | out | 1 | transmit 2 GHz clock, the 8 GHz clock divided by four |
+| tx_d | in | 8 | serialiser inputs, taken at the rising edge of ck2t, d0 first on the line |
+| code_even, code_odd | in | 7 + 7 | delay codes c6..c0; each change must be one step |
+| trim_even, trim_odd | in | 6 + 6 | slicer trims, t5 the sign (high raises the trip point), t4..t0 the magnitude |
+| ck2r | out | 1 | receive 2 GHz clock from rx_div |
+| rx_e, rx_o | out | 4 + 4 | deserialiser words, q0 earliest, changing after the rising edge of ck2r |
+
+The 8 GHz clock is made inside from the parameter file, so a bench passes only `start`. All lanes of a bench built from one parameter file share the same clock timing.
+
+| Parameter | Plusarg (every lane) | Default | Meaning |
+|---|---|---|---|
+| PARAMS | +gait_params=FILE | "" | parameter file; the plusarg takes precedence, and one of the two must be given |
+| PHASE_PS | +gait_phase_ps= | 0 | delay added to every data launch (eye phase offset) |
+| SKEW_PS | +gait_skew_ps= | 0 | delay added to the odd line (extra ck to ckb skew) |
+| DIVIDER_PHASE | +gait_divider_phase= | 0 | which falling edge of ckr, counted 0 to 3, raises ck2r |
+| OFFSET_MV | +gait_offset_mv= | 0 | offset added to both slicers' trip points |
+
+## Modules
+
+| Module | Models |
+|---|---|
+| gait_model_clock | forwarded clock at the receiver, as the clock coupling output crosses vb |
+| gait_model_serialiser | tx_div2 pair and the 8:1 tree: capture at ck2t, two bits each clock period |
+| gait_model_channel | driver, channel and coupling network as a pulse response, with the coupling's wander |
+| gait_model_bias | vb and the data input's DC after a trim change |
+| gait_model_delay_line | clock path from the clock pad to one slicer clock, a table entry a code |
+| gait_model_slicer | sampling instant, trip point of each trim code, clock to q |
+| gait_model_flop, gait_model_retime | replica delays and the three retiming flip-flops with their window |
+| gait_model_rx_div, gait_model_deser4 | divide by two and four, 1:4 deserialiser |
+| gait_model_file (package) | path of the parameter file and its opening |
+
+Each module reads the lines it needs from the parameter file at time zero and checks them with immediate assertions, and checks its inputs when it uses them (no unknown code, trim or tx_d, a delay code that changes by one step).
+
+## Equations
+
+The forwarded clock's rising crossings at the clock coupling output are c_k = t_0 + kT, with T the clock period, and its falling crossings are c_k + t_high.
+
+Transmit. At each rising edge of ck2t the serialiser takes tx_d. Bits d0 and d1 leave at the next clock edge, d2 and d3 at the one after, and so on; the channel takes each pair one edge later. A pair taken at c_k arrives at the slicer input at
+
+    t_even = c_k + T + L_even + phase,    t_odd = c_k + T + L_odd + phase
+
+where L_even and L_odd are the measured launch offsets of an even and an odd bit from the clock crossing. The added period keeps every arrival after the moment the bit is taken, so the model stays causal. It shifts the stream by two bits, which alignment absorbs.
+
+Slicer input, in mV about the input's own bias:
+
+    v(t) = sum over bits n of (b_n - 1/2) p(t - t_n) + w(t)
+    w(t) = - sum over bits n with t > t_n + t_c of (b_n - 1/2) (A / tau) exp(-(t - t_n - t_c) / tau)
+
+p is the pulse response of one bit (a one against a zero), A its area and t_c its centroid, and tau the coupling network's time constant. w is the part of each bit that the series capacitor blocks, released at the bit's centroid. A constant stream therefore settles to the bias with tau, and PRBS7 that follows idle starts off the bias by the idle's charge and returns with tau. The sum runs over the bits still inside the pulse's span, from a ring buffer of 64 bits.
+
+Bias. Each slicer's trim current moves vb in proportion to its trip shift, and the data input follows vb through the coupling network:
+
+    d vb / dt   = (k (s(trim_even) + s(trim_odd) - 2 s(0)) - vb) / tau_vb
+    d vin / dt  = (vb - vin) / tau_in
+    lag = vin - vb
+
+s is the trip table below and k the measured ratio of vb's step to the trip shift. The reference gate follows vb at once, so the slicer sees lag on top of its trip point. Both states are advanced exactly over each clock period.
+
+Clock path. The even slicer clock rises D_even(code_even) after the rising crossing c_k and the odd one D_odd(code_odd) + skew after the falling crossing. A code is read at the crossing that launches the edge. Each slicer clock stays high for half a period.
+
+Slicer. The sampling instant is the slicer clock crossing plus the aperture t_a. The decision and its clock to q are
+
+    q = (v + lag - s(trim) - offset > 0)
+    t_cq = t_cq,large + tau_r ln(V_large / |margin|),  never below t_cq,large
+    tau_r = (t_cq,small - t_cq,large) / ln(V_large / V_small)
+
+with margin the argument of the comparison and the two clock-to-q figures measured at 17 mV (V_small) and 250 mV (V_large).
+
+Retiming. ckr is the even slicer clock delayed by the replica delay t_r, and the odd capture clock is the odd slicer clock delayed by t_r. The even decision is taken on the odd capture clock and again on ckr, and the odd decision on ckr. A flip-flop holds a window from t_su before to t_h after its clock crossing. If d changes inside the window, the flip-flop takes the opposite of the value d held at the crossing, which is the old bit for a late decision and the next bit for an early one, so such a decision is always wrong. q follows after the flip-flop's clock to q.
+
+Divider and deserialisers. rx_div counts the falling edges of ckr; ck4 toggles on each one and ck2r rises on the one whose count equals the start phase and falls two edges later, each after the divider delay. deser4 shifts in its bit on both edges of ck4, and the deserialiser delay after each rising edge of ck2r hands out the last four, q0 earliest. A word therefore holds the bits retimed on the four rising edges of ckr before the falling edge that raised ck2r, in the line order e0 o0 e1 o1 e2 o2 e3 o3.
+
+## Parameter file
+
+The file is plain text. The first line is a comment that names the generator, the corner and how the run was made. Every other line is `name value` or, for a table, `name index value`, with `name_count N` before the table's entries. Figures that the lane bench uses (vb_v, mean_pad_v, pad_level_v, tx_phase_ps) and the fit's own checks are in the file too; the model does not read them.
+
+| Name | Unit | Fitted from |
+|---|---|---|
+| clock_period_ps, clock_fall_ps | ps | clock-path run: rising crossings of the clock coupling output at vb, and its high time |
+| launch_even_ps, launch_odd_ps | ps | pulse run: leading half-height crossing of an isolated even and odd one at the slicer input, after the clock-path run's rising crossing, modulo the period |
+| pulse_mv (table), pulse_start_ps, pulse_step_ps | mV, ps | pulse run: isolated even ones at the slicer input, less a straight baseline through the quiet stretches before it and before the next one, from 1 UI before to 11 UI after the launch in 1 ps steps |
+| delay_even_ps, delay_odd_ps (tables) | ps | clock-path run: last rising slicer-clock edge of each measured code after the rising (even) or falling (odd) crossing, modulo the period and placed at or above code 0 |
+| aperture_ps | ps | benches/aperture.sp as the lane bench runs it |
+| slicer_cq_large_ps, slicer_cq_small_ps (at slicer_cq_large_mv, slicer_cq_small_mv) | ps, mV | benches/slicer.sp: cq_min_ps (250 mV) and cq_17mv_ps |
+| trip_mv (table, index t5..t0) | mV | trim run: reference-gate shift from ref at each of the 64 codes, one operating point each |
+| vb_per_trip, vb_tau_ns, input_tau_ns | -, ns | vb run: step of vb after a full-scale trim of one slicer, divided by code 63's trip shift; time constants from the settling areas |
+| coupling_tau_ns | ns | the same as input_tau_ns, which is the coupling network's pole |
+| replica_delay_ps, flop_cq_ps, flop_setup_ps, flop_hold_ps | ps | retime run: odd clock to replica-delayed clock, that clock to the first even flip-flop's output, and the capture boundary of the odd flip-flop for rising and falling data |
+| divider_delay_ps, deser_delay_ps | ps | divider run: falling ckr to rising ck2, rising ck2 to a change of q0 |
+
+The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, two at a time. Each log must end with the deck's own marker and hold no error, abort or time-step failure, or the fit stops.
+
+- Pulse run: the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the 8 GHz clock as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the pulse. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge. Isolated ones at line bits 12, 29 and 44 give two even and one odd pulse; 3.2 ns with a 1 ps step ceiling.
+- Clock-path run: the lane deck's clock lane (tx_clock, channel, clock_rx with rx_bias) feeds both delay lines, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 63, 64, 95 and 127 are stepped through 100 ohm, each held four periods from 1 ns, and a code's last two edges must agree within 0.3 ps.
+- The table of a line is built from code 0 and the single-bit weights. Bits 0 to 3 add their own weights and are checked on codes 3, 7 and 15 (within 1 ps). Bits 4, 5 and 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 31, 47, 63, 95 and 127, straight between them. The table must rise by at most 3 ps a code.
+- Trim run: the slicer with in at vb, ref from vb through 1 kohm and the clock low, 64 operating points.
+- vb run: rx_bias, rx_coupling and both slicers, the even slicer's trim stepped from 0 to 63 at 1 ns, 400 ns.
+- Retime run: one rx_retime with 12 ps clock edges through 50 ohm; do steps 12 ps before to 12 ps after ckr, 1 ps later each cycle, and de toggles mid-cycle.
+- Divider run: rx_div and one deser4 on an 8 GHz clock, data changing 30 ps after each rising edge.
+
+## Fit
+
+`model/fit.py` is a command and a library. As a command it reads the environment of a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CSCALE, SIGNOFF_RSCALE, SIGNOFF_CLKWIRE and SIGNOFF_CORNER), writes params_CORNER.txt into SIGNOFF_DIR and prints the scalars as `name = value` with each run's CPU seconds. An optional argument is written into the file's first line to say how the run was made. It exits non-zero when a run or a measurement fails.
+
+| Function | Returns |
+|---|---|
+| environment(source=os.environ) | the corner as a dict (header, netlist, folder, vdd, cscale, rscale, clkwire, corner); fails on a missing or non-numeric figure |
+| fit(env, jobs=2, origin=...) | path of the parameter file, after every run |
+| read_params(path) | scalars as floats and tables as numpy arrays; fails on a garbled, foreign or incomplete file |
+| lane_figures(params) | in seconds and volts: aperture, even and odd tables, launch_even, launch_odd, clock_fall, mean_pad, pad_level, bias, tx_phase |
+| aperture, clock_path, pulse, trim, retime, slicer_timing, divider, bias_settling (env) | one run each and its figures |
+
+CPU_SECONDS holds each run's own CPU time, measured with wait4 so that runs side by side are counted apart.
+
+## Typical fit
+
+model/params_typical.txt was written by `python3 model/fit.py` run by hand at typical: SIGNOFF_HEADER held the tt models at 0.7 V and 25 C with rscale, cscale and clkwire at 1 (the lines signoff's header gives that corner), SIGNOFF_NETLIST every cell of cells/. All figures below are schematic.
+
+| Figure | Typical |
+|---|---|
+| forwarded clock at the coupling output | period 125.00 ps, high 60.24 ps |
+| launch offset of an even and an odd bit | 0.14 ps and 62.67 ps |
+| pulse response | 283.1 mV peak 40.5 ps after the launch; 0.75 mV one UI before, 21.4 mV and 3.9 mV one and two UI after, -0.25 mV at 11 UI; the odd pulse differs by at most 0.58 mV |
+| aperture | 3.54 ps |
+| slicer clock to q | 13.62 ps at 250 mV, 18.94 ps at 17 mV |
+| trip points | 0.01 mV at code 0, -3.04 and +3.05 mV one step either side, -74.10 and +74.06 mV at full scale, largest step 3.05 mV |
+| vb after a full-scale trim of one slicer | 25.98 mV (0.351 of the trip shift), time constant 36.8 ns; the input follows with 8.01 ns |
+| even line | 5.74 ps at code 0 (modulo the period) to 88.37 ps at code 127, range 82.62 ps, steps 0.54 to 0.95 ps, check codes within 0.22 ps |
+| odd line | 7.61 ps to 90.00 ps, range 82.39 ps, steps 0.50 to 1.18 ps, check codes within 0.47 ps |
+| retiming | replica delay 16.67 ps, flip-flop clock to q 23.94 ps, window from 0.21 ps before to 6.68 ps after the clock crossing |
+| divider and deserialiser delays | 13.25 ps and 38.69 ps |
+| CPU seconds | pulse 30.1, aperture 73.0, clock path 116.0, retime 17.3, slicer 11.3, divider 19.0, trim 19.1, vb 3.9; 289.7 in all, 151 s of wall time with two runs at once |
+
+The delay bench's range at typical (82.6 ps, doc/clock_receiver.md) agrees with both tables. Its largest step is 0.78 ps, so the straight interpolation of the top bits' interaction puts up to 0.4 ps too much into single steps of the table. The aperture is the aperture bench's figure. With these parameters the model passes 1,584 bits of PRBS7 without error at codes 47 (even) and 48 (odd), which put both sampling instants within 0.4 ps of the pulse's peak (tb/gait_model_tb.sv, Icarus Verilog).
+
+## Limits of the model
+
+- The neighbours' crosstalk is not modelled; the pulse is taken with both neighbours quiet.
+- The trip point of a trim code is the static shift of the reference gate. The trim bench's servo gives a dynamic trip point, with a smaller full-scale range of the two signs of 78.4 mV at typical against 74.1 mV for the static shift, and a largest step of 3.24 mV against 3.05 mV.
+- The transmit and receive clock trunks (clk_dist) are not among the cells yet, so the launch offset and the delay tables hold no trunk delay. Once the lane deck drives the lane from the far tap, the fit's clock-path and pulse runs must do the same.
+- A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
+- The clock's duty at the coupling output is taken from the clock-path run, and each slicer clock is high for half a period.
