@@ -27,6 +27,8 @@ MEASURED_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 63, 64, 95, 127)
 ADDITIVE_BITS = 4
 KNOTS = {4: (15,), 5: (15, 31), 6: (31, 63)}
 CHECK_CODES = (3, 7, 15)
+# the last step is the largest, so its code is held for two windows and read in the second
+STEPPED_CODES = MEASURED_CODES + MEASURED_CODES[-1:]
 CODE_HOLD = 4 * PERIOD
 SETTLED = 0.3e-12
 CODE_START = 1.0e-9
@@ -236,14 +238,16 @@ def slicer_timing(env):
 # retiming
 
 RETIME_VECTORS = ["v(cko)", "v(oddclock)", "v(sweep)", "v(qfirst)", "v(qo)", "v(ckr)"]
-RETIME_CYCLES = 25
+RETIME_CYCLES = 28
+RETIME_SWEEP = (-20e-12, 2e-12)
 RETIME_FIRST = 300e-12
 
 
 def retime(env):
     """Replica delay, flip-flop clock to q and the capture boundary of the odd flip-flop.
 
-    do steps once a cycle, 12 ps before to 12 ps after the ckr crossing, 1 ps later each cycle;
+    do steps once a cycle, from 20 ps before to 34 ps after ckr's typical crossing, 2 ps later each
+    cycle, which spans the replica delay of every corner;
     de toggles in the middle of every cycle so the first even flip-flop shows its clock to q.
     """
     vdd = env["vdd"]
@@ -251,7 +255,7 @@ def retime(env):
     ckr_guess = even_start + 6e-12 + 17e-12
     points, level = [(0.0, 0.0)], 0.0
     for cycle in range(RETIME_CYCLES):
-        at = ckr_guess + (cycle + 2) * PERIOD - 12e-12 + cycle * 1e-12
+        at = ckr_guess + (cycle + 2) * PERIOD + RETIME_SWEEP[0] + cycle * RETIME_SWEEP[1]
         level = vdd - level
         points += [(at - 5e-12, vdd - level), (at + 5e-12, level)]
     toggles = [(k % 2) for k in range(RETIME_CYCLES + 4)]
@@ -517,7 +521,7 @@ def code_sources(prefix, codes, vdd, start, hold, bits=CODE_BITS, resistance="10
 
 def clock_path(env):
     vdd = env["vdd"]
-    codes = list(MEASURED_CODES)
+    codes = list(STEPPED_CODES)
     stop = CODE_START + len(codes) * CODE_HOLD
     lines = [
         "gait model fit clock path",
@@ -560,9 +564,10 @@ def analyse_clock(data, vdd, codes):
     even = lm.crossings(time, data["v(cke)"], vdd / 2, "rise")
     odd = lm.crossings(time, data["v(cko)"], vdd / 2, "rise")
     measured = {"even": {}, "odd": {}}
+    read = [index for index, code in enumerate(codes) if code not in codes[index + 1:]]
     for name, edges, references in (("even", even, rise), ("odd", odd, fall)):
         raw = []
-        for index in range(len(codes)):
+        for index in read:
             begin = CODE_START + index * CODE_HOLD + PERIOD / 2
             last = edges[(edges > begin) & (edges <= CODE_START + (index + 1) * CODE_HOLD)]
             if last.size < 2:
@@ -577,7 +582,7 @@ def analyse_clock(data, vdd, codes):
             if abs(wrap(delays[1] - delays[0], PERIOD)) > SETTLED:
                 raise FitError(f"clock path: {name} line not settled at code {codes[index]}")
             raw.append(delays[1])
-        measured[name] = unwrap_codes(codes, raw)
+        measured[name] = unwrap_codes([codes[index] for index in read], raw)
     steady = rise[rise > CODE_START]
     falls = [fall[(fall > at) & (fall < at + PERIOD)] for at in steady]
     high = [f[0] - at for f, at in zip(falls, steady) if f.size]

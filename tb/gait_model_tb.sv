@@ -2,7 +2,7 @@
 
 // known-answer bench of gait_model_lane; the mode plusarg picks what is driven and printed
 //   pulse: one 1 in zeros (+one=CYCLE, 0 for none), every sampling instant and input printed
-//   prbs:  PRBS7 on tx_d, every received word printed
+//   prbs:  PRBS7 on tx_d after +idle=CYCLES of zeros, every received word printed
 module gait_model_tb;
 
   logic start = 1'b1;
@@ -16,6 +16,7 @@ module gait_model_tb;
 
   string mode;
   int one = 0;
+  int idle = 0;
   int cycles = 200;
   int cycle = 0;
   logic [6:0] state = 7'h7f;
@@ -29,6 +30,7 @@ module gait_model_tb;
     if (!$value$plusargs("mode=%s", mode))
       mode = "pulse";
     void'($value$plusargs("one=%d", one));
+    void'($value$plusargs("idle=%d", idle));
     void'($value$plusargs("cycles=%d", cycles));
     if ($value$plusargs("code_even=%d", value))
       code_even = value[6:0];
@@ -45,7 +47,7 @@ module gait_model_tb;
     logic [7:0] word;
     cycle <= cycle + 1;
     word = 8'h00;
-    if (mode == "prbs") begin
+    if (mode == "prbs" && cycle >= idle) begin
       for (int i = 0; i < 8; i++) begin
         state = {state[5:0], state[6] ^ state[5]};
         word[i] = state[0];

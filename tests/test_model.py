@@ -230,8 +230,11 @@ def synthetic_values():
         slicer_cq_small_ps=18.9, slicer_cq_large_mv=250.0, slicer_cq_small_mv=17.0, replica_delay_ps=16.7,
         flop_setup_ps=0.2, flop_hold_ps=6.7, flop_cq_ps=24.0, divider_delay_ps=13.2, deser_delay_ps=37.0,
         coupling_tau_ns=8.0, vb_per_trip=0.35, vb_tau_ns=37.0, input_tau_ns=8.0)
+    # a 200 mV bit through a Gaussian filter of 15 ps, peaking 40 ps after its launch; its copies a UI
+    # apart add up to a flat level, as a bit response's must
     axis = np.arange(-62.5, 750.0, 1.0)
-    values["pulse_mv"] = 200.0 * np.exp(-0.5 * ((axis - 40.0) / 25.0) ** 2)
+    edge = np.vectorize(math.erf)
+    values["pulse_mv"] = 100.0 * (edge((axis - 8.75) / (15.0 * math.sqrt(2))) - edge((axis - 71.25) / (15.0 * math.sqrt(2))))
     codes = np.arange(128)
     # even and odd steps differ, so a swapped table shows
     values["delay_even_ps"] = 181.5 + 0.65 * (codes - 64)
@@ -368,7 +371,9 @@ def test_single_bit_gives_the_pulse_at_the_sampling_instants(simulator, params):
         assert difference == pytest.approx(expected, abs=1e-3)
         peak = max(peak, difference.max())
     # the synthetic pulse peaks on an even sampling instant at code 64, where its own wander starts
-    assert 200.0 - area / tau - 0.01 <= peak <= 200.01
+    top = pulse_at(table, 40.0)
+    assert top == pytest.approx(192.6, abs=0.1)
+    assert top - area / tau - 0.01 <= peak <= top + 0.01
 
 
 def test_code_step_moves_the_sampling_instant_by_the_table_step(simulator, params):
@@ -411,6 +416,25 @@ def test_prbs_passes_the_lane_bit_for_bit(simulator, params):
     assert len(received) > 400
     best = min(sum(r != s for r, s in zip(received, sent[offset:])) for offset in range(0, 200, 2))
     assert best == 0
+
+
+def test_idle_settles_to_the_bias_and_prbs_starts_off_it(simulator, params):
+    path, table = params
+    lines = simulate(simulator, "lane", path, "+mode=prbs", "+idle=100", "+cycles=200")
+    even = samples(lines)["even"]
+    # a UI of zeros sits half the pulse's area below the bias until the coupling network takes it back
+    offset = np.sum(table["pulse_mv"]) * table["pulse_step_ps"] / 2 / (UI * 1e12)
+
+    def mean(start_ns, stop_ns):
+        window = (even[:, 0] > start_ns * 1e3) & (even[:, 0] < stop_ns * 1e3)
+        return np.mean(even[window, 1])
+
+    assert mean(3, 4) < -0.5 * offset
+    assert abs(mean(45, 50)) < 0.02 * offset
+    # PRBS7 starts at 50 ns, the idle's charge above the bias; the windows hold one whole period
+    # of the even bits, 254 UI
+    assert mean(52, 67.875) > 0.3 * offset
+    assert abs(mean(84, 99.875)) < 0.1 * offset
 
 
 def test_trim_moves_the_trip_point_by_its_step(simulator, params):

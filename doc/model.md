@@ -106,7 +106,7 @@ The decks are written by model/fit.py into the run folder and run at the corner 
 - The table of a line is built from code 0 and the single-bit weights. Bits 0 to 3 add their own weights and are checked on codes 3, 7 and 15 (within 1 ps). Bits 4, 5 and 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 31, 47, 63, 95 and 127, straight between them. The table must rise by at most 3 ps a code.
 - Trim run: the slicer with in at vb, ref from vb through 1 kohm and the clock low, 64 operating points.
 - vb run: rx_bias, rx_coupling and both slicers, the even slicer's trim stepped from 0 to 63 at 1 ns, 400 ns.
-- Retime run: one rx_retime with 12 ps clock edges through 50 ohm; do steps 12 ps before to 12 ps after ckr, 1 ps later each cycle, and de toggles mid-cycle.
+- Retime run: one rx_retime with 12 ps clock edges through 50 ohm; do changes from 20 ps before to 34 ps after the typical crossing of ckr, 2 ps later each cycle and rising and falling in turn, so each boundary is found within 2 ps; de toggles mid-cycle.
 - Divider run: rx_div and one deser4 on an 8 GHz clock, data changing 30 ps after each rising edge.
 
 ## Fit
