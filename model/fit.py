@@ -334,7 +334,7 @@ def edge_delay(time, start, end, level, start_edge="rise", end_edge="rise", limi
 
 # receive divider and deserialiser
 
-DIVIDER_VECTORS = ["v(ckr)", "v(ck2)", "v(q0)"]
+DIVIDER_VECTORS = ["v(ckr)", "v(ck2)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"]
 
 
 def divider(env):
@@ -360,14 +360,28 @@ def divider(env):
     ]
     run_ngspice(env, "divider", "\n".join(lines) + "\n", 10, "fit_done")
     data = lm.read_wrdata(env["folder"] / "fit_divider.txt", DIVIDER_VECTORS)
-    time = data["time"]
-    keep = time > 0.8e-9
+    return divider_figures(data, vdd)
+
+
+def divider_figures(data, vdd):
+    """Falling ckr to rising ck2, and rising ck2 to the next change of any deserialiser output."""
+    keep = data["time"] > 0.8e-9
+    time = data["time"][keep]
     half = vdd / 2
+    # the outputs change together, so every output that changes gives the deserialiser's delay
+    word = lm.crossings(time, data["v(ck2)"][keep], half, "rise")
+    delays = []
+    for output in ("v(q0)", "v(q1)", "v(q2)", "v(q3)"):
+        changes = lm.crossings(time, data[output][keep], half)
+        for at in word:
+            later = changes[(changes > at) & (changes < at + 4 * UI)]
+            if later.size:
+                delays.append(later[0] - at)
+    if len(delays) < 3:
+        raise FitError("divider run: too few output changes after ck2")
     return {
-        "divider_delay_ps": 1e12 * edge_delay(time[keep], data["v(ckr)"][keep], data["v(ck2)"][keep], half,
-                                              "fall", "rise", UI),
-        "deser_delay_ps": 1e12 * edge_delay(time[keep], data["v(ck2)"][keep], data["v(q0)"][keep], half,
-                                            "rise", "both", 4 * UI),
+        "divider_delay_ps": 1e12 * edge_delay(time, data["v(ckr)"][keep], data["v(ck2)"][keep], half, "fall", "rise", UI),
+        "deser_delay_ps": 1e12 * float(np.median(delays)),
     }
 
 

@@ -137,6 +137,75 @@ def test_trip_table_fails_on_a_missing_code_or_a_wrong_sign():
         fit.trip_table(*trim_sweep(-2.4))
 
 
+def test_trim_printed_reads_each_code_in_order_and_fails_on_a_gap():
+    sweep = [-1, 0, 1]
+    text = "".join(f"trim_code {code}\nnoise\nv(xslicer.refgate)-v(ref) = {code * 3e-3:.6e}\n" for code in sweep)
+    codes, shifts = fit.trim_printed(text, sweep)
+    assert list(codes) == sweep
+    assert shifts == pytest.approx([-3e-3, 0.0, 3e-3])
+    with pytest.raises(fit.FitError):
+        fit.trim_printed(text.replace("trim_code 0\n", ""), sweep)
+    with pytest.raises(fit.FitError):
+        fit.trim_printed(text.replace("= 3.000000e-03", "= 3.0.0"), sweep)
+
+
+# retiming and divider
+
+def square(time, first, delay=0.0, period=PERIOD):
+    return (((time - first - delay) % period) < period / 2).astype(float) * 0.7
+
+
+def retime_waves(rising_limit, falling_limit):
+    """Clocks and a spare capture whose rising data is taken up to rising_limit after ckr."""
+    time = np.arange(0.0, 4.2e-9, 0.25e-12)
+    clocks = 120e-12 + PERIOD * np.arange(2, 30)
+    offsets = -12e-12 + 1e-12 * np.arange(clocks.size)
+    sweep = np.zeros_like(time)
+    qo = np.zeros_like(time)
+    level = 0.0
+    for clock, offset in zip(clocks, offsets):
+        rising = level == 0.0
+        sweep[time >= clock + offset] = 0.7 - level
+        taken = offset < (rising_limit if rising else falling_limit)
+        qo[time >= clock + 20e-12] = 0.7 - level if taken else level
+        level = 0.7 - level
+    return {"time": time, "v(cko)": square(time, 120e-12 + UI), "v(oddclock)": square(time, 120e-12 + UI, 17e-12),
+            "v(sweep)": sweep, "v(qfirst)": square(time, 120e-12 + UI, 17e-12 + 24e-12, 2 * PERIOD),
+            "v(qo)": qo, "v(ckr)": square(time, 120e-12)}
+
+
+def test_retime_figures_find_each_direction_s_boundary():
+    figures = fit.retime_figures(retime_waves(5.5e-12, -1.5e-12), 0.7)
+    assert figures["replica_delay_ps"] == pytest.approx(17.0, abs=0.3)
+    assert figures["flop_cq_ps"] == pytest.approx(24.0, abs=0.3)
+    # each direction is stepped 2 ps at a time, so each boundary is the midpoint of its last two steps
+    assert figures["flop_setup_ps"] == pytest.approx(2.0, abs=0.3)
+    assert figures["flop_hold_ps"] == pytest.approx(5.0, abs=0.3)
+    # rising steps fall on even picoseconds and falling steps on odd ones
+    swapped = fit.retime_figures(retime_waves(-1.5e-12, 5.5e-12), 0.7)
+    assert swapped["flop_setup_ps"] == pytest.approx(1.0, abs=0.3)
+    assert swapped["flop_hold_ps"] == pytest.approx(6.0, abs=0.3)
+
+
+def test_retime_figures_fail_when_the_sweep_misses_the_boundary():
+    with pytest.raises(fit.FitError):
+        fit.retime_figures(retime_waves(50e-12, -1.5e-12), 0.7)
+
+
+def test_divider_figures_read_the_word_clock_and_any_output():
+    time = np.arange(0.0, 3e-9, 0.25e-12)
+    ckr = square(time, 100e-12)
+    ck2 = square(time, 100e-12 + UI, 14e-12, 4 * PERIOD)
+    outputs = {name: square(time, 100e-12 + UI, 14e-12 + 37e-12, 8 * PERIOD * (k + 1))
+               for k, name in enumerate(["v(q0)", "v(q1)", "v(q2)", "v(q3)"])}
+    figures = fit.divider_figures(dict(time=time, **{"v(ckr)": ckr, "v(ck2)": ck2}, **outputs), 0.7)
+    assert figures["divider_delay_ps"] == pytest.approx(14.0, abs=0.3)
+    assert figures["deser_delay_ps"] == pytest.approx(37.0, abs=0.3)
+    quiet = {name: np.zeros_like(time) for name in outputs}
+    with pytest.raises(fit.FitError):
+        fit.divider_figures(dict(time=time, **{"v(ckr)": ckr, "v(ck2)": ck2}, **quiet), 0.7)
+
+
 # vb settling
 
 def cascade(step, tau_vb, tau_input):

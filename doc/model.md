@@ -97,12 +97,12 @@ The file is plain text. The first line is a comment that names the generator, th
 | vb_per_trip, vb_tau_ns, input_tau_ns | -, ns | vb run: step of vb after a full-scale trim of one slicer, divided by code 63's trip shift; time constants from the settling areas |
 | coupling_tau_ns | ns | the same as input_tau_ns, which is the coupling network's pole |
 | replica_delay_ps, flop_cq_ps, flop_setup_ps, flop_hold_ps | ps | retime run: odd clock to replica-delayed clock, that clock to the first even flip-flop's output, and the capture boundary of the odd flip-flop for rising and falling data |
-| divider_delay_ps, deser_delay_ps | ps | divider run: falling ckr to rising ck2, rising ck2 to a change of q0 |
+| divider_delay_ps, deser_delay_ps | ps | divider run: falling ckr to rising ck2, rising ck2 to the next change of any of q0 to q3 |
 
 The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, two at a time. Each log must end with the deck's own marker and hold no error, abort or time-step failure, or the fit stops.
 
 - Pulse run: the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the 8 GHz clock as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the pulse. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge. Isolated ones at line bits 12, 29 and 44 give two even and one odd pulse; 3.2 ns with a 1 ps step ceiling.
-- Clock-path run: the lane deck's clock lane (tx_clock, channel, clock_rx with rx_bias) feeds both delay lines, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 63, 64, 95 and 127 are stepped through 100 ohm, each held four periods from 1 ns, and a code's last two edges must agree within 0.3 ps.
+- Clock-path run: the lane deck's clock lane (tx_clock, channel, clock_rx with rx_bias) feeds both delay lines, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 63, 64, 95 and 127 are stepped through 100 ohm, each held four periods from 1 ns and code 127, the largest step, for eight, and a code's last two edges must agree within 0.3 ps.
 - The table of a line is built from code 0 and the single-bit weights. Bits 0 to 3 add their own weights and are checked on codes 3, 7 and 15 (within 1 ps). Bits 4, 5 and 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 31, 47, 63, 95 and 127, straight between them. The table must rise by at most 3 ps a code.
 - Trim run: the slicer with in at vb, ref from vb through 1 kohm and the clock low, 64 operating points.
 - vb run: rx_bias, rx_coupling and both slicers, the even slicer's trim stepped from 0 to 63 at 1 ns, 400 ns.
