@@ -12,13 +12,13 @@ module gait_model_flop (
 );
 
   real changed = -1.0e12;
-  int violations = 0;
 
   initial q = 1'b0;
 
   // both edges named, because a level list with no read of d is taken as combinational logic
   always @(posedge d or negedge d) begin : change
     real now;
+    // $realtime passes through a variable, because Verilator truncates it inside an expression
     now = $realtime;
     changed = now;
   end
@@ -31,10 +31,8 @@ module gait_model_flop (
     assert (setup_ps + hold_ps >= 0.0 && cq_ps > hold_ps) else $fatal(1, "flip-flop window");
     if (hold_ps > 0.0)
       #(hold_ps);
-    if (changed > clock - setup_ps) begin
+    if (changed > clock - setup_ps)
       value = ~value;
-      violations++;
-    end
     #(cq_ps - (hold_ps > 0.0 ? hold_ps : 0.0));
     q = value;
   end

@@ -138,9 +138,11 @@ model/params_typical.txt was written by `python3 model/fit.py` run by hand at ty
 | vb after a full-scale trim of one slicer | 25.98 mV (0.351 of the trip shift), time constant 36.8 ns; the input follows with 8.01 ns |
 | even line | 5.74 ps at code 0 (modulo the period) to 88.37 ps at code 127, range 82.62 ps, steps 0.54 to 0.95 ps, check codes within 0.22 ps |
 | odd line | 7.61 ps to 90.00 ps, range 82.39 ps, steps 0.50 to 1.18 ps, check codes within 0.47 ps |
-| retiming | replica delay 16.67 ps, flip-flop clock to q 23.94 ps, window from 0.21 ps before to 6.68 ps after the clock crossing |
-| divider and deserialiser delays | 13.25 ps and 38.69 ps |
-| CPU seconds | pulse 30.1, aperture 73.0, clock path 116.0, retime 17.3, slicer 11.3, divider 19.0, trim 19.1, vb 3.9; 289.7 in all, 151 s of wall time with two runs at once |
+| retiming | replica delay 16.67 ps, flip-flop clock to q 22.45 ps, window from 0.22 ps before to 5.72 ps after the clock crossing |
+| divider and deserialiser delays | 13.25 ps and 38.89 ps |
+| CPU seconds | pulse 35.9, aperture 84.7, clock path 149.6, retime 21.9, slicer 10.5, divider 20.6, trim 19.2, vb 4.3; 346.7 in all, 179 s of wall time with two runs at once |
+
+The CPU seconds were taken with the machine's eight cores busy (load about 6.7); an earlier run, with the clock path's last code held one window and the retime sweep 1 ps a step, took 289.7 s. The same fit at slow took 331.4 s and at fast 393.1 s (model/params_slow.txt and model/params_fast.txt, made the same way with the corner's process, supply, temperature, rscale and cscale).
 
 The delay bench's range at typical (82.6 ps, doc/clock_receiver.md) agrees with both tables. Its largest step is 0.78 ps, so the straight interpolation of the top bits' interaction puts up to 0.4 ps too much into single steps of the table. The aperture is the aperture bench's figure. With these parameters the model passes 1,584 bits of PRBS7 without error at codes 47 (even) and 48 (odd), which put both sampling instants within 0.4 ps of the pulse's peak (tb/gait_model_tb.sv, Icarus Verilog).
 
