@@ -21,11 +21,11 @@ PERIOD = 2 * UI
 # the forwarded clock's source, as the lane deck drives it
 CLOCK_START = 50e-12
 
-# clock path: code 0, every single bit, both sides of every carry and two codes that mix the top
+# clock path: code 0, every single bit, both sides of every carry and four codes that mix the top
 # bits, each held four periods
-MEASURED_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 63, 64, 95, 127)
+MEASURED_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112, 127)
 ADDITIVE_BITS = 4
-KNOTS = {4: (15,), 5: (15, 31), 6: (31, 63)}
+KNOTS = {4: (15,), 5: (15, 16, 31), 6: (31, 48, 63)}
 CHECK_CODES = (3, 7, 15)
 # the last step is the largest, so its code is held for two windows and read in the second
 STEPPED_CODES = MEASURED_CODES + MEASURED_CODES[-1:]

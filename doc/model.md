@@ -4,6 +4,10 @@ gait_model_lane is a real-number SystemVerilog model of one lane's analog part o
 
 The model never steps a waveform in time. The transmitter launches two bits a clock period into a ring buffer with their arrival times, and the slicer input is evaluated only at the slicers' sampling instants, from the bits in the buffer and the coupling network's wander. With the typical parameters and tb/gait_model_tb.sv printing every sample, 1 us of PRBS7 takes 0.23 s of CPU in Verilator and 3.7 s in Icarus Verilog.
 
+## Building
+
+The package model/gait_model_file.sv must be compiled before the modules that import it, for example `iverilog -g2012 -s TOP model/gait_model_file.sv $(ls model/gait_model_*.sv | grep -v _file) bench.sv`, and the same file order after `verilator --binary --timing --top-module TOP`. The run then takes `+gait_params=model/params_typical.txt` (or another corner's file).
+
 ## Ports
 
 | Signal | Direction | Width | Meaning |
@@ -102,8 +106,8 @@ The file is plain text. The first line is a comment that names the generator, th
 The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, two at a time. Each log must end with the deck's own marker and hold no error, abort or time-step failure, or the fit stops.
 
 - Pulse run: the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the 8 GHz clock as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the pulse. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge. Isolated ones at line bits 12, 29 and 44 give two even and one odd pulse; 3.2 ns with a 1 ps step ceiling.
-- Clock-path run: the lane deck's clock lane (tx_clock, channel, clock_rx with rx_bias) feeds both delay lines, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 63, 64, 95 and 127 are stepped through 100 ohm, each held four periods from 1 ns and code 127, the largest step, for eight, and a code's last two edges must agree within 0.3 ps.
-- The table of a line is built from code 0 and the single-bit weights. Bits 0 to 3 add their own weights and are checked on codes 3, 7 and 15 (within 1 ps). Bits 4, 5 and 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 31, 47, 63, 95 and 127, straight between them. The table must rise by at most 3 ps a code.
+- Clock-path run: the lane deck's clock lane (tx_clock, channel, clock_rx with rx_bias) feeds both delay lines, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112 and 127 are stepped through 100 ohm, each held four periods from 1 ns and code 127, the largest step, for eight, and a code's last two edges must agree within 0.3 ps. The step ceiling stays at 1 ps: at 2 ps the run took 85 s of CPU instead of 150 s at typical, but its table moved by up to 1.1 ps.
+- The table of a line is built from code 0 and the single-bit weights. Bits 0 to 3 add their own weights and are checked on codes 3, 7 and 15 (within 1 ps). Bits 4, 5 and 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 31, 47, 48, 63, 95, 112 and 127, straight between them. The table must rise by at most 3 ps a code.
 - Trim run: the slicer with in at vb, ref from vb through 1 kohm and the clock low, 64 operating points.
 - vb run: rx_bias, rx_coupling and both slicers, the even slicer's trim stepped from 0 to 63 at 1 ns, 400 ns.
 - Retime run: one rx_retime with 12 ps clock edges through 50 ohm; do changes from 20 ps before to 34 ps after the typical crossing of ckr, 2 ps later each cycle and rising and falling in turn, so each boundary is found within 2 ps; de toggles mid-cycle.
@@ -136,15 +140,15 @@ model/params_typical.txt was written by `python3 model/fit.py` run by hand at ty
 | slicer clock to q | 13.62 ps at 250 mV, 18.94 ps at 17 mV |
 | trip points | 0.01 mV at code 0, -3.04 and +3.05 mV one step either side, -74.10 and +74.06 mV at full scale, largest step 3.05 mV |
 | vb after a full-scale trim of one slicer | 25.98 mV (0.351 of the trip shift), time constant 36.8 ns; the input follows with 8.01 ns |
-| even line | 5.74 ps at code 0 (modulo the period) to 88.37 ps at code 127, range 82.62 ps, steps 0.54 to 0.95 ps, check codes within 0.22 ps |
-| odd line | 7.61 ps to 90.00 ps, range 82.39 ps, steps 0.50 to 1.18 ps, check codes within 0.47 ps |
+| even line | 5.74 ps at code 0 (modulo the period) to 88.37 ps at code 127, range 82.63 ps, steps 0.55 to 0.95 ps, check codes within 0.22 ps |
+| odd line | 7.61 ps to 90.00 ps, range 82.39 ps, steps 0.53 to 1.18 ps, check codes within 0.47 ps |
 | retiming | replica delay 16.67 ps, flip-flop clock to q 22.45 ps, window from 0.22 ps before to 5.72 ps after the clock crossing |
 | divider and deserialiser delays | 13.25 ps and 38.89 ps |
-| CPU seconds | pulse 35.9, aperture 84.7, clock path 149.6, retime 21.9, slicer 10.5, divider 20.6, trim 19.2, vb 4.3; 346.7 in all, 179 s of wall time with two runs at once |
+| CPU seconds | pulse 33.8, aperture 80.4, clock path 152.7, retime 21.2, slicer 9.0, divider 17.0, trim 16.9, vb 2.6; 333.6 in all, 179 s of wall time with two runs at once |
 
-The CPU seconds were taken with the machine's eight cores busy (load about 6.7); an earlier run, with the clock path's last code held one window and the retime sweep 1 ps a step, took 289.7 s. The same fit at slow took 331.4 s and at fast 393.1 s (model/params_slow.txt and model/params_fast.txt, made the same way with the corner's process, supply, temperature, rscale and cscale).
+The CPU seconds were taken with the machine's eight cores busy (load about 7); an earlier run with 14 clock-path codes, the last held one window, and the retime sweep 1 ps a step took 289.7 s. The same fit at slow took 283.2 s and at fast 336.3 s; an earlier fast run under the same load took 393.1 s, so these figures vary by about 15 % with the load (model/params_slow.txt and model/params_fast.txt, made the same way with the corner's process, supply, temperature, rscale and cscale).
 
-The delay bench's range at typical (82.6 ps, doc/clock_receiver.md) agrees with both tables. Its largest step is 0.78 ps, so the straight interpolation of the top bits' interaction puts up to 0.4 ps too much into single steps of the table. The aperture is the aperture bench's figure. With these parameters the model passes 1,584 bits of PRBS7 without error at codes 47 (even) and 48 (odd), which put both sampling instants within 0.4 ps of the pulse's peak (tb/gait_model_tb.sv, Icarus Verilog).
+The lane bench's own sweep of all 128 codes of both lines at typical (the sweep function of benches/lane.py, run by hand with the same environment, with whole slicers as the clock loads, 1,209 CPU seconds) gives ranges of 82.50 ps (even) and 82.49 ps (odd) and a largest step of 0.78 ps, as the delay bench does (doc/clock_receiver.md). The fitted tables differ from it by at most 0.41 ps (even) and 0.53 ps (odd) at any code, of which +0.16 ps and -0.29 ps is common to all codes. The straight interpolation of the top bits' interaction puts up to 0.4 ps too much into single steps of the table. The aperture is the aperture bench's figure. With these parameters the model passes 1,584 bits of PRBS7 without error at codes 47 (even) and 48 (odd), which put both sampling instants within 0.4 ps of the pulse's peak (tb/gait_model_tb.sv, Icarus Verilog).
 
 ## Limits of the model
 
