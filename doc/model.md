@@ -103,7 +103,7 @@ The file is plain text. The first line is a comment that names the generator, th
 | replica_delay_ps, flop_cq_ps, flop_setup_ps, flop_hold_ps | ps | retime run: odd clock to replica-delayed clock, that clock to the first even flip-flop's output, and the capture boundary of the odd flip-flop for rising and falling data |
 | divider_delay_ps, deser_delay_ps | ps | divider run: falling ckr to rising ck2, rising ck2 to the next change of any of q0 to q3 |
 
-The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, two at a time. Each log must end with the deck's own marker and hold no error, abort or time-step failure, or the fit stops.
+The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, two at a time. Each log must print the deck's own end marker and hold no error, abort, singular matrix or time-step failure, or the fit stops.
 
 - Pulse run: the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the 8 GHz clock as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the pulse. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge. Isolated ones at line bits 12, 29 and 44 give two even and one odd pulse; 3.2 ns with a 1 ps step ceiling.
 - Clock-path run: the lane deck's clock lane (tx_clock, channel, clock_rx with rx_bias) feeds both delay lines, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112 and 127 are stepped through 100 ohm, each held four periods from 1 ns and code 127, the largest step, for eight, and a code's last two edges must agree within 0.3 ps. The step ceiling stays at 1 ps: at 2 ps the run took 85 s of CPU instead of 150 s at typical, but its table moved by up to 1.1 ps.
@@ -148,12 +148,13 @@ model/params_typical.txt was written by `python3 model/fit.py` run by hand at ty
 
 The CPU seconds were taken with the machine's eight cores busy (load about 7); an earlier run with 14 clock-path codes, the last held one window, and the retime sweep 1 ps a step took 289.7 s. The same fit at slow took 283.2 s and at fast 336.3 s; an earlier fast run under the same load took 393.1 s, so these figures vary by about 15 % with the load (model/params_slow.txt and model/params_fast.txt, made the same way with the corner's process, supply, temperature, rscale and cscale).
 
-The lane bench's own sweep of all 128 codes of both lines at typical (the sweep function of benches/lane.py, run by hand with the same environment, with whole slicers as the clock loads, 1,209 CPU seconds) gives ranges of 82.50 ps (even) and 82.49 ps (odd) and a largest step of 0.78 ps, as the delay bench does (doc/clock_receiver.md). The fitted tables differ from it by at most 0.41 ps (even) and 0.53 ps (odd) at any code, of which +0.16 ps and -0.29 ps is common to all codes. The straight interpolation of the top bits' interaction puts up to 0.4 ps too much into single steps of the table. The aperture is the aperture bench's figure. With these parameters the model passes 1,584 bits of PRBS7 without error at codes 47 (even) and 48 (odd), which put both sampling instants within 0.4 ps of the pulse's peak (tb/gait_model_tb.sv, Icarus Verilog).
+The lane bench's own sweep of all 128 codes of both lines at typical (the sweep function of benches/lane.py, run by hand with the same environment, with whole slicers as the clock loads, 1,209 CPU seconds) gives ranges of 82.50 ps (even) and 82.49 ps (odd) and a largest step of 0.78 ps, as the delay bench does (doc/clock_receiver.md). The fitted tables differ from it by at most 0.41 ps (even) and 0.53 ps (odd) at any code, of which +0.16 ps and -0.29 ps is common to all codes. The straight interpolation of the top bits' interaction puts up to 0.4 ps too much into single steps of the table. The aperture is the aperture bench's figure (`signoff sim signoff/gait.toml aperture --corner typical` printed 3.537 ps on the same cells). With these parameters the model passes 1,584 bits of PRBS7 without error at codes 47 (even) and 48 (odd), which put both sampling instants within 0.4 ps of the pulse's peak (tb/gait_model_tb.sv, Icarus Verilog).
 
 ## Limits of the model
 
 - The neighbours' crosstalk is not modelled; the pulse is taken with both neighbours quiet.
-- The trip point of a trim code is the static shift of the reference gate. The trim bench's servo gives a dynamic trip point, with a smaller full-scale range of the two signs of 78.4 mV at typical against 74.1 mV for the static shift, and a largest step of 3.24 mV against 3.05 mV.
+- The trip point of a trim code is the static shift of the reference gate. The trim bench's servo gives the dynamic trip point, whose full-scale range at typical (the smaller of the two signs) is 78.4 mV against 74.1 mV for the static shift, and whose largest step is 3.24 mV against 3.05 mV (doc/receiver.md).
 - The transmit and receive clock trunks (clk_dist) are not among the cells yet, so the launch offset and the delay tables hold no trunk delay. Once the lane deck drives the lane from the far tap, the fit's clock-path and pulse runs must do the same.
 - A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
 - The clock's duty at the coupling output is taken from the clock-path run, and each slicer clock is high for half a period.
+- A fit took 283 to 336 CPU seconds at the three corners with the machine loaded, against the plan's share of about 300 s a fit; the clock-path run is about half of it.
