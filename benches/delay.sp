@@ -10,7 +10,9 @@ Vodd vdd_odd 0 {vdd}
 Vbias vb 0 {vdd/2}
 
 * 8 GHz forwarded clock, 150 mV pp at the pad
-Vclock source 0 pulse(-0.15 0.15 0 15p 15p 47.5p 125p)
+* the marker source cancels the pulse at 1 ns, and the gap it leaves places the insertion in its period
+Vclock source marker pulse(-0.15 0.15 0 15p 15p 47.5p 125p)
+Vmarker marker 0 pulse(0 -0.3 1000p 15p 15p 47.5p 100n)
 Rsource source pad {50*rscale}
 Rterm pad 0 {50*rscale}
 Ccouple pad in {200f*cscale}
@@ -28,33 +30,38 @@ Cslice_odd odd 0 {1.1f*cscale}
 Cw_even even 0 {0.15f*cscale*clkwire}
 Cw_odd odd 0 {0.15f*cscale*clkwire}
 
-* binary count, code n held for 375 ps from 2 ns + n x 375 ps
+* binary count, code n held for 687.5 ps from 2 ns + n x 687.5 ps
+* the longest delay at slow with doubled wires is near 500 ps, and the measured edge
+* must enter the line after its code has settled
 * each bit repeats its own pattern, and every edge ends on a code boundary
-Vcode0 drive0 0 pwl(0 0 365p 0 375p {vdd} 740p {vdd} 750p 0) r=0 td=2n
+Vcode0 drive0 0 pwl(0 0 677.5p 0 687.5p {vdd} 1365p {vdd} 1375p 0) r=0 td=2n
 Rcode0 drive0 c0 {1k*rscale}
-Vcode1 drive1 0 pwl(0 0 740p 0 750p {vdd} 1490p {vdd} 1500p 0) r=0 td=2n
+Vcode1 drive1 0 pwl(0 0 1365p 0 1375p {vdd} 2740p {vdd} 2750p 0) r=0 td=2n
 Rcode1 drive1 c1 {1k*rscale}
-Vcode2 drive2 0 pwl(0 0 1490p 0 1500p {vdd} 2990p {vdd} 3000p 0) r=0 td=2n
+Vcode2 drive2 0 pwl(0 0 2740p 0 2750p {vdd} 5490p {vdd} 5500p 0) r=0 td=2n
 Rcode2 drive2 c2 {1k*rscale}
-Vcode3 drive3 0 pwl(0 0 2990p 0 3000p {vdd} 5990p {vdd} 6000p 0) r=0 td=2n
+Vcode3 drive3 0 pwl(0 0 5490p 0 5500p {vdd} 10990p {vdd} 11000p 0) r=0 td=2n
 Rcode3 drive3 c3 {1k*rscale}
-Vcode4 drive4 0 pwl(0 0 5990p 0 6000p {vdd} 11990p {vdd} 12000p 0) r=0 td=2n
+Vcode4 drive4 0 pwl(0 0 10990p 0 11000p {vdd} 21990p {vdd} 22000p 0) r=0 td=2n
 Rcode4 drive4 c4 {1k*rscale}
-Vcode5 drive5 0 pwl(0 0 11990p 0 12000p {vdd} 23990p {vdd} 24000p 0) r=0 td=2n
+Vcode5 drive5 0 pwl(0 0 21990p 0 22000p {vdd} 43990p {vdd} 44000p 0) r=0 td=2n
 Rcode5 drive5 c5 {1k*rscale}
-Vcode6 drive6 0 pwl(0 0 23990p 0 24000p {vdd} 47990p {vdd} 48000p 0) r=0 td=2n
+Vcode6 drive6 0 pwl(0 0 43990p 0 44000p {vdd} 87990p {vdd} 88000p 0) r=0 td=2n
 Rcode6 drive6 c6 {1k*rscale}
 
 * the self-biased amplifier holds its chain at mid-rail at dc, where the operating point fails
-* ck and ckb therefore start at the rails, and the first 2 ns settle the clock path
-.ic v(ck)=0 v(ckb)={vdd}
-.tran 1p 50n
+* the run therefore starts from these levels, the coupling capacitor at its mean charge,
+* and the first 2 ns settle the clock path
+* the step ceiling is 2 ps, because 1 ps doubled the run and 3 ps moved single steps by up to 0.2 ps
+.ic v(ck)=0 v(ckb)={vdd} v(pad)=-0.075 v(in)={vdd/2-0.075}
+.tran 1p 90n 0 2p uic
 .control
 run
 wrdata delay_waves.txt v(pad) v(ck) v(ckb) v(even) v(odd) i(Vamp) i(Veven) i(Vodd)
 echo "settle_ps = 2000" > delay_timing.txt
-echo "hold_ps = 375" >> delay_timing.txt
+echo "hold_ps = 687.5" >> delay_timing.txt
 echo "period_ps = 125" >> delay_timing.txt
 echo "codes = 128" >> delay_timing.txt
+echo "marker_ps = 1000" >> delay_timing.txt
 .endc
 .end

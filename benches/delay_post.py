@@ -6,6 +6,12 @@ from the line input (ck or ckb) crossing vdd/2 on its rising edge to the line
 output crossing vdd/2 on its rising edge. Pad delays add the clock receiver,
 from the pad crossing 0 V (rising for the even line, falling for the odd line).
 The duty cycle is that of the output cycle which ends on the measured edge.
+
+The pad clock misses one pulse during the settling time. The gap that this
+leaves at the line input and at its output places the code 0 delay in its
+clock period, so the insertion is read in full even beyond one period. Power
+is the mean over the last two clock periods of each hold, both lines together,
+at the code where it is largest.
 """
 
 import argparse
@@ -14,8 +20,11 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lanemeas import MeasureError, crossings  # noqa: E402
+
 COLUMNS = ("pad", "ck", "ckb", "even", "odd", "i_amp", "i_even", "i_odd")
-TIMING_KEYS = ("settle_ps", "hold_ps", "period_ps", "codes")
+TIMING_KEYS = ("settle_ps", "hold_ps", "period_ps", "codes", "marker_ps")
 REPORTED_CODES = (0, 32, 64, 96, 127)
 
 
@@ -23,19 +32,8 @@ class WaveformError(Exception):
     pass
 
 
-def crossings(time, value, level, rising):
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def read_timing(path):
-    """Settle, hold and period in seconds and the code count, as the deck wrote them."""
+    """Settle, hold, period and marker in seconds and the code count, as the deck wrote them."""
     if not os.path.isfile(path):
         raise WaveformError(f"no timing file {path}")
     values = {}
@@ -58,9 +56,12 @@ def read_timing(path):
         "hold": values["hold_ps"] * 1e-12,
         "period": values["period_ps"] * 1e-12,
         "codes": int(values["codes"]),
+        "marker": values["marker_ps"] * 1e-12,
     }
-    if timing["codes"] < 2 or timing["hold"] < timing["period"] or timing["period"] <= 0:
+    if timing["codes"] < 2 or timing["period"] <= 0 or timing["hold"] < 2 * timing["period"]:
         raise WaveformError(f"{path}: implausible timing {values}")
+    if not timing["period"] < timing["marker"] < timing["settle"] - timing["period"]:
+        raise WaveformError(f"{path}: the marker must fall inside the settling time, {values}")
     return timing
 
 
@@ -90,14 +91,35 @@ def window(timing, code):
     return start, start + timing["hold"]
 
 
+def gap_end(edges, after, period):
+    """First edge that ends a gap of more than one and a half periods after the given time."""
+    later = edges[edges > after]
+    gaps = np.nonzero(np.diff(later) > 1.5 * period)[0]
+    if len(gaps) == 0:
+        return None
+    return later[gaps[0] + 1]
+
+
+def marker_delay(launches, arrivals, timing):
+    """Delay at code 0 from the missing pulse, which the line input and output both show as a gap."""
+    period, marker = timing["period"], timing["marker"]
+    launch = gap_end(launches, marker - period, period)
+    if launch is None or launch > marker + 2.5 * period:
+        raise WaveformError("no marker gap at the line input")
+    arrival = gap_end(arrivals, launch - 2 * period, period)
+    if arrival is None or arrival > timing["settle"]:
+        raise WaveformError("no marker gap at the line output before the first code")
+    return arrival - launch
+
+
 def line_delays(time, source, output, vdd, timing):
-    """Delay and duty for every code, tracked from code 0 so that delays past one period stay unambiguous."""
+    """Delay and duty for every code, tracked from the marker so that delays past one period stay unambiguous."""
     period = timing["period"]
-    launches = crossings(time, source, vdd / 2, True)
-    arrivals = crossings(time, output, vdd / 2, True)
-    falls = crossings(time, output, vdd / 2, False)
+    launches = crossings(time, source, vdd / 2, "rise")
+    arrivals = crossings(time, output, vdd / 2, "rise")
+    falls = crossings(time, output, vdd / 2, "fall")
     delays, launch_times, duties = [], [], []
-    previous = None
+    previous = marker_delay(launches, arrivals, timing)
     for code in range(timing["codes"]):
         start, end = window(timing, code)
         inside = np.nonzero((arrivals > start) & (arrivals <= end))[0]
@@ -110,15 +132,14 @@ def line_delays(time, source, output, vdd, timing):
         if len(earlier) == 0:
             raise WaveformError(f"code {code}: no line input edge ahead of the output edge")
         candidates = arrival - earlier
-        if previous is None:
-            # code 0 is read modulo one clock period: the start-up of the amplifier swallows edges,
-            # so counting edges from the start cannot tell which period the delay lies in
-            delay, launch = candidates[-1], earlier[-1]
-        else:
-            index = int(np.argmin(np.abs(candidates - previous)))
-            delay, launch = candidates[index], earlier[index]
-            if abs(delay - previous) > period / 4:
-                raise WaveformError(f"code {code}: delay jumps from {previous * 1e12:.1f} to {delay * 1e12:.1f} ps, an edge was lost")
+        index = int(np.argmin(np.abs(candidates - previous)))
+        delay, launch = candidates[index], earlier[index]
+        if abs(delay - previous) > period / 4:
+            raise WaveformError(f"code {code}: delay jumps from {previous * 1e12:.1f} to {delay * 1e12:.1f} ps, an edge was lost")
+        # an edge that entered the line before the code changed would mix two codes
+        if launch < start:
+            raise WaveformError(f"code {code}: the measured edge entered the line {(start - launch) * 1e12:.1f} ps"
+                                " before the code changed, the hold is too short")
 
         fall = falls[(falls > cycle_start) & (falls < arrival)]
         if len(fall) != 1:
@@ -130,9 +151,9 @@ def line_delays(time, source, output, vdd, timing):
     return np.array(delays), np.array(launch_times), np.array(duties)
 
 
-def pad_delay(time, pad, launch_times, delays, rising, limit):
+def pad_delay(time, pad, launch_times, delays, edge, limit):
     """Pad crossing 0 V that precedes each line launch, within one period."""
-    edges = crossings(time, pad, 0.0, rising)
+    edges = crossings(time, pad, 0.0, edge)
     result = []
     for launch, delay in zip(launch_times, delays):
         earlier = edges[(edges <= launch) & (edges > launch - limit)]
@@ -143,8 +164,11 @@ def pad_delay(time, pad, launch_times, delays, rising, limit):
 
 
 def code_power(time, current, vdd, timing, code):
-    start, end = window(timing, code)
-    mask = (time >= start) & (time <= end)
+    """Supply power over the last two clock periods of the code's hold."""
+    _, end = window(timing, code)
+    mask = (time >= end - 2 * timing["period"]) & (time <= end)
+    if np.count_nonzero(mask) < 10:
+        raise WaveformError(f"code {code}: too few samples for its power")
     return -np.trapezoid(current[mask], time[mask]) / (time[mask][-1] - time[mask][0]) * vdd
 
 
@@ -155,13 +179,13 @@ def analyse(path, vdd, timing_path=None):
     result = {}
     table = {}
     last = timing["codes"] - 1
-    for line, source, pad_rising in (("even", "ck", True), ("odd", "ckb", False)):
+    for line, source, pad_edge in (("even", "ck", "rise"), ("odd", "ckb", "fall")):
         try:
             delays, launches, duties = line_delays(time, waves[source], waves[line], vdd, timing)
         except WaveformError as error:
             raise WaveformError(f"{line} line, {error}") from error
         steps = np.diff(delays)
-        pads = pad_delay(time, waves["pad"], launches, delays, pad_rising, timing["period"])
+        pads = pad_delay(time, waves["pad"], launches, delays, pad_edge, timing["period"])
         table[line] = delays
         table[f"pad_{line}"] = pads
         table[f"duty_{line}"] = duties
@@ -178,6 +202,10 @@ def analyse(path, vdd, timing_path=None):
         for code in sorted({0, min(64, last), last}):
             result[f"power_{line}_code{code}_mw"] = code_power(time, waves[f"i_{line}"], vdd, timing, code) * 1e3
     result["power_amp_mw"] = code_power(time, waves["i_amp"], vdd, timing, 0) * 1e3
+    both = np.array([code_power(time, waves["i_even"] + waves["i_odd"], vdd, timing, code) for code in range(last + 1)])
+    table["power"] = both
+    result["power_mw"] = both.max() * 1e3
+    result["power_code"] = int(np.argmax(both))
     result["range_ps"] = min(result["range_even_ps"], result["range_odd_ps"])
     result["step_ps"] = max(result["step_even_ps"], result["step_odd_ps"])
     result["reversals"] = result["reversals_even"] + result["reversals_odd"]
@@ -200,11 +228,12 @@ def main(argv=None):
     result, table = analyse(path, vdd, args.timing)
     table_path = args.table or os.path.join(os.path.dirname(os.path.abspath(path)), "delay_table.csv")
     with open(table_path, "w") as handle:
-        handle.write("code,even_ps,odd_ps,pad_even_ps,pad_odd_ps,duty_even_pct,duty_odd_pct\n")
+        handle.write("code,even_ps,odd_ps,pad_even_ps,pad_odd_ps,duty_even_pct,duty_odd_pct,power_mw\n")
         for code in range(len(table["even"])):
             handle.write(f"{code},{table['even'][code] * 1e12:.3f},{table['odd'][code] * 1e12:.3f},"
                          f"{table['pad_even'][code] * 1e12:.3f},{table['pad_odd'][code] * 1e12:.3f},"
-                         f"{table['duty_even'][code] * 100:.2f},{table['duty_odd'][code] * 100:.2f}\n")
+                         f"{table['duty_even'][code] * 100:.2f},{table['duty_odd'][code] * 100:.2f},"
+                         f"{table['power'][code] * 1e3:.4f}\n")
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
@@ -213,6 +242,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (WaveformError, KeyError, ValueError, OSError) as error:
+    except (WaveformError, MeasureError, KeyError, ValueError, OSError) as error:
         print(f"delay_post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,12 +10,13 @@ import delay_post  # noqa: E402
 
 VDD = 0.7
 PERIOD = 125e-12
-HOLD = 250e-12
+HOLD = 500e-12
 SETTLE = 2e-9
 CODES = 128
 EDGE = 10e-12
 AMP_DELAY = 25e-12
-TIMING = "settle_ps = 2000\nhold_ps = 250\nperiod_ps = 125\ncodes = 128\n"
+MARKER = 1062.5e-12
+TIMING = "settle_ps = 2000\nhold_ps = 500\nperiod_ps = 125\ncodes = 128\nmarker_ps = 1062.5\n"
 
 
 def square(time, rises, falls, low=0.0, high=VDD):
@@ -33,15 +34,20 @@ def code_at(moment):
     return int(np.clip((moment - SETTLE) // HOLD, 0, CODES - 1))
 
 
-def write_waves(folder, even_table, odd_table, fall_extra=(0.0, 0.0), inverted=False, timing=TIMING):
+def write_waves(folder, even_table, odd_table, fall_extra=(0.0, 0.0), inverted=False, timing=TIMING, marker=True,
+                currents=None):
     """Bench-like waveforms in which an edge reaching the output takes the delay of the code then held."""
     stop = SETTLE + CODES * HOLD + 2e-12
     time = np.arange(0, stop, 1e-12)
     pad_rises = np.arange(PERIOD / 2, stop, PERIOD)
+    if marker:
+        pad_rises = pad_rises[np.abs(pad_rises - MARKER) > 1e-12]
     pad_falls = pad_rises + PERIOD / 2
     pad = square(time, pad_rises, pad_falls, -0.075, 0.075)
     ck_rises, ck_falls = pad_rises + AMP_DELAY, pad_falls + AMP_DELAY
     ckb_rises, ckb_falls = pad_falls + AMP_DELAY, pad_rises[1:] + AMP_DELAY
+    if marker:
+        ckb_rises = ckb_rises[:-1]
     ck = square(time, ck_rises, ck_falls)
     ckb = square(time, ckb_rises, ckb_falls)
 
@@ -60,7 +66,12 @@ def write_waves(folder, even_table, odd_table, fall_extra=(0.0, 0.0), inverted=F
     even = delayed(ck_rises, even_table, fall_extra[0])
     odd = delayed(ckb_rises, odd_table, fall_extra[1])
     current = np.full_like(time, -1e-4)
-    columns = [pad, ck, ckb, even, odd, current, 2 * current, 3 * current]
+    if currents is None:
+        currents = (2 * current, 3 * current)
+    else:
+        codes = np.clip((time - SETTLE) // HOLD, 0, CODES - 1).astype(int)
+        currents = tuple(-np.asarray(table)[codes] for table in currents)
+    columns = [pad, ck, ckb, even, odd, current, *currents]
     data = np.empty((len(time), 2 * len(columns)))
     for index, column in enumerate(columns):
         data[:, 2 * index] = time
@@ -112,13 +123,49 @@ def test_delays_past_one_period(tmp_path):
     assert result["reversals"] == 0
 
 
-def test_insertion_is_read_modulo_one_period(tmp_path):
-    path = write_waves(str(tmp_path), linear(150, 0.7), linear(160, 0.7))
+def test_insertion_past_one_period_is_placed_by_the_marker(tmp_path):
+    path = write_waves(str(tmp_path), linear(150, 0.7), linear(260, 0.7))
     result, _ = delay_post.analyse(path, VDD)
-    assert result["insertion_even_ps"] == pytest.approx(25.0, abs=0.2)
-    assert result["insertion_odd_ps"] == pytest.approx(35.0, abs=0.2)
+    assert result["insertion_even_ps"] == pytest.approx(150.0, abs=0.2)
+    assert result["insertion_odd_ps"] == pytest.approx(260.0, abs=0.2)
+    assert result["insertion_ps"] == pytest.approx(260.0, abs=0.2)
     assert result["range_even_ps"] == pytest.approx(0.7 * 127, abs=0.2)
     assert result["reversals"] == 0
+
+
+def test_missing_marker_fails(tmp_path):
+    path = write_waves(str(tmp_path), linear(40, 1.0), linear(45, 0.8), marker=False)
+    with pytest.raises(delay_post.WaveformError, match="marker"):
+        delay_post.analyse(path, VDD)
+
+
+def test_hold_shorter_than_the_delay_fails(tmp_path):
+    path = write_waves(str(tmp_path), linear(300, 1.0), linear(45, 0.8))
+    with pytest.raises(delay_post.WaveformError, match="hold is too short"):
+        delay_post.analyse(path, VDD)
+
+
+def test_power_at_the_code_of_largest_power(tmp_path):
+    even = np.full(CODES, 1e-4)
+    odd = np.full(CODES, 1e-4)
+    even[100] = 4e-4
+    odd[30] = 3e-4
+    odd[100] = 0.5e-4
+    path = write_waves(str(tmp_path), linear(40, 1.0), linear(45, 0.8), currents=(even, odd))
+    result, table = delay_post.analyse(path, VDD)
+    assert result["power_code"] == 100
+    assert result["power_mw"] == pytest.approx(4.5e-4 * VDD * 1e3, rel=0.01)
+    assert table["power"][30] * 1e3 == pytest.approx(4e-4 * VDD * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [("even", "odd"), ("odd", "even")])
+def test_power_sums_both_lines(tmp_path, order):
+    high, low = order
+    tables = {high: np.linspace(1e-4, 3e-4, CODES), low: np.linspace(2e-4, 0.5e-4, CODES)}
+    path = write_waves(str(tmp_path), linear(40, 1.0), linear(45, 0.8), currents=(tables["even"], tables["odd"]))
+    result, _ = delay_post.analyse(path, VDD)
+    assert result["power_code"] == CODES - 1
+    assert result["power_mw"] == pytest.approx(3.5e-4 * VDD * 1e3, rel=0.01)
 
 
 def test_falling_edge_moves_duty_not_delay(tmp_path):
@@ -203,7 +250,8 @@ def test_short_run_fails(tmp_path):
         delay_post.analyse(full, VDD)
 
 
-@pytest.mark.parametrize("timing", [None, "settle_ps = 2000\nhold_ps = 250\n", "settle_ps = 2000\nhold_ps = lots\n"])
+@pytest.mark.parametrize("timing", [None, "settle_ps = 2000\nhold_ps = 500\n", "settle_ps = 2000\nhold_ps = lots\n",
+                                    TIMING.replace("marker_ps = 1062.5", "marker_ps = 1950")])
 def test_missing_or_garbled_timing_fails(tmp_path, timing):
     path = write_waves(str(tmp_path), linear(40, 1.0), linear(45, 0.8), timing=None)
     if timing is not None:
