@@ -38,8 +38,10 @@ SENT_FRAMES = FRAMES + int(TAIL / FRAME) + 2
 COMPARE_FROM = 4.5e-9
 EYE_FROM = 4.0e-9
 
-# code sweep: every code held for three clock periods in one transient
-SWEEP_HOLD = 3
+# code sweep: every code held for six clock periods in one transient
+# the line's longest delay from the pad is 505 ps at slow, and the edge read for a code
+# must enter the line after the code has changed
+SWEEP_HOLD = 6
 SWEEP_START = 2.0e-9
 
 
@@ -254,7 +256,7 @@ def sweep(env):
         ".ic v(vb)={vdd/2} v(xclkrx.in)={vdd/2} v(rxpad_clk)={0.235*vdd}",
         *transient(stop, "sweep.txt", SWEEP_VECTORS),
     ]
-    run_ngspice(env, "sweep", "\n".join(lines) + "\n", 30)
+    run_ngspice(env, "sweep", "\n".join(lines) + "\n", 60)
     data = lm.read_wrdata(env["folder"] / "sweep.txt", SWEEP_VECTORS)
     return analyse_sweep(data, vdd, codes, hold)
 

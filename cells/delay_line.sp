@@ -68,7 +68,7 @@ Noutn out buffer vss vss nmos_lvt nfin=8
 
 * code complements
 * every unit draws its channel charge from these nets, so they are driven inside the cell
-* fins follow the bit weight, twice those of a 12-stage line, so bit 6 settles well inside a hold
+* fins follow the bit weight, so every bit settles in about the same time after a code change
 Ncomplement0p code0 c0 vdd vdd pmos_lvt nfin=2
 Ncomplement0n code0 c0 vss vss nmos_lvt nfin=2
 Ncomplement1p code1 c1 vdd vdd pmos_lvt nfin=2
