@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A 75 ps line cannot hold a whole eye at every phase. At fast with a 40 ps window at 48.75 ps the sweep sees 0 to 26.25 and 48.75 to 75 ps and centres 6.9 ps off.
      - serious
      - 7-bit line, at least 130 ps at fast, at most 3 ps a step at slow with wires doubled; training accepts only a window that fails on both sides.
-     - Exists: delay bench rows at clkwire 1 and 2, met by the third design; its 79.6 ps at fast falls short of the 130 ps that this fix asks, which is listed in signoff/pending. Not built: the logic-bench phase sweep (listed).
+     - Exists: delay bench rows at clkwire 1 and 2 and the own rows delay_range_fast at clkwire 1 and 2 (at least 140 ps, after V4), met by the fourth design with 152.5 ps at fast. Not built: the logic-bench phase sweep (listed).
    * - R3
      - PRBS7 decimated by two is PRBS7, so an odd-only checker passes the odd edge on an alias one UI away.
      - serious

@@ -71,7 +71,7 @@ The typical lane run took 1,466 CPU seconds: 28 for the slicer's aperture, 407 f
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the logic beyond the encoder, the real-number model, the mismatch loop of the slicer trim, the OpenROAD flow, the IBIS and AMI views, the planted faults, the cases S1 to S6 of the second review of the plan (doc/design_review.rst) and two budgets of the plan that the delay line misses (130 ps of range at fast and 60 ps of insertion).
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the logic beyond the encoder, the real-number model, the mismatch loop of the slicer trim, the OpenROAD flow, the IBIS and AMI views, three of the four planted faults and the cases S1 to S6 of the second review of the plan (doc/design_review.rst).
 
 
 ## Sign-off
