@@ -63,5 +63,7 @@ echo "hold_ps = 687.5" >> delay_timing.txt
 echo "period_ps = 125" >> delay_timing.txt
 echo "codes = 128" >> delay_timing.txt
 echo "marker_ps = 1000" >> delay_timing.txt
+* elapsed time of this single-thread run, for the CI CPU table
+rusage totalcputime
 .endc
 .end
