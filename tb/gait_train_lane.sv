@@ -1,0 +1,350 @@
+`timescale 1ps / 1fs
+
+`ifndef GAIT_LANE_MODEL
+`define GAIT_LANE_MODEL gait_model_lane
+`endif
+
+// one lane trained end to end: the transmit half of die a and the receive
+// half of die b, each with its own sequencer, around the lane's model
+module gait_train_lane;
+
+  localparam real WORD_PS = 2500.0;
+
+  // settings
+  string out_path;
+  real   tx_release_ns, rx_release_ns, limit_ns;
+  int    data_words;
+  bit    ready_cut;
+
+  // dies a (transmit) and b (receive)
+  logic clk_a, clk_b;
+  logic rst_a_n, rst_b_n;
+  logic ready_a, ready_b;
+
+  logic        ck2t, ck2r;
+  logic [7:0]  tx_d;
+  logic [3:0]  rx_e, rx_o;
+  logic [6:0]  code_even, code_odd;
+  logic [5:0]  trim_even, trim_odd;
+
+  `GAIT_LANE_MODEL model (
+    .ck2t(ck2t),
+    .tx_d(tx_d),
+    .code_even(code_even),
+    .code_odd(code_odd),
+    .trim_even(trim_even),
+    .trim_odd(trim_odd),
+    .ck2r(ck2r),
+    .rx_e(rx_e),
+    .rx_o(rx_o)
+  );
+
+  // transmit die
+  logic [2:0]  tx_step_a;
+  logic        tx_ready_a;
+  logic [31:0] tx_data;
+
+  gait_sequencer #(.LANES(1)) sequencer_a (
+    .clk(clk_a),
+    .rst_n(rst_a_n),
+    .ready_in(ready_b && !ready_cut),
+    .tx_step(tx_step_a),
+    .tx_ready(tx_ready_a),
+    .rx_step(),
+    .lane_settled(1'b0),
+    .lane_cal_done(1'b0),
+    .lane_trim_fail(1'b0),
+    .lane_train_done(1'b0),
+    .lane_train_fail(1'b0),
+    .lane_aligned(1'b0),
+    .lane_fine_done(1'b0),
+    .lane_fine_fail(1'b0),
+    .lane_marker(1'b0),
+    .ready_out(ready_a),
+    .fifo_start(),
+    .link_up(),
+    .step(),
+    .fault(),
+    .fault_lanes(),
+    .stopped(),
+    .retries()
+  );
+
+  gait_lane lane_a (
+    .clk(clk_a),
+    .rst_n(rst_a_n),
+    .ck2t(ck2t),
+    .tx_step(tx_step_a),
+    .tx_data(tx_data),
+    .tx_k(4'b0000),
+    .tx_d(tx_d),
+    .ck2r(1'b0),
+    .rx_e(4'b0000),
+    .rx_o(4'b0000),
+    .rx_step(3'd0),
+    .code_even(),
+    .code_odd(),
+    .trim_even(),
+    .trim_odd(),
+    .clk_rx(),
+    .odd_offset(8'sd0),
+    .force_code(1'b0),
+    .force_code_even(7'd0),
+    .force_code_odd(7'd0),
+    .force_trim(1'b0),
+    .force_trim_even(6'd0),
+    .force_trim_odd(6'd0),
+    .settled(),
+    .cal_done(),
+    .trim_fail(),
+    .train_done(),
+    .train_fail(),
+    .aligned(),
+    .fine_done(),
+    .fine_fail(),
+    .marker_seen(),
+    .window_even_low(),
+    .window_even_high(),
+    .window_odd_low(),
+    .window_odd_high(),
+    .errors(),
+    .fifo_start(1'b0),
+    .rx_data(),
+    .rx_k(),
+    .rx_valid(),
+    .fifo_overflow(),
+    .fifo_underflow(),
+    .trace_valid(),
+    .trace_kind(),
+    .trace_line(),
+    .trace_code_even(),
+    .trace_code_odd(),
+    .trace_even_errors(),
+    .trace_odd_errors(),
+    .trace_violations()
+  );
+
+  // receive die
+  logic [2:0]  rx_step_b;
+  logic        settled, cal_done, trim_fail, train_done, train_fail;
+  logic        aligned, fine_done, fine_fail, marker_seen;
+  logic        fifo_start, link_up;
+  logic [3:0]  step, fault;
+  logic [7:0]  retries;
+  logic [31:0] rx_data;
+  logic [3:0]  rx_k;
+  logic        rx_valid, overflow, underflow;
+  logic [15:0] errors;
+  logic        clk_rx;
+
+  logic        trace_valid;
+  logic [1:0]  trace_kind;
+  logic        trace_line;
+  logic [6:0]  trace_code_even, trace_code_odd;
+  logic [15:0] trace_even_errors, trace_odd_errors, trace_violations;
+
+  gait_sequencer #(.LANES(1)) sequencer_b (
+    .clk(clk_b),
+    .rst_n(rst_b_n),
+    .ready_in(ready_a),
+    .tx_step(),
+    .tx_ready(),
+    .rx_step(rx_step_b),
+    .lane_settled(settled),
+    .lane_cal_done(cal_done),
+    .lane_trim_fail(trim_fail),
+    .lane_train_done(train_done),
+    .lane_train_fail(train_fail),
+    .lane_aligned(aligned),
+    .lane_fine_done(fine_done),
+    .lane_fine_fail(fine_fail),
+    .lane_marker(marker_seen),
+    .ready_out(ready_b),
+    .fifo_start(fifo_start),
+    .link_up(link_up),
+    .step(step),
+    .fault(fault),
+    .fault_lanes(),
+    .stopped(),
+    .retries(retries)
+  );
+
+  gait_lane lane_b (
+    .clk(clk_b),
+    .rst_n(rst_b_n),
+    .ck2t(1'b0),
+    .tx_step(3'd0),
+    .tx_data(32'd0),
+    .tx_k(4'b0000),
+    .tx_d(),
+    .ck2r(ck2r),
+    .rx_e(rx_e),
+    .rx_o(rx_o),
+    .rx_step(rx_step_b),
+    .code_even(code_even),
+    .code_odd(code_odd),
+    .trim_even(trim_even),
+    .trim_odd(trim_odd),
+    .clk_rx(clk_rx),
+    .odd_offset(8'sd0),
+    .force_code(1'b0),
+    .force_code_even(7'd0),
+    .force_code_odd(7'd0),
+    .force_trim(1'b0),
+    .force_trim_even(6'd0),
+    .force_trim_odd(6'd0),
+    .settled(settled),
+    .cal_done(cal_done),
+    .trim_fail(trim_fail),
+    .train_done(train_done),
+    .train_fail(train_fail),
+    .aligned(aligned),
+    .fine_done(fine_done),
+    .fine_fail(fine_fail),
+    .marker_seen(marker_seen),
+    .window_even_low(),
+    .window_even_high(),
+    .window_odd_low(),
+    .window_odd_high(),
+    .errors(errors),
+    .fifo_start(fifo_start),
+    .rx_data(rx_data),
+    .rx_k(rx_k),
+    .rx_valid(rx_valid),
+    .fifo_overflow(overflow),
+    .fifo_underflow(underflow),
+    .trace_valid(trace_valid),
+    .trace_kind(trace_kind),
+    .trace_line(trace_line),
+    .trace_code_even(trace_code_even),
+    .trace_code_odd(trace_code_odd),
+    .trace_even_errors(trace_even_errors),
+    .trace_odd_errors(trace_odd_errors),
+    .trace_violations(trace_violations)
+  );
+
+  // core clocks at the word rate, in unrelated phases on the two dies
+  initial begin
+    clk_a = 1'b0;
+    #700;
+    forever #(WORD_PS / 2) clk_a = ~clk_a;
+  end
+
+  initial begin
+    clk_b = 1'b0;
+    #1300;
+    forever #(WORD_PS / 2) clk_b = ~clk_b;
+  end
+
+  // user data: a count on every word the transmitter accepts
+  always_ff @(posedge clk_a or negedge rst_a_n)
+    if (!rst_a_n)
+      tx_data <= '0;
+    else if (tx_ready_a)
+      tx_data <= tx_data + 32'd1;
+
+  int          file;
+  int          words_checked, word_errors;
+  logic [31:0] expected;
+  realtime     rx_release, up_time;
+
+  always @(posedge clk_b)
+    if (rx_valid && link_up) begin
+      if (words_checked > 0 && (rx_data !== expected || rx_k !== 4'b0000))
+        word_errors++;
+      expected = rx_data + 32'd1;
+      words_checked++;
+    end
+
+  // the dwells of the last attempt only
+  string      trace [$];
+  logic [7:0] retries_seen;
+
+  always @(posedge clk_rx)
+    if (trace_valid) begin
+      if (retries != retries_seen) begin
+        trace.delete();
+        retries_seen = retries;
+      end
+      if (trace_kind == 2'd0)
+        trace.push_back($sformatf("sweep %0d %0d %0d %0d", trace_code_even, trace_code_odd,
+                                  trace_even_errors, trace_odd_errors));
+      else if (trace_kind == 2'd1)
+        trace.push_back($sformatf("fine %s %0d %0d", trace_line ? "odd" : "even",
+                                  trace_line ? trace_code_odd : trace_code_even, trace_violations));
+    end
+
+  initial begin
+    file = 0;
+    words_checked = 0;
+    word_errors = 0;
+    retries_seen = 0;
+    rst_a_n = 1'b0;
+    rst_b_n = 1'b0;
+
+    if (!$value$plusargs("out=%s", out_path))
+      $fatal(1, "gait_train_lane: +out=FILE missing");
+    if (!$value$plusargs("tx_release_ns=%f", tx_release_ns))
+      tx_release_ns = 20.0;
+    if (!$value$plusargs("rx_release_ns=%f", rx_release_ns))
+      rx_release_ns = 20.0;
+    if (!$value$plusargs("limit_ns=%f", limit_ns))
+      limit_ns = 60000.0;
+    if (!$value$plusargs("data_words=%d", data_words))
+      data_words = 64;
+    ready_cut = $test$plusargs("ready_cut");
+
+    file = $fopen(out_path, "w");
+    if (file == 0)
+      $fatal(1, "gait_train_lane: cannot open %s", out_path);
+
+    fork
+      begin
+        #(tx_release_ns * 1000.0);
+        rst_a_n = 1'b1;
+      end
+      begin
+        #(rx_release_ns * 1000.0);
+        rst_b_n = 1'b1;
+        rx_release = $realtime;
+      end
+    join_none
+
+    fork
+      begin
+        wait (link_up === 1'b1);
+        up_time = $realtime;
+        wait (words_checked >= data_words);
+      end
+      begin
+        #(limit_ns * 1000.0);
+      end
+    join_any
+    disable fork;
+
+    $fdisplay(file, "trim_even %0d", trim_even);
+    $fdisplay(file, "trim_odd %0d", trim_odd);
+    $fdisplay(file, "code_even %0d", code_even);
+    $fdisplay(file, "code_odd %0d", code_odd);
+    $fdisplay(file, "status %0d", step);
+    $fdisplay(file, "fault %0d", fault);
+    $fdisplay(file, "retries %0d", retries);
+    $fdisplay(file, "data_words %0d", words_checked);
+    $fdisplay(file, "data_errors %0d", word_errors);
+    $fdisplay(file, "fifo_errors %0d", overflow + underflow);
+    if (link_up === 1'b1 && words_checked >= data_words)
+      $fdisplay(file, "train_ns %.1f", (up_time - rx_release) / 1000.0);
+    foreach (trace[i])
+      $fdisplay(file, "%s", trace[i]);
+    $fclose(file);
+
+    if (link_up !== 1'b1 || words_checked < data_words)
+      $display("gait_train_lane: training did not complete in %.0f ns (step %0d, fault %0d, retries %0d)",
+               limit_ns, step, fault, retries);
+    else
+      $display("gait_train_lane: trained in %.1f ns, codes %0d %0d, trims %0d %0d, %0d retries, %0d data errors",
+               (up_time - rx_release) / 1000.0, code_even, code_odd, trim_even, trim_odd, retries, word_errors);
+    $finish;
+  end
+
+endmodule
