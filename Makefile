@@ -18,7 +18,7 @@ build:
 	cmp build/generated/channel/channel.sp channel/channel.sp
 	cmp build/generated/benches/channel.sp benches/channel.sp
 	iverilog -g2012 -o build/rtl/gait_rtl.vvp rtl/*.sv
-	yosys -q -p "read_slang rtl/*.sv; synth -top gait_encoder" -l build/rtl/yosys.log
+	yosys -q -p "read_slang rtl/*.sv; synth -top gait_top" -l build/rtl/yosys.log
 
 tests:
 	$(PYTHON) -m pytest -q tests

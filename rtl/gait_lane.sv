@@ -1,6 +1,5 @@
 module gait_lane #(
   parameter int SETTLE_WORDS = 32,
-  parameter logic [7:0] TRIM_WAIT_WORDS = 8'd96,
   parameter logic [7:0] CODE_SETTLE_WORDS = 8'd3,
   parameter logic [7:0] DWELL_WORDS = 8'd8,
   parameter logic [7:0] CONFIRM_WORDS = 8'd32
@@ -26,7 +25,8 @@ module gait_lane #(
   output logic        clk_rx,
 
   // settings from the registers, static while they are used
-  input  logic signed [7:0] odd_offset,
+  input  logic [15:0] cal_wait,
+  input  logic [6:0]  odd_offset,
   input  logic        force_code,
   input  logic [6:0]  force_code_even,
   input  logic [6:0]  force_code_odd,
@@ -44,11 +44,9 @@ module gait_lane #(
   output logic        fine_done,
   output logic        fine_fail,
   output logic        marker_seen,
-  output logic [6:0]  window_even_low,
-  output logic [6:0]  window_even_high,
-  output logic [6:0]  window_odd_low,
-  output logic [6:0]  window_odd_high,
-  output logic [15:0] errors,
+  output logic [7:0]  status,
+  output logic [27:0] window,
+  output logic        error_toggle,
 
   // received words on the core clock
   input  logic        fifo_start,
@@ -263,7 +261,7 @@ module gait_lane #(
     .rst_n(rst_rx_n),
     .stop(restart),
     .start(entering && step == RX_CAL && !trim_fail),
-    .wait_words(TRIM_WAIT_WORDS),
+    .wait_words(cal_wait),
     .word(word),
     .trim_even(cal_trim_even),
     .trim_odd(cal_trim_odd),
@@ -379,7 +377,7 @@ module gait_lane #(
     .settle_words(CODE_SETTLE_WORDS),
     .dwell_words(DWELL_WORDS),
     .confirm_words(CONFIRM_WORDS),
-    .odd_offset(odd_offset),
+    .odd_offset({odd_offset[6], odd_offset}),
     .even_errors(even_errors),
     .odd_errors(odd_errors),
     .locked(prbs_locked),
@@ -396,10 +394,10 @@ module gait_lane #(
     .busy(train_busy),
     .done(train_finished),
     .fail(train_failed),
-    .window_even_low(window_even_low),
-    .window_even_high(window_even_high),
-    .window_odd_low(window_odd_low),
-    .window_odd_high(window_odd_high),
+    .window_even_low(window[6:0]),
+    .window_even_high(window[13:7]),
+    .window_odd_low(window[20:14]),
+    .window_odd_high(window[27:21]),
     .fine_even_low(),
     .fine_even_high(),
     .fine_odd_low(),
@@ -440,7 +438,7 @@ module gait_lane #(
       end
     end
 
-  // user words from the marker on
+  // words from the marker on, which the FIFO holds until every lane has it
   logic write;
 
   always_ff @(posedge clk_rx or negedge rst_rx_n)
@@ -455,14 +453,44 @@ module gait_lane #(
       write <= 1'b1;
     end
 
-  // decoder errors in data, counted for the registers
+  // one toggle for every data word with a decoder violation
   always_ff @(posedge clk_rx or negedge rst_rx_n)
     if (!rst_rx_n)
-      errors <= '0;
-    else if (restart)
-      errors <= '0;
-    else if (write && (code_error | disparity_error) != '0 && errors != '1)
-      errors <= errors + 16'd1;
+      error_toggle <= 1'b0;
+    else if (write && (code_error | disparity_error) != '0)
+      error_toggle <= ~error_toggle;
+
+  // lane status: the last step done, and the causes that end a step
+  logic [3:0] progress;
+
+  always_comb
+    if (marker_seen)
+      progress = 4'd6;
+    else if (fine_done)
+      progress = 4'd5;
+    else if (aligned)
+      progress = 4'd4;
+    else if (train_done)
+      progress = 4'd3;
+    else if (cal_done)
+      progress = 4'd2;
+    else if (settled)
+      progress = 4'd1;
+    else
+      progress = 4'd0;
+
+  logic trim_fail_even, trim_fail_odd;
+
+  always_ff @(posedge clk_rx or negedge rst_rx_n)
+    if (!rst_rx_n) begin
+      trim_fail_even <= 1'b0;
+      trim_fail_odd <= 1'b0;
+    end else if (step == RX_CAL && cal_finished) begin
+      trim_fail_even <= trim_fail_even | cal_fail_even;
+      trim_fail_odd <= trim_fail_odd | cal_fail_odd;
+    end
+
+  assign status = {fine_fail, train_fail, trim_fail_odd, trim_fail_even, progress};
 
   logic [35:0] fifo_data;
 
@@ -470,7 +498,7 @@ module gait_lane #(
     .wclk(clk_rx),
     .wrst_n(rst_rx_n),
     .wdata({decoded_k, decoded_data}),
-    .wen(write),
+    .wen(write || (step == RX_DATA && marker)),
     .rclk(clk),
     .rrst_n(rst_n),
     .start(fifo_start),

@@ -5,7 +5,7 @@ module gait_offset_cal #(
   input  logic        rst_n,
   input  logic        stop,
   input  logic        start,
-  input  logic [7:0]  wait_words,
+  input  logic [15:0] wait_words,
   input  logic [39:0] word,
   output logic [5:0]  trim_even,
   output logic [5:0]  trim_odd,
@@ -52,7 +52,7 @@ module gait_offset_cal #(
   state_t                state;
   logic [5:0]            level_even, level_odd;
   logic [2:0]            bit_index;
-  logic [7:0]            timer;
+  logic [15:0]           timer;
   logic [COUNT_BITS-1:0] ones_even, ones_odd;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -91,10 +91,10 @@ module gait_offset_cal #(
             ones_odd <= '0;
             state <= COUNT;
           end else
-            timer <= timer + 8'd1;
+            timer <= timer + 16'd1;
 
         COUNT:
-          if (timer == 8'(COUNT_WORDS)) begin
+          if (timer == 16'(COUNT_WORDS)) begin
             // mostly ones means the input sits above the trip point, so keep the bit
             logic [5:0] next_even, next_odd;
             next_even = level_even;
@@ -122,7 +122,7 @@ module gait_offset_cal #(
           end else begin
             ones_even <= ones_even + COUNT_BITS'(ones(even_bits));
             ones_odd <= ones_odd + COUNT_BITS'(ones(odd_bits));
-            timer <= timer + 8'd1;
+            timer <= timer + 16'd1;
           end
 
         default:

@@ -87,7 +87,8 @@ module gait_train_lane;
     .trim_even(),
     .trim_odd(),
     .clk_rx(),
-    .odd_offset(8'sd0),
+    .cal_wait(16'd96),
+    .odd_offset(7'd0),
     .force_code(1'b0),
     .force_code_even(7'd0),
     .force_code_odd(7'd0),
@@ -103,11 +104,9 @@ module gait_train_lane;
     .fine_done(),
     .fine_fail(),
     .marker_seen(),
-    .window_even_low(),
-    .window_even_high(),
-    .window_odd_low(),
-    .window_odd_high(),
-    .errors(),
+    .status(),
+    .window(),
+    .error_toggle(),
     .fifo_start(1'b0),
     .rx_data(),
     .rx_k(),
@@ -134,7 +133,7 @@ module gait_train_lane;
   logic [31:0] rx_data;
   logic [3:0]  rx_k;
   logic        rx_valid, overflow, underflow;
-  logic [15:0] errors;
+  logic [7:0]  lane_status;
   logic        clk_rx;
 
   logic        trace_valid;
@@ -186,7 +185,8 @@ module gait_train_lane;
     .trim_even(trim_even),
     .trim_odd(trim_odd),
     .clk_rx(clk_rx),
-    .odd_offset(8'sd0),
+    .cal_wait(16'd96),
+    .odd_offset(7'd0),
     .force_code(1'b0),
     .force_code_even(7'd0),
     .force_code_odd(7'd0),
@@ -202,11 +202,9 @@ module gait_train_lane;
     .fine_done(fine_done),
     .fine_fail(fine_fail),
     .marker_seen(marker_seen),
-    .window_even_low(),
-    .window_even_high(),
-    .window_odd_low(),
-    .window_odd_high(),
-    .errors(errors),
+    .status(lane_status),
+    .window(),
+    .error_toggle(),
     .fifo_start(fifo_start),
     .rx_data(rx_data),
     .rx_k(rx_k),
@@ -249,7 +247,7 @@ module gait_train_lane;
   realtime     rx_release, up_time;
 
   always @(posedge clk_b)
-    if (rx_valid && link_up) begin
+    if (rx_valid && link_up && (words_checked > 0 || rx_k === 4'b0000)) begin
       if (words_checked > 0 && (rx_data !== expected || rx_k !== 4'b0000))
         word_errors++;
       expected = rx_data + 32'd1;
