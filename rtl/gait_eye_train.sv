@@ -1,7 +1,8 @@
 module gait_eye_train #(
   parameter int RUNS = 8,
   parameter int MIN_WINDOW = 4,
-  parameter int FINE_SPAN = 6
+  parameter int FINE_SPAN = 6,
+  parameter int COARSE_STEP = 4
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -135,12 +136,16 @@ module gait_eye_train #(
   logic        seen_transition, all_locked;
 
   logic pass_even, pass_odd, pass_fine;
-  assign pass_even = sum_even == 16'd0 && seen_transition && all_locked;
-  assign pass_odd = sum_odd == 16'd0 && seen_transition && all_locked;
+  assign pass_even = sum_even == 16'd0 && all_locked;
+  assign pass_odd = sum_odd == 16'd0 && all_locked;
+
+  logic [15:0] dwell_bits;
+  assign dwell_bits = 16'(phase == PHASE_CONFIRM || phase == PHASE_FINAL ? confirm_words : dwell_words) * 16'd20;
   assign pass_fine = sum_violations == 16'd0;
 
-  // first pass: runs of passing even codes, the checker seeded at every code
-  logic [6:0]          sweep_code;
+  // first pass: runs of passing even codes, a dwell every COARSE_STEP codes
+  // with the checker seeded at each
+  logic [6:0]          sweep_code, sweep_last;
   logic                pass_last;
   logic [6:0]          open_code;
   logic [6:0]          run_low [RUNS];
@@ -192,6 +197,7 @@ module gait_eye_train #(
       seen_transition <= 1'b0;
       all_locked <= 1'b0;
       sweep_code <= '0;
+      sweep_last <= '0;
       pass_last <= 1'b0;
       open_code <= '0;
       for (int i = 0; i < RUNS; i++) begin
@@ -307,6 +313,14 @@ module gait_eye_train #(
             trace_even_errors <= sum_even;
             trace_odd_errors <= sum_odd;
             trace_violations <= sum_violations;
+
+            // a dwell whose even bits never change fails on every bit
+            if (!seen_transition) begin
+              sum_even <= dwell_bits;
+              sum_odd <= dwell_bits;
+              trace_even_errors <= dwell_bits;
+              trace_odd_errors <= dwell_bits;
+            end
             state <= JUDGE;
           end else begin
             timer <= timer + 8'd1;
@@ -328,7 +342,7 @@ module gait_eye_train #(
               if (runs < RUN_BITS'(RUNS)) begin
                 if (pass_last && !pass_even) begin
                   run_low[INDEX_BITS'(runs)] <= open_code;
-                  run_high[INDEX_BITS'(runs)] <= sweep_code - 7'd1;
+                  run_high[INDEX_BITS'(runs)] <= sweep_last;
                   runs <= runs + 1'b1;
                 end else if (pass_even && sweep_code == 7'd127) begin
                   run_low[INDEX_BITS'(runs)] <= pass_last ? open_code : sweep_code;
@@ -343,9 +357,12 @@ module gait_eye_train #(
                 best_distance <= 8'hff;
                 state <= PICK;
               end else begin
-                sweep_code <= sweep_code + 7'd1;
-                target_even <= sweep_code + 7'd1;
-                target_odd <= odd_for(sweep_code + 7'd1, odd_offset);
+                logic [6:0] next_code;
+                next_code = sweep_code > 7'(127 - COARSE_STEP) ? 7'd127 : sweep_code + 7'(COARSE_STEP);
+                sweep_last <= sweep_code;
+                sweep_code <= next_code;
+                target_even <= next_code;
+                target_odd <= odd_for(next_code, odd_offset);
                 state <= MOVE;
               end
             end

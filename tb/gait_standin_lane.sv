@@ -7,6 +7,7 @@ module gait_standin_lane #(
   parameter real BASE_PS = 20.0,
   parameter real EYE_PS = 40.0
 ) (
+  input  logic       start,
   output logic       ck2t,
   input  logic [7:0] tx_d,
   input  logic [6:0] code_even,

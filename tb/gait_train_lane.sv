@@ -27,7 +27,10 @@ module gait_train_lane;
   logic [6:0]  code_even, code_odd;
   logic [5:0]  trim_even, trim_odd;
 
+  logic start;
+
   `GAIT_LANE_MODEL model (
+    .start(start),
     .ck2t(ck2t),
     .tx_d(tx_d),
     .code_even(code_even),
@@ -279,6 +282,7 @@ module gait_train_lane;
     retries_seen = 0;
     rst_a_n = 1'b0;
     rst_b_n = 1'b0;
+    start = 1'b0;
 
     if (!$value$plusargs("out=%s", out_path))
       $fatal(1, "gait_train_lane: +out=FILE missing");
@@ -295,6 +299,9 @@ module gait_train_lane;
     file = $fopen(out_path, "w");
     if (file == 0)
       $fatal(1, "gait_train_lane: cannot open %s", out_path);
+
+    #1000;
+    start = 1'b1;
 
     fork
       begin
