@@ -5,7 +5,8 @@
 module gait_standin_lane #(
   parameter real STEP_PS = 1.1,
   parameter real BASE_PS = 20.0,
-  parameter real EYE_PS = 40.0
+  parameter real EYE_PS = 40.0,
+  parameter int DIVIDER_PHASE = 0
 ) (
   input  logic       start,
   output logic       ck2t,
@@ -106,13 +107,14 @@ module gait_standin_lane #(
     k = 40;
     forever begin
       t_even = 125.0 * k + BASE_PS + STEP_PS * code_even;
-      #(t_even - $realtime);
-      even_decision[k % 4] = decide(t_even, offset_even_mv, trim_even);
+      if (t_even > $realtime)
+        #(t_even - $realtime);
+      even_decision[(k + DIVIDER_PHASE) % 4] = decide(t_even, offset_even_mv, trim_even);
       t_odd = 125.0 * k + UI + BASE_PS + STEP_PS * code_odd + skew_ps;
       if (t_odd > $realtime)
         #(t_odd - $realtime);
-      odd_decision[k % 4] = decide(t_odd, offset_odd_mv, trim_odd);
-      if (k % 4 == 3)
+      odd_decision[(k + DIVIDER_PHASE) % 4] = decide(t_odd, offset_odd_mv, trim_odd);
+      if ((k + DIVIDER_PHASE) % 4 == 3)
         fork
           begin
             logic [3:0] even_word, odd_word;

@@ -14,7 +14,7 @@ module gait_train_lane;
   string out_path;
   real   tx_release_ns, rx_release_ns, limit_ns;
   int    data_words;
-  bit    ready_cut;
+  bit    ready_cut, settle_cut, stop_after_train, clock_sweep;
 
   // dies a (transmit) and b (receive)
   logic clk_a, clk_b;
@@ -145,13 +145,20 @@ module gait_train_lane;
   logic [6:0]  trace_code_even, trace_code_odd;
   logic [15:0] trace_even_errors, trace_odd_errors, trace_violations;
 
+  // the receive sequencer, and one that starts training 8 words after
+  // PRBS7 is sent, with no settle, for the case that needs it
+  logic [2:0]  rx_step_normal, rx_step_quick;
+  logic        ready_normal, ready_quick, start_normal, start_quick, up_normal, up_quick;
+  logic [3:0]  step_normal, step_quick, fault_normal, fault_quick;
+  logic [7:0]  retries_normal, retries_quick;
+
   gait_sequencer #(.LANES(1)) sequencer_b (
     .clk(clk_b),
     .rst_n(rst_b_n),
     .ready_in(ready_a),
     .tx_step(),
     .tx_ready(),
-    .rx_step(rx_step_b),
+    .rx_step(rx_step_normal),
     .lane_settled(settled),
     .lane_cal_done(cal_done),
     .lane_trim_fail(trim_fail),
@@ -161,15 +168,54 @@ module gait_train_lane;
     .lane_fine_done(fine_done),
     .lane_fine_fail(fine_fail),
     .lane_marker(marker_seen),
-    .ready_out(ready_b),
-    .fifo_start(fifo_start),
-    .link_up(link_up),
-    .step(step),
-    .fault(fault),
+    .ready_out(ready_normal),
+    .fifo_start(start_normal),
+    .link_up(up_normal),
+    .step(step_normal),
+    .fault(fault_normal),
     .fault_lanes(),
     .stopped(),
-    .retries(retries)
+    .retries(retries_normal)
   );
+
+  gait_sequencer #(.LANES(1), .PRBS_SETTLE_WORDS(-24)) sequencer_quick (
+    .clk(clk_b),
+    .rst_n(rst_b_n),
+    .ready_in(ready_a),
+    .tx_step(),
+    .tx_ready(),
+    .rx_step(rx_step_quick),
+    .lane_settled(settled),
+    .lane_cal_done(cal_done),
+    .lane_trim_fail(trim_fail),
+    .lane_train_done(train_done),
+    .lane_train_fail(train_fail),
+    .lane_aligned(aligned),
+    .lane_fine_done(fine_done),
+    .lane_fine_fail(fine_fail),
+    .lane_marker(marker_seen),
+    .ready_out(ready_quick),
+    .fifo_start(start_quick),
+    .link_up(up_quick),
+    .step(step_quick),
+    .fault(fault_quick),
+    .fault_lanes(),
+    .stopped(),
+    .retries(retries_quick)
+  );
+
+  assign rx_step_b = settle_cut ? rx_step_quick : rx_step_normal;
+  assign ready_b = settle_cut ? ready_quick : ready_normal;
+  assign fifo_start = settle_cut ? start_quick : start_normal;
+  assign link_up = settle_cut ? up_quick : up_normal;
+  assign step = settle_cut ? step_quick : step_normal;
+  assign fault = settle_cut ? fault_quick : fault_normal;
+  assign retries = settle_cut ? retries_quick : retries_normal;
+
+  // registers of die b, set from the bench
+  logic        force_code;
+  logic [6:0]  force_code_even, force_code_odd;
+  logic [15:0] cal_wait;
 
   gait_lane lane_b (
     .clk(clk_b),
@@ -188,11 +234,11 @@ module gait_train_lane;
     .trim_even(trim_even),
     .trim_odd(trim_odd),
     .clk_rx(clk_rx),
-    .cal_wait(16'd96),
+    .cal_wait(cal_wait),
     .odd_offset(7'd0),
-    .force_code(1'b0),
-    .force_code_even(7'd0),
-    .force_code_odd(7'd0),
+    .force_code(force_code),
+    .force_code_even(force_code_even),
+    .force_code_odd(force_code_odd),
     .force_trim(1'b0),
     .force_trim_even(6'd0),
     .force_trim_odd(6'd0),
@@ -267,22 +313,68 @@ module gait_train_lane;
         trace.delete();
         retries_seen = retries;
       end
-      if (trace_kind == 2'd0)
-        trace.push_back($sformatf("sweep %0d %0d %0d %0d", trace_code_even, trace_code_odd,
-                                  trace_even_errors, trace_odd_errors));
-      else if (trace_kind == 2'd1)
-        trace.push_back($sformatf("fine %s %0d %0d", trace_line ? "odd" : "even",
-                                  trace_line ? trace_code_odd : trace_code_even, trace_violations));
+      case (trace_kind)
+        2'd0: trace.push_back($sformatf("sweep %0d %0d %0d %0d", trace_code_even, trace_code_odd,
+                                        trace_even_errors, trace_odd_errors));
+        2'd3: trace.push_back($sformatf("pair %0d %0d %0d %0d", trace_code_even, trace_code_odd,
+                                        trace_even_errors, trace_odd_errors));
+        2'd1: trace.push_back($sformatf("fine %s %0d %0d", trace_line ? "odd" : "even",
+                                        trace_line ? trace_code_odd : trace_code_even, trace_violations));
+        default: ;
+      endcase
     end
+
+  // live codes may only step by one
+  int         code_jumps;
+  logic [6:0] even_last, odd_last;
+
+  always @(code_even or code_odd) begin
+    if ($realtime > 0 && (int'(code_even) - int'(even_last) > 1 || int'(even_last) - int'(code_even) > 1 ||
+                          int'(code_odd) - int'(odd_last) > 1 || int'(odd_last) - int'(code_odd) > 1))
+      code_jumps++;
+    even_last = code_even;
+    odd_last = code_odd;
+  end
+
+  // the FIFO's flags while the lane clock crosses the whole delay range
+  int fifo_flags;
+
+  always @(posedge clk_b)
+    if (link_up === 1'b1 && (overflow || underflow))
+      fifo_flags++;
+
+  task automatic sweep_clock();
+    force_code_odd = code_odd;
+    force_code_even = code_even;
+    force_code = 1'b1;
+    for (int c = code_even; c >= 0; c--) begin
+      force_code_even = 7'(c);
+      repeat (2) @(posedge clk_b);
+    end
+    for (int c = 0; c <= 127; c++) begin
+      force_code_even = 7'(c);
+      repeat (2) @(posedge clk_b);
+    end
+    repeat (16) @(posedge clk_b);
+  endtask
+
+  logic [6:0] trained_even, trained_odd;
 
   initial begin
     file = 0;
     words_checked = 0;
     word_errors = 0;
     retries_seen = 0;
+    code_jumps = 0;
+    fifo_flags = 0;
+    even_last = 0;
+    odd_last = 0;
     rst_a_n = 1'b0;
     rst_b_n = 1'b0;
     start = 1'b0;
+    force_code = 1'b0;
+    force_code_even = 7'd0;
+    force_code_odd = 7'd0;
 
     if (!$value$plusargs("out=%s", out_path))
       $fatal(1, "gait_train_lane: +out=FILE missing");
@@ -294,7 +386,12 @@ module gait_train_lane;
       limit_ns = 60000.0;
     if (!$value$plusargs("data_words=%d", data_words))
       data_words = 64;
+    if (!$value$plusargs("cal_wait=%d", cal_wait))
+      cal_wait = 16'd96;
     ready_cut = $test$plusargs("ready_cut");
+    settle_cut = $test$plusargs("settle_cut");
+    stop_after_train = $test$plusargs("stop_after_train");
+    clock_sweep = $test$plusargs("clock_sweep");
 
     file = $fopen(out_path, "w");
     if (file == 0)
@@ -317,9 +414,14 @@ module gait_train_lane;
 
     fork
       begin
-        wait (link_up === 1'b1);
-        up_time = $realtime;
-        wait (words_checked >= data_words);
+        if (stop_after_train) begin
+          wait (train_done === 1'b1 || train_fail === 1'b1);
+          up_time = $realtime;
+        end else begin
+          wait (link_up === 1'b1);
+          up_time = $realtime;
+          wait (words_checked >= data_words);
+        end
       end
       begin
         #(limit_ns * 1000.0);
@@ -327,28 +429,36 @@ module gait_train_lane;
     join_any
     disable fork;
 
+    trained_even = code_even;
+    trained_odd = code_odd;
+    if (clock_sweep && link_up === 1'b1)
+      sweep_clock();
+
     $fdisplay(file, "trim_even %0d", trim_even);
     $fdisplay(file, "trim_odd %0d", trim_odd);
-    $fdisplay(file, "code_even %0d", code_even);
-    $fdisplay(file, "code_odd %0d", code_odd);
+    $fdisplay(file, "code_even %0d", trained_even);
+    $fdisplay(file, "code_odd %0d", trained_odd);
     $fdisplay(file, "status %0d", step);
     $fdisplay(file, "fault %0d", fault);
     $fdisplay(file, "retries %0d", retries);
+    $fdisplay(file, "lane_status %0d", lane_status);
     $fdisplay(file, "data_words %0d", words_checked);
     $fdisplay(file, "data_errors %0d", word_errors);
-    $fdisplay(file, "fifo_errors %0d", overflow + underflow);
-    if (link_up === 1'b1 && words_checked >= data_words)
+    $fdisplay(file, "code_jumps %0d", code_jumps);
+    if (clock_sweep)
+      $fdisplay(file, "fifo_flags %0d", fifo_flags);
+    if (stop_after_train ? train_done === 1'b1 : link_up === 1'b1 && words_checked >= data_words)
       $fdisplay(file, "train_ns %.1f", (up_time - rx_release) / 1000.0);
     foreach (trace[i])
       $fdisplay(file, "%s", trace[i]);
     $fclose(file);
 
-    if (link_up !== 1'b1 || words_checked < data_words)
+    if (stop_after_train ? train_done !== 1'b1 : link_up !== 1'b1 || words_checked < data_words)
       $display("gait_train_lane: training did not complete in %.0f ns (step %0d, fault %0d, retries %0d)",
                limit_ns, step, fault, retries);
     else
       $display("gait_train_lane: trained in %.1f ns, codes %0d %0d, trims %0d %0d, %0d retries, %0d data errors",
-               (up_time - rx_release) / 1000.0, code_even, code_odd, trim_even, trim_odd, retries, word_errors);
+               (up_time - rx_release) / 1000.0, trained_even, trained_odd, trim_even, trim_odd, retries, word_errors);
     $finish;
   end
 

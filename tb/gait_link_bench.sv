@@ -1,0 +1,198 @@
+`timescale 1ps / 1fs
+
+`ifndef GAIT_LANE_MODEL
+`define GAIT_LANE_MODEL gait_model_lane
+`endif
+
+// sixteen lanes from gait_top to gait_top around sixteen lane models, whose
+// receive dividers start in the four phases in turn
+module gait_link_bench;
+
+  localparam int LANES = 16;
+  localparam real WORD_PS = 2500.0;
+
+  string out_path;
+  real   limit_ns;
+  int    data_words;
+
+  logic clk_a, clk_b, rst_a_n, rst_b_n, start;
+  logic ready_a, ready_b;
+
+  logic [LANES-1:0]       ck2t_lane;
+  logic [LANES-1:0][7:0]  tx_d;
+  logic [LANES-1:0]       ck2r;
+  logic [LANES-1:0][3:0]  rx_e, rx_o;
+  logic [LANES-1:0][6:0]  code_even, code_odd;
+  logic [LANES-1:0][5:0]  trim_even, trim_odd;
+
+  for (genvar l = 0; l < LANES; l++) begin : lane
+    `GAIT_LANE_MODEL #(.DIVIDER_PHASE(l % 4)) model (
+      .start(start),
+      .ck2t(ck2t_lane[l]),
+      .tx_d(tx_d[l]),
+      .code_even(code_even[l]),
+      .code_odd(code_odd[l]),
+      .trim_even(trim_even[l]),
+      .trim_odd(trim_odd[l]),
+      .ck2r(ck2r[l]),
+      .rx_e(rx_e[l]),
+      .rx_o(rx_o[l])
+    );
+  end
+
+  // transmit die
+  logic [LANES-1:0][31:0] tx_data;
+  logic                   tx_ready;
+  logic [27:0]            count;
+
+  gait_top die_a (
+    .clk(clk_a),
+    .rst_n(rst_a_n),
+    .ck2t(ck2t_lane[0]),
+    .tx_d(tx_d),
+    .ck2r('0),
+    .rx_e('0),
+    .rx_o('0),
+    .code_even(),
+    .code_odd(),
+    .trim_even(),
+    .trim_odd(),
+    .ready_in(ready_b),
+    .ready_out(ready_a),
+    .tx_data(tx_data),
+    .tx_k('0),
+    .tx_ready(tx_ready),
+    .rx_data(),
+    .rx_k(),
+    .rx_valid(),
+    .link_up(),
+    .status(),
+    .reg_addr(8'd0),
+    .reg_wdata(32'd0),
+    .reg_we(1'b0),
+    .reg_rdata()
+  );
+
+  always_ff @(posedge clk_a or negedge rst_a_n)
+    if (!rst_a_n)
+      count <= '0;
+    else if (tx_ready)
+      count <= count + 28'd1;
+
+  always_comb
+    for (int l = 0; l < LANES; l++)
+      tx_data[l] = {count, 4'(l)};
+
+  // receive die
+  logic [LANES-1:0][31:0] rx_data;
+  logic [LANES-1:0][3:0]  rx_k;
+  logic                   rx_valid, link_up;
+  logic [7:0]             status;
+
+  gait_top die_b (
+    .clk(clk_b),
+    .rst_n(rst_b_n),
+    .ck2t(1'b0),
+    .tx_d(),
+    .ck2r(ck2r),
+    .rx_e(rx_e),
+    .rx_o(rx_o),
+    .code_even(code_even),
+    .code_odd(code_odd),
+    .trim_even(trim_even),
+    .trim_odd(trim_odd),
+    .ready_in(ready_a),
+    .ready_out(ready_b),
+    .tx_data('0),
+    .tx_k('0),
+    .tx_ready(),
+    .rx_data(rx_data),
+    .rx_k(rx_k),
+    .rx_valid(rx_valid),
+    .link_up(link_up),
+    .status(status),
+    .reg_addr(8'd0),
+    .reg_wdata(32'd0),
+    .reg_we(1'b0),
+    .reg_rdata()
+  );
+
+  initial begin
+    clk_a = 1'b0;
+    #700;
+    forever #(WORD_PS / 2) clk_a = ~clk_a;
+  end
+
+  initial begin
+    clk_b = 1'b0;
+    #1300;
+    forever #(WORD_PS / 2) clk_b = ~clk_b;
+  end
+
+  // every lane's word must carry the same count in the same cycle, the
+  // marker first and then the count one higher each word
+  int          words, misaligned, lanes_wrong;
+  logic [27:0] expected;
+
+  always @(posedge clk_b)
+    if (rx_valid && link_up && (words > 0 || rx_k[0] === 4'b0000)) begin
+      logic wrong;
+      wrong = 1'b0;
+      for (int l = 0; l < LANES; l++) begin
+        if (rx_k[l] !== 4'b0000 || rx_data[l][3:0] !== 4'(l))
+          lanes_wrong++;
+        if (rx_data[l][31:4] !== rx_data[0][31:4])
+          wrong = 1'b1;
+      end
+      if (words > 0 && rx_data[0][31:4] !== expected)
+        wrong = 1'b1;
+      if (wrong)
+        misaligned++;
+      expected = rx_data[0][31:4] + 28'd1;
+      words++;
+    end
+
+  initial begin
+    int file;
+    words = 0;
+    misaligned = 0;
+    lanes_wrong = 0;
+    rst_a_n = 1'b0;
+    rst_b_n = 1'b0;
+    start = 1'b0;
+
+    if (!$value$plusargs("out=%s", out_path))
+      $fatal(1, "gait_link_bench: +out=FILE missing");
+    if (!$value$plusargs("limit_ns=%f", limit_ns))
+      limit_ns = 40000.0;
+    if (!$value$plusargs("data_words=%d", data_words))
+      data_words = 32;
+
+    #1000;
+    start = 1'b1;
+    #20000;
+    rst_a_n = 1'b1;
+    rst_b_n = 1'b1;
+
+    fork
+      wait (words >= data_words);
+      #(limit_ns * 1000.0);
+    join_any
+    disable fork;
+
+    file = $fopen(out_path, "w");
+    if (file == 0)
+      $fatal(1, "gait_link_bench: cannot open %s", out_path);
+    $fdisplay(file, "link_up %0d", link_up === 1'b1);
+    $fdisplay(file, "status %0d", status);
+    $fdisplay(file, "words %0d", words);
+    $fdisplay(file, "misaligned %0d", misaligned);
+    $fdisplay(file, "lanes_wrong %0d", lanes_wrong);
+    for (int l = 0; l < LANES; l++)
+      $fdisplay(file, "lane %0d %0d %0d %0d %0d", l, code_even[l], code_odd[l], trim_even[l], trim_odd[l]);
+    $fclose(file);
+    $display("gait_link_bench: link_up %0d, %0d words, %0d misaligned", link_up === 1'b1, words, misaligned);
+    $finish;
+  end
+
+endmodule
