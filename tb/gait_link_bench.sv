@@ -40,48 +40,99 @@ module gait_link_bench;
     );
   end
 
-  // transmit die
-  logic [LANES-1:0][31:0] tx_data;
-  logic                   tx_ready;
-  logic [27:0]            count;
+  // transmit die: one lane's transmit half drives every lane model, so a
+  // lane that slips a word shows as a different count
+  logic [31:0] tx_data;
+  logic [7:0]  tx_word_d;
+  logic [2:0]  tx_step;
+  logic        tx_ready;
 
-  gait_top die_a (
+  gait_sequencer #(.LANES(1)) sequencer_a (
+    .clk(clk_a),
+    .rst_n(rst_a_n),
+    .ready_in(ready_b),
+    .tx_step(tx_step),
+    .tx_ready(tx_ready),
+    .rx_step(),
+    .lane_settled(1'b0),
+    .lane_cal_done(1'b0),
+    .lane_trim_fail(1'b0),
+    .lane_train_done(1'b0),
+    .lane_train_fail(1'b0),
+    .lane_aligned(1'b0),
+    .lane_fine_done(1'b0),
+    .lane_fine_fail(1'b0),
+    .lane_marker(1'b0),
+    .ready_out(ready_a),
+    .fifo_start(),
+    .link_up(),
+    .step(),
+    .fault(),
+    .fault_lanes(),
+    .stopped(),
+    .retries()
+  );
+
+  gait_lane lane_a (
     .clk(clk_a),
     .rst_n(rst_a_n),
     .ck2t(ck2t_lane[0]),
-    .tx_d(tx_d),
-    .ck2r('0),
-    .rx_e('0),
-    .rx_o('0),
+    .tx_step(tx_step),
+    .tx_data(tx_data),
+    .tx_k(4'b0000),
+    .tx_d(tx_word_d),
+    .ck2r(1'b0),
+    .rx_e(4'b0000),
+    .rx_o(4'b0000),
+    .rx_step(3'd0),
     .code_even(),
     .code_odd(),
     .trim_even(),
     .trim_odd(),
-    .ready_in(ready_b),
-    .ready_out(ready_a),
-    .tx_data(tx_data),
-    .tx_k('0),
-    .tx_ready(tx_ready),
+    .clk_rx(),
+    .cal_wait(16'd96),
+    .odd_offset(7'd0),
+    .force_code(1'b0),
+    .force_code_even(7'd0),
+    .force_code_odd(7'd0),
+    .force_trim(1'b0),
+    .force_trim_even(6'd0),
+    .force_trim_odd(6'd0),
+    .settled(),
+    .cal_done(),
+    .trim_fail(),
+    .train_done(),
+    .train_fail(),
+    .aligned(),
+    .fine_done(),
+    .fine_fail(),
+    .marker_seen(),
+    .status(),
+    .window(),
+    .error_toggle(),
+    .fifo_start(1'b0),
     .rx_data(),
     .rx_k(),
     .rx_valid(),
-    .link_up(),
-    .status(),
-    .reg_addr(8'd0),
-    .reg_wdata(32'd0),
-    .reg_we(1'b0),
-    .reg_rdata()
+    .fifo_overflow(),
+    .fifo_underflow(),
+    .trace_valid(),
+    .trace_kind(),
+    .trace_line(),
+    .trace_code_even(),
+    .trace_code_odd(),
+    .trace_even_errors(),
+    .trace_odd_errors(),
+    .trace_violations()
   );
+
+  assign tx_d = {LANES{tx_word_d}};
 
   always_ff @(posedge clk_a or negedge rst_a_n)
     if (!rst_a_n)
-      count <= '0;
+      tx_data <= '0;
     else if (tx_ready)
-      count <= count + 28'd1;
-
-  always_comb
-    for (int l = 0; l < LANES; l++)
-      tx_data[l] = {count, 4'(l)};
+      tx_data <= tx_data + 32'd1;
 
   // receive die
   logic [LANES-1:0][31:0] rx_data;
@@ -129,26 +180,26 @@ module gait_link_bench;
     forever #(WORD_PS / 2) clk_b = ~clk_b;
   end
 
-  // every lane's word must carry the same count in the same cycle, the
-  // marker first and then the count one higher each word
+  // every lane's word must carry the same count in the same cycle, and
+  // the count goes up by one a word after the marker
   int          words, misaligned, lanes_wrong;
-  logic [27:0] expected;
+  logic [31:0] expected;
 
   always @(posedge clk_b)
     if (rx_valid && link_up && (words > 0 || rx_k[0] === 4'b0000)) begin
       logic wrong;
       wrong = 1'b0;
       for (int l = 0; l < LANES; l++) begin
-        if (rx_k[l] !== 4'b0000 || rx_data[l][3:0] !== 4'(l))
+        if (rx_k[l] !== 4'b0000)
           lanes_wrong++;
-        if (rx_data[l][31:4] !== rx_data[0][31:4])
+        if (rx_data[l] !== rx_data[0])
           wrong = 1'b1;
       end
-      if (words > 0 && rx_data[0][31:4] !== expected)
+      if (words > 0 && rx_data[0] !== expected)
         wrong = 1'b1;
       if (wrong)
         misaligned++;
-      expected = rx_data[0][31:4] + 28'd1;
+      expected = rx_data[0] + 32'd1;
       words++;
     end
 

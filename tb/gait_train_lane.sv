@@ -13,8 +13,8 @@ module gait_train_lane;
   // settings
   string out_path;
   real   tx_release_ns, rx_release_ns, limit_ns;
-  int    data_words;
-  bit    ready_cut, settle_cut, stop_after_train, clock_sweep;
+  int    data_words, window_scan;
+  bit    ready_cut, settle_cut, stop_after_train, clock_sweep, train_only;
 
   // dies a (transmit) and b (receive)
   logic clk_a, clk_b;
@@ -43,7 +43,7 @@ module gait_train_lane;
   );
 
   // transmit die
-  logic [2:0]  tx_step_a;
+  logic [2:0]  tx_step_a, tx_step_schedule;
   logic        tx_ready_a;
   logic [31:0] tx_data;
 
@@ -51,7 +51,7 @@ module gait_train_lane;
     .clk(clk_a),
     .rst_n(rst_a_n),
     .ready_in(ready_b && !ready_cut),
-    .tx_step(tx_step_a),
+    .tx_step(tx_step_schedule),
     .tx_ready(tx_ready_a),
     .rx_step(),
     .lane_settled(1'b0),
@@ -204,7 +204,11 @@ module gait_train_lane;
     .retries(retries_quick)
   );
 
-  assign rx_step_b = settle_cut ? rx_step_quick : rx_step_normal;
+  // training alone: PRBS7 from the start, and the receive steps from the bench
+  logic [2:0] rx_step_bench;
+
+  assign tx_step_a = train_only ? 3'd1 : tx_step_schedule;
+  assign rx_step_b = train_only ? rx_step_bench : settle_cut ? rx_step_quick : rx_step_normal;
   assign ready_b = settle_cut ? ready_quick : ready_normal;
   assign fifo_start = settle_cut ? start_quick : start_normal;
   assign link_up = settle_cut ? up_quick : up_normal;
@@ -309,7 +313,7 @@ module gait_train_lane;
 
   always @(posedge clk_rx)
     if (trace_valid) begin
-      if (retries != retries_seen) begin
+      if (retries != retries_seen && !train_only) begin
         trace.delete();
         retries_seen = retries;
       end
@@ -336,6 +340,9 @@ module gait_train_lane;
     odd_last = code_odd;
   end
 
+  logic [6:0] trained_even, trained_odd;
+  int         trained_errors;
+
   // the FIFO's flags while the lane clock crosses the whole delay range
   int fifo_flags;
 
@@ -358,7 +365,37 @@ module gait_train_lane;
     repeat (16) @(posedge clk_b);
   endtask
 
-  logic [6:0] trained_even, trained_odd;
+  // data errors at each code of one line around its trained code, the
+  // other line held, as a reference for the trained centre
+  string scan [$];
+
+  task automatic scan_line(input bit odd_line, input int span);
+    int centre, errors_before;
+    centre = odd_line ? code_odd : code_even;
+    force_code_even = code_even;
+    force_code_odd = code_odd;
+    force_code = 1'b1;
+    for (int c = centre - span; c <= centre + span; c++) begin
+      if (c < 0 || c > 127)
+        continue;
+      while ((odd_line ? int'(code_odd) : int'(code_even)) != c) begin
+        if (odd_line)
+          force_code_odd = 7'(c);
+        else
+          force_code_even = 7'(c);
+        @(posedge clk_b);
+      end
+      repeat (8) @(posedge clk_b);
+      errors_before = word_errors;
+      repeat (16) @(posedge clk_b);
+      scan.push_back($sformatf("scan %s %0d %0d", odd_line ? "odd" : "even", c, word_errors - errors_before));
+    end
+    force_code_even = 7'(trained_even);
+    force_code_odd = 7'(trained_odd);
+    while (code_even != trained_even || code_odd != trained_odd)
+      @(posedge clk_b);
+    repeat (16) @(posedge clk_b);
+  endtask
 
   initial begin
     file = 0;
@@ -388,10 +425,15 @@ module gait_train_lane;
       data_words = 64;
     if (!$value$plusargs("cal_wait=%d", cal_wait))
       cal_wait = 16'd96;
+    if (!$value$plusargs("window_scan=%d", window_scan))
+      window_scan = 0;
     ready_cut = $test$plusargs("ready_cut");
     settle_cut = $test$plusargs("settle_cut");
     stop_after_train = $test$plusargs("stop_after_train");
     clock_sweep = $test$plusargs("clock_sweep");
+    train_only = $test$plusargs("train_only");
+    stop_after_train = stop_after_train || train_only;
+    rx_step_bench = 3'd0;
 
     file = $fopen(out_path, "w");
     if (file == 0)
@@ -414,6 +456,13 @@ module gait_train_lane;
 
     fork
       begin
+        if (train_only) begin
+          wait (rst_b_n === 1'b1);
+          repeat (16) @(posedge clk_b);
+          rx_step_bench = 3'd1;
+          wait (settled === 1'b1);
+          rx_step_bench = 3'd4;
+        end
         if (stop_after_train) begin
           wait (train_done === 1'b1 || train_fail === 1'b1);
           up_time = $realtime;
@@ -431,8 +480,13 @@ module gait_train_lane;
 
     trained_even = code_even;
     trained_odd = code_odd;
+    trained_errors = word_errors;
     if (clock_sweep && link_up === 1'b1)
       sweep_clock();
+    if (window_scan > 0 && link_up === 1'b1) begin
+      scan_line(1'b0, window_scan);
+      scan_line(1'b1, window_scan);
+    end
 
     $fdisplay(file, "trim_even %0d", trim_even);
     $fdisplay(file, "trim_odd %0d", trim_odd);
@@ -443,7 +497,7 @@ module gait_train_lane;
     $fdisplay(file, "retries %0d", retries);
     $fdisplay(file, "lane_status %0d", lane_status);
     $fdisplay(file, "data_words %0d", words_checked);
-    $fdisplay(file, "data_errors %0d", word_errors);
+    $fdisplay(file, "data_errors %0d", trained_errors);
     $fdisplay(file, "code_jumps %0d", code_jumps);
     if (clock_sweep)
       $fdisplay(file, "fifo_flags %0d", fifo_flags);
@@ -451,6 +505,8 @@ module gait_train_lane;
       $fdisplay(file, "train_ns %.1f", (up_time - rx_release) / 1000.0);
     foreach (trace[i])
       $fdisplay(file, "%s", trace[i]);
+    foreach (scan[i])
+      $fdisplay(file, "%s", scan[i]);
     $fclose(file);
 
     if (stop_after_train ? train_done !== 1'b1 : link_up !== 1'b1 || words_checked < data_words)
@@ -458,7 +514,7 @@ module gait_train_lane;
                limit_ns, step, fault, retries);
     else
       $display("gait_train_lane: trained in %.1f ns, codes %0d %0d, trims %0d %0d, %0d retries, %0d data errors",
-               (up_time - rx_release) / 1000.0, trained_even, trained_odd, trim_even, trim_odd, retries, word_errors);
+               (up_time - rx_release) / 1000.0, trained_even, trained_odd, trim_even, trim_odd, retries, trained_errors);
     $finish;
   end
 
