@@ -248,11 +248,17 @@ module gait_eye_train #(
       trace_valid <= 1'b0;
       check_restart <= 1'b0;
 
-      if (stop)
+      if (stop) begin
         state <= IDLE;
-      else case (state)
+        done <= 1'b0;
+        fail <= 1'b0;
+      end else case (state)
+        // forced codes stand in for training
         IDLE:
-          if (start_coarse) begin
+          if ((start_coarse || start_fine) && force_even && force_odd) begin
+            done <= 1'b1;
+            fail <= 1'b0;
+          end else if (start_coarse) begin
             done <= 1'b0;
             fail <= 1'b0;
             phase <= PHASE_SWEEP;

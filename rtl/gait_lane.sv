@@ -252,25 +252,7 @@ module gait_lane #(
     else
       settle_count <= settle_count + 6'd1;
 
-  // offset calibration; a trim at a range end holds until reset
-  logic [5:0] cal_trim_even, cal_trim_odd;
-  logic       cal_busy, cal_finished, cal_fail_even, cal_fail_odd;
-
-  gait_offset_cal offset_cal (
-    .clk(clk_rx),
-    .rst_n(rst_rx_n),
-    .stop(restart),
-    .start(entering && step == RX_CAL && !trim_fail),
-    .wait_words(cal_wait),
-    .word(word),
-    .trim_even(cal_trim_even),
-    .trim_odd(cal_trim_odd),
-    .busy(cal_busy),
-    .done(cal_finished),
-    .fail_even(cal_fail_even),
-    .fail_odd(cal_fail_odd)
-  );
-
+  // register overrides, static while they are set
   logic force_code_sync, force_trim_sync;
   logic [1:0] force_meta;
 
@@ -284,6 +266,25 @@ module gait_lane #(
       {force_trim_sync, force_code_sync} <= force_meta;
     end
 
+  // offset calibration; a trim at a range end holds until reset
+  logic [5:0] cal_trim_even, cal_trim_odd;
+  logic       cal_busy, cal_finished, cal_fail_even, cal_fail_odd;
+
+  gait_offset_cal offset_cal (
+    .clk(clk_rx),
+    .rst_n(rst_rx_n),
+    .stop(restart),
+    .start(entering && step == RX_CAL && !trim_fail && !force_trim_sync),
+    .wait_words(cal_wait),
+    .word(word),
+    .trim_even(cal_trim_even),
+    .trim_odd(cal_trim_odd),
+    .busy(cal_busy),
+    .done(cal_finished),
+    .fail_even(cal_fail_even),
+    .fail_odd(cal_fail_odd)
+  );
+
   always_ff @(posedge clk_rx or negedge rst_rx_n)
     if (!rst_rx_n) begin
       trim_even <= '0;
@@ -295,9 +296,9 @@ module gait_lane #(
       trim_odd <= force_trim_sync ? force_trim_odd : cal_trim_odd;
       if (restart)
         cal_done <= 1'b0;
-      else if (step == RX_CAL && cal_finished && !cal_busy)
+      else if (step == RX_CAL && !entering && (cal_finished && !cal_busy || force_trim_sync))
         cal_done <= 1'b1;
-      if (step == RX_CAL && cal_finished && (cal_fail_even || cal_fail_odd))
+      if (step == RX_CAL && !entering && cal_finished && (cal_fail_even || cal_fail_odd))
         trim_fail <= 1'b1;
     end
 
@@ -485,7 +486,7 @@ module gait_lane #(
     if (!rst_rx_n) begin
       trim_fail_even <= 1'b0;
       trim_fail_odd <= 1'b0;
-    end else if (step == RX_CAL && cal_finished) begin
+    end else if (step == RX_CAL && !entering && cal_finished) begin
       trim_fail_even <= trim_fail_even | cal_fail_even;
       trim_fail_odd <= trim_fail_odd | cal_fail_odd;
     end

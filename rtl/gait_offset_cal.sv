@@ -67,9 +67,10 @@ module gait_offset_cal #(
       done <= 1'b0;
       fail_even <= 1'b0;
       fail_odd <= 1'b0;
-    end else if (stop)
+    end else if (stop) begin
       state <= IDLE;
-    else begin
+      done <= 1'b0;
+    end else begin
       case (state)
         IDLE:
           if (start) begin

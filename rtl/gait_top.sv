@@ -1,5 +1,9 @@
 module gait_top #(
-  parameter int LANES = 16
+  parameter int LANES = 16,
+  parameter int IDLE_WORDS = 768,
+  parameter int PRBS_WORDS = 2560,
+  parameter int COMMA_WORDS = 256,
+  parameter int ENCODED_WORDS = 1280
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -57,7 +61,13 @@ module gait_top #(
   logic [6:0]             odd_offset;
   logic [15:0]            cal_wait;
 
-  gait_sequencer #(.LANES(LANES)) sequencer (
+  gait_sequencer #(
+    .LANES(LANES),
+    .IDLE_WORDS(IDLE_WORDS),
+    .PRBS_WORDS(PRBS_WORDS),
+    .COMMA_WORDS(COMMA_WORDS),
+    .ENCODED_WORDS(ENCODED_WORDS)
+  ) sequencer (
     .clk(clk),
     .rst_n(rst_n),
     .ready_in(ready_in),

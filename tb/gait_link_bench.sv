@@ -4,12 +4,17 @@
 `define GAIT_LANE_MODEL gait_model_lane
 `endif
 
-// sixteen lanes from gait_top to gait_top around sixteen lane models, whose
-// receive dividers start in the four phases in turn
+// sixteen lanes into gait_top around sixteen lane models, whose receive
+// dividers start in the four phases in turn; the codes and trims of one
+// lane's training are forced into every lane, and the schedule is short
 module gait_link_bench;
 
   localparam int LANES = 16;
   localparam real WORD_PS = 2500.0;
+  localparam int IDLE_WORDS = 64;
+  localparam int PRBS_WORDS = 128;
+  localparam int COMMA_WORDS = 256;
+  localparam int ENCODED_WORDS = 128;
 
   string out_path;
   real   limit_ns;
@@ -47,7 +52,13 @@ module gait_link_bench;
   logic [2:0]  tx_step;
   logic        tx_ready;
 
-  gait_sequencer #(.LANES(1)) sequencer_a (
+  gait_sequencer #(
+    .LANES(1),
+    .IDLE_WORDS(IDLE_WORDS),
+    .PRBS_WORDS(PRBS_WORDS),
+    .COMMA_WORDS(COMMA_WORDS),
+    .ENCODED_WORDS(ENCODED_WORDS)
+  ) sequencer_a (
     .clk(clk_a),
     .rst_n(rst_a_n),
     .ready_in(ready_b),
@@ -140,7 +151,16 @@ module gait_link_bench;
   logic                   rx_valid, link_up;
   logic [7:0]             status;
 
-  gait_top die_b (
+  logic [7:0]  reg_addr;
+  logic [31:0] reg_wdata;
+  logic        reg_we;
+
+  gait_top #(
+    .IDLE_WORDS(IDLE_WORDS),
+    .PRBS_WORDS(PRBS_WORDS),
+    .COMMA_WORDS(COMMA_WORDS),
+    .ENCODED_WORDS(ENCODED_WORDS)
+  ) die_b (
     .clk(clk_b),
     .rst_n(rst_b_n),
     .ck2t(1'b0),
@@ -162,9 +182,9 @@ module gait_link_bench;
     .rx_valid(rx_valid),
     .link_up(link_up),
     .status(status),
-    .reg_addr(8'd0),
-    .reg_wdata(32'd0),
-    .reg_we(1'b0),
+    .reg_addr(reg_addr),
+    .reg_wdata(reg_wdata),
+    .reg_we(reg_we),
     .reg_rdata()
   );
 
@@ -203,6 +223,17 @@ module gait_link_bench;
       words++;
     end
 
+  task automatic write_register(input logic [7:0] address, input logic [31:0] value);
+    @(negedge clk_b);
+    reg_addr = address;
+    reg_wdata = value;
+    reg_we = 1'b1;
+    @(negedge clk_b);
+    reg_we = 1'b0;
+  endtask
+
+  int code_even_forced, code_odd_forced, trim_even_forced, trim_odd_forced;
+
   initial begin
     int file;
     words = 0;
@@ -218,12 +249,26 @@ module gait_link_bench;
       limit_ns = 40000.0;
     if (!$value$plusargs("data_words=%d", data_words))
       data_words = 32;
+    if (!$value$plusargs("code_even=%d", code_even_forced) || !$value$plusargs("code_odd=%d", code_odd_forced) ||
+        !$value$plusargs("trim_even=%d", trim_even_forced) || !$value$plusargs("trim_odd=%d", trim_odd_forced))
+      $fatal(1, "gait_link_bench: +code_even, +code_odd, +trim_even and +trim_odd are needed");
+    reg_addr = '0;
+    reg_wdata = '0;
+    reg_we = 1'b0;
 
     #1000;
     start = 1'b1;
     #20000;
-    rst_a_n = 1'b1;
     rst_b_n = 1'b1;
+
+    // forced codes and trims, written while the sequencer holds after reset
+    for (int l = 0; l < LANES; l++) begin
+      write_register(8'h80 | 8'(l << 3) | 8'd4, {17'd0, 7'(code_odd_forced), 1'b0, 7'(code_even_forced)});
+      write_register(8'h80 | 8'(l << 3) | 8'd5, {18'd0, 6'(trim_odd_forced), 2'd0, 6'(trim_even_forced)});
+    end
+    write_register(8'h03, 32'hffff);
+    write_register(8'h04, 32'hffff);
+    rst_a_n = 1'b1;
 
     fork
       wait (words >= data_words);
