@@ -2,7 +2,7 @@ module gait_eye_train #(
   parameter int RUNS = 8,
   parameter int MIN_WINDOW = 4,
   parameter int FINE_SPAN = 6,
-  parameter int COARSE_STEP = 4
+  parameter int COARSE_STEP = 2
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -1,9 +1,5 @@
 `timescale 1ps / 1fs
 
-`ifndef GAIT_LANE_MODEL
-`define GAIT_LANE_MODEL gait_model_lane
-`endif
-
 // sixteen lanes into gait_top around sixteen lane models, whose receive
 // dividers start in the four phases in turn; the codes and trims of one
 // lane's training are forced into every lane, and the schedule is short
@@ -31,7 +27,7 @@ module gait_link_bench;
   logic [LANES-1:0][5:0]  trim_even, trim_odd;
 
   for (genvar l = 0; l < LANES; l++) begin : lane
-    `GAIT_LANE_MODEL #(.DIVIDER_PHASE(l % 4)) model (
+    gait_model_lane #(.DIVIDER_PHASE(l % 4)) model (
       .start(start),
       .ck2t(ck2t_lane[l]),
       .tx_d(tx_d[l]),

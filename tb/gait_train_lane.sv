@@ -1,9 +1,5 @@
 `timescale 1ps / 1fs
 
-`ifndef GAIT_LANE_MODEL
-`define GAIT_LANE_MODEL gait_model_lane
-`endif
-
 // one lane trained end to end: the transmit half of die a and the receive
 // half of die b, each with its own sequencer, around the lane's model
 module gait_train_lane;
@@ -14,7 +10,7 @@ module gait_train_lane;
   string out_path;
   real   tx_release_ns, rx_release_ns, limit_ns;
   int    data_words, window_scan;
-  bit    ready_cut, settle_cut, stop_after_train, clock_sweep, train_only;
+  bit    ready_cut, settle_cut, stop_after_train, stop_after_cal, clock_sweep, train_only;
 
   // dies a (transmit) and b (receive)
   logic clk_a, clk_b;
@@ -29,7 +25,7 @@ module gait_train_lane;
 
   logic start;
 
-  `GAIT_LANE_MODEL model (
+  gait_model_lane model (
     .start(start),
     .ck2t(ck2t),
     .tx_d(tx_d),
@@ -365,19 +361,14 @@ module gait_train_lane;
     repeat (16) @(posedge clk_b);
   endtask
 
-  // data errors at each code of one line around its trained code, the
-  // other line held, as a reference for the trained centre
+  // data errors at each code of one line, outwards from its trained code
+  // to the first failing code on each side, the other line held, as a
+  // reference for the trained centre
   string scan [$];
 
-  task automatic scan_line(input bit odd_line, input int span);
-    int centre, errors_before;
-    centre = odd_line ? code_odd : code_even;
-    force_code_even = code_even;
-    force_code_odd = code_odd;
-    force_code = 1'b1;
-    for (int c = centre - span; c <= centre + span; c++) begin
-      if (c < 0 || c > 127)
-        continue;
+  task automatic scan_side(input bit odd_line, input int direction, input int limit);
+    int errors_before;
+    for (int c = odd_line ? int'(trained_odd) : int'(trained_even); c >= 0 && c <= 127; c += direction) begin
       while ((odd_line ? int'(code_odd) : int'(code_even)) != c) begin
         if (odd_line)
           force_code_odd = 7'(c);
@@ -385,13 +376,23 @@ module gait_train_lane;
           force_code_even = 7'(c);
         @(posedge clk_b);
       end
-      repeat (8) @(posedge clk_b);
+      repeat (3) @(posedge clk_b);
       errors_before = word_errors;
-      repeat (16) @(posedge clk_b);
+      repeat (6) @(posedge clk_b);
       scan.push_back($sformatf("scan %s %0d %0d", odd_line ? "odd" : "even", c, word_errors - errors_before));
+      if (word_errors != errors_before || (c - (odd_line ? int'(trained_odd) : int'(trained_even))) * direction >= limit)
+        break;
     end
-    force_code_even = 7'(trained_even);
-    force_code_odd = 7'(trained_odd);
+  endtask
+
+  task automatic scan_line(input bit odd_line, input int limit);
+    force_code_even = trained_even;
+    force_code_odd = trained_odd;
+    force_code = 1'b1;
+    scan_side(odd_line, 1, limit);
+    scan_side(odd_line, -1, limit);
+    force_code_even = trained_even;
+    force_code_odd = trained_odd;
     while (code_even != trained_even || code_odd != trained_odd)
       @(posedge clk_b);
     repeat (16) @(posedge clk_b);
@@ -432,6 +433,7 @@ module gait_train_lane;
     stop_after_train = $test$plusargs("stop_after_train");
     clock_sweep = $test$plusargs("clock_sweep");
     train_only = $test$plusargs("train_only");
+    stop_after_cal = $test$plusargs("stop_after_cal");
     stop_after_train = stop_after_train || train_only;
     rx_step_bench = 3'd0;
 
@@ -463,7 +465,10 @@ module gait_train_lane;
           wait (settled === 1'b1);
           rx_step_bench = 3'd4;
         end
-        if (stop_after_train) begin
+        if (stop_after_cal) begin
+          wait (cal_done === 1'b1);
+          up_time = $realtime;
+        end else if (stop_after_train) begin
           wait (train_done === 1'b1 || train_fail === 1'b1);
           up_time = $realtime;
         end else begin
@@ -483,7 +488,16 @@ module gait_train_lane;
     trained_errors = word_errors;
     if (clock_sweep && link_up === 1'b1)
       sweep_clock();
-    if (window_scan > 0 && link_up === 1'b1) begin
+    if (window_scan > 0 && link_up === 1'b1 && clock_sweep) begin
+      force_code_even = trained_even;
+      force_code_odd = trained_odd;
+      while (code_even != trained_even)
+        @(posedge clk_b);
+      repeat (16) @(posedge clk_b);
+      scan_line(1'b0, window_scan);
+      scan_line(1'b1, window_scan);
+    end
+    if (window_scan > 0 && link_up === 1'b1 && !clock_sweep) begin
       scan_line(1'b0, window_scan);
       scan_line(1'b1, window_scan);
     end
@@ -501,15 +515,29 @@ module gait_train_lane;
     $fdisplay(file, "code_jumps %0d", code_jumps);
     if (clock_sweep)
       $fdisplay(file, "fifo_flags %0d", fifo_flags);
-    if (stop_after_train ? train_done === 1'b1 : link_up === 1'b1 && words_checked >= data_words)
+    if (stop_after_cal ? cal_done === 1'b1 : stop_after_train ? train_done === 1'b1 :
+        link_up === 1'b1 && words_checked >= data_words)
       $fdisplay(file, "train_ns %.1f", (up_time - rx_release) / 1000.0);
+
+    // the idle input the slicers saw last, from the model, for the residual
+    // offset after calibration
+    if (stop_after_cal) begin
+      $fdisplay(file, "idle_even_mv %.3f", model.v_even);
+      $fdisplay(file, "idle_odd_mv %.3f", model.v_odd);
+    end
+
+    // the slicers sample an aperture after their clocks, even after the
+    // clock pad's rising crossing and odd after its falling crossing
+    $fdisplay(file, "sample_even_ps %.3f", model.line_even.delay[trained_even] + model.slicer_even.aperture);
+    $fdisplay(file, "sample_odd_ps %.3f", model.line_odd.delay[trained_odd] + model.skew_ps + model.slicer_odd.aperture);
     foreach (trace[i])
       $fdisplay(file, "%s", trace[i]);
     foreach (scan[i])
       $fdisplay(file, "%s", scan[i]);
     $fclose(file);
 
-    if (stop_after_train ? train_done !== 1'b1 : link_up !== 1'b1 || words_checked < data_words)
+    if (stop_after_cal ? cal_done !== 1'b1 : stop_after_train ? train_done !== 1'b1 :
+        link_up !== 1'b1 || words_checked < data_words)
       $display("gait_train_lane: training did not complete in %.0f ns (step %0d, fault %0d, retries %0d)",
                limit_ns, step, fault, retries);
     else

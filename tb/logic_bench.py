@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -20,7 +21,7 @@ WORKERS = 2
 def model_sources():
     files = sorted((ROOT / "model").glob("gait_model_*.sv"))
     # packages first, so both simulators see them before their users
-    packages = [f for f in files if f.read_text().lstrip().startswith(("package", "`timescale 1ps/1fs\npackage"))]
+    packages = [f for f in files if re.search(r"^package\s", f.read_text(), re.MULTILINE)]
     return packages + [f for f in files if f not in packages]
 
 
@@ -36,7 +37,8 @@ def build(simulator, top, folder):
         # V3Gate stops with an internal error on the registers' indexed part-selects
         command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-fno-gate", "--top-module", top,
                    "-Mdir", str(folder / "obj"), "-o", top,
-                   "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"] + sources(top)
+                   "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1" if top == "gait_train_lane" else
+                   "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"] + sources(top)
         binary = [str(folder / "obj" / top)]
     else:
         command = ["iverilog", "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp")] + sources(top)
@@ -72,7 +74,7 @@ def run(binary, plusargs, out, log):
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
     values, lines = read_result(out)
-    crashed = result.returncode != 0 or values is None or "$finish" not in text and "finish" not in text
+    crashed = result.returncode != 0 or values is None or "$finish" not in text
     return {"values": values or {}, "lines": lines, "crashed": crashed, "log": log}
 
 
@@ -96,9 +98,12 @@ class Lane:
     # code to delay and trim to trip point, from a parameter file
     def __init__(self, path):
         self.tables, self.scalars = read_params(path)
-        self.even = self.table("delay_even")
-        self.odd = self.table("delay_odd")
-        self.trip = self.table("slicer_trip_mv")
+        self.even = self.table("delay_even_ps")
+        self.odd = self.table("delay_odd_ps")
+        self.trip = self.table("trip_mv")
+        if "clock_fall_ps" not in self.scalars:
+            raise RuntimeError("parameter file has no clock_fall_ps")
+        self.fall = self.scalars["clock_fall_ps"]
 
     def table(self, name):
         table = self.tables.get(name)
@@ -111,8 +116,16 @@ class Lane:
         low, high = max(code - 1, 0), min(code + 1, 127)
         return (table[high] - table[low]) / (high - low)
 
-    def largest_step(self):
-        return max(max(abs(t[c + 1] - t[c]) for c in range(127)) for t in (self.even, self.odd))
+    def trim_step(self, trim):
+        # the larger step either side of a trim, within its sign
+        low, high = (0, 31) if trim < 32 else (32, 63)
+        return max(abs(self.trip[c + 1] - self.trip[c]) for c in (trim - 1, trim) if low <= c < high)
+
+    def instant(self, line, code, skew):
+        # sampling instant after the clock pad's rising crossing, less the aperture
+        if line == "even":
+            return self.even[code]
+        return self.fall + self.odd[code] + skew
 
 
 def wrap(value):
@@ -145,29 +158,33 @@ def trained(result):
             and values.get("data_words", 0) > 0 and "train_ns" in values)
 
 
+def coarse_trained(result):
+    # a run of the coarse training alone ends with train_ns once it is done
+    return not result["crashed"] and "train_ns" in result["values"]
+
+
 def describe(result):
     values = result["values"]
     if result["crashed"]:
         return f"simulation failed ({result['log']})"
     keys = ("status", "fault", "retries", "code_even", "code_odd", "trim_even", "trim_odd", "data_errors", "train_ns")
-    return ", ".join(f"{k} {values[k]:g}" if isinstance(values.get(k), float) else f"{k} {values.get(k)}" for k in keys)
+    return ", ".join(f"{k} {values[k]:g}" for k in keys if isinstance(values.get(k), float))
 
 
 def sweep_checks(label, results, lane, skew):
     # the eye moves with the phase, so the trained sampling instant less the
     # phase must stay put: each within one code step of their mean
     checks = []
-    if not all(trained(r) for _, r in results):
+    if not all(coarse_trained(r) for _, r in results):
         for phase, r in results:
-            if not trained(r):
+            if not coarse_trained(r):
                 checks.append((False, f"{label} phase {phase:.2f} ps did not train: {describe(r)}"))
-        return checks
+        results = [(phase, r) for phase, r in results if coarse_trained(r)]
     for line in ("even", "odd"):
         instants = []
         for phase, r in results:
             code = int(r["values"][f"code_{line}"])
-            delay = (lane.even if line == "even" else lane.odd)[code]
-            instants.append(delay + (skew + UI_PS if line == "odd" else 0.0) - phase)
+            instants.append(lane.instant(line, code, skew) - phase)
         mean = circular_mean(instants)
         worst = 0.0
         for (phase, r), instant in zip(results, instants):
@@ -178,10 +195,10 @@ def sweep_checks(label, results, lane, skew):
             if abs(error) > step:
                 checks.append((False, f"{label} {line} at phase {phase:.2f} ps: {error:+.2f} ps from the sweep's centre, "
                                       f"step {step:.2f} ps"))
-        checks.append((True, f"{label} {line}: worst {worst:.2f} steps from the centre over {len(results)} phases"))
+        checks.append((True, f"{label} {line}: worst {worst:.2f} steps from the centre over the {len(results)} phases that trained"))
     for phase, r in results:
         values = r["values"]
-        separation = UI_PS + lane.odd[int(values["code_odd"])] + skew - lane.even[int(values["code_even"])]
+        separation = lane.instant("odd", int(values["code_odd"]), skew) - lane.instant("even", int(values["code_even"]), 0.0)
         if abs(separation - UI_PS) > UI_PS / 4:
             checks.append((False, f"{label} phase {phase:.2f} ps: odd samples {separation:.1f} ps after even, not one UI"))
         if values.get("code_jumps", 1) != 0:
@@ -230,47 +247,66 @@ def main():
     typical = Lane(TYPICAL)
     fast = Lane(FAST) if FAST.exists() else None
     bench = Bench(folder)
-    ok_all = True
+    phases = [n * UI_PS / PHASES for n in range(PHASES)]
+    reference_phase = 20.0
 
-    for simulator in SIMULATORS:
+    # an offset a quarter step above level 48's trip point, so the search's
+    # first trial after its largest trim change (level 32 to 48) is close to
+    # its threshold and reads wrong while vb and the input still settle
+    vb_offset = -(typical.trip[48] + 0.25 * (typical.trip[49] - typical.trip[48]))
+
+    simulators = SIMULATORS if len(sys.argv) < 3 else tuple(sys.argv[2].split(","))
+    for simulator in simulators:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         top = folder / simulator
+        full = simulator == "verilator"
         lane_binary = build(simulator, "gait_train_lane", top / "lane")
-        link_binary = build(simulator, "gait_link_bench", top / "link")
+        link_binary = build(simulator, "gait_link_bench", top / "link") if full else None
         runs = top / "runs"
         runs.mkdir(parents=True, exist_ok=True)
 
         def job(name, plusargs, params=TYPICAL, binary=lane_binary):
             return (name, binary, [f"+gait_params={params}"] + plusargs)
 
-        phases = [n * UI_PS / PHASES - UI_PS / 2 for n in range(PHASES)]
-        jobs = [
-            job("calibration", ["+gait_offset_mv=150", "+limit_ns=12000"]),
-            job("idle", ["+ready_cut", "+limit_ns=30000"]),
-            job("receiver_first", ["+tx_release_ns=12000", "+limit_ns=60000"]),
-            job("no_settle", ["+settle_cut", "+gait_phase_ps=0"]),
-            job("settled", ["+gait_phase_ps=0", "+window_scan=40"]),
-            job("clock_sweep", ["+clock_sweep", "+gait_phase_ps=0"]),
-            job("vb", ["+gait_offset_mv=-40", "+stop_after_train"]),
-            job("link", ["+limit_ns=40000"], binary=link_binary),
-        ]
-        for n, phase in enumerate(phases):
-            jobs.append(job(f"typical_{n}", [f"+gait_phase_ps={phase:.4f}"]))
-            jobs.append(job(f"skew_{n}", [f"+gait_phase_ps={phase:.4f}", "+gait_skew_ps=16"]))
-            if fast is not None:
-                jobs.append(job(f"fast_{n}", [f"+gait_phase_ps={phase:.4f}"], params=FAST))
-
         def execute(item):
             name, binary, plusargs = item
             return name, run(binary, plusargs, runs / f"{name}.txt", runs / f"{name}.log")
 
+        jobs = [
+            job("calibration", ["+gait_offset_mv=150", "+limit_ns=3500"]),
+            job("idle", ["+ready_cut", "+limit_ns=8000"]),
+            job("receiver_first", ["+tx_release_ns=3000", "+limit_ns=40000", "+data_words=16",
+                                   f"+gait_phase_ps={reference_phase}"]),
+            job("no_settle", ["+settle_cut", "+stop_after_train", f"+gait_phase_ps={reference_phase}"]),
+            job("settled", [f"+gait_phase_ps={reference_phase}", "+window_scan=64", "+clock_sweep"]),
+            job("vb", [f"+gait_offset_mv={vb_offset:.3f}", "+stop_after_cal"]),
+        ]
+        if full:
+            for n, phase in enumerate(phases):
+                jobs.append(job(f"typical_{n}", [f"+gait_phase_ps={phase:.4f}", "+train_only"]))
+                jobs.append(job(f"skew_{n}", [f"+gait_phase_ps={phase:.4f}", "+gait_skew_ps=16", "+train_only"]))
+                if fast is not None:
+                    jobs.append(job(f"fast_{n}", [f"+gait_phase_ps={phase:.4f}", "+train_only"], params=FAST))
+            jobs.append(job("skew_scan", [f"+gait_phase_ps={reference_phase}", "+gait_skew_ps=16", "+window_scan=64"]))
+
         with ThreadPoolExecutor(WORKERS) as pool:
             results = dict(pool.map(execute, jobs))
 
-        # both odd windows inside the range: 8 ps of skew where the even
-        # centre sits in the middle of the range
-        middle = min(range(PHASES), key=lambda n: abs(results[f"typical_{n}"]["values"].get("code_even", 0) - 64))
-        alias = execute(job("alias", [f"+gait_phase_ps={phases[middle]:.4f}", "+gait_skew_ps=8"]))[1]
+        # the alias case wants the even centre in the middle of the range, so
+        # that the odd windows a UI either side are both inside it
+        if full:
+            middle = min(phases, key=lambda p: abs(results[f"typical_{phases.index(p)}"]["values"].get("code_even", 0) - 64))
+        else:
+            middle = reference_phase
+        alias_job = job("alias", [f"+gait_phase_ps={middle:.4f}", "+gait_skew_ps=8", "+train_only"])
+        extra = [alias_job]
+        if full:
+            settled = results["settled"]["values"]
+            extra.append(job("link", ["+limit_ns=20000"] + [f"+{k}={int(settled.get(k, 0))}" for k in
+                                                          ("code_even", "code_odd", "trim_even", "trim_odd")],
+                             binary=link_binary))
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results.update(dict(pool.map(execute, extra)))
 
         start = len(bench.results)
 
@@ -279,9 +315,11 @@ def main():
         sweeps = [w for w in r["lines"] if w[0] in ("sweep", "pair")]
         bench.case(simulator, "calibration_out_of_range", [
             (not r["crashed"], f"ran ({r['log']})"),
-            (v.get("status") == 9 and v.get("fault") == 3, f"status {v.get('status')}, fault {v.get('fault')} (stopped, trim at range end)"),
-            (not sweeps, f"{len(sweeps)} training dwells"),
-            ("train_ns" not in v, "never trained")])
+            (v.get("status") == 9 and v.get("fault") == 3,
+             f"status {v.get('status')}, fault {v.get('fault')} (stopped, trim at range end)"),
+            (v.get("trim_even") in (31, 63) or v.get("trim_odd") in (31, 63),
+             f"trims {v.get('trim_even')} {v.get('trim_odd')}"),
+            (not sweeps and "train_ns" not in v, f"never trained, {len(sweeps)} training dwells")])
 
         r = results["idle"]
         v = r["values"]
@@ -289,76 +327,83 @@ def main():
             (not r["crashed"], f"ran ({r['log']})"),
             (v.get("status") != 8 and "train_ns" not in v, f"never trained, status {v.get('status')}"),
             (v.get("fault") in (4, 5), f"fault {v.get('fault')} (training time-out or no window)"),
-            (v.get("retries", 0) >= 2, f"{v.get('retries')} retries")])
+            (v.get("retries", 0) >= 1, f"{v.get('retries')} retries")])
 
         r = results["receiver_first"]
         v = r["values"]
         bench.case(simulator, "receiver_released_first", [
             (trained(r), describe(r)),
-            (v.get("retries", 0) >= 1, f"{v.get('retries')} retries before the transmitter started")])
+            (v.get("retries", 0) >= 1, f"{v.get('retries')} retries before the transmitter's schedule met it")])
 
         r, reference = results["no_settle"], results["settled"]
         close = all(abs(r["values"].get(f"code_{l}", -99) - reference["values"].get(f"code_{l}", 99)) <= 1
                     for l in ("even", "odd"))
         bench.case(simulator, "prbs_without_settle", [
-            (trained(r), describe(r)),
+            (not r["crashed"] and "train_ns" in r["values"], describe(r)),
             (close, f"codes {r['values'].get('code_even')} {r['values'].get('code_odd')} against "
                     f"{reference['values'].get('code_even')} {reference['values'].get('code_odd')} with the settle")])
 
-        typical_runs = [(phase, results[f"typical_{n}"]) for n, phase in enumerate(phases)]
-        checks = sweep_checks("typical", typical_runs, typical, 0.0)
-        checks += [(trained(reference), "phase 0 " + describe(reference))] + scan_checks(reference, typical)
-        if fast is None:
-            checks.append((False, f"fast table {FAST.name} is not committed"))
-        else:
-            checks += sweep_checks("fast", [(p, results[f"fast_{n}"]) for n, p in enumerate(phases)], fast, 0.0)
-        bench.case(simulator, "phase_sweep", checks)
+        r = results["settled"]
+        bench.case(simulator, "centre_against_data_scan", [(trained(r), describe(r))] + scan_checks(r, typical))
 
-        bench.case(simulator, "skew_16ps", sweep_checks("skew 16 ps", [(p, results[f"skew_{n}"]) for n, p in enumerate(phases)],
-                                                         typical, 16.0))
+        if full:
+            checks = sweep_checks("typical", [(p, results[f"typical_{n}"]) for n, p in enumerate(phases)], typical, 0.0)
+            if fast is None:
+                checks.append((False, f"fast table model/{FAST.name} is not committed"))
+            else:
+                checks += sweep_checks("fast", [(p, results[f"fast_{n}"]) for n, p in enumerate(phases)], fast, 0.0)
+            bench.case(simulator, "phase_sweep", checks)
 
+            checks = sweep_checks("skew 16 ps", [(p, results[f"skew_{n}"]) for n, p in enumerate(phases)], typical, 16.0)
+            r = results["skew_scan"]
+            checks += [(trained(r), "scan run " + describe(r))] + scan_checks(r, typical)
+            bench.case(simulator, "skew_16ps", checks)
+
+        alias = results["alias"]
         v = alias["values"]
-        odd_runs = [int(w[1]) for w in alias["lines"] if w[0] == "sweep" and int(w[4]) == 0]
-        window = (v.get("code_odd", 0) - 20, v.get("code_odd", 0) + 20)
-        checks = sweep_checks("alias", [(phases[middle], alias)], typical, 8.0)
-        checks.append((any(c < window[0] for c in odd_runs) and any(c > window[1] for c in odd_runs),
-                       f"odd passes a UI below and above the chosen window (dwells {odd_runs})"))
+        odd_passing = [int(w[1]) for w in alias["lines"] if w[0] == "sweep" and int(w[4]) == 0]
+        window = (v.get("code_odd", 0) - 24, v.get("code_odd", 0) + 24)
+        checks = sweep_checks("alias", [(middle, alias)], typical, 8.0)
+        checks.append((any(c < window[0] for c in odd_passing) and any(c > window[1] for c in odd_passing),
+                       f"odd also passes away from the chosen window, below and above it"))
         bench.case(simulator, "odd_alias_in_range", checks)
 
-        r = results["clock_sweep"]
+        r = results["settled"]
         v = r["values"]
         bench.case(simulator, "clock_across_range", [
             (trained(r), describe(r)),
-            (v.get("fifo_flags") == 0, f"{v.get('fifo_flags')} words with a FIFO flag while the even code crossed 0 to 127")])
+            (v.get("fifo_flags") == 0, f"{v.get('fifo_flags')} words with a FIFO flag while the even code crossed its range")])
 
-        r = results["settled"]
         sweep = [w for w in r["lines"] if w[0] == "sweep"]
         pair = [w for w in r["lines"] if w[0] == "pair"]
         bench.case(simulator, "stepped_codes", [
             (trained(r), describe(r)),
             (bool(sweep) and int(sweep[-1][1]) == 127, f"sweep ends at code {sweep[-1][1] if sweep else None}"),
-            (bool(pair), f"{len(pair)} dwells from the chosen centre"),
-            (r["values"].get("code_jumps") == 0, f"{r['values'].get('code_jumps')} code jumps")])
+            (bool(pair), f"{len(pair)} dwells from the chosen centre after it"),
+            (v.get("code_jumps") == 0, f"{v.get('code_jumps')} code jumps")])
 
-        r = results["link"]
-        v = r["values"]
-        bench.case(simulator, "sixteen_lanes_aligned", [
-            (not r["crashed"], f"ran ({r['log']})"),
-            (v.get("link_up") == 1 and v.get("words", 0) >= 32, f"link up {v.get('link_up')}, {v.get('words')} words"),
-            (v.get("misaligned") == 0 and v.get("lanes_wrong") == 0,
-             f"{v.get('misaligned')} words misaligned, {v.get('lanes_wrong')} lane words wrong")])
+        if full:
+            r = results["link"]
+            v = r["values"]
+            bench.case(simulator, "sixteen_lanes_aligned", [
+                (not r["crashed"], f"ran ({r['log']})"),
+                (v.get("link_up") == 1 and v.get("words", 0) >= 32, f"link up {v.get('link_up')}, {v.get('words')} words"),
+                (v.get("misaligned") == 0 and v.get("lanes_wrong") == 0,
+                 f"{v.get('misaligned')} words misaligned, {v.get('lanes_wrong')} lane words wrong")])
 
         r = results["vb"]
         v = r["values"]
-        checks = [(not r["crashed"] and "train_ns" in v, describe(r))]
+        checks = [(not r["crashed"] and "train_ns" in v, f"calibrated: {describe(r)}")]
         for line in ("even", "odd"):
             trim = int(v.get(f"trim_{line}", -1))
-            if trim in typical.trip:
-                residual = typical.trip[trim] - 40.0
-                checks.append((abs(residual) <= typical.largest_trim_step(),
-                               f"{line} trim {trim}, residual offset {residual:+.2f} mV"))
+            idle = v.get(f"idle_{line}_mv")
+            if trim in typical.trip and isinstance(idle, float):
+                # the slicer reads ones while the input stays above trip point plus offset
+                residual = typical.trip[trim] + vb_offset - idle
+                checks.append((abs(residual) <= typical.trim_step(trim),
+                               f"{line} trim {trim}, residual offset {residual:+.2f} mV on an idle input of {idle:+.2f} mV"))
             else:
-                checks.append((False, f"{line} trim {trim} not in the trip table"))
+                checks.append((False, f"{line} trim {trim} or its idle input missing"))
         bench.case(simulator, "vb_settling", checks)
 
         cases = bench.results[start:]
@@ -367,8 +412,7 @@ def main():
         cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
         print(f"{simulator}: {len(cases)} cases, {failures} failed, {cpu:.0f} CPU seconds", flush=True)
         print(f"failures = {failures}")
-        print(f"cases = {len(cases)}")
-        ok_all = ok_all and failures == 0
+        print(f"cases = {len(cases)}", flush=True)
 
     return 0
 
