@@ -67,7 +67,7 @@ The sequencer sends one receive step to every lane on three wires. Each lane syn
 
 gait_offset_cal searches both slicers' trims at once on the settled idle input, which sits at vb, so a slicer reads ones exactly when its offset puts its trip point below vb. The search runs on a level from 0 to 63, where 32 is no trim and each step up raises the trip point by one trim step (level 32 + m is t5 high with magnitude m, level 32 - m is t5 low with magnitude m, and level 0 is taken as magnitude 31). Each of the six trials sets one bit of the level, waits, counts the slicer's ones over 8 words (160 samples) and keeps the bit if more than 80 were ones.
 
-Each trim change moves vb by up to 28 mV with a 37 ns time constant, and the data input follows vb through its own 8 ns, so the wait after each change is the cal_wait register, 96 words (240 ns) at reset: five time constants of vb at slow plus the input's settling, rounded up. The calibration step lasts 6 x (cal_wait + 9) words and must end within the 768 words of idle, so cal_wait must stay at or below 118. A final magnitude of 31 on either slicer, at either sign, ends the step with that lane stopped.
+Each trim change moves vb by up to 28 mV with a 37 ns time constant, and the data input follows vb through its own 8 ns, so the wait after each change is the cal_wait register, 96 words (240 ns) at reset: five time constants of vb at slow plus the input's settling, rounded up. The calibration step lasts about 6 x (cal_wait + 10) words and must end within the 768 words of idle, so cal_wait must stay at or below 115. A final magnitude of 31 on either slicer, at either sign, ends the step with that lane stopped.
 
 ## Eye training
 
