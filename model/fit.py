@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Fit of the lane model from ngspice block simulations at one corner."""
 
-import math
 import os
 import re
 import subprocess
@@ -28,9 +27,11 @@ MEASURED_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 63, 64, 95, 127)
 ADDITIVE_BITS = 4
 KNOTS = {4: (15,), 5: (15, 31), 6: (31, 63)}
 CHECK_CODES = (3, 7, 15)
+# the last step is the largest, so its code is held for two windows and read in the second
+STEPPED_CODES = MEASURED_CODES + MEASURED_CODES[-1:]
 CODE_HOLD = 4 * PERIOD
 SETTLED = 0.3e-12
-CODE_START = 1.5e-9
+CODE_START = 1.0e-9
 CODE_BITS = 7
 TABLE_TOLERANCE = 1.0e-12
 
@@ -237,14 +238,16 @@ def slicer_timing(env):
 # retiming
 
 RETIME_VECTORS = ["v(cko)", "v(oddclock)", "v(sweep)", "v(qfirst)", "v(qo)", "v(ckr)"]
-RETIME_CYCLES = 25
+RETIME_CYCLES = 28
+RETIME_SWEEP = (-20e-12, 2e-12)
 RETIME_FIRST = 300e-12
 
 
 def retime(env):
     """Replica delay, flip-flop clock to q and the capture boundary of the odd flip-flop.
 
-    do steps once a cycle, 12 ps before to 12 ps after the ckr crossing, 1 ps later each cycle;
+    do steps once a cycle, from 20 ps before to 34 ps after ckr's typical crossing, 2 ps later each
+    cycle, which spans the replica delay of every corner;
     de toggles in the middle of every cycle so the first even flip-flop shows its clock to q.
     """
     vdd = env["vdd"]
@@ -252,7 +255,7 @@ def retime(env):
     ckr_guess = even_start + 6e-12 + 17e-12
     points, level = [(0.0, 0.0)], 0.0
     for cycle in range(RETIME_CYCLES):
-        at = ckr_guess + (cycle + 2) * PERIOD - 12e-12 + cycle * 1e-12
+        at = ckr_guess + (cycle + 2) * PERIOD + RETIME_SWEEP[0] + cycle * RETIME_SWEEP[1]
         level = vdd - level
         points += [(at - 5e-12, vdd - level), (at + 5e-12, level)]
     toggles = [(k % 2) for k in range(RETIME_CYCLES + 4)]
@@ -331,7 +334,7 @@ def edge_delay(time, start, end, level, start_edge="rise", end_edge="rise", limi
 
 # receive divider and deserialiser
 
-DIVIDER_VECTORS = ["v(ckr)", "v(ck2)", "v(q0)"]
+DIVIDER_VECTORS = ["v(ckr)", "v(ck2)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"]
 
 
 def divider(env):
@@ -357,14 +360,28 @@ def divider(env):
     ]
     run_ngspice(env, "divider", "\n".join(lines) + "\n", 10, "fit_done")
     data = lm.read_wrdata(env["folder"] / "fit_divider.txt", DIVIDER_VECTORS)
-    time = data["time"]
-    keep = time > 0.8e-9
+    return divider_figures(data, vdd)
+
+
+def divider_figures(data, vdd):
+    """Falling ckr to rising ck2, and rising ck2 to the next change of any deserialiser output."""
+    keep = data["time"] > 0.8e-9
+    time = data["time"][keep]
     half = vdd / 2
+    # the outputs change together, so every output that changes gives the deserialiser's delay
+    word = lm.crossings(time, data["v(ck2)"][keep], half, "rise")
+    delays = []
+    for output in ("v(q0)", "v(q1)", "v(q2)", "v(q3)"):
+        changes = lm.crossings(time, data[output][keep], half)
+        for at in word:
+            later = changes[(changes > at) & (changes < at + 4 * UI)]
+            if later.size:
+                delays.append(later[0] - at)
+    if len(delays) < 3:
+        raise FitError("divider run: too few output changes after ck2")
     return {
-        "divider_delay_ps": 1e12 * edge_delay(time[keep], data["v(ckr)"][keep], data["v(ck2)"][keep], half,
-                                              "fall", "rise", UI),
-        "deser_delay_ps": 1e12 * edge_delay(time[keep], data["v(ck2)"][keep], data["v(q0)"][keep], half,
-                                            "rise", "both", 4 * UI),
+        "divider_delay_ps": 1e12 * edge_delay(time, data["v(ckr)"][keep], data["v(ck2)"][keep], half, "fall", "rise", UI),
+        "deser_delay_ps": 1e12 * float(np.median(delays)),
     }
 
 
@@ -518,7 +535,7 @@ def code_sources(prefix, codes, vdd, start, hold, bits=CODE_BITS, resistance="10
 
 def clock_path(env):
     vdd = env["vdd"]
-    codes = list(MEASURED_CODES)
+    codes = list(STEPPED_CODES)
     stop = CODE_START + len(codes) * CODE_HOLD
     lines = [
         "gait model fit clock path",
@@ -561,9 +578,10 @@ def analyse_clock(data, vdd, codes):
     even = lm.crossings(time, data["v(cke)"], vdd / 2, "rise")
     odd = lm.crossings(time, data["v(cko)"], vdd / 2, "rise")
     measured = {"even": {}, "odd": {}}
+    read = [index for index, code in enumerate(codes) if code not in codes[index + 1:]]
     for name, edges, references in (("even", even, rise), ("odd", odd, fall)):
         raw = []
-        for index in range(len(codes)):
+        for index in read:
             begin = CODE_START + index * CODE_HOLD + PERIOD / 2
             last = edges[(edges > begin) & (edges <= CODE_START + (index + 1) * CODE_HOLD)]
             if last.size < 2:
@@ -578,7 +596,7 @@ def analyse_clock(data, vdd, codes):
             if abs(wrap(delays[1] - delays[0], PERIOD)) > SETTLED:
                 raise FitError(f"clock path: {name} line not settled at code {codes[index]}")
             raw.append(delays[1])
-        measured[name] = unwrap_codes(codes, raw)
+        measured[name] = unwrap_codes([codes[index] for index in read], raw)
     steady = rise[rise > CODE_START]
     falls = [fall[(fall > at) & (fall < at + PERIOD)] for at in steady]
     high = [f[0] - at for f, at in zip(falls, steady) if f.size]
@@ -906,16 +924,18 @@ def lane_figures(params):
 
 def fit(env, jobs=2, origin="with the SIGNOFF_ environment of the run"):
     """Runs every block simulation at the corner and writes params_CORNER.txt into the run folder."""
-    steps = [aperture, slicer_timing, retime, divider, trim, clock_path, pulse]
+    # the clock path takes about as long as all the others together
     order = [clock_path, pulse, aperture, retime, slicer_timing, divider, trim]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {step: pool.submit(step, env) for step in order}
-        for step in steps:
-            values.update(futures[step].result())
+        futures = [pool.submit(step, env) for step in order]
+        for future in futures:
+            values.update(future.result())
     values.update(launch_offsets(values["launches_even"], values["launches_odd"], values["reference_phase"]))
     values.update(bias_settling(env, values["trip_mv"][63] - values["trip_mv"][0]))
-    values["coupling_tau_ns"] = 40e3 * env["rscale"] * 200e-15 * env["cscale"] * 1e9
+    # the input's lag behind vb and the signal's high-pass share one pole, 40 kohm on the coupling
+    # capacitor and the slicer inputs
+    values["coupling_tau_ns"] = values["input_tau_ns"]
     return write_params(env["folder"] / f"params_{env['corner']}.txt", env["corner"], values, origin)
 
 

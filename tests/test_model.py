@@ -137,6 +137,75 @@ def test_trip_table_fails_on_a_missing_code_or_a_wrong_sign():
         fit.trip_table(*trim_sweep(-2.4))
 
 
+def test_trim_printed_reads_each_code_in_order_and_fails_on_a_gap():
+    sweep = [-1, 0, 1]
+    text = "".join(f"trim_code {code}\nnoise\nv(xslicer.refgate)-v(ref) = {code * 3e-3:.6e}\n" for code in sweep)
+    codes, shifts = fit.trim_printed(text, sweep)
+    assert list(codes) == sweep
+    assert shifts == pytest.approx([-3e-3, 0.0, 3e-3])
+    with pytest.raises(fit.FitError):
+        fit.trim_printed(text.replace("trim_code 0\n", ""), sweep)
+    with pytest.raises(fit.FitError):
+        fit.trim_printed(text.replace("= 3.000000e-03", "= 3.0.0"), sweep)
+
+
+# retiming and divider
+
+def square(time, first, delay=0.0, period=PERIOD):
+    return (((time - first - delay) % period) < period / 2).astype(float) * 0.7
+
+
+def retime_waves(rising_limit, falling_limit):
+    """Clocks and a spare capture whose rising data is taken up to rising_limit after ckr."""
+    time = np.arange(0.0, 4.2e-9, 0.25e-12)
+    clocks = 120e-12 + PERIOD * np.arange(2, 30)
+    offsets = -12e-12 + 1e-12 * np.arange(clocks.size)
+    sweep = np.zeros_like(time)
+    qo = np.zeros_like(time)
+    level = 0.0
+    for clock, offset in zip(clocks, offsets):
+        rising = level == 0.0
+        sweep[time >= clock + offset] = 0.7 - level
+        taken = offset < (rising_limit if rising else falling_limit)
+        qo[time >= clock + 20e-12] = 0.7 - level if taken else level
+        level = 0.7 - level
+    return {"time": time, "v(cko)": square(time, 120e-12 + UI), "v(oddclock)": square(time, 120e-12 + UI, 17e-12),
+            "v(sweep)": sweep, "v(qfirst)": square(time, 120e-12 + UI, 17e-12 + 24e-12, 2 * PERIOD),
+            "v(qo)": qo, "v(ckr)": square(time, 120e-12)}
+
+
+def test_retime_figures_find_each_direction_s_boundary():
+    figures = fit.retime_figures(retime_waves(5.5e-12, -1.5e-12), 0.7)
+    assert figures["replica_delay_ps"] == pytest.approx(17.0, abs=0.3)
+    assert figures["flop_cq_ps"] == pytest.approx(24.0, abs=0.3)
+    # each direction is stepped 2 ps at a time, so each boundary is the midpoint of its last two steps
+    assert figures["flop_setup_ps"] == pytest.approx(2.0, abs=0.3)
+    assert figures["flop_hold_ps"] == pytest.approx(5.0, abs=0.3)
+    # rising steps fall on even picoseconds and falling steps on odd ones
+    swapped = fit.retime_figures(retime_waves(-1.5e-12, 5.5e-12), 0.7)
+    assert swapped["flop_setup_ps"] == pytest.approx(1.0, abs=0.3)
+    assert swapped["flop_hold_ps"] == pytest.approx(6.0, abs=0.3)
+
+
+def test_retime_figures_fail_when_the_sweep_misses_the_boundary():
+    with pytest.raises(fit.FitError):
+        fit.retime_figures(retime_waves(50e-12, -1.5e-12), 0.7)
+
+
+def test_divider_figures_read_the_word_clock_and_any_output():
+    time = np.arange(0.0, 3e-9, 0.25e-12)
+    ckr = square(time, 100e-12)
+    ck2 = square(time, 100e-12 + UI, 14e-12, 4 * PERIOD)
+    outputs = {name: square(time, 100e-12 + UI, 14e-12 + 37e-12, 8 * PERIOD * (k + 1))
+               for k, name in enumerate(["v(q0)", "v(q1)", "v(q2)", "v(q3)"])}
+    figures = fit.divider_figures(dict(time=time, **{"v(ckr)": ckr, "v(ck2)": ck2}, **outputs), 0.7)
+    assert figures["divider_delay_ps"] == pytest.approx(14.0, abs=0.3)
+    assert figures["deser_delay_ps"] == pytest.approx(37.0, abs=0.3)
+    quiet = {name: np.zeros_like(time) for name in outputs}
+    with pytest.raises(fit.FitError):
+        fit.divider_figures(dict(time=time, **{"v(ckr)": ckr, "v(ck2)": ck2}, **quiet), 0.7)
+
+
 # vb settling
 
 def cascade(step, tau_vb, tau_input):
@@ -230,8 +299,11 @@ def synthetic_values():
         slicer_cq_small_ps=18.9, slicer_cq_large_mv=250.0, slicer_cq_small_mv=17.0, replica_delay_ps=16.7,
         flop_setup_ps=0.2, flop_hold_ps=6.7, flop_cq_ps=24.0, divider_delay_ps=13.2, deser_delay_ps=37.0,
         coupling_tau_ns=8.0, vb_per_trip=0.35, vb_tau_ns=37.0, input_tau_ns=8.0)
+    # a 200 mV bit through a Gaussian filter of 15 ps, peaking 40 ps after its launch; its copies a UI
+    # apart add up to a flat level, as a bit response's must
     axis = np.arange(-62.5, 750.0, 1.0)
-    values["pulse_mv"] = 200.0 * np.exp(-0.5 * ((axis - 40.0) / 25.0) ** 2)
+    edge = np.vectorize(math.erf)
+    values["pulse_mv"] = 100.0 * (edge((axis - 8.75) / (15.0 * math.sqrt(2))) - edge((axis - 71.25) / (15.0 * math.sqrt(2))))
     codes = np.arange(128)
     # even and odd steps differ, so a swapped table shows
     values["delay_even_ps"] = 181.5 + 0.65 * (codes - 64)
@@ -368,7 +440,9 @@ def test_single_bit_gives_the_pulse_at_the_sampling_instants(simulator, params):
         assert difference == pytest.approx(expected, abs=1e-3)
         peak = max(peak, difference.max())
     # the synthetic pulse peaks on an even sampling instant at code 64, where its own wander starts
-    assert 200.0 - area / tau - 0.01 <= peak <= 200.01
+    top = pulse_at(table, 40.0)
+    assert top == pytest.approx(192.6, abs=0.1)
+    assert top - area / tau - 0.01 <= peak <= top + 0.01
 
 
 def test_code_step_moves_the_sampling_instant_by_the_table_step(simulator, params):
@@ -411,6 +485,25 @@ def test_prbs_passes_the_lane_bit_for_bit(simulator, params):
     assert len(received) > 400
     best = min(sum(r != s for r, s in zip(received, sent[offset:])) for offset in range(0, 200, 2))
     assert best == 0
+
+
+def test_idle_settles_to_the_bias_and_prbs_starts_off_it(simulator, params):
+    path, table = params
+    lines = simulate(simulator, "lane", path, "+mode=prbs", "+idle=100", "+cycles=200")
+    even = samples(lines)["even"]
+    # a UI of zeros sits half the pulse's area below the bias until the coupling network takes it back
+    offset = np.sum(table["pulse_mv"]) * table["pulse_step_ps"] / 2 / (UI * 1e12)
+
+    def mean(start_ns, stop_ns):
+        window = (even[:, 0] > start_ns * 1e3) & (even[:, 0] < stop_ns * 1e3)
+        return np.mean(even[window, 1])
+
+    assert mean(3, 4) < -0.5 * offset
+    assert abs(mean(45, 50)) < 0.02 * offset
+    # PRBS7 starts at 50 ns, the idle's charge above the bias; the windows hold one whole period
+    # of the even bits, 254 UI
+    assert mean(52, 67.875) > 0.3 * offset
+    assert abs(mean(84, 99.875)) < 0.1 * offset
 
 
 def test_trim_moves_the_trip_point_by_its_step(simulator, params):
