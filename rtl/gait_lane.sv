@@ -50,6 +50,7 @@ module gait_lane #(
 
   // received words on the core clock
   input  logic        fifo_start,
+  output logic        fifo_filled,
   output logic [31:0] rx_data,
   output logic [3:0]  rx_k,
   output logic        rx_valid,
@@ -493,22 +494,40 @@ module gait_lane #(
 
   assign status = {fine_fail, train_fail, trim_fail_odd, trim_fail_even, progress};
 
+  // both sides of the FIFO are held in reset while the step is off, so a
+  // retry starts again from an empty FIFO with clear flags
   logic [35:0] fifo_data;
+  logic [3:0]  fifo_level;
+  logic        write_run, read_run;
+
+  always_ff @(posedge clk_rx or negedge rst_rx_n)
+    if (!rst_rx_n)
+      write_run <= 1'b0;
+    else
+      write_run <= step != RX_OFF;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      read_run <= 1'b0;
+    else
+      read_run <= rx_step != RX_OFF;
 
   gait_rx_fifo fifo (
     .wclk(clk_rx),
-    .wrst_n(rst_rx_n),
+    .wrst_n(write_run),
     .wdata({decoded_k, decoded_data}),
     .wen(write || (step == RX_DATA && marker)),
     .rclk(clk),
-    .rrst_n(rst_n),
+    .rrst_n(read_run),
     .start(fifo_start),
     .rdata(fifo_data),
     .rvalid(rx_valid),
     .overflow(fifo_overflow),
     .underflow(fifo_underflow),
-    .level()
+    .level(fifo_level)
   );
+
+  assign fifo_filled = fifo_level != 4'd0;
 
   assign {rx_k, rx_data} = fifo_data;
 

@@ -28,6 +28,7 @@ module gait_sequencer #(
   input  logic [LANES-1:0] lane_fine_done,
   input  logic [LANES-1:0] lane_fine_fail,
   input  logic [LANES-1:0] lane_marker,
+  input  logic [LANES-1:0] lane_fifo_filled,
   output logic             ready_out,
   output logic             fifo_start,
   output logic             link_up,
@@ -272,9 +273,10 @@ module gait_sequencer #(
             give_up_lanes = active & ~fine_done;
           end
 
-        // every FIFO starts reading once the marker has reached every lane
+        // every FIFO starts reading once each holds its marker; the FIFO
+        // levels are already on the core clock
         STEP_MARKER:
-          if (all_of(marker, active)) begin
+          if (all_of(lane_fifo_filled, active)) begin
             fifo_start <= 1'b1;
             step <= STEP_UP;
           end else if (rx_time >= TIME_BITS'(MARKER_START + 2 * LATENCY_WORDS)) begin

@@ -51,7 +51,7 @@ module gait_top #(
 
   logic [LANES-1:0] settled, cal_done, trim_fail, train_done, train_fail;
   logic [LANES-1:0] aligned, fine_done, fine_fail, marker_seen;
-  logic [LANES-1:0] lane_valid, overflow, underflow, error_toggle;
+  logic [LANES-1:0] lane_valid, overflow, underflow, error_toggle, fifo_filled;
   logic [LANES-1:0][7:0]  lane_status;
   logic [LANES-1:0][27:0] lane_window;
 
@@ -83,6 +83,7 @@ module gait_top #(
     .lane_fine_done(fine_done),
     .lane_fine_fail(fine_fail),
     .lane_marker(marker_seen),
+    .lane_fifo_filled(fifo_filled),
     .ready_out(ready_out),
     .fifo_start(fifo_start),
     .link_up(link_up),
@@ -132,6 +133,7 @@ module gait_top #(
       .window(lane_window[l]),
       .error_toggle(error_toggle[l]),
       .fifo_start(fifo_start),
+      .fifo_filled(fifo_filled[l]),
       .rx_data(rx_data[l]),
       .rx_k(rx_k[l]),
       .rx_valid(lane_valid[l]),

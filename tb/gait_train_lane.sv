@@ -59,6 +59,7 @@ module gait_train_lane;
     .lane_fine_done(1'b0),
     .lane_fine_fail(1'b0),
     .lane_marker(1'b0),
+    .lane_fifo_filled(1'b0),
     .ready_out(ready_a),
     .fifo_start(),
     .link_up(),
@@ -107,6 +108,7 @@ module gait_train_lane;
     .window(),
     .error_toggle(),
     .fifo_start(1'b0),
+    .fifo_filled(),
     .rx_data(),
     .rx_k(),
     .rx_valid(),
@@ -131,7 +133,7 @@ module gait_train_lane;
   logic [7:0]  retries;
   logic [31:0] rx_data;
   logic [3:0]  rx_k;
-  logic        rx_valid, overflow, underflow;
+  logic        rx_valid, overflow, underflow, fifo_filled;
   logic [7:0]  lane_status;
   logic        clk_rx;
 
@@ -164,6 +166,7 @@ module gait_train_lane;
     .lane_fine_done(fine_done),
     .lane_fine_fail(fine_fail),
     .lane_marker(marker_seen),
+    .lane_fifo_filled(fifo_filled),
     .ready_out(ready_normal),
     .fifo_start(start_normal),
     .link_up(up_normal),
@@ -190,6 +193,7 @@ module gait_train_lane;
     .lane_fine_done(fine_done),
     .lane_fine_fail(fine_fail),
     .lane_marker(marker_seen),
+    .lane_fifo_filled(fifo_filled),
     .ready_out(ready_quick),
     .fifo_start(start_quick),
     .link_up(up_quick),
@@ -255,6 +259,7 @@ module gait_train_lane;
     .window(),
     .error_toggle(),
     .fifo_start(fifo_start),
+    .fifo_filled(fifo_filled),
     .rx_data(rx_data),
     .rx_k(rx_k),
     .rx_valid(rx_valid),
