@@ -171,9 +171,29 @@ def describe(result):
     return ", ".join(f"{k} {values[k]:g}" for k in keys if isinstance(values.get(k), float))
 
 
+def trace_window(result, line, code):
+    # the run of error-free dwells of the second pass that holds the code
+    column = 3 if line == "even" else 4
+    index = 1 if line == "even" else 2
+    errors = {int(w[index]): int(w[column]) for w in result["lines"] if w[0] == "pair"}
+    if errors.get(code) != 0:
+        return None
+    low = code
+    while errors.get(low - 1) == 0:
+        low -= 1
+    high = code
+    while errors.get(high + 1) == 0:
+        high += 1
+    if low - 1 not in errors or high + 1 not in errors:
+        return None
+    return low, high
+
+
 def sweep_checks(label, results, lane, skew):
-    # the eye moves with the phase, so the trained sampling instant less the
-    # phase must stay put: each within one code step of their mean
+    # each trained code within one code of the middle of its own window in
+    # the second pass; and, as the eye moves with the phase, each sampling
+    # instant less the phase within two code steps of the sweep's mean, one
+    # step for the centring and one for the quantisation of both
     checks = []
     if not all(coarse_trained(r) for _, r in results):
         for phase, r in results:
@@ -185,6 +205,13 @@ def sweep_checks(label, results, lane, skew):
         for phase, r in results:
             code = int(r["values"][f"code_{line}"])
             instants.append(lane.instant(line, code, skew) - phase)
+            window = trace_window(r, line, code)
+            if window is None:
+                checks.append((False, f"{label} {line} at phase {phase:.2f} ps: code {code} not inside a whole window of the trace"))
+            elif abs(code - (window[0] + window[1]) / 2) > 1.0:
+                checks.append((False, f"{label} {line} at phase {phase:.2f} ps: code {code}, window {window[0]} to {window[1]}"))
+        if not results:
+            continue
         mean = circular_mean(instants)
         worst = 0.0
         for (phase, r), instant in zip(results, instants):
@@ -192,10 +219,11 @@ def sweep_checks(label, results, lane, skew):
             error = wrap(instant - mean)
             step = lane.step(line, code)
             worst = max(worst, abs(error) / step)
-            if abs(error) > step:
-                checks.append((False, f"{label} {line} at phase {phase:.2f} ps: {error:+.2f} ps from the sweep's centre, "
+            if abs(error) > 2.0 * step:
+                checks.append((False, f"{label} {line} at phase {phase:.2f} ps: {error:+.2f} ps from the sweep's mean, "
                                       f"step {step:.2f} ps"))
-        checks.append((True, f"{label} {line}: worst {worst:.2f} steps from the centre over the {len(results)} phases that trained"))
+        checks.append((True, f"{label} {line}: worst {worst:.2f} steps from the sweep's mean over the {len(results)} "
+                             f"phases that trained"))
     for phase, r in results:
         values = r["values"]
         separation = lane.instant("odd", int(values["code_odd"]), skew) - lane.instant("even", int(values["code_even"]), 0.0)

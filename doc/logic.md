@@ -214,15 +214,15 @@ Receive steps, counted in core-clock words from the rising edge of ready_out:
 | align | 4384 | 4608 | 6 |
 | fine | 4640, after every lane has aligned | 5888, or a fine pass that ends with violations | 7 |
 | marker | when every lane has finished its fine pass | 5952 | 8 |
-| up | when the marker has reached every active lane; the FIFOs start reading | | |
+| up | when every active lane's FIFO level is at least 1, so each holds its marker; the FIFOs start reading | | |
 
-The 32 words of latency cover the sideband and step synchronisers, the encoder, both gearboxes and the lane. A lane whose calibration ends with a trim at a range end reports fault 3 and is left out of every later step and of rx_valid. If every lane stops, the sequencer stays in step 9 with ready_out low.
+The 32 words of latency cover the sideband and step synchronisers, the encoder, both gearboxes and the lane. Both sides of every lane's FIFO are held in reset while the receive step is off, which includes the 64-word hold of each retry, so each attempt starts from empty FIFOs with clear flags. A lane whose calibration ends with a trim at a range end reports fault 3 and is left out of every later step and of rx_valid. If every lane stops, the sequencer stays in step 9 with ready_out low.
 
 From the receiver's reset to data the schedule takes about 6000 words, 15 us at typical (`tb/train_lane.sh` on model/params_typical.txt at an eye phase of 20 ps, model, 15.0 us).
 
 ## Crossings
 
-The sequencer sends one receive step to every lane on three wires. Each lane synchronises them with two flops and takes a value only once it has held for two of its words, because the step changes at most once in hundreds of words. Each lane returns its results as levels that hold until the next attempt (settled, calibrated, trim at range end, trained, no window, aligned, fine done, fine failed, marker seen), and the sequencer synchronises each with two flops. Forced codes and trims from the registers cross with two flops on their enables and are static while forced. The FIFO crosses the data words.
+The sequencer sends one receive step to every lane on three wires. Each lane synchronises them with two flops and takes a value only once it has held for two of its words, because the step changes at most once in hundreds of words. Each lane returns its results as levels that hold until the next attempt (settled, calibrated, trim at range end, trained, no window, aligned, fine done, fine failed, marker seen), and the sequencer synchronises each with two flops. Forced codes and trims from the registers cross with two flops on their enables and are static while forced. The FIFO crosses the data words, and its level, already on the core clock, starts it.
 
 ## Offset calibration
 
@@ -333,7 +333,7 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 | receiver_released_first | die a released 3 us after die b | the link comes up with clean data after at least one retry |
 | prbs_without_settle | +settle_cut | training completes within one code of the codes found with the settle |
 | centre_against_data_scan | eye phase 20 ps | each trained code within one code of the middle of its line's error-free data window |
-| phase_sweep | 16 eye phases over a UI (3.9 ps steps), typical and fast tables | every phase trains, each line's sampling instant less the phase within one code step of the sweep's circular mean, odd one UI after even, no code jump |
+| phase_sweep | 16 eye phases over a UI (3.9 ps steps), coarse training alone, typical and fast tables | every phase trains; each trained code within one code of the middle of its window in the second pass; each line's sampling instant less the phase within two code steps of the sweep's circular mean (one for the centring, one for the quantisation of the phases against each other); odd one UI after even; no code jump |
 | skew_16ps | the same sweep with 16 ps of ck to ckb skew, and a window scan at 20 ps | as the phase sweep, and the scan as centre_against_data_scan |
 | odd_alias_in_range | 8 ps of skew at the phase that puts the even centre nearest code 64 | odd one UI after even, with the odd bits passing a UI below and above the chosen window in the first pass |
 | clock_across_range | +clock_sweep | no FIFO flag while the even code crosses 0 to 127 |
