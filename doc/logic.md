@@ -324,7 +324,7 @@ tb/train_lane.sh OUTDIR PARAMS [PLUSARG...] builds the harness with Verilator in
 
 tb/gait_link_bench.sv runs 16 lanes into gait_top around 16 models whose receive dividers start in the four phases in turn. One lane's transmit half drives every model, the codes and trims of a one-lane training are forced through the registers, and the schedule is shortened, so the bench exercises alignment, the marker and the FIFO start of all 16 lanes together and checks that every lane delivers the same count in the same cycle.
 
-tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt and prints, for each simulator, one line a case and `failures = N` and `cases = N`.
+tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (and model/params_fast.txt for the fast half of the phase sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all twelve cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 15 us.
 
 | Case | Runs | Passes when |
 |---|---|---|
@@ -340,5 +340,14 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 | stepped_codes | eye phase 20 ps | the first pass ends at code 127, the second pass follows, no code jump |
 | sixteen_lanes_aligned | tb/gait_link_bench.sv | link up, 32 words with every lane carrying the same count |
 | vb_settling | -40 mV slicer offset | each trim leaves at most one trim step of residual offset, from the trip table |
+
+Results of `signoff sim signoff/gait.toml logic` (model, typical and fast parameter files):
+
+| Simulator | Cases | Failed | CPU seconds |
+|---|---|---|---|
+| Verilator | 12 | 2 | 355 |
+| Icarus Verilog | 9 | 0 | 362 |
+
+The two failed cases are phase_sweep and skew_16ps. Every phase that trained passed its centring checks, but the typical delay table spans 82.6 ps and the fast one 79.6 ps, short of a UI plus the model's 60 ps eye, so a window that fails on both sides fits at 5 of the 16 phases at typical, 5 at fast and 1 with 16 ps of skew. The other phases end with no window, as the training rule requires. Both cases need the delay line of at least 140 ps at fast that the plan asks for. The bench takes about 720 CPU seconds in all, 190 of them in Verilator's two builds.
 
 tb/gait_reset_tb.sv, run by tb/reset.sh (signoff bench reset), holds gait_top in reset with every clock running, releases it and reads every register, checking all 1164 output bits for X and Z at 34 points, and prints `unknown_outputs = N` and `outputs_checked = N`.
