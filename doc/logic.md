@@ -345,9 +345,9 @@ Results of `signoff sim signoff/gait.toml logic` (model, typical and fast parame
 
 | Simulator | Cases | Failed | CPU seconds |
 |---|---|---|---|
-| Verilator | 12 | 2 | 355 |
-| Icarus Verilog | 9 | 0 | 362 |
+| Verilator | 12 | 2 | 362 |
+| Icarus Verilog | 9 | 0 | 332 |
 
-The two failed cases are phase_sweep and skew_16ps. Every phase that trained passed its centring checks, but the typical delay table spans 82.6 ps and the fast one 79.6 ps, short of a UI plus the model's 60 ps eye, so a window that fails on both sides fits at 5 of the 16 phases at typical, 5 at fast and 1 with 16 ps of skew. The other phases end with no window, as the training rule requires. Both cases need the delay line of at least 140 ps at fast that the plan asks for. The bench takes about 720 CPU seconds in all, 170 of them in Verilator's two builds.
+The two failed cases are phase_sweep and skew_16ps. Every phase that trained passed its centring checks, but the typical delay table spans 82.6 ps and the fast one 79.6 ps, short of a UI plus the model's 60 ps eye, so a window that fails on both sides fits at 5 of the 16 phases at typical, 5 at fast and 1 with 16 ps of skew. The other phases end with no window, as the training rule requires. Both cases need the delay line of at least 140 ps at fast that the plan asks for. The bench takes about 700 CPU seconds in all, 160 of them in Verilator's two builds.
 
 tb/gait_reset_tb.sv, run by tb/reset.sh (signoff bench reset), holds gait_top in reset with every clock running, releases it and reads every register, checking all 1164 output bits for X and Z at 34 points, and prints `unknown_outputs = N` and `outputs_checked = N`.
