@@ -1,0 +1,449 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+UI_PS = 62.5
+PHASES = 16
+TYPICAL = ROOT / "model" / "params_typical.txt"
+FAST = ROOT / "model" / "params_fast.txt"
+SIMULATORS = ("verilator", "icarus")
+WORKERS = 2
+
+
+def model_sources():
+    files = sorted((ROOT / "model").glob("gait_model_*.sv"))
+    # packages first, so both simulators see them before their users
+    packages = [f for f in files if re.search(r"^package\s", f.read_text(), re.MULTILINE)]
+    return packages + [f for f in files if f not in packages]
+
+
+def sources(top):
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    return [str(f) for f in rtl + model_sources()] + [str(ROOT / "tb" / f"{top}.sv")]
+
+
+def build(simulator, top, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "build.log"
+    if simulator == "verilator":
+        # V3Gate stops with an internal error on the registers' indexed part-selects
+        command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-fno-gate", "--top-module", top,
+                   "-Mdir", str(folder / "obj"), "-o", top,
+                   "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1" if top == "gait_train_lane" else
+                   "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"] + sources(top)
+        binary = [str(folder / "obj" / top)]
+    else:
+        command = ["iverilog", "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp")] + sources(top)
+        binary = ["vvp", "-n", str(folder / f"{top}.vvp")]
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+    if result.returncode != 0:
+        sys.stdout.write(log.read_text()[-3000:])
+        raise RuntimeError(f"{simulator} build of {top} failed, see {log}")
+    return binary
+
+
+def read_result(path):
+    values, lines = {}, []
+    if not path.exists():
+        return None, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        lines.append(words)
+        if len(words) == 2:
+            try:
+                values[words[0]] = float(words[1])
+            except ValueError:
+                values[words[0]] = words[1]
+    return values, lines
+
+
+def run(binary, plusargs, out, log):
+    command = binary + [f"+out={out}"] + plusargs
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    values, lines = read_result(out)
+    crashed = result.returncode != 0 or values is None or "$finish" not in text
+    return {"values": values or {}, "lines": lines, "crashed": crashed, "log": log}
+
+
+def read_params(path):
+    tables, scalars = {}, {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if len(words) == 3:
+                tables.setdefault(words[0], {})[int(float(words[1]))] = float(words[2])
+            elif len(words) == 2:
+                scalars[words[0]] = float(words[1])
+        except ValueError:
+            continue
+    return tables, scalars
+
+
+class Lane:
+    # code to delay and trim to trip point, from a parameter file
+    def __init__(self, path):
+        self.tables, self.scalars = read_params(path)
+        self.even = self.table("delay_even_ps")
+        self.odd = self.table("delay_odd_ps")
+        self.trip = self.table("trip_mv")
+        if "clock_fall_ps" not in self.scalars:
+            raise RuntimeError("parameter file has no clock_fall_ps")
+        self.fall = self.scalars["clock_fall_ps"]
+
+    def table(self, name):
+        table = self.tables.get(name)
+        if table is None:
+            raise RuntimeError(f"parameter file has no table {name}")
+        return table
+
+    def step(self, line, code):
+        table = self.even if line == "even" else self.odd
+        low, high = max(code - 1, 0), min(code + 1, 127)
+        return (table[high] - table[low]) / (high - low)
+
+    def trim_step(self, trim):
+        # the larger step either side of a trim, within its sign
+        low, high = (0, 31) if trim < 32 else (32, 63)
+        return max(abs(self.trip[c + 1] - self.trip[c]) for c in (trim - 1, trim) if low <= c < high)
+
+    def instant(self, line, code, skew):
+        # sampling instant after the clock pad's rising crossing, less the aperture
+        if line == "even":
+            return self.even[code]
+        return self.fall + self.odd[code] + skew
+
+
+def wrap(value):
+    return (value + UI_PS / 2) % UI_PS - UI_PS / 2
+
+
+def circular_mean(values):
+    angle = math.atan2(sum(math.sin(2 * math.pi * v / UI_PS) for v in values),
+                       sum(math.cos(2 * math.pi * v / UI_PS) for v in values))
+    return angle * UI_PS / (2 * math.pi)
+
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = folder
+        self.results = []
+
+    def case(self, simulator, name, checks):
+        failed = [text for ok, text in checks if not ok]
+        passed = [text for ok, text in checks if ok]
+        self.results.append((simulator, name, not failed))
+        state = "passed" if not failed else "FAILED"
+        detail = "; ".join(failed if failed else passed)
+        print(f"{simulator}: {name} {state}: {detail}", flush=True)
+
+
+def trained(result):
+    values = result["values"]
+    return (not result["crashed"] and values.get("status") == 8 and values.get("data_errors") == 0
+            and values.get("data_words", 0) > 0 and "train_ns" in values)
+
+
+def coarse_trained(result):
+    # a run of the coarse training alone ends with train_ns once it is done
+    return not result["crashed"] and "train_ns" in result["values"]
+
+
+def describe(result):
+    values = result["values"]
+    if result["crashed"]:
+        return f"simulation failed ({result['log']})"
+    keys = ("status", "fault", "retries", "code_even", "code_odd", "trim_even", "trim_odd", "data_errors", "train_ns")
+    return ", ".join(f"{k} {values[k]:g}" for k in keys if isinstance(values.get(k), float))
+
+
+def trace_window(result, line, code):
+    # the run of error-free dwells of the second pass that holds the code
+    column = 3 if line == "even" else 4
+    index = 1 if line == "even" else 2
+    errors = {int(w[index]): int(w[column]) for w in result["lines"] if w[0] == "pair"}
+    if errors.get(code) != 0:
+        return None
+    low = code
+    while errors.get(low - 1) == 0:
+        low -= 1
+    high = code
+    while errors.get(high + 1) == 0:
+        high += 1
+    if low - 1 not in errors or high + 1 not in errors:
+        return None
+    return low, high
+
+
+def sweep_checks(label, results, lane, skew):
+    # each trained code within one code of the middle of its own window in
+    # the second pass; and, as the eye moves with the phase, each sampling
+    # instant less the phase within two code steps of the sweep's mean, one
+    # step for the centring and one for the quantisation of both
+    checks = []
+    if not all(coarse_trained(r) for _, r in results):
+        for phase, r in results:
+            if not coarse_trained(r):
+                checks.append((False, f"{label} phase {phase:.2f} ps did not train: {describe(r)}"))
+        results = [(phase, r) for phase, r in results if coarse_trained(r)]
+    for line in ("even", "odd"):
+        instants = []
+        for phase, r in results:
+            code = int(r["values"][f"code_{line}"])
+            instants.append(lane.instant(line, code, skew) - phase)
+            window = trace_window(r, line, code)
+            if window is None:
+                checks.append((False, f"{label} {line} at phase {phase:.2f} ps: code {code} not inside a whole window of the trace"))
+            elif abs(code - (window[0] + window[1]) / 2) > 1.0:
+                checks.append((False, f"{label} {line} at phase {phase:.2f} ps: code {code}, window {window[0]} to {window[1]}"))
+        if not results:
+            continue
+        mean = circular_mean(instants)
+        worst = 0.0
+        for (phase, r), instant in zip(results, instants):
+            code = int(r["values"][f"code_{line}"])
+            error = wrap(instant - mean)
+            step = lane.step(line, code)
+            worst = max(worst, abs(error) / step)
+            if abs(error) > 2.0 * step:
+                checks.append((False, f"{label} {line} at phase {phase:.2f} ps: {error:+.2f} ps from the sweep's mean, "
+                                      f"step {step:.2f} ps"))
+        checks.append((True, f"{label} {line}: worst {worst:.2f} steps from the sweep's mean over the {len(results)} "
+                             f"phases that trained"))
+    for phase, r in results:
+        values = r["values"]
+        separation = lane.instant("odd", int(values["code_odd"]), skew) - lane.instant("even", int(values["code_even"]), 0.0)
+        if abs(separation - UI_PS) > UI_PS / 4:
+            checks.append((False, f"{label} phase {phase:.2f} ps: odd samples {separation:.1f} ps after even, not one UI"))
+        if values.get("code_jumps", 1) != 0:
+            checks.append((False, f"{label} phase {phase:.2f} ps: {values.get('code_jumps')} code jumps"))
+    return checks
+
+
+def scan_checks(result, lane):
+    # the trained code against the middle of the error-free run of a scan
+    # that moves one line at a time with data flowing
+    checks = []
+    values = result["values"]
+    for line in ("even", "odd"):
+        scan = {int(w[2]): int(w[3]) for w in result["lines"] if w[0] == "scan" and w[1] == line}
+        code = int(values.get(f"code_{line}", -1))
+        if code not in scan or scan[code] != 0:
+            checks.append((False, f"scan of the {line} line has no clean trained code"))
+            continue
+        low = code
+        while low - 1 in scan and scan[low - 1] == 0:
+            low -= 1
+        high = code
+        while high + 1 in scan and scan[high + 1] == 0:
+            high += 1
+        if low - 1 not in scan or high + 1 not in scan:
+            checks.append((False, f"scan of the {line} line does not reach both edges ({low} to {high})"))
+            continue
+        middle = (low + high) / 2
+        ok = abs(code - middle) <= 1.0
+        checks.append((ok, f"{line} trained at {code}, data window {low} to {high}"))
+    return checks
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "")).resolve()
+    if not str(folder) or not folder.is_dir():
+        print("logic_bench.py: give an existing folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    for tool in ("verilator", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"logic_bench.py: {tool} not found", file=sys.stderr)
+            return 1
+    if not TYPICAL.exists():
+        print(f"logic_bench.py: {TYPICAL} not found", file=sys.stderr)
+        return 1
+    typical = Lane(TYPICAL)
+    fast = Lane(FAST) if FAST.exists() else None
+    bench = Bench(folder)
+    phases = [n * UI_PS / PHASES for n in range(PHASES)]
+    reference_phase = 20.0
+
+    # an offset a quarter step above level 48's trip point, so the search's
+    # first trial after its largest trim change (level 32 to 48) is close to
+    # its threshold and reads wrong while vb and the input still settle
+    vb_offset = -(typical.trip[48] + 0.25 * (typical.trip[49] - typical.trip[48]))
+
+    simulators = SIMULATORS if len(sys.argv) < 3 else tuple(sys.argv[2].split(","))
+    for simulator in simulators:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        top = folder / simulator
+        full = simulator == "verilator"
+        lane_binary = build(simulator, "gait_train_lane", top / "lane")
+        link_binary = build(simulator, "gait_link_bench", top / "link") if full else None
+        runs = top / "runs"
+        runs.mkdir(parents=True, exist_ok=True)
+
+        def job(name, plusargs, params=TYPICAL, binary=lane_binary):
+            return (name, binary, [f"+gait_params={params}"] + plusargs)
+
+        def execute(item):
+            name, binary, plusargs = item
+            return name, run(binary, plusargs, runs / f"{name}.txt", runs / f"{name}.log")
+
+        jobs = [
+            job("calibration", ["+gait_offset_mv=150", "+limit_ns=3500"]),
+            job("idle", ["+ready_cut", "+limit_ns=8000"]),
+            job("receiver_first", ["+tx_release_ns=3000", "+limit_ns=40000", "+data_words=16",
+                                   f"+gait_phase_ps={reference_phase}"]),
+            job("no_settle", ["+settle_cut", "+stop_after_train", f"+gait_phase_ps={reference_phase}"]),
+            job("settled", [f"+gait_phase_ps={reference_phase}", "+window_scan=64", "+clock_sweep"]),
+            job("vb", [f"+gait_offset_mv={vb_offset:.3f}", "+stop_after_cal"]),
+        ]
+        if full:
+            for n, phase in enumerate(phases):
+                jobs.append(job(f"typical_{n}", [f"+gait_phase_ps={phase:.4f}", "+train_only"]))
+                jobs.append(job(f"skew_{n}", [f"+gait_phase_ps={phase:.4f}", "+gait_skew_ps=16", "+train_only"]))
+                if fast is not None:
+                    jobs.append(job(f"fast_{n}", [f"+gait_phase_ps={phase:.4f}", "+train_only"], params=FAST))
+            jobs.append(job("skew_scan", [f"+gait_phase_ps={reference_phase}", "+gait_skew_ps=16", "+window_scan=64"]))
+
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = dict(pool.map(execute, jobs))
+
+        # the alias case wants the even centre in the middle of the range, so
+        # that the odd windows a UI either side are both inside it
+        if full:
+            middle = min(phases, key=lambda p: abs(results[f"typical_{phases.index(p)}"]["values"].get("code_even", 0) - 64))
+        else:
+            middle = reference_phase
+        alias_job = job("alias", [f"+gait_phase_ps={middle:.4f}", "+gait_skew_ps=8", "+train_only"])
+        extra = [alias_job]
+        if full:
+            settled = results["settled"]["values"]
+            extra.append(job("link", ["+limit_ns=20000"] + [f"+{k}={int(settled.get(k, 0))}" for k in
+                                                          ("code_even", "code_odd", "trim_even", "trim_odd")],
+                             binary=link_binary))
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results.update(dict(pool.map(execute, extra)))
+
+        start = len(bench.results)
+
+        r = results["calibration"]
+        v = r["values"]
+        sweeps = [w for w in r["lines"] if w[0] in ("sweep", "pair")]
+        bench.case(simulator, "calibration_out_of_range", [
+            (not r["crashed"], f"ran ({r['log']})"),
+            (v.get("status") == 9 and v.get("fault") == 3,
+             f"status {v.get('status')}, fault {v.get('fault')} (stopped, trim at range end)"),
+            (v.get("trim_even") in (31, 63) or v.get("trim_odd") in (31, 63),
+             f"trims {v.get('trim_even')} {v.get('trim_odd')}"),
+            (not sweeps and "train_ns" not in v, f"never trained, {len(sweeps)} training dwells")])
+
+        r = results["idle"]
+        v = r["values"]
+        bench.case(simulator, "transmitter_idle", [
+            (not r["crashed"], f"ran ({r['log']})"),
+            (v.get("status") != 8 and "train_ns" not in v, f"never trained, status {v.get('status')}"),
+            (v.get("fault") in (4, 5), f"fault {v.get('fault')} (training time-out or no window)"),
+            (v.get("retries", 0) >= 1, f"{v.get('retries')} retries")])
+
+        r = results["receiver_first"]
+        v = r["values"]
+        bench.case(simulator, "receiver_released_first", [
+            (trained(r), describe(r)),
+            (v.get("retries", 0) >= 1, f"{v.get('retries')} retries before the transmitter's schedule met it")])
+
+        r, reference = results["no_settle"], results["settled"]
+        close = all(abs(r["values"].get(f"code_{l}", -99) - reference["values"].get(f"code_{l}", 99)) <= 1
+                    for l in ("even", "odd"))
+        bench.case(simulator, "prbs_without_settle", [
+            (not r["crashed"] and "train_ns" in r["values"], describe(r)),
+            (close, f"codes {r['values'].get('code_even')} {r['values'].get('code_odd')} against "
+                    f"{reference['values'].get('code_even')} {reference['values'].get('code_odd')} with the settle")])
+
+        r = results["settled"]
+        bench.case(simulator, "centre_against_data_scan", [(trained(r), describe(r))] + scan_checks(r, typical))
+
+        if full:
+            checks = sweep_checks("typical", [(p, results[f"typical_{n}"]) for n, p in enumerate(phases)], typical, 0.0)
+            if fast is None:
+                checks.append((False, f"fast table model/{FAST.name} is not committed"))
+            else:
+                checks += sweep_checks("fast", [(p, results[f"fast_{n}"]) for n, p in enumerate(phases)], fast, 0.0)
+            bench.case(simulator, "phase_sweep", checks)
+
+            checks = sweep_checks("skew 16 ps", [(p, results[f"skew_{n}"]) for n, p in enumerate(phases)], typical, 16.0)
+            r = results["skew_scan"]
+            checks += [(trained(r), "scan run " + describe(r))] + scan_checks(r, typical)
+            bench.case(simulator, "skew_16ps", checks)
+
+        alias = results["alias"]
+        v = alias["values"]
+        odd_passing = [int(w[1]) for w in alias["lines"] if w[0] == "sweep" and int(w[4]) == 0]
+        window = (v.get("code_odd", 0) - 24, v.get("code_odd", 0) + 24)
+        checks = sweep_checks("alias", [(middle, alias)], typical, 8.0)
+        checks.append((any(c < window[0] for c in odd_passing) and any(c > window[1] for c in odd_passing),
+                       f"odd also passes away from the chosen window, below and above it"))
+        bench.case(simulator, "odd_alias_in_range", checks)
+
+        r = results["settled"]
+        v = r["values"]
+        bench.case(simulator, "clock_across_range", [
+            (trained(r), describe(r)),
+            (v.get("fifo_flags") == 0, f"{v.get('fifo_flags')} words with a FIFO flag while the even code crossed its range")])
+
+        sweep = [w for w in r["lines"] if w[0] == "sweep"]
+        pair = [w for w in r["lines"] if w[0] == "pair"]
+        bench.case(simulator, "stepped_codes", [
+            (trained(r), describe(r)),
+            (bool(sweep) and int(sweep[-1][1]) == 127, f"sweep ends at code {sweep[-1][1] if sweep else None}"),
+            (bool(pair), f"{len(pair)} dwells from the chosen centre after it"),
+            (v.get("code_jumps") == 0, f"{v.get('code_jumps')} code jumps")])
+
+        if full:
+            r = results["link"]
+            v = r["values"]
+            bench.case(simulator, "sixteen_lanes_aligned", [
+                (not r["crashed"], f"ran ({r['log']})"),
+                (v.get("link_up") == 1 and v.get("words", 0) >= 32, f"link up {v.get('link_up')}, {v.get('words')} words"),
+                (v.get("misaligned") == 0 and v.get("lanes_wrong") == 0,
+                 f"{v.get('misaligned')} words misaligned, {v.get('lanes_wrong')} lane words wrong")])
+
+        r = results["vb"]
+        v = r["values"]
+        checks = [(not r["crashed"] and "train_ns" in v, f"calibrated: {describe(r)}")]
+        for line in ("even", "odd"):
+            trim = int(v.get(f"trim_{line}", -1))
+            idle = v.get(f"idle_{line}_mv")
+            if trim in typical.trip and isinstance(idle, float):
+                # the slicer reads ones while the input stays above trip point plus offset
+                residual = typical.trip[trim] + vb_offset - idle
+                checks.append((abs(residual) <= typical.trim_step(trim),
+                               f"{line} trim {trim}, residual offset {residual:+.2f} mV on an idle input of {idle:+.2f} mV"))
+            else:
+                checks.append((False, f"{line} trim {trim} or its idle input missing"))
+        bench.case(simulator, "vb_settling", checks)
+
+        cases = bench.results[start:]
+        failures = sum(1 for _, _, ok in cases if not ok)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
+        print(f"{simulator}: {len(cases)} cases, {failures} failed, {cpu:.0f} CPU seconds", flush=True)
+        print(f"failures = {failures}")
+        print(f"cases = {len(cases)}", flush=True)
+
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
