@@ -29,7 +29,9 @@ KNOTS = {4: (15,), 5: (15, 16, 31), 6: (31, 48, 63)}
 CHECK_CODES = (3, 7, 15)
 # the last step is the largest, so its code is held for two windows and read in the second
 STEPPED_CODES = MEASURED_CODES + MEASURED_CODES[-1:]
-CODE_HOLD = 4 * PERIOD
+# the line's longest delay from its input is about four periods at slow, and the last two
+# edges of a hold must both have entered it after the code changed
+CODE_HOLD = 7 * PERIOD
 SETTLED = 0.3e-12
 CODE_START = 1.0e-9
 CODE_BITS = 7
@@ -624,16 +626,23 @@ def analyse_clock(data, vdd, codes):
 
 
 def unwrap_codes(codes, raw):
-    """Delays of the measured codes, modulo the clock period, placed at or above code 0's.
+    """Delays of the measured codes, read modulo the clock period, unwrapped in code order.
 
-    A line's delay grows with its code by less than a period, so each code lies a little
-    below to most of a period above code 0.
+    Each measured code lies a little below to most of a period above the code measured just
+    before it; the line as a whole spans more than a period, so the codes are unwrapped one
+    after the other from code 0's delay.
     """
-    if len(codes) != len(raw) or codes[0] != 0:
+    if len(codes) != len(raw) or not codes or codes[0] != 0:
         raise FitError("clock path needs code 0 first and one delay a code")
-    base = raw[0] % PERIOD
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise FitError("clock path codes must rise")
     slack = 0.1 * PERIOD
-    return {code: base + (value - base + slack) % PERIOD - slack for code, value in zip(codes, raw)}
+    previous = raw[0] % PERIOD
+    delays = {}
+    for code, value in zip(codes, raw):
+        previous = previous + (value - previous + slack) % PERIOD - slack
+        delays[code] = previous
+    return delays
 
 
 def build_table(measured, tolerance=TABLE_TOLERANCE):

@@ -111,6 +111,18 @@ def test_unwrap_places_codes_above_code_zero_across_the_period():
     assert placed[127] == pytest.approx(119e-12)
 
 
+def test_unwrap_follows_a_line_longer_than_a_period():
+    true = [100e-12, 140e-12, 180e-12, 220e-12, 255e-12]
+    raw = [value % fit.PERIOD for value in true]
+    placed = fit.unwrap_codes([0, 32, 64, 96, 127], raw)
+    assert [placed[code] for code in (0, 32, 64, 96, 127)] == pytest.approx(true)
+
+
+def test_unwrap_fails_on_codes_out_of_order():
+    with pytest.raises(fit.FitError):
+        fit.unwrap_codes([0, 64, 32], [1e-12, 2e-12, 3e-12])
+
+
 # trim
 
 def trim_sweep(step_mv, order=1):
