@@ -2,14 +2,16 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/gait.toml
 
-.PHONY: lane test build tests signoff pending channel figures bringup clean
+.PHONY: lane test build synth tests signoff pending channel figures bringup clean
 
 # the lane at typical, on transistors
 lane:
 	signoff sim $(CONFIG) lane --corner typical
 
 # everything CI runs
-test: build tests signoff
+# synthesis and the project's tests share the cores with the sign-off run, whose slow lane sets the wall time
+test: build
+	$(MAKE) --no-print-directory -j3 synth tests signoff
 
 # generated files must match their generators; the logic must compile
 build:
@@ -18,10 +20,17 @@ build:
 	cmp build/generated/channel/channel.sp channel/channel.sp
 	cmp build/generated/benches/channel.sp benches/channel.sp
 	iverilog -g2012 -o build/rtl/gait_rtl.vvp rtl/*.sv
-	yosys -q -p "read_slang rtl/*.sv; synth -top gait_top" -l build/rtl/yosys.log
 
+# gait_top through Yosys
+synth:
+	mkdir -p build/rtl
+	yosys -q -p "read_slang rtl/*.sv; synth -top gait_top" -l build/rtl/yosys.log
+	@echo "synth: gait_top synthesised, log in build/rtl/yosys.log"
+
+# the output is held until the end, so it does not mix with the sign-off run's
 tests:
-	$(PYTHON) -m pytest -q tests
+	mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; status=$$?; cat build/pytest.log; exit $$status
 
 signoff: pending
 	signoff run $(CONFIG)
