@@ -47,9 +47,11 @@ module gait_model_delay_line #(
     $fclose(handle);
     assert (delay_count == 128) else $fatal(1, "delay table has %0d codes", delay_count);
     assert (period > 100.0 && period < 150.0) else $fatal(1, "clock period %f ps", period);
+    // one code step must stay well inside a period, so edges in flight never pass each other
     for (int i = 1; i < 128; i++)
-      assert (delay[i] > delay[i - 1]) else $fatal(1, "delay table not monotonic at code %0d", i);
-    assert (delay[0] > 0.0 && delay[127] - delay[0] < period) else $fatal(1, "delay table range");
+      assert (delay[i] > delay[i - 1] && delay[i] - delay[i - 1] < period / 4.0)
+        else $fatal(1, "delay table not monotonic or stepping too far at code %0d", i);
+    assert (delay[0] > 0.0 && delay[127] - delay[0] < 3.0 * period) else $fatal(1, "delay table range");
     ck = 1'b0;
   end
 
