@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported faults that they could show. A second reading of the plan added the cases S1 to S6. Each finding below was fixed in the plan, or is still open where the table says so. The last column names the test or run that covers the case and says whether it exists yet.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported faults that they could show. A second reading of the plan added the cases S1 to S6, and a reading of the plan revised after the first lane added V1 to V9. Each finding below was fixed in the plan, or is still open where the table says so. The last column names the test or run that covers the case and says whether it exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A 75 ps line cannot hold a whole eye at every phase. At fast with a 40 ps window at 48.75 ps the sweep sees 0 to 26.25 and 48.75 to 75 ps and centres 6.9 ps off.
      - serious
      - 7-bit line, at least 130 ps at fast, at most 3 ps a step at slow with wires doubled; training accepts only a window that fails on both sides.
-     - Exists: delay bench rows at clkwire 1 and 2 and the own rows delay_range_fast at clkwire 1 and 2 (at least 140 ps, after V4), met by the fourth design with 152.5 ps at fast. Not built: the logic-bench phase sweep (listed).
+     - Exists: delay bench rows at clkwire 1 and 2 and the own rows delay_range_fast at clkwire 1 and 2 (at least 140 ps, after V4), met by the fourth design with 152.5 ps at fast; logic-bench case phase_sweep, the eye's phase in sixteen steps of 3.9 ps over a UI on the typical and fast tables, centre within one code step (Verilator only, for its CPU).
    * - R3
      - PRBS7 decimated by two is PRBS7, so an odd-only checker passes the odd edge on an alias one UI away.
      - serious
      - The checker locks on the even bits and checks the odd bits against the full-rate sequence they imply.
-     - Not built: logic-bench case with a 150 ps range and 8 ps of skew (listed).
+     - Exists: the PRBS7 checker predicts each odd bit from the even bits (gait_prbs), with alias cases in tb/gait_prbs_tb.sv and tb/gait_gearbox_tb.sv (odd slicer on the even bit, one UI late and one UI early all fail); logic-bench case odd_alias_in_range, both odd windows inside the 158 ps range.
    * - R4
      - A quiet or constant input passes training, since all zeros satisfy the PRBS7 recurrence; an input still settling is 166 mV off vb at slow when PRBS7 starts.
      - serious
      - Nonzero seed and a transition in every dwell; 32-word settle after idle and after PRBS7 starts; fixed transmit schedule; a trim at either end stops the lane with a status code.
-     - Not built: logic-bench cases for an idle transmitter, failed calibration and PRBS7 without settle (listed).
+     - Exists: logic-bench cases transmitter_idle (time-out status and a retry, never trained), calibration_out_of_range (trim at a range end, status, never trained) and prbs_without_settle; the PRBS7 bench's zero seed and all-zeros, all-ones and 1010 inputs, none of which lock.
    * - R5
      - Retiming the odd decision on the even clock left under 5 ps of setup with a 17 mV input at slow; one clock for both deserialisers put the even latch's hold near 12 ps at fast.
      - serious
@@ -41,22 +41,22 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Codes from a model with no clock receiver put both edges early by clk_amp's delay.
      - serious
      - The delay-line model is a table of pad-to-slicer-clock delay through rx_coupling and clk_amp with the lane's loads; the slicer samples at its aperture instant.
-     - Partly: the lane bench measures that table on transistors and takes the aperture from the slicer's own aperture run. Not built: sample_error_ps against the model (listed).
+     - Exists: the model's delay table is fitted pad to slicer clock through rx_coupling and clk_amp with the lane's loads (model/fit.py), the slicer samples at its aperture instant; own row sample_error (at most 2 ps) in the lane bench at every corner.
    * - R7
      - Centring had no budget; two window edges cost up to one step and a 3 % model error 2 ps.
      - major
      - Centring budget; fine pass on the encoded stream; error measured from the effective sampling instant.
-     - Exists: row centring in the lane bench, at typical. Not built: the fine pass (listed).
+     - Exists: row centring in the lane bench at every corner, on the codes that the logic trained on the model; the fine pass on the encoded PRBS7 step in gait_eye_train.
    * - R8
      - CI needed 24,000 to 35,000 CPU seconds against 14,400.
      - serious
      - All codes in one transient; lane at doubled wires a recorded make target; faults aimed at block rows.
-     - CI wall time is stated in the closing notes.
+     - CI prints each bench run's CPU seconds (benches/cpu_table.py) and its wall time; both are stated in the closing notes.
    * - R9
      - A four-word receive FIFO is shorter than its synchroniser round trip.
      - major
      - Eight words, reset to half full after training.
-     - Not built: logic-bench case moving the lane clock across the delay range (listed).
+     - Exists: logic-bench case clock_across_range (the even code walked across its whole range with no FIFO flag) and the FIFO bench's walking write clock in tb/gait_rx_fifo_tb.sv.
    * - R10
      - The 2 GHz crossings between logic and cells were untimed; a late launch shifts every odd bit by a word.
      - major
@@ -76,24 +76,69 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The transmitter's schedule starts at its own reset, which the other die cannot see. A receiver released later calibrates on live data and waits for a PRBS7 already sent.
      - serious
      - A receiver-ready signal between the dies; the transmitter holds idle until it is asserted and restarts its schedule when it is asserted again.
-     - Not built: the sequencer; the rule is in the logic's description and the case is listed.
+     - Exists: gait_sequencer holds the transmit schedule on the far die's ready and restarts it at each rising edge; logic-bench cases receiver_released_first and transmitter_idle.
    * - S3
      - A jump of the even code (127 back to 64) shortens one 2 GHz cycle of the receive logic by about 150 ps at slow, and a binary step such as 63 to 64 can pass through a distant code.
      - serious
      - Live codes change one step at a time from registered bits; one code step goes into the received clock's uncertainty in the SDC.
-     - Not built: the training logic and SDC; listed.
+     - Exists: codes move one step at a time from registers (gait_eye_train, gait_lane), and the model stops on a code that jumps; logic-bench case stepped_codes (the sweep ends at the last code and walks back to the centre). Not built: the SDC with one code step of clock uncertainty, which comes with the flow (listed).
    * - S4
      - The fine pass has no training pattern, so it runs on user data or on bare commas.
      - major
      - A transmit step of encoded PRBS between commas and data, longer than the worst fine pass.
-     - Not built: the sequencer; listed.
+     - Exists: the transmit schedule sends encoded PRBS7 between the comma words and the marker, and the fine pass runs on it.
    * - S5
      - K28.5 in every byte shows a comma at four offsets, so the aligner can lock with the word rotated by bytes and lanes can differ by whole words.
      - serious
      - K28.5 only in byte 0 of a training word; a marker word ends training and all FIFOs start reading from it.
-     - Not built: decoder and FIFO; listed.
+     - Exists: comma words carry K28.5 in byte 0 only and a marker word (K28.5 then K28.3) starts every FIFO together; logic-bench case sixteen_lanes_aligned, dividers in four phases (Verilator only, for its CPU).
    * - S6
      - Sweeping one edge alone moves the retiming between edges; with the even centre 30 ps after the odd setting only 2.5 ps of setup remains, so a good eye reads as failing.
      - serious
      - Both lines move together in a sweep, counting errors only on the swept edge's bits, and the training model includes rx_retime's setup, hold and slicer clock to q.
-     - Not built: training and its model; listed. The lane bench keeps the odd line within half a UI of the even one.
+     - Exists: both lines move together in the coarse sweep with even and odd errors counted apart, and the model holds rx_retime's setup and hold window and the slicer's clock to q; rows prbs and centring on trained codes.
+   * - V1
+     - The third delay line spans 79.6 to 87.2 ps, and a window that fails on both sides needs UI + eye width + 2 steps, about 122 ps at fast. On the first lane's sweep the even line's open codes were 0 to 77 and 86 to 127 at typical, so training found no window.
+     - serious
+     - Delay line of coarse buffers and switched loads, at least 140 ps at fast.
+     - Exists: fourth delay line, 28 stages with binary MOS loads on every node, 152.5 ps at fast and 174.4 ps at slow (rows delay_range_fast and delay_range_fast_wires_doubled); logic-bench case phase_sweep on the typical and fast tables; lane rows on trained codes at every corner.
+   * - V2
+     - The model started the data at the driver and its delay table at the clock pad, so the skew between the clock lane and the lane under test was missing and trained codes landed off the eye centre.
+     - serious
+     - The model launches data at the data pad's measured offset from the clock pad at the corner.
+     - Exists: the fit measures the launch offset at the corner, and own row launch_error (at most 2 ps) compares it with the transistor lane's. The transmit trunk is not built yet, so the offset holds no trunk skew (listed with the trunk).
+   * - V3
+     - A receiver that leaves reset first raises ready, calibrates and times out waiting for PRBS7, and the transmitter released later never sees a rising edge.
+     - serious
+     - After a time-out the receiver lowers ready for 64 words, counts the retry and starts again; only a trim at a range end stops the lane.
+     - Exists: gait_sequencer's retry; logic-bench case receiver_released_first (link up after a retry).
+   * - V4
+     - At fast with 130 ps and 16 ps of ck to ckb skew, the even window nearest the middle is whole but its paired odd window starts below code 0.
+     - serious
+     - An even window is accepted only where the paired odd window is whole; range at least 140 ps at fast.
+     - Exists: gait_eye_train's pairing rule; logic-bench case skew_16ps over the same phase sweep (Verilator only, for its CPU).
+   * - V5
+     - With both lines moving together the checker reseeds from the even bits, so both odd windows a UI apart pass and a nearest-the-middle rule picks the wrong one.
+     - serious
+     - The odd edge is centred on its window of the same pass as the trained even edge, and a dwell at the final codes confirms the pair.
+     - Exists: the second coarse pass seeds once at the chosen even centre and lets the reference run free; logic-bench case odd_alias_in_range.
+   * - V6
+     - The clock-lane share of the energy budget is overrun by the trunk wire alone.
+     - minor
+     - Clock-lane share 0.5 mW; lane total 5.4 mW (0.34 pJ/bit).
+     - Exists: row energy counts a sixteenth of the clock lane's transmitter and receiver. Not built: the trunks' share (listed with the trunk).
+   * - V7
+     - CI took 2,369 s on a clean clone of the first release alone, and the three lane runs set the wall time.
+     - major
+     - CPU budget per bench; the model chain's sweep kept short; CI prints each bench's CPU.
+     - Exists: the fit measures 18 codes of the clock path in place of the 128-code sweep, and .ci/run prints each run's CPU (benches/cpu_table.py) and the wall time. The budget is not met; the closing notes give the figures.
+   * - V8
+     - The lane's energy leaves out the transmit clock buffers, since a bench source charges their clock pins, and the receive trunk is absent.
+     - major
+     - Both dies distribute their clock along clk_dist trunks, and the energy counts a sixteenth of both trunks.
+     - Not built: clk_dist and the trunks (listed).
+   * - V9
+     - The slicer's trim DAC moves vb by up to 28 mV with 37 ns settling, so a search that reads 3 ns after each trim change sees the drift as offset, and a shared vb lets one lane's calibration disturb another.
+     - major
+     - One rx_bias per lane and one for the clock receiver; calibration waits for vb and the coupled input to settle.
+     - Exists: the lane deck gives the data lane and the clock receiver each their own rx_bias; gait_offset_cal waits cal_wait words after each change; the model carries vb's settling; logic-bench case vb_settling. Not built: the slicer_trim bench in the lane's bias environment (listed).
