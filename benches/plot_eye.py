@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane  # noqa: E402
+import lanedeck as lane  # noqa: E402
 import lanemeas as lm  # noqa: E402
 
 

@@ -5,9 +5,13 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import clocksweep  # noqa: E402
 import lane  # noqa: E402
+import laneanalysis  # noqa: E402
+import lanedeck  # noqa: E402
+import spice  # noqa: E402
 
-UI = lane.UI
+UI = lanedeck.UI
 VDD = 0.7
 
 
@@ -19,36 +23,36 @@ def table(even_start, odd_start, step=1.2e-12):
 
 
 def test_codes_put_the_sample_at_the_eye_centre():
-    even, odd = lane.choose_codes(table(40e-12, 40e-12), 0.0)
+    even, odd = clocksweep.choose_codes(table(40e-12, 40e-12), 0.0)
     for code in (even, odd):
-        assert abs(lane.wrap(40e-12 + 1.2e-12 * code - UI / 2, UI)) <= 0.6e-12
+        assert abs(clocksweep.wrap(40e-12 + 1.2e-12 * code - UI / 2, UI)) <= 0.6e-12
     assert abs(even - 64) < 30
 
 
 def test_codes_follow_the_aperture_in_both_directions():
-    late, _ = lane.choose_codes(table(40e-12, 40e-12), 6e-12)
-    early, _ = lane.choose_codes(table(40e-12, 40e-12), -6e-12)
+    late, _ = clocksweep.choose_codes(table(40e-12, 40e-12), 6e-12)
+    early, _ = clocksweep.choose_codes(table(40e-12, 40e-12), -6e-12)
     assert late < early
     assert (early - late) * 1.2e-12 == pytest.approx(12e-12, abs=1.3e-12)
 
 
 def test_odd_code_stays_within_half_a_ui_of_the_even_line():
     skewed = table(40e-12, 48e-12)
-    even, odd = lane.choose_codes(skewed, 0.0)
-    assert abs(lane.wrap(skewed["odd"][odd] - skewed["even"][even], lane.PERIOD)) < UI / 2
+    even, odd = clocksweep.choose_codes(skewed, 0.0)
+    assert abs(clocksweep.wrap(skewed["odd"][odd] - skewed["even"][even], lanedeck.PERIOD)) < UI / 2
     assert odd < even
 
 
 def test_codes_fail_when_the_odd_line_cannot_follow():
     short = {"even": 40e-12 + 0.1e-12 * np.arange(128), "odd": 40e-12 + UI + 0.1e-12 * np.arange(128)}
-    with pytest.raises(lane.BenchError):
-        lane.choose_codes(short, 0.0)
+    with pytest.raises(spice.BenchError):
+        clocksweep.choose_codes(short, 0.0)
 
 
 # sources
 
 def test_bit_pwl_changes_only_on_transitions():
-    text = lane.bit_pwl([1, 1, 0, 1], 100e-12, 62.5e-12, 20e-12, 0.7)
+    text = spice.bit_pwl([1, 1, 0, 1], 100e-12, 62.5e-12, 20e-12, 0.7)
     values = [float(v) for v in text.split()]
     times, levels = values[0::2], values[1::2]
     assert levels[0] == 0.7
@@ -58,7 +62,7 @@ def test_bit_pwl_changes_only_on_transitions():
 
 
 def test_prbs9_has_its_period_and_balance():
-    bits = lane.prbs(9, (9, 5), 0x5A, 2 * 511)
+    bits = spice.prbs(9, (9, 5), 0x5A, 2 * 511)
     assert np.array_equal(bits[:511], bits[511:])
     assert bits[:511].sum() == 256
 
@@ -69,11 +73,11 @@ def deser_waveforms(even_words, odd_words, start=1e-9, tcq=40e-12):
     """ck2 and eight outputs that change tcq after each ck2 rising edge."""
     step = 1e-12
     count = len(even_words)
-    time = np.arange(0, start + (count + 1) * lane.FRAME, step)
-    ck2 = np.where(((time - start) % lane.FRAME) < lane.FRAME / 2, VDD, 0.0)
+    time = np.arange(0, start + (count + 1) * lanedeck.FRAME, step)
+    ck2 = np.where(((time - start) % lanedeck.FRAME) < lanedeck.FRAME / 2, VDD, 0.0)
     ck2[time < start] = 0.0
     data = {"time": time, "v(ck2r)": ck2}
-    index = np.clip(((time - start - tcq) // lane.FRAME).astype(int), -1, count - 1)
+    index = np.clip(((time - start - tcq) // lanedeck.FRAME).astype(int), -1, count - 1)
     for name, words in (("e", even_words), ("o", odd_words)):
         words = np.asarray(words)
         for bit in range(4):
@@ -86,10 +90,10 @@ def test_received_streams_read_q0_first():
     rng = np.random.default_rng(2)
     even = rng.integers(0, 2, (30, 4))
     odd = rng.integers(0, 2, (30, 4))
-    start = lane.COMPARE_FROM - 2.1e-9
+    start = lanedeck.COMPARE_FROM - 2.1e-9
     data = deser_waveforms(even, odd, start=start)
-    got_even, got_odd = lane.received_streams(data, VDD)
-    first = int(np.ceil((lane.COMPARE_FROM - start) / lane.FRAME))
+    got_even, got_odd = laneanalysis.received_streams(data, VDD)
+    first = int(np.ceil((lanedeck.COMPARE_FROM - start) / lanedeck.FRAME))
     assert np.array_equal(got_even[:8], even[first:first + 2].reshape(-1))
     assert np.array_equal(got_odd[:8], odd[first:first + 2].reshape(-1))
 
@@ -98,27 +102,27 @@ def test_received_streams_fail_without_a_clock():
     data = deser_waveforms(np.zeros((4, 4), int), np.zeros((4, 4), int))
     data["v(ck2r)"] = np.zeros_like(data["time"])
     with pytest.raises(Exception):
-        lane.received_streams(data, VDD)
+        laneanalysis.received_streams(data, VDD)
 
 
 # serialiser input timing
 
 def launch_waveform(lag):
     time = np.arange(0, 40e-9, 1e-12)
-    edges = lane.FIRST_FRAME + lane.INPUT_DELAY + np.arange(lane.FRAMES + 2) * lane.FRAME + 10e-12 - lag
-    phase = (time - edges[0]) % lane.FRAME
-    ck2 = np.where(phase < lane.FRAME / 2, VDD, 0.0)
+    edges = lanedeck.FIRST_FRAME + lanedeck.INPUT_DELAY + np.arange(lanedeck.FRAMES + 2) * lanedeck.FRAME + 10e-12 - lag
+    phase = (time - edges[0]) % lanedeck.FRAME
+    ck2 = np.where(phase < lanedeck.FRAME / 2, VDD, 0.0)
     return {"time": time, "v(ck2t)": ck2}
 
 
 def test_input_launch_reads_the_lag():
-    assert lane.input_launch(launch_waveform(lane.INPUT_DELAY), VDD) == pytest.approx(lane.INPUT_DELAY, abs=1.5e-12)
+    assert laneanalysis.input_launch(launch_waveform(lanedeck.INPUT_DELAY), VDD) == pytest.approx(lanedeck.INPUT_DELAY, abs=1.5e-12)
 
 
 @pytest.mark.parametrize("shift", [-30e-12, 30e-12])
 def test_input_launch_fails_off_the_late_edge(shift):
-    with pytest.raises(lane.BenchError):
-        lane.input_launch(launch_waveform(lane.INPUT_DELAY + shift), VDD)
+    with pytest.raises(spice.BenchError):
+        laneanalysis.input_launch(launch_waveform(lanedeck.INPUT_DELAY + shift), VDD)
 
 
 # environment
@@ -126,4 +130,4 @@ def test_input_launch_fails_off_the_late_edge(shift):
 def test_bench_fails_without_its_corner(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CSCALE"):
         monkeypatch.delenv(name, raising=False)
-    assert lane.main() == 1
+    assert lane.main(["lane"]) == 1

@@ -1,0 +1,161 @@
+"""Corner environment, ngspice runs and source lines shared by the lane chain."""
+
+import os
+import re
+import resource
+import subprocess
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CPU_SECONDS = {}
+WALL_SECONDS = {}
+
+
+class BenchError(Exception):
+    pass
+
+
+# corner and files
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CSCALE"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + " ".join(missing))
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.exists():
+        raise BenchError(f"no device model at {osdi}")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        cscale = float(os.environ["SIGNOFF_CSCALE"])
+        clkwire = float(os.environ.get("SIGNOFF_CLKWIRE", "1"))
+    except ValueError as error:
+        raise BenchError(f"corner figure not a number: {error}") from error
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+        "folder": folder,
+        "vdd": vdd,
+        "cscale": cscale,
+        "clkwire": clkwire,
+        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
+    }
+
+
+def includes(env, levels):
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / path}" for path in levels]
+    return "\n".join(lines)
+
+
+# child processes, each step's cpu time kept under its own name
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_step(name, command, cwd, minutes, env=None):
+    before = child_cpu()
+    start = clock.monotonic()
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=minutes * 60, env=env)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ran past {minutes} minutes") from error
+    except OSError as error:
+        raise BenchError(f"{name}: {error}") from error
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + child_cpu() - before
+    WALL_SECONDS[name] = WALL_SECONDS.get(name, 0.0) + clock.monotonic() - start
+    return result
+
+
+def check_ngspice(name, result, log, marker):
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    # an aborted ASAP7 run can still exit 0
+    for pattern in ("Error", "aborted", "Timestep too small", "singular matrix"):
+        if re.search(pattern, text):
+            raise BenchError(f"{name}: ngspice says '{pattern}', see {log}")
+    if marker not in text:
+        raise BenchError(f"{name}: no end of analysis in {log}")
+    return text
+
+
+def run_ngspice(env, name, deck, minutes, marker="done"):
+    path = env["folder"] / f"{name}.sp"
+    log = env["folder"] / f"{name}.log"
+    path.write_text(deck)
+    result = run_step(name, ["ngspice", "-b", path.name], env["folder"], minutes)
+    log.write_text(result.stdout + result.stderr)
+    return check_ngspice(name, result, log, marker)
+
+
+def transient(stop, out, vectors):
+    """Transient from the given levels, writing the vectors to out."""
+    return [
+        # a 1 ps ceiling on the step: with 2 ps the fast corner stalled in the channel ladder
+        ".option method=gear reltol=1e-3",
+        f".tran 1p {stop:.4e} 0 1p uic",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {out} " + " ".join(vectors),
+        "echo done",
+        ".endc",
+        ".end",
+    ]
+
+
+# sources
+
+def pwl(times_values):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in times_values)
+
+
+def bit_pwl(bits, start, width, edge, high, low=0.0):
+    """PWL of a bit sequence, each bit held width, changing at start + k*width."""
+    points = [(0.0, high if bits[0] else low)]
+    level = points[0][1]
+    for index, bit in enumerate(bits):
+        value = high if bit else low
+        if value != level:
+            at = start + index * width
+            points += [(at, level), (at + edge, value)]
+            level = value
+    return pwl(points)
+
+
+def prbs(order, taps, seed, count):
+    state = seed
+    bits = []
+    for _ in range(count):
+        new = ((state >> (taps[0] - 1)) ^ (state >> (taps[1] - 1))) & 1
+        state = ((state << 1) | new) & ((1 << order) - 1)
+        bits.append(new)
+    return np.array(bits, dtype=int)
+
+
+def bus_sources(prefix, value, width, vdd, resistance="1k"):
+    """Static sources for a binary bus, bit width-1 first in the port list, each through its resistance."""
+    if not isinstance(value, (int, np.integer)) or not 0 <= value < (1 << width):
+        raise BenchError(f"{prefix}: {value!r} is not a {width}-bit code")
+    lines = []
+    for bit in range(width):
+        node = f"{prefix}{bit}"
+        level = vdd if (int(value) >> bit) & 1 else 0.0
+        lines.append(f"V{node} {node}_src 0 {level:.4g}")
+        lines.append(f"R{node} {node}_src {node} {resistance}")
+    return lines
+
+
+def bus_ports(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width - 1, -1, -1))
