@@ -1,0 +1,179 @@
+"""Margins and model comparisons of the lane: bathtub width, sampling instants and launch offset."""
+
+import math
+
+import numpy as np
+
+import lanemeas as lm
+
+JITTER_RMS = 0.5e-12
+TARGET_BER = 1e-15
+
+
+def gaussian_tail(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def tail_inverse(probability):
+    """x with gaussian_tail(x) equal to probability, by bisection."""
+    if not 0 < probability < 0.5:
+        raise lm.MeasureError(f"tail probability {probability} outside (0, 0.5)")
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if gaussian_tail(middle) > probability:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# eye opening at a threshold
+
+def opening(time, signal, threshold, ui, start, stop):
+    """Horizontal eye opening where the signal crosses threshold, with its centre phase.
+
+    The crossings are folded on ui; the opening is ui less the spread of the
+    crossing zone, which is what a slicer with that threshold and no jitter passes.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size:
+        raise lm.MeasureError("time and signal differ in length")
+    if not np.all(np.isfinite(signal)):
+        raise lm.MeasureError("signal holds a value that is not a number")
+    shape = lm.eye(time, signal - threshold, ui, start, stop)
+    return {"opening": shape["width_ui"] * ui, "centre_phase": shape["centre_phase"], "crossings": shape["crossings"]}
+
+
+def bathtub_width(eye_opening, sigma, ber=TARGET_BER):
+    """Width of the bathtub at ber for a deterministic opening and Gaussian sampling jitter.
+
+    Every transition is taken at the worst crossing of its side of the eye, so the
+    two edges of the opening each carry the whole Gaussian tail; the width is the
+    span of sampling instants where the two tails add to at most ber.
+    """
+    if eye_opening <= 0:
+        return 0.0
+    if sigma < 0:
+        raise lm.MeasureError("negative jitter")
+    if sigma == 0:
+        return float(eye_opening)
+
+    def rate(offset):
+        return gaussian_tail(offset / sigma) + gaussian_tail((eye_opening - offset) / sigma)
+
+    if rate(eye_opening / 2) > ber:
+        return 0.0
+    low, high = 0.0, eye_opening / 2
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if rate(middle) > ber:
+            low = middle
+        else:
+            high = middle
+    return float(eye_opening - 2 * high)
+
+
+def code_step(table, code):
+    """Larger of the two steps of a delay table beside code."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 1 or table.size < 2:
+        raise lm.MeasureError("delay table needs two or more codes")
+    if not 0 <= code < table.size:
+        raise lm.MeasureError(f"code {code} outside the table of {table.size}")
+    steps = []
+    if code > 0:
+        steps.append(abs(table[code] - table[code - 1]))
+    if code < table.size - 1:
+        steps.append(abs(table[code + 1] - table[code]))
+    return float(max(steps))
+
+
+def horizontal_margin(eye_opening, step, sigma=JITTER_RMS, ber=TARGET_BER):
+    return bathtub_width(eye_opening, sigma, ber) - step
+
+
+# the model's slicer input
+
+def pulse_train(bits, pulse, pulse_step, ui, points_per_ui=64):
+    """Slicer input less its bias from a pulse response and a bit stream.
+
+    The stream's bits before the first are taken at the mean level, which is the
+    coupling capacitor at its mean charge, so each bit adds its pulse scaled by
+    bit - 1/2. Returns the time grid (the first bit launched at zero) and the signal.
+    """
+    bits = np.asarray(bits)
+    pulse = np.asarray(pulse, dtype=float)
+    if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
+        raise lm.MeasureError("bits must be a stream of 0 and 1")
+    if pulse.ndim != 1 or pulse.size < 2 or not np.all(np.isfinite(pulse)):
+        raise lm.MeasureError("pulse response garbled")
+    if pulse_step <= 0 or ui <= 0:
+        raise lm.MeasureError("pulse step and ui must be positive")
+    pulse_time = np.arange(pulse.size) * pulse_step
+    taps = int(math.ceil(pulse_time[-1] / ui)) + 1
+    symbols = bits - 0.5
+    phases = np.arange(points_per_ui) * ui / points_per_ui
+    signal = np.empty((bits.size, points_per_ui))
+    for index, phase in enumerate(phases):
+        # pulse seen at phase, phase + ui, phase + 2 ui, ...
+        samples = np.interp(phase + np.arange(taps) * ui, pulse_time, pulse, right=0.0)
+        signal[:, index] = np.convolve(symbols, samples)[:bits.size]
+    time = (np.arange(bits.size)[:, None] * ui + phases[None, :]).reshape(-1)
+    return time, signal.reshape(-1)
+
+
+# sampling instants and launch
+
+def wrap(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def circular_mean(values, period):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise lm.MeasureError("no edges to average")
+    return float(np.angle(np.mean(np.exp(2j * np.pi * values / period))) % (2 * np.pi) * period / (2 * np.pi))
+
+
+def edge_delay(reference, edges, period):
+    """Mean delay from reference crossings to edges, modulo period, in [0, period)."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if reference.size == 0 or edges.size == 0:
+        raise lm.MeasureError("no edges")
+    if np.ptp(wrap(reference - reference[0], period)) > period / 4:
+        raise lm.MeasureError("reference crossings do not keep one phase")
+    return (circular_mean(edges, period) - circular_mean(reference, period)) % period
+
+
+def sample_error(model, measured, period):
+    """Worst distance between the model's and the measured sampling delays, over the slicers.
+
+    model and measured map each slicer to its delay from the clock pad's crossing
+    to the sampling instant; they are compared modulo period.
+    """
+    if set(model) != set(measured) or not model:
+        raise lm.MeasureError(f"slicers differ: {sorted(model)} against {sorted(measured)}")
+    errors = {name: float(wrap(model[name] - measured[name], period)) for name in model}
+    worst = max(errors, key=lambda name: abs(errors[name]))
+    return abs(errors[worst]), worst, errors
+
+
+def launch_offset(time, data_pad, clock_pad, ui):
+    """Phase of the data pad's transitions after the clock pad's crossings, modulo ui.
+
+    Each pad is taken at the middle of its own swing, where the forwarded clock's
+    edges line up with data transitions.
+    """
+    delays = []
+    for values in (data_pad, clock_pad):
+        values = np.asarray(values, dtype=float)
+        if np.ptp(values) <= 0:
+            raise lm.MeasureError("a pad does not switch")
+        delays.append(lm.crossings(time, values, 0.5 * (values.max() + values.min())))
+    data_edges, clock_edges = delays
+    if data_edges.size < 4 or clock_edges.size < 4:
+        raise lm.MeasureError("too few pad crossings")
+    return (circular_mean(data_edges, ui) - circular_mean(clock_edges, ui)) % ui

@@ -1,0 +1,218 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import lanemeas as lm  # noqa: E402
+import marginmeas as mm  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+
+
+def ramps(bits, rise_shift=0.0, edge=15e-12, high=0.35, step=0.25e-12):
+    """NRZ with linear edges; rising edges moved by rise_shift."""
+    bits = np.asarray(bits)
+    time = np.arange(0, bits.size * UI, step)
+    value = np.full(time.size, high * bits[0], dtype=float)
+    for index in range(1, bits.size):
+        if bits[index] == bits[index - 1]:
+            continue
+        centre = index * UI + (rise_shift if bits[index] else 0.0)
+        ramp = np.clip((time - centre) / edge + 0.5, 0, 1)
+        start, stop = high * bits[index - 1], high * bits[index]
+        value = np.where(time >= centre - edge / 2, start + (stop - start) * ramp, value)
+    return time, value
+
+
+def stream(count=300, seed=23):
+    return np.random.default_rng(seed).integers(0, 2, count)
+
+
+# gaussian tail
+
+def test_tail_inverse_at_1e_15():
+    assert mm.tail_inverse(1e-15) == pytest.approx(7.941, abs=0.002)
+    assert mm.gaussian_tail(mm.tail_inverse(1e-6)) == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_tail_inverse_rejects_a_probability_out_of_range():
+    for probability in (0.0, 0.7, -1e-3):
+        with pytest.raises(lm.MeasureError):
+            mm.tail_inverse(probability)
+
+
+# bathtub
+
+def test_bathtub_without_jitter_is_the_opening():
+    assert mm.bathtub_width(40e-12, 0.0) == pytest.approx(40e-12)
+
+
+def test_bathtub_loses_two_tails_of_jitter():
+    assert mm.bathtub_width(40e-12, 0.5e-12) == pytest.approx(40e-12 - 2 * 7.941 * 0.5e-12, abs=0.01e-12)
+    assert mm.bathtub_width(40e-12, 1.0e-12) == pytest.approx(40e-12 - 2 * 7.941 * 1.0e-12, abs=0.01e-12)
+
+
+def test_bathtub_closes_on_a_narrow_eye():
+    assert mm.bathtub_width(6e-12, 0.5e-12) == 0.0
+    assert mm.bathtub_width(-3e-12, 0.5e-12) == 0.0
+
+
+def test_bathtub_rejects_negative_jitter():
+    with pytest.raises(lm.MeasureError):
+        mm.bathtub_width(40e-12, -0.5e-12)
+
+
+def test_margin_takes_off_the_code_step():
+    assert mm.horizontal_margin(40e-12, 3e-12) == pytest.approx(40e-12 - 7.941e-12 - 3e-12, abs=0.01e-12)
+
+
+def test_code_step_takes_the_larger_neighbour():
+    table = np.array([0.0, 1.0, 4.0, 5.0])
+    assert mm.code_step(table, 1) == pytest.approx(3.0)
+    assert mm.code_step(table, 2) == pytest.approx(3.0)
+    assert mm.code_step(table, 0) == pytest.approx(1.0)
+    assert mm.code_step(table, 3) == pytest.approx(1.0)
+    with pytest.raises(lm.MeasureError):
+        mm.code_step(table, 4)
+    with pytest.raises(lm.MeasureError):
+        mm.code_step([1.0], 0)
+
+
+# opening at the threshold
+
+def test_opening_of_a_clean_eye_is_its_edge_spread():
+    time, value = ramps(stream(), rise_shift=6e-12)
+    result = mm.opening(time, value, 0.175, UI, 2 * UI, 290 * UI)
+    assert result["opening"] == pytest.approx(UI - 6e-12, abs=0.3e-12)
+
+
+def test_opening_follows_the_sign_of_the_threshold():
+    # rising edges 4 ps late; 35 mV is a tenth of the swing, 1.5 ps along a 15 ps edge
+    time, value = ramps(stream(), rise_shift=4e-12)
+    above = mm.opening(time, value, 0.175 + 0.035, UI, 2 * UI, 290 * UI)
+    below = mm.opening(time, value, 0.175 - 0.035, UI, 2 * UI, 290 * UI)
+    assert above["opening"] == pytest.approx(UI - 7e-12, abs=0.3e-12)
+    assert below["opening"] == pytest.approx(UI - 1e-12, abs=0.3e-12)
+
+
+def test_opening_fails_on_a_garbled_signal():
+    time, value = ramps(stream())
+    value[100] = np.nan
+    with pytest.raises(lm.MeasureError):
+        mm.opening(time, value, 0.175, UI, 2 * UI, 290 * UI)
+    with pytest.raises(lm.MeasureError):
+        mm.opening(time, value[:-5], 0.175, UI, 2 * UI, 290 * UI)
+    with pytest.raises(lm.MeasureError):
+        mm.opening(time, np.full(time.size, 0.3), 0.175, UI, 2 * UI, 290 * UI)
+
+
+# the model's slicer input from a pulse response
+
+def test_pulse_train_of_a_one_ui_pulse_is_the_stream():
+    bits = stream(50)
+    step = UI / 100
+    pulse = np.where(np.arange(200) < 100, 1.0, 0.0)
+    time, value = mm.pulse_train(bits, pulse, step, UI, points_per_ui=10)
+    centres = value.reshape(50, 10)[:, 5]
+    assert np.allclose(centres, bits - 0.5)
+    assert time[10] == pytest.approx(UI)
+
+
+def test_pulse_train_adds_the_tail_of_the_previous_bit():
+    bits = np.array([1, 0, 0, 1, 1, 0])
+    step = UI / 100
+    pulse = np.concatenate([np.ones(100), np.full(100, 0.25), np.zeros(10)])
+    _, value = mm.pulse_train(bits, pulse, step, UI, points_per_ui=4)
+    centres = value.reshape(6, 4)[:, 2]
+    expected = (bits - 0.5) + 0.25 * np.concatenate([[0.0], bits[:-1] - 0.5])
+    assert np.allclose(centres, expected)
+
+
+def test_pulse_train_moves_the_eye_with_a_late_pulse():
+    bits = stream(200)
+    step = 0.5e-12
+    base = np.clip(np.arange(400) * step / 15e-12, 0, 1) - np.clip((np.arange(400) * step - UI) / 15e-12, 0, 1)
+    late = np.concatenate([np.zeros(20), base])
+    time, early_signal = mm.pulse_train(bits, base, step, UI)
+    _, late_signal = mm.pulse_train(bits, late, step, UI)
+    first = mm.opening(time, early_signal, 0.0, UI, 4 * UI, 190 * UI)["centre_phase"]
+    second = mm.opening(time, late_signal, 0.0, UI, 4 * UI, 190 * UI)["centre_phase"]
+    assert mm.wrap(second - first, UI) == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def test_pulse_train_rejects_garbled_input():
+    with pytest.raises(lm.MeasureError):
+        mm.pulse_train([0, 1, 2], np.ones(10), 1e-12, UI)
+    with pytest.raises(lm.MeasureError):
+        mm.pulse_train([0, 1], np.array([1.0, np.nan]), 1e-12, UI)
+    with pytest.raises(lm.MeasureError):
+        mm.pulse_train([0, 1], np.ones(10), 0.0, UI)
+    with pytest.raises(lm.MeasureError):
+        mm.pulse_train([], np.ones(10), 1e-12, UI)
+
+
+# sampling instants
+
+def test_edge_delay_reads_a_known_delay_and_its_direction():
+    reference = np.arange(30) * PERIOD + 3e-12
+    edges = reference + 40e-12
+    assert mm.edge_delay(reference, edges, PERIOD) == pytest.approx(40e-12)
+    assert mm.edge_delay(edges, reference, PERIOD) == pytest.approx(PERIOD - 40e-12)
+    assert mm.edge_delay(reference, reference + 170e-12, PERIOD) == pytest.approx(45e-12)
+
+
+def test_edge_delay_fails_without_edges_or_on_a_wandering_reference():
+    with pytest.raises(lm.MeasureError):
+        mm.edge_delay([], [1e-12], PERIOD)
+    wandering = np.arange(30) * PERIOD + np.linspace(0, 60e-12, 30)
+    with pytest.raises(lm.MeasureError):
+        mm.edge_delay(wandering, wandering, PERIOD)
+
+
+def test_sample_error_picks_the_worst_slicer_in_both_orders():
+    model = {"even": 150e-12, "odd": 90e-12}
+    first = mm.sample_error(model, {"even": 151e-12, "odd": 93e-12}, PERIOD)
+    second = mm.sample_error(model, {"even": 153e-12, "odd": 91e-12}, PERIOD)
+    assert first[0] == pytest.approx(3e-12) and first[1] == "odd"
+    assert second[0] == pytest.approx(3e-12) and second[1] == "even"
+    assert first[2]["odd"] == pytest.approx(-3e-12)
+
+
+def test_sample_error_compares_modulo_the_period():
+    result = mm.sample_error({"even": 170e-12}, {"even": 44e-12}, PERIOD)
+    assert result[0] == pytest.approx(1e-12)
+    doubled = mm.sample_error({"even": 80e-12}, {"even": 40e-12}, PERIOD)
+    assert doubled[0] == pytest.approx(40e-12)
+
+
+def test_sample_error_fails_on_a_missing_slicer():
+    with pytest.raises(lm.MeasureError):
+        mm.sample_error({"even": 1e-12, "odd": 2e-12}, {"even": 1e-12}, PERIOD)
+    with pytest.raises(lm.MeasureError):
+        mm.sample_error({}, {}, PERIOD)
+
+
+# launch offset
+
+def pads(offset, count=60, step=0.25e-12):
+    time = np.arange(0, count * UI, step)
+    clock = 0.35 * (np.sin(2 * np.pi * time / PERIOD) > 0)
+    bits = stream(count + 2, seed=5)
+    index = np.clip(((time - offset) // UI).astype(int), 0, count)
+    data = 0.3 * bits[index] + 0.02
+    return time, data, clock
+
+
+def test_launch_offset_reads_data_after_clock():
+    time, data, clock = pads(7e-12)
+    assert mm.launch_offset(time, data, clock, UI) == pytest.approx(7e-12, abs=0.3e-12)
+    assert mm.launch_offset(time, clock, data, UI) == pytest.approx(UI - 7e-12, abs=0.3e-12)
+
+
+def test_launch_offset_fails_on_a_quiet_pad():
+    time, data, clock = pads(7e-12)
+    with pytest.raises(lm.MeasureError):
+        mm.launch_offset(time, np.full(time.size, 0.2), clock, UI)
