@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Lane chain at one corner: codes for the transistor lane, then the lane itself.
+"""Model chain at one corner, and as the lane bench the transistor lane on its codes.
 
-usage: lane.py [lane]
+usage: lane.py model|lane (or GAIT_LANE_BENCH=model|lane)
 """
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -13,17 +14,22 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import clocksweep  # noqa: E402
 import lanemeas as lm  # noqa: E402
-from laneanalysis import analyse_lane  # noqa: E402
-from lanedeck import IDLE, LANE_VECTORS, SENT_FRAMES, lane_deck  # noqa: E402
-from spice import CPU_SECONDS, ROOT, BenchError, environment, includes, run_ngspice, run_step  # noqa: E402
+import marginmeas as mm  # noqa: E402
+import modelchain as mc  # noqa: E402
+import modelfiles as mf  # noqa: E402
+from laneanalysis import analyse_lane, clock_reference  # noqa: E402
+from lanedeck import EYE_FROM, EYE_TO, IDLE, LANE_VECTORS, PERIOD, SENT_FRAMES, UI, lane_deck  # noqa: E402
+from spice import CPU_SECONDS, ROOT, BenchError, environment, run_ngspice, run_step  # noqa: E402
+
+MODES = ("model", "lane")
+
+# the model's eye: encoder words for the long stream, and bits left out at its start
+MODEL_WORDS = 100
+MODEL_SKIP = 40
 
 
-# encoded stream from the RTL encoder
-
-def encoded_stream(env, bits, name="encoded_prbs7"):
-    words = math.ceil(bits / 40) + 1
+def encoded_stream(env, words, name):
     out = env["folder"] / f"{name}.txt"
     result = run_step("encoder", ["bash", str(ROOT / "tb/encode_prbs7.sh"), str(out), str(words)], ROOT, 5)
     if result.returncode != 0:
@@ -34,38 +40,112 @@ def encoded_stream(env, bits, name="encoded_prbs7"):
     return np.array([int(c) for c in text], dtype=int)
 
 
-# slicer aperture
+def model_figures(env):
+    """Fit, training and the model's margin over a long encoded stream."""
+    params = mc.run_fit(env)
+    training = mc.run_training(env, params)
+    model, trained = mc.load(params, training)
+    bits = encoded_stream(env, MODEL_WORDS, "model_stream")
+    count = bits.size - MODEL_SKIP - 8
+    time, signal, start, stop = mc.model_eye(model, bits, MODEL_SKIP, count)
+    result, worst = mc.margins(model, trained, time, signal, start, stop, mm.JITTER_RMS)
+    figures = {
+        "margin_ui": (result[worst]["width"] - result[worst]["step"]) / UI,
+        "train_us": trained["train_ns"] * 1e-3,
+    }
+    details = {
+        "training_status": trained["status"],
+        "code_even": trained["code_even"],
+        "code_odd": trained["code_odd"],
+        "trim_even": trained["trim_even"],
+        "trim_odd": trained["trim_odd"],
+        "model_bits": count,
+        "margin_slicer": worst,
+        "margin_assumes": "long sample of the model's pulse response over the encoded PRBS7 stream, no crosstalk,"
+                          " every transition at the worst crossing of its side, 0.5 ps rms Gaussian jitter, 1e-15",
+    }
+    for name in mc.SLICERS:
+        details[f"model_opening_{name}_ps"] = result[name]["opening"] * 1e12
+        details[f"code_step_{name}_ps"] = result[name]["step"] * 1e12
+        details[f"trip_{name}_mv"] = result[name]["threshold"] * 1e3
+    return figures, details, model, trained
 
-def aperture(env):
-    deck = (ROOT / "benches/aperture.sp").read_text()
-    deck = re.sub(r"(?im)^\s*\.include.*$", "", deck)
-    title, rest = deck.split("\n", 1)
-    text = run_ngspice(env, "aperture", f"{title}\n{includes(env, [])}\n{rest}", 10, marker="aperture_ps")
-    found = re.findall(r"^\s*aperture_ps\s*=\s*([-+0-9.eE]+)", text, re.M)
-    if not found:
-        raise BenchError("aperture deck printed no aperture_ps")
-    return float(found[-1]) * 1e-12
+
+def lane_figures(env, model, trained):
+    """The transistor lane on the trained codes and trims, and the model against it."""
+    stream = np.concatenate([IDLE, encoded_stream(env, math.ceil((SENT_FRAMES - 1) * 8 / 40) + 1, "encoded_prbs7")])
+    setup = {
+        "code_even": trained["code_even"],
+        "code_odd": trained["code_odd"],
+        "trim_even": trained["trim_even"],
+        "trim_odd": trained["trim_odd"],
+        "mean_pad": model["mean_pad"],
+        "tx_phase": model["tx_phase"],
+    }
+    run_ngspice(env, "lane", lane_deck(env, stream, setup), 50)
+    data = lm.read_wrdata(env["folder"] / "lane.txt", LANE_VECTORS)
+    figures, details, found = analyse_lane(env, data, stream, model["aperture"])
+
+    # sampling margin, model against transistors on the same bits, no jitter
+    first, count = found["height"]["offset"], found["bits"]
+    time, signal, start, stop = mc.model_eye(model, stream, first, count)
+    modelled, _ = mc.margins(model, trained, time, signal, start, stop, 0.0)
+    signal_lane = data["v(xrx.in)"] - data["v(vb)"]
+    measured = {}
+    for name in mc.SLICERS:
+        threshold = modelled[name]["threshold"]
+        measured[name] = mm.opening(data["time"], signal_lane, threshold, UI, EYE_FROM, EYE_TO)["opening"]
+    model_width = min(modelled[name]["width"] for name in mc.SLICERS)
+    lane_width = min(measured.values())
+    figures["margin_error_pct"] = 100 * abs(model_width - lane_width) / lane_width
+
+    # sampling instants after the forwarded clock's crossing at the coupling output
+    reference = clock_reference(data)
+    lane_delays = {name: mm.edge_delay(reference[name], found["clocks"][name], PERIOD) + model["aperture"]
+                   for name in mc.SLICERS}
+    model_delays = mc.sampling_delays(model, trained)
+    error, worst, errors = mm.sample_error(model_delays, lane_delays, PERIOD)
+    figures["sample_error_ps"] = error * 1e12
+
+    # launch: where the data crosses the bias after the same clock crossing, on the same bits
+    lane_launch = (found["shape"]["centre_phase"] - UI / 2 - mm.circular_mean(reference["even"], UI)) % UI
+    model_centre = mm.opening(time, signal, 0.0, UI, start, stop)["centre_phase"]
+    model_launch = (model_centre - UI / 2 + model["launch"]["even"]) % UI
+    figures["launch_error_ps"] = abs(mm.wrap(model_launch - lane_launch, UI)) * 1e12
+
+    details.update({
+        "sampling_margin_model_ps": model_width * 1e12,
+        "sampling_margin_lane_ps": lane_width * 1e12,
+        "sample_error_slicer": worst,
+        "launch_lane_ps": lane_launch * 1e12,
+        "launch_model_ps": model_launch * 1e12,
+    })
+    for name in mc.SLICERS:
+        details[f"sample_model_{name}_ps"] = model_delays[name] * 1e12
+        details[f"sample_lane_{name}_ps"] = lane_delays[name] * 1e12
+        details[f"sample_error_{name}_ps"] = errors[name] * 1e12
+    return figures, details
 
 
 def main(argv):
+    mode = argv[0] if argv else os.environ.get("GAIT_LANE_BENCH", "")
+    if mode not in MODES or len(argv) > 1:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
     try:
         env = environment()
-        stream = np.concatenate([IDLE, encoded_stream(env, (SENT_FRAMES - 1) * 8)])
-        aperture_delay = aperture(env)
-        table = clocksweep.sweep(env)
-        even, odd = clocksweep.choose_codes(table, aperture_delay)
-        setup = {"code_even": even, "code_odd": odd, "trim_even": 0, "trim_odd": 0,
-                 "mean_pad": table["mean_pad"], "tx_phase": table["tx_phase"]}
-        run_ngspice(env, "lane", lane_deck(env, stream, setup), 50)
-        data = lm.read_wrdata(env["folder"] / "lane.txt", LANE_VECTORS)
-        figures, details, _ = analyse_lane(env, data, stream, aperture_delay)
-        details.update({"code_even": even, "code_odd": odd})
-    except (BenchError, lm.MeasureError, OSError, subprocess.SubprocessError) as error:
-        print(f"lane: {error}", file=sys.stderr)
+        figures, details, model, trained = model_figures(env)
+        if mode == "lane":
+            for name, value in figures.items():
+                details[f"model_{name}"] = value
+            figures, lane_details = lane_figures(env, model, trained)
+            details.update(lane_details)
+    except (BenchError, lm.MeasureError, mf.FileError, OSError, subprocess.SubprocessError) as error:
+        print(f"{mode}: {error}", file=sys.stderr)
         return 1
     for name, value in details.items():
         print(f"# {name}: {value}")
-    for name, value in CPU_SECONDS.items():
+    for name, value in {**CPU_SECONDS, **mc.FIT_STEPS}.items():
         print(f"# cpu_seconds_{name}: {value:.0f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

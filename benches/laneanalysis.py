@@ -54,6 +54,18 @@ def slicer_clock_edges(data, vdd):
     return edges
 
 
+def clock_reference(data):
+    """Crossings of the forwarded clock through its bias at the coupling output: rising for even, falling for odd."""
+    signal = data["v(xclkrx.in)"] - data["v(vbc)"]
+    found = {}
+    for name, edge in (("even", "rise"), ("odd", "fall")):
+        crossings = lm.crossings(data["time"], signal, 0.0, edge)
+        found[name] = crossings[(crossings > EYE_FROM - 2 * UI) & (crossings < EYE_TO)]
+        if found[name].size < 4:
+            raise BenchError("the forwarded clock does not cross its bias at the coupling output")
+    return found
+
+
 def analyse_lane(env, data, stream, aperture):
     vdd = env["vdd"]
     time = data["time"]
@@ -71,6 +83,8 @@ def analyse_lane(env, data, stream, aperture):
     height = lm.eye_height(time, signal, UI, shape["centre_phase"], EYE_FROM, EYE_TO, stream, stream.size // 2)
     figures["eye_height_mv"] = height["height"] * 1e3
     figures["eye_width_ui"] = shape["width_ui"]
+    first = EYE_FROM + ((shape["centre_phase"] - EYE_FROM) % UI)
+    bits = np.arange(first, EYE_TO, UI).size
 
     # centring from the effective sampling instant
     clocks = slicer_clock_edges(data, vdd)
@@ -100,4 +114,4 @@ def analyse_lane(env, data, stream, aperture):
         "slicer_order": result["order"],
         "eye_first_bit": height["offset"],
     }
-    return figures, details, {"shape": shape, "height": height, "clocks": clocks}
+    return figures, details, {"shape": shape, "height": height, "clocks": clocks, "bits": bits}

@@ -29,7 +29,7 @@ COMPARE_FROM = 4.5e-9
 EYE_FROM = 4.0e-9
 EYE_TO = STOP - 0.5e-9
 
-LANE_VECTORS = (["v(xrx.in)", "v(vb)", "v(vbc)", "v(rxpad)", "v(rxpad_clk)", "v(txpad)", "v(txpad_clk)",
+LANE_VECTORS = (["v(xrx.in)", "v(vb)", "v(vbc)", "v(xclkrx.in)", "v(rxpad)", "v(rxpad_clk)", "v(txpad)", "v(txpad_clk)",
                  "v(xrx.cke)", "v(xrx.cko)", "v(ck2r)", "v(ck2t)"]
                 + [f"v(e{k})" for k in range(4)] + [f"v(o{k})" for k in range(4)]
                 + ["i(vtx)", "i(vtxc)", "i(vrx)", "i(vdl)", "i(vrxc)"])

@@ -96,12 +96,15 @@ def horizontal_margin(eye_opening, step, sigma=JITTER_RMS, ber=TARGET_BER):
 
 # the model's slicer input
 
-def pulse_train(bits, pulse, pulse_step, ui, points_per_ui=64):
+def pulse_train(bits, pulse, pulse_step, ui, points_per_ui=64, start=0.0, odd_skew=0.0, tau=None):
     """Slicer input less its bias from a pulse response and a bit stream.
 
-    The stream's bits before the first are taken at the mean level, which is the
-    coupling capacitor at its mean charge, so each bit adds its pulse scaled by
-    bit - 1/2. Returns the time grid (the first bit launched at zero) and the signal.
+    The pulse's first sample lies at start after its bit's launch, and odd bits leave
+    odd_skew later than a whole UI after the even ones. The stream's bits before the
+    first are taken at the mean level, which is the coupling capacitor at its mean
+    charge, so each bit adds its pulse scaled by bit - 1/2. With tau, the coupling's
+    slow high-pass is applied on top as a first-order droop, UI by UI.
+    Returns the time grid (the first bit launched at zero) and the signal.
     """
     bits = np.asarray(bits)
     pulse = np.asarray(pulse, dtype=float)
@@ -109,17 +112,27 @@ def pulse_train(bits, pulse, pulse_step, ui, points_per_ui=64):
         raise lm.MeasureError("bits must be a stream of 0 and 1")
     if pulse.ndim != 1 or pulse.size < 2 or not np.all(np.isfinite(pulse)):
         raise lm.MeasureError("pulse response garbled")
-    if pulse_step <= 0 or ui <= 0:
-        raise lm.MeasureError("pulse step and ui must be positive")
-    pulse_time = np.arange(pulse.size) * pulse_step
-    taps = int(math.ceil(pulse_time[-1] / ui)) + 1
-    symbols = bits - 0.5
+    if pulse_step <= 0 or ui <= 0 or (tau is not None and tau <= 0):
+        raise lm.MeasureError("pulse step, ui and tau must be positive")
+    pulse_time = start + np.arange(pulse.size) * pulse_step
+    taps = int(math.ceil((pulse_time[-1] + abs(odd_skew)) / ui)) + 2
     phases = np.arange(points_per_ui) * ui / points_per_ui
-    signal = np.empty((bits.size, points_per_ui))
-    for index, phase in enumerate(phases):
-        # pulse seen at phase, phase + ui, phase + 2 ui, ...
-        samples = np.interp(phase + np.arange(taps) * ui, pulse_time, pulse, right=0.0)
-        signal[:, index] = np.convolve(symbols, samples)[:bits.size]
+    signal = np.zeros((bits.size, points_per_ui))
+    for parity, skew in ((0, 0.0), (1, odd_skew)):
+        symbols = np.where(np.arange(bits.size) % 2 == parity, bits - 0.5, 0.0)
+        for index, phase in enumerate(phases):
+            # pulse seen at phase, phase + ui, phase + 2 ui, ... after its launch
+            samples = np.interp(phase + np.arange(taps) * ui - skew, pulse_time, pulse, left=0.0, right=0.0)
+            signal[:, index] += np.convolve(symbols, samples)[:bits.size]
+    if tau is not None:
+        # droop of the coupling capacitor, from its mean charge at the first bit
+        means = signal.mean(axis=1)
+        droop = np.empty(bits.size)
+        level, weight = 0.0, 1 - math.exp(-ui / tau)
+        for index, mean in enumerate(means):
+            droop[index] = level
+            level += weight * (mean - level)
+        signal -= droop[:, None]
     time = (np.arange(bits.size)[:, None] * ui + phases[None, :]).reshape(-1)
     return time, signal.reshape(-1)
 

@@ -216,3 +216,38 @@ def test_launch_offset_fails_on_a_quiet_pad():
     time, data, clock = pads(7e-12)
     with pytest.raises(lm.MeasureError):
         mm.launch_offset(time, np.full(time.size, 0.2), clock, UI)
+
+
+def test_pulse_train_odd_skew_moves_every_crossing_by_half():
+    # with overlapping linear edges each transition crosses midway between the two pulses' edges
+    bits = stream(300)
+    step = 0.5e-12
+    base = np.clip(np.arange(400) * step / 15e-12, 0, 1) - np.clip((np.arange(400) * step - UI) / 15e-12, 0, 1)
+    time, straight = mm.pulse_train(bits, base, step, UI)
+    _, late = mm.pulse_train(bits, base, step, UI, odd_skew=4e-12)
+    _, early = mm.pulse_train(bits, base, step, UI, odd_skew=-4e-12)
+    first = mm.opening(time, straight, 0.0, UI, 4 * UI, 290 * UI)
+    for signal, shift in ((late, 2e-12), (early, -2e-12)):
+        found = mm.opening(time, signal, 0.0, UI, 4 * UI, 290 * UI)
+        assert mm.wrap(found["centre_phase"] - first["centre_phase"], UI) == pytest.approx(shift, abs=0.3e-12)
+        assert found["opening"] == pytest.approx(first["opening"], abs=0.3e-12)
+
+
+def test_pulse_train_start_delays_the_whole_stream():
+    bits = stream(100)
+    pulse = np.ones(125)
+    _, plain = mm.pulse_train(bits, pulse, UI / 125, UI, points_per_ui=5)
+    _, late = mm.pulse_train(bits, pulse, UI / 125, UI, points_per_ui=5, start=UI)
+    assert np.allclose(late.reshape(100, 5)[1:, 2], plain.reshape(100, 5)[:-1, 2])
+
+
+def test_pulse_train_droops_a_long_run_with_the_coupling():
+    tau = 8e-9
+    ones = np.ones(300, dtype=int)
+    pulse = np.ones(100)
+    time, value = mm.pulse_train(ones, pulse, UI / 100, UI, points_per_ui=4, tau=tau)
+    at = int(round(tau / UI))
+    assert value.reshape(300, 4)[at, 0] == pytest.approx(0.5 / np.e, rel=0.02)
+    assert value.reshape(300, 4)[0, 0] == pytest.approx(0.5)
+    with pytest.raises(lm.MeasureError):
+        mm.pulse_train(ones, pulse, UI / 100, UI, tau=-1.0)

@@ -1,0 +1,138 @@
+"""The model chain at one corner: fit from block simulations, then training on the model."""
+
+import os
+import re
+
+import numpy as np
+
+import lanemeas as lm
+import marginmeas as mm
+import modelfiles as mf
+from lanedeck import UI
+from spice import ROOT, BenchError, run_step
+
+FIT = ROOT / "model/fit.py"
+TRAIN = ROOT / "tb/train_lane.sh"
+TRAINING = "training.txt"
+
+# parameter names of the fit, in ps, mV and V
+APERTURE = "aperture_ps"
+MEAN_PAD = "mean_pad_v"
+TX_PHASE = "tx_phase_ps"
+LAUNCH = {"even": "launch_even_ps", "odd": "launch_odd_ps"}
+DELAY = {"even": "delay_even_ps", "odd": "delay_odd_ps"}
+TRIP = "trip_mv"
+PULSE = "pulse_mv"
+PULSE_STEP = "pulse_step_ps"
+PULSE_START = "pulse_start_ps"
+COUPLING_TAU = "coupling_tau_ns"
+
+SLICERS = ("even", "odd")
+FIT_STEPS = {}
+
+
+def run_fit(env):
+    out = env["folder"] / f"params_{env['corner']}.txt"
+    if out.exists():
+        out.unlink()
+    result = run_step("fit", ["python3", str(FIT)], ROOT, 30, env=dict(os.environ))
+    (env["folder"] / "fit.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"fit failed (exit {result.returncode}), see {env['folder'] / 'fit.log'}")
+    if not out.exists():
+        raise BenchError(f"fit wrote no {out}")
+    # the fit's own steps, kept apart under the fit's name
+    for name, value in re.findall(r"^# cpu_seconds_(\w+): ([0-9.]+)$", result.stdout, re.M):
+        if name != "total":
+            FIT_STEPS[f"fit_{name}"] = float(value)
+    return out
+
+
+def run_training(env, params):
+    out = env["folder"] / TRAINING
+    if out.exists():
+        out.unlink()
+    result = run_step("train", ["bash", str(TRAIN), str(params), str(out)], ROOT, 30)
+    (env["folder"] / "train.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"training harness failed (exit {result.returncode}), see {env['folder'] / 'train.log'}")
+    if not out.exists():
+        raise BenchError(f"training harness wrote no {out}")
+    return out
+
+
+def load(params_path, training_path):
+    """The fit's figures and the trained codes and trims, checked for range."""
+    scalars, tables, first = mf.read_params(params_path)
+    if "fit.py" not in first:
+        raise mf.FileError(f"{params_path}: first line does not name its generator")
+    for name in (APERTURE, MEAN_PAD, TX_PHASE, *LAUNCH.values(), PULSE_STEP, PULSE_START, COUPLING_TAU):
+        if name not in scalars:
+            raise mf.FileError(f"{params_path}: no {name}")
+    for name in (*DELAY.values(), TRIP, PULSE):
+        if name not in tables:
+            raise mf.FileError(f"{params_path}: no table {name}")
+    values, sweep, fine = mf.read_training(training_path)
+    model = {
+        "aperture": scalars[APERTURE] * 1e-12,
+        "mean_pad": scalars[MEAN_PAD],
+        "tx_phase": scalars[TX_PHASE] * 1e-12,
+        "launch": {name: scalars[LAUNCH[name]] * 1e-12 for name in SLICERS},
+        "pulse": tables[PULSE] * 1e-3,
+        "pulse_step": scalars[PULSE_STEP] * 1e-12,
+        "pulse_start": scalars[PULSE_START] * 1e-12,
+        "coupling_tau": scalars[COUPLING_TAU] * 1e-9,
+        "delay": {name: tables[DELAY[name]] * 1e-12 for name in SLICERS},
+        "trip": {name: tables[TRIP] * 1e-3 for name in SLICERS},
+    }
+    trained = {"sweep": sweep, "fine": fine, "status": values.get("status")}
+    for name in SLICERS:
+        trained[f"code_{name}"] = mf.integer(values, f"code_{name}", 0, model["delay"][name].size - 1)
+        trained[f"trim_{name}"] = mf.integer(values, f"trim_{name}", 0, model["trip"][name].size - 1)
+        if f"sample_{name}_ps" in values:
+            trained[f"sample_{name}"] = float(values[f"sample_{name}_ps"]) * 1e-12
+    if "train_ns" not in values or isinstance(values["train_ns"], str) or values["train_ns"] <= 0:
+        raise mf.FileError(f"{training_path}: no training time")
+    trained["train_ns"] = float(values["train_ns"])
+    return model, trained
+
+
+def sampling_delays(model, trained):
+    """The model's delay from the clock pad's crossing to each slicer's sampling instant."""
+    delays = {}
+    for name in SLICERS:
+        if f"sample_{name}" in trained:
+            delays[name] = trained[f"sample_{name}"]
+        else:
+            delays[name] = model["delay"][name][trained[f"code_{name}"]] + model["aperture"]
+    return delays
+
+
+def model_eye(model, bits, first, count):
+    """The model's slicer input over bits first to first + count, with the window in time.
+
+    Time zero is the launch of the first bit, an even one; odd bits leave at their own
+    launch offset, so the model's duty error between the two is kept.
+    """
+    skew = model["launch"]["odd"] - model["launch"]["even"] - UI
+    time, signal = mm.pulse_train(bits, model["pulse"], model["pulse_step"], UI, start=model["pulse_start"],
+                                  odd_skew=skew, tau=model["coupling_tau"])
+    peak = model["pulse_start"] + np.argmax(np.abs(model["pulse"])) * model["pulse_step"]
+    start = first * UI + peak - UI / 2
+    stop = (first + count) * UI + peak - UI / 2
+    if stop > time[-1]:
+        raise lm.MeasureError(f"the model's stream holds {bits.size} bits, fewer than {first + count}")
+    return time, signal, start, stop
+
+
+def margins(model, trained, time, signal, start, stop, sigma):
+    """Bathtub width at each slicer's trip point, less its code step; the narrower slicer."""
+    result = {}
+    for name in SLICERS:
+        threshold = model["trip"][name][trained[f"trim_{name}"]]
+        found = mm.opening(time, signal, threshold, UI, start, stop)
+        step = mm.code_step(model["delay"][name], trained[f"code_{name}"])
+        width = mm.bathtub_width(found["opening"], sigma)
+        result[name] = {"opening": found["opening"], "width": width, "step": step, "threshold": threshold}
+    worst = min(SLICERS, key=lambda name: result[name]["width"] - result[name]["step"])
+    return result, worst
