@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,12 +41,25 @@ def encoded_stream(env, words, name):
     return np.array([int(c) for c in text], dtype=int)
 
 
-def model_figures(env):
+def streams(env, mode):
+    """The model's long stream and, for the lane, the stream of the transistor run."""
+    found = {"model": encoded_stream(env, MODEL_WORDS, "model_stream")}
+    if mode == "lane":
+        words = math.ceil((SENT_FRAMES - 1) * 8 / 40) + 1
+        found["lane"] = np.concatenate([IDLE, encoded_stream(env, words, "encoded_prbs7")])
+    return found
+
+
+def model_figures(env, mode):
     """Fit, training and the model's margin over a long encoded stream."""
-    params = mc.run_fit(env)
+    # the encoder runs beside the fit, which is the longer of the two
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        encoding = pool.submit(streams, env, mode)
+        params = mc.run_fit(env)
+        found = encoding.result()
     training = mc.run_training(env, params)
     model, trained = mc.load(params, training)
-    bits = encoded_stream(env, MODEL_WORDS, "model_stream")
+    bits = found["model"]
     count = bits.size - MODEL_SKIP - 8
     time, signal, start, stop = mc.model_eye(model, bits, MODEL_SKIP, count)
     result, worst = mc.margins(model, trained, time, signal, start, stop, mm.JITTER_RMS)
@@ -68,12 +82,11 @@ def model_figures(env):
         details[f"model_opening_{name}_ps"] = result[name]["opening"] * 1e12
         details[f"code_step_{name}_ps"] = result[name]["step"] * 1e12
         details[f"trip_{name}_mv"] = result[name]["threshold"] * 1e3
-    return figures, details, model, trained
+    return figures, details, model, trained, found
 
 
-def lane_figures(env, model, trained):
+def lane_figures(env, model, trained, stream):
     """The transistor lane on the trained codes and trims, and the model against it."""
-    stream = np.concatenate([IDLE, encoded_stream(env, math.ceil((SENT_FRAMES - 1) * 8 / 40) + 1, "encoded_prbs7")])
     setup = {
         "code_even": trained["code_even"],
         "code_odd": trained["code_odd"],
@@ -134,11 +147,11 @@ def main(argv):
         return 2
     try:
         env = environment()
-        figures, details, model, trained = model_figures(env)
+        figures, details, model, trained, found = model_figures(env, mode)
         if mode == "lane":
             for name, value in figures.items():
                 details[f"model_{name}"] = value
-            figures, lane_details = lane_figures(env, model, trained)
+            figures, lane_details = lane_figures(env, model, trained, found["lane"])
             details.update(lane_details)
     except (BenchError, lm.MeasureError, mf.FileError, OSError, subprocess.SubprocessError) as error:
         print(f"{mode}: {error}", file=sys.stderr)

@@ -2,8 +2,10 @@
 
 import os
 import re
-import resource
+import signal
 import subprocess
+import tempfile
+import threading
 import time as clock
 from pathlib import Path
 
@@ -57,23 +59,30 @@ def includes(env, levels):
 
 # child processes, each step's cpu time kept under its own name
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_step(name, command, cwd, minutes, env=None):
-    before = child_cpu()
+    """Runs command and adds its CPU time, with that of every process it waited for, to the step."""
     start = clock.monotonic()
-    try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=minutes * 60, env=env)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ran past {minutes} minutes") from error
-    except OSError as error:
-        raise BenchError(f"{name}: {error}") from error
-    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + child_cpu() - before
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        try:
+            process = subprocess.Popen(command, cwd=cwd, env=env, stdout=out, stderr=err, text=True)
+        except OSError as error:
+            raise BenchError(f"{name}: {error}") from error
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        try:
+            # wait4 gives this process's own usage while other steps may run beside it
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     WALL_SECONDS[name] = WALL_SECONDS.get(name, 0.0) + clock.monotonic() - start
-    return result
+    if process.returncode == -signal.SIGKILL:
+        raise BenchError(f"{name}: ran past {minutes} minutes")
+    return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
 
 
 def check_ngspice(name, result, log, marker):

@@ -131,3 +131,22 @@ def test_bench_fails_without_its_corner(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CSCALE"):
         monkeypatch.delenv(name, raising=False)
     assert lane.main(["lane"]) == 1
+
+
+# forwarded clock reference
+
+def test_clock_reference_takes_rising_for_even_and_falling_for_odd():
+    time = np.arange(0, 8e-9, 0.5e-12)
+    bias = 0.35
+    clock = bias + 0.1 * np.sin(2 * np.pi * (time - 10e-12) / lanedeck.PERIOD)
+    data = {"time": time, "v(xclkrx.in)": clock, "v(vbc)": np.full(time.size, bias)}
+    found = laneanalysis.clock_reference(data)
+    assert np.allclose(found["even"] % lanedeck.PERIOD, 10e-12, atol=0.1e-12)
+    assert np.allclose(found["odd"] % lanedeck.PERIOD, 10e-12 + UI, atol=0.1e-12)
+
+
+def test_clock_reference_fails_on_a_stopped_clock():
+    time = np.arange(0, 8e-9, 0.5e-12)
+    data = {"time": time, "v(xclkrx.in)": np.full(time.size, 0.4), "v(vbc)": np.full(time.size, 0.35)}
+    with pytest.raises(Exception):
+        laneanalysis.clock_reference(data)

@@ -1,0 +1,33 @@
+# Model and lane benches
+
+One script, benches/lane.py, serves the two command benches `model` and `lane`. Both list every cell, so signoff hands them the corner's netlist of the whole lane. The `model` bench fits the real-number model at the corner and trains the lane on it with the logic. The `lane` bench does the same and then runs the corner's transistor lane with the codes and trims that the logic found, and compares the model with the transistors.
+
+| Step | Module | Work |
+|---|---|---|
+| fit | model/fit.py | block simulations at the corner, parameter file params_CORNER.txt |
+| train | tb/train_lane.sh | the logic around the model on that file, training.txt |
+| encoder | tb/encode_prbs7.sh | the RTL encoder's PRBS7 stream for the model's eye and for the lane |
+| lane | benches/lanedeck.py | the transistor lane, at least 400 compared bits |
+| analysis | benches/laneanalysis.py, benches/marginmeas.py | figures of the run and the model against it |
+
+benches/spice.py holds the corner environment and the ngspice runs, and benches/modelchain.py and benches/modelfiles.py read and check the fit's and the harness's files. Each step's CPU time is printed as `# cpu_seconds_STEP`, the fit's own block runs as `# cpu_seconds_fit_NAME`.
+
+## Lane deck
+
+The lane deck drives the serialiser's inputs at the late edge of their window, switches both neighbours of the data and the clock line with their own PRBS9 patterns, and starts with both coupling capacitors at their mean charge from the fit. The data lane and the clock receiver each have their own rx_bias, so the data slicers' trim currents never move the clock receiver's bias. The trained codes drive the delay lines and the trained trims the te and to pins, each bit through 1 kohm.
+
+## Figures
+
+| Figure | Bench | Definition |
+|---|---|---|
+| margin_ui | model | width of the bathtub at 1e-15 at the slicer input, less one code step, worse slicer |
+| train_us | model | time from the receive die's release to link up in the training harness, one lane |
+| margin_error_pct | lane | sampling margin of the model against the transistors, 100 x abs(model - transistors) / transistors |
+| sample_error_ps | lane | sampling instant of the model against the transistors, worse slicer |
+| launch_error_ps | lane | data crossing after the forwarded clock's crossing, model against transistors |
+
+The margin is an estimate. The model's slicer input is built from the fit's pulse response (driver, channel and coupling, neighbours quiet) over 4,000 bits of the encoder's PRBS7 output, with the coupling's slow droop applied UI by UI and the odd bits at their own launch offset. The threshold is the slicer's trip point at its trained trim, taken from the fit's trim table. Every transition is taken at the worst crossing of its side of the eye, and the sampling instant carries 0.5 ps rms Gaussian jitter, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code.
+
+The sampling margin of the agreement row is the same width with no jitter and no code step, on the bits of the lane's eye window. The transistors' width is taken from v(xrx.in) less v(vb) at the same thresholds, the model's from its pulse response over the same bits.
+
+Sampling instants are measured from the forwarded clock's crossing of its bias at the coupling output (rising for the even line, falling for the odd), which is the reference of the fit's delay tables. The model's instant is its table's delay at the trained code plus the aperture; the transistors' is the slicer clock's crossing plus the same aperture. The launch comparison takes the centre of the data crossings at the slicer input after the even clock reference crossing, modulo one UI, from the transistor waveform and from the model's eye on the same bits placed at the fit's launch offset.
