@@ -49,10 +49,11 @@ def run_fit(env):
 
 
 def run_training(env, params):
-    out = env["folder"] / TRAINING
+    folder = env["folder"] / "train"
+    out = folder / TRAINING
     if out.exists():
         out.unlink()
-    result = run_step("train", ["bash", str(TRAIN), str(params), str(out)], ROOT, 30)
+    result = run_step("train", ["bash", str(TRAIN), str(folder), str(params)], ROOT, 30)
     (env["folder"] / "train.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"training harness failed (exit {result.returncode}), see {env['folder'] / 'train.log'}")
@@ -72,7 +73,7 @@ def load(params_path, training_path):
     for name in (*DELAY.values(), TRIP, PULSE):
         if name not in tables:
             raise mf.FileError(f"{params_path}: no table {name}")
-    values, sweep, fine = mf.read_training(training_path)
+    values, rows = mf.read_training(training_path)
     model = {
         "aperture": scalars[APERTURE] * 1e-12,
         "mean_pad": scalars[MEAN_PAD],
@@ -85,7 +86,7 @@ def load(params_path, training_path):
         "delay": {name: tables[DELAY[name]] * 1e-12 for name in SLICERS},
         "trip": {name: tables[TRIP] * 1e-3 for name in SLICERS},
     }
-    trained = {"sweep": sweep, "fine": fine, "status": values.get("status")}
+    trained = {"rows": rows, "status": values.get("status")}
     for name in SLICERS:
         trained[f"code_{name}"] = mf.integer(values, f"code_{name}", 0, model["delay"][name].size - 1)
         trained[f"trim_{name}"] = mf.integer(values, f"trim_{name}", 0, model["trip"][name].size - 1)

@@ -56,36 +56,44 @@ def read_params(path):
     return scalars, tables, first
 
 
-def read_training(path):
-    """Values, sweep rows and fine-pass rows of the training harness's result file.
+ROWS = ("sweep", "pair")
+LINES = ("fine", "scan")
 
-    Lines are "name value" (numbers or a status word), "sweep" rows of numbers and
-    "fine LINE CODE VIOLATIONS" rows.
+
+def read_training(path):
+    """Values and trace rows of the training harness's result file.
+
+    Lines are "name value" (numbers or a status word), "sweep" and "pair" rows of
+    numbers, and "fine" and "scan" rows of a line, a code and a count. Returns the
+    values and a dict of the rows by kind, numeric rows as arrays.
     """
     lines = _lines(path)
-    values, sweep, fine = {}, [], []
+    values = {}
+    rows = {kind: [] for kind in ROWS + LINES}
     for number, line in enumerate(lines, 1):
         if not line or line.startswith("#"):
             continue
         fields = line.split()
-        if fields[0] == "sweep":
+        if fields[0] in ROWS:
             if len(fields) < 2 or not all(re.fullmatch(NUMBER, field) for field in fields[1:]):
                 raise FileError(f"{path}:{number}: cannot read '{line}'")
-            sweep.append([float(field) for field in fields[1:]])
-        elif fields[0] == "fine":
+            rows[fields[0]].append([float(field) for field in fields[1:]])
+        elif fields[0] in LINES:
             if len(fields) != 4 or fields[1] not in ("even", "odd") or not all(
                     re.fullmatch(r"\d+", field) for field in fields[2:]):
                 raise FileError(f"{path}:{number}: cannot read '{line}'")
-            fine.append((fields[1], int(fields[2]), int(fields[3])))
+            rows[fields[0]].append((fields[1], int(fields[2]), int(fields[3])))
         elif len(fields) == 2:
             if fields[0] in values:
                 raise FileError(f"{path}:{number}: {fields[0]} given twice")
             values[fields[0]] = float(fields[1]) if re.fullmatch(NUMBER, fields[1]) else fields[1]
         else:
             raise FileError(f"{path}:{number}: cannot read '{line}'")
-    if sweep and len({len(row) for row in sweep}) != 1:
-        raise FileError(f"{path}: sweep rows differ in length")
-    return values, np.array(sweep), fine
+    for kind in ROWS:
+        if rows[kind] and len({len(row) for row in rows[kind]}) != 1:
+            raise FileError(f"{path}: {kind} rows differ in length")
+        rows[kind] = np.array(rows[kind])
+    return values, rows
 
 
 def integer(values, name, low, high):

@@ -20,7 +20,8 @@ CODE_EVEN, CODE_ODD, ERRORS_EVEN, ERRORS_ODD = range(4)
 
 
 def trace(path):
-    values, sweep, fine = mf.read_training(path)
+    values, rows = mf.read_training(path)
+    sweep = rows["sweep"]
     if sweep.ndim != 2 or sweep.shape[0] < 2 or sweep.shape[1] < 4:
         raise mf.FileError(f"{path}: no sweep rows of codes and errors")
     chosen = {name: mf.integer(values, f"code_{name}", 0, 127) for name in ("even", "odd")}

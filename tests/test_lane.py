@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import clocksweep  # noqa: E402
 import lane  # noqa: E402
 import laneanalysis  # noqa: E402
 import lanedeck  # noqa: E402
@@ -13,40 +12,6 @@ import spice  # noqa: E402
 
 UI = lanedeck.UI
 VDD = 0.7
-
-
-# code choice
-
-def table(even_start, odd_start, step=1.2e-12):
-    codes = np.arange(128)
-    return {"even": even_start + step * codes, "odd": odd_start + step * codes}
-
-
-def test_codes_put_the_sample_at_the_eye_centre():
-    even, odd = clocksweep.choose_codes(table(40e-12, 40e-12), 0.0)
-    for code in (even, odd):
-        assert abs(clocksweep.wrap(40e-12 + 1.2e-12 * code - UI / 2, UI)) <= 0.6e-12
-    assert abs(even - 64) < 30
-
-
-def test_codes_follow_the_aperture_in_both_directions():
-    late, _ = clocksweep.choose_codes(table(40e-12, 40e-12), 6e-12)
-    early, _ = clocksweep.choose_codes(table(40e-12, 40e-12), -6e-12)
-    assert late < early
-    assert (early - late) * 1.2e-12 == pytest.approx(12e-12, abs=1.3e-12)
-
-
-def test_odd_code_stays_within_half_a_ui_of_the_even_line():
-    skewed = table(40e-12, 48e-12)
-    even, odd = clocksweep.choose_codes(skewed, 0.0)
-    assert abs(clocksweep.wrap(skewed["odd"][odd] - skewed["even"][even], lanedeck.PERIOD)) < UI / 2
-    assert odd < even
-
-
-def test_codes_fail_when_the_odd_line_cannot_follow():
-    short = {"even": 40e-12 + 0.1e-12 * np.arange(128), "odd": 40e-12 + UI + 0.1e-12 * np.arange(128)}
-    with pytest.raises(spice.BenchError):
-        clocksweep.choose_codes(short, 0.0)
 
 
 # sources

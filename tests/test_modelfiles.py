@@ -32,13 +32,16 @@ def test_params_fail_on_a_repeated_name(tmp_path):
 
 
 def test_training_gives_codes_trims_and_sweep():
-    values, sweep, fine = mf.read_training(CASES / "training_small.txt")
+    values, rows = mf.read_training(CASES / "training_small.txt")
+    sweep, fine = rows["sweep"], rows["fine"]
     assert mf.integer(values, "code_even", 0, 127) == 70
     assert mf.integer(values, "trim_even", 0, 63) == 33
     assert values["train_ns"] == 4250.5
     assert sweep.shape == (3, 4)
     assert sweep[1, 2] == 38
     assert fine == [("even", 69, 2), ("even", 70, 0), ("odd", 74, 0)]
+    assert rows["pair"].shape == (1, 4)
+    assert rows["scan"] == [("odd", 73, 5)]
 
 
 def test_training_fails_on_ragged_sweep_garbled_fine_row_or_empty_file(tmp_path):
