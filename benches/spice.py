@@ -110,6 +110,8 @@ def run_ngspice(env, name, deck, minutes, marker="done"):
 def transient(stop, out, vectors):
     """Transient from the given levels, writing the vectors to out."""
     return [
+        # only the written vectors are kept, so a long run does not hold every node in memory
+        ".save " + " ".join(vectors),
         # a 1 ps ceiling on the step: with 2 ps the fast corner stalled in the channel ladder
         ".option method=gear reltol=1e-3",
         f".tran 1p {stop:.4e} 0 1p uic",
