@@ -95,7 +95,7 @@ def lane_figures(env, model, trained, stream):
         "mean_pad": model["mean_pad"],
         "tx_phase": model["tx_phase"],
     }
-    run_ngspice(env, "lane", lane_deck(env, stream, setup), 50)
+    run_ngspice(env, "lane", lane_deck(env, stream, setup), 110)
     data = lm.read_wrdata(env["folder"] / "lane.txt", LANE_VECTORS)
     figures, details, found = analyse_lane(env, data, stream, model["aperture"])
 
