@@ -31,3 +31,7 @@ The margin is an estimate. The model's slicer input is built from the fit's puls
 The sampling margin of the agreement row is the same width with no jitter and no code step, on the bits of the lane's eye window. The transistors' width is taken from v(xrx.in) less v(vb) at the same thresholds, the model's from its pulse response over the same bits.
 
 Sampling instants are measured from the forwarded clock's crossing of its bias at the coupling output (rising for the even line, falling for the odd), which is the reference of the fit's delay tables. The model's instant is its table's delay at the trained code plus the aperture; the transistors' is the slicer clock's crossing plus the same aperture. The launch comparison takes the centre of the data crossings at the slicer input after the even clock reference crossing, modulo one UI, from the transistor waveform and from the model's eye on the same bits placed at the fit's launch offset.
+
+## Planted fault
+
+tests/faults/tx_driver_predriver_pullup.patch gives the pull-up of tx_driver's third predriver stage m=2 in place of m=22. The third stage then rises slowly, the output stage pulls the pad down late, and the falling edges at the pad are slow. The forwarded clock has the same driver, so its falling crossing moves too. The model's fit takes its pulse response from the driver, so the fault reaches model.margin_ui through the `model` bench, which is the shortest bench that shows it ([[fault]] tx_driver_predriver_pullup, fails = "spec:margin").
