@@ -96,6 +96,7 @@ def test_bench_fails_without_its_corner(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CSCALE"):
         monkeypatch.delenv(name, raising=False)
     assert lane.main(["lane"]) == 1
+    assert lane.main(["model"]) == 1
 
 
 # forwarded clock reference
@@ -115,3 +116,10 @@ def test_clock_reference_fails_on_a_stopped_clock():
     data = {"time": time, "v(xclkrx.in)": np.full(time.size, 0.4), "v(vbc)": np.full(time.size, 0.35)}
     with pytest.raises(Exception):
         laneanalysis.clock_reference(data)
+
+
+def test_bench_needs_its_mode(monkeypatch):
+    monkeypatch.delenv("GAIT_LANE_BENCH", raising=False)
+    assert lane.main([]) == 2
+    assert lane.main(["schematic"]) == 2
+    assert lane.main(["model", "lane"]) == 2
