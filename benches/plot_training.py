@@ -5,6 +5,7 @@ usage: plot_training.py TRAINING_TXT OUT.png "caption naming the run"
 """
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -39,7 +40,7 @@ def main():
         print(f"plot_training: {error}", file=sys.stderr)
         return 1
 
-    figure, axes = plt.subplots(figsize=(5.6, 3.2), dpi=90)
+    figure, axes = plt.subplots(figsize=(5.6, 3.4), dpi=90)
     for name, code, errors, colour in (("even", CODE_EVEN, ERRORS_EVEN, "tab:blue"),
                                        ("odd", CODE_ODD, ERRORS_ODD, "tab:orange")):
         axes.step(sweep[:, code], sweep[:, errors], where="mid", color=colour, linewidth=0.9, label=f"{name} line")
@@ -48,7 +49,7 @@ def main():
     axes.set_xlim(0, 127)
     axes.set_xlabel("delay code")
     axes.set_ylabel("errors in the dwell")
-    axes.set_title(caption, fontsize=8)
+    axes.set_title("\n".join(textwrap.wrap(caption, 80)), fontsize=8)
     axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(out)

@@ -35,3 +35,7 @@ Sampling instants are measured from the forwarded clock's crossing of its bias a
 ## Planted fault
 
 tests/faults/tx_driver_predriver_pullup.patch gives the pull-up of tx_driver's third predriver stage m=2 in place of m=22. The third stage then rises slowly, the output stage pulls the pad down late, and the falling edges at the pad are slow. The forwarded clock has the same driver, so its falling crossing moves too. The model's fit takes its pulse response from the driver, so the fault reaches model.margin_ui through the `model` bench, which is the shortest bench that shows it ([[fault]] tx_driver_predriver_pullup, fails = "spec:margin").
+
+## Training trace
+
+doc/figures/training_typical.png is drawn by benches/plot_training.py from the sweep rows of training.txt. It comes from `bash tb/train_lane.sh` on model/params_typical.txt at commit 08feb37 (model, typical), in which training did not complete: both lines pass at every swept code but 82 and 84, so no passing window fails on both sides, and the run ended at code 127 on both lines. The line's range at typical (about 85 ps) is short of a UI and the model's eye width (about 124 ps), which a window that fails on both sides needs.
