@@ -38,4 +38,4 @@ tests/faults/tx_driver_predriver_pullup.patch gives the pull-up of tx_driver's t
 
 ## Training trace
 
-doc/figures/training_typical.png is drawn by benches/plot_training.py from the sweep rows of training.txt. It comes from `bash tb/train_lane.sh` on model/params_typical.txt at commit 08feb37 (model, typical), in which training did not complete: both lines pass at every swept code but 82 and 84, so no passing window fails on both sides, and the run ended at code 127 on both lines. The line's range at typical (82.6 ps in that file) is short of a UI and the model's eye width (about 124 ps), which a window that fails on both sides needs.
+doc/figures/training_typical.png is drawn by benches/plot_training.py from the sweep rows of training.txt. It comes from `bash tb/train_lane.sh` on model/params_typical.txt at commit 08feb37 (model, typical), in which training did not complete: both lines pass at every swept code but 82 and 84, so no passing window fails on both sides, and the run ended at code 127 on both lines. The line's range at typical is 82.6 ps in that file, short of the 124 ps (a UI and the model's eye width of about 61.6 ps) that a window failing on both sides needs.
