@@ -39,3 +39,25 @@ tests/faults/tx_driver_predriver_pullup.patch gives the pull-up of tx_driver's t
 ## Training trace
 
 doc/figures/training_typical.png is drawn by benches/plot_training.py from the sweep rows of training.txt. It comes from `bash tb/train_lane.sh` on model/params_typical.txt at commit 08feb37 (model, typical), in which training did not complete: both lines pass at every swept code but 82 and 84, so no passing window fails on both sides, and the run ended at code 127 on both lines. The line's range at typical is 82.6 ps in that file, short of the 124 ps (a UI and the model's eye width of about 61.6 ps) that a window failing on both sides needs.
+
+## Results on codes from the fit's tables
+
+Training on the model did not complete at this point (see above), so the lane was checked on codes taken from the fit's own delay tables in place of training: each code puts its sampling instant (table delay plus aperture) nearest the model's eye centre, the odd line within half a UI of one UI after the even, trims at zero. This selection ran from a scratch file outside the project, which also ran the fit one block at a time. Neither is part of the benches. Both runs are `signoff sim signoff/gait.toml lane --corner CORNER --out build/signoff/lane_CORNER` on the schematic, with the fit of commit 810ac52 at typical and c2b4ea6 at slow. The fast corner was not run.
+
+| Figure | typical | slow |
+|---|---|---|
+| codes even, odd | 34, 34 | 51, 52 |
+| bit_errors, bits_compared | 0, 424 | 0, 416 |
+| eye_height_mv | 223.2 | 195.3 |
+| eye_width_ui | 0.905 | 0.845 |
+| centre_error_ps | 1.10 | 1.26 |
+| wander_mv | 8.61 | 6.03 |
+| energy_pj_per_bit | 0.236 | 0.194 |
+| margin_error_pct | 8.9 (61.6 ps model, 56.6 ps transistors) | 15.2 (61.1 ps model, 53.1 ps transistors) |
+| sample_error_ps | 0.50 (even) | 0.72 (even) |
+| launch_error_ps | 0.07 | 0.09 |
+| model margin_ui at those codes | 0.848 | 0.839 |
+| CPU s: fit, one block at a time | 312 | 305 |
+| CPU s: lane transient | 2,469 | 2,427 |
+
+The model's eye carries no crosstalk, so its sampling margin is the wider of the two at both corners.
