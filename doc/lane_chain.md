@@ -34,7 +34,7 @@ Sampling instants are measured from the forwarded clock's crossing of its bias a
 
 ## Planted fault
 
-tests/faults/tx_driver_predriver_pullup.patch gives the pull-up of tx_driver's third predriver stage m=2 in place of m=22. The third stage then rises slowly, the output stage pulls the pad down late, and the falling edges at the pad are slow. The forwarded clock has the same driver, so its falling crossing moves too. The model's fit takes its pulse response from the driver, so the fault reaches model.margin_ui through the `model` bench, which is the shortest bench that shows it ([[fault]] tx_driver_predriver_pullup, fails = "spec:margin").
+No fault of the margin row is planted yet. A slip tried for it, the pull-up of tx_driver's third predriver stage at m=2 in place of m=22, narrows the transistor eye but not the model's. On a deck of the transmit lane, channel and coupling with quiet neighbours at slow, the eye at the slicer input fell from 0.914 UI to 0.290 UI with it. The model's slicer input is a sum of one pulse response, which gives rising and falling transitions the same shape, so with the slip in place the fit's pulse at typical gave a model eye of 0.989 UI. The fit's clock-path run at slow also slowed to 0.42 ns of simulated time in 14 CPU minutes with the slip, because the forwarded clock has the same driver. A fault for this row needs a slip that widens the pulse response itself, or a model that keeps rising and falling edges apart.
 
 ## Training trace
 
