@@ -140,6 +140,11 @@ def lane_figures(env, model, trained, stream):
     return figures, details
 
 
+def print_cpu():
+    for name, value in {**CPU_SECONDS, **mc.FIT_STEPS}.items():
+        print(f"# cpu_seconds_{name}: {value:.0f}")
+
+
 def main(argv):
     mode = argv[0] if argv else os.environ.get("GAIT_LANE_BENCH", "")
     if mode not in MODES or len(argv) > 1:
@@ -154,12 +159,12 @@ def main(argv):
             figures, lane_details = lane_figures(env, model, trained, found["lane"])
             details.update(lane_details)
     except (BenchError, lm.MeasureError, mf.FileError, OSError, subprocess.SubprocessError) as error:
+        print_cpu()
         print(f"{mode}: {error}", file=sys.stderr)
         return 1
     for name, value in details.items():
         print(f"# {name}: {value}")
-    for name, value in {**CPU_SECONDS, **mc.FIT_STEPS}.items():
-        print(f"# cpu_seconds_{name}: {value:.0f}")
+    print_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
