@@ -1,0 +1,63 @@
+# Model and lane benches
+
+One script, benches/lane.py, serves the two command benches `model` and `lane`. Both list every cell, so signoff hands them the corner's netlist of the whole lane. The `model` bench fits the real-number model at the corner and trains the lane on it with the logic. The `lane` bench does the same and then runs the corner's transistor lane with the codes and trims that the logic found, and compares the model with the transistors.
+
+| Step | Module | Work |
+|---|---|---|
+| fit | model/fit.py | block simulations at the corner, parameter file params_CORNER.txt |
+| train | tb/train_lane.sh | the logic around the model on that file, training.txt |
+| encoder | tb/encode_prbs7.sh | the RTL encoder's PRBS7 stream for the model's eye and for the lane |
+| lane | benches/lanedeck.py | the transistor lane, at least 400 compared bits |
+| analysis | benches/laneanalysis.py, benches/marginmeas.py | figures of the run and the model against it |
+
+benches/spice.py holds the corner environment and the ngspice runs, and benches/modelchain.py and benches/modelfiles.py read and check the fit's and the harness's files. Each step's CPU time is printed as `# cpu_seconds_STEP`, the fit's own block runs as `# cpu_seconds_fit_NAME`.
+
+## Lane deck
+
+The lane deck drives the serialiser's inputs at the late edge of their window, switches both neighbours of the data and the clock line with their own PRBS9 patterns, and starts with both coupling capacitors at their mean charge from the fit. The data lane and the clock receiver each have their own rx_bias, so the data slicers' trim currents never move the clock receiver's bias. The trained codes drive the delay lines and the trained trims the te and to pins, each bit through 1 kohm.
+
+## Figures
+
+| Figure | Bench | Definition |
+|---|---|---|
+| margin_ui | model | width of the bathtub at 1e-15 at the slicer input, less one code step, worse slicer |
+| train_us | model | time from the receive die's release to link up in the training harness, one lane |
+| margin_error_pct | lane | sampling margin of the model against the transistors, 100 x abs(model - transistors) / transistors |
+| sample_error_ps | lane | sampling instant of the model against the transistors, worse slicer |
+| launch_error_ps | lane | data crossing after the forwarded clock's crossing, model against transistors |
+
+The margin is an estimate. The model's slicer input is built from the fit's pulse response (driver, channel and coupling, neighbours quiet) over 4,000 bits of the encoder's PRBS7 output, with the coupling's slow droop applied UI by UI and the odd bits at their own launch offset. The threshold is the slicer's trip point at its trained trim, taken from the fit's trim table. Every transition is taken at the worst crossing of its side of the eye, and the sampling instant carries 0.5 ps rms Gaussian jitter, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code.
+
+The sampling margin of the agreement row is the same width with no jitter and no code step, on the bits of the lane's eye window. The transistors' width is taken from v(xrx.in) less v(vb) at the same thresholds, the model's from its pulse response over the same bits.
+
+Sampling instants are measured from the forwarded clock's crossing of its bias at the coupling output (rising for the even line, falling for the odd), which is the reference of the fit's delay tables. The model's instant is its table's delay at the trained code plus the aperture; the transistors' is the slicer clock's crossing plus the same aperture. The launch comparison takes the centre of the data crossings at the slicer input after the even clock reference crossing, modulo one UI, from the transistor waveform and from the model's eye on the same bits placed at the fit's launch offset.
+
+## Planted fault
+
+No fault of the margin row is planted yet. A slip tried for it, the pull-up of tx_driver's third predriver stage at m=2 in place of m=22, narrows the transistor eye but not the model's. On a deck of the transmit lane, channel and coupling with quiet neighbours at slow, the eye at the slicer input fell from 0.914 UI to 0.290 UI with it. The model's slicer input is a sum of one pulse response, which gives rising and falling transitions the same shape, so with the slip in place the fit's pulse at typical gave a model eye of 0.989 UI. The fit's clock-path run at slow also slowed to 0.42 ns of simulated time in 14 CPU minutes with the slip, because the forwarded clock has the same driver. A fault for this row needs a slip that widens the pulse response itself, or a model that keeps rising and falling edges apart.
+
+## Training trace
+
+doc/figures/training_typical.png is drawn by benches/plot_training.py from the sweep rows of training.txt. It comes from `bash tb/train_lane.sh` on model/params_typical.txt at commit 08feb37 (model, typical), in which training did not complete: both lines pass at every swept code but 82 and 84, so no passing window fails on both sides, and the run ended at code 127 on both lines. The line's range at typical is 82.6 ps in that file, short of the 124 ps (a UI and the model's eye width of about 61.6 ps) that a window failing on both sides needs.
+
+## Results on codes from the fit's tables
+
+Training on the model did not complete at this point (see above), so the lane was checked on codes taken from the fit's own delay tables in place of training: each code puts its sampling instant (table delay plus aperture) nearest the model's eye centre, the odd line within half a UI of one UI after the even, trims at zero. This selection ran from a scratch file outside the project, which also ran the fit one block at a time. Neither is part of the benches. Both runs are `signoff sim signoff/gait.toml lane --corner CORNER --out build/signoff/lane_CORNER` on the schematic, with the fit of commit 810ac52 at typical and c2b4ea6 at slow. The fast corner was not run.
+
+| Figure | typical | slow |
+|---|---|---|
+| codes even, odd | 34, 34 | 51, 52 |
+| bit_errors, bits_compared | 0, 424 | 0, 416 |
+| eye_height_mv | 223.2 | 195.3 |
+| eye_width_ui | 0.905 | 0.845 |
+| centre_error_ps | 1.10 | 1.26 |
+| wander_mv | 8.61 | 6.03 |
+| energy_pj_per_bit | 0.236 | 0.194 |
+| margin_error_pct | 8.9 (61.6 ps model, 56.6 ps transistors) | 15.2 (61.1 ps model, 53.1 ps transistors) |
+| sample_error_ps | 0.50 (even) | 0.72 (even) |
+| launch_error_ps | 0.07 | 0.09 |
+| model margin_ui at those codes | 0.848 | 0.839 |
+| CPU s: fit, one block at a time | 312 | 305 |
+| CPU s: lane transient | 2,469 | 2,427 |
+
+The model's eye carries no crosstalk, so its sampling margin is the wider of the two at both corners.
