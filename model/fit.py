@@ -556,6 +556,9 @@ def clock_path(env):
         "Rfb far_b_clk 0 50",
         "Xbias vb vdd_rxc 0 rx_bias",
         "Xclkrx rxpad_clk vb ck ckb vdd_rxc 0 clock_rx",
+        # the same clock wiring as the lane deck, so its load follows clkwire
+        "Cw_ck ck 0 {0.15f*cscale*clkwire}",
+        "Cw_ckb ckb 0 {0.15f*cscale*clkwire}",
         *code_sources("ce", codes, vdd, CODE_START, CODE_HOLD),
         *code_sources("co", codes, vdd, CODE_START, CODE_HOLD),
         f"Xline_even ck {code_ports('ce')} cke vdd_dl 0 delay_line",
@@ -566,7 +569,7 @@ def clock_path(env):
         f".ic v(vb)={{vdd/2}} v(xclkrx.in)={{vdd/2}} v(rxpad_clk)={0.235 * vdd:.5f}",
         *transient("1p", stop, "fit_clock.txt", CLOCK_VECTORS),
     ]
-    run_ngspice(env, "clock", "\n".join(lines) + "\n", 20, "fit_done")
+    run_ngspice(env, "clock", "\n".join(lines) + "\n", 30, "fit_done")
     data = lm.read_wrdata(env["folder"] / "fit_clock.txt", CLOCK_VECTORS)
     return analyse_clock(data, vdd, codes)
 
