@@ -3,7 +3,8 @@
 
 A deck run leaves run.log and a command bench command.log, with what each printed.
 
-A command bench prints its own steps' child CPU as '# cpu_seconds_STEP: N'.
+A command bench prints its own steps' child CPU as '# cpu_seconds_STEP: N', and the
+parts of a step as '# cpu_seconds_STEP_PART: N', which the step's figure holds already.
 A deck run is one ngspice process on one thread, whose log closes with
 'Total elapsed time (seconds) = N' (rusage totalcputime, the time since the
 process started); that time stands for its CPU, so it reads high when the
@@ -24,9 +25,11 @@ class TableError(Exception):
 
 def run_seconds(text):
     """CPU seconds of one run from its log, and how they were read."""
-    steps = STEP.findall(text)
+    steps = dict(STEP.findall(text))
     if steps:
-        return sum(float(value) for _, value in steps), "steps"
+        # a step's own parts (fit_clock under fit) are in its figure already
+        whole = [name for name in steps if not any(name.startswith(other + "_") for other in steps)]
+        return sum(float(steps[name]) for name in whole), "steps"
     elapsed = ELAPSED.findall(text)
     if elapsed:
         return float(elapsed[-1]), "ngspice"
@@ -40,8 +43,15 @@ def table(folder):
         raise TableError(f"no run.log or command.log under {folder}")
     rows = {}
     for log in logs:
+        # a planted fault's own report is a signoff run, whose bench runs lie below it
+        command = log.parent / (log.name + ".cmd")
+        if command.exists() and re.search(r"\bsignoff run\b", command.read_text(errors="replace")):
+            continue
         run = log.parent.relative_to(folder)
-        seconds, source = run_seconds(log.read_text(errors="replace"))
+        try:
+            seconds, source = run_seconds(log.read_text(errors="replace"))
+        except TableError as error:
+            raise TableError(f"{log}: {error}") from error
         rows[str(run)] = (seconds, source)
     return rows
 

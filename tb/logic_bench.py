@@ -439,6 +439,7 @@ def main():
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
         print(f"{simulator}: {len(cases)} cases, {failures} failed, {cpu:.0f} CPU seconds", flush=True)
+        print(f"# cpu_seconds_{simulator}: {cpu:.0f}", flush=True)
         print(f"failures = {failures}")
         print(f"cases = {len(cases)}", flush=True)
 

@@ -35,3 +35,8 @@ if [ "$unknown" -ne 1 ] || [ "$checked" -ne 1 ]; then
 fi
 grep -v '^outputs_checked\|^unknown_outputs' "$out/reset.log" | grep '^reset:' || true
 grep '^unknown_outputs = \|^outputs_checked = ' "$out/reset.log"
+
+# cpu of the build and the run, for the CI table
+times > "$out/times.txt"
+cpu=$(tail -n 1 "$out/times.txt" | awk '{ n = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); n += part[1] * 60 + part[2] } printf "%.1f", n }')
+echo "# cpu_seconds_reset: $cpu"

@@ -2,7 +2,7 @@
 
 Gait is a 16 Gb/s single-ended die-to-die lane for the host link between an accelerator chiplet and its host's I/O die on an organic package. It is designed on ASAP7 predictive FinFET models at 0.7 V. Each data bit and a forwarded 8 GHz clock travel over 8 mm of package trace. The two dies run on separate supplies, so every receiver couples through an on-die 200 fF capacitor, and a four-byte parallel 8b/10b encoder with look-ahead running disparity keeps the stream DC-balanced so that the capacitor holds its bias.
 
-This release is the first cut of one lane on transistors: every block of the data path is hand-written SPICE, the transmitter carries the RTL encoder's own PRBS7 output through the pads and the coupled channel, and the received bits are compared with those sent, at the typical corner.
+This release is the second: the logic and the real-number model, on the first release's transistor lane with a fourth delay line. The logic calibrates each slicer's trim and trains both delay lines on the model at the corner, and the transistor lane then carries the RTL encoder's PRBS7 output through the pads and the coupled channel on the codes and trims that the logic found, at the typical, slow and fast corners.
 
 ```
  logic 2 GHz x8 -> tx_mux2 tree -> tx_driver -> pad = 8 mm channel = pad -> rx_coupling -> slicer even -+-> rx_retime -> deser4 x2 -> 8 bits at 2 GHz
@@ -12,67 +12,122 @@ This release is the first cut of one lane on transistors: every block of the dat
                                                                   rx_bias -> vb (bias and slicer reference)
 ```
 
+| Part | Where | Reference |
+|---|---|---|
+| cells and levels, hand-written SPICE | cells/, lane/ | doc/transmitter.md, doc/receiver.md, doc/clock_receiver.md |
+| channel model and its generator | channel/ | doc/figures/channel_loss.png |
+| logic: encoder, gearboxes, decoder, FIFO, PRBS7, registers, calibration, training, sequencer, lane and top | rtl/ | doc/logic.md |
+| real-number model and its fit from ngspice | model/ | doc/model.md |
+| model and lane benches | benches/lane.py and the modules beside it | doc/lane_chain.md |
+| review findings and what covers them | | doc/design_review.rst |
+| design failures, cause and fix | doc/failures/ | |
+
 ## Results
 
-The first release closes the lane at typical: the transistor lane carries 416 bits of the encoder's PRBS7 output through pads and channel with both neighbours switching, and every bit arrives. Each figure below is from the schematic (no layout is drawn on ASAP7) and names its run. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the bit counts below are counts, not rates.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 4916d7e on 2026-12-20 (SIGNOFF OPEN, every failure on the pending list). Each is from the schematic, since no layout is drawn on ASAP7, and the lane, model and logic figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
-The lane's codes come from the bench's own transistor sweep of the clock path (every code of both lines in one transient, through rx_coupling and clk_amp with the lane's loads), which puts each slicer's effective sampling instant, its clock crossing plus the aperture from the slicer's own aperture run, half a UI after the forwarded clock's crossing. The training logic and the model that will find these codes are later work. The lane runs without device mismatch.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| encoded PRBS7 received with no error, both neighbours switching (transistors) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| bits compared with those sent in the transistor run | at least 400 | 416 | bits | typical | 416 | 416 | met on the schematic |
+| encoded PRBS7 received with no error at 16 Gb/s, both neighbours switching (transistors) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| bits compared with those sent in the transistor run | at least 400 | 416 | bits | typical | 416 | 416 | met on the schematic |
+| inner eye height at the slicer input against its reference (transistors) | at least 50 | 194.97 | mV | slow | 194.97 | 246.79 | met on the schematic |
+| eye width at the slicer reference level (transistors) | at least 0.55 | 0.84444 | UI | slow | 0.84444 | 0.93036 | met on the schematic |
+| worst distance of either slicer's sampling instant from its eye centre, trained codes (transistors) | at most 5 | 0.78339 | ps | slow | 0.37813 | 0.78339 | met on the schematic |
+| baseline wander at the slicer input, either sign, from the bias, encoded data (transistors) | at most 10 | 9.3013 | mV | typical | 5.993 | 9.3013 | met on the schematic |
+| one data lane with its clock buffers and a sixteenth of the clock lane (transistors) | at most 0.6 | 0.25308 | pJ/bit | typical | 0.25308 | 0.25308 | met on the schematic |
+| real-number model against transistors on sampling margin, same bits and corner | at most 20 | 16.533 | % | slow | 6.0259 | 16.533 | met on the schematic |
+| receive AMI model through pyibis-ami against transistors on eye height | at most 20 |  | % |  |  |  | not measured |
+| receive AMI model through pyibis-ami against transistors on eye width | at most 20 |  | % |  |  |  | not measured |
+| horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.82469 | UI | slow | 0.82469 | 0.83732 | met on the schematic |
+| stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.82469 | UI | slow | 0.82469 | 0.83732 | met on the schematic (stretch) |
+| stretch: all 16 lanes calibrated and trained (model) | at most 100 | 15.014 | us | typical | 15.014 | 15.014 | met on the schematic (stretch) |
+| delay line range over its codes, each edge's line (transistor bench) | at least 75 | 152.5 | ps | fast | 152.5 | 174.4 | met on the schematic |
+| largest delay step between adjacent codes (transistor bench) | at most 3 | 1.624 | ps | slow | 1.504 | 1.624 | met on the schematic |
+| code steps whose delay does not increase (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
+| input-referred slicer offset after trim, each sample of the mismatch loop, 10 mV sigma per device (transistor bench) | at most 8 |  | mV |  |  |  | not measured |
+| mismatch samples trimmed and measured, fixed seeds | at least 20 |  | samples |  |  |  | not measured |
+| clock edge to a full-swing decision for a 15 mV input (transistor bench) | at most 50 | 34.963 | ps | slow | 34.963 | 34.963 | met on the schematic |
+| victim insertion loss at 8 GHz between 50 ohm ports, 8 mm coupled RLGC model | at least 3.4, at most 3.6 | 3.5 | dB | typical | 3.5 | 3.5 | met |
+| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 | 152.5 | ps | fast clkwire=2 | 152.5 | 172.6 | met on the schematic |
+| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 | 1.619 | ps | slow clkwire=2 | 1.456 | 1.619 | met on the schematic |
+| monotonic with the clock path's wire loads doubled (transistor bench) | at most 0 | 0 | steps | typical clkwire=2 | 0 | 0 | met on the schematic |
+| report: model margin with the clock path's wire loads doubled (model) | at least 0.25 | 0.82706 | UI | slow clkwire=2 | 0.82706 | 0.83461 | met on the schematic (stretch) |
+| self-checking logic bench around the model, Verilator and Icarus Verilog | at most 0 | 0 | failures | typical | 0 | 0 | met |
+| cases run by each simulator, one where calibration can't succeed among them | at least 8 | 9 | cases | typical | 9 | 12 | met |
+| output bits unknown after reset in Icarus Verilog | at most 0 | 0 | bits | typical | 0 | 0 | met |
+| output bits that the reset test inspected | at least 64 | 1164 | bits | typical | 1164 | 1164 | met |
+| worst setup slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
+| detailed-route violations of the lane logic on ASAP7 cells | at most 0 |  | violations |  |  |  | not measured |
+| model's sampling instant after the forwarded clock's crossing at the coupling output against the transistor lane's, worse slicer, trained codes | at most 2 | 0.92514 | ps | fast | 0.65106 | 0.92514 | met on the schematic |
+| model's data crossing at the slicer input after the forwarded clock's crossing against the transistor lane's, same bits | at most 2 | 0.15796 | ps | fast | 0.034017 | 0.15796 | met on the schematic |
+| delay line range, UI + widest window + 16 ps of skew + 2 steps, each edge's line (transistor bench) | at least 140 | 152.5 | ps | fast | 152.5 | 152.5 | met on the schematic |
+| delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 152.5 | ps | fast clkwire=2 | 152.5 | 152.5 | met on the schematic |
+| both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 0.977 | mW | typical | 0.977 | 0.977 | met on the schematic |
+| held codes across the carries of bits 4 to 6 whose delay does not increase, both lines (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
+| serialiser sends d0 to d7 in order, 32 bits checked (transistor bench) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| last 2:1 multiplexer clock to q (transistor bench) | at most 25 | 12.12 | ps | slow | 12.12 | 12.12 | met on the schematic |
+| divider clock to q (transistor bench) | at most 20 | 18.26 | ps | slow | 18.26 | 18.26 | met on the schematic |
+| duty error of the forwarded clock at the pad (transistor bench) | at most 2 | 1.008 | ps | slow | 0.1131 | 1.008 | met on the schematic |
+| driver output resistance, worse of pull-up and pull-down (transistor bench) | at least 45, at most 55 | 49.486 | ohm | typical | 49.486 | 49.486 | met on the schematic |
+| driver output resistance over corners (transistor bench) | at least 38, at most 66 | 40.701 | ohm | fast | 40.701 | 61.003 | met on the schematic |
+| driver rise, 10 to 90 %, into the pad and 50 ohm (transistor bench) | at most 20 | 15.805 | ps | slow | 10.164 | 15.805 | met on the schematic |
+| rx_div and two deser4, PRBS7 launched 10, 30 and 70 ps after ckr, bits checked in order (transistor bench) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| deserialiser setup slack beyond the 70 ps launch (transistor bench) | at least 15 | 16 | ps | fast | 16 | 36 | met on the schematic |
+| deserialiser hold slack beyond the 10 ps launch (transistor bench) | at least 15 | 21 | ps | slow | 21 | 45 | met on the schematic |
+| receive divider, falling edge of ckr to its outputs (transistor bench) | at most 20 | 19.8 | ps | slow | 19.8 | 19.8 | met on the schematic |
+| slicer clock to q with a large input, the retiming's hold needs at least 10 ps (transistor bench) | at least 10 | 10.36 | ps | fast | 10.36 | 10.36 | met on the schematic |
+| slicer offset trim range, smaller of the two signs (transistor bench) | at least 60 | 72.724 | mV | slow | 72.724 | 83.113 | met on the schematic |
+| largest slicer trim step (transistor bench) | at most 4 | 3.4197 | mV | fast | 3.0153 | 3.4197 | met on the schematic |
+| slicer trim steps that do not move the trip point the right way (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
+| worst setup slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 37.046 | ps | slow | 37.046 | 47.673 | met on the schematic |
+| worst hold slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 36.343 | ps | slow | 36.343 | 50.868 | met on the schematic |
+| full swing on ck and ckb from 150 mV pp at the pad, 8 GHz, worse output (transistor bench) | at least 600 | 695.35 | mV | slow | 695.35 | 789.73 | met on the schematic |
+| ck to ckb skew (transistor bench) | at most 8 | 1.264 | ps | slow | 0.62 | 1.264 | met on the schematic |
+| clock amplifier supply power at 8 GHz (transistor bench) | at most 0.5 | 0.060442 | mW | fast | 0.039976 | 0.060442 | met on the schematic |
 
-Every figure in the two tables below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 13a29c7, on 2026-12-20, whose cells and benches are those of this release. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 for the delay rows), at the corner named.
+The lane on transistors, on the codes and trims that the logic found on the model at each corner (bench lane, same run):
 
-### Lane on transistors
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| trained codes, even and odd | 79, 79 | 53, 54 | 78, 78 |
+| trained trims, even and odd | 32, 33 | 1, 1 | 32, 32 |
+| bit errors in bits compared | 0 in 416 | 0 in 416 | 0 in 416 |
+| eye height (mV) and width (UI) | 222.2, 0.905 | 195.0, 0.844 | 246.8, 0.930 |
+| centring error (ps) | 0.49 | 0.78 | 0.38 |
+| wander (mV) | 9.30 | 5.99 | 6.74 |
+| energy (pJ/bit) | 0.253 | 0.202 | 0.318 |
+| sampling margin, model and transistors (ps) | 61.3, 56.1 | 61.1, 52.4 | 61.7, 58.1 |
+| model against transistors: margin (%), sampling instant (ps), launch (ps) | 9.3, 0.69, 0.03 | 16.5, 0.65, 0.07 | 6.0, 0.93, 0.16 |
+| model margin at 1e-15 (UI), training time (us) | 0.831, 15.0 | 0.825, 15.0 | 0.837, 15.0 |
 
-| Row | Limit | Worst | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|
-| encoded PRBS7 received with no error, both neighbours switching (transistors) | at most 0 bits | 0 | typical | 0 | 0 | met |
-| bits compared with those sent in the transistor run | at least 400 bits | 424 | typical | 424 | 424 | met |
-| encoded PRBS7 received with no error at 16 Gb/s, both neighbours switching (transistors) | at most 0 bits | 0 | typical | 0 | 0 | met |
-| bits compared with those sent in the transistor run | at least 400 bits | 416 | slow | 416 | 424 | met |
-| inner eye height at the slicer input against its reference (transistors) | at least 50 mV | 194.39 | slow | 194.39 | 245.71 | met |
-| eye width at the slicer reference level (transistors) | at least 0.55 UI | 0.84494 | slow | 0.84494 | 0.93034 | met |
-| worst distance of either slicer's sampling instant from its eye centre, trained codes (transistors) | at most 5 ps | 2.4891 | typical | 2.3324 | 2.4891 | met |
-| baseline wander at the slicer input, either sign, from the bias, encoded data (transistors) | at most 10 mV | 8.6131 | typical | 6.2869 | 8.6131 | met |
-| one data lane with its clock buffers and a sixteenth of the clock lane (transistors) | at most 0.6 pJ/bit | 0.23409 | typical | 0.23409 | 0.23409 | met |
+The energy counts the data lane's transmitter, receiver and delay lines and a sixteenth of the clock lane's transmitter and receiver; the clock trunks of both dies are not built yet, so it counts no trunk. doc/figures/training_typical.png is the training trace of the model bench at typical in the same run, doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
 
-The typical lane run took 1,466 CPU seconds: 28 for the slicer's aperture, 407 for the clock-path sweep and 1,031 for the lane itself. Its eye at the slicer input is in doc/figures/eye_typical.png (from `signoff sim signoff/gait.toml lane --corner typical`, the same deck and codes), and the channel's loss in doc/figures/channel_loss.png. doc/lane_bringup.md records how the lane was closed on behavioural stand-ins first and the cells put in one group at a time.
+### CPU of the run
 
-### Block benches
+.ci/run printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 4,296 s, with 28,975 CPU seconds for every process it started. The plan's budget is 14,100 CPU seconds, and this run is over it, as signoff/pending says.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| delay line range over its codes, each edge's line (transistor bench) | at least 75 ps | 79.6 | fast | met |
-| largest delay step between adjacent codes (transistor bench) | at most 3 ps | 0.8776 | slow | met |
-| code steps whose delay does not increase (transistor bench) | at most 0 steps | 0 | typical | met |
-| clock edge to a full-swing decision for a 15 mV input (transistor bench) | at most 50 ps | 34.963 | slow | met |
-| victim insertion loss at 8 GHz between 50 ohm ports, 8 mm coupled RLGC model | at least 3.4, at most 3.6 dB | 3.5 | typical | met |
-| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 ps | 80.09 | fast clkwire=2 | met |
-| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 ps | 0.9035 | slow clkwire=2 | met |
-| monotonic with the clock path's wire loads doubled (transistor bench) | at most 0 steps | 0 | typical clkwire=2 | met |
-| serialiser sends d0 to d7 in order, 32 bits checked (transistor bench) | at most 0 bits | 0 | typical | met |
-| last 2:1 multiplexer clock to q (transistor bench) | at most 25 ps | 12.12 | slow | met |
-| divider clock to q (transistor bench) | at most 20 ps | 18.26 | slow | met |
-| duty error of the forwarded clock at the pad (transistor bench) | at most 2 ps | 1.008 | slow | met |
-| driver output resistance, worse of pull-up and pull-down (transistor bench) | at least 45, at most 55 ohm | 49.486 | typical | met |
-| driver output resistance over corners (transistor bench) | at least 38, at most 66 ohm | 40.701 | fast | met |
-| driver rise, 10 to 90 %, into the pad and 50 ohm (transistor bench) | at most 20 ps | 15.805 | slow | met |
-| rx_div and two deser4, PRBS7 launched 10, 30 and 70 ps after ckr, bits checked in order (transistor bench) | at most 0 bits | 0 | typical | met |
-| deserialiser setup slack beyond the 70 ps launch (transistor bench) | at least 15 ps | 16 | fast | met |
-| deserialiser hold slack beyond the 10 ps launch (transistor bench) | at least 15 ps | 21 | slow | met |
-| receive divider, falling edge of ckr to its outputs (transistor bench) | at most 20 ps | 19.8 | slow | met |
-| slicer clock to q with a large input, the retiming's hold needs at least 10 ps (transistor bench) | at least 10 ps | 10.36 | fast | met |
-| slicer offset trim range, smaller of the two signs (transistor bench) | at least 60 mV | 72.724 | slow | met |
-| largest slicer trim step (transistor bench) | at most 4 mV | 3.4197 | fast | met |
-| slicer trim steps that do not move the trip point the right way (transistor bench) | at most 0 steps | 0 | typical | met |
-| worst setup slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 ps | 37.046 | slow | met |
-| worst hold slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 ps | 36.343 | slow | met |
-| full swing on ck and ckb from 150 mV pp at the pad, 8 GHz, worse output (transistor bench) | at least 600 mV | 695.35 | slow | met |
-| ck to ckb skew (transistor bench) | at most 8 ps | 1.264 | slow | met |
-| clock amplifier supply power at 8 GHz (transistor bench) | at most 0.5 mW | 0.060442 | fast | met |
+| Bench | Runs | CPU seconds |
+|---|---|---|
+| lane (fit, training and transistor lane) | 3 | 10,617 |
+| delay | 6 | 8,051 |
+| model (fit and training) | 6 | 4,214 |
+| deser | 3 | 1,359 |
+| trim | 3 | 1,222 |
+| logic (Verilator 378, Icarus Verilog 351) | 1 | 729 |
+| delay_carry | 3 | 581 |
+| tx, retime | 3 each | 514, 457 |
+| slicer, clk_amp, driver, channel, reset | | 40 together |
+| planted faults (delay_carry at 3 corners, logic bench) | 4 | 1,176 |
+
+The transistor lane's transient takes 2,697 to 2,978 CPU seconds a corner and the fit 598 to 675, so the slow corner's chain of about 3,300 CPU seconds sets the wall time. The delay bench's 20 to 24 CPU minutes a run come from the fourth delay line's 256 devices a line and the 90 ns that its long delay needs for 128 codes (doc/clock_receiver.md).
+
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the logic beyond the encoder, the real-number model, the mismatch loop of the slicer trim, the OpenROAD flow, the IBIS and AMI views, three of the four planted faults and the cases S1 to S6 of the second review of the plan (doc/design_review.rst).
-
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the slicer's mismatch loop and the lane's mismatch seed, the clock trunks of both dies (review cases S1, V2, V6 and V8), IBIS and AMI, the wires-doubled lane study, the datasheet, a planted circuit fault that moves a row of the model, a planted layout fault, the three logic-bench cases that run in Verilator only, and the plan's CPU budget.
 
 ## Sign-off
 
@@ -83,12 +138,13 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 | Command | What it does |
 |---|---|
 | `make lane` | the main job: the transistor lane at typical through `signoff sim`, printing its figures |
-| `make test` | builds everything from source, runs the project's own tests, then `signoff run signoff/gait.toml` |
+| `make test` | builds everything from source, then runs the project's own tests, synthesises gait_top with Yosys and runs `signoff run signoff/gait.toml`, the three side by side |
+| `make pending` | prints signoff/pending |
 | `make bringup TAG=name CELLS="tx_mux2 ..."` | the lane with the named cells as transistors and the rest as behavioural stand-ins |
 | `make channel` | writes the channel ladder and its bench from channel/gen_channel.py |
 | `make figures` | redraws the channel-loss figure |
 
-On a fresh machine, `bash .ci/run` installs what the project uses and runs `make test`; `make lane` runs the lane at typical. The design tools (ngspice 45, Icarus Verilog, Verilator, Yosys, signoff) and the ASAP7 kit under PDK_ROOT come with the machine image, and .ci/run fails if one is missing.
+On a fresh machine, `bash .ci/run` installs what the project uses and runs `make test`, then prints the CPU seconds of every bench run and its own wall time; `make lane` runs the lane at typical. The design tools (ngspice 45, Icarus Verilog, Verilator, Yosys, signoff) and the ASAP7 kit under PDK_ROOT come with the machine image, and .ci/run fails if one is missing.
 
 ## Layout of the repository
 
@@ -98,7 +154,8 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 | lane/ | levels that only instantiate cells (tx_lane, tx_clock, rx_lane, clock_rx), and the bring-up stand-ins in lane/standin/ |
 | channel/ | the channel generator and the ladder it writes |
 | benches/ | ngspice decks and the scripts that turn waveforms into figures |
-| rtl/, tb/ | the encoder, the datapath logic and their benches |
+| rtl/, tb/ | the logic, its testbenches, the training harness, the logic bench and the reset test |
+| model/ | the real-number model, its fit and the committed parameter files |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | doc/ | design review table, block notes, design failure notes, figures |
-| tests/ | the project's own tests; tests/cases holds inputs that the project writes |
+| tests/ | the project's own tests; tests/cases holds inputs that the project writes, tests/faults the planted faults |

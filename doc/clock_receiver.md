@@ -52,6 +52,8 @@ Figures from `signoff sim signoff/gait.toml delay --corner fast`, `--corner slow
 
 The insertion at typical is 218.3 ps on the even line and 218.1 ps on the odd line, and the pad to slicer clock delay at code 0 is 243.5 ps on the even line. The longest delay from the pad, at slow with doubled wires and code 127, is 534.9 ps. A bench run took 19 to 22 CPU minutes (about 22 at typical), most of it in the device models of the two lines.
 
+The carry bench (benches/delay_carry.sp, bench delay_carry) is the same deck with only the codes on either side of each carry of bits 4 to 6 held in turn (15 and 16, 31 and 32, up to 111 and 112), 11.7 ns in place of 90 ns, and delay_carry_post.py reads each hold as delay_post.py reads a code. Its row delay_carry_monotonic counts the holds whose delay does not rise. At typical it printed 1.18 to 1.40 ps at the carries and no reversal in 176 CPU seconds (`signoff sim signoff/gait.toml delay_carry --corner typical`, schematic), and with bit 4 at half its weight (the planted fault's patch applied to a copy) 8 reversals and -9.4 ps at a carry. The planted fault aims at this bench, because the whole delay bench costs about 20 CPU minutes a corner.
+
 ## Earlier designs
 
 Three designs came before this one. The first had sixteen stages with transmission-gate switches on the signal side and AC-coupled restore nodes, whose 0.5 ns settling lagged the code changes and whose switch asymmetry grew a duty error until the pulse closed at slow. The second had binary-weighted capacitors switched at their ground side, each on a plate net of its own, and the plates' wire loads unbalanced the binary weights (largest step 14.3 ps, 51.6 ps of range at fast). The third had the present MOS capacitor units on twelve stages of 8 fins, 127 units to a node, and met every delay row with 79.6 to 87.2 ps of range, too short for training to find a window that fails on both sides. A first cut of the present line with 4-fin stages reversed at the longest codes at slow, and its delay outran the bench's three-period hold. The notes delay_line-first-cut, delay_line-plate-wire-load, delay_line-four-fin-saturation and delay_line-long-line-bench in doc/failures give the causes and fixes.

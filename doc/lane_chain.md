@@ -38,26 +38,10 @@ No fault of the margin row is planted yet. A slip tried for it, the pull-up of t
 
 ## Training trace
 
-doc/figures/training_typical.png is drawn by benches/plot_training.py from the sweep rows of training.txt. It comes from `bash tb/train_lane.sh` on model/params_typical.txt at commit 08feb37 (model, typical), in which training did not complete: both lines pass at every swept code but 82 and 84, so no passing window fails on both sides, and the run ended at code 127 on both lines. The line's range at typical is 82.6 ps in that file, short of the 124 ps (a UI and the model's eye width of about 61.6 ps) that a window failing on both sides needs.
+doc/figures/training_typical.png is drawn by benches/plot_training.py from the sweep rows of training.txt. It comes from the model bench at typical in `signoff run signoff/gait.toml`, as .ci/run ran it on a clean clone of commit 4916d7e (model, typical). The coarse pass dwells on every second code. Each line fails at three places in its 158.7 ps range, a UI apart, and the logic centres both on the whole window nearest the middle of the range, at code 79 for the even line and for the odd line. The logic calibrated the trims to 32 and 33, and the link was up 15.0 us after the receive die's release.
 
-## Results on codes from the fit's tables
+## Results
 
-Training on the model did not complete at this point (see above), so the lane was checked on codes taken from the fit's own delay tables in place of training: each code puts its sampling instant (table delay plus aperture) nearest the model's eye centre, the odd line within half a UI of one UI after the even, trims at zero. This selection ran from a scratch file outside the project, which also ran the fit one block at a time. Neither is part of the benches. Both runs are `signoff sim signoff/gait.toml lane --corner CORNER --out build/signoff/lane_CORNER` on the schematic, with the fit of commit 810ac52 at typical and c2b4ea6 at slow. The fast corner was not run.
+The lane bench at each corner, on the codes and trims that the logic found on the model, is in the README's results, from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 4916d7e (schematic). Every lane row and the own rows sample_error and launch_error are met at the three corners. The model's sampling margin is the wider at every corner (61.1 to 61.7 ps against 52.4 to 58.1 ps on transistors), because its eye carries no crosstalk, and the agreement is worst at slow with 16.5 %.
 
-| Figure | typical | slow |
-|---|---|---|
-| codes even, odd | 34, 34 | 51, 52 |
-| bit_errors, bits_compared | 0, 424 | 0, 416 |
-| eye_height_mv | 223.2 | 195.3 |
-| eye_width_ui | 0.905 | 0.845 |
-| centre_error_ps | 1.10 | 1.26 |
-| wander_mv | 8.61 | 6.03 |
-| energy_pj_per_bit | 0.236 | 0.194 |
-| margin_error_pct | 8.9 (61.6 ps model, 56.6 ps transistors) | 15.2 (61.1 ps model, 53.1 ps transistors) |
-| sample_error_ps | 0.50 (even) | 0.72 (even) |
-| launch_error_ps | 0.07 | 0.09 |
-| model margin_ui at those codes | 0.848 | 0.839 |
-| CPU s: fit, one block at a time | 312 | 305 |
-| CPU s: lane transient | 2,469 | 2,427 |
-
-The model's eye carries no crosstalk, so its sampling margin is the wider of the two at both corners.
+Before training completed on the model, the lane was checked at typical and slow on codes picked from the fit's delay tables by a scratch file outside the project, on the third delay line, with the same deck: no bit errors in 424 and 416 bits, centring 1.10 and 1.26 ps, agreement 8.9 and 15.2 %.

@@ -106,7 +106,7 @@ The file is plain text. The first line is a comment that names the generator, th
 The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, two at a time. Each log must print the deck's own end marker and hold no error, abort, singular matrix or time-step failure, or the fit stops.
 
 - Pulse run: the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the 8 GHz clock as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the pulse. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge. Isolated ones at line bits 12, 29 and 44 give two even and one odd pulse; 3.2 ns with a 1 ps step ceiling.
-- Clock-path run: the lane deck's clock lane (tx_clock, channel, clock_rx with rx_bias) feeds both delay lines, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112 and 127 are stepped through 100 ohm, each held four periods from 1 ns and code 127, the largest step, for eight, and a code's last two edges must agree within 0.3 ps. The step ceiling stays at 1 ps: at 2 ps the run took 85 s of CPU instead of 150 s at typical, but its table moved by up to 1.1 ps.
+- Clock-path run: the lane deck's clock lane (tx_clock, channel, clock_rx with rx_bias) feeds both delay lines, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112 and 127 are stepped through 100 ohm, each held seven periods from 1 ns and code 127, the largest step, for fourteen, and a code's last two edges must agree within 0.3 ps. Seven periods are needed because the line's longest delay from its input is about four periods at slow, and both measured edges must enter the line after the code changed. The delays are read modulo the period and unwrapped in code order, since the line spans more than a period. The step ceiling stays at 1 ps: on the third delay line a 2 ps ceiling moved the table by up to 1.1 ps.
 - The table of a line is built from code 0 and the single-bit weights. Bits 0 to 3 add their own weights and are checked on codes 3, 7 and 15 (within 1 ps). Bits 4, 5 and 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 31, 47, 48, 63, 95, 112 and 127, straight between them. The table must rise by at most 3 ps a code.
 - Trim run: the slicer with in at vb, ref from vb through 1 kohm and the clock low, 64 operating points.
 - vb run: rx_bias, rx_coupling and both slicers, the even slicer's trim stepped from 0 to 63 at 1 ns, 400 ns.
@@ -129,26 +129,23 @@ CPU_SECONDS holds each run's own CPU time, measured with wait4 so that runs side
 
 ## Typical fit
 
-model/params_typical.txt was written by `python3 model/fit.py` run by hand at typical: SIGNOFF_HEADER held the tt models at 0.7 V and 25 C with rscale, cscale and clkwire at 1 (the lines signoff's header gives that corner), SIGNOFF_NETLIST every cell of cells/. All figures below are schematic.
+model/params_typical.txt was written by `python3 model/fit.py` run by hand at typical on the fourth delay line: SIGNOFF_HEADER held the tt models at 0.7 V and 25 C with rscale, cscale and clkwire at 1 (the lines signoff's header gives that corner), SIGNOFF_NETLIST every cell of cells/. model/params_slow.txt and model/params_fast.txt were made the same way with the corner's process, supply, temperature, rscale and cscale. All figures below are schematic.
 
 | Figure | Typical |
 |---|---|
-| forwarded clock at the coupling output | period 125.00 ps, high 60.24 ps |
-| launch offset of an even and an odd bit | 0.14 ps and 62.67 ps |
-| pulse response | 283.1 mV peak 40.5 ps after the launch; 0.75 mV one UI before, 21.4 mV and 3.9 mV one and two UI after, -0.25 mV at 11 UI; the odd pulse differs by at most 0.58 mV |
+| forwarded clock at the coupling output | period 125.00 ps, high 60.23 ps |
+| launch offset of an even and an odd bit | 0.12 ps and 62.66 ps |
+| pulse response | 283.1 mV peak 40.5 ps after the launch, -0.25 mV at 11 UI; the odd pulse differs by at most 0.58 mV |
 | aperture | 3.54 ps |
 | slicer clock to q | 13.62 ps at 250 mV, 18.94 ps at 17 mV |
-| trip points | 0.01 mV at code 0, -3.04 and +3.05 mV one step either side, -74.10 and +74.06 mV at full scale, largest step 3.05 mV |
 | vb after a full-scale trim of one slicer | 25.98 mV (0.351 of the trip shift), time constant 36.8 ns; the input follows with 8.01 ns |
-| even line | 5.74 ps at code 0 (modulo the period) to 88.37 ps at code 127, range 82.63 ps, steps 0.55 to 0.95 ps, check codes within 0.22 ps |
-| odd line | 7.61 ps to 90.00 ps, range 82.39 ps, steps 0.53 to 1.18 ps, check codes within 0.47 ps |
+| even line | 116.72 ps at code 0 (modulo the period) to 275.41 ps at code 127, range 158.69 ps, steps 0.91 to 1.42 ps, check codes within 0.21 ps |
+| odd line | 118.57 ps to 276.91 ps, range 158.34 ps, steps 1.06 to 1.38 ps, check codes within 0.12 ps |
 | retiming | replica delay 16.67 ps, flip-flop clock to q 22.45 ps, window from 0.22 ps before to 5.72 ps after the clock crossing |
 | divider and deserialiser delays | 13.25 ps and 38.89 ps |
-| CPU seconds | pulse 33.8, aperture 80.4, clock path 152.7, retime 21.2, slicer 9.0, divider 17.0, trim 16.9, vb 2.6; 333.6 in all, 179 s of wall time with two runs at once |
+| CPU seconds | pulse 26.9, aperture 75.9, clock path 503.1, retime 20.8, slicer 11.2, divider 21.0, trim 19.3, vb 3.6; 681.7 in all |
 
-The CPU seconds were taken with the machine's eight cores busy (load about 7); an earlier run with 14 clock-path codes, the last held one window, and the retime sweep 1 ps a step took 289.7 s. The same fit at slow took 283.2 s and at fast 336.3 s; an earlier fast run under the same load took 393.1 s, so these figures vary by about 15 % with the load (model/params_slow.txt and model/params_fast.txt, made the same way with the corner's process, supply, temperature, rscale and cscale).
-
-The lane bench's own sweep of all 128 codes of both lines at typical (the sweep function of benches/lane.py, run by hand with the same environment, with whole slicers as the clock loads, 1,209 CPU seconds) gives ranges of 82.50 ps (even) and 82.49 ps (odd) and a largest step of 0.78 ps, as the delay bench does (doc/clock_receiver.md). The fitted tables differ from it by at most 0.41 ps (even) and 0.53 ps (odd) at any code, of which +0.16 ps and -0.29 ps is common to all codes. The straight interpolation of the top bits' interaction puts up to 0.4 ps too much into single steps of the table. The aperture is the aperture bench's figure (`signoff sim signoff/gait.toml aperture --corner typical` printed 3.537 ps on the same cells). With these parameters the model passes 1,584 bits of PRBS7 without error at codes 47 (even) and 48 (odd), which put both sampling instants within 0.4 ps of the pulse's peak (tb/gait_model_tb.sv, Icarus Verilog).
+The CPU seconds were taken with the machine's eight cores busy. The same fit took 657.7 s at slow and 753.3 s at fast. The delay bench gives 158.5 ps of range at typical for the worse line (doc/clock_receiver.md), against 158.3 ps in the fitted odd table. The aperture is the aperture bench's figure (`signoff sim signoff/gait.toml aperture --corner typical` printed 3.537 ps on the same cells).
 
 ## Limits of the model
 
@@ -157,4 +154,4 @@ The lane bench's own sweep of all 128 codes of both lines at typical (the sweep 
 - The transmit and receive clock trunks (clk_dist) are not among the cells yet, so the launch offset and the delay tables hold no trunk delay. Once the lane deck drives the lane from the far tap, the fit's clock-path and pulse runs must do the same.
 - A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
 - The clock's duty at the coupling output is taken from the clock-path run, and each slicer clock is high for half a period.
-- A fit took 283 to 336 CPU seconds at the three corners with the machine loaded, against the plan's share of about 300 s a fit; the clock-path run is about half of it.
+- A fit took 658 to 753 CPU seconds at the three corners with the machine loaded, against the plan's share of about 300 s a fit; the clock-path run on the fourth delay line is about three quarters of it.
