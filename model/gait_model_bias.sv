@@ -15,11 +15,8 @@ module gait_model_bias #(
 
   import gait_model_file::*;
 
-  real trip [0:63];
-  int trip_count = 0;
-  real per_trip = -1.0;
-  real tau_vb = -1.0;
-  real tau_in = -1.0;
+  real trip [];
+  real per_trip, tau_vb, tau_in;
 
   real vb = 0.0;
   real vin = 0.0;
@@ -27,34 +24,11 @@ module gait_model_bias #(
   real updated = 0.0;
 
   initial begin : load
-    int handle, count, index;
-    string line, name;
-    real value, first, second;
-    handle = open(path(PARAMS));
-    while ($fgets(line, handle)) begin
-      if (line.len() == 0 || line[0] == "#")
-        continue;
-      // a scalar line ends early, which simulators count differently, so it is read again
-      count = $sscanf(line, "%s %f %f", name, first, second);
-      if (count != 3)
-        count = $sscanf(line, "%s %f", name, first);
-      assert (count == 2 || count == 3) else $fatal(1, "parameter file: unreadable line '%s'", line);
-      index = int'(first);
-      value = count == 3 ? second : first;
-      if (name == "trip_mv") begin
-          assert (index >= 0 && index < 64) else $fatal(1, "trip index %0d", index);
-          trip[index] = value;
-          trip_count++;
-        end
-      else if (name == "vb_per_trip")
-        per_trip = value;
-      else if (name == "vb_tau_ns")
-        tau_vb = 1000.0 * value;
-      else if (name == "input_tau_ns")
-        tau_in = 1000.0 * value;
-    end
-    $fclose(handle);
-    assert (trip_count == 64) else $fatal(1, "trip table has %0d codes", trip_count);
+    trip = entries(PARAMS, "trip_mv");
+    assert (trip.size() == 64) else $fatal(1, "trip table has %0d codes", trip.size());
+    per_trip = number(PARAMS, "vb_per_trip");
+    tau_vb = 1000.0 * number(PARAMS, "vb_tau_ns");
+    tau_in = 1000.0 * number(PARAMS, "input_tau_ns");
     assert (per_trip >= 0.0 && per_trip < 1.0) else $fatal(1, "vb per trip %f", per_trip);
     assert (tau_vb > 0.0 && tau_in > 0.0 && tau_vb != tau_in) else $fatal(1, "vb time constants %f %f", tau_vb, tau_in);
     lag = 0.0;

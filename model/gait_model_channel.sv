@@ -20,18 +20,12 @@ module gait_model_channel #(
 
   import gait_model_file::*;
 
-  localparam int PULSE_MAX = 4096;
   localparam int BITS = 64;
   localparam real MEAN = 0.5;
 
-  real pulse [0:PULSE_MAX-1];
-  int pulse_count = 0;
-  real pulse_start = 1.0e9;
-  real pulse_step = -1.0;
-  real launch_even = -1.0e9;
-  real launch_odd = -1.0e9;
-  real period = -1.0;
-  real tau = -1.0;
+  real pulse [];
+  int pulse_count;
+  real pulse_start, pulse_step, launch_even, launch_odd, period, tau;
   real area, centroid, pulse_end;
 
   // launched bits, oldest first
@@ -45,40 +39,15 @@ module gait_model_channel #(
   real wander_time = 0.0;
 
   initial begin : load
-    int handle, count, index;
-    string line, name;
-    real value, first, second, weighted;
-    handle = open(path(PARAMS));
-    while ($fgets(line, handle)) begin
-      if (line.len() == 0 || line[0] == "#")
-        continue;
-      // a scalar line ends early, which simulators count differently, so it is read again
-      count = $sscanf(line, "%s %f %f", name, first, second);
-      if (count != 3)
-        count = $sscanf(line, "%s %f", name, first);
-      assert (count == 2 || count == 3) else $fatal(1, "parameter file: unreadable line '%s'", line);
-      index = int'(first);
-      value = count == 3 ? second : first;
-      if (name == "pulse_mv") begin
-          assert (index >= 0 && index < PULSE_MAX) else $fatal(1, "pulse index %0d", index);
-          pulse[index] = value;
-          if (index + 1 > pulse_count)
-            pulse_count = index + 1;
-        end
-      else if (name == "pulse_start_ps")
-        pulse_start = value;
-      else if (name == "pulse_step_ps")
-        pulse_step = value;
-      else if (name == "launch_even_ps")
-        launch_even = value;
-      else if (name == "launch_odd_ps")
-        launch_odd = value;
-      else if (name == "clock_period_ps")
-        period = value;
-      else if (name == "coupling_tau_ns")
-        tau = 1000.0 * value;
-    end
-    $fclose(handle);
+    real weighted;
+    pulse = entries(PARAMS, "pulse_mv");
+    pulse_count = pulse.size();
+    pulse_start = number(PARAMS, "pulse_start_ps");
+    pulse_step = number(PARAMS, "pulse_step_ps");
+    launch_even = number(PARAMS, "launch_even_ps");
+    launch_odd = number(PARAMS, "launch_odd_ps");
+    period = number(PARAMS, "clock_period_ps");
+    tau = 1000.0 * number(PARAMS, "coupling_tau_ns");
     assert (pulse_count > 8) else $fatal(1, "pulse response missing");
     assert (pulse_step > 0.0 && pulse_step <= 5.0) else $fatal(1, "pulse step %f ps", pulse_step);
     assert (pulse_start <= 0.0 && pulse_start > -200.0) else $fatal(1, "pulse start %f ps", pulse_start);

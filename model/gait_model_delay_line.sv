@@ -15,37 +15,16 @@ module gait_model_delay_line #(
 
   import gait_model_file::*;
 
-  real delay [0:127];
-  int delay_count = 0;
-  real period = -1.0;
+  real delay [];
+  real period;
   logic [6:0] previous = 7'd0;
   bit started = 1'b0;
   bit running = 1'b0;
 
   initial begin : load
-    int handle, count, index;
-    string line, name;
-    real value, first, second;
-    handle = open(path(PARAMS));
-    while ($fgets(line, handle)) begin
-      if (line.len() == 0 || line[0] == "#")
-        continue;
-      // a scalar line ends early, which simulators count differently, so it is read again
-      count = $sscanf(line, "%s %f %f", name, first, second);
-      if (count != 3)
-        count = $sscanf(line, "%s %f", name, first);
-      assert (count == 2 || count == 3) else $fatal(1, "parameter file: unreadable line '%s'", line);
-      index = int'(first);
-      value = count == 3 ? second : first;
-      if (name == (ODD ? "delay_odd_ps" : "delay_even_ps")) begin
-        assert (index >= 0 && index < 128) else $fatal(1, "delay index %0d", index);
-        delay[index] = value;
-        delay_count++;
-      end else if (name == "clock_period_ps")
-        period = value;
-    end
-    $fclose(handle);
-    assert (delay_count == 128) else $fatal(1, "delay table has %0d codes", delay_count);
+    delay = entries(PARAMS, ODD ? "delay_odd_ps" : "delay_even_ps");
+    assert (delay.size() == 128) else $fatal(1, "delay table has %0d codes", delay.size());
+    period = number(PARAMS, "clock_period_ps");
     assert (period > 100.0 && period < 150.0) else $fatal(1, "clock period %f ps", period);
     // one code step must stay well inside a period, so edges in flight never pass each other
     for (int i = 1; i < 128; i++)

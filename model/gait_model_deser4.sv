@@ -12,28 +12,11 @@ module gait_model_deser4 #(
 
   import gait_model_file::*;
 
-  real delay = -1.0;
+  real delay;
   logic [3:0] taken = 4'd0;
 
   initial begin : load
-    int handle, count, index;
-    string line, name;
-    real value, first, second;
-    handle = open(path(PARAMS));
-    while ($fgets(line, handle)) begin
-      if (line.len() == 0 || line[0] == "#")
-        continue;
-      // a scalar line ends early, which simulators count differently, so it is read again
-      count = $sscanf(line, "%s %f %f", name, first, second);
-      if (count != 3)
-        count = $sscanf(line, "%s %f", name, first);
-      assert (count == 2 || count == 3) else $fatal(1, "parameter file: unreadable line '%s'", line);
-      index = int'(first);
-      value = count == 3 ? second : first;
-      if (name == "deser_delay_ps")
-        delay = value;
-    end
-    $fclose(handle);
+    delay = number(PARAMS, "deser_delay_ps");
     assert (delay > 0.0 && delay < 120.0) else $fatal(1, "deserialiser delay %f ps", delay);
     q = 4'd0;
   end

@@ -16,38 +16,15 @@ module gait_model_retime #(
 
   import gait_model_file::*;
 
-  real replica = -1.0;
-  real setup = -1.0e9;
-  real hold = -1.0e9;
-  real cq = -1.0;
+  real replica, setup, hold, cq;
   logic odd_clock;
   logic first;
 
   initial begin : load
-    int handle, count, index;
-    string line, name;
-    real value, first, second;
-    handle = open(path(PARAMS));
-    while ($fgets(line, handle)) begin
-      if (line.len() == 0 || line[0] == "#")
-        continue;
-      // a scalar line ends early, which simulators count differently, so it is read again
-      count = $sscanf(line, "%s %f %f", name, first, second);
-      if (count != 3)
-        count = $sscanf(line, "%s %f", name, first);
-      assert (count == 2 || count == 3) else $fatal(1, "parameter file: unreadable line '%s'", line);
-      index = int'(first);
-      value = count == 3 ? second : first;
-      if (name == "replica_delay_ps")
-        replica = value;
-      else if (name == "flop_setup_ps")
-        setup = value;
-      else if (name == "flop_hold_ps")
-        hold = value;
-      else if (name == "flop_cq_ps")
-        cq = value;
-    end
-    $fclose(handle);
+    replica = number(PARAMS, "replica_delay_ps");
+    setup = number(PARAMS, "flop_setup_ps");
+    hold = number(PARAMS, "flop_hold_ps");
+    cq = number(PARAMS, "flop_cq_ps");
     assert (replica > 0.0 && replica < 50.0) else $fatal(1, "replica delay %f ps", replica);
     assert (setup > -20.0 && setup < 40.0 && hold > -20.0 && hold < 40.0 && setup + hold >= 0.0)
       else $fatal(1, "flip-flop setup %f ps, hold %f ps", setup, hold);

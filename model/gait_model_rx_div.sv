@@ -13,28 +13,11 @@ module gait_model_rx_div #(
 
   import gait_model_file::*;
 
-  real delay = -1.0;
+  real delay;
   logic [1:0] edges = 2'd0;
 
   initial begin : load
-    int handle, count, index;
-    string line, name;
-    real value, first, second;
-    handle = open(path(PARAMS));
-    while ($fgets(line, handle)) begin
-      if (line.len() == 0 || line[0] == "#")
-        continue;
-      // a scalar line ends early, which simulators count differently, so it is read again
-      count = $sscanf(line, "%s %f %f", name, first, second);
-      if (count != 3)
-        count = $sscanf(line, "%s %f", name, first);
-      assert (count == 2 || count == 3) else $fatal(1, "parameter file: unreadable line '%s'", line);
-      index = int'(first);
-      value = count == 3 ? second : first;
-      if (name == "divider_delay_ps")
-        delay = value;
-    end
-    $fclose(handle);
+    delay = number(PARAMS, "divider_delay_ps");
     assert (delay > 0.0 && delay < 60.0) else $fatal(1, "divider delay %f ps", delay);
     ck4 = 1'b0;
     ck2 = 1'b0;

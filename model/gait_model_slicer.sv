@@ -17,48 +17,18 @@ module gait_model_slicer #(
 
   import gait_model_file::*;
 
-  real trip [0:63];
-  int trip_count = 0;
-  real aperture = -1.0;
-  real cq_large = -1.0;
-  real cq_small = -1.0;
-  real v_large = -1.0;
-  real v_small = -1.0;
+  real trip [];
+  real aperture, cq_large, cq_small, v_large, v_small;
   real tau_regeneration;
 
   initial begin : load
-    int handle, count, index;
-    string line, name;
-    real value, first, second;
-    handle = open(path(PARAMS));
-    while ($fgets(line, handle)) begin
-      if (line.len() == 0 || line[0] == "#")
-        continue;
-      // a scalar line ends early, which simulators count differently, so it is read again
-      count = $sscanf(line, "%s %f %f", name, first, second);
-      if (count != 3)
-        count = $sscanf(line, "%s %f", name, first);
-      assert (count == 2 || count == 3) else $fatal(1, "parameter file: unreadable line '%s'", line);
-      index = int'(first);
-      value = count == 3 ? second : first;
-      if (name == "trip_mv") begin
-          assert (index >= 0 && index < 64) else $fatal(1, "trip index %0d", index);
-          trip[index] = value;
-          trip_count++;
-        end
-      else if (name == "aperture_ps")
-        aperture = value;
-      else if (name == "slicer_cq_large_ps")
-        cq_large = value;
-      else if (name == "slicer_cq_small_ps")
-        cq_small = value;
-      else if (name == "slicer_cq_large_mv")
-        v_large = value;
-      else if (name == "slicer_cq_small_mv")
-        v_small = value;
-    end
-    $fclose(handle);
-    assert (trip_count == 64) else $fatal(1, "trip table has %0d codes", trip_count);
+    trip = entries(PARAMS, "trip_mv");
+    assert (trip.size() == 64) else $fatal(1, "trip table has %0d codes", trip.size());
+    aperture = number(PARAMS, "aperture_ps");
+    cq_large = number(PARAMS, "slicer_cq_large_ps");
+    cq_small = number(PARAMS, "slicer_cq_small_ps");
+    v_large = number(PARAMS, "slicer_cq_large_mv");
+    v_small = number(PARAMS, "slicer_cq_small_mv");
     assert (aperture > 0.0 && aperture < cq_large) else $fatal(1, "aperture %f ps, clock to q %f ps", aperture, cq_large);
     assert (cq_small >= cq_large && v_large > v_small && v_small > 0.0) else $fatal(1, "slicer clock to q figures");
     for (int i = 1; i < 32; i++)

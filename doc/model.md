@@ -42,9 +42,9 @@ The 8 GHz clock is made inside from the parameter file, so a bench passes only `
 | gait_model_slicer | sampling instant, trip point of each trim code, clock to q |
 | gait_model_flop, gait_model_retime | replica delays and the three retiming flip-flops with their window |
 | gait_model_rx_div, gait_model_deser4 | divide by two and four, 1:4 deserialiser |
-| gait_model_file (package) | path of the parameter file and its opening |
+| gait_model_file (package) | the parameter file, read once, and its values and tables by name |
 
-Each module reads the lines it needs from the parameter file at time zero and checks them with immediate assertions, and checks its inputs when it uses them (no unknown code, trim or tx_d, a delay code that changes by one step).
+Each module takes the values and tables it needs from the package at time zero and checks them with immediate assertions, and checks its inputs when it uses them (no unknown code, trim or tx_d, a delay code that changes by one step).
 
 ## Equations
 
