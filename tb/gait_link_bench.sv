@@ -6,7 +6,6 @@
 module gait_link_bench;
 
   localparam int LANES = 16;
-  localparam real WORD_PS = 2500.0;
   localparam int IDLE_WORDS = 64;
   localparam int PRBS_WORDS = 128;
   localparam int COMMA_WORDS = 256;
@@ -16,132 +15,37 @@ module gait_link_bench;
   real   limit_ns;
   int    data_words;
 
-  logic clk_a, clk_b, rst_a_n, rst_b_n, start;
+  logic clk_b, rst_a_n, rst_b_n, start;
   logic ready_a, ready_b;
 
-  logic [LANES-1:0]       ck2t_lane;
-  logic [LANES-1:0][7:0]  tx_d;
   logic [LANES-1:0]       ck2r;
   logic [LANES-1:0][3:0]  rx_e, rx_o;
   logic [LANES-1:0][6:0]  code_even, code_odd;
   logic [LANES-1:0][5:0]  trim_even, trim_odd;
 
-  for (genvar l = 0; l < LANES; l++) begin : lane
-    gait_model_lane #(.DIVIDER_PHASE(l % 4)) model (
-      .start(start),
-      .ck2t(ck2t_lane[l]),
-      .tx_d(tx_d[l]),
-      .code_even(code_even[l]),
-      .code_odd(code_odd[l]),
-      .trim_even(trim_even[l]),
-      .trim_odd(trim_odd[l]),
-      .ck2r(ck2r[l]),
-      .rx_e(rx_e[l]),
-      .rx_o(rx_o[l])
-    );
-  end
-
-  // transmit die: one lane's transmit half drives every lane model, so a
-  // lane that slips a word shows as a different count
-  logic [31:0] tx_data;
-  logic [7:0]  tx_word_d;
-  logic [2:0]  tx_step;
-  logic        tx_ready;
-
-  gait_sequencer #(
-    .LANES(1),
+  // lane models and die a: one lane's transmit half drives every model, so
+  // a lane that slips a word shows as a different count
+  gait_bench_lanes #(
+    .LANES(LANES),
     .IDLE_WORDS(IDLE_WORDS),
     .PRBS_WORDS(PRBS_WORDS),
     .COMMA_WORDS(COMMA_WORDS),
     .ENCODED_WORDS(ENCODED_WORDS)
-  ) sequencer_a (
-    .clk(clk_a),
-    .rst_n(rst_a_n),
-    .ready_in(ready_b),
-    .tx_step(tx_step),
-    .tx_ready(tx_ready),
-    .rx_step(),
-    .lane_settled(1'b0),
-    .lane_cal_done(1'b0),
-    .lane_trim_fail(1'b0),
-    .lane_train_done(1'b0),
-    .lane_train_fail(1'b0),
-    .lane_aligned(1'b0),
-    .lane_fine_done(1'b0),
-    .lane_fine_fail(1'b0),
-    .lane_marker(1'b0),
-    .lane_fifo_filled(1'b0),
-    .ready_out(ready_a),
-    .fifo_start(),
-    .link_up(),
-    .step(),
-    .fault(),
-    .fault_lanes(),
-    .stopped(),
-    .retries()
+  ) lanes (
+    .start(start),
+    .rst_a_n(rst_a_n),
+    .ready_b(ready_b),
+    .prbs_only(1'b0),
+    .code_even(code_even),
+    .code_odd(code_odd),
+    .trim_even(trim_even),
+    .trim_odd(trim_odd),
+    .clk_b(clk_b),
+    .ready_a(ready_a),
+    .ck2r(ck2r),
+    .rx_e(rx_e),
+    .rx_o(rx_o)
   );
-
-  gait_lane lane_a (
-    .clk(clk_a),
-    .rst_n(rst_a_n),
-    .ck2t(ck2t_lane[0]),
-    .tx_step(tx_step),
-    .tx_data(tx_data),
-    .tx_k(4'b0000),
-    .tx_d(tx_word_d),
-    .ck2r(1'b0),
-    .rx_e(4'b0000),
-    .rx_o(4'b0000),
-    .rx_step(3'd0),
-    .code_even(),
-    .code_odd(),
-    .trim_even(),
-    .trim_odd(),
-    .clk_rx(),
-    .cal_wait(16'd96),
-    .odd_offset(7'd0),
-    .force_code(1'b0),
-    .force_code_even(7'd0),
-    .force_code_odd(7'd0),
-    .force_trim(1'b0),
-    .force_trim_even(6'd0),
-    .force_trim_odd(6'd0),
-    .settled(),
-    .cal_done(),
-    .trim_fail(),
-    .train_done(),
-    .train_fail(),
-    .aligned(),
-    .fine_done(),
-    .fine_fail(),
-    .marker_seen(),
-    .status(),
-    .window(),
-    .error_toggle(),
-    .fifo_start(1'b0),
-    .fifo_filled(),
-    .rx_data(),
-    .rx_k(),
-    .rx_valid(),
-    .fifo_overflow(),
-    .fifo_underflow(),
-    .trace_valid(),
-    .trace_kind(),
-    .trace_line(),
-    .trace_code_even(),
-    .trace_code_odd(),
-    .trace_even_errors(),
-    .trace_odd_errors(),
-    .trace_violations()
-  );
-
-  assign tx_d = {LANES{tx_word_d}};
-
-  always_ff @(posedge clk_a or negedge rst_a_n)
-    if (!rst_a_n)
-      tx_data <= '0;
-    else if (tx_ready)
-      tx_data <= tx_data + 32'd1;
 
   // receive die
   logic [LANES-1:0][31:0] rx_data;
@@ -185,18 +89,6 @@ module gait_link_bench;
     .reg_we(reg_we),
     .reg_rdata()
   );
-
-  initial begin
-    clk_a = 1'b0;
-    #700;
-    forever #(WORD_PS / 2) clk_a = ~clk_a;
-  end
-
-  initial begin
-    clk_b = 1'b0;
-    #1300;
-    forever #(WORD_PS / 2) clk_b = ~clk_b;
-  end
 
   // every lane's word must carry the same count in the same cycle, and
   // the count goes up by one a word after the marker

@@ -4,8 +4,6 @@
 // half of die b, each with its own sequencer, around the lane's model
 module gait_train_lane;
 
-  localparam real WORD_PS = 2500.0;
-
   // settings
   string out_path;
   real   tx_release_ns, rx_release_ns, limit_ns;
@@ -13,115 +11,31 @@ module gait_train_lane;
   bit    ready_cut, settle_cut, stop_after_train, stop_after_cal, clock_sweep, train_only;
 
   // dies a (transmit) and b (receive)
-  logic clk_a, clk_b;
+  logic clk_b;
   logic rst_a_n, rst_b_n;
   logic ready_a, ready_b;
 
-  logic        ck2t, ck2r;
-  logic [7:0]  tx_d;
+  logic        ck2r;
   logic [3:0]  rx_e, rx_o;
   logic [6:0]  code_even, code_odd;
   logic [5:0]  trim_even, trim_odd;
 
   logic start;
 
-  gait_model_lane model (
+  gait_bench_lanes lanes (
     .start(start),
-    .ck2t(ck2t),
-    .tx_d(tx_d),
+    .rst_a_n(rst_a_n),
+    .ready_b(ready_b && !ready_cut),
+    .prbs_only(train_only),
     .code_even(code_even),
     .code_odd(code_odd),
     .trim_even(trim_even),
     .trim_odd(trim_odd),
+    .clk_b(clk_b),
+    .ready_a(ready_a),
     .ck2r(ck2r),
     .rx_e(rx_e),
     .rx_o(rx_o)
-  );
-
-  // transmit die
-  logic [2:0]  tx_step_a, tx_step_schedule;
-  logic        tx_ready_a;
-  logic [31:0] tx_data;
-
-  gait_sequencer #(.LANES(1)) sequencer_a (
-    .clk(clk_a),
-    .rst_n(rst_a_n),
-    .ready_in(ready_b && !ready_cut),
-    .tx_step(tx_step_schedule),
-    .tx_ready(tx_ready_a),
-    .rx_step(),
-    .lane_settled(1'b0),
-    .lane_cal_done(1'b0),
-    .lane_trim_fail(1'b0),
-    .lane_train_done(1'b0),
-    .lane_train_fail(1'b0),
-    .lane_aligned(1'b0),
-    .lane_fine_done(1'b0),
-    .lane_fine_fail(1'b0),
-    .lane_marker(1'b0),
-    .lane_fifo_filled(1'b0),
-    .ready_out(ready_a),
-    .fifo_start(),
-    .link_up(),
-    .step(),
-    .fault(),
-    .fault_lanes(),
-    .stopped(),
-    .retries()
-  );
-
-  gait_lane lane_a (
-    .clk(clk_a),
-    .rst_n(rst_a_n),
-    .ck2t(ck2t),
-    .tx_step(tx_step_a),
-    .tx_data(tx_data),
-    .tx_k(4'b0000),
-    .tx_d(tx_d),
-    .ck2r(1'b0),
-    .rx_e(4'b0000),
-    .rx_o(4'b0000),
-    .rx_step(3'd0),
-    .code_even(),
-    .code_odd(),
-    .trim_even(),
-    .trim_odd(),
-    .clk_rx(),
-    .cal_wait(16'd96),
-    .odd_offset(7'd0),
-    .force_code(1'b0),
-    .force_code_even(7'd0),
-    .force_code_odd(7'd0),
-    .force_trim(1'b0),
-    .force_trim_even(6'd0),
-    .force_trim_odd(6'd0),
-    .settled(),
-    .cal_done(),
-    .trim_fail(),
-    .train_done(),
-    .train_fail(),
-    .aligned(),
-    .fine_done(),
-    .fine_fail(),
-    .marker_seen(),
-    .status(),
-    .window(),
-    .error_toggle(),
-    .fifo_start(1'b0),
-    .fifo_filled(),
-    .rx_data(),
-    .rx_k(),
-    .rx_valid(),
-    .fifo_overflow(),
-    .fifo_underflow(),
-    .trace_valid(),
-    .trace_kind(),
-    .trace_line(),
-    .trace_code_even(),
-    .trace_code_odd(),
-    .trace_even_errors(),
-    .trace_odd_errors(),
-    .trace_violations()
   );
 
   // receive die
@@ -207,7 +121,6 @@ module gait_train_lane;
   // training alone: PRBS7 from the start, and the receive steps from the bench
   logic [2:0] rx_step_bench;
 
-  assign tx_step_a = train_only ? 3'd1 : tx_step_schedule;
   assign rx_step_b = train_only ? rx_step_bench : settle_cut ? rx_step_quick : rx_step_normal;
   assign ready_b = settle_cut ? ready_quick : ready_normal;
   assign fifo_start = settle_cut ? start_quick : start_normal;
@@ -274,26 +187,6 @@ module gait_train_lane;
     .trace_odd_errors(trace_odd_errors),
     .trace_violations(trace_violations)
   );
-
-  // core clocks at the word rate, in unrelated phases on the two dies
-  initial begin
-    clk_a = 1'b0;
-    #700;
-    forever #(WORD_PS / 2) clk_a = ~clk_a;
-  end
-
-  initial begin
-    clk_b = 1'b0;
-    #1300;
-    forever #(WORD_PS / 2) clk_b = ~clk_b;
-  end
-
-  // user data: a count on every word the transmitter accepts
-  always_ff @(posedge clk_a or negedge rst_a_n)
-    if (!rst_a_n)
-      tx_data <= '0;
-    else if (tx_ready_a)
-      tx_data <= tx_data + 32'd1;
 
   int          file;
   int          words_checked, word_errors;
@@ -527,14 +420,17 @@ module gait_train_lane;
     // the idle input the slicers saw last, from the model, for the residual
     // offset after calibration
     if (stop_after_cal) begin
-      $fdisplay(file, "idle_even_mv %.3f", model.v_even);
-      $fdisplay(file, "idle_odd_mv %.3f", model.v_odd);
+      $fdisplay(file, "idle_even_mv %.3f", lanes.lane[0].model.v_even);
+      $fdisplay(file, "idle_odd_mv %.3f", lanes.lane[0].model.v_odd);
     end
 
     // the slicers sample an aperture after their clocks, even after the
     // clock pad's rising crossing and odd after its falling crossing
-    $fdisplay(file, "sample_even_ps %.3f", model.line_even.delay[trained_even] + model.slicer_even.aperture);
-    $fdisplay(file, "sample_odd_ps %.3f", model.line_odd.delay[trained_odd] + model.skew_ps + model.slicer_odd.aperture);
+    $fdisplay(file, "sample_even_ps %.3f",
+              lanes.lane[0].model.line_even.delay[trained_even] + lanes.lane[0].model.slicer_even.aperture);
+    $fdisplay(file, "sample_odd_ps %.3f",
+              lanes.lane[0].model.line_odd.delay[trained_odd] + lanes.lane[0].model.skew_ps +
+              lanes.lane[0].model.slicer_odd.aperture);
     foreach (trace[i])
       $fdisplay(file, "%s", trace[i]);
     foreach (scan[i])

@@ -27,7 +27,8 @@ def model_sources():
 
 def sources(top):
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    return [str(f) for f in rtl + model_sources()] + [str(ROOT / "tb" / f"{top}.sv")]
+    bench = [ROOT / "tb" / "gait_bench_lanes.sv", ROOT / "tb" / f"{top}.sv"]
+    return [str(f) for f in rtl + model_sources() + bench]
 
 
 def build(simulator, top, folder):

@@ -41,7 +41,8 @@ done
 mkdir -p "$build"
 if ! verilator --binary --timing -Wno-fatal --top-module gait_train_lane -Mdir "$build" -o gait_train_lane \
     -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1" \
-    "$root"/rtl/gait_*.sv "${model[@]}" "$root/tb/gait_train_lane.sv" > "$out/train_build.log" 2>&1; then
+    "$root"/rtl/gait_*.sv "${model[@]}" "$root/tb/gait_bench_lanes.sv" "$root/tb/gait_train_lane.sv" \
+    > "$out/train_build.log" 2>&1; then
   tail -40 "$out/train_build.log" >&2
   echo "train_lane.sh: verilator build failed, see $out/train_build.log" >&2
   exit 1

@@ -1,0 +1,163 @@
+`timescale 1ps / 1fs
+
+// lane models driven by the transmit half of die a, whose user data is a
+// count on every word the transmitter accepts; the core clocks of the two
+// dies run at the word rate in unrelated phases
+module gait_bench_lanes #(
+  parameter int LANES = 1,
+  parameter int IDLE_WORDS = 768,
+  parameter int PRBS_WORDS = 3584,
+  parameter int COMMA_WORDS = 256,
+  parameter int ENCODED_WORDS = 1280
+) (
+  input  logic                  start,
+  input  logic                  rst_a_n,
+  input  logic                  ready_b,
+  input  logic                  prbs_only,
+  input  logic [LANES-1:0][6:0] code_even,
+  input  logic [LANES-1:0][6:0] code_odd,
+  input  logic [LANES-1:0][5:0] trim_even,
+  input  logic [LANES-1:0][5:0] trim_odd,
+  output logic                  clk_b,
+  output logic                  ready_a,
+  output logic [LANES-1:0]      ck2r,
+  output logic [LANES-1:0][3:0] rx_e,
+  output logic [LANES-1:0][3:0] rx_o
+);
+
+  localparam real WORD_PS = 2500.0;
+
+  logic             clk_a;
+  logic [LANES-1:0] ck2t;
+  logic [7:0]       tx_d;
+
+  for (genvar l = 0; l < LANES; l++) begin : lane
+    gait_model_lane #(.DIVIDER_PHASE(l % 4)) model (
+      .start(start),
+      .ck2t(ck2t[l]),
+      .tx_d(tx_d),
+      .code_even(code_even[l]),
+      .code_odd(code_odd[l]),
+      .trim_even(trim_even[l]),
+      .trim_odd(trim_odd[l]),
+      .ck2r(ck2r[l]),
+      .rx_e(rx_e[l]),
+      .rx_o(rx_o[l])
+    );
+  end
+
+  // transmit die
+  logic [2:0]  tx_step, tx_step_schedule;
+  logic        tx_ready;
+  logic [31:0] tx_data;
+
+  gait_sequencer #(
+    .LANES(1),
+    .IDLE_WORDS(IDLE_WORDS),
+    .PRBS_WORDS(PRBS_WORDS),
+    .COMMA_WORDS(COMMA_WORDS),
+    .ENCODED_WORDS(ENCODED_WORDS)
+  ) sequencer_a (
+    .clk(clk_a),
+    .rst_n(rst_a_n),
+    .ready_in(ready_b),
+    .tx_step(tx_step_schedule),
+    .tx_ready(tx_ready),
+    .rx_step(),
+    .lane_settled(1'b0),
+    .lane_cal_done(1'b0),
+    .lane_trim_fail(1'b0),
+    .lane_train_done(1'b0),
+    .lane_train_fail(1'b0),
+    .lane_aligned(1'b0),
+    .lane_fine_done(1'b0),
+    .lane_fine_fail(1'b0),
+    .lane_marker(1'b0),
+    .lane_fifo_filled(1'b0),
+    .ready_out(ready_a),
+    .fifo_start(),
+    .link_up(),
+    .step(),
+    .fault(),
+    .fault_lanes(),
+    .stopped(),
+    .retries()
+  );
+
+  // PRBS7 from the start when the bench trains a lane alone
+  assign tx_step = prbs_only ? 3'd1 : tx_step_schedule;
+
+  gait_lane lane_a (
+    .clk(clk_a),
+    .rst_n(rst_a_n),
+    .ck2t(ck2t[0]),
+    .tx_step(tx_step),
+    .tx_data(tx_data),
+    .tx_k(4'b0000),
+    .tx_d(tx_d),
+    .ck2r(1'b0),
+    .rx_e(4'b0000),
+    .rx_o(4'b0000),
+    .rx_step(3'd0),
+    .code_even(),
+    .code_odd(),
+    .trim_even(),
+    .trim_odd(),
+    .clk_rx(),
+    .cal_wait(16'd96),
+    .odd_offset(7'd0),
+    .force_code(1'b0),
+    .force_code_even(7'd0),
+    .force_code_odd(7'd0),
+    .force_trim(1'b0),
+    .force_trim_even(6'd0),
+    .force_trim_odd(6'd0),
+    .settled(),
+    .cal_done(),
+    .trim_fail(),
+    .train_done(),
+    .train_fail(),
+    .aligned(),
+    .fine_done(),
+    .fine_fail(),
+    .marker_seen(),
+    .status(),
+    .window(),
+    .error_toggle(),
+    .fifo_start(1'b0),
+    .fifo_filled(),
+    .rx_data(),
+    .rx_k(),
+    .rx_valid(),
+    .fifo_overflow(),
+    .fifo_underflow(),
+    .trace_valid(),
+    .trace_kind(),
+    .trace_line(),
+    .trace_code_even(),
+    .trace_code_odd(),
+    .trace_even_errors(),
+    .trace_odd_errors(),
+    .trace_violations()
+  );
+
+  always_ff @(posedge clk_a or negedge rst_a_n)
+    if (!rst_a_n)
+      tx_data <= '0;
+    else if (tx_ready)
+      tx_data <= tx_data + 32'd1;
+
+  // core clocks
+  initial begin
+    clk_a = 1'b0;
+    #700;
+    forever #(WORD_PS / 2) clk_a = ~clk_a;
+  end
+
+  initial begin
+    clk_b = 1'b0;
+    #1300;
+    forever #(WORD_PS / 2) clk_b = ~clk_b;
+  end
+
+endmodule

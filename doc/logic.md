@@ -324,6 +324,8 @@ tb/train_lane.sh OUTDIR PARAMS [PLUSARG...] builds the harness with Verilator in
 
 tb/gait_link_bench.sv runs 16 lanes into gait_top around 16 models whose receive dividers start in the four phases in turn. One lane's transmit half drives every model, the codes and trims of a one-lane training are forced through the registers, and the schedule is shortened, so the bench exercises alignment, the marker and the FIFO start of all 16 lanes together and checks that every lane delivers the same count in the same cycle.
 
+Both benches take the lane models, die a's sequencer and transmit half, and the two core clocks from tb/gait_bench_lanes.sv, which must be compiled with them.
+
 tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (and model/params_fast.txt for the fast half of the phase sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all twelve cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 15 us.
 
 | Case | Runs | Passes when |
