@@ -1,10 +1,10 @@
 `timescale 1ps / 1fs
 
-// lane models driven by the transmit half of die a, whose user data is a
-// count on every word the transmitter accepts; the core clocks of the two
-// dies run at the word rate in unrelated phases
+// lane models driven by die a's transmit half, which sends a count as user
+// data, and the core clocks of both dies at the word rate in unrelated phases
 module gait_bench_lanes #(
   parameter int LANES = 1,
+  // gait_top's schedule, which the receive die's sequencers must also run
   parameter int IDLE_WORDS = 768,
   parameter int PRBS_WORDS = 3584,
   parameter int COMMA_WORDS = 256,

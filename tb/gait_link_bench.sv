@@ -31,21 +31,7 @@ module gait_link_bench;
     .PRBS_WORDS(PRBS_WORDS),
     .COMMA_WORDS(COMMA_WORDS),
     .ENCODED_WORDS(ENCODED_WORDS)
-  ) lanes (
-    .start(start),
-    .rst_a_n(rst_a_n),
-    .ready_b(ready_b),
-    .prbs_only(1'b0),
-    .code_even(code_even),
-    .code_odd(code_odd),
-    .trim_even(trim_even),
-    .trim_odd(trim_odd),
-    .clk_b(clk_b),
-    .ready_a(ready_a),
-    .ck2r(ck2r),
-    .rx_e(rx_e),
-    .rx_o(rx_o)
-  );
+  ) lanes (.prbs_only(1'b0), .*);
 
   // receive die
   logic [LANES-1:0][31:0] rx_data;

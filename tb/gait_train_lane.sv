@@ -22,21 +22,7 @@ module gait_train_lane;
 
   logic start;
 
-  gait_bench_lanes lanes (
-    .start(start),
-    .rst_a_n(rst_a_n),
-    .ready_b(ready_b && !ready_cut),
-    .prbs_only(train_only),
-    .code_even(code_even),
-    .code_odd(code_odd),
-    .trim_even(trim_even),
-    .trim_odd(trim_odd),
-    .clk_b(clk_b),
-    .ready_a(ready_a),
-    .ck2r(ck2r),
-    .rx_e(rx_e),
-    .rx_o(rx_o)
-  );
+  gait_bench_lanes lanes (.ready_b(ready_b && !ready_cut), .prbs_only(train_only), .*);
 
   // receive die
   logic [2:0]  rx_step_b;
