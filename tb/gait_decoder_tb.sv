@@ -1,11 +1,11 @@
 module gait_decoder_tb;
 
   import gait_8b10b_reference::*;
+  import gait_bench_check::*;
 
   localparam logic [31:0] COMMA_WORD = 32'hb5b5b5bc;
   localparam logic [31:0] MARKER_WORD = 32'h7c7c7cbc;
   localparam logic [31:0] NEUTRAL_WORD = 32'hb5b5b5b5;
-  localparam int MESSAGE_LIMIT = 20;
 
   logic        clk_rx;
   logic        rst_n;
@@ -37,9 +37,6 @@ module gait_decoder_tb;
 
   always #5 clk_rx = ~clk_rx;
 
-  int passed;
-  int failed;
-
   // expected outputs, index 2 is due now and index 1 is in word_aligned
   typedef struct packed {
     logic        check;
@@ -57,20 +54,6 @@ module gait_decoder_tb;
   logic [39:0] last_code;
   logic [39:0] no_code;
   bit          valid_symbol [1024];
-  logic [31:0] random_state;
-
-  function automatic void fail(input string message);
-    failed++;
-    if (failed <= MESSAGE_LIMIT)
-      $display("FAIL: %s", message);
-  endfunction
-
-  function automatic logic [31:0] next_random();
-    random_state ^= random_state << 13;
-    random_state ^= random_state >> 17;
-    random_state ^= random_state << 5;
-    return random_state;
-  endfunction
 
   function automatic logic [9:0] line_order(input logic [9:0] printed);
     logic [9:0] symbol;
@@ -219,8 +202,6 @@ module gait_decoder_tb;
   initial begin
     clk_rx = 0;
     rst_n = 0;
-    passed = 0;
-    failed = 0;
     align_enable = 0;
     random_state = 32'h1d872b41;
     no_code = {20{2'b01}};
@@ -377,10 +358,7 @@ module gait_decoder_tb;
     else
       passed++;
 
-    $display("decoder: %0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed == 0)
-      $fatal(1, "decoder bench failed");
-    $finish(0);
+    report("decoder");
   end
 
 endmodule

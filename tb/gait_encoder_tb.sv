@@ -2,12 +2,12 @@ module gait_encoder_tb;
 
   import gait_8b10b_reference::*;
   import gait_bench_prbs7::*;
+  import gait_bench_check::*;
 
   localparam logic [31:0] RESET_WORD = 32'hb5b5b5b5;
   localparam logic [31:0] FLIP_WORD = 32'h23232303;
   localparam int RANDOM_WORDS = 20000;
   localparam int PRBS_WORDS = 1270;
-  localparam int MESSAGE_LIMIT = 20;
 
   logic        clk;
   logic        rst_n;
@@ -27,9 +27,6 @@ module gait_encoder_tb;
 
   always #5 clk = ~clk;
 
-  int passed;
-  int failed;
-
   // words in flight, index 1 is due at the output
   logic [39:0] expected_code [2];
   logic [3:0]  expected_invalid [2];
@@ -46,21 +43,7 @@ module gait_encoder_tb;
   int owner [1024];
 
   logic [7:0] k_codes [12];
-  logic [31:0] random_state;
-  logic [6:0]  prbs_state;
-
-  function automatic void fail(input string message);
-    failed++;
-    if (failed <= MESSAGE_LIMIT)
-      $display("FAIL: %s", message);
-  endfunction
-
-  function automatic logic [31:0] next_random();
-    random_state ^= random_state << 13;
-    random_state ^= random_state >> 17;
-    random_state ^= random_state << 5;
-    return random_state;
-  endfunction
+  logic [6:0] prbs_state;
 
   // a sequence of legal symbols never leaves these bounds
   function automatic bit line_check(input logic [39:0] word);
@@ -222,8 +205,6 @@ module gait_encoder_tb;
     rst_n = 1;
     data = '0;
     k = '0;
-    passed = 0;
-    failed = 0;
     random_state = 32'h2545f491;
     prbs_state = 7'h7f;
     for (int n = 0; n < 4096; n++)
@@ -303,10 +284,7 @@ module gait_encoder_tb;
     else
       passed++;
 
-    $display("encoder: %0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed == 0)
-      $fatal(1, "encoder bench failed");
-    $finish(0);
+    report("encoder");
   end
 
 endmodule

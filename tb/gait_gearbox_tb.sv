@@ -1,6 +1,7 @@
 module gait_gearbox_tb;
 
   import gait_8b10b_reference::*;
+  import gait_bench_check::*;
 
   localparam logic [31:0] COMMA_WORD = 32'hb5b5b5bc;
   localparam logic [31:0] MARKER_WORD = 32'h7c7c7cbc;
@@ -10,7 +11,6 @@ module gait_gearbox_tb;
   localparam int LINE_BITS = 8192;
   localparam int LINE_DELAY = 128;
   localparam int RECEIVED = 200;
-  localparam int MESSAGE_LIMIT = 20;
 
   logic        clk;
   logic        ck2t;
@@ -103,9 +103,6 @@ module gait_gearbox_tb;
     .marker(marker),
     .word_aligned(word_aligned)
   );
-
-  int passed;
-  int failed;
 
   // clocks in ps; each shift is taken once, so the phases change only between runs
   int clk_shift;
@@ -217,21 +214,7 @@ module gait_gearbox_tb;
     end
   end
 
-  logic [31:0] random_state;
   bit          offset_seen [40];
-
-  function automatic void fail(input string message);
-    failed++;
-    if (failed <= MESSAGE_LIMIT)
-      $display("FAIL: %s", message);
-  endfunction
-
-  function automatic logic [31:0] next_random();
-    random_state ^= random_state << 13;
-    random_state ^= random_state >> 17;
-    random_state ^= random_state << 5;
-    return random_state;
-  endfunction
 
   task automatic make_words();
     logic [7:0] value;
@@ -372,8 +355,6 @@ module gait_gearbox_tb;
   int flip_line;
 
   initial begin
-    passed = 0;
-    failed = 0;
     running = 0;
     rst_n = 0;
     rx_e = '0;
@@ -436,10 +417,7 @@ module gait_gearbox_tb;
     else
       passed++;
 
-    $display("gearbox: %0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed == 0)
-      $fatal(1, "gearbox bench failed");
-    $finish(0);
+    report("gearbox");
   end
 
 endmodule

@@ -1,8 +1,9 @@
 module gait_prbs_tb;
 
+  import gait_bench_check::*;
+
   localparam int BITS = 40 * 500;
   localparam int WORDS = 300;
-  localparam int MESSAGE_LIMIT = 20;
 
   logic        clk;
   logic        rst_n;
@@ -49,8 +50,6 @@ module gait_prbs_tb;
 
   always #5 clk = ~clk;
 
-  int passed;
-  int failed;
   int missed;
 
   // full-rate PRBS7 from the all-ones state, bit 0 first
@@ -67,12 +66,6 @@ module gait_prbs_tb;
   int      words_locked;
   int      words_unlocked;
   int      odd_total;
-
-  function automatic void fail(input string message);
-    failed++;
-    if (failed <= MESSAGE_LIMIT)
-      $display("FAIL: %s", message);
-  endfunction
 
   task automatic check_due(input string name);
     expect_t due;
@@ -185,8 +178,6 @@ module gait_prbs_tb;
     restart = 0;
     check_restart = 0;
     word_raw = '0;
-    passed = 0;
-    failed = 0;
     missed = 0;
     pipe[0] = '0;
     pipe[1] = '0;
@@ -284,10 +275,7 @@ module gait_prbs_tb;
     else
       passed++;
 
-    $display("prbs: %0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed == 0)
-      $fatal(1, "prbs bench failed");
-    $finish(0);
+    report("prbs");
   end
 
 endmodule

@@ -1,7 +1,8 @@
 module gait_registers_tb;
 
+  import gait_bench_check::*;
+
   localparam int LANES = 16;
-  localparam int MESSAGE_LIMIT = 20;
 
   logic                clk;
   logic                rst_n;
@@ -29,23 +30,6 @@ module gait_registers_tb;
   gait_registers dut (.*);
 
   always #5 clk = ~clk;
-
-  int passed;
-  int failed;
-  logic [31:0] random_state;
-
-  function automatic void fail(input string message);
-    failed++;
-    if (failed <= MESSAGE_LIMIT)
-      $display("FAIL: %s", message);
-  endfunction
-
-  function automatic logic [31:0] next_random();
-    random_state ^= random_state << 13;
-    random_state ^= random_state >> 17;
-    random_state ^= random_state << 5;
-    return random_state;
-  endfunction
 
   task automatic write(input logic [7:0] where, input logic [31:0] value);
     @(negedge clk);
@@ -82,8 +66,6 @@ module gait_registers_tb;
     addr = '0;
     wdata = '0;
     we = 0;
-    passed = 0;
-    failed = 0;
     random_state = 32'h3c6ef372;
     lane_error = '0;
     link_status = 32'h0005_0a03;
@@ -182,10 +164,7 @@ module gait_registers_tb;
     repeat (4) @(negedge clk);
     expect_read(lane_addr(9, 3), 32'hffff, "lane 9 errors at the top");
 
-    $display("registers: %0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed == 0)
-      $fatal(1, "registers bench failed");
-    $finish(0);
+    report("registers");
   end
 
 endmodule

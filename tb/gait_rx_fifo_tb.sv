@@ -1,9 +1,10 @@
 module gait_rx_fifo_tb;
 
+  import gait_bench_check::*;
+
   localparam int LANES = 5;
   localparam int WALKING = 4;
   localparam int WORDS = 5500;
-  localparam int MESSAGE_LIMIT = 20;
   localparam logic [35:0] MARKER = {4'hf, 32'h7c7c7cbc};
 
 
@@ -19,8 +20,6 @@ module gait_rx_fifo_tb;
   logic        underflow [LANES];
   logic [3:0]  level [LANES];
 
-  int  passed;
-  int  failed;
   bit  writing;
   bit  stop_writing [LANES];
   int  walk;
@@ -50,12 +49,6 @@ module gait_rx_fifo_tb;
       3: return 2300;
       default: return 400;
     endcase
-  endfunction
-
-  function automatic void fail(input string message);
-    failed++;
-    if (failed <= MESSAGE_LIMIT)
-      $display("FAIL: %s", message);
   endfunction
 
   initial begin
@@ -165,8 +158,6 @@ module gait_rx_fifo_tb;
   int rising;
 
   initial begin
-    passed = 0;
-    failed = 0;
     walk = 0;
     walked = 0;
     walked_late = 0;
@@ -271,10 +262,7 @@ module gait_rx_fifo_tb;
       else
         passed++;
 
-    $display("fifo: %0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed == 0)
-      $fatal(1, "fifo bench failed");
-    $finish(0);
+    report("fifo");
   end
 
 endmodule

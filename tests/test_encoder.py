@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "encoder"
 SCRIPT = ROOT / "tb" / "encode_prbs7.sh"
 SOURCES = [
+    "tb/gait_bench_check.sv",
     "rtl/gait_encoder.sv",
     "tb/gait_8b10b_reference.sv",
     "tb/gait_bench_prbs7.sv",

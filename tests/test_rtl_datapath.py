@@ -13,11 +13,13 @@ BUILD = ROOT / "build" / "rtl_datapath"
 # name printed in the closing line, top module, sources, least number of passed checks
 BENCHES = {
     "decoder": ("gait_decoder_tb", [
+        "tb/gait_bench_check.sv",
         "rtl/gait_decoder.sv",
         "tb/gait_8b10b_reference.sv",
         "tb/gait_decoder_tb.sv",
     ], 5000),
     "gearbox": ("gait_gearbox_tb", [
+        "tb/gait_bench_check.sv",
         "rtl/gait_encoder.sv",
         "rtl/gait_tx_gearbox.sv",
         "rtl/gait_rx_gearbox.sv",
@@ -27,14 +29,17 @@ BENCHES = {
         "tb/gait_gearbox_tb.sv",
     ], 4000),
     "prbs": ("gait_prbs_tb", [
+        "tb/gait_bench_check.sv",
         "rtl/gait_prbs.sv",
         "tb/gait_prbs_tb.sv",
     ], 4000),
     "fifo": ("gait_rx_fifo_tb", [
+        "tb/gait_bench_check.sv",
         "rtl/gait_rx_fifo.sv",
         "tb/gait_rx_fifo_tb.sv",
     ], 20000),
     "registers": ("gait_registers_tb", [
+        "tb/gait_bench_check.sv",
         "rtl/gait_registers.sv",
         "tb/gait_registers_tb.sv",
     ], 170),

@@ -175,7 +175,7 @@ Other addresses read as zero and ignore writes.
 
 ## Datapath testbenches
 
-Each bench is self-checking, runs in Icarus Verilog (iverilog -g2012) and Verilator (--binary --timing), and closes with `NAME: N passed, N failed`. tests/test_rtl_datapath.py builds and runs every bench in both simulators under build/rtl_datapath and synthesises each module in Yosys.
+Each bench is self-checking, runs in Icarus Verilog (iverilog -g2012) and Verilator (--binary --timing), and closes with `NAME: N passed, N failed`. The counts, the first 20 failure messages and the closing line come from the package tb/gait_bench_check.sv, which is compiled ahead of the bench. tests/test_rtl_datapath.py builds and runs every bench in both simulators under build/rtl_datapath and synthesises each module in Yosys.
 
 | Bench | Closing name | Cases |
 |---|---|---|
