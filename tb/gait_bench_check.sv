@@ -13,6 +13,14 @@ package gait_bench_check;
       $display("FAIL: %s", message);
   endfunction
 
+  // a condition that is unknown passes, as in an if statement
+  function automatic void fail_if(input bit failing, input string message);
+    if (failing)
+      fail(message);
+    else
+      passed++;
+  endfunction
+
   function automatic logic [31:0] next_random();
     random_state ^= random_state << 13;
     random_state ^= random_state >> 17;

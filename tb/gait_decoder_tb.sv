@@ -136,10 +136,8 @@ module gait_decoder_tb;
   task automatic align_on_commas();
     align_enable = 1;
     repeat (8) send(COMMA_WORD, 4'b0001, 0);
-    if (aligned !== 1'b1 || offset !== 6'(shift))
-      fail($sformatf("offset %0d: aligned %b at offset %0d after 8 commas", shift, aligned, offset));
-    else
-      passed++;
+    fail_if(aligned !== 1'b1 || offset !== 6'(shift),
+            $sformatf("offset %0d: aligned %b at offset %0d after 8 commas", shift, aligned, offset));
     repeat (3) send(COMMA_WORD, 4'b0001, 1);
   endtask
 
@@ -253,11 +251,9 @@ module gait_decoder_tb;
       word_raw = no_code;
       @(negedge clk_rx);
       @(negedge clk_rx);
-      if (code_error !== {2'b00, !valid_symbol[pattern], 1'b0})
-        fail($sformatf("symbol %b: code_error %b, expected %b", 10'(pattern), code_error,
-                       {2'b00, !valid_symbol[pattern], 1'b0}));
-      else
-        passed++;
+      fail_if(code_error !== {2'b00, !valid_symbol[pattern], 1'b0},
+              $sformatf("symbol %b: code_error %b, expected %b", 10'(pattern), code_error,
+                        {2'b00, !valid_symbol[pattern], 1'b0}));
       last_code = no_code;
       @(negedge clk_rx);
       pipe[0] = '0;
@@ -308,55 +304,39 @@ module gait_decoder_tb;
     // no lock while align_enable is low
     restart(0);
     repeat (10) send(COMMA_WORD, 4'b0001, 0);
-    if (aligned !== 1'b0)
-      fail("locked with align_enable low");
-    else
-      passed++;
+    fail_if(aligned !== 1'b0, "locked with align_enable low");
 
     // commas that move between two offsets never lock
     restart(0);
     align_enable = 1;
     for (int n = 0; n < 20; n++)
       send_raw_comma(n % 2 != 0 ? 3 : 17, 1);
-    if (aligned !== 1'b0)
-      fail("locked on commas at two offsets");
-    else
-      passed++;
+    fail_if(aligned !== 1'b0, "locked on commas at two offsets");
 
     // three commas and a gap do not lock, four in a row do
     for (int n = 0; n < 3; n++)
       send_raw_comma(11, 1);
     send_raw_comma(11, 0);
     send_raw_comma(11, 0);
-    if (aligned !== 1'b0)
-      fail("locked after three commas");
-    else
-      passed++;
+    fail_if(aligned !== 1'b0, "locked after three commas");
     for (int n = 0; n < 4; n++)
       send_raw_comma(11, 1);
     send_raw_comma(11, 0);
     @(negedge clk_rx);
-    if (aligned !== 1'b1 || offset !== 6'd11)
-      fail($sformatf("aligned %b offset %0d after four commas at 11", aligned, offset));
-    else
-      passed++;
+    fail_if(aligned !== 1'b1 || offset !== 6'd11,
+            $sformatf("aligned %b offset %0d after four commas at 11", aligned, offset));
 
     // the lock holds when the comma moves, until align_enable rises again
     for (int n = 0; n < 8; n++)
       send_raw_comma(25, 1);
-    if (aligned !== 1'b1 || offset !== 6'd11)
-      fail($sformatf("offset moved to %0d while locked", offset));
-    else
-      passed++;
+    fail_if(aligned !== 1'b1 || offset !== 6'd11, $sformatf("offset moved to %0d while locked", offset));
     align_enable = 0;
     send_raw_comma(25, 1);
     align_enable = 1;
     for (int n = 0; n < 8; n++)
       send_raw_comma(25, 1);
-    if (aligned !== 1'b1 || offset !== 6'd25)
-      fail($sformatf("aligned %b offset %0d after a new search at 25", aligned, offset));
-    else
-      passed++;
+    fail_if(aligned !== 1'b1 || offset !== 6'd25,
+            $sformatf("aligned %b offset %0d after a new search at 25", aligned, offset));
 
     report("decoder");
   end

@@ -168,10 +168,8 @@ module gait_encoder_tb;
     data = RESET_WORD;
     k = 4'b0;
     repeat (3) @(negedge clk);
-    if (code !== reset_code || k_invalid !== 4'b0)
-      fail($sformatf("code %h k_invalid %b in reset, expected %h 0000", code, k_invalid, reset_code));
-    else
-      passed++;
+    fail_if(code !== reset_code || k_invalid !== 4'b0,
+            $sformatf("code %h k_invalid %b in reset, expected %h 0000", code, k_invalid, reset_code));
 
     for (int n = 0; n < 2; n++) begin
       expected_code[n] = reset_code;
@@ -279,10 +277,7 @@ module gait_encoder_tb;
           for (int n = 0; n < 8; n++)
             if (!covered[{1'(kind), 8'(value), 3'(n)}])
               missing++;
-    if (missing != 0)
-      fail($sformatf("%0d byte, disparity and position cases never encoded", missing));
-    else
-      passed++;
+    fail_if(missing != 0, $sformatf("%0d byte, disparity and position cases never encoded", missing));
 
     report("encoder");
   end

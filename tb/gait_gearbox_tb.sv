@@ -300,12 +300,10 @@ module gait_gearbox_tb;
       if (received_flags[n][7:0] != 0)
         errors_seen++;
       if (flip < 0) begin
-        if (received_word[n] !== sent[source] || received_flags[n][7:0] != 0)
-          fail($sformatf("extra %0d phases %0d %0d word %0d: %h flags %b, sent %h",
-                         extra, clk_phase, ck2r_phase, source, received_word[n],
-                         received_flags[n], sent[source]));
-        else
-          passed++;
+        fail_if(received_word[n] !== sent[source] || received_flags[n][7:0] != 0,
+                $sformatf("extra %0d phases %0d %0d word %0d: %h flags %b, sent %h",
+                          extra, clk_phase, ck2r_phase, source, received_word[n],
+                          received_flags[n], sent[source]));
       end
     end
   endtask
@@ -334,11 +332,9 @@ module gait_gearbox_tb;
     repeat (100) @(negedge clk);
     running = 0;
 
-    if (raw_locked < 70 || raw_even != 0)
-      fail($sformatf("raw PRBS7, extra %0d, odd bit %0d: %0d words locked, %0d even errors", extra, shift,
-                     raw_locked, raw_even));
-    else
-      passed++;
+    fail_if(raw_locked < 70 || raw_even != 0,
+            $sformatf("raw PRBS7, extra %0d, odd bit %0d: %0d words locked, %0d even errors", extra, shift,
+                      raw_locked, raw_even));
     if (shift == 1 && raw_odd != 0)
       fail($sformatf("raw PRBS7, extra %0d: %0d odd errors", extra, raw_odd));
     else if (shift != 1 && raw_odd < 5 * raw_locked)
@@ -379,10 +375,7 @@ module gait_gearbox_tb;
     for (int s = 0; s < 40; s++)
       if (!offset_seen[s])
         missing++;
-    if (missing != 0)
-      fail($sformatf("%0d of 40 offsets never taken", missing));
-    else
-      passed++;
+    fail_if(missing != 0, $sformatf("%0d of 40 offsets never taken", missing));
 
     // phases of the word clock against ck2t and of ck2r, and the reset released anywhere in a word
     for (int n = 1; n < 24; n++)
@@ -392,10 +385,7 @@ module gait_gearbox_tb;
     for (int n = 0; n < 6; n++) begin
       flip_line = LINE_DELAY + 40 * (COMMAS + 12 + 4 * n) + 13 * n;
       run(n, 0, 0, flip_line, 0, found, errors);
-      if (errors == 0)
-        fail($sformatf("bit %0d flipped on the line, no error flag", flip_line));
-      else
-        passed++;
+      fail_if(errors == 0, $sformatf("bit %0d flipped on the line, no error flag", flip_line));
     end
 
     // raw PRBS7 at every bit offset; the odd slicer a UI late or on the even bit must fail
@@ -407,15 +397,9 @@ module gait_gearbox_tb;
     end
     odd_shift = 1;
 
-    if (load_bad != 0)
-      fail($sformatf("%0d word loads outside 1000 to 1500 ps after the word clock", load_bad));
-    else
-      passed++;
+    fail_if(load_bad != 0, $sformatf("%0d word loads outside 1000 to 1500 ps after the word clock", load_bad));
 
-    if (clk_rx_bad != 0)
-      fail($sformatf("%0d clk_rx periods not five ck2r cycles", clk_rx_bad));
-    else
-      passed++;
+    fail_if(clk_rx_bad != 0, $sformatf("%0d clk_rx periods not five ck2r cycles", clk_rx_bad));
 
     report("gearbox");
   end

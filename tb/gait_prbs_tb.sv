@@ -78,11 +78,9 @@ module gait_prbs_tb;
     end
     words_locked++;
     odd_total += int'(odd_errors);
-    if (even_errors !== due.even || odd_errors !== due.odd || transition !== due.transition)
-      fail($sformatf("%s: even %0d odd %0d transition %b, expected %0d %0d %b", name,
-                     even_errors, odd_errors, transition, due.even, due.odd, due.transition));
-    else
-      passed++;
+    fail_if(even_errors !== due.even || odd_errors !== due.odd || transition !== due.transition,
+            $sformatf("%s: even %0d odd %0d transition %b, expected %0d %0d %b", name,
+                      even_errors, odd_errors, transition, due.even, due.odd, due.transition));
   endtask
 
   task automatic send(input logic [39:0] word, input expect_t expected, input string name);
@@ -156,17 +154,13 @@ module gait_prbs_tb;
       if (transition === 1'b1)
         seen_transition++;
     end
-    if (seen_lock != 0 || seen_transition != 0)
-      fail($sformatf("%s: locked on %0d words, transition on %0d", name, seen_lock, seen_transition));
-    else
-      passed++;
+    fail_if(seen_lock != 0 || seen_transition != 0,
+            $sformatf("%s: locked on %0d words, transition on %0d", name, seen_lock, seen_transition));
   endtask
 
   task automatic expect_locked(input string name, input int least);
-    if (words_unlocked > 2 || words_locked < least)
-      fail($sformatf("%s: %0d words locked, %0d not", name, words_locked, words_unlocked));
-    else
-      passed++;
+    fail_if(words_unlocked > 2 || words_locked < least,
+            $sformatf("%s: %0d words locked, %0d not", name, words_locked, words_unlocked));
   endtask
 
   logic [6:0]  state;
@@ -202,11 +196,9 @@ module gait_prbs_tb;
       end
       for (int b = 0; b < 40; b++)
         expected_pattern[b] = truth[40 * word_index + b];
-      if (pattern !== expected_pattern || pattern_zero !== expected_pattern)
-        fail($sformatf("generator word %0d: %h and %h with the zero seed, expected %h", n,
-                       pattern, pattern_zero, expected_pattern));
-      else
-        passed++;
+      fail_if(pattern !== expected_pattern || pattern_zero !== expected_pattern,
+              $sformatf("generator word %0d: %h and %h with the zero seed, expected %h", n,
+                        pattern, pattern_zero, expected_pattern));
       @(negedge clk);
     end
 
@@ -215,10 +207,7 @@ module gait_prbs_tb;
       clear();
       stream($sformatf("offset %0d", s), s, 1, 60, 0, 0);
       expect_locked($sformatf("offset %0d", s), 55);
-      if (odd_total != 0)
-        fail($sformatf("offset %0d: %0d odd errors", s, odd_total));
-      else
-        passed++;
+      fail_if(odd_total != 0, $sformatf("offset %0d: %0d odd errors", s, odd_total));
     end
 
     // odd slicer on another bit: at the even instant, one and two UI late, one UI early
@@ -230,11 +219,9 @@ module gait_prbs_tb;
         stream($sformatf("odd shift %0d offset %0d", shift, s), 8 + s, shift, 60, 0, 0);
         expect_locked($sformatf("odd shift %0d offset %0d", shift, s), 55);
         // about half the odd bits must fail
-        if (odd_total < 5 * words_locked)
-          fail($sformatf("odd shift %0d offset %0d: only %0d odd errors in %0d words", shift, s,
-                         odd_total, words_locked));
-        else
-          passed++;
+        fail_if(odd_total < 5 * words_locked,
+                $sformatf("odd shift %0d offset %0d: only %0d odd errors in %0d words", shift, s,
+                          odd_total, words_locked));
       end
     end
 
@@ -270,10 +257,7 @@ module gait_prbs_tb;
     @(negedge clk);
     check_restart = 0;
     @(negedge clk);
-    if (locked !== 1'b0)
-      fail("locked after check_restart");
-    else
-      passed++;
+    fail_if(locked !== 1'b0, "locked after check_restart");
 
     report("prbs");
   end

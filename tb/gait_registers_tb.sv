@@ -45,10 +45,7 @@ module gait_registers_tb;
     addr = where;
     we = 0;
     @(negedge clk);
-    if (rdata !== value)
-      fail($sformatf("%s at %h: read %h, expected %h", name, where, rdata, value));
-    else
-      passed++;
+    fail_if(rdata !== value, $sformatf("%s at %h: read %h, expected %h", name, where, rdata, value));
   endtask
 
   function automatic logic [7:0] lane_addr(input int l, input int r);
@@ -122,10 +119,8 @@ module gait_registers_tb;
     expect_read(8'h04, 32'h5a0f, "trim force");
     expect_read(8'h00, 32'h0005_0a03, "link status after a write");
     expect_read(lane_addr(3, 0), {8'd0, 8'(3 * 16 + 7), 1'b0, 7'(55), 1'b0, 7'(10)}, "lane 3 after a write");
-    if (odd_offset !== 7'd5 || cal_wait !== 16'h0200 || force_code !== 16'ha5c3 || force_trim !== 16'h5a0f)
-      fail("global outputs after writes");
-    else
-      passed++;
+    fail_if(odd_offset !== 7'd5 || cal_wait !== 16'h0200 || force_code !== 16'ha5c3 || force_trim !== 16'h5a0f,
+            "global outputs after writes");
 
     // forced values, different in every lane
     for (int l = 0; l < LANES; l++) begin

@@ -138,10 +138,7 @@ module gait_rx_fifo_tb;
         continue;
       end
       if (expected[l] < 0) begin
-        if (rdata[l] !== MARKER)
-          fail($sformatf("lane %0d: first word %h, not the marker", l, rdata[l]));
-        else
-          passed++;
+        fail_if(rdata[l] !== MARKER, $sformatf("lane %0d: first word %h, not the marker", l, rdata[l]));
       end else if (rdata[l] !== {4'h0, 32'(expected[l])})
         fail($sformatf("lane %0d: word %h, expected %0d", l, rdata[l], expected[l]));
       else
@@ -183,10 +180,7 @@ module gait_rx_fifo_tb;
           for (int l = 0; l < LANES; l++)
             if (rvalid[l] !== 1'b1 || rdata[l] !== MARKER)
               markers_together = 0;
-          if (!markers_together)
-            fail("the lanes did not read their markers on one edge");
-          else
-            passed++;
+          fail_if(!markers_together, "the lanes did not read their markers on one edge");
         end
         check_reads(cycle);
       end else begin
@@ -213,24 +207,15 @@ module gait_rx_fifo_tb;
       if (walk > 0 && walked >= 0 && walked_late && cycle > 200 + 1300)
         walk = 0;
     end
-    if (started_at < 0 || started_at > 12)
-      fail($sformatf("start at cycle %0d", started_at));
-    else
-      passed++;
-    if (walk != 0 || walked != 0 || walk_least > -2500 || walk_most < 2500)
-      fail($sformatf("lane %0d walked from %0d to %0d ps and ended at %0d, still walking %0d", WALKING,
-                     walk_least, walk_most, walked, walk));
-    else
-      passed++;
+    fail_if(started_at < 0 || started_at > 12, $sformatf("start at cycle %0d", started_at));
+    fail_if(walk != 0 || walked != 0 || walk_least > -2500 || walk_most < 2500,
+            $sformatf("lane %0d walked from %0d to %0d ps and ended at %0d, still walking %0d", WALKING,
+                      walk_least, walk_most, walked, walk));
     for (int l = 0; l < LANES; l++)
-      if (overflow[l] !== 1'b0 || underflow[l] !== 1'b0)
-        fail($sformatf("lane %0d: overflow %b underflow %b after start", l, overflow[l], underflow[l]));
-      else
-        passed++;
-    if (least_level < 2 || most_level > 6)
-      fail($sformatf("level from %0d to %0d after start", least_level, most_level));
-    else
-      passed++;
+      fail_if(overflow[l] !== 1'b0 || underflow[l] !== 1'b0,
+              $sformatf("lane %0d: overflow %b underflow %b after start", l, overflow[l], underflow[l]));
+    fail_if(least_level < 2 || most_level > 6,
+            $sformatf("level from %0d to %0d after start", least_level, most_level));
     $display("levels after start from %0d to %0d, start at cycle %0d, lane %0d walked from %0d to %0d ps",
              least_level, most_level, started_at, WALKING, walk_least, walk_most);
 
@@ -240,11 +225,9 @@ module gait_rx_fifo_tb;
     writing = 1;
     repeat (20) @(negedge rclk);
     for (int l = 0; l < LANES; l++)
-      if (overflow[l] !== 1'b1 || underflow[l] !== 1'b0)
-        fail($sformatf("lane %0d without start: overflow %b underflow %b", l, overflow[l],
-                       underflow[l]));
-      else
-        passed++;
+      fail_if(overflow[l] !== 1'b1 || underflow[l] !== 1'b0,
+              $sformatf("lane %0d without start: overflow %b underflow %b", l, overflow[l],
+                        underflow[l]));
 
     // writes stop after start: the FIFO runs dry
     reset_all();
@@ -256,11 +239,9 @@ module gait_rx_fifo_tb;
     stop_writing[2] = 1;
     repeat (10) @(negedge rclk);
     for (int l = 0; l < LANES; l++)
-      if (underflow[l] !== (l == 2) || overflow[l] !== 1'b0)
-        fail($sformatf("lane %0d, writes stopped in lane 2: overflow %b underflow %b", l, overflow[l],
-                       underflow[l]));
-      else
-        passed++;
+      fail_if(underflow[l] !== (l == 2) || overflow[l] !== 1'b0,
+              $sformatf("lane %0d, writes stopped in lane 2: overflow %b underflow %b", l, overflow[l],
+                        underflow[l]));
 
     report("fifo");
   end
