@@ -34,7 +34,15 @@ Sampling instants are measured from the forwarded clock's crossing of its bias a
 
 ## Planted fault
 
-No fault of the margin row is planted yet. A slip tried for it, the pull-up of tx_driver's third predriver stage at m=2 in place of m=22, narrows the transistor eye but not the model's. On a deck of the transmit lane, channel and coupling with quiet neighbours at slow, the eye at the slicer input fell from 0.914 UI to 0.290 UI with it. The model's slicer input is a sum of one pulse response, which gives rising and falling transitions the same shape, so with the slip in place the fit's pulse at typical gave a model eye of 0.989 UI. The fit's clock-path run at slow also slowed to 0.42 ns of simulated time in 14 CPU minutes with the slip, because the forwarded clock has the same driver. A fault for this row needs a slip that widens the pulse response itself, or a model that keeps rising and falling edges apart.
+The fault rx_coupling_pad_load (tests/faults/rx_coupling_pad_load.patch) loads the receive pad with 2.7 pF in place of its 0.15 fF wire. With the 25 ohm of the terminated line that is a pole near 2.2 GHz, on the data pad and on the clock pad, since both receivers use rx_coupling. The fit's pulse response carries the load into the model, and signoff's fault check expects the margin row to fail. Run with the load in place, one corner at a time (`signoff sim signoff/gait.toml model --at clkwire=1`, model), the bench gave:
+
+| Corner | Result |
+|---|---|
+| typical | the logic does not bring the link up: after 11 retries training stops with fault 5 (no window accepted), so the bench prints no margin |
+| slow | the fit's clock-path run fails, the even line not settled at code 0 |
+| fast | margin 0.369 UI against 0.837 without the load, training 15.0 us |
+
+At fast the margin fell to 0.331 UI with 2.85 pF, and with 3 pF the link no longer came up there either. In these runs the link trained down to 0.331 UI and not below, so a fault of this row shows as a link that does not train at the corners where it bites hardest. A slip tried before, tx_driver's third predriver stage at m=2 in place of m=22, closed the transistor eye but not the model's, because the model's single pulse response gives rising and falling transitions the same shape, and the driver is shared with the forwarded clock.
 
 ## Training trace
 

@@ -1,0 +1,25 @@
+# CI over the plan's CPU budget
+
+On a clean clone of 4916d7e, .ci/run used 28,975 CPU seconds against the plan's 14,100 (30 minutes on 8 cores), in a wall time of 4,296 s. The lane bench took 10,617 s over three corners, the delay bench 8,051 s over six runs and the model bench 4,214 s over six runs. Each of them is mostly BSIM-CMG evaluation: in a 5 ps run of the typical lane deck, loading the devices took 1.70 s of the 2.17 s of analysis, and the matrix (4,722 equations) took the rest. The cost is therefore close to the number of devices times the number of time points.
+
+| Deck | Devices | Simulated | Step ceiling | CPU seconds a run |
+|---|---|---|---|---|
+| delay bench, both lines and clk_amp | 528 | 90 ns | 2 ps | 1,300 |
+| fit's clock path, both lines, clock lane and channel | 580 | 17.6 ns | 1 ps | 410 to 540 |
+| lane deck | 1,646 | 31 ns | 1 ps | 2,700 to 3,000 |
+
+The fourth delay line has 256 devices a line, 182 of them switched loads, and both lines are in every one of these decks.
+
+## Attempts
+
+| Attempt | Run | Result |
+|---|---|---|
+| KLU in place of Sparse 1.3 | delay_carry deck at typical cut to 8 ns, both solvers side by side | 128.3 s against 131.2 s, 2 % less |
+| lane deck step ceiling 2 ps in place of 1 ps | lane deck of the clean-clone run of 4916d7e at typical, rerun alone | 1,618 CPU s against 2,697 s, but the slicer clocks moved by 1.25 ps (even) and 1.44 ps (odd) and centring from 0.49 to 1.40 ps, against a 2 ps row for the model's sampling instant |
+| delay bench step ceiling 3 ps in place of 2 ps | delay bench at typical | single code steps moved by up to 0.2 ps, against a 3 ps step row; 1 ps doubled the run |
+
+None of them was kept. The 1 ps ceiling also keeps the lane deck from stopping with a time step too small at fast (lane-fast-timestep.md).
+
+## What stands
+
+The budget row ci_cpu_budget stays on the pending list. The planted fault of the model's margin row adds three model runs, about 2,000 CPU seconds. The remaining lever is the device count of the delay line, whose switched loads could be fewer and larger, at the cost of a fifth design with its range, step and monotonic rows rerun at every corner and with doubled wires.
