@@ -24,7 +24,7 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 4916d7e on 2026-12-20 (SIGNOFF OPEN, every failure on the pending list). Each is from the schematic, since no layout is drawn on ASAP7, and the lane, model and logic figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 77c6891 on 2026-12-20. Its spec check was open with every failure on the pending list, and its verdict was SIGNOFF FAIL only because the planted fault rx_coupling_pad_load was not caught, which the pending list now holds (doc/lane_chain.md). The figures are the same, digit for digit, as those of the clean-clone run of 4916d7e. Each is from the schematic, since no layout is drawn on ASAP7, and the lane, model and logic figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -107,23 +107,22 @@ The energy counts the data lane's transmitter, receiver and delay lines and a si
 
 ### CPU of the run
 
-.ci/run printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 4,296 s, with 28,975 CPU seconds for every process it started. The plan's budget is 14,100 CPU seconds, and this run is over it, as signoff/pending says.
+.ci/run printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 4,449 s, with 27,914 CPU seconds for every process it started. The plan's budget is 14,100 CPU seconds, and this run is over it, as signoff/pending says. doc/failures/ci-cpu-budget.md gives the cause and what was tried.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| lane (fit, training and transistor lane) | 3 | 10,617 |
-| delay | 6 | 8,051 |
-| model (fit and training) | 6 | 4,214 |
-| deser | 3 | 1,359 |
-| trim | 3 | 1,222 |
-| logic (Verilator 378, Icarus Verilog 351) | 1 | 729 |
-| delay_carry | 3 | 581 |
-| tx, retime | 3 each | 514, 457 |
+| lane (fit, training and transistor lane) | 3 | 9,566 |
+| delay | 6 | 7,092 |
+| model (fit and training) | 6 | 3,848 |
+| deser | 3 | 1,224 |
+| trim | 3 | 1,104 |
+| logic (Verilator 363, Icarus Verilog 260) | 1 | 623 |
+| delay_carry | 3 | 489 |
+| tx, retime | 3 each | 470, 389 |
 | slicer, clk_amp, driver, channel, reset | | 40 together |
-| planted faults (delay_carry at 3 corners, logic bench) | 4 | 1,176 |
+| planted faults: rx_coupling_pad_load (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 1,819, 692, 444 |
 
-The transistor lane's transient takes 2,697 to 2,978 CPU seconds a corner and the fit 598 to 675, so the slow corner's chain of about 3,300 CPU seconds sets the wall time. The delay bench's 20 to 24 CPU minutes a run come from the fourth delay line's 256 devices a line and the 90 ns that its long delay needs for 128 codes (doc/clock_receiver.md).
-
+The transistor lane's transient takes 2,379 to 2,699 CPU seconds a corner and the fit 568 to 659. The lane runs at the three corners took 2,995 to 3,407 CPU seconds each, and being serial chains they set the wall time. The delay bench's 18 to 23 CPU minutes a run come from the fourth delay line's 256 devices a line and the 90 ns that its long delay needs for 128 codes (doc/clock_receiver.md).
 
 ### Not yet met or not built
 

@@ -42,7 +42,7 @@ The fault rx_coupling_pad_load (tests/faults/rx_coupling_pad_load.patch) loads t
 | slow | the fit's clock-path run fails, the even line not settled at code 0 |
 | fast | margin 0.369 UI against 0.837 without the load, training 15.0 us |
 
-At fast the margin fell to 0.331 UI with 2.85 pF, and with 3 pF the link no longer came up there either. In these runs the link trained down to 0.331 UI and not below, so a fault of this row shows as a link that does not train at the corners where it bites hardest. A slip tried before, tx_driver's third predriver stage at m=2 in place of m=22, closed the transistor eye but not the model's, because the model's single pulse response gives rising and falling transitions the same shape, and the driver is shared with the forwarded clock.
+The clean-clone run of 77c6891 (`signoff run signoff/gait.toml` in .ci/run) gave the same three results, and signoff's fault check counted the fault as not caught, because a run that prints no margin is no catch and the fast run's 0.369 UI meets the row. The fault stays in, listed on the pending list. At fast the margin fell to 0.331 UI with 2.85 pF, and with 3 pF the link no longer came up there either. In these runs the link trained down to 0.331 UI and not below, so a fault of this row shows as a link that does not train at the corners where it bites hardest. A slip tried before, tx_driver's third predriver stage at m=2 in place of m=22, closed the transistor eye but not the model's, because the model's single pulse response gives rising and falling transitions the same shape, and the driver is shared with the forwarded clock.
 
 ## Training trace
 

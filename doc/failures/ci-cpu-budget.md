@@ -2,11 +2,13 @@
 
 On a clean clone of 4916d7e, .ci/run used 28,975 CPU seconds against the plan's 14,100 (30 minutes on 8 cores), in a wall time of 4,296 s. The lane bench took 10,617 s over three corners, the delay bench 8,051 s over six runs and the model bench 4,214 s over six runs. Each of them is mostly BSIM-CMG evaluation: in a 5 ps run of the typical lane deck, loading the devices took 1.70 s of the 2.17 s of analysis, and the matrix (4,722 equations) took the rest. The cost is therefore close to the number of devices times the number of time points.
 
+On a clean clone of 77c6891, with the three model runs of the planted pad-load fault added, .ci/run used 27,914 CPU seconds in a wall time of 4,449 s. Shared cores make each run's CPU vary by about 10 % between the two runs.
+
 | Deck | Devices | Simulated | Step ceiling | CPU seconds a run |
 |---|---|---|---|---|
-| delay bench, both lines and clk_amp | 528 | 90 ns | 2 ps | 1,300 |
+| delay bench, both lines and clk_amp | 528 | 90 ns | 2 ps | 1,050 to 1,350 |
 | fit's clock path, both lines, clock lane and channel | 580 | 17.6 ns | 1 ps | 410 to 540 |
-| lane deck | 1,646 | 31 ns | 1 ps | 2,700 to 3,000 |
+| lane deck | 1,646 | 31 ns | 1 ps | 2,400 to 3,000 |
 
 The fourth delay line has 256 devices a line, 182 of them switched loads, and both lines are in every one of these decks.
 
