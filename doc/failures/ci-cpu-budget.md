@@ -18,7 +18,7 @@ The fourth delay line has 256 devices a line, 182 of them switched loads, and bo
 |---|---|---|
 | KLU in place of Sparse 1.3 | delay_carry deck at typical cut to 8 ns, both solvers side by side | 128.3 s against 131.2 s, 2 % less |
 | lane deck step ceiling 2 ps in place of 1 ps | lane deck of the clean-clone run of 4916d7e at typical, rerun alone | 1,618 CPU s against 2,697 s, but the slicer clocks moved by 1.25 ps (even) and 1.44 ps (odd) and centring from 0.49 to 1.40 ps, against a 2 ps row for the model's sampling instant |
-| delay bench step ceiling 3 ps in place of 2 ps | delay bench at typical | single code steps moved by up to 0.2 ps, against a 3 ps step row; 1 ps doubled the run |
+| delay bench step ceiling 3 ps in place of 2 ps | delay bench, an earlier run whose corner is not recorded; the result stands in the step-ceiling comment of benches/delay.sp | single code steps moved by up to 0.2 ps, against a 3 ps step row; 1 ps doubled the run |
 
 None of them was kept. The 1 ps ceiling also keeps the lane deck from stopping with a time step too small at fast (lane-fast-timestep.md).
 
