@@ -57,18 +57,24 @@ def model_figures(env, mode):
         encoding = pool.submit(streams, env, mode)
         params = mc.run_fit(env)
         found = encoding.result()
-    training = mc.run_training(env, params)
-    model, trained = mc.load(params, training)
+    training, up = mc.run_training(env, params)
+    model, trained = mc.load(params, training, up)
     bits = found["model"]
     count = bits.size - MODEL_SKIP - 8
     time, signal, start, stop = mc.model_eye(model, bits, MODEL_SKIP, count)
     result, worst = mc.margins(model, trained, time, signal, start, stop, mm.JITTER_RMS)
-    figures = {
-        "margin_ui": (result[worst]["width"] - result[worst]["step"]) / UI,
-        "train_us": trained["train_ns"] * 1e-3,
-    }
+    # a lane that the logic cannot bring up has no sampling point, so it has no margin
+    if trained["up"]:
+        figures = {
+            "margin_ui": (result[worst]["width"] - result[worst]["step"]) / UI,
+            "train_us": trained["train_ns"] * 1e-3,
+        }
+    else:
+        figures = {"margin_ui": 0.0}
     details = {
+        "link_up": trained["up"],
         "training_status": trained["status"],
+        "training_fault": trained["fault"],
         "code_even": trained["code_even"],
         "code_odd": trained["code_odd"],
         "trim_even": trained["trim_even"],
@@ -153,6 +159,9 @@ def main(argv):
     try:
         env = environment()
         figures, details, model, trained, found = model_figures(env, mode)
+        if mode == "lane" and not trained["up"]:
+            raise BenchError(f"the logic did not bring the link up on the model (fault {trained['fault']:.0f}),"
+                             " so there are no codes for the transistor lane")
         if mode == "lane":
             for name, value in figures.items():
                 details[f"model_{name}"] = value

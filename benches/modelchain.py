@@ -48,22 +48,30 @@ def run_fit(env):
     return out
 
 
+# train_lane.sh's exit code for a harness run that ended with the link reported down
+LINK_DOWN = 3
+
+
 def run_training(env, params):
+    """The harness's result file, and whether the logic brought the link up."""
     folder = env["folder"] / "train"
     out = folder / TRAINING
     if out.exists():
         out.unlink()
     result = run_step("train", ["bash", str(TRAIN), str(folder), str(params)], ROOT, 30)
     (env["folder"] / "train.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    if result.returncode not in (0, LINK_DOWN):
         raise BenchError(f"training harness failed (exit {result.returncode}), see {env['folder'] / 'train.log'}")
     if not out.exists():
         raise BenchError(f"training harness wrote no {out}")
-    return out
+    return out, result.returncode == 0
 
 
-def load(params_path, training_path):
-    """The fit's figures and the trained codes and trims, checked for range."""
+def load(params_path, training_path, up=True):
+    """The fit's figures and the trained codes and trims, checked for range.
+
+    A link reported down carries the codes and trims where the logic left them, and no training time.
+    """
     scalars, tables, first = mf.read_params(params_path)
     if "fit.py" not in first:
         raise mf.FileError(f"{params_path}: first line does not name its generator")
@@ -86,12 +94,16 @@ def load(params_path, training_path):
         "delay": {name: tables[DELAY[name]] * 1e-12 for name in SLICERS},
         "trip": {name: tables[TRIP] * 1e-3 for name in SLICERS},
     }
-    trained = {"rows": rows, "status": values.get("status")}
+    trained = {"rows": rows, "status": values.get("status"), "up": up, "fault": values.get("fault")}
     for name in SLICERS:
         trained[f"code_{name}"] = mf.integer(values, f"code_{name}", 0, model["delay"][name].size - 1)
         trained[f"trim_{name}"] = mf.integer(values, f"trim_{name}", 0, model["trip"][name].size - 1)
         if f"sample_{name}_ps" in values:
             trained[f"sample_{name}"] = float(values[f"sample_{name}_ps"]) * 1e-12
+    if not up:
+        if not isinstance(trained["fault"], float) or trained["fault"] < 1:
+            raise mf.FileError(f"{training_path}: link down with no fault code")
+        return model, trained
     if "train_ns" not in values or isinstance(values["train_ns"], str) or values["train_ns"] <= 0:
         raise mf.FileError(f"{training_path}: no training time")
     trained["train_ns"] = float(values["train_ns"])
