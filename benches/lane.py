@@ -62,7 +62,8 @@ def model_figures(env, mode):
     bits = found["model"]
     count = bits.size - MODEL_SKIP - 8
     time, signal, start, stop = mc.model_eye(model, bits, MODEL_SKIP, count)
-    result, worst = mc.margins(model, trained, time, signal, start, stop, mm.JITTER_RMS)
+    result, worst = mc.margins(model, trained, time, signal, start, stop, mm.JITTER_RMS,
+                               bits[MODEL_SKIP:MODEL_SKIP + count])
     # a lane that the logic cannot bring up has no sampling point, so it has no margin
     if trained["up"]:
         figures = {
@@ -108,7 +109,7 @@ def lane_figures(env, model, trained, stream):
     # sampling margin, model against transistors on the same bits, no jitter
     first, count = found["height"]["offset"], found["bits"]
     time, signal, start, stop = mc.model_eye(model, stream, first, count)
-    modelled, _ = mc.margins(model, trained, time, signal, start, stop, 0.0)
+    modelled, _ = mc.margins(model, trained, time, signal, start, stop, 0.0, stream[first:first + count])
     signal_lane = data["v(xrx.in)"] - data["v(vb)"]
     measured = {}
     for name in mc.SLICERS:

@@ -46,6 +46,45 @@ def opening(time, signal, threshold, ui, start, stop):
     return {"opening": shape["width_ui"] * ui, "centre_phase": shape["centre_phase"], "crossings": shape["crossings"]}
 
 
+def decided_opening(time, signal, threshold, ui, start, stop, bits, points_per_ui=128):
+    """Opening at threshold where every bit is decided right, with its centre phase.
+
+    bits[k] is the bit whose unit interval is [start + k ui, start + (k + 1) ui), so the
+    window of opening() is cut into len(bits) intervals. The crossing spread of opening()
+    stands where the bits agree with it: a bit that never reaches the threshold, such as a
+    zero between two ones that spread over it, leaves no crossing, and the spread then
+    reads an open eye where a slicer makes errors. Every bit is therefore sampled at
+    points_per_ui phases a UI, from half a UI before its interval to half a UI after, and
+    the longest run of phases at which every bit is decided right is the decided opening.
+    The crossing spread is kept where the run is within two phase steps of it, and the
+    run, with its middle as the centre, where it is shorter; a run of no phase is zero.
+    """
+    found = opening(time, signal, threshold, ui, start, stop)
+    bits = np.asarray(bits)
+    count = int(round((stop - start) / ui))
+    if bits.ndim != 1 or bits.size != count or not np.isin(bits, (0, 1)).all():
+        raise lm.MeasureError(f"{bits.size} bits of 0 and 1 needed for the {count} intervals of the window")
+    time = np.asarray(time, dtype=float)
+    if start - ui / 2 < time[0] or stop + ui / 2 > time[-1]:
+        raise lm.MeasureError("the signal does not reach half a UI beyond the window")
+    step = ui / points_per_ui
+    phases = -ui / 2 + step * np.arange(2 * points_per_ui)
+    ones = bits == 1
+    instants = start + np.arange(count) * ui
+    right = np.array([np.array_equal(np.interp(instants + phase, time, signal) > threshold, ones)
+                      for phase in phases])
+    best, begin, run = 0, 0, 0
+    for index, good in enumerate(right):
+        run = run + 1 if good else 0
+        if run > best:
+            best, begin = run, index - run + 1
+    decided = best * step
+    if decided >= found["opening"] - 2 * step:
+        return {**found, "decided": decided}
+    centre = (start + phases[begin] + decided / 2 - step / 2) % ui if best else found["centre_phase"]
+    return {"opening": decided, "centre_phase": centre, "crossings": found["crossings"], "decided": decided}
+
+
 def bathtub_width(eye_opening, sigma, ber=TARGET_BER):
     """Width of the bathtub at ber for a deterministic opening and Gaussian sampling jitter.
 

@@ -138,12 +138,16 @@ def model_eye(model, bits, first, count):
     return time, signal, start, stop
 
 
-def margins(model, trained, time, signal, start, stop, sigma):
-    """Bathtub width at each slicer's trip point, less its code step; the narrower slicer."""
+def margins(model, trained, time, signal, start, stop, sigma, bits):
+    """Bathtub width at each slicer's trip point, less its code step; the narrower slicer.
+
+    bits are the stream's bits of the window, one a unit interval from start; the opening
+    counts only phases at which every one of them is decided right.
+    """
     result = {}
     for name in SLICERS:
         threshold = model["trip"][name][trained[f"trim_{name}"]]
-        found = mm.opening(time, signal, threshold, UI, start, stop)
+        found = mm.decided_opening(time, signal, threshold, UI, start, stop, bits)
         step = mm.code_step(model["delay"][name], trained[f"code_{name}"])
         width = mm.bathtub_width(found["opening"], sigma)
         result[name] = {"opening": found["opening"], "width": width, "step": step, "threshold": threshold}

@@ -109,6 +109,56 @@ def test_opening_fails_on_a_garbled_signal():
         mm.opening(time, np.full(time.size, 0.3), 0.175, UI, 2 * UI, 290 * UI)
 
 
+# opening where every bit is decided right
+
+def wide_ones(width, bits, edge=5e-12, step=0.5e-12):
+    """Stream of one pulse shape width UI long with linear edges, so ones spread over the next bit."""
+    axis = np.arange(0, (width + 1) * UI, step)
+    pulse = np.clip(axis / edge, 0, 1) - np.clip((axis - width * UI) / edge, 0, 1)
+    return mm.pulse_train(bits, pulse, step, UI)
+
+
+def test_decided_opening_keeps_the_crossing_spread_of_a_whole_eye():
+    bits = stream()
+    time, value = ramps(bits, rise_shift=6e-12)
+    crossing = mm.opening(time, value, 0.175, UI, 2 * UI, 290 * UI)
+    decided = mm.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, bits[2:290])
+    assert decided["opening"] == crossing["opening"]
+    assert decided["opening"] == pytest.approx(UI - 6e-12, abs=0.3e-12)
+    assert decided["centre_phase"] == crossing["centre_phase"]
+
+
+def test_decided_opening_of_ones_that_spread_over_the_zero_between():
+    # ones 1.7 UI long: a lone zero after a one reads 0 mV until 0.7 UI into its interval,
+    # and a one after a zero is lifted past 100 mV only 1 ps later; the next bit's own
+    # edge closes it 4 ps after the interval: 0.3 UI + 3 ps, centred 0.85 UI + 2.5 ps in
+    bits = stream(400)
+    time, value = wide_ones(1.7, bits)
+    crossing = mm.opening(time, value, 0.1, UI, 10 * UI, 390 * UI)
+    decided = mm.decided_opening(time, value, 0.1, UI, 10 * UI, 390 * UI, bits[10:390])
+    assert crossing["opening"] > 0.6 * UI
+    assert decided["opening"] == pytest.approx(0.3 * UI + 3e-12, abs=0.6e-12)
+    assert decided["centre_phase"] == pytest.approx(0.85 * UI + 2.5e-12, abs=0.6e-12)
+
+
+def test_decided_opening_is_zero_where_no_phase_decides_every_bit():
+    bits = stream()
+    time, value = ramps(bits)
+    decided = mm.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, 1 - bits[2:290])
+    assert decided["opening"] == 0.0
+
+
+def test_decided_opening_fails_on_bits_that_do_not_fit_the_window():
+    bits = stream()
+    time, value = ramps(bits)
+    with pytest.raises(lm.MeasureError):
+        mm.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, bits[2:289])
+    with pytest.raises(lm.MeasureError):
+        mm.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, np.where(bits[2:290] == 1, 2, 0))
+    with pytest.raises(lm.MeasureError):
+        mm.decided_opening(time, value, 0.175, UI, 2 * UI, 300 * UI, bits[2:300])
+
+
 # the model's slicer input from a pulse response
 
 def test_pulse_train_of_a_one_ui_pulse_is_the_stream():

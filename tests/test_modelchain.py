@@ -44,7 +44,7 @@ def bits(count=600, seed=31):
 def test_margin_of_a_known_pulse():
     # a clean one-UI pulse with equal edges crosses mid level at one phase: the eye is a whole UI
     time, signal, start, stop = mc.model_eye(model(), bits(), 20, 500)
-    result, _ = mc.margins(model(), TRAINED, time, signal, start, stop, mm.JITTER_RMS)
+    result, _ = mc.margins(model(), TRAINED, time, signal, start, stop, mm.JITTER_RMS, bits()[20:520])
     assert result["even"]["opening"] == pytest.approx(UI, abs=0.3e-12)
     assert result["even"]["width"] == pytest.approx(UI - 7.94e-12, abs=0.4e-12)
     assert result["even"]["step"] == pytest.approx(1e-12)
@@ -53,8 +53,8 @@ def test_margin_of_a_known_pulse():
 def test_margin_moves_with_the_trip_point_and_its_sign():
     # 20 mV above mid level on a 200 mV, 20 ps edge: rising crossings 2 ps late, falling 2 ps early
     time, signal, start, stop = mc.model_eye(model(), bits(), 20, 500)
-    high, _ = mc.margins(model(trip_even=0.02), TRAINED, time, signal, start, stop, 0.0)
-    low, _ = mc.margins(model(trip_even=-0.02), TRAINED, time, signal, start, stop, 0.0)
+    high, _ = mc.margins(model(trip_even=0.02), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
+    low, _ = mc.margins(model(trip_even=-0.02), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
     assert high["even"]["opening"] == pytest.approx(UI - 4e-12, abs=0.3e-12)
     assert low["even"]["opening"] == pytest.approx(UI - 4e-12, abs=0.3e-12)
     assert high["even"]["threshold"] == pytest.approx(0.02)
@@ -63,9 +63,9 @@ def test_margin_moves_with_the_trip_point_and_its_sign():
 
 def test_margin_picks_the_worse_slicer_in_both_orders():
     time, signal, start, stop = mc.model_eye(model(), bits(), 20, 500)
-    _, worst = mc.margins(model(even_steps=1e-12, odd_steps=3e-12), TRAINED, time, signal, start, stop, 0.0)
+    _, worst = mc.margins(model(even_steps=1e-12, odd_steps=3e-12), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
     assert worst == "odd"
-    _, worst = mc.margins(model(even_steps=3e-12, odd_steps=1e-12), TRAINED, time, signal, start, stop, 0.0)
+    _, worst = mc.margins(model(even_steps=3e-12, odd_steps=1e-12), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
     assert worst == "even"
 
 
@@ -135,3 +135,16 @@ def test_load_of_a_link_reported_down(tmp_path):
     training.write_text("trim_even 48\ntrim_odd 47\ncode_even 127\ncode_odd 126\nstatus 2\n")
     with pytest.raises(Exception):
         mc.load(params, training, up=False)
+
+
+def test_margin_counts_only_phases_where_every_bit_is_decided():
+    # ones 1.7 UI long fill a lone zero for 0.7 UI: the crossings alone would read 0.65 UI
+    wide = model()
+    axis = np.arange(0, 3 * UI, STEP)
+    wide["pulse"] = 0.2 * (np.clip(axis / 5e-12, 0, 1) - np.clip((axis - 1.7 * UI) / 5e-12, 0, 1))
+    time, signal, start, stop = mc.model_eye(wide, bits(), 20, 500)
+    result, _ = mc.margins(model(trip_even=0.02), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
+    assert mm.opening(time, signal, 0.02, UI, start, stop)["opening"] > 0.6 * UI
+    assert result["even"]["opening"] == pytest.approx(0.3 * UI + 3e-12, abs=0.6e-12)
+    with pytest.raises(lm.MeasureError):
+        mc.margins(model(), TRAINED, time, signal, start, stop, 0.0, bits()[20:519])
