@@ -141,4 +141,4 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The slicer's trim DAC moves vb by up to 28 mV with 37 ns settling, so a search that reads 3 ns after each trim change sees the drift as offset, and a shared vb lets one lane's calibration disturb another.
      - major
      - One rx_bias per lane and one for the clock receiver; calibration waits for vb and the coupled input to settle.
-     - Exists: the lane deck gives the data lane and the clock receiver each their own rx_bias; gait_offset_cal waits cal_wait words after each change; the model carries vb's settling; logic-bench case vb_settling. Not built: the slicer_trim bench in the lane's bias environment (listed).
+     - Exists: the lane deck gives the data lane and the clock receiver each their own rx_bias; gait_offset_cal waits cal_wait words after each change; the model carries vb's settling; logic-bench case vb_settling; the slicer_trim bench runs gait_offset_cal's search on the transistor slicers in the lane's bias environment, 20 mismatch seeds at each corner, from the operating point at each trial's codes (rows slicer_offset and slicer_samples).

@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""Slicer offset after trim, over fixed mismatch seeds, in the lane's bias environment."""
+
+import hashlib
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice import CPU_SECONDS, BenchError, environment, run_step  # noqa: E402
+
+SEEDS = tuple(range(1, 21))
+SIGMA_V = 10e-3
+SLICERS = ("even", "odd")
+WORKERS = 4
+
+# the search of gait_offset_cal: six trials on a level from 0 to 63, 32 is no trim
+LEVEL_BITS = 6
+NO_TRIM = 32
+
+# offset measured by bisection of the reference shift, within this span of zero
+OFFSET_SPAN_V = 12e-3
+OFFSET_STEPS = 6
+
+# each trial starts from the settled operating point and clocks both slicers for ten cycles;
+# the kickback on refgate (about 0.4 ns) moves the first decisions by some mV, so only the
+# last two cycles' decisions are read
+PERIOD = 125e-12
+CLOCK_START = {"even": 100e-12, "odd": 162.5e-12}
+CYCLES = 10
+SAMPLES = 2
+STOP = CLOCK_START["odd"] + CYCLES * PERIOD + 10e-12
+
+
+# mismatch
+
+def draw(seed, path, sigma=SIGMA_V):
+    """Threshold shift of one device, fixed by the seed and its instance path."""
+    digest = hashlib.sha256(f"{seed}:{path.lower()}".encode()).digest()
+    return float(np.random.default_rng(int.from_bytes(digest[:8], "little")).normal(0.0, sigma))
+
+
+def subcircuit(netlist, name):
+    """Lines of one .subckt block of the netlist, with continuation lines joined."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    found = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            found = index
+            break
+    if found is None:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    for end in range(found + 1, len(lines)):
+        if lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends":
+            return lines[found:end + 1]
+    raise BenchError(f"subcircuit {name} has no .ends")
+
+
+def with_mismatch(block, name, seed, instance):
+    """The block renamed, each device given its own delvtrand for this seed and instance."""
+    out = []
+    devices = 0
+    for line in block:
+        words = line.split()
+        if not words or line.lstrip().startswith("*"):
+            out.append(line)
+        elif words[0].lower() == ".subckt":
+            out.append(" ".join([words[0], name] + words[2:]))
+        elif words[0][0] in "Nn":
+            if "delvtrand" in line.lower():
+                raise BenchError(f"{words[0]} already carries a delvtrand")
+            shift = draw(seed, f"{instance}.{words[0]}")
+            out.append(f"{line} delvtrand={shift:.6e}")
+            devices += 1
+        else:
+            out.append(line)
+    if devices == 0:
+        raise BenchError(f"{name}: no device to draw for")
+    return out
+
+
+# the search
+
+def trim_code(level):
+    """Trim code (t5 sign, t4..t0 magnitude) of a search level, as gait_offset_cal maps it."""
+    if not 0 <= level < 64:
+        raise BenchError(f"level {level} outside 0 to 63")
+    if level >= NO_TRIM:
+        return level
+    if level == 0:
+        return 31
+    return NO_TRIM - level
+
+
+def at_end(level):
+    return level == 63 or level <= 1
+
+
+def search(decide):
+    """Binary search of both levels at once; decide(levels) gives each slicer's ones."""
+    levels = {name: 0 for name in SLICERS}
+    for bit in reversed(range(LEVEL_BITS)):
+        trial = {name: levels[name] | 1 << bit for name in SLICERS}
+        ones = decide(trial, {name: 0.0 for name in SLICERS})
+        for name in SLICERS:
+            # mostly ones: the input sits above the trip point, so the bit stays
+            if ones[name] > SAMPLES / 2:
+                levels[name] = trial[name]
+    return levels
+
+
+def bisect_offset(decide, levels):
+    """Input-referred offset of each slicer at its levels, by bisection of its reference shift.
+
+    The reference is lowered by the shift, so the slicer reads ones once the shift passes
+    its offset. An offset beyond the span reads as the span's edge.
+    """
+    low = {name: -OFFSET_SPAN_V for name in SLICERS}
+    high = {name: OFFSET_SPAN_V for name in SLICERS}
+    for _ in range(OFFSET_STEPS):
+        middle = {name: 0.5 * (low[name] + high[name]) for name in SLICERS}
+        ones = decide(levels, middle)
+        for name in SLICERS:
+            if ones[name] > SAMPLES / 2:
+                high[name] = middle[name]
+            else:
+                low[name] = middle[name]
+    return {name: 0.5 * (low[name] + high[name]) for name in SLICERS}
+
+
+# one trial on transistors
+
+def trial_deck(env, cells, levels, shifts, name):
+    vdd = env["vdd"]
+    lines = [
+        f"slicer trim trial {name}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {cells}",
+        "Vsupply vdd 0 {vdd}",
+        "Xbias vb vdd 0 rx_bias_mismatch",
+        "Rpad pad 0 {50*rscale}",
+        "Xcouple pad in vb 0 rx_coupling",
+    ]
+    for slicer in SLICERS:
+        code = trim_code(levels[slicer])
+        start = CLOCK_START[slicer]
+        lines += [
+            f"Vshift_{slicer} vb ref_{slicer} {shifts[slicer]:.6e}",
+            f"Vclock_{slicer} clock_{slicer}_source 0 pulse(0 {{vdd}} {start:.4e} 12p 12p 50.5p {PERIOD:.4e})",
+            f"Rclock_{slicer} clock_{slicer}_source clock_{slicer} 50",
+            *[f"Vtrim_{slicer}{bit} trim_{slicer}{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in range(6)],
+            f"X{slicer} in ref_{slicer} clock_{slicer} " + " ".join(f"trim_{slicer}{bit}" for bit in reversed(range(6)))
+            + f" q_{slicer} qb_{slicer} vdd 0 slicer_{slicer}",
+        ]
+    # the set-reset latch has two operating points, so the run starts from these, and the
+    # precharged nodes are given as guesses because gmin and source stepping fail at fast without
+    lines.append(".ic " + " ".join(f"v(q_{s})=0 v(qb_{s})={vdd}" for s in SLICERS))
+    lines.append(".nodeset " + " ".join(f"v(x{s}.{node})={vdd}" for s in SLICERS for node in ("xm", "xp", "p", "n"))
+                 + f" v(in)={vdd / 2} v(vb)={vdd / 2}")
+    lines += [f".tran 1p {STOP:.4e}", ".control", "run"]
+    for slicer in SLICERS:
+        for sample in range(SAMPLES):
+            # read just before the next rising edge, when the decision has settled
+            at = CLOCK_START[slicer] + (CYCLES - SAMPLES + sample + 1) * PERIOD - 5e-12
+            lines.append(f"meas tran {slicer}_{sample} find v(q_{slicer}) at={at:.4e}")
+    lines += ["echo trial_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+DECISION = re.compile(r"^(even|odd)_(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def read_decisions(text, vdd):
+    """Ones of each slicer from the trial's log."""
+    found = {}
+    for slicer, sample, value in DECISION.findall(text):
+        try:
+            found[(slicer, int(sample))] = float(value)
+        except ValueError as error:
+            raise BenchError(f"decision garbled: {value}") from error
+    ones = {}
+    for slicer in SLICERS:
+        values = [found.get((slicer, sample)) for sample in range(SAMPLES)]
+        if any(value is None for value in values):
+            raise BenchError(f"{slicer} slicer: {values.count(None)} of {SAMPLES} decisions missing")
+        if any(0.2 * vdd < value < 0.8 * vdd for value in values):
+            raise BenchError(f"{slicer} slicer did not resolve: {values}")
+        ones[slicer] = sum(value > 0.5 * vdd for value in values)
+    return ones
+
+
+def check_log(text, log):
+    for pattern in ("Error", "aborted", "Timestep too small"):
+        if re.search(pattern, text):
+            raise BenchError(f"ngspice says '{pattern}', see {log}")
+    # the operating point meets the latch's singular start on its first gmin steps, which
+    # gmin or source stepping then resolves; a singular matrix left unresolved fails
+    for found in re.finditer("singular matrix", text):
+        if not re.search(r"(?i)stepping completed", text[found.end():]):
+            raise BenchError(f"ngspice says 'singular matrix', see {log}")
+    if "trial_done" not in text:
+        raise BenchError(f"no end of analysis in {log}")
+
+
+def seed_run(env, netlist, seed):
+    folder = env["folder"] / f"seed_{seed:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((env["folder"] / ".spiceinit").read_text())
+    cells = folder / "mismatch.spice"
+    blocks = with_mismatch(subcircuit(netlist, "slicer"), "slicer_even", seed, "xeven")
+    blocks += with_mismatch(subcircuit(netlist, "slicer"), "slicer_odd", seed, "xodd")
+    # the divider has no device to draw for; it is renamed only so the deck reads the same way
+    blocks += [line.replace("rx_bias", "rx_bias_mismatch", 1) if line.lower().startswith(".subckt") else line
+               for line in subcircuit(netlist, "rx_bias")]
+    cells.write_text(f"* mismatch of seed {seed}, delvtrand at {SIGMA_V * 1e3:.0f} mV sigma, "
+                     "written by benches/slicer_trim.py\n" + "\n".join(blocks) + "\n")
+    count = [0]
+
+    def decide(levels, shifts):
+        count[0] += 1
+        name = f"trial_{count[0]:02d}"
+        (folder / f"{name}.sp").write_text(trial_deck(env, cells, levels, shifts, name))
+        result = run_step(f"seed_{seed:02d}", ["ngspice", "-b", f"{name}.sp"], folder, 5)
+        log = folder / f"{name}.log"
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"seed {seed}: ngspice exit {result.returncode}, see {log}")
+        check_log(result.stdout + result.stderr, log)
+        return read_decisions(result.stdout, env["vdd"])
+
+    levels = search(decide)
+    offsets = bisect_offset(decide, levels)
+    return {"seed": seed, "levels": levels, "offsets": offsets, "trials": count[0]}
+
+
+def main():
+    try:
+        env = environment()
+        netlist = env["netlist"].read_text()
+        if "rx_bias" not in netlist:
+            raise BenchError("the netlist has no rx_bias")
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(lambda seed: seed_run(env, netlist, seed), SEEDS))
+    except (BenchError, OSError) as error:
+        print(f"slicer_trim: {error}", file=sys.stderr)
+        return 1
+
+    for result in results:
+        for slicer in SLICERS:
+            level = result["levels"][slicer]
+            offset = result["offsets"][slicer]
+            edge = " (at the edge of the measured span)" if abs(offset) >= OFFSET_SPAN_V * (1 - 2 ** -OFFSET_STEPS) else ""
+            end = ", trim at a range end" if at_end(level) else ""
+            print(f"# seed {result['seed']} {slicer}: level {level}, trim code {trim_code(level)}{end}, "
+                  f"offset {offset * 1e3:+.2f} mV{edge}")
+    for result in results:
+        for slicer in SLICERS:
+            print(f"offset_mv = {abs(result['offsets'][slicer]) * 1e3:.3f}")
+    trimmed = [r for r in results if not any(at_end(r["levels"][s]) for s in SLICERS)]
+    print(f"samples = {len(trimmed)}")
+    print(f"# trials: {sum(r['trials'] for r in results)}")
+    print(f"# cpu_seconds_seeds: {sum(CPU_SECONDS.values()):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

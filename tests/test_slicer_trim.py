@@ -1,0 +1,171 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import slicer_trim as st  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+NETLIST = """* cells
+.subckt slicer in ref ck t5 t4 t3 t2 t1 t0 q qb vdd vss
+* input pair
+Ninput p in tail vss nmos_slvt nfin=10 m=1
+Nreference n refgate tail vss
++ nmos_slvt nfin=10 m=1
+Rtrim ref refgate {20k*rscale}
+.ends slicer
+.subckt rx_bias vb vdd vss
+Rtop vdd vb {15k*rscale}
+.ends
+"""
+
+
+# mismatch draws
+
+def test_draw_is_fixed_by_seed_and_path():
+    assert st.draw(3, "xeven.ninput") == st.draw(3, "XEVEN.Ninput")
+    assert st.draw(3, "xeven.ninput") != st.draw(4, "xeven.ninput")
+    assert st.draw(3, "xeven.ninput") != st.draw(3, "xodd.ninput")
+
+
+def test_draws_have_the_sigma_asked_for():
+    values = np.array([st.draw(7, f"x.n{k}") for k in range(4000)])
+    assert values.std() == pytest.approx(10e-3, rel=0.05)
+    assert abs(values.mean()) < 0.5e-3
+
+
+def test_mismatch_goes_on_every_device_and_nothing_else():
+    block = st.subcircuit(NETLIST, "slicer")
+    assert block[0].split()[1] == "slicer" and block[-1].startswith(".ends")
+    assert any("Nreference n refgate tail vss nmos_slvt" in line for line in block)
+    drawn = st.with_mismatch(block, "slicer_even", 5, "xeven")
+    assert drawn[0].split()[1] == "slicer_even"
+    devices = [line for line in drawn if line.startswith("N")]
+    assert len(devices) == 2 and all("delvtrand=" in line for line in devices)
+    assert not any("delvtrand" in line for line in drawn if not line.startswith("N"))
+    value = float(devices[0].split("delvtrand=")[1])
+    assert value == pytest.approx(st.draw(5, "xeven.Ninput"), rel=1e-5)
+
+
+def test_mismatch_fails_without_a_device_or_on_a_second_draw():
+    with pytest.raises(BenchError):
+        st.with_mismatch(st.subcircuit(NETLIST, "rx_bias"), "rx_bias_mismatch", 1, "xbias")
+    drawn = st.with_mismatch(st.subcircuit(NETLIST, "slicer"), "slicer_even", 1, "xeven")
+    with pytest.raises(BenchError):
+        st.with_mismatch(drawn, "slicer_again", 1, "xeven")
+    with pytest.raises(BenchError):
+        st.subcircuit(NETLIST, "clk_amp")
+    with pytest.raises(BenchError):
+        st.subcircuit(".subckt slicer in\nNinput p in tail vss nmos_slvt nfin=10\n", "slicer")
+
+
+# the search
+
+def test_trim_code_follows_the_calibration_logic():
+    assert [st.trim_code(level) for level in (32, 35, 63, 31, 2, 1, 0)] == [32, 35, 63, 1, 30, 31, 31]
+    with pytest.raises(BenchError):
+        st.trim_code(64)
+    assert st.at_end(63) and st.at_end(1) and st.at_end(0) and not st.at_end(2) and not st.at_end(62)
+
+
+def slicers(offsets, step=3e-3):
+    """Decisions of slicers whose trip point is offset plus one step a level above 32."""
+    def decide(levels, shifts):
+        ones = {}
+        for name in st.SLICERS:
+            trip = offsets[name] + step * (levels[name] - 32)
+            ones[name] = st.SAMPLES if shifts[name] > trip else 0
+        return ones
+    return decide
+
+
+def test_search_finds_the_last_level_below_the_input_in_both_orders():
+    # 7 mV: 3 mV steps below 32 reach -9 mV at level 29; -5 mV: level 33 trips at -2 mV
+    assert st.search(slicers({"even": 7e-3, "odd": -5e-3})) == {"even": 29, "odd": 33}
+    assert st.search(slicers({"even": -5e-3, "odd": 7e-3})) == {"even": 33, "odd": 29}
+
+
+def test_search_ends_at_the_range_for_an_offset_beyond_it():
+    levels = st.search(slicers({"even": 200e-3, "odd": -200e-3}))
+    assert levels["even"] == 0 and levels["odd"] == 63
+    assert st.at_end(levels["even"]) and st.at_end(levels["odd"])
+
+
+def test_bisection_reads_each_offset_with_its_sign():
+    step = 2 * st.OFFSET_SPAN_V / 2 ** st.OFFSET_STEPS
+    found = st.bisect_offset(slicers({"even": 1.3e-3, "odd": -2.2e-3}), {"even": 32, "odd": 32})
+    assert found["even"] == pytest.approx(1.3e-3, abs=step / 2)
+    assert found["odd"] == pytest.approx(-2.2e-3, abs=step / 2)
+    found = st.bisect_offset(slicers({"even": -2.2e-3, "odd": 1.3e-3}), {"even": 32, "odd": 32})
+    assert found["even"] == pytest.approx(-2.2e-3, abs=step / 2)
+    assert found["odd"] == pytest.approx(1.3e-3, abs=step / 2)
+
+
+def test_bisection_stops_at_the_edge_of_its_span():
+    found = st.bisect_offset(slicers({"even": 30e-3, "odd": -30e-3}), {"even": 32, "odd": 32})
+    assert found["even"] > 0.95 * st.OFFSET_SPAN_V and found["odd"] < -0.95 * st.OFFSET_SPAN_V
+
+
+# reading a trial
+
+LOG = """even_0              =  7.000014e-01
+even_1              =  6.990000e-01
+odd_0               =  1.200000e-03
+odd_1               =  6.999000e-01
+trial_done
+"""
+
+
+def test_decisions_are_counted_from_the_log():
+    assert st.read_decisions(LOG, 0.7) == {"even": 2, "odd": 1}
+
+
+def test_a_missing_or_unresolved_decision_fails():
+    with pytest.raises(BenchError):
+        st.read_decisions(LOG.replace("odd_1 ", "odd_7 "), 0.7)
+    with pytest.raises(BenchError):
+        st.read_decisions(LOG.replace("1.200000e-03", "3.500000e-01"), 0.7)
+    with pytest.raises(BenchError):
+        st.read_decisions("", 0.7)
+
+
+def test_log_check_takes_a_singular_start_only_when_gmin_stepping_resolves_it():
+    resolved = "Warning: singular matrix:  check node n.x\n\nNote: Dynamic gmin stepping completed\n" + LOG
+    st.check_log(resolved, "trial.log")
+    stepped = ("Warning: singular matrix:  check node n.x\nWarning: Dynamic gmin stepping failed\n"
+               "Note: Starting source stepping\nNote: Source stepping completed\n" + LOG)
+    st.check_log(stepped, "trial.log")
+    with pytest.raises(BenchError):
+        st.check_log(stepped.replace("Source stepping completed", "Source stepping failed"), "trial.log")
+    with pytest.raises(BenchError):
+        st.check_log("Warning: singular matrix:  check node n.x\n" + LOG, "trial.log")
+    with pytest.raises(BenchError):
+        st.check_log(LOG.replace("trial_done", ""), "trial.log")
+    with pytest.raises(BenchError):
+        st.check_log("Error: no such vector\n" + LOG, "trial.log")
+
+
+def test_trial_deck_sets_codes_and_shift_and_reads_the_last_cycles():
+    env = {"vdd": 0.7, "header": Path("header.spice"), "netlist": Path("cells.spice")}
+    deck = st.trial_deck(env, Path("mismatch.spice"), {"even": 35, "odd": 29}, {"even": 2e-3, "odd": -1e-3}, "t")
+    lines = deck.splitlines()
+
+    def level(name):
+        return float(next(line for line in lines if line.startswith(name + " ")).split()[-1])
+
+    # level 35 is t5 with magnitude 3; level 29 is t5 low with magnitude 3
+    assert [level(f"Vtrim_even{bit}") for bit in range(6)] == [0.7, 0.7, 0.0, 0.0, 0.0, 0.7]
+    assert [level(f"Vtrim_odd{bit}") for bit in range(6)] == [0.7, 0.7, 0.0, 0.0, 0.0, 0.0]
+    # the reference sits the shift below vb
+    assert next(line for line in lines if line.startswith("Vshift_even")).split()[1:3] == ["vb", "ref_even"]
+    assert level("Vshift_even") == pytest.approx(2e-3) and level("Vshift_odd") == pytest.approx(-1e-3)
+    reads = [line for line in lines if line.startswith("meas tran")]
+    assert len(reads) == 2 * st.SAMPLES
+    for line in reads:
+        slicer = line.split()[2].split("_")[0]
+        at = float(line.split("at=")[1])
+        last_edge = st.CLOCK_START[slicer] + (st.CYCLES - 1) * st.PERIOD
+        assert last_edge - st.PERIOD < at < st.STOP
+        assert at > st.CLOCK_START[slicer] + (st.CYCLES - st.SAMPLES) * st.PERIOD

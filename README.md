@@ -126,7 +126,7 @@ The transistor lane's transient takes 2,379 to 2,699 CPU seconds a corner and th
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the slicer's mismatch loop and the lane's mismatch seed, the clock trunks of both dies (review cases S1, V2, V6 and V8), IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the three logic-bench cases that run in Verilator only, and the plan's CPU budget.
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the lane's mismatch seed, the clock trunks of both dies (review cases S1, V2, V6 and V8), IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the three logic-bench cases that run in Verilator only, and the plan's CPU budget.
 
 ## Sign-off
 

@@ -14,6 +14,12 @@ The input pair is slvt NMOS, because in and ref sit at 0.35 V and leave lvt devi
 | q, qb | output | decision, q high when in is above ref, held until the next rising edge |
 | vdd, vss | supply | |
 
+## Offset after trim
+
+benches/slicer_trim.py runs the calibration's search against the transistor slicers at each corner, for 20 fixed seeds. Each seed gives every device of both slicers its own threshold shift (delvtrand), drawn from a normal distribution of 10 mV sigma that is seeded by the seed and the device's instance path (xeven.Ninput, for example). rx_bias and rx_coupling hold only resistors and capacitors, so they draw nothing. The slicers sit as in rx_lane: the input comes from rx_coupling on an idle pad, and the reference from the lane's own rx_bias, so the trim DAC's current moves vb as it does in the lane.
+
+Each trial is one ngspice run. It starts from the operating point at the trial's trim codes, which is vb and the coupled input fully settled, and clocks both slicers at 8 GHz for ten cycles. Only the last two decisions of each slicer are read, because the kickback on refgate settles with about 0.4 ns and moves the first decisions by some mV (seed 6 at typical: 2.3 mV between the first decision and the tenth). A noiseless run repeats its settled decision, so two decisions stand for the 160 that the logic counts. The search is gait_offset_cal's: six trials, one bit of the level a trial from the top, the bit kept when the slicer reads more ones than zeros. The offset after trim is then found by bisecting a shift of each slicer's reference in six steps over plus and minus 12 mV, which resolves 0.375 mV. The printed offset_mv is its magnitude. The search keeps the last level whose trip point lies below the input, so a residual offset is negative and within about one trim step.
+
 ## Retiming, divider and deserialiser
 
 rx_retime holds three transmission-gate master-slave flip-flops and two replica delays of four inverters (about 16 ps at fast). The even decision is captured on the odd clock through its replica delay and then once more on ckr, the even clock through the same delay, and the odd decision is captured on ckr. Each decision is thus captured about 1 UI + 20 ps after it was made, and both leave in the ckr domain.
