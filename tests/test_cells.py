@@ -12,6 +12,7 @@ PORTS = {
     "rx_coupling": "pad out vb vss",
     "rx_bias": "vb vdd vss",
     "clk_amp": "in ck ckb vdd vss",
+    "clk_dist": "ck ckb nk nkb tk tkb vdd vss",
     "delay_line": "in c6 c5 c4 c3 c2 c1 c0 out vdd vss",
     "slicer": "in ref ck t5 t4 t3 t2 t1 t0 q qb vdd vss",
     "rx_retime": "de do cke cko qe qo ckr vdd vss",
@@ -20,7 +21,7 @@ PORTS = {
 }
 PASSIVE = {"rx_coupling", "rx_bias"}
 MODELS = {f"{kind}mos_{flavour}" for kind in "np" for flavour in ("lvt", "rvt", "slvt", "sram")}
-CLOCK_PATH = {"clk_amp", "delay_line"}
+CLOCK_PATH = {"clk_amp", "clk_dist", "delay_line"}
 
 
 def lines(path):
@@ -87,7 +88,7 @@ def test_every_local_net_carries_a_wire_load(cell):
 
 
 def test_levels_only_instantiate_cells():
-    known = set(PORTS) | {"rx_lane", "clock_rx", "tx_lane", "tx_clock"}
+    known = set(PORTS) | {"rx_lane", "clock_rx", "tx_lane", "tx_clock", "clock_trunk_side"}
     for path in sorted((ROOT / "lane").glob("*.sp")):
         for line in lines(path):
             if line.lower().startswith((".subckt", ".ends")):
