@@ -185,7 +185,6 @@ meas tran rx_hop4 when v(xrx.k4)=$&half rise=1 td=2n
 meas tran rx_hop5 when v(xrx.k5)=$&half rise=1 td=2n
 meas tran rx_hop6 when v(xrx.k6)=$&half rise=1 td=2n
 meas tran rx_hop7 when v(xrx.k7)=$&half rise=1 td=2n
-meas tran rx_hop8 when v(rt8)=$&half rise=1 td=2n
 meas tran rx_rise when v(rt8)=$&half rise=1 td=2n
 meas tran rx_fall when v(rt8)=$&half fall=1 td=2n
 meas tran rx_rise_b when v(rtb8)=$&half rise=1 td=2n
@@ -207,7 +206,7 @@ let hop = rx_hop6 - rx_hop5
 let rx_delay = rx_delay + hop - period * floor(hop / period)
 let hop = rx_hop7 - rx_hop6
 let rx_delay = rx_delay + hop - period * floor(hop / period)
-let hop = rx_hop8 - rx_hop7
+let hop = rx_rise - rx_hop7
 let rx_delay = rx_delay + hop - period * floor(hop / period)
 let high = rx_fall - rx_rise
 let high = high - period * floor(high / period)
@@ -234,7 +233,6 @@ meas tran tx_hop4 when v(xtx.k4)=$&half rise=1 td=2n
 meas tran tx_hop5 when v(xtx.k5)=$&half rise=1 td=2n
 meas tran tx_hop6 when v(xtx.k6)=$&half rise=1 td=2n
 meas tran tx_hop7 when v(xtx.k7)=$&half rise=1 td=2n
-meas tran tx_hop8 when v(tt8)=$&half rise=1 td=2n
 meas tran tx_rise when v(tt8)=$&half rise=1 td=2n
 meas tran tx_fall when v(tt8)=$&half fall=1 td=2n
 meas tran tx_rise_b when v(ttb8)=$&half rise=1 td=2n
@@ -256,7 +254,7 @@ let hop = tx_hop6 - tx_hop5
 let tx_delay = tx_delay + hop - period * floor(hop / period)
 let hop = tx_hop7 - tx_hop6
 let tx_delay = tx_delay + hop - period * floor(hop / period)
-let hop = tx_hop8 - tx_hop7
+let hop = tx_rise - tx_hop7
 let tx_delay = tx_delay + hop - period * floor(hop / period)
 let high = tx_fall - tx_rise
 let high = high - period * floor(high / period)
