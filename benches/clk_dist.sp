@@ -164,9 +164,10 @@ Cw_ttb8 ttb8 0 {0.15f*cscale*clkwire}
 
 * the self-biased amplifier holds its chain at mid-rail at dc, where the operating point fails,
 * so the run starts from set levels with the coupling capacitor at its mean charge
-* and measures after 2 ns
+* the amplifier's input bias settles with about 1.6 ns, and the receive side's duty was still
+* moving by 0.8 ps between 2 and 5 ns at slow, so the last of 6 ns is measured
 .ic v(rck)=0 v(rckb)={vdd} v(pad)=-0.075 v(in)={vdd/2-0.075}
-.tran 1p 3n 0 1p uic
+.tran 1p 6n 0 1p uic
 
 .control
 run
@@ -177,19 +178,19 @@ let half = v(vdd_rx)[0] / 2
 let period = 125e-12
 
 * receive side
-meas tran rx_hop0 when v(rck)=$&half rise=1 td=2n
-meas tran rx_hop1 when v(xrx.k1)=$&half rise=1 td=2n
-meas tran rx_hop2 when v(xrx.k2)=$&half rise=1 td=2n
-meas tran rx_hop3 when v(xrx.k3)=$&half rise=1 td=2n
-meas tran rx_hop4 when v(xrx.k4)=$&half rise=1 td=2n
-meas tran rx_hop5 when v(xrx.k5)=$&half rise=1 td=2n
-meas tran rx_hop6 when v(xrx.k6)=$&half rise=1 td=2n
-meas tran rx_hop7 when v(xrx.k7)=$&half rise=1 td=2n
-meas tran rx_rise when v(rt8)=$&half rise=1 td=2n
-meas tran rx_fall when v(rt8)=$&half fall=1 td=2n
-meas tran rx_rise_b when v(rtb8)=$&half rise=1 td=2n
-meas tran rx_fall_b when v(rtb8)=$&half fall=1 td=2n
-meas tran rx_current avg i(Vrx) from=2n to=3n
+meas tran rx_hop0 when v(rck)=$&half rise=1 td=5n
+meas tran rx_hop1 when v(xrx.k1)=$&half rise=1 td=5n
+meas tran rx_hop2 when v(xrx.k2)=$&half rise=1 td=5n
+meas tran rx_hop3 when v(xrx.k3)=$&half rise=1 td=5n
+meas tran rx_hop4 when v(xrx.k4)=$&half rise=1 td=5n
+meas tran rx_hop5 when v(xrx.k5)=$&half rise=1 td=5n
+meas tran rx_hop6 when v(xrx.k6)=$&half rise=1 td=5n
+meas tran rx_hop7 when v(xrx.k7)=$&half rise=1 td=5n
+meas tran rx_rise when v(rt8)=$&half rise=1 td=5n
+meas tran rx_fall when v(rt8)=$&half fall=1 td=5n
+meas tran rx_rise_b when v(rtb8)=$&half rise=1 td=5n
+meas tran rx_fall_b when v(rtb8)=$&half fall=1 td=5n
+meas tran rx_current avg i(Vrx) from=5n to=6n
 * each hop is shorter than a period, so its delay folds into one period
 let rx_delay = 0
 let hop = rx_hop1 - rx_hop0
@@ -225,19 +226,19 @@ let rx_delay_ps = 1e12 * rx_delay
 let power_rx_mw = -1000 * rx_current * v(vdd_rx)[0]
 
 * transmit side
-meas tran tx_hop0 when v(tck)=$&half rise=1 td=2n
-meas tran tx_hop1 when v(xtx.k1)=$&half rise=1 td=2n
-meas tran tx_hop2 when v(xtx.k2)=$&half rise=1 td=2n
-meas tran tx_hop3 when v(xtx.k3)=$&half rise=1 td=2n
-meas tran tx_hop4 when v(xtx.k4)=$&half rise=1 td=2n
-meas tran tx_hop5 when v(xtx.k5)=$&half rise=1 td=2n
-meas tran tx_hop6 when v(xtx.k6)=$&half rise=1 td=2n
-meas tran tx_hop7 when v(xtx.k7)=$&half rise=1 td=2n
-meas tran tx_rise when v(tt8)=$&half rise=1 td=2n
-meas tran tx_fall when v(tt8)=$&half fall=1 td=2n
-meas tran tx_rise_b when v(ttb8)=$&half rise=1 td=2n
-meas tran tx_fall_b when v(ttb8)=$&half fall=1 td=2n
-meas tran tx_current avg i(Vtx) from=2n to=3n
+meas tran tx_hop0 when v(tck)=$&half rise=1 td=5n
+meas tran tx_hop1 when v(xtx.k1)=$&half rise=1 td=5n
+meas tran tx_hop2 when v(xtx.k2)=$&half rise=1 td=5n
+meas tran tx_hop3 when v(xtx.k3)=$&half rise=1 td=5n
+meas tran tx_hop4 when v(xtx.k4)=$&half rise=1 td=5n
+meas tran tx_hop5 when v(xtx.k5)=$&half rise=1 td=5n
+meas tran tx_hop6 when v(xtx.k6)=$&half rise=1 td=5n
+meas tran tx_hop7 when v(xtx.k7)=$&half rise=1 td=5n
+meas tran tx_rise when v(tt8)=$&half rise=1 td=5n
+meas tran tx_fall when v(tt8)=$&half fall=1 td=5n
+meas tran tx_rise_b when v(ttb8)=$&half rise=1 td=5n
+meas tran tx_fall_b when v(ttb8)=$&half fall=1 td=5n
+meas tran tx_current avg i(Vtx) from=5n to=6n
 * each hop is shorter than a period, so its delay folds into one period
 let tx_delay = 0
 let hop = tx_hop1 - tx_hop0

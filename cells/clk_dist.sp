@@ -25,12 +25,12 @@ Nckbdrivep ckbdrive ckbsecond vdd vdd pmos_lvt nfin=32
 Nckbdriven ckbdrive ckbsecond vss vss nmos_lvt nfin=26
 
 * lane taps
-* 14 fins hold the duty of the transmit lane's clock pins, whose gates differ between ck and ckb
+* 16 fins hold the duty of the transmit lane's clock pins, whose gates differ between ck and ckb
 * the wider pmos cancels the first stage's
-Ntkp tk ckfirst vdd vdd pmos_lvt nfin=8
-Ntkn tk ckfirst vss vss nmos_lvt nfin=6
-Ntkbp tkb ckbfirst vdd vdd pmos_lvt nfin=8
-Ntkbn tkb ckbfirst vss vss nmos_lvt nfin=6
+Ntkp tk ckfirst vdd vdd pmos_lvt nfin=9
+Ntkn tk ckfirst vss vss nmos_lvt nfin=7
+Ntkbp tkb ckbfirst vdd vdd pmos_lvt nfin=9
+Ntkbn tkb ckbfirst vss vss nmos_lvt nfin=7
 
 * 50 um of trunk wire for each phase
 Cwire_nk_near ckbdrive vss {5f*cscale*clkwire}
