@@ -164,8 +164,8 @@ Cw_ttb8 ttb8 0 {0.15f*cscale*clkwire}
 
 * the self-biased amplifier holds its chain at mid-rail at dc, where the operating point fails,
 * so the run starts from set levels with the coupling capacitor at its mean charge
-* the amplifier's input bias settles with about 1.6 ns, and the receive side's duty was still
-* moving by 0.8 ps between 2 and 5 ns at slow, so the last of 6 ns is measured
+* the receive side's duty still moved by 0.8 ps between 2 and 5 ns at slow while the amplifier's
+* bias settled, and by 0.02 ps between 5.5 and 8.5 ns, so the last of 6 ns is measured
 .ic v(rck)=0 v(rckb)={vdd} v(pad)=-0.075 v(in)={vdd/2-0.075}
 .tran 1p 6n 0 1p uic
 

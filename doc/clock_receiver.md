@@ -1,6 +1,6 @@
 # Clock receiver
 
-The forwarded 8 GHz clock arrives through the same pad, termination and 200 fF coupling capacitor as the data (rx_coupling), so it sits at vb with 150 to 300 mV peak to peak. clk_amp turns it into full-swing true and complement clocks, and one delay line for each edge places the slicers' sampling instants.
+The forwarded 8 GHz clock arrives through the same pad, termination and 200 fF coupling capacitor as the data (rx_coupling), so it sits at vb with 150 to 300 mV peak to peak. clk_amp turns it into full-swing true and complement clocks, a trunk of clk_dist segments carries both to the 16 lanes, and one delay line for each edge places the slicers' sampling instants.
 
 ## Clock amplifier
 
@@ -19,6 +19,47 @@ Figures from `signoff run signoff/gait.toml` (bench clk_amp) on a clean clone of
 | typical | 745 | 0.89 | 0.047 | 25.7 |
 | slow | 695 | 1.26 | 0.040 | 35.1 |
 | fast | 790 | 0.62 | 0.060 | 19.6 |
+
+## Clock trunk
+
+The trunk runs 8 clk_dist segments to each side of the centre of the link, one segment for each lane. The receive die drives it from clk_amp's ck and ckb, and the transmit die from its 8 GHz clock, so that both dies' lanes see the same kind of clock path. Each segment carries 50 um of trunk wire for each phase, modelled as a pi of 50 ohm and 2 x 5 fF, all scaled by rscale, cscale and clkwire, and every local net carries its 0.15 fF wire load.
+
+Each phase passes three inverters, and the last of them drives the other phase's wire, so ck's chain makes the next segment's ckb and ckb's chain its ck. An edge is therefore pulled up in one segment and pulled down in the next, and the rise-fall mismatch of one segment is undone by the following one instead of adding up along the trunk. A segment of two inverters a phase, with no crossing, cannot do this, because the input inverter and the wire driver have very different loads, and the pmos-to-nmos strength ratio moves with the corner. The phases are not coupled to each other, since a cross-coupled keeper between them turned input skew into duty error. The lane's tap is an inverter on the first stage's output, so tk and tkb follow ck and ckb through two inversions. Every inverter has a wider pmos, because rise and fall must match at slow, where the pmos is weakest.
+
+| Stage | pmos fins | nmos fins | Reason |
+|---|---|---|---|
+| first | 4 | 3 | light gate on the wire end and on clk_amp, which drives two segments |
+| second | 10 | 8 | taper of about three into the driver |
+| driver | 32 | 26 | swings 100 ohm and 2 x 10 fF within half a period at slow with doubled wires |
+| tap | 9 | 7 | holds the duty of the transmit lane's clock pins, whose gates differ between ck and ckb |
+
+| Port | Direction | Function |
+|---|---|---|
+| ck, ckb | input | clock and complement from clk_amp, the transmit clock or the previous segment |
+| nk, nkb | output | clock and complement to the next segment, at the far end of the segment's wire |
+| tk, tkb | output | the lane's clock and complement (the even and odd delay lines, or tx_div2 and the last tx_mux2) |
+| vdd, vss | supply | |
+
+lane/clock_trunk.sp holds two levels. clock_trunk_side chains 8 segments from its ck and ckb, with taps t1 to t8 (t1 at the centre), and the last segment's wire ends open. clock_trunk drives two sides from one centre point.
+
+## Clock trunk results
+
+The trunk bench (benches/clk_dist.sp) runs one side of each die. The receive side takes the 8 GHz clock at 150 mV peak to peak through the coupling network and clk_amp, and the other side's first segment loads clk_amp as in the link. Each receive tap drives the first stage of both delay lines (5-fin gates on tk and on tkb, their outputs on 3 fF) with its wire. The transmit side takes a complementary 0 to vdd clock through 50 ohm, with the other side's first segment and the clock lane's last tx_mux2 at the centre. Each transmit tap carries the clock gates of the lane's first tx_div2 and last tx_mux2, lumped by polarity with source and drain on their rail (13 pmos and 27 nmos fins on tk, 33 and 13 on tkb). Lumped gates draw a little more charge than the cells. A run of the first cut with both cells in their place drew 4 % less on the transmit side and took eight times the CPU.
+
+The run starts from set levels as the delay bench does and lasts 6 ns with a 1 ps ceiling on the time step. Everything is measured in the last nanosecond, because the receive side's duty error still moved by 0.8 ps between 2 and 5 ns at slow with doubled wires while clk_amp's bias settled, and by 0.02 ps between 5.5 and 8.5 ns. Duty error is the larger departure of the high time of tk and tkb from 62.5 ps at the last tap. Skew is taken between tk and tkb on both edges and folded into half a period around zero, as in the clk_amp bench. Power is the supply of one side's 8 segments, and delay runs from the trunk input (clk_amp's ck, or the transmit centre node) to tk of the last tap, summed over the segments. The rows take the worse side.
+
+Figures from `signoff sim signoff/gait.toml clk_dist --corner typical`, `--corner slow` and `--corner fast` (schematic) on the files of commit df9fd45, each of which runs its corner with clkwire 1 and 2:
+
+| Corner | clkwire | Duty error RX / TX (ps) | Skew RX / TX (ps) | Power RX / TX (mW) | Delay RX / TX (ps) |
+|---|---|---|---|---|---|
+| typical | 1 | 1.11 / 0.66 | 1.65 / 0.82 | 1.24 / 1.33 | 170.4 / 171.9 |
+| typical | 2 | 1.35 / 0.88 | 2.00 / 1.00 | 1.92 / 2.02 | 219.4 / 221.2 |
+| slow | 1 | 1.44 / 0.51 | 1.99 / 0.92 | 1.18 / 1.25 | 235.6 / 237.0 |
+| slow | 2 | 1.69 / 0.87 | 1.97 / 1.35 | 1.87 / 1.94 | 312.3 / 314.2 |
+| fast | 1 | 1.17 / 0.60 | 1.23 / 0.59 | 1.35 / 1.47 | 130.6 / 132.2 |
+| fast | 2 | 1.54 / 0.94 | 1.63 / 0.91 | 1.99 / 2.12 | 161.5 / 163.3 |
+
+Each run took 55 to 60 CPU seconds. The receive figures include clk_amp's own duty error and skew. Duty error and skew meet their rows (2 ps and 8 ps) at every corner and wire load. The power rows (1 mW a side at typical) are not met. The trunk wire alone takes 0.63 mW a side (160 fF at 8 GHz and 0.7 V), and the first cut, with 12-fin drivers, drew 0.92 mW on the receive side and 1.01 mW on the transmit side but lost 0.47 ps of duty a segment at typical and 4.3 ps at slow. The failure notes on the trunk (inverter pairs, the keeper between the phases, and the one-inverter segment) give the designs that came before this one.
 
 ## Delay line
 
