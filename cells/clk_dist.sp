@@ -2,7 +2,8 @@
 
 * each phase passes three inverters and then drives the other phase's wire, so an edge is
 * pulled up in one segment and down in the next and rise-fall mismatch cannot build up along
-* the trunk; a keeper between the phases was tried and turned input skew into duty error
+* the trunk
+* the phases are not cross-coupled, because a keeper between them turns input skew into duty error
 
 * ck to the nkb wire
 * 4 and 3 fins keep the gate load on the wire end or clk_amp small
