@@ -48,7 +48,7 @@ The trunk bench (benches/clk_dist.sp) runs one side of each die. The receive sid
 
 The run starts from set levels as the delay bench does and lasts 6 ns with a 1 ps ceiling on the time step. Everything is measured in the last nanosecond, because the receive side's duty error still moved by 0.8 ps between 2 and 5 ns at slow with doubled wires while clk_amp's bias settled, and by 0.02 ps between 5.5 and 8.5 ns. Duty error is the larger departure of the high time of tk and tkb from 62.5 ps at the last tap. Skew is taken between tk and tkb on both edges and folded into half a period around zero, as in the clk_amp bench. Power is the supply of one side's 8 segments, and delay runs from the trunk input (clk_amp's ck, or the transmit centre node) to tk of the last tap, summed over the segments. The rows take the worse side.
 
-Figures from `signoff sim signoff/gait.toml clk_dist --corner typical`, `--corner slow` and `--corner fast` (schematic) on the files of commit df9fd45 (the bench has changed since only in a comment), each of which runs its corner with clkwire 1 and 2:
+Figures from `signoff sim signoff/gait.toml clk_dist --corner typical`, `--corner slow` and `--corner fast` (schematic) on the files of commit df9fd45 (the cell and the bench have changed since only in comments), each of which runs its corner with clkwire 1 and 2:
 
 | Corner | clkwire | Duty error RX / TX (ps) | Skew RX / TX (ps) | Power RX / TX (mW) | Delay RX / TX (ps) |
 |---|---|---|---|---|---|
