@@ -162,10 +162,11 @@ def trial_deck(env, cells, levels, shifts, name):
             f"X{slicer} in ref_{slicer} clock_{slicer} " + " ".join(f"trim_{slicer}{bit}" for bit in reversed(range(6)))
             + f" q_{slicer} qb_{slicer} vdd 0 slicer_{slicer}",
         ]
-    # the set-reset latch has two operating points, so the run starts from these, and the
-    # precharged nodes are given as guesses because gmin and source stepping fail at fast without
-    lines.append(".ic " + " ".join(f"v(q_{s})=0 v(qb_{s})={vdd}" for s in SLICERS))
-    lines.append(".nodeset " + " ".join(f"v(x{s}.{node})={vdd}" for s in SLICERS for node in ("xm", "xp", "p", "n"))
+    # the set-reset latch has two operating points and the precharged nodes sit at the rail, so
+    # both are given as guesses; gmin and source stepping fail at fast without them, and fail
+    # with the latch forced by .ic in their place
+    lines.append(".nodeset " + " ".join(f"v(q_{s})=0 v(qb_{s})={vdd}" for s in SLICERS)
+                 + " " + " ".join(f"v(x{s}.{node})={vdd}" for s in SLICERS for node in ("xm", "xp", "p", "n"))
                  + f" v(in)={vdd / 2} v(vb)={vdd / 2}")
     lines += [f".tran 1p {STOP:.4e}", ".control", "run"]
     for slicer in SLICERS:

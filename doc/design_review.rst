@@ -71,7 +71,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The received clock has no distribution to the 16 lanes. clk_amp drives two delay lines in every bench, where the link has 32 behind trunk wires, so swing, skew and energy pass on an almost unloaded clock lane.
      - serious
      - A distribution cell between clk_amp and the delay lines, simulated with the wire and gate loads of 16 lanes, with its energy counted.
-     - Still open, listed in signoff/pending.
+     - Exists: clk_dist and the trunk level, whose bench loads every tap as in the link and holds duty error and skew at the last tap at every corner and with doubled wires (rows clk_dist_duty and clk_dist_skew). Not built: the lane deck and the delay bench driven from the far tap, and the trunks in the energy row (listed).
    * - S2
      - The transmitter's schedule starts at its own reset, which the other die cannot see. A receiver released later calibrates on live data and waits for a PRBS7 already sent.
      - serious
@@ -136,7 +136,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The lane's energy leaves out the transmit clock buffers, since a bench source charges their clock pins, and the receive trunk is absent.
      - major
      - Both dies distribute their clock along clk_dist trunks, and the energy counts a sixteenth of both trunks.
-     - Not built: clk_dist and the trunks (listed).
+     - Exists: the trunks of both dies in the clk_dist bench, with each side's power (rows clk_dist_power_rx and clk_dist_power_tx, both over their 1 mW and listed). Not built: the energy row's share of the trunks (listed).
    * - V9
      - The slicer's trim DAC moves vb by up to 28 mV with 37 ns settling, so a search that reads 3 ns after each trim change sees the drift as offset, and a shared vb lets one lane's calibration disturb another.
      - major

@@ -24,7 +24,7 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 77c6891 on 2026-12-20. Its spec check was open with every failure on the pending list, and its verdict was SIGNOFF FAIL only because the planted fault rx_coupling_pad_load was not caught, which the pending list now holds (doc/lane_chain.md). The figures are the same, digit for digit, as those of the clean-clone run of 4916d7e. Each is from the schematic, since no layout is drawn on ASAP7, and the lane, model and logic figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 77c6891 on 2026-12-20. Its spec check was open with every failure on the pending list, and its verdict was SIGNOFF FAIL only because the planted fault rx_coupling_pad_load was not caught, which the pending list now holds (doc/lane_chain.md). The figures are the same, digit for digit, as those of the clean-clone run of 4916d7e. The two slicer-offset rows are the exception: they come from `signoff sim signoff/gait.toml slicer_trim` at each corner, since that bench came later (doc/receiver.md), and the clock trunk's rows are in doc/clock_receiver.md. Each is from the schematic, since no layout is drawn on ASAP7, and the lane, model and logic figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,8 +46,8 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | delay line range over its codes, each edge's line (transistor bench) | at least 75 | 152.5 | ps | fast | 152.5 | 174.4 | met on the schematic |
 | largest delay step between adjacent codes (transistor bench) | at most 3 | 1.624 | ps | slow | 1.504 | 1.624 | met on the schematic |
 | code steps whose delay does not increase (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
-| input-referred slicer offset after trim, each sample of the mismatch loop, 10 mV sigma per device (transistor bench) | at most 8 |  | mV |  |  |  | not measured |
-| mismatch samples trimmed and measured, fixed seeds | at least 20 |  | samples |  |  |  | not measured |
+| input-referred slicer offset after trim, each sample of the mismatch loop, 10 mV sigma per device (transistor bench) | at most 8 | 4.312 | mV | typical | 0.188 | 4.312 | met on the schematic |
+| mismatch samples trimmed and measured, fixed seeds | at least 20 | 20 | samples | typical | 20 | 20 | met on the schematic |
 | clock edge to a full-swing decision for a 15 mV input (transistor bench) | at most 50 | 34.963 | ps | slow | 34.963 | 34.963 | met on the schematic |
 | victim insertion loss at 8 GHz between 50 ohm ports, 8 mm coupled RLGC model | at least 3.4, at most 3.6 | 3.5 | dB | typical | 3.5 | 3.5 | met |
 | delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 | 152.5 | ps | fast clkwire=2 | 152.5 | 172.6 | met on the schematic |
@@ -126,7 +126,7 @@ The transistor lane's transient takes 2,379 to 2,699 CPU seconds a corner and th
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the lane's mismatch seed, the clock trunks of both dies (review cases S1, V2, V6 and V8), IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the three logic-bench cases that run in Verilator only, and the plan's CPU budget.
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the lane's mismatch seed, the clock trunks of both dies in the lane deck, the delay bench, the fit and the energy row, and the trunks' power (review cases S1, V2, V6 and V8), IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the three logic-bench cases that run in Verilator only, and the plan's CPU budget.
 
 ## Sign-off
 

@@ -151,7 +151,7 @@ The CPU seconds were taken with the machine's eight cores busy. The same fit too
 
 - The neighbours' crosstalk is not modelled; the pulse is taken with both neighbours quiet.
 - The trip point of a trim code is the static shift of the reference gate. The trim bench's servo gives the dynamic trip point, whose full-scale range at typical (the smaller of the two signs) is 78.4 mV against 74.1 mV for the static shift, and whose largest step is 3.24 mV against 3.05 mV (doc/receiver.md).
-- The transmit and receive clock trunks (clk_dist) are not among the cells yet, so the launch offset and the delay tables hold no trunk delay. Once the lane deck drives the lane from the far tap, the fit's clock-path and pulse runs must do the same.
+- The transmit and receive clock trunks (clk_dist) have their own bench, but the fit's clock-path and pulse runs do not go through them yet, so the launch offset and the delay tables hold no trunk delay. Once the lane deck drives the lane from the far tap, the fit's runs must do the same.
 - A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
 - The clock's duty at the coupling output is taken from the clock-path run, and each slicer clock is high for half a period.
 - A fit took 658 to 753 CPU seconds at the three corners with the machine loaded, against the plan's share of about 300 s a fit; the clock-path run on the fourth delay line is about three quarters of it.

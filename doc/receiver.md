@@ -20,6 +20,16 @@ benches/slicer_trim.py runs the calibration's search against the transistor slic
 
 Each trial is one ngspice run. It starts from the operating point at the trial's trim codes, which is vb and the coupled input fully settled, and clocks both slicers at 8 GHz for ten cycles. Only the last two decisions of each slicer are read, because the kickback on refgate settles with about 0.4 ns and moves the first decisions by some mV (seed 6 at typical: 2.3 mV between the first decision and the tenth). A noiseless run repeats its settled decision, so two decisions stand for the 160 that the logic counts. The search is gait_offset_cal's: six trials, one bit of the level a trial from the top, the bit kept when the slicer reads more ones than zeros. The offset after trim is then found by bisecting a shift of each slicer's reference in six steps over plus and minus 12 mV, which resolves 0.375 mV. The printed offset_mv is its magnitude. The search keeps the last level whose trip point lies below the input, so a residual offset is negative and within about one trim step.
 
+Figures from `signoff sim signoff/gait.toml slicer_trim --corner typical`, `--corner slow` and `--corner fast` (schematic), each run on the bench as committed with these figures:
+
+| Corner | Samples | Worst offset after trim (mV) | Mean magnitude (mV) | Levels found | CPU seconds |
+|---|---|---|---|---|---|
+| typical | 20 | 4.31 (seed 12, even) | 1.62 | 18 to 47 | 1,648 |
+| slow | 20 | 2.81 (seed 5, odd) | 1.24 | 16 to 50 | 1,654 |
+| fast | 20 | 3.19 (seed 19, odd) | 1.58 | 18 to 47 | 1,879 |
+
+No search ended at either end of the range, so every seed counts as a sample. Residuals larger than one trim step come from the two slicers sharing one input node. Each slicer's kickback into that node follows its own decision, so one slicer's trip point moves with the other's trim while both are searched at once. In an earlier run of seed 6 at typical the odd slicer read zeros at level 36 while the even slicer tried level 28, although with the even slicer at 27 it read ones there with 3.2 mV to spare, and it ended 6.2 mV from its trip point. The logic's search runs the same way on the lane.
+
 ## Retiming, divider and deserialiser
 
 rx_retime holds three transmission-gate master-slave flip-flops and two replica delays of four inverters (about 16 ps at fast). The even decision is captured on the odd clock through its replica delay and then once more on ckr, the even clock through the same delay, and the odd decision is captured on ckr. Each decision is thus captured about 1 UI + 20 ps after it was made, and both leave in the ckr domain.
