@@ -20,7 +20,7 @@ benches/slicer_trim.py runs the calibration's search against the transistor slic
 
 Each trial is one ngspice run. It starts from the operating point at the trial's trim codes, which is vb and the coupled input fully settled, and clocks both slicers at 8 GHz for ten cycles. Only the last two decisions of each slicer are read, because the kickback on refgate settles with about 0.4 ns and moves the first decisions by some mV (seed 6 at typical: 2.3 mV between the first decision and the tenth). A noiseless run repeats its settled decision, so two decisions stand for the 160 that the logic counts. The search is gait_offset_cal's: six trials, one bit of the level a trial from the top, the bit kept when the slicer reads more ones than zeros. The offset after trim is then found by bisecting a shift of each slicer's reference in six steps over plus and minus 12 mV, which resolves 0.375 mV. The printed offset_mv is its magnitude. The search keeps the last level whose trip point lies below the input, so a residual offset is negative and within about one trim step.
 
-Figures from `signoff sim signoff/gait.toml slicer_trim --corner typical`, `--corner slow` and `--corner fast` (schematic), each run on the bench as committed with these figures:
+Figures from `signoff sim signoff/gait.toml slicer_trim --corner typical`, `--corner slow` and `--corner fast` (schematic), on the files of commit e6d84a0:
 
 | Corner | Samples | Worst offset after trim (mV) | Mean magnitude (mV) | Levels found | CPU seconds |
 |---|---|---|---|---|---|
