@@ -131,7 +131,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - CI took 2,369 s on a clean clone of the first release alone, and the three lane runs set the wall time.
      - major
      - CPU budget per bench; the model chain's sweep kept short; CI prints each bench's CPU.
-     - Exists: the fit measures 18 codes of the clock path in place of the 128-code sweep, and .ci/run prints each run's CPU (benches/cpu_table.py) and the wall time. The budget is not met: 27,914 CPU seconds on a clean clone of 77c6891 against 14,100, with the attempts to cut it in doc/failures/ci-cpu-budget.md; listed (ci_cpu_budget).
+     - Exists: the fit measures 18 codes of the clock path in place of the 128-code sweep, and .ci/run prints each run's CPU (benches/cpu_table.py) and the wall time. The budget is not met: 33,048 CPU seconds on a clean clone of b958ea0 against 14,100, with the attempts to cut it in doc/failures/ci-cpu-budget.md; listed (ci_cpu_budget).
    * - V8
      - The lane's energy leaves out the transmit clock buffers, since a bench source charges their clock pins, and the receive trunk is absent.
      - major

@@ -107,22 +107,23 @@ The energy counts the data lane's transmitter, receiver and delay lines and a si
 
 ### CPU of the run
 
-.ci/run printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 4,449 s, with 27,914 CPU seconds for every process it started. The plan's budget is 14,100 CPU seconds, and this run is over it, as signoff/pending says. doc/failures/ci-cpu-budget.md gives the cause and what was tried.
+.ci/run on a clean clone of commit b958ea0 printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 4,617 s, with 33,048 CPU seconds summed over the bench runs and 31,567 for every process it started (user and system). The plan's budget is 14,100 CPU seconds, and this run is over it, as signoff/pending says. doc/failures/ci-cpu-budget.md gives the cause and what was tried.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| lane (fit, training and transistor lane) | 3 | 9,566 |
-| delay | 6 | 7,092 |
-| model (fit and training) | 6 | 3,848 |
-| deser | 3 | 1,224 |
-| trim | 3 | 1,104 |
-| logic (Verilator 363, Icarus Verilog 260) | 1 | 623 |
-| delay_carry | 3 | 489 |
-| tx, retime | 3 each | 470, 389 |
-| slicer, clk_amp, driver, channel, reset | | 40 together |
-| planted faults: rx_coupling_pad_load (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 1,819, 692, 444 |
+| lane (fit, training and transistor lane) | 3 | 8,881 |
+| delay | 6 | 7,966 |
+| slicer_trim (20 seeds, 12 trials each) | 3 | 5,061 |
+| model (fit and training) | 6 | 3,330 |
+| deser | 3 | 1,339 |
+| trim | 3 | 1,169 |
+| logic (Verilator 335, Icarus Verilog 240) | 1 | 575 |
+| clk_dist | 6 | 502 |
+| tx, delay_carry, retime | 3 each | 466, 429, 421 |
+| slicer, clk_amp, driver, channel, reset | | 48 together |
+| planted faults: rx_coupling_pad_load (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 1,785, 650, 427 |
 
-The transistor lane's transient takes 2,379 to 2,699 CPU seconds a corner and the fit 568 to 659. The lane runs at the three corners took 2,995 to 3,407 CPU seconds each, and being serial chains they set the wall time. The delay bench's 18 to 23 CPU minutes a run come from the fourth delay line's 256 devices a line and the 90 ns that its long delay needs for 128 codes (doc/clock_receiver.md).
+The lane runs at the three corners took 2,739 to 3,152 CPU seconds each, and being serial chains they set the wall time. The delay bench's 18 to 23 CPU minutes a run come from the fourth delay line's 256 devices a line and the 90 ns that its long delay needs for 128 codes (doc/clock_receiver.md).
 
 ### Not yet met or not built
 

@@ -2,7 +2,7 @@
 
 On a clean clone of 4916d7e, .ci/run used 28,975 CPU seconds against the plan's 14,100 (30 minutes on 8 cores), in a wall time of 4,296 s. The lane bench took 10,617 s over three corners, the delay bench 8,051 s over six runs and the model bench 4,214 s over six runs. Each of them is mostly BSIM-CMG evaluation: in a 5 ps run of the typical lane deck, loading the devices took 1.70 s of the 2.17 s of analysis, and the matrix (4,722 equations) took the rest. The cost is therefore close to the number of devices times the number of time points.
 
-On a clean clone of 77c6891, with the three model runs of the planted pad-load fault added, .ci/run used 27,914 CPU seconds in a wall time of 4,449 s. Shared cores make each run's CPU vary by about 10 % between the two runs.
+On a clean clone of 77c6891, with the three model runs of the planted pad-load fault added, .ci/run used 27,914 CPU seconds in a wall time of 4,449 s. Shared cores make each run's CPU vary by about 10 % between the two runs. On a clean clone of b958ea0, with the slicer_trim and clk_dist benches added, it used 33,048 CPU seconds summed over the bench runs in a wall time of 4,617 s, slicer_trim 5,061 of them.
 
 | Deck | Devices | Simulated | Step ceiling | CPU seconds a run |
 |---|---|---|---|---|
