@@ -44,16 +44,16 @@ The fault rx_coupling_pad_load (tests/faults/rx_coupling_pad_load.patch) loads t
 
 The clean-clone run of 77c6891 (`signoff run signoff/gait.toml` in .ci/run) gave the same three results, and signoff's fault check counted the fault as not caught, because a run that prints no margin is no catch and the fast run's 0.369 UI meets the row. The fault stays in, listed on the pending list. Since then the model bench prints a margin of 0 UI, with the logic's fault code, for a link that the logic reports down: a lane that does not come up has no sampling point. With the load in place at typical that run (`signoff sim signoff/gait.toml model --corner typical --at clkwire=1` on commit bf998cb) printed 0 UI, a miss by value; the slow run still stops in the fit, so the fault is still no catch. At fast the margin fell to 0.331 UI with 2.85 pF, and with 3 pF the link no longer came up there either. In these runs the link trained down to 0.331 UI and not below, so a fault of this row shows as a link that does not train at the corners where it bites hardest.
 
-Other slips were tried for this row. Each what-if ran the fit's pulse deck, and where it says so its clock-path deck, alone at the corner on the netlist that signoff wrote for the clean-clone run of 6d1de12, with the one line changed. The margin estimate is the decided opening of the fit's pulse over the model's stream at threshold 0, less the bathtub's two tails of 0.5 ps jitter and a 1.3 ps code step; it is no bench figure.
+Other slips were tried for this row. Each what-if ran the fit's pulse deck, and where it says so its clock-path deck, alone at the corner on the netlist that signoff wrote for the clean-clone run of 6d1de12, with the one line changed. The margin estimate is the opening of the fit's pulse over the model's stream at threshold 0, less the bathtub's two tails of 0.5 ps jitter and a 1.3 ps code step; it is no bench figure. The opening is the crossing spread, and for the pad-load, predriver and latch-load runs also the decided opening, which the table gives where the two differ.
 
 | Slip | Result |
 |---|---|
 | rx_coupling pad load 1.5, 2.0, 2.3 and 2.5 pF, slow | the clock-path fit holds only at 1.5 pF (2.0 pF: the bit weights miss a measured code by 1.28 ps; 2.3 and 2.5 pF: a line not settled at code 0); data estimate 0.46 UI at 1.5 pF and 0.26 UI at 2.0 pF |
-| tx_driver third predriver pull-up at m=2, 3 and 6 in place of m=22 | the rising edge at the pad is late against the falling one; at m=2 the decided opening is 0 UI at typical and slow and 0.02 UI at fast, at m=3 0.31, 0.06 and 0.52 UI; but the clock-path deck, whose clock goes through the same driver, crawled at slow and fast, under 0.7 ns of its 17.6 ns after 23 CPU minutes against 370 CPU seconds for the whole run without the slip, so the fit would stop at its 30-minute limit |
-| tx_mux2 wire load on the d1 slave's output at 5 to 20 fF in place of 0.15 fF (data only: the forwarded clock ties d1 low) | at typical with 11 fF the odd pulse launches 22 ps late and peaks 211 mV lower than the even one, but the estimate stays at 0.79 UI, and at 0.59 UI with separate even and odd pulse shapes; from 15 fF at typical and 8 fF at slow the odd pulse falls below half the even one's height and the fit finds no odd pulse |
+| tx_driver third predriver pull-up at m=2, 3 and 6 in place of m=22 | the rising edge at the pad is late against the falling one; at m=2 the decided opening is 0 UI at typical and slow and 0.02 UI at fast, at m=3 0.31, 0.06 and 0.52 UI; but the clock-path deck, whose clock goes through the same driver, crawled (m=2 and 3 at slow, m=2 at fast): under 0.7 ns of its 17.6 ns after 23 CPU minutes, where the whole run takes 370 CPU seconds at typical without the slip, so the fit would stop at its 30-minute limit |
+| tx_mux2 wire load on the d1 slave's output at 5 to 20 fF in place of 0.15 fF (data only: the forwarded clock ties d1 low) | at typical with 11 fF the odd pulse launches 22 ps late and peaks 211 mV lower than the even one, below half its height, so the fit's pulse search finds no odd pulse; read with the search lowered to a quarter of the height, the estimate stays at 0.79 UI, and at 0.59 UI with separate even and odd pulse shapes; at slow no odd pulse is found from 8 fF even at a quarter of the height, and at fast, with the lowered search, 20 fF gives 0.79 UI |
 | rx_coupling bias resistor 4 and 10 kohm in place of 40 kohm (0.8 and 2 ns) | estimate 0.80 and 0.83 UI at typical: 8b/10b keeps the wander small |
 
-The runs with the predriver slip showed that the crossing spread read 0.99 UI at typical on an eye in which every lone zero after a one was swallowed; that is why the margin now counts only phases where every bit is decided right. The horizontal margin at a trimmed threshold is robust to any single slip that leaves the forwarded clock's path readable: the slips that close the data eye close the clock's first, since the driver, the channel and rx_coupling carry both, and the data-only parts (the serialiser's latches, the slicer's input) change the odd pulse's height or the eye's height long before its width.
+The runs with the predriver slip showed that the crossing spread read 0.99 UI at typical on an eye that no sampling phase decided right; that is why the margin now counts only phases where every bit is decided right. The horizontal margin at a trimmed threshold is robust to any single slip that leaves the forwarded clock's path readable: the slips that close the data eye close the clock's first, since the driver, the channel and rx_coupling carry both, and the data-only parts (the serialiser's latches, the slicer's input) change the odd pulse's height or the eye's height long before its width.
 
 ## Training trace
 
