@@ -1,19 +1,16 @@
 #!/usr/bin/env python3
 """Slicer offset after trim, over fixed mismatch seeds, in the lane's bias environment."""
 
-import hashlib
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from mismatch import SIGMA_V, subcircuit, with_mismatch  # noqa: E402
 from spice import CPU_SECONDS, BenchError, environment, run_step  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
-SIGMA_V = 10e-3
 SLICERS = ("even", "odd")
 WORKERS = 4
 
@@ -34,58 +31,11 @@ CYCLES = 10
 SAMPLES = 2
 STOP = CLOCK_START["odd"] + CYCLES * PERIOD + 10e-12
 
-
-# mismatch
-
-def draw(seed, path, sigma=SIGMA_V):
-    """Threshold shift of one device, fixed by the seed and its instance path."""
-    digest = hashlib.sha256(f"{seed}:{path.lower()}".encode()).digest()
-    return float(np.random.default_rng(int.from_bytes(digest[:8], "little")).normal(0.0, sigma))
-
-
-def subcircuit(netlist, name):
-    """Lines of one .subckt block of the netlist, with continuation lines joined."""
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    found = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            found = index
-            break
-    if found is None:
-        raise BenchError(f"no subcircuit {name} in the netlist")
-    for end in range(found + 1, len(lines)):
-        if lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends":
-            return lines[found:end + 1]
-    raise BenchError(f"subcircuit {name} has no .ends")
-
-
-def with_mismatch(block, name, seed, instance):
-    """The block renamed, each device given its own delvtrand for this seed and instance."""
-    out = []
-    devices = 0
-    for line in block:
-        words = line.split()
-        if not words or line.lstrip().startswith("*"):
-            out.append(line)
-        elif words[0].lower() == ".subckt":
-            out.append(" ".join([words[0], name] + words[2:]))
-        elif words[0][0] in "Nn":
-            if "delvtrand" in line.lower():
-                raise BenchError(f"{words[0]} already carries a delvtrand")
-            shift = draw(seed, f"{instance}.{words[0]}")
-            out.append(f"{line} delvtrand={shift:.6e}")
-            devices += 1
-        else:
-            out.append(line)
-    if devices == 0:
-        raise BenchError(f"{name}: no device to draw for")
-    return out
+# 3 ps about halves a trial's CPU against 1 ps and moves trip points by up to 0.16 mV at typical,
+# but at fast it moved offsets by up to 1.5 mV, so fast takes 2 ps. a run that stops with a time
+# step too small is repeated at 1 ps, and a corner not named here runs at 1 ps alone
+CEILINGS = {"typical": (3e-12, 1e-12), "slow": (3e-12, 1e-12), "fast": (2e-12, 1e-12)}
+UNNAMED_CEILINGS = (1e-12,)
 
 
 # the search
@@ -139,7 +89,7 @@ def bisect_offset(decide, levels):
 
 # one trial on transistors
 
-def trial_deck(env, cells, levels, shifts, name):
+def trial_deck(env, cells, levels, shifts, name, ceiling):
     vdd = env["vdd"]
     lines = [
         f"slicer trim trial {name}",
@@ -168,7 +118,7 @@ def trial_deck(env, cells, levels, shifts, name):
     lines.append(".nodeset " + " ".join(f"v(q_{s})=0 v(qb_{s})={vdd}" for s in SLICERS)
                  + " " + " ".join(f"v(x{s}.{node})={vdd}" for s in SLICERS for node in ("xm", "xp", "p", "n"))
                  + f" v(in)={vdd / 2} v(vb)={vdd / 2}")
-    lines += [f".tran 1p {STOP:.4e}", ".control", "run"]
+    lines += [f".tran 1p {STOP:.4e} 0 {ceiling:.1e}", ".control", "run"]
     for slicer in SLICERS:
         for sample in range(SAMPLES):
             # read just before the next rising edge, when the decision has settled
@@ -213,6 +163,25 @@ def check_log(text, log):
         raise BenchError(f"no end of analysis in {log}")
 
 
+def run_trial(env, folder, cells, levels, shifts, name):
+    """Ones of each slicer in one trial, and the number of runs it took."""
+    ceilings = CEILINGS.get(env.get("corner"), UNNAMED_CEILINGS)
+    for runs, ceiling in enumerate(ceilings, 1):
+        deck = folder / f"{name}.sp"
+        deck.write_text(trial_deck(env, cells, levels, shifts, name, ceiling))
+        result = run_step(folder.name, ["ngspice", "-b", deck.name], folder, 5)
+        text = result.stdout + result.stderr
+        log = folder / f"{name}.log"
+        log.write_text(text)
+        if "Timestep too small" in text and runs < len(ceilings):
+            log.replace(folder / f"{name}_stalled.log")
+            continue
+        if result.returncode != 0:
+            raise BenchError(f"{folder.name}: ngspice exit {result.returncode}, see {log}")
+        check_log(text, log)
+        return read_decisions(result.stdout, env["vdd"]), runs
+
+
 def seed_run(env, netlist, seed):
     folder = env["folder"] / f"seed_{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -225,23 +194,17 @@ def seed_run(env, netlist, seed):
                for line in subcircuit(netlist, "rx_bias")]
     cells.write_text(f"* mismatch of seed {seed}, delvtrand at {SIGMA_V * 1e3:.0f} mV sigma, "
                      "written by benches/slicer_trim.py\n" + "\n".join(blocks) + "\n")
-    count = [0]
+    count = [0, 0]
 
     def decide(levels, shifts):
         count[0] += 1
-        name = f"trial_{count[0]:02d}"
-        (folder / f"{name}.sp").write_text(trial_deck(env, cells, levels, shifts, name))
-        result = run_step(f"seed_{seed:02d}", ["ngspice", "-b", f"{name}.sp"], folder, 5)
-        log = folder / f"{name}.log"
-        log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise BenchError(f"seed {seed}: ngspice exit {result.returncode}, see {log}")
-        check_log(result.stdout + result.stderr, log)
-        return read_decisions(result.stdout, env["vdd"])
+        ones, runs = run_trial(env, folder, cells, levels, shifts, f"trial_{count[0]:02d}")
+        count[1] += runs - 1
+        return ones
 
     levels = search(decide)
     offsets = bisect_offset(decide, levels)
-    return {"seed": seed, "levels": levels, "offsets": offsets, "trials": count[0]}
+    return {"seed": seed, "levels": levels, "offsets": offsets, "trials": count[0], "rerun": count[1]}
 
 
 def main():
@@ -269,7 +232,9 @@ def main():
             print(f"offset_mv = {abs(result['offsets'][slicer]) * 1e3:.3f}")
     trimmed = [r for r in results if not any(at_end(r["levels"][s]) for s in SLICERS)]
     print(f"samples = {len(trimmed)}")
-    print(f"# trials: {sum(r['trials'] for r in results)}")
+    ceilings = CEILINGS.get(env["corner"], UNNAMED_CEILINGS)
+    print(f"# trials: {sum(r['trials'] for r in results)} at a step ceiling of {ceilings[0] * 1e12:.0f} ps, "
+          f"{sum(r['rerun'] for r in results)} run again at {ceilings[-1] * 1e12:.0f} ps")
     print(f"# cpu_seconds_seeds: {sum(CPU_SECONDS.values()):.1f}")
     return 0
 

@@ -1,64 +1,12 @@
+import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import slicer_trim as st  # noqa: E402
 from spice import BenchError  # noqa: E402
-
-NETLIST = """* cells
-.subckt slicer in ref ck t5 t4 t3 t2 t1 t0 q qb vdd vss
-* input pair
-Ninput p in tail vss nmos_slvt nfin=10 m=1
-Nreference n refgate tail vss
-+ nmos_slvt nfin=10 m=1
-Rtrim ref refgate {20k*rscale}
-.ends slicer
-.subckt rx_bias vb vdd vss
-Rtop vdd vb {15k*rscale}
-.ends
-"""
-
-
-# mismatch draws
-
-def test_draw_is_fixed_by_seed_and_path():
-    assert st.draw(3, "xeven.ninput") == st.draw(3, "XEVEN.Ninput")
-    assert st.draw(3, "xeven.ninput") != st.draw(4, "xeven.ninput")
-    assert st.draw(3, "xeven.ninput") != st.draw(3, "xodd.ninput")
-
-
-def test_draws_have_the_sigma_asked_for():
-    values = np.array([st.draw(7, f"x.n{k}") for k in range(4000)])
-    assert values.std() == pytest.approx(10e-3, rel=0.05)
-    assert abs(values.mean()) < 0.5e-3
-
-
-def test_mismatch_goes_on_every_device_and_nothing_else():
-    block = st.subcircuit(NETLIST, "slicer")
-    assert block[0].split()[1] == "slicer" and block[-1].startswith(".ends")
-    assert any("Nreference n refgate tail vss nmos_slvt" in line for line in block)
-    drawn = st.with_mismatch(block, "slicer_even", 5, "xeven")
-    assert drawn[0].split()[1] == "slicer_even"
-    devices = [line for line in drawn if line.startswith("N")]
-    assert len(devices) == 2 and all("delvtrand=" in line for line in devices)
-    assert not any("delvtrand" in line for line in drawn if not line.startswith("N"))
-    value = float(devices[0].split("delvtrand=")[1])
-    assert value == pytest.approx(st.draw(5, "xeven.Ninput"), rel=1e-5)
-
-
-def test_mismatch_fails_without_a_device_or_on_a_second_draw():
-    with pytest.raises(BenchError):
-        st.with_mismatch(st.subcircuit(NETLIST, "rx_bias"), "rx_bias_mismatch", 1, "xbias")
-    drawn = st.with_mismatch(st.subcircuit(NETLIST, "slicer"), "slicer_even", 1, "xeven")
-    with pytest.raises(BenchError):
-        st.with_mismatch(drawn, "slicer_again", 1, "xeven")
-    with pytest.raises(BenchError):
-        st.subcircuit(NETLIST, "clk_amp")
-    with pytest.raises(BenchError):
-        st.subcircuit(".subckt slicer in\nNinput p in tail vss nmos_slvt nfin=10\n", "slicer")
 
 
 # the search
@@ -122,9 +70,13 @@ def test_decisions_are_counted_from_the_log():
     assert st.read_decisions(LOG, 0.7) == {"even": 2, "odd": 1}
 
 
-def test_a_missing_or_unresolved_decision_fails():
+def test_a_missing_garbled_or_unresolved_decision_fails():
     with pytest.raises(BenchError):
         st.read_decisions(LOG.replace("odd_1 ", "odd_7 "), 0.7)
+    with pytest.raises(BenchError):
+        st.read_decisions(LOG.replace("6.990000e-01", "6.99e-01e-3"), 0.7)
+    with pytest.raises(BenchError):
+        st.read_decisions(LOG.replace("6.990000e-01", "nan"), 0.7)
     with pytest.raises(BenchError):
         st.read_decisions(LOG.replace("1.200000e-03", "3.500000e-01"), 0.7)
     with pytest.raises(BenchError):
@@ -149,7 +101,7 @@ def test_log_check_takes_a_singular_start_only_when_gmin_stepping_resolves_it():
 
 def test_trial_deck_sets_codes_and_shift_and_reads_the_last_cycles():
     env = {"vdd": 0.7, "header": Path("header.spice"), "netlist": Path("cells.spice")}
-    deck = st.trial_deck(env, Path("mismatch.spice"), {"even": 35, "odd": 29}, {"even": 2e-3, "odd": -1e-3}, "t")
+    deck = st.trial_deck(env, Path("mismatch.spice"), {"even": 35, "odd": 29}, {"even": 2e-3, "odd": -1e-3}, "t", 3e-12)
     lines = deck.splitlines()
 
     def level(name):
@@ -161,6 +113,8 @@ def test_trial_deck_sets_codes_and_shift_and_reads_the_last_cycles():
     # the reference sits the shift below vb
     assert next(line for line in lines if line.startswith("Vshift_even")).split()[1:3] == ["vb", "ref_even"]
     assert level("Vshift_even") == pytest.approx(2e-3) and level("Vshift_odd") == pytest.approx(-1e-3)
+    tran = next(line for line in lines if line.startswith(".tran")).split()
+    assert float(tran[-1]) == pytest.approx(3e-12) and float(tran[2]) == pytest.approx(st.STOP)
     reads = [line for line in lines if line.startswith("meas tran")]
     assert len(reads) == 2 * st.SAMPLES
     for line in reads:
@@ -169,3 +123,74 @@ def test_trial_deck_sets_codes_and_shift_and_reads_the_last_cycles():
         last_edge = st.CLOCK_START[slicer] + (st.CYCLES - 1) * st.PERIOD
         assert last_edge - st.PERIOD < at < st.STOP
         assert at > st.CLOCK_START[slicer] + (st.CYCLES - st.SAMPLES) * st.PERIOD
+
+
+# running a trial
+
+STALL = ("doAnalyses: TRAN:  Timestep too small; time = 1.075e-10, timestep = 3.75e-24: trouble with node \"vb\"\n"
+         "run simulation(s) aborted\nError: measure  even_0  find(AT) : out of interval\ntrial_done\n")
+
+
+def fake_ngspice(monkeypatch, logs):
+    """run_step stand-in that answers each run with the next log and keeps the decks it was given."""
+    decks = []
+
+    def run_step(name, command, cwd, minutes):
+        decks.append((Path(cwd) / command[-1]).read_text())
+        code, text = logs.pop(0)
+        return subprocess.CompletedProcess(command, code, text, "")
+
+    monkeypatch.setattr(st, "run_step", run_step)
+    return decks
+
+
+def trial(tmp_path, corner="typical"):
+    env = {"vdd": 0.7, "header": Path("header.spice"), "netlist": Path("cells.spice"), "corner": corner}
+    return st.run_trial(env, tmp_path, Path("mismatch.spice"), {"even": 32, "odd": 32}, {"even": 0.0, "odd": 0.0}, "t")
+
+
+def ceiling(deck):
+    return float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[-1])
+
+
+def test_a_trial_reads_its_decisions_in_one_run(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [(0, LOG)])
+    assert trial(tmp_path) == ({"even": 2, "odd": 1}, 1)
+    assert [ceiling(deck) for deck in decks] == [pytest.approx(3e-12)]
+
+
+def test_a_stalled_trial_is_run_again_at_1_ps(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [(1, STALL), (0, LOG)])
+    assert trial(tmp_path) == ({"even": 2, "odd": 1}, 2)
+    assert [ceiling(deck) for deck in decks] == [pytest.approx(3e-12), pytest.approx(1e-12)]
+    assert (tmp_path / "t_stalled.log").read_text() == STALL
+
+
+def test_fast_starts_at_2_ps_and_an_unnamed_corner_runs_at_1_ps_alone(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [(0, LOG)])
+    trial(tmp_path, "fast")
+    assert [ceiling(deck) for deck in decks] == [pytest.approx(2e-12)]
+    decks = fake_ngspice(monkeypatch, [(0, LOG)])
+    trial(tmp_path, "hot")
+    assert [ceiling(deck) for deck in decks] == [pytest.approx(1e-12)]
+    fake_ngspice(monkeypatch, [(1, STALL), (0, LOG)])
+    with pytest.raises(BenchError):
+        trial(tmp_path, "hot")
+
+
+def test_a_trial_that_stalls_at_1_ps_or_fails_otherwise_raises(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, [(1, STALL), (1, STALL)])
+    with pytest.raises(BenchError):
+        trial(tmp_path)
+    fake_ngspice(monkeypatch, [(1, "Error: no such vector\n" + LOG)])
+    with pytest.raises(BenchError):
+        trial(tmp_path)
+    fake_ngspice(monkeypatch, [(0, LOG.replace("trial_done", ""))])
+    with pytest.raises(BenchError):
+        trial(tmp_path)
+    fake_ngspice(monkeypatch, [(0, "Error: no such vector\n" + LOG)])
+    with pytest.raises(BenchError):
+        trial(tmp_path)
+    fake_ngspice(monkeypatch, [(0, LOG.replace("even_1 ", "even_3 "))])
+    with pytest.raises(BenchError):
+        trial(tmp_path)

@@ -18,17 +18,42 @@ The input pair is slvt NMOS, because in and ref sit at 0.35 V and leave lvt devi
 
 benches/slicer_trim.py runs the calibration's search against the transistor slicers at each corner, for 20 fixed seeds. Each seed gives every device of both slicers its own threshold shift (delvtrand), drawn from a normal distribution of 10 mV sigma that is seeded by the seed and the device's instance path (xeven.Ninput, for example). rx_bias and rx_coupling hold only resistors and capacitors, so they draw nothing. The slicers sit as in rx_lane: the input comes from rx_coupling on an idle pad, and the reference from the lane's own rx_bias, so the trim DAC's current moves vb as it does in the lane.
 
-Each trial is one ngspice run. It starts from the operating point at the trial's trim codes, which is vb and the coupled input fully settled, and clocks both slicers at 8 GHz for ten cycles. Only the last two decisions of each slicer are read, because the kickback on refgate settles with about 0.4 ns and moves the first decisions by some mV (seed 6 at typical: 2.3 mV between the first decision and the tenth). A noiseless run repeats its settled decision, so two decisions stand for the 160 that the logic counts. The search is gait_offset_cal's: six trials, one bit of the level a trial from the top, the bit kept when the slicer reads more ones than zeros. The offset after trim is then found by bisecting a shift of each slicer's reference in six steps over plus and minus 12 mV, which resolves 0.375 mV. The printed offset_mv is its magnitude. The search keeps the last level whose trip point lies below the input, so a residual offset is negative and within about one trim step.
+Each trial is one ngspice run (`ngspice -b`) with its own deck. It starts from the operating point at the trial's trim codes, which is vb and the coupled input fully settled, and clocks both slicers at 8 GHz for ten cycles. The time step is held to at most 3 ps at typical and slow and 2 ps at fast, and a run that stops with a time step too small is repeated at 1 ps. Only the last two decisions of each slicer are read, because the kickback on refgate settles with about 0.4 ns and moves the first decisions by some mV (seed 6 at typical: 2.3 mV between the first decision and the tenth). A noiseless run repeats its settled decision, so two decisions stand for the 160 that the logic counts. The search is gait_offset_cal's: six trials, one bit of the level a trial from the top, the bit kept when the slicer reads more ones than zeros. The offset after trim is then found by bisecting a shift of each slicer's reference in six steps over plus and minus 12 mV, which resolves 0.375 mV. The printed offset_mv is its magnitude. The search keeps the last level whose trip point lies below the input, so a residual offset is negative and within about one trim step. A few read +0.19 mV, one bisection step above zero, because the other slicer's trim has moved the trip point since the search.
 
-Figures from `signoff sim signoff/gait.toml slicer_trim --corner typical`, `--corner slow` and `--corner fast` (schematic), on the files of commit e6d84a0:
+Figures from `signoff sim signoff/gait.toml slicer_trim --corner X` on the working tree of 3065188, schematic, for X typical, slow and fast:
 
 | Corner | Samples | Worst offset after trim (mV) | Mean magnitude (mV) | Levels found | CPU seconds |
 |---|---|---|---|---|---|
-| typical | 20 | 4.31 (seed 12, even) | 1.62 | 18 to 47 | 1,648 |
-| slow | 20 | 2.81 (seed 5, odd) | 1.24 | 16 to 50 | 1,654 |
-| fast | 20 | 3.19 (seed 19, odd) | 1.58 | 18 to 47 | 1,879 |
+| typical | 20 | 3.94 (seed 12, even) | 1.52 | 18 to 47 | 396 |
+| slow | 20 | 2.81 (seed 5, odd) | 1.26 | 17 to 50 | 440 |
+| fast | 20 | 3.19 (seed 15, odd) | 1.57 | 18 to 47 | 836 |
 
 No search ended at either end of the range, so every seed counts as a sample. Residuals larger than one trim step come from the two slicers sharing one input node. Each slicer's kickback into that node follows its own decision, so one slicer's trip point moves with the other's trim while both are searched at once. In an earlier run of seed 6 at typical the odd slicer read zeros at level 36 while the even slicer tried level 28, although with the even slicer at 27 it read ones there with 3.2 mV to spare, and it ended 6.2 mV from its trip point. The logic's search runs the same way on the lane.
+
+### Run time
+
+A trial at the former 1 ps step ceiling took 6.9 CPU seconds at typical, run alone. ngspice's start-up with the models and the OSDI library costs under 0.01 s of it, measured as an empty deck with the same includes, and the operating point 0.34 s. The transient takes the rest, 5.5 s of it in evaluating the devices. Running a seed's twelve trials from one ngspice process, through pipe mode or alter in one control script, would therefore save only the start-up, and the trials stay one run each. Fewer cycles were rejected too, because at seed 1 at typical both slicers' trip points still move by about 0.18 mV a cycle at the tenth cycle, 0.7 mV between the sixth decision and the tenth.
+
+The step ceiling sets the cost. The trip points of seeds 1, 7 and 17 at typical, at their levels from the 1 ps run, were bisected to 0.023 mV at each ceiling:
+
+| Step ceiling | Newton iterations of a trial, against 1 ps | Largest move of a trip point from 1 ps (mV) | CPU of seeds 1 to 4 at typical, against 1 ps side by side |
+|---|---|---|---|
+| 0.5 ps | | 0.047 | |
+| 2 ps | 0.58 | 0.047 | 0.64 |
+| 2 ps, gear integration | | 0.16 (seed 1) | |
+| 2.5 ps | 0.51 | 0.21 | |
+| 3 ps | 0.44 | 0.16 | 0.52 |
+| 4 ps | stopped, time step too small | | |
+
+Any ceiling above 1 ps changes some decisions, because some trials sit within a tenth of a mV of their trip point, and a changed bisection step or search bit moves a residual offset by 0.375 mV or by a trim step. Seeds 13 and 17 at typical, rerun at 0.5 ps, gave the 1 ps levels and offsets, so these moves are the error of the coarser step. A whole run at 3 ps moved fast's offsets by up to 1.5 mV and five of its searches by a level, so fast takes 2 ps. At 3 ps the second trial of seed 7 at fast stopped with a time step too small, which the repeat at 1 ps covers.
+
+| Corner | CPU seconds at 1 ps | CPU seconds now | Offsets moved by one bisection step | Moved by more, same levels | Searches that ended a level away |
+|---|---|---|---|---|---|
+| typical | 1,274 | 396 | 16 | 0 | 1 (seed 17, odd) |
+| slow | 966 | 440 | 8 | 0 | 2 (seeds 11 and 20, even) |
+| fast | 1,232 | 836 | 12 | 2 (seeds 16 and 19, odd, 0.75 mV) | 2 (seeds 14 and 15, odd) |
+
+The 1 ps figures are from the same command on the files of 3065188. All runs were on a machine shared with other benches, busier during the 1 ps runs than during the runs in the table, so the side-by-side ratios above are the fairer comparison. The three corners took 1,672 CPU seconds against 3,472 at 1 ps. Runs of the same settings under a heavier load took 529 s at typical and 518 s at slow, with the same offsets. The former record of 1,648, 1,654 and 1,879 CPU seconds came from another run of the 1 ps bench, with the same worst offsets, means and levels as the 1 ps runs here.
 
 ## Retiming, divider and deserialiser
 
