@@ -48,7 +48,8 @@ Rcode6 drive6 c6 {1k*rscale}
 * the self-biased amplifier holds its chain at mid-rail at dc, where the operating point fails
 * the run therefore starts from these levels, the coupling capacitor at its mean charge,
 * and the first 2 ns settle the clock path
-* the step ceiling is 2 ps, because 1 ps doubled the run and 3 ps moved single steps by up to 0.2 ps
+* the step ceiling stays at 2 ps: 3 ps moved single steps of the delay bench by up to 0.27 ps,
+* too much for steps that are judged against zero
 .ic v(ck)=0 v(ckb)={vdd} v(pad)=-0.075 v(in)={vdd/2-0.075}
 .tran 1p 11.7n 0 2p uic
 .control

@@ -76,25 +76,54 @@ The range of one node is its switched load over its drive, and the load a node c
 
 ## Delay line results
 
-The delay bench (benches/delay.sp) drives the 8 GHz clock at 150 mV peak to peak through the coupling network into clk_amp, which feeds both lines. Each output carries 1.1 fF of slicer clock input and its wire load. The codes are counted up from 0 to 127 through 1 kohm with 10 ps edges, each held for 687.5 ps after 2 ns of settling, in one transient with a 2 ps ceiling on the time step. The run starts from set levels, ck at 0, ckb at vdd and the coupling capacitor at its mean charge, because the operating point of the self-biased amplifier chain does not converge. delay_post.py reads the waveforms and the timing that the deck writes beside them.
+The delay bench (benches/delay.sp) drives the 8 GHz clock at 150 mV peak to peak through the coupling network into clk_amp, which feeds both lines. Each output carries 1.1 fF of slicer clock input and its wire load. The codes are counted up from 0 to 127 through 1 kohm with 10 ps edges, each held for 687.5 ps after 2 ns of settling, in one transient with a 3 ps ceiling on the time step. The run starts from set levels, ck at 0, ckb at vdd and the coupling capacitor at its mean charge, because the operating point of the self-biased amplifier chain does not converge. delay_post.py reads the waveforms and the timing that the deck writes beside them.
 
 The delay of a code is taken on the last rising output edge of its hold, from ck or ckb at vdd/2 to the output at vdd/2, and a code whose measured edge entered the line before the code changed fails the run. The insertion is the delay at code 0. It is longer than one clock period, so the pad clock misses one pulse at 1 ns, and the gap that this leaves at the line's input and output fixes which input edge the code 0 edge belongs to. Power is the supply power of both lines over the last two clock periods of a hold, at the code where it is largest, which is code 127 at every corner.
 
-Figures from `signoff sim signoff/gait.toml delay --corner fast`, `--corner slow` and `--corner typical` (schematic), each of which runs its corner with clkwire 1 and 2; the fast and slow runs used the files of commit 7471ae7 and the typical run those of d613da9, whose cell differs only in comments. Each figure is the worse of the two lines, and power is that of both lines at code 127.
+Figures from `signoff sim signoff/gait.toml delay --corner typical`, `--corner slow` and `--corner fast` (schematic), each of which runs its corner with clkwire 1 and 2, on the working tree of commit 3065188 with the deck's step ceiling at 3 ps. The same runs with the ceiling at 2 ps, as the bench had it before, follow for comparison and match the figures that earlier commits recorded. Each figure is the worse of the two lines, and power is that of both lines at code 127.
 
-| Corner | clkwire | Range (ps) | Largest step (ps) | Smallest step (ps) | Reversals | Duty (%) | Insertion (ps) | Power (mW) |
-|---|---|---|---|---|---|---|---|---|
-| typical | 1 | 158.5 | 1.50 | 1.01 | 0 | 49.3 to 51.6 | 218.3 | 0.98 |
-| typical | 2 | 158.4 | 1.47 | 1.03 | 0 | 49.2 to 51.4 | 232.4 | 1.01 |
-| slow | 1 | 174.4 | 1.62 | 1.15 | 0 | 49.2 to 53.3 | 294.6 | 0.77 |
-| slow | 2 | 172.6 | 1.62 | 1.12 | 0 | 48.9 to 53.9 | 318.4 | 0.80 |
-| fast | 1 | 152.5 | 1.55 | 0.88 | 0 | 49.3 to 51.5 | 167.4 | 1.29 |
-| fast | 2 | 152.5 | 1.46 | 0.96 | 0 | 49.1 to 51.6 | 176.1 | 1.33 |
+| Corner | clkwire | Ceiling (ps) | Range (ps) | Largest step (ps) | Smallest step (ps) | Reversals | Duty (%) | Insertion (ps) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 1 | 3 | 158.4 | 1.68 | 0.83 | 0 | 49.4 to 51.8 | 219.2 | 0.98 |
+| typical | 2 | 3 | 158.0 | 1.64 | 0.94 | 0 | 49.0 to 51.5 | 233.7 | 1.01 |
+| slow | 1 | 3 | 174.0 | 1.65 | 1.04 | 0 | 49.1 to 53.2 | 295.6 | 0.77 |
+| slow | 2 | 3 | 172.3 | 1.69 | 1.08 | 0 | 48.8 to 53.9 | 319.3 | 0.81 |
+| fast | 1 | 3 | 151.7 | 1.66 | 0.60 | 0 | 49.3 to 51.6 | 169.2 | 1.29 |
+| fast | 2 | 3 | 152.1 | 1.73 | 0.68 | 0 | 49.1 to 51.6 | 177.8 | 1.33 |
+| typical | 1 | 2 | 158.5 | 1.50 | 1.01 | 0 | 49.3 to 51.6 | 218.3 | 0.98 |
+| typical | 2 | 2 | 158.4 | 1.47 | 1.03 | 0 | 49.2 to 51.4 | 232.4 | 1.01 |
+| slow | 1 | 2 | 174.4 | 1.62 | 1.15 | 0 | 49.2 to 53.3 | 294.6 | 0.77 |
+| slow | 2 | 2 | 172.6 | 1.62 | 1.12 | 0 | 48.9 to 53.9 | 318.4 | 0.80 |
+| fast | 1 | 2 | 152.5 | 1.55 | 0.88 | 0 | 49.3 to 51.5 | 167.3 | 1.29 |
+| fast | 2 | 2 | 152.5 | 1.46 | 0.96 | 0 | 49.1 to 51.6 | 176.0 | 1.33 |
 
-The insertion at typical is 218.3 ps on the even line and 218.1 ps on the odd line, and the pad to slicer clock delay at code 0 is 243.5 ps on the even line. The longest delay from the pad, at slow with doubled wires and code 127, is 534.9 ps. A bench run took 19 to 22 CPU minutes (about 22 at typical), most of it in the device models of the two lines.
+The 3 ps ceiling moves the largest step by at most 0.27 ps (fast, doubled wires), a tenth of the 3 ps row, and the range by at most 0.8 ps, and leaves every code monotonic. It takes 39,148 time points a run in place of 53,676. The carry benches keep the 2 ps ceiling, because their rows judge steps against zero.
+
+With the 2 ps ceiling the insertion at typical is 218.3 ps on the even line and 218.1 ps on the odd line, and the pad to slicer clock delay at code 0 is 243.5 ps on the even line. The longest delay from the pad, at slow with doubled wires and code 127, is 534.9 ps. Most of a bench run's CPU goes to the device models of the two lines.
 
 The carry bench (benches/delay_carry.sp, bench delay_carry) is the same deck with only the codes on either side of each carry of bits 4 to 6 held in turn (15 and 16, 31 and 32, up to 111 and 112), 11.7 ns in place of 90 ns, and delay_carry_post.py reads each hold as delay_post.py reads a code. Its row delay_carry_monotonic counts the holds whose delay does not rise. At typical it printed 1.18 to 1.40 ps at the carries and no reversal in 176 CPU seconds (`signoff sim signoff/gait.toml delay_carry --corner typical`, schematic), and with bit 4 at half its weight (the planted fault's patch applied to a copy) 8 reversals and -9.4 ps at a carry. The planted fault aims at this bench, because the whole delay bench costs about 20 CPU minutes a corner.
 
+## Delay line under mismatch
+
+The carry bench is also run over ten fixed mismatch seeds at the fast corner, where the steps are smallest (benches/delay_mismatch.py, bench delay_mismatch). Each seed gives every device of clk_amp and of both lines its own threshold shift, drawn at 10 mV sigma from the seed and the device's instance path as the slicer_trim bench draws it (xeven.Nload6_n1, for example), so the two lines and the amplifier draw apart. The deck is benches/delay_carry.sp with the drawn cells in place of the plain ones, and its holds are read as delay_carry_post.py reads them. An instance with a multiplier draws one shift for all of its units, which weighs a large instance as heavily as a small one. The rows delay_carry_mismatch (no reversal in any seed) and delay_carry_seeds (at least 10) hold it.
+
+Figures from `signoff sim signoff/gait.toml delay_mismatch --corner fast` (schematic) on the working tree of commit 3065188 with the bench added, the fourth line:
+
+| Seed | Reversals | Smallest carry step (ps) | Largest carry step (ps) |
+|---|---|---|---|
+| 1 | 0 | 0.447 | 1.489 |
+| 2 | 0 | 0.411 | 1.404 |
+| 3 | 0 | 0.831 | 1.418 |
+| 4 | 0 | 0.908 | 1.513 |
+| 5 | 0 | 0.822 | 1.499 |
+| 6 | 0 | 0.831 | 1.624 |
+| 7 | 0 | 1.056 | 1.581 |
+| 8 | 0 | 0.919 | 1.594 |
+| 9 | 0 | 0.762 | 1.782 |
+| 10 | 0 | 0.926 | 1.552 |
+
+Without mismatch the carries step 1.07 to 1.42 ps at fast, so the worst seed takes away about 0.65 ps at the carry from 63 to 64. That carry moves the most load from the lower bits' units to bit 6's, and the spread of a carry grows with the root of the summed squares of the sizes of the instances that it switches. The run took 837 CPU seconds for the ten seeds, four at a time on a shared machine.
+
 ## Earlier designs
 
-Three designs came before this one. The first had sixteen stages with transmission-gate switches on the signal side and AC-coupled restore nodes, whose 0.5 ns settling lagged the code changes and whose switch asymmetry grew a duty error until the pulse closed at slow. The second had binary-weighted capacitors switched at their ground side, each on a plate net of its own, and the plates' wire loads unbalanced the binary weights (largest step 14.3 ps, 51.6 ps of range at fast). The third had the present MOS capacitor units on twelve stages of 8 fins, 127 units to a node, and met every delay row with 79.6 to 87.2 ps of range, too short for training to find a window that fails on both sides. A first cut of the present line with 4-fin stages reversed at the longest codes at slow, and its delay outran the bench's three-period hold. The notes delay_line-first-cut, delay_line-plate-wire-load, delay_line-four-fin-saturation and delay_line-long-line-bench in doc/failures give the causes and fixes.
+Three designs came before this one. The first had sixteen stages with transmission-gate switches on the signal side and AC-coupled restore nodes, whose 0.5 ns settling lagged the code changes and whose switch asymmetry grew a duty error until the pulse closed at slow. The second had binary-weighted capacitors switched at their ground side, each on a plate net of its own, and the plates' wire loads unbalanced the binary weights (largest step 14.3 ps, 51.6 ps of range at fast). The third had the present MOS capacitor units on twelve stages of 8 fins, 127 units to a node, and met every delay row with 79.6 to 87.2 ps of range, too short for training to find a window that fails on both sides. A first cut of the present line with 4-fin stages reversed at the longest codes at slow, and its delay outran the bench's three-period hold. The notes delay_line-first-cut, delay_line-plate-wire-load, delay_line-four-fin-saturation and delay_line-long-line-bench in doc/failures give the causes and fixes. The fourth design has 256 instances a line, twice the plan's 128, and costs about 45 % of CI's CPU (delay_line-fourth-design-cost). Four tries at a fifth design within 128 instances missed their carries at one corner or more, and none is built (delay_line-fifth-design-attempts).
