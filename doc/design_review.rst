@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported faults that they could show. A second reading of the plan added the cases S1 to S6, and a reading of the plan revised after the first lane added V1 to V9. Each finding below was fixed in the plan, or is still open where the table says so. The last column names the test or run that covers the case and says whether it exists yet.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported faults that they could show. A second reading of the plan added the cases S1 to S6, a reading of the plan revised after the first lane added V1 to V9, and a reading after the logic and model added W1 to W16. Each finding below was fixed in the plan, or is still open where the table says so. The last column names the test or run that covers the case and says whether it exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,83 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - major
      - One rx_bias per lane and one for the clock receiver; calibration waits for vb and the coupled input to settle.
      - Exists: the lane deck gives the data lane and the clock receiver each their own rx_bias; gait_offset_cal waits cal_wait words after each change; the model carries vb's settling; logic-bench case vb_settling; the slicer_trim bench runs gait_offset_cal's search on the transistor slicers in the lane's bias environment, 20 mismatch seeds at each corner, from the operating point at each trial's codes (rows slicer_offset and slicer_samples).
+   * - W1
+     - The first training pass dwells at every second code, but the closure between two eyes on the model is about 2.6 ps, two codes of the fourth line. At typical with a slicer offset in place the pass stepped over the closure, took one window of 96 codes and came up only after a retry (20.3 against 15.0 us).
+     - serious
+     - The first pass cannot miss a closure at any corner: one code a dwell, or a second pass that searches outward from a failing centre.
+     - Not built: the logic-bench case sweeping the eye phase in steps of at most 2 ps on the slow, typical and fast parameter files with slicer offsets of both signs.
+   * - W2
+     - CI on a clean clone of 3065188 took 3,213 s and 22,517 CPU seconds over the bench runs on a quiet machine (4,569 s and 33,014 loaded), and the trunks, the flow and the views are still to come.
+     - major
+     - Budget per bench in the plan, at most 18,500 CPU seconds and 2,700 s wall before the trunks are added.
+     - Exists: .ci/run prints each bench run's CPU and its wall time, stated in every closing note. The budget is not met (listed, ci_cpu_budget).
+   * - W3
+     - The fault for the model's margin row is no catch: 2.7 pF on the receive pad also loads the clock lane, so at slow the fit's clock path does not settle and the bench stops without a figure.
+     - major
+     - A slip that moves the margin row by value at every corner while every fit still completes.
+     - Not built: the fault rx_coupling_pad_load stays as a listed miss (doc/lane_chain.md).
+   * - W4
+     - The decoder raises aligned two words before the first word decoded at the new offset, so flags are set in those words at 36 of 40 offsets while gait_eye_train counts violations.
+     - minor
+     - aligned rises with the first word decoded at the new offset, or the flags are held low until then.
+     - Not built: the decoder-bench case over the 40 offsets.
+   * - W5
+     - The model holds no crosstalk, so its eye is about 5 ps wider than the transistors' and the agreement at slow is 16.5 % against 20 % before the trunk and the mismatch seed.
+     - major
+     - The fit takes each neighbour's pulse at the victim's slicer input, and the model adds both neighbours' own patterns.
+     - Not built: row model_agreement with the crosstalk, the trunk and the mismatch seed.
+   * - W6
+     - slicer_trim and model/fit.py keep their own ngspice runners, slicer_trim copies rx_bias under another name, the clk_dist bench writes its tap loads and measurements twice, and the transistor side of the agreement row uses the crossing spread.
+     - minor
+     - One runner, rx_bias as it is, a tap-load subcircuit per die, the decided opening on both sides.
+     - In part: the mismatch draws are one module, benches/mismatch.py, shared by slicer_trim and delay_mismatch. Not built: the rest.
+   * - W7
+     - The clock path's delay moves 0.44 to 0.56 ps per mV of its supply, untracked by the data path, so the margin row's 0.5 ps rms of jitter holds only for about 1 mV rms of such noise.
+     - major
+     - The clock path's supply sensitivity at codes 0, 64 and 127 at every corner, stated in the datasheet with the noise that the jitter allows; a margin scan against supply noise.
+     - Not built: make target and datasheet table.
+   * - W8
+     - The revised budget did not close: the trunks add about 21 % to the lane deck and 29 % to the fit's clock-path run, and the whole specification comes to about 28,000 CPU seconds.
+     - major
+     - Delay line of at most 128 device instances; budget restated with the trunks, about 21,500 CPU seconds and 3,400 s wall.
+     - Not built: the fifth line. The fourth line has 256 instances (delay_line-fourth-design-cost); three arrangements within 128 are recorded in delay_line-fifth-design-attempts.
+   * - W9
+     - The fit's clock-path run holds the clock line's neighbours at 50 ohm, so their crosstalk on the clock's crossings (up to about 2.6 ps at typical and 4.4 ps at slow) is seen by no figure.
+     - major
+     - The clock-path run pulses each clock-line neighbour alone and the model moves each clock crossing by their sum; the transistor sampling margin is measured against each slicer's own clock edges.
+     - Not built: row model_agreement at every corner with clock crosstalk.
+   * - W10
+     - With crosstalk in the model, a window edge found at the first failing dwell can land anywhere in a band of up to 4.4 ps at slow.
+     - major
+     - Each window edge is confirmed by a 32-word dwell at the codes within three of it.
+     - Not built: row centring and the phase sweep with the confirmation.
+   * - W11
+     - A one-code first pass needs about 4,040 words of the train step's 3,520 at one phase in 60 on the fast table with 16 ps of skew.
+     - minor
+     - PRBS7 step and train time-out 1,024 words longer; worst-case train-step length in doc/logic.md.
+     - Not built: the phase sweep with 16 ps of skew at the three corners.
+   * - W12
+     - The lane deck phases the neighbours on the clock pad's edges, but the data pad lags it by 46.9, 49.5 and 7.2 ps modulo the UI after the transmit trunk.
+     - minor
+     - The neighbours switch at the data pad's measured phase, which the parameter file carries.
+     - Not built: the aggressor phase printed beside the launch offset.
+   * - W13
+     - The supply-sensitivity target missed the transmit die, where 172 to 237 ps of the data's path lies outside the clock's.
+     - minor
+     - The make target measures both dies and states the allowed noise per die and for both; a scan of margin against sampling-edge jitter.
+     - Not built: make target and datasheet table.
+   * - W14
+     - The margin rows are computed on a Python rebuilding of the channel equations while the logic trains on the SystemVerilog model, and nothing compares the two.
+     - major
+     - The margin and the sampling margin come from the SystemVerilog model's own decisions, swept over a UI in steps of at most 0.5 ps.
+     - Not built: rows margin and model_agreement from the SystemVerilog model.
+   * - W15
+     - The delay line's monotonic and step rows are measured without mismatch, yet binary-weighted loads lose monotonicity first at the carries, and fewer, larger instances weigh each device more.
+     - major
+     - The carry deck over 10 fixed seeds at fast, delvtrand at 10 mV sigma on every device of both lines and clk_amp, with no carry reversed.
+     - Exists: command bench delay_mismatch (benches/delay_mismatch.py) with rows delay_carry_mismatch and delay_carry_seeds, run on the fourth line.
+   * - W16
+     - The logic bench missed three of eight slips planted in copies of the logic: a calibration that never tries trim bit 0, a FIFO start on any lane's marker, and a checker seeded from an all-zero word.
+     - major
+     - Trims read after the lane's outputs settle; a sixteen-lane case with staggered markers and each lane's flags recorded; the zero-seed rule in the checker's own bench.
+     - Not built: the logic-bench cases.
