@@ -88,7 +88,9 @@ set dc_up = "$&up"
 set dc_down = "$&down"
 
 * trip points at the ends, around the major carry and next to zero
-tran 0.5p 91356p uic
+* a 2 ps step ceiling moved the range by at most 0.16 mV and the largest step by 0.08 mV against
+* 0.5 ps at every corner, with half the run time
+tran 0.5p 91356p 0 2p uic
 compose from_times values 8.0435e-09 1.3419e-08 1.9294e-08 3.0419e-08 3.5794e-08 4.7293e-08 7.2418e-08 7.7794e-08 8.9294e-08
 compose to_times values 1.0043e-08 1.5419e-08 2.1293e-08 3.2419e-08 3.7794e-08 4.9293e-08 7.4418e-08 7.9793e-08 9.1293e-08
 compose trimcodes values (0) (1) (-1) (-15) (-16) (-31) (15) (16) (31)

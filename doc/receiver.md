@@ -75,15 +75,15 @@ The decisions change 10 to 70 ps after each rising edge of ckr, so rx_div counts
 | cq_min_ps, clock to q with a large input | at least 10 at fast | 13.6 | 18.3 | 10.4 |
 | cq_17mv_ps, clock to q with 17 mV | at most 50 at slow | 18.9 | 25.4 | 14.3 |
 | aperture_ps, sampling instant after the clock crossing | | 3.54 | 4.47 | 2.37 |
-| trim_range_mv | at least 60 | 78.4 | 72.7 | 83.1 |
-| trim_step_mv | at most 4 | 3.24 | 3.02 | 3.42 |
-| retime setup_slack_ps | at least 15 | 44.1 | 37.0 | 47.7 |
-| retime hold_slack_ps | at least 15 | 45.2 | 36.3 | 50.9 |
+| trim_range_mv | at least 60 | 78.4 | 72.7 | 83.3 |
+| trim_step_mv | at most 4 | 3.20 | 3.01 | 3.50 |
+| retime setup_slack_ps | at least 15 | 44.1 | 37.0 | 47.5 |
+| retime hold_slack_ps | at least 15 | 45.3 | 36.4 | 50.9 |
 | deser errors, PRBS7 launched 10, 30 and 70 ps after ckr | 0 | 0 | 0 | 0 |
 | deser setup_slack_ps | at least 15 | 24 | 36 | 16 |
 | deser hold_slack_ps | at least 15 | 35 | 21 | 45 |
 | rx_div div_cq_ps | at most 20 at slow | 15.3 | 19.8 | 12.4 |
 
-The slow and fast slicer figures, and every trim, retime and deserialiser figure, are from `signoff run signoff/gait.toml` on the clean clone of commit 13a29c7. The run takes each slicer row only at its own corner, so the typical slicer figures and all aperture figures are from `signoff sim signoff/gait.toml slicer` and `... aperture` at each corner, on the same cells. Both slicers and rx_retime draw 70.6 uW at 8 GHz at typical, and rx_div with both deserialisers 85.8 uW, from the designers' own runs of the retime and deser decks with their supply currents (not kept as benches).
+The slow and fast slicer figures and every deserialiser figure are from `signoff run signoff/gait.toml` on the clean clone of commit 13a29c7. The trim and retime figures are from `signoff sim signoff/gait.toml trim --corner X` and `... retime --corner X` at each corner on the working tree of 3065188, with the trim deck's time step held to 2 ps and the retime deck's to 1 ps. The same runs at the former 0.5 ps gave the figures that 13a29c7 recorded (trim range 78.4, 72.7 and 83.1 mV, largest trim step 3.24, 3.02 and 3.42 mV, setup slack 44.1, 37.0 and 47.7 ps, hold slack 45.2, 36.3 and 50.9 ps), so the coarser steps moved the trim figures by at most 0.16 mV and the slacks by at most 0.12 ps, and took 48 % (trim) and 29 % (retime) less run time side by side. The run takes each slicer row only at its own corner, so the typical slicer figures and all aperture figures are from `signoff sim signoff/gait.toml slicer` and `... aperture` at each corner, on the same cells. Both slicers and rx_retime draw 70.6 uW at 8 GHz at typical, and rx_div with both deserialisers 85.8 uW, from the designers' own runs of the retime and deser decks with their supply currents (not kept as benches).
 
 The slicer, aperture, trim and retime figures are input-referred or taken at vdd/2 as their benches state in their labels. The retime slack is the margin from the flip-flop's data crossing to its clock crossing, less the flip-flop's own setup or hold measured on a spare rx_retime whose input steps 1 ps later each cycle. The deserialiser slack is how much later than 70 ps (setup) or earlier than 10 ps (hold) after ckr its input can change and still give the right bits.
