@@ -39,7 +39,7 @@ Data and clock edges leave the pads within about 1 ps of each other (data_clock_
 
 ## Results
 
-Driver figures are from benches/driver.sp, the others from benches/tx.sp, through `signoff sim` at each corner. The driver resistance is taken with the input held and a 50 ohm load to the opposite rail (pull-up into 50 ohm to vss, pull-down into 50 ohm to vdd). Rise and fall are 10 to 90 % into 150 fF and 50 ohm to ground.
+Driver figures are from benches/driver.sp, the others from benches/tx.sp, through `signoff sim` at each corner. The tx figures are from `signoff sim signoff/gait.toml tx --corner X` at each corner on the working tree of 3065188, with the deck's time step held to 1 ps. Beside the same runs at the former 0.5 ps every figure moved by at most 0.02 ps (duty error 0.196, 1.008 and 0.113 ps then), and the runs took 30 % less time. The driver resistance is taken with the input held and a 50 ohm load to the opposite rail (pull-up into 50 ohm to vss, pull-down into 50 ohm to vdd). Rise and fall are 10 to 90 % into 150 fF and 50 ohm to ground.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -49,10 +49,10 @@ Driver figures are from benches/driver.sp, the others from benches/tx.sp, throug
 | fall_ps | | 11.7 | 15.2 | 9.7 |
 | mux_cq_ps | at most 25 at slow | 9.4 | 12.1 | 7.8 |
 | div_cq_ps | at most 20 at slow | 13.1 | 18.3 | 10.2 |
-| duty_error_ps | at most 2 | 0.20 | 1.01 | 0.11 |
+| duty_error_ps | at most 2 | 0.20 | 1.00 | 0.12 |
 | window_open_ps | | 0.7 | 0.5 | 1.8 |
 | window_close_ps | | 483.1 | 477.8 | 486.6 |
-| latency_ps | | 397.0 | 402.7 | 393.5 |
+| latency_ps | | 397.1 | 402.7 | 393.5 |
 | data_clock_skew_ps | | 0.7 | 1.1 | 0.4 |
 | order_errors in 32 bits | 0 | 0 | 0 | 0 |
 
