@@ -22,6 +22,21 @@ The fourth delay line has 256 devices a line, 182 of them switched loads, and bo
 
 None of them was kept. The 1 ps ceiling also keeps the lane deck from stopping with a time step too small at fast (lane-fast-timestep.md).
 
+## Attempts on the clean clone of 3065188
+
+A clean clone of 3065188 on a quiet machine used 22,517 CPU seconds over the bench runs in 3,213 s wall. The plan now asks for at most 18,500 and 2,700 s before the trunks are added, and the largest lever, a delay line of at most 128 instances, is not built (delay_line-fifth-design-attempts). The other levers were measured bench by bench, each against its own earlier figures at every corner.
+
+| Lever | Run | Result |
+|---|---|---|
+| slicer_trim trials at a 3 ps step ceiling (2 ps at fast), repeated at 1 ps if a run stalls | slicer_trim at each corner, beside 1 ps (doc/receiver.md) | kept: 0.52 of the CPU at 3 ps and 0.64 at 2 ps side by side; the worst offset moved by 0.37 mV at most, and 5 of 120 offsets by a search level where a trial sat within 0.1 mV of its trip point |
+| slicer_trim with the twelve trials of a seed in one ngspice process | one trial at typical alone, and an empty deck with the same includes | rejected: start-up costs under 0.01 s of a 6.9 s trial |
+| slicer_trim with fewer clock cycles a trial | seed 1 at typical | rejected: trip points still move 0.18 mV a cycle at the tenth cycle |
+| delay bench at a 3 ps step ceiling | delay at each corner and clkwire, beside 2 ps (doc/clock_receiver.md) | kept: 27 % fewer time points; largest step moved by at most 0.27 ps, range by 0.8 ps |
+| trim bench at 2 ps and retime bench at 1 ps in place of 0.5 ps | trim and retime at each corner, side by side (doc/receiver.md) | kept: 48 % and 29 % less run time; figures moved by at most 0.16 mV and 0.12 ps |
+| tx bench at 1 ps in place of 0.5 ps | tx at each corner, side by side (doc/transmitter.md) | kept: 30 % less run time; figures moved by at most 0.02 ps |
+| deser bench at 2 ps in place of 1 ps | deser at each corner, side by side | rejected: hold slack at slow moved from 21 to 19 ps, more than a tenth of its 15 ps row |
+| the fit's clock path held six periods a code in place of seven | not run | the last two edges of a hold must enter the line after the code changes, which needs about 760 ps at slow with doubled wires against 750 |
+
 ## What stands
 
 The budget row ci_cpu_budget stays on the pending list. The planted fault of the model's margin row adds three model runs, about 2,000 CPU seconds. The remaining lever is the device count of the delay line, whose switched loads could be fewer and larger, at the cost of a fifth design with its range, step and monotonic rows rerun at every corner and with doubled wires.
