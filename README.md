@@ -24,7 +24,7 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 77c6891 on 2026-12-20. Its spec check was open with every failure on the pending list, and its verdict was SIGNOFF FAIL only because the planted fault rx_coupling_pad_load was not caught, which the pending list now holds (doc/lane_chain.md). The figures are the same, digit for digit, as those of the clean-clone run of 4916d7e. The two slicer-offset rows are the exception: they come from `signoff sim signoff/gait.toml slicer_trim` at each corner, since that bench came later (doc/receiver.md), and the clock trunk's rows are in doc/clock_receiver.md. Each is from the schematic, since no layout is drawn on ASAP7, and the lane, model and logic figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 956b8e3 on 2026-12-21, on a machine with nothing else running. Its spec check was open with every failure on the pending list, and so was its fault check, where the planted fault rx_coupling_pad_load is not caught (doc/lane_chain.md), so the verdict was SIGNOFF OPEN. The lane, model and logic figures are the same, digit for digit, as those of the clean-clone runs of 4916d7e and 77c6891. The delay, trim, retime, tx and slicer_trim figures moved a little because those benches now run with coarser step ceilings, each compared with its earlier figures at every corner (doc/clock_receiver.md, doc/receiver.md, doc/transmitter.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,15 +43,15 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.82469 | UI | slow | 0.82469 | 0.83732 | met on the schematic |
 | stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.82469 | UI | slow | 0.82469 | 0.83732 | met on the schematic (stretch) |
 | stretch: all 16 lanes calibrated and trained (model) | at most 100 | 15.014 | us | typical | 15.014 | 15.014 | met on the schematic (stretch) |
-| delay line range over its codes, each edge's line (transistor bench) | at least 75 | 152.5 | ps | fast | 152.5 | 174.4 | met on the schematic |
-| largest delay step between adjacent codes (transistor bench) | at most 3 | 1.624 | ps | slow | 1.504 | 1.624 | met on the schematic |
+| delay line range over its codes, each edge's line (transistor bench) | at least 75 | 151.7 | ps | fast | 151.7 | 174 | met on the schematic |
+| largest delay step between adjacent codes (transistor bench) | at most 3 | 1.679 | ps | typical | 1.653 | 1.679 | met on the schematic |
 | code steps whose delay does not increase (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
-| input-referred slicer offset after trim, each sample of the mismatch loop, 10 mV sigma per device (transistor bench) | at most 8 | 4.312 | mV | typical | 0.188 | 4.312 | met on the schematic |
+| input-referred slicer offset after trim, each sample of the mismatch loop, 10 mV sigma per device (transistor bench) | at most 8 | 3.938 | mV | typical | 0.188 | 3.938 | met on the schematic |
 | mismatch samples trimmed and measured, fixed seeds | at least 20 | 20 | samples | typical | 20 | 20 | met on the schematic |
 | clock edge to a full-swing decision for a 15 mV input (transistor bench) | at most 50 | 34.963 | ps | slow | 34.963 | 34.963 | met on the schematic |
 | victim insertion loss at 8 GHz between 50 ohm ports, 8 mm coupled RLGC model | at least 3.4, at most 3.6 | 3.5 | dB | typical | 3.5 | 3.5 | met |
-| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 | 152.5 | ps | fast clkwire=2 | 152.5 | 172.6 | met on the schematic |
-| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 | 1.619 | ps | slow clkwire=2 | 1.456 | 1.619 | met on the schematic |
+| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 | 152.1 | ps | fast clkwire=2 | 152.1 | 172.3 | met on the schematic |
+| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 | 1.73 | ps | fast clkwire=2 | 1.64 | 1.73 | met on the schematic |
 | monotonic with the clock path's wire loads doubled (transistor bench) | at most 0 | 0 | steps | typical clkwire=2 | 0 | 0 | met on the schematic |
 | report: model margin with the clock path's wire loads doubled (model) | at least 0.25 | 0.82706 | UI | slow clkwire=2 | 0.82706 | 0.83461 | met on the schematic (stretch) |
 | self-checking logic bench around the model, Verilator and Icarus Verilog | at most 0 | 0 | failures | typical | 0 | 0 | met |
@@ -63,14 +63,16 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | detailed-route violations of the lane logic on ASAP7 cells | at most 0 |  | violations |  |  |  | not measured |
 | model's sampling instant after the forwarded clock's crossing at the coupling output against the transistor lane's, worse slicer, trained codes | at most 2 | 0.92514 | ps | fast | 0.65106 | 0.92514 | met on the schematic |
 | model's data crossing at the slicer input after the forwarded clock's crossing against the transistor lane's, same bits | at most 2 | 0.15796 | ps | fast | 0.034017 | 0.15796 | met on the schematic |
-| delay line range, UI + widest window + 16 ps of skew + 2 steps, each edge's line (transistor bench) | at least 140 | 152.5 | ps | fast | 152.5 | 152.5 | met on the schematic |
-| delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 152.5 | ps | fast clkwire=2 | 152.5 | 152.5 | met on the schematic |
-| both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 0.977 | mW | typical | 0.977 | 0.977 | met on the schematic |
+| delay line range, UI + widest window + 16 ps of skew + 2 steps, each edge's line (transistor bench) | at least 140 | 151.7 | ps | fast | 151.7 | 151.7 | met on the schematic |
+| delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 152.1 | ps | fast clkwire=2 | 152.1 | 152.1 | met on the schematic |
+| both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 0.9785 | mW | typical | 0.9785 | 0.9785 | met on the schematic |
 | held codes across the carries of bits 4 to 6 whose delay does not increase, both lines (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
+| held codes across the carries of bits 4 to 6 whose delay does not increase, both lines, each mismatch seed, 10 mV sigma per device (transistor bench) | at most 0 | 0 | steps | fast | 0 | 0 | met on the schematic |
+| mismatch seeds run through the carry deck, fixed seeds | at least 10 | 10 | seeds | fast | 10 | 10 | met on the schematic |
 | serialiser sends d0 to d7 in order, 32 bits checked (transistor bench) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
-| last 2:1 multiplexer clock to q (transistor bench) | at most 25 | 12.12 | ps | slow | 12.12 | 12.12 | met on the schematic |
-| divider clock to q (transistor bench) | at most 20 | 18.26 | ps | slow | 18.26 | 18.26 | met on the schematic |
-| duty error of the forwarded clock at the pad (transistor bench) | at most 2 | 1.008 | ps | slow | 0.1131 | 1.008 | met on the schematic |
+| last 2:1 multiplexer clock to q (transistor bench) | at most 25 | 12.13 | ps | slow | 12.13 | 12.13 | met on the schematic |
+| divider clock to q (transistor bench) | at most 20 | 18.27 | ps | slow | 18.27 | 18.27 | met on the schematic |
+| duty error of the forwarded clock at the pad (transistor bench) | at most 2 | 1.004 | ps | slow | 0.1195 | 1.004 | met on the schematic |
 | driver output resistance, worse of pull-up and pull-down (transistor bench) | at least 45, at most 55 | 49.486 | ohm | typical | 49.486 | 49.486 | met on the schematic |
 | driver output resistance over corners (transistor bench) | at least 38, at most 66 | 40.701 | ohm | fast | 40.701 | 61.003 | met on the schematic |
 | driver rise, 10 to 90 %, into the pad and 50 ohm (transistor bench) | at most 20 | 15.805 | ps | slow | 10.164 | 15.805 | met on the schematic |
@@ -79,14 +81,20 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | deserialiser hold slack beyond the 10 ps launch (transistor bench) | at least 15 | 21 | ps | slow | 21 | 45 | met on the schematic |
 | receive divider, falling edge of ckr to its outputs (transistor bench) | at most 20 | 19.8 | ps | slow | 19.8 | 19.8 | met on the schematic |
 | slicer clock to q with a large input, the retiming's hold needs at least 10 ps (transistor bench) | at least 10 | 10.36 | ps | fast | 10.36 | 10.36 | met on the schematic |
-| slicer offset trim range, smaller of the two signs (transistor bench) | at least 60 | 72.724 | mV | slow | 72.724 | 83.113 | met on the schematic |
-| largest slicer trim step (transistor bench) | at most 4 | 3.4197 | mV | fast | 3.0153 | 3.4197 | met on the schematic |
+| slicer offset trim range, smaller of the two signs (transistor bench) | at least 60 | 72.69 | mV | slow | 72.69 | 83.277 | met on the schematic |
+| largest slicer trim step (transistor bench) | at most 4 | 3.5034 | mV | fast | 3.0083 | 3.5034 | met on the schematic |
 | slicer trim steps that do not move the trip point the right way (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
-| worst setup slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 37.046 | ps | slow | 37.046 | 47.673 | met on the schematic |
-| worst hold slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 36.343 | ps | slow | 36.343 | 50.868 | met on the schematic |
+| worst setup slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 36.994 | ps | slow | 36.994 | 47.549 | met on the schematic |
+| worst hold slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 36.369 | ps | slow | 36.369 | 50.904 | met on the schematic |
 | full swing on ck and ckb from 150 mV pp at the pad, 8 GHz, worse output (transistor bench) | at least 600 | 695.35 | mV | slow | 695.35 | 789.73 | met on the schematic |
 | ck to ckb skew (transistor bench) | at most 8 | 1.264 | ps | slow | 0.62 | 1.264 | met on the schematic |
 | clock amplifier supply power at 8 GHz (transistor bench) | at most 0.5 | 0.060442 | mW | fast | 0.039976 | 0.060442 | met on the schematic |
+| duty error at the last of 8 taps, worse of ck and ckb and of the receive and transmit trunks (transistor bench) | at most 2 | 1.443 | ps | slow | 1.112 | 1.443 | met on the schematic |
+| duty error at the last tap with the clock path's wires doubled (transistor bench) | at most 2 | 1.692 | ps | slow clkwire=2 | 1.348 | 1.692 | met on the schematic |
+| ck to ckb skew at the last of 8 taps, worse edge and worse trunk (transistor bench) | at most 8 | 1.988 | ps | slow | 1.232 | 1.988 | met on the schematic |
+| ck to ckb skew at the last tap with the clock path's wires doubled (transistor bench) | at most 8 | 2.001 | ps | typical clkwire=2 | 1.627 | 2.001 | met on the schematic |
+| supply power of one side of the receive trunk, 8 segments at 8 GHz with the lanes' loads (transistor bench) | at most 1 | 1.2387 | mW | typical | 1.2387 | 1.2387 | missed on the schematic |
+| supply power of one side of the transmit trunk, 8 segments at 8 GHz with the lanes' loads (transistor bench) | at most 1 | 1.3321 | mW | typical | 1.3321 | 1.3321 | missed on the schematic |
 
 The lane on transistors, on the codes and trims that the logic found on the model at each corner (bench lane, same run):
 
@@ -103,31 +111,32 @@ The lane on transistors, on the codes and trims that the logic found on the mode
 | model against transistors: margin (%), sampling instant (ps), launch (ps) | 9.3, 0.69, 0.03 | 16.5, 0.65, 0.07 | 6.0, 0.93, 0.16 |
 | model margin at 1e-15 (UI), training time (us) | 0.831, 15.0 | 0.825, 15.0 | 0.837, 15.0 |
 
-The energy counts the data lane's transmitter, receiver and delay lines and a sixteenth of the clock lane's transmitter and receiver; the clock trunks of both dies are not built yet, so it counts no trunk. doc/figures/training_typical.png is the training trace of the model bench at typical in the same run, doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
+The energy counts the data lane's transmitter, receiver and delay lines and a sixteenth of the clock lane's transmitter and receiver; the clock trunks of both dies are not built yet, so it counts no trunk. doc/figures/training_typical.png is the training trace of the model bench at typical in the clean-clone run of 77c6891, whose codes, trims and training time the run of 956b8e3 repeated, doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
 
 ### CPU of the run
 
-.ci/run on a clean clone of commit b958ea0 printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 4,617 s, with 33,048 CPU seconds summed over the bench runs and 31,567 for every process it started (user and system). The plan's budget is 14,100 CPU seconds, and this run is over it, as signoff/pending says. doc/failures/ci-cpu-budget.md gives the cause and what was tried.
+.ci/run on the clean clone of commit 956b8e3, with nothing else running on the machine, printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 3,172 s, with 19,296 CPU seconds summed over the bench runs and 18,601 for every process it started (user 307 min 24 s, system 2 min 37 s). Its spec phase took 2,583 s and the planted faults 586 s after it. The plan asks for at most 18,500 CPU seconds and 2,700 s before the clock trunks are added, and aims at 30 minutes, so the run is over it, as signoff/pending says. doc/failures/ci-cpu-budget.md gives the cause and the levers tried.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| lane (fit, training and transistor lane) | 3 | 8,881 |
-| delay | 6 | 7,966 |
-| slicer_trim (20 seeds, 12 trials each) | 3 | 5,061 |
-| model (fit and training) | 6 | 3,330 |
-| deser | 3 | 1,339 |
-| trim | 3 | 1,169 |
-| logic (Verilator 335, Icarus Verilog 240) | 1 | 575 |
-| clk_dist | 6 | 502 |
-| tx, delay_carry, retime | 3 each | 466, 429, 421 |
-| slicer, clk_amp, driver, channel, reset | | 48 together |
-| planted faults: rx_coupling_pad_load (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 1,785, 650, 427 |
+| lane (fit, training and transistor lane) | 3 | 6,339 |
+| delay (3 ps step ceiling) | 6 | 3,837 |
+| model (fit and training) | 6 | 2,122 |
+| slicer_trim (20 seeds, 12 trials each) | 3 | 1,942 |
+| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 723 |
+| deser | 3 | 722 |
+| clk_dist | 6 | 388 |
+| logic (Verilator and Icarus Verilog) | 1 | 323 |
+| delay_carry | 3 | 283 |
+| trim, tx, retime | 3 each | 230, 200, 158 |
+| slicer, clk_amp, driver, channel, reset | | 25 together |
+| planted faults: rx_coupling_pad_load (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 1,275, 399, 329 |
 
-The lane runs at the three corners took 2,739 to 3,152 CPU seconds each, and being serial chains they set the wall time. The delay bench's 18 to 23 CPU minutes a run come from the fourth delay line's 256 devices a line and the 90 ns that its long delay needs for 128 codes (doc/clock_receiver.md).
+The same benches on a clean clone of 3065188, also on a quiet machine, took 22,517 CPU seconds in 3,213 s. The lane runs at the three corners took 1,940 to 2,256 CPU seconds each. Being serial chains that start together with everything else, they set the wall time: the three transistor decks of the lane ran from about 7 to 43 minutes into the run while the cores were shared, the fast one ending last. The delay bench's 8.5 to 12.8 CPU minutes a run come from the fourth delay line's 256 devices a line and the 90 ns that its long delay needs for 128 codes (doc/clock_receiver.md).
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the lane's mismatch seed, the clock trunks of both dies in the lane deck, the delay bench, the fit and the energy row, and the trunks' power (review cases S1, V2, V6 and V8), IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the three logic-bench cases that run in Verilator only, and the plan's CPU budget.
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the lane's mismatch seed, the clock trunks of both dies in the lane deck, the delay bench, the fit and the energy row, and the trunks' power (review cases S1, V2, V6 and V8), IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the three logic-bench cases that run in Verilator only, the delay line's limit of 128 device instances, and the plan's CPU budget.
 
 ## Sign-off
 

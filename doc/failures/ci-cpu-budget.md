@@ -39,4 +39,4 @@ A clean clone of 3065188 on a quiet machine used 22,517 CPU seconds over the ben
 
 ## What stands
 
-The budget row ci_cpu_budget stays on the pending list. The planted fault of the model's margin row adds three model runs, about 2,000 CPU seconds. The remaining lever is the device count of the delay line, whose switched loads could be fewer and larger, at the cost of a fifth design with its range, step and monotonic rows rerun at every corner and with doubled wires.
+On a clean clone of 956b8e3 with nothing else running, .ci/run used 19,296 CPU seconds over the bench runs and 3,172 s wall, against 22,517 and 3,213 s for 3065188. The five benches whose step ceilings were widened took 6,367 CPU seconds against 10,708, and the new delay_mismatch bench added 723. The wall time hardly moved, because the three lane runs start with everything else and their transistor decks ran from about 7 to 43 minutes into the run on shared cores, and the planted faults add 586 s after the spec phase. The budget row ci_cpu_budget stays on the pending list. A delay line of at most 128 instances, the lever that the plan counts on, is not built (delay_line-fifth-design-attempts).
