@@ -175,17 +175,17 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - W7
      - The clock path's delay moves 0.44 to 0.56 ps per mV of its supply, untracked by the data path, so the margin row's 0.5 ps rms of jitter holds only for about 1 mV rms of such noise.
      - major
-     - The clock path's supply sensitivity at codes 0, 64 and 127 at every corner, stated in the datasheet with the noise that the jitter allows; a margin scan against supply noise.
+     - The clock path's supply sensitivity is measured at codes 0, 64 and 127 at every corner and stated in the datasheet with the noise that the jitter allows, and a margin scan shows the margin against supply noise.
      - Not built: make target and datasheet table.
    * - W8
      - The revised budget did not close: the trunks add about 21 % to the lane deck and 29 % to the fit's clock-path run, and the whole specification comes to about 28,000 CPU seconds.
      - major
-     - Delay line of at most 128 device instances; budget restated with the trunks, about 21,500 CPU seconds and 3,400 s wall.
-     - Not built: the fifth line. The fourth line has 256 instances (delay_line-fourth-design-cost); three arrangements within 128 are recorded in delay_line-fifth-design-attempts.
+     - Delay line of at most 128 device instances, and the budget restated with the trunks, about 21,500 CPU seconds and 3,400 s wall.
+     - Not built: the fifth line. The fourth line has 256 instances (delay_line-fourth-design-cost), and four tries within 128 are recorded in delay_line-fifth-design-attempts.
    * - W9
      - The fit's clock-path run holds the clock line's neighbours at 50 ohm, so their crosstalk on the clock's crossings (up to about 2.6 ps at typical and 4.4 ps at slow) is seen by no figure.
      - major
-     - The clock-path run pulses each clock-line neighbour alone and the model moves each clock crossing by their sum; the transistor sampling margin is measured against each slicer's own clock edges.
+     - The clock-path run pulses each clock-line neighbour alone and the model moves each clock crossing by their sum. The transistor sampling margin is measured against each slicer's own clock edges.
      - Not built: row model_agreement at every corner with clock crosstalk.
    * - W10
      - With crosstalk in the model, a window edge found at the first failing dwell can land anywhere in a band of up to 4.4 ps at slow.
@@ -195,7 +195,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - W11
      - A one-code first pass needs about 4,040 words of the train step's 3,520 at one phase in 60 on the fast table with 16 ps of skew.
      - minor
-     - PRBS7 step and train time-out 1,024 words longer; worst-case train-step length in doc/logic.md.
+     - The PRBS7 step and the train time-out are 1,024 words longer, and doc/logic.md states the worst-case train-step length.
      - Not built: the phase sweep with 16 ps of skew at the three corners.
    * - W12
      - The lane deck phases the neighbours on the clock pad's edges, but the data pad lags it by 46.9, 49.5 and 7.2 ps modulo the UI after the transmit trunk.
@@ -205,7 +205,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - W13
      - The supply-sensitivity target missed the transmit die, where 172 to 237 ps of the data's path lies outside the clock's.
      - minor
-     - The make target measures both dies and states the allowed noise per die and for both; a scan of margin against sampling-edge jitter.
+     - The make target measures both dies and states the allowed noise per die and for both, and a recorded scan shows the margin against sampling-edge jitter.
      - Not built: make target and datasheet table.
    * - W14
      - The margin rows are computed on a Python rebuilding of the channel equations while the logic trains on the SystemVerilog model, and nothing compares the two.
@@ -220,5 +220,5 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - W16
      - The logic bench missed three of eight slips planted in copies of the logic: a calibration that never tries trim bit 0, a FIFO start on any lane's marker, and a checker seeded from an all-zero word.
      - major
-     - Trims read after the lane's outputs settle; a sixteen-lane case with staggered markers and each lane's flags recorded; the zero-seed rule in the checker's own bench.
+     - The trims are read after the lane's outputs settle, a sixteen-lane case staggers the markers and records each lane's flags, and the checker's own bench holds the zero-seed rule.
      - Not built: the logic-bench cases.
