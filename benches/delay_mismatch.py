@@ -32,6 +32,7 @@ def seed_deck(deck, header, cells):
     lines = deck.splitlines()
     out = [lines[0], f".include {header}", f".include {cells}"]
     found = set()
+    marked = False
     for line in lines[1:]:
         words = line.split()
         if words and words[0].lower() == ".include":
@@ -44,11 +45,12 @@ def seed_deck(deck, header, cells):
             found.add(words[0])
         elif words and words[0].lower() == ".endc":
             out.append(f"echo {MARKER}")
+            marked = True
         out.append(line)
     missing = sorted(set(INSTANCES) - found)
     if missing:
         raise BenchError(f"the carry deck has no {', '.join(missing)}")
-    if MARKER not in "\n".join(out):
+    if not marked:
         raise BenchError("the carry deck has no .endc")
     return "\n".join(out) + "\n"
 

@@ -38,6 +38,10 @@ CEILINGS = {"typical": (3e-12, 1e-12), "slow": (3e-12, 1e-12), "fast": (2e-12, 1
 UNNAMED_CEILINGS = (1e-12,)
 
 
+def ceilings_for(corner):
+    return CEILINGS.get(corner, UNNAMED_CEILINGS)
+
+
 # the search
 
 def trim_code(level):
@@ -165,7 +169,7 @@ def check_log(text, log):
 
 def run_trial(env, folder, cells, levels, shifts, name):
     """Ones of each slicer in one trial, and the number of runs it took."""
-    ceilings = CEILINGS.get(env.get("corner"), UNNAMED_CEILINGS)
+    ceilings = ceilings_for(env.get("corner"))
     for runs, ceiling in enumerate(ceilings, 1):
         deck = folder / f"{name}.sp"
         deck.write_text(trial_deck(env, cells, levels, shifts, name, ceiling))
@@ -232,7 +236,7 @@ def main():
             print(f"offset_mv = {abs(result['offsets'][slicer]) * 1e3:.3f}")
     trimmed = [r for r in results if not any(at_end(r["levels"][s]) for s in SLICERS)]
     print(f"samples = {len(trimmed)}")
-    ceilings = CEILINGS.get(env["corner"], UNNAMED_CEILINGS)
+    ceilings = ceilings_for(env["corner"])
     print(f"# trials: {sum(r['trials'] for r in results)} at a step ceiling of {ceilings[0] * 1e12:.0f} ps, "
           f"{sum(r['rerun'] for r in results)} run again at {ceilings[-1] * 1e12:.0f} ps")
     print(f"# cpu_seconds_seeds: {sum(CPU_SECONDS.values()):.1f}")

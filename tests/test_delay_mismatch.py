@@ -26,12 +26,11 @@ def test_every_block_draws_its_own_devices():
     assert "Rfeedback" in cells and "delvtrand" not in [line for line in cells.splitlines() if line.startswith("R")][0]
     for name in ("clk_amp_drawn", "delay_line_even", "delay_line_odd"):
         assert f".subckt {name} " in cells
-    shifts = {line.split()[0] + str(index): float(line.split("delvtrand=")[1])
-              for index, line in enumerate(devices)}
+    shifts = {float(line.split("delvtrand=")[1]) for line in devices}
     even, odd = [float(line.split("delvtrand=")[1]) for line in devices if line.startswith("Nload6")]
     assert even == pytest.approx(draw(3, "xeven.Nload6_n1"), rel=1e-5)
     assert odd == pytest.approx(draw(3, "xodd.Nload6_n1"), rel=1e-5)
-    assert even != odd and len(set(shifts.values())) == 5
+    assert even != odd and len(shifts) == 5
 
 
 def test_seeds_draw_apart():
