@@ -1,19 +1,15 @@
 .subckt clk_dist ck ckb nk nkb tk tkb vdd vss
 
-* each phase passes three inverters and then drives the other phase's wire, so an edge is
-* pulled up in one segment and down in the next and rise-fall mismatch cannot build up along
-* the trunk
-* the phases are not cross-coupled, because a keeper between them turns input skew into duty error
-
 * ck to the nkb wire
-* 4 and 3 fins keep the gate load on the wire end or clk_amp small
+* each phase drives the other phase's wire, so a rise-fall mismatch changes sign from segment to segment
+* first stage, small to keep the gate load on the wire end
 Nckfirstp ckfirst ck vdd vdd pmos_lvt nfin=4
 Nckfirstn ckfirst ck vss vss nmos_lvt nfin=3
-* a taper of about three into the driver
+* taper of three
 Ncksecondp cksecond ckfirst vdd vdd pmos_lvt nfin=10
 Ncksecondn cksecond ckfirst vss vss nmos_lvt nfin=8
-* 58 fins swing the doubled wire within half a period at slow
-* the wider pmos matches rise and fall at slow, where it is weakest
+* trunk driver
+* 58 fins swing the doubled wire within half a period at slow, the pmos widened for its weakness there
 Nckdrivep ckdrive cksecond vdd vdd pmos_lvt nfin=32
 Nckdriven ckdrive cksecond vss vss nmos_lvt nfin=26
 
@@ -26,14 +22,13 @@ Nckbdrivep ckbdrive ckbsecond vdd vdd pmos_lvt nfin=32
 Nckbdriven ckbdrive ckbsecond vss vss nmos_lvt nfin=26
 
 * lane taps
-* 16 fins hold the duty of the transmit lane's clock pins, whose gates differ between ck and ckb
-* the wider pmos cancels the first stage's
+* the wider pmos cancels the first stage's, which holds the duty into the transmit lane's unequal clock pins
 Ntkp tk ckfirst vdd vdd pmos_lvt nfin=9
 Ntkn tk ckfirst vss vss nmos_lvt nfin=7
 Ntkbp tkb ckbfirst vdd vdd pmos_lvt nfin=9
 Ntkbn tkb ckbfirst vss vss nmos_lvt nfin=7
 
-* 50 um of trunk wire for each phase
+* trunk wire, 50 um a phase
 Cwire_nk_near ckbdrive vss {5f*cscale*clkwire}
 Rwire_nk ckbdrive nk {50*rscale*clkwire}
 Cwire_nk_far nk vss {5f*cscale*clkwire}
@@ -41,6 +36,7 @@ Cwire_nkb_near ckdrive vss {5f*cscale*clkwire}
 Rwire_nkb ckdrive nkb {50*rscale*clkwire}
 Cwire_nkb_far nkb vss {5f*cscale*clkwire}
 
+* wire loads
 Cw_ckfirst ckfirst vss {0.15f*cscale*clkwire}
 Cw_cksecond cksecond vss {0.15f*cscale*clkwire}
 Cw_ckdrive ckdrive vss {0.15f*cscale*clkwire}

@@ -16,52 +16,52 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Wander taken as the slicer input's 10-UI running mean still holds the data, so one code group of disparity +2 reads 35 mV and the 10 mV row fails with a perfect network. The true bound is 6 A UI / tau, 8 mV pp at typical and 12 mV pp at fast.
      - serious
      - Wander is the coupling capacitor's departure from its mean charge, v(pad) - v(out), scaled by the capacitive divider into the slicer input.
-     - Exists: known-answer tests in tests/test_lanemeas.py (1010 about 0, five ones and five zeros a 6.8 mV pp triangle, 64 ones 69 mV with its sign); row wander in the lane bench.
+     - Exists. Known-answer tests in tests/test_lanemeas.py give 1010 about 0, five ones and five zeros a 6.8 mV pp triangle, and 64 ones 69 mV with its sign. The lane bench holds row wander.
    * - R2
      - A 75 ps line cannot hold a whole eye at every phase. At fast with a 40 ps window at 48.75 ps the sweep sees 0 to 26.25 and 48.75 to 75 ps and centres 6.9 ps off.
      - serious
-     - 7-bit line, at least 130 ps at fast, at most 3 ps a step at slow with wires doubled; training accepts only a window that fails on both sides.
-     - Exists: delay bench rows at clkwire 1 and 2 and the own rows delay_range_fast at clkwire 1 and 2 (at least 140 ps, after V4), met by the fourth design with 152.5 ps at fast; logic-bench case phase_sweep, the eye's phase in sixteen steps of 3.9 ps over a UI on the typical and fast tables, centre within one code step (Verilator only, for its CPU).
+     - A 7-bit line of at least 130 ps at fast and at most 3 ps a step at slow with wires doubled. Training accepts only a window that fails on both sides.
+     - Exists. The delay bench holds its rows at clkwire 1 and 2, and the own rows delay_range_fast at clkwire 1 and 2 ask for 140 ps after V4, which the fourth design meets with 152.5 ps at fast. Logic-bench case phase_sweep moves the eye's phase in sixteen steps of 3.9 ps over a UI on the typical and fast tables and holds the centre within one code step (Verilator only, for its CPU).
    * - R3
      - PRBS7 decimated by two is PRBS7, so an odd-only checker passes the odd edge on an alias one UI away.
      - serious
      - The checker locks on the even bits and checks the odd bits against the full-rate sequence they imply.
-     - Exists: the PRBS7 checker predicts each odd bit from the even bits (gait_prbs), with alias cases in tb/gait_prbs_tb.sv and tb/gait_gearbox_tb.sv (odd slicer on the even bit, one UI late and one UI early all fail); logic-bench case odd_alias_in_range, both odd windows inside the 158 ps range.
+     - Exists. The PRBS7 checker predicts each odd bit from the even bits (gait_prbs), and the alias cases in tb/gait_prbs_tb.sv and tb/gait_gearbox_tb.sv fail with the odd slicer on the even bit, one UI late and one UI early. Logic-bench case odd_alias_in_range keeps both odd windows inside the 158 ps range.
    * - R4
-     - A quiet or constant input passes training, since all zeros satisfy the PRBS7 recurrence; an input still settling is 166 mV off vb at slow when PRBS7 starts.
+     - A quiet or constant input passes training, since all zeros satisfy the PRBS7 recurrence. An input still settling is 166 mV off vb at slow when PRBS7 starts.
      - serious
-     - Nonzero seed and a transition in every dwell; 32-word settle after idle and after PRBS7 starts; fixed transmit schedule; a trim at either end stops the lane with a status code.
-     - Exists: logic-bench cases transmitter_idle (time-out status and a retry, never trained), calibration_out_of_range (trim at a range end, status, never trained) and prbs_without_settle; the PRBS7 bench's zero seed and all-zeros, all-ones and 1010 inputs, none of which lock.
+     - A nonzero seed and a transition in every dwell, a 32-word settle after idle and after PRBS7 starts, and a fixed transmit schedule. A trim at either end stops the lane with a status code.
+     - Exists. Logic-bench cases transmitter_idle (time-out status and a retry, never trained), calibration_out_of_range (trim at a range end, status, never trained) and prbs_without_settle. The PRBS7 bench feeds the zero seed and all-zeros, all-ones and 1010 inputs, none of which lock.
    * - R5
-     - Retiming the odd decision on the even clock left under 5 ps of setup with a 17 mV input at slow; one clock for both deserialisers put the even latch's hold near 12 ps at fast.
+     - Retiming the odd decision on the even clock left under 5 ps of setup with a 17 mV input at slow, and one clock for both deserialisers put the even latch's hold near 12 ps at fast.
      - serious
      - rx_retime captures each decision about 1 UI + 20 ps later on the other line's clock through a replica delay, and the even stream once more on the even retime clock.
-     - Exists: retime bench (slicer pair and rx_retime, 17 mV at slow and full swing at fast, setup and hold slack); rows prbs.
+     - Exists. The retime bench runs the slicer pair and rx_retime with 17 mV at slow and full swing at fast and prints setup and hold slack. The lane bench holds the prbs rows.
    * - R6
      - Codes from a model with no clock receiver put both edges early by clk_amp's delay.
      - serious
-     - The delay-line model is a table of pad-to-slicer-clock delay through rx_coupling and clk_amp with the lane's loads; the slicer samples at its aperture instant.
-     - Exists: the model's delay table is fitted pad to slicer clock through rx_coupling and clk_amp with the lane's loads (model/fit.py), the slicer samples at its aperture instant; own row sample_error (at most 2 ps) in the lane bench at every corner.
+     - The delay-line model is a table of pad-to-slicer-clock delay through rx_coupling and clk_amp with the lane's loads, and the slicer samples at its aperture instant.
+     - Exists. model/fit.py fits the delay table pad to slicer clock through rx_coupling and clk_amp with the lane's loads, and the model's slicer samples at its aperture instant. The own row sample_error (at most 2 ps) is held in the lane bench at every corner.
    * - R7
-     - Centring had no budget; two window edges cost up to one step and a 3 % model error 2 ps.
+     - Centring had no budget. Two window edges cost up to one step and a 3 % model error 2 ps.
      - major
-     - Centring budget; fine pass on the encoded stream; error measured from the effective sampling instant.
-     - Exists: row centring in the lane bench at every corner, on the codes that the logic trained on the model; the fine pass on the encoded PRBS7 step in gait_eye_train.
+     - A centring budget, a fine pass on the encoded stream, and the error measured from the effective sampling instant.
+     - Exists. Row centring in the lane bench at every corner, on the codes that the logic trained on the model, and the fine pass on the encoded PRBS7 step in gait_eye_train.
    * - R8
      - CI needed 24,000 to 35,000 CPU seconds against 14,400.
      - serious
-     - All codes in one transient; lane at doubled wires a recorded make target; faults aimed at block rows.
-     - CI prints each bench run's CPU seconds (benches/cpu_table.py) and its wall time; both are stated in the closing notes.
+     - All codes in one transient, the lane at doubled wires as a recorded make target, and faults aimed at block rows.
+     - Exists in part. CI prints each bench run's CPU seconds (benches/cpu_table.py) and its wall time, and both are stated in the closing notes.
    * - R9
      - A four-word receive FIFO is shorter than its synchroniser round trip.
      - major
      - Eight words, reset to half full after training.
      - Exists: logic-bench case clock_across_range (the even code walked across its whole range with no FIFO flag) and the FIFO bench's walking write clock in tb/gait_rx_fifo_tb.sv.
    * - R10
-     - The 2 GHz crossings between logic and cells were untimed; a late launch shifts every odd bit by a word.
+     - The 2 GHz crossings between logic and cells were untimed, and a late launch shifts every odd bit by a word.
      - major
-     - The serialiser's input window and the deserialisers' output timing go into the flow's SDC as port delays; the lane deck drives at the late edge.
-     - Exists: tx bench prints the input window; the lane deck changes the inputs at the window's late edge and reports where they fell. Not built: the SDC and slack rows (listed).
+     - The serialiser's input window and the deserialisers' output timing go into the flow's SDC as port delays, and the lane deck drives at the late edge.
+     - Exists in part. The tx bench prints the input window, and the lane deck changes the inputs at the window's late edge and reports where they fell. The SDC and the slack rows are not built (listed).
    * - R11
      - tx_driver could not hold 50 ohm within 15 % at the corners.
      - minor
@@ -75,13 +75,13 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - S2
      - The transmitter's schedule starts at its own reset, which the other die cannot see. A receiver released later calibrates on live data and waits for a PRBS7 already sent.
      - serious
-     - A receiver-ready signal between the dies; the transmitter holds idle until it is asserted and restarts its schedule when it is asserted again.
-     - Exists: gait_sequencer holds the transmit schedule on the far die's ready and restarts it at each rising edge; logic-bench cases receiver_released_first and transmitter_idle.
+     - A receiver-ready signal between the dies. The transmitter holds idle until it is asserted and restarts its schedule when it is asserted again.
+     - Exists. gait_sequencer holds the transmit schedule on the far die's ready and restarts it at each rising edge, covered by logic-bench cases receiver_released_first and transmitter_idle.
    * - S3
      - A jump of the even code (127 back to 64) shortens one 2 GHz cycle of the receive logic by about 150 ps at slow, and a binary step such as 63 to 64 can pass through a distant code.
      - serious
-     - Live codes change one step at a time from registered bits; one code step goes into the received clock's uncertainty in the SDC.
-     - Exists: codes move one step at a time from registers (gait_eye_train, gait_lane), and the model stops on a code that jumps; logic-bench case stepped_codes (the sweep ends at the last code and walks back to the centre). Not built: the SDC with one code step of clock uncertainty, which comes with the flow (listed).
+     - Live codes change one step at a time from registered bits, and one code step goes into the received clock's uncertainty in the SDC.
+     - Exists in part. Codes move one step at a time from registers (gait_eye_train, gait_lane), and the model stops on a code that jumps. Logic-bench case stepped_codes ends its sweep at the last code and walks back to the centre. The SDC with one code step of clock uncertainty comes with the flow and is not built (listed).
    * - S4
      - The fine pass has no training pattern, so it runs on user data or on bare commas.
      - major
@@ -90,18 +90,18 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - S5
      - K28.5 in every byte shows a comma at four offsets, so the aligner can lock with the word rotated by bytes and lanes can differ by whole words.
      - serious
-     - K28.5 only in byte 0 of a training word; a marker word ends training and all FIFOs start reading from it.
-     - Exists: comma words carry K28.5 in byte 0 only and a marker word (K28.5 then K28.3) starts every FIFO together; logic-bench case sixteen_lanes_aligned, dividers in four phases (Verilator only, for its CPU).
+     - K28.5 only in byte 0 of a training word. A marker word ends training and all FIFOs start reading from it.
+     - Exists. Comma words carry K28.5 in byte 0 only, and a marker word (K28.5 then K28.3) starts every FIFO together. Logic-bench case sixteen_lanes_aligned runs the dividers in four phases (Verilator only, for its CPU).
    * - S6
-     - Sweeping one edge alone moves the retiming between edges; with the even centre 30 ps after the odd setting only 2.5 ps of setup remains, so a good eye reads as failing.
+     - Sweeping one edge alone moves the retiming between edges. With the even centre 30 ps after the odd setting only 2.5 ps of setup remains, so a good eye reads as failing.
      - serious
      - Both lines move together in a sweep, counting errors only on the swept edge's bits, and the training model includes rx_retime's setup, hold and slicer clock to q.
-     - Exists: both lines move together in the coarse sweep with even and odd errors counted apart, and the model holds rx_retime's setup and hold window and the slicer's clock to q; rows prbs and centring on trained codes.
+     - Exists. Both lines move together in the coarse sweep with even and odd errors counted apart, and the model holds rx_retime's setup and hold window and the slicer's clock to q. The lane bench holds rows prbs and centring on trained codes.
    * - V1
      - The third delay line spans 79.6 to 87.2 ps, and a window that fails on both sides needs UI + eye width + 2 steps, about 122 ps at fast. On the first lane's sweep the even line's open codes were 0 to 77 and 86 to 127 at typical, so training found no window.
      - serious
      - Delay line of coarse buffers and switched loads, at least 140 ps at fast.
-     - Exists: fourth delay line, 28 stages with binary MOS loads on every node, 152.5 ps at fast and 174.4 ps at slow (rows delay_range_fast and delay_range_fast_wires_doubled); logic-bench case phase_sweep on the typical and fast tables; lane rows on trained codes at every corner.
+     - Exists. The fourth delay line has 28 stages with binary MOS loads on every node and gives 152.5 ps at fast and 174.4 ps at slow (rows delay_range_fast and delay_range_fast_wires_doubled). Logic-bench case phase_sweep runs on the typical and fast tables, and the lane rows hold on trained codes at every corner.
    * - V2
      - The model started the data at the driver and its delay table at the clock pad, so the skew between the clock lane and the lane under test was missing and trained codes landed off the eye centre.
      - serious
@@ -110,28 +110,28 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - V3
      - A receiver that leaves reset first raises ready, calibrates and times out waiting for PRBS7, and the transmitter released later never sees a rising edge.
      - serious
-     - After a time-out the receiver lowers ready for 64 words, counts the retry and starts again; only a trim at a range end stops the lane.
-     - Exists: gait_sequencer's retry; logic-bench case receiver_released_first (link up after a retry).
+     - After a time-out the receiver lowers ready for 64 words, counts the retry and starts again. Only a trim at a range end stops the lane.
+     - Exists. gait_sequencer's retry, covered by logic-bench case receiver_released_first (link up after a retry).
    * - V4
      - At fast with 130 ps and 16 ps of ck to ckb skew, the even window nearest the middle is whole but its paired odd window starts below code 0.
      - serious
-     - An even window is accepted only where the paired odd window is whole; range at least 140 ps at fast.
-     - Exists: gait_eye_train's pairing rule; logic-bench case skew_16ps over the same phase sweep (Verilator only, for its CPU).
+     - An even window is accepted only where the paired odd window is whole, and the range is at least 140 ps at fast.
+     - Exists. gait_eye_train's pairing rule, covered by logic-bench case skew_16ps over the same phase sweep (Verilator only, for its CPU).
    * - V5
      - With both lines moving together the checker reseeds from the even bits, so both odd windows a UI apart pass and a nearest-the-middle rule picks the wrong one.
      - serious
      - The odd edge is centred on its window of the same pass as the trained even edge, and a dwell at the final codes confirms the pair.
-     - Exists: the second coarse pass seeds once at the chosen even centre and lets the reference run free; logic-bench case odd_alias_in_range.
+     - Exists. The second coarse pass seeds once at the chosen even centre and lets the reference run free, covered by logic-bench case odd_alias_in_range.
    * - V6
      - The clock-lane share of the energy budget is overrun by the trunk wire alone.
      - minor
-     - Clock-lane share 0.5 mW; lane total 5.4 mW (0.34 pJ/bit).
+     - Clock-lane share 0.5 mW, lane total 5.4 mW (0.34 pJ/bit).
      - Exists: row energy counts a sixteenth of the clock lane's transmitter and receiver. Not built: the trunks' share (listed with the trunk).
    * - V7
      - CI took 2,369 s on a clean clone of the first release alone, and the three lane runs set the wall time.
      - major
-     - CPU budget per bench; the model chain's sweep kept short; CI prints each bench's CPU.
-     - Exists: the fit measures 18 codes of the clock path in place of the 128-code sweep, and .ci/run prints each run's CPU (benches/cpu_table.py) and the wall time. The budget is not met: 33,048 CPU seconds on a clean clone of b958ea0 against 14,100, with the attempts to cut it in doc/failures/ci-cpu-budget.md; listed (ci_cpu_budget).
+     - A CPU budget per bench, the model chain's sweep kept short, and CI printing each bench's CPU.
+     - Exists in part. The fit measures 18 codes of the clock path in place of the 128-code sweep, and .ci/run prints each run's CPU (benches/cpu_table.py) and the wall time. The budget is not met, at 33,048 CPU seconds on a clean clone of b958ea0 against 14,100. The attempts to cut it are in doc/failures/ci-cpu-budget.md, and the item is listed (ci_cpu_budget).
    * - V8
      - The lane's energy leaves out the transmit clock buffers, since a bench source charges their clock pins, and the receive trunk is absent.
      - major
@@ -140,8 +140,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - V9
      - The slicer's trim DAC moves vb by up to 28 mV with 37 ns settling, so a search that reads 3 ns after each trim change sees the drift as offset, and a shared vb lets one lane's calibration disturb another.
      - major
-     - One rx_bias per lane and one for the clock receiver; calibration waits for vb and the coupled input to settle.
-     - Exists: the lane deck gives the data lane and the clock receiver each their own rx_bias; gait_offset_cal waits cal_wait words after each change; the model carries vb's settling; logic-bench case vb_settling; the slicer_trim bench runs gait_offset_cal's search on the transistor slicers in the lane's bias environment, 20 mismatch seeds at each corner, from the operating point at each trial's codes (rows slicer_offset and slicer_samples).
+     - One rx_bias per lane and one for the clock receiver. Calibration waits for vb and the coupled input to settle.
+     - Exists. The lane deck gives the data lane and the clock receiver each their own rx_bias, gait_offset_cal waits cal_wait words after each change, and the model carries vb's settling, covered by logic-bench case vb_settling. The slicer_trim bench runs gait_offset_cal's search on the transistor slicers in the lane's bias environment, 20 mismatch seeds at each corner, from the operating point at each trial's codes (rows slicer_offset and slicer_samples).
    * - W1
      - The first training pass dwells at every second code, but the closure between two eyes on the model is about 2.6 ps, two codes of the fourth line. At typical with a slicer offset in place the pass stepped over the closure, took one window of 96 codes and came up only after a retry (20.3 against 15.0 us).
      - serious

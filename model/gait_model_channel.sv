@@ -1,11 +1,5 @@
 `timescale 1ps/1fs
 
-// driver, channel and coupling network as one pulse response at the slicer input
-//   v(t) = sum over bits n of (b_n - 1/2) p(t - t_n) + w(t)
-//   t_n  = clock edge + one period + launch offset (+ eye phase offset)
-//   w(t) = -sum over bits n of (b_n - 1/2) (A / tau) exp(-(t - t_n - t_c) / tau), for t > t_n + t_c
-// where A is the pulse's area, t_c its centroid and tau the coupling network's time constant.
-// v is in mV about the input's bias and is evaluated only at the slicers' sampling instants.
 module gait_model_channel #(
   parameter PARAMS = ""
 ) (
@@ -14,6 +8,7 @@ module gait_model_channel #(
   input  real        phase_ps,
   input  logic       sample_even,
   input  logic       sample_odd,
+  // slicer input in mV about its bias, valid at the sampling instants
   output real        v_even,
   output real        v_odd
 );
