@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import delay_carry_post  # noqa: E402
 import delay_post  # noqa: E402
 from mismatch import SIGMA_V, subcircuit, with_mismatch  # noqa: E402
-from spice import CPU_SECONDS, BenchError, check_ngspice, environment, run_step  # noqa: E402
+from spice import CPU_SECONDS, BenchError, environment, run_ngspice  # noqa: E402
 
 SEEDS = tuple(range(1, 11))
 WORKERS = 4
@@ -69,12 +69,7 @@ def seed_run(env, netlist, deck, seed):
     (folder / ".spiceinit").write_text((env["folder"] / ".spiceinit").read_text())
     cells = folder / "mismatch.spice"
     cells.write_text(drawn_cells(netlist, seed))
-    (folder / "carry.sp").write_text(seed_deck(deck, env["header"], cells))
-    name = f"seed_{seed:02d}"
-    result = run_step(name, ["ngspice", "-b", "carry.sp"], folder, 20)
-    log = folder / "carry.log"
-    log.write_text(result.stdout + result.stderr)
-    check_ngspice(name, result, log, MARKER)
+    run_ngspice(env, "carry", seed_deck(deck, env["header"], cells), 20, MARKER, folder=folder, step=folder.name)
     try:
         figures = delay_carry_post.analyse(folder / "delay_waves.txt", env["vdd"], folder / "delay_timing.txt")
     except delay_post.WaveformError as error:

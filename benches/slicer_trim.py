@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from mismatch import SIGMA_V, subcircuit, with_mismatch  # noqa: E402
-from spice import CPU_SECONDS, BenchError, environment, run_step  # noqa: E402
+from spice import CPU_SECONDS, BenchError, StallError, environment, run_ngspice  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
 SLICERS = ("even", "odd")
@@ -101,7 +101,7 @@ def trial_deck(env, cells, levels, shifts, name, ceiling):
         f".include {env['netlist']}",
         f".include {cells}",
         "Vsupply vdd 0 {vdd}",
-        "Xbias vb vdd 0 rx_bias_mismatch",
+        "Xbias vb vdd 0 rx_bias",
         "Rpad pad 0 {50*rscale}",
         "Xcouple pad in vb 0 rx_coupling",
     ]
@@ -154,36 +154,21 @@ def read_decisions(text, vdd):
     return ones
 
 
-def check_log(text, log):
-    for pattern in ("Error", "aborted", "Timestep too small"):
-        if re.search(pattern, text):
-            raise BenchError(f"ngspice says '{pattern}', see {log}")
-    # the operating point meets the latch's singular start on its first gmin steps, which
-    # gmin or source stepping then resolves; a singular matrix left unresolved fails
-    for found in re.finditer("singular matrix", text):
-        if not re.search(r"(?i)stepping completed", text[found.end():]):
-            raise BenchError(f"ngspice says 'singular matrix', see {log}")
-    if "trial_done" not in text:
-        raise BenchError(f"no end of analysis in {log}")
-
-
 def run_trial(env, folder, cells, levels, shifts, name):
     """Ones of each slicer in one trial, and the number of runs it took."""
     ceilings = ceilings_for(env.get("corner"))
     for runs, ceiling in enumerate(ceilings, 1):
-        deck = folder / f"{name}.sp"
-        deck.write_text(trial_deck(env, cells, levels, shifts, name, ceiling))
-        result = run_step(folder.name, ["ngspice", "-b", deck.name], folder, 5)
-        text = result.stdout + result.stderr
-        log = folder / f"{name}.log"
-        log.write_text(text)
-        if "Timestep too small" in text and runs < len(ceilings):
-            log.replace(folder / f"{name}_stalled.log")
+        deck = trial_deck(env, cells, levels, shifts, name, ceiling)
+        try:
+            # the latch's singular start, resolved by gmin or source stepping, is expected
+            text = run_ngspice(env, name, deck, 5, "trial_done", folder=folder, step=folder.name,
+                               resolved_singular=True)
+        except StallError:
+            if runs == len(ceilings):
+                raise
+            (folder / f"{name}.log").replace(folder / f"{name}_stalled.log")
             continue
-        if result.returncode != 0:
-            raise BenchError(f"{folder.name}: ngspice exit {result.returncode}, see {log}")
-        check_log(text, log)
-        return read_decisions(result.stdout, env["vdd"]), runs
+        return read_decisions(text, env["vdd"]), runs
 
 
 def seed_run(env, netlist, seed):
@@ -193,9 +178,6 @@ def seed_run(env, netlist, seed):
     cells = folder / "mismatch.spice"
     blocks = with_mismatch(subcircuit(netlist, "slicer"), "slicer_even", seed, "xeven")
     blocks += with_mismatch(subcircuit(netlist, "slicer"), "slicer_odd", seed, "xodd")
-    # the divider has no device to draw for; it is renamed only so the deck reads the same way
-    blocks += [line.replace("rx_bias", "rx_bias_mismatch", 1) if line.lower().startswith(".subckt") else line
-               for line in subcircuit(netlist, "rx_bias")]
     cells.write_text(f"* mismatch of seed {seed}, delvtrand at {SIGMA_V * 1e3:.0f} mV sigma, "
                      "written by benches/slicer_trim.py\n" + "\n".join(blocks) + "\n")
     count = [0, 0]

@@ -51,7 +51,7 @@ def environment():
     }
 
 
-def includes(env, levels):
+def includes(env, levels=()):
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {ROOT / path}" for path in levels]
     return "\n".join(lines)
@@ -85,26 +85,41 @@ def run_step(name, command, cwd, minutes, env=None):
     return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
 
 
-def check_ngspice(name, result, log, marker):
+class StallError(BenchError):
+    pass
+
+
+def check_ngspice(name, result, log, marker, resolved_singular=False):
+    """The log's text, once the run has ended cleanly with its marker."""
     text = result.stdout + result.stderr
+    if "Timestep too small" in text:
+        raise StallError(f"{name}: ngspice says 'Timestep too small', see {log}")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
     # an aborted ASAP7 run can still exit 0
-    for pattern in ("Error", "aborted", "Timestep too small", "singular matrix"):
+    for pattern in ("Error", "aborted"):
         if re.search(pattern, text):
             raise BenchError(f"{name}: ngspice says '{pattern}', see {log}")
+    # a latch can start from a singular matrix that gmin or source stepping then resolves, which
+    # resolved_singular accepts; a singular matrix left unresolved always fails
+    for found in re.finditer("singular matrix", text):
+        if not (resolved_singular and re.search(r"(?i)stepping completed", text[found.end():])):
+            raise BenchError(f"{name}: ngspice says 'singular matrix', see {log}")
     if marker not in text:
         raise BenchError(f"{name}: no end of analysis in {log}")
     return text
 
 
-def run_ngspice(env, name, deck, minutes, marker="done"):
-    path = env["folder"] / f"{name}.sp"
-    log = env["folder"] / f"{name}.log"
+def run_ngspice(env, name, deck, minutes, marker="done", folder=None, step=None, resolved_singular=False):
+    """Runs deck as name.sp in folder, the run folder unless given, with its CPU time kept under step or name."""
+    folder = env["folder"] if folder is None else folder
+    step = name if step is None else step
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
     path.write_text(deck)
-    result = run_step(name, ["ngspice", "-b", path.name], env["folder"], minutes)
+    result = run_step(step, ["ngspice", "-b", path.name], folder, minutes)
     log.write_text(result.stdout + result.stderr)
-    return check_ngspice(name, result, log, marker)
+    return check_ngspice(step, result, log, marker, resolved_singular)
 
 
 def transient(stop, out, vectors):

@@ -3,9 +3,7 @@
 
 import os
 import re
-import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,7 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import lanemeas as lm  # noqa: E402
+import lanemeas  # noqa: E402
+from spice import CPU_SECONDS, BenchError, bit_pwl, includes, pwl, run_ngspice  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -22,7 +21,7 @@ PERIOD = 2 * UI
 CLOCK_START = 50e-12
 
 # clock path: code 0, every single bit, both sides of every carry and four codes that mix the top
-# bits, each held four periods
+# bits, each held seven periods
 MEASURED_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112, 127)
 ADDITIVE_BITS = 4
 KNOTS = {4: (15,), 5: (15, 16, 31), 6: (31, 48, 63)}
@@ -53,9 +52,6 @@ LARGE_INPUT = 250e-3
 TRIM_CODES = 64
 VB_STEP_AT = 1e-9
 VB_STOP = 400e-9
-
-CPU_SECONDS = {}
-
 
 class FitError(Exception):
     pass
@@ -95,43 +91,6 @@ def environment(source=None):
     return env
 
 
-def includes(env, levels=()):
-    lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    lines += [f".include {ROOT / path}" for path in levels]
-    return "\n".join(lines)
-
-
-def run_ngspice(env, name, deck, minutes, marker):
-    path = env["folder"] / f"{name}.sp"
-    log = env["folder"] / f"{name}.log"
-    path.write_text(deck)
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=env["folder"], stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        timer = threading.Timer(minutes * 60, process.kill)
-        timer.start()
-        # wait4 gives this run's own CPU time while other runs go on beside it
-        _, status, usage = os.wait4(process.pid, 0)
-        timer.cancel()
-    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
-    returncode = os.waitstatus_to_exitcode(status)
-    if returncode == -9:
-        raise FitError(f"{name}: ngspice ran past {minutes} minutes")
-    check_log(name, log.read_text(), returncode, marker)
-    return log.read_text()
-
-
-def check_log(name, text, returncode, marker):
-    if returncode != 0:
-        raise FitError(f"{name}: ngspice exit {returncode}")
-    # an aborted ASAP7 run can still exit 0
-    for pattern in ("Error", "aborted", "Timestep too small", "singular matrix"):
-        if re.search(pattern, text):
-            raise FitError(f"{name}: ngspice says '{pattern}'")
-    if marker not in text:
-        raise FitError(f"{name}: no end of analysis in the log")
-
-
 def printed(text, name):
     """Last value that ngspice printed as 'name = value'."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
@@ -153,22 +112,6 @@ def bench_deck(env, bench, extra=()):
             raise FitError(f"{bench} has no control block")
         rest = rest.replace(".endc", "\n".join(extra) + "\n.endc", 1)
     return f"{title}\n{includes(env)}\n{rest}"
-
-
-def pwl(points):
-    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
-
-
-def bit_pwl(bits, start, width, edge, high, low=0.0):
-    points = [(0.0, high if bits[0] else low)]
-    level = points[0][1]
-    for index, bit in enumerate(bits):
-        value = high if bit else low
-        if value != level:
-            at = start + index * width
-            points += [(at, level), (at + edge, value)]
-            level = value
-    return pwl(points)
 
 
 def transient(step, stop, out, vectors, ceiling="1p"):
@@ -284,8 +227,8 @@ def retime(env):
                                                      "v(xretime.qfirst)", "v(qo)", "v(ckr)"], ceiling=None),
     ]
     run_ngspice(env, "retime", "\n".join(lines) + "\n", 10, "fit_done")
-    data = lm.read_wrdata(env["folder"] / "fit_retime.txt", ["v(cko)", "v(xretime.oddclock)", "v(sweep)",
-                                                             "v(xretime.qfirst)", "v(qo)", "v(ckr)"])
+    data = lanemeas.read_wrdata(env["folder"] / "fit_retime.txt", ["v(cko)", "v(xretime.oddclock)", "v(sweep)",
+                                                                   "v(xretime.qfirst)", "v(qo)", "v(ckr)"])
     data = {"time": data["time"], "v(cko)": data["v(cko)"], "v(oddclock)": data["v(xretime.oddclock)"],
             "v(sweep)": data["v(sweep)"], "v(qfirst)": data["v(xretime.qfirst)"], "v(qo)": data["v(qo)"],
             "v(ckr)": data["v(ckr)"]}
@@ -299,17 +242,17 @@ def retime_figures(data, vdd):
         "replica_delay_ps": 1e12 * edge_delay(time, data["v(cko)"], data["v(oddclock)"], half),
         "flop_cq_ps": 1e12 * edge_delay(time, data["v(oddclock)"], data["v(qfirst)"], half, "rise", "both"),
     }
-    clocks = lm.crossings(time, data["v(ckr)"], half, "rise")
-    changes = lm.crossings(time, data["v(sweep)"], half)
+    clocks = lanemeas.crossings(time, data["v(ckr)"], half, "rise")
+    changes = lanemeas.crossings(time, data["v(sweep)"], half)
     boundaries = []
     for rising in (True, False):
         taken, missed = [], []
         for change in changes:
             near = clocks[np.abs(clocks - change) < UI]
-            before = lm.sample(time, data["v(sweep)"], [change - 10e-12])[0] > half
+            before = lanemeas.sample(time, data["v(sweep)"], [change - 10e-12])[0] > half
             if near.size != 1 or before == rising:
                 continue
-            captured = lm.sample(time, data["v(qo)"], [near[0] + 50e-12])[0] > half
+            captured = lanemeas.sample(time, data["v(qo)"], [near[0] + 50e-12])[0] > half
             (taken if captured == rising else missed).append(change - near[0])
         if not taken or not missed or max(taken) > min(missed):
             raise FitError("retime run: no clean capture boundary for one direction of the data")
@@ -322,8 +265,8 @@ def retime_figures(data, vdd):
 
 def edge_delay(time, start, end, level, start_edge="rise", end_edge="rise", limit=PERIOD / 2):
     """Median delay from each start crossing to the next end crossing within limit."""
-    first = lm.crossings(time, start, level, start_edge)
-    second = lm.crossings(time, end, level, end_edge)
+    first = lanemeas.crossings(time, start, level, start_edge)
+    second = lanemeas.crossings(time, end, level, end_edge)
     delays = []
     for at in first:
         later = second[(second > at) & (second < at + limit)]
@@ -361,7 +304,7 @@ def divider(env):
         *transient("2p", stop, "fit_divider.txt", DIVIDER_VECTORS, ceiling=None),
     ]
     run_ngspice(env, "divider", "\n".join(lines) + "\n", 10, "fit_done")
-    data = lm.read_wrdata(env["folder"] / "fit_divider.txt", DIVIDER_VECTORS)
+    data = lanemeas.read_wrdata(env["folder"] / "fit_divider.txt", DIVIDER_VECTORS)
     return divider_figures(data, vdd)
 
 
@@ -371,10 +314,10 @@ def divider_figures(data, vdd):
     time = data["time"][keep]
     half = vdd / 2
     # the outputs change together, so every output that changes gives the deserialiser's delay
-    word = lm.crossings(time, data["v(ck2)"][keep], half, "rise")
+    word = lanemeas.crossings(time, data["v(ck2)"][keep], half, "rise")
     delays = []
     for output in ("v(q0)", "v(q1)", "v(q2)", "v(q3)"):
-        changes = lm.crossings(time, data[output][keep], half)
+        changes = lanemeas.crossings(time, data[output][keep], half)
         for at in word:
             later = changes[(changes > at) & (changes < at + 4 * UI)]
             if later.size:
@@ -483,7 +426,7 @@ def bias_settling(env, full_scale_shift_mv):
     # start from the operating point: the bias network must begin settled
     lines = [line.replace(" uic", "") for line in lines]
     run_ngspice(env, "vb", "\n".join(lines) + "\n", 10, "fit_done")
-    data = lm.read_wrdata(env["folder"] / "fit_vb.txt", VB_VECTORS)
+    data = lanemeas.read_wrdata(env["folder"] / "fit_vb.txt", VB_VECTORS)
     return settling(data, full_scale_shift_mv)
 
 
@@ -570,7 +513,7 @@ def clock_path(env):
         *transient("1p", stop, "fit_clock.txt", CLOCK_VECTORS),
     ]
     run_ngspice(env, "clock", "\n".join(lines) + "\n", 30, "fit_done")
-    data = lm.read_wrdata(env["folder"] / "fit_clock.txt", CLOCK_VECTORS)
+    data = lanemeas.read_wrdata(env["folder"] / "fit_clock.txt", CLOCK_VECTORS)
     return analyse_clock(data, vdd, codes)
 
 
@@ -578,10 +521,10 @@ def analyse_clock(data, vdd, codes):
     time = data["time"]
     keep = time > CODE_START
     reference = data["v(xclkrx.in)"] - data["v(vb)"]
-    rise = lm.crossings(time, reference, 0.0, "rise")
-    fall = lm.crossings(time, reference, 0.0, "fall")
-    even = lm.crossings(time, data["v(cke)"], vdd / 2, "rise")
-    odd = lm.crossings(time, data["v(cko)"], vdd / 2, "rise")
+    rise = lanemeas.crossings(time, reference, 0.0, "rise")
+    fall = lanemeas.crossings(time, reference, 0.0, "fall")
+    even = lanemeas.crossings(time, data["v(cke)"], vdd / 2, "rise")
+    odd = lanemeas.crossings(time, data["v(cko)"], vdd / 2, "rise")
     measured = {"even": {}, "odd": {}}
     read = [index for index, code in enumerate(codes) if code not in codes[index + 1:]]
     for name, edges, references in (("even", even, rise), ("odd", odd, fall)):
@@ -608,7 +551,7 @@ def analyse_clock(data, vdd, codes):
     if len(high) < 8:
         raise FitError("clock path: too few reference periods")
     pad = data["v(rxpad_clk)"][keep]
-    tx_edges = lm.crossings(time, data["v(txpad_clk)"],
+    tx_edges = lanemeas.crossings(time, data["v(txpad_clk)"],
                             0.5 * (data["v(txpad_clk)"].max() + data["v(txpad_clk)"].min()))
     figures = {
         "reference_phase": circular_mean(steady, PERIOD),
@@ -741,7 +684,7 @@ def pulse(env):
         *transient("1p", PULSE_STOP, "fit_pulse.txt", PULSE_VECTORS),
     ]
     run_ngspice(env, "pulse", "\n".join(lines) + "\n", 20, "fit_done")
-    data = lm.read_wrdata(env["folder"] / "fit_pulse.txt", PULSE_VECTORS)
+    data = lanemeas.read_wrdata(env["folder"] / "fit_pulse.txt", PULSE_VECTORS)
     return analyse_pulse(data)
 
 
@@ -957,7 +900,7 @@ def main(argv):
         env = environment()
         path = fit(env, origin=origin)
         params = read_params(path)
-    except (FitError, lm.MeasureError, OSError) as error:
+    except (FitError, BenchError, lanemeas.MeasureError, OSError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
     print(f"# parameters: {path}")

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
+import spice  # noqa: E402
 
 UI = fit.UI
 PERIOD = fit.PERIOD
@@ -30,12 +31,24 @@ def test_printed_fails_on_a_missing_or_garbled_figure():
         fit.printed("aperture_ps = 3.4.5\n", "aperture_ps")
 
 
-def test_log_check_fails_on_an_aborted_or_unfinished_run():
-    fit.check_log("deck", "fit_done\n", 0, "fit_done")
-    for text, code in (("fit_done\n", 1), ("Timestep too small\nfit_done\n", 0), ("doAnalyses: aborted\n", 0),
-                       ("no marker\n", 0)):
-        with pytest.raises(fit.FitError):
-            fit.check_log("deck", text, code, "fit_done")
+def fake_ngspice(monkeypatch, text):
+    def run_step(name, command, cwd, minutes):
+        return subprocess.CompletedProcess(command, 0, text, "")
+
+    monkeypatch.setattr(spice, "run_step", run_step)
+
+
+def test_the_fit_takes_no_singular_matrix_even_one_that_stepping_resolved(tmp_path, monkeypatch):
+    env = {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "folder": tmp_path}
+    fake_ngspice(monkeypatch, "aperture_ps = 3.54\n")
+    assert fit.aperture(env) == {"aperture_ps": 3.54}
+    fake_ngspice(monkeypatch, "Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\n"
+                              "aperture_ps = 3.54\n")
+    with pytest.raises(spice.BenchError):
+        fit.aperture(env)
+    fake_ngspice(monkeypatch, "doAnalyses: TRAN:  Timestep too small\naperture_ps = 3.54\n")
+    with pytest.raises(spice.BenchError):
+        fit.aperture(env)
 
 
 def test_environment_needs_every_figure_of_the_corner(tmp_path):

@@ -5,55 +5,57 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import slicer_trim as st  # noqa: E402
+import slicer_trim  # noqa: E402
+import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 
 # the search
 
 def test_trim_code_follows_the_calibration_logic():
-    assert [st.trim_code(level) for level in (32, 35, 63, 31, 2, 1, 0)] == [32, 35, 63, 1, 30, 31, 31]
+    assert [slicer_trim.trim_code(level) for level in (32, 35, 63, 31, 2, 1, 0)] == [32, 35, 63, 1, 30, 31, 31]
     with pytest.raises(BenchError):
-        st.trim_code(64)
-    assert st.at_end(63) and st.at_end(1) and st.at_end(0) and not st.at_end(2) and not st.at_end(62)
+        slicer_trim.trim_code(64)
+    assert all(slicer_trim.at_end(level) for level in (63, 1, 0))
+    assert not any(slicer_trim.at_end(level) for level in (2, 62))
 
 
 def slicers(offsets, step=3e-3):
     """Decisions of slicers whose trip point is offset plus one step a level above 32."""
     def decide(levels, shifts):
         ones = {}
-        for name in st.SLICERS:
+        for name in slicer_trim.SLICERS:
             trip = offsets[name] + step * (levels[name] - 32)
-            ones[name] = st.SAMPLES if shifts[name] > trip else 0
+            ones[name] = slicer_trim.SAMPLES if shifts[name] > trip else 0
         return ones
     return decide
 
 
 def test_search_finds_the_last_level_below_the_input_in_both_orders():
     # 7 mV: 3 mV steps below 32 reach -9 mV at level 29; -5 mV: level 33 trips at -2 mV
-    assert st.search(slicers({"even": 7e-3, "odd": -5e-3})) == {"even": 29, "odd": 33}
-    assert st.search(slicers({"even": -5e-3, "odd": 7e-3})) == {"even": 33, "odd": 29}
+    assert slicer_trim.search(slicers({"even": 7e-3, "odd": -5e-3})) == {"even": 29, "odd": 33}
+    assert slicer_trim.search(slicers({"even": -5e-3, "odd": 7e-3})) == {"even": 33, "odd": 29}
 
 
 def test_search_ends_at_the_range_for_an_offset_beyond_it():
-    levels = st.search(slicers({"even": 200e-3, "odd": -200e-3}))
+    levels = slicer_trim.search(slicers({"even": 200e-3, "odd": -200e-3}))
     assert levels["even"] == 0 and levels["odd"] == 63
-    assert st.at_end(levels["even"]) and st.at_end(levels["odd"])
+    assert slicer_trim.at_end(levels["even"]) and slicer_trim.at_end(levels["odd"])
 
 
 def test_bisection_reads_each_offset_with_its_sign():
-    step = 2 * st.OFFSET_SPAN_V / 2 ** st.OFFSET_STEPS
-    found = st.bisect_offset(slicers({"even": 1.3e-3, "odd": -2.2e-3}), {"even": 32, "odd": 32})
+    step = 2 * slicer_trim.OFFSET_SPAN_V / 2 ** slicer_trim.OFFSET_STEPS
+    found = slicer_trim.bisect_offset(slicers({"even": 1.3e-3, "odd": -2.2e-3}), {"even": 32, "odd": 32})
     assert found["even"] == pytest.approx(1.3e-3, abs=step / 2)
     assert found["odd"] == pytest.approx(-2.2e-3, abs=step / 2)
-    found = st.bisect_offset(slicers({"even": -2.2e-3, "odd": 1.3e-3}), {"even": 32, "odd": 32})
+    found = slicer_trim.bisect_offset(slicers({"even": -2.2e-3, "odd": 1.3e-3}), {"even": 32, "odd": 32})
     assert found["even"] == pytest.approx(-2.2e-3, abs=step / 2)
     assert found["odd"] == pytest.approx(1.3e-3, abs=step / 2)
 
 
 def test_bisection_stops_at_the_edge_of_its_span():
-    found = st.bisect_offset(slicers({"even": 30e-3, "odd": -30e-3}), {"even": 32, "odd": 32})
-    assert found["even"] > 0.95 * st.OFFSET_SPAN_V and found["odd"] < -0.95 * st.OFFSET_SPAN_V
+    found = slicer_trim.bisect_offset(slicers({"even": 30e-3, "odd": -30e-3}), {"even": 32, "odd": 32})
+    assert found["even"] > 0.95 * slicer_trim.OFFSET_SPAN_V and found["odd"] < -0.95 * slicer_trim.OFFSET_SPAN_V
 
 
 # reading a trial
@@ -67,41 +69,26 @@ trial_done
 
 
 def test_decisions_are_counted_from_the_log():
-    assert st.read_decisions(LOG, 0.7) == {"even": 2, "odd": 1}
+    assert slicer_trim.read_decisions(LOG, 0.7) == {"even": 2, "odd": 1}
 
 
 def test_a_missing_garbled_or_unresolved_decision_fails():
     with pytest.raises(BenchError):
-        st.read_decisions(LOG.replace("odd_1 ", "odd_7 "), 0.7)
+        slicer_trim.read_decisions(LOG.replace("odd_1 ", "odd_7 "), 0.7)
     with pytest.raises(BenchError):
-        st.read_decisions(LOG.replace("6.990000e-01", "6.99e-01e-3"), 0.7)
+        slicer_trim.read_decisions(LOG.replace("6.990000e-01", "6.99e-01e-3"), 0.7)
     with pytest.raises(BenchError):
-        st.read_decisions(LOG.replace("6.990000e-01", "nan"), 0.7)
+        slicer_trim.read_decisions(LOG.replace("6.990000e-01", "nan"), 0.7)
     with pytest.raises(BenchError):
-        st.read_decisions(LOG.replace("1.200000e-03", "3.500000e-01"), 0.7)
+        slicer_trim.read_decisions(LOG.replace("1.200000e-03", "3.500000e-01"), 0.7)
     with pytest.raises(BenchError):
-        st.read_decisions("", 0.7)
-
-
-def test_log_check_takes_a_singular_start_only_when_gmin_stepping_resolves_it():
-    resolved = "Warning: singular matrix:  check node n.x\n\nNote: Dynamic gmin stepping completed\n" + LOG
-    st.check_log(resolved, "trial.log")
-    stepped = ("Warning: singular matrix:  check node n.x\nWarning: Dynamic gmin stepping failed\n"
-               "Note: Starting source stepping\nNote: Source stepping completed\n" + LOG)
-    st.check_log(stepped, "trial.log")
-    with pytest.raises(BenchError):
-        st.check_log(stepped.replace("Source stepping completed", "Source stepping failed"), "trial.log")
-    with pytest.raises(BenchError):
-        st.check_log("Warning: singular matrix:  check node n.x\n" + LOG, "trial.log")
-    with pytest.raises(BenchError):
-        st.check_log(LOG.replace("trial_done", ""), "trial.log")
-    with pytest.raises(BenchError):
-        st.check_log("Error: no such vector\n" + LOG, "trial.log")
+        slicer_trim.read_decisions("", 0.7)
 
 
 def test_trial_deck_sets_codes_and_shift_and_reads_the_last_cycles():
     env = {"vdd": 0.7, "header": Path("header.spice"), "netlist": Path("cells.spice")}
-    deck = st.trial_deck(env, Path("mismatch.spice"), {"even": 35, "odd": 29}, {"even": 2e-3, "odd": -1e-3}, "t", 3e-12)
+    deck = slicer_trim.trial_deck(env, Path("mismatch.spice"), {"even": 35, "odd": 29}, {"even": 2e-3, "odd": -1e-3},
+                                  "t", 3e-12)
     lines = deck.splitlines()
 
     def level(name):
@@ -114,15 +101,15 @@ def test_trial_deck_sets_codes_and_shift_and_reads_the_last_cycles():
     assert next(line for line in lines if line.startswith("Vshift_even")).split()[1:3] == ["vb", "ref_even"]
     assert level("Vshift_even") == pytest.approx(2e-3) and level("Vshift_odd") == pytest.approx(-1e-3)
     tran = next(line for line in lines if line.startswith(".tran")).split()
-    assert float(tran[-1]) == pytest.approx(3e-12) and float(tran[2]) == pytest.approx(st.STOP)
+    assert float(tran[-1]) == pytest.approx(3e-12) and float(tran[2]) == pytest.approx(slicer_trim.STOP)
     reads = [line for line in lines if line.startswith("meas tran")]
-    assert len(reads) == 2 * st.SAMPLES
+    assert len(reads) == 2 * slicer_trim.SAMPLES
     for line in reads:
         slicer = line.split()[2].split("_")[0]
         at = float(line.split("at=")[1])
-        last_edge = st.CLOCK_START[slicer] + (st.CYCLES - 1) * st.PERIOD
-        assert last_edge - st.PERIOD < at < st.STOP
-        assert at > st.CLOCK_START[slicer] + (st.CYCLES - st.SAMPLES) * st.PERIOD
+        last_edge = slicer_trim.CLOCK_START[slicer] + (slicer_trim.CYCLES - 1) * slicer_trim.PERIOD
+        assert last_edge - slicer_trim.PERIOD < at < slicer_trim.STOP
+        assert at > slicer_trim.CLOCK_START[slicer] + (slicer_trim.CYCLES - slicer_trim.SAMPLES) * slicer_trim.PERIOD
 
 
 # running a trial
@@ -140,13 +127,14 @@ def fake_ngspice(monkeypatch, logs):
         code, text = logs.pop(0)
         return subprocess.CompletedProcess(command, code, text, "")
 
-    monkeypatch.setattr(st, "run_step", run_step)
+    monkeypatch.setattr(spice, "run_step", run_step)
     return decks
 
 
 def trial(tmp_path, corner="typical"):
     env = {"vdd": 0.7, "header": Path("header.spice"), "netlist": Path("cells.spice"), "corner": corner}
-    return st.run_trial(env, tmp_path, Path("mismatch.spice"), {"even": 32, "odd": 32}, {"even": 0.0, "odd": 0.0}, "t")
+    return slicer_trim.run_trial(env, tmp_path, Path("mismatch.spice"), {"even": 32, "odd": 32},
+                                 {"even": 0.0, "odd": 0.0}, "t")
 
 
 def ceiling(deck):
@@ -176,6 +164,22 @@ def test_fast_starts_at_2_ps_and_an_unnamed_corner_runs_at_1_ps_alone(tmp_path, 
     fake_ngspice(monkeypatch, [(1, STALL), (0, LOG)])
     with pytest.raises(BenchError):
         trial(tmp_path, "hot")
+
+
+def test_a_trial_takes_a_singular_start_only_when_stepping_resolves_it(tmp_path, monkeypatch):
+    start = "Warning: singular matrix:  check node xeven.xm\n"
+    fake_ngspice(monkeypatch, [(0, start + "Note: Dynamic gmin stepping completed\n" + LOG)])
+    assert trial(tmp_path) == ({"even": 2, "odd": 1}, 1)
+    fake_ngspice(monkeypatch, [(0, start + LOG)])
+    with pytest.raises(BenchError):
+        trial(tmp_path)
+
+
+def test_the_trial_deck_uses_the_netlist_rx_bias():
+    env = {"vdd": 0.7, "header": Path("header.spice"), "netlist": Path("cells.spice")}
+    deck = slicer_trim.trial_deck(env, Path("mismatch.spice"), {"even": 32, "odd": 32}, {"even": 0.0, "odd": 0.0},
+                                  "t", 3e-12)
+    assert "Xbias vb vdd 0 rx_bias" in deck.splitlines()
 
 
 def test_a_trial_that_stalls_at_1_ps_or_fails_otherwise_raises(tmp_path, monkeypatch):

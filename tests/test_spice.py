@@ -1,0 +1,86 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import spice  # noqa: E402
+from spice import BenchError, StallError  # noqa: E402
+
+END = "done\n"
+GMIN = "Warning: singular matrix:  check node xeven.xm\n\nNote: Starting dynamic gmin stepping\n" \
+       "Note: Dynamic gmin stepping completed\n" + END
+SOURCE = ("Warning: singular matrix:  check nodes n.xodd.nresetp#t and xodd.p\nWarning: Dynamic gmin stepping failed\n"
+          "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n" + END)
+UNRESOLVED = "Warning: singular matrix:  check node xeven.xm\n" + END
+# stepping that completed before the singular matrix does not resolve it
+EARLIER = "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node xeven.xm\n" + END
+
+
+def check(text, code=0, **option):
+    result = subprocess.CompletedProcess(["ngspice"], code, text, "")
+    return spice.check_ngspice("deck", result, Path("deck.log"), "done", **option)
+
+
+def test_a_clean_run_passes():
+    assert check(END) == END
+
+
+def test_a_singular_matrix_resolved_by_stepping_passes_only_under_the_option():
+    for text in (GMIN, SOURCE):
+        assert check(text, resolved_singular=True) == text
+        with pytest.raises(BenchError, match="singular matrix"):
+            check(text)
+
+
+def test_an_unresolved_singular_matrix_fails_with_or_without_the_option():
+    for text in (UNRESOLVED, EARLIER, SOURCE.replace("Source stepping completed", "Source stepping failed")):
+        for option in (True, False):
+            with pytest.raises(BenchError, match="singular matrix"):
+                check(text, resolved_singular=option)
+
+
+def test_an_error_abort_exit_or_missing_marker_fails():
+    for text, code in (("Error: no such vector\n" + END, 0), ("doAnalyses: aborted\n" + END, 0), (END, 1),
+                       ("no marker\n", 0), ("", 0)):
+        with pytest.raises(BenchError):
+            check(text, code, resolved_singular=True)
+
+
+def test_a_stall_is_told_apart_whatever_the_exit_code():
+    for code in (0, 1):
+        with pytest.raises(StallError):
+            check("doAnalyses: TRAN:  Timestep too small; time = 1.075e-10\n" + END, code, resolved_singular=True)
+    with pytest.raises(BenchError) as caught:
+        check(END, 1)
+    assert not isinstance(caught.value, StallError)
+
+
+def fake_run_step(monkeypatch, code, text):
+    calls = []
+
+    def run_step(name, command, cwd, minutes):
+        calls.append((name, Path(cwd) / command[-1]))
+        return subprocess.CompletedProcess(command, code, text, "")
+
+    monkeypatch.setattr(spice, "run_step", run_step)
+    return calls
+
+
+def test_a_run_writes_deck_and_log_in_its_folder_under_its_step(tmp_path, monkeypatch):
+    env = {"folder": tmp_path / "run"}
+    env["folder"].mkdir()
+    calls = fake_run_step(monkeypatch, 0, GMIN)
+    assert spice.run_ngspice(env, "trial", "deck text\n", 5, resolved_singular=True) == GMIN
+    assert calls == [("trial", env["folder"] / "trial.sp")]
+    assert (env["folder"] / "trial.sp").read_text() == "deck text\n"
+    assert (env["folder"] / "trial.log").read_text() == GMIN
+
+    seed = tmp_path / "seed_01"
+    seed.mkdir()
+    calls = fake_run_step(monkeypatch, 0, GMIN)
+    with pytest.raises(BenchError, match="seed_01: ngspice says 'singular matrix'"):
+        spice.run_ngspice(env, "carry", "deck text\n", 5, folder=seed, step="seed_01")
+    assert calls == [("seed_01", seed / "carry.sp")]
+    assert (seed / "carry.log").read_text() == GMIN
