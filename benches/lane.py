@@ -15,10 +15,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lanemeas as lm  # noqa: E402
-import marginmeas as mm  # noqa: E402
-import modelchain as mc  # noqa: E402
-import modelfiles as mf  # noqa: E402
+import lanemeas  # noqa: E402
+import marginmeas  # noqa: E402
+import modelchain  # noqa: E402
+import modelfiles  # noqa: E402
 from laneanalysis import analyse_lane, clock_reference  # noqa: E402
 from lanedeck import EYE_FROM, EYE_TO, IDLE, LANE_VECTORS, PERIOD, SENT_FRAMES, UI, lane_deck  # noqa: E402
 from spice import CPU_SECONDS, ROOT, BenchError, environment, run_ngspice, run_step  # noqa: E402
@@ -55,14 +55,14 @@ def model_figures(env, mode):
     # the encoder runs beside the fit, which is the longer of the two
     with ThreadPoolExecutor(max_workers=1) as pool:
         encoding = pool.submit(streams, env, mode)
-        params = mc.run_fit(env)
+        params = modelchain.run_fit(env)
         found = encoding.result()
-    training, up = mc.run_training(env, params)
-    model, trained = mc.load(params, training, up)
+    training, up = modelchain.run_training(env, params)
+    model, trained = modelchain.load(params, training, up)
     bits = found["model"]
     count = bits.size - MODEL_SKIP - 8
-    time, signal, start, stop = mc.model_eye(model, bits, MODEL_SKIP, count)
-    result, worst = mc.margins(model, trained, time, signal, start, stop, mm.JITTER_RMS,
+    time, signal, start, stop = modelchain.model_eye(model, bits, MODEL_SKIP, count)
+    result, worst = modelchain.margins(model, trained, time, signal, start, stop, marginmeas.JITTER_RMS,
                                bits[MODEL_SKIP:MODEL_SKIP + count])
     # a lane that the logic cannot bring up has no sampling point, so it has no margin
     if trained["up"]:
@@ -85,7 +85,7 @@ def model_figures(env, mode):
         "margin_assumes": "long sample of the model's pulse response over the encoded PRBS7 stream, no crosstalk,"
                           " every transition at the worst crossing of its side, 0.5 ps rms Gaussian jitter, 1e-15",
     }
-    for name in mc.SLICERS:
+    for name in modelchain.SLICERS:
         details[f"model_opening_{name}_ps"] = result[name]["opening"] * 1e12
         details[f"code_step_{name}_ps"] = result[name]["step"] * 1e12
         details[f"trip_{name}_mv"] = result[name]["threshold"] * 1e3
@@ -103,35 +103,35 @@ def lane_figures(env, model, trained, stream):
         "tx_phase": model["tx_phase"],
     }
     run_ngspice(env, "lane", lane_deck(env, stream, setup), 110)
-    data = lm.read_wrdata(env["folder"] / "lane.txt", LANE_VECTORS)
+    data = lanemeas.read_wrdata(env["folder"] / "lane.txt", LANE_VECTORS)
     figures, details, found = analyse_lane(env, data, stream, model["aperture"])
 
     # sampling margin, model against transistors on the same bits, no jitter
     first, count = found["height"]["offset"], found["bits"]
-    time, signal, start, stop = mc.model_eye(model, stream, first, count)
-    modelled, _ = mc.margins(model, trained, time, signal, start, stop, 0.0, stream[first:first + count])
+    time, signal, start, stop = modelchain.model_eye(model, stream, first, count)
+    modelled, _ = modelchain.margins(model, trained, time, signal, start, stop, 0.0, stream[first:first + count])
     signal_lane = data["v(xrx.in)"] - data["v(vb)"]
     measured = {}
-    for name in mc.SLICERS:
+    for name in modelchain.SLICERS:
         threshold = modelled[name]["threshold"]
-        measured[name] = mm.opening(data["time"], signal_lane, threshold, UI, EYE_FROM, EYE_TO)["opening"]
-    model_width = min(modelled[name]["width"] for name in mc.SLICERS)
+        measured[name] = marginmeas.opening(data["time"], signal_lane, threshold, UI, EYE_FROM, EYE_TO)["opening"]
+    model_width = min(modelled[name]["width"] for name in modelchain.SLICERS)
     lane_width = min(measured.values())
     figures["margin_error_pct"] = 100 * abs(model_width - lane_width) / lane_width
 
     # sampling instants after the forwarded clock's crossing at the coupling output
     reference = clock_reference(data)
-    lane_delays = {name: mm.edge_delay(reference[name], found["clocks"][name], PERIOD) + model["aperture"]
-                   for name in mc.SLICERS}
-    model_delays = mc.sampling_delays(model, trained)
-    error, worst, errors = mm.sample_error(model_delays, lane_delays, PERIOD)
+    lane_delays = {name: marginmeas.edge_delay(reference[name], found["clocks"][name], PERIOD) + model["aperture"]
+                   for name in modelchain.SLICERS}
+    model_delays = modelchain.sampling_delays(model, trained)
+    error, worst, errors = marginmeas.sample_error(model_delays, lane_delays, PERIOD)
     figures["sample_error_ps"] = error * 1e12
 
     # launch: where the data crosses the bias after the same clock crossing, on the same bits
-    lane_launch = (found["shape"]["centre_phase"] - UI / 2 - mm.circular_mean(reference["even"], UI)) % UI
-    model_centre = mm.opening(time, signal, 0.0, UI, start, stop)["centre_phase"]
+    lane_launch = (found["shape"]["centre_phase"] - UI / 2 - marginmeas.circular_mean(reference["even"], UI)) % UI
+    model_centre = marginmeas.opening(time, signal, 0.0, UI, start, stop)["centre_phase"]
     model_launch = (model_centre - UI / 2 + model["launch"]["even"]) % UI
-    figures["launch_error_ps"] = abs(mm.wrap(model_launch - lane_launch, UI)) * 1e12
+    figures["launch_error_ps"] = abs(marginmeas.wrap(model_launch - lane_launch, UI)) * 1e12
 
     details.update({
         "sampling_margin_model_ps": model_width * 1e12,
@@ -140,7 +140,7 @@ def lane_figures(env, model, trained, stream):
         "launch_lane_ps": lane_launch * 1e12,
         "launch_model_ps": model_launch * 1e12,
     })
-    for name in mc.SLICERS:
+    for name in modelchain.SLICERS:
         details[f"sample_model_{name}_ps"] = model_delays[name] * 1e12
         details[f"sample_lane_{name}_ps"] = lane_delays[name] * 1e12
         details[f"sample_error_{name}_ps"] = errors[name] * 1e12
@@ -148,7 +148,7 @@ def lane_figures(env, model, trained, stream):
 
 
 def print_cpu():
-    for name, value in {**CPU_SECONDS, **mc.FIT_STEPS}.items():
+    for name, value in {**CPU_SECONDS, **modelchain.FIT_STEPS}.items():
         print(f"# cpu_seconds_{name}: {value:.0f}")
 
 
@@ -168,7 +168,7 @@ def main(argv):
                 details[f"model_{name}"] = value
             figures, lane_details = lane_figures(env, model, trained, found["lane"])
             details.update(lane_details)
-    except (BenchError, lm.MeasureError, mf.FileError, OSError, subprocess.SubprocessError) as error:
+    except (BenchError, lanemeas.MeasureError, modelfiles.FileError, OSError, subprocess.SubprocessError) as error:
         print_cpu()
         print(f"{mode}: {error}", file=sys.stderr)
         return 1

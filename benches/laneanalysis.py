@@ -1,8 +1,8 @@
-"""Figures of a transistor lane run: bits, eye, centring, wander and energy."""
+"""Figures of a transistor lane run."""
 
 import numpy as np
 
-import lanemeas as lm
+import lanemeas
 from lanedeck import (BIT_RATE, COMPARE_FROM, EYE_FROM, EYE_TO, FIRST_FRAME, FRAME, FRAMES, INPUT_DELAY, LANES,
                       UI)
 from spice import BenchError
@@ -11,19 +11,19 @@ from spice import BenchError
 def received_streams(data, vdd):
     """Deserialiser outputs taken half a 2 GHz cycle after each rising edge of ck2."""
     time = data["time"]
-    edges = lm.crossings(time, data["v(ck2r)"], vdd / 2, "rise")
+    edges = lanemeas.crossings(time, data["v(ck2r)"], vdd / 2, "rise")
     edges = edges[edges > COMPARE_FROM]
     instants = edges[:-1] + FRAME / 2
     if instants.size < 8:
         raise BenchError(f"only {instants.size} receive cycles after {COMPARE_FROM * 1e9:.1f} ns")
-    even = np.stack([lm.sample(time, data[f"v(e{k})"], instants) > vdd / 2 for k in range(4)], axis=1).reshape(-1)
-    odd = np.stack([lm.sample(time, data[f"v(o{k})"], instants) > vdd / 2 for k in range(4)], axis=1).reshape(-1)
+    even = np.stack([lanemeas.sample(time, data[f"v(e{k})"], instants) > vdd / 2 for k in range(4)], axis=1).reshape(-1)
+    odd = np.stack([lanemeas.sample(time, data[f"v(o{k})"], instants) > vdd / 2 for k in range(4)], axis=1).reshape(-1)
     return even.astype(int), odd.astype(int)
 
 
 def input_launch(data, vdd):
     """Where the serialiser's input changes fall after the transmit ck2 edge."""
-    edges = lm.crossings(data["time"], data["v(ck2t)"], vdd / 2, "rise")
+    edges = lanemeas.crossings(data["time"], data["v(ck2t)"], vdd / 2, "rise")
     if edges.size < 4:
         raise BenchError("transmit ck2 does not run")
     changes = FIRST_FRAME + INPUT_DELAY + np.arange(1, FRAMES) * FRAME + 10e-12
@@ -47,7 +47,7 @@ def slicer_clock_edges(data, vdd):
     """Rising crossings of both slicer clocks inside the eye window."""
     edges = {}
     for name, vector in (("even", "v(xrx.cke)"), ("odd", "v(xrx.cko)")):
-        found = lm.crossings(data["time"], data[vector], vdd / 2, "rise")
+        found = lanemeas.crossings(data["time"], data[vector], vdd / 2, "rise")
         edges[name] = found[(found > EYE_FROM) & (found < EYE_TO)]
         if edges[name].size < 4:
             raise BenchError(f"the {name} slicer clock does not run")
@@ -59,7 +59,7 @@ def clock_reference(data):
     signal = data["v(xclkrx.in)"] - data["v(vbc)"]
     found = {}
     for name, edge in (("even", "rise"), ("odd", "fall")):
-        crossings = lm.crossings(data["time"], signal, 0.0, edge)
+        crossings = lanemeas.crossings(data["time"], signal, 0.0, edge)
         found[name] = crossings[(crossings > EYE_FROM - 2 * UI) & (crossings < EYE_TO)]
         if found[name].size < 4:
             raise BenchError("the forwarded clock does not cross its bias at the coupling output")
@@ -73,14 +73,14 @@ def analyse_lane(env, data, stream, aperture):
 
     # bits
     even, odd = received_streams(data, vdd)
-    result = lm.compare_streams(even, odd, stream, stream.size - 2 * even.size)
+    result = lanemeas.compare_streams(even, odd, stream, stream.size - 2 * even.size)
     figures["bit_errors"] = result["errors"]
     figures["bits_compared"] = result["compared"]
 
     # eye at the slicer input
     signal = data["v(xrx.in)"] - data["v(vb)"]
-    shape = lm.eye(time, signal, UI, EYE_FROM, EYE_TO)
-    height = lm.eye_height(time, signal, UI, shape["centre_phase"], EYE_FROM, EYE_TO, stream, stream.size // 2)
+    shape = lanemeas.eye(time, signal, UI, EYE_FROM, EYE_TO)
+    height = lanemeas.eye_height(time, signal, UI, shape["centre_phase"], EYE_FROM, EYE_TO, stream, stream.size // 2)
     figures["eye_height_mv"] = height["height"] * 1e3
     figures["eye_width_ui"] = shape["width_ui"]
     first = EYE_FROM + ((shape["centre_phase"] - EYE_FROM) % UI)
@@ -88,13 +88,14 @@ def analyse_lane(env, data, stream, aperture):
 
     # centring from the effective sampling instant
     clocks = slicer_clock_edges(data, vdd)
-    errors = {name: lm.centre_error(edges, aperture, shape["centre_phase"], UI) for name, edges in clocks.items()}
+    errors = {name: lanemeas.centre_error(edges, aperture, shape["centre_phase"], UI) for name, edges in clocks.items()}
     figures["centre_error_ps"] = max(abs(e) for e in errors.values()) * 1e12
 
     # wander and energy
     series = 200e-15 * env["cscale"]
     divider = series / (series + slicer_input_capacitance(env["cscale"]))
-    figures["wander_mv"] = abs(lm.wander(time, data["v(rxpad)"], data["v(xrx.in)"], divider, EYE_FROM, EYE_TO)) * 1e3
+    wander = lanemeas.wander(time, data["v(rxpad)"], data["v(xrx.in)"], divider, EYE_FROM, EYE_TO)
+    figures["wander_mv"] = abs(wander) * 1e3
     share = 1 / LANES
     supplies = [
         (vdd, data["i(vtx)"], 1.0),
@@ -103,7 +104,7 @@ def analyse_lane(env, data, stream, aperture):
         (vdd, data["i(vtxc)"], share),
         (vdd, data["i(vrxc)"], share),
     ]
-    figures["energy_pj_per_bit"] = lm.energy_per_bit(time, supplies, EYE_FROM, EYE_TO, BIT_RATE) * 1e12
+    figures["energy_pj_per_bit"] = lanemeas.energy_per_bit(time, supplies, EYE_FROM, EYE_TO, BIT_RATE) * 1e12
 
     details = {
         "input_change_after_ck2_ps": input_launch(data, vdd) * 1e12,

@@ -1,4 +1,4 @@
-"""Waveform measurements of the lane bench: bits, eye, centring, wander and energy."""
+"""Waveform measurements of the lane bench."""
 
 import numpy as np
 

@@ -1,10 +1,8 @@
-"""Margins and model comparisons of the lane: bathtub width, sampling instants and launch offset."""
-
 import math
 
 import numpy as np
 
-import lanemeas as lm
+import lanemeas
 
 JITTER_RMS = 0.5e-12
 TARGET_BER = 1e-15
@@ -17,7 +15,7 @@ def gaussian_tail(x):
 def tail_inverse(probability):
     """x with gaussian_tail(x) equal to probability, by bisection."""
     if not 0 < probability < 0.5:
-        raise lm.MeasureError(f"tail probability {probability} outside (0, 0.5)")
+        raise lanemeas.MeasureError(f"tail probability {probability} outside (0, 0.5)")
     low, high = 0.0, 40.0
     for _ in range(200):
         middle = 0.5 * (low + high)
@@ -39,10 +37,10 @@ def opening(time, signal, threshold, ui, start, stop):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.size != signal.size:
-        raise lm.MeasureError("time and signal differ in length")
+        raise lanemeas.MeasureError("time and signal differ in length")
     if not np.all(np.isfinite(signal)):
-        raise lm.MeasureError("signal holds a value that is not a number")
-    shape = lm.eye(time, signal - threshold, ui, start, stop)
+        raise lanemeas.MeasureError("signal holds a value that is not a number")
+    shape = lanemeas.eye(time, signal - threshold, ui, start, stop)
     return {"opening": shape["width_ui"] * ui, "centre_phase": shape["centre_phase"], "crossings": shape["crossings"]}
 
 
@@ -63,10 +61,10 @@ def decided_opening(time, signal, threshold, ui, start, stop, bits, points_per_u
     bits = np.asarray(bits)
     count = int(round((stop - start) / ui))
     if bits.ndim != 1 or bits.size != count or not np.isin(bits, (0, 1)).all():
-        raise lm.MeasureError(f"{bits.size} bits of 0 and 1 needed for the {count} intervals of the window")
+        raise lanemeas.MeasureError(f"{bits.size} bits of 0 and 1 needed for the {count} intervals of the window")
     time = np.asarray(time, dtype=float)
     if start - ui / 2 < time[0] or stop + ui / 2 > time[-1]:
-        raise lm.MeasureError("the signal does not reach half a UI beyond the window")
+        raise lanemeas.MeasureError("the signal does not reach half a UI beyond the window")
     step = ui / points_per_ui
     phases = -ui / 2 + step * np.arange(2 * points_per_ui)
     ones = bits == 1
@@ -95,7 +93,7 @@ def bathtub_width(eye_opening, sigma, ber=TARGET_BER):
     if eye_opening <= 0:
         return 0.0
     if sigma < 0:
-        raise lm.MeasureError("negative jitter")
+        raise lanemeas.MeasureError("negative jitter")
     if sigma == 0:
         return float(eye_opening)
 
@@ -118,9 +116,9 @@ def code_step(table, code):
     """Larger of the two steps of a delay table beside code."""
     table = np.asarray(table, dtype=float)
     if table.ndim != 1 or table.size < 2:
-        raise lm.MeasureError("delay table needs two or more codes")
+        raise lanemeas.MeasureError("delay table needs two or more codes")
     if not 0 <= code < table.size:
-        raise lm.MeasureError(f"code {code} outside the table of {table.size}")
+        raise lanemeas.MeasureError(f"code {code} outside the table of {table.size}")
     steps = []
     if code > 0:
         steps.append(abs(table[code] - table[code - 1]))
@@ -148,11 +146,11 @@ def pulse_train(bits, pulse, pulse_step, ui, points_per_ui=64, start=0.0, odd_sk
     bits = np.asarray(bits)
     pulse = np.asarray(pulse, dtype=float)
     if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
-        raise lm.MeasureError("bits must be a stream of 0 and 1")
+        raise lanemeas.MeasureError("bits must be a stream of 0 and 1")
     if pulse.ndim != 1 or pulse.size < 2 or not np.all(np.isfinite(pulse)):
-        raise lm.MeasureError("pulse response garbled")
+        raise lanemeas.MeasureError("pulse response garbled")
     if pulse_step <= 0 or ui <= 0 or (tau is not None and tau <= 0):
-        raise lm.MeasureError("pulse step, ui and tau must be positive")
+        raise lanemeas.MeasureError("pulse step, ui and tau must be positive")
     pulse_time = start + np.arange(pulse.size) * pulse_step
     taps = int(math.ceil((pulse_time[-1] + abs(odd_skew)) / ui)) + 2
     phases = np.arange(points_per_ui) * ui / points_per_ui
@@ -185,7 +183,7 @@ def wrap(value, period):
 def circular_mean(values, period):
     values = np.asarray(values, dtype=float)
     if values.size == 0:
-        raise lm.MeasureError("no edges to average")
+        raise lanemeas.MeasureError("no edges to average")
     return float(np.angle(np.mean(np.exp(2j * np.pi * values / period))) % (2 * np.pi) * period / (2 * np.pi))
 
 
@@ -194,9 +192,9 @@ def edge_delay(reference, edges, period):
     reference = np.asarray(reference, dtype=float)
     edges = np.asarray(edges, dtype=float)
     if reference.size == 0 or edges.size == 0:
-        raise lm.MeasureError("no edges")
+        raise lanemeas.MeasureError("no edges")
     if np.ptp(wrap(reference - reference[0], period)) > period / 4:
-        raise lm.MeasureError("reference crossings do not keep one phase")
+        raise lanemeas.MeasureError("reference crossings do not keep one phase")
     return (circular_mean(edges, period) - circular_mean(reference, period)) % period
 
 
@@ -207,7 +205,7 @@ def sample_error(model, measured, period):
     to the sampling instant; they are compared modulo period.
     """
     if set(model) != set(measured) or not model:
-        raise lm.MeasureError(f"slicers differ: {sorted(model)} against {sorted(measured)}")
+        raise lanemeas.MeasureError(f"slicers differ: {sorted(model)} against {sorted(measured)}")
     errors = {name: float(wrap(model[name] - measured[name], period)) for name in model}
     worst = max(errors, key=lambda name: abs(errors[name]))
     return abs(errors[worst]), worst, errors
@@ -223,9 +221,9 @@ def launch_offset(time, data_pad, clock_pad, ui):
     for values in (data_pad, clock_pad):
         values = np.asarray(values, dtype=float)
         if np.ptp(values) <= 0:
-            raise lm.MeasureError("a pad does not switch")
-        delays.append(lm.crossings(time, values, 0.5 * (values.max() + values.min())))
+            raise lanemeas.MeasureError("a pad does not switch")
+        delays.append(lanemeas.crossings(time, values, 0.5 * (values.max() + values.min())))
     data_edges, clock_edges = delays
     if data_edges.size < 4 or clock_edges.size < 4:
-        raise lm.MeasureError("too few pad crossings")
+        raise lanemeas.MeasureError("too few pad crossings")
     return (circular_mean(data_edges, ui) - circular_mean(clock_edges, ui)) % ui

@@ -5,9 +5,9 @@ import re
 
 import numpy as np
 
-import lanemeas as lm
-import marginmeas as mm
-import modelfiles as mf
+import lanemeas
+import marginmeas
+import modelfiles
 from lanedeck import UI
 from spice import ROOT, BenchError, run_step
 
@@ -72,16 +72,16 @@ def load(params_path, training_path, up=True):
 
     A link reported down carries the codes and trims where the logic left them, and no training time.
     """
-    scalars, tables, first = mf.read_params(params_path)
+    scalars, tables, first = modelfiles.read_params(params_path)
     if "fit.py" not in first:
-        raise mf.FileError(f"{params_path}: first line does not name its generator")
+        raise modelfiles.FileError(f"{params_path}: first line does not name its generator")
     for name in (APERTURE, MEAN_PAD, TX_PHASE, *LAUNCH.values(), PULSE_STEP, PULSE_START, COUPLING_TAU):
         if name not in scalars:
-            raise mf.FileError(f"{params_path}: no {name}")
+            raise modelfiles.FileError(f"{params_path}: no {name}")
     for name in (*DELAY.values(), TRIP, PULSE):
         if name not in tables:
-            raise mf.FileError(f"{params_path}: no table {name}")
-    values, rows = mf.read_training(training_path)
+            raise modelfiles.FileError(f"{params_path}: no table {name}")
+    values, rows = modelfiles.read_training(training_path)
     model = {
         "aperture": scalars[APERTURE] * 1e-12,
         "mean_pad": scalars[MEAN_PAD],
@@ -96,16 +96,16 @@ def load(params_path, training_path, up=True):
     }
     trained = {"rows": rows, "status": values.get("status"), "up": up, "fault": values.get("fault")}
     for name in SLICERS:
-        trained[f"code_{name}"] = mf.integer(values, f"code_{name}", 0, model["delay"][name].size - 1)
-        trained[f"trim_{name}"] = mf.integer(values, f"trim_{name}", 0, model["trip"][name].size - 1)
+        trained[f"code_{name}"] = modelfiles.integer(values, f"code_{name}", 0, model["delay"][name].size - 1)
+        trained[f"trim_{name}"] = modelfiles.integer(values, f"trim_{name}", 0, model["trip"][name].size - 1)
         if f"sample_{name}_ps" in values:
             trained[f"sample_{name}"] = float(values[f"sample_{name}_ps"]) * 1e-12
     if not up:
         if not isinstance(trained["fault"], float) or trained["fault"] < 1:
-            raise mf.FileError(f"{training_path}: link down with no fault code")
+            raise modelfiles.FileError(f"{training_path}: link down with no fault code")
         return model, trained
     if "train_ns" not in values or isinstance(values["train_ns"], str) or values["train_ns"] <= 0:
-        raise mf.FileError(f"{training_path}: no training time")
+        raise modelfiles.FileError(f"{training_path}: no training time")
     trained["train_ns"] = float(values["train_ns"])
     return model, trained
 
@@ -128,13 +128,13 @@ def model_eye(model, bits, first, count):
     launch offset, so the model's duty error between the two is kept.
     """
     skew = model["launch"]["odd"] - model["launch"]["even"] - UI
-    time, signal = mm.pulse_train(bits, model["pulse"], model["pulse_step"], UI, start=model["pulse_start"],
+    time, signal = marginmeas.pulse_train(bits, model["pulse"], model["pulse_step"], UI, start=model["pulse_start"],
                                   odd_skew=skew, tau=model["coupling_tau"])
     peak = model["pulse_start"] + np.argmax(np.abs(model["pulse"])) * model["pulse_step"]
     start = first * UI + peak - UI / 2
     stop = (first + count) * UI + peak - UI / 2
     if stop > time[-1]:
-        raise lm.MeasureError(f"the model's stream holds {bits.size} bits, fewer than {first + count}")
+        raise lanemeas.MeasureError(f"the model's stream holds {bits.size} bits, fewer than {first + count}")
     return time, signal, start, stop
 
 
@@ -147,9 +147,9 @@ def margins(model, trained, time, signal, start, stop, sigma, bits):
     result = {}
     for name in SLICERS:
         threshold = model["trip"][name][trained[f"trim_{name}"]]
-        found = mm.decided_opening(time, signal, threshold, UI, start, stop, bits)
-        step = mm.code_step(model["delay"][name], trained[f"code_{name}"])
-        width = mm.bathtub_width(found["opening"], sigma)
+        found = marginmeas.decided_opening(time, signal, threshold, UI, start, stop, bits)
+        step = marginmeas.code_step(model["delay"][name], trained[f"code_{name}"])
+        width = marginmeas.bathtub_width(found["opening"], sigma)
         result[name] = {"opening": found["opening"], "width": width, "step": step, "threshold": threshold}
     worst = min(SLICERS, key=lambda name: result[name]["width"] - result[name]["step"])
     return result, worst

@@ -14,18 +14,18 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import modelfiles as mf  # noqa: E402
+import modelfiles  # noqa: E402
 
 # columns of a sweep row
 CODE_EVEN, CODE_ODD, ERRORS_EVEN, ERRORS_ODD = range(4)
 
 
 def trace(path):
-    values, rows = mf.read_training(path)
+    values, rows = modelfiles.read_training(path)
     sweep = rows["sweep"]
     if sweep.ndim != 2 or sweep.shape[0] < 2 or sweep.shape[1] < 4:
-        raise mf.FileError(f"{path}: no sweep rows of codes and errors")
-    chosen = {name: mf.integer(values, f"code_{name}", 0, 127) for name in ("even", "odd")}
+        raise modelfiles.FileError(f"{path}: no sweep rows of codes and errors")
+    chosen = {name: modelfiles.integer(values, f"code_{name}", 0, 127) for name in ("even", "odd")}
     return sweep, chosen
 
 
@@ -36,7 +36,7 @@ def main():
     path, out, caption = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     try:
         sweep, chosen = trace(path)
-    except mf.FileError as error:
+    except modelfiles.FileError as error:
         print(f"plot_training: {error}", file=sys.stderr)
         return 1
 

@@ -1,5 +1,3 @@
-"""Corner environment, ngspice runs and source lines shared by the lane chain."""
-
 import os
 import re
 import signal

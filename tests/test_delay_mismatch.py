@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import delay_mismatch as dm  # noqa: E402
+import delay_mismatch  # noqa: E402
 from mismatch import draw  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -20,7 +20,7 @@ Nload6_n1 code6 n1 code6 vss nmos_slvt nfin=1 m=32
 
 
 def test_every_block_draws_its_own_devices():
-    cells = dm.drawn_cells(NETLIST, 3)
+    cells = delay_mismatch.drawn_cells(NETLIST, 3)
     devices = [line for line in cells.splitlines() if line.startswith("N")]
     assert len(devices) == 5 and all("delvtrand=" in line for line in devices)
     assert "Rfeedback" in cells and "delvtrand" not in [line for line in cells.splitlines() if line.startswith("R")][0]
@@ -34,19 +34,19 @@ def test_every_block_draws_its_own_devices():
 
 
 def test_seeds_draw_apart():
-    assert dm.drawn_cells(NETLIST, 1) != dm.drawn_cells(NETLIST, 2)
-    assert dm.drawn_cells(NETLIST, 1) == dm.drawn_cells(NETLIST, 1)
+    assert delay_mismatch.drawn_cells(NETLIST, 1) != delay_mismatch.drawn_cells(NETLIST, 2)
+    assert delay_mismatch.drawn_cells(NETLIST, 1) == delay_mismatch.drawn_cells(NETLIST, 1)
 
 
 def test_seed_deck_uses_the_drawn_cells_and_the_corner():
-    deck = dm.seed_deck(dm.DECK.read_text(), Path("/h/header.spice"), Path("/s/mismatch.spice"))
+    deck = delay_mismatch.seed_deck(delay_mismatch.DECK.read_text(), Path("/h/header.spice"), Path("/s/mismatch.spice"))
     lines = deck.splitlines()
     assert lines[1] == ".include /h/header.spice" and lines[2] == ".include /s/mismatch.spice"
     assert not any("../cells" in line for line in lines)
     assert any(line.startswith("Xamp ") and line.endswith(" clk_amp_drawn") for line in lines)
     assert any(line.startswith("Xeven ck ") and line.endswith(" delay_line_even") for line in lines)
     assert any(line.startswith("Xodd ckb ") and line.endswith(" delay_line_odd") for line in lines)
-    assert lines.index(f"echo {dm.MARKER}") == lines.index(".endc") - 1
+    assert lines.index(f"echo {delay_mismatch.MARKER}") == lines.index(".endc") - 1
 
 
 @pytest.mark.parametrize("broken", [
@@ -56,9 +56,9 @@ def test_seed_deck_uses_the_drawn_cells_and_the_corner():
 ])
 def test_a_carry_deck_it_cannot_place_fails(broken):
     with pytest.raises(BenchError):
-        dm.seed_deck(broken(dm.DECK.read_text()), Path("h"), Path("c"))
+        delay_mismatch.seed_deck(broken(delay_mismatch.DECK.read_text()), Path("h"), Path("c"))
 
 
 def test_a_netlist_without_the_line_fails():
     with pytest.raises(BenchError):
-        dm.drawn_cells(NETLIST.split(".subckt delay_line")[0], 1)
+        delay_mismatch.drawn_cells(NETLIST.split(".subckt delay_line")[0], 1)

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import lanemeas as lm  # noqa: E402
-import marginmeas as mm  # noqa: E402
+import lanemeas  # noqa: E402
+import marginmeas  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -34,66 +34,66 @@ def stream(count=300, seed=23):
 # gaussian tail
 
 def test_tail_inverse_at_1e_15():
-    assert mm.tail_inverse(1e-15) == pytest.approx(7.941, abs=0.002)
-    assert mm.gaussian_tail(mm.tail_inverse(1e-6)) == pytest.approx(1e-6, rel=1e-6)
+    assert marginmeas.tail_inverse(1e-15) == pytest.approx(7.941, abs=0.002)
+    assert marginmeas.gaussian_tail(marginmeas.tail_inverse(1e-6)) == pytest.approx(1e-6, rel=1e-6)
 
 
 def test_tail_inverse_rejects_a_probability_out_of_range():
     for probability in (0.0, 0.7, -1e-3):
-        with pytest.raises(lm.MeasureError):
-            mm.tail_inverse(probability)
+        with pytest.raises(lanemeas.MeasureError):
+            marginmeas.tail_inverse(probability)
 
 
 # bathtub
 
 def test_bathtub_without_jitter_is_the_opening():
-    assert mm.bathtub_width(40e-12, 0.0) == pytest.approx(40e-12)
+    assert marginmeas.bathtub_width(40e-12, 0.0) == pytest.approx(40e-12)
 
 
 def test_bathtub_loses_two_tails_of_jitter():
-    assert mm.bathtub_width(40e-12, 0.5e-12) == pytest.approx(40e-12 - 2 * 7.941 * 0.5e-12, abs=0.01e-12)
-    assert mm.bathtub_width(40e-12, 1.0e-12) == pytest.approx(40e-12 - 2 * 7.941 * 1.0e-12, abs=0.01e-12)
+    assert marginmeas.bathtub_width(40e-12, 0.5e-12) == pytest.approx(40e-12 - 2 * 7.941 * 0.5e-12, abs=0.01e-12)
+    assert marginmeas.bathtub_width(40e-12, 1.0e-12) == pytest.approx(40e-12 - 2 * 7.941 * 1.0e-12, abs=0.01e-12)
 
 
 def test_bathtub_closes_on_a_narrow_eye():
-    assert mm.bathtub_width(6e-12, 0.5e-12) == 0.0
-    assert mm.bathtub_width(-3e-12, 0.5e-12) == 0.0
+    assert marginmeas.bathtub_width(6e-12, 0.5e-12) == 0.0
+    assert marginmeas.bathtub_width(-3e-12, 0.5e-12) == 0.0
 
 
 def test_bathtub_rejects_negative_jitter():
-    with pytest.raises(lm.MeasureError):
-        mm.bathtub_width(40e-12, -0.5e-12)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.bathtub_width(40e-12, -0.5e-12)
 
 
 def test_margin_takes_off_the_code_step():
-    assert mm.horizontal_margin(40e-12, 3e-12) == pytest.approx(40e-12 - 7.941e-12 - 3e-12, abs=0.01e-12)
+    assert marginmeas.horizontal_margin(40e-12, 3e-12) == pytest.approx(40e-12 - 7.941e-12 - 3e-12, abs=0.01e-12)
 
 
 def test_code_step_takes_the_larger_neighbour():
     table = np.array([0.0, 1.0, 4.0, 5.0])
-    assert mm.code_step(table, 1) == pytest.approx(3.0)
-    assert mm.code_step(table, 2) == pytest.approx(3.0)
-    assert mm.code_step(table, 0) == pytest.approx(1.0)
-    assert mm.code_step(table, 3) == pytest.approx(1.0)
-    with pytest.raises(lm.MeasureError):
-        mm.code_step(table, 4)
-    with pytest.raises(lm.MeasureError):
-        mm.code_step([1.0], 0)
+    assert marginmeas.code_step(table, 1) == pytest.approx(3.0)
+    assert marginmeas.code_step(table, 2) == pytest.approx(3.0)
+    assert marginmeas.code_step(table, 0) == pytest.approx(1.0)
+    assert marginmeas.code_step(table, 3) == pytest.approx(1.0)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.code_step(table, 4)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.code_step([1.0], 0)
 
 
 # opening at the threshold
 
 def test_opening_of_a_clean_eye_is_its_edge_spread():
     time, value = ramps(stream(), rise_shift=6e-12)
-    result = mm.opening(time, value, 0.175, UI, 2 * UI, 290 * UI)
+    result = marginmeas.opening(time, value, 0.175, UI, 2 * UI, 290 * UI)
     assert result["opening"] == pytest.approx(UI - 6e-12, abs=0.3e-12)
 
 
 def test_opening_follows_the_sign_of_the_threshold():
     # rising edges 4 ps late; 35 mV is a tenth of the swing, 1.5 ps along a 15 ps edge
     time, value = ramps(stream(), rise_shift=4e-12)
-    above = mm.opening(time, value, 0.175 + 0.035, UI, 2 * UI, 290 * UI)
-    below = mm.opening(time, value, 0.175 - 0.035, UI, 2 * UI, 290 * UI)
+    above = marginmeas.opening(time, value, 0.175 + 0.035, UI, 2 * UI, 290 * UI)
+    below = marginmeas.opening(time, value, 0.175 - 0.035, UI, 2 * UI, 290 * UI)
     assert above["opening"] == pytest.approx(UI - 7e-12, abs=0.3e-12)
     assert below["opening"] == pytest.approx(UI - 1e-12, abs=0.3e-12)
 
@@ -101,12 +101,12 @@ def test_opening_follows_the_sign_of_the_threshold():
 def test_opening_fails_on_a_garbled_signal():
     time, value = ramps(stream())
     value[100] = np.nan
-    with pytest.raises(lm.MeasureError):
-        mm.opening(time, value, 0.175, UI, 2 * UI, 290 * UI)
-    with pytest.raises(lm.MeasureError):
-        mm.opening(time, value[:-5], 0.175, UI, 2 * UI, 290 * UI)
-    with pytest.raises(lm.MeasureError):
-        mm.opening(time, np.full(time.size, 0.3), 0.175, UI, 2 * UI, 290 * UI)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.opening(time, value, 0.175, UI, 2 * UI, 290 * UI)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.opening(time, value[:-5], 0.175, UI, 2 * UI, 290 * UI)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.opening(time, np.full(time.size, 0.3), 0.175, UI, 2 * UI, 290 * UI)
 
 
 # opening where every bit is decided right
@@ -115,14 +115,14 @@ def wide_ones(width, bits, edge=5e-12, step=0.5e-12):
     """Stream of one pulse shape width UI long with linear edges, so ones spread over the next bit."""
     axis = np.arange(0, (width + 1) * UI, step)
     pulse = np.clip(axis / edge, 0, 1) - np.clip((axis - width * UI) / edge, 0, 1)
-    return mm.pulse_train(bits, pulse, step, UI)
+    return marginmeas.pulse_train(bits, pulse, step, UI)
 
 
 def test_decided_opening_keeps_the_crossing_spread_of_a_whole_eye():
     bits = stream()
     time, value = ramps(bits, rise_shift=6e-12)
-    crossing = mm.opening(time, value, 0.175, UI, 2 * UI, 290 * UI)
-    decided = mm.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, bits[2:290])
+    crossing = marginmeas.opening(time, value, 0.175, UI, 2 * UI, 290 * UI)
+    decided = marginmeas.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, bits[2:290])
     assert decided["opening"] == crossing["opening"]
     assert decided["opening"] == pytest.approx(UI - 6e-12, abs=0.3e-12)
     assert decided["centre_phase"] == crossing["centre_phase"]
@@ -134,8 +134,8 @@ def test_decided_opening_of_ones_that_spread_over_the_zero_between():
     # edge closes it 4 ps after the interval: 0.3 UI + 3 ps, centred 0.85 UI + 2.5 ps in
     bits = stream(400)
     time, value = wide_ones(1.7, bits)
-    crossing = mm.opening(time, value, 0.1, UI, 10 * UI, 390 * UI)
-    decided = mm.decided_opening(time, value, 0.1, UI, 10 * UI, 390 * UI, bits[10:390])
+    crossing = marginmeas.opening(time, value, 0.1, UI, 10 * UI, 390 * UI)
+    decided = marginmeas.decided_opening(time, value, 0.1, UI, 10 * UI, 390 * UI, bits[10:390])
     assert crossing["opening"] > 0.6 * UI
     assert decided["opening"] == pytest.approx(0.3 * UI + 3e-12, abs=0.6e-12)
     assert decided["centre_phase"] == pytest.approx(0.85 * UI + 2.5e-12, abs=0.6e-12)
@@ -144,19 +144,19 @@ def test_decided_opening_of_ones_that_spread_over_the_zero_between():
 def test_decided_opening_is_zero_where_no_phase_decides_every_bit():
     bits = stream()
     time, value = ramps(bits)
-    decided = mm.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, 1 - bits[2:290])
+    decided = marginmeas.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, 1 - bits[2:290])
     assert decided["opening"] == 0.0
 
 
 def test_decided_opening_fails_on_bits_that_do_not_fit_the_window():
     bits = stream()
     time, value = ramps(bits)
-    with pytest.raises(lm.MeasureError):
-        mm.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, bits[2:289])
-    with pytest.raises(lm.MeasureError):
-        mm.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, np.where(bits[2:290] == 1, 2, 0))
-    with pytest.raises(lm.MeasureError):
-        mm.decided_opening(time, value, 0.175, UI, 2 * UI, 300 * UI, bits[2:300])
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, bits[2:289])
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.decided_opening(time, value, 0.175, UI, 2 * UI, 290 * UI, np.where(bits[2:290] == 1, 2, 0))
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.decided_opening(time, value, 0.175, UI, 2 * UI, 300 * UI, bits[2:300])
 
 
 # the model's slicer input from a pulse response
@@ -165,7 +165,7 @@ def test_pulse_train_of_a_one_ui_pulse_is_the_stream():
     bits = stream(50)
     step = UI / 100
     pulse = np.where(np.arange(200) < 100, 1.0, 0.0)
-    time, value = mm.pulse_train(bits, pulse, step, UI, points_per_ui=10)
+    time, value = marginmeas.pulse_train(bits, pulse, step, UI, points_per_ui=10)
     centres = value.reshape(50, 10)[:, 5]
     assert np.allclose(centres, bits - 0.5)
     assert time[10] == pytest.approx(UI)
@@ -175,7 +175,7 @@ def test_pulse_train_adds_the_tail_of_the_previous_bit():
     bits = np.array([1, 0, 0, 1, 1, 0])
     step = UI / 100
     pulse = np.concatenate([np.ones(100), np.full(100, 0.25), np.zeros(10)])
-    _, value = mm.pulse_train(bits, pulse, step, UI, points_per_ui=4)
+    _, value = marginmeas.pulse_train(bits, pulse, step, UI, points_per_ui=4)
     centres = value.reshape(6, 4)[:, 2]
     expected = (bits - 0.5) + 0.25 * np.concatenate([[0.0], bits[:-1] - 0.5])
     assert np.allclose(centres, expected)
@@ -186,22 +186,22 @@ def test_pulse_train_moves_the_eye_with_a_late_pulse():
     step = 0.5e-12
     base = np.clip(np.arange(400) * step / 15e-12, 0, 1) - np.clip((np.arange(400) * step - UI) / 15e-12, 0, 1)
     late = np.concatenate([np.zeros(20), base])
-    time, early_signal = mm.pulse_train(bits, base, step, UI)
-    _, late_signal = mm.pulse_train(bits, late, step, UI)
-    first = mm.opening(time, early_signal, 0.0, UI, 4 * UI, 190 * UI)["centre_phase"]
-    second = mm.opening(time, late_signal, 0.0, UI, 4 * UI, 190 * UI)["centre_phase"]
-    assert mm.wrap(second - first, UI) == pytest.approx(10e-12, abs=0.5e-12)
+    time, early_signal = marginmeas.pulse_train(bits, base, step, UI)
+    _, late_signal = marginmeas.pulse_train(bits, late, step, UI)
+    first = marginmeas.opening(time, early_signal, 0.0, UI, 4 * UI, 190 * UI)["centre_phase"]
+    second = marginmeas.opening(time, late_signal, 0.0, UI, 4 * UI, 190 * UI)["centre_phase"]
+    assert marginmeas.wrap(second - first, UI) == pytest.approx(10e-12, abs=0.5e-12)
 
 
 def test_pulse_train_rejects_garbled_input():
-    with pytest.raises(lm.MeasureError):
-        mm.pulse_train([0, 1, 2], np.ones(10), 1e-12, UI)
-    with pytest.raises(lm.MeasureError):
-        mm.pulse_train([0, 1], np.array([1.0, np.nan]), 1e-12, UI)
-    with pytest.raises(lm.MeasureError):
-        mm.pulse_train([0, 1], np.ones(10), 0.0, UI)
-    with pytest.raises(lm.MeasureError):
-        mm.pulse_train([], np.ones(10), 1e-12, UI)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.pulse_train([0, 1, 2], np.ones(10), 1e-12, UI)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.pulse_train([0, 1], np.array([1.0, np.nan]), 1e-12, UI)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.pulse_train([0, 1], np.ones(10), 0.0, UI)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.pulse_train([], np.ones(10), 1e-12, UI)
 
 
 # sampling instants
@@ -209,40 +209,40 @@ def test_pulse_train_rejects_garbled_input():
 def test_edge_delay_reads_a_known_delay_and_its_direction():
     reference = np.arange(30) * PERIOD + 3e-12
     edges = reference + 40e-12
-    assert mm.edge_delay(reference, edges, PERIOD) == pytest.approx(40e-12)
-    assert mm.edge_delay(edges, reference, PERIOD) == pytest.approx(PERIOD - 40e-12)
-    assert mm.edge_delay(reference, reference + 170e-12, PERIOD) == pytest.approx(45e-12)
+    assert marginmeas.edge_delay(reference, edges, PERIOD) == pytest.approx(40e-12)
+    assert marginmeas.edge_delay(edges, reference, PERIOD) == pytest.approx(PERIOD - 40e-12)
+    assert marginmeas.edge_delay(reference, reference + 170e-12, PERIOD) == pytest.approx(45e-12)
 
 
 def test_edge_delay_fails_without_edges_or_on_a_wandering_reference():
-    with pytest.raises(lm.MeasureError):
-        mm.edge_delay([], [1e-12], PERIOD)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.edge_delay([], [1e-12], PERIOD)
     wandering = np.arange(30) * PERIOD + np.linspace(0, 60e-12, 30)
-    with pytest.raises(lm.MeasureError):
-        mm.edge_delay(wandering, wandering, PERIOD)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.edge_delay(wandering, wandering, PERIOD)
 
 
 def test_sample_error_picks_the_worst_slicer_in_both_orders():
     model = {"even": 150e-12, "odd": 90e-12}
-    first = mm.sample_error(model, {"even": 151e-12, "odd": 93e-12}, PERIOD)
-    second = mm.sample_error(model, {"even": 153e-12, "odd": 91e-12}, PERIOD)
+    first = marginmeas.sample_error(model, {"even": 151e-12, "odd": 93e-12}, PERIOD)
+    second = marginmeas.sample_error(model, {"even": 153e-12, "odd": 91e-12}, PERIOD)
     assert first[0] == pytest.approx(3e-12) and first[1] == "odd"
     assert second[0] == pytest.approx(3e-12) and second[1] == "even"
     assert first[2]["odd"] == pytest.approx(-3e-12)
 
 
 def test_sample_error_compares_modulo_the_period():
-    result = mm.sample_error({"even": 170e-12}, {"even": 44e-12}, PERIOD)
+    result = marginmeas.sample_error({"even": 170e-12}, {"even": 44e-12}, PERIOD)
     assert result[0] == pytest.approx(1e-12)
-    doubled = mm.sample_error({"even": 80e-12}, {"even": 40e-12}, PERIOD)
+    doubled = marginmeas.sample_error({"even": 80e-12}, {"even": 40e-12}, PERIOD)
     assert doubled[0] == pytest.approx(40e-12)
 
 
 def test_sample_error_fails_on_a_missing_slicer():
-    with pytest.raises(lm.MeasureError):
-        mm.sample_error({"even": 1e-12, "odd": 2e-12}, {"even": 1e-12}, PERIOD)
-    with pytest.raises(lm.MeasureError):
-        mm.sample_error({}, {}, PERIOD)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.sample_error({"even": 1e-12, "odd": 2e-12}, {"even": 1e-12}, PERIOD)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.sample_error({}, {}, PERIOD)
 
 
 # launch offset
@@ -258,14 +258,14 @@ def pads(offset, count=60, step=0.25e-12):
 
 def test_launch_offset_reads_data_after_clock():
     time, data, clock = pads(7e-12)
-    assert mm.launch_offset(time, data, clock, UI) == pytest.approx(7e-12, abs=0.3e-12)
-    assert mm.launch_offset(time, clock, data, UI) == pytest.approx(UI - 7e-12, abs=0.3e-12)
+    assert marginmeas.launch_offset(time, data, clock, UI) == pytest.approx(7e-12, abs=0.3e-12)
+    assert marginmeas.launch_offset(time, clock, data, UI) == pytest.approx(UI - 7e-12, abs=0.3e-12)
 
 
 def test_launch_offset_fails_on_a_quiet_pad():
     time, data, clock = pads(7e-12)
-    with pytest.raises(lm.MeasureError):
-        mm.launch_offset(time, np.full(time.size, 0.2), clock, UI)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.launch_offset(time, np.full(time.size, 0.2), clock, UI)
 
 
 def test_pulse_train_odd_skew_moves_every_crossing_by_half():
@@ -273,21 +273,21 @@ def test_pulse_train_odd_skew_moves_every_crossing_by_half():
     bits = stream(300)
     step = 0.5e-12
     base = np.clip(np.arange(400) * step / 15e-12, 0, 1) - np.clip((np.arange(400) * step - UI) / 15e-12, 0, 1)
-    time, straight = mm.pulse_train(bits, base, step, UI)
-    _, late = mm.pulse_train(bits, base, step, UI, odd_skew=4e-12)
-    _, early = mm.pulse_train(bits, base, step, UI, odd_skew=-4e-12)
-    first = mm.opening(time, straight, 0.0, UI, 4 * UI, 290 * UI)
+    time, straight = marginmeas.pulse_train(bits, base, step, UI)
+    _, late = marginmeas.pulse_train(bits, base, step, UI, odd_skew=4e-12)
+    _, early = marginmeas.pulse_train(bits, base, step, UI, odd_skew=-4e-12)
+    first = marginmeas.opening(time, straight, 0.0, UI, 4 * UI, 290 * UI)
     for signal, shift in ((late, 2e-12), (early, -2e-12)):
-        found = mm.opening(time, signal, 0.0, UI, 4 * UI, 290 * UI)
-        assert mm.wrap(found["centre_phase"] - first["centre_phase"], UI) == pytest.approx(shift, abs=0.3e-12)
+        found = marginmeas.opening(time, signal, 0.0, UI, 4 * UI, 290 * UI)
+        assert marginmeas.wrap(found["centre_phase"] - first["centre_phase"], UI) == pytest.approx(shift, abs=0.3e-12)
         assert found["opening"] == pytest.approx(first["opening"], abs=0.3e-12)
 
 
 def test_pulse_train_start_delays_the_whole_stream():
     bits = stream(100)
     pulse = np.ones(125)
-    _, plain = mm.pulse_train(bits, pulse, UI / 125, UI, points_per_ui=5)
-    _, late = mm.pulse_train(bits, pulse, UI / 125, UI, points_per_ui=5, start=UI)
+    _, plain = marginmeas.pulse_train(bits, pulse, UI / 125, UI, points_per_ui=5)
+    _, late = marginmeas.pulse_train(bits, pulse, UI / 125, UI, points_per_ui=5, start=UI)
     assert np.allclose(late.reshape(100, 5)[1:, 2], plain.reshape(100, 5)[:-1, 2])
 
 
@@ -295,9 +295,9 @@ def test_pulse_train_droops_a_long_run_with_the_coupling():
     tau = 8e-9
     ones = np.ones(300, dtype=int)
     pulse = np.ones(100)
-    time, value = mm.pulse_train(ones, pulse, UI / 100, UI, points_per_ui=4, tau=tau)
+    time, value = marginmeas.pulse_train(ones, pulse, UI / 100, UI, points_per_ui=4, tau=tau)
     at = int(round(tau / UI))
     assert value.reshape(300, 4)[at, 0] == pytest.approx(0.5 / np.e, rel=0.02)
     assert value.reshape(300, 4)[0, 0] == pytest.approx(0.5)
-    with pytest.raises(lm.MeasureError):
-        mm.pulse_train(ones, pulse, UI / 100, UI, tau=-1.0)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.pulse_train(ones, pulse, UI / 100, UI, tau=-1.0)

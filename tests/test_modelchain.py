@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import lanemeas as lm  # noqa: E402
-import marginmeas as mm  # noqa: E402
-import modelchain as mc  # noqa: E402
+import lanemeas  # noqa: E402
+import marginmeas  # noqa: E402
+import modelchain  # noqa: E402
 
 UI = 62.5e-12
 STEP = 0.5e-12
@@ -43,8 +43,8 @@ def bits(count=600, seed=31):
 
 def test_margin_of_a_known_pulse():
     # a clean one-UI pulse with equal edges crosses mid level at one phase: the eye is a whole UI
-    time, signal, start, stop = mc.model_eye(model(), bits(), 20, 500)
-    result, _ = mc.margins(model(), TRAINED, time, signal, start, stop, mm.JITTER_RMS, bits()[20:520])
+    time, signal, start, stop = modelchain.model_eye(model(), bits(), 20, 500)
+    result, _ = modelchain.margins(model(), TRAINED, time, signal, start, stop, marginmeas.JITTER_RMS, bits()[20:520])
     assert result["even"]["opening"] == pytest.approx(UI, abs=0.3e-12)
     assert result["even"]["width"] == pytest.approx(UI - 7.94e-12, abs=0.4e-12)
     assert result["even"]["step"] == pytest.approx(1e-12)
@@ -52,9 +52,9 @@ def test_margin_of_a_known_pulse():
 
 def test_margin_moves_with_the_trip_point_and_its_sign():
     # 20 mV above mid level on a 200 mV, 20 ps edge: rising crossings 2 ps late, falling 2 ps early
-    time, signal, start, stop = mc.model_eye(model(), bits(), 20, 500)
-    high, _ = mc.margins(model(trip_even=0.02), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
-    low, _ = mc.margins(model(trip_even=-0.02), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
+    time, signal, start, stop = modelchain.model_eye(model(), bits(), 20, 500)
+    high, _ = modelchain.margins(model(trip_even=0.02), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
+    low, _ = modelchain.margins(model(trip_even=-0.02), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
     assert high["even"]["opening"] == pytest.approx(UI - 4e-12, abs=0.3e-12)
     assert low["even"]["opening"] == pytest.approx(UI - 4e-12, abs=0.3e-12)
     assert high["even"]["threshold"] == pytest.approx(0.02)
@@ -62,24 +62,26 @@ def test_margin_moves_with_the_trip_point_and_its_sign():
 
 
 def test_margin_picks_the_worse_slicer_in_both_orders():
-    time, signal, start, stop = mc.model_eye(model(), bits(), 20, 500)
-    _, worst = mc.margins(model(even_steps=1e-12, odd_steps=3e-12), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
+    time, signal, start, stop = modelchain.model_eye(model(), bits(), 20, 500)
+    _, worst = modelchain.margins(model(even_steps=1e-12, odd_steps=3e-12), TRAINED, time, signal, start, stop, 0.0,
+                                  bits()[20:520])
     assert worst == "odd"
-    _, worst = mc.margins(model(even_steps=3e-12, odd_steps=1e-12), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
+    _, worst = modelchain.margins(model(even_steps=3e-12, odd_steps=1e-12), TRAINED, time, signal, start, stop, 0.0,
+                                  bits()[20:520])
     assert worst == "even"
 
 
 def test_model_eye_fails_past_the_end_of_its_stream():
-    with pytest.raises(lm.MeasureError):
-        mc.model_eye(model(), bits(100), 20, 500)
+    with pytest.raises(lanemeas.MeasureError):
+        modelchain.model_eye(model(), bits(100), 20, 500)
 
 
 def test_sampling_delay_from_the_table_or_from_the_model():
-    delays = mc.sampling_delays(model(), TRAINED)
+    delays = modelchain.sampling_delays(model(), TRAINED)
     assert delays["even"] == pytest.approx(100e-12 + 60e-12 + 5e-12)
     assert delays["odd"] == pytest.approx(160e-12 + 61e-12 + 5e-12)
     exposed = dict(TRAINED, sample_even=150e-12)
-    assert mc.sampling_delays(model(), exposed)["even"] == pytest.approx(150e-12)
+    assert modelchain.sampling_delays(model(), exposed)["even"] == pytest.approx(150e-12)
 
 
 def parameter_lines():
@@ -104,7 +106,7 @@ def write_files(tmp_path, training_text):
 def test_load_reads_the_files_and_fails_on_a_missing_figure(tmp_path):
     params, training = write_files(tmp_path, "trim_even 32\ntrim_odd 33\ncode_even 70\ncode_odd 74\nstatus 0\ntrain_ns 4000\n")
     lines = parameter_lines()
-    loaded, trained = mc.load(params, training)
+    loaded, trained = modelchain.load(params, training)
     assert loaded["aperture"] == pytest.approx(4.5e-12)
     assert loaded["pulse"][2] == pytest.approx(0.2)
     assert trained["code_odd"] == 74 and trained["trim_odd"] == 33
@@ -112,29 +114,29 @@ def test_load_reads_the_files_and_fails_on_a_missing_figure(tmp_path):
 
     params.write_text("\n".join(line for line in lines if not line.startswith("launch_odd")) + "\n")
     with pytest.raises(Exception):
-        mc.load(params, training)
+        modelchain.load(params, training)
     params.write_text("\n".join(lines) + "\n")
     training.write_text("trim_even 32\ntrim_odd 33\ncode_even 170\ncode_odd 74\nstatus 0\ntrain_ns 4000\n")
     with pytest.raises(Exception):
-        mc.load(params, training)
+        modelchain.load(params, training)
 
 
 def test_load_of_a_link_reported_down(tmp_path):
     params, training = write_files(tmp_path, "trim_even 48\ntrim_odd 47\ncode_even 127\ncode_odd 126\nstatus 2\nfault 5\nretries 11\n")
-    loaded, trained = mc.load(params, training, up=False)
+    loaded, trained = modelchain.load(params, training, up=False)
     assert not trained["up"] and trained["fault"] == 5
     assert trained["trim_even"] == 48 and trained["code_odd"] == 126
     assert "train_ns" not in trained
     # the same file as a link that came up has no training time
     with pytest.raises(Exception):
-        mc.load(params, training)
+        modelchain.load(params, training)
     # a link reported down must say why
     training.write_text("trim_even 48\ntrim_odd 47\ncode_even 127\ncode_odd 126\nstatus 2\nfault 0\n")
     with pytest.raises(Exception):
-        mc.load(params, training, up=False)
+        modelchain.load(params, training, up=False)
     training.write_text("trim_even 48\ntrim_odd 47\ncode_even 127\ncode_odd 126\nstatus 2\n")
     with pytest.raises(Exception):
-        mc.load(params, training, up=False)
+        modelchain.load(params, training, up=False)
 
 
 def test_margin_counts_only_phases_where_every_bit_is_decided():
@@ -142,9 +144,9 @@ def test_margin_counts_only_phases_where_every_bit_is_decided():
     wide = model()
     axis = np.arange(0, 3 * UI, STEP)
     wide["pulse"] = 0.2 * (np.clip(axis / 5e-12, 0, 1) - np.clip((axis - 1.7 * UI) / 5e-12, 0, 1))
-    time, signal, start, stop = mc.model_eye(wide, bits(), 20, 500)
-    result, _ = mc.margins(model(trip_even=0.02), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
-    assert mm.opening(time, signal, 0.02, UI, start, stop)["opening"] > 0.6 * UI
+    time, signal, start, stop = modelchain.model_eye(wide, bits(), 20, 500)
+    result, _ = modelchain.margins(model(trip_even=0.02), TRAINED, time, signal, start, stop, 0.0, bits()[20:520])
+    assert marginmeas.opening(time, signal, 0.02, UI, start, stop)["opening"] > 0.6 * UI
     assert result["even"]["opening"] == pytest.approx(0.3 * UI + 3e-12, abs=0.6e-12)
-    with pytest.raises(lm.MeasureError):
-        mc.margins(model(), TRAINED, time, signal, start, stop, 0.0, bits()[20:519])
+    with pytest.raises(lanemeas.MeasureError):
+        modelchain.margins(model(), TRAINED, time, signal, start, stop, 0.0, bits()[20:519])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import tx_post as tp  # noqa: E402
+import tx_post  # noqa: E402
 
 VDD = 0.7
 STEP = 0.25
@@ -77,7 +77,7 @@ def serialiser(sample_delay=3.0, mux_rise=9.0, mux_fall=9.0, high_stretch=0.0, s
 
 def write(path, signal, time=TIME):
     columns = []
-    for name in tp.SIGNALS:
+    for name in tx_post.SIGNALS:
         columns += [time * 1e-12, signal[name]]
     np.savetxt(path, np.column_stack(columns))
 
@@ -87,20 +87,20 @@ def write(path, signal, time=TIME):
 def test_crossings_of_a_ramp():
     time = np.arange(0.0, 100.0, 1.0)
     wave = np.clip((time - 40) / 20, 0, 1)
-    assert tp.crossings(time, wave, 0.5, "rise") == pytest.approx([50.0])
-    assert tp.crossings(time, wave, 0.5, "fall").size == 0
+    assert tx_post.crossings(time, wave, 0.5, "rise") == pytest.approx([50.0])
+    assert tx_post.crossings(time, wave, 0.5, "fall").size == 0
 
 
 def test_delays_take_the_first_edge_in_range():
-    assert tp.delays(np.array([0.0, 100.0]), np.array([7.0, 30.0, 112.0]), 20) == pytest.approx([7.0, 12.0])
+    assert tx_post.delays(np.array([0.0, 100.0]), np.array([7.0, 30.0, 112.0]), 20) == pytest.approx([7.0, 12.0])
     with pytest.raises(ValueError):
-        tp.delays(np.array([0.0]), np.array([50.0]), 20)
+        tx_post.delays(np.array([0.0]), np.array([50.0]), 20)
 
 
 def test_duty_error_is_half_the_high_low_difference():
     rises = np.arange(0.0, 1000.0, 125.0)
-    assert tp.duty_error(rises, rises + 70.0) == pytest.approx(7.5)
-    assert tp.duty_error(rises, rises + 55.0) == pytest.approx(7.5)
+    assert tx_post.duty_error(rises, rises + 70.0) == pytest.approx(7.5)
+    assert tx_post.duty_error(rises, rises + 55.0) == pytest.approx(7.5)
 
 
 # window
@@ -108,27 +108,27 @@ def test_duty_error_is_half_the_high_low_difference():
 def test_window_from_a_failing_band():
     offsets = np.arange(-10, 10.1, 2.5)
     passed = ~((offsets >= 0) & (offsets < 4))
-    assert tp.window(offsets, passed) == pytest.approx((5.0, 497.5))
+    assert tx_post.window(offsets, passed) == pytest.approx((5.0, 497.5))
 
 
 def test_window_band_on_the_setup_side():
     offsets = np.arange(-10, 10.1, 2.5)
     passed = ~((offsets >= -6) & (offsets <= -4))
-    assert tp.window(offsets, passed) == pytest.approx((-2.5, 492.5))
+    assert tx_post.window(offsets, passed) == pytest.approx((-2.5, 492.5))
 
 
 def test_window_needs_passing_probes_on_both_sides():
     offsets = np.arange(-10, 10.1, 2.5)
     with pytest.raises(ValueError):
-        tp.window(offsets, offsets < 0)
+        tx_post.window(offsets, offsets < 0)
     with pytest.raises(ValueError):
-        tp.window([], [])
+        tx_post.window([], [])
 
 
 # whole analysis on an ideal transmitter
 
 def test_ideal_transmitter_figures():
-    figures = tp.analyse(*serialiser(sample_delay=3.0, mux_rise=9.0, mux_fall=11.0))
+    figures = tx_post.analyse(*serialiser(sample_delay=3.0, mux_rise=9.0, mux_fall=11.0))
     assert figures["order_errors"] == 0
     assert figures["order_bits"] == 32
     assert figures["window_open_ps"] == pytest.approx(5.0, abs=0.3)
@@ -139,25 +139,25 @@ def test_ideal_transmitter_figures():
 
 
 def test_mux_worst_in_both_orders():
-    slow_rise = tp.analyse(*serialiser(mux_rise=14.0, mux_fall=9.0))
-    slow_fall = tp.analyse(*serialiser(mux_rise=9.0, mux_fall=14.0))
+    slow_rise = tx_post.analyse(*serialiser(mux_rise=14.0, mux_fall=9.0))
+    slow_fall = tx_post.analyse(*serialiser(mux_rise=9.0, mux_fall=14.0))
     assert slow_rise["mux_cq_ps"] == pytest.approx(14.0, abs=0.3)
     assert slow_fall["mux_cq_ps"] == pytest.approx(14.0, abs=0.3)
 
 
 def test_stretched_clock_high_time():
-    figures = tp.analyse(*serialiser(high_stretch=4.0))
+    figures = tx_post.analyse(*serialiser(high_stretch=4.0))
     assert figures["duty_error_ps"] == pytest.approx(4.0, abs=0.2)
 
 
 def test_late_sampling_moves_the_window_open():
-    figures = tp.analyse(*serialiser(sample_delay=-6.0))
+    figures = tx_post.analyse(*serialiser(sample_delay=-6.0))
     assert figures["window_open_ps"] == pytest.approx(0.0, abs=0.3)
     assert figures["window_close_ps"] == pytest.approx(492.5, abs=0.3)
 
 
 def test_swapped_inputs_are_order_errors():
-    figures = tp.analyse(*serialiser(swap=True))
+    figures = tx_post.analyse(*serialiser(swap=True))
     assert figures["order_errors"] > 0
 
 
@@ -166,9 +166,9 @@ def test_swapped_inputs_are_order_errors():
 def test_file_round_trip(tmp_path):
     time, signal = serialiser()
     write(tmp_path / "tx.txt", signal)
-    loaded_time, loaded = tp.load(tmp_path / "tx.txt")
+    loaded_time, loaded = tx_post.load(tmp_path / "tx.txt")
     assert loaded_time[-1] == pytest.approx(5400.0)
-    assert tp.analyse(loaded_time, loaded)["order_errors"] == 0
+    assert tx_post.analyse(loaded_time, loaded)["order_errors"] == 0
 
 
 def test_cut_short_run_fails(tmp_path):
@@ -176,12 +176,12 @@ def test_cut_short_run_fails(tmp_path):
     keep = TIME < 3000
     write(tmp_path / "tx.txt", {name: wave[keep] for name, wave in signal.items()}, time=TIME[keep])
     with pytest.raises(ValueError):
-        tp.load(tmp_path / "tx.txt")
+        tx_post.load(tmp_path / "tx.txt")
 
 
 def test_garbled_and_missing_files_fail(tmp_path):
     (tmp_path / "tx.txt").write_text("1e-12 0.1 2e-12\nnot numbers\n")
     with pytest.raises(ValueError):
-        tp.load(tmp_path / "tx.txt")
+        tx_post.load(tmp_path / "tx.txt")
     with pytest.raises(OSError):
-        tp.load(tmp_path / "absent.txt")
+        tx_post.load(tmp_path / "absent.txt")
