@@ -160,7 +160,7 @@ def run_trial(env, folder, cells, levels, shifts, name):
     for runs, ceiling in enumerate(ceilings, 1):
         deck = trial_deck(env, cells, levels, shifts, name, ceiling)
         try:
-            # the latch's singular start, resolved by gmin or source stepping, is expected
+            # the operating point can start from a singular matrix that gmin or source stepping resolves
             text = run_ngspice(env, name, deck, 5, "trial_done", folder=folder, step=folder.name,
                                resolved_singular=True)
         except StallError:
