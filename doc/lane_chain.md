@@ -10,7 +10,7 @@ One script, benches/lane.py, serves the two command benches `model` and `lane`. 
 | lane | benches/lanedeck.py | the transistor lane, at least 400 compared bits |
 | analysis | benches/laneanalysis.py, benches/marginmeas.py | figures of the run and the model against it |
 
-benches/spice.py holds the corner environment and the ngspice runs, and benches/modelchain.py and benches/modelfiles.py read and check the fit's and the harness's files. Each step's CPU time is printed as `# cpu_seconds_STEP`, the fit's own block runs as `# cpu_seconds_fit_NAME`.
+benches/spice.py holds the corner environment and the ngspice runner, which model/fit.py and the slicer_trim and delay_mismatch benches use as well, and benches/modelchain.py and benches/modelfiles.py read and check the fit's and the harness's files. A run fails on a non-zero exit, an error, an abort, a time step too small, a singular matrix or a missing end marker. Only slicer_trim sets the runner's option that accepts a singular matrix which gmin or source stepping resolves, since the operating point of its trials can start from one. Each step's CPU time is printed as `# cpu_seconds_STEP`, the fit's own block runs as `# cpu_seconds_fit_NAME`.
 
 ## Lane deck
 
