@@ -171,7 +171,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - slicer_trim and model/fit.py keep their own ngspice runners, slicer_trim copies rx_bias under another name, the clk_dist bench writes its tap loads and measurements twice, and the transistor side of the agreement row uses the crossing spread.
      - minor
      - One runner, rx_bias as it is, a tap-load subcircuit per die, the decided opening on both sides.
-     - In part: the mismatch draws are one module, benches/mismatch.py, shared by slicer_trim and delay_mismatch. Not built: the rest.
+     - In part: the mismatch draws are one module, benches/mismatch.py, shared by slicer_trim and delay_mismatch. One ngspice runner in benches/spice.py, with an option that accepts a singular matrix resolved by gmin or source stepping, serves slicer_trim (with the option), delay_mismatch and the fit; slicer_trim instantiates the netlist's rx_bias; the clk_dist bench has one tap-load subcircuit per die and one measurement loop. Each bench printed the same figures before and after at every corner it runs in CI. Not built: the decided opening on both sides of the agreement row.
    * - W7
      - The clock path's delay moves 0.44 to 0.56 ps per mV of its supply, untracked by the data path, so the margin row's 0.5 ps rms of jitter holds only for about 1 mV rms of such noise.
      - major

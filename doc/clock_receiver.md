@@ -124,7 +124,7 @@ Figures from `signoff sim signoff/gait.toml delay_mismatch --corner fast` (schem
 | 9 | 0 | 0.762 | 1.782 |
 | 10 | 0 | 0.926 | 1.552 |
 
-Without mismatch the carries step 1.07 to 1.42 ps at fast, so the worst seed takes away about 0.65 ps at the carry from 63 to 64. That carry moves the most load from the lower bits' units to bit 6's, and the spread of a carry grows with the root of the summed squares of the sizes of the instances that it switches. The run took 837 CPU seconds for the ten seeds, four at a time on a shared machine, and 723 in the clean-clone run of 956b8e3, which gave the same figures.
+Without mismatch the carries step 1.07 to 1.42 ps at fast, so the worst seed takes away about 0.65 ps at the carry from 63 to 64. That carry moves the most load from the lower bits' units to bit 6's, and the spread of a carry grows with the root of the summed squares of the sizes of the instances that it switches. The run took 837 CPU seconds for the ten seeds, four at a time on a shared machine, and 723 in the clean-clone run of 956b8e3, which gave the same figures. The bench with its runs moved onto the runner of benches/spice.py gave the same figures again, and the same delay_timing.txt for every seed, in 888 CPU seconds on a loaded machine (the same command on commit e98750d).
 
 ## Earlier designs
 

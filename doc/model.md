@@ -125,7 +125,7 @@ The decks are written by model/fit.py into the run folder and run at the corner 
 | lane_figures(params) | in seconds and volts: aperture, even and odd tables, launch_even, launch_odd, clock_fall, mean_pad, pad_level, bias, tx_phase |
 | aperture, clock_path, pulse, trim, retime, slicer_timing, divider, bias_settling (env) | one run each and its figures |
 
-CPU_SECONDS holds each run's own CPU time, measured with wait4 so that runs side by side are counted apart.
+CPU_SECONDS is the runner's own, from benches/spice.py, and holds each run's CPU time, measured with wait4 so that runs side by side are counted apart. With the runs moved onto that runner, `signoff sim signoff/gait.toml model --corner typical` on commit a6b4c2a wrote the same parameter file, byte for byte, with clkwire 1 and 2 as the clean-clone CI run of 956b8e3, and printed the same fit, margin_ui (0.831389, and 0.833939 with clkwire 2) and train_us (15.014).
 
 ## Typical fit
 

@@ -28,7 +28,7 @@ Figures from `signoff sim signoff/gait.toml slicer_trim --corner X` on the worki
 | slow | 20 | 2.81 (seed 5, odd) | 1.26 | 17 to 50 | 440 |
 | fast | 20 | 3.19 (seed 15, odd) | 1.57 | 18 to 47 | 836 |
 
-No search ended at either end of the range, so every seed counts as a sample. Residuals larger than one trim step come from the two slicers sharing one input node. Each slicer's kickback into that node follows its own decision, so one slicer's trip point moves with the other's trim while both are searched at once. In an earlier run of seed 6 at typical the odd slicer read zeros at level 36 while the even slicer tried level 28, although with the even slicer at 27 it read ones there with 3.2 mV to spare, and it ended 6.2 mV from its trip point. The logic's search runs the same way on the lane.
+With the trials moved onto the shared runner and the netlist's rx_bias in place of a renamed copy, the same command on commit a6b4c2a printed the same levels, trim codes and offsets for every seed at the three corners as the clean-clone CI run of 956b8e3, and all 960 decisions that a corner's trials read were the same. No search ended at either end of the range, so every seed counts as a sample. Residuals larger than one trim step come from the two slicers sharing one input node. Each slicer's kickback into that node follows its own decision, so one slicer's trip point moves with the other's trim while both are searched at once. In an earlier run of seed 6 at typical the odd slicer read zeros at level 36 while the even slicer tried level 28, although with the even slicer at 27 it read ones there with 3.2 mV to spare, and it ended 6.2 mV from its trip point. The logic's search runs the same way on the lane.
 
 ### Run time
 
