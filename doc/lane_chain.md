@@ -55,6 +55,27 @@ Other slips were tried for this row. Each what-if ran the fit's pulse deck, and 
 
 The runs with the predriver slip showed that the crossing spread read 0.99 UI at typical on an eye that no sampling phase decided right; that is why the margin now counts only phases where every bit is decided right. The horizontal margin at a trimmed threshold is robust to any single slip that leaves the forwarded clock's path readable: the slips that close the data eye close the clock's first, since the driver, the channel and rx_coupling carry both, and the data-only parts (the serialiser's latches, the slicer's input) change the odd pulse's height or the eye's height long before its width.
 
+A second round looked for a slip that only the data path carries, so that the forwarded clock's fit could not stop first. Each what-if ran one of the fit's own decks alone at the corner, on the cells of commit 8a07060 with the named lines changed and a corner header as signoff writes it. The estimate is the one above, which reads 0.838 UI on the pulse of the committed typical file against the bench's 0.831. The transistor eye is the crossing spread at the slicer input over 280 bits of the encoder's PRBS7 stream, from the pulse deck's circuit driven with that stream in place of isolated ones, and it is 59.4 ps at typical without a slip.
+
+| Slip | Result |
+|---|---|
+| tx_mux2 select stage, the two ckb-gated enables at one fin in place of four (data only, since with its inputs tied the clock's multiplexer never uses the zero branch's pull-up or the one branch's pull-down) | typical: the odd pulse launches 5.2 ps late, estimate 0.822 UI, transistor eye 53.0 ps |
+| the same, with the data inputs of those two halves also at one fin | typical: odd pulse 9.7 ps late, estimate 0.817 UI, transistor eye 46.5 ps; model bench 0.696 UI with trims 13 and 44 |
+| odd launch offset of the committed typical file raised by 20, 35 and 50 ps, trained by tb/train_lane.sh, margin by benches/modelchain.py | 0.584, 0.405 and 0.318 UI, with trims 15 and 45, 12 and 43, 3 and 35 |
+| tx_driver third predriver pull-up at m=4, 6 and 8 in place of m=22 | slow: estimate 0.233, 0.688 and 0.765 UI (0.832 without); at m=4 the clock-path deck took 140 CPU s for its first 0.475 ns against 7 s without the slip, with the clock pad's swing collapsed, m=6 crawled alike and m=8 ran at normal speed |
+| tx_driver second predriver pull-down at nfin=1 m=1 in place of nfin=4 m=4 | slow: estimate 0 UI, but the clock pad stays near 0.34 V and the clock-path deck crawls (109 CPU s for 0.475 ns) |
+| tx_driver second pull-down at m=1, second pull-up at m=1, first pull-up at nfin=1, first pull-down at nfin=1, and tx_mux2 output pull-down at nfin=1 | slow: estimate 0.759, 0.851, 0.741, 0.850 and 0.812 UI |
+| rx_coupling bias resistor 1 kohm, 400, 150 and 40 ohm | typical: input time constant 0.20, 0.080, 0.030 and 0.008 ns, which the model's channel refuses below 1 ns, so the bench would give no figure; the pulse alone, without the model's added droop, gives 0.77, 0.68, 0.64 and 0.42 UI |
+| rx_coupling pad load 1.8 and 2.0 pF | typical: estimate 0.48 and 0.43 UI |
+| slicer q and qb wire loads 0.15 pF in place of 0.15 fF | typical and slow: the aperture deck finds no sampling instant, so the fit stops |
+| tx_mux2 select node wire load 30 and 80 fF | typical: the pulse deck finds no isolated ones, so the fit stops |
+
+The model bench line was run as `signoff sim signoff/gait.toml model --corner typical` on a copy of commit 8a07060 with the four select devices at one fin, against 0.831 UI with trims 32 and 33 in the README's run of 956b8e3, whose cells, model and benches are those of 8a07060.
+
+The model's eye is the linear sum of one pulse, the even one, with the odd bits at their own launch offset, and the data-only halves of the multiplexer's select stage reach it through that offset alone. Shifting every odd pulse moves each crossing by half the offset instead of spreading the crossings, so a duty error that narrows the transistor eye by 12.9 ps costs the model's eye 1.3 ps. The same offset gives a constant line in the model an 8 GHz ripple (189 mV peak to peak at 20 ps on the committed typical pulse, 5 mV at none), where the transistors' line stays flat. The offset calibration reads that ripple as slicer offset, and with the four select devices at one fin it ended at trims 13 and 44 (thresholds -35.7 and +33.2 mV), which took the margin to 0.696 UI while the eye itself lost little. The linear sum also tells a late rising edge at the pad from a late falling one, although both narrow the transistor eye alike: a wide pulse closes the model's eye, and a narrow one leaves it open (0.851 UI with the second pull-up at m=1, whose pulse peaks at 49.6 mV).
+
+A slip in the driver fails the forwarded clock first, because the clock's 1010 is the data's hardest pattern, while the fit's pulse deck sends isolated ones only. The slicer's input load scales the eye and nothing else, since it sits behind the coupling capacitor, and the one slicer slip tried, loads on its outputs, stopped the fit's aperture deck. No slip tried fails the row with every fit completing, so rx_coupling_pad_load stays the planted fault and stays on the pending list.
+
 ## Training trace
 
 doc/figures/training_typical.png is drawn by benches/plot_training.py from the sweep rows of training.txt. It comes from the model bench at typical in `signoff run signoff/gait.toml`, as .ci/run ran it on a clean clone of commit 4916d7e (model, typical). The coarse pass dwells on every second code. Each line fails at three places in its 158.7 ps range, a UI apart, and the logic centres both on the whole window nearest the middle of the range, at code 79 for the even line and for the odd line. The logic calibrated the trims to 32 and 33, and the link was up 15.0 us after the receive die's release.
