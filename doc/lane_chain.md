@@ -60,7 +60,7 @@ A second round looked for a slip that only the data path carries, so that the fo
 | Slip | Result |
 |---|---|
 | tx_mux2 select stage, the two ckb-gated enables at one fin in place of four (data only, since with its inputs tied the clock's multiplexer never uses the zero branch's pull-up or the one branch's pull-down) | typical: the odd pulse launches 5.2 ps late, estimate 0.822 UI, transistor eye 53.0 ps |
-| the same, with the data inputs of those two halves also at one fin | typical: odd pulse 9.7 ps late, estimate 0.817 UI, transistor eye 46.5 ps; model bench 0.696 UI with trims 13 and 44 |
+| the same, with the data inputs of those two halves also at one fin | typical: odd pulse 9.7 ps late, estimate 0.817 UI, transistor eye 46.5 ps; model bench 0.696 UI (trims 13 and 44), and at slow 0.685 UI (odd launch 12.9 ps late, trims 40 and 10) |
 | odd launch offset of the committed typical file raised by 20, 35 and 50 ps, trained by tb/train_lane.sh, margin by benches/modelchain.py | 0.584, 0.405 and 0.318 UI, with trims 15 and 45, 12 and 43, 3 and 35 |
 | tx_driver third predriver pull-up at m=4, 6 and 8 in place of m=22 | slow: estimate 0.233, 0.688 and 0.765 UI (0.832 without); at m=4 the clock-path deck took 140 CPU s for its first 0.475 ns against 7 s without the slip, with the clock pad's swing collapsed, m=6 crawled alike and m=8 ran at normal speed |
 | tx_driver second predriver pull-down at nfin=1 m=1 in place of nfin=4 m=4 | slow: estimate 0 UI, but the clock pad stays near 0.34 V and the clock-path deck crawls (109 CPU s for 0.475 ns) |
@@ -70,7 +70,7 @@ A second round looked for a slip that only the data path carries, so that the fo
 | slicer q and qb wire loads 0.15 pF in place of 0.15 fF | typical and slow: the aperture deck finds no sampling instant, so the fit stops |
 | tx_mux2 select node wire load 30 and 80 fF | typical: the pulse deck finds no isolated ones, so the fit stops |
 
-The model bench line was run as `signoff sim signoff/gait.toml model --corner typical` on a copy of commit 8a07060 with the four select devices at one fin, against 0.831 UI with trims 32 and 33 in the README's run of 956b8e3, whose cells, model and benches are those of 8a07060.
+The model bench figures come from `signoff sim signoff/gait.toml model --corner typical` and `--corner slow` on a copy of commit 8a07060 with the four select devices at one fin. The README's run of 956b8e3, whose cells, model and benches are those of 8a07060, gave 0.831 and 0.825 UI there, with trims 32 and 33 at typical and 1 and 1 at slow.
 
 The model's eye is the linear sum of one pulse, the even one, with the odd bits at their own launch offset, and the data-only halves of the multiplexer's select stage reach it through that offset alone. Shifting every odd pulse moves each crossing by half the offset instead of spreading the crossings, so a duty error that narrows the transistor eye by 12.9 ps costs the model's eye 1.3 ps. The same offset gives a constant line in the model an 8 GHz ripple (189 mV peak to peak at 20 ps on the committed typical pulse, 5 mV at none), where the transistors' line stays flat. The offset calibration reads that ripple as slicer offset, and with the four select devices at one fin it ended at trims 13 and 44 (thresholds -35.7 and +33.2 mV), which took the margin to 0.696 UI while the eye itself lost little. The linear sum also tells a late rising edge at the pad from a late falling one, although both narrow the transistor eye alike: a wide pulse closes the model's eye, and a narrow one leaves it open (0.851 UI with the second pull-up at m=1, whose pulse peaks at 49.6 mV).
 
