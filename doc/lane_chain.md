@@ -72,7 +72,7 @@ A second round looked for a slip that only the data path carries, so that the fo
 
 The model bench figures come from `signoff sim signoff/gait.toml model --corner typical` and `--corner slow` on a copy of commit 8a07060 with the four select devices at one fin. The README's run of 956b8e3, whose cells, model and benches are those of 8a07060, gave 0.831 and 0.825 UI there, with trims 32 and 33 at typical and 1 and 1 at slow.
 
-The model's eye is the linear sum of one pulse, the even one, with the odd bits at their own launch offset, and the data-only halves of the multiplexer's select stage reach it through that offset alone. Shifting every odd pulse moves each crossing by half the offset instead of spreading the crossings, so a duty error that narrows the transistor eye by 12.9 ps costs the model's eye 1.3 ps. The same offset gives a constant line in the model an 8 GHz ripple (189 mV peak to peak at 20 ps on the committed typical pulse, 5 mV at none), where the transistors' line stays flat. The offset calibration reads that ripple as slicer offset, and with the four select devices at one fin it ended at trims 13 and 44 (thresholds -35.7 and +33.2 mV), which took the margin to 0.696 UI while the eye itself lost little. The linear sum also tells a late rising edge at the pad from a late falling one, although both narrow the transistor eye alike: a wide pulse closes the model's eye, and a narrow one leaves it open (0.851 UI with the second pull-up at m=1, whose pulse peaks at 49.6 mV).
+The model's eye is the linear sum of one pulse, the even one, with the odd bits at their own launch offset, and the data-only halves of the multiplexer's select stage reach it through that offset alone. Shifting every odd pulse moves each crossing by half the offset instead of spreading the crossings, so a duty error that narrows the transistor eye by 12.9 ps costs the model's eye 1.3 ps. The same offset gives a constant line in the model an 8 GHz ripple (189 mV peak to peak at 20 ps on the committed typical pulse, 5 mV at none), where the transistors' line stays flat. The offset calibration reads that ripple as slicer offset, and with the four select devices at one fin it ended at trims 13 and 44 (thresholds -35.7 and +33.2 mV), which took the margin to 0.696 UI although the eye at threshold 0 lost 1.3 ps. The linear sum also tells a late rising edge at the pad from a late falling one, although both narrow the transistor eye alike: a wide pulse closes the model's eye, and a narrow one leaves it open (0.851 UI with the second pull-up at m=1, whose pulse peaks at 49.6 mV).
 
 A slip in the driver fails the forwarded clock first, because the clock's 1010 is the data's hardest pattern, while the fit's pulse deck sends isolated ones only. The slicer's input load scales the eye and nothing else, since it sits behind the coupling capacitor, and the one slicer slip tried, loads on its outputs, stopped the fit's aperture deck. No slip tried fails the row with every fit completing, so rx_coupling_pad_load stays the planted fault and stays on the pending list.
 
