@@ -1,13 +1,12 @@
 .subckt slicer in ref ck t5 t4 t3 t2 t1 t0 q qb vdd vss
 
 * clocked tail and input pair
-* slvt input pair because in and ref sit at 0.35 V and leave under 0.1 V of overdrive to lvt
-* tail and pair widths give 15 mV resolved in about 35 ps at slow; narrower pairs missed 50 ps
+* slvt pair for overdrive at 0.35 V, widths resolve 15 mV in about 35 ps at slow
 Ntail tail ck vss vss nmos_lvt nfin=14 m=1
 Ninput p in tail vss nmos_slvt nfin=10 m=1
 Nreference n refgate tail vss nmos_slvt nfin=10 m=1
 
-* regeneration, nmos wider than pmos because xm and xp start high and must fall
+* regeneration
 Nlatchp xm xp p vss nmos_lvt nfin=6 m=1
 Nlatchn xp xm n vss nmos_lvt nfin=6 m=1
 Nloadp xm xp vdd vdd pmos_lvt nfin=4 m=1
@@ -19,21 +18,20 @@ Nresetxp xp ck vdd vdd pmos_lvt nfin=2 m=1
 Nresetp p ck vdd vdd pmos_lvt nfin=1 m=1
 Nresetn n ck vdd vdd pmos_lvt nfin=1 m=1
 
-* offset trim
-* the reference device sees ref shifted by a resistor DAC, so the trip point moves with the code
-* by a ratio of resistors and a fraction of vdd at every corner
-* t5 high raises the trip point, t4..t0 set the magnitude; code zero draws no current
-* 20 kohm and 25 fF settle a new code within 3 ns and hold refgate against kickback
-* the dac conductances sum to 0.27 of the 20 kohm, about 74 mV full scale and 3 mV a step near zero
+* offset trim on the reference gate
+* the trip point moves by a ratio of resistors and a fraction of vdd, so its steps hold at every corner
+* 20 kohm and 25 fF settle a code within 3 ns and hold refgate against kickback
 Rtrim ref refgate {20k*rscale}
 Ctrim refgate vss {25f*cscale}
+
+* dac resistors
 Rtrim4 refgate dac4 {142k*rscale}
 Rtrim3 refgate dac3 {284k*rscale}
 Rtrim2 refgate dac2 {568k*rscale}
 Rtrim1 refgate dac1 {1136k*rscale}
 Rtrim0 refgate dac0 {2272k*rscale}
 
-* bit inverters, minimum size because the bits are static
+* bit inverters
 Nbit4bp bit4b t4 vdd vdd pmos_lvt nfin=1 m=1
 Nbit4bn bit4b t4 vss vss nmos_lvt nfin=1 m=1
 Nbit3bp bit3b t3 vdd vdd pmos_lvt nfin=1 m=1
@@ -45,8 +43,8 @@ Nbit1bn bit1b t1 vss vss nmos_lvt nfin=1 m=1
 Nbit0bp bit0b t0 vdd vdd pmos_lvt nfin=1 m=1
 Nbit0bn bit0b t0 vss vss nmos_lvt nfin=1 m=1
 
-* raise when the bit and t5 are high, lower when the bit is high and t5 low
-* one switch a leg, so at zero magnitude every leg leaks both ways whatever the sign
+* leg gates
+* one switch a leg, so at zero magnitude every leg leaks both ways alike whatever the sign
 Nraisegatep4 raisegate4 t4 vdd vdd pmos_lvt nfin=1 m=1
 Nraisegatesp4 raisegate4 t5 vdd vdd pmos_lvt nfin=1 m=1
 Nraisegaten4 raisegate4 t4 raisegatemid4 vss nmos_lvt nfin=1 m=1
@@ -88,7 +86,8 @@ Nlowergatesp0 lowergate0 t5 lowergatemid0 vdd pmos_lvt nfin=1 m=1
 Nlowergaten0 lowergate0 bit0b vss vss nmos_lvt nfin=1 m=1
 Nlowergatesn0 lowergate0 t5 vss vss nmos_lvt nfin=1 m=1
 
-* dac switches, m follows the bit weight so that switch resistance keeps the weights binary
+* dac switches
+* m follows the bit weight, so the switch resistance keeps the weights binary
 Nraise4 dac4 raisegate4 vdd vdd pmos_lvt nfin=1 m=16
 Nlower4 dac4 lowergate4 vss vss nmos_lvt nfin=1 m=16
 Nraise3 dac3 raisegate3 vdd vdd pmos_lvt nfin=1 m=8
@@ -100,8 +99,7 @@ Nlower1 dac1 lowergate1 vss vss nmos_lvt nfin=1 m=2
 Nraise0 dac0 raisegate0 vdd vdd pmos_lvt nfin=1 m=1
 Nlower0 dac0 lowergate0 vss vss nmos_lvt nfin=1 m=1
 
-* set-reset latch, xm low sets q
-* each output is pulled up by one side and pulled down by the inverted other side, so both move together
+* set-reset latch
 Nbufferxmp xmb xm vdd vdd pmos_lvt nfin=2 m=1
 Nbufferxmn xmb xm vss vss nmos_lvt nfin=2 m=1
 Nbufferxpp xpb xp vdd vdd pmos_lvt nfin=2 m=1
@@ -111,7 +109,7 @@ Nsetdown qb xmb vss vss nmos_lvt nfin=3 m=1
 Nresetup qb xp vdd vdd pmos_lvt nfin=4 m=1
 Nresetdown q xpb vss vss nmos_lvt nfin=3 m=1
 
-* weak keeper holds the decision through precharge
+* keeper
 Nkeepqp q qb vdd vdd pmos_rvt nfin=1 m=1
 Nkeepqn q qb vss vss nmos_rvt nfin=1 m=1
 Nkeepqbp qb q vdd vdd pmos_rvt nfin=1 m=1
