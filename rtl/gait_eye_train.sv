@@ -1,8 +1,7 @@
 module gait_eye_train #(
   parameter int RUNS = 8,
   parameter int MIN_WINDOW = 4,
-  parameter int FINE_SPAN = 6,
-  parameter int COARSE_STEP = 2
+  parameter int FINE_SPAN = 6
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -143,9 +142,9 @@ module gait_eye_train #(
   assign dwell_bits = 16'(phase == PHASE_CONFIRM || phase == PHASE_FINAL ? confirm_words : dwell_words) * 16'd20;
   assign pass_fine = sum_violations == 16'd0;
 
-  // first pass: runs of passing even codes, a dwell every COARSE_STEP codes
-  // with the checker seeded at each
-  logic [6:0]          sweep_code, sweep_last;
+  // first pass: runs of passing even codes, a dwell at every code with the
+  // checker seeded at each
+  logic [6:0]          sweep_code;
   logic                pass_last;
   logic [6:0]          open_code;
   logic [6:0]          run_low [RUNS];
@@ -197,7 +196,6 @@ module gait_eye_train #(
       seen_transition <= 1'b0;
       all_locked <= 1'b0;
       sweep_code <= '0;
-      sweep_last <= '0;
       pass_last <= 1'b0;
       open_code <= '0;
       for (int i = 0; i < RUNS; i++) begin
@@ -348,7 +346,7 @@ module gait_eye_train #(
               if (runs < RUN_BITS'(RUNS)) begin
                 if (pass_last && !pass_even) begin
                   run_low[INDEX_BITS'(runs)] <= open_code;
-                  run_high[INDEX_BITS'(runs)] <= sweep_last;
+                  run_high[INDEX_BITS'(runs)] <= sweep_code - 7'd1;
                   runs <= runs + 1'b1;
                 end else if (pass_even && sweep_code == 7'd127) begin
                   run_low[INDEX_BITS'(runs)] <= pass_last ? open_code : sweep_code;
@@ -363,12 +361,9 @@ module gait_eye_train #(
                 best_distance <= 8'hff;
                 state <= PICK;
               end else begin
-                logic [6:0] next_code;
-                next_code = sweep_code > 7'(127 - COARSE_STEP) ? 7'd127 : sweep_code + 7'(COARSE_STEP);
-                sweep_last <= sweep_code;
-                sweep_code <= next_code;
-                target_even <= next_code;
-                target_odd <= odd_for(next_code, odd_offset);
+                sweep_code <= sweep_code + 7'd1;
+                target_even <= sweep_code + 7'd1;
+                target_odd <= odd_for(sweep_code + 7'd1, odd_offset);
                 state <= MOVE;
               end
             end

@@ -3,7 +3,7 @@ module gait_sequencer #(
   parameter int HOLD_WORDS = 64,
   parameter int SETTLE_TIMEOUT = 128,
   parameter int IDLE_WORDS = 768,
-  parameter int PRBS_WORDS = 3584,
+  parameter int PRBS_WORDS = 4608,
   parameter int COMMA_WORDS = 256,
   parameter int ENCODED_WORDS = 1280,
   parameter int LATENCY_WORDS = 32,

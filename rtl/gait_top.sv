@@ -1,7 +1,7 @@
 module gait_top #(
   parameter int LANES = 16,
   parameter int IDLE_WORDS = 768,
-  parameter int PRBS_WORDS = 3584,
+  parameter int PRBS_WORDS = 4608,
   parameter int COMMA_WORDS = 256,
   parameter int ENCODED_WORDS = 1280
 ) (

@@ -6,7 +6,7 @@ module gait_bench_lanes #(
   parameter int LANES = 1,
   // gait_top's schedule, which the receive die's sequencers must also run
   parameter int IDLE_WORDS = 768,
-  parameter int PRBS_WORDS = 3584,
+  parameter int PRBS_WORDS = 4608,
   parameter int COMMA_WORDS = 256,
   parameter int ENCODED_WORDS = 1280
 ) (
