@@ -220,6 +220,19 @@ module gait_train_lane;
     odd_last = code_odd;
   end
 
+  // core words of the last train step up to the lane's result, against
+  // the sequencer's train time-out
+  int         train_words;
+  logic [2:0] step_last;
+
+  always @(posedge clk_b) begin
+    if (rx_step_b == 3'd4 && step_last != 3'd4)
+      train_words = 1;
+    else if (rx_step_b == 3'd4 && train_done !== 1'b1 && train_fail !== 1'b1)
+      train_words++;
+    step_last = rx_step_b;
+  end
+
   logic [6:0] trained_even, trained_odd;
   int         trained_errors;
 
@@ -288,6 +301,8 @@ module gait_train_lane;
     word_errors = 0;
     retries_seen = 0;
     code_jumps = 0;
+    train_words = 0;
+    step_last = 3'd0;
     fifo_flags = 0;
     even_last = 0;
     odd_last = 0;
@@ -397,6 +412,7 @@ module gait_train_lane;
     $fdisplay(file, "data_words %0d", words_checked);
     $fdisplay(file, "data_errors %0d", trained_errors);
     $fdisplay(file, "code_jumps %0d", code_jumps);
+    $fdisplay(file, "train_words %0d", train_words);
     if (clock_sweep)
       $fdisplay(file, "fifo_flags %0d", fifo_flags);
     if (stop_after_cal ? cal_done === 1'b1 : stop_after_train ? train_done === 1'b1 :

@@ -139,6 +139,96 @@ def circular_mean(values):
     return angle * UI_PS / (2 * math.pi)
 
 
+# the whole sequence at every committed corner, at eye phases over one UI,
+# with the slicer offset's sign and the ck to ckb skew alternating
+SLOW = ROOT / "model" / "params_slow.txt"
+EYE_CORNERS = (("slow", SLOW), ("typical", TYPICAL), ("fast", FAST))
+EYE_PHASES = 32
+EYE_SKEW_PS = 16.0
+
+
+def eye_settings(corner_index, n, lane):
+    # the offset sits half-way between the trip points of trim levels 48
+    # and 49, which leaves calibration about half a trim step of residual
+    phase = n * UI_PS / EYE_PHASES
+    skew = EYE_SKEW_PS if n % 2 else 0.0
+    sign = 1.0 if (n + corner_index) % 2 == 0 else -1.0
+    offset = sign * (lane.trip[48] + lane.trip[49]) / 2
+    return phase, skew, offset, (n // 2) % 4
+
+
+def eye_sweep_jobs(job, lanes):
+    jobs = []
+    for index, (corner, path) in enumerate(EYE_CORNERS):
+        if corner not in lanes:
+            continue
+        for n in range(EYE_PHASES):
+            phase, skew, offset, divider = eye_settings(index, n, lanes[corner])
+            jobs.append(job(f"eye_{corner}_{n}", [f"+gait_phase_ps={phase:.4f}", f"+gait_skew_ps={skew:g}",
+                                                 f"+gait_offset_mv={offset:.3f}", f"+gait_divider_phase={divider}",
+                                                 "+window_scan=64"], params=path))
+    return jobs
+
+
+def closures(result):
+    # failing codes in each closed run of the first pass, and whether the
+    # pass dwelt at every code once
+    sweep = [(int(w[1]), int(w[3])) for w in result["lines"] if w[0] == "sweep"]
+    every = [code for code, _ in sweep] == list(range(128))
+    widths, failing, opened = [], 0, False
+    for _, errors in sweep:
+        if errors:
+            failing += 1
+        else:
+            if opened and failing:
+                widths.append(failing)
+            opened, failing = True, 0
+    return widths, every
+
+
+def eye_phase_check(label, result, lane):
+    # up at the first attempt with clean data, every code of the first pass
+    # visited, and each trained code within one code of the middle of its
+    # line's data window in the scan
+    values = result["values"]
+    problems = []
+    if not trained(result):
+        problems.append(f"not up: {describe(result)}")
+    elif values.get("retries") != 0:
+        problems.append(f"up after {values.get('retries')} retries, last fault {values.get('fault')}")
+    if values.get("code_jumps") != 0:
+        problems.append(f"{values.get('code_jumps')} code jumps")
+    widths, every = closures(result)
+    if not every:
+        problems.append("the first pass did not dwell at every code once")
+    scans = scan_checks(result, lane)
+    problems += [text for ok, text in scans if not ok]
+    if problems:
+        return False, f"{label}: " + ", ".join(problems)
+    return True, f"{label}: " + ", ".join(text for _, text in scans)
+
+
+def eye_sweep_checks(results, lanes):
+    checks, words, narrowest = [], [], []
+    for index, (corner, path) in enumerate(EYE_CORNERS):
+        if corner not in lanes:
+            checks.append((False, f"{corner} table model/{path.name} is not committed"))
+            continue
+        for n in range(EYE_PHASES):
+            phase, skew, offset, divider = eye_settings(index, n, lanes[corner])
+            result = results[f"eye_{corner}_{n}"]
+            label = f"{corner} {phase:.2f} ps, skew {skew:g} ps, offset {offset:+.1f} mV, divider {divider}"
+            checks.append(eye_phase_check(label, result, lanes[corner]))
+            if isinstance(result["values"].get("train_words"), (int, float)):
+                words.append(result["values"]["train_words"])
+            narrowest += closures(result)[0]
+    if words:
+        checks.append((True, f"longest train step {max(words):.0f} words"))
+    if narrowest:
+        checks.append((True, f"narrowest closure in a first pass {min(narrowest)} codes"))
+    return checks
+
+
 class Bench:
     def __init__(self, folder):
         self.folder = folder
@@ -318,6 +408,11 @@ def main():
                     jobs.append(job(f"fast_{n}", [f"+gait_phase_ps={phase:.4f}", "+train_only"], params=FAST))
             jobs.append(job("skew_scan", [f"+gait_phase_ps={reference_phase}", "+gait_skew_ps=16", "+window_scan=64"]))
 
+        # whole-sequence eye sweep at every corner
+        eye_lanes = {corner: Lane(path) for corner, path in EYE_CORNERS if path.exists()}
+        if full:
+            jobs += eye_sweep_jobs(job, eye_lanes)
+
         with ThreadPoolExecutor(WORKERS) as pool:
             results = dict(pool.map(execute, jobs))
 
@@ -387,6 +482,9 @@ def main():
             r = results["skew_scan"]
             checks += [(trained(r), "scan run " + describe(r))] + scan_checks(r, typical)
             bench.case(simulator, "skew_16ps", checks)
+
+        if full:
+            bench.case(simulator, "corner_phase_sweep", eye_sweep_checks(results, eye_lanes))
 
         alias = results["alias"]
         v = alias["values"]

@@ -104,6 +104,84 @@ def test_sweep_checks_fail_on_untrained_phase(lane):
     assert any(not ok and "did not train" in text for ok, text in checks)
 
 
+def sweep_trace(failing):
+    # first-pass dwells at every code, failing at the codes given
+    return [("sweep", c, c, 160 if c in failing else 0, 0) for c in range(128)]
+
+
+def test_closures_known_answer():
+    failing = set(range(0, 5)) | {10, 11, 12} | {61} | set(range(120, 128))
+    widths, every = logic_bench.closures(result({}, sweep_trace(failing)))
+    assert widths == [3, 1]
+    assert every
+
+
+def test_closures_need_every_code_once():
+    trace = sweep_trace({40, 41})
+    _, every = logic_bench.closures(result({}, trace[::2]))
+    assert not every
+    _, every = logic_bench.closures(result({}, trace + trace[-1:]))
+    assert not every
+    assert logic_bench.closures(result({}, [])) == ([], False)
+
+
+def test_eye_settings_alternate(lane):
+    steps = [logic_bench.eye_settings(0, n, lane) for n in range(logic_bench.EYE_PHASES)]
+    phases = [s[0] for s in steps]
+    assert phases[0] == 0.0 and max(b - a for a, b in zip(phases, phases[1:])) <= 2.0
+    assert phases[-1] + 2.0 > logic_bench.UI_PS > phases[-1]
+    assert [s[1] for s in steps[:4]] == [0.0, 16.0, 0.0, 16.0]
+    # half-way between levels 48 and 49 of 2 mV a level, signs flipped from corner to corner
+    assert [s[2] for s in steps[:3]] == pytest.approx([33.0, -33.0, 33.0])
+    assert logic_bench.eye_settings(1, 0, lane)[2] == pytest.approx(-33.0)
+    assert sorted({s[3] for s in steps}) == [0, 1, 2, 3]
+
+
+def eye_result(code_even=40, code_odd=41, retries=0, failing=(10, 11, 70, 71)):
+    scan = [("scan", line, c, 0 if 20 <= c <= 60 else 2) for line in ("even", "odd") for c in range(19, 62)]
+    values = {"status": 8, "data_errors": 0, "data_words": 64, "train_ns": 17500.0, "retries": retries,
+              "code_jumps": 0, "code_even": code_even, "code_odd": code_odd, "train_words": 3100}
+    return result(values, sweep_trace(set(failing)) + scan)
+
+
+def test_eye_phase_check(lane):
+    assert logic_bench.eye_phase_check("test", eye_result(), lane)[0]
+    assert not logic_bench.eye_phase_check("test", eye_result(retries=1), lane)[0]
+    assert not logic_bench.eye_phase_check("test", eye_result(code_even=42), lane)[0]
+    assert not logic_bench.eye_phase_check("test", eye_result(code_odd=38), lane)[0]
+    skipped = eye_result()
+    skipped["lines"] = [w for w in skipped["lines"] if not (w[0] == "sweep" and int(w[1]) % 2)]
+    assert not logic_bench.eye_phase_check("test", skipped, lane)[0]
+    crashed = eye_result()
+    crashed["crashed"] = True
+    assert not logic_bench.eye_phase_check("test", crashed, lane)[0]
+    assert not logic_bench.eye_phase_check("test", result({}), lane)[0]
+
+
+@pytest.mark.parametrize("odd_one", [0, 3 * 32 - 1])
+def test_eye_sweep_checks(lane, odd_one):
+    names = [corner for corner, _ in logic_bench.EYE_CORNERS]
+    lanes = {corner: lane for corner in names}
+    keys = [f"eye_{c}_{n}" for c in names for n in range(logic_bench.EYE_PHASES)]
+    results = {key: eye_result(failing=(10, 11, 12)) for key in keys}
+    # one phase with the narrowest closure and the longest train step, first or last
+    results[keys[odd_one]] = eye_result(failing=(10, 11))
+    results[keys[odd_one]]["values"]["train_words"] = 4100.0
+    checks = logic_bench.eye_sweep_checks(results, lanes)
+    assert all(ok for ok, _ in checks)
+    assert len(checks) == 3 * logic_bench.EYE_PHASES + 2
+    texts = [text for _, text in checks]
+    assert "narrowest closure in a first pass 2 codes" in texts
+    assert "longest train step 4100 words" in texts
+
+    results[f"eye_{names[1]}_7"] = eye_result(retries=1)
+    checks = logic_bench.eye_sweep_checks(results, lanes)
+    assert [text.split(",")[0] for ok, text in checks if not ok] == [f"{names[1]} 13.67 ps"]
+
+    lanes.pop(names[0])
+    assert not all(ok for ok, _ in logic_bench.eye_sweep_checks(results, lanes))
+
+
 def test_circular_mean_wraps():
     assert abs(abs(logic_bench.circular_mean([31.0, -31.0])) - 31.25) < 0.5
     assert abs(logic_bench.circular_mean([1.0, 3.0]) - 2.0) < 1e-9
