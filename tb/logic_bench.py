@@ -170,20 +170,20 @@ def eye_sweep_jobs(job, lanes):
     return jobs
 
 
-def closures(result):
-    # failing codes in each closed run of the first pass, and whether the
-    # pass dwelt at every code once
+def first_pass(result, lane):
+    # whether the first pass dwelt at every code once, and its widest run of
+    # passing even codes in ps; a run wider than a UI has stepped over a closure
     sweep = [(int(w[1]), int(w[3])) for w in result["lines"] if w[0] == "sweep"]
     every = [code for code, _ in sweep] == list(range(128))
-    widths, failing, opened = [], 0, False
-    for _, errors in sweep:
+    widest, low = 0.0, None
+    for code, errors in sweep:
         if errors:
-            failing += 1
-        else:
-            if opened and failing:
-                widths.append(failing)
-            opened, failing = True, 0
-    return widths, every
+            low = None
+            continue
+        if low is None:
+            low = code
+        widest = max(widest, lane.even[code] - lane.even[low])
+    return every, widest
 
 
 def eye_phase_check(label, result, lane):
@@ -198,9 +198,11 @@ def eye_phase_check(label, result, lane):
         problems.append(f"up after {values.get('retries')} retries, last fault {values.get('fault')}")
     if values.get("code_jumps") != 0:
         problems.append(f"{values.get('code_jumps')} code jumps")
-    widths, every = closures(result)
+    every, widest = first_pass(result, lane)
     if not every:
         problems.append("the first pass did not dwell at every code once")
+    if widest >= UI_PS:
+        problems.append(f"a first-pass window of {widest:.1f} ps holds a closure")
     scans = scan_checks(result, lane)
     problems += [text for ok, text in scans if not ok]
     if problems:
@@ -209,7 +211,7 @@ def eye_phase_check(label, result, lane):
 
 
 def eye_sweep_checks(results, lanes):
-    checks, words, narrowest = [], [], []
+    checks, words, widths = [], [], []
     for index, (corner, path) in enumerate(EYE_CORNERS):
         if corner not in lanes:
             checks.append((False, f"{corner} table model/{path.name} is not committed"))
@@ -221,11 +223,11 @@ def eye_sweep_checks(results, lanes):
             checks.append(eye_phase_check(label, result, lanes[corner]))
             if isinstance(result["values"].get("train_words"), (int, float)):
                 words.append(result["values"]["train_words"])
-            narrowest += closures(result)[0]
+            widths.append(first_pass(result, lanes[corner])[1])
     if words:
         checks.append((True, f"longest train step {max(words):.0f} words"))
-    if narrowest:
-        checks.append((True, f"narrowest closure in a first pass {min(narrowest)} codes"))
+    if widths:
+        checks.append((True, f"widest first-pass window {max(widths):.1f} ps"))
     return checks
 
 

@@ -109,20 +109,22 @@ def sweep_trace(failing):
     return [("sweep", c, c, 160 if c in failing else 0, 0) for c in range(128)]
 
 
-def test_closures_known_answer():
-    failing = set(range(0, 5)) | {10, 11, 12} | {61} | set(range(120, 128))
-    widths, every = logic_bench.closures(result({}, sweep_trace(failing)))
-    assert widths == [3, 1]
+def test_first_pass_known_answer(lane):
+    # passing runs of 5, 41 and 58 codes at 1 ps a code
+    failing = set(range(0, 3)) | set(range(8, 10)) | set(range(51, 55)) | {113}
+    every, widest = logic_bench.first_pass(result({}, sweep_trace(failing)), lane)
     assert every
+    assert widest == pytest.approx(57.0)
+    # and a stepped-over closure, first or last in the range
+    for failing in ({70, 71}, {10, 11}):
+        assert logic_bench.first_pass(result({}, sweep_trace(failing)), lane)[1] > logic_bench.UI_PS
 
 
-def test_closures_need_every_code_once():
+def test_first_pass_needs_every_code_once(lane):
     trace = sweep_trace({40, 41})
-    _, every = logic_bench.closures(result({}, trace[::2]))
-    assert not every
-    _, every = logic_bench.closures(result({}, trace + trace[-1:]))
-    assert not every
-    assert logic_bench.closures(result({}, [])) == ([], False)
+    assert not logic_bench.first_pass(result({}, trace[::2]), lane)[0]
+    assert not logic_bench.first_pass(result({}, trace + trace[-1:]), lane)[0]
+    assert logic_bench.first_pass(result({}, []), lane) == (False, 0.0)
 
 
 def test_eye_settings_alternate(lane):
@@ -137,7 +139,7 @@ def test_eye_settings_alternate(lane):
     assert sorted({s[3] for s in steps}) == [0, 1, 2, 3]
 
 
-def eye_result(code_even=40, code_odd=41, retries=0, failing=(10, 11, 70, 71)):
+def eye_result(code_even=40, code_odd=41, retries=0, failing=(10, 11, 60, 61, 110, 111)):
     scan = [("scan", line, c, 0 if 20 <= c <= 60 else 2) for line in ("even", "odd") for c in range(19, 62)]
     values = {"status": 8, "data_errors": 0, "data_words": 64, "train_ns": 17500.0, "retries": retries,
               "code_jumps": 0, "code_even": code_even, "code_odd": code_odd, "train_words": 3100}
@@ -152,6 +154,8 @@ def test_eye_phase_check(lane):
     skipped = eye_result()
     skipped["lines"] = [w for w in skipped["lines"] if not (w[0] == "sweep" and int(w[1]) % 2)]
     assert not logic_bench.eye_phase_check("test", skipped, lane)[0]
+    stepped_over = eye_result(failing=(10, 11, 110, 111))
+    assert not logic_bench.eye_phase_check("test", stepped_over, lane)[0]
     crashed = eye_result()
     crashed["crashed"] = True
     assert not logic_bench.eye_phase_check("test", crashed, lane)[0]
@@ -163,15 +167,15 @@ def test_eye_sweep_checks(lane, odd_one):
     names = [corner for corner, _ in logic_bench.EYE_CORNERS]
     lanes = {corner: lane for corner in names}
     keys = [f"eye_{c}_{n}" for c in names for n in range(logic_bench.EYE_PHASES)]
-    results = {key: eye_result(failing=(10, 11, 12)) for key in keys}
-    # one phase with the narrowest closure and the longest train step, first or last
-    results[keys[odd_one]] = eye_result(failing=(10, 11))
+    results = {key: eye_result() for key in keys}
+    # one phase with the widest window and the longest train step, first or last
+    results[keys[odd_one]] = eye_result(failing=(10, 11, 55, 56, 110, 111))
     results[keys[odd_one]]["values"]["train_words"] = 4100.0
     checks = logic_bench.eye_sweep_checks(results, lanes)
     assert all(ok for ok, _ in checks)
     assert len(checks) == 3 * logic_bench.EYE_PHASES + 2
     texts = [text for _, text in checks]
-    assert "narrowest closure in a first pass 2 codes" in texts
+    assert "widest first-pass window 52.0 ps" in texts
     assert "longest train step 4100 words" in texts
 
     results[f"eye_{names[1]}_7"] = eye_result(retries=1)
