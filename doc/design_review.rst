@@ -146,7 +146,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The first training pass dwells at every second code, but the closure between two eyes on the model is about 2.6 ps, two codes of the fourth line. At typical with a slicer offset in place the pass stepped over the closure, took one window of 96 codes and came up only after a retry (20.3 against 15.0 us).
      - serious
      - The first pass cannot miss a closure at any corner: one code a dwell, or a second pass that searches outward from a failing centre.
-     - Not built: the logic-bench case sweeping the eye phase in steps of at most 2 ps on the slow, typical and fast parameter files with slicer offsets of both signs.
+     - Exists: the first pass dwells at every code (eye_train-two-code-step); logic-bench case corner_phase_sweep, the whole sequence at 32 eye phases over a UI (1.95 ps steps) on the slow, typical and fast tables with slicer offsets of both signs and 0 or 16 ps of skew in turn, each phase up at the first attempt and centred within one code of its data-window scan.
    * - W2
      - CI on a clean clone of 3065188 took 3,213 s and 22,517 CPU seconds over the bench runs on a quiet machine (4,569 s and 33,014 loaded), and the trunks, the flow and the views are still to come.
      - major
@@ -196,7 +196,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A one-code first pass needs about 4,040 words of the train step's 3,520 at one phase in 60 on the fast table with 16 ps of skew.
      - minor
      - The PRBS7 step and the train time-out are 1,024 words longer, and doc/logic.md states the worst-case train-step length.
-     - Not built: the phase sweep with 16 ps of skew at the three corners.
+     - Exists: a PRBS7 step of 4,608 words and a train time-out of 4,544; the worst-case train step, 4,022 words on the fast table with 16 ps of skew, is stated in the logic manual, and corner_phase_sweep meets it at the three corners.
    * - W12
      - The lane deck phases the neighbours on the clock pad's edges, but the data pad lags it by 46.9, 49.5 and 7.2 ps modulo the UI after the transmit trunk.
      - minor

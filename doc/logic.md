@@ -194,7 +194,7 @@ Transmit schedule, counted in core-clock words from the rising edge of ready_in:
 | Step | Words | Line | Receive step that uses it |
 |---|---|---|---|
 | idle | 768 | all zeros, so the AC-coupled input settles at vb | calibration |
-| PRBS7 | 3584 | raw PRBS7, 40 bits a word from gait_prbs | coarse training |
+| PRBS7 | 4608 | raw PRBS7, 40 bits a word from gait_prbs | coarse training |
 | comma | 256 | K28.5 in byte 0, D21.5 in bytes 1 to 3, encoded | alignment |
 | encoded PRBS7 | 1280 | PRBS7 data, 32 bits a word from the all-ones state, encoded as by tb/encode_prbs7.sh | fine pass |
 | marker | 1 | K28.5 in byte 0, K28.3 in bytes 1 to 3 | FIFO start |
@@ -210,15 +210,15 @@ Receive steps, counted in core-clock words from the rising edge of ready_out:
 | settle | after hold; ready_out low | 128 words after its start | 1 |
 | calibrate | when every active lane has settled; ready_out rises | 768 | 2 |
 | wait | when every active lane has calibrated | | |
-| train | 832 (PRBS7 start, 32 words of latency, 32 words of settle) | 4352 (comma start), or no window (fault 5) | 4 |
-| align | 4384 | 4608 | 6 |
-| fine | 4640, after every lane has aligned | 5888, or a fine pass that ends with violations | 7 |
-| marker | when every lane has finished its fine pass | 5952 | 8 |
+| train | 832 (PRBS7 start, 32 words of latency, 32 words of settle) | 5376 (comma start), or no window (fault 5) | 4 |
+| align | 5408 | 5632 | 6 |
+| fine | 5664, after every lane has aligned | 6912, or a fine pass that ends with violations | 7 |
+| marker | when every lane has finished its fine pass | 6976 | 8 |
 | up | when every active lane's FIFO level is at least 1, so each holds its marker; the FIFOs start reading | | |
 
 The 32 words of latency cover the sideband and step synchronisers, the encoder, both gearboxes and the lane. Both sides of every lane's FIFO are held in reset while the receive step is off, which includes the 64-word hold of each retry, so each attempt starts from empty FIFOs with clear flags. A lane whose calibration ends with a trim at a range end reports fault 3 and is left out of every later step and of rx_valid. If every lane stops, the sequencer stays in step 9 with ready_out low.
 
-From the receiver's reset to data the schedule takes about 6000 words, 15 us at typical (`tb/train_lane.sh` on model/params_typical.txt at an eye phase of 20 ps, model, 15.0 us).
+From the receiver's reset to data the schedule takes about 7000 words, 17.6 us at typical (the logic bench's case centre_against_data_scan on model/params_typical.txt at an eye phase of 20 ps, commit f0275d4, 17.57 us).
 
 ## Crossings
 
@@ -234,9 +234,18 @@ Each trim change moves vb by up to 28 mV with a 37 ns time constant, and the dat
 
 gait_eye_train moves both delay lines together, the odd code at the even code plus the odd_offset register (0 at reset, because ck and ckb are already a UI apart), and counts the even and odd errors of the PRBS7 checker apart. Every code change is one step, from registered bits, at most one a word, because the even line also clocks the receive logic. A dwell at a code lasts 8 words after 3 words of settling, and it fails on a line if the checker reports any error on that line's bits, if the checker was not locked for every word, or if the even bits held one level for the whole dwell.
 
-The coarse training has two passes. The first pass dwells at every second code from 0 up to the last code, 127, and seeds the checker afresh at each, which finds the even windows. The checker takes its reference from the even bits, so in this pass an odd bit can only be judged where the even bits are right, and the odd windows are cut to the even ones. The whole even windows (a failing dwell on both sides, at least 4 codes wide) are then tried in order of distance from the middle of the range.
+The coarse training has two passes. The first pass dwells at every code from 0 up to the last code, 127, and seeds the checker afresh at each, which finds the even windows. The checker takes its reference from the even bits, so in this pass an odd bit can only be judged where the even bits are right, and the odd windows are cut to the even ones. The whole even windows (a failing dwell on both sides, at least 4 codes wide) are then tried in order of distance from the middle of the range. The pass must dwell at every code because the closed region between two eyes on the model is only about 2.5 ps wide, about two codes of the delay line, and a pass at every second code can step over it and take two eyes for one window. At one code a dwell a closure is missed only if it is narrower than one step of the even line, at most 1.57 ps (slow table).
 
 The second pass starts at the centre of the chosen even window, reached one step at a time, seeds the checker there once and then lets its reference run free. It dwells at every code outwards, first down and then up, until both lines have failed on that side. With the reference held, the odd slicer passes only where it takes the bit one UI after the even bit of that same slot, so this pass gives the paired odd window whole and never the alias a UI away. The even window is accepted only if both of its windows in this pass fail on both sides inside the range, and a line still passing at code 0 or 127 rejects it. The even code goes to the centre of its window and the odd code to the centre of its own window of the same pass, each one step at a time, and a 32-word dwell at the final codes, seeded there, must pass on both lines. If no even window is accepted, the lane reports no window.
+
+A dwell one code after the last takes 16 words, so the first pass takes 2,047 words. The train step is longest when the whole window nearest the middle of the range is rejected at a range end, because its odd window, moved by the skew, still passes at code 0 or 127, and the other whole window is then accepted. The rejected window's walk covers at most about half the range, from near the middle to one end, since that window was the nearest to the middle, and the accepted window's walk covers its even and odd windows together. The worst cases found are on the fast table, about 52 codes a UI:
+
+| Skew | Eye phase | First failing code of each closure | Second-pass dwells | Train step |
+|---|---|---|---|---|
+| 16 ps | 13.67 ps | 11, 63, 115 | 104 | 4,022 words |
+| -16 ps | 12.8 ps | 10, 62, 114 | 130 | 4,398 words |
+
+With 16 ps of skew the rejected window walks only down, 38 dwells to code 0. With -16 ps the odd window moves up by a little more, because the odd slicer already samples 2.3 ps early without skew, and the rejected window walks down to its lower closure and then up to code 127. The train time-out is 4,544 words (the PRBS7 step less 64 words of latency and settle), so the worst case has 146 words to spare. The figures are the harness's train_words: 4,022 from the logic bench's case corner_phase_sweep, and 4,398 from a search with the harness that the logic bench built at commit f0275d4 on model/params_fast.txt without slicer offset, at 16 ps of skew over eye phases 0 to 62 ps in 0.5 ps steps (3 of the 125 phases needed more than the former time-out of 3,520 words, none more than 4,021) and at -16 ps over 10 to 20 ps in 0.5 ps steps and 12.6 to 13.4 ps in 0.1 ps steps. Every one of those runs brought the link up at the first attempt.
 
 The fine pass runs on the encoded PRBS7 step after alignment and counts the decoder's code and disparity violations. For each line in turn, the other holding its centre, it walks to 6 codes inside the coarse window's upper edge and dwells outwards one code at a time to the first dwell with a violation, at most 6 codes past the edge, then does the same at the lower edge. The line goes to the middle of the last clean codes if both edges were found, and keeps its coarse centre otherwise. A 32-word dwell at the final codes must show no violation. Moving one line alone shifts rx_retime's capture between the edges by up to half a window, which is why the coarse passes move both lines together and the fine pass stays within 6 codes of the edges it already knows.
 
@@ -313,6 +322,7 @@ tb/gait_train_lane.sv trains one lane end to end: die a's sequencer and transmit
 | code_jumps | live code changes of more than one step |
 | fifo_flags | words with a FIFO overflow or underflow during the clock sweep |
 | train_ns | receiver's reset release to link up (to the end of calibration or training with the stop options), only if it was reached |
+| train_words | core words of the last attempt's train step, from the train command to the lane's result |
 | sample_even_ps | the model's even sampling instant at the trained code, after the clock pad's rising crossing (delay table and aperture) |
 | sample_odd_ps | the same for the odd slicer, after the clock pad's falling crossing, skew included |
 | sweep CODE_EVEN CODE_ODD EVEN_ERRORS ODD_ERRORS | one dwell of the first coarse pass |
@@ -326,7 +336,7 @@ tb/gait_link_bench.sv runs 16 lanes into gait_top around 16 models whose receive
 
 Both benches take the lane models, die a's sequencer and transmit half, and the two core clocks from tb/gait_bench_lanes.sv, which must be compiled with them.
 
-tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (and model/params_fast.txt for the fast half of the phase sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all twelve cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 15 us.
+tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (with model/params_fast.txt for the fast half of the phase sweep, and the slow and fast files in corner_phase_sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all thirteen cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 17.6 us.
 
 | Case | Runs | Passes when |
 |---|---|---|
@@ -337,13 +347,16 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 | centre_against_data_scan | eye phase 20 ps | each trained code within one code of the middle of its line's error-free data window |
 | phase_sweep | 16 eye phases over a UI (3.9 ps steps), coarse training alone, typical and fast tables | every phase trains; each trained code within one code of the middle of its window in the second pass; each line's sampling instant less the phase within two code steps of the sweep's circular mean (one for the centring, one for the quantisation of the phases against each other); odd one UI after even; no code jump |
 | skew_16ps | the same sweep with 16 ps of ck to ckb skew, and a window scan at 20 ps | as the phase sweep, and the scan as centre_against_data_scan |
+| corner_phase_sweep | the whole sequence and a window scan at 32 eye phases over a UI (1.95 ps steps) on the slow, typical and fast tables, one run a phase; skew of 0 and 16 ps in turn, and a slicer offset half-way between the trip points of trim levels 48 and 49 (42.2, 44.0 and 46.1 mV) whose sign also changes at every phase, starting negative at typical; receive divider start phases 0 to 3, each for two phases in a row | one check a phase: the link up at the first attempt with clean data, a first pass at every code with no window as wide as a UI, no code jump, and each trained code within one code of the model's own eye centre |
 | odd_alias_in_range | 8 ps of skew at the phase that puts the even centre nearest code 64 | odd one UI after even, with the odd bits passing a UI below and above the chosen window in the first pass |
 | clock_across_range | +clock_sweep | no FIFO flag while the even code crosses 0 to 127 |
 | stepped_codes | eye phase 20 ps | the first pass ends at code 127, the second pass follows, no code jump |
 | sixteen_lanes_aligned | tb/gait_link_bench.sv | link up, 32 words with every lane carrying the same count |
 | vb_settling | -40 mV slicer offset | each trim leaves at most one trim step of residual offset, from the trip table |
 
-Results of `signoff sim signoff/gait.toml logic` (model, typical and fast parameter files):
+The model's own eye centre of a line is the middle of its data window in the harness's window scan: the codes, outwards from the trained code with the other line held at its own, at which 6 words of user data pass with no word error. It comes from the model's decisions on user data rather than the training's PRBS7, with one line moved at a time. corner_phase_sweep also prints the longest train step and the widest first-pass window of its 96 runs.
+
+Results of `signoff sim signoff/gait.toml logic` (model, slow, typical and fast parameter files):
 
 | Simulator | Cases | Failed | CPU seconds |
 |---|---|---|---|
