@@ -356,13 +356,13 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 
 The model's own eye centre of a line is the middle of its data window in the harness's window scan: the codes, outwards from the trained code with the other line held at its own, at which 6 words of user data pass with no word error. It comes from the model's decisions on user data rather than the training's PRBS7, with one line moved at a time. corner_phase_sweep also prints the longest train step and the widest first-pass window of its 96 runs.
 
-Results of `signoff sim signoff/gait.toml logic` (model, slow, typical and fast parameter files):
+Results of `signoff sim signoff/gait.toml logic` on commit 1112f9a (model, slow, typical and fast parameter files):
 
 | Simulator | Cases | Failed | CPU seconds |
 |---|---|---|---|
-| Verilator | 12 | 2 | 362 |
-| Icarus Verilog | 9 | 0 | 332 |
+| Verilator | 13 | 0 | 773 |
+| Icarus Verilog | 9 | 0 | 174 |
 
-The two failed cases are phase_sweep and skew_16ps. Every phase that trained passed its centring checks, but the typical delay table spans 82.6 ps and the fast one 79.6 ps, short of a UI plus the model's 60 ps eye, so a window that fails on both sides fits at 5 of the 16 phases at typical, 5 at fast and 1 with 16 ps of skew. The other phases end with no window, as the training rule requires. Both cases need the delay line of at least 140 ps at fast that the plan asks for. The bench takes about 700 CPU seconds in all, 160 of them in Verilator's two builds.
+In corner_phase_sweep every one of the 96 runs came up at the first attempt, the longest train step was 4,022 words and the widest first-pass window 60.1 ps. By the simulators' own logs, the case's runs took 490 CPU seconds (5.1 a run), the 49 runs of coarse training alone 96 (68 with the two-code pass) and the other Verilator runs 47, and the two builds most of the rest. Before that case, the one-code pass and the longer PRBS7 step, the bench took 243 CPU seconds in Verilator and 143 in Icarus Verilog (`python3 tb/logic_bench.py` on commit 8a07060), on a machine with less load.
 
 tb/gait_reset_tb.sv, run by tb/reset.sh (signoff bench reset), holds gait_top in reset with every clock running, releases it and reads every register, checking all 1164 output bits for X and Z at 34 points, and prints `unknown_outputs = N` and `outputs_checked = N`.
