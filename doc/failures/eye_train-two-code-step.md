@@ -5,3 +5,5 @@ The first coarse pass dwelt at every second code. On the lane model with the fou
 The first pass now dwells at every code, so a closure is missed only if it is narrower than one code step, at most 1.57 ps on the slow table. A pass at every code takes 128 dwells of 16 words, 2,047 words against about 1,100 for the 65 dwells of the two-code pass, so the PRBS7 step and the train time-out are 1,024 words longer (Logic, sections Eye training and Start-up).
 
 In the logic bench's case corner_phase_sweep (`signoff sim signoff/gait.toml logic` on commit 1112f9a), 96 runs of the whole sequence at eye phases 1.95 ps apart on the slow, typical and fast tables, with slicer offsets of both signs and 0 or 16 ps of skew, every lane came up at the first attempt, each trained code within one code of its data-window scan's middle, and no first-pass window was wider than 60.1 ps.
+
+With the two-code pass put back (rtl/gait_eye_train.sv of commit 8a07060 in a copy of 1112f9a, `python3 tb/logic_bench.py FOLDER verilator`), the same case failed at 13 of its 96 phases on their outcomes, besides the first pass's missing codes at all of them: four came up only after a retry with no window, five never came up in the harness's 60 us, and at four a first-pass window of 65.5 to 120.2 ps held a closure, one of them with the odd line's data window running to code 0.
