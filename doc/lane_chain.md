@@ -57,7 +57,7 @@ The runs with the predriver slip showed that the crossing spread read 0.99 UI at
 
 ## Training trace
 
-doc/figures/training_typical.png is drawn by benches/plot_training.py from the sweep rows of training.txt. It comes from the model bench at typical in `signoff run signoff/gait.toml`, as .ci/run ran it on a clean clone of commit 4916d7e (model, typical). The coarse pass dwells on every second code. Each line fails at three places in its 158.7 ps range, a UI apart, and the logic centres both on the whole window nearest the middle of the range, at code 79 for the even line and for the odd line. The logic calibrated the trims to 32 and 33, and the link was up 15.0 us after the receive die's release.
+doc/figures/training_typical.png is drawn by benches/plot_training.py from the sweep rows of training.txt. It comes from the model bench at typical (`signoff sim signoff/gait.toml model --corner typical` on commit a1c1a56). The coarse pass dwells at every code. Each line fails at three places in its 158.7 ps range, a UI apart (codes 3 and 4, 53 and 54, 104 and 105), and the logic centres both on the whole window nearest the middle of the range, at code 79 for the even line and for the odd line. The logic calibrated the trims to 32 and 33, and the link was up 17.6 us after the receive die's release.
 
 ## Results
 
