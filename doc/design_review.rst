@@ -196,7 +196,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A one-code first pass needs about 4,040 words of the train step's 3,520 at one phase in 60 on the fast table with 16 ps of skew.
      - minor
      - The PRBS7 step and the train time-out are 1,024 words longer, and doc/logic.md states the worst-case train-step length.
-     - Exists: a PRBS7 step of 4,608 words and a train time-out of 4,544; the worst-case train step, 4,022 words on the fast table with 16 ps of skew, is stated in the logic manual, and corner_phase_sweep meets it at the three corners.
+     - Exists: a PRBS7 step of 4,608 words and a train time-out of 4,544. The longest train steps found on the fast table are 4,022 words with 16 ps of skew, which corner_phase_sweep meets, and 4,398 with -16 ps, 146 words short of the time-out; both are stated in the logic manual.
    * - W12
      - The lane deck phases the neighbours on the clock pad's edges, but the data pad lags it by 46.9, 49.5 and 7.2 ps modulo the UI after the transmit trunk.
      - minor
