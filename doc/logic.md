@@ -245,7 +245,7 @@ A dwell one code after the last takes 16 words, so the first pass takes 2,047 wo
 | 16 ps | 13.67 ps | 11, 63, 115 | 104 | 4,022 words |
 | -16 ps | 12.8 ps | 10, 62, 114 | 130 | 4,398 words |
 
-With 16 ps of skew the rejected window walks only down, 38 dwells to code 0. With -16 ps the odd window moves up instead. The worst case then has the upper window nearest the middle, and that window walks down to its lower closure and then up to code 127 before it is rejected, which is the longer walk. The train time-out is 4,544 words (the PRBS7 step less 64 words of latency and settle), so the worst case has 146 words to spare. The figures are the harness's train_words: 4,022 from the logic bench's case corner_phase_sweep, and 4,398 from a search with the harness that the logic bench built at commit f0275d4 on model/params_fast.txt without slicer offset, at 16 ps of skew over eye phases 0 to 62 ps in 0.5 ps steps (3 of the 125 phases needed more than the former time-out of 3,520 words, none more than 4,021) and at -16 ps over 10 to 20 ps in 0.5 ps steps and 12.6 to 13.4 ps in 0.1 ps steps. Every one of those runs brought the link up at the first attempt. The same harness with coarse training alone (+train_only) on all three tables, at 16 and -16 ps over 0 to 62 ps in 0.5 ps steps (750 runs), trained at every phase, found no train step longer than 4,381 words on the fast table and none longer than 3,271 on the slow and typical tables, whose longest walks are shorter.
+With 16 ps of skew the rejected window walks only down, 38 dwells to code 0. With -16 ps the odd window moves up instead. The worst case then has the upper window nearest the middle, and that window walks down to its lower closure and then up to code 127 before it is rejected, which is the longer walk. The train time-out is 4,544 words (the PRBS7 step less 64 words of latency and settle), so the worst case has 146 words to spare. The figures are the harness's train_words: 4,022 from the logic bench's case corner_phase_sweep, and 4,398 from a search with the harness that the logic bench built at commit f0275d4 on model/params_fast.txt without slicer offset, at 16 ps of skew over eye phases 0 to 62 ps in 0.5 ps steps (3 of the 125 phases needed more than the former time-out of 3,520 words, none more than 4,021) and at -16 ps over 10 to 20 ps in 0.5 ps steps and 12.6 to 13.4 ps in 0.1 ps steps. Every one of those runs brought the link up at the first attempt. The same harness with coarse training alone (+train_only) on all three tables, at 16 and -16 ps over 0 to 62 ps in 0.5 ps steps (750 runs), trained at every phase, found no train step longer than 4,381 words on the fast table and none longer than 3,271 on the slow and typical tables.
 
 The fine pass runs on the encoded PRBS7 step after alignment and counts the decoder's code and disparity violations. For each line in turn, the other holding its centre, it walks to 6 codes inside the coarse window's upper edge and dwells outwards one code at a time to the first dwell with a violation, at most 6 codes past the edge, then does the same at the lower edge. The line goes to the middle of the last clean codes if both edges were found, and keeps its coarse centre otherwise. A 32-word dwell at the final codes must show no violation. Moving one line alone shifts rx_retime's capture between the edges by up to half a window, which is why the coarse passes move both lines together and the fine pass stays within 6 codes of the edges it already knows.
 
