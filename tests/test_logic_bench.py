@@ -104,6 +104,88 @@ def test_sweep_checks_fail_on_untrained_phase(lane):
     assert any(not ok and "did not train" in text for ok, text in checks)
 
 
+def sweep_trace(failing):
+    # first-pass dwells at every code, failing at the codes given
+    return [("sweep", c, c, 160 if c in failing else 0, 0) for c in range(128)]
+
+
+def test_first_pass_known_answer(lane):
+    # passing runs of 5, 41 and 58 codes at 1 ps a code
+    failing = set(range(0, 3)) | set(range(8, 10)) | set(range(51, 55)) | {113}
+    every, widest = logic_bench.first_pass(result({}, sweep_trace(failing)), lane)
+    assert every
+    assert widest == pytest.approx(57.0)
+    # and a stepped-over closure, first or last in the range
+    for failing in ({70, 71}, {10, 11}):
+        assert logic_bench.first_pass(result({}, sweep_trace(failing)), lane)[1] > logic_bench.UI_PS
+
+
+def test_first_pass_needs_every_code_once(lane):
+    trace = sweep_trace({40, 41})
+    assert not logic_bench.first_pass(result({}, trace[::2]), lane)[0]
+    assert not logic_bench.first_pass(result({}, trace + trace[-1:]), lane)[0]
+    assert logic_bench.first_pass(result({}, []), lane) == (False, 0.0)
+
+
+def test_eye_settings_alternate(lane):
+    steps = [logic_bench.eye_settings(0, n, lane) for n in range(logic_bench.EYE_PHASES)]
+    phases = [s[0] for s in steps]
+    assert phases[0] == 0.0 and max(b - a for a, b in zip(phases, phases[1:])) <= 2.0
+    assert phases[-1] + 2.0 > logic_bench.UI_PS > phases[-1]
+    assert [s[1] for s in steps[:4]] == [0.0, 16.0, 0.0, 16.0]
+    # half-way between levels 48 and 49 of 2 mV a level, signs flipped from corner to corner
+    assert [s[2] for s in steps[:3]] == pytest.approx([33.0, -33.0, 33.0])
+    assert logic_bench.eye_settings(1, 0, lane)[2] == pytest.approx(-33.0)
+    assert sorted({s[3] for s in steps}) == [0, 1, 2, 3]
+
+
+def eye_result(code_even=40, code_odd=41, retries=0, failing=(10, 11, 60, 61, 110, 111)):
+    scan = [("scan", line, c, 0 if 20 <= c <= 60 else 2) for line in ("even", "odd") for c in range(19, 62)]
+    values = {"status": 8, "data_errors": 0, "data_words": 64, "train_ns": 17500.0, "retries": retries,
+              "code_jumps": 0, "code_even": code_even, "code_odd": code_odd, "train_words": 3100}
+    return result(values, sweep_trace(set(failing)) + scan)
+
+
+def test_eye_phase_check(lane):
+    assert logic_bench.eye_phase_check("test", eye_result(), lane)[0]
+    assert not logic_bench.eye_phase_check("test", eye_result(retries=1), lane)[0]
+    assert not logic_bench.eye_phase_check("test", eye_result(code_even=42), lane)[0]
+    assert not logic_bench.eye_phase_check("test", eye_result(code_odd=38), lane)[0]
+    skipped = eye_result()
+    skipped["lines"] = [w for w in skipped["lines"] if not (w[0] == "sweep" and int(w[1]) % 2)]
+    assert not logic_bench.eye_phase_check("test", skipped, lane)[0]
+    stepped_over = eye_result(failing=(10, 11, 110, 111))
+    assert not logic_bench.eye_phase_check("test", stepped_over, lane)[0]
+    crashed = eye_result()
+    crashed["crashed"] = True
+    assert not logic_bench.eye_phase_check("test", crashed, lane)[0]
+    assert not logic_bench.eye_phase_check("test", result({}), lane)[0]
+
+
+@pytest.mark.parametrize("odd_one", [0, 3 * 32 - 1])
+def test_eye_sweep_checks(lane, odd_one):
+    names = [corner for corner, _ in logic_bench.EYE_CORNERS]
+    lanes = {corner: lane for corner in names}
+    keys = [f"eye_{c}_{n}" for c in names for n in range(logic_bench.EYE_PHASES)]
+    results = {key: eye_result() for key in keys}
+    # one phase with the widest window and the longest train step, first or last
+    results[keys[odd_one]] = eye_result(failing=(10, 11, 55, 56, 110, 111))
+    results[keys[odd_one]]["values"]["train_words"] = 4100.0
+    checks = logic_bench.eye_sweep_checks(results, lanes)
+    assert all(ok for ok, _ in checks)
+    assert len(checks) == 3 * logic_bench.EYE_PHASES + 2
+    texts = [text for _, text in checks]
+    assert "widest first-pass window 52.0 ps" in texts
+    assert "longest train step 4100 words" in texts
+
+    results[f"eye_{names[1]}_7"] = eye_result(retries=1)
+    checks = logic_bench.eye_sweep_checks(results, lanes)
+    assert [text.split(",")[0] for ok, text in checks if not ok] == [f"{names[1]} 13.67 ps"]
+
+    lanes.pop(names[0])
+    assert not all(ok for ok, _ in logic_bench.eye_sweep_checks(results, lanes))
+
+
 def test_circular_mean_wraps():
     assert abs(abs(logic_bench.circular_mean([31.0, -31.0])) - 31.25) < 0.5
     assert abs(logic_bench.circular_mean([1.0, 3.0]) - 2.0) < 1e-9
