@@ -43,8 +43,13 @@ module gait_decoder #(
   // lock after LOCK_COUNT words in a row with the comma at one offset,
   // searched again at each rising edge of align_enable
   logic                   enable_last;
+  logic                   search;
   logic [5:0]             candidate;
   logic [COUNT_WIDTH-1:0] count;
+  logic                   locked;
+  logic                   fresh;
+
+  assign search = align_enable && !enable_last;
 
   always_ff @(posedge clk_rx or negedge rst_n)
     if (!rst_n) begin
@@ -52,6 +57,8 @@ module gait_decoder #(
       enable_last <= 1'b0;
       candidate <= '0;
       count <= '0;
+      locked <= 1'b0;
+      fresh <= 1'b0;
       aligned <= 1'b0;
       offset <= '0;
       word_aligned <= '0;
@@ -60,15 +67,20 @@ module gait_decoder #(
       enable_last <= align_enable;
       word_aligned <= window[{1'b0, offset} +: 40];
 
-      if (align_enable && !enable_last) begin
-        aligned <= 1'b0;
+      // word_aligned takes the new offset one edge after the lock and data
+      // two edges after it, so aligned rises with the first word decoded there
+      fresh <= locked && !search;
+      aligned <= fresh && !search;
+
+      if (search) begin
+        locked <= 1'b0;
         count <= '0;
-      end else if (align_enable && !aligned) begin
+      end else if (align_enable && !locked) begin
         if (found && (found_offset == candidate || count == '0)) begin
           candidate <= found_offset;
           count <= count + 1'b1;
           if (count == COUNT_WIDTH'(LOCK_COUNT - 1)) begin
-            aligned <= 1'b1;
+            locked <= 1'b1;
             offset <= found_offset;
           end
         end else if (found) begin
@@ -142,7 +154,9 @@ module gait_decoder #(
 
   // symbol decode, code check and running disparity
   logic        rd;
+  logic        rd_known;
   logic        running;
+  logic        known;
   logic [31:0] data_next;
   logic [3:0]  k_next;
   logic [3:0]  code_error_next;
@@ -151,6 +165,7 @@ module gait_decoder #(
 
   always_comb begin
     running = rd;
+    known = rd_known;
 
     for (int i = 0; i < 4; i++) begin
       logic [5:0] six;
@@ -217,37 +232,40 @@ module gait_decoder #(
       code_error_next[i] = !valid;
 
       // an unbalanced sub-block needs the opposite disparity ahead of it and
-      // sets the disparity after it, and so do 111000, 000111, 1100 and 0011
+      // sets the disparity after it, and so do 111000, 000111, 1100 and 0011.
+      // The disparity is unknown on the first word at a new offset, so no
+      // sub-block is checked there until one has set it.
       six_wrong = 1'b0;
       if (six_ones >= 3'd4 || six == 6'b111000)
-        six_wrong = running;
+        six_wrong = known && running;
       else if (six_ones <= 3'd2 || six == 6'b000111)
-        six_wrong = !running;
+        six_wrong = known && !running;
       if (six_ones >= 3'd4 || six == 6'b000111)
-        running = 1'b1;
+        {known, running} = 2'b11;
       else if (six_ones <= 3'd2 || six == 6'b111000)
-        running = 1'b0;
+        {known, running} = 2'b10;
 
       four_wrong = 1'b0;
       if (four_ones >= 3'd3 || four == 4'b1100)
-        four_wrong = running;
+        four_wrong = known && running;
       else if (four_ones <= 3'd1 || four == 4'b0011)
-        four_wrong = !running;
+        four_wrong = known && !running;
       if (four_ones >= 3'd3 || four == 4'b0011)
-        running = 1'b1;
+        {known, running} = 2'b11;
       else if (four_ones <= 3'd1 || four == 4'b1100)
-        running = 1'b0;
+        {known, running} = 2'b10;
 
       disparity_error_next[i] = six_wrong || four_wrong;
     end
 
-    marker_next = aligned && k_next == 4'b1111 && code_error_next == 4'b0000 &&
+    marker_next = fresh && k_next == 4'b1111 && code_error_next == 4'b0000 &&
                   data_next == {K28_3, K28_3, K28_3, K28_5};
   end
 
   always_ff @(posedge clk_rx or negedge rst_n)
     if (!rst_n) begin
       rd <= 1'b0;
+      rd_known <= 1'b0;
       data <= '0;
       k <= '0;
       code_error <= '0;
@@ -255,6 +273,7 @@ module gait_decoder #(
       marker <= 1'b0;
     end else begin
       rd <= running;
+      rd_known <= known && !(locked && !fresh);
       data <= data_next;
       k <= k_next;
       code_error <= code_error_next;

@@ -189,6 +189,22 @@ module gait_decoder_tb;
     pipe[0] = expected;
   endtask
 
+  // no flag on a clean stream from the rise of aligned on
+  bit watch_flags;
+  int flagged_words;
+  int aligned_words;
+
+  always @(negedge clk_rx)
+    if (watch_flags && aligned === 1'b1) begin
+      aligned_words++;
+      if (code_error !== 4'b0000 || disparity_error !== 4'b0000) begin
+        flagged_words++;
+        if (flagged_words <= 4)
+          $display("offset %0d: code_error %b disparity_error %b while aligned", shift, code_error,
+                   disparity_error);
+      end
+    end
+
   logic [7:0]  k_codes [12];
   logic [39:0] code;
   logic [9:0]  symbol;
@@ -202,6 +218,7 @@ module gait_decoder_tb;
     rst_n = 0;
     align_enable = 0;
     random_state = 32'h1d872b41;
+    watch_flags = 0;
     no_code = {20{2'b01}};
     for (int n = 0; n < 8; n++)
       k_codes[n] = {3'(n), 5'd28};
@@ -281,6 +298,9 @@ module gait_decoder_tb;
     // every bit offset, with the marker and random data
     for (int s = 0; s < 40; s++) begin
       restart(s);
+      flagged_words = 0;
+      aligned_words = 0;
+      watch_flags = 1;
       idle(3);
       align_on_commas();
       send(MARKER_WORD, 4'b1111, 1);
@@ -299,6 +319,10 @@ module gait_decoder_tb;
         send(word, control, 1);
       end
       flush();
+      watch_flags = 0;
+      fail_if(flagged_words != 0 || aligned_words < 45,
+              $sformatf("offset %0d: %0d of %0d words with a flag from the rise of aligned on", s,
+                        flagged_words, aligned_words));
     end
 
     // no lock while align_enable is low
@@ -313,16 +337,16 @@ module gait_decoder_tb;
       send_raw_comma(n % 2 != 0 ? 3 : 17, 1);
     fail_if(aligned !== 1'b0, "locked on commas at two offsets");
 
-    // three commas and a gap do not lock, four in a row do
+    // three commas and a gap do not lock, four in a row do; aligned follows
+    // the lock by two words
     for (int n = 0; n < 3; n++)
       send_raw_comma(11, 1);
-    send_raw_comma(11, 0);
-    send_raw_comma(11, 0);
+    repeat (4) send_raw_comma(11, 0);
     fail_if(aligned !== 1'b0, "locked after three commas");
     for (int n = 0; n < 4; n++)
       send_raw_comma(11, 1);
     send_raw_comma(11, 0);
-    @(negedge clk_rx);
+    repeat (3) @(negedge clk_rx);
     fail_if(aligned !== 1'b1 || offset !== 6'd11,
             $sformatf("aligned %b offset %0d after four commas at 11", aligned, offset));
 

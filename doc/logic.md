@@ -72,7 +72,7 @@ K28.5 is 0011111010 or 1100000101 in line order. The transmit schedule sends the
 | rst_n | in | 1 | asynchronous reset, active low (rst_rx_n) |
 | word_raw | in | 40 | raw word from the receive gearbox |
 | align_enable | in | 1 | a rising edge starts a new search; the search runs while it is high and the decoder is not aligned |
-| aligned | out | 1 | locked to the comma; held until the next rising edge of align_enable |
+| aligned | out | 1 | locked to the comma, from the first word decoded at the new offset; held until the next rising edge of align_enable |
 | offset | out | 6 | bit offset of byte 0 in the raw word, 0 to 39 |
 | data | out | 32 | four bytes, byte 0 in bits 7:0 |
 | k | out | 4 | K code flag for each byte |
@@ -83,9 +83,9 @@ K28.5 is 0011111010 or 1100000101 in line order. The transmit schedule sends the
 
 The search looks for K28.5 at each of the 40 offsets of the current word joined to the previous one and takes the lowest offset that holds it. The decoder locks after 4 words in a row (parameter LOCK_COUNT) with the comma at the same offset. A word without a comma, or with the comma elsewhere, starts the count again. Once locked, the offset is held while the line carries data, and a new search needs a falling and a rising edge of align_enable.
 
-A symbol counts as a code error when no byte at either disparity encodes to it. That includes every symbol of disparity plus or minus 4, a 3b/4b sub-block that needs the other disparity than the one its 6b sub-block leaves, the A7 forms 0111 and 1000 outside D.17, D.18 and D.20 (0111), D.11, D.13 and D.14 (1000) and the K codes, the P7 form where A7 is due, and K28.7 in its P7 form. The running disparity is kept across the eight sub-blocks of a word. A sub-block with more ones than zeros, or 111000 or 1100, needs negative disparity ahead of it, and one with fewer, or 000111 or 0011, needs positive. The disparity after a sub-block follows the sub-block itself when it is unbalanced or one of those four, so one wrong symbol raises one flag and no more. The flags and the running disparity mean something only once the decoder is aligned.
+A symbol counts as a code error when no byte at either disparity encodes to it. That includes every symbol of disparity plus or minus 4, a 3b/4b sub-block that needs the other disparity than the one its 6b sub-block leaves, the A7 forms 0111 and 1000 outside D.17, D.18 and D.20 (0111), D.11, D.13 and D.14 (1000) and the K codes, the P7 form where A7 is due, and K28.7 in its P7 form. The running disparity is kept across the eight sub-blocks of a word. A sub-block with more ones than zeros, or 111000 or 1100, needs negative disparity ahead of it, and one with fewer, or 000111 or 0011, needs positive. The disparity after a sub-block follows the sub-block itself when it is unbalanced or one of those four, so one wrong symbol raises one flag and no more. The running disparity is unknown on the first word at a new offset, so the disparity check starts at the first unbalanced sub-block there, which sets it. The flags mean something only once the decoder is aligned.
 
-data, k, the flags and marker appear two clk_rx edges after the raw word that completes the symbols, and word_aligned one edge earlier.
+data, k, the flags and marker appear two clk_rx edges after the raw word that completes the symbols, and word_aligned one edge earlier. offset changes on the edge that locks, word_aligned takes the new offset one edge later and data two edges later, and aligned rises with that first word of data. Every flag from the rise of aligned on therefore belongs to a word at the new offset, which gait_eye_train relies on when it counts violations while aligned is high. A rising edge of align_enable clears aligned on its own edge.
 
 ## PRBS7 generator and checker
 
@@ -180,7 +180,7 @@ Each bench is self-checking, runs in Icarus Verilog (iverilog -g2012) and Verila
 | Bench | Closing name | Cases |
 |---|---|---|
 | tb/gait_gearbox_tb.sv | gearbox | encoder, transmit gearbox, a serial line in the bench, receive gearbox and decoder; every one of the 40 bit offsets; 23 phases of clk against ck2t and of ck2r, with the reset released anywhere in a word; each word load 1000 to 1500 ps after its clk edge; the marker seen once; a flipped line bit flagged; raw PRBS7 through both gearboxes into the checker at every offset, passing with the odd slicer on the right bit and failing a UI late and on the even bit |
-| tb/gait_decoder_tb.sv | decoder | every byte and K code at both disparities in every byte; all 1024 symbols against the codes that the reference encoder can send; every symbol in its other disparity form; every offset with the marker and random data; no lock with align_enable low, with commas at two offsets or with three commas; the lock held until align_enable rises again |
+| tb/gait_decoder_tb.sv | decoder | every byte and K code at both disparities in every byte; all 1024 symbols against the codes that the reference encoder can send; every symbol in its other disparity form; every offset with the marker and random data, with no code or disparity flag from the rise of aligned on; no lock with align_enable low, with commas at two offsets or with three commas; the lock held until align_enable rises again |
 | tb/gait_prbs_tb.sv | prbs | generator against the recurrence, with a restart and a zero seed; lock and no odd error at every bit offset; the odd slicer on the even bit, one and two UI late and one UI early; exact counts with even and odd bits flipped apart; no lock or transition on zeros, ones, 1010 and 0101; zeros before PRBS7; check_restart |
 | tb/gait_rx_fifo_tb.sv | fifo | five lanes at write phases of 30, 2480, 700, 1610 and 1250 ps and markers up to 2.3 ns apart, started together once every level is 1; every marker read on one edge and every word after it in order; one write clock walked a whole word late and a whole word early; overflow without start; underflow when one lane's writes stop |
 | tb/gait_registers_tb.sv | registers | reset values, every lane's inputs through the synchronisers, writes and read-only registers, forced values different in every lane, error counts, clear and the count held at its top |
