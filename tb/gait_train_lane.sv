@@ -352,6 +352,9 @@ module gait_train_lane;
         if (stop_after_cal) begin
           wait (cal_done === 1'b1);
           up_time = $realtime;
+          // the lane's trim outputs take the calibrator's result a word after
+          // cal_done, so the trims are read once they have settled
+          repeat (4) @(posedge clk_rx);
         end else if (stop_after_train) begin
           wait (train_done === 1'b1 || train_fail === 1'b1);
           up_time = $realtime;

@@ -305,7 +305,7 @@ tb/gait_train_lane.sv trains one lane end to end: die a's sequencer and transmit
 
 | Line | Value |
 |---|---|
-| trim_even, trim_odd | trims, t5 to t0 as a number |
+| trim_even, trim_odd | trims, t5 to t0 as a number; with +stop_after_cal they are read four words after cal_done, because the lane's trim outputs take the calibration's result a word after it |
 | code_even, code_odd | trained codes |
 | status, fault, retries | link step, fault code and retry count of die b |
 | lane_status | the lane's status byte |
