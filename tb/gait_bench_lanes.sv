@@ -26,16 +26,44 @@ module gait_bench_lanes #(
 );
 
   localparam real WORD_PS = 2500.0;
+  localparam int MOST_BYTES = 10;
 
   logic             clk_a;
   logic [LANES-1:0] ck2t;
   logic [7:0]       tx_d;
 
+  // +stagger_bytes=N delays lane l's line by l N / (LANES - 1) bytes,
+  // rounded, so the last lane is N bytes behind the first (5 bytes a word)
+  int         stagger_bytes;
+  int         delay_bytes [LANES];
+  logic [7:0] tx_delayed [MOST_BYTES];
+
+  initial begin
+    if (!$value$plusargs("stagger_bytes=%d", stagger_bytes))
+      stagger_bytes = 0;
+    assert (stagger_bytes >= 0 && stagger_bytes <= MOST_BYTES) else $fatal(1, "stagger of %0d bytes", stagger_bytes);
+    for (int l = 0; l < LANES; l++)
+      delay_bytes[l] = LANES == 1 ? 0 : (2 * l * stagger_bytes + LANES - 1) / (2 * (LANES - 1));
+    for (int n = 0; n < MOST_BYTES; n++)
+      tx_delayed[n] = 8'd0;
+  end
+
+  // one byte a ck2t cycle, shifted on the edge that every serialiser takes its byte on
+  always @(posedge ck2t[0]) begin
+    for (int n = MOST_BYTES - 1; n > 0; n--)
+      tx_delayed[n] <= tx_delayed[n - 1];
+    tx_delayed[0] <= tx_d;
+  end
+
   for (genvar l = 0; l < LANES; l++) begin : lane
+    logic [7:0] tx_lane;
+
+    assign tx_lane = delay_bytes[l] == 0 ? tx_d : tx_delayed[delay_bytes[l] - 1];
+
     gait_model_lane #(.DIVIDER_PHASE(l % 4)) model (
       .start(start),
       .ck2t(ck2t[l]),
-      .tx_d(tx_d),
+      .tx_d(tx_lane),
       .code_even(code_even[l]),
       .code_odd(code_odd[l]),
       .trim_even(trim_even[l]),

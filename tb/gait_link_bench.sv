@@ -99,6 +99,25 @@ module gait_link_bench;
       words++;
     end
 
+  // each lane's FIFO flags, and the core edge on which its level first
+  // showed the marker
+  int               core_words;
+  int               marker_word [LANES];
+  logic [LANES-1:0] overflow_seen, underflow_seen;
+
+  always @(posedge clk_b)
+    if (rst_b_n === 1'b1) begin
+      core_words++;
+      for (int l = 0; l < LANES; l++) begin
+        if (marker_word[l] < 0 && die_b.fifo_filled[l] === 1'b1)
+          marker_word[l] = core_words;
+        if (die_b.overflow[l] === 1'b1)
+          overflow_seen[l] = 1'b1;
+        if (die_b.underflow[l] === 1'b1)
+          underflow_seen[l] = 1'b1;
+      end
+    end
+
   task automatic write_register(input logic [7:0] address, input logic [31:0] value);
     @(negedge clk_b);
     reg_addr = address;
@@ -118,6 +137,11 @@ module gait_link_bench;
     rst_a_n = 1'b0;
     rst_b_n = 1'b0;
     start = 1'b0;
+    core_words = 0;
+    overflow_seen = '0;
+    underflow_seen = '0;
+    for (int l = 0; l < LANES; l++)
+      marker_word[l] = -1;
 
     if (!$value$plusargs("out=%s", out_path))
       $fatal(1, "gait_link_bench: +out=FILE missing");
@@ -162,6 +186,25 @@ module gait_link_bench;
     $fdisplay(file, "lanes_wrong %0d", lanes_wrong);
     for (int l = 0; l < LANES; l++)
       $fdisplay(file, "lane %0d %0d %0d %0d %0d", l, code_even[l], code_odd[l], trim_even[l], trim_odd[l]);
+    begin : flags
+      int first, last, flagged;
+      first = marker_word[0];
+      last = marker_word[0];
+      flagged = 0;
+      for (int l = 0; l < LANES; l++) begin
+        $fdisplay(file, "fifo %0d %0d %0d %0d %0d", l, lanes.delay_bytes[l], marker_word[l], overflow_seen[l],
+                  underflow_seen[l]);
+        if (marker_word[l] < first)
+          first = marker_word[l];
+        if (marker_word[l] > last)
+          last = marker_word[l];
+        if (overflow_seen[l] || underflow_seen[l])
+          flagged++;
+      end
+      $fdisplay(file, "fifo_flags %0d", flagged);
+      if (first >= 0)
+        $fdisplay(file, "marker_spread %0d", last - first);
+    end
     $fclose(file);
     $display("gait_link_bench: link_up %0d, %0d words, %0d misaligned", link_up === 1'b1, words, misaligned);
     $finish;

@@ -261,6 +261,36 @@ def scan_checks(result, lane):
     return checks
 
 
+STAGGER_BYTES = 10
+
+
+def staggered_checks(result):
+    # every lane's marker in, the spread of their arrival on the core clock at
+    # least the stagger less a word, and no FIFO flag on any lane
+    values = result["values"]
+    fifo = {int(w[1]): [int(x) for x in w[2:]] for w in result["lines"] if w[0] == "fifo" and len(w) == 6}
+    checks = [(not result["crashed"], f"ran ({result['log']})"),
+              (values.get("link_up") == 1 and values.get("words", 0) >= 32,
+               f"link up {values.get('link_up')}, {values.get('words')} words"),
+              (values.get("misaligned") == 0 and values.get("lanes_wrong") == 0,
+               f"{values.get('misaligned')} words misaligned, {values.get('lanes_wrong')} lane words wrong")]
+    if sorted(fifo) != list(range(16)):
+        checks.append((False, f"FIFO lines for lanes {sorted(fifo)}, not 0 to 15"))
+        return checks
+    delays = [fifo[lane][0] for lane in range(16)]
+    checks.append((min(delays) == 0 and max(delays) == STAGGER_BYTES, f"line delays {min(delays)} to {max(delays)} bytes"))
+    late = [lane for lane in range(16) if fifo[lane][1] < 0]
+    checks.append((not late, f"lanes without a marker: {late}"))
+    spread = values.get("marker_spread")
+    checks.append((isinstance(spread, float) and spread >= STAGGER_BYTES / 5 - 1,
+                   f"markers arrived over {spread} core words"))
+    flagged = [f"lane {lane} overflow {fifo[lane][2]} underflow {fifo[lane][3]}" for lane in range(16)
+               if fifo[lane][2] or fifo[lane][3]]
+    checks.append((not flagged and values.get("fifo_flags") == 0,
+                   "FIFO flags: " + ("; ".join(flagged) if flagged else f"none on {len(fifo)} lanes")))
+    return checks
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "")).resolve()
     if not str(folder) or not folder.is_dir():
@@ -334,6 +364,15 @@ def main():
             extra.append(job("link", ["+limit_ns=20000"] + [f"+{k}={int(settled.get(k, 0))}" for k in
                                                           ("code_even", "code_odd", "trim_even", "trim_odd")],
                              binary=link_binary))
+
+        # the same link with each lane's line later than the one before, the
+        # last two words behind the first, which the FIFO start must absorb
+        if full:
+            settled = results["settled"]["values"]
+            extra.append(job("link_staggered", ["+limit_ns=20000", f"+stagger_bytes={STAGGER_BYTES}"] +
+                             [f"+{k}={int(settled.get(k, 0))}" for k in ("code_even", "code_odd", "trim_even", "trim_odd")],
+                             binary=link_binary))
+
         with ThreadPoolExecutor(WORKERS) as pool:
             results.update(dict(pool.map(execute, extra)))
 
@@ -419,6 +458,9 @@ def main():
                 (v.get("link_up") == 1 and v.get("words", 0) >= 32, f"link up {v.get('link_up')}, {v.get('words')} words"),
                 (v.get("misaligned") == 0 and v.get("lanes_wrong") == 0,
                  f"{v.get('misaligned')} words misaligned, {v.get('lanes_wrong')} lane words wrong")])
+
+        if full:
+            bench.case(simulator, "sixteen_lanes_staggered", staggered_checks(results["link_staggered"]))
 
         r = results["vb"]
         v = r["values"]
