@@ -38,7 +38,14 @@ module gait_bench_lanes #(
   int         delay_bytes [LANES];
   logic [7:0] tx_delayed [MOST_BYTES];
 
+  // +mute_lane=L holds lane L's line low from die a's marker step on, so
+  // that lane never receives its marker
+  int         mute_lane;
+  logic       muted;
+
   initial begin
+    if (!$value$plusargs("mute_lane=%d", mute_lane))
+      mute_lane = -1;
     if (!$value$plusargs("stagger_bytes=%d", stagger_bytes))
       stagger_bytes = 0;
     assert (stagger_bytes >= 0 && stagger_bytes <= MOST_BYTES) else $fatal(1, "stagger of %0d bytes", stagger_bytes);
@@ -58,7 +65,7 @@ module gait_bench_lanes #(
   for (genvar l = 0; l < LANES; l++) begin : lane
     logic [7:0] tx_lane;
 
-    assign tx_lane = delay_bytes[l] == 0 ? tx_d : tx_delayed[delay_bytes[l] - 1];
+    assign tx_lane = muted && l == mute_lane ? 8'd0 : delay_bytes[l] == 0 ? tx_d : tx_delayed[delay_bytes[l] - 1];
 
     gait_model_lane #(.DIVIDER_PHASE(l % 4)) model (
       .start(start),
@@ -101,6 +108,8 @@ module gait_bench_lanes #(
 
   // PRBS7 from the start when the bench trains a lane alone
   assign tx_step = prbs_only ? 3'd1 : tx_step_schedule;
+
+  assign muted = tx_step >= 3'd4;
 
   gait_lane lane_a (
     .clk(clk_a),

@@ -181,6 +181,7 @@ module gait_link_bench;
       $fatal(1, "gait_link_bench: cannot open %s", out_path);
     $fdisplay(file, "link_up %0d", link_up === 1'b1);
     $fdisplay(file, "status %0d", status);
+    $fdisplay(file, "fault_lanes %0d", die_b.fault_lanes);
     $fdisplay(file, "words %0d", words);
     $fdisplay(file, "misaligned %0d", misaligned);
     $fdisplay(file, "lanes_wrong %0d", lanes_wrong);

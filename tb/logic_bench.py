@@ -282,13 +282,31 @@ def staggered_checks(result):
     late = [lane for lane in range(16) if fifo[lane][1] < 0]
     checks.append((not late, f"lanes without a marker: {late}"))
     spread = values.get("marker_spread")
-    checks.append((isinstance(spread, float) and spread >= STAGGER_BYTES / 5 - 1,
+    checks.append((isinstance(spread, (int, float)) and spread >= STAGGER_BYTES / 5 - 1,
                    f"markers arrived over {spread} core words"))
     flagged = [f"lane {lane} overflow {fifo[lane][2]} underflow {fifo[lane][3]}" for lane in range(16)
                if fifo[lane][2] or fifo[lane][3]]
     checks.append((not flagged and values.get("fifo_flags") == 0,
                    "FIFO flags: " + ("; ".join(flagged) if flagged else f"none on {len(fifo)} lanes")))
     return checks
+
+
+MUTED_LANE = 5
+
+
+def marker_missing_checks(result):
+    # one lane's line held low from the marker on: the FIFOs must never
+    # start, and every attempt must end in a marker time-out of that lane
+    values = result["values"]
+    status = values.get("status")
+    lanes = values.get("fault_lanes")
+    fault = int(status) >> 4 if isinstance(status, (int, float)) else None
+    faulty = [n for n in range(16) if int(lanes) >> n & 1] if isinstance(lanes, (int, float)) else None
+    return [(not result["crashed"], f"ran ({result['log']})"),
+            (values.get("link_up") == 0 and values.get("words") == 0,
+             f"link up {values.get('link_up')}, {values.get('words')} words"),
+            (fault == 8 and faulty == [MUTED_LANE],
+             f"fault {fault} on lanes {faulty}, against fault 8 (marker time-out) on lane {MUTED_LANE} alone")]
 
 
 def main():
@@ -370,6 +388,9 @@ def main():
         if full:
             settled = results["settled"]["values"]
             extra.append(job("link_staggered", ["+limit_ns=20000", f"+stagger_bytes={STAGGER_BYTES}"] +
+                             [f"+{k}={int(settled.get(k, 0))}" for k in ("code_even", "code_odd", "trim_even", "trim_odd")],
+                             binary=link_binary))
+            extra.append(job("link_marker_missing", ["+limit_ns=8000", f"+mute_lane={MUTED_LANE}"] +
                              [f"+{k}={int(settled.get(k, 0))}" for k in ("code_even", "code_odd", "trim_even", "trim_odd")],
                              binary=link_binary))
 
@@ -461,6 +482,7 @@ def main():
 
         if full:
             bench.case(simulator, "sixteen_lanes_staggered", staggered_checks(results["link_staggered"]))
+            bench.case(simulator, "sixteen_lanes_marker_missing", marker_missing_checks(results["link_marker_missing"]))
 
         r = results["vb"]
         v = r["values"]

@@ -53,6 +53,62 @@ def test_trace_window_needs_both_failing_sides():
     assert logic_bench.trace_window(r, "even", 35) is None
 
 
+def staggered_run(flags=None, delays=None, markers=None, lanes=16, **values):
+    # a link whose last lane is two words behind the first, markers over two core edges
+    flags = flags or {}
+    delays = delays or [round(n * 10 / 15) for n in range(16)]
+    markers = markers or [694 + (d + 1) // 5 for d in delays]
+    lines = [("fifo", n, delays[n], markers[n], *flags.get(n, (0, 0))) for n in range(lanes)]
+    base = {"link_up": 1, "words": 32, "misaligned": 0, "lanes_wrong": 0,
+            "fifo_flags": len(flags), "marker_spread": max(markers) - min(markers)}
+    base.update(values)
+    return result(base, lines)
+
+
+def test_staggered_checks_pass_on_a_clean_run():
+    checks = logic_bench.staggered_checks(staggered_run())
+    assert all(ok for ok, _ in checks), checks
+
+
+@pytest.mark.parametrize("run", [
+    staggered_run(flags={3: (1, 0)}),
+    staggered_run(flags={15: (0, 1)}),
+    staggered_run(flags={3: (1, 0)}, fifo_flags=0),
+    staggered_run(lanes=15),
+    staggered_run(markers=[694] * 15 + [-1]),
+    staggered_run(delays=[0] * 16, markers=[694] * 16),
+    staggered_run(misaligned=2),
+    staggered_run(link_up=0),
+])
+def test_staggered_checks_catch(run):
+    assert not all(ok for ok, _ in logic_bench.staggered_checks(run))
+
+
+def test_staggered_checks_name_the_flagged_lane():
+    checks = logic_bench.staggered_checks(staggered_run(flags={6: (1, 0)}))
+    assert any(not ok and "lane 6 overflow 1" in text for ok, text in checks)
+
+
+def test_staggered_checks_fail_on_a_crash():
+    run = staggered_run()
+    run["crashed"] = True
+    assert not all(ok for ok, _ in logic_bench.staggered_checks(run))
+
+
+@pytest.mark.parametrize("values, passing", [
+    ({"link_up": 0, "words": 0, "status": 8 * 16 + 5, "fault_lanes": 1 << 5}, True),
+    ({"link_up": 1, "words": 0, "status": 8, "fault_lanes": 0}, False),
+    ({"link_up": 0, "words": 0, "status": 8 * 16 + 5, "fault_lanes": 1 << 5 | 1}, False),
+    ({"link_up": 0, "words": 0, "status": 8 * 16 + 5, "fault_lanes": 1 << 6}, False),
+    ({"link_up": 0, "words": 0, "status": 6 * 16 + 5, "fault_lanes": 1 << 5}, False),
+    ({"link_up": 0, "words": 0}, False),
+])
+def test_marker_missing_checks(values, passing):
+    assert logic_bench.MUTED_LANE == 5
+    checks = logic_bench.marker_missing_checks(result(values))
+    assert all(ok for ok, _ in checks) == passing, checks
+
+
 def test_scan_checks(lane):
     scan = [("scan", line, c, 0 if 20 <= c <= 50 else 3) for line in ("even", "odd") for c in range(19, 52)]
     good = result({"code_even": 35, "code_odd": 35}, scan)
