@@ -127,7 +127,7 @@ gait_rx_fifo carries a lane's decoded words from clk_rx into the core clock. It 
 | underflow | out | 1 | a read was due with the FIFO empty; held until reset |
 | level | out | 4 | words written and not read, as the read side sees them |
 
-The marker is the first word written, so it sits at address 0 in every lane, and the read pointer waits there until start. All 16 lanes therefore read their markers on the same core edge, and their words stay aligned from then on. The level lags the writes by more than two and at most three words. The sequencer must raise start once every lane's level is at least 1, which leaves about four words in each FIFO, half full. Overflow is set at a level of 5 or more, because up to three more words may have been written, and underflow when start is high at level 0, so neither flag is raised while the level stays at 1 to 4. The lanes' markers must therefore arrive within two words of each other. Writes never wait on the read side. To start again after a retry, both resets must be applied before the next marker.
+The marker is the first word written, so it sits at address 0 in every lane, and the read pointer waits there until start. All 16 lanes therefore read their markers on the same core edge, and their words stay aligned from then on. The level lags the writes by more than two and at most three words. The sequencer must raise start once every lane's level is at least 1, which leaves about four words in each FIFO, half full. Overflow is set at a level of 5 or more, because up to three more words may have been written, and underflow when start is high at level 0, so neither flag is raised while the level stays at 1 to 4. The lanes' markers must therefore arrive within two words of each other. As built, start reaches the FIFOs two core edges after the last lane's level shows 1, so two words of stagger set overflow on the earliest lanes (design failure "Receive FIFO flags two words of marker stagger"). Writes never wait on the read side. To start again after a retry, both resets must be applied before the next marker.
 
 In the FIFO bench (tb/gait_rx_fifo_tb.sv, in Icarus Verilog and in Verilator) the levels stayed between 2 and 4 after start, with one write clock walked a whole word late and a whole word early.
 
@@ -322,11 +322,11 @@ tb/gait_train_lane.sv trains one lane end to end: die a's sequencer and transmit
 
 tb/train_lane.sh OUTDIR PARAMS [PLUSARG...] builds the harness with Verilator in OUTDIR/train_build, runs it and writes OUTDIR/training.txt. It exits non-zero, with the reason, unless the link came up with status 8 and clean data. On model/params_typical.txt it takes about 40 CPU seconds, most of it the build.
 
-tb/gait_link_bench.sv runs 16 lanes into gait_top around 16 models whose receive dividers start in the four phases in turn. One lane's transmit half drives every model, the codes and trims of a one-lane training are forced through the registers, and the schedule is shortened, so the bench exercises alignment, the marker and the FIFO start of all 16 lanes together and checks that every lane delivers the same count in the same cycle.
+tb/gait_link_bench.sv runs 16 lanes into gait_top around 16 models whose receive dividers start in the four phases in turn. One lane's transmit half drives every model, the codes and trims of a one-lane training are forced through the registers, and the schedule is shortened, so the bench exercises alignment, the marker and the FIFO start of all 16 lanes together and checks that every lane delivers the same count in the same cycle. With +stagger_bytes=N, lane l's line is delayed by l N / 15 bytes, rounded, at most 10 bytes (two words). With +mute_lane=L, lane L's line is held low from die a's marker step on, so that lane never receives its marker. Besides link_up, status, fault_lanes (a bit for each lane of the last fault), words, misaligned and lanes_wrong, it writes for each lane a line `fifo LANE DELAY_BYTES MARKER_WORD OVERFLOW UNDERFLOW`, where MARKER_WORD is the core edge, counted from reset release, on which the lane's level first showed its marker and each flag is 1 if it was ever set, then fifo_flags (lanes with a flag) and marker_spread (core edges from the first lane's marker to the last).
 
 Both benches take the lane models, die a's sequencer and transmit half, and the two core clocks from tb/gait_bench_lanes.sv, which must be compiled with them.
 
-tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (and model/params_fast.txt for the fast half of the phase sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all twelve cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 15 us.
+tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (and model/params_fast.txt for the fast half of the phase sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all fourteen cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 15 us.
 
 | Case | Runs | Passes when |
 |---|---|---|
@@ -341,15 +341,29 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 | clock_across_range | +clock_sweep | no FIFO flag while the even code crosses 0 to 127 |
 | stepped_codes | eye phase 20 ps | the first pass ends at code 127, the second pass follows, no code jump |
 | sixteen_lanes_aligned | tb/gait_link_bench.sv | link up, 32 words with every lane carrying the same count |
-| vb_settling | -40 mV slicer offset | each trim leaves at most one trim step of residual offset, from the trip table |
+| sixteen_lanes_staggered | tb/gait_link_bench.sv with +stagger_bytes=10, lane 15 two words behind lane 0 | link up, 32 words with every lane carrying the same count, every lane's marker in, the markers over at least one core edge, no overflow or underflow on any lane |
+| sixteen_lanes_marker_missing | tb/gait_link_bench.sv with +mute_lane=5, 8 us after die a's release | the link never up and no word delivered, the last fault 8 (marker time-out) on lane 5 alone |
+| vb_settling | -40 mV slicer offset | each trim, read four words after cal_done, leaves at most one trim step of residual offset, from the trip table |
 
-Results of `signoff sim signoff/gait.toml logic` (model, typical and fast parameter files):
+Results of `signoff sim signoff/gait.toml logic` on 9092e01 (model, typical and fast parameter files):
 
 | Simulator | Cases | Failed | CPU seconds |
 |---|---|---|---|
-| Verilator | 12 | 2 | 362 |
-| Icarus Verilog | 9 | 0 | 332 |
+| Verilator | 14 | 1 | 440 |
+| Icarus Verilog | 9 | 0 | 119 |
 
-The two failed cases are phase_sweep and skew_16ps. Every phase that trained passed its centring checks, but the typical delay table spans 82.6 ps and the fast one 79.6 ps, short of a UI plus the model's 60 ps eye, so a window that fails on both sides fits at 5 of the 16 phases at typical, 5 at fast and 1 with 16 ps of skew. The other phases end with no window, as the training rule requires. Both cases need the delay line of at least 140 ps at fast that the plan asks for. The bench takes about 700 CPU seconds in all, 160 of them in Verilator's two builds.
+Every phase of phase_sweep and skew_16ps trains and passes its centring checks, at typical, at fast and with 16 ps of skew. The failed case is sixteen_lanes_staggered. Overflow is set on lanes 0 to 6, whose lines are 0 to 4 bytes behind lane 0, although every word arrives in order and in step on all 16 lanes (design failure "Receive FIFO flags two words of marker stagger"). The same command on 8a07060, before the decoder change, the trim read and the two staggered and missing-marker cases, gave 12 and 9 cases with no failure, in 249 and 144 CPU seconds. The CPU seconds of one commit vary by up to a third with the machine's load.
+
+### Slips planted in copies of the logic
+
+Each slip below was applied with `patch -p1` to a copy of the repository at the named commit (`git archive`), and the copy's logic bench was run as `python3 tb/logic_bench.py OUT verilator,icarus`. The slips measure the bench and are not among the sign-off's planted faults.
+
+| Slip | Commit | Result |
+|---|---|---|
+| the calibration ends after the trial of trim bit 1, so bit 0 of the level is never tried | 8a07060 | missed: all 12 and 9 cases passed. The harness read the trims on the edge of cal_done, when the lane's outputs still held the last trial, 50 and 50, with residual offsets of +0.99 and +0.66 mV |
+| the same | 9092e01 | caught by vb_settling in both simulators: trims 48 and 48 where the product finds 49 and 49, residual offsets of -3.60 and -3.93 mV against a trim step of 2.35 mV |
+| the FIFOs start once any active lane's FIFO holds its marker, not every lane's | 538db50, with sixteen_lanes_staggered and without sixteen_lanes_marker_missing | missed: all 13 and 9 cases passed, sixteen_lanes_staggered with no flag on any lane. The start reaches the FIFOs two core edges after the first level shows 1, and with two words of stagger every lane has written its marker by then |
+| the same | 9092e01 | caught by sixteen_lanes_marker_missing in Verilator: the link came up with lane 5's FIFO empty, underflow set on it and no fault. sixteen_lanes_staggered passed, so the bench fails the slip and the product by one case each until the overflow of the design failure is fixed |
+| the PRBS7 checker takes an all-zero seed as seeded, so a quiet line locks | 538db50, PRBS7 bench alone (tb/gait_prbs_tb.sv, Icarus Verilog) | caught: 3,805 of 4,180 checks failed, among them the lock on all zeros and on zeros before PRBS7 |
 
 tb/gait_reset_tb.sv, run by tb/reset.sh (signoff bench reset), holds gait_top in reset with every clock running, releases it and reads every register, checking all 1164 output bits for X and Z at 34 points, and prints `unknown_outputs = N` and `outputs_checked = N`.
