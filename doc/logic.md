@@ -352,7 +352,7 @@ Results of `signoff sim signoff/gait.toml logic` on 9092e01 (model, typical and 
 | Verilator | 14 | 1 | 440 |
 | Icarus Verilog | 9 | 0 | 119 |
 
-Every phase of phase_sweep and skew_16ps trains and passes its centring checks, at typical, at fast and with 16 ps of skew. The failed case is sixteen_lanes_staggered. Overflow is set on lanes 0 to 6, whose lines are 0 to 4 bytes behind lane 0, although every word arrives in order and in step on all 16 lanes (design failure "Receive FIFO flags two words of marker stagger"). The same command on 8a07060, before the decoder change, the trim read and the two staggered and missing-marker cases, gave 12 and 9 cases with no failure, in 249 and 144 CPU seconds. The CPU seconds of one commit vary by up to a third with the machine's load.
+Every phase of phase_sweep and skew_16ps trains and passes its centring checks, at typical, at fast and with 16 ps of skew. The failed case is sixteen_lanes_staggered. Overflow is set on lanes 0 to 6, whose lines are 0 to 4 bytes behind lane 0, although every word arrives in order and in step on all 16 lanes (design failure "Receive FIFO flags two words of marker stagger"). The same command on 8a07060, before the decoder change, the trim read and the staggered and missing-marker cases, gave 12 and 9 cases with no failure in 249 and 144 CPU seconds. Run back to back on a quieter machine as `python3 tb/logic_bench.py OUT verilator,icarus`, 8a07060 took 262 and 172 CPU seconds and 9092e01 took 406 and 162, so the two new sixteen-lane cases cost about 140 CPU seconds in Verilator. The CPU seconds of one commit vary by up to a third with the machine's load. The one-lane harness (tb/train_lane.sh at an eye phase of 20 ps) wrote the same results and dwells on 8a07060 and 9092e01 with model/params_slow.txt and model/params_fast.txt.
 
 ### Slips planted in copies of the logic
 
