@@ -72,7 +72,7 @@ K28.5 is 0011111010 or 1100000101 in line order. The transmit schedule sends the
 | rst_n | in | 1 | asynchronous reset, active low (rst_rx_n) |
 | word_raw | in | 40 | raw word from the receive gearbox |
 | align_enable | in | 1 | a rising edge starts a new search; the search runs while it is high and the decoder is not aligned |
-| aligned | out | 1 | locked to the comma; held until the next rising edge of align_enable |
+| aligned | out | 1 | locked to the comma, from the first word decoded at the new offset; held until the next rising edge of align_enable |
 | offset | out | 6 | bit offset of byte 0 in the raw word, 0 to 39 |
 | data | out | 32 | four bytes, byte 0 in bits 7:0 |
 | k | out | 4 | K code flag for each byte |
@@ -83,9 +83,9 @@ K28.5 is 0011111010 or 1100000101 in line order. The transmit schedule sends the
 
 The search looks for K28.5 at each of the 40 offsets of the current word joined to the previous one and takes the lowest offset that holds it. The decoder locks after 4 words in a row (parameter LOCK_COUNT) with the comma at the same offset. A word without a comma, or with the comma elsewhere, starts the count again. Once locked, the offset is held while the line carries data, and a new search needs a falling and a rising edge of align_enable.
 
-A symbol counts as a code error when no byte at either disparity encodes to it. That includes every symbol of disparity plus or minus 4, a 3b/4b sub-block that needs the other disparity than the one its 6b sub-block leaves, the A7 forms 0111 and 1000 outside D.17, D.18 and D.20 (0111), D.11, D.13 and D.14 (1000) and the K codes, the P7 form where A7 is due, and K28.7 in its P7 form. The running disparity is kept across the eight sub-blocks of a word. A sub-block with more ones than zeros, or 111000 or 1100, needs negative disparity ahead of it, and one with fewer, or 000111 or 0011, needs positive. The disparity after a sub-block follows the sub-block itself when it is unbalanced or one of those four, so one wrong symbol raises one flag and no more. The flags and the running disparity mean something only once the decoder is aligned.
+A symbol counts as a code error when no byte at either disparity encodes to it. That includes every symbol of disparity plus or minus 4, a 3b/4b sub-block that needs the other disparity than the one its 6b sub-block leaves, the A7 forms 0111 and 1000 outside D.17, D.18 and D.20 (0111), D.11, D.13 and D.14 (1000) and the K codes, the P7 form where A7 is due, and K28.7 in its P7 form. The running disparity is kept across the eight sub-blocks of a word. A sub-block with more ones than zeros, or 111000 or 1100, needs negative disparity ahead of it, and one with fewer, or 000111 or 0011, needs positive. The disparity after a sub-block follows the sub-block itself when it is unbalanced or one of those four, so one wrong symbol raises one flag and no more. The running disparity is unknown on the first word at a new offset, so the disparity check starts at the first unbalanced sub-block there, which sets it. The flags mean something only once the decoder is aligned.
 
-data, k, the flags and marker appear two clk_rx edges after the raw word that completes the symbols, and word_aligned one edge earlier.
+data, k, the flags and marker appear two clk_rx edges after the raw word that completes the symbols, and word_aligned one edge earlier. offset changes on the edge that locks, word_aligned takes the new offset one edge later and data two edges later, and aligned rises with that first word of data. Every flag from the rise of aligned on therefore belongs to a word at the new offset, which gait_eye_train relies on when it counts violations while aligned is high. A rising edge of align_enable clears aligned on its own edge.
 
 ## PRBS7 generator and checker
 
@@ -127,7 +127,7 @@ gait_rx_fifo carries a lane's decoded words from clk_rx into the core clock. It 
 | underflow | out | 1 | a read was due with the FIFO empty; held until reset |
 | level | out | 4 | words written and not read, as the read side sees them |
 
-The marker is the first word written, so it sits at address 0 in every lane, and the read pointer waits there until start. All 16 lanes therefore read their markers on the same core edge, and their words stay aligned from then on. The level lags the writes by more than two and at most three words. The sequencer must raise start once every lane's level is at least 1, which leaves about four words in each FIFO, half full. Overflow is set at a level of 5 or more, because up to three more words may have been written, and underflow when start is high at level 0, so neither flag is raised while the level stays at 1 to 4. The lanes' markers must therefore arrive within two words of each other. Writes never wait on the read side. To start again after a retry, both resets must be applied before the next marker.
+The marker is the first word written, so it sits at address 0 in every lane, and the read pointer waits there until start. All 16 lanes therefore read their markers on the same core edge, and their words stay aligned from then on. The level lags the writes by more than two and at most three words. The sequencer must raise start once every lane's level is at least 1, which leaves about four words in each FIFO, half full. Overflow is set at a level of 5 or more, because up to three more words may have been written, and underflow when start is high at level 0, so neither flag is raised while the level stays at 1 to 4. The lanes' markers must therefore arrive within two words of each other. As built, start reaches the FIFOs two core edges after the last lane's level shows 1, so two words of stagger set overflow on the earliest lanes (design failure "Receive FIFO flags two words of marker stagger"). Writes never wait on the read side. To start again after a retry, both resets must be applied before the next marker.
 
 In the FIFO bench (tb/gait_rx_fifo_tb.sv, in Icarus Verilog and in Verilator) the levels stayed between 2 and 4 after start, with one write clock walked a whole word late and a whole word early.
 
@@ -180,7 +180,7 @@ Each bench is self-checking, runs in Icarus Verilog (iverilog -g2012) and Verila
 | Bench | Closing name | Cases |
 |---|---|---|
 | tb/gait_gearbox_tb.sv | gearbox | encoder, transmit gearbox, a serial line in the bench, receive gearbox and decoder; every one of the 40 bit offsets; 23 phases of clk against ck2t and of ck2r, with the reset released anywhere in a word; each word load 1000 to 1500 ps after its clk edge; the marker seen once; a flipped line bit flagged; raw PRBS7 through both gearboxes into the checker at every offset, passing with the odd slicer on the right bit and failing a UI late and on the even bit |
-| tb/gait_decoder_tb.sv | decoder | every byte and K code at both disparities in every byte; all 1024 symbols against the codes that the reference encoder can send; every symbol in its other disparity form; every offset with the marker and random data; no lock with align_enable low, with commas at two offsets or with three commas; the lock held until align_enable rises again |
+| tb/gait_decoder_tb.sv | decoder | every byte and K code at both disparities in every byte; all 1024 symbols against the codes that the reference encoder can send; every symbol in its other disparity form; every offset with the marker and random data, with no code or disparity flag from the rise of aligned on; no lock with align_enable low, with commas at two offsets or with three commas; the lock held until align_enable rises again |
 | tb/gait_prbs_tb.sv | prbs | generator against the recurrence, with a restart and a zero seed; lock and no odd error at every bit offset; the odd slicer on the even bit, one and two UI late and one UI early; exact counts with even and odd bits flipped apart; no lock or transition on zeros, ones, 1010 and 0101; zeros before PRBS7; check_restart |
 | tb/gait_rx_fifo_tb.sv | fifo | five lanes at write phases of 30, 2480, 700, 1610 and 1250 ps and markers up to 2.3 ns apart, started together once every level is 1; every marker read on one edge and every word after it in order; one write clock walked a whole word late and a whole word early; overflow without start; underflow when one lane's writes stop |
 | tb/gait_registers_tb.sv | registers | reset values, every lane's inputs through the synchronisers, writes and read-only registers, forced values different in every lane, error counts, clear and the count held at its top |
@@ -314,7 +314,7 @@ tb/gait_train_lane.sv trains one lane end to end: die a's sequencer and transmit
 
 | Line | Value |
 |---|---|
-| trim_even, trim_odd | trims, t5 to t0 as a number |
+| trim_even, trim_odd | trims, t5 to t0 as a number; with +stop_after_cal they are read four words after cal_done, because the lane's trim outputs take the calibration's result a word after it |
 | code_even, code_odd | trained codes |
 | status, fault, retries | link step, fault code and retry count of die b |
 | lane_status | the lane's status byte |
@@ -332,11 +332,11 @@ tb/gait_train_lane.sv trains one lane end to end: die a's sequencer and transmit
 
 tb/train_lane.sh OUTDIR PARAMS [PLUSARG...] builds the harness with Verilator in OUTDIR/train_build, runs it and writes OUTDIR/training.txt. It exits non-zero, with the reason, unless the link came up with status 8 and clean data. On model/params_typical.txt it takes about 40 CPU seconds, most of it the build.
 
-tb/gait_link_bench.sv runs 16 lanes into gait_top around 16 models whose receive dividers start in the four phases in turn. One lane's transmit half drives every model, the codes and trims of a one-lane training are forced through the registers, and the schedule is shortened, so the bench exercises alignment, the marker and the FIFO start of all 16 lanes together and checks that every lane delivers the same count in the same cycle.
+tb/gait_link_bench.sv runs 16 lanes into gait_top around 16 models whose receive dividers start in the four phases in turn. One lane's transmit half drives every model, the codes and trims of a one-lane training are forced through the registers, and the schedule is shortened, so the bench exercises alignment, the marker and the FIFO start of all 16 lanes together and checks that every lane delivers the same count in the same cycle. With +stagger_bytes=N, lane l's line is delayed by l N / 15 bytes, rounded, at most 10 bytes (two words). With +mute_lane=L, lane L's line is held low from die a's marker step on, so that lane never receives its marker. Besides link_up, status, fault_lanes (a bit for each lane of the last fault), words, misaligned and lanes_wrong, it writes for each lane a line `fifo LANE DELAY_BYTES MARKER_WORD OVERFLOW UNDERFLOW`, where MARKER_WORD is the core edge, counted from reset release, on which the lane's level first showed its marker and each flag is 1 if it was ever set, then fifo_flags (lanes with a flag) and marker_spread (core edges from the first lane's marker to the last).
 
 Both benches take the lane models, die a's sequencer and transmit half, and the two core clocks from tb/gait_bench_lanes.sv, which must be compiled with them.
 
-tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (with model/params_fast.txt for the fast half of the phase sweep, and the slow and fast files in corner_phase_sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all thirteen cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 17.6 us.
+tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (with model/params_fast.txt for the fast half of the phase sweep, and the slow and fast files in corner_phase_sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all fifteen cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 17.6 us.
 
 | Case | Runs | Passes when |
 |---|---|---|
@@ -352,17 +352,24 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 | clock_across_range | +clock_sweep | no FIFO flag while the even code crosses 0 to 127 |
 | stepped_codes | eye phase 20 ps | the first pass ends at code 127, the second pass follows, no code jump |
 | sixteen_lanes_aligned | tb/gait_link_bench.sv | link up, 32 words with every lane carrying the same count |
-| vb_settling | -40 mV slicer offset | each trim leaves at most one trim step of residual offset, from the trip table |
+| sixteen_lanes_staggered | tb/gait_link_bench.sv with +stagger_bytes=10, lane 15 two words behind lane 0 | link up, 32 words with every lane carrying the same count, every lane's marker in, the markers over at least one core edge, no overflow or underflow on any lane |
+| sixteen_lanes_marker_missing | tb/gait_link_bench.sv with +mute_lane=5, 8 us after die a's release | the link never up and no word delivered, the last fault 8 (marker time-out) on lane 5 alone |
+| vb_settling | -40 mV slicer offset | each trim, read four words after cal_done, leaves at most one trim step of residual offset, from the trip table |
 
 The model's own eye centre of a line is the middle of its data window in the harness's window scan: the codes, outwards from the trained code with the other line held at its own, at which 6 words of user data pass with no word error. It comes from the model's decisions on user data rather than the training's PRBS7, with one line moved at a time. corner_phase_sweep also prints the longest train step and the widest first-pass window of its 96 runs.
 
-Results of `signoff sim signoff/gait.toml logic` on commit 1112f9a (model, slow, typical and fast parameter files):
+RESULTS_PLACEHOLDER
 
-| Simulator | Cases | Failed | CPU seconds |
-|---|---|---|---|
-| Verilator | 13 | 0 | 773 |
-| Icarus Verilog | 9 | 0 | 174 |
+### Slips planted in copies of the logic
 
-In corner_phase_sweep every one of the 96 runs came up at the first attempt, the longest train step was 4,022 words and the widest first-pass window 60.1 ps. By the simulators' own logs, the case's runs took 490 CPU seconds (5.1 a run), the 49 runs of coarse training alone 96 (68 with the two-code pass) and the other Verilator runs 47, and the two builds most of the rest. Before that case, the one-code pass and the longer PRBS7 step, the bench took 243 CPU seconds in Verilator and 143 in Icarus Verilog (`python3 tb/logic_bench.py` on commit 8a07060), on a machine with less load.
+Each slip below was applied with `patch -p1` to a copy of the repository at the named commit (`git archive`), and the copy's logic bench was run as `python3 tb/logic_bench.py OUT verilator,icarus`. The slips measure the bench and are not among the sign-off's planted faults.
+
+| Slip | Commit | Result |
+|---|---|---|
+| the calibration ends after the trial of trim bit 1, so bit 0 of the level is never tried | 8a07060 | missed: all 12 and 9 cases passed. The harness read the trims on the edge of cal_done, when the lane's outputs still held the last trial, 50 and 50, with residual offsets of +0.99 and +0.66 mV |
+| the same | 9092e01 | caught by vb_settling in both simulators: trims 48 and 48 where the product finds 49 and 49, residual offsets of -3.60 and -3.93 mV against a trim step of 2.35 mV |
+| the FIFOs start once any active lane's FIFO holds its marker, not every lane's | 538db50, with sixteen_lanes_staggered and without sixteen_lanes_marker_missing | missed: all 13 and 9 cases passed, sixteen_lanes_staggered with no flag on any lane. The start reaches the FIFOs two core edges after the first level shows 1, and with two words of stagger every lane has written its marker by then |
+| the same | 9092e01 | caught by sixteen_lanes_marker_missing in Verilator: the link came up with lane 5's FIFO empty, underflow set on it and no fault. sixteen_lanes_staggered passed, so the bench fails the slip and the product by one case each until the overflow of the design failure is fixed |
+| the PRBS7 checker takes an all-zero seed as seeded, so a quiet line locks | 538db50, PRBS7 bench alone (tb/gait_prbs_tb.sv, Icarus Verilog) | caught: 3,805 of 4,180 checks failed, among them the lock on all zeros and on zeros before PRBS7 |
 
 tb/gait_reset_tb.sv, run by tb/reset.sh (signoff bench reset), holds gait_top in reset with every clock running, releases it and reads every register, checking all 1164 output bits for X and Z at 34 points, and prints `unknown_outputs = N` and `outputs_checked = N`.
