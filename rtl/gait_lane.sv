@@ -497,7 +497,6 @@ module gait_lane #(
   // both sides of the FIFO are held in reset while the step is off, so a
   // retry starts again from an empty FIFO with clear flags
   logic [35:0] fifo_data;
-  logic [3:0]  fifo_level;
   logic        write_run, read_run;
 
   always_ff @(posedge clk_rx or negedge rst_rx_n)
@@ -524,10 +523,9 @@ module gait_lane #(
     .rvalid(rx_valid),
     .overflow(fifo_overflow),
     .underflow(fifo_underflow),
-    .level(fifo_level)
+    .level(),
+    .filled(fifo_filled)
   );
-
-  assign fifo_filled = fifo_level != 4'd0;
 
   assign {rx_k, rx_data} = fifo_data;
 

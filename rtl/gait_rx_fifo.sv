@@ -11,7 +11,8 @@ module gait_rx_fifo (
   output logic        rvalid,
   output logic        overflow,
   output logic        underflow,
-  output logic [3:0]  level
+  output logic [3:0]  level,
+  output logic        filled
 );
 
   function automatic logic [3:0] to_gray(input logic [3:0] value);
@@ -52,6 +53,10 @@ module gait_rx_fifo (
   logic [3:0] available;
 
   assign available = from_gray(write_gray_read) - read_pointer;
+
+  // the start waits on this, not on the registered level, because one more
+  // edge of start latency leaves two words of marker stagger at overflow
+  assign filled = available != 4'd0;
 
   // available lags the writes by the synchroniser, more than two and at most
   // three words, so a level of 5 or more means a word may have been written

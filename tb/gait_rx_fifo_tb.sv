@@ -19,6 +19,8 @@ module gait_rx_fifo_tb;
   logic        overflow [LANES];
   logic        underflow [LANES];
   logic [3:0]  level [LANES];
+  logic        filled [LANES];
+  logic        filled_before [LANES];
 
   bit  writing;
   bit  stop_writing [LANES];
@@ -73,8 +75,12 @@ module gait_rx_fifo_tb;
       .rvalid(rvalid[l]),
       .overflow(overflow[l]),
       .underflow(underflow[l]),
-      .level(level[l])
+      .level(level[l]),
+      .filled(filled[l])
     );
+
+    always @(posedge rclk)
+      filled_before[l] <= filled[l];
 
     // the walking lane stretches or shortens each half period by 1 ps
     initial begin
@@ -174,6 +180,9 @@ module gait_rx_fifo_tb;
     most_level = -1;
     for (cycle = 0; cycle < WORDS; cycle++) begin
       @(negedge rclk);
+      for (int l = 0; l < LANES; l++)
+        fail_if(filled_before[l] !== (level[l] != 4'd0),
+                $sformatf("lane %0d: filled %b one edge before level %0d", l, filled_before[l], level[l]));
       if (start) begin
         if (cycle == started_at + 1) begin
           markers_together = 1;

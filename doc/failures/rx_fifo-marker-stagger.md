@@ -4,4 +4,4 @@ The logic bench's sixteen_lanes_staggered case runs the sixteen-lane link with l
 
 The sequencer raises start on the core edge after it sees every level at 1 or more, and each FIFO takes start on the edge after that. The last lane therefore holds 3 words at its first read, and a lane whose marker came two words earlier holds 5, which sets overflow. The Receive FIFO section of the logic document counts from a level of 1 at start and gives an allowance of two words. As built, the allowance is one core word between the first and the last lane's level. No data was lost in the run, because a word is written over only once nine are written and unread, which the read side sees as a level of 6 at the earliest, so the flag at 5 is one word cautious.
 
-The fix is not made. Overflow at 6 is exact for eight entries but leaves no margin when the synchroniser's lag moves between two and three words, with a lane one write from losing a word. A 16-word FIFO with overflow at 13 keeps two words of stagger with margin on both flags. Otherwise the allowance must be stated as one word, with the markers' spread from the trunk skew, the word boundary and each lane's clk_rx phase shown to be within it. The case stays in the logic bench and fails until one of these is taken.
+Of the fixes weighed, overflow at 6 is exact for eight entries but leaves no margin when the synchroniser's lag moves between two and three words, and a 16-word FIFO departs from the plan's eight words. The start was instead taken one core edge earlier. gait_rx_fifo now also gives filled, which is high whenever a word is written and not read, from the synchronised write pointer ahead of the level register, and the sequencer waits on every lane's filled. Each level at the first read is then one word lower, so a lane two words ahead of the last stays below the overflow level of 5. With the fix (`signoff sim signoff/gait.toml logic`, Verilator), sixteen_lanes_staggered saw the markers arrive over 2 core words and no flag on any of the 16 lanes, and the FIFO bench checks that filled leads level by one core edge.
