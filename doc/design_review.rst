@@ -146,7 +146,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The first training pass dwells at every second code, but the closure between two eyes on the model is about 2.6 ps, two codes of the fourth line. At typical with a slicer offset in place the pass stepped over the closure, took one window of 96 codes and came up only after a retry (20.3 against 15.0 us).
      - serious
      - The first pass cannot miss a closure at any corner: one code a dwell, or a second pass that searches outward from a failing centre.
-     - Exists: the first pass dwells at every code (eye_train-two-code-step); logic-bench case corner_phase_sweep, the whole sequence at 32 eye phases over a UI (1.95 ps steps) on the slow, typical and fast tables with slicer offsets of both signs and 0 or 16 ps of skew in turn, each phase up at the first attempt and centred within one code of its data-window scan.
+     - Exists. The first pass dwells at every code (design failure "Eye training: two-code step over the closure"). Logic-bench case corner_phase_sweep runs the whole sequence at 32 eye phases over a UI (1.95 ps steps) on the slow, typical and fast tables, with slicer offsets of both signs and 0 or 16 ps of skew in turn. Each phase must come up at the first attempt and centre within one code of its data-window scan.
    * - W2
      - CI on a clean clone of 3065188 took 3,213 s and 22,517 CPU seconds over the bench runs on a quiet machine (4,569 s and 33,014 loaded), and the trunks, the flow and the views are still to come.
      - major
@@ -156,12 +156,12 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The fault for the model's margin row is no catch: 2.7 pF on the receive pad also loads the clock lane, so at slow the fit's clock path does not settle and the bench stops without a figure.
      - major
      - A slip that moves the margin row by value at every corner while every fit still completes.
-     - Not built: the fault rx_coupling_pad_load stays as a listed miss (doc/lane_chain.md).
+     - Not built. rx_coupling_pad_load stays a listed miss. Two rounds of slips, recorded in the lane chain document's Planted fault section, closed the forwarded clock's fit first or left the margin above the row. They also showed that the model reads a data-only duty error as an odd launch offset, which is listed (model_duty_error).
    * - W4
      - The decoder raises aligned two words before the first word decoded at the new offset, so flags are set in those words at 36 of 40 offsets while gait_eye_train counts violations.
      - minor
      - aligned rises with the first word decoded at the new offset, or the flags are held low until then.
-     - Not built: the decoder-bench case over the 40 offsets.
+     - Exists. gait_decoder raises aligned with the first word decoded at the new offset and checks disparity only once a sub-block has set it. The decoder bench feeds a clean stream at each of the 40 offsets and fails on any flag from the rise of aligned on, which the former decoder did at 36 offsets.
    * - W5
      - The model holds no crosstalk, so its eye is about 5 ps wider than the transistors' and the agreement at slow is 16.5 % against 20 % before the trunk and the mismatch seed.
      - major
@@ -171,7 +171,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - slicer_trim and model/fit.py keep their own ngspice runners, slicer_trim copies rx_bias under another name, the clk_dist bench writes its tap loads and measurements twice, and the transistor side of the agreement row uses the crossing spread.
      - minor
      - One runner, rx_bias as it is, a tap-load subcircuit per die, the decided opening on both sides.
-     - In part: the mismatch draws are one module, benches/mismatch.py, shared by slicer_trim and delay_mismatch. One ngspice runner in benches/spice.py, with an option that accepts a singular matrix resolved by gmin or source stepping, serves slicer_trim (with the option), delay_mismatch and the fit; slicer_trim instantiates the netlist's rx_bias; the clk_dist bench has one tap-load subcircuit per die and one measurement loop. Each bench printed the same figures before and after at every corner it runs in CI. Not built: the decided opening on both sides of the agreement row.
+     - Exists in part. The mismatch draws are one module, benches/mismatch.py. One ngspice runner in benches/spice.py serves slicer_trim, delay_mismatch and the fit, with an option, used by slicer_trim alone, that accepts a singular matrix resolved by gmin or source stepping. slicer_trim places the netlist's rx_bias, and the clk_dist bench has one tap-load subcircuit per die and one measurement loop. Each bench printed the same figures before and after at every corner it runs in CI. The decided opening on both sides of the agreement row is not built.
    * - W7
      - The clock path's delay moves 0.44 to 0.56 ps per mV of its supply, untracked by the data path, so the margin row's 0.5 ps rms of jitter holds only for about 1 mV rms of such noise.
      - major
@@ -196,7 +196,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A one-code first pass needs about 4,040 words of the train step's 3,520 at one phase in 60 on the fast table with 16 ps of skew.
      - minor
      - The PRBS7 step and the train time-out are 1,024 words longer, and doc/logic.md states the worst-case train-step length.
-     - Exists: a PRBS7 step of 4,608 words and a train time-out of 4,544. The longest train steps found on the fast table are 4,022 words with 16 ps of skew, which corner_phase_sweep meets, and 4,398 with -16 ps, 146 words short of the time-out; both are stated in the logic manual.
+     - Exists. The PRBS7 step is 4,608 words and the train time-out 4,544. The longest train steps found on the fast table are 4,022 words with 16 ps of skew, met in corner_phase_sweep, and 4,398 with -16 ps, 146 words inside the time-out. The logic manual states both.
    * - W12
      - The lane deck phases the neighbours on the clock pad's edges, but the data pad lags it by 46.9, 49.5 and 7.2 ps modulo the UI after the transmit trunk.
      - minor
@@ -221,4 +221,4 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The logic bench missed three of eight slips planted in copies of the logic: a calibration that never tries trim bit 0, a FIFO start on any lane's marker, and a checker seeded from an all-zero word.
      - major
      - The trims are read after the lane's outputs settle, a sixteen-lane case staggers the markers and records each lane's flags, and the checker's own bench holds the zero-seed rule.
-     - Not built: the logic-bench cases.
+     - Exists. The one-lane harness reads the trims four words after cal_done, and two sixteen-lane cases were added, sixteen_lanes_staggered (markers up to two words apart, each lane's flags recorded) and sixteen_lanes_marker_missing. The PRBS7 bench already held the zero-seed rule. The calibration without trim bit 0 is now caught by vb_settling and the FIFO start on any lane's marker by sixteen_lanes_marker_missing (logic manual, Slips planted in copies of the logic). The staggered case found the FIFO's start one edge late, which is fixed (design failure "Receive FIFO flags two words of marker stagger").

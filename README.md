@@ -136,7 +136,7 @@ The same benches on a clean clone of 3065188, also on a quiet machine, took 22,5
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the lane's mismatch seed, the clock trunks of both dies in the lane deck, the delay bench, the fit and the energy row, and the trunks' power (review cases S1, V2, V6 and V8), IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the four logic-bench cases that run in Verilator only, the delay line's limit of 128 device instances, and the plan's CPU budget.
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the lane's mismatch seed, the clock trunks of both dies in the lane deck, the delay bench, the fit and the energy row, and the trunks' power (review cases S1, V2, V6 and V8), IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, the model's reading of a transmit duty error, the delay line's limit of 128 device instances, and the plan's CPU budget.
 
 ## Sign-off
 

@@ -125,11 +125,12 @@ gait_rx_fifo carries a lane's decoded words from clk_rx into the core clock. It 
 | rvalid | out | 1 | rdata holds a word read on this edge |
 | overflow | out | 1 | a word may have been written over before it was read; held until reset |
 | underflow | out | 1 | a read was due with the FIFO empty; held until reset |
-| level | out | 4 | words written and not read, as the read side sees them |
+| level | out | 4 | words written and not read, as the read side sees them, registered |
+| filled | out | 1 | at least one word written and not read, one core edge ahead of level |
 
-The marker is the first word written, so it sits at address 0 in every lane, and the read pointer waits there until start. All 16 lanes therefore read their markers on the same core edge, and their words stay aligned from then on. The level lags the writes by more than two and at most three words. The sequencer must raise start once every lane's level is at least 1, which leaves about four words in each FIFO, half full. Overflow is set at a level of 5 or more, because up to three more words may have been written, and underflow when start is high at level 0, so neither flag is raised while the level stays at 1 to 4. The lanes' markers must therefore arrive within two words of each other. As built, start reaches the FIFOs two core edges after the last lane's level shows 1, so two words of stagger set overflow on the earliest lanes (design failure "Receive FIFO flags two words of marker stagger"). Writes never wait on the read side. To start again after a retry, both resets must be applied before the next marker.
+The marker is the first word written, so it sits at address 0 in every lane, and the read pointer waits there until start. All 16 lanes therefore read their markers on the same core edge, and their words stay aligned from then on. The level lags the writes by more than two and at most three words. The sequencer raises start on the core edge after every lane's filled is high, and each FIFO reads from the edge after that, which leaves about four words in the last lane's FIFO, half full. filled is taken ahead of the level register, because with the registered level the start came one edge later and two words of stagger set overflow on the earliest lanes (design failure "Receive FIFO flags two words of marker stagger"). Overflow is set at a level of 5 or more, because up to three more words may have been written, and underflow when start is high at level 0, so neither flag is raised while the level stays at 1 to 4. The lanes' markers must therefore arrive within two words of each other. Writes never wait on the read side. To start again after a retry, both resets must be applied before the next marker.
 
-In the FIFO bench (tb/gait_rx_fifo_tb.sv, in Icarus Verilog and in Verilator) the levels stayed between 2 and 4 after start, with one write clock walked a whole word late and a whole word early.
+In the FIFO bench (tb/gait_rx_fifo_tb.sv, in Icarus Verilog and in Verilator) the levels stayed between 2 and 4 after start, with one write clock walked a whole word late and a whole word early, and filled led level by one core edge throughout.
 
 ## Registers
 
@@ -358,7 +359,14 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 
 The model's own eye centre of a line is the middle of its data window in the harness's window scan: the codes, outwards from the trained code with the other line held at its own, at which 6 words of user data pass with no word error. It comes from the model's decisions on user data rather than the training's PRBS7, with one line moved at a time. corner_phase_sweep also prints the longest train step and the widest first-pass window of its 96 runs.
 
-RESULTS_PLACEHOLDER
+Results of `signoff sim signoff/gait.toml logic` on commit eccc8a3 (model, slow, typical and fast parameter files):
+
+| Simulator | Cases | Failed | CPU seconds |
+|---|---|---|---|
+| Verilator | 15 | 0 | 869 |
+| Icarus Verilog | 9 | 0 | 161 |
+
+In corner_phase_sweep every one of the 96 runs came up at the first attempt, the longest train step was 4,022 words and the widest first-pass window 60.1 ps. In sixteen_lanes_staggered the markers arrived over 2 core words and no FIFO flag was set on any lane. On commit 1112f9a, with the one-code pass and corner_phase_sweep but before the decoder change and the sixteen-lane cases, the case's runs took 490 CPU seconds by the simulators' own logs (5.1 a run), and the bench 773 and 174 CPU seconds. On commit 9092e01, with the decoder change and the two sixteen-lane cases but the two-code pass, sixteen_lanes_staggered failed with overflow on lanes 0 to 6 (design failure "Receive FIFO flags two words of marker stagger"). Run back to back as `python3 tb/logic_bench.py OUT verilator,icarus`, commit 8a07060 took 262 and 172 CPU seconds and 9092e01 took 406 and 162, so the two new sixteen-lane cases cost about 140 CPU seconds in Verilator. The CPU seconds of one commit vary by up to a third with the machine's load. The one-lane harness (tb/train_lane.sh at an eye phase of 20 ps) wrote the same results and dwells on 8a07060 and 9092e01 with model/params_slow.txt and model/params_fast.txt.
 
 ### Slips planted in copies of the logic
 
@@ -369,7 +377,7 @@ Each slip below was applied with `patch -p1` to a copy of the repository at the 
 | the calibration ends after the trial of trim bit 1, so bit 0 of the level is never tried | 8a07060 | missed: all 12 and 9 cases passed. The harness read the trims on the edge of cal_done, when the lane's outputs still held the last trial, 50 and 50, with residual offsets of +0.99 and +0.66 mV |
 | the same | 9092e01 | caught by vb_settling in both simulators: trims 48 and 48 where the product finds 49 and 49, residual offsets of -3.60 and -3.93 mV against a trim step of 2.35 mV |
 | the FIFOs start once any active lane's FIFO holds its marker, not every lane's | 538db50, with sixteen_lanes_staggered and without sixteen_lanes_marker_missing | missed: all 13 and 9 cases passed, sixteen_lanes_staggered with no flag on any lane. The start reaches the FIFOs two core edges after the first level shows 1, and with two words of stagger every lane has written its marker by then |
-| the same | 9092e01 | caught by sixteen_lanes_marker_missing in Verilator: the link came up with lane 5's FIFO empty, underflow set on it and no fault. sixteen_lanes_staggered passed, so the bench fails the slip and the product by one case each until the overflow of the design failure is fixed |
+| the same | 9092e01 | caught by sixteen_lanes_marker_missing in Verilator: the link came up with lane 5's FIFO empty, underflow set on it and no fault. sixteen_lanes_staggered passed. That run was made before the start was moved one edge earlier, and the slip was not run again after it |
 | the PRBS7 checker takes an all-zero seed as seeded, so a quiet line locks | 538db50, PRBS7 bench alone (tb/gait_prbs_tb.sv, Icarus Verilog) | caught: 3,805 of 4,180 checks failed, among them the lock on all zeros and on zeros before PRBS7 |
 
 tb/gait_reset_tb.sv, run by tb/reset.sh (signoff bench reset), holds gait_top in reset with every clock running, releases it and reads every register, checking all 1164 output bits for X and Z at 34 points, and prints `unknown_outputs = N` and `outputs_checked = N`.
