@@ -151,7 +151,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - CI on a clean clone of 3065188 took 3,213 s and 22,517 CPU seconds over the bench runs on a quiet machine (4,569 s and 33,014 loaded), and the trunks, the flow and the views are still to come.
      - major
      - Budget per bench in the plan, at most 18,500 CPU seconds and 2,700 s wall before the trunks are added.
-     - Exists: .ci/run prints each bench run's CPU and its wall time, stated in every closing note. Coarser step ceilings in five benches, each compared with its earlier figures at every corner, brought a clean clone of 956b8e3 to 19,296 CPU seconds and 3,172 s wall. The budget is not met (listed, ci_cpu_budget).
+     - Exists in part. .ci/run prints each bench run's CPU and its wall time, stated in every closing note. Coarser step ceilings in five benches, each compared with its earlier figures at every corner, brought a clean clone of 956b8e3 to 19,296 CPU seconds and 3,172 s wall. A clean clone of 9745976, with the logic bench's new cases, took 21,164 CPU seconds and 3,189 s. The budget is not met (listed, ci_cpu_budget).
    * - W3
      - The fault for the model's margin row is no catch: 2.7 pF on the receive pad also loads the clock lane, so at slow the fit's clock path does not settle and the bench stops without a figure.
      - major

@@ -232,9 +232,8 @@ module gait_decoder #(
       code_error_next[i] = !valid;
 
       // an unbalanced sub-block needs the opposite disparity ahead of it and
-      // sets the disparity after it, and so do 111000, 000111, 1100 and 0011.
-      // The disparity is unknown on the first word at a new offset, so no
-      // sub-block is checked there until one has set it.
+      // sets the disparity after it, and so do 111000, 000111, 1100 and 0011
+      // (unknown on the first word at a new offset, so not checked until set)
       six_wrong = 1'b0;
       if (six_ones >= 3'd4 || six == 6'b111000)
         six_wrong = known && running;

@@ -24,7 +24,7 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 956b8e3 on 2026-12-21, on a machine with nothing else running. Its spec check was open with every failure on the pending list, and so was its fault check, where the planted fault rx_coupling_pad_load is not caught (doc/lane_chain.md), so the verdict was SIGNOFF OPEN. The lane, model and logic figures are the same, digit for digit, as those of the clean-clone runs of 4916d7e and 77c6891. The delay, trim, retime, tx and slicer_trim figures moved a little because those benches now run with coarser step ceilings, each compared with its earlier figures at every corner (doc/clock_receiver.md, doc/receiver.md, doc/transmitter.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 9745976 on 2026-12-21, on a machine with nothing else running. Its spec check was open with every failure on the pending list, and so was its fault check, where the planted fault rx_coupling_pad_load is not caught (doc/lane_chain.md), so the verdict was SIGNOFF OPEN. The lane and model figures are the same, digit for digit, as those of the clean-clone run of 956b8e3, except the training time, which grew from 15.0 to 17.6 us because the first training pass now dwells at every code and the PRBS7 step is 1,024 words longer (doc/logic.md). The logic bench runs 15 cases in Verilator, among them the new corner_phase_sweep and two sixteen-lane cases. Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | receive AMI model through pyibis-ami against transistors on eye width | at most 20 |  | % |  |  |  | not measured |
 | horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.82469 | UI | slow | 0.82469 | 0.83732 | met on the schematic |
 | stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.82469 | UI | slow | 0.82469 | 0.83732 | met on the schematic (stretch) |
-| stretch: all 16 lanes calibrated and trained (model) | at most 100 | 15.014 | us | typical | 15.014 | 15.014 | met on the schematic (stretch) |
+| stretch: all 16 lanes calibrated and trained (model) | at most 100 | 17.572 | us | typical | 17.572 | 17.572 | met on the schematic (stretch) |
 | delay line range over its codes, each edge's line (transistor bench) | at least 75 | 151.7 | ps | fast | 151.7 | 174 | met on the schematic |
 | largest delay step between adjacent codes (transistor bench) | at most 3 | 1.679 | ps | typical | 1.653 | 1.679 | met on the schematic |
 | code steps whose delay does not increase (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
@@ -55,7 +55,7 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | monotonic with the clock path's wire loads doubled (transistor bench) | at most 0 | 0 | steps | typical clkwire=2 | 0 | 0 | met on the schematic |
 | report: model margin with the clock path's wire loads doubled (model) | at least 0.25 | 0.82706 | UI | slow clkwire=2 | 0.82706 | 0.83461 | met on the schematic (stretch) |
 | self-checking logic bench around the model, Verilator and Icarus Verilog | at most 0 | 0 | failures | typical | 0 | 0 | met |
-| cases run by each simulator, one where calibration can't succeed among them | at least 8 | 9 | cases | typical | 9 | 12 | met |
+| cases run by each simulator, one where calibration can't succeed among them | at least 8 | 9 | cases | typical | 9 | 15 | met |
 | output bits unknown after reset in Icarus Verilog | at most 0 | 0 | bits | typical | 0 | 0 | met |
 | output bits that the reset test inspected | at least 64 | 1164 | bits | typical | 1164 | 1164 | met |
 | worst setup slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
@@ -109,30 +109,29 @@ The lane on transistors, on the codes and trims that the logic found on the mode
 | energy (pJ/bit) | 0.253 | 0.202 | 0.318 |
 | sampling margin, model and transistors (ps) | 61.3, 56.1 | 61.1, 52.4 | 61.7, 58.1 |
 | model against transistors: margin (%), sampling instant (ps), launch (ps) | 9.3, 0.69, 0.03 | 16.5, 0.65, 0.07 | 6.0, 0.93, 0.16 |
-| model margin at 1e-15 (UI), training time (us) | 0.831, 15.0 | 0.825, 15.0 | 0.837, 15.0 |
+| model margin at 1e-15 (UI), training time (us) | 0.831, 17.6 | 0.825, 17.6 | 0.837, 17.6 |
 
-The energy counts the data lane's transmitter, receiver and delay lines and a sixteenth of the clock lane's transmitter and receiver; the clock trunks of both dies are not built yet, so it counts no trunk. doc/figures/training_typical.png is the training trace of the model bench at typical in the clean-clone run of 77c6891, whose codes, trims and training time the run of 956b8e3 repeated, doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
+The energy counts the data lane's transmitter, receiver and delay lines and a sixteenth of the clock lane's transmitter and receiver; the clock trunks of both dies are not built yet, so it counts no trunk. doc/figures/training_typical.png is the training trace of the model bench at typical with the first pass at every code (doc/lane_chain.md names its run), doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
 
 ### CPU of the run
 
-.ci/run on the clean clone of commit 956b8e3, with nothing else running on the machine, printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 3,172 s, with 19,296 CPU seconds summed over the bench runs and 18,601 for every process it started (user 307 min 24 s, system 2 min 37 s). Its spec phase took 2,583 s and the planted faults 586 s after it. The plan asks for at most 18,500 CPU seconds and 2,700 s before the clock trunks are added, and aims at 30 minutes, so the run is over it, as signoff/pending says. doc/failures/ci-cpu-budget.md gives the cause and the levers tried.
+.ci/run on the clean clone of commit 9745976, with nothing else running on the machine, printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 3,189 s, with 21,164 CPU seconds summed over the bench runs and 20,336 for every process it started (user 336 min 19 s, system 2 min 38 s). Its spec phase took 2,568 s and the planted faults 617 s after it. The plan asks for at most 18,500 CPU seconds and 2,700 s before the clock trunks are added, and aims at 30 minutes, so the run is over it, as signoff/pending says. doc/failures/ci-cpu-budget.md gives the cause and the levers tried.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| lane (fit, training and transistor lane) | 3 | 6,339 |
-| delay (3 ps step ceiling) | 6 | 3,837 |
-| model (fit and training) | 6 | 2,122 |
-| slicer_trim (20 seeds, 12 trials each) | 3 | 1,942 |
-| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 723 |
-| deser | 3 | 722 |
-| clk_dist | 6 | 388 |
-| logic (Verilator and Icarus Verilog) | 1 | 323 |
-| delay_carry | 3 | 283 |
-| trim, tx, retime | 3 each | 230, 200, 158 |
-| slicer, clk_amp, driver, channel, reset | | 25 together |
-| planted faults: rx_coupling_pad_load (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 1,275, 399, 329 |
+| lane (fit, training and transistor lane) | 3 | 6,149 |
+| delay (3 ps step ceiling) | 6 | 4,187 |
+| model (fit and training) | 6 | 2,313 |
+| slicer_trim (20 seeds, 12 trials each) | 3 | 2,088 |
+| logic (Verilator and Icarus Verilog) | 1 | 1,013 |
+| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 830 |
+| deser | 3 | 793 |
+| delay_carry | 3 | 344 |
+| trim, tx, clk_dist, retime | 3, 3, 6, 3 | 284, 252, 257, 158 |
+| slicer, clk_amp, driver, channel, reset | | 31 together |
+| planted faults: rx_coupling_pad_load (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 1,136, 1,089, 240 |
 
-The same benches on a clean clone of 3065188, also on a quiet machine, took 22,517 CPU seconds in 3,213 s. The lane runs at the three corners took 1,940 to 2,256 CPU seconds each. Being serial chains that start together with everything else, they set the wall time: the three transistor decks of the lane ran from about 7 to 43 minutes into the run while the cores were shared, the fast one ending last. The delay bench's 8.5 to 12.8 CPU minutes a run come from the fourth delay line's 256 devices a line and the 90 ns that its long delay needs for 128 codes (doc/clock_receiver.md).
+The run of 956b8e3 took 19,296 CPU seconds in 3,172 s. The logic bench and its planted fault grew by about 1,380 CPU seconds between the two, with the 96 whole-sequence runs of corner_phase_sweep and the two sixteen-lane cases. The delay and slicer_trim benches took 350 and 146 CPU seconds more than in that run with the same figures, although their decks did not change and slicer_trim only moved to the shared ngspice runner. The same benches on a clean clone of 3065188, also on a quiet machine, took 22,517 CPU seconds in 3,213 s. The lane runs at the three corners took 1,940 to 2,256 CPU seconds each. Being serial chains that start together with everything else, they set the wall time: the three transistor decks of the lane ran from about 7 to 43 minutes into the run while the cores were shared, the fast one ending last. The delay bench's 8.5 to 12.8 CPU minutes a run come from the fourth delay line's 256 devices a line and the 90 ns that its long delay needs for 128 codes (doc/clock_receiver.md).
 
 ### Not yet met or not built
 

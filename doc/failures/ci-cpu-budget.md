@@ -40,3 +40,5 @@ A clean clone of 3065188 on a quiet machine used 22,517 CPU seconds over the ben
 ## What stands
 
 On a clean clone of 956b8e3 with nothing else running, .ci/run used 19,296 CPU seconds over the bench runs and 3,172 s wall, against 22,517 and 3,213 s for 3065188. The five benches whose step ceilings were widened took 6,367 CPU seconds against 10,708, and the new delay_mismatch bench added 723. The wall time hardly moved, because the three lane runs start with everything else and their transistor decks ran from about 7 to 43 minutes into the run on shared cores, and the planted faults add 586 s after the spec phase. The budget row ci_cpu_budget stays on the pending list. A delay line of at most 128 instances, the lever that the plan counts on, is not built (delay_line-fifth-design-attempts).
+
+On a clean clone of 9745976, also with nothing else running, .ci/run used 21,164 CPU seconds over the bench runs and 3,189 s wall. The logic bench took 1,013 CPU seconds and its planted fault 1,089, against 323 and 399 for 956b8e3, because the bench now runs the whole sequence at 96 eye phases on three parameter files (corner_phase_sweep) and two more sixteen-lane cases. The other benches took about the same as before.
