@@ -21,7 +21,7 @@ MEAN_PAD = "mean_pad_v"
 TX_PHASE = "tx_phase_ps"
 LAUNCH = {"even": "launch_even_ps", "odd": "launch_odd_ps"}
 DELAY = {"even": "delay_even_ps", "odd": "delay_odd_ps"}
-TRIP = "trip_mv"
+TRIP = {"even": "trip_even_mv", "odd": "trip_odd_mv"}
 PULSE = "pulse_mv"
 PULSE_STEP = "pulse_step_ps"
 PULSE_START = "pulse_start_ps"
@@ -78,7 +78,7 @@ def load(params_path, training_path, up=True):
     for name in (APERTURE, MEAN_PAD, TX_PHASE, *LAUNCH.values(), PULSE_STEP, PULSE_START, COUPLING_TAU):
         if name not in scalars:
             raise modelfiles.FileError(f"{params_path}: no {name}")
-    for name in (*DELAY.values(), TRIP, PULSE):
+    for name in (*DELAY.values(), *TRIP.values(), PULSE):
         if name not in tables:
             raise modelfiles.FileError(f"{params_path}: no table {name}")
     values, rows = modelfiles.read_training(training_path)
@@ -92,7 +92,7 @@ def load(params_path, training_path, up=True):
         "pulse_start": scalars[PULSE_START] * 1e-12,
         "coupling_tau": scalars[COUPLING_TAU] * 1e-9,
         "delay": {name: tables[DELAY[name]] * 1e-12 for name in SLICERS},
-        "trip": {name: tables[TRIP] * 1e-3 for name in SLICERS},
+        "trip": {name: tables[TRIP[name]] * 1e-3 for name in SLICERS},
     }
     trained = {"rows": rows, "status": values.get("status"), "up": up, "fault": values.get("fault")}
     for name in SLICERS:

@@ -332,6 +332,8 @@ def divider_figures(data, vdd):
 
 # trim: trip point of every code, and vb's settling
 
+SLICERS = ("even", "odd")
+
 def trim_bits(value):
     """Trim code (t5..t0) of a signed sweep value; 32 stands for t5 high with zero magnitude."""
     if value == 32:
@@ -342,43 +344,66 @@ def trim_bits(value):
 
 
 def trim(env):
-    """Reference-gate shift at every trim code, one operating point each, the clock held low."""
+    """Reference-gate shift of both slicers at every trim code, one operating point each, the clock held low.
+
+    Both slicers keep their instance names from the lane's netlist, so a mismatch draw keyed on the
+    name meets the same transistors here as in the lane.
+    """
     sweep = list(range(-31, 33))
     lines = [
         "gait model fit slicer trim",
         includes(env),
         "Vsupply vdd 0 {vdd}",
         "Vbias vb 0 {0.5*vdd}",
-        "Rreference vb ref 1k",
         "Vclock ck 0 0",
         *[f"Vt{bit} t{bit}_src 0 0" for bit in range(6)],
         *[f"Rt{bit} t{bit}_src t{bit} 1k" for bit in range(6)],
-        "Xslicer vb ref ck t5 t4 t3 t2 t1 t0 q qb vdd 0 slicer",
-        # the set-reset latch has two operating points, so weak resistors pick one
-        "Rhold_q q 0 100k",
-        "Rhold_qb qb vdd 100k",
-        ".control",
     ]
+    for name in SLICERS:
+        lines += [
+            f"Rreference_{name} vb ref_{name} 1k",
+            f"Xslicer_{name} vb ref_{name} ck t5 t4 t3 t2 t1 t0 q_{name} qb_{name} vdd 0 slicer",
+            # the set-reset latch has two operating points, so weak resistors pick one
+            f"Rhold_q_{name} q_{name} 0 100k",
+            f"Rhold_qb_{name} qb_{name} vdd 100k",
+        ]
+    lines.append(".control")
     for value in sweep:
         code = trim_bits(value)
         lines += [f"alter vt{bit} dc = {env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)]
-        lines += ["op", f"echo trim_code {value}", "print v(xslicer.refgate)-v(ref)"]
+        lines += ["op", f"echo trim_code {value}"]
+        lines += [f"print {trim_shift(name)}" for name in SLICERS]
     lines += ["echo fit_done", ".endc", ".end"]
     text = run_ngspice(env, "trim", "\n".join(lines) + "\n", 5, "fit_done")
-    return trip_table(*trim_printed(text, sweep))
+    sweep, shifts = trim_printed(text, sweep)
+    return {f"trip_{name}_mv": trip_table(sweep, shifts[name]) for name in SLICERS}
+
+
+def trim_shift(name):
+    return f"v(xslicer_{name}.refgate)-v(ref_{name})"
 
 
 def trim_printed(text, sweep):
-    """The shift that each operating point printed after its code, in sweep order."""
-    found = re.findall(r"^trim_code (\S+)\s*\n(?:.*\n)*?\s*v\(xslicer\.refgate\)-v\(ref\)\s*=\s*(\S+)\s*$", text, re.M)
-    try:
-        codes = [int(code) for code, _ in found]
-        shifts = [float(number) for _, number in found]
-    except ValueError as error:
-        raise FitError(f"trim run: garbled output: {error}") from error
+    """Each slicer's shift that each operating point printed after its code, in sweep order."""
+    blocks = re.split(r"^trim_code ", text, flags=re.M)[1:]
+    codes, shifts = [], {name: [] for name in SLICERS}
+    for block in blocks:
+        code = block.split("\n", 1)[0].strip()
+        try:
+            codes.append(int(code))
+        except ValueError as error:
+            raise FitError(f"trim run: garbled code {code!r}") from error
+        for name in SLICERS:
+            found = re.findall(rf"^\s*{re.escape(trim_shift(name))}\s*=\s*(\S+)\s*$", block, re.M)
+            if len(found) != 1:
+                raise FitError(f"trim run: code {code} printed {len(found)} shifts of the {name} slicer")
+            try:
+                shifts[name].append(float(found[0]))
+            except ValueError as error:
+                raise FitError(f"trim run: garbled shift {found[0]!r}") from error
     if codes != sweep:
         raise FitError(f"trim run printed {len(codes)} operating points, not {len(sweep)}")
-    return np.array(sweep), np.array(shifts)
+    return np.array(sweep), {name: np.array(values) for name, values in shifts.items()}
 
 
 def trip_table(sweep, shift):
@@ -391,7 +416,7 @@ def trip_table(sweep, shift):
     for value, millivolts in zip(sweep, shift):
         table[trim_bits(int(value))] = millivolts
     check_trip_table(table)
-    return {"trip_mv": table}
+    return table
 
 
 def check_trip_table(table):
@@ -804,7 +829,7 @@ SCALARS = [
     "replica_delay_ps", "flop_setup_ps", "flop_hold_ps", "flop_cq_ps", "divider_delay_ps", "deser_delay_ps",
     "coupling_tau_ns", "vb_per_trip", "vb_tau_ns", "input_tau_ns",
 ]
-TABLES = ["pulse_mv", "delay_even_ps", "delay_odd_ps", "trip_mv"]
+TABLES = ["pulse_mv", "delay_even_ps", "delay_odd_ps", "trip_even_mv", "trip_odd_mv"]
 FIGURES = ["vb_v", "mean_pad_v", "pad_level_v", "tx_phase_ps", "vb_step_mv", "pulse_peak_mv", "pulse_tail_mv",
            "pulse_odd_difference_mv", "table_residual_even_ps", "table_residual_odd_ps"]
 
@@ -887,7 +912,8 @@ def fit(env, jobs=2, origin="with the SIGNOFF_ environment of the run"):
         for future in futures:
             values.update(future.result())
     values.update(launch_offsets(values["launches_even"], values["launches_odd"], values["reference_phase"]))
-    values.update(bias_settling(env, values["trip_mv"][63] - values["trip_mv"][0]))
+    # the vb run steps the even slicer's trim
+    values.update(bias_settling(env, values["trip_even_mv"][63] - values["trip_even_mv"][0]))
     # the input's lag behind vb and the signal's high-pass share one pole, 40 kohm on the coupling
     # capacitor and the slicer inputs
     values["coupling_tau_ns"] = values["input_tau_ns"]

@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 
 // vb after a trim change: each slicer's trim current moves vb, and the data input follows vb
-//   vb'  = (k (trip_even + trip_odd) - vb) / tau_vb
+//   vb'  = (k (s_even + s_odd) - vb) / tau_vb
+//   s    = trip[trim] - trip[0], from each slicer's own table
 //   in'  = (vb - in) / tau_in
 // lag = in - vb, in mV, is what the slicers see on top of the trim's own trip point
 module gait_model_bias #(
@@ -15,7 +16,7 @@ module gait_model_bias #(
 
   import gait_model_file::*;
 
-  real trip [];
+  real trip_even [], trip_odd [];
   real per_trip, tau_vb, tau_in;
 
   real vb = 0.0;
@@ -24,8 +25,10 @@ module gait_model_bias #(
   real updated = 0.0;
 
   initial begin : load
-    trip = entries(PARAMS, "trip_mv");
-    assert (trip.size() == 64) else $fatal(1, "trip table has %0d codes", trip.size());
+    trip_even = entries(PARAMS, "trip_even_mv");
+    trip_odd = entries(PARAMS, "trip_odd_mv");
+    assert (trip_even.size() == 64 && trip_odd.size() == 64)
+      else $fatal(1, "trip tables have %0d and %0d codes", trip_even.size(), trip_odd.size());
     per_trip = number(PARAMS, "vb_per_trip");
     tau_vb = 1000.0 * number(PARAMS, "vb_tau_ns");
     tau_in = 1000.0 * number(PARAMS, "input_tau_ns");
@@ -48,7 +51,7 @@ module gait_model_bias #(
     vb = target + a * decay_vb;
     vin = target + c * decay_in + a * tau_vb / (tau_vb - tau_in) * (decay_vb - decay_in);
     lag <= vin - vb;
-    target = per_trip * (trip[trim_even] + trip[trim_odd] - 2.0 * trip[0]);
+    target = per_trip * ((trip_even[trim_even] - trip_even[0]) + (trip_odd[trim_odd] - trip_odd[0]));
   end
 
 endmodule

@@ -2,9 +2,11 @@
 
 // StrongARM slicer: samples the input an aperture after its clock crossing
 //   q = (v + lag - trip[trim] - offset > 0), settled tcq after the clock crossing
+//   trip is the slicer's own table, named by TRIP_TABLE (trip_even_mv or trip_odd_mv)
 //   tcq = tcq_large + tau_r ln(v_large / |margin|), never below tcq_large
 module gait_model_slicer #(
-  parameter PARAMS = ""
+  parameter PARAMS = "",
+  parameter TRIP_TABLE = ""
 ) (
   input  logic       ck,
   input  logic [5:0] trim,
@@ -22,8 +24,9 @@ module gait_model_slicer #(
   real tau_regeneration;
 
   initial begin : load
-    trip = entries(PARAMS, "trip_mv");
-    assert (trip.size() == 64) else $fatal(1, "trip table has %0d codes", trip.size());
+    assert (TRIP_TABLE != "") else $fatal(1, "slicer without a trip table name");
+    trip = entries(PARAMS, TRIP_TABLE);
+    assert (trip.size() == 64) else $fatal(1, "trip table %0s has %0d codes", TRIP_TABLE, trip.size());
     aperture = number(PARAMS, "aperture_ps");
     cq_large = number(PARAMS, "slicer_cq_large_ps");
     cq_small = number(PARAMS, "slicer_cq_small_ps");
@@ -32,7 +35,7 @@ module gait_model_slicer #(
     assert (aperture > 0.0 && aperture < cq_large) else $fatal(1, "aperture %f ps, clock to q %f ps", aperture, cq_large);
     assert (cq_small >= cq_large && v_large > v_small && v_small > 0.0) else $fatal(1, "slicer clock to q figures");
     for (int i = 1; i < 32; i++)
-      assert (trip[32 + i] > trip[32 + i - 1] && trip[i] < trip[i - 1]) else $fatal(1, "trim not monotonic at %0d", i);
+      assert (trip[32 + i] > trip[32 + i - 1] && trip[i] < trip[i - 1]) else $fatal(1, "trim not monotonic at %0d in %0s", i, TRIP_TABLE);
     tau_regeneration = (cq_small - cq_large) / $ln(v_large / v_small);
     sample = 1'b0;
     q = 1'b0;

@@ -101,7 +101,7 @@ class Lane:
         self.tables, self.scalars = read_params(path)
         self.even = self.table("delay_even_ps")
         self.odd = self.table("delay_odd_ps")
-        self.trip = self.table("trip_mv")
+        self.trip = {line: self.table(f"trip_{line}_mv") for line in ("even", "odd")}
         if "clock_fall_ps" not in self.scalars:
             raise RuntimeError("parameter file has no clock_fall_ps")
         self.fall = self.scalars["clock_fall_ps"]
@@ -117,10 +117,15 @@ class Lane:
         low, high = max(code - 1, 0), min(code + 1, 127)
         return (table[high] - table[low]) / (high - low)
 
-    def trim_step(self, trim):
+    def trim_step(self, line, trim):
         # the larger step either side of a trim, within its sign
+        trip = self.trip[line]
         low, high = (0, 31) if trim < 32 else (32, 63)
-        return max(abs(self.trip[c + 1] - self.trip[c]) for c in (trim - 1, trim) if low <= c < high)
+        return max(abs(trip[c + 1] - trip[c]) for c in (trim - 1, trim) if low <= c < high)
+
+    def shared_trip(self, level):
+        # both slicers take one offset, so it is placed on the mean of their trip points
+        return (self.trip["even"][level] + self.trip["odd"][level]) / 2
 
     def instant(self, line, code, skew):
         # sampling instant after the clock pad's rising crossing, less the aperture
@@ -153,7 +158,7 @@ def eye_settings(corner_index, n, lane):
     phase = n * UI_PS / EYE_PHASES
     skew = EYE_SKEW_PS if n % 2 else 0.0
     sign = 1.0 if (n + corner_index) % 2 == 0 else -1.0
-    offset = sign * (lane.trip[48] + lane.trip[49]) / 2
+    offset = sign * (lane.shared_trip(48) + lane.shared_trip(49)) / 2
     return phase, skew, offset, (n // 2) % 4
 
 
@@ -422,7 +427,7 @@ def main():
     # an offset a quarter step above level 48's trip point, so the search's
     # first trial after its largest trim change (level 32 to 48) is close to
     # its threshold and reads wrong while vb and the input still settle
-    vb_offset = -(typical.trip[48] + 0.25 * (typical.trip[49] - typical.trip[48]))
+    vb_offset = -(typical.shared_trip(48) + 0.25 * (typical.shared_trip(49) - typical.shared_trip(48)))
 
     simulators = SIMULATORS if len(sys.argv) < 3 else tuple(sys.argv[2].split(","))
     for simulator in simulators:
@@ -590,10 +595,10 @@ def main():
         for line in ("even", "odd"):
             trim = int(v.get(f"trim_{line}", -1))
             idle = v.get(f"idle_{line}_mv")
-            if trim in typical.trip and isinstance(idle, float):
+            if trim in typical.trip[line] and isinstance(idle, float):
                 # the slicer reads ones while the input stays above trip point plus offset
-                residual = typical.trip[trim] + vb_offset - idle
-                checks.append((abs(residual) <= typical.trim_step(trim),
+                residual = typical.trip[line][trim] + vb_offset - idle
+                checks.append((abs(residual) <= typical.trim_step(line, trim),
                                f"{line} trim {trim}, residual offset {residual:+.2f} mV on an idle input of {idle:+.2f} mV"))
             else:
                 checks.append((False, f"{line} trim {trim} or its idle input missing"))

@@ -12,11 +12,13 @@ import logic_bench  # noqa: E402
 
 @pytest.fixture
 def lane(tmp_path):
-    # delay tables of 1 ps a code from 10 ps, trip points of 2 mV a code
+    # delay tables of 1 ps a code from 10 ps, trip points of 2 mV a code on the even slicer and 3 mV
+    # on the odd
     lines = ["clock_fall_ps 62.5"]
     lines += [f"delay_even_ps {c} {10.0 + c}" for c in range(128)]
     lines += [f"delay_odd_ps {c} {10.0 + c}" for c in range(128)]
-    lines += [f"trip_mv {t} {2.0 * (t - 32) if t >= 32 else -2.0 * t}" for t in range(64)]
+    lines += [f"trip_even_mv {t} {2.0 * (t - 32) if t >= 32 else -2.0 * t}" for t in range(64)]
+    lines += [f"trip_odd_mv {t} {3.0 * (t - 32) if t >= 32 else -3.0 * t}" for t in range(64)]
     path = tmp_path / "params.txt"
     path.write_text("\n".join(lines) + "\n")
     return logic_bench.Lane(path)
@@ -189,9 +191,10 @@ def test_eye_settings_alternate(lane):
     assert phases[0] == 0.0 and max(b - a for a, b in zip(phases, phases[1:])) <= 2.0
     assert phases[-1] + 2.0 > logic_bench.UI_PS > phases[-1]
     assert [s[1] for s in steps[:4]] == [0.0, 16.0, 0.0, 16.0]
-    # half-way between levels 48 and 49 of 2 mV a level, signs flipped from corner to corner
-    assert [s[2] for s in steps[:3]] == pytest.approx([33.0, -33.0, 33.0])
-    assert logic_bench.eye_settings(1, 0, lane)[2] == pytest.approx(-33.0)
+    # half-way between levels 48 and 49 of 2.5 mV a level on the mean of both slicers, signs flipped
+    # from corner to corner
+    assert [s[2] for s in steps[:3]] == pytest.approx([41.25, -41.25, 41.25])
+    assert logic_bench.eye_settings(1, 0, lane)[2] == pytest.approx(-41.25)
     assert sorted({s[3] for s in steps}) == [0, 1, 2, 3]
 
 
@@ -248,8 +251,10 @@ def test_circular_mean_wraps():
 
 
 def test_trim_step_and_instant(lane):
-    assert lane.trim_step(40) == pytest.approx(2.0)
-    assert lane.trim_step(5) == pytest.approx(2.0)
+    assert lane.trim_step("even", 40) == pytest.approx(2.0)
+    assert lane.trim_step("even", 5) == pytest.approx(2.0)
+    assert lane.trim_step("odd", 40) == pytest.approx(3.0)
+    assert lane.trim_step("odd", 31) == pytest.approx(3.0)
     assert lane.instant("even", 20, 0.0) == pytest.approx(30.0)
     assert lane.instant("odd", 20, 16.0) == pytest.approx(62.5 + 30.0 + 16.0)
     assert math.isclose(lane.step("even", 64), 1.0)
@@ -258,5 +263,10 @@ def test_trim_step_and_instant(lane):
 def test_missing_table_fails(tmp_path):
     path = tmp_path / "params.txt"
     path.write_text("clock_fall_ps 62.5\n")
+    with pytest.raises(RuntimeError):
+        logic_bench.Lane(path)
+    lines = ["clock_fall_ps 62.5"] + [f"delay_{line}_ps {c} {10.0 + c}" for line in ("even", "odd") for c in range(128)]
+    lines += [f"trip_even_mv {t} {t}" for t in range(64)]
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(RuntimeError):
         logic_bench.Lane(path)

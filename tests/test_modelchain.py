@@ -91,7 +91,8 @@ def parameter_lines():
     lines += [f"pulse_mv {k} {v}" for k, v in enumerate([0, 100, 200, 100, 0])]
     for name in ("delay_even_ps", "delay_odd_ps"):
         lines += [f"{name} {k} {100 + k}" for k in range(128)]
-    lines += [f"trip_mv {k} {k - 32}" for k in range(64)]
+    lines += [f"trip_even_mv {k} {k - 32}" for k in range(64)]
+    lines += [f"trip_odd_mv {k} {2 * (k - 32)}" for k in range(64)]
     return lines
 
 
@@ -110,11 +111,14 @@ def test_load_reads_the_files_and_fails_on_a_missing_figure(tmp_path):
     assert loaded["aperture"] == pytest.approx(4.5e-12)
     assert loaded["pulse"][2] == pytest.approx(0.2)
     assert trained["code_odd"] == 74 and trained["trim_odd"] == 33
-    assert loaded["trip"]["odd"][trained["trim_odd"]] == pytest.approx(1e-3)
+    # each slicer on its own table
+    assert loaded["trip"]["odd"][trained["trim_odd"]] == pytest.approx(2e-3)
+    assert loaded["trip"]["even"][33] == pytest.approx(1e-3)
 
-    params.write_text("\n".join(line for line in lines if not line.startswith("launch_odd")) + "\n")
-    with pytest.raises(Exception):
-        modelchain.load(params, training)
+    for missing in ("launch_odd", "trip_odd_mv"):
+        params.write_text("\n".join(line for line in lines if not line.startswith(missing)) + "\n")
+        with pytest.raises(Exception):
+            modelchain.load(params, training)
     params.write_text("\n".join(lines) + "\n")
     training.write_text("trim_even 32\ntrim_odd 33\ncode_even 170\ncode_odd 74\nstatus 0\ntrain_ns 4000\n")
     with pytest.raises(Exception):

@@ -348,14 +348,14 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 | centre_against_data_scan | eye phase 20 ps | each trained code within one code of the middle of its line's error-free data window |
 | phase_sweep | 16 eye phases over a UI (3.9 ps steps), coarse training alone, typical and fast tables | every phase trains; each trained code within one code of the middle of its window in the second pass; each line's sampling instant less the phase within two code steps of the sweep's circular mean (one for the centring, one for the quantisation of the phases against each other); odd one UI after even; no code jump |
 | skew_16ps | the same sweep with 16 ps of ck to ckb skew, and a window scan at 20 ps | as the phase sweep, and the scan as centre_against_data_scan |
-| corner_phase_sweep | the whole sequence and a window scan at 32 eye phases over a UI (1.95 ps steps) on the slow, typical and fast tables, one run a phase; skew of 0 and 16 ps in turn, and a slicer offset half-way between the trip points of trim levels 48 and 49 (42.2, 44.0 and 46.1 mV) whose sign also changes at every phase, starting negative at typical; receive divider start phases 0 to 3, each for two phases in a row | one check a phase: the link up at the first attempt with clean data, a first pass at every code with no window as wide as a UI, no code jump, and each trained code within one code of the model's own eye centre |
+| corner_phase_sweep | the whole sequence and a window scan at 32 eye phases over a UI (1.95 ps steps) on the slow, typical and fast tables, one run a phase; skew of 0 and 16 ps in turn, and a slicer offset half-way between the trip points of trim levels 48 and 49, averaged over the two slicers' tables because both take the one offset (42.2, 44.0 and 46.1 mV) whose sign also changes at every phase, starting negative at typical; receive divider start phases 0 to 3, each for two phases in a row | one check a phase: the link up at the first attempt with clean data, a first pass at every code with no window as wide as a UI, no code jump, and each trained code within one code of the model's own eye centre |
 | odd_alias_in_range | 8 ps of skew at the phase that puts the even centre nearest code 64 | odd one UI after even, with the odd bits passing a UI below and above the chosen window in the first pass |
 | clock_across_range | +clock_sweep | no FIFO flag while the even code crosses 0 to 127 |
 | stepped_codes | eye phase 20 ps | the first pass ends at code 127, the second pass follows, no code jump |
 | sixteen_lanes_aligned | tb/gait_link_bench.sv | link up, 32 words with every lane carrying the same count |
 | sixteen_lanes_staggered | tb/gait_link_bench.sv with +stagger_bytes=10, lane 15 two words behind lane 0 | link up, 32 words with every lane carrying the same count, every lane's marker in, the markers over at least one core edge, no overflow or underflow on any lane |
 | sixteen_lanes_marker_missing | tb/gait_link_bench.sv with +mute_lane=5, 8 us after die a's release | the link never up and no word delivered, the last fault 8 (marker time-out) on lane 5 alone |
-| vb_settling | -40 mV slicer offset | each trim, read four words after cal_done, leaves at most one trim step of residual offset, from the trip table |
+| vb_settling | -40 mV slicer offset | each trim, read four words after cal_done, leaves at most one trim step of residual offset, from that slicer's own trip table |
 
 The model's own eye centre of a line is the middle of its data window in the harness's window scan: the codes, outwards from the trained code with the other line held at its own, at which 6 words of user data pass with no word error. It comes from the model's decisions on user data rather than the training's PRBS7, with one line moved at a time. corner_phase_sweep also prints the longest train step and the widest first-pass window of its 96 runs.
 

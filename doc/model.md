@@ -39,7 +39,7 @@ The 8 GHz clock is made inside from the parameter file, so a bench passes only `
 | gait_model_channel | driver, channel and coupling network as a pulse response, with the coupling's wander |
 | gait_model_bias | vb and the data input's DC after a trim change |
 | gait_model_delay_line | clock path from the clock pad to one slicer clock, a table entry a code |
-| gait_model_slicer | sampling instant, trip point of each trim code, clock to q |
+| gait_model_slicer | sampling instant, trip point of each trim code from the slicer's own table (TRIP_TABLE, which has no default), clock to q |
 | gait_model_flop, gait_model_retime | replica delays and the three retiming flip-flops with their window |
 | gait_model_rx_div, gait_model_deser4 | divide by two and four, 1:4 deserialiser |
 | gait_model_file (package) | the parameter file, read once, and its values and tables by name |
@@ -65,17 +65,17 @@ p is the pulse response of one bit (a one against a zero), A its area and t_c it
 
 Bias. Each slicer's trim current moves vb in proportion to its trip shift, and the data input follows vb through the coupling network:
 
-    d vb / dt   = (k (s(trim_even) + s(trim_odd) - 2 s(0)) - vb) / tau_vb
+    d vb / dt   = (k ((s_even(trim_even) - s_even(0)) + (s_odd(trim_odd) - s_odd(0))) - vb) / tau_vb
     d vin / dt  = (vb - vin) / tau_in
     lag = vin - vb
 
-s is the trip table below and k the measured ratio of vb's step to the trip shift. The reference gate follows vb at once, so the slicer sees lag on top of its trip point. Both states are advanced exactly over each clock period.
+s_even and s_odd are the two slicers' trip tables below and k the measured ratio of vb's step to the trip shift. The reference gate follows vb at once, so the slicer sees lag on top of its trip point. Both states are advanced exactly over each clock period.
 
 Clock path. The even slicer clock rises D_even(code_even) after the rising crossing c_k and the odd one D_odd(code_odd) + skew after the falling crossing. A code is read at the crossing that launches the edge. Each slicer clock stays high for half a period.
 
 Slicer. The sampling instant is the slicer clock crossing plus the aperture t_a. The decision and its clock to q are
 
-    q = (v + lag - s(trim) - offset > 0)
+    q = (v + lag - s(trim) - offset > 0),  s the slicer's own trip table
     t_cq = t_cq,large + tau_r ln(V_large / |margin|),  never below t_cq,large
     tau_r = (t_cq,small - t_cq,large) / ln(V_large / V_small)
 
@@ -97,8 +97,8 @@ The file is plain text. The first line is a comment that names the generator, th
 | delay_even_ps, delay_odd_ps (tables) | ps | clock-path run: last rising slicer-clock edge of each measured code after the rising (even) or falling (odd) crossing, modulo the period and placed at or above code 0 |
 | aperture_ps | ps | benches/aperture.sp as the lane bench runs it |
 | slicer_cq_large_ps, slicer_cq_small_ps (at slicer_cq_large_mv, slicer_cq_small_mv) | ps, mV | benches/slicer.sp: cq_min_ps (250 mV) and cq_17mv_ps |
-| trip_mv (table, index t5..t0) | mV | trim run: reference-gate shift from ref at each of the 64 codes, one operating point each |
-| vb_per_trip, vb_tau_ns, input_tau_ns | -, ns | vb run: step of vb after a full-scale trim of one slicer, divided by code 63's trip shift; time constants from the settling areas |
+| trip_even_mv, trip_odd_mv (tables, index t5..t0) | mV | trim run: each slicer's reference-gate shift from its own ref at each of the 64 codes, one operating point each |
+| vb_per_trip, vb_tau_ns, input_tau_ns | -, ns | vb run: step of vb after a full-scale trim of the even slicer, divided by code 63's shift in the even table; time constants from the settling areas |
 | coupling_tau_ns | ns | the same as input_tau_ns, which is the coupling network's pole |
 | replica_delay_ps, flop_cq_ps, flop_setup_ps, flop_hold_ps | ps | retime run: odd clock to replica-delayed clock, that clock to the first even flip-flop's output, and the capture boundary of the odd flip-flop for rising and falling data |
 | divider_delay_ps, deser_delay_ps | ps | divider run: falling ckr to rising ck2, rising ck2 to the next change of any of q0 to q3 |
@@ -108,7 +108,7 @@ The decks are written by model/fit.py into the run folder and run at the corner 
 - Pulse run: the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the 8 GHz clock as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the pulse. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge. Isolated ones at line bits 12, 29 and 44 give two even and one odd pulse; 3.2 ns with a 1 ps step ceiling.
 - Clock-path run: the lane deck's clock lane (tx_clock, channel, clock_rx with rx_bias) feeds both delay lines, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112 and 127 are stepped through 100 ohm, each held seven periods from 1 ns and code 127, the largest step, for fourteen, and a code's last two edges must agree within 0.3 ps. Seven periods are needed because the line's longest delay from its input is about four periods at slow, and both measured edges must enter the line after the code changed. The delays are read modulo the period and unwrapped in code order, since the line spans more than a period. The step ceiling stays at 1 ps: on the third delay line a 2 ps ceiling moved the table by up to 1.1 ps.
 - The table of a line is built from code 0 and the single-bit weights. Bits 0 to 3 add their own weights and are checked on codes 3, 7 and 15 (within 1 ps). Bits 4, 5 and 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 31, 47, 48, 63, 95, 112 and 127, straight between them. The table must rise by at most 3 ps a code.
-- Trim run: the slicer with in at vb, ref from vb through 1 kohm and the clock low, 64 operating points.
+- Trim run: both slicers, each with in at vb, its own ref from vb through 1 kohm and its own hold resistors on the latch, the clock low and one trim code on both, 64 operating points. Each slicer has its own table because device mismatch gives the two slicers different devices and so different shifts. The instances carry the lane's names (Xslicer_even and Xslicer_odd, as in lane/rx_lane.sp), so a mismatch draw keyed on the instance name lands on the same devices in the trim run as in the lane. Without mismatch the two tables agree within 0.0001 mV.
 - vb run: rx_bias, rx_coupling and both slicers, the even slicer's trim stepped from 0 to 63 at 1 ns, 400 ns.
 - Retime run: one rx_retime with 12 ps clock edges through 50 ohm; do changes from 20 ps before to 34 ps after the typical crossing of ckr, 2 ps later each cycle and rising and falling in turn, so each boundary is found within 2 ps; de toggles mid-cycle.
 - Divider run: rx_div and one deser4 on an 8 GHz clock, data changing 30 ps after each rising edge.
