@@ -129,7 +129,7 @@ CPU_SECONDS is the runner's own, from benches/spice.py, and holds each run's CPU
 
 ## Typical fit
 
-model/params_typical.txt was written by `python3 model/fit.py` run by hand at typical on the fourth delay line: SIGNOFF_HEADER held the tt models at 0.7 V and 25 C with rscale, cscale and clkwire at 1 (the lines signoff's header gives that corner), SIGNOFF_NETLIST every cell of cells/. model/params_slow.txt and model/params_fast.txt were made the same way with the corner's process, supply, temperature, rscale and cscale. All figures below are schematic.
+model/params_typical.txt was written by `python3 model/fit.py` run by hand at typical on commit a16a43a, the fourth delay line with a trip table for each slicer: SIGNOFF_HEADER held the tt models at 0.7 V and 25 C with rscale, cscale and clkwire at 1 (the lines signoff's header gives that corner), SIGNOFF_NETLIST every cell of cells/. model/params_slow.txt and model/params_fast.txt were made the same way with the corner's process, supply, temperature, rscale and cscale. At each corner both trip tables matched the single table of the fit before them within 0.0001 mV, typical's vb_per_trip moved from 0.350842 to 0.350843, and every other figure was the same. All figures below are schematic.
 
 | Figure | Typical |
 |---|---|
@@ -143,9 +143,9 @@ model/params_typical.txt was written by `python3 model/fit.py` run by hand at ty
 | odd line | 118.57 ps to 276.91 ps, range 158.34 ps, steps 1.06 to 1.38 ps, check codes within 0.12 ps |
 | retiming | replica delay 16.67 ps, flip-flop clock to q 22.45 ps, window from 0.22 ps before to 5.72 ps after the clock crossing |
 | divider and deserialiser delays | 13.25 ps and 38.89 ps |
-| CPU seconds | pulse 26.9, aperture 75.9, clock path 503.1, retime 20.8, slicer 11.2, divider 21.0, trim 19.3, vb 3.6; 681.7 in all |
+| CPU seconds | pulse 17.7, aperture 43.6, clock path 236.1, retime 11.4, slicer 5.0, divider 9.0, trim 19.7, vb 1.3; 343.8 in all |
 
-The CPU seconds were taken with the machine's eight cores busy. The same fit took 657.7 s at slow and 753.3 s at fast. The delay bench gives 158.5 ps of range at typical for the worse line (doc/clock_receiver.md), against 158.3 ps in the fitted odd table. The aperture is the aperture bench's figure (`signoff sim signoff/gait.toml aperture --corner typical` printed 3.537 ps on the same cells).
+The CPU seconds were taken with the machine shared with other runs, two fits at a time. The same fit took 322.7 s at slow and 354.5 s at fast. The delay bench gives 158.5 ps of range at typical for the worse line (doc/clock_receiver.md), against 158.3 ps in the fitted odd table. The aperture is the aperture bench's figure (`signoff sim signoff/gait.toml aperture --corner typical` printed 3.537 ps on the same cells).
 
 ## Limits of the model
 
@@ -154,4 +154,4 @@ The CPU seconds were taken with the machine's eight cores busy. The same fit too
 - The transmit and receive clock trunks (clk_dist) have their own bench, but the fit's clock-path and pulse runs do not go through them yet, so the launch offset and the delay tables hold no trunk delay. Once the lane deck drives the lane from the far tap, the fit's runs must do the same.
 - A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
 - The clock's duty at the coupling output is taken from the clock-path run, and each slicer clock is high for half a period.
-- A fit took 658 to 753 CPU seconds at the three corners with the machine loaded, against the plan's share of about 300 s a fit; the clock-path run on the fourth delay line is about three quarters of it.
+- A fit took 323 to 355 CPU seconds at the three corners on a shared machine, against the plan's share of about 300 s a fit; the clock-path run on the fourth delay line is about two thirds of it.
