@@ -348,7 +348,7 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 | centre_against_data_scan | eye phase 20 ps | each trained code within one code of the middle of its line's error-free data window |
 | phase_sweep | 16 eye phases over a UI (3.9 ps steps), coarse training alone, typical and fast tables | every phase trains; each trained code within one code of the middle of its window in the second pass; each line's sampling instant less the phase within two code steps of the sweep's circular mean (one for the centring, one for the quantisation of the phases against each other); odd one UI after even; no code jump |
 | skew_16ps | the same sweep with 16 ps of ck to ckb skew, and a window scan at 20 ps | as the phase sweep, and the scan as centre_against_data_scan |
-| corner_phase_sweep | the whole sequence and a window scan at 32 eye phases over a UI (1.95 ps steps) on the slow, typical and fast tables, one run a phase; skew of 0 and 16 ps in turn, and a slicer offset half-way between the trip points of trim levels 48 and 49, averaged over the two slicers' tables because both take the one offset (42.2, 44.0 and 46.1 mV) whose sign also changes at every phase, starting negative at typical; receive divider start phases 0 to 3, each for two phases in a row | one check a phase: the link up at the first attempt with clean data, a first pass at every code with no window as wide as a UI, no code jump, and each trained code within one code of the model's own eye centre |
+| corner_phase_sweep | the whole sequence and a window scan at 32 eye phases over a UI (1.95 ps steps) on the slow, typical and fast tables, one run a phase; skew of 0 and 16 ps in turn, and a slicer offset half-way between the trip points of trim levels 48 and 49 (42.2, 44.0 and 46.1 mV, from the mean of the two slicers' tables, since both take one offset) whose sign also changes at every phase, starting negative at typical; receive divider start phases 0 to 3, each for two phases in a row | one check a phase: the link up at the first attempt with clean data, a first pass at every code with no window as wide as a UI, no code jump, and each trained code within one code of the model's own eye centre |
 | odd_alias_in_range | 8 ps of skew at the phase that puts the even centre nearest code 64 | odd one UI after even, with the odd bits passing a UI below and above the chosen window in the first pass |
 | clock_across_range | +clock_sweep | no FIFO flag while the even code crosses 0 to 127 |
 | stepped_codes | eye phase 20 ps | the first pass ends at code 127, the second pass follows, no code jump |
