@@ -1,10 +1,12 @@
 delay line bench, both lines stepped through 128 codes in one transient
 
 .include ../cells/clk_amp.sp
+.include ../cells/clk_dist.sp
 .include ../cells/delay_line.sp
 
 * supplies, one per block for power
 Vamp vdd_amp 0 {vdd}
+Vdist vdd_dist 0 {vdd}
 Veven vdd_even 0 {vdd}
 Vodd vdd_odd 0 {vdd}
 Vbias vb 0 {vdd/2}
@@ -21,8 +23,17 @@ Rbias in vb {40k*rscale}
 Xamp in ck ckb vdd_amp 0 clk_amp
 Cw_ck ck 0 {0.15f*cscale*clkwire}
 Cw_ckb ckb 0 {0.15f*cscale*clkwire}
-Xeven ck c6 c5 c4 c3 c2 c1 c0 even vdd_even 0 delay_line
-Xodd ckb c6 c5 c4 c3 c2 c1 c0 odd vdd_odd 0 delay_line
+
+* first trunk segment, its tap on the lines
+Xdist ck ckb nk nkb tk tkb vdd_dist 0 clk_dist
+Cw_tk tk 0 {0.15f*cscale*clkwire}
+Cw_tkb tkb 0 {0.15f*cscale*clkwire}
+Xeven tk c6 c5 c4 c3 c2 c1 c0 even vdd_even 0 delay_line
+Xodd tkb c6 c5 c4 c3 c2 c1 c0 odd vdd_odd 0 delay_line
+
+* next segment on the trunk wire, and the other side's first segment on clk_amp
+Xnext nk nkb next nextb next_t next_tb vdd_dist 0 clk_dist
+Xother ck ckb other otherb other_t other_tb vdd_dist 0 clk_dist
 
 * slicer clock inputs
 Cslice_even even 0 {1.1f*cscale}
@@ -58,7 +69,7 @@ Rcode6 drive6 c6 {1k*rscale}
 .tran 1p 90n 0 3p uic
 .control
 run
-wrdata delay_waves.txt v(pad) v(ck) v(ckb) v(even) v(odd) i(Vamp) i(Veven) i(Vodd)
+wrdata delay_waves.txt v(pad) v(tk) v(tkb) v(even) v(odd) i(Vamp) i(Veven) i(Vodd)
 echo "settle_ps = 2000" > delay_timing.txt
 echo "hold_ps = 687.5" >> delay_timing.txt
 echo "period_ps = 125" >> delay_timing.txt

@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import delay_post  # noqa: E402
 
 CODES = (15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112)
+COLUMNS = ("pad", "ck", "ckb", "even", "odd", "i_amp", "i_even", "i_odd")
 
 
 def carry_figures(delays):
@@ -38,7 +39,7 @@ def analyse(path, vdd, timing_path):
     timing = delay_post.read_timing(timing_path)
     if timing["codes"] != len(CODES):
         raise delay_post.WaveformError(f"{timing_path}: {timing['codes']} holds, the carry codes are {len(CODES)}")
-    time, waves = delay_post.load(path, timing)
+    time, waves = delay_post.load(path, timing, COLUMNS)
     delays = {}
     for line, source in (("even", "ck"), ("odd", "ckb")):
         try:

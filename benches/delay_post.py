@@ -2,14 +2,16 @@
 """Delay per code of both delay lines from the delay bench waveforms.
 
 Each code is read on the last rising output edge of its hold. The delay runs
-from the line input (ck or ckb) crossing vdd/2 on its rising edge to the line
-output crossing vdd/2 on its rising edge. Pad delays add the clock receiver,
-from the pad crossing 0 V (rising for the even line, falling for the odd line).
-The duty cycle is that of the output cycle which ends on the measured edge.
+from the line input (the trunk tap tk or tkb) crossing vdd/2 on its rising edge
+to the line output crossing vdd/2 on its rising edge. Pad delays add clk_amp and
+the trunk segment, from the pad crossing 0 V (rising for the even line, falling
+for the odd line). The duty cycle is that of the output cycle which ends on the
+measured edge.
 
 The pad clock misses one pulse during the settling time. The gap that this
-leaves at the line input and at its output places the code 0 delay in its
-clock period, so the insertion is read in full even beyond one period. Power
+leaves at the pad, at the line input and at its output places the pad to input
+delay and the code 0 delay in their clock periods, so both are read in full
+even beyond one period. Power
 is the mean over the last two clock periods of each hold, both lines together,
 at the code where it is largest.
 """
@@ -23,7 +25,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lanemeas import MeasureError, crossings  # noqa: E402
 
-COLUMNS = ("pad", "ck", "ckb", "even", "odd", "i_amp", "i_even", "i_odd")
+COLUMNS = ("pad", "tk", "tkb", "even", "odd", "i_amp", "i_even", "i_odd")
 TIMING_KEYS = ("settle_ps", "hold_ps", "period_ps", "codes", "marker_ps")
 REPORTED_CODES = (0, 32, 64, 96, 127)
 
@@ -65,15 +67,15 @@ def read_timing(path):
     return timing
 
 
-def load(path, timing):
+def load(path, timing, columns=COLUMNS):
     if not os.path.isfile(path):
         raise WaveformError(f"no waveform file {path}")
     try:
         data = np.loadtxt(path)
     except ValueError as error:
         raise WaveformError(f"unreadable waveform file {path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 1000:
-        raise WaveformError(f"{path}: expected {2 * len(COLUMNS)} columns of samples, got shape {data.shape}")
+    if data.ndim != 2 or data.shape[1] != 2 * len(columns) or data.shape[0] < 1000:
+        raise WaveformError(f"{path}: expected {2 * len(columns)} columns of samples, got shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: non-finite samples")
     time = data[:, 0]
@@ -82,7 +84,7 @@ def load(path, timing):
     end = timing["settle"] + timing["codes"] * timing["hold"]
     if time[-1] < end - timing["period"] / 10:
         raise WaveformError(f"{path}: run ends at {time[-1] * 1e9:.3f} ns, before the last hold ends at {end * 1e9:.3f} ns")
-    waves = {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
+    waves = {name: data[:, 2 * i + 1] for i, name in enumerate(columns)}
     return time, waves
 
 
@@ -100,15 +102,15 @@ def gap_end(edges, after, period):
     return later[gaps[0] + 1]
 
 
-def marker_delay(launches, arrivals, timing):
-    """Delay at code 0 from the missing pulse, which the line input and output both show as a gap."""
+def marker_delay(launches, arrivals, timing, ends=("line input", "line output")):
+    """Delay from the missing pulse, which both ends show as a gap."""
     period, marker = timing["period"], timing["marker"]
     launch = gap_end(launches, marker - period, period)
     if launch is None or launch > marker + 2.5 * period:
-        raise WaveformError("no marker gap at the line input")
+        raise WaveformError(f"no marker gap at the {ends[0]}")
     arrival = gap_end(arrivals, launch - 2 * period, period)
     if arrival is None or arrival > timing["settle"]:
-        raise WaveformError("no marker gap at the line output before the first code")
+        raise WaveformError(f"no marker gap at the {ends[1]} before the first code")
     return arrival - launch
 
 
@@ -151,15 +153,20 @@ def line_delays(time, source, output, vdd, timing):
     return np.array(delays), np.array(launch_times), np.array(duties)
 
 
-def pad_delay(time, pad, launch_times, delays, edge, limit):
-    """Pad crossing 0 V that precedes each line launch, within one period."""
+def pad_delay(time, pad, source, launch_times, delays, edge, vdd, timing):
+    """Pad to output delay of each code, through the pad edge that the marker ties to each line launch."""
+    period = timing["period"]
     edges = crossings(time, pad, 0.0, edge)
+    reference = marker_delay(edges, crossings(time, source, vdd / 2, "rise"), timing, ("pad", "line input"))
     result = []
     for launch, delay in zip(launch_times, delays):
-        earlier = edges[(edges <= launch) & (edges > launch - limit)]
+        earlier = edges[edges <= launch]
         if len(earlier) == 0:
             raise WaveformError("no pad edge ahead of a line launch")
-        result.append(launch - earlier[-1] + delay)
+        lead = launch - earlier[int(np.argmin(np.abs(launch - earlier - reference)))]
+        if abs(lead - reference) > period / 4:
+            raise WaveformError(f"pad to line input moves from {reference * 1e12:.1f} to {lead * 1e12:.1f} ps")
+        result.append(lead + delay)
     return np.array(result)
 
 
@@ -179,13 +186,16 @@ def analyse(path, vdd, timing_path=None):
     result = {}
     table = {}
     last = timing["codes"] - 1
-    for line, source, pad_edge in (("even", "ck", "rise"), ("odd", "ckb", "fall")):
+    for line, source, pad_edge in (("even", "tk", "rise"), ("odd", "tkb", "fall")):
         try:
             delays, launches, duties = line_delays(time, waves[source], waves[line], vdd, timing)
         except WaveformError as error:
             raise WaveformError(f"{line} line, {error}") from error
         steps = np.diff(delays)
-        pads = pad_delay(time, waves["pad"], launches, delays, pad_edge, timing["period"])
+        try:
+            pads = pad_delay(time, waves["pad"], waves[source], launches, delays, pad_edge, vdd, timing)
+        except WaveformError as error:
+            raise WaveformError(f"{line} line, {error}") from error
         table[line] = delays
         table[f"pad_{line}"] = pads
         table[f"duty_{line}"] = duties
