@@ -35,7 +35,7 @@ def code_at(moment):
 
 
 def write_waves(folder, even_table, odd_table, fall_extra=(0.0, 0.0), inverted=False, timing=TIMING, marker=True,
-                currents=None):
+                currents=None, input_delay=(AMP_DELAY, AMP_DELAY)):
     """Bench-like waveforms in which an edge reaching the output takes the delay of the code then held."""
     stop = SETTLE + CODES * HOLD + 2e-12
     time = np.arange(0, stop, 1e-12)
@@ -44,12 +44,12 @@ def write_waves(folder, even_table, odd_table, fall_extra=(0.0, 0.0), inverted=F
         pad_rises = pad_rises[np.abs(pad_rises - MARKER) > 1e-12]
     pad_falls = pad_rises + PERIOD / 2
     pad = square(time, pad_rises, pad_falls, -0.075, 0.075)
-    ck_rises, ck_falls = pad_rises + AMP_DELAY, pad_falls + AMP_DELAY
-    ckb_rises, ckb_falls = pad_falls + AMP_DELAY, pad_rises[1:] + AMP_DELAY
+    tk_rises, tk_falls = pad_rises + input_delay[0], pad_falls + input_delay[0]
+    tkb_rises, tkb_falls = pad_falls + input_delay[1], pad_rises[1:] + input_delay[1]
     if marker:
-        ckb_rises = ckb_rises[:-1]
-    ck = square(time, ck_rises, ck_falls)
-    ckb = square(time, ckb_rises, ckb_falls)
+        tkb_rises = tkb_rises[:-1]
+    tk = square(time, tk_rises[tk_rises < stop], tk_falls[tk_falls < stop])
+    tkb = square(time, tkb_rises[tkb_rises < stop], tkb_falls[tkb_falls < stop])
 
     def delayed(rises, table, extra):
         out_rises = []
@@ -63,15 +63,15 @@ def write_waves(folder, even_table, odd_table, fall_extra=(0.0, 0.0), inverted=F
             return square(time, out_falls, out_rises)
         return square(time, out_rises, out_falls)
 
-    even = delayed(ck_rises, even_table, fall_extra[0])
-    odd = delayed(ckb_rises, odd_table, fall_extra[1])
+    even = delayed(tk_rises, even_table, fall_extra[0])
+    odd = delayed(tkb_rises, odd_table, fall_extra[1])
     current = np.full_like(time, -1e-4)
     if currents is None:
         currents = (2 * current, 3 * current)
     else:
         codes = np.clip((time - SETTLE) // HOLD, 0, CODES - 1).astype(int)
         currents = tuple(-np.asarray(table)[codes] for table in currents)
-    columns = [pad, ck, ckb, even, odd, current, *currents]
+    columns = [pad, tk, tkb, even, odd, current, *currents]
     data = np.empty((len(time), 2 * len(columns)))
     for index, column in enumerate(columns):
         data[:, 2 * index] = time
@@ -131,6 +131,25 @@ def test_insertion_past_one_period_is_placed_by_the_marker(tmp_path):
     assert result["insertion_ps"] == pytest.approx(260.0, abs=0.2)
     assert result["range_even_ps"] == pytest.approx(0.7 * 127, abs=0.2)
     assert result["reversals"] == 0
+
+
+def test_pad_to_input_past_one_period_is_placed_by_the_marker(tmp_path):
+    path = write_waves(str(tmp_path), linear(40, 1.0), linear(45, 0.8), input_delay=(150e-12, 60e-12))
+    result, _ = delay_post.analyse(path, VDD)
+    assert result["insertion_even_ps"] == pytest.approx(40.0, abs=0.1)
+    assert result["pad_delay_even_code0_ps"] == pytest.approx(190.0, abs=0.2)
+    assert result["pad_delay_even_code127_ps"] == pytest.approx(317.0, abs=0.2)
+    assert result["pad_delay_odd_code0_ps"] == pytest.approx(105.0, abs=0.2)
+
+
+def test_lost_pad_edge_fails(tmp_path):
+    path = write_waves(str(tmp_path), linear(40, 1.0), linear(45, 0.8))
+    data = np.loadtxt(path)
+    late = (data[:, 0] > SETTLE + 50 * HOLD) & (data[:, 0] < SETTLE + 50 * HOLD + 3 * PERIOD)
+    data[late, 1] = -0.075
+    np.savetxt(path, data, fmt="%.6e")
+    with pytest.raises(delay_post.WaveformError, match="pad to line input"):
+        delay_post.analyse(path, VDD)
 
 
 def test_missing_marker_fails(tmp_path):
