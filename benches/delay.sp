@@ -63,10 +63,10 @@ Rcode6 drive6 c6 {1k*rscale}
 * the self-biased amplifier holds its chain at mid-rail at dc, where the operating point fails
 * the run therefore starts from these levels, the coupling capacitor at its mean charge,
 * and the first 2 ns settle the clock path
-* the step ceiling is 3 ps: beside 2 ps it moved the largest step by at most 0.27 ps and the range
-* by at most 0.8 ps at every corner and wire load, and took 27 % fewer time points
+* hold the step to 2 ps, because with the trunk segments in place a 3 ps ceiling lost the
+* time step within the first nanosecond at fast
 .ic v(ck)=0 v(ckb)={vdd} v(pad)=-0.075 v(in)={vdd/2-0.075}
-.tran 1p 90n 0 3p uic
+.tran 1p 90n 0 2p uic
 .control
 run
 wrdata delay_waves.txt v(pad) v(tk) v(tkb) v(even) v(odd) i(Vamp) i(Veven) i(Vodd)
