@@ -78,32 +78,26 @@ The range of one node is its switched load over its drive, and the load a node c
 
 ## Delay line results
 
-The delay bench (benches/delay.sp) drives the 8 GHz clock at 150 mV peak to peak through the coupling network into clk_amp, which feeds both lines. Each output carries 1.1 fF of slicer clock input and its wire load. The codes are counted up from 0 to 127 through 1 kohm with 10 ps edges, each held for 687.5 ps after 2 ns of settling, in one transient with a 3 ps ceiling on the time step. The run starts from set levels, ck at 0, ckb at vdd and the coupling capacitor at its mean charge, because the operating point of the self-biased amplifier chain does not converge. delay_post.py reads the waveforms and the timing that the deck writes beside them.
+The delay bench (benches/delay.sp) drives the 8 GHz clock at 150 mV peak to peak through the coupling network into clk_amp, which drives the first clk_dist segment of the trunk. The segment's tap drives both lines, the even line from tk and the odd line from tkb. Segments further out add only insertion delay, so one segment gives the lines the input edge that they see in the link. The segment's trunk wire ends on the next segment, and clk_amp also drives the other side's first segment, as in the trunk bench. The segments have a supply of their own, so the power figure counts the lines alone. Each output carries 1.1 fF of slicer clock input and its wire load, and tk and tkb carry their wire load as a receive tap does. The codes are counted up from 0 to 127 through 1 kohm with 10 ps edges, each held for 687.5 ps after 2 ns of settling, in one transient with a 2 ps ceiling on the time step. The run starts from set levels, ck at 0, ckb at vdd and the coupling capacitor at its mean charge, because the operating point of the self-biased amplifier chain does not converge. delay_post.py reads the waveforms and the timing that the deck writes beside them.
 
-The delay of a code is taken on the last rising output edge of its hold, from ck or ckb at vdd/2 to the output at vdd/2, and a code whose measured edge entered the line before the code changed fails the run. The insertion is the delay at code 0. It is longer than one clock period, so the pad clock misses one pulse at 1 ns, and the gap that this leaves at the line's input and output fixes which input edge the code 0 edge belongs to. Power is the supply power of both lines over the last two clock periods of a hold, at the code where it is largest, which is code 127 at every corner.
+The delay of a code is taken on the last rising output edge of its hold, from tk or tkb at vdd/2 to the output at vdd/2, and a code whose measured edge entered the line before the code changed fails the run. The insertion is the delay at code 0. It is longer than one clock period, so the pad clock misses one pulse at 1 ns, and the gap that this leaves at the pad and at the line's input and output fixes which input edge the code 0 edge belongs to and which pad edge each input edge comes from. The pad delay runs from the pad crossing 0 V to the line output, through clk_amp, the segment and the line. Power is the supply power of both lines over the last two clock periods of a hold, at the code where it is largest, which is code 127 at every corner.
 
-Figures from `signoff sim signoff/gait.toml delay --corner typical`, `--corner slow` and `--corner fast` (schematic), each of which runs its corner with clkwire 1 and 2, on the working tree of commit 3065188 with the deck's step ceiling at 3 ps. The same runs with the ceiling at 2 ps, as the bench had it before, follow for comparison and match the figures that earlier commits recorded. Each figure is the worse of the two lines, and power is that of both lines at code 127.
+Figures from `signoff sim signoff/gait.toml delay --corner typical`, `--corner slow` and `--corner fast` (schematic), each of which runs its corner with clkwire 1 and 2. The rows with a 3 ps ceiling are from the files of commit a020e3e, and those with 2 ps from the files of commit 656b60b, which differ only in the ceiling. At fast the 3 ps runs lost their time step within the first nanosecond (delay-fast-timestep in doc/failures). Each figure is the worse of the two lines, and power is that of both lines at code 127.
 
-| Corner | clkwire | Ceiling (ps) | Range (ps) | Largest step (ps) | Smallest step (ps) | Reversals | Duty (%) | Insertion (ps) | Power (mW) |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 1 | 3 | 158.4 | 1.68 | 0.83 | 0 | 49.4 to 51.8 | 219.2 | 0.98 |
-| typical | 2 | 3 | 158.0 | 1.64 | 0.94 | 0 | 49.0 to 51.5 | 233.7 | 1.01 |
-| slow | 1 | 3 | 174.0 | 1.65 | 1.04 | 0 | 49.1 to 53.2 | 295.6 | 0.77 |
-| slow | 2 | 3 | 172.3 | 1.69 | 1.08 | 0 | 48.8 to 53.9 | 319.3 | 0.81 |
-| fast | 1 | 3 | 151.7 | 1.66 | 0.60 | 0 | 49.3 to 51.6 | 169.2 | 1.29 |
-| fast | 2 | 3 | 152.1 | 1.73 | 0.68 | 0 | 49.1 to 51.6 | 177.8 | 1.33 |
-| typical | 1 | 2 | 158.5 | 1.50 | 1.01 | 0 | 49.3 to 51.6 | 218.3 | 0.98 |
-| typical | 2 | 2 | 158.4 | 1.47 | 1.03 | 0 | 49.2 to 51.4 | 232.4 | 1.01 |
-| slow | 1 | 2 | 174.4 | 1.62 | 1.15 | 0 | 49.2 to 53.3 | 294.6 | 0.77 |
-| slow | 2 | 2 | 172.6 | 1.62 | 1.12 | 0 | 48.9 to 53.9 | 318.4 | 0.80 |
-| fast | 1 | 2 | 152.5 | 1.55 | 0.88 | 0 | 49.3 to 51.5 | 167.3 | 1.29 |
-| fast | 2 | 2 | 152.5 | 1.46 | 0.96 | 0 | 49.1 to 51.6 | 176.0 | 1.33 |
+| Corner | clkwire | Ceiling (ps) | Range (ps) | Largest step (ps) | Smallest step (ps) | Reversals | Duty (%) | Insertion (ps) | Pad delay, code 0 / 127 (ps) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1 | 3 | 158.2 | 1.70 | 0.87 | 0 | 49.2 to 51.2 | 219.7 | 256.8 / 415.2 | 0.98 |
+| typical | 2 | 3 | 158.1 | 1.64 | 0.94 | 0 | 48.7 to 50.9 | 233.7 | 276.8 / 435.2 | 1.02 |
+| slow | 1 | 3 | 174.2 | 1.70 | 1.12 | 0 | 49.3 to 53.3 | 295.7 | 345.5 / 520.9 | 0.77 |
+| slow | 2 | 3 | 172.2 | 1.61 | 1.10 | 0 | 48.5 to 53.7 | 319.5 | 379.0 / 553.2 | 0.81 |
+| fast | 1 | 2 | 152.7 | 1.58 | 0.91 | 0 | 48.8 to 51.0 | 167.3 | 196.5 / 349.0 | 1.29 |
+| fast | 2 | 2 | 152.5 | 1.49 | 0.94 | 0 | 48.6 to 51.0 | 176.4 | 208.8 / 361.1 | 1.33 |
 
-The 3 ps ceiling moves the largest step by at most 0.27 ps (fast, doubled wires), a tenth of the 3 ps row, and the range by at most 0.8 ps, and leaves every code monotonic. It takes 39,148 time points a run in place of 53,676. The carry benches keep the 2 ps ceiling, because their rows judge steps against zero.
+The runs took 591 and 597 CPU seconds at typical and 451 and 444 at slow with the 3 ps ceiling, and 792 and 820 at fast with 2 ps, on a machine with every core busy (clkwire 1 and 2 in that order). Most of a bench run's CPU goes to the device models of the two lines.
 
-With the 2 ps ceiling the insertion at typical is 218.3 ps on the even line and 218.1 ps on the odd line, and the pad to slicer clock delay at code 0 is 243.5 ps on the even line. The longest delay from the pad, at slow with doubled wires and code 127, is 534.9 ps. Most of a bench run's CPU goes to the device models of the two lines.
+With the lines on clk_amp's ck and ckb, as the bench had them before, the same commands on the working tree of commit 3065188 gave ranges within 0.2 ps of the 3 ps rows at typical and slow, largest steps within 0.08 ps, insertions within 0.5 ps and power within 0.01 mW, and at fast with the 2 ps ceiling ranges within 0.2 ps, largest steps within 0.04 ps and insertions within 0.4 ps. From the pad to the line input the clock now takes 37 ps at typical and 50 ps at slow, where the clk_amp bench gives 25.7 and 35.1 ps from the pad to ck, and 43 and 59 ps with doubled wires. On that bench a 3 ps ceiling beside 2 ps moved the largest step by at most 0.27 ps and the range by at most 0.8 ps, left every code monotonic, and took 39,148 time points a run in place of 53,676. The carry benches keep the 2 ps ceiling, because their rows judge steps against zero.
 
-The carry bench (benches/delay_carry.sp, bench delay_carry) is the same deck with only the codes on either side of each carry of bits 4 to 6 held in turn (15 and 16, 31 and 32, up to 111 and 112), 11.7 ns in place of 90 ns, and delay_carry_post.py reads each hold as delay_post.py reads a code. Its row delay_carry_monotonic counts the holds whose delay does not rise. At typical it printed 1.18 to 1.40 ps at the carries and no reversal in 176 CPU seconds (`signoff sim signoff/gait.toml delay_carry --corner typical`, schematic), and with bit 4 at half its weight (the planted fault's patch applied to a copy) 8 reversals and -9.4 ps at a carry. The planted fault aims at this bench, because the whole delay bench costs about 20 CPU minutes a corner.
+The carry bench (benches/delay_carry.sp, bench delay_carry) is the same deck with the lines still on clk_amp's ck and ckb and only the codes on either side of each carry of bits 4 to 6 held in turn (15 and 16, 31 and 32, up to 111 and 112), 11.7 ns in place of 90 ns, and delay_carry_post.py reads each hold as delay_post.py reads a code. Its row delay_carry_monotonic counts the holds whose delay does not rise. At typical it printed 1.18 to 1.40 ps at the carries and no reversal in 176 CPU seconds (`signoff sim signoff/gait.toml delay_carry --corner typical`, schematic), and with bit 4 at half its weight (the planted fault's patch applied to a copy) 8 reversals and -9.4 ps at a carry. The planted fault aims at this bench, because the whole delay bench costs about 20 CPU minutes a corner.
 
 ## Delay line under mismatch
 
