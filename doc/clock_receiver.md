@@ -92,12 +92,14 @@ Figures from `signoff sim signoff/gait.toml delay --corner typical`, `--corner s
 | slow | 2 | 3 | 172.2 | 1.61 | 1.10 | 0 | 48.5 to 53.7 | 319.5 | 379.0 / 553.2 | 0.81 |
 | typical | 1 | 2 | 158.6 | 1.54 | 1.03 | 0 | 49.0 to 51.0 | 218.4 | 255.3 / 414.1 | 0.98 |
 | typical | 2 | 2 | 158.4 | 1.46 | 1.04 | 0 | 48.7 to 50.8 | 232.7 | 275.3 / 434.0 | 1.01 |
+| slow | 1 | 2 | 174.5 | 1.63 | 1.18 | 0 | 49.2 to 53.3 | 294.8 | 344.4 / 520.2 | 0.77 |
+| slow | 2 | 2 | 172.6 | 1.61 | 1.15 | 0 | 48.6 to 53.6 | 318.5 | 377.9 / 552.4 | 0.80 |
 | fast | 1 | 2 | 152.7 | 1.58 | 0.91 | 0 | 48.8 to 51.0 | 167.3 | 196.5 / 349.0 | 1.29 |
 | fast | 2 | 2 | 152.5 | 1.49 | 0.94 | 0 | 48.6 to 51.0 | 176.4 | 208.8 / 361.1 | 1.33 |
 
-The runs took 591 and 597 CPU seconds at typical and 451 and 444 at slow with the 3 ps ceiling, and 907 and 898 at typical and 792 and 820 at fast with 2 ps, on a machine with every core busy (clkwire 1 and 2 in that order). Most of a bench run's CPU goes to the device models of the two lines.
+The runs took 591 and 597 CPU seconds at typical and 451 and 444 at slow with the 3 ps ceiling, and 907 and 898 at typical, 1,016 and 1,004 at slow and 792 and 820 at fast with 2 ps, on a machine with every core busy (clkwire 1 and 2 in that order). Most of a bench run's CPU goes to the device models of the two lines.
 
-With the lines on clk_amp's ck and ckb, as the bench had them before, the same commands on the working tree of commit 3065188 gave ranges within 0.2 ps of the 3 ps rows at typical and slow, largest steps within 0.08 ps, insertions within 0.5 ps and power within 0.01 mW, and with the 2 ps ceiling at typical and fast ranges within 0.2 ps, largest steps within 0.04 ps and insertions within 0.4 ps. From the pad to the line input the clock now takes 37 ps at typical and 50 ps at slow, where the clk_amp bench gives 25.7 and 35.1 ps from the pad to ck, and 43 and 59 ps with doubled wires. On that bench a 3 ps ceiling beside 2 ps moved the largest step by at most 0.27 ps and the range by at most 0.8 ps, left every code monotonic, and took 39,148 time points a run in place of 53,676. The carry benches keep the 2 ps ceiling, because their rows judge steps against zero.
+With the lines on clk_amp's ck and ckb, as the bench had them before, the same commands on the working tree of commit 3065188 gave ranges within 0.2 ps of the 3 ps rows at typical and slow, largest steps within 0.08 ps, insertions within 0.5 ps and power within 0.01 mW, and with the 2 ps ceiling at every corner ranges within 0.2 ps, largest steps within 0.04 ps and insertions within 0.4 ps. From the pad to the line input the clock now takes 37 ps at typical and 50 ps at slow, where the clk_amp bench gives 25.7 and 35.1 ps from the pad to ck, and 43 and 59 ps with doubled wires. On that bench a 3 ps ceiling beside 2 ps moved the largest step by at most 0.27 ps and the range by at most 0.8 ps, left every code monotonic, and took 39,148 time points a run in place of 53,676. The carry benches keep the 2 ps ceiling, because their rows judge steps against zero.
 
 The carry bench (benches/delay_carry.sp, bench delay_carry) is the same deck with the lines still on clk_amp's ck and ckb and only the codes on either side of each carry of bits 4 to 6 held in turn (15 and 16, 31 and 32, up to 111 and 112), 11.7 ns in place of 90 ns, and delay_carry_post.py reads each hold as delay_post.py reads a code. Its row delay_carry_monotonic counts the holds whose delay does not rise. At typical it printed 1.18 to 1.40 ps at the carries and no reversal in 176 CPU seconds (`signoff sim signoff/gait.toml delay_carry --corner typical`, schematic), and with bit 4 at half its weight (the planted fault's patch applied to a copy) 8 reversals and -9.4 ps at a carry. The planted fault aims at this bench, because the whole delay bench costs about 30 CPU minutes a corner.
 
