@@ -17,10 +17,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeas  # noqa: E402
 import marginmeas  # noqa: E402
+import mismatch  # noqa: E402
 import modelchain  # noqa: E402
 import modelfiles  # noqa: E402
 from laneanalysis import analyse_lane, clock_reference  # noqa: E402
-from lanedeck import EYE_FROM, EYE_TO, IDLE, LANE_VECTORS, PERIOD, SENT_FRAMES, UI, lane_deck  # noqa: E402
+from lanedeck import EYE_FROM, EYE_TO, IDLE, LANE_VECTORS, PERIOD, SENT_FRAMES, UI, lane_deck, transmit_timing  # noqa: E402
 from spice import CPU_SECONDS, ROOT, BenchError, environment, run_ngspice, run_step  # noqa: E402
 
 MODES = ("model", "lane")
@@ -80,6 +81,7 @@ def model_figures(env, mode):
         "code_odd": trained["code_odd"],
         "trim_even": trained["trim_even"],
         "trim_odd": trained["trim_odd"],
+        "mismatch_seed": mismatch.LANE_SEED,
         "model_bits": count,
         "margin_slicer": worst,
         "margin_assumes": "long sample of the model's pulse response over the encoded PRBS7 stream, no crosstalk,"
@@ -88,7 +90,7 @@ def model_figures(env, mode):
     for name in modelchain.SLICERS:
         details[f"model_opening_{name}_ps"] = result[name]["opening"] * 1e12
         details[f"code_step_{name}_ps"] = result[name]["step"] * 1e12
-        details[f"trip_{name}_mv"] = result[name]["threshold"] * 1e3
+        details[f"residual_offset_{name}_mv"] = result[name]["threshold"] * 1e3
     return figures, details, model, trained, found
 
 
@@ -100,11 +102,13 @@ def lane_figures(env, model, trained, stream):
         "trim_even": trained["trim_even"],
         "trim_odd": trained["trim_odd"],
         "mean_pad": model["mean_pad"],
-        "tx_phase": model["tx_phase"],
+        "data_phase": model["data_phase"],
+        "tap_delay": model["tap_delay"],
     }
-    run_ngspice(env, "lane", lane_deck(env, stream, setup), 110)
+    run_ngspice(env, "lane", mismatch.lane_seeded(env, lane_deck(env, stream, setup)), 110)
     data = lanemeas.read_wrdata(env["folder"] / "lane.txt", LANE_VECTORS)
-    figures, details, found = analyse_lane(env, data, stream, model["aperture"])
+    first_frame = transmit_timing(model["tap_delay"])["first_frame"]
+    figures, details, found = analyse_lane(env, data, stream, model["aperture"], first_frame)
 
     # sampling margin, model against transistors on the same bits, no jitter
     first, count = found["height"]["offset"], found["bits"]

@@ -3,8 +3,7 @@
 import numpy as np
 
 import lanemeas
-from lanedeck import (BIT_RATE, COMPARE_FROM, EYE_FROM, EYE_TO, FIRST_FRAME, FRAME, FRAMES, INPUT_DELAY, LANES,
-                      UI)
+from lanedeck import BIT_RATE, COMPARE_FROM, EYE_FROM, EYE_TO, FRAME, FRAMES, INPUT_DELAY, LANES, UI
 from spice import BenchError
 
 
@@ -21,12 +20,12 @@ def received_streams(data, vdd):
     return even.astype(int), odd.astype(int)
 
 
-def input_launch(data, vdd):
+def input_launch(data, vdd, first_frame):
     """Where the serialiser's input changes fall after the transmit ck2 edge."""
     edges = lanemeas.crossings(data["time"], data["v(ck2t)"], vdd / 2, "rise")
     if edges.size < 4:
         raise BenchError("transmit ck2 does not run")
-    changes = FIRST_FRAME + INPUT_DELAY + np.arange(1, FRAMES) * FRAME + 10e-12
+    changes = first_frame + INPUT_DELAY + np.arange(1, FRAMES) * FRAME + 10e-12
     before = np.searchsorted(edges, changes) - 1
     if np.any(before < 0):
         raise BenchError("an input changed before the first ck2 edge")
@@ -66,7 +65,7 @@ def clock_reference(data):
     return found
 
 
-def analyse_lane(env, data, stream, aperture):
+def analyse_lane(env, data, stream, aperture, first_frame):
     vdd = env["vdd"]
     time = data["time"]
     figures = {}
@@ -96,18 +95,20 @@ def analyse_lane(env, data, stream, aperture):
     divider = series / (series + slicer_input_capacitance(env["cscale"]))
     wander = lanemeas.wander(time, data["v(rxpad)"], data["v(xrx.in)"], divider, EYE_FROM, EYE_TO)
     figures["wander_mv"] = abs(wander) * 1e3
+    # a sixteenth of the clock lane and of both dies' trunks, each die's two sides alike
     share = 1 / LANES
-    supplies = [
-        (vdd, data["i(vtx)"], 1.0),
-        (vdd, data["i(vrx)"], 1.0),
-        (vdd, data["i(vdl)"], 1.0),
-        (vdd, data["i(vtxc)"], share),
-        (vdd, data["i(vrxc)"], share),
-    ]
-    figures["energy_pj_per_bit"] = lanemeas.energy_per_bit(time, supplies, EYE_FROM, EYE_TO, BIT_RATE) * 1e12
+    parts = {
+        "transmit": [(vdd, data["i(vtx)"], 1.0)],
+        "receive": [(vdd, data["i(vrx)"], 1.0)],
+        "delay_lines": [(vdd, data["i(vdl)"], 1.0)],
+        "clock": [(vdd, data["i(vtxc)"], share), (vdd, data["i(vrxc)"], share),
+                  (vdd, data["i(vtrunk_tx)"], 2 * share), (vdd, data["i(vtrunk_rx)"], 2 * share)],
+    }
+    energy = {name: lanemeas.energy_per_bit(time, supplies, EYE_FROM, EYE_TO, BIT_RATE) for name, supplies in parts.items()}
+    figures["energy_pj_per_bit"] = sum(energy.values()) * 1e12
 
     details = {
-        "input_change_after_ck2_ps": input_launch(data, vdd) * 1e12,
+        "input_change_after_ck2_ps": input_launch(data, vdd, first_frame) * 1e12,
         "aperture_ps": aperture * 1e12,
         "centre_error_even_ps": errors["even"] * 1e12,
         "centre_error_odd_ps": errors["odd"] * 1e12,
@@ -115,4 +116,6 @@ def analyse_lane(env, data, stream, aperture):
         "slicer_order": result["order"],
         "eye_first_bit": height["offset"],
     }
+    for name, value in energy.items():
+        details[f"energy_{name}_pj_per_bit"] = value * 1e12
     return figures, details, {"shape": shape, "height": height, "clocks": clocks, "bits": bits}

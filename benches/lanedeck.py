@@ -10,12 +10,11 @@ FRAME = 8 * UI
 BIT_RATE = 1 / UI
 LANES = 16
 
-# transmit timing: the dividers settle in reset at the operating point and run from the
-# first ck8 edge, so the tree sends the idle frame almost at once; ck2 first rises 14 ps
-# after that edge starts, and the inputs change at the late edge of their window
+# transmit timing: the dividers are held in reset while the trunk comes up from zero, and
+# run from the first ck8 edge at the far tap, so the tree sends the idle frame almost at once;
+# ck2 first rises 14 ps after that edge, and the inputs change at the late edge of their window
 CLOCK_START = 50e-12
-RESET_END = 0.0
-FIRST_FRAME = CLOCK_START + 14e-12
+CK2_AFTER_TAP = 14e-12
 INPUT_DELAY = 0.44e-9
 
 # the inputs carry the stream to the end of the run, so no repeated word reaches the eye
@@ -24,15 +23,17 @@ IDLE = np.array([1, 0, 1, 0, 1, 0, 1, 0])
 FRAMES = 58
 TAIL = 2e-9
 SENT_FRAMES = FRAMES + int(TAIL / FRAME) + 2
-STOP = FIRST_FRAME + FRAMES * FRAME + TAIL
+# the transmit trunk's far tap lags the source by 130 to 320 ps, so the run carries 0.4 ns more
+STOP = CLOCK_START + 0.4e-9 + FRAMES * FRAME + TAIL
+SEGMENTS = 8
 COMPARE_FROM = 4.5e-9
 EYE_FROM = 4.0e-9
 EYE_TO = STOP - 0.5e-9
 
 LANE_VECTORS = (["v(xrx.in)", "v(vb)", "v(vbc)", "v(xclkrx.in)", "v(rxpad)", "v(rxpad_clk)", "v(txpad)", "v(txpad_clk)",
-                 "v(xrx.cke)", "v(xrx.cko)", "v(ck2r)", "v(ck2t)"]
+                 "v(xrx.cke)", "v(xrx.cko)", "v(ck2r)", "v(ck2t)", "v(tx_tap)"]
                 + [f"v(e{k})" for k in range(4)] + [f"v(o{k})" for k in range(4)]
-                + ["i(vtx)", "i(vtxc)", "i(vrx)", "i(vdl)", "i(vrxc)"])
+                + ["i(vtx)", "i(vtxc)", "i(vrx)", "i(vdl)", "i(vrxc)", "i(vtrunk_rx)", "i(vtrunk_tx)"])
 
 NEIGHBOURS = (("agg_a", 0x5A), ("agg_b", 0x1C3), ("agg_c", 0x0F1), ("agg_d", 0x133))
 
@@ -44,10 +45,69 @@ def clock_sources(vdd):
     ]
 
 
+def tap_nodes(side, tap, tapb):
+    """The trunk side's tap ports, the far tap on the given nodes and the rest on their own."""
+    nodes = [f"{side}_t{k} {side}_tb{k}" for k in range(1, SEGMENTS)]
+    return " ".join(nodes + [f"{tap} {tapb}"])
+
+
+def receive_trunk(tap, tapb):
+    """clk_amp's ck and ckb through one side of the receive trunk to its far tap.
+
+    The other side's first segment loads clk_amp, and every other tap carries a lane's first
+    line stages, as in the link.
+    """
+    return [
+        "Cw_ck ck 0 {0.15f*cscale*clkwire}",
+        "Cw_ckb ckb 0 {0.15f*cscale*clkwire}",
+        f"Xtrunk_rx ck ckb {tap_nodes('rx', tap, tapb)} vdd_trunk_rx 0 clock_trunk_side",
+        "Xtrunk_rx_other ck ckb rx_other rx_otherb rx_other_t rx_other_tb vdd_load 0 clk_dist",
+        *[f"Xtap_rx{k} rx_t{k} rx_tb{k} vdd_load rx_tap_load" for k in range(1, SEGMENTS)],
+    ]
+
+
+def transmit_centre(vdd):
+    """The transmit die's 8 GHz source, standing for its PLL, into the centre of its trunk.
+
+    It drives through 50 ohm with 10 ps edges, and the centre carries the first segment of
+    the other side; the clock lane's tx_clock hangs on tck and tckb beside it.
+    """
+    return [
+        *clock_sources(vdd),
+        "Rck8 ck8_src tck 50",
+        "Rck8b ck8b_src tckb 50",
+        "Cw_tck tck 0 {0.15f*cscale*clkwire}",
+        "Cw_tckb tckb 0 {0.15f*cscale*clkwire}",
+        "Xtrunk_tx_other tck tckb tx_other tx_otherb tx_other_t tx_other_tb vdd_load 0 clk_dist",
+    ]
+
+
+def transmit_trunk(tap, tapb):
+    """One side of the transmit trunk from its centre to the far tap, every other tap loaded."""
+    return [
+        f"Xtrunk_tx tck tckb {tap_nodes('tx', tap, tapb)} vdd_trunk_tx 0 clock_trunk_side",
+        *[f"Xtap_tx{k} tx_t{k} tx_tb{k} vdd_load tx_tap_load" for k in range(1, SEGMENTS)],
+    ]
+
+
+def transmit_timing(tap_delay):
+    """Reset release, first frame and input start for a far tap tap_delay after the source's first edge.
+
+    The trunk starts from zero and its start-up ripple reaches the far tap, so the dividers stay
+    in reset until half a period before the source's first edge gets there.
+    """
+    if not 0 < tap_delay < 1e-9:
+        raise BenchError(f"transmit tap delay of {tap_delay * 1e12:.1f} ps")
+    first_edge = CLOCK_START + tap_delay
+    first_frame = first_edge + CK2_AFTER_TAP
+    return {"reset_end": first_edge - PERIOD / 2, "first_frame": first_frame,
+            "input_start": first_frame + INPUT_DELAY - FRAME}
+
+
 def lane_deck(env, stream, setup):
-    """The whole lane: setup holds code_even, code_odd, trim_even, trim_odd, mean_pad, tx_phase."""
+    """The whole lane: setup holds code_even, code_odd, trim_even, trim_odd, mean_pad, data_phase, tap_delay."""
     vdd = env["vdd"]
-    for key in ("code_even", "code_odd", "trim_even", "trim_odd", "mean_pad", "tx_phase"):
+    for key in ("code_even", "code_odd", "trim_even", "trim_odd", "mean_pad", "data_phase", "tap_delay"):
         if key not in setup:
             raise BenchError(f"lane deck: no {key}")
     if not 0.0 < setup["mean_pad"] < vdd:
@@ -55,40 +115,43 @@ def lane_deck(env, stream, setup):
     if len(stream) < SENT_FRAMES * 8:
         raise BenchError(f"lane deck: {len(stream)} bits for {SENT_FRAMES} frames")
 
-    # supplies, transmit clock and reset
+    timing = transmit_timing(setup["tap_delay"])
+
+    # supplies and reset
     lines = [
         "gait lane",
         includes(env, ["lane/tx_lane.sp", "lane/tx_clock.sp", "lane/rx_lane.sp", "lane/clock_rx.sp",
-                       "channel/channel.sp"]),
+                       "lane/clock_trunk.sp", "channel/channel.sp", "benches/trunk_taps.sp"]),
         "Vtx vdd_tx 0 {vdd}",
         "Vtxc vdd_txc 0 {vdd}",
         "Vrx vdd_rx 0 {vdd}",
         "Vdl vdd_dl 0 {vdd}",
         "Vrxc vdd_rxc 0 {vdd}",
-        *clock_sources(vdd),
-        "Rck8 ck8_src ck8 50",
-        "Rck8b ck8b_src ck8b 50",
-        "Rck8c ck8_src ck8c 50",
-        "Rck8bc ck8b_src ck8bc 50",
-        f"Vrst rst_src 0 pwl({pwl(sorted(set([(0.0, vdd), (RESET_END, vdd), (RESET_END + 20e-12, 0.0)])))})",
+        "Vtrunk_rx vdd_trunk_rx 0 {vdd}",
+        "Vtrunk_tx vdd_trunk_tx 0 {vdd}",
+        "Vload vdd_load 0 {vdd}",
+        f"Vrst rst_src 0 pwl({pwl([(0.0, vdd), (timing['reset_end'], vdd), (timing['reset_end'] + 20e-12, 0.0)])})",
         "Rrst rst_src rst 1k",
         "Rrst_rx rst_src rst_rx 1k",
+    ]
+
+    # transmit clock: the clock lane at the trunk's centre, the lane under test at its far tap
+    lines += [
+        *transmit_centre(vdd),
+        *transmit_trunk("tx_tap", "tx_tapb"),
+        "Xtxc tck tckb txpad_clk vdd_txc 0 tx_clock",
     ]
 
     # serialiser inputs at the late edge of their window
     for slot in range(8):
         bits = stream[slot::8][:SENT_FRAMES]
-        start = FIRST_FRAME + INPUT_DELAY - FRAME
-        lines.append(f"Vd{slot} d{slot}_src 0 pwl({bit_pwl(bits, start, FRAME, 20e-12, vdd)})")
+        lines.append(f"Vd{slot} d{slot}_src 0 pwl({bit_pwl(bits, timing['input_start'], FRAME, 20e-12, vdd)})")
         lines.append(f"Rd{slot} d{slot}_src d{slot} 200")
-    lines += [
-        "Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b rst txpad ck2t ck2tb vdd_tx 0 tx_lane",
-        "Xtxc ck8c ck8bc txpad_clk vdd_txc 0 tx_clock",
-    ]
+    lines.append("Xtx d0 d1 d2 d3 d4 d5 d6 d7 tx_tap tx_tapb rst txpad ck2t ck2tb vdd_tx 0 tx_lane")
 
-    # neighbours: their own patterns, edges in phase with the victim's at the pad
-    count = int((STOP - FIRST_FRAME) / UI) + 8
-    edge_start = FIRST_FRAME + setup["tx_phase"] - 7.5e-12
+    # neighbours: their own patterns, edges in phase with the victim's at the data pad
+    count = int(STOP / UI) + 8
+    edge_start = setup["data_phase"] % UI + UI - 7.5e-12
     for name, seed in NEIGHBOURS:
         bits = prbs(9, (9, 5), seed, count)
         lines.append(f"V{name} {name}_src 0 pwl({bit_pwl(bits, edge_start, UI, 15e-12, vdd)})")
@@ -99,19 +162,17 @@ def lane_deck(env, stream, setup):
         *[f"Rfar_{side} far_{side} 0 50" for side in "abcd"],
     ]
 
-    # receivers, each with its own bias divider
+    # receivers, each with its own bias divider, the lane under test at the receive trunk's far tap
     lines += [
         "Xbias_clock vbc vdd_rxc 0 rx_bias",
         "Xclkrx rxpad_clk vbc ck ckb vdd_rxc 0 clock_rx",
-        # the forwarded clock reaches the lane's delay lines over clock wiring, so its load follows clkwire
-        "Cw_ck ck 0 {0.15f*cscale*clkwire}",
-        "Cw_ckb ckb 0 {0.15f*cscale*clkwire}",
+        *receive_trunk("rx_tap", "rx_tapb"),
         "Xbias_data vb vdd_rx 0 rx_bias",
         *bus_sources("ce", setup["code_even"], 7, vdd),
         *bus_sources("co", setup["code_odd"], 7, vdd),
         *bus_sources("te", setup["trim_even"], 6, vdd),
         *bus_sources("to", setup["trim_odd"], 6, vdd),
-        f"Xrx rxpad ck ckb vb {bus_ports('ce', 7)} {bus_ports('co', 7)} {bus_ports('te', 6)} {bus_ports('to', 6)} rst_rx"
+        f"Xrx rxpad rx_tap rx_tapb vb {bus_ports('ce', 7)} {bus_ports('co', 7)} {bus_ports('te', 6)} {bus_ports('to', 6)} rst_rx"
         " e0 e1 e2 e3 o0 o1 o2 o3 ck2r ck2rb vdd_rx vdd_dl 0 rx_lane",
         *[f"Cload_{name} {name} 0 {{1f*cscale}}" for name in ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3", "ck2r", "ck2rb"]],
         # the latches have no unique operating point, so the run starts from these levels

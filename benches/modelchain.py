@@ -19,9 +19,12 @@ TRAINING = "training.txt"
 APERTURE = "aperture_ps"
 MEAN_PAD = "mean_pad_v"
 TX_PHASE = "tx_phase_ps"
+DATA_PHASE = "data_phase_ps"
+TAP_DELAY = "tx_tap_delay_ps"
 LAUNCH = {"even": "launch_even_ps", "odd": "launch_odd_ps"}
 DELAY = {"even": "delay_even_ps", "odd": "delay_odd_ps"}
 TRIP = {"even": "trip_even_mv", "odd": "trip_odd_mv"}
+OWN_OFFSET = {"even": "offset_even_mv", "odd": "offset_odd_mv"}
 PULSE = "pulse_mv"
 PULSE_STEP = "pulse_step_ps"
 PULSE_START = "pulse_start_ps"
@@ -75,7 +78,8 @@ def load(params_path, training_path, up=True):
     scalars, tables, first = modelfiles.read_params(params_path)
     if "fit.py" not in first:
         raise modelfiles.FileError(f"{params_path}: first line does not name its generator")
-    for name in (APERTURE, MEAN_PAD, TX_PHASE, *LAUNCH.values(), PULSE_STEP, PULSE_START, COUPLING_TAU):
+    for name in (APERTURE, MEAN_PAD, TX_PHASE, DATA_PHASE, TAP_DELAY, *LAUNCH.values(), *OWN_OFFSET.values(),
+                 PULSE_STEP, PULSE_START, COUPLING_TAU):
         if name not in scalars:
             raise modelfiles.FileError(f"{params_path}: no {name}")
     for name in (*DELAY.values(), *TRIP.values(), PULSE):
@@ -86,6 +90,8 @@ def load(params_path, training_path, up=True):
         "aperture": scalars[APERTURE] * 1e-12,
         "mean_pad": scalars[MEAN_PAD],
         "tx_phase": scalars[TX_PHASE] * 1e-12,
+        "data_phase": scalars[DATA_PHASE] * 1e-12,
+        "tap_delay": scalars[TAP_DELAY] * 1e-12,
         "launch": {name: scalars[LAUNCH[name]] * 1e-12 for name in SLICERS},
         "pulse": tables[PULSE] * 1e-3,
         "pulse_step": scalars[PULSE_STEP] * 1e-12,
@@ -93,6 +99,7 @@ def load(params_path, training_path, up=True):
         "coupling_tau": scalars[COUPLING_TAU] * 1e-9,
         "delay": {name: tables[DELAY[name]] * 1e-12 for name in SLICERS},
         "trip": {name: tables[TRIP[name]] * 1e-3 for name in SLICERS},
+        "own_offset": {name: scalars[OWN_OFFSET[name]] * 1e-3 for name in SLICERS},
     }
     trained = {"rows": rows, "status": values.get("status"), "up": up, "fault": values.get("fault")}
     for name in SLICERS:
@@ -146,7 +153,7 @@ def margins(model, trained, time, signal, start, stop, sigma, bits):
     """
     result = {}
     for name in SLICERS:
-        threshold = model["trip"][name][trained[f"trim_{name}"]]
+        threshold = model["trip"][name][trained[f"trim_{name}"]] + model["own_offset"][name]
         found = marginmeas.decided_opening(time, signal, threshold, UI, start, stop, bits)
         step = marginmeas.code_step(model["delay"][name], trained[f"code_{name}"])
         width = marginmeas.bathtub_width(found["opening"], sigma)

@@ -72,15 +72,15 @@ def search(decide):
     return levels
 
 
-def bisect_offset(decide, levels):
+def bisect_offset(decide, levels, span=OFFSET_SPAN_V, steps=OFFSET_STEPS):
     """Input-referred offset of each slicer at its levels, by bisection of its reference shift.
 
     The reference is lowered by the shift, so the slicer reads ones once the shift passes
     its offset. An offset beyond the span reads as the span's edge.
     """
-    low = {name: -OFFSET_SPAN_V for name in SLICERS}
-    high = {name: OFFSET_SPAN_V for name in SLICERS}
-    for _ in range(OFFSET_STEPS):
+    low = {name: -span for name in SLICERS}
+    high = {name: span for name in SLICERS}
+    for _ in range(steps):
         middle = {name: 0.5 * (low[name] + high[name]) for name in SLICERS}
         ones = decide(levels, middle)
         for name in SLICERS:

@@ -71,7 +71,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The received clock has no distribution to the 16 lanes. clk_amp drives two delay lines in every bench, where the link has 32 behind trunk wires, so swing, skew and energy pass on an almost unloaded clock lane.
      - serious
      - A distribution cell between clk_amp and the delay lines, simulated with the wire and gate loads of 16 lanes, with its energy counted.
-     - Exists: clk_dist and the trunk level, whose bench loads every tap as in the link and holds duty error and skew at the last tap at every corner and with doubled wires (rows clk_dist_duty and clk_dist_skew). Not built: the lane deck and the delay bench driven from the far tap, and the trunks in the energy row (listed).
+     - Exists: clk_dist and the trunk level, whose bench loads every tap as in the link and holds duty error and skew at the last tap at every corner and with doubled wires (rows clk_dist_duty and clk_dist_skew). The lane deck and the fit's clock-path run drive the lane under test from the far tap of one side of the receive trunk with every other tap loaded, the delay bench drives its lines from one segment's tap, and the lane rows hold at every corner on that deck (bench lane, doc/clock_receiver.md, Trunk in the lane).
    * - S2
      - The transmitter's schedule starts at its own reset, which the other die cannot see. A receiver released later calibrates on live data and waits for a PRBS7 already sent.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The model started the data at the driver and its delay table at the clock pad, so the skew between the clock lane and the lane under test was missing and trained codes landed off the eye centre.
      - serious
      - The model launches data at the data pad's measured offset from the clock pad at the corner.
-     - Exists: the fit measures the launch offset at the corner, and own row launch_error (at most 2 ps) compares it with the transistor lane's. The transmit trunk is not built yet, so the offset holds no trunk skew (listed with the trunk).
+     - Exists: the fit's pulse run launches the data from the far tap of the transmit trunk, with the clock lane at the trunk's centre as in the lane deck, so the launch offset holds the trunk's skew, and own row launch_error (at most 2 ps) compares it with the transistor lane's at every corner (bench lane).
    * - V3
      - A receiver that leaves reset first raises ready, calibrates and times out waiting for PRBS7, and the transmitter released later never sees a rising edge.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The clock-lane share of the energy budget is overrun by the trunk wire alone.
      - minor
      - Clock-lane share 0.5 mW, lane total 5.4 mW (0.34 pJ/bit).
-     - Exists: row energy counts a sixteenth of the clock lane's transmitter and receiver. Not built: the trunks' share (listed with the trunk).
+     - Exists: row energy counts a sixteenth of the clock lane's transmitter and receiver and of both sides of both dies' trunks, from the lane deck's own supplies at the same corner, and the lane bench prints the clock share apart (bench lane).
    * - V7
      - CI took 2,369 s on a clean clone of the first release alone, and the three lane runs set the wall time.
      - major
@@ -136,7 +136,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The lane's energy leaves out the transmit clock buffers, since a bench source charges their clock pins, and the receive trunk is absent.
      - major
      - Both dies distribute their clock along clk_dist trunks, and the energy counts a sixteenth of both trunks.
-     - Exists: the trunks of both dies in the clk_dist bench, with each side's power (rows clk_dist_power_rx and clk_dist_power_tx, both over their 1 mW and listed). Not built: the energy row's share of the trunks (listed).
+     - Exists: the lane deck takes both dies' clocks through their trunks, the transmit trunk from a source through 50 ohm that stands for the PLL, and row energy counts a sixteenth of both trunks (bench lane). The trunk sides' own power rows (clk_dist_power_rx and clk_dist_power_tx) are over their 1 mW and listed.
    * - V9
      - The slicer's trim DAC moves vb by up to 28 mV with 37 ns settling, so a search that reads 3 ns after each trim change sees the drift as offset, and a shared vb lets one lane's calibration disturb another.
      - major

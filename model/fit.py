@@ -12,22 +12,27 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import lanemeas  # noqa: E402
+import mismatch  # noqa: E402
+import slicer_trim  # noqa: E402
+from lanedeck import CLOCK_START, SEGMENTS, clock_sources, receive_trunk, transmit_centre, transmit_trunk  # noqa: E402
 from spice import CPU_SECONDS, BenchError, bit_pwl, includes, pwl, run_ngspice  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
 
-# the forwarded clock's source, as the lane deck drives it
-CLOCK_START = 50e-12
-
 # clock path: code 0, every single bit, both sides of every carry and four codes that mix the top
 # bits, each held seven periods
-MEASURED_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112, 127)
-ADDITIVE_BITS = 4
-KNOTS = {4: (15,), 5: (15, 16, 31), 6: (31, 48, 63)}
-CHECK_CODES = (3, 7, 15)
-# the last step is the largest, so its code is held for two windows and read in the second
-STEPPED_CODES = MEASURED_CODES + MEASURED_CODES[-1:]
+# bit 3 carries an interaction too: with the lane's mismatch the odd line's code 15 lay 1.17 ps above
+# the sum of bits 0 to 3 at slow, so code 15 is its knot and code 11 checks it
+MEASURED_CODES = (0, 1, 2, 3, 4, 7, 8, 11, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112, 127)
+ADDITIVE_BITS = 3
+KNOTS = {3: (7,), 4: (15,), 5: (15, 16, 31), 6: (31, 48, 63)}
+CHECK_CODES = (3, 7, 11)
+# codes 63, 95, 112 and 127 load the most nodes, and at slow through the trunk with the lane's
+# mismatch their delay still moved by 0.5 ps a period at the end of one window, so each is held
+# for two windows and read in the second
+LONG_CODES = (63, 95, 112, 127)
+STEPPED_CODES = tuple(code for measured in MEASURED_CODES for code in (measured,) * (1 + (measured in LONG_CODES)))
 # the line's longest delay from its input is about four periods at slow, and the last two
 # edges of a hold must both have entered it after the code changed
 CODE_HOLD = 7 * PERIOD
@@ -40,7 +45,8 @@ TABLE_TOLERANCE = 1.0e-12
 PULSE_FIRST = 12
 PULSE_AFTER_EVEN = 17
 PULSE_REPEAT = 32
-PULSE_STOP = 3.2e-9
+# the far tap of the transmit trunk starts the pulses up to 0.32 ns later
+PULSE_STOP = 3.6e-9
 PULSE_BEFORE = UI
 PULSE_AFTER = 11 * UI
 PULSE_STEP = 1e-12
@@ -130,11 +136,9 @@ def transient(step, stop, out, vectors, ceiling="1p"):
     ]
 
 
-def clock_sources(vdd):
-    return [
-        f"Vck8 ck8_src 0 pulse(0 {vdd} {CLOCK_START:.4e} 10p 10p {UI - 10e-12:.4e} {PERIOD:.4e})",
-        f"Vck8b ck8b_src 0 pulse({vdd} 0 {CLOCK_START:.4e} 10p 10p {UI - 10e-12:.4e} {PERIOD:.4e})",
-    ]
+def run_seeded(env, name, deck, minutes, marker, aliases=None):
+    """An ngspice run with the lane's mismatch drawn on every device, aliases naming the lane's instances."""
+    return run_ngspice(env, name, mismatch.lane_seeded(env, deck, aliases), minutes, marker)
 
 
 def code_ports(prefix, bits=CODE_BITS):
@@ -160,7 +164,7 @@ def slicer_clock_load(name, clock, vdd_node):
 # slicer: aperture, clock to q
 
 def aperture(env):
-    text = run_ngspice(env, "aperture", bench_deck(env, "aperture.sp"), 10, "aperture_ps")
+    text = run_seeded(env, "aperture", bench_deck(env, "aperture.sp"), 10, "aperture_ps", {"xslicer": "xrx.xslicer_even"})
     value = printed(text, "aperture_ps")
     if not 0 < value < 30:
         raise FitError(f"aperture of {value} ps is not a sampling instant")
@@ -168,7 +172,7 @@ def aperture(env):
 
 
 def slicer_timing(env):
-    text = run_ngspice(env, "slicer", bench_deck(env, "slicer.sp"), 10, "cq_min_ps")
+    text = run_seeded(env, "slicer", bench_deck(env, "slicer.sp"), 10, "cq_min_ps", {"xslicer": "xrx.xslicer_even"})
     resolve = printed(text, "resolve_ps")
     if resolve >= 1000:
         raise FitError("slicer bench: the slicer did not resolve")
@@ -226,7 +230,7 @@ def retime(env):
         *transient("0.5p", stop, "fit_retime.txt", ["v(cko)", "v(xretime.oddclock)", "v(sweep)",
                                                      "v(xretime.qfirst)", "v(qo)", "v(ckr)"], ceiling=None),
     ]
-    run_ngspice(env, "retime", "\n".join(lines) + "\n", 10, "fit_done")
+    run_seeded(env, "retime", "\n".join(lines) + "\n", 10, "fit_done", {"xretime": "xrx.xretime"})
     data = lanemeas.read_wrdata(env["folder"] / "fit_retime.txt", ["v(cko)", "v(xretime.oddclock)", "v(sweep)",
                                                                    "v(xretime.qfirst)", "v(qo)", "v(ckr)"])
     data = {"time": data["time"], "v(cko)": data["v(cko)"], "v(oddclock)": data["v(xretime.oddclock)"],
@@ -303,7 +307,8 @@ def divider(env):
         ".ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0",
         *transient("2p", stop, "fit_divider.txt", DIVIDER_VECTORS, ceiling=None),
     ]
-    run_ngspice(env, "divider", "\n".join(lines) + "\n", 10, "fit_done")
+    run_seeded(env, "divider", "\n".join(lines) + "\n", 10, "fit_done",
+               {"xdivide": "xrx.xdivide", "xdeser_even": "xrx.xdeser_even"})
     data = lanemeas.read_wrdata(env["folder"] / "fit_divider.txt", DIVIDER_VECTORS)
     return divider_figures(data, vdd)
 
@@ -374,7 +379,8 @@ def trim(env):
         lines += ["op", f"echo trim_code {value}"]
         lines += [f"print {trim_shift(name)}" for name in SLICERS]
     lines += ["echo fit_done", ".endc", ".end"]
-    text = run_ngspice(env, "trim", "\n".join(lines) + "\n", 5, "fit_done")
+    text = run_seeded(env, "trim", "\n".join(lines) + "\n", 5, "fit_done",
+                      {f"xslicer_{name}": f"xrx.xslicer_{name}" for name in SLICERS})
     sweep, shifts = trim_printed(text, sweep)
     return {f"trip_{name}_mv": trip_table(sweep, shifts[name]) for name in SLICERS}
 
@@ -427,7 +433,50 @@ def check_trip_table(table):
         raise FitError("trim trip point does not rise with the signed code")
 
 
+# each slicer's input-referred offset with no trim, the lane's draws on its devices; the span
+# holds about four sigma of a slicer with 10 mV on every device, in 0.19 mV steps
+OFFSET_SPAN = 48e-3
+OFFSET_STEPS = 9
+
+
+def slicer_offsets(env):
+    """Input-referred offset of each seeded slicer at no trim, found as the slicer_trim bench finds it.
+
+    The trip table already holds the trim's own shift at the no-trim code, so it is taken out.
+    """
+    folder = Path(env["folder"]) / "offset"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((Path(env["folder"]) / ".spiceinit").read_text())
+    netlist = Path(env["netlist"]).read_text()
+    cells = folder / "mismatch.spice"
+    blocks = []
+    for name in SLICERS:
+        blocks += mismatch.with_mismatch(mismatch.subcircuit(netlist, "slicer"), f"slicer_{name}", mismatch.LANE_SEED,
+                                         f"xrx.xslicer_{name}")
+    cells.write_text(f"* mismatch of seed {mismatch.LANE_SEED} on both lane slicers, written by model/fit.py\n"
+                     + "\n".join(blocks) + "\n")
+    count = [0]
+
+    def decide(levels, shifts):
+        count[0] += 1
+        ones, _ = slicer_trim.run_trial(env, folder, cells, levels, shifts, f"trial_{count[0]:02d}")
+        return ones
+
+    found = slicer_trim.bisect_offset(decide, {name: slicer_trim.NO_TRIM for name in SLICERS}, OFFSET_SPAN, OFFSET_STEPS)
+    for name, offset in found.items():
+        if abs(offset) >= OFFSET_SPAN * (1 - 2 ** -OFFSET_STEPS):
+            raise FitError(f"{name} slicer's offset lies beyond {OFFSET_SPAN * 1e3:.0f} mV")
+    return {f"offset_input_{name}_mv": found[name] * 1e3 for name in SLICERS}
+
+
+def own_offsets(values):
+    """Each slicer's offset less its trip table's shift at the no-trim code."""
+    return {f"offset_{name}_mv": values[f"offset_input_{name}_mv"] - values[f"trip_{name}_mv"][slicer_trim.NO_TRIM]
+            for name in SLICERS}
+
+
 VB_VECTORS = ["v(vb)", "v(in)"]
+VB_ALIASES = {"xbias": "xbias_data", "xcouple": "xrx.xcouple", "xeven": "xrx.xslicer_even", "xodd": "xrx.xslicer_odd"}
 
 
 def bias_settling(env, full_scale_shift_mv):
@@ -450,7 +499,9 @@ def bias_settling(env, full_scale_shift_mv):
     ]
     # start from the operating point: the bias network must begin settled
     lines = [line.replace(" uic", "") for line in lines]
-    run_ngspice(env, "vb", "\n".join(lines) + "\n", 10, "fit_done")
+    # with the lane's mismatch the latches' operating point can start singular, which gmin stepping resolves
+    run_ngspice(env, "vb", mismatch.lane_seeded(env, "\n".join(lines) + "\n", VB_ALIASES), 10, "fit_done",
+                resolved_singular=True)
     data = lanemeas.read_wrdata(env["folder"] / "fit_vb.txt", VB_VECTORS)
     return settling(data, full_scale_shift_mv)
 
@@ -503,41 +554,51 @@ def code_sources(prefix, codes, vdd, start, hold, bits=CODE_BITS, resistance="10
     return lines
 
 
+CLOCK_ALIASES = {"xline_even": "xrx.xline_even", "xline_odd": "xrx.xline_odd", "xbias": "xbias_clock",
+                 "xtrunk_tx_first": "xtrunk_tx.xsegment1", "xtap_tx_first": "xtap_tx1"}
+
+
 def clock_path(env):
     vdd = env["vdd"]
     codes = list(STEPPED_CODES)
     stop = CODE_START + len(codes) * CODE_HOLD
     lines = [
         "gait model fit clock path",
-        includes(env, ["lane/tx_clock.sp", "lane/clock_rx.sp", "channel/channel.sp"]),
+        includes(env, ["lane/tx_clock.sp", "lane/clock_rx.sp", "lane/clock_trunk.sp", "channel/channel.sp",
+                       "benches/trunk_taps.sp"]),
         "Vtxc vdd_txc 0 {vdd}",
         "Vrxc vdd_rxc 0 {vdd}",
         "Vdl vdd_dl 0 {vdd}",
-        *clock_sources(vdd),
-        "Rck8c ck8_src ck8c 50",
-        "Rck8bc ck8b_src ck8bc 50",
-        "Xtxc ck8c ck8bc txpad_clk vdd_txc 0 tx_clock",
+        "Vtrunk_rx vdd_trunk_rx 0 {vdd}",
+        "Vtrunk_tx vdd_trunk_tx 0 {vdd}",
+        "Vload vdd_load 0 {vdd}",
+
+        # the clock lane at the transmit trunk's centre, which carries both sides' first segments
+        *transmit_centre(vdd),
+        "Xtrunk_tx_first tck tckb tx_k1 tx_kb1 tx_t1 tx_tb1 vdd_trunk_tx 0 clk_dist",
+        "Xtap_tx_first tx_t1 tx_tb1 vdd_load tx_tap_load",
+        "Xtxc tck tckb txpad_clk vdd_txc 0 tx_clock",
         "Rna1 agg_a_clk 0 50",
         "Rnb1 agg_b_clk 0 50",
         "Xchc agg_a_clk txpad_clk agg_b_clk far_a_clk rxpad_clk far_b_clk 0 channel3",
         "Rfa far_a_clk 0 50",
         "Rfb far_b_clk 0 50",
+
+        # the lines at the receive trunk's far tap
         "Xbias vb vdd_rxc 0 rx_bias",
         "Xclkrx rxpad_clk vb ck ckb vdd_rxc 0 clock_rx",
-        # the same clock wiring as the lane deck, so its load follows clkwire
-        "Cw_ck ck 0 {0.15f*cscale*clkwire}",
-        "Cw_ckb ckb 0 {0.15f*cscale*clkwire}",
+        *receive_trunk("rx_tap", "rx_tapb"),
         *code_sources("ce", codes, vdd, CODE_START, CODE_HOLD),
         *code_sources("co", codes, vdd, CODE_START, CODE_HOLD),
-        f"Xline_even ck {code_ports('ce')} cke vdd_dl 0 delay_line",
-        f"Xline_odd ckb {code_ports('co')} cko vdd_dl 0 delay_line",
+        f"Xline_even rx_tap {code_ports('ce')} cke vdd_dl 0 delay_line",
+        f"Xline_odd rx_tapb {code_ports('co')} cko vdd_dl 0 delay_line",
         *slicer_clock_load("load_even", "cke", "vdd_dl"),
         *slicer_clock_load("load_odd", "cko", "vdd_dl"),
         # the latches have no unique operating point, so the run starts from these levels
         f".ic v(vb)={{vdd/2}} v(xclkrx.in)={{vdd/2}} v(rxpad_clk)={0.235 * vdd:.5f}",
         *transient("1p", stop, "fit_clock.txt", CLOCK_VECTORS),
     ]
-    run_ngspice(env, "clock", "\n".join(lines) + "\n", 30, "fit_done")
+    run_seeded(env, "clock", "\n".join(lines) + "\n", 30, "fit_done", CLOCK_ALIASES)
     data = lanemeas.read_wrdata(env["folder"] / "fit_clock.txt", CLOCK_VECTORS)
     return analyse_clock(data, vdd, codes)
 
@@ -576,8 +637,6 @@ def analyse_clock(data, vdd, codes):
     if len(high) < 8:
         raise FitError("clock path: too few reference periods")
     pad = data["v(rxpad_clk)"][keep]
-    tx_edges = lanemeas.crossings(time, data["v(txpad_clk)"],
-                            0.5 * (data["v(txpad_clk)"].max() + data["v(txpad_clk)"].min()))
     figures = {
         "reference_phase": circular_mean(steady, PERIOD),
         "clock_fall_ps": 1e12 * float(np.median(high)),
@@ -585,8 +644,7 @@ def analyse_clock(data, vdd, codes):
         "mean_pad_v": float(np.trapezoid(pad, time[keep]) / (time[keep][-1] - time[keep][0])),
         "pad_level_v": 0.5 * float(pad.max() + pad.min()),
         "vb_v": float(np.mean(data["v(vb)"][keep])),
-        "tx_phase_ps": 1e12 * float(np.angle(np.mean(np.exp(2j * np.pi * tx_edges / UI))) % (2 * np.pi)
-                                    * UI / (2 * np.pi)),
+        "tx_phase_ps": 1e12 * pad_phase(time, data["v(txpad_clk)"]),
     }
     for name in ("even", "odd"):
         table, residual = build_table(measured[name])
@@ -653,7 +711,9 @@ def build_table(measured, tolerance=TABLE_TOLERANCE):
 
 # pulse response of driver, channel and coupling, and its launch from the clock pad
 
-PULSE_VECTORS = ["v(in)", "v(vb)"]
+PULSE_VECTORS = ["v(in)", "v(vb)", "v(txpad)"]
+PULSE_ALIASES = {"xdivide": "xtx.xdivide4", "xmux8": "xtx.xmux8", "xdriver": "xtx.xdriver", "xbias": "xbias_data",
+                 "xcouple": "xrx.xcouple", "xload_even": "xrx.xslicer_even", "xload_odd": "xrx.xslicer_odd"}
 
 
 def pulse_bits(count):
@@ -666,33 +726,103 @@ def pulse_bits(count):
     return stream
 
 
+# transmit trunk: from the source's first edge to the far tap, read hop by hop
+
+TRUNK_VECTORS = ["v(tck)"] + [f"v(xtrunk_tx.k{segment})" for segment in range(1, SEGMENTS)] + ["v(tx_tap)"]
+TRUNK_STOP = 1.5e-9
+
+
+def transmit_lines(vdd):
+    """Supplies, the transmit trunk with the lane under test's tap on tx_tap, and the clock lane at the centre.
+
+    The clock lane's pad goes into 50 ohm, which stands for the clock line's input.
+    """
+    return [
+        "Vtx vdd_tx 0 {vdd}",
+        "Vtxc vdd_txc 0 {vdd}",
+        "Vtrunk_tx vdd_trunk_tx 0 {vdd}",
+        "Vload vdd_load 0 {vdd}",
+        *transmit_centre(vdd),
+        *transmit_trunk("tx_tap", "tx_tapb"),
+        "Xtxc tck tckb txpad_clk vdd_txc 0 tx_clock",
+        "Rpad_clk txpad_clk 0 50",
+    ]
+
+
+def trunk_delay(env):
+    """Delay from the transmit source's first edge to the first rising edge that it makes at the far tap."""
+    vdd = env["vdd"]
+    lines = [
+        "gait model fit transmit trunk",
+        includes(env, ["lane/tx_clock.sp", "lane/clock_trunk.sp", "benches/trunk_taps.sp"]),
+        *transmit_lines(vdd),
+        "Xtap_load tx_tap tx_tapb vdd_load tx_tap_load",
+        *transient("1p", TRUNK_STOP, "fit_trunk.txt", TRUNK_VECTORS),
+    ]
+    run_seeded(env, "trunk", "\n".join(lines) + "\n", 10, "fit_done", {"xtap_load": "xtap_tx8"})
+    data = lanemeas.read_wrdata(env["folder"] / "fit_trunk.txt", TRUNK_VECTORS)
+    return {"tx_tap_delay_ps": 1e12 * hop_delay(data["time"], [data[vector] for vector in TRUNK_VECTORS], vdd / 2)}
+
+
+def hop_delay(time, nodes, level):
+    """Source edge to the last node's rising crossing, each hop folded into one period.
+
+    The first node is the trunk's centre, driven from the source through 50 ohm, so its first
+    rising crossing after the source's first edge has no start-up to hide it. Each hop is read
+    on a centre edge four periods before the run's end, where the trunk has settled and the
+    edge still reaches the last node inside the run.
+    """
+    centre = lanemeas.crossings(time, nodes[0], level, "rise")
+    centre = centre[centre > CLOCK_START]
+    if centre.size < 4:
+        raise FitError("transmit trunk: the centre does not run")
+    total = centre[0] - CLOCK_START
+    if not 0 < total < PERIOD / 2:
+        raise FitError(f"transmit trunk: the centre crosses {total * 1e12:.1f} ps after the source's edge")
+    early = centre[centre < time[-1] - 4 * PERIOD]
+    if early.size < 2:
+        raise FitError("transmit trunk: the run is too short to read the hops")
+    previous = early[-1]
+    for node in nodes[1:]:
+        edges = lanemeas.crossings(time, node, level, "rise")
+        later = edges[edges > previous]
+        if later.size == 0:
+            raise FitError("transmit trunk: a segment does not follow the centre")
+        hop = later[0] - previous
+        if hop >= PERIOD:
+            raise FitError(f"transmit trunk: a hop of {hop * 1e12:.1f} ps is longer than the period")
+        total += hop
+        previous = later[0]
+    return total
+
+
 def pulse(env):
     """The last multiplexer and the driver of the transmit lane into the channel and coupling network.
 
-    The serialiser's earlier stages only present bits to the last multiplexer, which samples both
-    inputs on the rising clock edge, so their sources change half a UI after each edge. The first
-    divider stays on the clock as its load.
+    The multiplexer takes its clock from the far tap of the transmit trunk, as the lane under test
+    does, and the clock lane hangs on the trunk's centre. The serialiser's earlier stages only
+    present bits to the last multiplexer, which samples both inputs on the rising clock edge, so
+    their sources change half a UI after each edge at the tap. The first divider stays on the tap
+    as its load.
     """
     vdd = env["vdd"]
+    found = trunk_delay(env)
     edges = int(PULSE_STOP / PERIOD) + 2
     stream = pulse_bits(2 * edges)
-    first_edge = CLOCK_START + 5e-12
+    first_edge = CLOCK_START + found["tx_tap_delay_ps"] * 1e-12
     lines = [
         "gait model fit pulse response",
-        includes(env, ["channel/channel.sp"]),
-        "Vtx vdd_tx 0 {vdd}",
+        includes(env, ["lane/tx_clock.sp", "lane/clock_trunk.sp", "channel/channel.sp", "benches/trunk_taps.sp"]),
+        *transmit_lines(vdd),
         "Vrx vdd_rx 0 {vdd}",
-        *clock_sources(vdd),
-        "Rck8 ck8_src ck8 50",
-        "Rck8b ck8b_src ck8b 50",
         f"Vrst rst_src 0 pwl(0 {vdd} 0 {vdd} 20p 0)",
         "Rrst rst_src rst 1k",
         f"Veven even_src 0 pwl({bit_pwl(stream[0::2], first_edge - PERIOD + UI / 2, PERIOD, 15e-12, vdd)})",
         f"Vodd odd_src 0 pwl({bit_pwl(stream[1::2], first_edge - PERIOD + UI / 2, PERIOD, 15e-12, vdd)})",
         "Reven even_src even 200",
         "Rodd odd_src odd 200",
-        "Xdivide ck8 ck8b rst ck4 ck4b vdd_tx 0 tx_div2",
-        "Xmux8 even odd ck8 ck8b serial vdd_tx 0 tx_mux2",
+        "Xdivide tx_tap tx_tapb rst ck4 ck4b vdd_tx 0 tx_div2",
+        "Xmux8 even odd tx_tap tx_tapb serial vdd_tx 0 tx_mux2",
         "Xdriver serial txpad vdd_tx 0 tx_driver",
         # neighbours quiet, each held at its low level through 50 ohm
         *[f"Rquiet_{side} agg_{side} 0 50" for side in "ab"],
@@ -708,9 +838,10 @@ def pulse(env):
         f".ic v(vb)={{vdd/2}} v(in)={{vdd/2}} v(rxpad)={0.5 * vdd * stream.mean():.5f}",
         *transient("1p", PULSE_STOP, "fit_pulse.txt", PULSE_VECTORS),
     ]
-    run_ngspice(env, "pulse", "\n".join(lines) + "\n", 20, "fit_done")
+    run_seeded(env, "pulse", "\n".join(lines) + "\n", 20, "fit_done", PULSE_ALIASES)
     data = lanemeas.read_wrdata(env["folder"] / "fit_pulse.txt", PULSE_VECTORS)
-    return analyse_pulse(data)
+    found.update(analyse_pulse(data))
+    return found
 
 
 def analyse_pulse(data):
@@ -754,7 +885,16 @@ def analyse_pulse(data):
         "pulse_peak_mv": float(shape.max() * 1e3),
         "pulse_odd_difference_mv": float(np.max(np.abs(odd_shape - shape)) * 1e3),
         "pulse_tail_mv": float(shape[-1] * 1e3),
+        "data_phase_ps": 1e12 * pad_phase(time, data["v(txpad)"]),
     }
+
+
+def pad_phase(time, pad):
+    """Phase of a pad's crossings of its mid level, modulo the UI."""
+    edges = lanemeas.crossings(time, pad, 0.5 * (pad.max() + pad.min()))
+    if edges.size < 4:
+        raise FitError("too few pad crossings for a phase")
+    return circular_mean(edges, UI)
 
 
 def launch_offsets(launches_even, launches_odd, reference_phase):
@@ -827,11 +967,12 @@ SCALARS = [
     "clock_period_ps", "clock_fall_ps", "launch_even_ps", "launch_odd_ps", "pulse_start_ps", "pulse_step_ps",
     "aperture_ps", "slicer_cq_large_ps", "slicer_cq_small_ps", "slicer_cq_large_mv", "slicer_cq_small_mv",
     "replica_delay_ps", "flop_setup_ps", "flop_hold_ps", "flop_cq_ps", "divider_delay_ps", "deser_delay_ps",
-    "coupling_tau_ns", "vb_per_trip", "vb_tau_ns", "input_tau_ns",
+    "coupling_tau_ns", "vb_per_trip", "vb_tau_ns", "input_tau_ns", "offset_even_mv", "offset_odd_mv",
 ]
 TABLES = ["pulse_mv", "delay_even_ps", "delay_odd_ps", "trip_even_mv", "trip_odd_mv"]
-FIGURES = ["vb_v", "mean_pad_v", "pad_level_v", "tx_phase_ps", "vb_step_mv", "pulse_peak_mv", "pulse_tail_mv",
-           "pulse_odd_difference_mv", "table_residual_even_ps", "table_residual_odd_ps"]
+FIGURES = ["vb_v", "mean_pad_v", "pad_level_v", "tx_phase_ps", "data_phase_ps", "tx_tap_delay_ps", "vb_step_mv",
+           "pulse_peak_mv", "pulse_tail_mv", "pulse_odd_difference_mv", "table_residual_even_ps", "table_residual_odd_ps",
+           "offset_input_even_mv", "offset_input_odd_mv"]
 
 
 def write_params(path, corner, values, origin):
@@ -897,6 +1038,8 @@ def lane_figures(params):
         "pad_level": params["pad_level_v"],
         "bias": params["vb_v"],
         "tx_phase": params["tx_phase_ps"] * 1e-12,
+        "data_phase": params["data_phase_ps"] * 1e-12,
+        "tap_delay": params["tx_tap_delay_ps"] * 1e-12,
     }
 
 
@@ -905,13 +1048,14 @@ def lane_figures(params):
 def fit(env, jobs=2, origin="with the SIGNOFF_ environment of the run"):
     """Runs every block simulation at the corner and writes params_CORNER.txt into the run folder."""
     # the clock path takes about as long as all the others together
-    order = [clock_path, pulse, aperture, retime, slicer_timing, divider, trim]
+    order = [clock_path, pulse, aperture, retime, slicer_timing, divider, trim, slicer_offsets]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(step, env) for step in order]
         for future in futures:
             values.update(future.result())
     values.update(launch_offsets(values["launches_even"], values["launches_odd"], values["reference_phase"]))
+    values.update(own_offsets(values))
     # the vb run steps the even slicer's trim
     values.update(bias_settling(env, values["trip_even_mv"][63] - values["trip_even_mv"][0]))
     # the input's lag behind vb and the signal's high-pass share one pole, 40 kohm on the coupling

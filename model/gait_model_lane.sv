@@ -64,9 +64,9 @@ module gait_model_lane #(
   gait_model_delay_line #(.PARAMS(PARAMS), .ODD(1'b1)) line_odd (.ck8(ck8), .code(code_odd), .skew_ps(skew_ps), .ck(cko));
 
   // slicers
-  gait_model_slicer #(.PARAMS(PARAMS), .TRIP_TABLE("trip_even_mv")) slicer_even (
+  gait_model_slicer #(.PARAMS(PARAMS), .TRIP_TABLE("trip_even_mv"), .OWN_OFFSET("offset_even_mv")) slicer_even (
     .ck(cke), .trim(trim_even), .v(v_even), .lag(lag), .offset_mv(offset_mv), .sample(sample_even), .q(decision_even));
-  gait_model_slicer #(.PARAMS(PARAMS), .TRIP_TABLE("trip_odd_mv")) slicer_odd (
+  gait_model_slicer #(.PARAMS(PARAMS), .TRIP_TABLE("trip_odd_mv"), .OWN_OFFSET("offset_odd_mv")) slicer_odd (
     .ck(cko), .trim(trim_odd), .v(v_odd), .lag(lag), .offset_mv(offset_mv), .sample(sample_odd), .q(decision_odd));
 
   // retiming, divider and deserialisers

@@ -1,12 +1,14 @@
 `timescale 1ps/1fs
 
 // StrongARM slicer: samples the input an aperture after its clock crossing
-//   q = (v + lag - trip[trim] - offset > 0), settled tcq after the clock crossing
+//   q = (v + lag - trip[trim] - own - offset > 0), settled tcq after the clock crossing
 //   trip is the slicer's own table, named by TRIP_TABLE (trip_even_mv or trip_odd_mv)
+//   own is its input-referred offset with no trim, named by OWN_OFFSET (offset_even_mv or offset_odd_mv)
 //   tcq = tcq_large + tau_r ln(v_large / |margin|), never below tcq_large
 module gait_model_slicer #(
   parameter PARAMS = "",
-  parameter TRIP_TABLE = ""
+  parameter TRIP_TABLE = "",
+  parameter OWN_OFFSET = ""
 ) (
   input  logic       ck,
   input  logic [5:0] trim,
@@ -20,12 +22,16 @@ module gait_model_slicer #(
   import gait_model_file::*;
 
   real trip [];
+  real own;
   real aperture, cq_large, cq_small, v_large, v_small;
   real tau_regeneration;
 
   initial begin : load
     assert (TRIP_TABLE != "") else $fatal(1, "slicer without a trip table name");
     trip = entries(PARAMS, TRIP_TABLE);
+    assert (OWN_OFFSET != "") else $fatal(1, "slicer without an offset name");
+    own = number(PARAMS, OWN_OFFSET);
+    assert (own > -100.0 && own < 100.0) else $fatal(1, "slicer offset %0s of %f mV", OWN_OFFSET, own);
     assert (trip.size() == 64) else $fatal(1, "trip table %0s has %0d codes", TRIP_TABLE, trip.size());
     aperture = number(PARAMS, "aperture_ps");
     cq_large = number(PARAMS, "slicer_cq_large_ps");
@@ -58,7 +64,7 @@ module gait_model_slicer #(
     #(aperture);
     sample = 1'b1;
     #(cq_large - aperture);
-    margin = v + lag - trip[trim] - offset_mv;
+    margin = v + lag - trip[trim] - own - offset_mv;
     tcq = clock_to_q(margin);
     sample = 1'b0;
     if (tcq > cq_large)

@@ -15,9 +15,9 @@ module gait_model_parts_tb;
   real input_odd = 0.0;
   logic sample_even, sample_odd, q_even, q_odd;
 
-  gait_model_slicer #(.TRIP_TABLE("trip_even_mv")) slicer_even (
+  gait_model_slicer #(.TRIP_TABLE("trip_even_mv"), .OWN_OFFSET("offset_even_mv")) slicer_even (
     .ck(slicer_ck), .trim(trim), .v(input_even), .lag(0.0), .offset_mv(0.0), .sample(sample_even), .q(q_even));
-  gait_model_slicer #(.TRIP_TABLE("trip_odd_mv")) slicer_odd (
+  gait_model_slicer #(.TRIP_TABLE("trip_odd_mv"), .OWN_OFFSET("offset_odd_mv")) slicer_odd (
     .ck(slicer_ck), .trim(trim), .v(input_odd), .lag(0.0), .offset_mv(0.0), .sample(sample_odd), .q(q_odd));
 
   // bias

@@ -102,6 +102,9 @@ class Lane:
         self.even = self.table("delay_even_ps")
         self.odd = self.table("delay_odd_ps")
         self.trip = {line: self.table(f"trip_{line}_mv") for line in ("even", "odd")}
+        self.own = {line: self.scalars.get(f"offset_{line}_mv") for line in ("even", "odd")}
+        if None in self.own.values():
+            raise RuntimeError("parameter file has no offset_even_mv or offset_odd_mv")
         if "clock_fall_ps" not in self.scalars:
             raise RuntimeError("parameter file has no clock_fall_ps")
         self.fall = self.scalars["clock_fall_ps"]
@@ -596,8 +599,8 @@ def main():
             trim = int(v.get(f"trim_{line}", -1))
             idle = v.get(f"idle_{line}_mv")
             if trim in typical.trip[line] and isinstance(idle, float):
-                # the slicer reads ones while the input stays above trip point plus offset
-                residual = typical.trip[line][trim] + vb_offset - idle
+                # the slicer reads ones while the input stays above trip point plus offsets
+                residual = typical.trip[line][trim] + typical.own[line] + vb_offset - idle
                 checks.append((abs(residual) <= typical.trim_step(line, trim),
                                f"{line} trim {trim}, residual offset {residual:+.2f} mV on an idle input of {idle:+.2f} mV"))
             else:

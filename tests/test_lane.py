@@ -72,22 +72,46 @@ def test_received_streams_fail_without_a_clock():
 
 # serialiser input timing
 
+FIRST_FRAME = lanedeck.transmit_timing(180e-12)["first_frame"]
+
+
 def launch_waveform(lag):
     time = np.arange(0, 40e-9, 1e-12)
-    edges = lanedeck.FIRST_FRAME + lanedeck.INPUT_DELAY + np.arange(lanedeck.FRAMES + 2) * lanedeck.FRAME + 10e-12 - lag
+    edges = FIRST_FRAME + lanedeck.INPUT_DELAY + np.arange(lanedeck.FRAMES + 2) * lanedeck.FRAME + 10e-12 - lag
     phase = (time - edges[0]) % lanedeck.FRAME
     ck2 = np.where(phase < lanedeck.FRAME / 2, VDD, 0.0)
     return {"time": time, "v(ck2t)": ck2}
 
 
 def test_input_launch_reads_the_lag():
-    assert laneanalysis.input_launch(launch_waveform(lanedeck.INPUT_DELAY), VDD) == pytest.approx(lanedeck.INPUT_DELAY, abs=1.5e-12)
+    found = laneanalysis.input_launch(launch_waveform(lanedeck.INPUT_DELAY), VDD, FIRST_FRAME)
+    assert found == pytest.approx(lanedeck.INPUT_DELAY, abs=1.5e-12)
 
 
 @pytest.mark.parametrize("shift", [-30e-12, 30e-12])
 def test_input_launch_fails_off_the_late_edge(shift):
     with pytest.raises(spice.BenchError):
-        laneanalysis.input_launch(launch_waveform(lanedeck.INPUT_DELAY + shift), VDD)
+        laneanalysis.input_launch(launch_waveform(lanedeck.INPUT_DELAY + shift), VDD, FIRST_FRAME)
+
+
+def test_input_launch_follows_the_tap_delay():
+    # a far tap a period later moves ck2 by a period, which a deck timed for the nearer tap must catch
+    late = lanedeck.transmit_timing(180e-12 + lanedeck.PERIOD)["first_frame"]
+    assert late - FIRST_FRAME == pytest.approx(lanedeck.PERIOD)
+    with pytest.raises(spice.BenchError):
+        laneanalysis.input_launch(launch_waveform(lanedeck.INPUT_DELAY), VDD, late)
+
+
+@pytest.mark.parametrize("delay", [0.0, -10e-12, 1.2e-9])
+def test_transmit_timing_refuses_a_tap_delay_out_of_range(delay):
+    with pytest.raises(spice.BenchError):
+        lanedeck.transmit_timing(delay)
+
+
+def test_transmit_timing_holds_reset_until_the_first_tap_edge():
+    timing = lanedeck.transmit_timing(180e-12)
+    assert timing["reset_end"] == pytest.approx(lanedeck.CLOCK_START + 180e-12 - lanedeck.PERIOD / 2)
+    assert timing["first_frame"] == pytest.approx(lanedeck.CLOCK_START + 180e-12 + lanedeck.CK2_AFTER_TAP)
 
 
 # environment

@@ -14,7 +14,7 @@ import logic_bench  # noqa: E402
 def lane(tmp_path):
     # delay tables of 1 ps a code from 10 ps, trip points of 2 mV a code on the even slicer and 3 mV
     # on the odd
-    lines = ["clock_fall_ps 62.5"]
+    lines = ["clock_fall_ps 62.5", "offset_even_mv 1.5", "offset_odd_mv -4.0"]
     lines += [f"delay_even_ps {c} {10.0 + c}" for c in range(128)]
     lines += [f"delay_odd_ps {c} {10.0 + c}" for c in range(128)]
     lines += [f"trip_even_mv {t} {2.0 * (t - 32) if t >= 32 else -2.0 * t}" for t in range(64)]
@@ -270,3 +270,10 @@ def test_missing_table_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(RuntimeError):
         logic_bench.Lane(path)
+    # both trip tables but no slicer offsets
+    lines += [f"trip_odd_mv {t} {t}" for t in range(64)]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RuntimeError):
+        logic_bench.Lane(path)
+    path.write_text("\n".join(lines + ["offset_even_mv 1.5", "offset_odd_mv -4.0"]) + "\n")
+    assert logic_bench.Lane(path).own == {"even": 1.5, "odd": -4.0}

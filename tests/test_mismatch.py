@@ -68,3 +68,101 @@ def test_mismatch_fails_without_a_device_or_on_a_second_draw():
         mismatch.subcircuit(NETLIST, "clk_amp")
     with pytest.raises(BenchError):
         mismatch.subcircuit(".subckt slicer in\nNinput p in tail vss nmos_slvt nfin=10\n", "slicer")
+
+
+# whole decks
+
+CELLS = """.subckt inv a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=2
+Nn y a vss vss nmos_lvt nfin=2
+.ends inv
+.subckt pair a y vdd
++ vss
+Xfirst a m vdd vss inv
+Xsecond m y vdd vss inv
+.ends pair
+"""
+
+DECK = """deck title
+.subckt tap a
+Ngate 0 a 0 0 nmos_lvt nfin=1
+.ends tap
+Xline a y vdd 0 pair
+Xload y tap
+Nclock 0 y 0 0 nmos_lvt nfin=3
+.control
+xline is not an instance here
+.endc
+.end
+"""
+
+
+def delvtrand(line):
+    return float(line.split("delvtrand=")[1])
+
+
+def test_seeded_deck_draws_every_device_at_its_instance_path():
+    text = mismatch.seeded_deck(DECK, [CELLS], "s")
+    lines = text.splitlines()
+    assert lines[0] == "deck title"
+    copies = [line for line in lines if line.startswith(".subckt")]
+    assert ".subckt pair__xline a y vdd vss" in copies
+    assert {line.split()[1] for line in copies} >= {"inv__xline_xfirst", "inv__xline_xsecond", "tap__xload"}
+    first = [line for line in lines if line.startswith(".subckt inv__xline_xfirst")][0]
+    body = lines[lines.index(first) + 1:lines.index(first) + 3]
+    assert delvtrand(body[0]) == pytest.approx(mismatch.draw("s", "xline.xfirst.Np"), rel=1e-5)
+    assert delvtrand(body[1]) == pytest.approx(mismatch.draw("s", "xline.xfirst.Nn"), rel=1e-5)
+    assert "Xline a y vdd 0 pair__xline" in lines and "Xload y tap__xload" in lines
+    clock = [line for line in lines if line.startswith("Nclock")][0]
+    assert delvtrand(clock) == pytest.approx(mismatch.draw("s", "Nclock"), rel=1e-5)
+    # the control block and the original cells stay as they were
+    assert "xline is not an instance here" in lines
+    assert sum("delvtrand=" in line for line in lines) == 6
+
+
+def test_alias_takes_the_draws_of_the_larger_deck():
+    block = "block\nXinv a y vdd 0 inv\n.end\n"
+    cells = CELLS + ".subckt wrap a y vdd vss\nXinv a y vdd vss inv\n.ends wrap\n"
+    lane = "lane\nXrx a y vdd 0 wrap\n.end\n"
+    big = mismatch.seeded_deck(lane, [cells], 3)
+    small = mismatch.seeded_deck(block, [cells], 3, {"xinv": "xrx.xinv"})
+    values = sorted(delvtrand(line) for line in big.splitlines() if "delvtrand=" in line)
+    assert len(values) == 2
+    assert values == sorted(delvtrand(line) for line in small.splitlines() if "delvtrand=" in line)
+    assert values != sorted(delvtrand(line) for line in mismatch.seeded_deck(block, [cells], 3).splitlines()
+                            if "delvtrand=" in line)
+    assert "Xinv a y vdd 0 inv__xrx_xinv" in small
+
+
+def test_other_seeds_draw_apart():
+    one = mismatch.seeded_deck(DECK, [CELLS], 1)
+    two = mismatch.seeded_deck(DECK, [CELLS], 2)
+    assert one != two and one.count("delvtrand") == two.count("delvtrand")
+
+
+@pytest.mark.parametrize("deck, cells", [
+    ("t\nXline a y vdd 0 nothing\n.end\n", CELLS),
+    ("t\n* nothing to draw\n.end\n", CELLS),
+    ("t\nNdone 0 a 0 0 nmos_lvt nfin=1 delvtrand=0.01\n.end\n", CELLS),
+    ("t\nXone a y vdd 0 inv\n.end\n", ".subckt inv a y vdd vss\nNp y a vdd vdd pmos_lvt nfin=2\n"),
+])
+def test_seeded_deck_fails_on_what_it_cannot_draw(deck, cells):
+    with pytest.raises(BenchError):
+        mismatch.seeded_deck(deck, [cells], 1)
+
+
+def test_two_instances_cannot_share_a_path():
+    with pytest.raises(BenchError):
+        mismatch.seeded_deck("t\nXone a y vdd 0 inv\nXtwo a z vdd 0 inv\n.end\n", [CELLS], 1, {"xtwo": "xone"})
+
+
+def test_included_netlists_skip_the_header_and_fail_on_a_missing_file(tmp_path):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text(".include models\n")
+    cells.write_text(CELLS)
+    env = {"header": header}
+    deck = f"t\n.include {header}\n.include {cells}\nXa a y vdd 0 inv\n.end\n"
+    assert mismatch.included_netlists(deck, env) == [CELLS]
+    with pytest.raises(BenchError):
+        mismatch.included_netlists(deck + f".include {tmp_path / 'gone.sp'}\n", env)

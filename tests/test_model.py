@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
+import mismatch  # noqa: E402
 import spice  # noqa: E402
 
 UI = fit.UI
@@ -40,6 +41,8 @@ def fake_ngspice(monkeypatch, text):
 
 def test_the_fit_takes_no_singular_matrix_even_one_that_stepping_resolved(tmp_path, monkeypatch):
     env = {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "folder": tmp_path}
+    env["header"].write_text("* no models\n")
+    env["netlist"].write_text((ROOT / "cells/slicer.sp").read_text())
     fake_ngspice(monkeypatch, "aperture_ps = 3.54\n")
     assert fit.aperture(env) == {"aperture_ps": 3.54}
     fake_ngspice(monkeypatch, "Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\n"
@@ -98,6 +101,21 @@ def test_table_fails_when_a_carry_code_disagrees_with_the_bit_weights():
     measured[7] += 2e-12
     with pytest.raises(fit.FitError):
         fit.build_table(measured)
+
+
+def test_table_takes_bit_3_with_its_interaction_and_checks_it_on_code_11():
+    weights = [0.6e-12 * 2 ** bit + 1.5e-12 * 2 ** (bit - 4) * (bit >= 4) for bit in range(7)]
+    exact = weights_table(130e-12, weights)
+    # code 15 lies 1.2 ps above the sum of its bits, in proportion to the bits below bit 3
+    exact = exact + 1.2e-12 * ((np.arange(128) >> 3) & 1) * (np.arange(128) & 7) / 7
+    table, residual = fit.build_table(measured_codes(exact))
+    assert table[15] == pytest.approx(exact[15], abs=1e-16)
+    assert table[11] == pytest.approx(exact[11], abs=1e-16)
+    assert residual < 1e-16
+    bent = measured_codes(exact)
+    bent[11] += 1.5e-12
+    with pytest.raises(fit.FitError):
+        fit.build_table(bent)
 
 
 def test_table_fails_when_it_would_not_rise_with_the_code():
@@ -194,15 +212,18 @@ def test_trim_printed_fails_on_a_gap_a_missing_slicer_or_garbled_output():
             fit.trim_printed(case, sweep)
 
 
-def test_trim_run_names_the_lane_slicers_and_keeps_their_tables_apart(monkeypatch):
+def test_trim_run_names_the_lane_slicers_and_keeps_their_tables_apart(monkeypatch, tmp_path):
     decks = []
 
-    def fake_run(env, name, deck, minutes, marker):
+    def fake_run(env, name, deck, minutes, marker, **options):
         decks.append(deck)
         return trim_log(range(-31, 33), 2.4e-3, 2.6e-3) + "fit_done\n"
 
     monkeypatch.setattr(fit, "run_ngspice", fake_run)
-    tables = fit.trim({"header": "h.spice", "netlist": "n.spice", "vdd": 0.7})
+    env = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "vdd": 0.7}
+    env["header"].write_text("* no models\n")
+    env["netlist"].write_text((ROOT / "cells/slicer.sp").read_text())
+    tables = fit.trim(env)
     assert sorted(tables) == ["trip_even_mv", "trip_odd_mv"]
     assert tables["trip_even_mv"][63] == pytest.approx(74.4)
     assert tables["trip_odd_mv"][63] == pytest.approx(80.6)
@@ -215,6 +236,12 @@ def test_trim_run_names_the_lane_slicers_and_keeps_their_tables_apart(monkeypatc
     assert even[0].split()[3:10] == odd[0].split()[3:10] == ["ck", "t5", "t4", "t3", "t2", "t1", "t0"]
     assert even[0].split()[1:3] == ["vb", "ref_even"] and odd[0].split()[1:3] == ["vb", "ref_odd"]
     assert even[0].split()[10:12] == ["q_even", "qb_even"] and odd[0].split()[10:12] == ["q_odd", "qb_odd"]
+    # each slicer carries the lane deck's draws of the same instance
+    assert even[0].split()[-1] == "slicer__xrx_xslicer_even" and odd[0].split()[-1] == "slicer__xrx_xslicer_odd"
+    copy = lines.index(".subckt slicer__xrx_xslicer_odd in ref ck t5 t4 t3 t2 t1 t0 q qb vdd vss")
+    device = next(line for line in lines[copy:] if line.startswith("N"))
+    drawn = float(device.split("delvtrand=")[1])
+    assert drawn == pytest.approx(mismatch.draw(mismatch.LANE_SEED, "xrx.xslicer_odd." + device.split()[0]), rel=1e-5)
 
 
 # retiming and divider
@@ -304,8 +331,15 @@ def test_settling_fails_when_vb_does_not_move_or_the_input_leads():
 
 # pulse
 
+PAD_LEAD = 50e-12
+
+
 def pulse_signal(launches, height=0.25, width=20e-12, baseline=-0.04, drift=2e-3):
     time = np.arange(0.0, 6e-9, 0.5e-12)
+    # each one leaves the data pad PAD_LEAD ahead of its launch at the slicer input
+    pad = np.zeros_like(time)
+    for launch in launches:
+        pad[(time >= launch - PAD_LEAD) & (time < launch - PAD_LEAD + UI)] = 0.3
     # the baseline drifts by drift volts a nanosecond, as the coupling capacitor's charge does
     signal = baseline + drift * time / 1e-9
     for launch in launches:
@@ -313,7 +347,7 @@ def pulse_signal(launches, height=0.25, width=20e-12, baseline=-0.04, drift=2e-3
         centre = launch + width / 2
         shape = np.where(np.abs(time - centre) < width, 0.5 * (1 + np.cos(np.pi * (time - centre) / width)), 0)
         signal = signal + height * shape
-    return {"time": time, "v(in)": signal, "v(vb)": np.zeros_like(time)}
+    return {"time": time, "v(in)": signal, "v(vb)": np.zeros_like(time), "v(txpad)": pad}
 
 
 def test_pulse_shape_and_launches_from_isolated_ones():
@@ -329,6 +363,54 @@ def test_pulse_shape_and_launches_from_isolated_ones():
     assert shape.max() == pytest.approx(250.0, rel=0.01)
     assert axis[np.argmax(shape)] == pytest.approx(10.0, abs=1.0)
     assert abs(shape[0]) < 1.0 and abs(shape[-1]) < 1.0
+    assert figures["data_phase_ps"] == pytest.approx(((first - PAD_LEAD) % UI) * 1e12, abs=0.5)
+
+
+def test_pad_phase_reads_the_crossings_modulo_the_ui():
+    time = np.arange(0.0, 4e-9, 0.25e-12)
+    for phase in (5e-12, 40e-12):
+        pad = np.where(((time - phase) % (4 * UI)) < 2 * UI, 0.3, 0.0)
+        assert fit.pad_phase(time, pad) == pytest.approx(phase, abs=0.3e-12)
+    with pytest.raises(fit.FitError):
+        fit.pad_phase(time, np.zeros_like(time))
+
+
+# transmit trunk
+
+def trunk_nodes(hops, centre_lag=6e-12, stop=1.5e-9):
+    """Square clocks at the centre and after each hop, the centre centre_lag after the source's edge."""
+    time = np.arange(0.0, stop, 0.25e-12)
+    start = fit.CLOCK_START + centre_lag
+    nodes = []
+    for delay in np.concatenate([[0.0], np.cumsum(hops)]):
+        phase = (time - start - delay) % PERIOD
+        nodes.append(np.where((time >= start + delay) & (phase < UI), 0.7, 0.0))
+    return time, nodes
+
+
+def test_hop_delay_sums_hops_beyond_a_period():
+    hops = [20e-12, 18e-12, 25e-12, 22e-12, 19e-12, 21e-12, 24e-12, 23e-12]
+    time, nodes = trunk_nodes(hops)
+    assert fit.hop_delay(time, nodes, 0.35) == pytest.approx(6e-12 + sum(hops), abs=0.5e-12)
+    time, nodes = trunk_nodes(hops[::-1], centre_lag=10e-12)
+    assert fit.hop_delay(time, nodes, 0.35) == pytest.approx(10e-12 + sum(hops), abs=0.5e-12)
+
+
+def test_hop_delay_reads_a_trunk_longer_than_two_periods():
+    # slow with doubled wires: about 314 ps from the centre to the far tap
+    hops = [38e-12, 41e-12, 39e-12, 40e-12, 37e-12, 40e-12, 39e-12, 40e-12]
+    time, nodes = trunk_nodes(hops)
+    assert fit.hop_delay(time, nodes, 0.35) == pytest.approx(6e-12 + sum(hops), abs=0.5e-12)
+
+
+def test_hop_delay_fails_on_a_dead_segment_or_a_late_centre():
+    time, nodes = trunk_nodes([20e-12] * 8)
+    nodes[4] = np.zeros_like(time)
+    with pytest.raises(fit.FitError):
+        fit.hop_delay(time, nodes, 0.35)
+    time, nodes = trunk_nodes([20e-12] * 8, centre_lag=80e-12)
+    with pytest.raises(fit.FitError):
+        fit.hop_delay(time, nodes, 0.35)
 
 
 def test_pulse_fails_when_the_ones_are_not_where_the_pattern_puts_them():
@@ -366,7 +448,8 @@ def synthetic_values():
         pulse_start_ps=-62.5, pulse_step_ps=1.0, aperture_ps=3.5, slicer_cq_large_ps=13.6,
         slicer_cq_small_ps=18.9, slicer_cq_large_mv=250.0, slicer_cq_small_mv=17.0, replica_delay_ps=16.7,
         flop_setup_ps=0.2, flop_hold_ps=6.7, flop_cq_ps=24.0, divider_delay_ps=13.2, deser_delay_ps=37.0,
-        coupling_tau_ns=8.0, vb_per_trip=0.35, vb_tau_ns=37.0, input_tau_ns=8.0)
+        coupling_tau_ns=8.0, vb_per_trip=0.35, vb_tau_ns=37.0, input_tau_ns=8.0, offset_even_mv=1.5,
+        offset_odd_mv=-4.0)
     # a 200 mV bit through a Gaussian filter of 15 ps, peaking 40 ps after its launch; its copies a UI
     # apart add up to a flat level, as a bit response's must
     axis = np.arange(-62.5, 750.0, 1.0)
@@ -588,7 +671,8 @@ def test_trim_moves_each_trip_point_by_its_own_step(simulator, params):
     for name in ("even", "odd"):
         assert sorted(trips[name]) == list(range(64))
         for code in range(64):
-            assert trips[name][code] == pytest.approx(table[f"trip_{name}_mv"][code], abs=1e-3)
+            # the slicer's own offset adds to every trip point, with its sign
+            assert trips[name][code] == pytest.approx(table[f"trip_{name}_mv"][code] + table[f"offset_{name}_mv"], abs=1e-3)
     assert trips["even"][33] - trips["even"][32] == pytest.approx(2.7, abs=0.02)
     assert trips["even"][1] - trips["even"][0] == pytest.approx(-2.6, abs=0.02)
     assert trips["odd"][33] - trips["odd"][32] == pytest.approx(2.9, abs=0.02)

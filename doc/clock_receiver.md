@@ -44,7 +44,7 @@ lane/clock_trunk.sp holds two levels. clock_trunk_side chains 8 segments from it
 
 ## Clock trunk results
 
-The trunk bench (benches/clk_dist.sp) runs one side of each die. The receive side takes the 8 GHz clock at 150 mV peak to peak through the coupling network and clk_amp, and the other side's first segment loads clk_amp as in the link. Each receive tap drives the first stage of both delay lines (5-fin gates on tk and on tkb, their outputs on 3 fF) with its wire. The transmit side takes a complementary 0 to vdd clock through 50 ohm, with the other side's first segment and the clock lane's last tx_mux2 at the centre. Each transmit tap carries the clock gates of the lane's first tx_div2 and last tx_mux2, lumped by polarity with source and drain on their rail (13 pmos and 27 nmos fins on tk, 33 and 13 on tkb). Lumped gates draw a little more charge than the cells. A run of the first cut with both cells in their place drew 4 % less on the transmit side and took eight times the CPU. Each die's tap load is one subcircuit of the deck (rx_tap_load and tx_tap_load), placed at each of the 8 taps, and one loop of the control block measures both sides alike.
+The trunk bench (benches/clk_dist.sp) runs one side of each die. The receive side takes the 8 GHz clock at 150 mV peak to peak through the coupling network and clk_amp, and the other side's first segment loads clk_amp as in the link. Each receive tap drives the first stage of both delay lines (5-fin gates on tk and on tkb, their outputs on 3 fF) with its wire. The transmit side takes a complementary 0 to vdd clock through 50 ohm, with the other side's first segment and the clock lane's last tx_mux2 at the centre. Each transmit tap carries the clock gates of the lane's first tx_div2 and last tx_mux2, lumped by polarity with source and drain on their rail (13 pmos and 27 nmos fins on tk, 33 and 13 on tkb). Lumped gates draw a little more charge than the cells. A run of the first cut with both cells in their place drew 4 % less on the transmit side and took eight times the CPU. Each die's tap load is one subcircuit (rx_tap_load and tx_tap_load in benches/trunk_taps.sp, which the lane deck and the fit include too), placed at each of the 8 taps, and one loop of the control block measures both sides alike.
 
 The run starts from set levels as the delay bench does and lasts 6 ns with a 1 ps ceiling on the time step. Everything is measured in the last nanosecond, because the receive side's duty error still moved by 0.8 ps between 2 and 5 ns at slow with doubled wires while clk_amp's bias settled, and by 0.02 ps between 5.5 and 8.5 ns. Duty error is the larger departure of the high time of tk and tkb from 62.5 ps at the last tap. Skew is taken between tk and tkb on both edges and folded into half a period around zero, as in the clk_amp bench. Power is the supply of one side's 8 segments, and delay runs from the trunk input (clk_amp's ck, or the transmit centre node) to tk of the last tap, summed over the segments. The rows take the worse side.
 

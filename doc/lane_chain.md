@@ -16,6 +16,12 @@ benches/spice.py holds the corner environment and the ngspice runner, which mode
 
 The lane deck drives the serialiser's inputs at the late edge of their window, switches both neighbours of the data and the clock line with their own PRBS9 patterns, and starts with both coupling capacitors at their mean charge from the fit. The data lane and the clock receiver each have their own rx_bias, so the data slicers' trim currents never move the clock receiver's bias. The trained codes drive the delay lines and the trained trims the te and to pins, each bit through 1 kohm.
 
+Both dies' clocks reach the lane under test through the far tap of one side of their trunk (lane/clock_trunk.sp, eight clk_dist segments), as the outermost lane of the link takes them. On the receive die clk_amp drives that side and the first segment of the other, and every other tap carries a lane's first line stages (rx_tap_load of benches/trunk_taps.sp). On the transmit die a complementary 0 to vdd source with 10 ps edges stands for the PLL and drives the trunk's centre through 50 ohm. The clock lane's tx_clock hangs on the centre beside the other side's first segment, and every other tap carries the clock gates of a lane's first tx_div2 and last tx_mux2 (tx_tap_load). The far tap lags the source by 130 to 320 ps over the corners, which the fit measures (tx_tap_delay_ps), and the deck holds the transmit dividers in reset until half a period before the source's first edge reaches the tap, because the trunk's start-up from zero sends a ripple down it first. The neighbours of the data line switch at the data pad's phase from the fit's pulse run (data_phase_ps), which the trunk moves away from the clock pad's.
+
+Every device of the deck carries a threshold shift drawn from the named seed lane1 and its instance path (xrx.xline_even.Nstage3p, for example), 10 mV sigma, as the slicer_trim bench draws its seeds (benches/mismatch.py). Each instance gets its own copy of its cell with the draws in it. The fit runs the same devices with the same draws, so that the model's trip tables, delay tables and launch offsets are those of the seeded transistors.
+
+Power is taken from separate supplies: the transmit lane, the receive lane without its delay lines, the delay lines, the clock lane's transmitter and receiver, and each die's trunk side. The energy row counts the data lane in full, a sixteenth of the clock lane and a sixteenth of both sides of both trunks (twice the simulated side), and the bench prints the four parts as energy_transmit, energy_receive, energy_delay_lines and energy_clock, in pJ a bit.
+
 ## Figures
 
 | Figure | Bench | Definition |

@@ -39,7 +39,7 @@ The 8 GHz clock is made inside from the parameter file, so a bench passes only `
 | gait_model_channel | driver, channel and coupling network as a pulse response, with the coupling's wander |
 | gait_model_bias | vb and the data input's DC after a trim change |
 | gait_model_delay_line | clock path from the clock pad to one slicer clock, a table entry a code |
-| gait_model_slicer | sampling instant, trip point of each trim code from the slicer's own table (TRIP_TABLE, which has no default), clock to q |
+| gait_model_slicer | sampling instant, trip point of each trim code from the slicer's own table (TRIP_TABLE) and its own offset (OWN_OFFSET), neither with a default, clock to q |
 | gait_model_flop, gait_model_retime | replica delays and the three retiming flip-flops with their window |
 | gait_model_rx_div, gait_model_deser4 | divide by two and four, 1:4 deserialiser |
 | gait_model_file (package) | the parameter file, read once, and its values and tables by name |
@@ -75,11 +75,11 @@ Clock path. The even slicer clock rises D_even(code_even) after the rising cross
 
 Slicer. The sampling instant is the slicer clock crossing plus the aperture t_a. The decision and its clock to q are
 
-    q = (v + lag - s(trim) - offset > 0),  s the slicer's own trip table
+    q = (v + lag - s(trim) - o - offset > 0),  s the slicer's own trip table and o its own offset
     t_cq = t_cq,large + tau_r ln(V_large / |margin|),  never below t_cq,large
     tau_r = (t_cq,small - t_cq,large) / ln(V_large / V_small)
 
-with margin the argument of the comparison and the two clock-to-q figures measured at 17 mV (V_small) and 250 mV (V_large).
+with margin the argument of the comparison and the two clock-to-q figures measured at 17 mV (V_small) and 250 mV (V_large). offset is the OFFSET_MV port that the logic bench sets, the same for both slicers.
 
 Retiming. ckr is the even slicer clock delayed by the replica delay t_r, and the odd capture clock is the odd slicer clock delayed by t_r. The even decision is taken on the odd capture clock and again on ckr, and the odd decision on ckr. A flip-flop holds a window from t_su before to t_h after its clock crossing. If d changes inside the window, the flip-flop takes the opposite of the value d held at the crossing, which is the old bit for a late decision and the next bit for an early one, so such a decision is always wrong. q follows after the flip-flop's clock to q.
 
@@ -87,28 +87,33 @@ Divider and deserialisers. rx_div counts the falling edges of ckr; ck4 toggles o
 
 ## Parameter file
 
-The file is plain text. The first line is a comment that names the generator, the corner and how the run was made. Every other line is `name value` or, for a table, `name index value`, with `name_count N` before the table's entries. Figures that the lane bench uses (vb_v, mean_pad_v, pad_level_v, tx_phase_ps) and the fit's own checks are in the file too; the model does not read them.
+The file is plain text. The first line is a comment that names the generator, the corner and how the run was made. Every other line is `name value` or, for a table, `name index value`, with `name_count N` before the table's entries. Figures that the lane bench uses (vb_v, mean_pad_v, pad_level_v, tx_phase_ps, data_phase_ps, tx_tap_delay_ps) and the fit's own checks are in the file too. The model does not read them.
 
 | Name | Unit | Fitted from |
 |---|---|---|
 | clock_period_ps, clock_fall_ps | ps | clock-path run: rising crossings of the clock coupling output at vb, and its high time |
 | launch_even_ps, launch_odd_ps | ps | pulse run: leading half-height crossing of an isolated even and odd one at the slicer input, after the clock-path run's rising crossing, modulo the period |
+| tx_tap_delay_ps | ps | trunk run: the transmit source's first edge to the first rising edge that it makes at the far tap, each of the eight hops read on the last period |
+| data_phase_ps, tx_phase_ps | ps | pulse run and clock-path run: crossings of the data pad and of the clock pad at their mid level, modulo the UI |
 | pulse_mv (table), pulse_start_ps, pulse_step_ps | mV, ps | pulse run: isolated even ones at the slicer input, less a straight baseline through the quiet stretches before it and before the next one, from 1 UI before to 11 UI after the launch in 1 ps steps |
 | delay_even_ps, delay_odd_ps (tables) | ps | clock-path run: last rising slicer-clock edge of each measured code after the rising (even) or falling (odd) crossing, modulo the period and placed at or above code 0 |
 | aperture_ps | ps | benches/aperture.sp as the lane bench runs it |
 | slicer_cq_large_ps, slicer_cq_small_ps (at slicer_cq_large_mv, slicer_cq_small_mv) | ps, mV | benches/slicer.sp: cq_min_ps (250 mV) and cq_17mv_ps |
 | trip_even_mv, trip_odd_mv (tables, index t5..t0) | mV | trim run: each slicer's reference-gate shift from its own ref at each of the 64 codes, one operating point each |
+| offset_even_mv, offset_odd_mv | mV | offset run: each seeded slicer's input-referred offset with no trim, less its trip table's entry at code 32 (offset_input_even_mv and offset_input_odd_mv hold the offsets as measured) |
 | vb_per_trip, vb_tau_ns, input_tau_ns | -, ns | vb run: step of vb after a full-scale trim of the even slicer, divided by code 63's shift in the even table; time constants from the settling areas |
 | coupling_tau_ns | ns | the same as input_tau_ns, which is the coupling network's pole |
 | replica_delay_ps, flop_cq_ps, flop_setup_ps, flop_hold_ps | ps | retime run: odd clock to replica-delayed clock, that clock to the first even flip-flop's output, and the capture boundary of the odd flip-flop for rising and falling data |
 | divider_delay_ps, deser_delay_ps | ps | divider run: falling ckr to rising ck2, rising ck2 to the next change of any of q0 to q3 |
 
-The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, two at a time. They go through the ngspice runner of benches/spice.py without its option for a resolved singular matrix, so each log must print the deck's own end marker and hold no error, abort, singular matrix or time-step failure, or the fit stops.
+The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, two at a time. Every device carries the threshold shift that the lane deck gives the same device under the seed lane1. A block run names its instances as the lane deck does, or draws them at the lane deck's path (the trim run's slicers at xrx.xslicer_even and xrx.xslicer_odd, for example). The aperture and clock-to-q runs take the even slicer's draws. The runs go through the ngspice runner of benches/spice.py, so each log must print the deck's own end marker and hold no error, abort, singular matrix or time-step failure, or the fit stops. Only the vb run accepts a singular matrix that gmin stepping resolves, because with the seed its latches' operating point at fast started from one.
 
-- Pulse run: the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the 8 GHz clock as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the pulse. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge. Isolated ones at line bits 12, 29 and 44 give two even and one odd pulse; 3.2 ns with a 1 ps step ceiling.
-- Clock-path run: the lane deck's clock lane (tx_clock, channel, clock_rx with rx_bias) feeds both delay lines, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112 and 127 are stepped through 100 ohm, each held seven periods from 1 ns and code 127, the largest step, for fourteen, and a code's last two edges must agree within 0.3 ps. Seven periods are needed because the line's longest delay from its input is about four periods at slow, and both measured edges must enter the line after the code changed. The delays are read modulo the period and unwrapped in code order, since the line spans more than a period. The step ceiling stays at 1 ps: on the third delay line a 2 ps ceiling moved the table by up to 1.1 ps.
-- The table of a line is built from code 0 and the single-bit weights. Bits 0 to 3 add their own weights and are checked on codes 3, 7 and 15 (within 1 ps). Bits 4, 5 and 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 31, 47, 48, 63, 95, 112 and 127, straight between them. The table must rise by at most 3 ps a code.
-- Trim run: both slicers, each with in at vb, its own ref from vb through 1 kohm and its own hold resistors on the latch, the clock low and one trim code on both, 64 operating points. Each slicer has its own table because device mismatch gives the two slicers different devices and so different shifts. The instances carry the lane's names (Xslicer_even and Xslicer_odd, as in lane/rx_lane.sp), so a mismatch draw keyed on the instance name lands on the same devices in the trim run as in the lane. Without mismatch the two tables agree within 0.0001 mV.
+- Trunk run: the transmit die's source, standing for its PLL, drives the centre of its trunk through 50 ohm with 10 ps edges, as in the lane deck, with the clock lane's tx_clock at the centre (its pad into 50 ohm), one side of eight segments with every tap loaded and the other side's first segment; 1.5 ns.
+- Pulse run: the same transmit trunk, and at its far tap the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the tap as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the pulse. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge at the tap, placed by the trunk run's delay. Isolated ones at line bits 12, 29 and 44 give two even and one odd pulse; 3.6 ns with a 1 ps step ceiling.
+- Clock-path run: the lane deck's clock lane (tx_clock at the transmit trunk's centre with both sides' first segments, channel, clock_rx with rx_bias) feeds one side of the receive trunk, and both delay lines at its far tap, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). The other taps and the other side's first segment are loaded as in the lane deck. Codes 0, 1, 2, 3, 4, 7, 8, 11, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112 and 127 are stepped through 100 ohm, each held seven periods from 1 ns and codes 63, 95, 112 and 127 for fourteen, and a code's last two edges must agree within 0.3 ps. Through the trunk with the seed, those four codes still moved by up to 0.5 ps a period at the end of seven periods at slow, and read in a second window they settle. Seven periods are needed because the line's longest delay from its input is about four periods at slow, and both measured edges must enter the line after the code changed. The delays are read modulo the period and unwrapped in code order, since the line spans more than a period. The step ceiling stays at 1 ps: on the third delay line a 2 ps ceiling moved the table by up to 1.1 ps.
+- The table of a line is built from code 0 and the single-bit weights. Bits 0 to 2 add their own weights and are checked on codes 3 and 7 (within 1 ps). Bits 3 to 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 15, 31, 47, 48, 63, 95, 112 and 127, straight between them, and code 11 checks bit 3's (within 1 ps). With the seed the odd line's code 15 lay 1.17 ps above the sum of bits 0 to 3 at slow, which the additive bit 3 of the earlier table could not hold. The table must rise by at most 3 ps a code.
+- Trim run: both slicers, each with in at vb, its own ref from vb through 1 kohm and its own hold resistors on the latch, the clock low and one trim code on both, 64 operating points. The instances carry the lane's names (Xslicer_even and Xslicer_odd, as in lane/rx_lane.sp) and the lane's draws, so each table is the static shift of its own slicer's trim. The shift is set by the trim current in the reference resistor, so mismatch moves it little, and the input pair's and the latch's mismatch are not in it.
+- Offset run: both slicers with the lane's draws in the slicer_trim bench's trial deck (rx_bias, rx_coupling with its pad at 0 V through 50 ohm, ten clock cycles a trial, the last two decisions read), at no trim. Each slicer's reference is shifted by a bisected voltage within 48 mV of vb, nine trials, so the offset is found within 0.19 mV. An offset beyond the span stops the fit.
 - vb run: rx_bias, rx_coupling and both slicers, the even slicer's trim stepped from 0 to 63 at 1 ns, 400 ns.
 - Retime run: one rx_retime with 12 ps clock edges through 50 ohm; do changes from 20 ps before to 34 ps after the typical crossing of ckr, 2 ps later each cycle and rising and falling in turn, so each boundary is found within 2 ps; de toggles mid-cycle.
 - Divider run: rx_div and one deser4 on an 8 GHz clock, data changing 30 ps after each rising edge.
@@ -122,8 +127,8 @@ The decks are written by model/fit.py into the run folder and run at the corner 
 | environment(source=os.environ) | the corner as a dict (header, netlist, folder, vdd, cscale, rscale, clkwire, corner); fails on a missing or non-numeric figure |
 | fit(env, jobs=2, origin=...) | path of the parameter file, after every run |
 | read_params(path) | scalars as floats and tables as numpy arrays; fails on a garbled, foreign or incomplete file |
-| lane_figures(params) | in seconds and volts: aperture, even and odd tables, launch_even, launch_odd, clock_fall, mean_pad, pad_level, bias, tx_phase |
-| aperture, clock_path, pulse, trim, retime, slicer_timing, divider, bias_settling (env) | one run each and its figures |
+| lane_figures(params) | in seconds and volts: aperture, even and odd tables, launch_even, launch_odd, clock_fall, mean_pad, pad_level, bias, tx_phase, data_phase, tap_delay |
+| aperture, clock_path, trunk_delay, pulse, trim, retime, slicer_timing, divider, bias_settling (env) | one run each and its figures (pulse runs trunk_delay first) |
 
 CPU_SECONDS is the runner's own, from benches/spice.py, and holds each run's CPU time, measured with wait4 so that runs side by side are counted apart. With the runs moved onto that runner, `signoff sim signoff/gait.toml model --corner typical` on commit a6b4c2a wrote the same parameter file, byte for byte, with clkwire 1 and 2 as the clean-clone CI run of 956b8e3, and printed the same fit, margin_ui (0.831389, and 0.833939 with clkwire 2) and train_us (15.014).
 
@@ -151,7 +156,7 @@ The CPU seconds were taken with the machine shared with other runs, two fits at 
 
 - The neighbours' crosstalk is not modelled; the pulse is taken with both neighbours quiet.
 - The trip point of a trim code is the static shift of the reference gate. The trim bench's servo gives the dynamic trip point, whose full-scale range at typical (the smaller of the two signs) is 78.4 mV against 74.1 mV for the static shift, and whose largest step is 3.24 mV against 3.05 mV (doc/receiver.md).
-- The transmit and receive clock trunks (clk_dist) have their own bench, but the fit's clock-path and pulse runs do not go through them yet, so the launch offset and the delay tables hold no trunk delay. Once the lane deck drives the lane from the far tap, the fit's runs must do the same.
 - A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
 - The clock's duty at the coupling output is taken from the clock-path run, and each slicer clock is high for half a period.
+- Both slicers take the aperture and clock to q of the even slicer's draws. Each slicer's trip table is its own.
 - A fit took 323 to 355 CPU seconds at the three corners on a shared machine, against the plan's share of about 300 s a fit; the clock-path run on the fourth delay line is about two thirds of it.
