@@ -102,6 +102,7 @@ def lane_figures(env, model, trained, stream):
         "trim_even": trained["trim_even"],
         "trim_odd": trained["trim_odd"],
         "mean_pad": model["mean_pad"],
+        "vb_shift": modelchain.vb_shift(model, trained),
         "data_phase": model["data_phase"],
         "tap_delay": model["tap_delay"],
     }

@@ -105,9 +105,9 @@ def transmit_timing(tap_delay):
 
 
 def lane_deck(env, stream, setup):
-    """The whole lane: setup holds code_even, code_odd, trim_even, trim_odd, mean_pad, data_phase, tap_delay."""
+    """The whole lane: setup holds code_even, code_odd, trim_even, trim_odd, mean_pad, vb_shift, data_phase, tap_delay."""
     vdd = env["vdd"]
-    for key in ("code_even", "code_odd", "trim_even", "trim_odd", "mean_pad", "data_phase", "tap_delay"):
+    for key in ("code_even", "code_odd", "trim_even", "trim_odd", "mean_pad", "vb_shift", "data_phase", "tap_delay"):
         if key not in setup:
             raise BenchError(f"lane deck: no {key}")
     if not 0.0 < setup["mean_pad"] < vdd:
@@ -176,8 +176,10 @@ def lane_deck(env, stream, setup):
         " e0 e1 e2 e3 o0 o1 o2 o3 ck2r ck2rb vdd_rx vdd_dl 0 rx_lane",
         *[f"Cload_{name} {name} 0 {{1f*cscale}}" for name in ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3", "ck2r", "ck2rb"]],
         # the latches have no unique operating point, so the run starts from these levels
-        # coupling capacitors at their mean charge
-        f".ic v(vb)={{vdd/2}} v(vbc)={{vdd/2}} v(xrx.in)={{vdd/2}} v(xclkrx.in)={{vdd/2}}"
+        # coupling capacitors at their mean charge, and the data bias where the trims' currents settle it,
+        # because vb takes about 40 ns to follow a trim
+        f".ic v(vb)={{vdd/2{setup['vb_shift']:+.6f}}} v(vbc)={{vdd/2}} v(xrx.in)={{vdd/2{setup['vb_shift']:+.6f}}}"
+        " v(xclkrx.in)={vdd/2}"
         f" v(rxpad)={setup['mean_pad']:.5f} v(rxpad_clk)={setup['mean_pad']:.5f}",
         *transient(STOP, "lane.txt", LANE_VECTORS),
     ]

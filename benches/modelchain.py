@@ -29,6 +29,7 @@ PULSE = "pulse_mv"
 PULSE_STEP = "pulse_step_ps"
 PULSE_START = "pulse_start_ps"
 COUPLING_TAU = "coupling_tau_ns"
+VB_PER_TRIP = "vb_per_trip"
 
 SLICERS = ("even", "odd")
 FIT_STEPS = {}
@@ -79,7 +80,7 @@ def load(params_path, training_path, up=True):
     if "fit.py" not in first:
         raise modelfiles.FileError(f"{params_path}: first line does not name its generator")
     for name in (APERTURE, MEAN_PAD, TX_PHASE, DATA_PHASE, TAP_DELAY, *LAUNCH.values(), *OWN_OFFSET.values(),
-                 PULSE_STEP, PULSE_START, COUPLING_TAU):
+                 PULSE_STEP, PULSE_START, COUPLING_TAU, VB_PER_TRIP):
         if name not in scalars:
             raise modelfiles.FileError(f"{params_path}: no {name}")
     for name in (*DELAY.values(), *TRIP.values(), PULSE):
@@ -89,6 +90,7 @@ def load(params_path, training_path, up=True):
     model = {
         "aperture": scalars[APERTURE] * 1e-12,
         "mean_pad": scalars[MEAN_PAD],
+        "vb_per_trip": scalars[VB_PER_TRIP],
         "tx_phase": scalars[TX_PHASE] * 1e-12,
         "data_phase": scalars[DATA_PHASE] * 1e-12,
         "tap_delay": scalars[TAP_DELAY] * 1e-12,
@@ -115,6 +117,16 @@ def load(params_path, training_path, up=True):
         raise modelfiles.FileError(f"{training_path}: no training time")
     trained["train_ns"] = float(values["train_ns"])
     return model, trained
+
+
+def vb_shift(model, trained):
+    """Settled move of vb, in volts, from both slicers' trim currents at the trained trims.
+
+    Each trim current moves vb in proportion to its own trip shift from no current (trim 0),
+    as the model's bias equation has it.
+    """
+    shift = sum(model["trip"][name][trained[f"trim_{name}"]] - model["trip"][name][0] for name in SLICERS)
+    return model["vb_per_trip"] * shift
 
 
 def sampling_delays(model, trained):

@@ -147,3 +147,39 @@ def test_bench_needs_its_mode(monkeypatch):
     assert lane.main([]) == 2
     assert lane.main(["schematic"]) == 2
     assert lane.main(["model", "lane"]) == 2
+
+
+# deck
+
+def deck_setup(**changes):
+    setup = dict(code_even=64, code_odd=65, trim_even=34, trim_odd=30, mean_pad=0.17, vb_shift=-0.0042,
+                 data_phase=20e-12, tap_delay=180e-12)
+    setup.update(changes)
+    return setup
+
+
+def test_lane_deck_takes_both_clocks_from_the_far_taps_and_starts_vb_settled(tmp_path):
+    env = {"vdd": 0.7, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    stream = np.zeros(lanedeck.SENT_FRAMES * 8, dtype=int)
+    lines = lanedeck.lane_deck(env, stream, deck_setup()).splitlines()
+    rx = next(line for line in lines if line.startswith("Xrx "))
+    tx = next(line for line in lines if line.startswith("Xtx "))
+    assert rx.split()[2:4] == ["rx_tap", "rx_tapb"] and tx.split()[9:11] == ["tx_tap", "tx_tapb"]
+    trunk_rx = next(line for line in lines if line.startswith("Xtrunk_rx "))
+    trunk_tx = next(line for line in lines if line.startswith("Xtrunk_tx "))
+    # the far tap is the side's eighth, after seven loaded ones
+    assert trunk_rx.split()[17:19] == ["rx_tap", "rx_tapb"] and trunk_tx.split()[17:19] == ["tx_tap", "tx_tapb"]
+    assert sum(line.startswith("Xtap_rx") for line in lines) == 7 and sum(line.startswith("Xtap_tx") for line in lines) == 7
+    clock_lane = next(line for line in lines if line.startswith("Xtxc "))
+    assert clock_lane.split()[1:3] == ["tck", "tckb"]
+    initial = next(line for line in lines if line.startswith(".ic"))
+    assert "v(vb)={vdd/2-0.004200}" in initial and "v(xrx.in)={vdd/2-0.004200}" in initial
+    assert "v(vbc)={vdd/2}" in initial
+
+
+def test_lane_deck_fails_without_its_bias_shift(tmp_path):
+    env = {"vdd": 0.7, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    setup = deck_setup()
+    del setup["vb_shift"]
+    with pytest.raises(spice.BenchError):
+        lanedeck.lane_deck(env, np.zeros(lanedeck.SENT_FRAMES * 8, dtype=int), setup)
