@@ -2,14 +2,14 @@
 
 Gait is a 16 Gb/s single-ended die-to-die lane for the host link between an accelerator chiplet and its host's I/O die on an organic package. It is designed on ASAP7 predictive FinFET models at 0.7 V. Each data bit and a forwarded 8 GHz clock travel over 8 mm of package trace. The two dies run on separate supplies, so every receiver couples through an on-die 200 fF capacitor, and a four-byte parallel 8b/10b encoder with look-ahead running disparity keeps the stream DC-balanced so that the capacitor holds its bias.
 
-This release is the second: the logic and the real-number model, on the first release's transistor lane with a fourth delay line. The logic calibrates each slicer's trim and trains both delay lines on the model at the corner, and the transistor lane then carries the RTL encoder's PRBS7 output through the pads and the coupled channel on the codes and trims that the logic found, at the typical, slow and fast corners.
+This release is the second: the logic and the real-number model, on the first release's transistor lane with a fourth delay line. The logic calibrates each slicer's trim and trains both delay lines on the model at the corner, and the transistor lane then carries the RTL encoder's PRBS7 output through the pads and the coupled channel on the codes and trims that the logic found, at the typical, slow and fast corners. The lane under test takes both dies' clocks from the far tap of their clock trunks and carries the device mismatch of the named seed lane1, and the fit that the logic trains on runs the same devices with the same draws.
 
 ```
  logic 2 GHz x8 -> tx_mux2 tree -> tx_driver -> pad = 8 mm channel = pad -> rx_coupling -> slicer even -+-> rx_retime -> deser4 x2 -> 8 bits at 2 GHz
                    8:4 4:2 2:1     (SST)          (3 coupled lines)         (50 ohm, 200 fF,  slicer odd  -+        |
- 8 GHz clock -> tx_div2 x2                                                    40 k to vb)       ^     ^              +--> rx_div
-      +--> tx_mux2 (1,0) -> tx_driver -> pad = clock channel = pad -> rx_coupling -> clk_amp -> delay_line even (ck), odd (ckb)
-                                                                  rx_bias -> vb (bias and slicer reference)
+ 8 GHz clock -> clk_dist trunk -> tx_div2 x2 (far tap)                       40 k to vb)       ^     ^              +--> rx_div
+      +--> tx_mux2 (1,0) -> tx_driver -> pad = clock channel = pad -> rx_coupling -> clk_amp -> clk_dist trunk -> delay_line even (tk), odd (tkb)
+           (trunk centre)                                         rx_bias -> vb (bias and slicer reference)
 ```
 
 | Part | Where | Reference |
@@ -145,7 +145,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the main job: the model chain and the transistor lane at typical through `signoff sim`, printing its figures; about 30 minutes on 8 free cores (31 on a clean clone of 3065188). It prints one line at the start and the figures at the end. While it runs, build/signoff/gait.sim.lane/spec/lane/typical/ shows the progress: each step's deck appears there when the step starts (the fit's aperture, slicer, retime, divider, trim, vb, clock and pulse runs, then training, then lane.sp for the transistor lane) and its log when it ends. It exits non-zero, and make reports Error 1, while rows of the lane bench are not built: ami_eye_height and ami_eye_width, because the receive AMI model does not exist yet (signoff/pending) |
+| `make lane` | the main job: the model chain and the transistor lane at typical through `signoff sim`, printing its figures; about 30 minutes on 8 free cores (31 on a clean clone of 3065188). It prints one line at the start and the figures at the end. While it runs, build/signoff/gait.sim.lane/spec/lane/typical/ shows the progress: each step's deck appears there when the step starts (the fit's aperture, slicer, retime, divider, trim, offset, vb, clock, trunk and pulse runs, then training, then lane.sp for the transistor lane) and its log when it ends. It exits non-zero, and make reports Error 1, while rows of the lane bench are not built: ami_eye_height and ami_eye_width, because the receive AMI model does not exist yet (signoff/pending) |
 | `make test` | builds everything from source, then runs the project's own tests, synthesises gait_top with Yosys and runs `signoff run signoff/gait.toml`, the three side by side |
 | `make pending` | prints signoff/pending |
 | `make bringup TAG=name CELLS="tx_mux2 ..."` | the lane with the named cells as transistors and the rest as behavioural stand-ins |

@@ -9,7 +9,7 @@ clk_amp is a self-biased inverter with a 10 kohm feedback resistor, a quarter of
 | Port | Direction | Function |
 |---|---|---|
 | in | input | coupled clock from rx_coupling |
-| ck, ckb | output | full-swing clock and complement, to the even and odd delay lines |
+| ck, ckb | output | full-swing clock and complement, to the first segment of both trunk sides |
 | vdd, vss | supply | |
 
 Figures from `signoff run signoff/gait.toml` (bench clk_amp) on a clean clone of commit 13a29c7, 150 mV peak to peak at 8 GHz at the pad:

@@ -134,23 +134,25 @@ CPU_SECONDS is the runner's own, from benches/spice.py, and holds each run's CPU
 
 ## Typical fit
 
-model/params_typical.txt was written by `python3 model/fit.py` run by hand at typical on commit a16a43a, the fourth delay line with a trip table for each slicer: SIGNOFF_HEADER held the tt models at 0.7 V and 25 C with rscale, cscale and clkwire at 1 (the lines signoff's header gives that corner), SIGNOFF_NETLIST every cell of cells/. model/params_slow.txt and model/params_fast.txt were made the same way with the corner's process, supply, temperature, rscale and cscale. At each corner both trip tables matched the single table of the fit before them within 0.0001 mV, typical's vb_per_trip moved from 0.350842 to 0.350843, and every other figure was the same. All figures below are schematic.
+model/params_typical.txt was written by `python3 model/fit.py` run by hand at typical on the files of commit 552644a, with the lane's trunks and the seed lane1: SIGNOFF_HEADER held the tt models at 0.7 V and 25 C with rscale, cscale and clkwire at 1 (the lines signoff's header gives that corner), SIGNOFF_NETLIST every cell of cells/. model/params_slow.txt and model/params_fast.txt were made the same way with the corner's process, supply, temperature, rscale and cscale. All figures below are schematic.
 
 | Figure | Typical |
 |---|---|
-| forwarded clock at the coupling output | period 125.00 ps, high 60.23 ps |
-| launch offset of an even and an odd bit | 0.12 ps and 62.66 ps |
-| pulse response | 283.1 mV peak 40.5 ps after the launch, -0.25 mV at 11 UI; the odd pulse differs by at most 0.58 mV |
-| aperture | 3.54 ps |
-| slicer clock to q | 13.62 ps at 250 mV, 18.94 ps at 17 mV |
-| vb after a full-scale trim of one slicer | 25.98 mV (0.351 of the trip shift), time constant 36.8 ns; the input follows with 8.01 ns |
-| even line | 116.72 ps at code 0 (modulo the period) to 275.41 ps at code 127, range 158.69 ps, steps 0.91 to 1.42 ps, check codes within 0.21 ps |
-| odd line | 118.57 ps to 276.91 ps, range 158.34 ps, steps 1.06 to 1.38 ps, check codes within 0.12 ps |
-| retiming | replica delay 16.67 ps, flip-flop clock to q 22.45 ps, window from 0.22 ps before to 5.72 ps after the clock crossing |
-| divider and deserialiser delays | 13.25 ps and 38.89 ps |
-| CPU seconds | pulse 17.7, aperture 43.6, clock path 236.1, retime 11.4, slicer 5.0, divider 9.0, trim 19.7, vb 1.3; 343.8 in all |
+| forwarded clock at the coupling output | period 125.00 ps, high 59.38 ps |
+| transmit trunk, source to far tap | 178.9 ps, the data pad at 21.96 ps and the clock pad at 36.64 ps modulo the UI |
+| launch offset of an even and an odd bit | 48.08 ps and 111.08 ps |
+| pulse response | 282.0 mV peak 38.5 ps after the launch, -0.19 mV at 11 UI; the odd pulse differs by at most 5.05 mV |
+| aperture | 3.05 ps |
+| slicer clock to q | 13.85 ps at 250 mV, 18.64 ps at 17 mV |
+| slicer offsets with no trim | even 1.78 mV, odd -9.47 mV as measured, 1.76 mV and -9.49 mV less the trip tables' code 32 |
+| vb after a full-scale trim of the even slicer | 25.98 mV (0.351 of the trip shift), time constant 36.8 ns; the input follows with 8.01 ns |
+| even line, through the receive trunk | 38.53 ps at code 0 (modulo the period) to 197.05 ps at code 127, range 158.52 ps, steps 0.80 to 1.64 ps, check codes within 0.25 ps |
+| odd line, through the receive trunk | 40.38 ps to 199.30 ps, range 158.92 ps, steps 1.04 to 1.48 ps, check codes within 0.21 ps |
+| retiming | replica delay 16.44 ps, flip-flop clock to q 22.49 ps, window from 0.67 ps before to 5.29 ps after the clock crossing |
+| divider and deserialiser delays | 13.78 ps and 37.47 ps |
+| CPU seconds | trunk 8.6, pulse 55.9, aperture 58.6, clock path 623.0, retime 17.6, slicer 8.9, divider 16.4, trim 34.1, offset 26.4, vb 2.5; 852.0 in all |
 
-The CPU seconds were taken with the machine shared with other runs, two fits at a time. The same fit took 322.7 s at slow and 354.5 s at fast. The delay bench gives 158.5 ps of range at typical for the worse line (doc/clock_receiver.md), against 158.3 ps in the fitted odd table. The aperture is the aperture bench's figure (`signoff sim signoff/gait.toml aperture --corner typical` printed 3.537 ps on the same cells).
+The CPU seconds were taken with the machine shared with other runs, three fits and three lane benches at a time. The same fit took 765.9 s at slow and 938.1 s at fast. Without the trunks and the seed the launch offsets were 0.12 ps and 62.66 ps. The even offset has moved by 48 ps, which is the transmit trunk's delay from the centre to the far tap (171.9 ps in the trunk bench) modulo the period, within 1 ps. The odd pulse differed from the even one by 0.58 mV without the trunks and the seed, and the run does not separate the two causes of the larger difference. The delay bench gives 158.6 ps of range at typical for the worse line (doc/clock_receiver.md).
 
 ## Limits of the model
 
