@@ -63,6 +63,28 @@ Each run took 55 to 60 CPU seconds. The receive figures include clk_amp's own du
 
 The bench with its tap loads as subcircuits and one measurement loop printed the same figures, every measurement to its last digit, at the three corners with clkwire 1 and 2 (the same commands on commit e98750d, against the files of 8a07060).
 
+## Trunk in the lane
+
+The lane bench runs the lane under test at the far tap of one side of each die's trunk, as the outermost lane of the link, with every other tap loaded as in the trunk bench (doc/lane_chain.md, Lane deck). The receive side is driven by clk_amp, and the transmit side by a complementary source with 10 ps edges through 50 ohm that stands for the PLL, with the clock lane's tx_clock at the centre. The fit's clock-path run takes the delay tables through the receive trunk, and its pulse run launches the data from the far tap of the transmit trunk, so the model's delay tables and launch offsets hold both trunks. Every device of the deck carries the mismatch of the seed lane1.
+
+Figures from `signoff sim signoff/gait.toml lane --corner typical`, `--corner slow` and `--corner fast` (schematic) on commit fda475e, the three corners run side by side on a shared machine:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| transmit source to far tap (fit) | 178.9 ps | 244.4 ps | 138.9 ps |
+| trained codes, even and odd | 79, 80 | 53, 55 | 78, 78 |
+| trained trims, even and odd | 34, 39 | 2, 33 | 35, 37 |
+| bit errors in bits compared | 0 in 424 | 0 in 424 | 0 in 424 |
+| eye height (mV) and width (UI) | 231.6, 0.883 | 202.6, 0.822 | 245.5, 0.909 |
+| centring error (ps) | 0.18 | 0.76 | 1.13 |
+| wander (mV) | 6.29 | 6.00 | 9.41 |
+| model against transistors: margin (%), sampling instant (ps), launch (ps) | 14.7, 0.39, 0.85 | 18.5, 1.43, 0.93 | 11.0, 0.62, 0.50 |
+| energy (pJ/bit): transmit, receive, delay lines, clock share | 0.176, 0.011, 0.051, 0.032 | 0.140, 0.010, 0.037, 0.028 | 0.220, 0.013, 0.065, 0.037 |
+| energy (pJ/bit), total | 0.269 | 0.216 | 0.335 |
+| CPU seconds: fit, transistor lane | 769, 2,666 | 709, 2,291 | 880, 2,679 |
+
+Every lane row and the own rows sample_error and launch_error are met at the three corners. The clock share is a sixteenth of the clock lane's transmitter and receiver and of both sides of both dies' trunks, 0.51 mW at typical, against 0.5 mW in the plan's budget. The agreement of the model with the transistors is worst at slow, 18.5 % against the 20 % row, because the model's eye carries no crosstalk (61.7 ps of sampling margin against 52.1 ps on transistors). The CPU seconds were taken with the three lane benches and other work sharing the cores; the lane's transistor run took 1,565 to 1,748 CPU seconds without the trunks on the clean-clone CI run of 9745976.
+
 ## Delay line
 
 Each slicer clock passes through its own delay line, the even line on ck and the odd line on ckb. A line is 28 equal inverter stages of 5-fin lvt devices followed by a two-inverter output buffer, so the output has the polarity of the input and both lines are read on rising edges. Every stage node carries the same bank of MOS capacitors, one-fin nmos_slvt units with the gate on the node and source and drain on the complement of a code bit. Bits 1 to 6 put 2^(k-1) units on every node (one instance with m = 2^(k-1)), and bit 0 puts one unit on 14 of the nodes, in adjacent pairs so that half of them load a rising edge and half a falling one. Bit k is therefore 14 x 2^k units spread evenly along the line. With c_k high the complement is low and the channel forms while the node is above threshold, so the bit adds load. Every unit is the same device at the same voltages, so the weights are binary at every corner and wire load, and because every node carries the same share of every bit, all nodes are equally loaded at every code and the curvature of delay against load cannot reverse a carry. No net is added for each bit and node. The complements are made inside the cell by one inverter a bit, with fins in proportion to the bit's weight (64 for bit 6), so every bit settles in about the same time after a code change. The line has 256 transistors.

@@ -348,18 +348,27 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 | centre_against_data_scan | eye phase 20 ps | each trained code within one code of the middle of its line's error-free data window |
 | phase_sweep | 16 eye phases over a UI (3.9 ps steps), coarse training alone, typical and fast tables | every phase trains; each trained code within one code of the middle of its window in the second pass; each line's sampling instant less the phase within two code steps of the sweep's circular mean (one for the centring, one for the quantisation of the phases against each other); odd one UI after even; no code jump |
 | skew_16ps | the same sweep with 16 ps of ck to ckb skew, and a window scan at 20 ps | as the phase sweep, and the scan as centre_against_data_scan |
-| corner_phase_sweep | the whole sequence and a window scan at 32 eye phases over a UI (1.95 ps steps) on the slow, typical and fast tables, one run a phase; skew of 0 and 16 ps in turn, and a slicer offset half-way between the trip points of trim levels 48 and 49 (42.2, 44.0 and 46.1 mV, from the mean of the two slicers' tables, since both take one offset) whose sign also changes at every phase, starting negative at typical; receive divider start phases 0 to 3, each for two phases in a row | one check a phase: the link up at the first attempt with clean data, a first pass at every code with no window as wide as a UI, no code jump, and each trained code within one code of the model's own eye centre |
+| corner_phase_sweep | the whole sequence and a window scan at 32 eye phases over a UI (1.95 ps steps) on the slow, typical and fast tables, one run a phase; skew of 0 and 16 ps in turn, and a slicer offset half-way between the trip points of trim levels 48 and 49 (42.1, 44.0 and 46.1 mV on the parameter files refitted through the trunks with the seed, from the mean of the two slicers' tables, since both take one offset, on top of each slicer's own offset) whose sign also changes at every phase, starting negative at typical; receive divider start phases 0 to 3, each for two phases in a row | one check a phase: the link up at the first attempt with clean data, a first pass at every code with no window as wide as a UI, no code jump, and each trained code within one code of the model's own eye centre |
 | odd_alias_in_range | 8 ps of skew at the phase that puts the even centre nearest code 64 | odd one UI after even, with the odd bits passing a UI below and above the chosen window in the first pass |
 | clock_across_range | +clock_sweep | no FIFO flag while the even code crosses 0 to 127 |
 | stepped_codes | eye phase 20 ps | the first pass ends at code 127, the second pass follows, no code jump |
 | sixteen_lanes_aligned | tb/gait_link_bench.sv | link up, 32 words with every lane carrying the same count |
 | sixteen_lanes_staggered | tb/gait_link_bench.sv with +stagger_bytes=10, lane 15 two words behind lane 0 | link up, 32 words with every lane carrying the same count, every lane's marker in, the markers over at least one core edge, no overflow or underflow on any lane |
 | sixteen_lanes_marker_missing | tb/gait_link_bench.sv with +mute_lane=5, 8 us after die a's release | the link never up and no word delivered, the last fault 8 (marker time-out) on lane 5 alone |
-| vb_settling | -40 mV slicer offset | each trim, read four words after cal_done, leaves at most one trim step of residual offset, from that slicer's own trip table |
+| vb_settling | -40 mV slicer offset | each trim, read four words after cal_done, leaves at most one trim step of residual offset, from that slicer's own trip table and own offset |
 
 The model's own eye centre of a line is the middle of its data window in the harness's window scan: the codes, outwards from the trained code with the other line held at its own, at which 6 words of user data pass with no word error. It comes from the model's decisions on user data rather than the training's PRBS7, with one line moved at a time. corner_phase_sweep also prints the longest train step and the widest first-pass window of its 96 runs.
 
-Results of `signoff sim signoff/gait.toml logic` on commit eccc8a3 (model, slow, typical and fast parameter files):
+Results of `signoff sim signoff/gait.toml logic` on the files of commit 672e6c2, with the parameter files refitted through both trunks with the seed lane1 (each slicer with its own offset, 1.8 and -9.5 mV at typical):
+
+| Simulator | Cases | Failed | CPU seconds |
+|---|---|---|---|
+| Verilator | 15 | 0 | 1,106 |
+| Icarus Verilog | 9 | 0 | 242 |
+
+In corner_phase_sweep every one of the 96 runs came up at the first attempt, the longest train step was 3,302 words and the widest first-pass window 60.1 ps. One phase is a listed miss, printed with its check and not counted as a failure (LISTED_MISSES in tb/logic_bench.py, and signoff/pending). At fast, 13.67 ps of eye phase and 16 ps of skew, training chose even 38 and odd 25. The odd line's data window in the window scan runs from code 0 to 49, so its lower edge lies below the line's range and the centring cannot be judged. The second pass moved both lines down to code 0, where the odd line had one error, and took that code as the window's failing edge. The other whole even window of the first pass, 65 to 115 with its middle at 90, lay as near the middle of the range as the chosen one (13 to 63, middle 38). On the same bench with the earlier parameter files (commit eccc8a3) the case passed every phase, with the longest train step 4,022 words. vb_settling trimmed to 51 and 58, with residual offsets of -0.61 and -0.75 mV.
+
+Results of `signoff sim signoff/gait.toml logic` on commit eccc8a3 (model, slow, typical and fast parameter files, before the trunks and the seed):
 
 | Simulator | Cases | Failed | CPU seconds |
 |---|---|---|---|
