@@ -32,7 +32,7 @@ Power is taken from separate supplies: the transmit lane, the receive lane witho
 | sample_error_ps | lane | sampling instant of the model against the transistors, worse slicer |
 | launch_error_ps | lane | data crossing after the forwarded clock's crossing, model against transistors |
 
-The margin is an estimate. The model's slicer input is built from the fit's pulse response (driver, channel and coupling, neighbours quiet) over 4,000 bits of the encoder's PRBS7 output, with the coupling's slow droop applied UI by UI and the odd bits at their own launch offset. The threshold is the slicer's trip point at its trained trim, taken from that slicer's own trim table in the fit. Every transition is taken at the worst crossing of its side of the eye, and the sampling instant carries 0.5 ps rms Gaussian jitter, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code. The opening is the crossing spread only where the stream's bits agree with it: every bit is also sampled at 128 phases a UI, from half a UI before its interval to half a UI after, and where the longest run of phases at which every bit is decided right is shorter than the crossing spread by more than two phase steps, that run is the opening (benches/marginmeas.py, decided_opening). A zero between two ones that spread over it never reaches the threshold, leaves no crossing, and would otherwise read as an open eye.
+The margin is an estimate. The model's slicer input is built from the fit's pulse response (driver, channel and coupling, neighbours quiet) over 4,000 bits of the encoder's PRBS7 output, with the coupling's slow droop applied UI by UI and the odd bits at their own launch offset. The threshold is the slicer's trip point at its trained trim, taken from that slicer's own trim table in the fit, plus its own offset from the fit's offset run. The bench prints this threshold against vb for each slicer as residual_offset_even_mv and residual_offset_odd_mv, with the seed's name (mismatch_seed). Calibration sets it to the level of the slicer input while the offset search runs, not to vb itself. Every transition is taken at the worst crossing of its side of the eye, and the sampling instant carries 0.5 ps rms Gaussian jitter, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code. The opening is the crossing spread only where the stream's bits agree with it: every bit is also sampled at 128 phases a UI, from half a UI before its interval to half a UI after, and where the longest run of phases at which every bit is decided right is shorter than the crossing spread by more than two phase steps, that run is the opening (benches/marginmeas.py, decided_opening). A zero between two ones that spread over it never reaches the threshold, leaves no crossing, and would otherwise read as an open eye.
 
 The sampling margin of the agreement row is the same width with no jitter and no code step, on the bits of the lane's eye window. The transistors' width is taken from v(xrx.in) less v(vb) at the same thresholds, the model's from its pulse response over the same bits.
 
