@@ -24,36 +24,36 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 9745976 on 2026-12-21, on a machine with nothing else running. Its spec check was open with every failure on the pending list, and so was its fault check, where the planted fault rx_coupling_pad_load is not caught (doc/lane_chain.md), so the verdict was SIGNOFF OPEN. The lane and model figures are the same, digit for digit, as those of the clean-clone run of 956b8e3, except the training time, which grew from 15.0 to 17.6 us because the first training pass now dwells at every code and the PRBS7 step is 1,024 words longer (doc/logic.md). The logic bench runs 15 cases in Verilator, among them the new corner_phase_sweep and two sixteen-lane cases. Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 549a49a on 2026-12-21, on a machine with nothing else running. Its spec check was open (57 of 64 rows) with every failure on the pending list, so the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The lane figures are the same, digit for digit, as those of the lane benches run on commit fda475e. The logic bench runs 15 cases in Verilator on the parameter files refitted through the trunks with the seed, with one phase of corner_phase_sweep a listed miss (doc/logic.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | encoded PRBS7 received with no error, both neighbours switching (transistors) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
-| bits compared with those sent in the transistor run | at least 400 | 416 | bits | typical | 416 | 416 | met on the schematic |
+| bits compared with those sent in the transistor run | at least 400 | 424 | bits | typical | 424 | 424 | met on the schematic |
 | encoded PRBS7 received with no error at 16 Gb/s, both neighbours switching (transistors) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
-| bits compared with those sent in the transistor run | at least 400 | 416 | bits | typical | 416 | 416 | met on the schematic |
-| inner eye height at the slicer input against its reference (transistors) | at least 50 | 194.97 | mV | slow | 194.97 | 246.79 | met on the schematic |
-| eye width at the slicer reference level (transistors) | at least 0.55 | 0.84444 | UI | slow | 0.84444 | 0.93036 | met on the schematic |
-| worst distance of either slicer's sampling instant from its eye centre, trained codes (transistors) | at most 5 | 0.78339 | ps | slow | 0.37813 | 0.78339 | met on the schematic |
-| baseline wander at the slicer input, either sign, from the bias, encoded data (transistors) | at most 10 | 9.3013 | mV | typical | 5.993 | 9.3013 | met on the schematic |
-| one data lane with its clock buffers and a sixteenth of the clock lane (transistors) | at most 0.6 | 0.25308 | pJ/bit | typical | 0.25308 | 0.25308 | met on the schematic |
-| real-number model against transistors on sampling margin, same bits and corner | at most 20 | 16.533 | % | slow | 6.0259 | 16.533 | met on the schematic |
+| bits compared with those sent in the transistor run | at least 400 | 424 | bits | typical | 424 | 424 | met on the schematic |
+| inner eye height at the slicer input against its reference (transistors) | at least 50 | 202.63 | mV | slow | 202.63 | 245.51 | met on the schematic |
+| eye width at the slicer reference level (transistors) | at least 0.55 | 0.82201 | UI | slow | 0.82201 | 0.90921 | met on the schematic |
+| worst distance of either slicer's sampling instant from its eye centre, trained codes (transistors) | at most 5 | 1.1278 | ps | fast | 0.18144 | 1.1278 | met on the schematic |
+| baseline wander at the slicer input, either sign, from the bias, encoded data (transistors) | at most 10 | 9.4108 | mV | fast | 6.0002 | 9.4108 | met on the schematic |
+| one data lane with its clock buffers and a sixteenth of the clock lane (transistors) | at most 0.6 | 0.26934 | pJ/bit | typical | 0.26934 | 0.26934 | met on the schematic |
+| real-number model against transistors on sampling margin, same bits and corner | at most 20 | 18.474 | % | slow | 10.97 | 18.474 | met on the schematic |
 | receive AMI model through pyibis-ami against transistors on eye height | at most 20 |  | % |  |  |  | not measured |
 | receive AMI model through pyibis-ami against transistors on eye width | at most 20 |  | % |  |  |  | not measured |
-| horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.82469 | UI | slow | 0.82469 | 0.83732 | met on the schematic |
-| stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.82469 | UI | slow | 0.82469 | 0.83732 | met on the schematic (stretch) |
+| horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.82876 | UI | slow | 0.82876 | 0.83248 | met on the schematic |
+| stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.82876 | UI | slow | 0.82876 | 0.83248 | met on the schematic (stretch) |
 | stretch: all 16 lanes calibrated and trained (model) | at most 100 | 17.572 | us | typical | 17.572 | 17.572 | met on the schematic (stretch) |
-| delay line range over its codes, each edge's line (transistor bench) | at least 75 | 151.7 | ps | fast | 151.7 | 174 | met on the schematic |
-| largest delay step between adjacent codes (transistor bench) | at most 3 | 1.679 | ps | typical | 1.653 | 1.679 | met on the schematic |
+| delay line range over its codes, each edge's line (transistor bench) | at least 75 | 152.7 | ps | fast | 152.7 | 174.5 | met on the schematic |
+| largest delay step between adjacent codes (transistor bench) | at most 3 | 1.634 | ps | slow | 1.536 | 1.634 | met on the schematic |
 | code steps whose delay does not increase (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | input-referred slicer offset after trim, each sample of the mismatch loop, 10 mV sigma per device (transistor bench) | at most 8 | 3.938 | mV | typical | 0.188 | 3.938 | met on the schematic |
 | mismatch samples trimmed and measured, fixed seeds | at least 20 | 20 | samples | typical | 20 | 20 | met on the schematic |
 | clock edge to a full-swing decision for a 15 mV input (transistor bench) | at most 50 | 34.963 | ps | slow | 34.963 | 34.963 | met on the schematic |
 | victim insertion loss at 8 GHz between 50 ohm ports, 8 mm coupled RLGC model | at least 3.4, at most 3.6 | 3.5 | dB | typical | 3.5 | 3.5 | met |
-| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 | 152.1 | ps | fast clkwire=2 | 152.1 | 172.3 | met on the schematic |
-| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 | 1.73 | ps | fast clkwire=2 | 1.64 | 1.73 | met on the schematic |
+| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 | 152.5 | ps | fast clkwire=2 | 152.5 | 172.6 | met on the schematic |
+| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 | 1.609 | ps | slow clkwire=2 | 1.46 | 1.609 | met on the schematic |
 | monotonic with the clock path's wire loads doubled (transistor bench) | at most 0 | 0 | steps | typical clkwire=2 | 0 | 0 | met on the schematic |
-| report: model margin with the clock path's wire loads doubled (model) | at least 0.25 | 0.82706 | UI | slow clkwire=2 | 0.82706 | 0.83461 | met on the schematic (stretch) |
+| report: model margin with the clock path's wire loads doubled (model) | at least 0.25 |  | UI |  |  |  | not measured (stretch) |
 | self-checking logic bench around the model, Verilator and Icarus Verilog | at most 0 | 0 | failures | typical | 0 | 0 | met |
 | cases run by each simulator, one where calibration can't succeed among them | at least 8 | 9 | cases | typical | 9 | 15 | met |
 | output bits unknown after reset in Icarus Verilog | at most 0 | 0 | bits | typical | 0 | 0 | met |
@@ -61,11 +61,11 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | worst setup slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the lane logic on ASAP7 cells | at most 0 |  | violations |  |  |  | not measured |
-| model's sampling instant after the forwarded clock's crossing at the coupling output against the transistor lane's, worse slicer, trained codes | at most 2 | 0.92514 | ps | fast | 0.65106 | 0.92514 | met on the schematic |
-| model's data crossing at the slicer input after the forwarded clock's crossing against the transistor lane's, same bits | at most 2 | 0.15796 | ps | fast | 0.034017 | 0.15796 | met on the schematic |
-| delay line range, UI + widest window + 16 ps of skew + 2 steps, each edge's line (transistor bench) | at least 140 | 151.7 | ps | fast | 151.7 | 151.7 | met on the schematic |
-| delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 152.1 | ps | fast clkwire=2 | 152.1 | 152.1 | met on the schematic |
-| both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 0.9785 | mW | typical | 0.9785 | 0.9785 | met on the schematic |
+| model's sampling instant after the forwarded clock's crossing at the coupling output against the transistor lane's, worse slicer, trained codes | at most 2 | 1.4303 | ps | slow | 0.3909 | 1.4303 | met on the schematic |
+| model's data crossing at the slicer input after the forwarded clock's crossing against the transistor lane's, same bits | at most 2 | 0.93326 | ps | slow | 0.49697 | 0.93326 | met on the schematic |
+| delay line range, UI + widest window + 16 ps of skew + 2 steps, each edge's line (transistor bench) | at least 140 | 152.7 | ps | fast | 152.7 | 152.7 | met on the schematic |
+| delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 152.5 | ps | fast clkwire=2 | 152.5 | 152.5 | met on the schematic |
+| both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 0.977 | mW | typical | 0.977 | 0.977 | met on the schematic |
 | held codes across the carries of bits 4 to 6 whose delay does not increase, both lines (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | held codes across the carries of bits 4 to 6 whose delay does not increase, both lines, each mismatch seed, 10 mV sigma per device (transistor bench) | at most 0 | 0 | steps | fast | 0 | 0 | met on the schematic |
 | mismatch seeds run through the carry deck, fixed seeds | at least 10 | 10 | seeds | fast | 10 | 10 | met on the schematic |
@@ -100,42 +100,44 @@ The lane on transistors, on the codes and trims that the logic found on the mode
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| trained codes, even and odd | 79, 79 | 53, 54 | 78, 78 |
-| trained trims, even and odd | 32, 33 | 1, 1 | 32, 32 |
-| bit errors in bits compared | 0 in 416 | 0 in 416 | 0 in 416 |
-| eye height (mV) and width (UI) | 222.2, 0.905 | 195.0, 0.844 | 246.8, 0.930 |
-| centring error (ps) | 0.49 | 0.78 | 0.38 |
-| wander (mV) | 9.30 | 5.99 | 6.74 |
-| energy (pJ/bit) | 0.253 | 0.202 | 0.318 |
-| sampling margin, model and transistors (ps) | 61.3, 56.1 | 61.1, 52.4 | 61.7, 58.1 |
-| model against transistors: margin (%), sampling instant (ps), launch (ps) | 9.3, 0.69, 0.03 | 16.5, 0.65, 0.07 | 6.0, 0.93, 0.16 |
-| model margin at 1e-15 (UI), training time (us) | 0.831, 17.6 | 0.825, 17.6 | 0.837, 17.6 |
+| trained codes, even and odd | 79, 80 | 53, 55 | 78, 78 |
+| trained trims, even and odd | 34, 39 | 2, 33 | 35, 37 |
+| slicer thresholds against vb at the trained trims, even and odd (mV) | 7.8, 10.7 | -3.4, -5.3 | 11.9, 6.9 |
+| bit errors in bits compared | 0 in 424 | 0 in 424 | 0 in 424 |
+| eye height (mV) and width (UI) | 231.6, 0.883 | 202.6, 0.822 | 245.5, 0.909 |
+| centring error (ps) | 0.18 | 0.76 | 1.13 |
+| wander (mV) | 6.29 | 6.00 | 9.41 |
+| energy (pJ/bit) | 0.269 | 0.216 | 0.335 |
+| energy split (pJ/bit): transmit, receive, delay lines, clock share | 0.176, 0.011, 0.051, 0.032 | 0.140, 0.010, 0.037, 0.028 | 0.220, 0.013, 0.065, 0.037 |
+| sampling margin, model and transistors (ps) | 61.2, 53.4 | 61.7, 52.1 | 61.2, 55.2 |
+| model against transistors: margin (%), sampling instant (ps), launch (ps) | 14.7, 0.39, 0.85 | 18.5, 1.43, 0.93 | 11.0, 0.62, 0.50 |
+| model margin at 1e-15 (UI), training time (us) | 0.832, 17.6 | 0.829, 17.6 | 0.832, 17.6 |
 
-The energy counts the data lane's transmitter, receiver and delay lines and a sixteenth of the clock lane's transmitter and receiver; the clock trunks of both dies are not built yet, so it counts no trunk. doc/figures/training_typical.png is the training trace of the model bench at typical with the first pass at every code (doc/lane_chain.md names its run), doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
+The energy counts the data lane's transmitter, receiver and delay lines, a sixteenth of the clock lane's transmitter and receiver, and a sixteenth of both sides of both dies' trunks; the clock share is 0.51 mW at typical. The slicer thresholds are each slicer's trip point with its own offset at the trained trim, against vb; calibration sets them to the level of the slicer input during the offset search (doc/lane_chain.md). doc/figures/training_typical.png is the training trace of the model bench at typical with the first pass at every code (doc/lane_chain.md names its run), doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
 
 ### CPU of the run
 
-.ci/run on the clean clone of commit 9745976, with nothing else running on the machine, printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 3,189 s, with 21,164 CPU seconds summed over the bench runs and 20,336 for every process it started (user 336 min 19 s, system 2 min 38 s). Its spec phase took 2,568 s and the planted faults 617 s after it. The plan asks for at most 18,500 CPU seconds and 2,700 s before the clock trunks are added, and aims at 30 minutes, so the run is over it, as signoff/pending says. doc/failures/ci-cpu-budget.md gives the cause and the levers tried.
+.ci/run on the clean clone of commit 549a49a, with nothing else running on the machine beyond its own tests, printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 5,836 s, with 38,923 CPU seconds summed over the bench runs and 37,561 for every process it started (user 621 min 34 s, system 4 min 27 s). Its spec phase took 4,802 s and the planted faults 1,030 s. The run exited with status 2: the planted fault logic_short_trim_wait was not caught on the refitted parameter files (signoff/pending), and rx_coupling_pad_load stays a listed miss. The plan asks for at most 22,400 CPU seconds with the trunks, so the run is over it, as signoff/pending says.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| lane (fit, training and transistor lane) | 3 | 6,149 |
-| delay (3 ps step ceiling) | 6 | 4,187 |
-| model (fit and training) | 6 | 2,313 |
-| slicer_trim (20 seeds, 12 trials each) | 3 | 2,088 |
-| logic (Verilator and Icarus Verilog) | 1 | 1,013 |
-| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 830 |
-| deser | 3 | 793 |
-| delay_carry | 3 | 344 |
-| trim, tx, clk_dist, retime | 3, 3, 6, 3 | 284, 252, 257, 158 |
-| slicer, clk_amp, driver, channel, reset | | 31 together |
-| planted faults: rx_coupling_pad_load (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 1,136, 1,089, 240 |
+| lane (fit, training and transistor lane, through both trunks with the seed) | 3 | 12,216 |
+| delay (2 ps step ceiling) | 6 | 8,912 |
+| model (fit and training) | 6 | 5,829 |
+| slicer_trim (20 seeds, 12 trials each) | 3 | 2,544 |
+| logic (Verilator and Icarus Verilog) | 1 | 1,385 |
+| deser | 3 | 1,363 |
+| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 1,151 |
+| delay_carry | 3 | 499 |
+| clk_dist, trim, tx, retime | 6, 3, 3, 3 | 461, 360, 297, 183 |
+| slicer, clk_amp, driver, channel, reset | | 29 together |
+| planted faults: rx_coupling_pad_load (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 2,223, 1,156, 315 |
 
-The run of 956b8e3 took 19,296 CPU seconds in 3,172 s. The logic bench and its planted fault grew by about 1,380 CPU seconds between the two, with the 96 whole-sequence runs of corner_phase_sweep and the two sixteen-lane cases. The delay and slicer_trim benches took 350 and 146 CPU seconds more than in that run with the same figures, although their decks did not change and slicer_trim only moved to the shared ngspice runner. The same benches on a clean clone of 3065188, also on a quiet machine, took 22,517 CPU seconds in 3,213 s. The lane runs at the three corners took 1,940 to 2,256 CPU seconds each. Being serial chains that start together with everything else, they set the wall time: the three transistor decks of the lane ran from about 7 to 43 minutes into the run while the cores were shared, the fast one ending last. The delay bench's 8.5 to 12.8 CPU minutes a run come from the fourth delay line's 256 devices a line and the 90 ns that its long delay needs for 128 codes (doc/clock_receiver.md).
+The clean-clone run of 9745976, before the trunks and the seed, took 21,164 CPU seconds in 3,189 s. The lane and model benches grew with the trunks in the lane deck and in the fit's clock-path and pulse runs and with the fit's trunk and offset runs, and the delay bench with its 2 ps step ceiling, which the fast corner needs with the trunk segments in place (doc/failures/delay-fast-timestep.md).
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the lane's mismatch seed, the clock trunks of both dies in the lane deck, the delay bench, the fit and the energy row, and the trunks' power (review cases S1, V2, V6 and V8), IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, the model's reading of a transmit duty error, the delay line's limit of 128 device instances, and the plan's CPU budget.
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, one listed miss of corner_phase_sweep, the model's reading of a transmit duty error, the delay line's limit of 128 device instances, and the plan's CPU budget.
 
 ## Sign-off
 
@@ -145,7 +147,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the main job: the model chain and the transistor lane at typical through `signoff sim`, printing its figures; about 30 minutes on 8 free cores (31 on a clean clone of 3065188). It prints one line at the start and the figures at the end. While it runs, build/signoff/gait.sim.lane/spec/lane/typical/ shows the progress: each step's deck appears there when the step starts (the fit's aperture, slicer, retime, divider, trim, offset, vb, clock, trunk and pulse runs, then training, then lane.sp for the transistor lane) and its log when it ends. It exits non-zero, and make reports Error 1, while rows of the lane bench are not built: ami_eye_height and ami_eye_width, because the receive AMI model does not exist yet (signoff/pending) |
+| `make lane` | the main job: the model chain and the transistor lane at typical through `signoff sim`, printing its figures; about 50 minutes with the trunks (on commit fda475e, with three lane benches side by side, the fit took 769 CPU seconds on two threads and the transistor run 2,666 on one). It prints one line at the start and the figures at the end. While it runs, build/signoff/gait.sim.lane/spec/lane/typical/ shows the progress: each step's deck appears there when the step starts (the fit's aperture, slicer, retime, divider, trim, offset, vb, clock, trunk and pulse runs, then training, then lane.sp for the transistor lane) and its log when it ends. It exits non-zero, and make reports Error 1, while rows of the lane bench are not built: ami_eye_height and ami_eye_width, because the receive AMI model does not exist yet (signoff/pending) |
 | `make test` | builds everything from source, then runs the project's own tests, synthesises gait_top with Yosys and runs `signoff run signoff/gait.toml`, the three side by side |
 | `make pending` | prints signoff/pending |
 | `make bringup TAG=name CELLS="tx_mux2 ..."` | the lane with the named cells as transistors and the rest as behavioural stand-ins |

@@ -88,6 +88,6 @@ doc/figures/training_typical.png is drawn by benches/plot_training.py from the s
 
 ## Results
 
-The lane bench at each corner, on the codes and trims that the logic found on the model, is in the README's results, from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 4916d7e (schematic). Every lane row and the own rows sample_error and launch_error are met at the three corners. The model's sampling margin is the wider at every corner (61.1 to 61.7 ps against 52.4 to 58.1 ps on transistors), because its eye carries no crosstalk, and the agreement is worst at slow with 16.5 %.
+The lane bench at each corner, on the codes and trims that the logic found on the model, is in the README's results, from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 549a49a (schematic), with the lane under test at the far taps of both trunks and the seed lane1. Every lane row and the own rows sample_error and launch_error are met at the three corners. The model's sampling margin is the wider at every corner (61.2 to 61.7 ps against 52.1 to 55.2 ps on transistors), because its eye carries no crosstalk, and the agreement is worst at slow with 18.5 %, against 16.5 % before the trunks and the seed (clean clone of 9745976).
 
 Before training completed on the model, the lane was checked at typical and slow on codes picked from the fit's delay tables by a scratch file outside the project, on the third delay line, with the same deck: no bit errors in 424 and 416 bits, centring 1.10 and 1.26 ps, agreement 8.9 and 15.2 %.
