@@ -21,12 +21,7 @@ def draw(seed, path, sigma=SIGMA_V):
 
 def subcircuit(netlist, name):
     """Lines of one .subckt block of the netlist, with continuation lines joined."""
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = joined(netlist)
     found = None
     for index, line in enumerate(lines):
         words = line.split()
