@@ -84,7 +84,8 @@ def model_figures(env, mode):
         "mismatch_seed": mismatch.LANE_SEED,
         "model_bits": count,
         "margin_slicer": worst,
-        "margin_assumes": "long sample of the model's pulse response over the encoded PRBS7 stream, no crosstalk,"
+        "margin_assumes": "long sample of the model's rising and falling edge responses over the encoded PRBS7 stream,"
+                          " no crosstalk,"
                           " every transition at the worst crossing of its side, 0.5 ps rms Gaussian jitter, 1e-15",
     }
     for name in modelchain.SLICERS:
@@ -124,6 +125,11 @@ def lane_figures(env, model, trained, stream):
     lane_width = min(measured.values())
     figures["margin_error_pct"] = 100 * abs(model_width - lane_width) / lane_width
 
+    # each slicer's threshold at its trained trim against the data's mean at the slicer input
+    thresholds = {name: modelled[name]["threshold"] for name in modelchain.SLICERS}
+    error, worst_threshold, data_mean = lanemeas.threshold_error(data["time"], signal_lane, thresholds, EYE_FROM, EYE_TO)
+    figures["threshold_error_mv"] = error * 1e3
+
     # sampling instants after the forwarded clock's crossing at the coupling output
     reference = clock_reference(data)
     lane_delays = {name: marginmeas.edge_delay(reference[name], found["clocks"][name], PERIOD) + model["aperture"]
@@ -142,6 +148,8 @@ def lane_figures(env, model, trained, stream):
         "sampling_margin_model_ps": model_width * 1e12,
         "sampling_margin_lane_ps": lane_width * 1e12,
         "sample_error_slicer": worst,
+        "threshold_error_slicer": worst_threshold,
+        "data_mean_mv": data_mean * 1e3,
         "launch_lane_ps": lane_launch * 1e12,
         "launch_model_ps": model_launch * 1e12,
     })

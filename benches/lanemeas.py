@@ -183,6 +183,29 @@ def wander(time, pad, out, divider, start, stop):
     return float(shift[np.argmax(np.abs(shift))])
 
 
+# slicer thresholds against the data
+
+def threshold_error(time, signal, thresholds, start, stop):
+    """Largest distance of a slicer threshold from the signal's time mean over the window.
+
+    thresholds maps each slicer to its threshold on the signal's own scale. Returns the
+    distance, the slicer that has it, and the mean.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or not np.all(np.isfinite(signal)):
+        raise MeasureError("signal garbled")
+    if not thresholds:
+        raise MeasureError("no thresholds")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError("threshold window holds too few points")
+    t = time[keep]
+    mean = float(np.trapezoid(signal[keep], t) / (t[-1] - t[0]))
+    worst = max(thresholds, key=lambda name: abs(thresholds[name] - mean))
+    return abs(thresholds[worst] - mean), worst, mean
+
+
 # energy
 
 def energy_per_bit(time, supplies, start, stop, bit_rate):

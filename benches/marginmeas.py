@@ -133,45 +133,86 @@ def horizontal_margin(eye_opening, step, sigma=JITTER_RMS, ber=TARGET_BER):
 
 # the model's slicer input
 
-def pulse_train(bits, pulse, pulse_step, ui, points_per_ui=64, start=0.0, odd_skew=0.0, tau=None):
-    """Slicer input less its bias from a pulse response and a bit stream.
+KINDS = tuple((direction, parity) for direction in ("rise", "fall") for parity in ("even", "odd"))
 
-    The pulse's first sample lies at start after its bit's launch, and odd bits leave
-    odd_skew later than a whole UI after the even ones. The stream's bits before the
-    first are taken at the mean level, which is the coupling capacitor at its mean
-    charge, so each bit adds its pulse scaled by bit - 1/2. With tau, the coupling's
-    slow high-pass is applied on top as a first-order droop, UI by UI.
-    Returns the time grid (the first bit launched at zero) and the signal.
+
+def edge_droop(edge, step, tau):
+    """The edge's response through the coupling's first-order high-pass, inside its table.
+
+    The low-pass part is integrated sample by sample from zero before the edge; beyond the table
+    the edge holds its last value, so its response decays from the last sample with tau.
+    """
+    weight = math.exp(-step / tau)
+    low = np.zeros(edge.size)
+    for index in range(1, edge.size):
+        low[index] = weight * low[index - 1] + (1 - weight) * 0.5 * (edge[index - 1] + edge[index])
+    return edge - low
+
+
+def edge_train(bits, edges, edge_step, ui, launches, start=0.0, tau=None, points_per_ui=64):
+    """Slicer input less its bias from a rising and a falling edge response and a bit stream.
+
+    edges maps "rise" and "fall" to responses from 0 to one plateau, the first sample at start after
+    the transition's launch. A transition into bit k, of parity k % 2, is launched at k ui plus
+    launches[(direction, parity)]. Before the first bit the line has held bits[0] with the coupling
+    capacitor at its mean charge, so it starts half a plateau from the bias. With tau each response
+    is high-passed and the line droops back to the bias; without it the line holds its level.
+    Returns the time grid (the first bit's boundary at zero) and the signal.
     """
     bits = np.asarray(bits)
-    pulse = np.asarray(pulse, dtype=float)
     if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
         raise lanemeas.MeasureError("bits must be a stream of 0 and 1")
-    if pulse.ndim != 1 or pulse.size < 2 or not np.all(np.isfinite(pulse)):
-        raise lanemeas.MeasureError("pulse response garbled")
-    if pulse_step <= 0 or ui <= 0 or (tau is not None and tau <= 0):
-        raise lanemeas.MeasureError("pulse step, ui and tau must be positive")
-    pulse_time = start + np.arange(pulse.size) * pulse_step
-    taps = int(math.ceil((pulse_time[-1] + abs(odd_skew)) / ui)) + 2
-    phases = np.arange(points_per_ui) * ui / points_per_ui
-    signal = np.zeros((bits.size, points_per_ui))
-    for parity, skew in ((0, 0.0), (1, odd_skew)):
-        symbols = np.where(np.arange(bits.size) % 2 == parity, bits - 0.5, 0.0)
-        for index, phase in enumerate(phases):
-            # pulse seen at phase, phase + ui, phase + 2 ui, ... after its launch
-            samples = np.interp(phase + np.arange(taps) * ui - skew, pulse_time, pulse, left=0.0, right=0.0)
-            signal[:, index] += np.convolve(symbols, samples)[:bits.size]
-    if tau is not None:
-        # droop of the coupling capacitor, from its mean charge at the first bit
-        means = signal.mean(axis=1)
-        droop = np.empty(bits.size)
-        level, weight = 0.0, 1 - math.exp(-ui / tau)
-        for index, mean in enumerate(means):
-            droop[index] = level
-            level += weight * (mean - level)
-        signal -= droop[:, None]
-    time = (np.arange(bits.size)[:, None] * ui + phases[None, :]).reshape(-1)
-    return time, signal.reshape(-1)
+    if sorted(edges) != ["fall", "rise"] or sorted(launches) != sorted(KINDS):
+        raise lanemeas.MeasureError("a rising and a falling edge, and a launch for each kind, are needed")
+    tables = {}
+    for direction, edge in edges.items():
+        edge = np.asarray(edge, dtype=float)
+        if edge.ndim != 1 or edge.size < 2 or not np.all(np.isfinite(edge)):
+            raise lanemeas.MeasureError(f"{direction} edge response garbled")
+        tables[direction] = edge
+    if edge_step <= 0 or ui <= 0 or (tau is not None and tau <= 0):
+        raise lanemeas.MeasureError("edge step, ui and tau must be positive")
+    plateau = 0.5 * (tables["rise"][-1] + tables["fall"][-1])
+    responses = {direction: edge_droop(edge, edge_step, tau) if tau else edge for direction, edge in tables.items()}
+    span = start + (np.arange(tables["rise"].size) * edge_step)
+    end = span[-1]
+
+    step = ui / points_per_ui
+    time = np.arange(bits.size * points_per_ui) * step
+    signal = np.full(time.size, plateau * (bits[0] - 0.5))
+    if tau:
+        signal *= np.exp(-time / tau)
+
+    # edges inside their tables
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    folds, heights = [], []
+    for index in changes:
+        direction = "rise" if bits[index] else "fall"
+        sign = 1.0 if bits[index] else -1.0
+        launch = index * ui + launches[(direction, "even" if index % 2 == 0 else "odd")]
+        first = max(0, int(math.ceil((launch + start) / step)))
+        last = min(time.size, int(math.ceil((launch + end) / step)))
+        if last > first:
+            signal[first:last] += sign * np.interp(time[first:last] - launch, span, responses[direction])
+        folds.append(launch + end)
+        heights.append(sign * responses[direction][-1])
+
+    # edges past their tables, folded into one decaying state
+    if folds:
+        order = np.argsort(folds)
+        folds, heights = np.asarray(folds)[order], np.asarray(heights)[order]
+        state = np.empty(folds.size)
+        level = 0.0
+        for index in range(folds.size):
+            if index and tau:
+                level *= math.exp(-(folds[index] - folds[index - 1]) / tau)
+            level += heights[index]
+            state[index] = level
+        latest = np.searchsorted(folds, time, side="right") - 1
+        past = latest >= 0
+        decay = np.exp(-(time[past] - folds[latest[past]]) / tau) if tau else 1.0
+        signal[past] += state[latest[past]] * decay
+    return time, signal
 
 
 # sampling instants and launch

@@ -22,12 +22,13 @@ TX_PHASE = "tx_phase_ps"
 DATA_PHASE = "data_phase_ps"
 TAP_DELAY = "tx_tap_delay_ps"
 LAUNCH = {"even": "launch_even_ps", "odd": "launch_odd_ps"}
+EDGE_LAUNCH = {(direction, parity): f"launch_{direction}_{parity}_ps" for direction, parity in marginmeas.KINDS}
 DELAY = {"even": "delay_even_ps", "odd": "delay_odd_ps"}
 TRIP = {"even": "trip_even_mv", "odd": "trip_odd_mv"}
 OWN_OFFSET = {"even": "offset_even_mv", "odd": "offset_odd_mv"}
-PULSE = "pulse_mv"
-PULSE_STEP = "pulse_step_ps"
-PULSE_START = "pulse_start_ps"
+EDGE = {"rise": "edge_rise_mv", "fall": "edge_fall_mv"}
+EDGE_STEP = "edge_step_ps"
+EDGE_START = "edge_start_ps"
 COUPLING_TAU = "coupling_tau_ns"
 VB_PER_TRIP = "vb_per_trip"
 
@@ -71,23 +72,19 @@ def run_training(env, params):
     return out, result.returncode == 0
 
 
-def load(params_path, training_path, up=True):
-    """The fit's figures and the trained codes and trims, checked for range.
-
-    A link reported down carries the codes and trims where the logic left them, and no training time.
-    """
+def read_model(params_path):
+    """The fit's figures in seconds and volts, each one present."""
     scalars, tables, first = modelfiles.read_params(params_path)
     if "fit.py" not in first:
         raise modelfiles.FileError(f"{params_path}: first line does not name its generator")
-    for name in (APERTURE, MEAN_PAD, TX_PHASE, DATA_PHASE, TAP_DELAY, *LAUNCH.values(), *OWN_OFFSET.values(),
-                 PULSE_STEP, PULSE_START, COUPLING_TAU, VB_PER_TRIP):
+    for name in (APERTURE, MEAN_PAD, TX_PHASE, DATA_PHASE, TAP_DELAY, *LAUNCH.values(), *EDGE_LAUNCH.values(),
+                 *OWN_OFFSET.values(), EDGE_STEP, EDGE_START, COUPLING_TAU, VB_PER_TRIP):
         if name not in scalars:
             raise modelfiles.FileError(f"{params_path}: no {name}")
-    for name in (*DELAY.values(), *TRIP.values(), PULSE):
+    for name in (*DELAY.values(), *TRIP.values(), *EDGE.values()):
         if name not in tables:
             raise modelfiles.FileError(f"{params_path}: no table {name}")
-    values, rows = modelfiles.read_training(training_path)
-    model = {
+    return {
         "aperture": scalars[APERTURE] * 1e-12,
         "mean_pad": scalars[MEAN_PAD],
         "vb_per_trip": scalars[VB_PER_TRIP],
@@ -95,14 +92,24 @@ def load(params_path, training_path, up=True):
         "data_phase": scalars[DATA_PHASE] * 1e-12,
         "tap_delay": scalars[TAP_DELAY] * 1e-12,
         "launch": {name: scalars[LAUNCH[name]] * 1e-12 for name in SLICERS},
-        "pulse": tables[PULSE] * 1e-3,
-        "pulse_step": scalars[PULSE_STEP] * 1e-12,
-        "pulse_start": scalars[PULSE_START] * 1e-12,
+        "edges": {direction: tables[name] * 1e-3 for direction, name in EDGE.items()},
+        "edge_launch": {kind: scalars[name] * 1e-12 for kind, name in EDGE_LAUNCH.items()},
+        "edge_step": scalars[EDGE_STEP] * 1e-12,
+        "edge_start": scalars[EDGE_START] * 1e-12,
         "coupling_tau": scalars[COUPLING_TAU] * 1e-9,
         "delay": {name: tables[DELAY[name]] * 1e-12 for name in SLICERS},
         "trip": {name: tables[TRIP[name]] * 1e-3 for name in SLICERS},
         "own_offset": {name: scalars[OWN_OFFSET[name]] * 1e-3 for name in SLICERS},
     }
+
+
+def load(params_path, training_path, up=True):
+    """The fit's figures and the trained codes and trims, checked for range.
+
+    A link reported down carries the codes and trims where the logic left them, and no training time.
+    """
+    model = read_model(params_path)
+    values, rows = modelfiles.read_training(training_path)
     trained = {"rows": rows, "status": values.get("status"), "up": up, "fault": values.get("fault")}
     for name in SLICERS:
         trained[f"code_{name}"] = modelfiles.integer(values, f"code_{name}", 0, model["delay"][name].size - 1)
@@ -143,16 +150,19 @@ def sampling_delays(model, trained):
 def model_eye(model, bits, first, count):
     """The model's slicer input over bits first to first + count, with the window in time.
 
-    Time zero is the launch of the first bit, an even one; odd bits leave at their own
-    launch offset, so the model's duty error between the two is kept.
+    Time zero is the even launch, the mean crossing of transitions into even bits, at the first
+    bit's boundary. Each kind of transition leaves at its own launch, so the model's duty error
+    and its rise and fall asymmetry are kept.
     """
-    skew = model["launch"]["odd"] - model["launch"]["even"] - UI
-    time, signal = marginmeas.pulse_train(bits, model["pulse"], model["pulse_step"], UI, start=model["pulse_start"],
-                                  odd_skew=skew, tau=model["coupling_tau"])
-    peak = model["pulse_start"] + np.argmax(np.abs(model["pulse"])) * model["pulse_step"]
-    start = first * UI + peak - UI / 2
-    stop = (first + count) * UI + peak - UI / 2
-    if stop > time[-1]:
+    even = model["launch"]["even"]
+    launches = {}
+    for (direction, parity), launch in model["edge_launch"].items():
+        launches[(direction, parity)] = launch - even - (UI if parity == "odd" else 0.0)
+    time, signal = marginmeas.edge_train(bits, model["edges"], model["edge_step"], UI, launches,
+                                         start=model["edge_start"], tau=model["coupling_tau"])
+    start = first * UI
+    stop = (first + count) * UI
+    if stop + UI / 2 > time[-1]:
         raise lanemeas.MeasureError(f"the model's stream holds {bits.size} bits, fewer than {first + count}")
     return time, signal, start, stop
 

@@ -41,15 +41,16 @@ CODE_START = 1.0e-9
 CODE_BITS = 7
 TABLE_TOLERANCE = 1.0e-12
 
-# pulse run: isolated ones at line bits 12 (even), 29 (odd), 44 (even)
-PULSE_FIRST = 12
-PULSE_AFTER_EVEN = 17
-PULSE_REPEAT = 32
-# the far tap of the transmit trunk starts the pulses up to 0.32 ns later
-PULSE_STOP = 3.6e-9
-PULSE_BEFORE = UI
-PULSE_AFTER = 11 * UI
-PULSE_STEP = 1e-12
+# edge run: ones from line bit 12 in runs of 15 and 16 bits, so rising and falling transitions
+# both fall on even and odd bits
+EDGE_FIRST = 12
+EDGE_RUNS = (15, 16, 15)
+EDGE_KINDS = (("rise", "even"), ("fall", "odd"), ("rise", "odd"), ("fall", "even"))
+# the far tap of the transmit trunk starts the stream up to 0.32 ns later
+EDGE_STOP = 5.6e-9
+EDGE_BEFORE = UI
+EDGE_AFTER = 11 * UI
+EDGE_STEP = 1e-12
 
 # slicer figures from benches/slicer.sp, input levels of its cycles
 SMALL_INPUT = 17e-3
@@ -709,20 +710,20 @@ def build_table(measured, tolerance=TABLE_TOLERANCE):
     return table, residual
 
 
-# pulse response of driver, channel and coupling, and its launch from the clock pad
+# edge responses of driver, channel and coupling, and their launches from the clock pad
 
-PULSE_VECTORS = ["v(in)", "v(vb)", "v(txpad)"]
-PULSE_ALIASES = {"xdivide": "xtx.xdivide4", "xmux8": "xtx.xmux8", "xdriver": "xtx.xdriver", "xbias": "xbias_data",
-                 "xcouple": "xrx.xcouple", "xload_even": "xrx.xslicer_even", "xload_odd": "xrx.xslicer_odd"}
+EDGE_VECTORS = ["v(in)", "v(vb)", "v(txpad)"]
+EDGE_ALIASES = {"xdivide": "xtx.xdivide4", "xmux8": "xtx.xmux8", "xdriver": "xtx.xdriver", "xbias": "xbias_data",
+                "xcouple": "xrx.xcouple", "xload_even": "xrx.xslicer_even", "xload_odd": "xrx.xslicer_odd"}
 
 
-def pulse_bits(count):
-    """Line bits with isolated ones, even and odd in turn."""
+def edge_bits(count):
+    """Line bits low until EDGE_FIRST, then runs of EDGE_RUNS bits, high and low in turn, then low."""
     stream = np.zeros(count, dtype=int)
-    for start in range(PULSE_FIRST, count, PULSE_REPEAT):
-        stream[start] = 1
-        if start + PULSE_AFTER_EVEN < count:
-            stream[start + PULSE_AFTER_EVEN] = 1
+    at, level = EDGE_FIRST, 1
+    for run in EDGE_RUNS:
+        stream[at:at + run] = level
+        at, level = at + run, 1 - level
     return stream
 
 
@@ -796,22 +797,22 @@ def hop_delay(time, nodes, level):
     return total
 
 
-def pulse(env):
+def edge_run(env):
     """The last multiplexer and the driver of the transmit lane into the channel and coupling network.
 
     The multiplexer takes its clock from the far tap of the transmit trunk, as the lane under test
     does, and the clock lane hangs on the trunk's centre. The serialiser's earlier stages only
     present bits to the last multiplexer, which samples both inputs on the rising clock edge, so
     their sources change half a UI after each edge at the tap. The first divider stays on the tap
-    as its load.
+    as its load. The edges are read once the coupling's time constant is known.
     """
     vdd = env["vdd"]
     found = trunk_delay(env)
-    edges = int(PULSE_STOP / PERIOD) + 2
-    stream = pulse_bits(2 * edges)
+    edges = int(EDGE_STOP / PERIOD) + 2
+    stream = edge_bits(2 * edges)
     first_edge = CLOCK_START + found["tx_tap_delay_ps"] * 1e-12
     lines = [
-        "gait model fit pulse response",
+        "gait model fit edge responses",
         includes(env, ["lane/tx_clock.sp", "lane/clock_trunk.sp", "channel/channel.sp", "benches/trunk_taps.sp"]),
         *transmit_lines(vdd),
         "Vrx vdd_rx 0 {vdd}",
@@ -830,62 +831,106 @@ def pulse(env):
         *[f"Rfar_{side} far_{side} 0 50" for side in "ab"],
         "Xbias vb vdd_rx 0 rx_bias",
         "Xcouple rxpad in vb 0 rx_coupling",
-        # slicers load the input with their clocks held low, so no kickback enters the pulse
+        # slicers load the input with their clocks held low, so no kickback enters the edges
         "Vcklow cklow 0 0",
         *[f"Vtz{bit} tz{bit} 0 0" for bit in range(6)],
         quiet_slicer("load_even", "in", "vdd_rx"),
         quiet_slicer("load_odd", "in", "vdd_rx"),
-        f".ic v(vb)={{vdd/2}} v(in)={{vdd/2}} v(rxpad)={0.5 * vdd * stream.mean():.5f}",
-        *transient("1p", PULSE_STOP, "fit_pulse.txt", PULSE_VECTORS),
+        # the coupling capacitor at the mean charge of a balanced stream, the line low
+        f".ic v(vb)={{vdd/2}} v(in)={{vdd/2}} v(rxpad)={0.25 * vdd:.5f}",
+        *transient("1p", EDGE_STOP, "fit_edges.txt", EDGE_VECTORS),
     ]
-    run_seeded(env, "pulse", "\n".join(lines) + "\n", 20, "fit_done", PULSE_ALIASES)
-    data = lanemeas.read_wrdata(env["folder"] / "fit_pulse.txt", PULSE_VECTORS)
-    found.update(analyse_pulse(data))
+    run_seeded(env, "edges", "\n".join(lines) + "\n", 20, "fit_done", EDGE_ALIASES)
+    found["edge_data"] = lanemeas.read_wrdata(env["folder"] / "fit_edges.txt", EDGE_VECTORS)
     return found
 
 
-def analyse_pulse(data):
-    """Pulse shape and the absolute launch times of its even and odd copies."""
-    time = data["time"]
-    signal = data["v(in)"] - data["v(vb)"]
-    peaks = find_pulses(time, signal)
-    gaps = np.diff(peaks) / UI
-    even_after = PULSE_AFTER_EVEN
-    odd_after = PULSE_REPEAT - PULSE_AFTER_EVEN
-    kinds = []
-    for index in range(len(peaks)):
-        gap_next = gaps[index] if index < len(gaps) else None
-        gap_previous = gaps[index - 1] if index > 0 else None
-        if (gap_next is not None and abs(gap_next - even_after) < 1) or (
-                gap_previous is not None and abs(gap_previous - odd_after) < 1):
-            kinds.append("even")
-        elif (gap_next is not None and abs(gap_next - odd_after) < 1) or (
-                gap_previous is not None and abs(gap_previous - even_after) < 1):
-            kinds.append("odd")
-        else:
-            raise FitError(f"pulse run: isolated ones {gaps} UI apart, not {even_after} and {odd_after}")
-    shapes = {"even": [], "odd": []}
-    launches = {"even": [], "odd": []}
-    for index, (peak, kind) in enumerate(zip(peaks, kinds)):
-        if index + 1 >= len(peaks) or peak - 4 * UI < time[0] + 0.5e-9:
-            continue
-        shape, launch = one_pulse(time, signal, peak, peaks[index + 1])
-        shapes[kind].append(shape)
-        launches[kind].append(launch)
-    if not shapes["even"] or not shapes["odd"]:
-        raise FitError("pulse run: no whole even and odd pulse")
-    shape = np.mean(shapes["even"], axis=0)
-    odd_shape = np.mean(shapes["odd"], axis=0)
+def undrooped(time, signal, tau):
+    """The slicer input with the coupling's first-order high-pass taken out, on a grid of EDGE_STEP / 4.
+
+    For y = HP(x), x = y + (1 / tau) times the integral of y from the start, where the coupling
+    capacitor sits at its mean charge.
+    """
+    grid = np.arange(time[0], time[-1], EDGE_STEP / 4)
+    values = np.interp(grid, time, signal)
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))])
+    return grid, values + area / tau
+
+
+def analyse_edges(data, tau):
+    """Rising and falling edge responses on one plateau, and the launch instants of each kind.
+
+    Each transition's step is read from the undrooped input between the stretch before it and
+    the end of its table. Both tables are tilted to end on the mean of their plateaus, because a
+    time constant that is slightly off tilts the undrooped input linearly while the line holds a level.
+    """
+    if not tau > 0:
+        raise FitError(f"coupling time constant {tau} s")
+    time, line = undrooped(data["time"], data["v(in)"] - data["v(vb)"], tau)
+    settled = time > 0.5e-9
+    middle = 0.5 * (line[settled].max() + line[settled].min())
+    crossings = lanemeas.crossings(time[settled], line[settled], middle)
+    if crossings.size != len(EDGE_KINDS):
+        raise FitError(f"edge run: {crossings.size} transitions, not {len(EDGE_KINDS)}")
+    gaps = np.diff(crossings) / UI
+    # a slow serialiser can launch one kind of transition most of a UI late, so runs are told
+    # apart within two UI
+    if np.any(np.abs(gaps - np.array(EDGE_RUNS)) > 2):
+        raise FitError(f"edge run: transitions {np.round(gaps, 2)} UI apart, not {EDGE_RUNS}")
+    axis = np.arange(-EDGE_BEFORE, EDGE_AFTER + EDGE_STEP / 2, EDGE_STEP)
+    shapes = {"rise": [], "fall": []}
+    launches = {}
+    drifts = []
+
+    def mean_over(begin, end):
+        window = (time > begin) & (time < end)
+        if np.count_nonzero(window) < 5:
+            raise FitError("edge run: no stretch to read a level")
+        return float(np.mean(line[window]))
+
+    for at, (direction, parity) in zip(crossings, EDGE_KINDS):
+        sign = 1.0 if direction == "rise" else -1.0
+        before = mean_over(at - 4 * UI, at - 1.5 * UI)
+        after = mean_over(at + EDGE_AFTER - UI, at + EDGE_AFTER)
+        height = sign * (after - before)
+        if height <= 0:
+            raise FitError(f"edge run: the {direction} transition into an {parity} bit does not step that way")
+        near = (time > at - UI) & (time < at + UI)
+        local = sign * (line[near] - before) - height / 2
+        rising = np.nonzero((local[:-1] < 0) & (local[1:] >= 0))[0]
+        if rising.size != 1:
+            raise FitError(f"edge run: the {direction} transition into an {parity} bit crosses half height {rising.size} times")
+        k = rising[0]
+        t_near = time[near]
+        launch = t_near[k] + -local[k] / (local[k + 1] - local[k]) * (t_near[k + 1] - t_near[k])
+        if launch + axis[-1] > time[-1]:
+            raise FitError("edge run: too short for the last transition's table")
+        shapes[direction].append(sign * (np.interp(launch + axis, time, line) - before))
+        launches[(direction, parity)] = launch
+        # the undrooped level between the table's end and the next transition's baseline
+        drifts.append(sign * (mean_over(at + 13 * UI, at + 14.5 * UI) - after))
+    plateaus = {direction: float(np.mean([shape[-62:].mean() for shape in shapes[direction]]))
+                for direction in shapes}
+    plateau = 0.5 * (plateaus["rise"] + plateaus["fall"])
+    tilt = (axis - axis[0]) / (axis[-1] - axis[0])
+    tables, parity_difference = {}, 0.0
+    for direction, found in shapes.items():
+        corrected = [shape + (plateau - shape[-62:].mean()) * tilt for shape in found]
+        parity_difference = max(parity_difference, float(np.max(np.abs(corrected[0] - corrected[1]))))
+        table = np.mean(corrected, axis=0)
+        table[-1] = plateau
+        tables[direction] = table
     return {
-        "pulse_mv": shape * 1e3,
-        "pulse_start_ps": -PULSE_BEFORE * 1e12,
-        "pulse_step_ps": PULSE_STEP * 1e12,
-        "launches_even": np.array(launches["even"]),
-        "launches_odd": np.array(launches["odd"]),
-        "pulse_peak_mv": float(shape.max() * 1e3),
-        "pulse_odd_difference_mv": float(np.max(np.abs(odd_shape - shape)) * 1e3),
-        "pulse_tail_mv": float(shape[-1] * 1e3),
-        "data_phase_ps": 1e12 * pad_phase(time, data["v(txpad)"]),
+        "edge_rise_mv": tables["rise"] * 1e3,
+        "edge_fall_mv": tables["fall"] * 1e3,
+        "edge_start_ps": -EDGE_BEFORE * 1e12,
+        "edge_step_ps": EDGE_STEP * 1e12,
+        "edge_plateau_mv": plateau * 1e3,
+        "edge_plateau_difference_mv": (plateaus["rise"] - plateaus["fall"]) * 1e3,
+        "edge_parity_difference_mv": parity_difference * 1e3,
+        "edge_settle_drift_mv": max(drifts, key=abs) * 1e3,
+        "launches": launches,
+        "data_phase_ps": 1e12 * pad_phase(data["time"], data["v(txpad)"]),
     }
 
 
@@ -897,15 +942,26 @@ def pad_phase(time, pad):
     return circular_mean(edges, UI)
 
 
-def launch_offsets(launches_even, launches_odd, reference_phase):
-    """Launch of even and odd bits after the clock reference's rising crossing, modulo the period.
+def launch_offsets(launches, reference_phase):
+    """Launch of each kind of transition after the clock reference's rising crossing, modulo the period.
 
-    The odd launch is kept about one UI after the even one.
+    launches maps (direction, parity) to the absolute instants. The even launch is the mean of the
+    even kinds, the odd one is kept about one UI after it, and each kind lies within half a period
+    of its parity's mean.
     """
-    even = circular_mean(np.asarray(launches_even) - reference_phase, PERIOD)
-    odd = circular_mean(np.asarray(launches_odd) - reference_phase, PERIOD)
+    kinds = [(direction, parity) for direction in ("rise", "fall") for parity in ("even", "odd")]
+    if sorted(launches) != sorted(kinds):
+        raise FitError(f"launches of {sorted(launches)}, not of every kind")
+    relative = {kind: np.atleast_1d(np.asarray(launches[kind], dtype=float)) - reference_phase for kind in kinds}
+    even = circular_mean(np.concatenate([relative[("rise", "even")], relative[("fall", "even")]]), PERIOD)
+    odd = circular_mean(np.concatenate([relative[("rise", "odd")], relative[("fall", "odd")]]), PERIOD)
     odd = even + UI + wrap(odd - even - UI, PERIOD)
-    return {"launch_even_ps": even * 1e12, "launch_odd_ps": odd * 1e12}
+    figures = {"launch_even_ps": even * 1e12, "launch_odd_ps": odd * 1e12}
+    for direction, parity in kinds:
+        centre = even if parity == "even" else odd
+        value = centre + wrap(circular_mean(relative[(direction, parity)], PERIOD) - centre, PERIOD)
+        figures[f"launch_{direction}_{parity}_ps"] = value * 1e12
+    return figures
 
 
 def wrap(value, period):
@@ -917,61 +973,18 @@ def circular_mean(values, period):
                  * period / (2 * np.pi))
 
 
-def find_pulses(time, signal):
-    """Peak times of the isolated ones, each the highest point above half the largest peak."""
-    settled = time > 0.5e-9
-    level = 0.5 * signal[settled].max()
-    above = settled & (signal > level)
-    starts = np.nonzero(above[1:] & ~above[:-1])[0] + 1
-    ends = np.nonzero(~above[1:] & above[:-1])[0] + 1
-    peaks = []
-    for start in starts:
-        after = ends[ends > start]
-        stop = after[0] if after.size else time.size
-        peaks.append(time[start + int(np.argmax(signal[start:stop]))])
-    if len(peaks) < 3:
-        raise FitError(f"pulse run: {len(peaks)} pulses found")
-    return np.array(peaks)
-
-
-def one_pulse(time, signal, peak, following):
-    """Pulse on a baseline drawn between the quiet stretches before it and before the next one.
-
-    Its time axis starts at the leading crossing of half its height.
-    """
-    def quiet(at):
-        window = (time > at - 4 * UI) & (time < at - 1.5 * UI)
-        if np.count_nonzero(window) < 5:
-            raise FitError("pulse run: no quiet stretch before a pulse")
-        return float(np.mean(time[window])), float(np.mean(signal[window]))
-
-    (t0, v0), (t1, v1) = quiet(peak), quiet(following)
-    grid = np.arange(peak - 2 * UI, peak + PULSE_AFTER, PULSE_STEP / 4)
-    values = np.interp(grid, time, signal) - (v0 + (v1 - v0) * (grid - t0) / (t1 - t0))
-    height = values.max()
-    rising = np.nonzero((values[:-1] < height / 2) & (values[1:] >= height / 2))[0]
-    first = rising[rising < np.argmax(values)]
-    if first.size == 0:
-        raise FitError("pulse run: no leading edge")
-    k = first[-1]
-    launch = grid[k] + (height / 2 - values[k]) / (values[k + 1] - values[k]) * (grid[k + 1] - grid[k])
-    axis = np.arange(-PULSE_BEFORE, PULSE_AFTER + PULSE_STEP / 2, PULSE_STEP)
-    if launch + axis[-1] > following - 2 * UI:
-        raise FitError("pulse run: the next pulse starts inside this one's window")
-    return np.interp(launch + axis, grid, values), launch
-
-
 # parameter file
 
 SCALARS = [
-    "clock_period_ps", "clock_fall_ps", "launch_even_ps", "launch_odd_ps", "pulse_start_ps", "pulse_step_ps",
+    "clock_period_ps", "clock_fall_ps", "launch_even_ps", "launch_odd_ps", "launch_rise_even_ps", "launch_fall_even_ps",
+    "launch_rise_odd_ps", "launch_fall_odd_ps", "edge_start_ps", "edge_step_ps", "edge_plateau_mv",
     "aperture_ps", "slicer_cq_large_ps", "slicer_cq_small_ps", "slicer_cq_large_mv", "slicer_cq_small_mv",
     "replica_delay_ps", "flop_setup_ps", "flop_hold_ps", "flop_cq_ps", "divider_delay_ps", "deser_delay_ps",
     "coupling_tau_ns", "vb_per_trip", "vb_tau_ns", "input_tau_ns", "offset_even_mv", "offset_odd_mv",
 ]
-TABLES = ["pulse_mv", "delay_even_ps", "delay_odd_ps", "trip_even_mv", "trip_odd_mv"]
+TABLES = ["edge_rise_mv", "edge_fall_mv", "delay_even_ps", "delay_odd_ps", "trip_even_mv", "trip_odd_mv"]
 FIGURES = ["vb_v", "mean_pad_v", "pad_level_v", "tx_phase_ps", "data_phase_ps", "tx_tap_delay_ps", "vb_step_mv",
-           "pulse_peak_mv", "pulse_tail_mv", "pulse_odd_difference_mv", "table_residual_even_ps", "table_residual_odd_ps",
+           "edge_plateau_difference_mv", "edge_parity_difference_mv", "edge_settle_drift_mv", "table_residual_even_ps", "table_residual_odd_ps",
            "offset_input_even_mv", "offset_input_odd_mv"]
 
 
@@ -1048,19 +1061,20 @@ def lane_figures(params):
 def fit(env, jobs=2, origin="with the SIGNOFF_ environment of the run"):
     """Runs every block simulation at the corner and writes params_CORNER.txt into the run folder."""
     # the clock path takes about as long as all the others together
-    order = [clock_path, pulse, aperture, retime, slicer_timing, divider, trim, slicer_offsets]
+    order = [clock_path, edge_run, aperture, retime, slicer_timing, divider, trim, slicer_offsets]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(step, env) for step in order]
         for future in futures:
             values.update(future.result())
-    values.update(launch_offsets(values["launches_even"], values["launches_odd"], values["reference_phase"]))
     values.update(own_offsets(values))
     # the vb run steps the even slicer's trim
     values.update(bias_settling(env, values["trip_even_mv"][63] - values["trip_even_mv"][0]))
     # the input's lag behind vb and the signal's high-pass share one pole, 40 kohm on the coupling
     # capacitor and the slicer inputs
     values["coupling_tau_ns"] = values["input_tau_ns"]
+    values.update(analyse_edges(values.pop("edge_data"), values["coupling_tau_ns"] * 1e-9))
+    values.update(launch_offsets(values.pop("launches"), values["reference_phase"]))
     return write_params(env["folder"] / f"params_{env['corner']}.txt", env["corner"], values, origin)
 
 

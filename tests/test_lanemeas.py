@@ -250,3 +250,32 @@ def test_read_wrdata_fails_on_missing_garbled_or_short(tmp_path):
     empty.write_text("")
     with pytest.raises(lanemeas.MeasureError):
         lanemeas.read_wrdata(empty, ["v(a)"])
+
+
+# slicer thresholds against the data's mean
+
+def test_threshold_error_takes_the_slicer_farthest_from_the_mean_in_both_orders():
+    time = np.arange(0, 10e-9, 1e-12)
+    signal = 0.004 + 0.1 * np.cos(2 * np.pi * time / 125e-12)
+    error, worst, mean = lanemeas.threshold_error(time, signal, {"even": 0.010, "odd": -0.005}, 1e-9, 9e-9)
+    assert mean == pytest.approx(0.004, abs=2e-4)
+    assert worst == "odd" and error == pytest.approx(0.009, abs=2e-4)
+    error, worst, _ = lanemeas.threshold_error(time, signal, {"even": -0.005, "odd": 0.010}, 1e-9, 9e-9)
+    assert worst == "even" and error == pytest.approx(0.009, abs=2e-4)
+    # a threshold on the other side of the mean by the same distance reads the same
+    error, _, _ = lanemeas.threshold_error(time, -signal, {"even": 0.005, "odd": -0.010}, 1e-9, 9e-9)
+    assert error == pytest.approx(0.009, abs=2e-4)
+
+
+def test_threshold_error_fails_on_a_garbled_signal_or_an_empty_window():
+    time = np.arange(0, 10e-9, 1e-12)
+    signal = np.zeros(time.size)
+    with pytest.raises(lanemeas.MeasureError):
+        lanemeas.threshold_error(time, signal[:-3], {"even": 0.0}, 1e-9, 9e-9)
+    signal[50] = np.nan
+    with pytest.raises(lanemeas.MeasureError):
+        lanemeas.threshold_error(time, signal, {"even": 0.0}, 1e-9, 9e-9)
+    with pytest.raises(lanemeas.MeasureError):
+        lanemeas.threshold_error(time, np.zeros(time.size), {}, 1e-9, 9e-9)
+    with pytest.raises(lanemeas.MeasureError):
+        lanemeas.threshold_error(time, np.zeros(time.size), {"even": 0.0}, 20e-9, 30e-9)

@@ -111,11 +111,15 @@ def test_opening_fails_on_a_garbled_signal():
 
 # opening where every bit is decided right
 
-def wide_ones(width, bits, edge=5e-12, step=0.5e-12):
-    """Stream of one pulse shape width UI long with linear edges, so ones spread over the next bit."""
-    axis = np.arange(0, (width + 1) * UI, step)
-    pulse = np.clip(axis / edge, 0, 1) - np.clip((axis - width * UI) / edge, 0, 1)
-    return marginmeas.pulse_train(bits, pulse, step, UI)
+def wide_ones(width, bits, edge=5e-12, step=0.5e-12, points_per_ui=64):
+    """Sum of one pulse shape width UI long with linear edges, scaled by bit - 1/2, so ones spread over the next bit."""
+    bits = np.asarray(bits)
+    time = np.arange(bits.size * points_per_ui) * UI / points_per_ui
+    value = np.zeros(time.size)
+    for index, bit in enumerate(bits):
+        age = time - index * UI
+        value += (bit - 0.5) * (np.clip(age / edge, 0, 1) - np.clip((age - width * UI) / edge, 0, 1))
+    return time, value
 
 
 def test_decided_opening_keeps_the_crossing_spread_of_a_whole_eye():
@@ -159,49 +163,102 @@ def test_decided_opening_fails_on_bits_that_do_not_fit_the_window():
         marginmeas.decided_opening(time, value, 0.175, UI, 2 * UI, 300 * UI, bits[2:300])
 
 
-# the model's slicer input from a pulse response
+# the model's slicer input from edge responses
 
-def test_pulse_train_of_a_one_ui_pulse_is_the_stream():
+def linear_edges(rise=15e-12, fall=15e-12, step=0.5e-12, count=400):
+    """Edges from 0 to 1 with linear ramps, centred on their launch; the table starts at -UI / 2."""
+    axis = -UI / 2 + np.arange(count) * step
+    return {"rise": np.clip(axis / rise + 0.5, 0, 1), "fall": np.clip(axis / fall + 0.5, 0, 1)}, step, -UI / 2
+
+
+def launches(rise_even=0.0, fall_even=0.0, rise_odd=0.0, fall_odd=0.0):
+    return {("rise", "even"): rise_even, ("fall", "even"): fall_even, ("rise", "odd"): rise_odd,
+            ("fall", "odd"): fall_odd}
+
+
+def test_edge_train_of_sharp_edges_is_the_stream():
     bits = stream(50)
-    step = UI / 100
-    pulse = np.where(np.arange(200) < 100, 1.0, 0.0)
-    time, value = marginmeas.pulse_train(bits, pulse, step, UI, points_per_ui=10)
-    centres = value.reshape(50, 10)[:, 5]
-    assert np.allclose(centres, bits - 0.5)
+    edges, step, start = linear_edges(rise=1e-15, fall=1e-15)
+    time, value = marginmeas.edge_train(bits, edges, step, UI, launches(), start=start, points_per_ui=10)
+    assert np.allclose(value.reshape(50, 10)[:, 5], bits - 0.5)
     assert time[10] == pytest.approx(UI)
 
 
-def test_pulse_train_adds_the_tail_of_the_previous_bit():
-    bits = np.array([1, 0, 0, 1, 1, 0])
-    step = UI / 100
-    pulse = np.concatenate([np.ones(100), np.full(100, 0.25), np.zeros(10)])
-    _, value = marginmeas.pulse_train(bits, pulse, step, UI, points_per_ui=4)
-    centres = value.reshape(6, 4)[:, 2]
-    expected = (bits - 0.5) + 0.25 * np.concatenate([[0.0], bits[:-1] - 0.5])
-    assert np.allclose(centres, expected)
+def test_edge_train_holds_a_constant_line_flat():
+    edges, step, start = linear_edges(rise=20e-12, fall=9e-12)
+    zeros = np.zeros(400, dtype=int)
+    _, held = marginmeas.edge_train(zeros, edges, step, UI, launches(3e-12, -2e-12, 5e-12, 1e-12), start=start)
+    assert np.all(held == -0.5)
+    tau = 8e-9
+    time, drooped = marginmeas.edge_train(1 - zeros, edges, step, UI, launches(), start=start, tau=tau)
+    assert drooped == pytest.approx(0.5 * np.exp(-time / tau), abs=1e-9)
 
 
-def test_pulse_train_moves_the_eye_with_a_late_pulse():
-    bits = stream(200)
-    step = 0.5e-12
-    base = np.clip(np.arange(400) * step / 15e-12, 0, 1) - np.clip((np.arange(400) * step - UI) / 15e-12, 0, 1)
-    late = np.concatenate([np.zeros(20), base])
-    time, early_signal = marginmeas.pulse_train(bits, base, step, UI)
-    _, late_signal = marginmeas.pulse_train(bits, late, step, UI)
-    first = marginmeas.opening(time, early_signal, 0.0, UI, 4 * UI, 190 * UI)["centre_phase"]
-    second = marginmeas.opening(time, late_signal, 0.0, UI, 4 * UI, 190 * UI)["centre_phase"]
-    assert marginmeas.wrap(second - first, UI) == pytest.approx(10e-12, abs=0.5e-12)
+def test_edge_train_narrows_the_eye_by_a_duty_error_of_either_sign():
+    # every transition into an odd bit 6 ps late (or early) spreads the crossings by 6 ps,
+    # where a shifted pulse would only move each crossing by half of it
+    bits = stream(300)
+    edges, step, start = linear_edges()
+    time, straight = marginmeas.edge_train(bits, edges, step, UI, launches(), start=start)
+    first = marginmeas.opening(time, straight, 0.0, UI, 4 * UI, 290 * UI)
+    assert first["opening"] == pytest.approx(UI, abs=0.3e-12)
+    for skew in (6e-12, -6e-12):
+        _, shifted = marginmeas.edge_train(bits, edges, step, UI, launches(0, 0, skew, skew), start=start)
+        found = marginmeas.opening(time, shifted, 0.0, UI, 4 * UI, 290 * UI)
+        assert found["opening"] == pytest.approx(UI - 6e-12, abs=0.3e-12)
+        assert marginmeas.wrap(found["centre_phase"] - first["centre_phase"], UI) == pytest.approx(skew / 2, abs=0.3e-12)
 
 
-def test_pulse_train_rejects_garbled_input():
+def test_edge_train_late_rising_edges_narrow_the_eye_and_keep_the_level():
+    bits = stream(300)
+    edges, step, start = linear_edges()
+    time, value = marginmeas.edge_train(bits, edges, step, UI, launches(8e-12, 0, 8e-12, 0), start=start)
+    assert marginmeas.opening(time, value, 0.0, UI, 4 * UI, 290 * UI)["opening"] == pytest.approx(UI - 8e-12, abs=0.3e-12)
+    centres = value.reshape(300, 64)[:, 48]
+    assert np.allclose(centres, bits - 0.5)
+
+
+def test_edge_train_takes_each_direction_s_own_table():
+    # a slow fall and a sharp rise: the bit after a fall is still on its way down at a quarter UI
+    bits = np.array([0, 0, 1, 1, 0, 0, 1, 0, 0, 0])
+    edges, step, start = linear_edges(rise=1e-15, fall=62.5e-12)
+    _, value = marginmeas.edge_train(bits, edges, step, UI, launches(), start=start, points_per_ui=8)
+    quarter = value.reshape(10, 8)[:, 2]
+    assert quarter[2] == pytest.approx(0.5)
+    assert quarter[4] == pytest.approx(0.5 - 0.75, abs=1e-6)
+    _, swapped = marginmeas.edge_train(bits, {"rise": edges["fall"], "fall": edges["rise"]}, step, UI, launches(),
+                                       start=start, points_per_ui=8)
+    assert swapped.reshape(10, 8)[4, 2] == pytest.approx(-0.5)
+
+
+def test_edge_train_droops_a_step_from_the_mean_charge():
+    tau = 8e-9
+    bits = np.concatenate([np.zeros(20, dtype=int), np.ones(280, dtype=int)])
+    edges, step, start = linear_edges(rise=1e-15, fall=1e-15)
+    time, value = marginmeas.edge_train(bits, edges, step, UI, launches(), start=start, tau=tau, points_per_ui=4)
+    expected = -0.5 * np.exp(-time / tau) + np.where(time >= 20 * UI, np.exp(-(time - 20 * UI) / tau), 0.0)
+    settled = np.abs(time - 20 * UI) > step
+    assert value[settled] == pytest.approx(expected[settled], abs=2e-4)
+
+
+def test_edge_train_rejects_garbled_input():
+    edges, step, start = linear_edges()
     with pytest.raises(lanemeas.MeasureError):
-        marginmeas.pulse_train([0, 1, 2], np.ones(10), 1e-12, UI)
+        marginmeas.edge_train([0, 1, 2], edges, step, UI, launches())
     with pytest.raises(lanemeas.MeasureError):
-        marginmeas.pulse_train([0, 1], np.array([1.0, np.nan]), 1e-12, UI)
+        marginmeas.edge_train([], edges, step, UI, launches())
     with pytest.raises(lanemeas.MeasureError):
-        marginmeas.pulse_train([0, 1], np.ones(10), 0.0, UI)
+        marginmeas.edge_train([0, 1], {"rise": edges["rise"], "fall": np.array([0.0, np.nan])}, step, UI, launches())
     with pytest.raises(lanemeas.MeasureError):
-        marginmeas.pulse_train([], np.ones(10), 1e-12, UI)
+        marginmeas.edge_train([0, 1], {"rise": edges["rise"]}, step, UI, launches())
+    partial = launches()
+    del partial[("fall", "odd")]
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.edge_train([0, 1], edges, step, UI, partial)
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.edge_train([0, 1], edges, 0.0, UI, launches())
+    with pytest.raises(lanemeas.MeasureError):
+        marginmeas.edge_train([0, 1], edges, step, UI, launches(), tau=-1.0)
 
 
 # sampling instants
@@ -266,38 +323,3 @@ def test_launch_offset_fails_on_a_quiet_pad():
     time, data, clock = pads(7e-12)
     with pytest.raises(lanemeas.MeasureError):
         marginmeas.launch_offset(time, np.full(time.size, 0.2), clock, UI)
-
-
-def test_pulse_train_odd_skew_moves_every_crossing_by_half():
-    # with overlapping linear edges each transition crosses midway between the two pulses' edges
-    bits = stream(300)
-    step = 0.5e-12
-    base = np.clip(np.arange(400) * step / 15e-12, 0, 1) - np.clip((np.arange(400) * step - UI) / 15e-12, 0, 1)
-    time, straight = marginmeas.pulse_train(bits, base, step, UI)
-    _, late = marginmeas.pulse_train(bits, base, step, UI, odd_skew=4e-12)
-    _, early = marginmeas.pulse_train(bits, base, step, UI, odd_skew=-4e-12)
-    first = marginmeas.opening(time, straight, 0.0, UI, 4 * UI, 290 * UI)
-    for signal, shift in ((late, 2e-12), (early, -2e-12)):
-        found = marginmeas.opening(time, signal, 0.0, UI, 4 * UI, 290 * UI)
-        assert marginmeas.wrap(found["centre_phase"] - first["centre_phase"], UI) == pytest.approx(shift, abs=0.3e-12)
-        assert found["opening"] == pytest.approx(first["opening"], abs=0.3e-12)
-
-
-def test_pulse_train_start_delays_the_whole_stream():
-    bits = stream(100)
-    pulse = np.ones(125)
-    _, plain = marginmeas.pulse_train(bits, pulse, UI / 125, UI, points_per_ui=5)
-    _, late = marginmeas.pulse_train(bits, pulse, UI / 125, UI, points_per_ui=5, start=UI)
-    assert np.allclose(late.reshape(100, 5)[1:, 2], plain.reshape(100, 5)[:-1, 2])
-
-
-def test_pulse_train_droops_a_long_run_with_the_coupling():
-    tau = 8e-9
-    ones = np.ones(300, dtype=int)
-    pulse = np.ones(100)
-    time, value = marginmeas.pulse_train(ones, pulse, UI / 100, UI, points_per_ui=4, tau=tau)
-    at = int(round(tau / UI))
-    assert value.reshape(300, 4)[at, 0] == pytest.approx(0.5 / np.e, rel=0.02)
-    assert value.reshape(300, 4)[0, 0] == pytest.approx(0.5)
-    with pytest.raises(lanemeas.MeasureError):
-        marginmeas.pulse_train(ones, pulse, UI / 100, UI, tau=-1.0)

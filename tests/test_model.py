@@ -329,41 +329,96 @@ def test_settling_fails_when_vb_does_not_move_or_the_input_leads():
         fit.settling(swapped, 74.0)
 
 
-# pulse
+# edge responses
 
 PAD_LEAD = 50e-12
+TAU = 8e-9
 
 
-def pulse_signal(launches, height=0.25, width=20e-12, baseline=-0.04, drift=2e-3):
-    time = np.arange(0.0, 6e-9, 0.5e-12)
-    # each one leaves the data pad PAD_LEAD ahead of its launch at the slicer input
-    pad = np.zeros_like(time)
-    for launch in launches:
-        pad[(time >= launch - PAD_LEAD) & (time < launch - PAD_LEAD + UI)] = 0.3
-    # the baseline drifts by drift volts a nanosecond, as the coupling capacitor's charge does
-    signal = baseline + drift * time / 1e-9
-    for launch in launches:
-        # a raised cosine of the given width whose leading half-height crossing sits at launch
-        centre = launch + width / 2
-        shape = np.where(np.abs(time - centre) < width, 0.5 * (1 + np.cos(np.pi * (time - centre) / width)), 0)
-        signal = signal + height * shape
-    return {"time": time, "v(in)": signal, "v(vb)": np.zeros_like(time), "v(txpad)": pad}
+def erf_edge(time, launch, width):
+    return 0.5 * (1 + np.vectorize(math.erf)((time - launch) / (width * math.sqrt(2))))
 
 
-def test_pulse_shape_and_launches_from_isolated_ones():
-    first = 1.5e-9 + 7e-12
-    gap_even = 17 * UI
-    gap_odd = 15 * UI
-    launches = [first, first + gap_even, first + gap_even + gap_odd, first + 2 * gap_even + gap_odd]
-    figures = fit.analyse_pulse(pulse_signal(launches))
-    assert figures["launches_even"] == pytest.approx([launches[0], launches[2]], abs=0.2e-12)
-    assert figures["launches_odd"] == pytest.approx([launches[1]], abs=0.2e-12)
-    shape = figures["pulse_mv"]
-    axis = figures["pulse_start_ps"] + figures["pulse_step_ps"] * np.arange(shape.size)
-    assert shape.max() == pytest.approx(250.0, rel=0.01)
-    assert axis[np.argmax(shape)] == pytest.approx(10.0, abs=1.0)
-    assert abs(shape[0]) < 1.0 and abs(shape[-1]) < 1.0
-    assert figures["data_phase_ps"] == pytest.approx(((first - PAD_LEAD) % UI) * 1e12, abs=0.5)
+def edge_signal(launches, plateau=0.3, widths=None, tau=TAU, step=0.5e-12, stop=5.6e-9):
+    """Slicer input of a line that steps by plateau at each launch, through a first-order high-pass.
+
+    launches maps (direction, parity) to the instant; the line is low before the first. The rising
+    and falling edges are error functions of their own widths.
+    """
+    widths = widths or {"rise": 12e-12, "fall": 9e-12}
+    time = np.arange(0.0, stop, step)
+    line = np.full(time.size, -plateau / 2)
+    pad = np.zeros(time.size)
+    for (direction, _), launch in launches.items():
+        sign = 1.0 if direction == "rise" else -1.0
+        line += sign * plateau * erf_edge(time, launch, widths[direction])
+        pad += sign * 0.35 * (time >= launch - PAD_LEAD)
+    weight = math.exp(-step / tau)
+    low, signal = 0.0, np.empty(time.size)
+    for index, value in enumerate(line):
+        low = weight * low + (1 - weight) * value
+        signal[index] = value - low
+    return {"time": time, "v(in)": 0.35 + signal, "v(vb)": np.full(time.size, 0.35), "v(txpad)": pad}
+
+
+def pattern_launches(first=1.0e-9, late_rise_odd=2e-12, early_fall=1.5e-12):
+    at = first + np.cumsum([0] + [run * UI for run in fit.EDGE_RUNS])
+    found = {}
+    for instant, (direction, parity) in zip(at, fit.EDGE_KINDS):
+        shift = (late_rise_odd if (direction, parity) == ("rise", "odd") else 0.0) - (early_fall if direction == "fall" else 0.0)
+        found[(direction, parity)] = instant + shift
+    return found
+
+
+def test_edges_and_launches_from_runs_of_ones():
+    launches = pattern_launches()
+    figures = fit.analyse_edges(edge_signal(launches), TAU)
+    for kind, launch in launches.items():
+        assert figures["launches"][kind] == pytest.approx(launch, abs=0.05e-12)
+    axis = figures["edge_start_ps"] + figures["edge_step_ps"] * np.arange(figures["edge_rise_mv"].size)
+    assert axis[0] == pytest.approx(-62.5) and axis[-1] == pytest.approx(687.5)
+    # each direction keeps its own width, and both end on one plateau
+    assert figures["edge_rise_mv"] == pytest.approx(300 * erf_edge(axis, 0.0, 12.0), abs=0.05)
+    assert figures["edge_fall_mv"] == pytest.approx(300 * erf_edge(axis, 0.0, 9.0), abs=0.05)
+    assert figures["edge_rise_mv"][-1] == figures["edge_fall_mv"][-1] == figures["edge_plateau_mv"]
+    assert figures["edge_plateau_mv"] == pytest.approx(300.0, abs=0.05)
+    assert abs(figures["edge_plateau_difference_mv"]) < 0.05
+    # the pad's crossings move with the launches: their mean lies 0.25 ps early
+    assert figures["data_phase_ps"] == pytest.approx(((1.0e-9 - PAD_LEAD) % UI) * 1e12 - 0.25, abs=0.5)
+
+
+def test_edges_take_out_the_droop_with_the_coupling_time_constant():
+    # read with a time constant 20 % short, the undrooped levels tilt, and both tables are tilted
+    # back onto one plateau, which stays within a few millivolts of the true step
+    launches = pattern_launches()
+    figures = fit.analyse_edges(edge_signal(launches), 0.8 * TAU)
+    assert figures["edge_rise_mv"][-1] == figures["edge_fall_mv"][-1]
+    assert figures["edge_plateau_mv"] == pytest.approx(300.0, abs=5.0)
+    assert abs(figures["edge_settle_drift_mv"]) > 0.5
+    assert abs(fit.analyse_edges(edge_signal(launches), TAU)["edge_settle_drift_mv"]) < 0.05
+    with pytest.raises(fit.FitError):
+        fit.analyse_edges(edge_signal(launches), 0.0)
+
+
+def test_edges_fail_when_the_transitions_are_not_where_the_pattern_puts_them():
+    launches = pattern_launches()
+    short = dict(launches)
+    short[("rise", "odd")] = launches[("fall", "odd")] + 10 * UI
+    with pytest.raises(fit.FitError):
+        fit.analyse_edges(edge_signal(short), TAU)
+    missing = {kind: launch for kind, launch in launches.items() if kind != ("fall", "even")}
+    with pytest.raises(fit.FitError):
+        fit.analyse_edges(edge_signal(missing), TAU)
+    with pytest.raises(fit.FitError):
+        fit.analyse_edges(edge_signal(launches, stop=launches[("fall", "even")] + 5 * UI), TAU)
+
+
+def test_edge_bits_place_rises_and_falls_on_both_parities():
+    bits = fit.edge_bits(100)
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    kinds = [("rise" if bits[index] else "fall", "even" if index % 2 == 0 else "odd") for index in changes]
+    assert kinds == list(fit.EDGE_KINDS)
+    assert changes[0] == fit.EDGE_FIRST
 
 
 def test_pad_phase_reads_the_crossings_modulo_the_ui():
@@ -413,21 +468,26 @@ def test_hop_delay_fails_on_a_dead_segment_or_a_late_centre():
         fit.hop_delay(time, nodes, 0.35)
 
 
-def test_pulse_fails_when_the_ones_are_not_where_the_pattern_puts_them():
-    first = 1.5e-9
-    with pytest.raises(fit.FitError):
-        fit.analyse_pulse(pulse_signal([first, first + 10 * UI, first + 30 * UI, first + 50 * UI]))
-    with pytest.raises(fit.FitError):
-        fit.analyse_pulse(pulse_signal([first]))
-
-
 def test_launch_offsets_wrap_on_the_clock_period():
-    offsets = fit.launch_offsets([1000e-12 + 120e-12], [1000e-12 + 120e-12 + UI + 1e-12], 1000e-12)
+    base = 1000e-12
+    launches = {("rise", "even"): base + 119e-12, ("fall", "even"): base + 121e-12,
+                ("rise", "odd"): base + 120e-12 + UI + 3e-12, ("fall", "odd"): base + 120e-12 + UI - 1e-12}
+    offsets = fit.launch_offsets(launches, base)
     assert offsets["launch_even_ps"] == pytest.approx(120.0)
     assert offsets["launch_odd_ps"] == pytest.approx(183.5)
-    late = fit.launch_offsets([1000e-12 + 5e-12], [1000e-12 + 5e-12 + UI - 2e-12], 1000e-12 - 3 * PERIOD)
-    assert late["launch_even_ps"] == pytest.approx(5.0)
-    assert late["launch_odd_ps"] == pytest.approx(65.5)
+    assert offsets["launch_rise_even_ps"] == pytest.approx(119.0)
+    assert offsets["launch_fall_even_ps"] == pytest.approx(121.0)
+    assert offsets["launch_rise_odd_ps"] == pytest.approx(185.5)
+    assert offsets["launch_fall_odd_ps"] == pytest.approx(181.5)
+    # an even launch just past the period's start keeps its kinds on either side of it
+    late = {("rise", "even"): base + 1e-12, ("fall", "even"): base - 1e-12,
+            ("rise", "odd"): base + UI - 2e-12, ("fall", "odd"): base + UI - 2e-12}
+    late = fit.launch_offsets(late, base - 3 * PERIOD)
+    assert late["launch_even_ps"] == pytest.approx(0.0, abs=1e-9) or late["launch_even_ps"] == pytest.approx(125.0)
+    assert late["launch_rise_even_ps"] - late["launch_fall_even_ps"] == pytest.approx(2.0)
+    assert late["launch_odd_ps"] - late["launch_even_ps"] == pytest.approx(UI * 1e12 - 2.0)
+    with pytest.raises(fit.FitError):
+        fit.launch_offsets({("rise", "even"): base}, base)
 
 
 def test_edge_delay_reads_the_right_edges():
