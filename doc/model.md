@@ -36,7 +36,7 @@ The 8 GHz clock is made inside from the parameter file, so a bench passes only `
 |---|---|
 | gait_model_clock | forwarded clock at the receiver, as the clock coupling output crosses vb |
 | gait_model_serialiser | tx_div2 pair and the 8:1 tree: capture at ck2t, two bits each clock period |
-| gait_model_channel | driver, channel and coupling network as a pulse response, with the coupling's wander |
+| gait_model_channel | driver, channel and coupling network as a rising and a falling edge response on one plateau, with the coupling's droop |
 | gait_model_bias | vb and the data input's DC after a trim change |
 | gait_model_delay_line | clock path from the clock pad to one slicer clock, a table entry a code |
 | gait_model_slicer | sampling instant, trip point of each trim code from the slicer's own table (TRIP_TABLE) and its own offset (OWN_OFFSET), neither with a default, clock to q |
@@ -50,18 +50,23 @@ Each module takes the values and tables it needs from the package at time zero a
 
 The forwarded clock's rising crossings at the clock coupling output are c_k = t_0 + kT, with T the clock period, and its falling crossings are c_k + t_high.
 
-Transmit. At each rising edge of ck2t the serialiser takes tx_d. Bits d0 and d1 leave at the next clock edge, d2 and d3 at the one after, and so on; the channel takes each pair one edge later. A pair taken at c_k arrives at the slicer input at
+Transmit. At each rising edge of ck2t the serialiser takes tx_d. Bits d0 and d1 leave at the next clock edge, d2 and d3 at the one after, and so on; the channel takes each pair one edge later. Only a bit that differs from the bit before it makes a transition. A transition into a bit of the pair taken at c_k arrives at the slicer input at
 
-    t_even = c_k + T + L_even + phase,    t_odd = c_k + T + L_odd + phase
+    t_n = c_k + T + L(direction, parity) + phase
 
-where L_even and L_odd are the measured launch offsets of an even and an odd bit from the clock crossing. The added period keeps every arrival after the moment the bit is taken, so the model stays causal. It shifts the stream by two bits, which alignment absorbs.
+where L is one of four measured launches: a rise or a fall into an even bit (L_rise,even and L_fall,even) or into an odd bit (L_rise,odd and L_fall,odd), each after the clock crossing. The added period keeps every arrival after the moment the bit is taken, so the model stays causal. It shifts the stream by two bits, which alignment absorbs. A duty error of the serialiser moves the odd launches against the even ones, and a rise-fall asymmetry of the driver moves the rises against the falls, so both spread the crossings as they do on transistors.
 
 Slicer input, in mV about the input's own bias:
 
-    v(t) = sum over bits n of (b_n - 1/2) p(t - t_n) + w(t)
-    w(t) = - sum over bits n with t > t_n + t_c of (b_n - 1/2) (A / tau) exp(-(t - t_n - t_c) / tau)
+    u(t)  = sum over transitions n of s_n g(t - t_n),  s_n = +1 for a rise and -1 for a fall
+    v(t)  = u(t) - l(t),  dl/dt = (u - l) / tau
 
-p is the pulse response of one bit (a one against a zero), A its area and t_c its centroid, and tau the coupling network's time constant. w is the part of each bit that the series capacitor blocks, released at the bit's centroid. A constant stream therefore settles to the bias with tau, and PRBS7 that follows idle starts off the bias by the idle's charge and returns with tau. The sum runs over the bits still inside the pulse's span, from a ring buffer of 64 bits.
+g is the edge response of the transition's direction with the coupling's droop taken out, 0 before the edge and the plateau P after its table, which ends at W = 11 UI after the launch. Both directions end on the same P, the pad swing through the coupling divider. tau is the coupling network's time constant. For each direction the model computes the high-passed response h once, at time zero:
+
+    h(a) = g(a) - l_g(a),  l_g(a) = integral of g(a') exp(-(a - a') / tau) da' / tau,  a inside the table
+    h(a) = h(W) exp(-(a - W) / tau),  a >= W, since g holds P there
+
+so v(t) = P (b_0 - 1/2) exp(-t / tau) + sum over transitions n of s_n h(t - t_n). The first term is the line at its first level with the coupling capacitor at its mean charge. A constant line has no transitions, so it stays flat at every sampling phase and settles to the bias with tau, and the mean of v over a long pattern is that of a constant line whatever the edge rate. PRBS7 that follows idle starts off the bias by the idle's charge and returns with tau. Transitions past W are folded into one decaying state as they leave a ring buffer of 64 transitions, and the sum runs over those still inside their tables.
 
 Bias. Each slicer's trim current moves vb in proportion to its trip shift, and the data input follows vb through the coupling network:
 
@@ -92,10 +97,13 @@ The file is plain text. The first line is a comment that names the generator, th
 | Name | Unit | Fitted from |
 |---|---|---|
 | clock_period_ps, clock_fall_ps | ps | clock-path run: rising crossings of the clock coupling output at vb, and its high time |
-| launch_even_ps, launch_odd_ps | ps | pulse run: leading half-height crossing of an isolated even and odd one at the slicer input, after the clock-path run's rising crossing, modulo the period |
+| launch_rise_even_ps, launch_fall_even_ps, launch_rise_odd_ps, launch_fall_odd_ps | ps | edge run: the undrooped slicer input's crossing of half its step at each kind of transition, after the clock-path run's rising crossing, modulo the period, each within half a period of its parity's mean |
+| launch_even_ps, launch_odd_ps | ps | the mean of the rise and fall launches into an even and into an odd bit, the odd one kept about a UI after the even one |
 | tx_tap_delay_ps | ps | trunk run: the transmit source's first edge to the first rising edge that it makes at the far tap, each of the eight hops read on the last period |
-| data_phase_ps, tx_phase_ps | ps | pulse run and clock-path run: crossings of the data pad and of the clock pad at their mid level, modulo the UI |
-| pulse_mv (table), pulse_start_ps, pulse_step_ps | mV, ps | pulse run: isolated even ones at the slicer input, less a straight baseline through the quiet stretches before it and before the next one, from 1 UI before to 11 UI after the launch in 1 ps steps |
+| data_phase_ps, tx_phase_ps | ps | edge run and clock-path run: crossings of the data pad and of the clock pad at their mid level, modulo the UI |
+| edge_rise_mv, edge_fall_mv (tables), edge_start_ps, edge_step_ps | mV, ps | edge run: the slicer input with the coupling's droop taken out (the input plus its integral over coupling_tau_ns), from 1 UI before to 11 UI after each launch in 1 ps steps, less its level 4 to 1.5 UI before, a fall with its sign turned; rise and fall each the mean of the even and odd transition, tilted linearly to end on edge_plateau_mv |
+| edge_plateau_mv | mV | the mean of both directions' levels over the last UI of their tables; both tables end on it exactly |
+| edge_plateau_difference_mv, edge_parity_difference_mv, edge_settle_drift_mv | mV | the fit's checks: rise less fall plateau before the tilt, the largest difference between the even and odd transition of one direction, and the undrooped level's move from the table's end to 14.5 UI |
 | delay_even_ps, delay_odd_ps (tables) | ps | clock-path run: last rising slicer-clock edge of each measured code after the rising (even) or falling (odd) crossing, modulo the period and placed at or above code 0 |
 | aperture_ps | ps | benches/aperture.sp as the lane bench runs it |
 | slicer_cq_large_ps, slicer_cq_small_ps (at slicer_cq_large_mv, slicer_cq_small_mv) | ps, mV | benches/slicer.sp: cq_min_ps (250 mV) and cq_17mv_ps |
@@ -109,7 +117,7 @@ The file is plain text. The first line is a comment that names the generator, th
 The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, two at a time. Every device carries the threshold shift that the lane deck gives the same device under the seed lane1. A block run names its instances as the lane deck does, or draws them at the lane deck's path (the trim run's slicers at xrx.xslicer_even and xrx.xslicer_odd, for example). The aperture and clock-to-q runs take the even slicer's draws. The runs go through the ngspice runner of benches/spice.py, so each log must print the deck's own end marker and hold no error, abort, singular matrix or time-step failure, or the fit stops. Only the vb run accepts a singular matrix that gmin stepping resolves, because with the seed its latches' operating point at fast started from one.
 
 - Trunk run: the transmit die's source, standing for its PLL, drives the centre of its trunk through 50 ohm with 10 ps edges, as in the lane deck, with the clock lane's tx_clock at the centre (its pad into 50 ohm), one side of eight segments with every tap loaded and the other side's first segment; 1.5 ns.
-- Pulse run: the same transmit trunk, and at its far tap the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the tap as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the pulse. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge at the tap, placed by the trunk run's delay. Isolated ones at line bits 12, 29 and 44 give two even and one odd pulse; 3.6 ns with a 1 ps step ceiling.
+- Edge run: the same transmit trunk, and at its far tap the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the tap as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the edges. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge at the tap, placed by the trunk run's delay. Ones from line bit 12 in runs of 15, 16 and 15 bits give a rise into an even bit, a fall into an odd bit, a rise into an odd bit and a fall into an even bit, each 15 or 16 UI from the next; 5.6 ns with a 1 ps step ceiling. The coupling capacitor starts at the mean charge of a balanced stream. The edges are read once the vb run has given the coupling's time constant, and a time constant that is slightly off tilts the undrooped input linearly while the line holds a level, which the tilt onto one plateau takes out. A transition more than 2 UI from where the pattern puts it stops the fit.
 - Clock-path run: the lane deck's clock lane (tx_clock at the transmit trunk's centre with both sides' first segments, channel, clock_rx with rx_bias) feeds one side of the receive trunk, and both delay lines at its far tap, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). The other taps and the other side's first segment are loaded as in the lane deck. Codes 0, 1, 2, 3, 4, 7, 8, 11, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112 and 127 are stepped through 100 ohm, each held seven periods from 1 ns and codes 63, 95, 112 and 127 for fourteen, and a code's last two edges must agree within 0.3 ps. Through the trunk with the seed, those four codes still moved by up to 0.5 ps a period at the end of seven periods at slow, and read in a second window they settle. Seven periods are needed because the line's longest delay from its input is about four periods at slow, and both measured edges must enter the line after the code changed. The delays are read modulo the period and unwrapped in code order, since the line spans more than a period. The step ceiling stays at 1 ps: on the third delay line a 2 ps ceiling moved the table by up to 1.1 ps.
 - The table of a line is built from code 0 and the single-bit weights. Bits 0 to 2 add their own weights and are checked on codes 3 and 7 (within 1 ps). Bits 3 to 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 15, 31, 47, 48, 63, 95, 112 and 127, straight between them, and code 11 checks bit 3's (within 1 ps). With the seed the odd line's code 15 lay 1.17 ps above the sum of bits 0 to 3 at slow, which the additive bit 3 of the earlier table could not hold. The table must rise by at most 3 ps a code.
 - Trim run: both slicers, each with in at vb, its own ref from vb through 1 kohm and its own hold resistors on the latch, the clock low and one trim code on both, 64 operating points. The instances carry the lane's names (Xslicer_even and Xslicer_odd, as in lane/rx_lane.sp) and the lane's draws, so each table is the static shift of its own slicer's trim. The shift is set by the trim current in the reference resistor, so mismatch moves it little, and the input pair's and the latch's mismatch are not in it.
@@ -128,7 +136,8 @@ The decks are written by model/fit.py into the run folder and run at the corner 
 | fit(env, jobs=2, origin=...) | path of the parameter file, after every run |
 | read_params(path) | scalars as floats and tables as numpy arrays; fails on a garbled, foreign or incomplete file |
 | lane_figures(params) | in seconds and volts: aperture, even and odd tables, launch_even, launch_odd, clock_fall, mean_pad, pad_level, bias, tx_phase, data_phase, tap_delay |
-| aperture, clock_path, trunk_delay, pulse, trim, retime, slicer_timing, divider, bias_settling (env) | one run each and its figures (pulse runs trunk_delay first) |
+| aperture, clock_path, trunk_delay, edge_run, trim, retime, slicer_timing, divider, bias_settling (env) | one run each and its figures (edge_run runs trunk_delay first and returns its waveform) |
+| analyse_edges(data, tau), launch_offsets(launches, reference_phase) | the edge tables, plateau and launches of the edge run; the launches after the clock reference |
 
 CPU_SECONDS is the runner's own, from benches/spice.py, and holds each run's CPU time, measured with wait4 so that runs side by side are counted apart. With the runs moved onto that runner, `signoff sim signoff/gait.toml model --corner typical` on commit a6b4c2a wrote the same parameter file, byte for byte, with clkwire 1 and 2 as the clean-clone CI run of 956b8e3, and printed the same fit, margin_ui (0.831389, and 0.833939 with clkwire 2) and train_us (15.014).
 
@@ -156,7 +165,8 @@ The CPU seconds were taken with the machine shared with other runs, three fits a
 
 ## Limits of the model
 
-- The neighbours' crosstalk is not modelled; the pulse is taken with both neighbours quiet.
+- The neighbours' crosstalk is not modelled; the edges are taken with both neighbours quiet.
+- The sum of edges is linear. A serialiser so slow that a bit does not reach its level, or a pad whose levels depend on the pattern, is outside it.
 - The trip point of a trim code is the static shift of the reference gate. The trim bench's servo gives the dynamic trip point, whose full-scale range at typical (the smaller of the two signs) is 78.4 mV against 74.1 mV for the static shift, and whose largest step is 3.24 mV against 3.05 mV (doc/receiver.md).
 - A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
 - The clock's duty at the coupling output is taken from the clock-path run, and each slicer clock is high for half a period.
