@@ -964,14 +964,16 @@ def one_pulse(time, signal, peak, following):
 # parameter file
 
 SCALARS = [
-    "clock_period_ps", "clock_fall_ps", "launch_even_ps", "launch_odd_ps", "pulse_start_ps", "pulse_step_ps",
+    "clock_period_ps", "clock_fall_ps", "launch_even_ps", "launch_odd_ps", "edge_start_ps", "edge_step_ps",
+    "edge_plateau_mv", "launch_rise_even_ps", "launch_fall_even_ps", "launch_rise_odd_ps", "launch_fall_odd_ps",
     "aperture_ps", "slicer_cq_large_ps", "slicer_cq_small_ps", "slicer_cq_large_mv", "slicer_cq_small_mv",
     "replica_delay_ps", "flop_setup_ps", "flop_hold_ps", "flop_cq_ps", "divider_delay_ps", "deser_delay_ps",
     "coupling_tau_ns", "vb_per_trip", "vb_tau_ns", "input_tau_ns", "offset_even_mv", "offset_odd_mv",
 ]
-TABLES = ["pulse_mv", "delay_even_ps", "delay_odd_ps", "trip_even_mv", "trip_odd_mv"]
+TABLES = ["edge_rise_mv", "edge_fall_mv", "delay_even_ps", "delay_odd_ps", "trip_even_mv", "trip_odd_mv"]
 FIGURES = ["vb_v", "mean_pad_v", "pad_level_v", "tx_phase_ps", "data_phase_ps", "tx_tap_delay_ps", "vb_step_mv",
-           "pulse_peak_mv", "pulse_tail_mv", "pulse_odd_difference_mv", "table_residual_even_ps", "table_residual_odd_ps",
+           "edge_plateau_difference_mv", "edge_parity_difference_mv", "edge_settle_drift_mv",
+           "table_residual_even_ps", "table_residual_odd_ps",
            "offset_input_even_mv", "offset_input_odd_mv"]
 
 

@@ -1,5 +1,10 @@
 `timescale 1ps/1fs
 
+// driver, channel and coupling network from a rising and a falling edge response
+//   y(t) = D0 exp(-t / tau) + sum over transitions k of s_k h(t - t_k),  s_k = +1 rising, -1 falling
+//   h = g - L within the edge's table, L its droop through the coupling's high pass
+//   h = h_end exp(-(age - W) / tau) beyond the table's end W
+//   D0 = -P/2: every bit starts at 0 with the coupling capacitor at its mean charge
 module gait_model_channel #(
   parameter PARAMS = ""
 ) (
@@ -15,104 +20,151 @@ module gait_model_channel #(
 
   import gait_model_file::*;
 
-  localparam int BITS = 64;
-  localparam real MEAN = 0.5;
+  localparam int TRANSITIONS = 64;
 
-  real pulse [];
-  int pulse_count;
-  real pulse_start, pulse_step, launch_even, launch_odd, period, tau;
-  real area, centroid, pulse_end;
+  real rise [];
+  real fall [];
+  int last;
+  real start, step, span, plateau, tau, period;
+  real rise_end, fall_end;
+  real launch_rise_even, launch_fall_even, launch_rise_odd, launch_fall_odd;
 
-  // launched bits, oldest first
-  logic bit_value [0:BITS-1];
-  real bit_time [0:BITS-1];
+  // transitions in launch order, from the oldest not yet folded
+  logic rising [0:TRANSITIONS-1];
+  real instant [0:TRANSITIONS-1];
   int head = 0;
-  int folded = 0;
+  int oldest = 0;
+  logic previous = 1'b0;
 
-  // wander w = wander_at * exp(-(t - wander_time) / tau)
-  real wander_at = 0.0;
-  real wander_time = 0.0;
+  // D0 and the folded transitions, d = old_at * exp(-(t - old_time) / tau)
+  real old_at = 0.0;
+  real old_time = 0.0;
+
+  // droop of the coupling's high pass over the table, trapezoidal between its entries
+  function automatic numbers high_pass(input numbers shape);
+    numbers passed;
+    real decay, droop;
+    decay = $exp(-step / tau);
+    passed = new[shape.size()];
+    droop = 0.0;
+    passed[0] = shape[0];
+    for (int i = 1; i < shape.size(); i++) begin
+      droop = decay * droop + (1.0 - decay) * (shape[i - 1] + shape[i]) / 2.0;
+      passed[i] = shape[i] - droop;
+    end
+    return passed;
+  endfunction
 
   initial begin : load
-    real weighted;
-    pulse = entries(PARAMS, "pulse_mv");
-    pulse_count = pulse.size();
-    pulse_start = number(PARAMS, "pulse_start_ps");
-    pulse_step = number(PARAMS, "pulse_step_ps");
-    launch_even = number(PARAMS, "launch_even_ps");
-    launch_odd = number(PARAMS, "launch_odd_ps");
+    numbers edge_rise, edge_fall;
+    edge_rise = entries(PARAMS, "edge_rise_mv");
+    edge_fall = entries(PARAMS, "edge_fall_mv");
+    start = number(PARAMS, "edge_start_ps");
+    step = number(PARAMS, "edge_step_ps");
+    plateau = number(PARAMS, "edge_plateau_mv");
+    launch_rise_even = number(PARAMS, "launch_rise_even_ps");
+    launch_fall_even = number(PARAMS, "launch_fall_even_ps");
+    launch_rise_odd = number(PARAMS, "launch_rise_odd_ps");
+    launch_fall_odd = number(PARAMS, "launch_fall_odd_ps");
     period = number(PARAMS, "clock_period_ps");
     tau = 1000.0 * number(PARAMS, "coupling_tau_ns");
-    assert (pulse_count > 8) else $fatal(1, "pulse response missing");
-    assert (pulse_step > 0.0 && pulse_step <= 5.0) else $fatal(1, "pulse step %f ps", pulse_step);
-    assert (pulse_start <= 0.0 && pulse_start > -200.0) else $fatal(1, "pulse start %f ps", pulse_start);
+    assert (edge_rise.size() > 8 && edge_fall.size() == edge_rise.size())
+      else $fatal(1, "edge responses of %0d and %0d entries", edge_rise.size(), edge_fall.size());
+    last = edge_rise.size() - 1;
+    assert (step > 0.0 && step <= 5.0) else $fatal(1, "edge step %f ps", step);
+    assert (start <= 0.0 && start > -200.0) else $fatal(1, "edge start %f ps", start);
+    assert (plateau > 0.0 && plateau < 1000.0) else $fatal(1, "edge plateau %f mV", plateau);
+    assert (edge_rise[0] > -0.01 * plateau && edge_rise[0] < 0.01 * plateau
+            && edge_fall[0] > -0.01 * plateau && edge_fall[0] < 0.01 * plateau)
+      else $fatal(1, "edge responses start at %f and %f mV", edge_rise[0], edge_fall[0]);
+    assert (edge_rise[last] > plateau - 0.01 && edge_rise[last] < plateau + 0.01
+            && edge_fall[last] > plateau - 0.01 && edge_fall[last] < plateau + 0.01)
+      else $fatal(1, "edge responses end at %f and %f mV, plateau %f mV", edge_rise[last], edge_fall[last], plateau);
     assert (period > 100.0 && period < 150.0) else $fatal(1, "clock period %f ps", period);
-    assert (launch_even >= 0.0 && launch_even < period) else $fatal(1, "even launch %f ps", launch_even);
-    assert (launch_odd > launch_even && launch_odd < launch_even + period)
-      else $fatal(1, "odd launch %f ps", launch_odd);
+    assert (launch_rise_even >= 0.0 && launch_rise_even < period)
+      else $fatal(1, "even rising launch %f ps", launch_rise_even);
+    assert (launch_fall_even >= 0.0 && launch_fall_even < period)
+      else $fatal(1, "even falling launch %f ps", launch_fall_even);
+    assert (launch_rise_odd > launch_rise_even && launch_rise_odd < launch_rise_even + period)
+      else $fatal(1, "odd rising launch %f ps", launch_rise_odd);
+    assert (launch_fall_odd > launch_fall_even && launch_fall_odd < launch_fall_even + period)
+      else $fatal(1, "odd falling launch %f ps", launch_fall_odd);
     assert (tau > 1000.0 && tau < 100000.0) else $fatal(1, "coupling time constant %f ps", tau);
 
-    area = 0.0;
-    weighted = 0.0;
-    for (int i = 0; i < pulse_count; i++) begin
-      area += pulse[i] * pulse_step;
-      weighted += pulse[i] * pulse_step * (pulse_start + i * pulse_step);
-    end
-    assert (area > 0.0) else $fatal(1, "pulse response has no positive area");
-    centroid = weighted / area;
-    pulse_end = pulse_start + (pulse_count - 1) * pulse_step;
-    assert (pulse_end - pulse_start < (BITS - 8) * period / 2.0) else $fatal(1, "pulse longer than the bit buffer");
-    for (int i = 0; i < BITS; i++) begin
-      bit_value[i] = 1'b0;
-      bit_time[i] = -1.0e12;
-    end
+    span = start + last * step;
+    assert (span - start < (TRANSITIONS - 8) * period / 2.0) else $fatal(1, "edge longer than the transition buffer");
+    rise = high_pass(edge_rise);
+    fall = high_pass(edge_fall);
+    rise_end = rise[last];
+    fall_end = fall[last];
+
+    old_at = -plateau / 2.0;
+    old_time = 0.0;
   end
 
-  function automatic real response(input real age);
+  function automatic real sign(input logic up);
+    return up ? 1.0 : -1.0;
+  endfunction
+
+  function automatic real at_end(input logic up);
+    return up ? rise_end : fall_end;
+  endfunction
+
+  function automatic real response(input logic up, input real age);
     real position, fraction;
     int i;
-    if (age < pulse_start || age >= pulse_end)
+    if (age < start)
       return 0.0;
-    position = (age - pulse_start) / pulse_step;
+    position = (age - start) / step;
+    if (position >= last)
+      return at_end(up) * $exp(-(age - span) / tau);
     i = int'($floor(position));
     fraction = position - i;
-    return pulse[i] * (1.0 - fraction) + pulse[i + 1] * fraction;
+    if (up)
+      return rise[i] * (1.0 - fraction) + rise[i + 1] * fraction;
+    return fall[i] * (1.0 - fraction) + fall[i + 1] * fraction;
   endfunction
 
-  function automatic real level(input logic value);
-    return (value ? 1.0 : 0.0) - MEAN;
+  // fold only up to an instant that no later sample precedes, since a folded transition counts as its
+  // tail from then on; one launched out of order waits behind the one before it, on its tail in response()
+  function automatic void fold(input real t);
+    real fold_at;
+    while (oldest < head && instant[oldest % TRANSITIONS] + span <= t) begin
+      fold_at = instant[oldest % TRANSITIONS] + span;
+      old_at = old_at * $exp(-(fold_at - old_time) / tau)
+        + sign(rising[oldest % TRANSITIONS]) * at_end(rising[oldest % TRANSITIONS]);
+      old_time = fold_at;
+      oldest++;
+    end
   endfunction
 
-  // launch
+  // a transition only where the bit differs from the one before it
+  function automatic void launch_bit(input logic value, input real boundary, input real rise_launch, input real fall_launch);
+    if (value != previous) begin
+      assert (head - oldest < TRANSITIONS) else $fatal(1, "transition buffer overrun");
+      rising[head % TRANSITIONS] = value;
+      instant[head % TRANSITIONS] = boundary + (value ? rise_launch : fall_launch);
+      head++;
+    end
+    previous = value;
+  endfunction
+
   always @(posedge ck8) begin : launch
     real now;
     now = $realtime;
     assert (!$isunknown(pair)) else $error("serialiser bits unknown");
-    bit_value[head % BITS] = pair[0];
-    bit_time[head % BITS] = now + period + launch_even + phase_ps;
-    head++;
-    bit_value[head % BITS] = pair[1];
-    bit_time[head % BITS] = now + period + launch_odd + phase_ps;
-    head++;
+    fold(now);
+    launch_bit(pair[0], now + period + phase_ps, launch_rise_even, launch_fall_even);
+    launch_bit(pair[1], now + period + phase_ps, launch_rise_odd, launch_fall_odd);
   end
 
-  // the sampling instants of both slicers arrive in time order, so bits fold into w once
+  // both slicers' sampling instants arrive in time order
   function automatic real input_at(input real t);
-    real sum, age, fold_at;
-    while (folded < head && bit_time[folded % BITS] + centroid <= t) begin
-      fold_at = bit_time[folded % BITS] + centroid;
-      wander_at = wander_at * $exp(-(fold_at - wander_time) / tau) - level(bit_value[folded % BITS]) * area / tau;
-      wander_time = fold_at;
-      folded++;
-    end
-    assert (head - folded < BITS) else $fatal(1, "bit buffer overrun");
-    sum = wander_at * $exp(-(t - wander_time) / tau);
-    for (int n = head - 1; n >= 0 && n >= head - BITS; n--) begin
-      age = t - bit_time[n % BITS];
-      if (age >= pulse_end)
-        break;
-      sum += level(bit_value[n % BITS]) * response(age);
-    end
+    real sum;
+    fold(t);
+    sum = old_at * $exp(-(t - old_time) / tau);
+    for (int k = oldest; k < head; k++)
+      sum += sign(rising[k % TRANSITIONS]) * response(rising[k % TRANSITIONS], t - instant[k % TRANSITIONS]);
     return sum;
   endfunction
 

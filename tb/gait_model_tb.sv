@@ -1,8 +1,10 @@
 `timescale 1ps/1fs
 
 // known-answer bench of gait_model_lane; the mode plusarg picks what is driven and printed
-//   pulse: one 1 in zeros (+one=CYCLE, 0 for none), every sampling instant and input printed
-//   prbs:  PRBS7 on tx_d after +idle=CYCLES of zeros, every received word printed
+//   pulse:  one 1 in zeros (+one=CYCLE, 0 for none), every sampling instant and input printed
+//   step:   zeros, then ones from the odd bit d1 of cycle +one=CYCLE on
+//   toggle: alternate bits from the first word, d0 a zero
+//   prbs:   PRBS7 on tx_d after +idle=CYCLES of zeros, every received word printed
 module gait_model_tb;
 
   logic start = 1'b1;
@@ -52,7 +54,11 @@ module gait_model_tb;
         state = {state[5:0], state[6] ^ state[5]};
         word[i] = state[0];
       end
-    end else if (one != 0 && cycle + 1 == one)
+    end else if (mode == "toggle")
+      word = 8'haa;
+    else if (mode == "step" && one != 0 && cycle + 1 >= one)
+      word = cycle + 1 == one ? 8'hfe : 8'hff;
+    else if (one != 0 && cycle + 1 == one)
       word[0] = 1'b1;
     tx_d <= word;
   end

@@ -444,17 +444,20 @@ def test_edge_delay_reads_the_right_edges():
 def synthetic_values():
     values = {name: 1.0 for name in fit.SCALARS + fit.FIGURES}
     values.update(
-        clock_period_ps=125.0, clock_fall_ps=62.0, launch_even_ps=20.0, launch_odd_ps=82.0,
-        pulse_start_ps=-62.5, pulse_step_ps=1.0, aperture_ps=3.5, slicer_cq_large_ps=13.6,
+        clock_period_ps=125.0, clock_fall_ps=62.0, launch_even_ps=20.75, launch_odd_ps=82.5,
+        launch_rise_even_ps=20.0, launch_fall_even_ps=21.5, launch_rise_odd_ps=84.0, launch_fall_odd_ps=81.0,
+        edge_start_ps=-62.5, edge_step_ps=1.0, edge_plateau_mv=200.0, aperture_ps=3.5, slicer_cq_large_ps=13.6,
         slicer_cq_small_ps=18.9, slicer_cq_large_mv=250.0, slicer_cq_small_mv=17.0, replica_delay_ps=16.7,
         flop_setup_ps=0.2, flop_hold_ps=6.7, flop_cq_ps=24.0, divider_delay_ps=13.2, deser_delay_ps=37.0,
         coupling_tau_ns=8.0, vb_per_trip=0.35, vb_tau_ns=37.0, input_tau_ns=8.0, offset_even_mv=1.5,
         offset_odd_mv=-4.0)
-    # a 200 mV bit through a Gaussian filter of 15 ps, peaking 40 ps after its launch; its copies a UI
-    # apart add up to a flat level, as a bit response's must
-    axis = np.arange(-62.5, 750.0, 1.0)
+    # 200 mV edges through Gaussian filters of 15 ps rising and 11 ps falling, half height at the launch,
+    # so a swapped table shows; the four launches differ for the same reason
+    axis = np.arange(-62.5, 688.0, 1.0)
     edge = np.vectorize(math.erf)
-    values["pulse_mv"] = 100.0 * (edge((axis - 8.75) / (15.0 * math.sqrt(2))) - edge((axis - 71.25) / (15.0 * math.sqrt(2))))
+    for name, width in (("edge_rise_mv", 15.0), ("edge_fall_mv", 11.0)):
+        values[name] = 100.0 * (1.0 + edge(axis / (width * math.sqrt(2))))
+        values[name][-1] = 200.0
     codes = np.arange(128)
     # even and odd steps differ, so a swapped table shows
     values["delay_even_ps"] = 181.5 + 0.65 * (codes - 64)
@@ -473,7 +476,8 @@ def test_parameter_file_round_trip(tmp_path):
     params = fit.read_params(path)
     assert params["aperture_ps"] == 3.5
     assert params["delay_odd_ps"][127] == pytest.approx(182.0 + 0.8 * 63)
-    assert params["pulse_mv"].size == values["pulse_mv"].size
+    assert params["edge_rise_mv"].size == values["edge_rise_mv"].size == 751
+    assert params["edge_fall_mv"][-1] == 200.0
     figures = fit.lane_figures(params)
     assert figures["aperture"] == pytest.approx(3.5e-12)
     assert figures["even"][64] == pytest.approx(181.5e-12)
@@ -565,38 +569,117 @@ def clocks(lines):
     return np.array([float(row[1]) for row in rows]), [row[2] for row in rows]
 
 
-def pulse_at(table, age):
-    axis = table["pulse_start_ps"] + table["pulse_step_ps"] * np.arange(table["pulse_mv"].size)
-    return np.interp(age, axis, table["pulse_mv"], left=0.0, right=0.0)
+def edge_at(table, name, age):
+    """The edge's response at age after its launch, through the coupling's high pass."""
+    tau = table["coupling_tau_ns"] * 1e3
+    edge = table[name]
+    axis = table["edge_start_ps"] + table["edge_step_ps"] * np.arange(edge.size)
+    decay = math.exp(-table["edge_step_ps"] / tau)
+    droop = np.zeros(edge.size)
+    for i in range(1, edge.size):
+        droop[i] = decay * droop[i - 1] + (1 - decay) * (edge[i - 1] + edge[i]) / 2
+    passed = edge - droop
+    age = np.asarray(age, dtype=float)
+    tail = passed[-1] * np.exp(-np.clip(age - axis[-1], 0, None) / tau)
+    return np.where(age < axis[0], 0.0, np.where(age >= axis[-1], tail, np.interp(age, axis, passed)))
 
 
-def test_single_bit_gives_the_pulse_at_the_sampling_instants(simulator, params):
+def quiet_line(table, time):
+    return -table["edge_plateau_mv"] / 2 * np.exp(-time / (table["coupling_tau_ns"] * 1e3))
+
+
+def code_at(table, name, target):
+    """Code whose sampling instant falls nearest target, in ps after a rising clock crossing, modulo the period."""
+    period = table["clock_period_ps"]
+    crossing = 0.0 if name == "even" else table["clock_fall_ps"]
+    instant = crossing + table[f"delay_{name}_ps"] + table["aperture_ps"]
+    error = (instant - target + period / 2) % period - period / 2
+    return int(np.argmin(np.abs(error)))
+
+
+def test_single_one_rises_and_falls_on_the_edge_responses(simulator, params):
     path, table = params
     quiet = simulate(simulator, "lane", path, "+mode=pulse", "+one=0", "+cycles=40")
     single = simulate(simulator, "lane", path, "+mode=pulse", "+one=12", "+cycles=40")
     edges, pairs = clocks(single)
     launched = [edge for edge, pair in zip(edges, pairs) if pair == "01"]
     assert len(launched) == 1
-    launch = launched[0] + table["clock_period_ps"] + table["launch_even_ps"]
-    axis = table["pulse_start_ps"] + table["pulse_step_ps"] * np.arange(table["pulse_mv"].size)
-    area = np.sum(table["pulse_mv"]) * table["pulse_step_ps"]
-    centroid = np.sum(table["pulse_mv"] * axis) * table["pulse_step_ps"] / area
-    tau = table["coupling_tau_ns"] * 1e3
+    # the one's rise leaves at the even launch and its fall at the odd launch after it
+    boundary = launched[0] + table["clock_period_ps"]
+    rise = boundary + table["launch_rise_even_ps"]
+    fall = boundary + table["launch_fall_odd_ps"]
     base, one = samples(quiet), samples(single)
     peak = 0.0
     for kind in ("even", "odd"):
         assert np.array_equal(base[kind][:, 0], one[kind][:, 0])
         time = one[kind][:, 0]
         difference = one[kind][:, 1] - base[kind][:, 1]
-        age = time - launch
-        wander = np.where(age >= centroid, -area / tau * np.exp(-(age - centroid) / tau), 0.0)
-        expected = pulse_at(table, age) + wander
+        expected = edge_at(table, "edge_rise_mv", time - rise) - edge_at(table, "edge_fall_mv", time - fall)
         assert difference == pytest.approx(expected, abs=1e-3)
         peak = max(peak, difference.max())
-    # the synthetic pulse peaks on an even sampling instant at code 64, where its own wander starts
-    top = pulse_at(table, 40.0)
-    assert top == pytest.approx(192.6, abs=0.1)
-    assert top - area / tau - 0.01 <= peak <= top + 0.01
+    # the even sample at code 64 lies 40 ps after the rise and 21 ps before the fall, with about 1 mV
+    # of droop by then
+    undrooped = 100.0 * (math.erf(40 / (15 * math.sqrt(2))) - math.erf(-21 / (11 * math.sqrt(2))))
+    assert undrooped - 1.5 < peak < undrooped - 0.5
+
+
+def test_a_constant_line_has_no_ripple(simulator, params):
+    path, table = params
+    found = samples(simulate(simulator, "lane", path, "+mode=pulse", "+one=0", "+cycles=200"))
+    for kind in ("even", "odd"):
+        time, value = found[kind][:, 0], found[kind][:, 1]
+        assert time.size > 700
+        assert value == pytest.approx(quiet_line(table, time), abs=0.05)
+
+
+def test_1010_settles_to_the_constant_line_s_mean(simulator, params):
+    path, table = params
+    # 8'haa: every even bit falls at its launch and every odd one rises, and each is sampled at its centre
+    period = table["clock_period_ps"]
+    rise, fall = table["launch_rise_odd_ps"], table["launch_fall_even_ps"]
+    codes = {"even": code_at(table, "even", (fall + rise) / 2), "odd": code_at(table, "odd", (rise + fall + period) / 2)}
+    found = samples(simulate(simulator, "lane", path, "+mode=toggle", "+cycles=160",
+                             f"+code_even={codes['even']}", f"+code_odd={codes['odd']}"))
+    tau = table["coupling_tau_ns"] * 1e3
+    late = {kind: found[kind][found[kind][:, 0] > 5 * tau, 1] for kind in ("even", "odd")}
+    assert late["even"].size > 200 and late["odd"].size > 200
+    assert np.mean(late["odd"]) > 0.4 * table["edge_plateau_mv"]
+    assert np.mean(late["even"]) < -0.4 * table["edge_plateau_mv"]
+    assert (np.mean(late["even"]) + np.mean(late["odd"])) / 2 == pytest.approx(0.0, abs=0.5)
+
+
+def test_a_later_rise_moves_the_crossing_not_the_plateau(simulator, params, tmp_path):
+    path, table = params
+    later = tmp_path / "later.txt"
+    text = path.read_text()
+    line = f"launch_rise_odd_ps {table['launch_rise_odd_ps']:.6g}\n"
+    assert line in text
+    later.write_text(text.replace(line, f"launch_rise_odd_ps {table['launch_rise_odd_ps'] + 10:.6g}\n"))
+    # the step's first one is an odd bit; the phase sweep moves its rise across the first odd sample after it
+    phases = np.arange(16.0, 62.0, 3.0)
+    crossings, plateaus = [], []
+    for parameters in (path, later):
+        heights = []
+        for phase in phases:
+            lines = simulate(simulator, "lane", parameters, "+mode=step", "+one=12", "+cycles=40",
+                             f"+gait_phase_ps={phase}")
+            edges, pairs = clocks(lines)
+            launch = next(edge for edge, pair in zip(edges, pairs) if pair == "10") + table["clock_period_ps"]
+            odd = samples(lines)["odd"]
+            first = odd[(odd[:, 0] > launch) & (odd[:, 0] < launch + table["clock_period_ps"])]
+            assert first.shape[0] == 1
+            heights.append(first[0, 1] - quiet_line(table, first[0, 0]))
+            if phase == phases[0]:
+                plateaus.append(odd[odd[:, 0] > launch + 2000.0])
+        # heights fall as the phase delays the rise
+        heights = np.array(heights)
+        assert np.all(np.diff(heights) < 0)
+        crossings.append(np.interp(table["edge_plateau_mv"] / 2, heights[::-1], phases[::-1]))
+    # at code 64 the first odd sample lies 38.5 ps after the rise's launch
+    assert crossings[0] == pytest.approx(38.5, abs=0.2)
+    assert crossings[0] - crossings[1] == pytest.approx(10.0, abs=0.2)
+    assert np.array_equal(plateaus[0][:, 0], plateaus[1][:, 0]) and plateaus[0].shape[0] > 20
+    assert plateaus[1][:, 1] == pytest.approx(plateaus[0][:, 1], abs=0.5)
 
 
 def test_code_step_moves_the_sampling_instant_by_the_table_step(simulator, params):
@@ -645,8 +728,8 @@ def test_idle_settles_to_the_bias_and_prbs_starts_off_it(simulator, params):
     path, table = params
     lines = simulate(simulator, "lane", path, "+mode=prbs", "+idle=100", "+cycles=200")
     even = samples(lines)["even"]
-    # a UI of zeros sits half the pulse's area below the bias until the coupling network takes it back
-    offset = np.sum(table["pulse_mv"]) * table["pulse_step_ps"] / 2 / (UI * 1e12)
+    # zeros sit half the plateau below the bias until the coupling network takes it back
+    offset = table["edge_plateau_mv"] / 2
 
     def mean(start_ns, stop_ns):
         window = (even[:, 0] > start_ns * 1e3) & (even[:, 0] < stop_ns * 1e3)
@@ -714,16 +797,9 @@ def test_retime_window_takes_a_late_decision_wrong(simulator, params):
 # the committed fits
 
 def centred_codes(table):
-    """Codes whose sampling instants fall nearest the pulse's peak on a bit of their own parity."""
-    axis = table["pulse_start_ps"] + table["pulse_step_ps"] * np.arange(table["pulse_mv"].size)
-    peak = axis[np.argmax(table["pulse_mv"])]
-    codes = {}
-    for name, crossing in (("even", 0.0), ("odd", table["clock_fall_ps"])):
-        instant = crossing + table[f"delay_{name}_ps"] + table["aperture_ps"]
-        target = table["clock_period_ps"] + table[f"launch_{name}_ps"] + peak
-        error = (instant - target + table["clock_period_ps"] / 2) % table["clock_period_ps"] - table["clock_period_ps"] / 2
-        codes[name] = int(np.argmin(np.abs(error)))
-    return codes
+    """Codes whose sampling instants fall nearest the centre of a bit of their own parity."""
+    half = UI * 1e12 / 2
+    return {name: code_at(table, name, table[f"launch_{name}_ps"] + half) for name in ("even", "odd")}
 
 
 @pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
