@@ -2,7 +2,7 @@
 
 gait_model_lane is a real-number SystemVerilog model of one lane's analog part on both dies: the forwarded clock, the transmit dividers and serialiser, the driver with channel and coupling network, the clock path and delay lines, both slicers, rx_retime, rx_div and the two deser4. The logic's benches close their loops around it in Icarus Verilog (`iverilog -g2012`) and Verilator (`--binary --timing`). Every parameter comes from ngspice block simulations at one corner, which model/fit.py runs and writes into a parameter file, so one build of the model serves every corner. The files use `timescale 1ps/1fs`, times are in ps and voltages in mV.
 
-The model never steps a waveform in time. The transmitter launches two bits a clock period into a ring buffer with their arrival times, and the slicer input is evaluated only at the slicers' sampling instants, from the bits in the buffer and the coupling network's wander. With the typical parameters and tb/gait_model_tb.sv printing every sample, 1 us of PRBS7 takes 0.23 s of CPU in Verilator and 3.7 s in Icarus Verilog.
+The model never steps a waveform in time. The transmitter launches two bits a clock period, and each bit that differs from the one before it puts a transition with its arrival time into a ring buffer. The slicer input is evaluated only at the slicers' sampling instants, from the transitions in the buffer and one decaying state that holds the older ones. With the typical parameters and tb/gait_model_tb.sv printing every sample, 1 us of PRBS7 takes 0.23 s of CPU in Verilator and 3.7 s in Icarus Verilog.
 
 ## Building
 
@@ -36,7 +36,7 @@ The 8 GHz clock is made inside from the parameter file, so a bench passes only `
 |---|---|
 | gait_model_clock | forwarded clock at the receiver, as the clock coupling output crosses vb |
 | gait_model_serialiser | tx_div2 pair and the 8:1 tree: capture at ck2t, two bits each clock period |
-| gait_model_channel | driver, channel and coupling network as a pulse response, with the coupling's wander |
+| gait_model_channel | driver, channel and coupling network as a rising and a falling edge response, each through the coupling's high pass |
 | gait_model_bias | vb and the data input's DC after a trim change |
 | gait_model_delay_line | clock path from the clock pad to one slicer clock, a table entry a code |
 | gait_model_slicer | sampling instant, trip point of each trim code from the slicer's own table (TRIP_TABLE) and its own offset (OWN_OFFSET), neither with a default, clock to q |
@@ -50,18 +50,23 @@ Each module takes the values and tables it needs from the package at time zero a
 
 The forwarded clock's rising crossings at the clock coupling output are c_k = t_0 + kT, with T the clock period, and its falling crossings are c_k + t_high.
 
-Transmit. At each rising edge of ck2t the serialiser takes tx_d. Bits d0 and d1 leave at the next clock edge, d2 and d3 at the one after, and so on; the channel takes each pair one edge later. A pair taken at c_k arrives at the slicer input at
+Transmit. At each rising edge of ck2t the serialiser takes tx_d. Bits d0 and d1 leave at the next clock edge, d2 and d3 at the one after, and so on; the channel takes each pair one edge later. Every bit starts at 0, and a bit that differs from the bit before it is a transition, rising into a one and falling into a zero. A transition into a bit of a pair taken at c_k arrives at the slicer input at
 
-    t_even = c_k + T + L_even + phase,    t_odd = c_k + T + L_odd + phase
+    t_k = c_k + T + L_{rise|fall, even|odd} + phase
 
-where L_even and L_odd are the measured launch offsets of an even and an odd bit from the clock crossing. The added period keeps every arrival after the moment the bit is taken, so the model stays causal. It shifts the stream by two bits, which alignment absorbs.
+where the four launch offsets are the measured half-height crossings of a rising and a falling edge into an even and an odd bit, after the clock crossing. The added period keeps every arrival after the moment the bit is taken, so the model stays causal. It shifts the stream by two bits, which alignment absorbs.
 
 Slicer input, in mV about the input's own bias:
 
-    v(t) = sum over bits n of (b_n - 1/2) p(t - t_n) + w(t)
-    w(t) = - sum over bits n with t > t_n + t_c of (b_n - 1/2) (A / tau) exp(-(t - t_n - t_c) / tau)
+    v(t) = D0 exp(-t / tau) + sum over transitions k of s_k h(t - t_k),    s_k = +1 rising, -1 falling
+    D0 = -P / 2
 
-p is the pulse response of one bit (a one against a zero), A its area and t_c its centroid, and tau the coupling network's time constant. w is the part of each bit that the series capacitor blocks, released at the bit's centroid. A constant stream therefore settles to the bias with tau, and PRBS7 that follows idle starts off the bias by the idle's charge and returns with tau. The sum runs over the bits still inside the pulse's span, from a ring buffer of 64 bits.
+g is the edge response of the transition's direction, the slicer input from 0 before the edge to the plateau P after it (a falling edge with its sign turned), tabulated from t_s to W with step dt and P beyond. tau is the coupling network's time constant. Each edge goes through the coupling's first-order high pass once, when the file is read, on the table's grid:
+
+    L_0 = 0,    L_{i+1} = a L_i + (1 - a) (g_i + g_{i+1}) / 2,    a = exp(-dt / tau)
+    h(age) = 0 before t_s,    g - L within the table,    h_end exp(-(age - W) / tau) beyond W,    h_end = P - L_last
+
+D0 is the line at its first level, 0, with the coupling capacitor at its mean charge, so a constant line decays from -P/2 to the bias with tau and has no ripple at any phase, and the mean over any pattern settles to the bias. PRBS7 that follows idle starts half the plateau above the bias and returns with tau. An edge older than W is folded into one state, d = d exp(-(f - t_d) / tau) + s_k h_end at f = t_k + W, which is exact in any order, and the sum runs over the transitions still inside their table, from a ring buffer of 64.
 
 Bias. Each slicer's trim current moves vb in proportion to its trip shift, and the data input follows vb through the coupling network:
 
