@@ -2,7 +2,7 @@
 
 gait_model_lane is a real-number SystemVerilog model of one lane's analog part on both dies: the forwarded clock, the transmit dividers and serialiser, the driver with channel and coupling network, the clock path and delay lines, both slicers, rx_retime, rx_div and the two deser4. The logic's benches close their loops around it in Icarus Verilog (`iverilog -g2012`) and Verilator (`--binary --timing`). Every parameter comes from ngspice block simulations at one corner, which model/fit.py runs and writes into a parameter file, so one build of the model serves every corner. The files use `timescale 1ps/1fs`, times are in ps and voltages in mV.
 
-The model never steps a waveform in time. The transmitter launches two bits a clock period into a ring buffer with their arrival times, and the slicer input is evaluated only at the slicers' sampling instants, from the bits in the buffer and the coupling network's wander. With the typical parameters and tb/gait_model_tb.sv printing every sample, 1 us of PRBS7 takes 0.23 s of CPU in Verilator and 3.7 s in Icarus Verilog.
+The model never steps a waveform in time. The transmitter launches two bits a clock period, and each bit that differs from the one before it puts a transition with its arrival time into a ring buffer. The slicer input is evaluated only at the slicers' sampling instants, from the transitions in the buffer and one decaying state that holds the older ones. With the typical parameters and tb/gait_model_tb.sv printing every sample, 1 us of PRBS7 takes 0.23 s of CPU in Verilator and 3.7 s in Icarus Verilog.
 
 ## Building
 
@@ -50,23 +50,23 @@ Each module takes the values and tables it needs from the package at time zero a
 
 The forwarded clock's rising crossings at the clock coupling output are c_k = t_0 + kT, with T the clock period, and its falling crossings are c_k + t_high.
 
-Transmit. At each rising edge of ck2t the serialiser takes tx_d. Bits d0 and d1 leave at the next clock edge, d2 and d3 at the one after, and so on; the channel takes each pair one edge later. Only a bit that differs from the bit before it makes a transition. A transition into a bit of the pair taken at c_k arrives at the slicer input at
+Transmit. At each rising edge of ck2t the serialiser takes tx_d. Bits d0 and d1 leave at the next clock edge, d2 and d3 at the one after, and so on; the channel takes each pair one edge later. Every bit starts at 0, and a bit that differs from the bit before it is a transition, rising into a one and falling into a zero. A transition into a bit of a pair taken at c_k arrives at the slicer input at
 
-    t_n = c_k + T + L(direction, parity) + phase
+    t_k = c_k + T + L_{rise|fall, even|odd} + phase
 
-where L is one of four measured launches: a rise or a fall into an even bit (L_rise,even and L_fall,even) or into an odd bit (L_rise,odd and L_fall,odd), each after the clock crossing. The added period keeps every arrival after the moment the bit is taken, so the model stays causal. It shifts the stream by two bits, which alignment absorbs. A duty error of the serialiser moves the odd launches against the even ones, and a rise-fall asymmetry of the driver moves the rises against the falls, so both spread the crossings as they do on transistors.
+where the four launch offsets are the measured half-height crossings of a rising and a falling edge into an even and an odd bit, after the clock crossing. The added period keeps every arrival after the moment the bit is taken, so the model stays causal. It shifts the stream by two bits, which alignment absorbs. A duty error of the serialiser moves the odd launches against the even ones, and a rise-fall asymmetry of the driver moves the rises against the falls, so both spread the crossings as they do on transistors.
 
 Slicer input, in mV about the input's own bias:
 
-    u(t)  = sum over transitions n of s_n g(t - t_n),  s_n = +1 for a rise and -1 for a fall
-    v(t)  = u(t) - l(t),  dl/dt = (u - l) / tau
+    v(t) = D0 exp(-t / tau) + sum over transitions k of s_k h(t - t_k),    s_k = +1 rising, -1 falling
+    D0 = -P / 2
 
-g is the edge response of the transition's direction with the coupling's droop taken out, 0 before the edge and the plateau P after its table, which ends at W = 11 UI after the launch. Both directions end on the same P, the pad swing through the coupling divider. tau is the coupling network's time constant. For each direction the model computes the high-passed response h once, at time zero:
+g is the edge response of the transition's direction, the slicer input from 0 before the edge to the plateau P after it (a falling edge with its sign turned), tabulated from t_s to W with step dt and P beyond. tau is the coupling network's time constant. Each edge goes through the coupling's first-order high pass once, when the file is read, on the table's grid:
 
-    h(a) = g(a) - l_g(a),  l_g(a) = integral of g(a') exp(-(a - a') / tau) da' / tau,  a inside the table
-    h(a) = h(W) exp(-(a - W) / tau),  a >= W, since g holds P there
+    L_0 = 0,    L_{i+1} = a L_i + (1 - a) (g_i + g_{i+1}) / 2,    a = exp(-dt / tau)
+    h(age) = 0 before t_s,    g - L within the table,    h_end exp(-(age - W) / tau) beyond W,    h_end = P - L_last
 
-so v(t) = P (b_0 - 1/2) exp(-t / tau) + sum over transitions n of s_n h(t - t_n). The first term is the line at its first level with the coupling capacitor at its mean charge. A constant line has no transitions, so it stays flat at every sampling phase and settles to the bias with tau, and the mean of v over a long pattern is that of a constant line whatever the edge rate. PRBS7 that follows idle starts off the bias by the idle's charge and returns with tau. Transitions past W are folded into one decaying state as they leave a ring buffer of 64 transitions, and the sum runs over those still inside their tables.
+D0 is the line at its first level, 0, with the coupling capacitor at its mean charge, so a constant line decays from -P/2 to the bias with tau and has no ripple at any phase, and the mean over any pattern settles to the bias. PRBS7 that follows idle starts half the plateau above the bias and returns with tau. An edge older than W is folded into one state, d = d exp(-(f - t_d) / tau) + s_k h_end at f = t_k + W, which is exact in any order, and the sum runs over the transitions still inside their table, from a ring buffer of 64.
 
 Bias. Each slicer's trim current moves vb in proportion to its trip shift, and the data input follows vb through the coupling network:
 
