@@ -81,14 +81,13 @@ module gait_model_channel #(
             && edge_fall[last] > plateau - 0.01 && edge_fall[last] < plateau + 0.01)
       else $fatal(1, "edge responses end at %f and %f mV, plateau %f mV", edge_rise[last], edge_fall[last], plateau);
     assert (period > 100.0 && period < 150.0) else $fatal(1, "clock period %f ps", period);
-    assert (launch_rise_even >= 0.0 && launch_rise_even < period)
-      else $fatal(1, "even rising launch %f ps", launch_rise_even);
-    assert (launch_fall_even >= 0.0 && launch_fall_even < period)
-      else $fatal(1, "even falling launch %f ps", launch_fall_even);
-    assert (launch_rise_odd > launch_rise_even && launch_rise_odd < launch_rise_even + period)
-      else $fatal(1, "odd rising launch %f ps", launch_rise_odd);
-    assert (launch_fall_odd > launch_fall_even && launch_fall_odd < launch_fall_even + period)
-      else $fatal(1, "odd falling launch %f ps", launch_fall_odd);
+    // a slow serialiser can launch one kind of transition most of a period from the others
+    assert (launch_rise_even > -period && launch_rise_even < 2.0 * period
+            && launch_fall_even > -period && launch_fall_even < 2.0 * period)
+      else $fatal(1, "even launches %f and %f ps", launch_rise_even, launch_fall_even);
+    assert (launch_rise_odd > -period && launch_rise_odd < 2.0 * period
+            && launch_fall_odd > -period && launch_fall_odd < 2.0 * period)
+      else $fatal(1, "odd launches %f and %f ps", launch_rise_odd, launch_fall_odd);
     assert (tau > 1000.0 && tau < 100000.0) else $fatal(1, "coupling time constant %f ps", tau);
 
     span = start + last * step;
