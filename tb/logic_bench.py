@@ -137,6 +137,16 @@ class Lane:
         return self.fall + self.odd[code] + skew
 
 
+VB_LINE = "even"
+
+
+def vb_offset(lane, line, idle):
+    # half-way between the trip points of levels 48 and 49 of one slicer, with
+    # its own offset and on the idle input it reads during calibration
+    trip = lane.trip[line]
+    return idle - lane.own[line] - (trip[48] + trip[49]) / 2
+
+
 def wrap(value):
     return (value + UI_PS / 2) % UI_PS - UI_PS / 2
 
@@ -441,11 +451,6 @@ def main():
     phases = [n * UI_PS / PHASES for n in range(PHASES)]
     reference_phase = 20.0
 
-    # an offset a quarter step above level 48's trip point, so the search's
-    # first trial after its largest trim change (level 32 to 48) is close to
-    # its threshold and reads wrong while vb and the input still settle
-    vb_offset = -(typical.shared_trip(48) + 0.25 * (typical.shared_trip(49) - typical.shared_trip(48)))
-
     simulators = SIMULATORS if len(sys.argv) < 3 else tuple(sys.argv[2].split(","))
     for simulator in simulators:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -470,7 +475,7 @@ def main():
                                    f"+gait_phase_ps={reference_phase}"]),
             job("no_settle", ["+settle_cut", "+stop_after_train", f"+gait_phase_ps={reference_phase}"]),
             job("settled", [f"+gait_phase_ps={reference_phase}", "+window_scan=64", "+clock_sweep"]),
-            job("vb", [f"+gait_offset_mv={vb_offset:.3f}", "+stop_after_cal"]),
+            job("vb_idle", ["+stop_after_cal"]),
         ]
         if full:
             for n, phase in enumerate(phases):
@@ -496,6 +501,18 @@ def main():
             middle = reference_phase
         alias_job = job("alias", [f"+gait_phase_ps={middle:.4f}", "+gait_skew_ps=8", "+train_only"])
         extra = [alias_job]
+
+        # the planted offset sits half a trim step above one slicer's threshold
+        # at level 48, so the search's first trial after its largest trim change
+        # (level 32 to 48) reads that slicer wrong while vb and the input still
+        # settle. The idle input at calibration's code stands several mV off zero
+        # on the model, so it is read from a first calibration with no offset.
+        idle = results["vb_idle"]["values"].get(f"idle_{VB_LINE}_mv")
+        planted = None
+        if not results["vb_idle"]["crashed"] and isinstance(idle, float):
+            planted = vb_offset(typical, VB_LINE, idle)
+        if planted is not None:
+            extra.append(job("vb", [f"+gait_offset_mv={planted:.3f}", "+stop_after_cal"]))
         if full:
             settled = results["settled"]["values"]
             extra.append(job("link", ["+limit_ns=20000"] + [f"+{k}={int(settled.get(k, 0))}" for k in
@@ -606,19 +623,23 @@ def main():
             bench.case(simulator, "sixteen_lanes_staggered", staggered_checks(results["link_staggered"]))
             bench.case(simulator, "sixteen_lanes_marker_missing", marker_missing_checks(results["link_marker_missing"]))
 
-        r = results["vb"]
-        v = r["values"]
-        checks = [(not r["crashed"] and "train_ns" in v, f"calibrated: {describe(r)}")]
-        for line in ("even", "odd"):
-            trim = int(v.get(f"trim_{line}", -1))
-            idle = v.get(f"idle_{line}_mv")
-            if trim in typical.trip[line] and isinstance(idle, float):
-                # the slicer reads ones while the input stays above trip point plus offsets
-                residual = typical.trip[line][trim] + typical.own[line] + vb_offset - idle
-                checks.append((abs(residual) <= typical.trim_step(line, trim),
-                               f"{line} trim {trim}, residual offset {residual:+.2f} mV on an idle input of {idle:+.2f} mV"))
-            else:
-                checks.append((False, f"{line} trim {trim} or its idle input missing"))
+        if planted is None:
+            checks = [(False, f"no idle input from the first calibration: {describe(results['vb_idle'])}")]
+        else:
+            r = results["vb"]
+            v = r["values"]
+            checks = [(not r["crashed"] and "train_ns" in v, f"calibrated: {describe(r)}"),
+                      (True, f"offset {planted:+.2f} mV against the {VB_LINE} slicer")]
+            for line in ("even", "odd"):
+                trim = int(v.get(f"trim_{line}", -1))
+                idle = v.get(f"idle_{line}_mv")
+                if trim in typical.trip[line] and isinstance(idle, float):
+                    # the slicer reads ones while the input stays above trip point plus offsets
+                    residual = typical.trip[line][trim] + typical.own[line] + planted - idle
+                    checks.append((abs(residual) <= typical.trim_step(line, trim),
+                                   f"{line} trim {trim}, residual offset {residual:+.2f} mV on an idle input of {idle:+.2f} mV"))
+                else:
+                    checks.append((False, f"{line} trim {trim} or its idle input missing"))
         bench.case(simulator, "vb_settling", checks)
 
         cases = bench.results[start:]

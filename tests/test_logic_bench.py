@@ -10,18 +10,21 @@ sys.path.insert(0, str(ROOT / "tb"))
 import logic_bench  # noqa: E402
 
 
-@pytest.fixture
-def lane(tmp_path):
+def write_lane(path, offset_even=1.5, offset_odd=-4.0):
     # delay tables of 1 ps a code from 10 ps, trip points of 2 mV a code on the even slicer and 3 mV
     # on the odd
-    lines = ["clock_fall_ps 62.5", "offset_even_mv 1.5", "offset_odd_mv -4.0"]
+    lines = ["clock_fall_ps 62.5", f"offset_even_mv {offset_even}", f"offset_odd_mv {offset_odd}"]
     lines += [f"delay_even_ps {c} {10.0 + c}" for c in range(128)]
     lines += [f"delay_odd_ps {c} {10.0 + c}" for c in range(128)]
     lines += [f"trip_even_mv {t} {2.0 * (t - 32) if t >= 32 else -2.0 * t}" for t in range(64)]
     lines += [f"trip_odd_mv {t} {3.0 * (t - 32) if t >= 32 else -3.0 * t}" for t in range(64)]
-    path = tmp_path / "params.txt"
     path.write_text("\n".join(lines) + "\n")
     return logic_bench.Lane(path)
+
+
+@pytest.fixture
+def lane(tmp_path):
+    return write_lane(tmp_path / "params.txt")
 
 
 def result(values, lines=()):
@@ -272,6 +275,28 @@ def test_trim_step_and_instant(lane):
     assert lane.instant("even", 20, 0.0) == pytest.approx(30.0)
     assert lane.instant("odd", 20, 16.0) == pytest.approx(62.5 + 30.0 + 16.0)
     assert math.isclose(lane.step("even", 64), 1.0)
+
+
+@pytest.mark.parametrize("offsets, even, odd", [
+    ((1.5, -4.0), -29.5, -40.5),
+    ((-4.0, 1.5), -24.0, -46.0),
+])
+def test_vb_offset_on_each_slicer(tmp_path, offsets, even, odd):
+    # levels 48 and 49 trip at 32 and 34 mV on the even slicer and 48 and 51 mV on the odd, on 5 mV idle
+    lane = write_lane(tmp_path / "params.txt", *offsets)
+    assert logic_bench.vb_offset(lane, "even", 5.0) == pytest.approx(even)
+    assert logic_bench.vb_offset(lane, "odd", 5.0) == pytest.approx(odd)
+
+
+@pytest.mark.parametrize("line", ["even", "odd"])
+def test_vb_offset_half_a_step_above_level_48(lane, line):
+    # the slicer reads ones at level 48 and zeros at 49, with half a step to either side
+    offset = logic_bench.vb_offset(lane, line, -3.0)
+    trip = lane.trip[line]
+    step = trip[49] - trip[48]
+    margin = {level: -3.0 - trip[level] - lane.own[line] - offset for level in (48, 49)}
+    assert margin[48] == pytest.approx(step / 2)
+    assert margin[49] == pytest.approx(-step / 2)
 
 
 def test_missing_table_fails(tmp_path):
