@@ -355,18 +355,18 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 | sixteen_lanes_aligned | tb/gait_link_bench.sv | link up, 32 words with every lane carrying the same count |
 | sixteen_lanes_staggered | tb/gait_link_bench.sv with +stagger_bytes=10, lane 15 two words behind lane 0 | link up, 32 words with every lane carrying the same count, every lane's marker in, the markers over at least one core edge, no overflow or underflow on any lane |
 | sixteen_lanes_marker_missing | tb/gait_link_bench.sv with +mute_lane=5, 8 us after die a's release | the link never up and no word delivered, the last fault 8 (marker time-out) on lane 5 alone |
-| vb_settling | -40 mV slicer offset | each trim, read four words after cal_done, leaves at most one trim step of residual offset, from that slicer's own trip table and own offset |
+| vb_settling | a calibration with no offset, whose idle input at code 0 places the offset of a second calibration half a trim step above the even slicer's threshold at level 48 (its own trip table and own offset) | each trim, read four words after cal_done, leaves at most one trim step of residual offset, from that slicer's own trip table and own offset |
 
 The model's own eye centre of a line is the middle of its data window in the harness's window scan: the codes, outwards from the trained code with the other line held at its own, at which 6 words of user data pass with no word error. It comes from the model's decisions on user data rather than the training's PRBS7, with one line moved at a time. corner_phase_sweep also prints the longest train step and the widest first-pass window of its 96 runs.
 
-Results of `signoff sim signoff/gait.toml logic` on the files of commit 672e6c2, with the parameter files refitted through both trunks with the seed lane1 (each slicer with its own offset, 1.8 and -9.5 mV at typical):
+Results of `signoff sim signoff/gait.toml logic` on commit 84fba7c, with the parameter files refitted through both trunks with the seed lane1 (each slicer with its own offset, 1.8 and -9.5 mV at typical) and other simulations sharing the machine:
 
 | Simulator | Cases | Failed | CPU seconds |
 |---|---|---|---|
-| Verilator | 15 | 0 | 1,106 |
-| Icarus Verilog | 9 | 0 | 242 |
+| Verilator | 15 | 0 | 1,607 |
+| Icarus Verilog | 9 | 0 | 358 |
 
-In corner_phase_sweep every one of the 96 runs came up at the first attempt, the longest train step was 3,302 words and the widest first-pass window 60.1 ps. One phase is a listed miss, printed with its check and not counted as a failure (LISTED_MISSES in tb/logic_bench.py, and signoff/pending). At fast, 13.67 ps of eye phase and 16 ps of skew, training chose even 38 and odd 25. The odd line's data window in the window scan runs from code 0 to 49, so its lower edge lies below the line's range and the centring cannot be judged. The second pass moved both lines down to code 0, where the odd line had one error, and took that code as the window's failing edge. The other whole even window of the first pass, 65 to 115 with its middle at 90, lay as near the middle of the range as the chosen one (13 to 63, middle 38). On the same bench with the earlier parameter files (commit eccc8a3) the case passed every phase, with the longest train step 4,022 words. vb_settling trimmed to 51 and 58, with residual offsets of -0.61 and -0.75 mV.
+In corner_phase_sweep every one of the 96 runs came up at the first attempt, the longest train step was 3,302 words and the widest first-pass window 60.1 ps. One phase is a listed miss, printed with its check and not counted as a failure (LISTED_MISSES in tb/logic_bench.py, and signoff/pending). At fast, 13.67 ps of eye phase and 16 ps of skew, training chose even 38 and odd 25. The odd line's data window in the window scan runs from code 0 to 49, so its lower edge lies below the line's range and the centring cannot be judged. The second pass moved both lines down to code 0, where the odd line had one error, and took that code as the window's failing edge. The other whole even window of the first pass, 65 to 115 with its middle at 90, lay as near the middle of the range as the chosen one (13 to 63, middle 38). On the same bench with the earlier parameter files (commit eccc8a3) the case passed every phase, with the longest train step 4,022 words. The same bench on commit 672e6c2, with vb_settling's offset placed on the mean of both slicers' trip points, gave the same figures in 1,106 and 242 CPU seconds. vb_settling placed its offset at -37.12 mV against the even slicer, on an idle input of 8.63 mV, and trimmed to 48 and 55 with residual offsets of -1.16 and -0.59 mV (Planted fault, below).
 
 Results of `signoff sim signoff/gait.toml logic` on commit eccc8a3 (model, slow, typical and fast parameter files, before the trunks and the seed):
 
@@ -376,6 +376,19 @@ Results of `signoff sim signoff/gait.toml logic` on commit eccc8a3 (model, slow,
 | Icarus Verilog | 9 | 0 | 161 |
 
 In corner_phase_sweep every one of the 96 runs came up at the first attempt, the longest train step was 4,022 words and the widest first-pass window 60.1 ps. In sixteen_lanes_staggered the markers arrived over 2 core words and no FIFO flag was set on any lane. On commit 1112f9a, with the one-code pass and corner_phase_sweep but before the decoder change and the sixteen-lane cases, the case's runs took 490 CPU seconds by the simulators' own logs (5.1 a run), and the bench 773 and 174 CPU seconds. On commit 9092e01, with the decoder change and the two sixteen-lane cases but the two-code pass, sixteen_lanes_staggered failed with overflow on lanes 0 to 6 (design failure "Receive FIFO flags two words of marker stagger"). Run back to back as `python3 tb/logic_bench.py OUT verilator,icarus`, commit 8a07060 took 262 and 172 CPU seconds and 9092e01 took 406 and 162, so the two new sixteen-lane cases cost about 140 CPU seconds in Verilator. The CPU seconds of one commit vary by up to a third with the machine's load. The one-lane harness (tb/train_lane.sh at an eye phase of 20 ps) wrote the same results and dwells on 8a07060 and 9092e01 with model/params_slow.txt and model/params_fast.txt.
+
+### Planted fault
+
+The sign-off's planted fault logic_short_trim_wait (tests/faults/logic_short_trim_wait.patch) has offset calibration wait two words after each trim change in place of cal_wait, and vb_settling must fail under it. The search's largest trim change is the step into its second trial, level 32 to 48 on both slicers when the first trial reads ones. vb_settling sets its offset so that the even slicer's threshold lies half a trim step above that slicer's trip point at level 48, from its own trip table and own offset and the idle input that the case's first calibration reads. With the full wait that trial reads ones and the trim ends at 48. With two words it counts while the input still lags vb, reads zeros, and the trim ends a step lower. The idle input is read rather than taken as zero because on the model it stands at 8.63 mV on the even slicer and 12.28 mV on the odd at code 0, at typical.
+
+Runs of `signoff sim signoff/gait.toml logic` on commit 84fba7c, the second in a copy of that commit with the patch applied (`patch -p1`), gave in both simulators:
+
+| Run | Offset | Even trim, residual | Odd trim, residual | vb_settling |
+|---|---|---|---|---|
+| product | -37.12 mV | 48, -1.16 mV | 55, -0.59 mV | passed |
+| two-word wait | -37.12 mV | 47, -3.49 mV | 54, -2.70 mV | failed |
+
+One trim step at those trims is 2.39 mV on the even slicer and 2.15 mV on the odd, and every other case passed in the copy (14 of 15 in Verilator, 8 of 9 in Icarus Verilog). While the offset sat a quarter step above the mean of both slicers' trip points at level 48, leaving out each slicer's own offset, the patch trimmed to 51 and 58 as the product did in the clean-clone run of 549a49a, and the fault was not caught.
 
 ### Slips planted in copies of the logic
 
