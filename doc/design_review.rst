@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported faults that they could show. A second reading of the plan added the cases S1 to S6, a reading of the plan revised after the first lane added V1 to V9, and a reading after the logic and model added W1 to W16. Each finding below was fixed in the plan, or is still open where the table says so. The last column names the test or run that covers the case and says whether it exists yet.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported faults that they could show. A second reading of the plan added the cases S1 to S6, a reading of the plan revised after the first lane added V1 to V9, a reading after the logic and model added W1 to W16, and a reading after the trunks and the mismatch seed added X1 to X5, of which the table holds those answered so far. Each finding below was fixed in the plan, or is still open where the table says so. The last column names the test or run that covers the case and says whether it exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - major
      - The trims are read after the lane's outputs settle, a sixteen-lane case staggers the markers and records each lane's flags, and the checker's own bench holds the zero-seed rule.
      - Exists. The one-lane harness reads the trims four words after cal_done, and two sixteen-lane cases were added, sixteen_lanes_staggered (markers up to two words apart, each lane's flags recorded) and sixteen_lanes_marker_missing. The PRBS7 bench already held the zero-seed rule. The calibration without trim bit 0 is now caught by vb_settling and the FIFO start on any lane's marker by sixteen_lanes_marker_missing (logic manual, Slips planted in copies of the logic). The staggered case found the FIFO's start one edge late, which is fixed (design failure "Receive FIFO flags two words of marker stagger").
+   * - X3
+     - Faults caught went from 2 of 3 to 1 of 3 on the parameter files refitted with the seed. logic_short_trim_wait was not caught, because vb_settling placed its offset against the mean of both slicers' trip points and left out each slicer's own offset (1.8 and -9.5 mV at typical), and rx_coupling_pad_load stays no catch at slow.
+     - major
+     - vb_settling places its offset against one slicer's own trip point and own offset. The margin fault is handled as in W3.
+     - Exists for the logic bench. vb_settling places the offset half a trim step above the even slicer's threshold at level 48, from its own trip table and own offset and the idle input of a first calibration. Under the patch both simulators trimmed to 47 and 54 against the product's 48 and 55 and the case failed (logic manual, Planted fault). rx_coupling_pad_load stays a listed miss (W3).
