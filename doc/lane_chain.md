@@ -16,7 +16,7 @@ benches/spice.py holds the corner environment and the ngspice runner, which mode
 
 The lane deck drives the serialiser's inputs at the late edge of their window, switches both neighbours of the data and the clock line with their own PRBS9 patterns, and starts with both coupling capacitors at their mean charge from the fit. The data lane and the clock receiver each have their own rx_bias, so the data slicers' trim currents never move the clock receiver's bias. The trained codes drive the delay lines and the trained trims the te and to pins, each bit through 1 kohm.
 
-Both dies' clocks reach the lane under test through the far tap of one side of their trunk (lane/clock_trunk.sp, eight clk_dist segments), as the outermost lane of the link takes them. On the receive die clk_amp drives that side and the first segment of the other, and every other tap carries a lane's first line stages (rx_tap_load of benches/trunk_taps.sp). On the transmit die a complementary 0 to vdd source with 10 ps edges stands for the PLL and drives the trunk's centre through 50 ohm. The clock lane's tx_clock hangs on the centre beside the other side's first segment, and every other tap carries the clock gates of a lane's first tx_div2 and last tx_mux2 (tx_tap_load). The far tap lags the source by 130 to 320 ps over the corners, which the fit measures (tx_tap_delay_ps), and the deck holds the transmit dividers in reset until half a period before the source's first edge reaches the tap, because the trunk's start-up from zero sends a ripple down it first. The neighbours of the data line switch at the data pad's phase from the fit's pulse run (data_phase_ps), which the trunk moves away from the clock pad's.
+Both dies' clocks reach the lane under test through the far tap of one side of their trunk (lane/clock_trunk.sp, eight clk_dist segments), as the outermost lane of the link takes them. On the receive die clk_amp drives that side and the first segment of the other, and every other tap carries a lane's first line stages (rx_tap_load of benches/trunk_taps.sp). On the transmit die a complementary 0 to vdd source with 10 ps edges stands for the PLL and drives the trunk's centre through 50 ohm. The clock lane's tx_clock hangs on the centre beside the other side's first segment, and every other tap carries the clock gates of a lane's first tx_div2 and last tx_mux2 (tx_tap_load). The far tap lags the source by 130 to 320 ps over the corners, which the fit measures (tx_tap_delay_ps), and the deck holds the transmit dividers in reset until half a period before the source's first edge reaches the tap, because the trunk's start-up from zero sends a ripple down it first. The neighbours of the data line switch at the data pad's phase from the fit's edge run (data_phase_ps), which the trunk moves away from the clock pad's.
 
 Every device of the deck carries a threshold shift drawn from the named seed lane1 and its instance path (xrx.xline_even.Nstage3p, for example), 10 mV sigma, as the slicer_trim bench draws its seeds (benches/mismatch.py). Each instance gets its own copy of its cell with the draws in it. The fit runs the same devices with the same draws, so that the model's trip tables, delay tables and launch offsets are those of the seeded transistors.
 
@@ -31,10 +31,11 @@ Power is taken from separate supplies: the transmit lane, the receive lane witho
 | margin_error_pct | lane | sampling margin of the model against the transistors, 100 x abs(model - transistors) / transistors |
 | sample_error_ps | lane | sampling instant of the model against the transistors, worse slicer |
 | launch_error_ps | lane | data crossing after the forwarded clock's crossing, model against transistors |
+| threshold_error_mv | lane | each slicer's threshold at its trained trim against the time mean of v(xrx.in) less v(vb) over the compared bits, worse slicer |
 
-The margin is an estimate. The model's slicer input is built from the fit's pulse response (driver, channel and coupling, neighbours quiet) over 4,000 bits of the encoder's PRBS7 output, with the coupling's slow droop applied UI by UI and the odd bits at their own launch offset. The threshold is the slicer's trip point at its trained trim, taken from that slicer's own trim table in the fit, plus its own offset from the fit's offset run. The bench prints this threshold against vb for each slicer as residual_offset_even_mv and residual_offset_odd_mv, with the seed's name (mismatch_seed). Calibration sets it to the level of the slicer input while the offset search runs, not to vb itself. Every transition is taken at the worst crossing of its side of the eye, and the sampling instant carries 0.5 ps rms Gaussian jitter, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code. The opening is the crossing spread only where the stream's bits agree with it: every bit is also sampled at 128 phases a UI, from half a UI before its interval to half a UI after, and where the longest run of phases at which every bit is decided right is shorter than the crossing spread by more than two phase steps, that run is the opening (benches/marginmeas.py, decided_opening). A zero between two ones that spread over it never reaches the threshold, leaves no crossing, and would otherwise read as an open eye.
+The margin is an estimate. The model's slicer input is built from the fit's rising and falling edge responses (driver, channel and coupling, neighbours quiet) over 4,000 bits of the encoder's PRBS7 output, each transition launched at the fit's own instant for its direction and the parity of the bit it enters, with the coupling's droop computed from the edges' common plateau (benches/marginmeas.py, edge_train, the same equations as the SystemVerilog channel). A constant line in it is flat at every phase, so calibration on the idle line sets each threshold where the data's mean lies. The threshold is the slicer's trip point at its trained trim, taken from that slicer's own trim table in the fit, plus its own offset from the fit's offset run. The bench prints this threshold against vb for each slicer as residual_offset_even_mv and residual_offset_odd_mv, with the seed's name (mismatch_seed). Calibration sets it to the level of the slicer input while the offset search runs, not to vb itself. Every transition is taken at the worst crossing of its side of the eye, and the sampling instant carries 0.5 ps rms Gaussian jitter, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code. The opening is the crossing spread only where the stream's bits agree with it: every bit is also sampled at 128 phases a UI, from half a UI before its interval to half a UI after, and where the longest run of phases at which every bit is decided right is shorter than the crossing spread by more than two phase steps, that run is the opening (benches/marginmeas.py, decided_opening). A zero between two ones that spread over it never reaches the threshold, leaves no crossing, and would otherwise read as an open eye.
 
-The sampling margin of the agreement row is the same width with no jitter and no code step, on the bits of the lane's eye window. The transistors' width is taken from v(xrx.in) less v(vb) at the same thresholds, the model's from its pulse response over the same bits.
+The sampling margin of the agreement row is the same width with no jitter and no code step, on the bits of the lane's eye window. The transistors' width is taken from v(xrx.in) less v(vb) at the same thresholds, the model's from its edge responses over the same bits. The own row threshold_offset holds each slicer's threshold within the specification's 8 mV of offset after trim of the transistor input's mean over the compared bits, which is where the transistor lane slices.
 
 Sampling instants are measured from the forwarded clock's crossing of its bias at the coupling output (rising for the even line, falling for the odd), which is the reference of the fit's delay tables. The model's instant is its table's delay at the trained code plus the aperture; the transistors' is the slicer clock's crossing plus the same aperture. The launch comparison takes the centre of the data crossings at the slicer input after the even clock reference crossing, modulo one UI, from the transistor waveform and from the model's eye on the same bits placed at the fit's launch offset.
 
@@ -78,7 +79,9 @@ A second round looked for a slip that only the data path carries, so that the fo
 
 The model bench figures come from `signoff sim signoff/gait.toml model --corner typical` and `--corner slow` on a copy of commit 8a07060 with the four select devices at one fin. The README's run of 956b8e3, whose cells, model and benches are those of 8a07060, gave 0.831 and 0.825 UI there, with trims 32 and 33 at typical and 1 and 1 at slow.
 
-The model's eye is the linear sum of one pulse, the even one, with the odd bits at their own launch offset, and the data-only halves of the multiplexer's select stage reach it through that offset alone. Shifting every odd pulse moves each crossing by half the offset instead of spreading the crossings, so a duty error that narrows the transistor eye by 12.9 ps costs the model's eye 1.3 ps. The same offset gives a constant line in the model an 8 GHz ripple (189 mV peak to peak at 20 ps on the committed typical pulse, 5 mV at none), where the transistors' line stays flat. The offset calibration reads that ripple as slicer offset, and with the four select devices at one fin it ended at trims 13 and 44 (thresholds -35.7 and +33.2 mV), which took the margin to 0.696 UI although the eye at threshold 0 lost 1.3 ps. The linear sum also tells a late rising edge at the pad from a late falling one, although both narrow the transistor eye alike: a wide pulse closes the model's eye, and a narrow one leaves it open (0.851 UI with the second pull-up at m=1, whose pulse peaks at 49.6 mV).
+The slips above were tried on the earlier model, whose eye was the linear sum of one pulse, the even one, with the odd bits at their own launch offset, so the data-only halves of the multiplexer's select stage reached it through that offset alone. Shifting every odd pulse moves each crossing by half the offset instead of spreading the crossings, so a duty error that narrows the transistor eye by 12.9 ps costs the model's eye 1.3 ps. The same offset gives a constant line in the model an 8 GHz ripple (189 mV peak to peak at 20 ps on the committed typical pulse, 5 mV at none), where the transistors' line stays flat. The offset calibration read that ripple as slicer offset, and with the four select devices at one fin it ended at trims 13 and 44 (thresholds -35.7 and +33.2 mV), which took the margin to 0.696 UI although the eye at threshold 0 lost 1.3 ps. That sum also told a late rising edge at the pad from a late falling one, although both narrow the transistor eye alike: a wide pulse closed the model's eye, and a narrow one left it open (0.851 UI with the second pull-up at m=1, whose pulse peaks at 49.6 mV).
+
+The model is now built from a rising and a falling edge response, each kind of transition launched at its own measured instant (doc/model.md). The select-stage slip was run again on it as a what-if (tests/cases/whatif_select_stage.patch, the four devices at one fin) with `signoff sim signoff/gait.toml model --corner typical` on a patched copy of commit ba1c53f. Its edge run launched falls into even bits 12.4 ps late and rises into odd bits 8.7 ps late against the clean fit, the model's decided opening at the trained thresholds fell from 58.86 to 46.92 ps for the even slicer and from 58.73 to 46.92 ps for the odd one, and the margin from 0.794 to 0.603 UI. That is 11.9 ps of narrowing against the 12.9 ps that the transistor eye lost in the second round above, 7 % less. The clean figures are from the same bench on commit e21d15f, whose model and cells are those of ba1c53f. Calibration was not misled: the trims were 1 and 35, as without the slip, and the thresholds sat at -1.26 and -0.50 mV against vb. The transistor figure comes from that earlier round on the cells of commit 8a07060 and was not run again on the current cells.
 
 A slip in the driver fails the forwarded clock first, because the clock's 1010 is the data's hardest pattern, while the fit's pulse deck sends isolated ones only. The slicer's input load scales the eye and nothing else, since it sits behind the coupling capacitor, and the one slicer slip tried, loads on its outputs, stopped the fit's aperture deck. No slip tried fails the row with every fit completing, so rx_coupling_pad_load stays the planted fault and stays on the pending list.
 
