@@ -41,7 +41,28 @@ Sampling instants are measured from the forwarded clock's crossing of its bias a
 
 ## Planted fault
 
-The fault rx_coupling_pad_load (tests/faults/rx_coupling_pad_load.patch) loads the receive pad with 2.7 pF in place of its 0.15 fF wire. With the 25 ohm of the terminated line that is a pole near 2.2 GHz, on the data pad and on the clock pad, since both receivers use rx_coupling. The fit's pulse response carries the load into the model, and signoff's fault check expects the margin row to fail. Run with the load in place, one corner at a time (`signoff sim signoff/gait.toml model --at clkwire=1`, model), the bench gave:
+The margin row's planted fault is tx_mux2_select_pulldown_gate (tests/faults/tx_mux2_select_pulldown_gate.patch). The data gate of the one branch's pull-down in tx_mux2's select stage is wired to vss in place of slavem, so a rise into an odd bit waits for the zero branch at the next rising clock edge. The forwarded clock's multiplexer ties d1 low and never turns that device on, so the clock path and every clock-path run of the fit are unchanged. The fit's edge run measures the rise into an odd bit 61.6 to 62.0 ps late at the three corners, and the fit places it a UI early, on top of the even launch (launch_rise_odd_ps 49.93, 116.91 and 9.71 ps at typical, slow and fast against 113.08, 180.34 and 72.72 ps without the slip). The model's eye then has no opening at either slicer, training times out with fault 5 after seven retries, and the bench prints a margin of 0 UI, below the row by value. Run with the patch on a copy of commit ba1c53f, one corner at a time (`signoff sim signoff/gait.toml model --corner CORNER`):
+
+| Corner | margin_ui | Link | Codes, trims at the stop | Fit CPU s |
+|---|---|---|---|---|
+| typical | 0 | down, fault 5, 7 retries | 67 and 67, 1 and 35 | 690 |
+| slow | 0 | down, fault 5, 7 retries | 67 and 67, 1 and 34 | 702 |
+| fast | 0 | down, fault 5, 7 retries | 75 and 75, 1 and 34 | 934 |
+
+Weaker devices in the same place do not close the eye at fast. Each slip below ran the fit's edge deck alone at the corner on the netlist of the model bench's run of e21d15f, with the line changed in both multiplexers' seeded copies, and the estimate is the decided opening of the model's eye over 4,000 bits of encoded PRBS7 at threshold 0, less the bathtub's tails of 0.5 ps jitter and a 1.3 ps code step (0.790, 0.775 and 0.797 UI without a slip at typical, slow and fast). Launch moves are against the clean edge run, in ps.
+
+| Slip in tx_mux2 | Corner | Rise into odd, fall into even | Estimate (UI) |
+|---|---|---|---|
+| one branch's pull-down pair as nmos_sram, nfin=4 | typical | +4.6, -0.4 | 0.718 |
+| the same at nfin=1 | typical, slow, fast | +25.7, -1.3; +38.2, -1.7; +18.2, -1.1 | 0.373, 0.102, 0.505 |
+| both data-only halves of the select stage as sram devices at nfin=1 | typical, slow, fast | +19.2, +21.8; +28.5, +34.2; +13.1, +14.4 | 0.446, 0.219, 0.578 |
+| every nmos of the d1 path as nmos_sram, fins kept | typical, fast | +4.5, -0.4; +2.9, -0.3 | 0.719, 0.752 |
+| the same at nfin=1 | fast | +18.1, -1.1 | 0.506 |
+| d1 slave output wire load of 20, 30 and 45 fF | typical | the slave needs several transparent phases, the first odd bits of a run come out wrong and the edge run shows 12 to 30 transitions, so the fit stops | none |
+
+The weakest device of the kit at one fin gives 18 ps at fast, against about 36 ps that the row needs, so only a broken pull-down fails the row at every corner.
+
+The earlier planted fault, rx_coupling_pad_load, is no longer in the configuration, and its record follows. It loaded the receive pad with 2.7 pF in place of its 0.15 fF wire. With the 25 ohm of the terminated line that is a pole near 2.2 GHz, on the data pad and on the clock pad, since both receivers use rx_coupling. The fit's pulse response carried the load into the model, and signoff's fault check expected the margin row to fail. Run with the load in place, one corner at a time (`signoff sim signoff/gait.toml model --at clkwire=1`, model), the bench gave:
 
 | Corner | Result |
 |---|---|
@@ -83,7 +104,7 @@ The slips above were tried on the earlier model, whose eye was the linear sum of
 
 The model is now built from a rising and a falling edge response, each kind of transition launched at its own measured instant (doc/model.md). The select-stage slip was run again on it as a what-if (tests/cases/whatif_select_stage.patch, the four devices at one fin) with `signoff sim signoff/gait.toml model --corner typical` on a patched copy of commit ba1c53f. Its edge run launched falls into even bits 12.4 ps late and rises into odd bits 8.7 ps late against the clean fit, the model's decided opening at the trained thresholds fell from 58.86 to 46.92 ps for the even slicer and from 58.73 to 46.92 ps for the odd one, and the margin from 0.794 to 0.603 UI. That is 11.9 ps of narrowing against the 12.9 ps that the transistor eye lost in the second round above, 7 % less. The clean figures are from the same bench on commit e21d15f, whose model and cells are those of ba1c53f. Calibration was not misled: the trims were 1 and 35, as without the slip, and the thresholds sat at -1.26 and -0.50 mV against vb. The transistor figure comes from that earlier round on the cells of commit 8a07060 and was not run again on the current cells.
 
-A slip in the driver fails the forwarded clock first, because the clock's 1010 is the data's hardest pattern, while the fit's pulse deck sends isolated ones only. The slicer's input load scales the eye and nothing else, since it sits behind the coupling capacitor, and the one slicer slip tried, loads on its outputs, stopped the fit's aperture deck. No slip tried fails the row with every fit completing, so rx_coupling_pad_load stays the planted fault and stays on the pending list.
+A slip in the driver fails the forwarded clock first, because the clock's 1010 is the data's hardest pattern, while the fit's pulse deck sent isolated ones only. The slicer's input load scales the eye and nothing else, since it sits behind the coupling capacitor, and the one slicer slip tried, loads on its outputs, stopped the fit's aperture deck. No slip of those two rounds failed the row with every fit completing on the pulse model.
 
 ## Training trace
 
