@@ -15,29 +15,35 @@ import lanemeas  # noqa: E402
 import mismatch  # noqa: E402
 import slicer_trim  # noqa: E402
 from lanedeck import CLOCK_START, SEGMENTS, clock_sources, receive_trunk, transmit_centre, transmit_trunk  # noqa: E402
-from spice import CPU_SECONDS, BenchError, bit_pwl, includes, pwl, run_ngspice  # noqa: E402
+from spice import CPU_SECONDS, WALL_SECONDS, BenchError, bit_pwl, includes, pwl, run_ngspice  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
 
 # clock path: code 0, every single bit, both sides of every carry and four codes that mix the top
-# bits, each held seven periods
+# bits
 # bit 3 carries an interaction too: with the lane's mismatch the odd line's code 15 lay 1.17 ps above
 # the sum of bits 0 to 3 at slow, so code 15 is its knot and code 11 checks it
 MEASURED_CODES = (0, 1, 2, 3, 4, 7, 8, 11, 15, 16, 31, 32, 47, 48, 63, 64, 95, 112, 127)
 ADDITIVE_BITS = 3
 KNOTS = {3: (7,), 4: (15,), 5: (15, 16, 31), 6: (31, 48, 63)}
 CHECK_CODES = (3, 7, 11)
-# codes 63, 95, 112 and 127 load the most nodes, and at slow through the trunk with the lane's
-# mismatch their delay still moved by 0.5 ps a period at the end of one window, so each is held
-# for two windows and read in the second
-LONG_CODES = (63, 95, 112, 127)
-STEPPED_CODES = tuple(code for measured in MEASURED_CODES for code in (measured,) * (1 + (measured in LONG_CODES)))
+# two runs of the whole clock path side by side, each stepping its own half of the codes
+CLOCK_HALVES = {
+    "clock_low": (0, 1, 2, 3, 4, 7, 8, 11, 15, 16, 31, 32),
+    "clock_high": (47, 48, 63, 64, 95, 112, 127),
+}
 # the line's longest delay from its input is about four periods at slow, and the last two
 # edges of a hold must both have entered it after the code changed
-CODE_HOLD = 7 * PERIOD
+HOLD_PERIODS = 7
+# codes 63, 95, 112 and 127 load the most nodes, and at slow through the trunk with the lane's
+# mismatch their delay still moved by 0.5 ps a period at the end of seven periods
+LONG_CODES = (63, 95, 112, 127)
+LONG_PERIODS = 14
+# each half holds its first code from time zero; with 2.7 pF on the receive pad at slow the
+# clock path's own start took until 2.7 ns to settle
+CODE_START = 2.5e-9
 SETTLED = 0.3e-12
-CODE_START = 1.0e-9
 CODE_BITS = 7
 TABLE_TOLERANCE = 1.0e-12
 
@@ -539,16 +545,26 @@ def settling(data, full_scale_shift_mv):
 CLOCK_VECTORS = ["v(txpad_clk)", "v(rxpad_clk)", "v(xclkrx.in)", "v(vb)", "v(cke)", "v(cko)"]
 
 
-def code_sources(prefix, codes, vdd, start, hold, bits=CODE_BITS, resistance="100", edge=10e-12):
+def code_holds(codes):
+    """Each code with the start and end of its hold, one after the other from CODE_START."""
+    holds = []
+    begin = CODE_START
+    for code in codes:
+        end = begin + (LONG_PERIODS if code in LONG_CODES else HOLD_PERIODS) * PERIOD
+        holds.append((code, begin, end))
+        begin = end
+    return holds
+
+
+def code_sources(prefix, holds, vdd, bits=CODE_BITS, resistance="100", edge=10e-12):
     lines = []
     for bit in range(bits):
         node = f"{prefix}{bit}"
-        points = [(0.0, vdd if codes[0] >> bit & 1 else 0.0)]
-        for index, code in enumerate(codes):
+        points = [(0.0, vdd if holds[0][0] >> bit & 1 else 0.0)]
+        for code, begin, _ in holds:
             level = vdd if (code >> bit) & 1 else 0.0
             if level != points[-1][1]:
-                at = start + index * hold
-                points += [(at, points[-1][1]), (at + edge, level)]
+                points += [(begin, points[-1][1]), (begin + edge, level)]
         lines.append(f"V{node} {node}_src 0 pwl({pwl(points)})")
         lines.append(f"R{node} {node}_src {node} {resistance}")
     return lines
@@ -558,10 +574,10 @@ CLOCK_ALIASES = {"xline_even": "xrx.xline_even", "xline_odd": "xrx.xline_odd", "
                  "xtrunk_tx_first": "xtrunk_tx.xsegment1", "xtap_tx_first": "xtap_tx1"}
 
 
-def clock_path(env):
+def clock_path(env, name):
+    """One half of the codes, CLOCK_HALVES[name], through the whole clock path: its waveforms and holds."""
     vdd = env["vdd"]
-    codes = list(STEPPED_CODES)
-    stop = CODE_START + len(codes) * CODE_HOLD
+    holds = code_holds(CLOCK_HALVES[name])
     lines = [
         "gait model fit clock path",
         includes(env, ["lane/tx_clock.sp", "lane/clock_rx.sp", "lane/clock_trunk.sp", "channel/channel.sp",
@@ -588,38 +604,40 @@ def clock_path(env):
         "Xbias vb vdd_rxc 0 rx_bias",
         "Xclkrx rxpad_clk vb ck ckb vdd_rxc 0 clock_rx",
         *receive_trunk("rx_tap", "rx_tapb"),
-        *code_sources("ce", codes, vdd, CODE_START, CODE_HOLD),
-        *code_sources("co", codes, vdd, CODE_START, CODE_HOLD),
+        *code_sources("ce", holds, vdd),
+        *code_sources("co", holds, vdd),
         f"Xline_even rx_tap {code_ports('ce')} cke vdd_dl 0 delay_line",
         f"Xline_odd rx_tapb {code_ports('co')} cko vdd_dl 0 delay_line",
         *slicer_clock_load("load_even", "cke", "vdd_dl"),
         *slicer_clock_load("load_odd", "cko", "vdd_dl"),
         # the latches have no unique operating point, so the run starts from these levels
         f".ic v(vb)={{vdd/2}} v(xclkrx.in)={{vdd/2}} v(rxpad_clk)={0.235 * vdd:.5f}",
-        *transient("1p", stop, "fit_clock.txt", CLOCK_VECTORS),
+        *transient("1p", holds[-1][2], f"fit_{name}.txt", CLOCK_VECTORS),
     ]
-    run_seeded(env, "clock", "\n".join(lines) + "\n", 30, "fit_done", CLOCK_ALIASES)
-    data = lanemeas.read_wrdata(env["folder"] / "fit_clock.txt", CLOCK_VECTORS)
-    return analyse_clock(data, vdd, codes)
+    run_seeded(env, name, "\n".join(lines) + "\n", 30, "fit_done", CLOCK_ALIASES)
+    return lanemeas.read_wrdata(env["folder"] / f"fit_{name}.txt", CLOCK_VECTORS), holds
 
 
-def analyse_clock(data, vdd, codes):
+def clock_references(data):
     time = data["time"]
-    keep = time > CODE_START
     reference = data["v(xclkrx.in)"] - data["v(vb)"]
-    rise = lanemeas.crossings(time, reference, 0.0, "rise")
-    fall = lanemeas.crossings(time, reference, 0.0, "fall")
+    return lanemeas.crossings(time, reference, 0.0, "rise"), lanemeas.crossings(time, reference, 0.0, "fall")
+
+
+def read_codes(data, vdd, holds):
+    """Each held code's last slicer-clock edge after its reference crossing, modulo the period, for both lines."""
+    time = data["time"]
+    rise, fall = clock_references(data)
     even = lanemeas.crossings(time, data["v(cke)"], vdd / 2, "rise")
     odd = lanemeas.crossings(time, data["v(cko)"], vdd / 2, "rise")
-    measured = {"even": {}, "odd": {}}
-    read = [index for index, code in enumerate(codes) if code not in codes[index + 1:]]
+    # a line whose pulse closes stops toggling, so the last periods of every hold must each carry an edge
+    needed = HOLD_PERIODS - 1
+    read = {"even": {}, "odd": {}}
     for name, edges, references in (("even", even, rise), ("odd", odd, fall)):
-        raw = []
-        for index in read:
-            begin = CODE_START + index * CODE_HOLD + PERIOD / 2
-            last = edges[(edges > begin) & (edges <= CODE_START + (index + 1) * CODE_HOLD)]
-            if last.size < 2:
-                raise FitError(f"clock path: too few {name} edges while code {codes[index]} settled")
+        for code, _, end in holds:
+            last = edges[(edges > end - (HOLD_PERIODS - 0.5) * PERIOD) & (edges <= end)]
+            if last.size < needed:
+                raise FitError(f"clock path: too few {name} edges while code {code} settled ({last.size} of {needed})")
             delays = []
             for edge in last[-2:]:
                 before = references[references < edge]
@@ -628,23 +646,67 @@ def analyse_clock(data, vdd, codes):
                 delays.append(edge - before[-1])
             # many bits change at once between the measured codes, so the last two edges must agree
             if abs(wrap(delays[1] - delays[0], PERIOD)) > SETTLED:
-                raise FitError(f"clock path: {name} line not settled at code {codes[index]}")
-            raw.append(delays[1])
-        measured[name] = unwrap_codes([codes[index] for index in read], raw)
-    steady = rise[rise > CODE_START]
-    falls = [fall[(fall > at) & (fall < at + PERIOD)] for at in steady]
-    high = [f[0] - at for f, at in zip(falls, steady) if f.size]
+                raise FitError(f"clock path: {name} line not settled at code {code}")
+            read[name][code] = delays[1]
+    return read
+
+
+def merge_halves(reads):
+    """Both halves' raw delays of each line as one list in code order, from code 0."""
+    if len(reads) != len(CLOCK_HALVES):
+        raise FitError(f"clock path has {len(reads)} halves of {len(CLOCK_HALVES)}")
+    merged = {}
+    for name in ("even", "odd"):
+        found = {}
+        for read in reads:
+            for code, value in read.get(name, {}).items():
+                if code in found:
+                    raise FitError(f"clock path: code {code} of the {name} line read twice")
+                if code not in MEASURED_CODES:
+                    raise FitError(f"clock path: code {code} of the {name} line is not a measured code")
+                # the reference crossing before an edge lies less than one of its periods back
+                if not (np.isfinite(value) and 0 <= value < 1.1 * PERIOD):
+                    raise FitError(f"clock path: {name} delay at code {code} is not within a period")
+                found[code] = value
+        missing = sorted(set(MEASURED_CODES) - set(found))
+        if missing:
+            raise FitError(f"clock path: no {name} delay for codes {missing}")
+        codes = sorted(found)
+        merged[name] = (codes, [found[code] for code in codes])
+    return merged
+
+
+def analyse_clock(halves, vdd):
+    """Figures of the clock-path runs, each a half's waveforms and holds."""
+    measured = {}
+    for name, (codes, raw) in merge_halves([read_codes(data, vdd, holds) for data, holds in halves]).items():
+        measured[name] = unwrap_codes(codes, raw)
+    steady, high, periods, pads, durations, biases, phases, levels = [], [], [], [], [], [], [], []
+    for data, _ in halves:
+        time = data["time"]
+        keep = time > CODE_START
+        rise, fall = clock_references(data)
+        rises = rise[rise > CODE_START]
+        falls = [fall[(fall > at) & (fall < at + PERIOD)] for at in rises]
+        steady.append(rises)
+        high += [f[0] - at for f, at in zip(falls, rises) if f.size]
+        periods.append(np.diff(rises))
+        pad = data["v(rxpad_clk)"][keep]
+        durations.append(time[keep][-1] - time[keep][0])
+        pads.append(np.trapezoid(pad, time[keep]))
+        levels += [pad.max(), pad.min()]
+        biases.append(data["v(vb)"][keep])
+        phases.append(pad_phase(time, data["v(txpad_clk)"]))
     if len(high) < 8:
         raise FitError("clock path: too few reference periods")
-    pad = data["v(rxpad_clk)"][keep]
     figures = {
-        "reference_phase": circular_mean(steady, PERIOD),
+        "reference_phase": circular_mean(np.concatenate(steady), PERIOD),
         "clock_fall_ps": 1e12 * float(np.median(high)),
-        "clock_period_ps": 1e12 * float(np.median(np.diff(steady))),
-        "mean_pad_v": float(np.trapezoid(pad, time[keep]) / (time[keep][-1] - time[keep][0])),
-        "pad_level_v": 0.5 * float(pad.max() + pad.min()),
-        "vb_v": float(np.mean(data["v(vb)"][keep])),
-        "tx_phase_ps": 1e12 * pad_phase(time, data["v(txpad_clk)"]),
+        "clock_period_ps": 1e12 * float(np.median(np.concatenate(periods))),
+        "mean_pad_v": float(sum(pads) / sum(durations)),
+        "pad_level_v": 0.5 * float(max(levels) + min(levels)),
+        "vb_v": float(np.mean(np.concatenate(biases))),
+        "tx_phase_ps": 1e12 * circular_mean(phases, UI),
     }
     for name in ("even", "odd"):
         table, residual = build_table(measured[name])
@@ -1045,15 +1107,17 @@ def lane_figures(params):
 
 # the fit
 
-def fit(env, jobs=2, origin="with the SIGNOFF_ environment of the run"):
+def fit(env, jobs=3, origin="with the SIGNOFF_ environment of the run"):
     """Runs every block simulation at the corner and writes params_CORNER.txt into the run folder."""
-    # the clock path takes about as long as all the others together
-    order = [clock_path, pulse, aperture, retime, slicer_timing, divider, trim, slicer_offsets]
+    # the clock path's halves take longest, so they start first and the other runs share the third worker
+    order = [pulse, aperture, retime, slicer_timing, divider, trim, slicer_offsets]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
+        halves = [pool.submit(clock_path, env, name) for name in CLOCK_HALVES]
         futures = [pool.submit(step, env) for step in order]
         for future in futures:
             values.update(future.result())
+        values.update(analyse_clock([half.result() for half in halves], env["vdd"]))
     values.update(launch_offsets(values["launches_even"], values["launches_odd"], values["reference_phase"]))
     values.update(own_offsets(values))
     # the vb run steps the even slicer's trim
@@ -1077,6 +1141,8 @@ def main(argv):
     for name, value in CPU_SECONDS.items():
         print(f"# cpu_seconds_{name}: {value:.1f}")
     print(f"# cpu_seconds_total: {sum(CPU_SECONDS.values()):.1f}")
+    for name, value in WALL_SECONDS.items():
+        print(f"# wall_seconds_{name}: {value:.1f}")
     for name in SCALARS + FIGURES:
         print(f"{name} = {params[name]:.6g}")
     return 0

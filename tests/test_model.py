@@ -154,6 +154,100 @@ def test_unwrap_fails_on_codes_out_of_order():
         fit.unwrap_codes([0, 64, 32], [1e-12, 2e-12, 3e-12])
 
 
+def split_reads(true):
+    """Each half's raw delays of a line whose true delays are given for every measured code."""
+    return [{name: {code: true[code] % PERIOD for code in codes} for name in ("even", "odd")}
+            for codes in fit.CLOCK_HALVES.values()]
+
+
+def line_delays(base, step):
+    return {code: base + step * code for code in fit.MEASURED_CODES}
+
+
+def test_halves_cover_every_measured_code_once():
+    codes = [code for half in fit.CLOCK_HALVES.values() for code in half]
+    assert sorted(codes) == list(fit.MEASURED_CODES)
+    for half in fit.CLOCK_HALVES.values():
+        holds = fit.code_holds(half)
+        assert [code for code, _, _ in holds] == list(half)
+        assert holds[0][1] == fit.CODE_START
+        assert all(earlier[2] == later[1] for earlier, later in zip(holds, holds[1:]))
+
+
+def test_merged_halves_unwrap_from_code_zero_across_both_halves():
+    true = line_delays(100e-12, 1.3e-12)
+    merged = fit.merge_halves(split_reads(true))
+    for name in ("even", "odd"):
+        codes, raw = merged[name]
+        assert codes == list(fit.MEASURED_CODES)
+        placed = fit.unwrap_codes(codes, raw)
+        assert [placed[code] for code in codes] == pytest.approx([true[code] for code in codes])
+
+
+def test_merged_halves_give_the_table_of_a_single_run():
+    weights = [0.6e-12 * 2 ** bit for bit in range(7)]
+    exact = weights_table(100e-12, weights, interaction=-2.2e-12)
+    codes, raw = fit.merge_halves(split_reads(exact))["even"]
+    table, _ = fit.build_table(fit.unwrap_codes(codes, raw))
+    assert table == pytest.approx(exact, abs=1e-16)
+
+
+def test_merge_fails_on_a_missing_half():
+    reads = split_reads(line_delays(100e-12, 1.3e-12))
+    with pytest.raises(fit.FitError, match="halves"):
+        fit.merge_halves(reads[:1])
+    reads[1] = {"even": {}, "odd": {}}
+    with pytest.raises(fit.FitError, match="no even delay"):
+        fit.merge_halves(reads)
+
+
+def test_merge_fails_on_a_garbled_half():
+    true = line_delays(100e-12, 1.3e-12)
+    cases = [
+        lambda reads: reads[1]["odd"].pop(112),
+        lambda reads: reads[1]["even"].update({0: reads[0]["even"][0]}),
+        lambda reads: reads[0]["odd"].update({5: 40e-12}),
+        lambda reads: reads[1]["even"].update({95: float("nan")}),
+        lambda reads: reads[0]["even"].update({3: -2e-12}),
+        lambda reads: reads[1]["odd"].update({48: 2 * PERIOD}),
+    ]
+    for garble in cases:
+        reads = split_reads(true)
+        garble(reads)
+        with pytest.raises(fit.FitError):
+            fit.merge_halves(reads)
+
+
+def clock_waves(delay_even, delay_odd, stop, closed_after=None):
+    """Reference crossing vb every period and both slicer clocks, the odd one stuck high after closed_after."""
+    time = np.arange(0.0, stop, 1e-12)
+    vdd = 0.7
+
+    def wave(start):
+        return np.sin(2 * np.pi * (time - start) / PERIOD)
+
+    odd = vdd / 2 * (1 + np.tanh(5 * wave(PERIOD / 2 + delay_odd)))
+    if closed_after is not None:
+        odd = np.where(time > closed_after, vdd, odd)
+    return {"time": time, "v(xclkrx.in)": 0.35 + 0.1 * wave(0.0), "v(vb)": np.full(time.size, 0.35),
+            "v(cke)": vdd / 2 * (1 + np.tanh(5 * wave(delay_even))), "v(cko)": odd}, vdd
+
+
+def test_read_codes_takes_each_hold_s_last_edge_after_its_reference():
+    holds = fit.code_holds((0, 63))
+    data, vdd = clock_waves(40e-12, 30e-12, holds[-1][2])
+    read = fit.read_codes(data, vdd, holds)
+    assert read["even"][63] == pytest.approx(40e-12, abs=0.05e-12)
+    assert read["odd"][0] == pytest.approx(30e-12, abs=0.05e-12)
+
+
+def test_read_codes_names_the_code_and_edge_count_of_a_line_that_stops():
+    holds = fit.code_holds((0, 127))
+    data, vdd = clock_waves(40e-12, 30e-12, holds[-1][2], closed_after=holds[1][1] + 3 * PERIOD)
+    with pytest.raises(fit.FitError, match=r"too few odd edges while code 127 settled \(0 of 6\)"):
+        fit.read_codes(data, vdd, holds)
+
+
 # trim
 
 def trim_sweep(step_mv, order=1):
