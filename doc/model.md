@@ -135,7 +135,7 @@ At slow with doubled wires (`signoff sim signoff/gait.toml model --corner slow -
 
 ## Fit
 
-`model/fit.py` is a command and a library. As a command it reads the environment of a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CSCALE, SIGNOFF_RSCALE, SIGNOFF_CLKWIRE and SIGNOFF_CORNER), writes params_CORNER.txt into SIGNOFF_DIR and prints the scalars as `name = value` with each run's CPU seconds. An optional argument is written into the file's first line to say how the run was made. It exits non-zero when a run or a measurement fails.
+`model/fit.py` is a command and a library. As a command it reads the environment of a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CSCALE, SIGNOFF_RSCALE, SIGNOFF_CLKWIRE and SIGNOFF_CORNER), writes params_CORNER.txt into SIGNOFF_DIR and prints the scalars as `name = value` with each run's CPU and wall seconds. An optional argument is written into the file's first line to say how the run was made. It exits non-zero when a run or a measurement fails.
 
 | Function | Returns |
 |---|---|
