@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported faults that they could show. A second reading of the plan added the cases S1 to S6, a reading of the plan revised after the first lane added V1 to V9, a reading after the logic and model added W1 to W16, and a reading after the trunks and the mismatch seed added X1 to X5, of which the table holds those answered so far. Each finding below was fixed in the plan, or is still open where the table says so. The last column names the test or run that covers the case and says whether it exists yet.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported faults that they could show. A second reading of the plan added the cases S1 to S6, a reading of the plan revised after the first lane added V1 to V9, a reading after the logic and model added W1 to W16, and a reading after the trunks and the mismatch seed added X1 to X5, and a reading of the plan revised after it added Y1 to Y5. Each finding below was fixed in the plan, or is still open where the table says so. The last column names the test or run that covers the case and says whether it exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The fault for the model's margin row is no catch: 2.7 pF on the receive pad also loads the clock lane, so at slow the fit's clock path does not settle and the bench stops without a figure.
      - major
      - A slip that moves the margin row by value at every corner while every fit still completes.
-     - Not built. rx_coupling_pad_load stays a listed miss. Two rounds of slips, recorded in the lane chain document's Planted fault section, closed the forwarded clock's fit first or left the margin above the row. They also showed that the model reads a data-only duty error as an odd launch offset, which is listed (model_duty_error).
+     - Exists. The planted fault is tx_mux2_select_pulldown_gate, the data gate of the one branch's pull-down in tx_mux2's select stage wired to vss, which only data uses. Every fit completed and the model bench printed 0 UI at typical, slow and fast with the link down (lane chain manual, Planted fault). rx_coupling_pad_load left the configuration, and its runs stay recorded there.
    * - W4
      - The decoder raises aligned two words before the first word decoded at the new offset, so flags are set in those words at 36 of 40 offsets while gait_eye_train counts violations.
      - minor
@@ -222,8 +222,53 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - major
      - The trims are read after the lane's outputs settle, a sixteen-lane case staggers the markers and records each lane's flags, and the checker's own bench holds the zero-seed rule.
      - Exists. The one-lane harness reads the trims four words after cal_done, and two sixteen-lane cases were added, sixteen_lanes_staggered (markers up to two words apart, each lane's flags recorded) and sixteen_lanes_marker_missing. The PRBS7 bench already held the zero-seed rule. The calibration without trim bit 0 is now caught by vb_settling and the FIFO start on any lane's marker by sixteen_lanes_marker_missing (logic manual, Slips planted in copies of the logic). The staggered case found the FIFO's start one edge late, which is fixed (design failure "Receive FIFO flags two words of marker stagger").
+   * - X1
+     - The fit stops at slow with the clock path's wires doubled ("too few odd edges while code 127 settled"), so the margin with doubled wires has no figure at its worst corner, and the same clock-path run stopped under the planted pad load at slow.
+     - serious
+     - The clock-path run reads every code at the slowest corner with doubled wires and with a slower clock edge, the long codes held until they settle.
+     - CLOCK_X1_PLACEHOLDER
+   * - X2
+     - The model sums one pulse with the odd bits at their own launch offset, so a transmit duty error reaches it only as an offset. With the data-only halves of tx_mux2's select stage at one fin the transistor eye lost 12.9 ps at typical and the model's 1.3 ps, and a constant line carried an 8 GHz ripple that calibration read as slicer offset.
+     - serious
+     - The model builds the slicer input from a rising and a falling edge response, each kind of transition launched at its own measured instant for even and odd bits.
+     - Exists. The fit's edge run (model/fit.py) gives both edges and four launches, and gait_model_channel and benches/marginmeas.py sum them with the coupling's droop. The same slip, run again as a what-if on the model bench at typical, narrowed the model's eye by 11.9 ps, 7 % less than the transistors' 12.9 ps, with the trims unchanged (lane chain manual, Planted fault). Known-answer tests: a duty error of either sign narrows the eye by its size and late rises narrow it without moving the levels (tests/test_marginmeas.py), and a later rise launch in the SystemVerilog model moves the crossing and not the plateau (tests/test_model.py).
    * - X3
      - Faults caught went from 2 of 3 to 1 of 3 on the parameter files refitted with the seed. logic_short_trim_wait was not caught, because vb_settling placed its offset against the mean of both slicers' trip points and left out each slicer's own offset (1.8 and -9.5 mV at typical), and rx_coupling_pad_load stays no catch at slow.
      - major
      - vb_settling places its offset against one slicer's own trip point and own offset. The margin fault is handled as in W3.
-     - Exists for the logic bench. vb_settling places the offset half a trim step above the even slicer's threshold at level 48, from its own trip table and own offset and the idle input of a first calibration. Under the patch both simulators trimmed to 47 and 54 against the product's 48 and 55 and the case failed (logic manual, Planted fault). rx_coupling_pad_load stays a listed miss (W3).
+     - Exists for the logic bench. vb_settling places the offset half a trim step above the even slicer's threshold at level 48, from its own trip table and own offset and the idle input of a first calibration. Under the patch both simulators trimmed to 47 and 54 against the product's 48 and 55 and the case failed (logic manual, Planted fault). The margin row's fault is caught at every corner (W3), so faults went to 3 of 3.
+   * - X4
+     - The sign-off's wall time is set by the lane chain and the CPU total, not by the CPU total alone, and work added to the fit or the lane deck lengthens CI minute for minute.
+     - major
+     - The budget is a wall time of at most 5,100 s on a clean clone with nothing else running. New fit runs go beside the clock-path run, and the model's margin with doubled wires leaves CI.
+     - CI_X4_PLACEHOLDER
+   * - X5
+     - Calibration on the model leaves the thresholds off the data's mean. The model's constant line carried a bit-rate ripple of -7.4 to +15.9 mV at typical, and calibration near a bit boundary left the transistor lane's thresholds up to 11.9 mV from the data's mean, past the 8 mV offset after trim.
+     - serious
+     - The model's constant line is flat at every sampling phase, and the lane bench holds each slicer's threshold at its trained trim against the mean of the transistor slicer input.
+     - LANE_X5_PLACEHOLDER
+   * - Y1
+     - A tap-selected coarse chain with a separate switched-load fine section cannot hold its carries from fast to slow with doubled wires, because the stage delay grows 1.90 times and the switched loads' range 1.13 times.
+     - serious
+     - The later delay line is an interpolator between adjacent coarse taps, which spans one coarse step at every corner.
+     - Open. It constrains the delay line's redesign for cost, which comes once the specification is built, so it needs no circuit work on the present line (delay_line_instances stays listed).
+   * - Y2
+     - Nothing times a tap switch against the line's own edges, so a carry that misses its window at slow gives rx_div a runt and the deserialisers slip two bits.
+     - serious
+     - The interpolator's two inputs sit on alternate taps, so a carry changes only the input that carries no weight.
+     - Open, for the same redesign as Y1. The present line has no taps to switch.
+   * - Y3
+     - A budget of 5,400 s measured on a quiet machine does not hold where CI lands, because two clean clones of the same benches took 4,270 s and 5,836 s.
+     - serious
+     - At most 5,100 s of wall time on a clean clone with nothing else running.
+     - CI_Y3_PLACEHOLDER
+   * - Y4
+     - A lane chain limit of 60 minutes has no room for the work still to come on the chain.
+     - serious
+     - No separate chain limit. The wall-time budget of Y3 holds both, new fit runs go beside the clock-path run, and the model's margin with doubled wires moves to the recorded wires study.
+     - CI_Y4_PLACEHOLDER
+   * - Y5
+     - Separate rising and falling edge responses unbalance the model's DC, since a plateau difference of 0.26 mV would move the slicer input's mean by 10 mV on 1010, which calibration on the idle line never sees.
+     - major
+     - Both edges settle to one plateau, the pad swing through the coupling divider, and the droop is computed from it.
+     - Exists. The fit tilts both edge tables onto the mean of their plateaus, and both models compute each edge's droop from its own table and the one plateau. tests/test_modelchain.py holds the model of each committed parameter file flat within 0.5 mV on a constant line at every phase and its mean on 1010 and on encoded PRBS7 within 0.5 mV of the constant line's, and tests/test_model.py holds the SystemVerilog model's 1010 mean and its constant line alike.
