@@ -160,25 +160,26 @@ CPU_SECONDS is the runner's own, from benches/spice.py, and holds each run's CPU
 
 ## Typical fit
 
-model/params_typical.txt was written by `python3 model/fit.py` run by hand at typical on the files of commit 552644a, with the lane's trunks and the seed lane1: SIGNOFF_HEADER held the tt models at 0.7 V and 25 C with rscale, cscale and clkwire at 1 (the lines signoff's header gives that corner), SIGNOFF_NETLIST every cell of cells/. model/params_slow.txt and model/params_fast.txt were made the same way with the corner's process, supply, temperature, rscale and cscale. All figures below are schematic.
+The committed parameter files were written by the model bench, `signoff sim signoff/gait.toml model --corner CORNER` at typical, slow and fast on commit e21d15f, with the lane's trunks and the seed lane1, and copied into model/ with the first line naming that run. That commit read the clock path in one run. The two runs side by side that replaced it move the delay tables by at most 0.18 ps at typical and 0.26 ps at slow (clock-path runs above). All figures below are schematic.
 
 | Figure | Typical |
 |---|---|
-| forwarded clock at the coupling output | period 125.00 ps, high 59.38 ps |
-| transmit trunk, source to far tap | 178.9 ps, the data pad at 21.96 ps and the clock pad at 36.64 ps modulo the UI |
-| launch offset of an even and an odd bit | 48.08 ps and 111.08 ps |
-| pulse response | 282.0 mV peak 38.5 ps after the launch, -0.19 mV at 11 UI; the odd pulse differs by at most 5.05 mV |
+| forwarded clock at the coupling output | period 125.00 ps, high 59.37 ps |
+| transmit trunk, source to far tap | 178.9 ps, the data pad at 22.47 ps and the clock pad at 36.64 ps modulo the UI |
+| launches into an even bit, rise and fall | 49.99 ps and 48.97 ps, mean 49.48 ps |
+| launches into an odd bit, rise and fall | 113.08 ps and 110.68 ps, mean 111.88 ps |
+| edge responses | plateau 324.47 mV, both edges at 296 mV one UI after the launch; rise and fall plateaus 2.98 mV apart before the tilt, the even and odd transition of one direction at most 1.36 mV apart, 1.74 mV of settling between the table's end and 14.5 UI |
 | aperture | 3.05 ps |
 | slicer clock to q | 13.85 ps at 250 mV, 18.64 ps at 17 mV |
 | slicer offsets with no trim | even 1.78 mV, odd -9.47 mV as measured, 1.76 mV and -9.49 mV less the trip tables' code 32 |
 | vb after a full-scale trim of the even slicer | 25.98 mV (0.351 of the trip shift), time constant 36.8 ns; the input follows with 8.01 ns |
 | even line, through the receive trunk | 38.53 ps at code 0 (modulo the period) to 197.05 ps at code 127, range 158.52 ps, steps 0.80 to 1.64 ps, check codes within 0.25 ps |
 | odd line, through the receive trunk | 40.38 ps to 199.30 ps, range 158.92 ps, steps 1.04 to 1.48 ps, check codes within 0.21 ps |
-| retiming | replica delay 16.44 ps, flip-flop clock to q 22.49 ps, window from 0.67 ps before to 5.29 ps after the clock crossing |
+| retiming | replica delay 16.44 ps, flip-flop clock to q 22.48 ps, window from 0.67 ps before to 5.29 ps after the clock crossing |
 | divider and deserialiser delays | 13.78 ps and 37.47 ps |
-| CPU seconds | trunk 8.6, pulse 55.9, aperture 58.6, clock path 623.0, retime 17.6, slicer 8.9, divider 16.4, trim 34.1, offset 26.4, vb 2.5; 852.0 in all |
+| CPU seconds | trunk 9.2, edges 91.4, aperture 68.1, clock path 640.5, retime 13.7, slicer 6.7, divider 12.6, trim 28.2, offset 32.2, vb 3.7; 906.3 in all |
 
-The CPU seconds were taken with the machine shared with other runs, three fits and three lane benches at a time. The same fit took 765.9 s at slow and 938.1 s at fast. Without the trunks and the seed the launch offsets were 0.12 ps and 62.66 ps. The even offset has moved by 48 ps, which is the transmit trunk's delay from the centre to the far tap (171.9 ps in the trunk bench) modulo the period, within 1 ps. The odd pulse differed from the even one by 0.58 mV without the trunks and the seed, and the run does not separate the two causes of the larger difference. The delay bench gives 158.6 ps of range at typical for the worse line (doc/clock_receiver.md).
+The CPU seconds were taken with the machine shared with other runs, three fits at a time. Every figure of the clock path, the slicer, the retiming and the bias is the same as in the parameter file that the pulse model used, since those runs did not change. The rise into an odd bit leaves 0.6 ps late and the fall into it 0.8 ps early against one UI after the even launches, so the serialiser's duty error at the slicer input is about 1.4 ps between rises and falls. The delay bench gives 158.6 ps of range at typical for the worse line (doc/clock_receiver.md).
 
 ## Limits of the model
 
