@@ -226,7 +226,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The fit stops at slow with the clock path's wires doubled ("too few odd edges while code 127 settled"), so the margin with doubled wires has no figure at its worst corner, and the same clock-path run stopped under the planted pad load at slow.
      - serious
      - The clock-path run reads every code at the slowest corner with doubled wires and with a slower clock edge, the long codes held until they settle.
-     - CLOCK_X1_PLACEHOLDER
+     - Open. The clock path now runs as two halves side by side, steps its codes from 2.5 ns for a slower clock edge, and names a code at which a line stops toggling with its count of edges. At slow with doubled wires it reads every code but the odd line's code 127, where that line's pulse closes under the seed lane1, because the receive trunk's far tap carries tk high for 57.1 ps and tkb for 71.5 ps there (62.4 and 64.2 ps without mismatch). No hold length reads a code that passes no clock, so the fit still stops there, and the fix belongs to the trunk's duty under mismatch or the line's growth of it (design failure "Model: the odd line's pulse closed at slow with doubled wires", listed as model_wires_doubled_slow). The lane's trained codes at slow are 54 and 57, far from that code.
    * - X2
      - The model sums one pulse with the odd bits at their own launch offset, so a transmit duty error reaches it only as an offset. With the data-only halves of tx_mux2's select stage at one fin the transistor eye lost 12.9 ps at typical and the model's 1.3 ps, and a constant line carried an 8 GHz ripple that calibration read as slicer offset.
      - serious
@@ -246,7 +246,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Calibration on the model leaves the thresholds off the data's mean. The model's constant line carried a bit-rate ripple of -7.4 to +15.9 mV at typical, and calibration near a bit boundary left the transistor lane's thresholds up to 11.9 mV from the data's mean, past the 8 mV offset after trim.
      - serious
      - The model's constant line is flat at every sampling phase, and the lane bench holds each slicer's threshold at its trained trim against the mean of the transistor slicer input.
-     - LANE_X5_PLACEHOLDER
+     - Exists. The model's constant line is flat by construction (X2, Y5), so calibration on the idle line reads -0.00 mV of idle input. The lane bench's own row threshold_offset, at most 8 mV, measured 0.75, 1.00 and 1.05 mV at typical, slow and fast (`signoff sim signoff/gait.toml lane --corner CORNER` on ba1c53f), against 7.8 to 11.9 mV from vb before. tests/test_lanemeas.py holds the measurement to known answers with the slicers in both orders.
    * - Y1
      - A tap-selected coarse chain with a separate switched-load fine section cannot hold its carries from fast to slow with doubled wires, because the stage delay grows 1.90 times and the switched loads' range 1.13 times.
      - serious
