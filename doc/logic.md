@@ -359,14 +359,16 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 
 The model's own eye centre of a line is the middle of its data window in the harness's window scan: the codes, outwards from the trained code with the other line held at its own, at which 6 words of user data pass with no word error. It comes from the model's decisions on user data rather than the training's PRBS7, with one line moved at a time. corner_phase_sweep also prints the longest train step and the widest first-pass window of its 96 runs.
 
-Results of `signoff sim signoff/gait.toml logic` on commit 84fba7c, with the parameter files refitted through both trunks with the seed lane1 (each slicer with its own offset, 1.8 and -9.5 mV at typical) and other simulations sharing the machine:
+Results of `signoff sim signoff/gait.toml logic` on commit 19ed1cb, with the parameter files refitted with the edge run (the channel as a rising and a falling edge response, doc/model.md) and three lane benches sharing the machine:
 
 | Simulator | Cases | Failed | CPU seconds |
 |---|---|---|---|
-| Verilator | 15 | 0 | 1,607 |
-| Icarus Verilog | 9 | 0 | 358 |
+| Verilator | 15 | 0 | 1,478 |
+| Icarus Verilog | 9 | 0 | 234 |
 
-In corner_phase_sweep every one of the 96 runs came up at the first attempt, the longest train step was 3,302 words and the widest first-pass window 60.1 ps. One phase is a listed miss, printed with its check and not counted as a failure (LISTED_MISSES in tb/logic_bench.py, and signoff/pending). At fast, 13.67 ps of eye phase and 16 ps of skew, training chose even 38 and odd 25. The odd line's data window in the window scan runs from code 0 to 49, so its lower edge lies below the line's range and the centring cannot be judged. The second pass moved both lines down to code 0, where the odd line had one error, and took that code as the window's failing edge. The other whole even window of the first pass, 65 to 115 with its middle at 90, lay as near the middle of the range as the chosen one (13 to 63, middle 38). On the same bench with the earlier parameter files (commit eccc8a3) the case passed every phase, with the longest train step 4,022 words. The same bench on commit 672e6c2, with vb_settling's offset placed on the mean of both slicers' trip points, gave the same figures in 1,106 and 242 CPU seconds. vb_settling placed its offset at -37.12 mV against the even slicer, on an idle input of 8.63 mV, and trimmed to 48 and 55 with residual offsets of -1.16 and -0.59 mV (Planted fault, below).
+In corner_phase_sweep every one of the 96 runs came up at the first attempt, the longest train step was 3,286 words and the widest first-pass window 58.2 ps. vb_settling read an idle input of -0.00 mV, since the model's constant line is now flat at every phase, placed its offset at -45.75 mV against the even slicer and trimmed to 48 and 53 with residual offsets of -1.16 and -1.20 mV. One phase of corner_phase_sweep stays a listed miss (LISTED_MISSES in tb/logic_bench.py, and signoff/pending), and in this run it passed: at fast, 13.67 ps of eye phase and 16 ps of skew, training chose even 38 and odd 25, and the odd line's data window in the window scan ran from code 1 to 49, inside the line's range.
+
+On commit 84fba7c, with the parameter files of the pulse model, the same bench gave 15 and 9 cases with no failure in 1,607 and 358 CPU seconds, a longest train step of 3,302 words and a widest first-pass window of 60.1 ps, and the listed miss failed. There the odd line's data window ran from code 0 to 49, so its lower edge lay below the line's range and the centring could not be judged. The second pass moved both lines down to code 0, where the odd line had one error, and took that code as the window's failing edge. The other whole even window of the first pass, 65 to 115 with its middle at 90, lay as near the middle of the range as the chosen one (13 to 63, middle 38). On the same bench with the earlier parameter files (commit eccc8a3) the case passed every phase, with the longest train step 4,022 words. vb_settling placed its offset at -37.12 mV against the even slicer there, on an idle input of 8.63 mV, and trimmed to 48 and 55 with residual offsets of -1.16 and -0.59 mV.
 
 Results of `signoff sim signoff/gait.toml logic` on commit eccc8a3 (model, slow, typical and fast parameter files, before the trunks and the seed):
 
@@ -379,16 +381,16 @@ In corner_phase_sweep every one of the 96 runs came up at the first attempt, the
 
 ### Planted fault
 
-The sign-off's planted fault logic_short_trim_wait (tests/faults/logic_short_trim_wait.patch) has offset calibration wait two words after each trim change in place of cal_wait, and vb_settling must fail under it. The search's largest trim change is the step into its second trial, level 32 to 48 on both slicers when the first trial reads ones. vb_settling sets its offset so that the even slicer's threshold lies half a trim step above that slicer's trip point at level 48, from its own trip table and own offset and the idle input that the case's first calibration reads. With the full wait that trial reads ones and the trim ends at 48. With two words it counts while the input still lags vb, reads zeros, and the trim ends a step lower. The idle input is read rather than taken as zero because on the model it stands at 8.63 mV on the even slicer and 12.28 mV on the odd at code 0, at typical.
+The sign-off's planted fault logic_short_trim_wait (tests/faults/logic_short_trim_wait.patch) has offset calibration wait two words after each trim change in place of cal_wait, and vb_settling must fail under it. The search's largest trim change is the step into its second trial, level 32 to 48 on both slicers when the first trial reads ones. vb_settling sets its offset so that the even slicer's threshold lies half a trim step above that slicer's trip point at level 48, from its own trip table and own offset and the idle input that the case's first calibration reads. With the full wait that trial reads ones and the trim ends at 48. With two words it counts while the input still lags vb, reads zeros, and the trim ends a step lower. The idle input is read rather than taken as zero because the model's idle input depends on its channel: with the pulse model it stood at 8.63 mV on the even slicer and 12.28 mV on the odd at code 0, at typical, and with the edge responses it reads -0.00 mV.
 
-Runs of `signoff sim signoff/gait.toml logic` on commit 84fba7c, the second in a copy of that commit with the patch applied (`patch -p1`), gave in both simulators:
+Runs of `signoff sim signoff/gait.toml logic` on commit 19ed1cb with the refitted parameter files, the second in a copy of that commit with the patch applied (`patch -p1`), side by side, gave in both simulators:
 
-| Run | Offset | Even trim, residual | Odd trim, residual | vb_settling |
-|---|---|---|---|---|
-| product | -37.12 mV | 48, -1.16 mV | 55, -0.59 mV | passed |
-| two-word wait | -37.12 mV | 47, -3.49 mV | 54, -2.70 mV | failed |
+| Run | Offset | Even trim, residual | vb_settling |
+|---|---|---|---|
+| product | -45.75 mV | 48, -1.16 mV | passed |
+| two-word wait | -45.75 mV | 47, -3.49 mV | failed |
 
-One trim step at those trims is 2.39 mV on the even slicer and 2.15 mV on the odd, and every other case passed in the copy (14 of 15 in Verilator, 8 of 9 in Icarus Verilog). While the offset sat a quarter step above the mean of both slicers' trip points at level 48, leaving out each slicer's own offset, the patch trimmed to 51 and 58 as the product did in the clean-clone run of 549a49a, and the fault was not caught.
+One trim step at that trim is 2.39 mV. In the copy every other case passed (15 cases with one failure in Verilator, 9 with one in Icarus Verilog), and corner_phase_sweep's listed miss failed there, which is not counted. On commit 84fba7c, with the pulse model's parameter files, the same pair of runs gave trims 48 and 55 against 47 and 54 under the patch, and vb_settling failed under it in both simulators. While the offset sat a quarter step above the mean of both slicers' trip points at level 48, leaving out each slicer's own offset, the patch trimmed to 51 and 58 as the product did in the clean-clone run of 549a49a, and the fault was not caught.
 
 ### Slips planted in copies of the logic
 
