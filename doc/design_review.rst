@@ -241,7 +241,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The sign-off's wall time is set by the lane chain and the CPU total, not by the CPU total alone, and work added to the fit or the lane deck lengthens CI minute for minute.
      - major
      - The budget is a wall time of at most 5,100 s on a clean clone with nothing else running. New fit runs go beside the clock-path run, and the model's margin with doubled wires leaves CI.
-     - CI_X4_PLACEHOLDER
+     - Exists in part. .ci/run prints each bench's CPU and its wall time, and every closing note states them with the lane chain's time. The model's margin with doubled wires left CI with the locked limits, which saves three fits, and the fit's clock path runs as two halves side by side, which cut the clock-path step's wall time from 570 to 341 s at typical on a shared machine for 16 % more CPU. The clean clone of 662a759 on a machine with nothing else running took 6,240 s (spec 5,030 s, faults 1,206 s) and 44,080 CPU seconds over the bench runs, over the budget (listed, ci_cpu_budget). The lane chain set the spec phase: its fits ended 17 to 19 minutes in, on shared cores, and the three transistor decks ran to the phase's end.
    * - X5
      - Calibration on the model leaves the thresholds off the data's mean. The model's constant line carried a bit-rate ripple of -7.4 to +15.9 mV at typical, and calibration near a bit boundary left the transistor lane's thresholds up to 11.9 mV from the data's mean, past the 8 mV offset after trim.
      - serious
@@ -261,12 +261,12 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A budget of 5,400 s measured on a quiet machine does not hold where CI lands, because two clean clones of the same benches took 4,270 s and 5,836 s.
      - serious
      - At most 5,100 s of wall time on a clean clone with nothing else running.
-     - CI_Y3_PLACEHOLDER
+     - Not met. The clean clone of 662a759 on a machine with nothing else running took 6,240 s (spec 5,030 s, faults 1,206 s) and 44,080 CPU seconds over the bench runs, over the budget (listed, ci_cpu_budget).
    * - Y4
      - A lane chain limit of 60 minutes has no room for the work still to come on the chain.
      - serious
      - No separate chain limit. The wall-time budget of Y3 holds both, new fit runs go beside the clock-path run, and the model's margin with doubled wires moves to the recorded wires study.
-     - CI_Y4_PLACEHOLDER
+     - Exists: no chain limit, and the fit's new edge run goes beside the clock-path runs. The wall time of Y3 is not met.
    * - Y5
      - Separate rising and falling edge responses unbalance the model's DC, since a plateau difference of 0.26 mV would move the slicer input's mean by 10 mV on 1010, which calibration on the idle line never sees.
      - major

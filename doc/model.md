@@ -189,4 +189,4 @@ The CPU seconds were taken with the machine shared with other runs, three fits a
 - A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
 - The clock's duty at the coupling output is taken from the clock-path run, and each slicer clock is high for half a period.
 - Both slicers take the aperture and clock to q of the even slicer's draws. Each slicer's trip table is its own.
-- A fit took 323 to 355 CPU seconds at the three corners on a shared machine, against the plan's share of about 300 s a fit; the clock-path run on the fourth delay line is about two thirds of it.
+- In the clean-clone CI run of 662a759 a lane bench's fit took 1,129 to 1,376 CPU seconds at the three corners on shared cores, of which the two clock-path runs took 832 to 975, against the plan's share of about 300 s a fit; the delay line's 256 instances are most of the clock-path runs.
