@@ -958,26 +958,25 @@ def analyse_edges(data, tau):
         if height <= 0:
             raise FitError(f"edge run: the {direction} transition into an {parity} bit does not step that way")
         near = (time > at - UI) & (time < at + UI)
-        local = sign * (line[near] - before) - height / 2
-        rising = np.nonzero((local[:-1] < 0) & (local[1:] >= 0))[0]
+        rising = lanemeas.crossings(time[near], sign * (line[near] - before), height / 2, "rise")
         if rising.size != 1:
             raise FitError(f"edge run: the {direction} transition into an {parity} bit crosses half height {rising.size} times")
-        k = rising[0]
-        t_near = time[near]
-        launch = t_near[k] + -local[k] / (local[k + 1] - local[k]) * (t_near[k + 1] - t_near[k])
+        launch = rising[0]
         if launch + axis[-1] > time[-1]:
             raise FitError("edge run: too short for the last transition's table")
         shapes[direction].append(sign * (np.interp(launch + axis, time, line) - before))
         launches[(direction, parity)] = launch
         # the undrooped level between the table's end and the next transition's baseline
         drifts.append(sign * (mean_over(at + 13 * UI, at + 14.5 * UI) - after))
-    plateaus = {direction: float(np.mean([shape[-62:].mean() for shape in shapes[direction]]))
-                for direction in shapes}
+    # each shape's level over the last UI of its table
+    last_ui = int(UI / EDGE_STEP)
+    ends = {direction: [float(shape[-last_ui:].mean()) for shape in found] for direction, found in shapes.items()}
+    plateaus = {direction: float(np.mean(levels)) for direction, levels in ends.items()}
     plateau = 0.5 * (plateaus["rise"] + plateaus["fall"])
     tilt = (axis - axis[0]) / (axis[-1] - axis[0])
     tables, parity_difference = {}, 0.0
     for direction, found in shapes.items():
-        corrected = [shape + (plateau - shape[-62:].mean()) * tilt for shape in found]
+        corrected = [shape + (plateau - end) * tilt for shape, end in zip(found, ends[direction])]
         parity_difference = max(parity_difference, float(np.max(np.abs(corrected[0] - corrected[1]))))
         table = np.mean(corrected, axis=0)
         table[-1] = plateau

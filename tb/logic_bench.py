@@ -505,8 +505,8 @@ def main():
         # the planted offset sits half a trim step above one slicer's threshold
         # at level 48, so the search's first trial after its largest trim change
         # (level 32 to 48) reads that slicer wrong while vb and the input still
-        # settle. The idle input at calibration's code stands several mV off zero
-        # on the model, so it is read from a first calibration with no offset.
+        # settle. The idle input at calibration's code depends on the model's
+        # channel, so it is read from a first calibration with no offset.
         idle = results["vb_idle"]["values"].get(f"idle_{VB_LINE}_mv")
         planted = None
         if not results["vb_idle"]["crashed"] and isinstance(idle, float):
