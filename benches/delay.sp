@@ -63,10 +63,11 @@ Rcode6 drive6 c6 {1k*rscale}
 * the self-biased amplifier holds its chain at mid-rail at dc, where the operating point fails
 * the run therefore starts from these levels, the coupling capacitor at its mean charge,
 * and the first 2 ns settle the clock path
-* hold the step to 2 ps, because with the trunk segments in place a 3 ps ceiling lost the
-* time step within the first nanosecond at fast
+* step ceiling 3 ps, and 2 ps at fast (0.735 V), where with the trunk segments in place a
+* 3 ps ceiling lost the time step within the first nanosecond
+.param ceiling={vdd > 0.72 ? 2p : 3p}
 .ic v(ck)=0 v(ckb)={vdd} v(pad)=-0.075 v(in)={vdd/2-0.075}
-.tran 1p 90n 0 2p uic
+.tran 1p 90n 0 {ceiling} uic
 .control
 run
 wrdata delay_waves.txt v(pad) v(tk) v(tkb) v(even) v(odd) i(Vamp) i(Veven) i(Vodd)

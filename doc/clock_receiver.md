@@ -100,11 +100,11 @@ The range of one node is its switched load over its drive, and the load a node c
 
 ## Delay line results
 
-The delay bench (benches/delay.sp) drives the 8 GHz clock at 150 mV peak to peak through the coupling network into clk_amp, which drives the first clk_dist segment of the trunk. The segment's tap drives both lines, the even line from tk and the odd line from tkb. Segments further out add only insertion delay, so one segment gives the lines the input edge that they see in the link. The segment's trunk wire ends on the next segment, and clk_amp also drives the other side's first segment, as in the trunk bench. The segments have a supply of their own, so the power figure counts the lines alone. Each output carries 1.1 fF of slicer clock input and its wire load, and tk and tkb carry their wire load as a receive tap does. The codes are counted up from 0 to 127 through 1 kohm with 10 ps edges, each held for 687.5 ps after 2 ns of settling, in one transient with a 2 ps ceiling on the time step. The run starts from set levels, ck at 0, ckb at vdd and the coupling capacitor at its mean charge, because the operating point of the self-biased amplifier chain does not converge. delay_post.py reads the waveforms and the timing that the deck writes beside them.
+The delay bench (benches/delay.sp) drives the 8 GHz clock at 150 mV peak to peak through the coupling network into clk_amp, which drives the first clk_dist segment of the trunk. The segment's tap drives both lines, the even line from tk and the odd line from tkb. Segments further out add only insertion delay, so one segment gives the lines the input edge that they see in the link. The segment's trunk wire ends on the next segment, and clk_amp also drives the other side's first segment, as in the trunk bench. The segments have a supply of their own, so the power figure counts the lines alone. Each output carries 1.1 fF of slicer clock input and its wire load, and tk and tkb carry their wire load as a receive tap does. The codes are counted up from 0 to 127 through 1 kohm with 10 ps edges, each held for 687.5 ps after 2 ns of settling, in one transient with a 3 ps ceiling on the time step, and 2 ps at fast, where 3 ps lost the time step. The run starts from set levels, ck at 0, ckb at vdd and the coupling capacitor at its mean charge, because the operating point of the self-biased amplifier chain does not converge. delay_post.py reads the waveforms and the timing that the deck writes beside them.
 
 The delay of a code is taken on the last rising output edge of its hold, from tk or tkb at vdd/2 to the output at vdd/2, and a code whose measured edge entered the line before the code changed fails the run. The insertion is the delay at code 0. It is longer than one clock period, so the pad clock misses one pulse at 1 ns, and the gap that this leaves at the pad and at the line's input and output fixes which input edge the code 0 edge belongs to and which pad edge each input edge comes from. The pad delay runs from the pad crossing 0 V to the line output, through clk_amp, the segment and the line. Power is the supply power of both lines over the last two clock periods of a hold, at the code where it is largest, which is code 127 at every corner.
 
-Figures from `signoff sim signoff/gait.toml delay --corner typical`, `--corner slow` and `--corner fast` (schematic), each of which runs its corner with clkwire 1 and 2. The rows with a 3 ps ceiling are from the files of commit a020e3e, and those with 2 ps from the files of commit 656b60b, which differ only in the ceiling. At fast the 3 ps runs lost their time step within the first nanosecond (delay-fast-timestep in doc/failures). Each figure is the worse of the two lines, and power is that of both lines at code 127.
+Figures from `signoff sim signoff/gait.toml delay --corner typical`, `--corner slow` and `--corner fast` (schematic), each of which runs its corner with clkwire 1 and 2. The rows with a 3 ps ceiling are from the files of commit a020e3e, and those with 2 ps from the files of commit 656b60b, which differ only in the ceiling. At fast the 3 ps runs lost their time step within the first nanosecond (delay-fast-timestep in doc/failures). Each figure is the worse of the two lines, and power is that of both lines at code 127. The deck now chooses its ceiling by the corner's supply, 2 ps at fast (0.735 V) and 3 ps at the others, and its runs at typical and slow with clkwire 1 and 2 on the working tree of commit 767c261 gave the 3 ps rows again in range, steps, reversals, duty and power, with 39,146 to 39,152 time points a run against 53,674 at 2 ps.
 
 | Corner | clkwire | Ceiling (ps) | Range (ps) | Largest step (ps) | Smallest step (ps) | Reversals | Duty (%) | Insertion (ps) | Pad delay, code 0 / 127 (ps) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|
