@@ -40,7 +40,7 @@ def run_fit(env):
     out = env["folder"] / f"params_{env['corner']}.txt"
     if out.exists():
         out.unlink()
-    result = run_step("fit", ["python3", str(FIT)], ROOT, 30, env=dict(os.environ))
+    result = run_step("fit", ["python3", str(FIT)], ROOT, 90, env=dict(os.environ))
     (env["folder"] / "fit.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"fit failed (exit {result.returncode}), see {env['folder'] / 'fit.log'}")

@@ -28,10 +28,12 @@ MEASURED_CODES = (0, 1, 2, 3, 4, 7, 8, 11, 15, 16, 31, 32, 47, 48, 63, 64, 95, 1
 ADDITIVE_BITS = 3
 KNOTS = {3: (7,), 4: (15,), 5: (15, 16, 31), 6: (31, 48, 63)}
 CHECK_CODES = (3, 7, 11)
-# two runs of the whole clock path side by side, each stepping its own half of the codes
-CLOCK_HALVES = {
-    "clock_low": (0, 1, 2, 3, 4, 7, 8, 11, 15, 16, 31, 32),
-    "clock_high": (47, 48, 63, 64, 95, 112, 127),
+# three runs of the whole clock path side by side, each stepping its own part of the codes,
+# about 50 to 56 periods each
+CLOCK_PARTS = {
+    "clock_low": (0, 1, 2, 3, 4, 7, 8, 11),
+    "clock_middle": (15, 16, 31, 32, 47, 48, 63),
+    "clock_high": (64, 95, 112, 127),
 }
 # the line's longest delay from its input is about four periods at slow, and the last two
 # edges of a hold must both have entered it after the code changed
@@ -40,7 +42,7 @@ HOLD_PERIODS = 7
 # mismatch their delay still moved by 0.5 ps a period at the end of seven periods
 LONG_CODES = (63, 95, 112, 127)
 LONG_PERIODS = 14
-# each half holds its first code from time zero; with 2.7 pF on the receive pad at slow the
+# each part holds its first code from time zero; with 2.7 pF on the receive pad at slow the
 # clock path's own start took until 2.7 ns to settle
 CODE_START = 2.5e-9
 SETTLED = 0.3e-12
@@ -143,6 +145,8 @@ def transient(step, stop, out, vectors, ceiling="1p"):
     ]
 
 
+# each run's minutes only guard against a hung ngspice, and allow for the model bench, which
+# runs at nice 10 beside the lane bench and may wait for cores
 def run_seeded(env, name, deck, minutes, marker, aliases=None):
     """An ngspice run with the lane's mismatch drawn on every device, aliases naming the lane's instances."""
     return run_ngspice(env, name, mismatch.lane_seeded(env, deck, aliases), minutes, marker)
@@ -171,7 +175,7 @@ def slicer_clock_load(name, clock, vdd_node):
 # slicer: aperture, clock to q
 
 def aperture(env):
-    text = run_seeded(env, "aperture", bench_deck(env, "aperture.sp"), 10, "aperture_ps", {"xslicer": "xrx.xslicer_even"})
+    text = run_seeded(env, "aperture", bench_deck(env, "aperture.sp"), 20, "aperture_ps", {"xslicer": "xrx.xslicer_even"})
     value = printed(text, "aperture_ps")
     if not 0 < value < 30:
         raise FitError(f"aperture of {value} ps is not a sampling instant")
@@ -179,7 +183,7 @@ def aperture(env):
 
 
 def slicer_timing(env):
-    text = run_seeded(env, "slicer", bench_deck(env, "slicer.sp"), 10, "cq_min_ps", {"xslicer": "xrx.xslicer_even"})
+    text = run_seeded(env, "slicer", bench_deck(env, "slicer.sp"), 20, "cq_min_ps", {"xslicer": "xrx.xslicer_even"})
     resolve = printed(text, "resolve_ps")
     if resolve >= 1000:
         raise FitError("slicer bench: the slicer did not resolve")
@@ -237,7 +241,7 @@ def retime(env):
         *transient("0.5p", stop, "fit_retime.txt", ["v(cko)", "v(xretime.oddclock)", "v(sweep)",
                                                      "v(xretime.qfirst)", "v(qo)", "v(ckr)"], ceiling=None),
     ]
-    run_seeded(env, "retime", "\n".join(lines) + "\n", 10, "fit_done", {"xretime": "xrx.xretime"})
+    run_seeded(env, "retime", "\n".join(lines) + "\n", 20, "fit_done", {"xretime": "xrx.xretime"})
     data = lanemeas.read_wrdata(env["folder"] / "fit_retime.txt", ["v(cko)", "v(xretime.oddclock)", "v(sweep)",
                                                                    "v(xretime.qfirst)", "v(qo)", "v(ckr)"])
     data = {"time": data["time"], "v(cko)": data["v(cko)"], "v(oddclock)": data["v(xretime.oddclock)"],
@@ -314,7 +318,7 @@ def divider(env):
         ".ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0",
         *transient("2p", stop, "fit_divider.txt", DIVIDER_VECTORS, ceiling=None),
     ]
-    run_seeded(env, "divider", "\n".join(lines) + "\n", 10, "fit_done",
+    run_seeded(env, "divider", "\n".join(lines) + "\n", 20, "fit_done",
                {"xdivide": "xrx.xdivide", "xdeser_even": "xrx.xdeser_even"})
     data = lanemeas.read_wrdata(env["folder"] / "fit_divider.txt", DIVIDER_VECTORS)
     return divider_figures(data, vdd)
@@ -386,7 +390,7 @@ def trim(env):
         lines += ["op", f"echo trim_code {value}"]
         lines += [f"print {trim_shift(name)}" for name in SLICERS]
     lines += ["echo fit_done", ".endc", ".end"]
-    text = run_seeded(env, "trim", "\n".join(lines) + "\n", 5, "fit_done",
+    text = run_seeded(env, "trim", "\n".join(lines) + "\n", 15, "fit_done",
                       {f"xslicer_{name}": f"xrx.xslicer_{name}" for name in SLICERS})
     sweep, shifts = trim_printed(text, sweep)
     return {f"trip_{name}_mv": trip_table(sweep, shifts[name]) for name in SLICERS}
@@ -507,7 +511,7 @@ def bias_settling(env, full_scale_shift_mv):
     # start from the operating point: the bias network must begin settled
     lines = [line.replace(" uic", "") for line in lines]
     # with the lane's mismatch the latches' operating point can start singular, which gmin stepping resolves
-    run_ngspice(env, "vb", mismatch.lane_seeded(env, "\n".join(lines) + "\n", VB_ALIASES), 10, "fit_done",
+    run_ngspice(env, "vb", mismatch.lane_seeded(env, "\n".join(lines) + "\n", VB_ALIASES), 20, "fit_done",
                 resolved_singular=True)
     data = lanemeas.read_wrdata(env["folder"] / "fit_vb.txt", VB_VECTORS)
     return settling(data, full_scale_shift_mv)
@@ -576,9 +580,9 @@ CLOCK_ALIASES = {"xline_even": "xrx.xline_even", "xline_odd": "xrx.xline_odd", "
 
 
 def clock_path(env, name):
-    """One half of the codes, CLOCK_HALVES[name], through the whole clock path: its waveforms and holds."""
+    """One part of the codes, CLOCK_PARTS[name], through the whole clock path: its waveforms and holds."""
     vdd = env["vdd"]
-    holds = code_holds(CLOCK_HALVES[name])
+    holds = code_holds(CLOCK_PARTS[name])
     lines = [
         "gait model fit clock path",
         includes(env, ["lane/tx_clock.sp", "lane/clock_rx.sp", "lane/clock_trunk.sp", "channel/channel.sp",
@@ -615,7 +619,7 @@ def clock_path(env, name):
         f".ic v(vb)={{vdd/2}} v(xclkrx.in)={{vdd/2}} v(rxpad_clk)={0.235 * vdd:.5f}",
         *transient("1p", holds[-1][2], f"fit_{name}.txt", CLOCK_VECTORS),
     ]
-    run_seeded(env, name, "\n".join(lines) + "\n", 30, "fit_done", CLOCK_ALIASES)
+    run_seeded(env, name, "\n".join(lines) + "\n", 60, "fit_done", CLOCK_ALIASES)
     return lanemeas.read_wrdata(env["folder"] / f"fit_{name}.txt", CLOCK_VECTORS), holds
 
 
@@ -652,10 +656,10 @@ def read_codes(data, vdd, holds):
     return read
 
 
-def merge_halves(reads):
-    """Both halves' raw delays of each line as one list in code order, from code 0."""
-    if len(reads) != len(CLOCK_HALVES):
-        raise FitError(f"clock path has {len(reads)} halves of {len(CLOCK_HALVES)}")
+def merge_parts(reads):
+    """Every part's raw delays of each line as one list in code order, from code 0."""
+    if len(reads) != len(CLOCK_PARTS):
+        raise FitError(f"clock path has {len(reads)} parts of {len(CLOCK_PARTS)}")
     merged = {}
     for name in ("even", "odd"):
         found = {}
@@ -677,13 +681,13 @@ def merge_halves(reads):
     return merged
 
 
-def analyse_clock(halves, vdd):
-    """Figures of the clock-path runs, each a half's waveforms and holds."""
+def analyse_clock(parts, vdd):
+    """Figures of the clock-path runs, each a part's waveforms and holds."""
     measured = {}
-    for name, (codes, raw) in merge_halves([read_codes(data, vdd, holds) for data, holds in halves]).items():
+    for name, (codes, raw) in merge_parts([read_codes(data, vdd, holds) for data, holds in parts]).items():
         measured[name] = unwrap_codes(codes, raw)
     steady, high, periods, pads, durations, biases, phases, levels = [], [], [], [], [], [], [], []
-    for data, _ in halves:
+    for data, _ in parts:
         time = data["time"]
         keep = time > CODE_START
         rise, fall = clock_references(data)
@@ -822,7 +826,7 @@ def trunk_delay(env):
         "Xtap_load tx_tap tx_tapb vdd_load tx_tap_load",
         *transient("1p", TRUNK_STOP, "fit_trunk.txt", TRUNK_VECTORS),
     ]
-    run_seeded(env, "trunk", "\n".join(lines) + "\n", 10, "fit_done", {"xtap_load": "xtap_tx8"})
+    run_seeded(env, "trunk", "\n".join(lines) + "\n", 20, "fit_done", {"xtap_load": "xtap_tx8"})
     data = lanemeas.read_wrdata(env["folder"] / "fit_trunk.txt", TRUNK_VECTORS)
     return {"tx_tap_delay_ps": 1e12 * hop_delay(data["time"], [data[vector] for vector in TRUNK_VECTORS], vdd / 2)}
 
@@ -902,7 +906,7 @@ def edge_run(env):
         f".ic v(vb)={{vdd/2}} v(in)={{vdd/2}} v(rxpad)={0.25 * vdd:.5f}",
         *transient("1p", EDGE_STOP, "fit_edges.txt", EDGE_VECTORS),
     ]
-    run_seeded(env, "edges", "\n".join(lines) + "\n", 20, "fit_done", EDGE_ALIASES)
+    run_seeded(env, "edges", "\n".join(lines) + "\n", 40, "fit_done", EDGE_ALIASES)
     found["edge_data"] = lanemeas.read_wrdata(env["folder"] / "fit_edges.txt", EDGE_VECTORS)
     return found
 
@@ -1119,17 +1123,17 @@ def lane_figures(params):
 
 # the fit
 
-def fit(env, jobs=3, origin="with the SIGNOFF_ environment of the run"):
+def fit(env, jobs=4, origin="with the SIGNOFF_ environment of the run"):
     """Runs every block simulation at the corner and writes params_CORNER.txt into the run folder."""
-    # the clock path's halves take longest, so they start first and the other runs share the third worker
+    # the clock path's parts take longest, so they start first and the other runs share the fourth worker
     order = [edge_run, aperture, retime, slicer_timing, divider, trim, slicer_offsets]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        halves = [pool.submit(clock_path, env, name) for name in CLOCK_HALVES]
+        parts = [pool.submit(clock_path, env, name) for name in CLOCK_PARTS]
         futures = [pool.submit(step, env) for step in order]
         for future in futures:
             values.update(future.result())
-        values.update(analyse_clock([half.result() for half in halves], env["vdd"]))
+        values.update(analyse_clock([part.result() for part in parts], env["vdd"]))
     values.update(own_offsets(values))
     # the vb run steps the even slicer's trim
     values.update(bias_settling(env, values["trip_even_mv"][63] - values["trip_even_mv"][0]))

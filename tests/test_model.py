@@ -155,28 +155,28 @@ def test_unwrap_fails_on_codes_out_of_order():
 
 
 def split_reads(true):
-    """Each half's raw delays of a line whose true delays are given for every measured code."""
+    """Each part's raw delays of a line whose true delays are given for every measured code."""
     return [{name: {code: true[code] % PERIOD for code in codes} for name in ("even", "odd")}
-            for codes in fit.CLOCK_HALVES.values()]
+            for codes in fit.CLOCK_PARTS.values()]
 
 
 def line_delays(base, step):
     return {code: base + step * code for code in fit.MEASURED_CODES}
 
 
-def test_halves_cover_every_measured_code_once():
-    codes = [code for half in fit.CLOCK_HALVES.values() for code in half]
+def test_parts_cover_every_measured_code_once():
+    codes = [code for part in fit.CLOCK_PARTS.values() for code in part]
     assert sorted(codes) == list(fit.MEASURED_CODES)
-    for half in fit.CLOCK_HALVES.values():
-        holds = fit.code_holds(half)
-        assert [code for code, _, _ in holds] == list(half)
+    for part in fit.CLOCK_PARTS.values():
+        holds = fit.code_holds(part)
+        assert [code for code, _, _ in holds] == list(part)
         assert holds[0][1] == fit.CODE_START
         assert all(earlier[2] == later[1] for earlier, later in zip(holds, holds[1:]))
 
 
-def test_merged_halves_unwrap_from_code_zero_across_both_halves():
+def test_merged_parts_unwrap_from_code_zero_across_every_part():
     true = line_delays(100e-12, 1.3e-12)
-    merged = fit.merge_halves(split_reads(true))
+    merged = fit.merge_parts(split_reads(true))
     for name in ("even", "odd"):
         codes, raw = merged[name]
         assert codes == list(fit.MEASURED_CODES)
@@ -184,30 +184,30 @@ def test_merged_halves_unwrap_from_code_zero_across_both_halves():
         assert [placed[code] for code in codes] == pytest.approx([true[code] for code in codes])
 
 
-def test_merged_halves_give_the_table_of_a_single_run():
+def test_merged_parts_give_the_table_of_a_single_run():
     weights = [0.6e-12 * 2 ** bit for bit in range(7)]
     exact = weights_table(100e-12, weights, interaction=-2.2e-12)
-    codes, raw = fit.merge_halves(split_reads(exact))["even"]
+    codes, raw = fit.merge_parts(split_reads(exact))["even"]
     table, _ = fit.build_table(fit.unwrap_codes(codes, raw))
     assert table == pytest.approx(exact, abs=1e-16)
 
 
-def test_merge_fails_on_a_missing_half():
+def test_merge_fails_on_a_missing_part():
     reads = split_reads(line_delays(100e-12, 1.3e-12))
-    with pytest.raises(fit.FitError, match="halves"):
-        fit.merge_halves(reads[:1])
+    with pytest.raises(fit.FitError, match="parts"):
+        fit.merge_parts(reads[:2])
     reads[1] = {"even": {}, "odd": {}}
     with pytest.raises(fit.FitError, match="no even delay"):
-        fit.merge_halves(reads)
+        fit.merge_parts(reads)
 
 
-def test_merge_fails_on_a_garbled_half():
+def test_merge_fails_on_a_garbled_part():
     true = line_delays(100e-12, 1.3e-12)
     cases = [
-        lambda reads: reads[1]["odd"].pop(112),
+        lambda reads: reads[2]["odd"].pop(112),
         lambda reads: reads[1]["even"].update({0: reads[0]["even"][0]}),
         lambda reads: reads[0]["odd"].update({5: 40e-12}),
-        lambda reads: reads[1]["even"].update({95: float("nan")}),
+        lambda reads: reads[2]["even"].update({95: float("nan")}),
         lambda reads: reads[0]["even"].update({3: -2e-12}),
         lambda reads: reads[1]["odd"].update({48: 2 * PERIOD}),
     ]
@@ -215,7 +215,7 @@ def test_merge_fails_on_a_garbled_half():
         reads = split_reads(true)
         garble(reads)
         with pytest.raises(fit.FitError):
-            fit.merge_halves(reads)
+            fit.merge_parts(reads)
 
 
 def clock_waves(delay_even, delay_odd, stop, closed_after=None):

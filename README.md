@@ -147,7 +147,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the main job: the model chain and the transistor lane at typical through `signoff sim`, printing its figures; about 50 minutes with the trunks (on commit fda475e, with three lane benches side by side, the fit took 769 CPU seconds on two threads and the transistor run 2,666 on one). It prints one line at the start and the figures at the end. While it runs, build/signoff/gait.sim.lane/spec/lane/typical/ shows the progress: each step's deck appears there when the step starts (the fit's aperture, slicer, retime, divider, trim, offset, vb, clock_low, clock_high, trunk and edges runs, then training, then lane.sp for the transistor lane) and its log when it ends. It exits non-zero, and make reports Error 1, while rows of the lane bench are not built: ami_eye_height and ami_eye_width, because the receive AMI model does not exist yet (signoff/pending) |
+| `make lane` | the main job: the model chain and the transistor lane at typical through `signoff sim`, printing its figures; about 50 minutes with the trunks (on commit fda475e, with three lane benches side by side, the fit took 769 CPU seconds on two threads and the transistor run 2,666 on one). It prints one line at the start and the figures at the end. While it runs, build/signoff/gait.sim.lane/spec/lane/typical/ shows the progress: each step's deck appears there when the step starts (the fit's aperture, slicer, retime, divider, trim, offset, vb, clock_low, clock_middle, clock_high, trunk and edges runs, then training, then lane.sp for the transistor lane) and its log when it ends. It exits non-zero, and make reports Error 1, while rows of the lane bench are not built: ami_eye_height and ami_eye_width, because the receive AMI model does not exist yet (signoff/pending) |
 | `make test` | builds everything from source, then runs the project's own tests, synthesises gait_top with Yosys and runs `signoff run signoff/gait.toml`, the three side by side |
 | `make pending` | prints signoff/pending |
 | `make bringup TAG=name CELLS="tx_mux2 ..."` | the lane with the named cells as transistors and the rest as behavioural stand-ins |

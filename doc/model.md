@@ -118,7 +118,7 @@ The decks are written by model/fit.py into the run folder and run at the corner 
 
 - Trunk run: the transmit die's source, standing for its PLL, drives the centre of its trunk through 50 ohm with 10 ps edges, as in the lane deck, with the clock lane's tx_clock at the centre (its pad into 50 ohm), one side of eight segments with every tap loaded and the other side's first segment; 1.5 ns.
 - Edge run: the same transmit trunk, and at its far tap the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the tap as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the edges. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge at the tap, placed by the trunk run's delay. Ones from line bit 12 in runs of 15, 16 and 15 bits give a rise into an even bit, a fall into an odd bit, a rise into an odd bit and a fall into an even bit, each 15 or 16 UI from the next; 5.6 ns with a 1 ps step ceiling. The coupling capacitor starts at the mean charge of a balanced stream. The edges are read once the vb run has given the coupling's time constant, and a time constant that is slightly off tilts the undrooped input linearly while the line holds a level, which the tilt onto one plateau takes out. A transition more than 2 UI from where the pattern puts it stops the fit.
-- Clock-path runs: the lane deck's clock lane (tx_clock at the transmit trunk's centre with both sides' first segments, channel, clock_rx with rx_bias) feeds one side of the receive trunk, and both delay lines at its far tap, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). The other taps and the other side's first segment are loaded as in the lane deck. The measured codes are split between two runs of this deck, which go side by side with the same start levels and the same draws: clock_low steps codes 0, 1, 2, 3, 4, 7, 8, 11, 15, 16, 31 and 32, and clock_high codes 47, 48, 63, 64, 95, 112 and 127. Each run holds its first code from the start, and from 2.5 ns steps its codes through 100 ohm, each held seven periods and codes 63, 95, 112 and 127 for fourteen. A code is read on the last two edges of its hold, which must agree within 0.3 ps, and each of the hold's last six periods must carry an edge, so a line that stops toggling stops the fit with the code and the count of edges it gave. Through the trunk with the seed, those four codes still moved by up to 0.5 ps a period at the end of seven periods at slow. Seven periods are needed because the line's longest delay from its input is about four periods at slow, and both measured edges must enter the line after the code changed. The start of 2.5 ns is for a slower clock edge: with 2.7 pF on the receive pad at slow, the clock path's own start took until about 2.7 ns to settle, and a first code read at 1.9 ns moved by 0.85 ps between its last two edges. Both runs' delays are merged, read modulo the period and unwrapped in code order from code 0, since the line spans more than a period. The step ceiling stays at 1 ps: on the third delay line a 2 ps ceiling moved the table by up to 1.1 ps.
+- Clock-path runs: the lane deck's clock lane (tx_clock at the transmit trunk's centre with both sides' first segments, channel, clock_rx with rx_bias) feeds one side of the receive trunk, and both delay lines at its far tap, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). The other taps and the other side's first segment are loaded as in the lane deck. The measured codes are split between three runs of this deck, which go side by side with the same start levels and the same draws: clock_low steps codes 0, 1, 2, 3, 4, 7, 8 and 11, clock_middle codes 15, 16, 31, 32, 47, 48 and 63, and clock_high codes 64, 95, 112 and 127, so each run holds 49 to 56 periods of codes. Each run holds its first code from the start, and from 2.5 ns steps its codes through 100 ohm, each held seven periods and codes 63, 95, 112 and 127 for fourteen. A code is read on the last two edges of its hold, which must agree within 0.3 ps, and each of the hold's last six periods must carry an edge, so a line that stops toggling stops the fit with the code and the count of edges it gave. Through the trunk with the seed, those four codes still moved by up to 0.5 ps a period at the end of seven periods at slow. Seven periods are needed because the line's longest delay from its input is about four periods at slow, and both measured edges must enter the line after the code changed. The start of 2.5 ns is for a slower clock edge: with 2.7 pF on the receive pad at slow, the clock path's own start took until about 2.7 ns to settle, and a first code read at 1.9 ns moved by 0.85 ps between its last two edges. The runs' delays are merged, read modulo the period and unwrapped in code order from code 0, since the line spans more than a period. The step ceiling stays at 1 ps: on the third delay line a 2 ps ceiling moved the table by up to 1.1 ps.
 - The table of a line is built from code 0 and the single-bit weights. Bits 0 to 2 add their own weights and are checked on codes 3 and 7 (within 1 ps). Bits 3 to 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 15, 31, 47, 48, 63, 95, 112 and 127, straight between them, and code 11 checks bit 3's (within 1 ps). With the seed the odd line's code 15 lay 1.17 ps above the sum of bits 0 to 3 at slow, which the additive bit 3 of the earlier table could not hold. The table must rise by at most 3 ps a code.
 - Trim run: both slicers, each with in at vb, its own ref from vb through 1 kohm and its own hold resistors on the latch, the clock low and one trim code on both, 64 operating points. The instances carry the lane's names (Xslicer_even and Xslicer_odd, as in lane/rx_lane.sp) and the lane's draws, so each table is the static shift of its own slicer's trim. The shift is set by the trim current in the reference resistor, so mismatch moves it little, and the input pair's and the latch's mismatch are not in it.
 - Offset run: both slicers with the lane's draws in the slicer_trim bench's trial deck (rx_bias, rx_coupling with its pad at 0 V through 50 ohm, ten clock cycles a trial, the last two decisions read), at no trim. Each slicer's reference is shifted by a bisected voltage within 48 mV of vb, nine trials, so the offset is found within 0.19 mV. An offset beyond the span stops the fit.
@@ -139,6 +139,8 @@ The two clock-path runs replaced one run over every code, which held the same co
 
 The measured codes moved by at most 0.12 ps, and the tables, which add several codes' weights, by at most 0.18 ps (even line at code 55, odd line 0.15 ps at code 87). The split itself does not cause this. The clock path's delays still drift long after the start, and the two runs read most codes at other times: code 0 held alone for 21 ns in the same deck rose by 0.23 ps on the even line and fell by 0.21 ps on the odd line between 1.9 and 21 ns, and code 47 held alone moved the same way. With that drift taken out at each code's reading time, the two runs agree within 0.015 ps at every measured code. Across one run's codes the drift now spans about 0.1 ps, against 0.23 ps across the single run.
 
+Three runs replaced the two on the working tree of commit 767c261, so that the runs of a fit end sooner side by side. `signoff sim signoff/gait.toml model --corner typical` on that working tree read the codes and trims of the clean-clone run of 662a759 (codes 81 and 81, trims 1 and 35) with a margin of 0.79372 UI against 0.79358, and its delay tables lay within 0.092 ps (even) and 0.117 ps (odd) of that run's. The three runs simulate 9.5, 9.5 and 8.6 ns against 13.0 and 12.1 ns, and took 363, 375 and 344 CPU seconds on a machine with every core busy, about a tenth more CPU in all for the third start.
+
 At slow with doubled wires (`signoff sim signoff/gait.toml model --corner slow --at clkwire=2` on ac2b3ee) both runs read every code but the odd line's code 127, where its pulse closes, and the fit stops with "too few odd edges while code 127 settled (0 of 6)". The failure note model-odd-line-closed-at-slow gives the cause.
 
 ## Fit
@@ -152,7 +154,7 @@ At slow with doubled wires (`signoff sim signoff/gait.toml model --corner slow -
 | read_params(path) | scalars as floats and tables as numpy arrays; fails on a garbled, foreign or incomplete file |
 | lane_figures(params) | in seconds and volts: aperture, even and odd tables, launch_even, launch_odd, clock_fall, mean_pad, pad_level, bias, tx_phase, data_phase, tap_delay |
 | aperture, trunk_delay, edge_run, trim, retime, slicer_timing, divider, bias_settling (env) | one run each and its figures (edge_run runs trunk_delay first and returns its waveform) |
-| clock_path(env, name) | the waveforms and code holds of one clock-path run, name a key of CLOCK_HALVES |
+| clock_path(env, name) | the waveforms and code holds of one clock-path run, name a key of CLOCK_PARTS |
 | analyse_clock(halves, vdd) | the clock figures and both delay tables from every clock-path run's waveforms and holds |
 | analyse_edges(data, tau), launch_offsets(launches, reference_phase) | the edge tables, plateau and launches of the edge run; the launches after the clock reference |
 
