@@ -6,7 +6,8 @@ import resource
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from collections import deque
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,7 +16,7 @@ PHASES = 16
 TYPICAL = ROOT / "model" / "params_typical.txt"
 FAST = ROOT / "model" / "params_fast.txt"
 SIMULATORS = ("verilator", "icarus")
-WORKERS = 2
+WORKERS = 4
 
 
 def model_sources():
@@ -77,6 +78,33 @@ def run(binary, plusargs, out, log):
     values, lines = read_result(out)
     crashed = result.returncode != 0 or values is None or "$finish" not in text
     return {"values": values or {}, "lines": lines, "crashed": crashed, "log": log}
+
+
+def run_jobs(execute, jobs, followers, workers=WORKERS):
+    """Runs the jobs on the workers, and each follower's jobs ahead of the rest once its needs are done.
+
+    A follower is (needs, make): make takes the results so far and returns its jobs.
+    """
+    ready = deque(jobs)
+    waiting = list(followers)
+    results, running = {}, set()
+    with ThreadPoolExecutor(workers) as pool:
+        while ready or running:
+            while ready and len(running) < workers:
+                running.add(pool.submit(execute, ready.popleft()))
+            done, running = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                name, result = future.result()
+                results[name] = result
+            for follower in list(waiting):
+                needs, make = follower
+                if needs <= results.keys():
+                    waiting.remove(follower)
+                    ready.extendleft(reversed(make(results)))
+    if waiting:
+        missing = sorted(set().union(*(needs for needs, _ in waiting)) - results.keys())
+        raise RuntimeError(f"jobs {missing} never ran, so their followers could not start")
+    return results
 
 
 def read_params(path):
@@ -456,8 +484,11 @@ def main():
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         top = folder / simulator
         full = simulator == "verilator"
-        lane_binary = build(simulator, "gait_train_lane", top / "lane")
-        link_binary = build(simulator, "gait_link_bench", top / "link") if full else None
+        with ThreadPoolExecutor(2) as pool:
+            lane_build = pool.submit(build, simulator, "gait_train_lane", top / "lane")
+            link_build = pool.submit(build, simulator, "gait_link_bench", top / "link") if full else None
+            lane_binary = lane_build.result()
+            link_binary = link_build.result() if full else None
         runs = top / "runs"
         runs.mkdir(parents=True, exist_ok=True)
 
@@ -468,14 +499,15 @@ def main():
             name, binary, plusargs = item
             return name, run(binary, plusargs, runs / f"{name}.txt", runs / f"{name}.log")
 
+        # the links wait on settled's codes and run longest, so settled goes first
         jobs = [
+            job("settled", [f"+gait_phase_ps={reference_phase}", "+window_scan=64", "+clock_sweep"]),
+            job("vb_idle", ["+stop_after_cal"]),
             job("calibration", ["+gait_offset_mv=150", "+limit_ns=3500"]),
             job("idle", ["+ready_cut", "+limit_ns=8000"]),
             job("receiver_first", ["+tx_release_ns=3000", "+limit_ns=40000", "+data_words=16",
                                    f"+gait_phase_ps={reference_phase}"]),
             job("no_settle", ["+settle_cut", "+stop_after_train", f"+gait_phase_ps={reference_phase}"]),
-            job("settled", [f"+gait_phase_ps={reference_phase}", "+window_scan=64", "+clock_sweep"]),
-            job("vb_idle", ["+stop_after_cal"]),
         ]
         if full:
             for n, phase in enumerate(phases):
@@ -490,48 +522,50 @@ def main():
         if full:
             jobs += eye_sweep_jobs(job, eye_lanes)
 
-        with ThreadPoolExecutor(WORKERS) as pool:
-            results = dict(pool.map(execute, jobs))
-
         # the alias case wants the even centre in the middle of the range, so
         # that the odd windows a UI either side are both inside it
-        if full:
-            middle = min(phases, key=lambda p: abs(results[f"typical_{phases.index(p)}"]["values"].get("code_even", 0) - 64))
-        else:
-            middle = reference_phase
-        alias_job = job("alias", [f"+gait_phase_ps={middle:.4f}", "+gait_skew_ps=8", "+train_only"])
-        extra = [alias_job]
+        def alias_phase(results):
+            if not full:
+                return reference_phase
+            return min(phases, key=lambda p: abs(results[f"typical_{phases.index(p)}"]["values"].get("code_even", 0) - 64))
+
+        def alias(results):
+            return [job("alias", [f"+gait_phase_ps={alias_phase(results):.4f}", "+gait_skew_ps=8", "+train_only"])]
 
         # the planted offset sits half a trim step above one slicer's threshold
         # at level 48, so the search's first trial after its largest trim change
         # (level 32 to 48) reads that slicer wrong while vb and the input still
         # settle. The idle input at calibration's code depends on the model's
         # channel, so it is read from a first calibration with no offset.
-        idle = results["vb_idle"]["values"].get(f"idle_{VB_LINE}_mv")
-        planted = None
-        if not results["vb_idle"]["crashed"] and isinstance(idle, float):
-            planted = vb_offset(typical, VB_LINE, idle)
-        if planted is not None:
-            extra.append(job("vb", [f"+gait_offset_mv={planted:.3f}", "+stop_after_cal"]))
-        if full:
-            settled = results["settled"]["values"]
-            extra.append(job("link", ["+limit_ns=20000"] + [f"+{k}={int(settled.get(k, 0))}" for k in
-                                                          ("code_even", "code_odd", "trim_even", "trim_odd")],
-                             binary=link_binary))
+        def planted_offset(results):
+            idle = results["vb_idle"]["values"].get(f"idle_{VB_LINE}_mv")
+            if results["vb_idle"]["crashed"] or not isinstance(idle, float):
+                return None
+            return vb_offset(typical, VB_LINE, idle)
 
-        # the same link with each lane's line later than the one before, the
-        # last two words behind the first, which the FIFO start must absorb
-        if full:
-            settled = results["settled"]["values"]
-            extra.append(job("link_staggered", ["+limit_ns=20000", f"+stagger_bytes={STAGGER_BYTES}"] +
-                             [f"+{k}={int(settled.get(k, 0))}" for k in ("code_even", "code_odd", "trim_even", "trim_odd")],
-                             binary=link_binary))
-            extra.append(job("link_marker_missing", ["+limit_ns=8000", f"+mute_lane={MUTED_LANE}"] +
-                             [f"+{k}={int(settled.get(k, 0))}" for k in ("code_even", "code_odd", "trim_even", "trim_odd")],
-                             binary=link_binary))
+        def offset_job(results):
+            planted = planted_offset(results)
+            return [] if planted is None else [job("vb", [f"+gait_offset_mv={planted:.3f}", "+stop_after_cal"])]
 
-        with ThreadPoolExecutor(WORKERS) as pool:
-            results.update(dict(pool.map(execute, extra)))
+        # the link with settled's codes, then the same link with each lane's line later
+        # than the one before, the last two words behind the first, which the FIFO start
+        # must absorb, and a link with one lane's marker missing
+        def links(results):
+            settled = results["settled"]["values"]
+            codes = [f"+{k}={int(settled.get(k, 0))}" for k in ("code_even", "code_odd", "trim_even", "trim_odd")]
+            return [job("link_marker_missing", ["+limit_ns=8000", f"+mute_lane={MUTED_LANE}"] + codes,
+                        binary=link_binary),
+                    job("link", ["+limit_ns=20000"] + codes, binary=link_binary),
+                    job("link_staggered", ["+limit_ns=20000", f"+stagger_bytes={STAGGER_BYTES}"] + codes,
+                        binary=link_binary)]
+
+        typical_names = {f"typical_{n}" for n in range(len(phases))} if full else set()
+        followers = [(typical_names, alias), ({"vb_idle"}, offset_job)]
+        if full:
+            followers.append(({"settled"}, links))
+        results = run_jobs(execute, jobs, followers)
+        middle = alias_phase(results)
+        planted = planted_offset(results)
 
         start = len(bench.results)
 
@@ -655,4 +689,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # the lane bench's transistor deck sets the wall time of a whole run, so this bench yields the cores to it
+    os.nice(10)
     sys.exit(main())

@@ -316,3 +316,23 @@ def test_missing_table_fails(tmp_path):
         logic_bench.Lane(path)
     path.write_text("\n".join(lines + ["offset_even_mv 1.5", "offset_odd_mv -4.0"]) + "\n")
     assert logic_bench.Lane(path).own == {"even": 1.5, "odd": -4.0}
+
+
+def test_followers_start_once_their_needs_are_done():
+    order = []
+
+    def execute(item):
+        order.append(item)
+        return item, {"value": len(order)}
+
+    followers = [({"b"}, lambda results: ["after_b"]),
+                 ({"a", "after_b"}, lambda results: [f"after_{results['a']['value']}"])]
+    results = logic_bench.run_jobs(execute, ["a", "b", "c", "d"], followers, workers=1)
+    # one worker: each follower's jobs run ahead of the jobs still queued
+    assert order == ["a", "b", "after_b", "after_1", "c", "d"]
+    assert set(results) == {"a", "b", "c", "d", "after_b", "after_1"}
+
+
+def test_a_follower_whose_need_never_runs_fails():
+    with pytest.raises(RuntimeError, match="never ran"):
+        logic_bench.run_jobs(lambda item: (item, {}), ["a"], [({"missing"}, lambda results: [])], workers=2)

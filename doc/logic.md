@@ -337,7 +337,7 @@ tb/gait_link_bench.sv runs 16 lanes into gait_top around 16 models whose receive
 
 Both benches take the lane models, die a's sequencer and transmit half, and the two core clocks from tb/gait_bench_lanes.sv, which must be compiled with them.
 
-tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (with model/params_fast.txt for the fast half of the phase sweep, and the slow and fast files in corner_phase_sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all fifteen cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 17.6 us.
+tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (with model/params_fast.txt for the fast half of the phase sweep, and the slow and fast files in corner_phase_sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all fifteen cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 17.6 us. The runs go on four workers at nice 10, so the lane benches keep their cores. The sixteen-lane links, the longest runs, take their codes from the case settled, which runs first, so they start beside the phase sweeps, while alias waits for the typical sweep and vb for vb_idle. On the working tree of commit 767c261, `signoff sim signoff/gait.toml logic` took 9.6 minutes on a shared machine (1,492 CPU seconds in Verilator and 240 in Icarus Verilog), where the bench on two workers, each case set waiting for the one before, took 20 to 21 minutes in the clean-clone run of 662a759. The trim-wait slip below failed vb_settling in Icarus Verilog on that working tree as before (even trim 47, residual offset -3.49 mV).
 
 | Case | Runs | Passes when |
 |---|---|---|
