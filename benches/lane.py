@@ -194,4 +194,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    # the lane bench's fit and transistor deck set the wall time of a whole run, so the model
+    # bench, which has no transistor deck, yields the cores to it
+    if sys.argv[1:] == ["model"]:
+        os.nice(10)
     sys.exit(main(sys.argv[1:]))

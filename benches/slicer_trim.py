@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Slicer offset after trim, over fixed mismatch seeds, in the lane's bias environment."""
 
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -226,4 +227,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # the lane bench's transistor deck sets the wall time of a whole run, so this bench yields the cores to it
+    os.nice(10)
     sys.exit(main())

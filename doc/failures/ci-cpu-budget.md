@@ -42,3 +42,14 @@ A clean clone of 3065188 on a quiet machine used 22,517 CPU seconds over the ben
 On a clean clone of 956b8e3 with nothing else running, .ci/run used 19,296 CPU seconds over the bench runs and 3,172 s wall, against 22,517 and 3,213 s for 3065188. The five benches whose step ceilings were widened took 6,367 CPU seconds against 10,708, and the new delay_mismatch bench added 723. The wall time hardly moved, because the three lane runs start with everything else and their transistor decks ran from about 7 to 43 minutes into the run on shared cores, and the planted faults add 586 s after the spec phase. The budget row ci_cpu_budget stays on the pending list. A delay line of at most 128 instances, the lever that the plan counts on, is not built (delay_line-fifth-design-attempts).
 
 On a clean clone of 9745976, also with nothing else running, .ci/run used 21,164 CPU seconds over the bench runs and 3,189 s wall. The logic bench took 1,013 CPU seconds and its planted fault 1,089, against 323 and 399 for 956b8e3, because the bench now runs the whole sequence at 96 eye phases on three parameter files (corner_phase_sweep) and two more sixteen-lane cases. The other benches took about the same as before.
+
+## Attempts on the clean clone of 662a759
+
+A clean clone of 662a759 with nothing else running took 6,240 s wall (spec 5,030 s, faults 1,206 s). The run folders' file times show where the wall time went. The three lane benches and the three model benches started together with two delay runs, and the six fits, each with three ngspice runs at once, shared the eight cores for 19.5 minutes. The lane decks then ran from 20 to 82 minutes, the last 15 of them alone. In the faults phase signoff ran two corners of each fault at a time, so the margin fault's third model run started after the first ended (10.5 and 8.2 minutes), and the trim-wait fault's logic bench ran 20 minutes, 5 of them on its sixteen-lane link with a missing marker, which started only after every phase sweep. A deck run's CPU figure is ngspice's elapsed time, which reads high on shared cores: the delay bench's runs at typical took 2,226 s at the start of the run and 1,351 s with clkwire 2 later, for the same 53,674 time points.
+
+| Lever | Run | Result |
+|---|---|---|
+| delay bench at a 3 ps ceiling at typical and slow, 2 ps at fast, chosen in the deck by the corner's supply | delay at typical and slow with clkwire 1 and 2 on the working tree of 767c261, against the clean-clone run of 662a759 | kept: 39,146 to 39,152 time points a run against 53,674; largest step moved by at most 0.18 ps, range by at most 0.4 ps, power by at most 0.002 mW (doc/clock_receiver.md) |
+| the fit's clock path in three runs side by side in place of two | model at typical on the same working tree | kept: 9.5, 9.5 and 8.6 ns simulated against 13.0 and 12.1 ns, the same codes and trims, tables within 0.12 ps, about a tenth more CPU (doc/model.md) |
+| logic bench on four workers, the links started once settled's codes are known, both Verilator builds side by side | logic on the same working tree, machine shared | kept: 9.6 minutes against 20 to 21, 1,492 and 240 CPU seconds (doc/logic.md) |
+| model bench, slicer_trim and logic bench at nice 10, so the lane benches keep their cores; the fit's guards on a hung ngspice and the three benches' time-outs doubled for the wait | the clean-clone run below | see below |
