@@ -139,7 +139,7 @@ The two clock-path runs replaced one run over every code, which held the same co
 
 The measured codes moved by at most 0.12 ps, and the tables, which add several codes' weights, by at most 0.18 ps (even line at code 55, odd line 0.15 ps at code 87). The split itself does not cause this. The clock path's delays still drift long after the start, and the two runs read most codes at other times: code 0 held alone for 21 ns in the same deck rose by 0.23 ps on the even line and fell by 0.21 ps on the odd line between 1.9 and 21 ns, and code 47 held alone moved the same way. With that drift taken out at each code's reading time, the two runs agree within 0.015 ps at every measured code. Across one run's codes the drift now spans about 0.1 ps, against 0.23 ps across the single run.
 
-Three runs replaced the two on the working tree of commit 767c261, so that the runs of a fit end sooner side by side. `signoff sim signoff/gait.toml model --corner typical` on that working tree read the codes and trims of the clean-clone run of 662a759 (codes 81 and 81, trims 1 and 35) with a margin of 0.79372 UI against 0.79358, and its delay tables lay within 0.092 ps (even) and 0.117 ps (odd) of that run's. The three runs simulate 9.5, 9.5 and 8.6 ns against 13.0 and 12.1 ns, and took 363, 375 and 344 CPU seconds on a machine with every core busy, about a tenth more CPU in all for the third start.
+Three runs replaced the two on the working tree of commit 767c261, so that the runs of a fit end sooner side by side. `signoff sim signoff/gait.toml model --corner typical` on that working tree read the codes and trims of the clean-clone run of 662a759 (codes 81 and 81, trims 1 and 35) with a margin of 0.79372 UI against 0.79358, and its delay tables lay within 0.092 ps (even) and 0.117 ps (odd) of that run's. At slow it trained the same codes and trims (margin 0.77396 UI against 0.77403), and at fast the odd line one code later (79 against 78, margin 0.79982 UI against 0.79984). The three runs simulate 9.5, 9.5 and 8.6 ns against 13.0 and 12.1 ns, and took 363, 375 and 344 CPU seconds on a machine with every core busy, about a tenth more CPU in all for the third start.
 
 At slow with doubled wires (`signoff sim signoff/gait.toml model --corner slow --at clkwire=2` on ac2b3ee) both runs read every code but the odd line's code 127, where its pulse closes, and the fit stops with "too few odd edges while code 127 settled (0 of 6)". The failure note model-odd-line-closed-at-slow gives the cause.
 
