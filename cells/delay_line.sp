@@ -9,60 +9,60 @@ Nstage2p n2 n1 vdd vdd pmos_lvt nfin=5
 Nstage2n n2 n1 vss vss nmos_lvt nfin=5
 Nstage3p n3 n2 vdd vdd pmos_lvt nfin=5
 Nstage3n n3 n2 vss vss nmos_lvt nfin=5
-Nstage4p n4 n3 vdd vdd pmos_lvt nfin=5
-Nstage4n n4 n3 vss vss nmos_lvt nfin=5
+Nstage4p n4 r4 vdd vdd pmos_lvt nfin=5
+Nstage4n n4 r4 vss vss nmos_lvt nfin=5
 Nstage5p n5 n4 vdd vdd pmos_lvt nfin=5
 Nstage5n n5 n4 vss vss nmos_lvt nfin=5
 Nstage6p n6 n5 vdd vdd pmos_lvt nfin=5
 Nstage6n n6 n5 vss vss nmos_lvt nfin=5
 Nstage7p n7 n6 vdd vdd pmos_lvt nfin=5
 Nstage7n n7 n6 vss vss nmos_lvt nfin=5
-Nstage8p n8 n7 vdd vdd pmos_lvt nfin=5
-Nstage8n n8 n7 vss vss nmos_lvt nfin=5
+Nstage8p n8 r8 vdd vdd pmos_lvt nfin=5
+Nstage8n n8 r8 vss vss nmos_lvt nfin=5
 Nstage9p n9 n8 vdd vdd pmos_lvt nfin=5
 Nstage9n n9 n8 vss vss nmos_lvt nfin=5
 Nstage10p n10 n9 vdd vdd pmos_lvt nfin=5
 Nstage10n n10 n9 vss vss nmos_lvt nfin=5
 Nstage11p n11 n10 vdd vdd pmos_lvt nfin=5
 Nstage11n n11 n10 vss vss nmos_lvt nfin=5
-Nstage12p n12 n11 vdd vdd pmos_lvt nfin=5
-Nstage12n n12 n11 vss vss nmos_lvt nfin=5
+Nstage12p n12 r12 vdd vdd pmos_lvt nfin=5
+Nstage12n n12 r12 vss vss nmos_lvt nfin=5
 Nstage13p n13 n12 vdd vdd pmos_lvt nfin=5
 Nstage13n n13 n12 vss vss nmos_lvt nfin=5
 Nstage14p n14 n13 vdd vdd pmos_lvt nfin=5
 Nstage14n n14 n13 vss vss nmos_lvt nfin=5
 Nstage15p n15 n14 vdd vdd pmos_lvt nfin=5
 Nstage15n n15 n14 vss vss nmos_lvt nfin=5
-Nstage16p n16 n15 vdd vdd pmos_lvt nfin=5
-Nstage16n n16 n15 vss vss nmos_lvt nfin=5
+Nstage16p n16 r16 vdd vdd pmos_lvt nfin=5
+Nstage16n n16 r16 vss vss nmos_lvt nfin=5
 Nstage17p n17 n16 vdd vdd pmos_lvt nfin=5
 Nstage17n n17 n16 vss vss nmos_lvt nfin=5
 Nstage18p n18 n17 vdd vdd pmos_lvt nfin=5
 Nstage18n n18 n17 vss vss nmos_lvt nfin=5
 Nstage19p n19 n18 vdd vdd pmos_lvt nfin=5
 Nstage19n n19 n18 vss vss nmos_lvt nfin=5
-Nstage20p n20 n19 vdd vdd pmos_lvt nfin=5
-Nstage20n n20 n19 vss vss nmos_lvt nfin=5
+Nstage20p n20 r20 vdd vdd pmos_lvt nfin=5
+Nstage20n n20 r20 vss vss nmos_lvt nfin=5
 Nstage21p n21 n20 vdd vdd pmos_lvt nfin=5
 Nstage21n n21 n20 vss vss nmos_lvt nfin=5
 Nstage22p n22 n21 vdd vdd pmos_lvt nfin=5
 Nstage22n n22 n21 vss vss nmos_lvt nfin=5
 Nstage23p n23 n22 vdd vdd pmos_lvt nfin=5
 Nstage23n n23 n22 vss vss nmos_lvt nfin=5
-Nstage24p n24 n23 vdd vdd pmos_lvt nfin=5
-Nstage24n n24 n23 vss vss nmos_lvt nfin=5
+Nstage24p n24 r24 vdd vdd pmos_lvt nfin=5
+Nstage24n n24 r24 vss vss nmos_lvt nfin=5
 Nstage25p n25 n24 vdd vdd pmos_lvt nfin=5
 Nstage25n n25 n24 vss vss nmos_lvt nfin=5
 Nstage26p n26 n25 vdd vdd pmos_lvt nfin=5
 Nstage26n n26 n25 vss vss nmos_lvt nfin=5
 Nstage27p n27 n26 vdd vdd pmos_lvt nfin=5
 Nstage27n n27 n26 vss vss nmos_lvt nfin=5
-Nstage28p n28 n27 vdd vdd pmos_lvt nfin=5
-Nstage28n n28 n27 vss vss nmos_lvt nfin=5
+Nstage28p n28 r28 vdd vdd pmos_lvt nfin=5
+Nstage28n n28 r28 vss vss nmos_lvt nfin=5
 
 * output buffer into the slicer clock input
-Nbufferp buffer n28 vdd vdd pmos_lvt nfin=5
-Nbuffern buffer n28 vss vss nmos_lvt nfin=5
+Nbufferp buffer rbuffer vdd vdd pmos_lvt nfin=5
+Nbuffern buffer rbuffer vss vss nmos_lvt nfin=5
 Noutp out buffer vdd vdd pmos_lvt nfin=8
 Noutn out buffer vss vss nmos_lvt nfin=8
 
@@ -364,4 +364,36 @@ Cw_code5 code5 vss {0.15f*cscale*clkwire}
 Cw_code6 code6 vss {0.15f*cscale*clkwire}
 Cw_buffer buffer vss {0.15f*cscale*clkwire}
 Cw_out out vss {0.15f*cscale*clkwire}
+Cw_r4 r4 vss {0.15f*cscale*clkwire}
+Cw_r8 r8 vss {0.15f*cscale*clkwire}
+Cw_r12 r12 vss {0.15f*cscale*clkwire}
+Cw_r16 r16 vss {0.15f*cscale*clkwire}
+Cw_r20 r20 vss {0.15f*cscale*clkwire}
+Cw_r24 r24 vss {0.15f*cscale*clkwire}
+Cw_r28 r28 vss {0.15f*cscale*clkwire}
+Cw_rbuffer rbuffer vss {0.15f*cscale*clkwire}
+
+* duty restore at every fourth stage input and the buffer input
+* an ac-coupled input biased from its own stage output slices at the mean of the loaded node before it
+* without it the trunk's duty error under mismatch closed the narrow pulse at slow with every unit on
+* four stages apart, the pulse cannot fall below 50 ps between restores
+* 5 fF against about 1 fF of gate and wire passes nearly 90 % of the swing
+* 100 kohm sets about 0.7 ns at slow, long against a period, so the bias barely ripples
+* with 50 kohm the bias drifted far enough in the benches' missing marker pulse to add an edge
+Crestore4 n3 r4 {5f*cscale}
+Rrestore4 n4 r4 {100k*rscale}
+Crestore8 n7 r8 {5f*cscale}
+Rrestore8 n8 r8 {100k*rscale}
+Crestore12 n11 r12 {5f*cscale}
+Rrestore12 n12 r12 {100k*rscale}
+Crestore16 n15 r16 {5f*cscale}
+Rrestore16 n16 r16 {100k*rscale}
+Crestore20 n19 r20 {5f*cscale}
+Rrestore20 n20 r20 {100k*rscale}
+Crestore24 n23 r24 {5f*cscale}
+Rrestore24 n24 r24 {100k*rscale}
+Crestore28 n27 r28 {5f*cscale}
+Rrestore28 n28 r28 {100k*rscale}
+Crestorebuffer n28 rbuffer {5f*cscale}
+Rrestorebuffer buffer rbuffer {100k*rscale}
 .ends delay_line

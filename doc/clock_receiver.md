@@ -89,6 +89,8 @@ Every lane row and the own rows sample_error and launch_error are met at the thr
 
 Each slicer clock passes through its own delay line, the even line on ck and the odd line on ckb. A line is 28 equal inverter stages of 5-fin lvt devices followed by a two-inverter output buffer, so the output has the polarity of the input and both lines are read on rising edges. Every stage node carries the same bank of MOS capacitors, one-fin nmos_slvt units with the gate on the node and source and drain on the complement of a code bit. Bits 1 to 6 put 2^(k-1) units on every node (one instance with m = 2^(k-1)), and bit 0 puts one unit on 14 of the nodes, in adjacent pairs so that half of them load a rising edge and half a falling one. Bit k is therefore 14 x 2^k units spread evenly along the line. With c_k high the complement is low and the channel forms while the node is above threshold, so the bit adds load. Every unit is the same device at the same voltages, so the weights are binary at every corner and wire load, and because every node carries the same share of every bit, all nodes are equally loaded at every code and the curvature of delay against load cannot reverse a carry. No net is added for each bit and node. The complements are made inside the cell by one inverter a bit, with fins in proportion to the bit's weight (64 for bit 6), so every bit settles in about the same time after a code change. The line has 256 transistors.
 
+The input of every fourth stage and of the output buffer is AC-coupled through 5 fF from the node before it and biased through 100 kohm from its own stage output, so those stages slice at the mean of a loaded node. Without this restore the receive trunk's duty error under mismatch closed the odd line's narrow pulse at code 127 at slow with doubled wires (failure note "Model: the odd line's pulse closed at slow with doubled wires"). The bias takes about 0.7 ns at slow to settle, so the delay bench's first step, read 1.7 ns after its missing marker pulse, is off by about 1 ps.
+
 The range of one node is its switched load over its drive, and the load a node can carry is set by settling: with every unit on, the node must still come close to its rail within half a clock period at slow with doubled wires. Smaller drivers with fewer units a node keep that time constant and give each unit more delay, while the power follows only the capacitance switched. The line therefore has more and smaller stages than the third design (8 fins and 127 units a node), 5 fins and 63 or 64 units a node. Stages of 4 fins reached further but reversed at the longest codes at slow. An off unit keeps its overlap and fringe capacitance, 0.023 fF a fin against 0.051 fF on (a standalone charge measurement of the unit at typical), so the insertion is about the range again plus the delay of the stages themselves.
 
 | Port | Direction | Function |
