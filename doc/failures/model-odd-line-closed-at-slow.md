@@ -54,7 +54,11 @@ The standalone decks are the fit's clock_high deck of attempt 1 (slow, clkwire 2
 | 6 | as 5 | `signoff sim signoff/gait.toml delay --corner slow --at clkwire=2 --out /tmp/x1_delay_slow2_a` | range 171.8 ps (even) and 174.3 ps (odd), largest step 2.508 ps and smallest 0.384 ps (both at code 0 to 1), no reversal, insertion 322.4 and 320.4 ps, duty 49.2 to 51.8 %, power 0.827 mW |
 | 7 | as 5 | `signoff sim signoff/gait.toml delay_carry --corner fast --out /tmp/x1_carry_fast_a` | no reversal, carry steps 1.119 to 1.424 ps |
 | 8 | as 5 | `signoff sim signoff/gait.toml delay --corner fast --at clkwire=1 -j 1 --out /tmp/x1_delay_fast1_a` | range 149.1 ps (even) and 149.8 ps (odd), largest step 1.527 ps, smallest 0.831 ps, no reversal, insertion 162.4 and 161.3 ps, duty 49.6 to 51.2 %, power 1.333 mW |
-| 9 | as 5 with 50 kohm | `signoff sim signoff/gait.toml model --corner slow --at clkwire=2 --out /tmp/x1_run3` | completed with margin 0.745 UI, training 17.57 us, ranges 169.5 ps, steps 1.15 to 1.70 ps, table residuals 0.04 and 0.007 ps |
-| 10 | as 9 | `signoff sim signoff/gait.toml delay_carry --corner fast --out /tmp/x1_carry_fast_b` | the post stopped with "even line, code 0: delay jumps from 139.7 to 172.6 ps, an edge was lost". Both outputs gave an extra 45 ps pulse in the marker's gap, so 100 kohm was kept. |
+| 9 | as 5 | `signoff sim signoff/gait.toml delay --corner fast --at clkwire=2 --out /tmp/x1_delay_fast2_a` | range 149.7 ps (even) and 150.1 ps (odd), largest step 1.483 ps, smallest 0.758 ps, no reversal, insertion 173.2 and 172.4 ps, duty 49.8 to 51.3 %, power 1.371 mW |
+| 10 | as 5 | `signoff sim signoff/gait.toml delay --corner typical --at clkwire=1 --out /tmp/x1_delay_typ1_a` | range 155.6 ps (even) and 156.8 ps (odd), largest step 1.81 ps, smallest 0.772 ps, no reversal, insertion 214.7 and 213.6 ps, duty 49.5 to 51.1 %, power 1.006 mW |
+| 11 | as 5 | `signoff sim signoff/gait.toml model --corner typical --out /tmp/x1_run_typ`, the same with `--corner fast --out /tmp/x1_run_fast` and `--corner slow --out /tmp/x1_run_slow1` | completed at each corner with margins of 0.793, 0.800 and 0.773 UI and training in 17.57 us |
+| 12 | as 5 with the planted fault delay_bit4_half_weight applied to a copy of the tree | `signoff sim signoff/gait.toml delay_carry --corner typical --out /tmp/x1_fault_carry_typ` | 8 reversals, carry steps -9.295 to 11.2 ps, so the fault is still caught |
+| 13 | as 5 with 50 kohm | `signoff sim signoff/gait.toml model --corner slow --at clkwire=2 --out /tmp/x1_run3` | completed with margin 0.745 UI, training 17.57 us, ranges 169.5 ps, steps 1.15 to 1.70 ps, table residuals 0.04 and 0.007 ps |
+| 14 | as 13 | `signoff sim signoff/gait.toml delay_carry --corner fast --out /tmp/x1_carry_fast_b` | the post stopped with "even line, code 0: delay jumps from 139.7 to 172.6 ps, an edge was lost". Both outputs gave an extra 45 ps pulse in the marker's gap, so 100 kohm was kept. |
 
-For comparison, the line without the restore gave these figures in the same benches (the 2 ps rows of the delay line results in the clock receiver manual): at slow with clkwire 2 a range of 172.6 ps, steps of 1.15 to 1.61 ps, an insertion of 318.5 ps and 0.80 mW, and at fast with clkwire 1 a range of 152.7 ps, steps of 0.91 to 1.58 ps, an insertion of 167.3 ps and 1.29 mW. Without mismatch its carries at fast stepped 1.07 to 1.42 ps.
+For comparison, the line without the restore gave these figures in the same benches (the 2 ps rows of the delay line results in the clock receiver manual): at slow with clkwire 2 a range of 172.6 ps, steps of 1.15 to 1.61 ps, an insertion of 318.5 ps and 0.80 mW, at typical with clkwire 1 158.6 ps, 1.03 to 1.54 ps, 218.4 ps and 0.98 mW, at fast with clkwire 1 152.7 ps, 0.91 to 1.58 ps, 167.3 ps and 1.29 mW, and at fast with clkwire 2 152.5 ps, 0.94 to 1.49 ps, 176.4 ps and 1.33 mW. The model's margins on the clean-clone run of 662a759 were 0.794, 0.774 and 0.800 UI at typical, slow and fast. Without mismatch its carries at fast stepped 1.07 to 1.42 ps. The delay_mismatch bench, the clk_dist bench and the lane bench were not run with the restore.
