@@ -226,7 +226,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The fit stops at slow with the clock path's wires doubled ("too few odd edges while code 127 settled"), so the margin with doubled wires has no figure at its worst corner, and the same clock-path run stopped under the planted pad load at slow.
      - serious
      - The clock-path run reads every code at the slowest corner with doubled wires and with a slower clock edge, the long codes held until they settle.
-     - Open. The clock path now runs as two halves side by side, steps its codes from 2.5 ns for a slower clock edge, and names a code at which a line stops toggling with its count of edges. At slow with doubled wires it reads every code but the odd line's code 127, where that line's pulse closes under the seed lane1, because the receive trunk's far tap carries tk high for 57.1 ps and tkb for 71.5 ps there (62.4 and 64.2 ps without mismatch). No hold length reads a code that passes no clock, so the fit still stops there, and the fix belongs to the trunk's duty under mismatch or the line's growth of it (design failure "Model: the odd line's pulse closed at slow with doubled wires", listed as model_wires_doubled_slow). The lane's trained codes at slow are 54 and 57, far from that code.
+     - Exists. The clock path runs as three parts side by side, steps its codes from 2.5 ns for a slower clock edge, and names a code at which a line stops toggling with its count of edges. Under the seed lane1 the receive trunk's far tap carries tk high for 57.1 ps and tkb for 71.5 ps at slow with doubled wires, and the odd line's loaded stages closed that pulse at code 127. The delay line now restores its duty at every fourth stage input and at its buffer (5 fF in series, 100 kohm from the stage output), and `signoff sim signoff/gait.toml model --corner slow --at clkwire=2` completed with a margin of 0.746 UI (design failure "Model: the odd line's pulse closed at slow with doubled wires", attempts 1 to 14). The margin with doubled wires at the three corners is recorded by the wires study (wires_doubled_lane).
    * - X2
      - The model sums one pulse with the odd bits at their own launch offset, so a transmit duty error reaches it only as an offset. With the data-only halves of tx_mux2's select stage at one fin the transistor eye lost 12.9 ps at typical and the model's 1.3 ps, and a constant line carried an 8 GHz ripple that calibration read as slicer offset.
      - serious

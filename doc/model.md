@@ -141,7 +141,7 @@ The measured codes moved by at most 0.12 ps, and the tables, which add several c
 
 Three runs replaced the two on the working tree of commit 767c261, so that the runs of a fit end sooner side by side. `signoff sim signoff/gait.toml model --corner typical` on that working tree read the codes and trims of the clean-clone run of 662a759 (codes 81 and 81, trims 1 and 35) with a margin of 0.79372 UI against 0.79358, and its delay tables lay within 0.092 ps (even) and 0.117 ps (odd) of that run's. At slow it trained the same codes and trims (margin 0.77396 UI against 0.77403), and at fast the odd line one code later (79 against 78, margin 0.79982 UI against 0.79984). The three runs simulate 9.5, 9.5 and 8.6 ns against 13.0 and 12.1 ns, and took 363, 375 and 344 CPU seconds on a machine with every core busy, about a tenth more CPU in all for the third start.
 
-At slow with doubled wires (`signoff sim signoff/gait.toml model --corner slow --at clkwire=2` on ac2b3ee) both runs read every code but the odd line's code 127, where its pulse closes, and the fit stops with "too few odd edges while code 127 settled (0 of 6)". The failure note model-odd-line-closed-at-slow gives the cause.
+At slow with doubled wires (`signoff sim signoff/gait.toml model --corner slow --at clkwire=2` on ac2b3ee) both runs read every code but the odd line's code 127, where its pulse closed, and the fit stopped with "too few odd edges while code 127 settled (0 of 6)". With the delay line's duty restore at every fourth stage the same command completed, with a margin of 0.746 UI and table residuals of 0.13 and 0.11 ps (failure note model-odd-line-closed-at-slow, attempt 5).
 
 ## Fit
 
