@@ -131,7 +131,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - CI took 2,369 s on a clean clone of the first release alone, and the three lane runs set the wall time.
      - major
      - A CPU budget per bench, the model chain's sweep kept short, and CI printing each bench's CPU.
-     - Exists in part. The fit measures 18 codes of the clock path in place of the 128-code sweep, and .ci/run prints each run's CPU (benches/cpu_table.py) and the wall time. The budget is not met, at 33,048 CPU seconds on a clean clone of b958ea0 against 14,100. The attempts to cut it are in doc/failures/ci-cpu-budget.md, and the item is listed (ci_cpu_budget).
+     - Exists in part. The fit measures 18 codes of the clock path in place of the 128-code sweep, and .ci/run prints each run's CPU (benches/cpu_table.py) and the wall time. The budget is not met, at 33,048 CPU seconds on a clean clone of b958ea0 against 14,100. The attempts to cut it are in doc/failures/ci-cpu-budget.md, and the budget of Y3 is met on the clean clone of ec0c18a (5,053 s).
    * - V8
      - The lane's energy leaves out the transmit clock buffers, since a bench source charges their clock pins, and the receive trunk is absent.
      - major
@@ -151,7 +151,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - CI on a clean clone of 3065188 took 3,213 s and 22,517 CPU seconds over the bench runs on a quiet machine (4,569 s and 33,014 loaded), and the trunks, the flow and the views are still to come.
      - major
      - Budget per bench in the plan, at most 18,500 CPU seconds and 2,700 s wall before the trunks are added.
-     - Exists in part. .ci/run prints each bench run's CPU and its wall time, stated in every closing note. Coarser step ceilings in five benches, each compared with its earlier figures at every corner, brought a clean clone of 956b8e3 to 19,296 CPU seconds and 3,172 s wall. A clean clone of 9745976, with the logic bench's new cases, took 21,164 CPU seconds and 3,189 s. The budget is not met (listed, ci_cpu_budget).
+     - Exists in part. .ci/run prints each bench run's CPU and its wall time, stated in every closing note. Coarser step ceilings in five benches, each compared with its earlier figures at every corner, brought a clean clone of 956b8e3 to 19,296 CPU seconds and 3,172 s wall. A clean clone of 9745976, with the logic bench's new cases, took 21,164 CPU seconds and 3,189 s. The wall-time budget is met on the clean clone of ec0c18a (5,053 s, Y3).
    * - W3
      - The fault for the model's margin row is no catch: 2.7 pF on the receive pad also loads the clock lane, so at slow the fit's clock path does not settle and the bench stops without a figure.
      - major
@@ -241,7 +241,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The sign-off's wall time is set by the lane chain and the CPU total, not by the CPU total alone, and work added to the fit or the lane deck lengthens CI minute for minute.
      - major
      - The budget is a wall time of at most 5,100 s on a clean clone with nothing else running. New fit runs go beside the clock-path run, and the model's margin with doubled wires leaves CI.
-     - Exists in part. .ci/run prints each bench's CPU and its wall time, and every closing note states them with the lane chain's time. The model's margin with doubled wires left CI with the locked limits, which saves three fits, and the fit's clock path runs as two halves side by side, which cut the clock-path step's wall time from 570 to 341 s at typical on a shared machine for 16 % more CPU. The clean clone of 662a759 on a machine with nothing else running took 6,240 s (spec 5,030 s, faults 1,206 s) and 44,080 CPU seconds over the bench runs, over the budget (listed, ci_cpu_budget). The lane chain set the spec phase: its fits ended 17 to 19 minutes in, on shared cores, and the three transistor decks ran to the phase's end.
+     - Exists. .ci/run prints each bench's CPU and its wall time, and every closing note states them with the lane chain's time. The model's margin with doubled wires left CI, the fit's clock path runs as three parts beside its other runs, the delay bench runs at a 3 ps ceiling away from fast, the logic bench runs on four workers with its longest runs started early, and the model bench, slicer_trim and the logic bench run at nice 10 so that the lane chain keeps its cores. The clean clone of ec0c18a took 5,053 s (spec 4,314 s, faults 694 s, 38,455 CPU seconds), with the lane fits ending 12.5 to 12.9 minutes in and the decks by 71.4 minutes (design failure "CI over the plan's CPU budget").
    * - X5
      - Calibration on the model leaves the thresholds off the data's mean. The model's constant line carried a bit-rate ripple of -7.4 to +15.9 mV at typical, and calibration near a bit boundary left the transistor lane's thresholds up to 11.9 mV from the data's mean, past the 8 mV offset after trim.
      - serious
@@ -261,12 +261,12 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - A budget of 5,400 s measured on a quiet machine does not hold where CI lands, because two clean clones of the same benches took 4,270 s and 5,836 s.
      - serious
      - At most 5,100 s of wall time on a clean clone with nothing else running.
-     - Not met. The clean clone of 662a759 on a machine with nothing else running took 6,240 s (spec 5,030 s, faults 1,206 s) and 44,080 CPU seconds over the bench runs, over the budget (listed, ci_cpu_budget).
+     - Met. The clean clone of ec0c18a on a machine with nothing else running took 5,053 s (spec 4,314 s, faults 694 s) and 38,455 CPU seconds over the bench runs, against 6,240 s for 662a759.
    * - Y4
      - A lane chain limit of 60 minutes has no room for the work still to come on the chain.
      - serious
      - No separate chain limit. The wall-time budget of Y3 holds both, new fit runs go beside the clock-path run, and the model's margin with doubled wires moves to the recorded wires study.
-     - Exists: no chain limit, and the fit's new edge run goes beside the clock-path runs. The wall time of Y3 is not met.
+     - Exists: no chain limit, and the fit's new runs go beside the clock-path runs. The lane chain ended 71.4 minutes into the clean-clone run of ec0c18a, within the wall time of Y3.
    * - Y5
      - Separate rising and falling edge responses unbalance the model's DC, since a plateau difference of 0.26 mV would move the slicer input's mean by 10 mV on 1010, which calibration on the idle line never sees.
      - major

@@ -24,7 +24,7 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 662a759 on 2026-12-22, with an empty HOME and nothing else running on the machine. Its spec check was open (58 of 65 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator on the parameter files refitted with the edge run, with one phase of corner_phase_sweep a listed miss, which passed in this run (doc/logic.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit ec0c18a on 2026-12-22, with an empty HOME and nothing else running on the machine. Its spec check was open (58 of 65 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator on the parameter files refitted with the edge run, with one phase of corner_phase_sweep a listed miss, which passed in this run (doc/logic.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,26 +32,26 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | bits compared with those sent in the transistor run | at least 400 | 424 | bits | typical | 424 | 424 | met on the schematic |
 | encoded PRBS7 received with no error at 16 Gb/s, both neighbours switching (transistors) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | bits compared with those sent in the transistor run | at least 400 | 424 | bits | typical | 424 | 424 | met on the schematic |
-| inner eye height at the slicer input against its reference (transistors) | at least 50 | 203.459 | mV | slow | 203.46 | 245.57 | met on the schematic |
-| eye width at the slicer reference level (transistors) | at least 0.55 | 0.82281 | UI | slow | 0.82281 | 0.9104 | met on the schematic |
-| worst distance of either slicer's sampling instant from its eye centre, trained codes (transistors) | at most 5 | 2.2817 | ps | typical | 0.69961 | 2.2817 | met on the schematic |
-| baseline wander at the slicer input, either sign, from the bias, encoded data (transistors) | at most 10 | 9.13795 | mV | fast | 5.9271 | 9.138 | met on the schematic |
-| one data lane with its clock buffers and a sixteenth of the clock lane (transistors) | at most 0.6 | 0.269611 | pJ/bit | typical | 0.269611 | 0.269611 | met on the schematic |
-| real-number model against transistors on sampling margin, same bits and corner | at most 20 | 12.1733 | % | slow | 3.7952 | 12.173 | met on the schematic |
+| inner eye height at the slicer input against its reference (transistors) | at least 50 | 202.72 | mV | slow | 202.72 | 245.86 | met on the schematic |
+| eye width at the slicer reference level (transistors) | at least 0.55 | 0.82311 | UI | slow | 0.82311 | 0.91046 | met on the schematic |
+| worst distance of either slicer's sampling instant from its eye centre, trained codes (transistors) | at most 5 | 1.9793 | ps | typical | 0.51366 | 1.9793 | met on the schematic |
+| baseline wander at the slicer input, either sign, from the bias, encoded data (transistors) | at most 10 | 8.8885 | mV | fast | 5.5053 | 8.8885 | met on the schematic |
+| one data lane with its clock buffers and a sixteenth of the clock lane (transistors) | at most 0.6 | 0.27261 | pJ/bit | typical | 0.27261 | 0.27261 | met on the schematic |
+| real-number model against transistors on sampling margin, same bits and corner | at most 20 | 12.134 | % | slow | 3.7889 | 12.134 | met on the schematic |
 | receive AMI model through pyibis-ami against transistors on eye height | at most 20 |  | % |  |  |  | not measured |
 | receive AMI model through pyibis-ami against transistors on eye width | at most 20 |  | % |  |  |  | not measured |
-| horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.774027 | UI | slow | 0.77403 | 0.79983 | met on the schematic |
-| stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.774027 | UI | slow | 0.77403 | 0.79983 | met on the schematic (stretch) |
-| stretch: all 16 lanes calibrated and trained (model) | at most 100 | 17.5715 | us | typical | 17.572 | 17.572 | met on the schematic (stretch) |
-| delay line range over its codes, each edge's line (transistor bench) | at least 75 | 152.7 | ps | fast | 152.7 | 174.5 | met on the schematic |
-| largest delay step between adjacent codes (transistor bench) | at most 3 | 1.634 | ps | slow | 1.536 | 1.634 | met on the schematic |
+| horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.77281 | UI | slow | 0.77281 | 0.80038 | met on the schematic |
+| stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.77281 | UI | slow | 0.77281 | 0.80038 | met on the schematic (stretch) |
+| stretch: all 16 lanes calibrated and trained (model) | at most 100 | 17.572 | us | typical | 17.572 | 17.572 | met on the schematic (stretch) |
+| delay line range over its codes, each edge's line (transistor bench) | at least 75 | 149.1 | ps | fast | 149.1 | 171.9 | met on the schematic |
+| largest delay step between adjacent codes (transistor bench) | at most 3 | 2.093 | ps | slow | 1.527 | 2.093 | met on the schematic |
 | code steps whose delay does not increase (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | input-referred slicer offset after trim, each sample of the mismatch loop, 10 mV sigma per device (transistor bench) | at most 8 | 3.938 | mV | typical | 0.188 | 3.938 | met on the schematic |
 | mismatch samples trimmed and measured, fixed seeds | at least 20 | 20 | samples | typical | 20 | 20 | met on the schematic |
-| clock edge to a full-swing decision for a 15 mV input (transistor bench) | at most 50 | 34.9626 | ps | slow | 34.9626 | 34.9626 | met on the schematic |
-| victim insertion loss at 8 GHz between 50 ohm ports, 8 mm coupled RLGC model | at least 3.4, at most 3.6 | 3.49999 | dB | typical | 3.49999 | 3.49999 | met |
-| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 | 152.5 | ps | fast clkwire=2 | 152.5 | 172.6 | met on the schematic |
-| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 | 1.609 | ps | slow clkwire=2 | 1.46 | 1.609 | met on the schematic |
+| clock edge to a full-swing decision for a 15 mV input (transistor bench) | at most 50 | 34.963 | ps | slow | 34.963 | 34.963 | met on the schematic |
+| victim insertion loss at 8 GHz between 50 ohm ports, 8 mm coupled RLGC model | at least 3.4, at most 3.6 | 3.5 | dB | typical | 3.5 | 3.5 | met |
+| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 | 149.7 | ps | fast clkwire=2 | 149.7 | 171.6 | met on the schematic |
+| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 | 2.508 | ps | slow clkwire=2 | 1.483 | 2.508 | met on the schematic |
 | monotonic with the clock path's wire loads doubled (transistor bench) | at most 0 | 0 | steps | typical clkwire=2 | 0 | 0 | met on the schematic |
 | self-checking logic bench around the model, Verilator and Icarus Verilog | at most 0 | 0 | failures | typical | 0 | 0 | met |
 | cases run by each simulator, one where calibration can't succeed among them | at least 8 | 9 | cases | typical | 9 | 15 | met |
@@ -60,12 +60,12 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | worst setup slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the lane logic on ASAP7 cells | at most 0 |  | violations |  |  |  | not measured |
-| model's sampling instant after the forwarded clock's crossing at the coupling output against the transistor lane's, worse slicer, trained codes | at most 2 | 0.709722 | ps | slow | 0.4049 | 0.70972 | met on the schematic |
-| each slicer's threshold at its trained trim against the mean of the transistor slicer input over the compared bits, worse slicer (transistors) | at most 8 | 1.0897 | mV | fast | 0.70676 | 1.0897 | met on the schematic |
-| model's data crossing at the slicer input after the forwarded clock's crossing against the transistor lane's, same bits | at most 2 | 1.33853 | ps | slow | 0.41525 | 1.3385 | met on the schematic |
-| delay line range, UI + widest window + 16 ps of skew + 2 steps, each edge's line (transistor bench) | at least 140 | 152.7 | ps | fast | 152.7 | 152.7 | met on the schematic |
-| delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 152.5 | ps | fast clkwire=2 | 152.5 | 152.5 | met on the schematic |
-| both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 0.977 | mW | typical | 0.977 | 0.977 | met on the schematic |
+| model's sampling instant after the forwarded clock's crossing at the coupling output against the transistor lane's, worse slicer, trained codes | at most 2 | 0.5618 | ps | fast | 0.19812 | 0.5618 | met on the schematic |
+| each slicer's threshold at its trained trim against the mean of the transistor slicer input over the compared bits, worse slicer (transistors) | at most 8 | 1.1376 | mV | fast | 0.64117 | 1.1376 | met on the schematic |
+| model's data crossing at the slicer input after the forwarded clock's crossing against the transistor lane's, same bits | at most 2 | 1.3498 | ps | slow | 0.41041 | 1.3498 | met on the schematic |
+| delay line range, UI + widest window + 16 ps of skew + 2 steps, each edge's line (transistor bench) | at least 140 | 149.1 | ps | fast | 149.1 | 149.1 | met on the schematic |
+| delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 149.7 | ps | fast clkwire=2 | 149.7 | 149.7 | met on the schematic |
+| both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 1.008 | mW | typical | 1.008 | 1.008 | met on the schematic |
 | held codes across the carries of bits 4 to 6 whose delay does not increase, both lines (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | held codes across the carries of bits 4 to 6 whose delay does not increase, both lines, each mismatch seed, 10 mV sigma per device (transistor bench) | at most 0 | 0 | steps | fast | 0 | 0 | met on the schematic |
 | mismatch seeds run through the carry deck, fixed seeds | at least 10 | 10 | seeds | fast | 10 | 10 | met on the schematic |
@@ -73,67 +73,67 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | last 2:1 multiplexer clock to q (transistor bench) | at most 25 | 12.13 | ps | slow | 12.13 | 12.13 | met on the schematic |
 | divider clock to q (transistor bench) | at most 20 | 18.27 | ps | slow | 18.27 | 18.27 | met on the schematic |
 | duty error of the forwarded clock at the pad (transistor bench) | at most 2 | 1.004 | ps | slow | 0.1195 | 1.004 | met on the schematic |
-| driver output resistance, worse of pull-up and pull-down (transistor bench) | at least 45, at most 55 | 49.48628 | ohm | typical | 49.48628 | 49.48628 | met on the schematic |
-| driver output resistance over corners (transistor bench) | at least 38, at most 66 | 40.70085 | ohm | fast | 40.701 | 61.003 | met on the schematic |
-| driver rise, 10 to 90 %, into the pad and 50 ohm (transistor bench) | at most 20 | 15.80494 | ps | slow | 10.164 | 15.805 | met on the schematic |
+| driver output resistance, worse of pull-up and pull-down (transistor bench) | at least 45, at most 55 | 49.486 | ohm | typical | 49.486 | 49.486 | met on the schematic |
+| driver output resistance over corners (transistor bench) | at least 38, at most 66 | 40.701 | ohm | fast | 40.701 | 61.003 | met on the schematic |
+| driver rise, 10 to 90 %, into the pad and 50 ohm (transistor bench) | at most 20 | 15.805 | ps | slow | 10.164 | 15.805 | met on the schematic |
 | rx_div and two deser4, PRBS7 launched 10, 30 and 70 ps after ckr, bits checked in order (transistor bench) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | deserialiser setup slack beyond the 70 ps launch (transistor bench) | at least 15 | 16 | ps | fast | 16 | 36 | met on the schematic |
 | deserialiser hold slack beyond the 10 ps launch (transistor bench) | at least 15 | 21 | ps | slow | 21 | 45 | met on the schematic |
 | receive divider, falling edge of ckr to its outputs (transistor bench) | at most 20 | 19.8 | ps | slow | 19.8 | 19.8 | met on the schematic |
 | slicer clock to q with a large input, the retiming's hold needs at least 10 ps (transistor bench) | at least 10 | 10.36 | ps | fast | 10.36 | 10.36 | met on the schematic |
-| slicer offset trim range, smaller of the two signs (transistor bench) | at least 60 | 72.6896 | mV | slow | 72.69 | 83.277 | met on the schematic |
-| largest slicer trim step (transistor bench) | at most 4 | 3.50343 | mV | fast | 3.0083 | 3.5034 | met on the schematic |
+| slicer offset trim range, smaller of the two signs (transistor bench) | at least 60 | 72.69 | mV | slow | 72.69 | 83.277 | met on the schematic |
+| largest slicer trim step (transistor bench) | at most 4 | 3.5034 | mV | fast | 3.0083 | 3.5034 | met on the schematic |
 | slicer trim steps that do not move the trip point the right way (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | worst setup slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 36.994 | ps | slow | 36.994 | 47.549 | met on the schematic |
 | worst hold slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 36.369 | ps | slow | 36.369 | 50.904 | met on the schematic |
-| full swing on ck and ckb from 150 mV pp at the pad, 8 GHz, worse output (transistor bench) | at least 600 | 695.3519 | mV | slow | 695.35 | 789.73 | met on the schematic |
+| full swing on ck and ckb from 150 mV pp at the pad, 8 GHz, worse output (transistor bench) | at least 600 | 695.35 | mV | slow | 695.35 | 789.73 | met on the schematic |
 | ck to ckb skew (transistor bench) | at most 8 | 1.264 | ps | slow | 0.62 | 1.264 | met on the schematic |
-| clock amplifier supply power at 8 GHz (transistor bench) | at most 0.5 | 0.06044162 | mW | fast | 0.039976 | 0.060442 | met on the schematic |
+| clock amplifier supply power at 8 GHz (transistor bench) | at most 0.5 | 0.060442 | mW | fast | 0.039976 | 0.060442 | met on the schematic |
 | duty error at the last of 8 taps, worse of ck and ckb and of the receive and transmit trunks (transistor bench) | at most 2 | 1.443 | ps | slow | 1.112 | 1.443 | met on the schematic |
 | duty error at the last tap with the clock path's wires doubled (transistor bench) | at most 2 | 1.692 | ps | slow clkwire=2 | 1.348 | 1.692 | met on the schematic |
 | ck to ckb skew at the last of 8 taps, worse edge and worse trunk (transistor bench) | at most 8 | 1.988 | ps | slow | 1.232 | 1.988 | met on the schematic |
 | ck to ckb skew at the last tap with the clock path's wires doubled (transistor bench) | at most 8 | 2.001 | ps | typical clkwire=2 | 1.627 | 2.001 | met on the schematic |
-| supply power of one side of the receive trunk, 8 segments at 8 GHz with the lanes' loads (transistor bench) | at most 1 | 1.238679 | mW | typical | 1.238679 | 1.238679 | missed on the schematic |
-| supply power of one side of the transmit trunk, 8 segments at 8 GHz with the lanes' loads (transistor bench) | at most 1 | 1.332144 | mW | typical | 1.332144 | 1.332144 | missed on the schematic |
+| supply power of one side of the receive trunk, 8 segments at 8 GHz with the lanes' loads (transistor bench) | at most 1 | 1.2387 | mW | typical | 1.2387 | 1.2387 | missed on the schematic |
+| supply power of one side of the transmit trunk, 8 segments at 8 GHz with the lanes' loads (transistor bench) | at most 1 | 1.3321 | mW | typical | 1.3321 | 1.3321 | missed on the schematic |
 
 The lane on transistors, on the codes and trims that the logic found on the model at each corner (bench lane, same run):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| trained codes, even and odd | 81, 81 | 54, 56 | 78, 78 |
+| trained codes, even and odd | 86, 84 | 58, 56 | 85, 85 |
 | trained trims, even and odd | 1, 35 | 1, 34 | 1, 34 |
 | slicer thresholds against vb at the trained trims, even and odd (mV) | -1.26, -0.50 | -0.59, -2.49 | -0.67, -2.20 |
-| mean of the slicer input against vb over the compared bits (mV), threshold error (mV) | -1.21, 0.71 | -1.44, 1.05 | -1.11, 1.09 |
+| mean of the slicer input against vb over the compared bits (mV), threshold error (mV) | -1.14, 0.64 | -1.38, 1.12 | -1.06, 1.14 |
 | bit errors in bits compared | 0 in 424 | 0 in 424 | 0 in 424 |
-| eye height (mV) and width (UI) | 233.4, 0.883 | 203.5, 0.823 | 245.6, 0.910 |
-| centring error (ps) | 2.28 | 0.70 | 1.05 |
-| wander (mV) | 6.33 | 5.93 | 9.14 |
-| energy (pJ/bit) | 0.270 | 0.216 | 0.335 |
-| energy split (pJ/bit): transmit, receive, delay lines, clock share | 0.176, 0.011, 0.051, 0.032 | 0.140, 0.010, 0.038, 0.028 | 0.220, 0.013, 0.065, 0.037 |
+| eye height (mV) and width (UI) | 233.7, 0.884 | 202.7, 0.823 | 245.9, 0.910 |
+| centring error (ps) | 1.98 | 0.51 | 0.94 |
+| wander (mV) | 6.39 | 5.51 | 8.89 |
+| energy (pJ/bit) | 0.273 | 0.218 | 0.340 |
+| energy split (pJ/bit): transmit, receive, delay lines, clock share | 0.176, 0.011, 0.054, 0.032 | 0.140, 0.010, 0.040, 0.028 | 0.220, 0.013, 0.070, 0.037 |
 | sampling margin, model and transistors (ps) | 58.7, 55.3 | 57.8, 51.6 | 59.2, 57.0 |
-| model against transistors: margin (%), sampling instant (ps), launch (ps) | 6.3, 0.40, 0.92 | 12.2, 0.71, 1.34 | 3.8, 0.48, 0.42 |
-| model margin at 1e-15 (UI), training time (us) | 0.794, 17.6 | 0.774, 17.6 | 0.800, 17.6 |
+| model against transistors: margin (%), sampling instant (ps), launch (ps) | 6.2, 0.20, 0.92 | 12.1, 0.39, 1.35 | 3.8, 0.56, 0.41 |
+| model margin at 1e-15 (UI), training time (us) | 0.793, 17.6 | 0.773, 17.6 | 0.800, 17.6 |
 
 The energy counts the data lane's transmitter, receiver and delay lines, a sixteenth of the clock lane's transmitter and receiver, and a sixteenth of both sides of both dies' trunks; the clock share is 0.51 mW at typical. The slicer thresholds are each slicer's trip point with its own offset at the trained trim, against vb. Calibration sets them to the level of the slicer input during the offset search, which the model's flat idle line puts at the data's mean, and the row threshold_offset holds each within 8 mV of the transistor input's mean over the compared bits (doc/lane_chain.md). Against the pulse model of the clean-clone run of 549a49a, the thresholds moved from as much as 11.9 mV off vb to within 2.5 mV, and the model's agreement with the transistors from 11.0 to 18.5 % to 3.8 to 12.2 %. doc/figures/training_typical.png is the training trace of the model bench at typical with the first pass at every code (doc/lane_chain.md names its run), doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
 
 ### CPU of the run
 
-.ci/run on the clean clone of commit 662a759, with an empty HOME and nothing else running on the machine, exited with status 0 and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 6,240 s, with 44,080 CPU seconds summed over the bench runs and 41,686 for every process it started (user 690 min 24 s, system 4 min 22 s). Its spec phase took 5,030 s and the planted faults 1,206 s, and the project's tests took 1,195 s beside the spec phase. The plan's budget is at most 5,100 s of wall time, so the run is over it, as signoff/pending says.
+.ci/run on the clean clone of commit ec0c18a, with an empty HOME and nothing else running on the machine, exited with status 0 and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 5,053 s, with 38,455 CPU seconds over the bench runs. The spec phase took 4,314 s and the faults 694 s, within the plan's 5,100 s.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| lane (fit, training and transistor lane, through both trunks with the seed) | 3 | 13,174 |
-| delay (2 ps step ceiling) | 6 | 10,286 |
-| model (fit and training) | 3 | 3,867 |
-| slicer_trim (20 seeds, 12 trials each) | 3 | 3,238 |
-| logic (Verilator and Icarus Verilog) | 1 | 1,829 |
-| deser | 3 | 1,510 |
-| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 1,451 |
-| clk_dist, trim, delay_carry, tx, retime | 6, 3, 3, 3, 3 | 467, 464, 436, 433, 206 |
-| slicer, clk_amp, driver, channel, reset | | 30 together |
-| planted faults: tx_mux2_select_pulldown_gate (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 4,090, 2,024, 575 |
+| lane (fit, training and transistor lane, through both trunks with the seed) | 3 | 13,607 |
+| delay (3 ps step ceiling, 2 ps at fast) | 6 | 6,970 |
+| model (fit and training, at nice 10) | 3 | 4,454 |
+| slicer_trim (20 seeds, 12 trials each, at nice 10) | 3 | 3,338 |
+| logic (Verilator and Icarus Verilog, four workers at nice 10) | 1 | 1,553 |
+| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 1,180 |
+| deser | 3 | 1,045 |
+| delay_carry, clk_dist, trim, tx, retime | 3, 6, 3, 3, 3 | 390, 366, 323, 291, 168 |
+| slicer, clk_amp, driver, channel, reset | | 33 together |
+| planted faults: tx_mux2_select_pulldown_gate (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 2,936, 1,476, 325 |
 
-The lane chain set the spec phase. Each lane bench's fit ended 17 to 19 minutes after the start, with its two clock-path runs taking 413 to 503 CPU seconds each on shared cores, and the three transistor decks then ran to the phase's end. The clean clone of 549a49a took 38,923 CPU seconds in 5,836 s and exited with status 2, because the trim-wait fault was not caught; commit 4676c70 listed that fault, and the landing run of 2f289a1 passed in 5,620 s. Against that run the model bench runs three times in place of six, since the margin with doubled wires left CI, while the fit's edge run, its clock path in two runs, the new margin fault and the larger test suite added CPU.
+The lane chain set the spec phase. Each lane bench's fit ended 12.5 to 12.9 minutes after the start, with its three clock-path runs beside the other fit runs, while the model benches waited at nice 10 and ended 35 to 40 minutes in. The three transistor decks (2,874 to 3,395 CPU seconds) ended 62.2 to 71.4 minutes in, and the logic bench, started at 49 minutes, closed the phase at 72.5. In the faults phase the margin fault's model runs took 7 and 7.3 minutes for two corners and 4.7 for the third. The clean clone of 662a759 took 6,240 s (spec 5,030 s, faults 1,206 s, 44,080 CPU seconds), and the attempts that brought the run inside the budget are in doc/failures/ci-cpu-budget.md.
 
 ### Not yet met or not built
 

@@ -52,4 +52,6 @@ A clean clone of 662a759 with nothing else running took 6,240 s wall (spec 5,030
 | delay bench at a 3 ps ceiling at typical and slow, 2 ps at fast, chosen in the deck by the corner's supply | delay at typical and slow with clkwire 1 and 2 on the working tree of 767c261, against the clean-clone run of 662a759 | kept: 39,146 to 39,152 time points a run against 53,674; largest step moved by at most 0.18 ps, range by at most 0.4 ps, power by at most 0.002 mW (doc/clock_receiver.md) |
 | the fit's clock path in three runs side by side in place of two | model at typical on the same working tree | kept: 9.5, 9.5 and 8.6 ns simulated against 13.0 and 12.1 ns, the same codes and trims, tables within 0.12 ps, about a tenth more CPU (doc/model.md) |
 | logic bench on four workers, the links started once settled's codes are known, both Verilator builds side by side | logic on the same working tree, machine shared | kept: 9.6 minutes against 20 to 21, 1,492 and 240 CPU seconds (doc/logic.md) |
-| model bench, slicer_trim and logic bench at nice 10, so the lane benches keep their cores; the fit's guards on a hung ngspice and the three benches' time-outs doubled for the wait | the clean-clone run below | see below |
+| model bench, slicer_trim and logic bench at nice 10, so the lane benches keep their cores; the fit's guards on a hung ngspice and the three benches' time-outs doubled for the wait | the clean-clone run of ec0c18a below | kept: the lane fits ended 12.5 to 12.9 minutes in against 17 to 19, and the model benches 35 to 40 minutes in, inside their 60-minute time-out |
+
+On a clean clone of ec0c18a with nothing else running, which carries these levers and the delay line's duty restore, .ci/run exited 0 in 5,053 s wall (spec 4,314 s, faults 694 s) with 38,455 CPU seconds over the bench runs, inside the budget of 5,100 s. The three lane decks ran from about 12.7 minutes to 62.2, 69.5 and 71.4 minutes, and the logic bench closed the spec phase at 72.5 minutes. In the faults phase the margin fault's first two model runs took about 7 minutes side by side and the third 4.7, and the trim-wait fault's logic bench 9.4 minutes. The margin is 47 s, so work added to the lane chain or the faults phase goes over it.
