@@ -23,6 +23,7 @@ module gait_model_bias #(
   real vin = 0.0;
   real target = 0.0;
   real updated = 0.0;
+  bit settled = 1'b0;
 
   initial begin : load
     trip_even = entries(PARAMS, "trip_even_mv");
@@ -34,6 +35,7 @@ module gait_model_bias #(
     tau_in = 1000.0 * number(PARAMS, "input_tau_ns");
     assert (per_trip >= 0.0 && per_trip < 1.0) else $fatal(1, "vb per trip %f", per_trip);
     assert (tau_vb > 0.0 && tau_in > 0.0 && tau_vb != tau_in) else $fatal(1, "vb time constants %f %f", tau_vb, tau_in);
+    void'($value$plusargs("gait_bias_settled=%d", settled));
     lag = 0.0;
   end
 
@@ -52,6 +54,12 @@ module gait_model_bias #(
     vin = target + c * decay_in + a * tau_vb / (tau_vb - tau_in) * (decay_vb - decay_in);
     lag <= vin - vb;
     target = per_trip * ((trip_even[trim_even] - trip_even[0]) + (trip_odd[trim_odd] - trip_odd[0]));
+    // a bench with fixed trims starts vb where they settle it, as the transistor lane's initial condition does
+    if (settled) begin
+      vb = target;
+      vin = target;
+      settled = 1'b0;
+    end
   end
 
 endmodule

@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
 // delay line and clock path from the clock pad to the slicer clock, one table entry a code
-//   even line: slicer clock rises delay_even[code] after the forwarded clock's rising crossing
+//   even line: slicer clock rises delay_even[code] + skew after the forwarded clock's rising crossing
 //   odd line:  slicer clock rises delay_odd[code] + skew after its falling crossing
 module gait_model_delay_line #(
   parameter PARAMS = "",
@@ -40,8 +40,8 @@ module gait_model_delay_line #(
       else $error("delay code jumped from %0d to %0d", previous, code);
     previous = code;
     started = 1'b1;
-    assert (delay[code] + (ODD ? skew_ps : 0.0) > 0.0) else $fatal(1, "negative clock path delay");
-    return delay[code] + (ODD ? skew_ps : 0.0);
+    assert (delay[code] + skew_ps > 0.0) else $fatal(1, "negative clock path delay");
+    return delay[code] + skew_ps;
   endfunction
 
   // each edge runs as its own process, because the path is longer than a clock period

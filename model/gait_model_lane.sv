@@ -21,7 +21,7 @@ module gait_model_lane #(
   output logic [3:0] rx_o
 );
 
-  real phase_ps, skew_ps, offset_mv;
+  real phase_ps, skew_ps, offset_mv, sample_ps;
   logic [1:0] divider_phase;
 
   logic ck8;
@@ -37,14 +37,17 @@ module gait_model_lane #(
     phase_ps = PHASE_PS;
     skew_ps = SKEW_PS;
     offset_mv = OFFSET_MV;
+    sample_ps = 0.0;
     phase = DIVIDER_PHASE;
     void'($value$plusargs("gait_phase_ps=%f", phase_ps));
     void'($value$plusargs("gait_skew_ps=%f", skew_ps));
     void'($value$plusargs("gait_offset_mv=%f", offset_mv));
+    void'($value$plusargs("gait_sample_ps=%f", sample_ps));
     void'($value$plusargs("gait_divider_phase=%d", phase));
     assert (phase >= 0 && phase <= 3) else $fatal(1, "divider start phase %0d", phase);
     assert (phase_ps > -1000.0 && phase_ps < 1000.0) else $fatal(1, "eye phase offset %f ps", phase_ps);
     assert (skew_ps > -62.5 && skew_ps < 62.5) else $fatal(1, "ck to ckb skew %f ps", skew_ps);
+    assert (sample_ps > -100.0 && sample_ps < 100.0) else $fatal(1, "sampling offset %f ps", sample_ps);
     assert (offset_mv > -500.0 && offset_mv < 500.0) else $fatal(1, "slicer offset %f mV", offset_mv);
     divider_phase = phase[1:0];
   end
@@ -60,8 +63,8 @@ module gait_model_lane #(
   gait_model_bias #(.PARAMS(PARAMS)) bias (.ck8(ck8), .trim_even(trim_even), .trim_odd(trim_odd), .lag(lag));
 
   // clock path
-  gait_model_delay_line #(.PARAMS(PARAMS), .ODD(1'b0)) line_even (.ck8(ck8), .code(code_even), .skew_ps(0.0), .ck(cke));
-  gait_model_delay_line #(.PARAMS(PARAMS), .ODD(1'b1)) line_odd (.ck8(ck8), .code(code_odd), .skew_ps(skew_ps), .ck(cko));
+  gait_model_delay_line #(.PARAMS(PARAMS), .ODD(1'b0)) line_even (.ck8(ck8), .code(code_even), .skew_ps(sample_ps), .ck(cke));
+  gait_model_delay_line #(.PARAMS(PARAMS), .ODD(1'b1)) line_odd (.ck8(ck8), .code(code_odd), .skew_ps(skew_ps + sample_ps), .ck(cko));
 
   // slicers
   gait_model_slicer #(.PARAMS(PARAMS), .TRIP_TABLE("trip_even_mv"), .OWN_OFFSET("offset_even_mv")) slicer_even (

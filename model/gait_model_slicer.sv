@@ -26,6 +26,10 @@ module gait_model_slicer #(
   real aperture, cq_large, cq_small, v_large, v_small;
   real tau_regeneration;
 
+  // the last decision's margin and sampling instant, for benches that record the eye
+  real margin_mv = 0.0;
+  real sampled_ps = 0.0;
+
   initial begin : load
     assert (TRIP_TABLE != "") else $fatal(1, "slicer without a trip table name");
     trip = entries(PARAMS, TRIP_TABLE);
@@ -62,9 +66,11 @@ module gait_model_slicer #(
     real margin, tcq;
     assert (!$isunknown(trim)) else $error("trim unknown");
     #(aperture);
+    sampled_ps = $realtime;
     sample = 1'b1;
     #(cq_large - aperture);
     margin = v + lag - trip[trim] - own - offset_mv;
+    margin_mv = margin;
     tcq = clock_to_q(margin);
     sample = 1'b0;
     if (tcq > cq_large)
