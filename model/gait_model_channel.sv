@@ -5,6 +5,11 @@
 //   h = g - L within the edge's table, L its droop through the coupling's high pass
 //   h = h_end exp(-(age - W) / tau) beyond the table's end W
 //   D0 = -P/2: every bit starts at 0 with the coupling capacitor at its mean charge
+// neighbours, PRBS9 each, switching on the data's grid a UI apart
+//   x_n(t) = sum over neighbour transitions k of s_k c_n(t - t_k),  t_k = T0 + X + (k - N) UI
+//   data slicers see y + x_a + x_b
+//   clock crossings move by -(x_c + x_d) / slope, rising or falling slope at the crossing
+//   T0 the first launch's boundary, X = neighbour_phase_ps, N = +gait_neighbour_bit
 module gait_model_channel #(
   parameter PARAMS = ""
 ) (
@@ -15,7 +20,10 @@ module gait_model_channel #(
   input  logic       sample_odd,
   // slicer input in mV about its bias, valid at the sampling instants
   output real        v_even,
-  output real        v_odd
+  output real        v_odd,
+  // crosstalk's move of the next clock crossing that each line starts from
+  output real        shift_even,
+  output real        shift_odd
 );
 
   import gait_model_file::*;
@@ -39,6 +47,19 @@ module gait_model_channel #(
   // D0 and the folded transitions, d = old_at * exp(-(t - old_time) / tau)
   real old_at = 0.0;
   real old_time = 0.0;
+
+  // neighbours: a and b beside the data line, c and d beside the clock line
+  localparam int NEIGHBOURS = 4;
+  localparam int PATTERN = 511;
+  localparam string NAMES [NEIGHBOURS] = '{"a", "b", "c", "d"};
+  bit pattern [NEIGHBOURS][PATTERN];
+  real coupled [NEIGHBOURS][];
+  real ui, coupled_start, coupled_step, coupled_span, neighbour_phase, slope_rise, slope_fall, clock_high;
+  int coupled_last;
+  int neighbour_bit = 0;
+  real grid = 0.0;
+  real last_rise = 0.0;
+  bit gridded = 1'b0;
 
   // droop of the coupling's high pass over the table, trapezoidal between its entries
   function automatic numbers high_pass(input numbers shape);
@@ -99,6 +120,36 @@ module gait_model_channel #(
 
     old_at = -plateau / 2.0;
     old_time = 0.0;
+
+    ui = period / 2.0;
+    coupled_start = number(PARAMS, "xtalk_start_ps");
+    coupled_step = number(PARAMS, "xtalk_step_ps");
+    neighbour_phase = number(PARAMS, "neighbour_phase_ps");
+    slope_rise = number(PARAMS, "clock_slope_rise_mv_ps");
+    slope_fall = number(PARAMS, "clock_slope_fall_mv_ps");
+    clock_high = number(PARAMS, "clock_fall_ps");
+    assert (coupled_step > 0.0 && coupled_step <= 5.0 && coupled_start <= 0.0 && coupled_start > -200.0)
+      else $fatal(1, "crosstalk tables from %f ps in steps of %f ps", coupled_start, coupled_step);
+    assert (slope_rise > 0.5 && slope_fall < -0.5) else $fatal(1, "clock slopes %f and %f mV/ps", slope_rise, slope_fall);
+    void'($value$plusargs("gait_neighbour_bit=%d", neighbour_bit));
+    assert (neighbour_bit >= 0 && neighbour_bit < PATTERN) else $fatal(1, "neighbour bit %0d", neighbour_bit);
+    for (int n = 0; n < NEIGHBOURS; n++) begin
+      int state;
+      coupled[n] = entries(PARAMS, {"xtalk_", NAMES[n], "_mv"});
+      assert (coupled[n].size() > 8 && coupled[n].size() == coupled[0].size())
+        else $fatal(1, "crosstalk table %0s has %0d entries", NAMES[n], coupled[n].size());
+      state = int'(number(PARAMS, {"neighbour_seed_", NAMES[n]}));
+      assert (state > 0 && state < 512) else $fatal(1, "neighbour %0s seed %0d", NAMES[n], state);
+      // taps 9 and 5, as the transistor lane's sources
+      for (int k = 0; k < PATTERN; k++) begin
+        pattern[n][k] = state[8] ^ state[4];
+        state = ((state << 1) | pattern[n][k]) & 9'h1ff;
+      end
+    end
+    coupled_last = coupled[0].size() - 1;
+    coupled_span = coupled_start + coupled_last * coupled_step;
+    shift_even = 0.0;
+    shift_odd = 0.0;
   end
 
   function automatic real sign(input logic up);
@@ -148,9 +199,56 @@ module gait_model_channel #(
     previous = value;
   endfunction
 
+  function automatic bit neighbour(input int n, input int k);
+    int index;
+    index = (k + neighbour_bit) % PATTERN;
+    if (index < 0)
+      index += PATTERN;
+    return pattern[n][index];
+  endfunction
+
+  function automatic real coupled_at(input int n, input real age);
+    real position, fraction;
+    int i;
+    position = (age - coupled_start) / coupled_step;
+    if (position < 0.0 || position >= coupled_last)
+      return 0.0;
+    i = int'($floor(position));
+    fraction = position - i;
+    return coupled[n][i] * (1.0 - fraction) + coupled[n][i + 1] * fraction;
+  endfunction
+
+  // neighbour n's crosstalk at t, from the transitions whose response is still inside its table
+  function automatic real crosstalk(input int n, input real t);
+    real sum, age;
+    int earliest, latest;
+    bit was, is;
+    if (!gridded)
+      return 0.0;
+    earliest = int'($floor((t - grid - coupled_span) / ui));
+    latest = int'($ceil((t - grid - coupled_start) / ui));
+    sum = 0.0;
+    for (int k = earliest; k <= latest; k++) begin
+      was = neighbour(n, k - 1);
+      is = neighbour(n, k);
+      if (was != is) begin
+        age = t - (grid + k * ui);
+        sum += (is ? 1.0 : -1.0) * coupled_at(n, age);
+      end
+    end
+    return sum;
+  endfunction
+
   always @(posedge ck8) begin : launch
     real now;
     now = $realtime;
+    if (!gridded) begin
+      grid = now + period + phase_ps + neighbour_phase;
+      gridded = 1'b1;
+    end
+    last_rise = now;
+    // the odd line starts from this period's falling crossing
+    shift_odd = -(crosstalk(2, now + clock_high) + crosstalk(3, now + clock_high)) / slope_fall;
     assert (!$isunknown(pair)) else $error("serialiser bits unknown");
     fold(now);
     launch_bit(pair[0], now + period + phase_ps, launch_rise_even, launch_fall_even);
@@ -167,16 +265,25 @@ module gait_model_channel #(
     return sum;
   endfunction
 
+  // the even line starts from the next rising crossing
+  always @(negedge ck8) begin : falling
+    real coming;
+    if (gridded) begin
+      coming = last_rise + period;
+      shift_even = -(crosstalk(2, coming) + crosstalk(3, coming)) / slope_rise;
+    end
+  end
+
   always @(posedge sample_even) begin : even
     real now;
     now = $realtime;
-    v_even = input_at(now);
+    v_even = input_at(now) + crosstalk(0, now) + crosstalk(1, now);
   end
 
   always @(posedge sample_odd) begin : odd
     real now;
     now = $realtime;
-    v_odd = input_at(now);
+    v_odd = input_at(now) + crosstalk(0, now) + crosstalk(1, now);
   end
 
 endmodule

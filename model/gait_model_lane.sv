@@ -27,7 +27,7 @@ module gait_model_lane #(
   logic ck8;
   logic [1:0] pair;
   logic sample_even, sample_odd;
-  real v_even, v_odd, lag;
+  real v_even, v_odd, lag, shift_even, shift_odd;
   logic cke, cko, decision_even, decision_odd;
   logic retimed_even, retimed_odd, ckr, ck4;
 
@@ -59,12 +59,12 @@ module gait_model_lane #(
   // package and coupling network
   gait_model_channel #(.PARAMS(PARAMS)) channel (
     .ck8(ck8), .pair(pair), .phase_ps(phase_ps), .sample_even(sample_even), .sample_odd(sample_odd),
-    .v_even(v_even), .v_odd(v_odd));
+    .v_even(v_even), .v_odd(v_odd), .shift_even(shift_even), .shift_odd(shift_odd));
   gait_model_bias #(.PARAMS(PARAMS)) bias (.ck8(ck8), .trim_even(trim_even), .trim_odd(trim_odd), .lag(lag));
 
   // clock path
-  gait_model_delay_line #(.PARAMS(PARAMS), .ODD(1'b0)) line_even (.ck8(ck8), .code(code_even), .skew_ps(sample_ps), .ck(cke));
-  gait_model_delay_line #(.PARAMS(PARAMS), .ODD(1'b1)) line_odd (.ck8(ck8), .code(code_odd), .skew_ps(skew_ps + sample_ps), .ck(cko));
+  gait_model_delay_line #(.PARAMS(PARAMS), .ODD(1'b0)) line_even (.ck8(ck8), .code(code_even), .skew_ps(sample_ps + shift_even), .ck(cke));
+  gait_model_delay_line #(.PARAMS(PARAMS), .ODD(1'b1)) line_odd (.ck8(ck8), .code(code_odd), .skew_ps(skew_ps + sample_ps + shift_odd), .ck(cko));
 
   // slicers
   gait_model_slicer #(.PARAMS(PARAMS), .TRIP_TABLE("trip_even_mv"), .OWN_OFFSET("offset_even_mv")) slicer_even (
