@@ -44,6 +44,9 @@ module gait_model_channel #(
   int oldest = 0;
   logic previous = 1'b0;
 
+  // pairs launched so far, one a ck8 edge from the first, for benches that align the neighbours
+  int launches = 0;
+
   // D0 and the folded transitions, d = old_at * exp(-(t - old_time) / tau)
   real old_at = 0.0;
   real old_time = 0.0;
@@ -253,6 +256,7 @@ module gait_model_channel #(
     fold(now);
     launch_bit(pair[0], now + period + phase_ps, launch_rise_even, launch_fall_even);
     launch_bit(pair[1], now + period + phase_ps, launch_rise_odd, launch_fall_odd);
+    launches++;
   end
 
   // both slicers' sampling instants arrive in time order
