@@ -29,6 +29,9 @@ The 8 GHz clock is made inside from the parameter file, so a bench passes only `
 | SKEW_PS | +gait_skew_ps= | 0 | delay added to the odd line (extra ck to ckb skew) |
 | DIVIDER_PHASE | +gait_divider_phase= | 0 | which falling edge of ckr, counted 0 to 3, raises ck2r |
 | OFFSET_MV | +gait_offset_mv= | 0 | offset added to both slicers' trip points |
+| | +gait_sample_ps= | 0 | delay added to both slicer clocks (sampling phase scan) |
+| | +gait_neighbour_bit= | 0 | neighbour pattern bit that lines up with the first launch's even bit |
+| | +gait_bias_settled= | 0 | 1 starts vb and the data input where the trims held at the first clock edge settle them |
 
 ## Modules
 
@@ -36,7 +39,7 @@ The 8 GHz clock is made inside from the parameter file, so a bench passes only `
 |---|---|
 | gait_model_clock | forwarded clock at the receiver, as the clock coupling output crosses vb |
 | gait_model_serialiser | tx_div2 pair and the 8:1 tree: capture at ck2t, two bits each clock period |
-| gait_model_channel | driver, channel and coupling network as a rising and a falling edge response on one plateau, with the coupling's droop |
+| gait_model_channel | driver, channel and coupling network as a rising and a falling edge response on one plateau, with the coupling's droop, and the four neighbours' crosstalk at the data slicers and on the clock crossings |
 | gait_model_bias | vb and the data input's DC after a trim change |
 | gait_model_delay_line | clock path from the clock pad to one slicer clock, a table entry a code |
 | gait_model_slicer | sampling instant, trip point of each trim code from the slicer's own table (TRIP_TABLE) and its own offset (OWN_OFFSET), neither with a default, clock to q |
@@ -68,6 +71,20 @@ g is the edge response of the transition's direction, the slicer input from 0 be
 
 D0 is the line at its first level, 0, with the coupling capacitor at its mean charge, so a constant line decays from -P/2 to the bias with tau and has no ripple at any phase, and the mean over any pattern settles to the bias. PRBS7 that follows idle starts half the plateau above the bias and returns with tau. An edge older than W is folded into one state, d = d exp(-(f - t_d) / tau) + s_k h_end at f = t_k + W, which is exact in any order, and the sum runs over the transitions still inside their table, from a ring buffer of 64.
 
+Neighbours. The transistor lane runs two neighbours beside the data line (a, b) and two beside the clock line (c, d), each sending its own PRBS9 (taps 9 and 5, seeds from the parameter file) from a 50 ohm source. In the model they switch on the data's grid, the n-th bit's source ramp at
+
+    u_n = t_0 + T + phase + X + (n - N) UI
+
+with X the fitted neighbour phase and N the +gait_neighbour_bit plusarg, so the neighbours keep their place against the data when the eye phase moves. Each neighbour's crosstalk is a sum over its own transitions of its step response c_j, tabulated from -1 to 11 UI after the ramp and zero outside it:
+
+    x_j(t) = sum over transitions n of neighbour j of s_n c_j(t - u_n)
+
+The data slicers see v + x_a + x_b. Neighbours c and d move the clock's crossings at the clock coupling output, each crossing by
+
+    dt = -(x_c(c) + x_d(c)) / m
+
+at the crossing c, with m the clock's measured slope there, rising or falling. The move of the next rising crossing is worked out at the falling edge before it, and that of the falling crossing at the rising edge before it, and each delay line adds it to its path, so the move and the code are read at the same crossing.
+
 Bias. Each slicer's trim current moves vb in proportion to its trip shift, and the data input follows vb through the coupling network:
 
     d vb / dt   = (k ((s_even(trim_even) - s_even(0)) + (s_odd(trim_odd) - s_odd(0))) - vb) / tau_vb
@@ -76,7 +93,7 @@ Bias. Each slicer's trim current moves vb in proportion to its trip shift, and t
 
 s_even and s_odd are the two slicers' trip tables below and k the measured ratio of vb's step to the trip shift. The reference gate follows vb at once, so the slicer sees lag on top of its trip point. Both states are advanced exactly over each clock period.
 
-Clock path. The even slicer clock rises D_even(code_even) after the rising crossing c_k and the odd one D_odd(code_odd) + skew after the falling crossing. A code is read at the crossing that launches the edge. Each slicer clock stays high for half a period.
+Clock path. The even slicer clock rises D_even(code_even) + dt + sample after the rising crossing c_k and the odd one D_odd(code_odd) + dt + skew + sample after the falling crossing, with dt the neighbours' move of that crossing and sample the +gait_sample_ps offset. A code is read at the crossing that launches the edge. Each slicer clock stays high for half a period.
 
 Slicer. The sampling instant is the slicer clock crossing plus the aperture t_a. The decision and its clock to q are
 
@@ -185,7 +202,7 @@ The CPU seconds were taken with the machine shared with other runs, three fits a
 
 ## Limits of the model
 
-- The neighbours' crosstalk is not modelled; the edges are taken with both neighbours quiet.
+- The edges are taken with every neighbour quiet, and the crosstalk adds to them linearly. The clock crossing moves by the crosstalk over the clock's mean slope at its crossings, so a crosstalk large against the clock's swing would be outside the model.
 - The sum of edges is linear. A serialiser so slow that a bit does not reach its level, or a pad whose levels depend on the pattern, is outside it.
 - The trip point of a trim code is the static shift of the reference gate. The trim bench's servo gives the dynamic trip point, whose full-scale range at typical (the smaller of the two signs) is 78.4 mV against 74.1 mV for the static shift, and whose largest step is 3.24 mV against 3.05 mV (doc/receiver.md).
 - A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
