@@ -54,9 +54,9 @@ module gait_model_channel #(
   // neighbours: a and b beside the data line, c and d beside the clock line
   localparam int NEIGHBOURS = 4;
   localparam int PATTERN = 511;
-  localparam string NAMES [NEIGHBOURS] = '{"a", "b", "c", "d"};
-  bit pattern [NEIGHBOURS][PATTERN];
-  real coupled [NEIGHBOURS][];
+  // one table and one pattern after the other, a to d, since Icarus Verilog takes no array of dynamic arrays
+  bit pattern [NEIGHBOURS * PATTERN];
+  real coupled [];
   real ui, coupled_start, coupled_step, coupled_span, neighbour_phase, slope_rise, slope_fall, clock_high;
   int coupled_last;
   int neighbour_bit = 0;
@@ -77,6 +77,15 @@ module gait_model_channel #(
       passed[i] = shape[i] - droop;
     end
     return passed;
+  endfunction
+
+  function automatic string neighbour_name(input int n);
+    case (n)
+      0: return "a";
+      1: return "b";
+      2: return "c";
+      default: return "d";
+    endcase
   endfunction
 
   initial begin : load
@@ -138,18 +147,25 @@ module gait_model_channel #(
     assert (neighbour_bit >= 0 && neighbour_bit < PATTERN) else $fatal(1, "neighbour bit %0d", neighbour_bit);
     for (int n = 0; n < NEIGHBOURS; n++) begin
       int state;
-      coupled[n] = entries(PARAMS, {"xtalk_", NAMES[n], "_mv"});
-      assert (coupled[n].size() > 8 && coupled[n].size() == coupled[0].size())
-        else $fatal(1, "crosstalk table %0s has %0d entries", NAMES[n], coupled[n].size());
-      state = int'(number(PARAMS, {"neighbour_seed_", NAMES[n]}));
-      assert (state > 0 && state < 512) else $fatal(1, "neighbour %0s seed %0d", NAMES[n], state);
+      numbers steps;
+      steps = entries(PARAMS, {"xtalk_", neighbour_name(n), "_mv"});
+      if (n == 0) begin
+        assert (steps.size() > 8) else $fatal(1, "crosstalk table a has %0d entries", steps.size());
+        coupled_last = steps.size() - 1;
+        coupled = new[NEIGHBOURS * steps.size()];
+      end
+      assert (steps.size() == coupled_last + 1)
+        else $fatal(1, "crosstalk table %0s has %0d entries", neighbour_name(n), steps.size());
+      foreach (steps[i])
+        coupled[n * (coupled_last + 1) + i] = steps[i];
+      state = int'(number(PARAMS, {"neighbour_seed_", neighbour_name(n)}));
+      assert (state > 0 && state < 512) else $fatal(1, "neighbour %0s seed %0d", neighbour_name(n), state);
       // taps 9 and 5, as the transistor lane's sources
       for (int k = 0; k < PATTERN; k++) begin
-        pattern[n][k] = state[8] ^ state[4];
-        state = ((state << 1) | pattern[n][k]) & 9'h1ff;
+        pattern[n * PATTERN + k] = state[8] ^ state[4];
+        state = ((state << 1) | pattern[n * PATTERN + k]) & 9'h1ff;
       end
     end
-    coupled_last = coupled[0].size() - 1;
     coupled_span = coupled_start + coupled_last * coupled_step;
     shift_even = 0.0;
     shift_odd = 0.0;
@@ -207,7 +223,7 @@ module gait_model_channel #(
     index = (k + neighbour_bit) % PATTERN;
     if (index < 0)
       index += PATTERN;
-    return pattern[n][index];
+    return pattern[n * PATTERN + index];
   endfunction
 
   function automatic real coupled_at(input int n, input real age);
@@ -218,7 +234,8 @@ module gait_model_channel #(
       return 0.0;
     i = int'($floor(position));
     fraction = position - i;
-    return coupled[n][i] * (1.0 - fraction) + coupled[n][i + 1] * fraction;
+    i += n * (coupled_last + 1);
+    return coupled[i] * (1.0 - fraction) + coupled[i + 1] * fraction;
   endfunction
 
   // neighbour n's crosstalk at t, from the transitions whose response is still inside its table

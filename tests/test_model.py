@@ -673,6 +673,8 @@ def params(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     values = synthetic_values()
     path = fit.write_params(folder / "params.txt", "synthetic", values, "by tests/test_model.py")
+    # the neighbours quiet, so each test sees the line alone
+    path = with_neighbours(path, folder / "quiet.txt", {})
     return path, fit.read_params(path)
 
 
@@ -983,3 +985,87 @@ def test_typical_fit_passes_prbs_at_its_centred_codes(simulator):
     received = received[16:]
     assert len(received) > 800
     assert min(sum(r != s for r, s in zip(received, sent[offset:])) for offset in range(0, 200, 2)) == 0
+
+
+# neighbours
+
+SEEDS = {"a": 0x5A, "b": 0x1C3, "c": 0x0F1, "d": 0x133}
+CROSSTALK_AXIS = np.arange(-62.5, 688.0, 1.0)
+
+
+def with_neighbours(path, target, tables, phase=17.0, slopes=(5.0, -4.0)):
+    """The parameter file at path with the given crosstalk tables, zero where none is given."""
+    kept = [line for line in path.read_text().splitlines()
+            if not line.split() or not line.split()[0].startswith(("xtalk_", "neighbour_", "clock_slope_"))]
+    lines = kept + ["xtalk_start_ps -62.5", "xtalk_step_ps 1", f"neighbour_phase_ps {phase}",
+                    f"clock_slope_rise_mv_ps {slopes[0]}", f"clock_slope_fall_mv_ps {slopes[1]}"]
+    for name, seed in SEEDS.items():
+        lines.append(f"neighbour_seed_{name} {seed}")
+        table = tables.get(name, np.zeros(CROSSTALK_AXIS.size))
+        lines += [f"xtalk_{name}_mv {index} {value:.6f}" for index, value in enumerate(table)]
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def crosstalk_at(table, seed, grid, shift, time):
+    """A neighbour's crosstalk at each instant, its n-th transition at grid + n UI carrying pattern bit n + shift."""
+    ui = UI * 1e12
+    pattern = spice.prbs(9, (9, 5), seed, 511)
+    total = np.zeros(np.size(time))
+    for index, instant in enumerate(np.atleast_1d(time)):
+        first = math.floor((instant - grid - CROSSTALK_AXIS[-1]) / ui)
+        last = math.ceil((instant - grid - CROSSTALK_AXIS[0]) / ui)
+        for n in range(first, last + 1):
+            was, now = pattern[(n - 1 + shift) % 511], pattern[(n + shift) % 511]
+            if was != now:
+                age = instant - grid - n * ui
+                if CROSSTALK_AXIS[0] <= age < CROSSTALK_AXIS[-1]:
+                    total[index] += (1 if now else -1) * np.interp(age, CROSSTALK_AXIS, table)
+    return total
+
+
+@pytest.mark.parametrize("shift", [0, 5])
+def test_data_neighbours_add_their_step_responses_at_both_slicers(simulator, params, tmp_path, shift):
+    path, table = params
+    # unequal shapes of both signs on a and b, so a swapped or misplaced table shows
+    tables = {"a": 20.0 * np.exp(-((CROSSTALK_AXIS - 40.0) / 15.0) ** 2),
+              "b": -8.0 * np.exp(-((CROSSTALK_AXIS - 110.0) / 30.0) ** 2)}
+    quiet = with_neighbours(path, tmp_path / "quiet.txt", {})
+    coupled = with_neighbours(path, tmp_path / "coupled.txt", tables)
+    base = simulate(simulator, "lane", quiet, "+mode=pulse", "+one=0", "+cycles=60")
+    lines = simulate(simulator, "lane", coupled, "+mode=pulse", "+one=0", "+cycles=60",
+                     f"+gait_neighbour_bit={shift}")
+    edges, _ = clocks(lines)
+    grid = edges[0] + table["clock_period_ps"] + 17.0
+    before, after = samples(base), samples(lines)
+    for kind in ("even", "odd"):
+        assert np.array_equal(before[kind][:, 0], after[kind][:, 0]) and before[kind].shape[0] > 40
+        time = after[kind][:, 0]
+        expected = (crosstalk_at(tables["a"], SEEDS["a"], grid, shift, time)
+                    + crosstalk_at(tables["b"], SEEDS["b"], grid, shift, time))
+        assert np.abs(expected).max() > 10.0
+        assert after[kind][:, 1] - before[kind][:, 1] == pytest.approx(expected, abs=1e-3)
+
+
+def test_clock_neighbours_move_each_line_s_crossing_over_its_own_slope(simulator, params, tmp_path):
+    path, table = params
+    tables = {"c": 12.0 * np.exp(-((CROSSTALK_AXIS - 30.0) / 20.0) ** 2),
+              "d": -5.0 * np.exp(-((CROSSTALK_AXIS - 80.0) / 25.0) ** 2)}
+    slopes = {"even": 5.0, "odd": -4.0}
+    coupled = with_neighbours(path, tmp_path / "clock.txt", tables, slopes=(slopes["even"], slopes["odd"]))
+    lines = simulate(simulator, "lane", coupled, "+mode=pulse", "+one=0", "+cycles=60")
+    edges, _ = clocks(lines)
+    period = table["clock_period_ps"]
+    grid = edges[0] + period + 17.0
+    found = samples(lines)
+    moved = 0.0
+    for kind in ("even", "odd"):
+        crossing = 0.0 if kind == "even" else table["clock_fall_ps"]
+        nominal = crossing + table[f"delay_{kind}_ps"][64] + table["aperture_ps"]
+        # every crossing after the first carries its move
+        for instant in found[kind][1:, 0]:
+            start = edges[np.argmin(np.abs(instant - nominal - edges))] + crossing
+            x = sum(crosstalk_at(tables[name], SEEDS[name], grid, 0, [start])[0] for name in "cd")
+            assert instant - start - (nominal - crossing) == pytest.approx(-x / slopes[kind], abs=1e-3)
+            moved = max(moved, abs(x / slopes[kind]))
+    assert moved > 1.0
