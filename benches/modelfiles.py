@@ -57,14 +57,14 @@ def read_params(path):
 
 
 ROWS = ("sweep", "pair")
-LINES = ("fine", "scan")
+LINES = ("fine", "edge", "scan")
 
 
 def read_training(path):
     """Values and trace rows of the training harness's result file.
 
     Lines are "name value" (numbers or a status word), "sweep" and "pair" rows of
-    numbers, and "fine" and "scan" rows of a line, a code and a count. Returns the
+    numbers, and "fine", "edge" and "scan" rows of a line, a code and a count. Returns the
     values and a dict of the rows by kind, numeric rows as arrays.
     """
     lines = _lines(path)

@@ -44,7 +44,7 @@ module gait_eye_train #(
 
   // one result a dwell, for the registers and testbenches
   output logic        trace_valid,
-  output logic [1:0]  trace_kind,
+  output logic [2:0]  trace_kind,
   output logic        trace_line,
   output logic [6:0]  trace_code_even,
   output logic [6:0]  trace_code_odd,
@@ -53,10 +53,12 @@ module gait_eye_train #(
   output logic [15:0] trace_violations
 );
 
-  localparam logic [1:0] KIND_SWEEP = 2'd0;
-  localparam logic [1:0] KIND_FINE = 2'd1;
-  localparam logic [1:0] KIND_CONFIRM = 2'd2;
-  localparam logic [1:0] KIND_PAIR = 2'd3;
+  localparam logic [2:0] KIND_SWEEP = 3'd0;
+  localparam logic [2:0] KIND_FINE = 3'd1;
+  localparam logic [2:0] KIND_CONFIRM = 3'd2;
+  localparam logic [2:0] KIND_PAIR = 3'd3;
+  localparam logic [2:0] KIND_EDGE = 3'd4;
+  localparam int EDGE_TRIES = 4;
   localparam int RUN_BITS = $clog2(RUNS + 1);
   localparam int INDEX_BITS = $clog2(RUNS);
 
@@ -123,7 +125,8 @@ module gait_eye_train #(
 
   typedef enum logic [3:0] {
     PHASE_SWEEP, PHASE_CENTRE, PHASE_DOWN, PHASE_UP, PHASE_CONFIRM,
-    PHASE_FINE_UP, PHASE_FINE_DOWN, PHASE_FINE_CENTRE, PHASE_FINAL
+    PHASE_FINE_UP, PHASE_FINE_DOWN, PHASE_EDGE_HIGH, PHASE_EDGE_LOW,
+    PHASE_FINE_CENTRE, PHASE_FINAL
   } phase_t;
 
   state_t state;
@@ -138,8 +141,14 @@ module gait_eye_train #(
   assign pass_even = sum_even == 16'd0 && all_locked;
   assign pass_odd = sum_odd == 16'd0 && all_locked;
 
+  logic       long_dwell;
+  logic [7:0] dwell_length;
+  assign long_dwell = phase == PHASE_CONFIRM || phase == PHASE_FINAL || phase == PHASE_EDGE_HIGH ||
+                      phase == PHASE_EDGE_LOW;
+  assign dwell_length = long_dwell ? confirm_words : dwell_words;
+
   logic [15:0] dwell_bits;
-  assign dwell_bits = 16'(phase == PHASE_CONFIRM || phase == PHASE_FINAL ? confirm_words : dwell_words) * 16'd20;
+  assign dwell_bits = 16'(dwell_length) * 16'd20;
   assign pass_fine = sum_violations == 16'd0;
 
   // first pass: runs of passing even codes, a dwell at every code with the
@@ -169,6 +178,7 @@ module gait_eye_train #(
   logic       fine_clean;
   logic [6:0] fine_last;
   logic       found_high, found_low;
+  logic [1:0] edge_tries;
   logic [6:0] centre_even, centre_odd;
 
   logic [6:0] fine_centre, fine_low_edge, fine_high_edge, fine_code;
@@ -222,6 +232,7 @@ module gait_eye_train #(
       fine_last <= '0;
       found_high <= 1'b0;
       found_low <= 1'b0;
+      edge_tries <= '0;
       centre_even <= '0;
       centre_odd <= '0;
       done <= 1'b0;
@@ -302,12 +313,13 @@ module gait_eye_train #(
 
         // a word without lock counts every bit as an error
         DWELL:
-          if (timer >= (phase == PHASE_CONFIRM || phase == PHASE_FINAL ? confirm_words : dwell_words)) begin
+          if (timer >= dwell_length) begin
             timer <= '0;
             trace_valid <= 1'b1;
             case (phase)
               PHASE_SWEEP: trace_kind <= KIND_SWEEP;
               PHASE_FINE_UP, PHASE_FINE_DOWN: trace_kind <= KIND_FINE;
+              PHASE_EDGE_HIGH, PHASE_EDGE_LOW: trace_kind <= KIND_EDGE;
               PHASE_CONFIRM, PHASE_FINAL: trace_kind <= KIND_CONFIRM;
               default: trace_kind <= KIND_PAIR;
             endcase
@@ -445,43 +457,43 @@ module gait_eye_train #(
               state <= IDLE;
             end
 
+            // a found edge is the last clean code before the first violation,
+            // confirmed below
             PHASE_FINE_UP, PHASE_FINE_DOWN: begin
               if (pass_fine) begin
                 fine_clean <= 1'b1;
                 fine_last <= fine_code;
               end
-              if (!pass_fine || fine_code == fine_limit) begin
-                if (phase == PHASE_FINE_UP) begin
-                  found_high <= !pass_fine && fine_clean;
-                  if (fine_line)
-                    fine_odd_high <= pass_fine || !fine_clean ? fine_code : fine_last;
-                  else
-                    fine_even_high <= pass_fine || !fine_clean ? fine_code : fine_last;
-                  phase <= PHASE_FINE_DOWN;
-                end else begin
-                  found_low <= !pass_fine && fine_clean;
-                  if (fine_line)
-                    fine_odd_low <= pass_fine || !fine_clean ? fine_code : fine_last;
-                  else
-                    fine_even_low <= pass_fine || !fine_clean ? fine_code : fine_last;
-                  phase <= PHASE_FINE_CENTRE;
-                end
+              if (!pass_fine && fine_clean) begin
+                edge_tries <= '0;
+                if (phase == PHASE_FINE_UP)
+                  phase <= PHASE_EDGE_HIGH;
+                else
+                  phase <= PHASE_EDGE_LOW;
+                move_fine(fine_last);
+              end else if (!pass_fine || fine_code == fine_limit) begin
+                if (phase == PHASE_FINE_UP)
+                  end_high(1'b0, fine_code);
+                else
+                  end_low(1'b0, fine_code);
+                state <= FINE_NEXT;
+              end else
+                move_fine(phase == PHASE_FINE_UP ? fine_code + 7'd1 : fine_code - 7'd1);
+            end
+
+            // long dwells at the edge and then inwards, one code at a time
+            // and never past the centre, until one is clean
+            PHASE_EDGE_HIGH, PHASE_EDGE_LOW:
+              if (pass_fine || edge_tries == 2'(EDGE_TRIES - 1) || fine_code == fine_centre) begin
+                if (phase == PHASE_EDGE_HIGH)
+                  end_high(pass_fine, fine_code);
+                else
+                  end_low(pass_fine, fine_code);
                 state <= FINE_NEXT;
               end else begin
-                if (phase == PHASE_FINE_UP) begin
-                  if (fine_line)
-                    target_odd <= target_odd + 7'd1;
-                  else
-                    target_even <= target_even + 7'd1;
-                end else begin
-                  if (fine_line)
-                    target_odd <= target_odd - 7'd1;
-                  else
-                    target_even <= target_even - 7'd1;
-                end
-                state <= MOVE;
+                edge_tries <= edge_tries + 2'd1;
+                move_fine(phase == PHASE_EDGE_HIGH ? fine_code - 7'd1 : fine_code + 7'd1);
               end
-            end
 
             default: begin
               done <= pass_fine;
@@ -583,6 +595,32 @@ module gait_eye_train #(
     target_even <= code;
     target_odd <= odd_for(code, odd_offset);
     state <= MOVE;
+  endtask
+
+  task automatic move_fine(input logic [6:0] code);
+    if (fine_line)
+      target_odd <= code;
+    else
+      target_even <= code;
+    state <= MOVE;
+  endtask
+
+  task automatic end_high(input logic found, input logic [6:0] code);
+    found_high <= found;
+    if (fine_line)
+      fine_odd_high <= code;
+    else
+      fine_even_high <= code;
+    phase <= PHASE_FINE_DOWN;
+  endtask
+
+  task automatic end_low(input logic found, input logic [6:0] code);
+    found_low <= found;
+    if (fine_line)
+      fine_odd_low <= code;
+    else
+      fine_even_low <= code;
+    phase <= PHASE_FINE_CENTRE;
   endtask
 
   task automatic reject();

@@ -59,7 +59,7 @@ module gait_lane #(
 
   // one result a dwell
   output logic        trace_valid,
-  output logic [1:0]  trace_kind,
+  output logic [2:0]  trace_kind,
   output logic        trace_line,
   output logic [6:0]  trace_code_even,
   output logic [6:0]  trace_code_odd,

@@ -5,7 +5,7 @@ module gait_sequencer #(
   parameter int IDLE_WORDS = 768,
   parameter int PRBS_WORDS = 4608,
   parameter int COMMA_WORDS = 256,
-  parameter int ENCODED_WORDS = 1280,
+  parameter int ENCODED_WORDS = 1792,
   parameter int LATENCY_WORDS = 32,
   parameter int PRBS_SETTLE_WORDS = 32
 ) (

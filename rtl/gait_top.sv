@@ -3,7 +3,7 @@ module gait_top #(
   parameter int IDLE_WORDS = 768,
   parameter int PRBS_WORDS = 4608,
   parameter int COMMA_WORDS = 256,
-  parameter int ENCODED_WORDS = 1280
+  parameter int ENCODED_WORDS = 1792
 ) (
   input  logic                   clk,
   input  logic                   rst_n,

@@ -8,7 +8,7 @@ module gait_bench_lanes #(
   parameter int IDLE_WORDS = 768,
   parameter int PRBS_WORDS = 4608,
   parameter int COMMA_WORDS = 256,
-  parameter int ENCODED_WORDS = 1280
+  parameter int ENCODED_WORDS = 1792
 ) (
   input  logic                  start,
   input  logic                  rst_a_n,

@@ -38,7 +38,7 @@ module gait_train_lane;
   logic        clk_rx;
 
   logic        trace_valid;
-  logic [1:0]  trace_kind;
+  logic [2:0]  trace_kind;
   logic        trace_line;
   logic [6:0]  trace_code_even, trace_code_odd;
   logic [15:0] trace_even_errors, trace_odd_errors, trace_violations;
@@ -198,11 +198,13 @@ module gait_train_lane;
         retries_seen = retries;
       end
       case (trace_kind)
-        2'd0: trace.push_back($sformatf("sweep %0d %0d %0d %0d", trace_code_even, trace_code_odd,
+        3'd0: trace.push_back($sformatf("sweep %0d %0d %0d %0d", trace_code_even, trace_code_odd,
                                         trace_even_errors, trace_odd_errors));
-        2'd3: trace.push_back($sformatf("pair %0d %0d %0d %0d", trace_code_even, trace_code_odd,
+        3'd3: trace.push_back($sformatf("pair %0d %0d %0d %0d", trace_code_even, trace_code_odd,
                                         trace_even_errors, trace_odd_errors));
-        2'd1: trace.push_back($sformatf("fine %s %0d %0d", trace_line ? "odd" : "even",
+        3'd1: trace.push_back($sformatf("fine %s %0d %0d", trace_line ? "odd" : "even",
+                                        trace_line ? trace_code_odd : trace_code_even, trace_violations));
+        3'd4: trace.push_back($sformatf("edge %s %0d %0d", trace_line ? "odd" : "even",
                                         trace_line ? trace_code_odd : trace_code_even, trace_violations));
         default: ;
       endcase

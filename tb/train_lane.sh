@@ -64,7 +64,7 @@ fi
 
 # a link that the logic reports down, with its step and fault, exits 3; anything else unfinished is an error
 if ! grep -q '^status 8$' "$out/training.txt"; then
-  grep -v '^sweep\|^pair\|^fine' "$out/training.txt" >&2 || true
+  grep -v '^sweep\|^pair\|^fine\|^edge' "$out/training.txt" >&2 || true
   grep 'gait_train_lane:' "$out/train.log" >&2 || true
   if grep -q '^status [0-9]' "$out/training.txt" && grep -q '^fault [1-9]' "$out/training.txt" \
       && grep -q '^trim_even ' "$out/training.txt" && grep -q '^trim_odd ' "$out/training.txt"; then
@@ -75,7 +75,7 @@ if ! grep -q '^status 8$' "$out/training.txt"; then
   exit 1
 fi
 if ! grep -q '^train_ns ' "$out/training.txt" || ! grep -q '^data_errors 0$' "$out/training.txt"; then
-  grep -v '^sweep\|^pair\|^fine' "$out/training.txt" >&2 || true
+  grep -v '^sweep\|^pair\|^fine\|^edge' "$out/training.txt" >&2 || true
   echo "train_lane.sh: the link came up without clean data" >&2
   exit 1
 fi

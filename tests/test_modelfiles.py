@@ -40,6 +40,7 @@ def test_training_gives_codes_trims_and_sweep():
     assert sweep.shape == (3, 4)
     assert sweep[1, 2] == 38
     assert fine == [("even", 69, 2), ("even", 70, 0), ("odd", 74, 0)]
+    assert rows["edge"] == [("even", 69, 3), ("even", 68, 0)]
     assert rows["pair"].shape == (1, 4)
     assert rows["scan"] == [("odd", 73, 5)]
 

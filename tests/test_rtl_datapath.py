@@ -43,6 +43,11 @@ BENCHES = {
         "rtl/gait_registers.sv",
         "tb/gait_registers_tb.sv",
     ], 170),
+    "eye_train": ("gait_eye_train_tb", [
+        "tb/gait_bench_check.sv",
+        "rtl/gait_eye_train.sv",
+        "tb/gait_eye_train_tb.sv",
+    ], 23),
 }
 
 MODULES = [
@@ -52,6 +57,7 @@ MODULES = [
     "gait_rx_fifo",
     "gait_prbs",
     "gait_registers",
+    "gait_eye_train",
 ]
 
 

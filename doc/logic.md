@@ -185,6 +185,7 @@ Each bench is self-checking, runs in Icarus Verilog (iverilog -g2012) and Verila
 | tb/gait_prbs_tb.sv | prbs | generator against the recurrence, with a restart and a zero seed; lock and no odd error at every bit offset; the odd slicer on the even bit, one and two UI late and one UI early; exact counts with even and odd bits flipped apart; no lock or transition on zeros, ones, 1010 and 0101; zeros before PRBS7; check_restart |
 | tb/gait_rx_fifo_tb.sv | fifo | five lanes at write phases of 30, 2480, 700, 1610 and 1250 ps and markers up to 2.3 ns apart, started together once every level is 1; every marker read on one edge and every word after it in order; one write clock walked a whole word late and a whole word early; overflow without start; underflow when one lane's writes stop |
 | tb/gait_registers_tb.sv | registers | reset values, every lane's inputs through the synchronisers, writes and read-only registers, forced values different in every lane, error counts, clear and the count held at its top |
+| tb/gait_eye_train_tb.sv | eye_train | gait_eye_train alone, its PRBS7 errors and decoder violations set by code: the worst-case fine pass (a 52-code window, every edge at the end of its walk, no clean confirmation) to its exact length with the coarse centres kept; the first clean confirmation taken as the edge, at different depths on each side and line; one edge unconfirmed keeps the coarse centre; confirmation stopping at the centre of a narrow window and the final dwell failing there; no code jump |
 
 ## Start-up
 
@@ -197,7 +198,7 @@ Transmit schedule, counted in core-clock words from the rising edge of ready_in:
 | idle | 768 | all zeros, so the AC-coupled input settles at vb | calibration |
 | PRBS7 | 4608 | raw PRBS7, 40 bits a word from gait_prbs | coarse training |
 | comma | 256 | K28.5 in byte 0, D21.5 in bytes 1 to 3, encoded | alignment |
-| encoded PRBS7 | 1280 | PRBS7 data, 32 bits a word from the all-ones state, encoded as by tb/encode_prbs7.sh | fine pass |
+| encoded PRBS7 | 1792 | PRBS7 data, 32 bits a word from the all-ones state, encoded as by tb/encode_prbs7.sh | fine pass |
 | marker | 1 | K28.5 in byte 0, K28.3 in bytes 1 to 3 | FIFO start |
 | data | until ready_in falls | tx_data and tx_k, encoded; tx_ready is high | |
 
@@ -213,13 +214,13 @@ Receive steps, counted in core-clock words from the rising edge of ready_out:
 | wait | when every active lane has calibrated | | |
 | train | 832 (PRBS7 start, 32 words of latency, 32 words of settle) | 5376 (comma start), or no window (fault 5) | 4 |
 | align | 5408 | 5632 | 6 |
-| fine | 5664, after every lane has aligned | 6912, or a fine pass that ends with violations | 7 |
-| marker | when every lane has finished its fine pass | 6976 | 8 |
+| fine | 5664, after every lane has aligned | 7424, or a fine pass that ends with violations | 7 |
+| marker | when every lane has finished its fine pass | 7488 | 8 |
 | up | when every active lane's FIFO level is at least 1, so each holds its marker; the FIFOs start reading | | |
 
 The 32 words of latency cover the sideband and step synchronisers, the encoder, both gearboxes and the lane. Both sides of every lane's FIFO are held in reset while the receive step is off, which includes the 64-word hold of each retry, so each attempt starts from empty FIFOs with clear flags. A lane whose calibration ends with a trim at a range end reports fault 3 and is left out of every later step and of rx_valid. If every lane stops, the sequencer stays in step 9 with ready_out low.
 
-From the receiver's reset to data the schedule takes about 7000 words, 17.6 us at typical (the logic bench's case centre_against_data_scan on model/params_typical.txt at an eye phase of 20 ps, commit f0275d4, 17.57 us).
+From the receiver's reset to data the schedule takes about 7500 words, 18.9 us at typical (tb/train_lane.sh on model/params_typical.txt, 18.85 us, against 17.57 us with the former encoded PRBS7 step of 1,280 words). The slow and fast tables give the same time, since every step waits for its transmit step.
 
 ## Crossings
 
@@ -248,7 +249,13 @@ A dwell one code after the last takes 16 words, so the first pass takes 2,047 wo
 
 With 16 ps of skew the rejected window walks only down, 38 dwells to code 0. With -16 ps the odd window moves up instead. The worst case then has the upper window nearest the middle, and that window walks down to its lower closure and then up to code 127 before it is rejected, which is the longer walk. The train time-out is 4,544 words (the PRBS7 step less 64 words of latency and settle), so the worst case has 146 words to spare. The figures are the harness's train_words: 4,022 from the logic bench's case corner_phase_sweep, and 4,398 from a search with the harness that the logic bench built at commit f0275d4 on model/params_fast.txt without slicer offset, at 16 ps of skew over eye phases 0 to 62 ps in 0.5 ps steps (3 of the 125 phases needed more than the former time-out of 3,520 words, none more than 4,021) and at -16 ps over 10 to 20 ps in 0.5 ps steps and 12.6 to 13.4 ps in 0.1 ps steps. Every one of those runs brought the link up at the first attempt. The same harness with coarse training alone (+train_only) on all three tables, at 16 and -16 ps over 0 to 62 ps in 0.5 ps steps (750 runs), trained at every phase, found no train step longer than 4,381 words on the fast table and none longer than 3,271 on the slow and typical tables.
 
-The fine pass runs on the encoded PRBS7 step after alignment and counts the decoder's code and disparity violations. For each line in turn, the other holding its centre, it walks to 6 codes inside the coarse window's upper edge and dwells outwards one code at a time to the first dwell with a violation, at most 6 codes past the edge, then does the same at the lower edge. The line goes to the middle of the last clean codes if both edges were found, and keeps its coarse centre otherwise. A 32-word dwell at the final codes must show no violation. Moving one line alone shifts rx_retime's capture between the edges by up to half a window, which is why the coarse passes move both lines together and the fine pass stays within 6 codes of the edges it already knows.
+The fine pass runs on the encoded PRBS7 step after alignment and counts the decoder's code and disparity violations. For each line in turn, the other holding its centre, it walks to 6 codes inside the coarse window's upper edge and dwells outwards one code at a time to the first dwell with a violation, at most 6 codes past the edge, then does the same at the lower edge. Moving one line alone shifts rx_retime's capture between the edges by up to half a window, which is why the coarse passes move both lines together and the fine pass stays within 6 codes of the edges it already knows.
+
+An edge found by the walk is the last clean code before the first violation, and it is confirmed before it is used. The neighbouring lanes' free-running PRBS9 patterns differ from one dwell to the next, so with crosstalk the first failing 8-word dwell can fall anywhere in a band of up to 4.4 ps. The line dwells 32 words at the found code, and if that dwell shows a violation it steps one code inwards and dwells 32 words again, at most three times and never past its coarse centre. The first clean 32-word dwell gives the edge, and an edge with no clean one counts as not found. The line goes to the middle of its two edges if both were found, and keeps its coarse centre otherwise, as it does when a walk reaches its last code without a violation or fails at its first. A 32-word dwell at the final codes of both lines must show no violation.
+
+The coarse edges are not confirmed, because a line uses them only through its coarse centre when its fine pass finds no edge, and an edge anywhere in the 4.4 ps band moves that centre by at most 2.2 ps, at codes where the 32-word dwells must still pass. Confirming all four would also add up to 640 words to a train step with 146 words to spare.
+
+A dwell one code from the last takes 16 words, and a confirmation dwell 40. The fine pass is longest when every walk runs all 13 codes and finds its edge at the last one, and none of the four confirmation dwells at any edge is clean. It then takes 1,495 + 4W words, where W is the width of the coarse window in codes on both lines (the moves between the walks grow with it), against 871 + 4W words without it. A window is narrower than a UI, at most 53 codes on any of the three tables, which gives at most 1,707 words. The fine step has 1,760 words from its start to its time-out with the encoded PRBS7 step at 1,792 words, and the step's crossings into and out of the lane take about 12 words, so the worst case has about 40 words to spare. tb/gait_eye_train_tb.sv holds the case at W = 52 to its exact length, 1,703 words.
 
 Forced codes (the registers' force_code with both values) stand in for training: the step ends at once with the forced codes. Forced trims do the same for calibration.
 
@@ -329,6 +336,7 @@ tb/gait_train_lane.sv trains one lane end to end: die a's sequencer and transmit
 | sweep CODE_EVEN CODE_ODD EVEN_ERRORS ODD_ERRORS | one dwell of the first coarse pass |
 | pair CODE_EVEN CODE_ODD EVEN_ERRORS ODD_ERRORS | one dwell of the second coarse pass |
 | fine LINE CODE VIOLATIONS | one dwell of the fine pass |
+| edge LINE CODE VIOLATIONS | one 32-word dwell confirming a fine-pass edge |
 | scan LINE CODE ERRORS | one code of the window scan |
 
 tb/train_lane.sh OUTDIR PARAMS [PLUSARG...] builds the harness with Verilator in OUTDIR/train_build, runs it and writes OUTDIR/training.txt. It exits non-zero, with the reason, unless the link came up with status 8 and clean data. On model/params_typical.txt it takes about 40 CPU seconds, most of it the build.
@@ -337,7 +345,7 @@ tb/gait_link_bench.sv runs 16 lanes into gait_top around 16 models whose receive
 
 Both benches take the lane models, die a's sequencer and transmit half, and the two core clocks from tb/gait_bench_lanes.sv, which must be compiled with them.
 
-tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (with model/params_fast.txt for the fast half of the phase sweep, and the slow and fast files in corner_phase_sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all fifteen cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 17.6 us. The runs go on four workers at nice 10, so the lane benches keep their cores. The sixteen-lane links, the longest runs, take their codes from the case settled, which runs first, so they start beside the phase sweeps, while alias waits for the typical sweep and vb for vb_idle. On the working tree of commit 767c261, `signoff sim signoff/gait.toml logic` took 9.6 minutes on a shared machine (1,492 CPU seconds in Verilator and 240 in Icarus Verilog), where the bench on two workers, each case set waiting for the one before, took 20 to 21 minutes in the clean-clone run of 662a759. The trim-wait slip below failed vb_settling in Icarus Verilog on that working tree as before (even trim 47, residual offset -3.49 mV).
+tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (with model/params_fast.txt for the fast half of the phase sweep, and the slow and fast files in corner_phase_sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all fifteen cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 18.9 us. The runs go on four workers at nice 10, so the lane benches keep their cores. The sixteen-lane links, the longest runs, take their codes from the case settled, which runs first, so they start beside the phase sweeps, while alias waits for the typical sweep and vb for vb_idle. On the working tree of commit 767c261, `signoff sim signoff/gait.toml logic` took 9.6 minutes on a shared machine (1,492 CPU seconds in Verilator and 240 in Icarus Verilog), where the bench on two workers, each case set waiting for the one before, took 20 to 21 minutes in the clean-clone run of 662a759. The trim-wait slip below failed vb_settling in Icarus Verilog on that working tree as before (even trim 47, residual offset -3.49 mV).
 
 | Case | Runs | Passes when |
 |---|---|---|
@@ -358,6 +366,15 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 | vb_settling | a calibration with no offset, whose idle input at code 0 places the offset of a second calibration half a trim step above the even slicer's threshold at level 48 (its own trip table and own offset) | each trim, read four words after cal_done, leaves at most one trim step of residual offset, from that slicer's own trip table and own offset |
 
 The model's own eye centre of a line is the middle of its data window in the harness's window scan: the codes, outwards from the trained code with the other line held at its own, at which 6 words of user data pass with no word error. It comes from the model's decisions on user data rather than the training's PRBS7, with one line moved at a time. corner_phase_sweep also prints the longest train step and the widest first-pass window of its 96 runs.
+
+Results of `signoff sim signoff/gait.toml logic` on the working tree of commit 69b0b72 with the fine pass's edge confirmation and the encoded PRBS7 step of 1,792 words, on a shared machine:
+
+| Simulator | Cases | Failed | CPU seconds |
+|---|---|---|---|
+| Verilator | 15 | 0 | 1,399 |
+| Icarus Verilog | 9 | 0 | 167 |
+
+The run took 10.4 minutes and 1,569 CPU seconds in all, where commit 69b0b72 itself, run straight after it, took 10.6 minutes and 1,724 CPU seconds (1,505 and 216 in the bench's own count). Every training came up 1,280 ns later, at 18,851.5 ns for an eye phase of 20 ps. The coarse training is unchanged, so corner_phase_sweep gave the same longest train step, 3,286 words, and widest first-pass window, 58.2 ps. In 8 of its 96 runs one line trained one code away from its code on commit 69b0b72, and in both runs every trained code lay within one code of the middle of its data window. centre_against_data_scan trained the even line at 46 in place of 45, with its data window from 22 to 69. The listed miss passed.
 
 Results of `signoff sim signoff/gait.toml logic` on commit 19ed1cb, with the parameter files refitted with the edge run (the channel as a rising and a falling edge response, doc/model.md) and three lane benches sharing the machine:
 
