@@ -144,7 +144,16 @@ def lane_figures(env, model, trained, stream):
     model_launch = (model_centre - UI / 2 + model["launch"]["even"]) % UI
     figures["launch_error_ps"] = abs(marginmeas.wrap(model_launch - lane_launch, UI)) * 1e12
 
+    # the neighbours' source phase beside the data pad's, both after the clock pad's crossings
+    clock_pad = data["v(txpad_clk)"]
+    clock_phase = marginmeas.circular_mean(
+        lanemeas.crossings(data["time"], clock_pad, 0.5 * (clock_pad.max() + clock_pad.min())), UI)
+    neighbour_phase = (model["data_phase"] - clock_phase) % UI
+    data_pad_phase = marginmeas.launch_offset(data["time"], data["v(txpad)"], clock_pad, UI)
+
     details.update({
+        "neighbour_after_clock_pad_ps": neighbour_phase * 1e12,
+        "data_pad_after_clock_pad_ps": data_pad_phase * 1e12,
         "sampling_margin_model_ps": model_width * 1e12,
         "sampling_margin_lane_ps": lane_width * 1e12,
         "sample_error_slicer": worst,
