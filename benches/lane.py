@@ -19,10 +19,11 @@ import lanemeas  # noqa: E402
 import marginmeas  # noqa: E402
 import mismatch  # noqa: E402
 import modelchain  # noqa: E402
+import modeleye  # noqa: E402
 import modelfiles  # noqa: E402
 from laneanalysis import analyse_lane, clock_reference  # noqa: E402
 from lanedeck import EYE_FROM, EYE_TO, IDLE, LANE_VECTORS, PERIOD, SENT_FRAMES, UI, lane_deck, transmit_timing  # noqa: E402
-from spice import CPU_SECONDS, ROOT, BenchError, environment, run_ngspice, run_step  # noqa: E402
+from spice import CPU_SECONDS, ROOT, WALL_SECONDS, BenchError, environment, run_ngspice, run_step  # noqa: E402
 
 MODES = ("model", "lane")
 
@@ -51,6 +52,26 @@ def streams(env, mode):
     return found
 
 
+EYE_BENCHES = {}
+
+
+def eye_bench(env):
+    """The model's eye bench, built once a run."""
+    folder = env["folder"] / "model_eye" / "build"
+    if folder not in EYE_BENCHES:
+        EYE_BENCHES[folder], CPU_SECONDS["model_eye_build"] = modeleye.build(folder)
+    return EYE_BENCHES[folder]
+
+
+def model_eye(env, params, bits, trained, name, neighbour_bit=0):
+    """The SystemVerilog model's decisions over the sampling sweep."""
+    records, cpu, wall = modeleye.sweep(eye_bench(env), env["folder"] / "model_eye" / name, params, bits, trained,
+                                        neighbour_bit)
+    CPU_SECONDS[f"model_eye_{name}"] = cpu
+    WALL_SECONDS[f"model_eye_{name}"] = wall
+    return modeleye.model_decisions(records, bits)
+
+
 def model_figures(env, mode):
     """Fit, training and the model's margin over a long encoded stream."""
     # the encoder runs beside the fit, which is the longer of the two
@@ -61,18 +82,6 @@ def model_figures(env, mode):
     training, up = modelchain.run_training(env, params)
     model, trained = modelchain.load(params, training, up)
     bits = found["model"]
-    count = bits.size - MODEL_SKIP - 8
-    time, signal, start, stop = modelchain.model_eye(model, bits, MODEL_SKIP, count)
-    result, worst = modelchain.margins(model, trained, time, signal, start, stop, marginmeas.JITTER_RMS,
-                               bits[MODEL_SKIP:MODEL_SKIP + count])
-    # a lane that the logic cannot bring up has no sampling point, so it has no margin
-    if trained["up"]:
-        figures = {
-            "margin_ui": (result[worst]["width"] - result[worst]["step"]) / UI,
-            "train_us": trained["train_ns"] * 1e-3,
-        }
-    else:
-        figures = {"margin_ui": 0.0}
     details = {
         "link_up": trained["up"],
         "training_status": trained["status"],
@@ -82,20 +91,42 @@ def model_figures(env, mode):
         "trim_even": trained["trim_even"],
         "trim_odd": trained["trim_odd"],
         "mismatch_seed": mismatch.LANE_SEED,
-        "model_bits": count,
-        "margin_slicer": worst,
-        "margin_assumes": "long sample of the model's rising and falling edge responses over the encoded PRBS7 stream,"
-                          " no crosstalk,"
-                          " every transition at the worst crossing of its side, 0.5 ps rms Gaussian jitter, 1e-15",
     }
     for name in modelchain.SLICERS:
+        details[f"residual_offset_{name}_mv"] = thresholds(model, trained)[name] * 1e3
+    # a lane that the logic cannot bring up has no sampling point, so it has no margin
+    if not trained["up"]:
+        return {"margin_ui": 0.0}, details, model, trained, found, params
+
+    decisions = model_eye(env, params, bits, trained, "model")
+    wanted = modeleye.slicer_bits(decisions, bits, MODEL_SKIP, bits.size - 8)
+    openings = modeleye.model_openings(decisions, bits, wanted)
+    result, worst = modeleye.margins(openings, model["delay"], trained, marginmeas.JITTER_RMS)
+    figures = {
+        "margin_ui": (result[worst]["width"] - result[worst]["step"]) / UI,
+        "train_us": trained["train_ns"] * 1e-3,
+    }
+    details.update({
+        "model_bits": sum(index.size for index in wanted.values()),
+        "margin_slicer": worst,
+        "margin_assumes": "the SystemVerilog model's own slicer decisions over the encoded PRBS7 stream,"
+                          " neighbours from the fit's crosstalk tables, sampling swept over 1.5 UI in"
+                          f" {modeleye.OFFSETS} steps, 0.5 ps rms Gaussian jitter on the decided opening, 1e-15",
+        "model_eye_wall_s": WALL_SECONDS["model_eye_model"],
+    })
+    for name in modelchain.SLICERS:
         details[f"model_opening_{name}_ps"] = result[name]["opening"] * 1e12
+        details[f"model_centre_{name}_ps"] = result[name]["centre"] * 1e12
         details[f"code_step_{name}_ps"] = result[name]["step"] * 1e12
-        details[f"residual_offset_{name}_mv"] = result[name]["threshold"] * 1e3
-    return figures, details, model, trained, found
+    return figures, details, model, trained, found, params
 
 
-def lane_figures(env, model, trained, stream):
+def thresholds(model, trained):
+    """Each slicer's threshold against vb: its trip point at the trained trim plus its own offset."""
+    return {name: model["trip"][name][trained[f"trim_{name}"]] + model["own_offset"][name] for name in modelchain.SLICERS}
+
+
+def lane_figures(env, model, trained, stream, params):
     """The transistor lane on the trained codes and trims, and the model against it."""
     setup = {
         "code_even": trained["code_even"],
@@ -112,22 +143,24 @@ def lane_figures(env, model, trained, stream):
     first_frame = transmit_timing(model["tap_delay"])["first_frame"]
     figures, details, found = analyse_lane(env, data, stream, model["aperture"], first_frame)
 
-    # sampling margin, model against transistors on the same bits, no jitter
-    first, count = found["height"]["offset"], found["bits"]
-    time, signal, start, stop = modelchain.model_eye(model, stream, first, count)
-    modelled, _ = modelchain.margins(model, trained, time, signal, start, stop, 0.0, stream[first:first + count])
-    signal_lane = data["v(xrx.in)"] - data["v(vb)"]
-    measured = {}
-    for name in modelchain.SLICERS:
-        threshold = modelled[name]["threshold"]
-        measured[name] = marginmeas.opening(data["time"], signal_lane, threshold, UI, EYE_FROM, EYE_TO)["opening"]
-    model_width = min(modelled[name]["width"] for name in modelchain.SLICERS)
-    lane_width = min(measured.values())
+    # sampling margin, model against transistors on the same bits, no jitter; each slicer's decisions
+    # at its own clock edges, on the bits that the lane deck sends
+    bits = stream[:SENT_FRAMES * 8]
+    levels = thresholds(model, trained)
+    lane_decisions = modeleye.lane_decisions(data, bits, levels, model["aperture"], env["vdd"])
+    measured, wanted = modeleye.lane_openings(lane_decisions, bits)
+    shift, residue = modeleye.lane_neighbour_shift(data["time"], data["v(txpad)"], bits, model["data_phase"])
+    neighbour_bit, _ = modeleye.check_neighbours(eye_bench(env), env["folder"] / "model_eye" / "neighbours", params,
+                                                 bits, trained, shift)
+    model_decisions = model_eye(env, params, bits, trained, "lane", neighbour_bit)
+    modelled = modeleye.model_openings(model_decisions, bits, wanted)
+    model_width = min(modelled[name]["opening"] for name in modelchain.SLICERS)
+    lane_width = min(measured[name]["opening"] for name in modelchain.SLICERS)
     figures["margin_error_pct"] = 100 * abs(model_width - lane_width) / lane_width
 
     # each slicer's threshold at its trained trim against the data's mean at the slicer input
-    thresholds = {name: modelled[name]["threshold"] for name in modelchain.SLICERS}
-    error, worst_threshold, data_mean = lanemeas.threshold_error(data["time"], signal_lane, thresholds, EYE_FROM, EYE_TO)
+    signal_lane = data["v(xrx.in)"] - data["v(vb)"]
+    error, worst_threshold, data_mean = lanemeas.threshold_error(data["time"], signal_lane, levels, EYE_FROM, EYE_TO)
     figures["threshold_error_mv"] = error * 1e3
 
     # sampling instants after the forwarded clock's crossing at the coupling output
@@ -138,7 +171,10 @@ def lane_figures(env, model, trained, stream):
     error, worst, errors = marginmeas.sample_error(model_delays, lane_delays, PERIOD)
     figures["sample_error_ps"] = error * 1e12
 
-    # launch: where the data crosses the bias after the same clock crossing, on the same bits
+    # launch: where the data crosses the bias after the same clock crossing, on the same bits, with the
+    # model's slicer input from edge_train
+    first, count = found["height"]["offset"], found["bits"]
+    time, signal, start, stop = modelchain.model_eye(model, stream, first, count)
     lane_launch = (found["shape"]["centre_phase"] - UI / 2 - marginmeas.circular_mean(reference["even"], UI)) % UI
     model_centre = marginmeas.opening(time, signal, 0.0, UI, start, stop)["centre_phase"]
     model_launch = (model_centre - UI / 2 + model["launch"]["even"]) % UI
@@ -152,8 +188,17 @@ def lane_figures(env, model, trained, stream):
         "data_mean_mv": data_mean * 1e3,
         "launch_lane_ps": lane_launch * 1e12,
         "launch_model_ps": model_launch * 1e12,
+        "neighbour_shift_bits": shift,
+        "neighbour_residue_ps": residue * 1e12,
+        "model_neighbour_bit": neighbour_bit,
+        "margin_bits": sum(index.size for index in wanted.values()),
+        "model_eye_lane_wall_s": WALL_SECONDS["model_eye_lane"],
     })
     for name in modelchain.SLICERS:
+        details[f"opening_model_{name}_ps"] = modelled[name]["opening"] * 1e12
+        details[f"opening_lane_{name}_ps"] = measured[name]["opening"] * 1e12
+        details[f"centre_model_{name}_ps"] = modelled[name]["centre"] * 1e12
+        details[f"centre_lane_{name}_ps"] = measured[name]["centre"] * 1e12
         details[f"sample_model_{name}_ps"] = model_delays[name] * 1e12
         details[f"sample_lane_{name}_ps"] = lane_delays[name] * 1e12
         details[f"sample_error_{name}_ps"] = errors[name] * 1e12
@@ -172,14 +217,14 @@ def main(argv):
         return 2
     try:
         env = environment()
-        figures, details, model, trained, found = model_figures(env, mode)
+        figures, details, model, trained, found, params = model_figures(env, mode)
         if mode == "lane" and not trained["up"]:
             raise BenchError(f"the logic did not bring the link up on the model (fault {trained['fault']:.0f}),"
                              " so there are no codes for the transistor lane")
         if mode == "lane":
             for name, value in figures.items():
                 details[f"model_{name}"] = value
-            figures, lane_details = lane_figures(env, model, trained, found["lane"])
+            figures, lane_details = lane_figures(env, model, trained, found["lane"], params)
             details.update(lane_details)
     except (BenchError, lanemeas.MeasureError, modelfiles.FileError, OSError, subprocess.SubprocessError) as error:
         print_cpu()

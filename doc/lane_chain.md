@@ -9,6 +9,7 @@ One script, benches/lane.py, serves the two command benches `model` and `lane`. 
 | encoder | tb/encode_prbs7.sh | the RTL encoder's PRBS7 stream for the model's eye and for the lane |
 | lane | benches/lanedeck.py | the transistor lane, at least 400 compared bits |
 | analysis | benches/laneanalysis.py, benches/marginmeas.py | figures of the run and the model against it |
+| eye | tb/gait_model_eye.sv, benches/modeleye.py | the SystemVerilog model's slicer decisions over the sampling sweep, and the transistor slicers' on the same bits |
 
 benches/spice.py holds the corner environment and the ngspice runner, which model/fit.py and the slicer_trim and delay_mismatch benches use as well, and benches/modelchain.py and benches/modelfiles.py read and check the fit's and the harness's files. A run fails on a non-zero exit, an error, an abort, a time step too small, a singular matrix or a missing end marker. Only slicer_trim sets the runner's option that accepts a singular matrix which gmin or source stepping resolves, since the operating point of its trials can start from one. Each step's CPU time is printed as `# cpu_seconds_STEP`, the fit's own block runs as `# cpu_seconds_fit_NAME`.
 
@@ -26,18 +27,20 @@ Power is taken from separate supplies: the transmit lane, the receive lane witho
 
 | Figure | Bench | Definition |
 |---|---|---|
-| margin_ui | model | width of the bathtub at 1e-15 at the slicer input, less one code step, worse slicer |
+| margin_ui | model | width of the bathtub at 1e-15 of the SystemVerilog model's decided opening, less one code step, worse slicer |
 | train_us | model | time from the receive die's release to link up in the training harness, one lane |
-| margin_error_pct | lane | sampling margin of the model against the transistors, 100 x abs(model - transistors) / transistors |
+| margin_error_pct | lane | decided opening of the SystemVerilog model against the transistors on the same bits, worse slicer of each, 100 x abs(model - transistors) / transistors |
 | sample_error_ps | lane | sampling instant of the model against the transistors, worse slicer |
 | launch_error_ps | lane | data crossing after the forwarded clock's crossing, model against transistors |
 | threshold_error_mv | lane | each slicer's threshold at its trained trim against the time mean of v(xrx.in) less v(vb) over the compared bits, worse slicer |
 
-The margin is an estimate. The model's slicer input is built from the fit's rising and falling edge responses (driver, channel and coupling, neighbours quiet) over 4,000 bits of the encoder's PRBS7 output, each transition launched at the fit's own instant for its direction and the parity of the bit it enters, with the coupling's droop computed from the edges' common plateau (benches/marginmeas.py, edge_train, the same equations as the SystemVerilog channel). A constant line in it is flat at every phase, so calibration on the idle line sets each threshold where the data's mean lies. The threshold is the slicer's trip point at its trained trim, taken from that slicer's own trim table in the fit, plus its own offset from the fit's offset run. The bench prints this threshold against vb for each slicer as residual_offset_even_mv and residual_offset_odd_mv, with the seed's name (mismatch_seed). Calibration sets it to the level of the slicer input while the offset search runs, not to vb itself. Every transition is taken at the worst crossing of its side of the eye, and the sampling instant carries 0.5 ps rms Gaussian jitter, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code. The opening is the crossing spread only where the stream's bits agree with it: every bit is also sampled at 128 phases a UI, from half a UI before its interval to half a UI after, and where the longest run of phases at which every bit is decided right is shorter than the crossing spread by more than two phase steps, that run is the opening (benches/marginmeas.py, decided_opening). A zero between two ones that spread over it never reaches the threshold, leaves no crossing, and would otherwise read as an open eye.
+The margin is an estimate from the SystemVerilog model's own slicer decisions. The eye bench tb/gait_model_eye.sv runs gait_model_lane with the trained codes and trims on 4,000 bits of the encoder's PRBS7 output, sent d0 first as the lane deck's serialiser sends them, with vb started where the trims settle it (+gait_bias_settled=1) and the neighbours switching with the fit's crosstalk tables. It writes every decision's sampling instant and margin, and every launch with its two bits. The parameter file must carry the crosstalk tables and the neighbours' seeds, or the model stops at time zero. benches/modeleye.py builds the bench once and runs it at 192 sampling offsets from -0.75 UI to +0.75 UI (+gait_sample_ps on both delay lines, a step of 0.49 ps), one run an offset and four at a time. The launches must carry the stream exactly once, and each slicer's decision n is taken to read stream bit 2n + shift, with the one shift that decides the offsets within an eighth of a UI of zero with at most 5 % errors while every other shift errs on at least 25 %. A run that cannot find such a shift fails. The decided opening is the longest run of offsets at which every bit of the window (from bit 40 to eight bits before the stream's end) is decided right, as the count of offsets times the step, and a run that reaches the end of the sweep fails. The threshold is the slicer's trip point at its trained trim, taken from that slicer's own trim table in the fit, plus its own offset from the fit's offset run. The bench prints this threshold against vb for each slicer as residual_offset_even_mv and residual_offset_odd_mv, with the seed's name (mismatch_seed). Calibration sets it to the level of the slicer input while the offset search runs, not to vb itself. Every transition is taken at the worst crossing of its side of the eye, and the sampling instant carries 0.5 ps rms Gaussian jitter, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code.
 
-The sampling margin of the agreement row is the same width with no jitter and no code step, on the bits of the lane's eye window. The transistors' width is taken from v(xrx.in) less v(vb) at the same thresholds, the model's from its edge responses over the same bits. The own row threshold_offset holds each slicer's threshold within the specification's 8 mV of offset after trim of the transistor input's mean over the compared bits, which is where the transistor lane slices.
+The sampling margin of the agreement row is the decided opening with no jitter and no code step, the worse slicer of each side, on the same bits. On the transistors each slicer decides v(xrx.in) less v(vb) at every rising crossing of its own clock (v(xrx.cke) or v(xrx.cko) at vdd/2) plus the aperture plus the offset, against the same threshold, for every clock edge whose whole sweep lies inside the eye window. The bits are those that the transistor slicers read there, found by the same shift rule, and the model runs on the lane's stream with the same sweep and must decide exactly those bits. Its neighbours are lined up with the lane deck's. The data pad's crossings (v(txpad) at mid swing) are matched against the stream's transitions, and the neighbour bit whose source is mid-ramp nearest the pad's crossing into a stream bit lines up with that bit. The model's +gait_neighbour_bit follows from the launch that sends the stream's first bit. Before the sweep a run with neighbour a's table set to a 50 mV pulse one UI wide, against a run with every table zero, must move each decision's margin by that neighbour's transition at the lined-up bit, within 1 mV, where the bits one either side would miss by 10 mV or more. The own row threshold_offset holds each slicer's threshold within the specification's 8 mV of offset after trim of the transistor input's mean over the compared bits, which is where the transistor lane slices.
 
-Sampling instants are measured from the forwarded clock's crossing of its bias at the coupling output (rising for the even line, falling for the odd), which is the reference of the fit's delay tables. The model's instant is its table's delay at the trained code plus the aperture; the transistors' is the slicer clock's crossing plus the same aperture. The launch comparison takes the centre of the data crossings at the slicer input after the even clock reference crossing, modulo one UI, from the transistor waveform and from the model's eye on the same bits placed at the fit's launch offset.
+The launch row alone still takes the model's slicer input from the Python rebuilding of the channel equations (benches/marginmeas.py, edge_train), built from the fit's rising and falling edge responses with each transition launched at the fit's own instant for its direction and parity, the coupling's droop from the edges' common plateau, and the neighbours quiet. With every crosstalk table zero it agrees with the SystemVerilog model's slicer input at the same instants within 0.05 mV once the start's droop has decayed (tests/test_modeleye.py).
+
+Sampling instants are measured from the forwarded clock's crossing of its bias at the coupling output (rising for the even line, falling for the odd), which is the reference of the fit's delay tables. The model's instant is its table's delay at the trained code plus the aperture; the transistors' is the slicer clock's crossing plus the same aperture. The launch comparison takes the centre of the data crossings at the slicer input after the even clock reference crossing, modulo one UI, from the transistor waveform and from edge_train on the same bits placed at the fit's launch offset.
 
 ## Planted fault
 

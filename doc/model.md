@@ -8,6 +8,10 @@ The model never steps a waveform in time. The transmitter launches two bits a cl
 
 The package model/gait_model_file.sv must be compiled before the modules that import it, for example `iverilog -g2012 -s TOP model/gait_model_file.sv $(ls model/gait_model_*.sv | grep -v _file) bench.sv`, and the same file order after `verilator --binary --timing --top-module TOP`. The run then takes `+gait_params=model/params_typical.txt` (or another corner's file).
 
+## Eye bench
+
+tb/gait_model_eye.sv holds the lane on codes and trims given as plusargs and on a bit stream from a file (+stream=FILE, 0 and 1 in whole words of eight, d0 first), requires +gait_bias_settled=1, and records every slicer decision's sampling instant and margin with every launch and its two bits. The model bench's margin_ui and the lane bench's margin_error_pct are taken from these records over a sweep of +gait_sample_ps (Model and lane benches, section Figures), and only the lane bench's launch_error_ps still comes from the Python sum of edges in benches/marginmeas.py.
+
 ## Ports
 
 | Signal | Direction | Width | Meaning |
