@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lanemeas  # noqa: E402
 import mismatch  # noqa: E402
 import slicer_trim  # noqa: E402
-from lanedeck import CLOCK_START, SEGMENTS, clock_sources, receive_trunk, transmit_centre, transmit_trunk  # noqa: E402
+from lanedeck import CLOCK_START, NEIGHBOURS, SEGMENTS, clock_sources, receive_trunk, transmit_centre, transmit_trunk  # noqa: E402
 from spice import CPU_SECONDS, WALL_SECONDS, BenchError, bit_pwl, includes, pwl, run_ngspice  # noqa: E402
 
 UI = 62.5e-12
@@ -59,6 +59,17 @@ EDGE_STOP = 5.6e-9
 EDGE_BEFORE = UI
 EDGE_AFTER = 11 * UI
 EDGE_STEP = 1e-12
+
+# crosstalk run: each neighbour rises and falls alone, the tables read from 1 UI before to 11 UI
+# after each source's mid-ramp
+XTALK_FIRST = 16 * UI
+XTALK_HOLD = 16
+XTALK_BEFORE = UI
+XTALK_AFTER = 11 * UI
+XTALK_STEP = 1e-12
+XTALK_RAMP = 15e-12
+XTALK_LEVEL = (-3 * UI, -UI)
+XTALK_SETTLED = 0.5e-3
 
 # slicer figures from benches/slicer.sp, input levels of its cycles
 SMALL_INPUT = 17e-3
@@ -687,10 +698,13 @@ def analyse_clock(parts, vdd):
     for name, (codes, raw) in merge_parts([read_codes(data, vdd, holds) for data, holds in parts]).items():
         measured[name] = unwrap_codes(codes, raw)
     steady, high, periods, pads, durations, biases, phases, levels = [], [], [], [], [], [], [], []
+    slopes = {"rise": [], "fall": []}
     for data, _ in parts:
         time = data["time"]
         keep = time > CODE_START
         rise, fall = clock_references(data)
+        for edge in slopes:
+            slopes[edge].append(crossing_slopes(time, data["v(xclkrx.in)"] - data["v(vb)"], edge, CODE_START))
         rises = rise[rise > CODE_START]
         falls = [fall[(fall > at) & (fall < at + PERIOD)] for at in rises]
         steady.append(rises)
@@ -712,7 +726,11 @@ def analyse_clock(parts, vdd):
         "pad_level_v": 0.5 * float(max(levels) + min(levels)),
         "vb_v": float(np.mean(np.concatenate(biases))),
         "tx_phase_ps": 1e12 * circular_mean(phases, UI),
+        "clock_slope_rise_mv_ps": 1e-9 * float(np.mean(np.concatenate(slopes["rise"]))),
+        "clock_slope_fall_mv_ps": 1e-9 * float(np.mean(np.concatenate(slopes["fall"]))),
     }
+    if not figures["clock_slope_rise_mv_ps"] > 0 > figures["clock_slope_fall_mv_ps"]:
+        raise FitError("clock path: the reference's slopes do not rise and fall at its crossings")
     for name in ("even", "odd"):
         table, residual = build_table(measured[name])
         figures[f"delay_{name}_ps"] = table * 1e12
@@ -996,6 +1014,7 @@ def analyse_edges(data, tau):
         "edge_settle_drift_mv": max(drifts, key=abs) * 1e3,
         "launches": launches,
         "data_phase_ps": 1e12 * pad_phase(data["time"], data["v(txpad)"]),
+        "pad_to_slicer_ps": 1e12 * pad_to_slicer(data["time"], data["v(txpad)"], launches),
     }
 
 
@@ -1038,6 +1057,170 @@ def circular_mean(values, period):
                  * period / (2 * np.pi))
 
 
+# crosstalk of the four neighbours
+
+XTALK_VECTORS = ["v(in)", "v(vb)", "v(xclkrx.in)", "v(vbc)"]
+XTALK_VICTIMS = {"agg_a": ("v(in)", "v(vb)"), "agg_b": ("v(in)", "v(vb)"),
+                 "agg_c": ("v(xclkrx.in)", "v(vbc)"), "agg_d": ("v(xclkrx.in)", "v(vbc)")}
+XTALK_ALIASES = {"xdriver": "xtx.xdriver", "xbias": "xbias_data", "xcouple": "xrx.xcouple",
+                 "xload_even": "xrx.xslicer_even", "xload_odd": "xrx.xslicer_odd"}
+
+
+def xtalk_schedule():
+    """Each neighbour's rise and fall, as (name, rise, fall) mid-ramp instants, one neighbour after the other."""
+    schedule = []
+    for index, (name, _) in enumerate(NEIGHBOURS):
+        rise = XTALK_FIRST + 2 * index * XTALK_HOLD * UI
+        schedule.append((name, rise, rise + XTALK_HOLD * UI))
+    return schedule
+
+
+def crosstalk(env):
+    """Step responses of the four neighbours at the data slicer input and the clock receiver input.
+
+    Both transmitters hold their pads low through their own drivers, and the run starts from the
+    operating point, so each coupling capacitor holds the charge of that level and both inputs sit
+    at their own bias.
+    """
+    vdd = env["vdd"]
+    schedule = xtalk_schedule()
+    # a stop on the sources' picosecond grid left a last step of 1e-24 s, which ngspice takes as a stall
+    stop = schedule[-1][2] + XTALK_AFTER + UI + 0.3e-12
+    count = int(stop / UI) + 2
+    lines = [
+        "gait model fit crosstalk",
+        includes(env, ["lane/tx_clock.sp", "lane/clock_rx.sp", "channel/channel.sp"]),
+        "Vtx vdd_tx 0 {vdd}",
+        "Vtxc vdd_txc 0 {vdd}",
+        "Vrx vdd_rx 0 {vdd}",
+        "Vrxc vdd_rxc 0 {vdd}",
+
+        # transmitters, the clock held in its low half with the mux's d1 latch low
+        "Vserial serial 0 0",
+        "Xdriver serial txpad vdd_tx 0 tx_driver",
+        "Vck8 tck 0 0",
+        "Vck8b tckb 0 {vdd}",
+        "Xtxc tck tckb txpad_clk vdd_txc 0 tx_clock",
+    ]
+
+    # neighbours, each high for XTALK_HOLD bits
+    for name, rise, fall in schedule:
+        bits = np.zeros(count, dtype=int)
+        bits[round(rise / UI):round(fall / UI)] = 1
+        lines.append(f"V{name} {name}_src 0 pwl({bit_pwl(bits, -XTALK_RAMP / 2, UI, XTALK_RAMP, vdd)})")
+        lines.append(f"R{name} {name}_src {name} 50")
+    lines += [
+        "Xchd agg_a txpad agg_b far_a rxpad far_b 0 channel3",
+        "Xchc agg_c txpad_clk agg_d far_c rxpad_clk far_d 0 channel3",
+        *[f"Rfar_{side} far_{side} 0 50" for side in "abcd"],
+    ]
+
+    # receivers
+    lines += [
+        "Xbias vb vdd_rx 0 rx_bias",
+        "Xcouple rxpad in vb 0 rx_coupling",
+        "Vcklow cklow 0 0",
+        *[f"Vtz{bit} tz{bit} 0 0" for bit in range(6)],
+        quiet_slicer("load_even", "in", "vdd_rx"),
+        quiet_slicer("load_odd", "in", "vdd_rx"),
+        "Xbias_clock vbc vdd_rxc 0 rx_bias",
+        "Xclkrx rxpad_clk vbc ck ckb vdd_rxc 0 clock_rx",
+        # the latches have two operating points each
+        ".nodeset v(xtxc.xmux8.slavem)=0 v(load_even_q)=0 v(load_even_qb)={vdd} v(load_odd_q)=0 v(load_odd_qb)={vdd}",
+    ]
+    # at fast the supplies' currents did not converge within the default 1 pA once the circuit was
+    # static, and the step collapsed; 100 pA moved no table entry by more than 1 uV at typical
+    lines.append(".option abstol=1e-10")
+    # start from the operating point, the settled state of the static pads; a start from zero stalled at 0.4 ns
+    lines += [line.replace(" uic", "") for line in transient("1p", stop, "fit_crosstalk.txt", XTALK_VECTORS)]
+    # at slow the operating point started singular on a quiet slicer's latch, which gmin stepping resolved
+    run_ngspice(env, "crosstalk", mismatch.lane_seeded(env, "\n".join(lines) + "\n", XTALK_ALIASES), 20, "fit_done",
+                resolved_singular=True)
+    data = lanemeas.read_wrdata(env["folder"] / "fit_crosstalk.txt", XTALK_VECTORS)
+    return analyse_crosstalk(data, schedule)
+
+
+def window_mean(time, signal, begin, end):
+    grid = np.arange(begin, end, XTALK_STEP / 4)
+    if grid.size < 5 or begin < time[0] or end > time[-1]:
+        raise FitError("crosstalk run: no stretch to read a level")
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
+def analyse_crosstalk(data, schedule):
+    """Each neighbour's table, half its rise less its fall, and the largest sum of the two as a check.
+
+    Each step is read less its victim's level over XTALK_LEVEL before it, and must have settled
+    within XTALK_SETTLED over the last UI of its table.
+    """
+    missing = [name for name in ["time"] + XTALK_VECTORS if name not in data]
+    if missing:
+        raise FitError(f"crosstalk run: no {' '.join(missing)}")
+    if sorted(name for name, _, _ in schedule) != sorted(XTALK_VICTIMS):
+        raise FitError("crosstalk run: the schedule does not step every neighbour once")
+    time = data["time"]
+    axis = np.arange(-XTALK_BEFORE, XTALK_AFTER + XTALK_STEP / 2, XTALK_STEP)
+    last_ui = axis >= XTALK_AFTER - UI
+    figures = {"xtalk_start_ps": -XTALK_BEFORE * 1e12, "xtalk_step_ps": XTALK_STEP * 1e12}
+    for name, rise, fall in schedule:
+        positive, negative = XTALK_VICTIMS[name]
+        victim = data[positive] - data[negative]
+        steps = {}
+        for direction, at in (("rise", rise), ("fall", fall)):
+            if at + XTALK_AFTER > time[-1]:
+                raise FitError(f"crosstalk run: too short for the {direction} of {name}")
+            level = window_mean(time, victim, at + XTALK_LEVEL[0], at + XTALK_LEVEL[1])
+            response = np.interp(at + axis, time, victim) - level
+            tail = float(np.mean(response[last_ui]))
+            if abs(tail) > XTALK_SETTLED:
+                raise FitError(f"crosstalk run: the {direction} of {name} has not settled "
+                               f"({tail * 1e3:.2f} mV at the table's end)")
+            steps[direction] = response
+        side = name.removeprefix("agg_")
+        figures[f"xtalk_{side}_mv"] = 0.5 * (steps["rise"] - steps["fall"]) * 1e3
+        figures[f"xtalk_{side}_asymmetry_mv"] = float(np.max(np.abs(steps["rise"] + steps["fall"]))) * 1e3
+    return figures
+
+
+def neighbour_seeds():
+    return {f"neighbour_seed_{name.removeprefix('agg_')}": float(seed) for name, seed in NEIGHBOURS}
+
+
+def crossing_slopes(time, signal, edge, after, span=1e-12):
+    """Slope of signal at each of its zero crossings of one direction after a given time, by central difference."""
+    found = lanemeas.crossings(time, signal, 0.0, edge)
+    found = found[(found > after + span) & (found < time[-1] - span)]
+    if found.size < 4:
+        raise FitError(f"too few {edge} crossings to read a slope")
+    return (np.interp(found + span, time, signal) - np.interp(found - span, time, signal)) / (2 * span)
+
+
+def neighbour_phase(data_phase, reference_phase, launch_even, pad_to_slicer):
+    """The neighbours' mid-ramp after the model's clock crossing and one period, nearest the even data's pad edge.
+
+    The neighbours change at the data pad's phase, modulo the UI, in the lane deck's time base, and
+    the model's clock crossing is the clock-path run's reference phase in the same time base.
+    """
+    offset = (data_phase - reference_phase) % UI
+    return offset + UI * np.floor((launch_even - pad_to_slicer - offset) / UI + 0.5)
+
+
+def pad_to_slicer(time, pad, launches):
+    """Mean delay of the even transitions from the pad's crossing of its mid level to their launch at the slicer input."""
+    middle = 0.5 * (pad.max() + pad.min())
+    edges = {direction: lanemeas.crossings(time, pad, middle, direction) for direction in ("rise", "fall")}
+    delays = []
+    for direction in ("rise", "fall"):
+        if (direction, "even") not in launches:
+            raise FitError(f"no launch of a {direction} into an even bit")
+        launch = launches[(direction, "even")]
+        before = edges[direction][edges[direction] < launch]
+        if before.size == 0 or launch - before[-1] > 4 * UI:
+            raise FitError(f"no pad {direction} within 4 UI before its launch")
+        delays.append(launch - before[-1])
+    return float(np.mean(delays))
+
+
 # parameter file
 
 SCALARS = [
@@ -1052,6 +1235,16 @@ FIGURES = ["vb_v", "mean_pad_v", "pad_level_v", "tx_phase_ps", "data_phase_ps", 
            "edge_plateau_difference_mv", "edge_parity_difference_mv", "edge_settle_drift_mv", "table_residual_even_ps", "table_residual_odd_ps",
            "offset_input_even_mv", "offset_input_odd_mv"]
 
+# crosstalk and the neighbours' phase
+SIDES = [name.removeprefix("agg_") for name, _ in NEIGHBOURS]
+CROSSTALK_SCALARS = (["xtalk_start_ps", "xtalk_step_ps", "clock_slope_rise_mv_ps", "clock_slope_fall_mv_ps", "neighbour_phase_ps"]
+                     + [f"neighbour_seed_{side}" for side in SIDES])
+CROSSTALK_TABLES = [f"xtalk_{side}_mv" for side in SIDES]
+CROSSTALK_FIGURES = [f"xtalk_{side}_asymmetry_mv" for side in SIDES] + ["pad_to_slicer_ps"]
+SCALARS += CROSSTALK_SCALARS
+TABLES += CROSSTALK_TABLES
+FIGURES += CROSSTALK_FIGURES
+
 
 def write_params(path, corner, values, origin):
     lines = [f"# generated by model/fit.py at corner {corner}, {origin}"]
@@ -1060,6 +1253,8 @@ def write_params(path, corner, values, origin):
             raise FitError(f"fit has no {name}")
         lines.append(f"{name} {values[name]:.6g}")
     for name in TABLES:
+        if name not in values:
+            raise FitError(f"fit has no table {name}")
         table = np.asarray(values[name], dtype=float)
         if table.size == 0 or np.any(~np.isfinite(table)):
             raise FitError(f"table {name} empty or not finite")
@@ -1090,11 +1285,16 @@ def read_params(path):
                 raise ValueError("wrong number of fields")
         except ValueError as error:
             raise FitError(f"{path}:{number}: {error}: {line!r}") from error
+    # a file from before the crosstalk run holds none of its names, and is read without them
+    crosstalk = CROSSTALK_SCALARS + CROSSTALK_FIGURES + CROSSTALK_TABLES
+    older = not any(name in scalars or name in entries for name in crosstalk)
     for name in SCALARS + FIGURES:
-        if name not in scalars:
+        if name not in scalars and not (older and name in crosstalk):
             raise FitError(f"{path}: no {name}")
     params = dict(scalars)
     for name in TABLES:
+        if older and name in crosstalk:
+            continue
         count = int(scalars.get(f"{name}_count", -1))
         found = entries.get(name, {})
         if count <= 0 or sorted(found) != list(range(count)):
@@ -1126,7 +1326,7 @@ def lane_figures(params):
 def fit(env, jobs=4, origin="with the SIGNOFF_ environment of the run"):
     """Runs every block simulation at the corner and writes params_CORNER.txt into the run folder."""
     # the clock path's parts take longest, so they start first and the other runs share the fourth worker
-    order = [edge_run, aperture, retime, slicer_timing, divider, trim, slicer_offsets]
+    order = [edge_run, aperture, retime, slicer_timing, divider, trim, slicer_offsets, crosstalk]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         parts = [pool.submit(clock_path, env, name) for name in CLOCK_PARTS]
@@ -1142,6 +1342,9 @@ def fit(env, jobs=4, origin="with the SIGNOFF_ environment of the run"):
     values["coupling_tau_ns"] = values["input_tau_ns"]
     values.update(analyse_edges(values.pop("edge_data"), values["coupling_tau_ns"] * 1e-9))
     values.update(launch_offsets(values.pop("launches"), values["reference_phase"]))
+    values["neighbour_phase_ps"] = 1e12 * neighbour_phase(values["data_phase_ps"] * 1e-12, values["reference_phase"],
+                                                          values["launch_even_ps"] * 1e-12, values["pad_to_slicer_ps"] * 1e-12)
+    values.update(neighbour_seeds())
     return write_params(env["folder"] / f"params_{env['corner']}.txt", env["corner"], values, origin)
 
 

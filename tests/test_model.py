@@ -479,6 +479,7 @@ def test_edges_and_launches_from_runs_of_ones():
     assert abs(figures["edge_plateau_difference_mv"]) < 0.05
     # the pad's crossings move with the launches: their mean lies 0.25 ps early
     assert figures["data_phase_ps"] == pytest.approx(((1.0e-9 - PAD_LEAD) % UI) * 1e12 - 0.25, abs=0.5)
+    assert figures["pad_to_slicer_ps"] == pytest.approx((PAD_LEAD + 0.25e-12) * 1e12, abs=0.1)
 
 
 def test_edges_take_out_the_droop_with_the_coupling_time_constant():
@@ -620,6 +621,11 @@ def synthetic_values():
     # the slicers' tables differ, so a swapped table shows too
     values["trip_even_mv"] = 2.4 * signed + 0.3 * (signed > 0) - 0.2 * (signed < 0)
     values["trip_odd_mv"] = 2.8 * signed + 0.1 * (signed > 0) - 0.4 * (signed < 0)
+    # each neighbour's own pulse 60 ps after its mid-ramp
+    for index, side in enumerate("abcd"):
+        values[f"xtalk_{side}_mv"] = -(index + 2) * np.exp(-((axis - 60.0) / 12.0) ** 2)
+    values.update(xtalk_start_ps=-62.5, xtalk_step_ps=1.0, clock_slope_rise_mv_ps=10.5, clock_slope_fall_mv_ps=-9.5,
+                  neighbour_phase_ps=-20.0, pad_to_slicer_ps=70.0, **fit.neighbour_seeds())
     return values
 
 

@@ -92,7 +92,7 @@ Divider and deserialisers. rx_div counts the falling edges of ckr; ck4 toggles o
 
 ## Parameter file
 
-The file is plain text. The first line is a comment that names the generator, the corner and how the run was made. Every other line is `name value` or, for a table, `name index value`, with `name_count N` before the table's entries. Figures that the lane bench uses (vb_v, mean_pad_v, pad_level_v, tx_phase_ps, data_phase_ps, tx_tap_delay_ps) and the fit's own checks are in the file too. The model does not read them.
+The file is plain text. The first line is a comment that names the generator, the corner and how the run was made. Every other line is `name value` or, for a table, `name index value`, with `name_count N` before the table's entries. Figures that the lane bench uses (vb_v, mean_pad_v, pad_level_v, tx_phase_ps, data_phase_ps, tx_tap_delay_ps) and the fit's own checks (pad_to_slicer_ps and the crosstalk asymmetries among them) are in the file too. The model does not read them.
 
 | Name | Unit | Fitted from |
 |---|---|---|
@@ -113,8 +113,14 @@ The file is plain text. The first line is a comment that names the generator, th
 | coupling_tau_ns | ns | the same as input_tau_ns, which is the coupling network's pole |
 | replica_delay_ps, flop_cq_ps, flop_setup_ps, flop_hold_ps | ps | retime run: odd clock to replica-delayed clock, that clock to the first even flip-flop's output, and the capture boundary of the odd flip-flop for rising and falling data |
 | divider_delay_ps, deser_delay_ps | ps | divider run: falling ckr to rising ck2, rising ck2 to the next change of any of q0 to q3 |
+| xtalk_a_mv, xtalk_b_mv, xtalk_c_mv, xtalk_d_mv (tables), xtalk_start_ps, xtalk_step_ps | mV, ps | crosstalk run: each neighbour's response to its own rising step, from 1 UI before to 11 UI after its source's mid-ramp in 1 ps steps, half the rise less the fall, each less the victim's level 3 to 1 UI before its step. agg_a and agg_b are read at the data slicer input (v(in) - v(vb)), agg_c and agg_d at the clock receiver input (v(xclkrx.in) - v(vbc)) |
+| xtalk_a_asymmetry_mv to xtalk_d_asymmetry_mv | mV | the fit's check: the largest \|rise + fall\| over each neighbour's table |
+| clock_slope_rise_mv_ps, clock_slope_fall_mv_ps | mV/ps | clock-path runs: mean slope of v(xclkrx.in) - v(vb) at its rising (positive) and falling (negative) zero crossings after 2.5 ns, each by a central difference over 1 ps either side. A crosstalk x at a crossing moves it by -x / slope |
+| pad_to_slicer_ps | ps | edge run: the mean of the rise and the fall into an even bit, from the data pad's crossing of its mid level to the launch at the slicer input |
+| neighbour_phase_ps | ps | the instant of a neighbour's mid-ramp after the clock crossing plus clock_period_ps, so that the neighbours keep the lane deck's phase to the data. With A = (data_phase_ps - r) modulo the UI, r being the clock-path runs' rising crossing of v(xclkrx.in) - v(vb) modulo the period, it is A + UI round((launch_even_ps - pad_to_slicer_ps - A) / UI), the neighbour edge nearest the pad edge of an even launch. The neighbours change every UI after it |
+| neighbour_seed_a to neighbour_seed_d | - | the PRBS9 seeds of the lane deck's neighbours (90, 451, 241 and 307, from NEIGHBOURS in benches/lanedeck.py) |
 
-The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, three at a time, the two clock-path runs first. Every device carries the threshold shift that the lane deck gives the same device under the seed lane1. A block run names its instances as the lane deck does, or draws them at the lane deck's path (the trim run's slicers at xrx.xslicer_even and xrx.xslicer_odd, for example). The aperture and clock-to-q runs take the even slicer's draws. The runs go through the ngspice runner of benches/spice.py, so each log must print the deck's own end marker and hold no error, abort, singular matrix or time-step failure, or the fit stops. Only the vb run accepts a singular matrix that gmin stepping resolves, because with the seed its latches' operating point at fast started from one.
+The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, four at a time, the three clock-path runs first. Every device carries the threshold shift that the lane deck gives the same device under the seed lane1. A block run names its instances as the lane deck does, or draws them at the lane deck's path (the trim run's slicers at xrx.xslicer_even and xrx.xslicer_odd, for example). The aperture and clock-to-q runs take the even slicer's draws. The runs go through the ngspice runner of benches/spice.py, so each log must print the deck's own end marker and hold no error, abort, singular matrix or time-step failure, or the fit stops. Only the vb and crosstalk runs accept a singular matrix that gmin stepping resolves, because with the seed their latches' operating points started from one (the vb run's at fast, a quiet slicer's in the crosstalk run at slow).
 
 - Trunk run: the transmit die's source, standing for its PLL, drives the centre of its trunk through 50 ohm with 10 ps edges, as in the lane deck, with the clock lane's tx_clock at the centre (its pad into 50 ohm), one side of eight segments with every tap loaded and the other side's first segment; 1.5 ns.
 - Edge run: the same transmit trunk, and at its far tap the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the tap as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the edges. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge at the tap, placed by the trunk run's delay. Ones from line bit 12 in runs of 15, 16 and 15 bits give a rise into an even bit, a fall into an odd bit, a rise into an odd bit and a fall into an even bit, each 15 or 16 UI from the next; 5.6 ns with a 1 ps step ceiling. The coupling capacitor starts at the mean charge of a balanced stream. The edges are read once the vb run has given the coupling's time constant, and a time constant that is slightly off tilts the undrooped input linearly while the line holds a level, which the tilt onto one plateau takes out. A transition more than 2 UI from where the pattern puts it stops the fit.
@@ -125,6 +131,21 @@ The decks are written by model/fit.py into the run folder and run at the corner 
 - vb run: rx_bias, rx_coupling and both slicers, the even slicer's trim stepped from 0 to 63 at 1 ns, 400 ns.
 - Retime run: one rx_retime with 12 ps clock edges through 50 ohm; do changes from 20 ps before to 34 ps after the typical crossing of ckr, 2 ps later each cycle and rising and falling in turn, so each boundary is found within 2 ps; de toggles mid-cycle.
 - Divider run: rx_div and one deser4 on an 8 GHz clock, data changing 30 ps after each rising edge.
+- Crosstalk run: the data lane's tx_driver with its input low, and the clock lane's tx_clock with ck8 held low and the mux's d1 latch set low, hold both pads low through their own output stages. Two channel3 instances carry them as in the lane deck (agg_a and agg_b beside the data line, agg_c and agg_d beside the clock line, every far end into 50 ohm). The data line ends in rx_coupling with rx_bias and the edge run's two quiet slicers, and the clock line in clock_rx with its own rx_bias (vbc), without the trunk and delay lines behind it. Each neighbour's source rises from 0 to vdd through 50 ohm with a 15 ps ramp, as the lane deck's bit_pwl makes them, and falls 16 UI later, one neighbour after the other from 1 ns, so every step has 16 UI to itself; 8.75 ns with a 1 ps step ceiling. The run starts from its operating point, which with static pads is the settled charge of both coupling capacitors, because a start from zero with the lane deck's initial conditions stalled at 0.4 ns at typical. Its current tolerance is 100 pA (abstol), because at fast the supplies' currents did not converge within the default 1 pA once the circuit was static, and the time step collapsed. The looser tolerance moved no table entry by more than 1 uV at typical. With the clock held, clk_amp sits at its self-biased trip point, as it does while the clock crosses. A step whose mean over the last UI of its table lies more than 0.5 mV from zero stops the fit.
+
+The crosstalk run and the figures that go with it, from `signoff sim signoff/gait.toml model --corner CORNER` (dip and overshoot of each table, its level 11 UI after the mid-ramp and the largest |rise + fall| over the four neighbours):
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| agg_a and agg_b, dip and overshoot | -8.47 and 1.19 mV | -8.23 and 2.04 mV | -8.52 and 0.84 mV |
+| agg_c and agg_d, dip and overshoot | -8.25 and 1.60 mV | -8.08 and 2.55 mV | -8.21 and 1.31 mV |
+| dip after the mid-ramp | 58.5 to 59.5 ps | 59.5 ps | 58.5 ps |
+| level at 11 UI | -0.07 to 0.13 mV | -0.07 to -0.04 mV | -0.05 to 0.21 mV |
+| largest \|rise + fall\| | 0.05 mV | 0.03 mV | 0.07 mV |
+| clock_slope_rise_mv_ps, clock_slope_fall_mv_ps | 11.21, -12.13 | 8.12, -9.32 | 14.06, -14.43 |
+| pad_to_slicer_ps | 60.28 | 61.25 | 59.40 |
+| neighbour_phase_ps (launch_even_ps less pad_to_slicer_ps) | -10.65 (-10.81) | 55.23 (55.25) | -52.32 (-50.18) |
+| crosstalk run, CPU seconds beside the clock-path runs | 36.7 | 50.2 | 40.7 |
 
 The two clock-path runs replaced one run over every code, which held the same codes as long from 1 ns. `signoff sim signoff/gait.toml model --corner typical` was run on commit 8a1331a (one run) and on ac2b3ee (two runs), one after the other on a machine shared with other benches:
 
@@ -150,13 +171,15 @@ At slow with doubled wires (`signoff sim signoff/gait.toml model --corner slow -
 | Function | Returns |
 |---|---|
 | environment(source=os.environ) | the corner as a dict (header, netlist, folder, vdd, cscale, rscale, clkwire, corner); fails on a missing or non-numeric figure |
-| fit(env, jobs=3, origin=...) | path of the parameter file, after every run |
-| read_params(path) | scalars as floats and tables as numpy arrays; fails on a garbled, foreign or incomplete file |
+| fit(env, jobs=4, origin=...) | path of the parameter file, after every run |
+| read_params(path) | scalars as floats and tables as numpy arrays; fails on a garbled, foreign or incomplete file. A file written before the crosstalk run, with none of its names, is read without them, and a file with only some of them fails |
 | lane_figures(params) | in seconds and volts: aperture, even and odd tables, launch_even, launch_odd, clock_fall, mean_pad, pad_level, bias, tx_phase, data_phase, tap_delay |
 | aperture, trunk_delay, edge_run, trim, retime, slicer_timing, divider, bias_settling (env) | one run each and its figures (edge_run runs trunk_delay first and returns its waveform) |
 | clock_path(env, name) | the waveforms and code holds of one clock-path run, name a key of CLOCK_PARTS |
 | analyse_clock(halves, vdd) | the clock figures and both delay tables from every clock-path run's waveforms and holds |
 | analyse_edges(data, tau), launch_offsets(launches, reference_phase) | the edge tables, plateau and launches of the edge run; the launches after the clock reference |
+| crosstalk(env), analyse_crosstalk(data, schedule) | the crosstalk run and its tables, schedule being xtalk_schedule()'s (neighbour, rise, fall) mid-ramps |
+| crossing_slopes(time, signal, edge, after), neighbour_phase(data_phase, reference_phase, launch_even, pad_to_slicer), pad_to_slicer(time, pad, launches) | the slopes at each crossing in V/s, and the neighbours' phase and the pad-to-slicer delay in seconds |
 
 CPU_SECONDS is the runner's own, from benches/spice.py, and holds each run's CPU time, measured with wait4 so that runs side by side are counted apart. With the runs moved onto that runner, `signoff sim signoff/gait.toml model --corner typical` on commit a6b4c2a wrote the same parameter file, byte for byte, with clkwire 1 and 2 as the clean-clone CI run of 956b8e3, and printed the same fit, margin_ui (0.831389, and 0.833939 with clkwire 2) and train_us (15.014).
 
@@ -185,7 +208,7 @@ The CPU seconds were taken with the machine shared with other runs, three fits a
 
 ## Limits of the model
 
-- The neighbours' crosstalk is not modelled; the edges are taken with both neighbours quiet.
+- The edges are taken with both neighbours quiet. The crosstalk run's tables stop at 11 UI, where the clock line's responses still hold about 0.13 mV at typical and 0.21 mV at fast, and the model does not read them yet.
 - The sum of edges is linear. A serialiser so slow that a bit does not reach its level, or a pad whose levels depend on the pattern, is outside it.
 - The trip point of a trim code is the static shift of the reference gate. The trim bench's servo gives the dynamic trip point, whose full-scale range at typical (the smaller of the two signs) is 78.4 mV against 74.1 mV for the static shift, and whose largest step is 3.24 mV against 3.05 mV (doc/receiver.md).
 - A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
