@@ -1001,13 +1001,17 @@ CROSSTALK_AXIS = np.arange(-62.5, 688.0, 1.0)
 
 def with_neighbours(path, target, tables, phase=17.0, slopes=(5.0, -4.0)):
     """The parameter file at path with the given crosstalk tables, zero where none is given."""
-    kept = [line for line in path.read_text().splitlines()
-            if not line.split() or not line.split()[0].startswith(("xtalk_", "neighbour_", "clock_slope_"))]
+    replaced = {"xtalk_start_ps", "xtalk_step_ps", "neighbour_phase_ps", "clock_slope_rise_mv_ps",
+                "clock_slope_fall_mv_ps"}
+    replaced |= {f"neighbour_seed_{name}" for name in SEEDS}
+    replaced |= {f"xtalk_{name}_mv{end}" for name in SEEDS for end in ("", "_count")}
+    kept = [line for line in path.read_text().splitlines() if not line.split() or line.split()[0] not in replaced]
     lines = kept + ["xtalk_start_ps -62.5", "xtalk_step_ps 1", f"neighbour_phase_ps {phase}",
                     f"clock_slope_rise_mv_ps {slopes[0]}", f"clock_slope_fall_mv_ps {slopes[1]}"]
     for name, seed in SEEDS.items():
         lines.append(f"neighbour_seed_{name} {seed}")
         table = tables.get(name, np.zeros(CROSSTALK_AXIS.size))
+        lines.append(f"xtalk_{name}_mv_count {table.size}")
         lines += [f"xtalk_{name}_mv {index} {value:.6f}" for index, value in enumerate(table)]
     target.write_text("\n".join(lines) + "\n")
     return target
