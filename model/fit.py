@@ -1285,16 +1285,11 @@ def read_params(path):
                 raise ValueError("wrong number of fields")
         except ValueError as error:
             raise FitError(f"{path}:{number}: {error}: {line!r}") from error
-    # a file from before the crosstalk run holds none of its names, and is read without them
-    crosstalk = CROSSTALK_SCALARS + CROSSTALK_FIGURES + CROSSTALK_TABLES
-    older = not any(name in scalars or name in entries for name in crosstalk)
     for name in SCALARS + FIGURES:
-        if name not in scalars and not (older and name in crosstalk):
+        if name not in scalars:
             raise FitError(f"{path}: no {name}")
     params = dict(scalars)
     for name in TABLES:
-        if older and name in crosstalk:
-            continue
         count = int(scalars.get(f"{name}_count", -1))
         found = entries.get(name, {})
         if count <= 0 or sorted(found) != list(range(count)):

@@ -972,6 +972,8 @@ def test_committed_parameter_files_are_whole(corner):
     assert table["delay_even_ps"].size == 128
     assert table["trip_even_mv"].size == 64 and table["trip_odd_mv"].size == 64
     assert np.all(np.diff(table["delay_even_ps"]) > 0) and np.all(np.diff(table["delay_odd_ps"]) > 0)
+    for side in "abcd":
+        assert table[f"xtalk_{side}_mv"].size == 751
 
 
 def test_typical_fit_passes_prbs_at_its_centred_codes(simulator):
