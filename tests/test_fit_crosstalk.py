@@ -162,7 +162,7 @@ def test_pad_to_slicer_takes_the_even_transitions_only():
 
 # parameter file
 
-def test_parameter_file_holds_the_crosstalk_or_none_of_it(tmp_path):
+def test_parameter_file_must_hold_the_whole_crosstalk(tmp_path):
     axis = np.arange(751)
     values = {name: 1.0 for name in fit.SCALARS + fit.FIGURES}
     values.update({name: np.linspace(0.0, 1.0, 128) for name in fit.TABLES})
@@ -177,7 +177,8 @@ def test_parameter_file_holds_the_crosstalk_or_none_of_it(tmp_path):
     crosstalk = ("xtalk_", "neighbour_", "clock_slope_", "pad_to_slicer_ps")
     older = tmp_path / "older.txt"
     older.write_text("\n".join(line for line in text if not line.startswith(crosstalk)) + "\n")
-    assert "xtalk_a_mv" not in fit.read_params(older)
+    with pytest.raises(fit.FitError):
+        fit.read_params(older)
     for dropped in ("xtalk_d_mv", "neighbour_phase_ps", "clock_slope_fall_mv_ps", "xtalk_b_asymmetry_mv"):
         partial = tmp_path / f"{dropped}.txt"
         partial.write_text("\n".join(line for line in text if not line.startswith(dropped)) + "\n")
