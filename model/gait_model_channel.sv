@@ -56,6 +56,8 @@ module gait_model_channel #(
   localparam int PATTERN = 511;
   // one table and one pattern after the other, a to d, since Icarus Verilog takes no array of dynamic arrays
   bit pattern [NEIGHBOURS * PATTERN];
+  // +1 where a pattern bit rises from the one before it, -1 where it falls, 0 where it holds
+  real edge_sign [NEIGHBOURS * PATTERN];
   real coupled [];
   real ui, coupled_start, coupled_step, coupled_span, neighbour_phase, slope_rise, slope_fall, clock_high;
   int coupled_last;
@@ -165,10 +167,17 @@ module gait_model_channel #(
         pattern[n * PATTERN + k] = state[8] ^ state[4];
         state = ((state << 1) | pattern[n * PATTERN + k]) & 9'h1ff;
       end
+      for (int k = 0; k < PATTERN; k++) begin
+        bit was, is;
+        was = pattern[n * PATTERN + (k == 0 ? PATTERN - 1 : k - 1)];
+        is = pattern[n * PATTERN + k];
+        edge_sign[n * PATTERN + k] = was == is ? 0.0 : (is ? 1.0 : -1.0);
+      end
     end
     coupled_span = coupled_start + coupled_last * coupled_step;
     shift_even = 0.0;
     shift_odd = 0.0;
+
   end
 
   function automatic real sign(input logic up);
@@ -218,43 +227,33 @@ module gait_model_channel #(
     previous = value;
   endfunction
 
-  function automatic bit neighbour(input int n, input int k);
-    int index;
-    index = (k + neighbour_bit) % PATTERN;
-    if (index < 0)
-      index += PATTERN;
-    return pattern[n * PATTERN + index];
-  endfunction
-
-  function automatic real coupled_at(input int n, input real age);
-    real position, fraction;
-    int i;
-    position = (age - coupled_start) / coupled_step;
-    if (position < 0.0 || position >= coupled_last)
-      return 0.0;
-    i = int'($floor(position));
-    fraction = position - i;
-    i += n * (coupled_last + 1);
-    return coupled[i] * (1.0 - fraction) + coupled[i + 1] * fraction;
-  endfunction
-
-  // neighbour n's crosstalk at t, from the transitions whose response is still inside its table
-  function automatic real crosstalk(input int n, input real t);
-    real sum, age;
-    int earliest, latest;
-    bit was, is;
+  // a pair of neighbours on the same grid share each transition's age, so one pass serves both
+  function automatic real pair_crosstalk(input int first, input real t);
+    real sum, position, fraction, first_sign, second_sign;
+    int earliest, latest, index, i, base, other;
     if (!gridded)
       return 0.0;
     earliest = int'($floor((t - grid - coupled_span) / ui));
     latest = int'($ceil((t - grid - coupled_start) / ui));
+    index = (earliest + neighbour_bit) % PATTERN;
+    if (index < 0)
+      index += PATTERN;
+    base = first * (coupled_last + 1);
+    other = base + coupled_last + 1;
     sum = 0.0;
     for (int k = earliest; k <= latest; k++) begin
-      was = neighbour(n, k - 1);
-      is = neighbour(n, k);
-      if (was != is) begin
-        age = t - (grid + k * ui);
-        sum += (is ? 1.0 : -1.0) * coupled_at(n, age);
+      first_sign = edge_sign[first * PATTERN + index];
+      second_sign = edge_sign[(first + 1) * PATTERN + index];
+      if (first_sign != 0.0 || second_sign != 0.0) begin
+        position = (t - grid - k * ui - coupled_start) / coupled_step;
+        if (position >= 0.0 && position < coupled_last) begin
+          i = int'($floor(position));
+          fraction = position - i;
+          sum += first_sign * (coupled[base + i] + fraction * (coupled[base + i + 1] - coupled[base + i]))
+            + second_sign * (coupled[other + i] + fraction * (coupled[other + i + 1] - coupled[other + i]));
+        end
       end
+      index = index == PATTERN - 1 ? 0 : index + 1;
     end
     return sum;
   endfunction
@@ -268,7 +267,7 @@ module gait_model_channel #(
     end
     last_rise = now;
     // the odd line starts from this period's falling crossing
-    shift_odd = -(crosstalk(2, now + clock_high) + crosstalk(3, now + clock_high)) / slope_fall;
+    shift_odd = -pair_crosstalk(2, now + clock_high) / slope_fall;
     assert (!$isunknown(pair)) else $error("serialiser bits unknown");
     fold(now);
     launch_bit(pair[0], now + period + phase_ps, launch_rise_even, launch_fall_even);
@@ -291,20 +290,20 @@ module gait_model_channel #(
     real coming;
     if (gridded) begin
       coming = last_rise + period;
-      shift_even = -(crosstalk(2, coming) + crosstalk(3, coming)) / slope_rise;
+      shift_even = -pair_crosstalk(2, coming) / slope_rise;
     end
   end
 
   always @(posedge sample_even) begin : even
     real now;
     now = $realtime;
-    v_even = input_at(now) + crosstalk(0, now) + crosstalk(1, now);
+    v_even = input_at(now) + pair_crosstalk(0, now);
   end
 
   always @(posedge sample_odd) begin : odd
     real now;
     now = $realtime;
-    v_odd = input_at(now) + crosstalk(0, now) + crosstalk(1, now);
+    v_odd = input_at(now) + pair_crosstalk(0, now);
   end
 
 endmodule
