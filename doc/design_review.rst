@@ -166,7 +166,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The model holds no crosstalk, so its eye is about 5 ps wider than the transistors' and the agreement at slow is 16.5 % against 20 % before the trunk and the mismatch seed.
      - major
      - The fit takes each neighbour's pulse at the victim's slicer input, and the model adds both neighbours' own patterns.
-     - Not built: row model_agreement with the crosstalk, the trunk and the mismatch seed.
+     - Exists. The fit's crosstalk run steps each of the four neighbours alone and tabulates its step response at the data slicer input (a, b) or the clock receiver input (c, d), and gait_model_channel adds every neighbour's PRBS9 with the lane deck's seeds on the data's grid (model manual, Neighbours). The lane benches on commit 1746857, run at the three corners with the trunks and seed lane1, gave model_agreement of 3.5, 5.7 and 2.6 % at typical, slow and fast, against 6.2 % at typical on 69b0b72 run the same day and 12.1 and 3.8 % at slow and fast in the clean-clone CI of ec0c18a.
    * - W6
      - slicer_trim and model/fit.py keep their own ngspice runners, slicer_trim copies rx_bias under another name, the clk_dist bench writes its tap loads and measurements twice, and the transistor side of the agreement row uses the crossing spread.
      - minor
@@ -186,12 +186,12 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The fit's clock-path run holds the clock line's neighbours at 50 ohm, so their crosstalk on the clock's crossings (up to about 2.6 ps at typical and 4.4 ps at slow) is seen by no figure.
      - major
      - The clock-path run pulses each clock-line neighbour alone and the model moves each clock crossing by their sum. The transistor sampling margin is measured against each slicer's own clock edges.
-     - Not built: row model_agreement at every corner with clock crosstalk.
+     - Exists. The crosstalk run steps neighbours c and d alone (a run of its own, beside the clock-path runs), the clock-path runs give the clock's slope at its rising and falling crossings (11.2 and -12.1 mV/ps at typical), and the model moves each crossing by minus their sum over that slope. The transistor side of model_agreement decides v(xrx.in) less v(vb) at each rising crossing of the slicer's own clock plus the aperture, bit by bit, over the same sampling sweep as the model (benches/modeleye.py). Known-answer tests hold the clock's move for both lines in both simulators (tests/test_model.py).
    * - W10
      - With crosstalk in the model, a window edge found at the first failing dwell can land anywhere in a band of up to 4.4 ps at slow.
      - major
      - Each edge that the fine pass finds is confirmed by a 32-word dwell at its code and, while that fails, at up to three codes inwards, one at a time. With no clean dwell the line keeps its coarse centre. The coarse edges are not confirmed, since they act only through the coarse centre. The encoded PRBS7 step is 1,792 words, so the fine step's 1,760 words hold the worst-case fine pass of 1,707.
-     - Exists in part. tb/gait_eye_train_tb.sv (eye_train) holds the worst-case fine pass to its length, the first clean dwell as the edge, an unconfirmed edge keeping the coarse centre and the stop at the centre. The logic bench ran all its cases with no failure (15 in Verilator, 9 in Icarus Verilog), among them corner_phase_sweep, whose 96 runs take the whole sequence with the fine pass on the slow, typical and fast tables and centre within one code of their data-window scans with no code jump, and the one-lane harness trained to the same codes as before on the slow, typical and fast tables, where at slow the odd line's lower edge failed its first 32-word dwell and was confirmed one code inwards. Not built: the model holds no crosstalk yet (W5), so no run shows the band itself.
+     - Exists in part. tb/gait_eye_train_tb.sv (eye_train) holds the worst-case fine pass to its length, the first clean dwell as the edge, an unconfirmed edge keeping the coarse centre and the stop at the centre. The logic bench ran all its cases with no failure (15 in Verilator, 9 in Icarus Verilog), among them corner_phase_sweep, whose 96 runs take the whole sequence with the fine pass on the slow, typical and fast tables and centre within one code of their data-window scans with no code jump, and the one-lane harness trained to the same codes as before on the slow, typical and fast tables, where at slow the odd line's lower edge failed its first 32-word dwell and was confirmed one code inwards. On the parameter files refitted with the crosstalk run, three phases of corner_phase_sweep with 16 ps of skew trained the odd line 1.5 codes from the middle of its 64-word data window against the check's one code, and they stay listed misses (signoff/pending, logic_phase_crosstalk).
    * - W11
      - A one-code first pass needs about 4,040 words of the train step's 3,520 at one phase in 60 on the fast table with 16 ps of skew.
      - minor
@@ -201,7 +201,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The lane deck phases the neighbours on the clock pad's edges, but the data pad lags it by 46.9, 49.5 and 7.2 ps modulo the UI after the transmit trunk.
      - minor
      - The neighbours switch at the data pad's measured phase, which the parameter file carries.
-     - Not built: the aggressor phase printed beside the launch offset.
+     - Exists. The lane bench prints the neighbours' source phase after the clock pad (neighbour_after_clock_pad_ps) beside the data pad's (data_pad_after_clock_pad_ps), 48.3 and 47.8 ps at typical on commit 1746857, and the model places its neighbours at the fit's neighbour_phase_ps from the same data phase.
    * - W13
      - The supply-sensitivity target missed the transmit die, where 172 to 237 ps of the data's path lies outside the clock's.
      - minor
@@ -211,7 +211,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The margin rows are computed on a Python rebuilding of the channel equations while the logic trains on the SystemVerilog model, and nothing compares the two.
      - major
      - The margin and the sampling margin come from the SystemVerilog model's own decisions, swept over a UI in steps of at most 0.5 ps.
-     - Not built: rows margin and model_agreement from the SystemVerilog model.
+     - Exists. tb/gait_model_eye.sv records every slicer decision of gait_model_lane, and benches/modeleye.py sweeps +gait_sample_ps over 192 offsets 0.49 ps apart for the margin row (model bench) and, on the lane's own stream with the neighbours lined up with the lane deck's, for model_agreement (lane bench). edge_train stays for launch_error alone, and tests/test_modeleye.py holds it to the SystemVerilog model's slicer input within 0.05 mV with the neighbours quiet.
    * - W15
      - The delay line's monotonic and step rows are measured without mismatch, yet binary-weighted loads lose monotonicity first at the carries, and fewer, larger instances weigh each device more.
      - major
