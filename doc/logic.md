@@ -367,6 +367,15 @@ tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnes
 
 The model's own eye centre of a line is the middle of its data window in the harness's window scan: the codes, outwards from the trained code with the other line held at its own, at which 6 words of user data pass with no word error. It comes from the model's decisions on user data rather than the training's PRBS7, with one line moved at a time. corner_phase_sweep also prints the longest train step and the widest first-pass window of its 96 runs.
 
+Results of `signoff sim signoff/gait.toml logic` on commit 8e3de9b, with the parameter files refitted with the crosstalk run and the model's four neighbours switching, on an otherwise idle machine:
+
+| Simulator | Cases | Failed | CPU seconds |
+|---|---|---|---|
+| Verilator | 15 | 0 | 1,336 |
+| Icarus Verilog | 9 | 0 | 516 |
+
+Every case passed. In corner_phase_sweep three phases with 16 ps of skew trained the odd line 1.5 codes from the middle of its data window in the harness's 64-word scan, against the check's one code: slow phase 3 (5.86 ps, trained at 50, window 28 to 69), typical phase 17 (33.20 ps, 47 in 25 to 72) and fast phase 23 (44.92 ps, 55 in 32 to 81). The fine pass takes its edges from 32-word dwells while the free-running neighbours change from dwell to dwell, and the scan's longer dwells can close one side of the window further; the cause is not analysed beyond that. The three phases stay in as listed misses (LISTED_MISSES in tb/logic_bench.py, signoff/pending). The earlier listed miss, fast phase 7, passed, with the odd line trained at 29 in a window from 4 to 54. Icarus Verilog's cases took about three times their CPU without crosstalk, because the model sums the neighbours' transitions at every sample and every clock crossing. The same bench on commit 1746857, whose model summed each neighbour in a loop of its own, failed corner_phase_sweep at the same three phases and took 1,874 and 1,445 CPU seconds with three lane benches sharing the machine.
+
 Results of `signoff sim signoff/gait.toml logic` on the working tree of commit 69b0b72 with the fine pass's edge confirmation and the encoded PRBS7 step of 1,792 words, on a shared machine:
 
 | Simulator | Cases | Failed | CPU seconds |

@@ -2,7 +2,7 @@
 
 gait_model_lane is a real-number SystemVerilog model of one lane's analog part on both dies: the forwarded clock, the transmit dividers and serialiser, the driver with channel and coupling network, the clock path and delay lines, both slicers, rx_retime, rx_div and the two deser4. The logic's benches close their loops around it in Icarus Verilog (`iverilog -g2012`) and Verilator (`--binary --timing`). Every parameter comes from ngspice block simulations at one corner, which model/fit.py runs and writes into a parameter file, so one build of the model serves every corner. The files use `timescale 1ps/1fs`, times are in ps and voltages in mV.
 
-The model never steps a waveform in time. The transmitter launches two bits a clock period, and each bit that differs from the one before it puts a transition with its arrival time into a ring buffer. The slicer input is evaluated only at the slicers' sampling instants, from the transitions in the buffer and one decaying state that holds the older ones. With the typical parameters and tb/gait_model_tb.sv printing every sample, 1 us of PRBS7 takes 0.23 s of CPU in Verilator and 3.7 s in Icarus Verilog.
+The model never steps a waveform in time. The transmitter launches two bits a clock period, and each bit that differs from the one before it puts a transition with its arrival time into a ring buffer. The slicer input is evaluated only at the slicers' sampling instants, from the transitions in the buffer and one decaying state that holds the older ones. With the typical parameters, the four neighbours switching and tb/gait_model_tb.sv printing every sample, 1 us of PRBS7 (2,000 words) took 0.29 s of CPU in Verilator and 5.8 s in Icarus Verilog on commit cb1c647, beside a logic bench run; without the neighbours it took 0.23 and 3.7 s.
 
 ## Building
 
