@@ -24,7 +24,7 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit ec0c18a on 2026-12-22, with an empty HOME and nothing else running on the machine. Its spec check was open (58 of 65 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator on the parameter files refitted with the edge run, with one phase of corner_phase_sweep a listed miss, which passed in this run (doc/logic.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit d2dc0b0 on 2026-12-22, with an empty HOME and nothing else running on the machine. Its spec check was open (58 of 65 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator on the parameter files refitted with the edge run, with one phase of corner_phase_sweep a listed miss, which passed in this run (doc/logic.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,17 +32,17 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | bits compared with those sent in the transistor run | at least 400 | 424 | bits | typical | 424 | 424 | met on the schematic |
 | encoded PRBS7 received with no error at 16 Gb/s, both neighbours switching (transistors) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | bits compared with those sent in the transistor run | at least 400 | 424 | bits | typical | 424 | 424 | met on the schematic |
-| inner eye height at the slicer input against its reference (transistors) | at least 50 | 202.72 | mV | slow | 202.72 | 245.86 | met on the schematic |
-| eye width at the slicer reference level (transistors) | at least 0.55 | 0.82311 | UI | slow | 0.82311 | 0.91046 | met on the schematic |
-| worst distance of either slicer's sampling instant from its eye centre, trained codes (transistors) | at most 5 | 1.9793 | ps | typical | 0.51366 | 1.9793 | met on the schematic |
-| baseline wander at the slicer input, either sign, from the bias, encoded data (transistors) | at most 10 | 8.8885 | mV | fast | 5.5053 | 8.8885 | met on the schematic |
+| inner eye height at the slicer input against its reference (transistors) | at least 50 | 203.31 | mV | slow | 203.31 | 246.68 | met on the schematic |
+| eye width at the slicer reference level (transistors) | at least 0.55 | 0.82312 | UI | slow | 0.82312 | 0.91047 | met on the schematic |
+| worst distance of either slicer's sampling instant from its eye centre, trained codes (transistors) | at most 5 | 1.9793 | ps | typical | 0.98627 | 1.9793 | met on the schematic |
+| baseline wander at the slicer input, either sign, from the bias, encoded data (transistors) | at most 10 | 8.4891 | mV | fast | 5.5859 | 8.4891 | met on the schematic |
 | one data lane with its clock buffers and a sixteenth of the clock lane (transistors) | at most 0.6 | 0.27261 | pJ/bit | typical | 0.27261 | 0.27261 | met on the schematic |
-| real-number model against transistors on sampling margin, same bits and corner | at most 20 | 12.134 | % | slow | 3.7889 | 12.134 | met on the schematic |
+| real-number model against transistors on sampling margin, same bits and corner | at most 20 | 5.7143 | % | slow | 2.6087 | 5.7143 | met on the schematic |
 | receive AMI model through pyibis-ami against transistors on eye height | at most 20 |  | % |  |  |  | not measured |
 | receive AMI model through pyibis-ami against transistors on eye width | at most 20 |  | % |  |  |  | not measured |
-| horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.77281 | UI | slow | 0.77281 | 0.80038 | met on the schematic |
-| stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.77281 | UI | slow | 0.77281 | 0.80038 | met on the schematic (stretch) |
-| stretch: all 16 lanes calibrated and trained (model) | at most 100 | 17.572 | us | typical | 17.572 | 17.572 | met on the schematic (stretch) |
+| horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.71173 | UI | slow | 0.71173 | 0.76509 | met on the schematic |
+| stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.71173 | UI | slow | 0.71173 | 0.76509 | met on the schematic (stretch) |
+| stretch: all 16 lanes calibrated and trained (model) | at most 100 | 18.852 | us | typical | 18.852 | 18.852 | met on the schematic (stretch) |
 | delay line range over its codes, each edge's line (transistor bench) | at least 75 | 149.1 | ps | fast | 149.1 | 171.9 | met on the schematic |
 | largest delay step between adjacent codes (transistor bench) | at most 3 | 2.093 | ps | slow | 1.527 | 2.093 | met on the schematic |
 | code steps whose delay does not increase (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
@@ -60,9 +60,9 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | worst setup slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the lane logic on ASAP7 cells | at most 0 |  | violations |  |  |  | not measured |
-| model's sampling instant after the forwarded clock's crossing at the coupling output against the transistor lane's, worse slicer, trained codes | at most 2 | 0.5618 | ps | fast | 0.19812 | 0.5618 | met on the schematic |
-| each slicer's threshold at its trained trim against the mean of the transistor slicer input over the compared bits, worse slicer (transistors) | at most 8 | 1.1376 | mV | fast | 0.64117 | 1.1376 | met on the schematic |
-| model's data crossing at the slicer input after the forwarded clock's crossing against the transistor lane's, same bits | at most 2 | 1.3498 | ps | slow | 0.41041 | 1.3498 | met on the schematic |
+| model's sampling instant after the forwarded clock's crossing at the coupling output against the transistor lane's, worse slicer, trained codes | at most 2 | 0.6547 | ps | fast | 0.19812 | 0.6547 | met on the schematic |
+| each slicer's threshold at its trained trim against the mean of the transistor slicer input over the compared bits, worse slicer (transistors) | at most 8 | 1.1373 | mV | fast | 0.64117 | 1.1373 | met on the schematic |
+| model's data crossing at the slicer input after the forwarded clock's crossing against the transistor lane's, same bits | at most 2 | 1.3493 | ps | slow | 0.41037 | 1.3493 | met on the schematic |
 | delay line range, UI + widest window + 16 ps of skew + 2 steps, each edge's line (transistor bench) | at least 140 | 149.1 | ps | fast | 149.1 | 149.1 | met on the schematic |
 | delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 149.7 | ps | fast clkwire=2 | 149.7 | 149.7 | met on the schematic |
 | both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 1.008 | mW | typical | 1.008 | 1.008 | met on the schematic |
@@ -100,40 +100,40 @@ The lane on transistors, on the codes and trims that the logic found on the mode
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| trained codes, even and odd | 86, 84 | 58, 56 | 85, 85 |
+| trained codes, even and odd | 86, 84 | 58, 57 | 86, 84 |
 | trained trims, even and odd | 1, 35 | 1, 34 | 1, 34 |
-| slicer thresholds against vb at the trained trims, even and odd (mV) | -1.26, -0.50 | -0.59, -2.49 | -0.67, -2.20 |
-| mean of the slicer input against vb over the compared bits (mV), threshold error (mV) | -1.14, 0.64 | -1.38, 1.12 | -1.06, 1.14 |
+| slicer thresholds against vb at the trained trims, even and odd (mV), from the run of ec0c18a | -1.26, -0.50 | -0.59, -2.49 | -0.67, -2.20 |
+| mean of the slicer input against vb over the compared bits (mV), threshold error (mV), from the run of ec0c18a | -1.14, 0.64 | -1.38, 1.12 | -1.06, 1.14 |
 | bit errors in bits compared | 0 in 424 | 0 in 424 | 0 in 424 |
-| eye height (mV) and width (UI) | 233.7, 0.884 | 202.7, 0.823 | 245.9, 0.910 |
-| centring error (ps) | 1.98 | 0.51 | 0.94 |
-| wander (mV) | 6.39 | 5.51 | 8.89 |
+| eye height (mV) and width (UI) | 233.7, 0.884 | 203.3, 0.823 | 246.7, 0.910 |
+| centring error (ps) | 1.98 | 1.93 | 0.99 |
+| wander (mV) | 6.39 | 5.59 | 8.49 |
 | energy (pJ/bit) | 0.273 | 0.218 | 0.340 |
-| energy split (pJ/bit): transmit, receive, delay lines, clock share | 0.176, 0.011, 0.054, 0.032 | 0.140, 0.010, 0.040, 0.028 | 0.220, 0.013, 0.070, 0.037 |
-| sampling margin, model and transistors (ps) | 58.7, 55.3 | 57.8, 51.6 | 59.2, 57.0 |
-| model against transistors: margin (%), sampling instant (ps), launch (ps) | 6.2, 0.20, 0.92 | 12.1, 0.39, 1.35 | 3.8, 0.56, 0.41 |
-| model margin at 1e-15 (UI), training time (us) | 0.793, 17.6 | 0.773, 17.6 | 0.800, 17.6 |
+| energy split (pJ/bit): transmit, receive, delay lines, clock share, from the run of ec0c18a | 0.176, 0.011, 0.054, 0.032 | 0.140, 0.010, 0.040, 0.028 | 0.220, 0.013, 0.070, 0.037 |
+| decided opening, SystemVerilog model and transistors, same bits (ps) | 57.9, 56.0 | 54.5, 51.5 | 57.9, 56.4 |
+| model against transistors: margin (%), sampling instant (ps), launch (ps) | 3.5, 0.20, 0.92 | 5.7, 0.49, 1.35 | 2.6, 0.65, 0.41 |
+| model margin at 1e-15 (UI), training time (us) | 0.764, 18.9 | 0.712, 18.9 | 0.765, 18.9 |
 
 The energy counts the data lane's transmitter, receiver and delay lines, a sixteenth of the clock lane's transmitter and receiver, and a sixteenth of both sides of both dies' trunks; the clock share is 0.51 mW at typical. The slicer thresholds are each slicer's trip point with its own offset at the trained trim, against vb. Calibration sets them to the level of the slicer input during the offset search, which the model's flat idle line puts at the data's mean, and the row threshold_offset holds each within 8 mV of the transistor input's mean over the compared bits (doc/lane_chain.md). Against the pulse model of the clean-clone run of 549a49a, the thresholds moved from as much as 11.9 mV off vb to within 2.5 mV, and the model's agreement with the transistors from 11.0 to 18.5 % to 3.8 to 12.2 %. doc/figures/training_typical.png is the training trace of the model bench at typical with the first pass at every code (doc/lane_chain.md names its run), doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
 
 ### CPU of the run
 
-.ci/run on the clean clone of commit ec0c18a, with an empty HOME and nothing else running on the machine, exited with status 0 and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 5,053 s, with 38,455 CPU seconds over the bench runs. The spec phase took 4,314 s and the faults 694 s, within the plan's 5,100 s.
+.ci/run on the clean clone of commit d2dc0b0, with an empty HOME and nothing else running on the machine, exited after SIGNOFF OPEN with pytest's 449 tests passed, and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 5,221 s, with 39,232 CPU seconds over the bench runs. The spec phase took 4,380 s and the faults 837 s. The wall time is 121 s over the plan's 5,100 s, and it stays on the pending list (ci_wall_time).
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| lane (fit, training and transistor lane, through both trunks with the seed) | 3 | 13,607 |
-| delay (3 ps step ceiling, 2 ps at fast) | 6 | 6,970 |
-| model (fit and training, at nice 10) | 3 | 4,454 |
-| slicer_trim (20 seeds, 12 trials each, at nice 10) | 3 | 3,338 |
-| logic (Verilator and Icarus Verilog, four workers at nice 10) | 1 | 1,553 |
-| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 1,180 |
-| deser | 3 | 1,045 |
-| delay_carry, clk_dist, trim, tx, retime | 3, 6, 3, 3, 3 | 390, 366, 323, 291, 168 |
-| slicer, clk_amp, driver, channel, reset | | 33 together |
-| planted faults: tx_mux2_select_pulldown_gate (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 2,936, 1,476, 325 |
+| lane (fit with the crosstalk run, training, SystemVerilog eye sweeps and transistor lane) | 3 | 12,686 |
+| delay (3 ps step ceiling, 2 ps at fast) | 6 | 6,443 |
+| model (fit, training and the model's eye sweep, at nice 10) | 3 | 3,920 |
+| slicer_trim (20 seeds, 12 trials each, at nice 10) | 3 | 3,283 |
+| logic (Verilator and Icarus Verilog, four workers at nice 10) | 1 | 2,215 |
+| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 1,443 |
+| deser | 3 | 1,233 |
+| clk_dist, delay_carry, trim, tx, retime | 6, 3, 3, 3, 3 | 453, 436, 431, 334, 224 |
+| slicer, clk_amp, driver, channel, reset | | 40 together |
+| planted faults: tx_mux2_select_pulldown_gate (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 3,399, 2,235, 457 |
 
-The lane chain set the spec phase. Each lane bench's fit ended 12.5 to 12.9 minutes after the start, with its three clock-path runs beside the other fit runs, while the model benches waited at nice 10 and ended 35 to 40 minutes in. The three transistor decks (2,874 to 3,395 CPU seconds) ended 62.2 to 71.4 minutes in, and the logic bench, started at 49 minutes, closed the phase at 72.5. In the faults phase the margin fault's model runs took 7 and 7.3 minutes for two corners and 4.7 for the third. The clean clone of 662a759 took 6,240 s (spec 5,030 s, faults 1,206 s, 44,080 CPU seconds), and the attempts that brought the run inside the budget are in doc/failures/ci-cpu-budget.md.
+In the clean-clone run of ec0c18a the lane chain set the spec phase. Each lane bench's fit ended 12.5 to 12.9 minutes after the start, with its three clock-path runs beside the other fit runs, while the model benches waited at nice 10 and ended 35 to 40 minutes in. The three transistor decks (2,874 to 3,395 CPU seconds) ended 62.2 to 71.4 minutes in, and the logic bench, started at 49 minutes, closed the phase at 72.5. In the faults phase the margin fault's model runs took 7 and 7.3 minutes for two corners and 4.7 for the third. The clean clone of 662a759 took 6,240 s (spec 5,030 s, faults 1,206 s, 44,080 CPU seconds), and the attempts that brought the run inside the budget are in doc/failures/ci-cpu-budget.md.
 
 ### Not yet met or not built
 
