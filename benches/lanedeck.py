@@ -104,6 +104,15 @@ def transmit_timing(tap_delay):
             "input_start": first_frame + INPUT_DELAY - FRAME}
 
 
+def neighbour_channels():
+    """The data and clock lines between their neighbours, every far end in 50 ohm."""
+    return [
+        "Xchd agg_a txpad agg_b far_a rxpad far_b 0 channel3",
+        "Xchc agg_c txpad_clk agg_d far_c rxpad_clk far_d 0 channel3",
+        *[f"Rfar_{side} far_{side} 0 50" for side in "abcd"],
+    ]
+
+
 def lane_deck(env, stream, setup):
     """The whole lane: setup holds code_even, code_odd, trim_even, trim_odd, mean_pad, vb_shift, data_phase, tap_delay."""
     vdd = env["vdd"]
@@ -156,11 +165,7 @@ def lane_deck(env, stream, setup):
         bits = prbs(9, (9, 5), seed, count)
         lines.append(f"V{name} {name}_src 0 pwl({bit_pwl(bits, edge_start, UI, 15e-12, vdd)})")
         lines.append(f"R{name} {name}_src {name} 50")
-    lines += [
-        "Xchd agg_a txpad agg_b far_a rxpad far_b 0 channel3",
-        "Xchc agg_c txpad_clk agg_d far_c rxpad_clk far_d 0 channel3",
-        *[f"Rfar_{side} far_{side} 0 50" for side in "abcd"],
-    ]
+    lines += neighbour_channels()
 
     # receivers, each with its own bias divider, the lane under test at the receive trunk's far tap
     lines += [

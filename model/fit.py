@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lanemeas  # noqa: E402
 import mismatch  # noqa: E402
 import slicer_trim  # noqa: E402
-from lanedeck import CLOCK_START, NEIGHBOURS, SEGMENTS, clock_sources, receive_trunk, transmit_centre, transmit_trunk  # noqa: E402
+from lanedeck import (CLOCK_START, NEIGHBOURS, SEGMENTS, clock_sources, neighbour_channels, receive_trunk,  # noqa: E402
+                      transmit_centre, transmit_trunk)
 from spice import CPU_SECONDS, WALL_SECONDS, BenchError, bit_pwl, includes, pwl, run_ngspice  # noqa: E402
 
 UI = 62.5e-12
@@ -1109,11 +1110,7 @@ def crosstalk(env):
         bits[round(rise / UI):round(fall / UI)] = 1
         lines.append(f"V{name} {name}_src 0 pwl({bit_pwl(bits, -XTALK_RAMP / 2, UI, XTALK_RAMP, vdd)})")
         lines.append(f"R{name} {name}_src {name} 50")
-    lines += [
-        "Xchd agg_a txpad agg_b far_a rxpad far_b 0 channel3",
-        "Xchc agg_c txpad_clk agg_d far_c rxpad_clk far_d 0 channel3",
-        *[f"Rfar_{side} far_{side} 0 50" for side in "abcd"],
-    ]
+    lines += neighbour_channels()
 
     # receivers
     lines += [

@@ -177,7 +177,6 @@ module gait_model_channel #(
     coupled_span = coupled_start + coupled_last * coupled_step;
     shift_even = 0.0;
     shift_odd = 0.0;
-
   end
 
   function automatic real sign(input logic up);
