@@ -59,15 +59,15 @@ def eye_bench(env):
     """The model's eye bench, built once a run."""
     folder = env["folder"] / "model_eye" / "build"
     if folder not in EYE_BENCHES:
-        EYE_BENCHES[folder], CPU_SECONDS["model_eye_build"] = modeleye.build(folder)
+        EYE_BENCHES[folder], _ = modeleye.build(folder, "model_eye_build")
     return EYE_BENCHES[folder]
 
 
 def model_eye(env, params, bits, trained, name, neighbour_bit=0):
     """The SystemVerilog model's decisions over the sampling sweep."""
-    records, cpu, wall = modeleye.sweep(eye_bench(env), env["folder"] / "model_eye" / name, params, bits, trained,
-                                        neighbour_bit)
-    CPU_SECONDS[f"model_eye_{name}"] = cpu
+    # the runs' CPU adds up under the step; its wall time is the sweep's, not the sum of its runs'
+    records, _, wall = modeleye.sweep(eye_bench(env), env["folder"] / "model_eye" / name, params, bits, trained,
+                                      neighbour_bit, step=f"model_eye_{name}")
     WALL_SECONDS[f"model_eye_{name}"] = wall
     return modeleye.model_decisions(records, bits)
 

@@ -14,7 +14,7 @@ import numpy as np
 import lanemeas
 import marginmeas
 from lanedeck import EYE_FROM, EYE_TO, PERIOD, UI
-from spice import ROOT, BenchError, prbs
+from spice import ROOT, BenchError, prbs, run_step
 
 TOP = "gait_model_eye"
 SLICERS = ("even", "odd")
@@ -30,45 +30,24 @@ def offsets():
     return np.linspace(-SWEEP, SWEEP, OFFSETS)
 
 
-# runs
-
-def run_counted(command, log, minutes):
-    """Runs command with its output in log; returns the exit code and the CPU seconds it took."""
-    with open(log, "w") as handle:
-        try:
-            process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"{command[0]}: {error}") from error
-        timer = threading.Timer(minutes * 60, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    code = os.waitstatus_to_exitcode(status)
-    if code == -signal.SIGKILL:
-        raise BenchError(f"{command[0]} ran past {minutes} minutes, see {log}")
-    return code, usage.ru_utime + usage.ru_stime
-
-
 def model_sources():
     files = sorted((ROOT / "model").glob("gait_model_*.sv"))
     packages = [f for f in files if re.search(r"^package\s", f.read_text(), re.MULTILINE)]
     return [str(f) for f in packages + [f for f in files if f not in packages]]
 
 
-def build(folder):
+def build(folder, step="model_eye_build"):
     """The eye bench's binary in folder, and the CPU seconds of the build."""
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", TOP, "-Mdir", str(folder / "obj"),
                "-o", TOP, "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
                *model_sources(), str(ROOT / "tb" / f"{TOP}.sv")]
     log = folder / "build.log"
-    code, cpu = run_counted(command, log, 10)
+    result = run_step(step, command, folder, 10, log=log)
     binary = folder / "obj" / TOP
-    if code != 0 or not binary.exists():
+    if result.returncode != 0 or not binary.exists():
         raise BenchError(f"verilator build of {TOP} failed, see {log}")
-    return binary, cpu
+    return binary, result.cpu_seconds
 
 
 def write_stream(path, bits):
@@ -127,7 +106,7 @@ def plusargs(params, trained, neighbour_bit):
             *[f"+{name}={int(trained[name])}" for name in ("code_even", "code_odd", "trim_even", "trim_odd")]]
 
 
-def run_one(binary, folder, params, stream, trained, offset, neighbour_bit=0, name=None):
+def run_one(binary, folder, params, stream, trained, offset, neighbour_bit=0, name=None, step="model_eye_run"):
     """One bench run at a sampling offset in seconds; the records and the CPU seconds."""
     name = name or f"offset_{offset * 1e12:+08.3f}"
     out = folder / f"{name}.txt"
@@ -135,14 +114,14 @@ def run_one(binary, folder, params, stream, trained, offset, neighbour_bit=0, na
         out.unlink()
     command = [str(binary), f"+stream={stream}", f"+out={out}", f"+gait_sample_ps={offset * 1e12:.4f}",
                *plusargs(params, trained, neighbour_bit)]
-    code, cpu = run_counted(command, folder / f"{name}.log", 5)
-    if code != 0:
-        raise BenchError(f"{TOP} at {offset * 1e12:+.3f} ps exited {code}, see {folder / name}.log")
+    result = run_step(step, command, folder, 5, log=folder / f"{name}.log")
+    if result.returncode != 0:
+        raise BenchError(f"{TOP} at {offset * 1e12:+.3f} ps exited {result.returncode}, see {folder / name}.log")
     records = read_records(out)
-    return records, cpu
+    return records, result.cpu_seconds
 
 
-def sweep(binary, folder, params, bits, trained, neighbour_bit=0, workers=WORKERS):
+def sweep(binary, folder, params, bits, trained, neighbour_bit=0, workers=WORKERS, step="model_eye_sweep"):
     """Records at every offset, one run each on up to workers processes, with the CPU and wall seconds.
 
     Only the record at the middle offset is kept on disk, because the sweep's files add up to tens of MB.
@@ -155,7 +134,8 @@ def sweep(binary, folder, params, bits, trained, neighbour_bit=0, workers=WORKER
     start = clock.monotonic()
 
     def one(index):
-        records, cpu = run_one(binary, folder, params, stream, trained, grid[index], neighbour_bit, f"offset_{index:03d}")
+        records, cpu = run_one(binary, folder, params, stream, trained, grid[index], neighbour_bit, f"offset_{index:03d}",
+                               step)
         if index != keep:
             (folder / f"offset_{index:03d}.txt").unlink()
             (folder / f"offset_{index:03d}.log").unlink()

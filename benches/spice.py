@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 CPU_SECONDS = {}
 WALL_SECONDS = {}
+STEP_LOCK = threading.Lock()
 
 
 class BenchError(Exception):
@@ -57,12 +58,18 @@ def includes(env, levels=()):
 
 # child processes, each step's cpu time kept under its own name
 
-def run_step(name, command, cwd, minutes, env=None):
-    """Runs command and adds its CPU time, with that of every process it waited for, to the step."""
+def run_step(name, command, cwd, minutes, env=None, log=None):
+    """Runs command and adds its CPU time, with that of every process it waited for, to the step.
+
+    With log, stdout and stderr go to that file together and the result's are empty. The result's
+    cpu_seconds holds this call's own CPU time.
+    """
     start = clock.monotonic()
-    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+    with (open(log, "w") if log is not None else tempfile.TemporaryFile("w+")) as out, \
+            tempfile.TemporaryFile("w+") as err:
         try:
-            process = subprocess.Popen(command, cwd=cwd, env=env, stdout=out, stderr=err, text=True)
+            process = subprocess.Popen(command, cwd=cwd, env=env, stdout=out,
+                                       stderr=subprocess.STDOUT if log is not None else err, text=True)
         except OSError as error:
             raise BenchError(f"{name}: {error}") from error
         timer = threading.Timer(minutes * 60, process.kill)
@@ -73,14 +80,22 @@ def run_step(name, command, cwd, minutes, env=None):
         finally:
             timer.cancel()
         process.returncode = os.waitstatus_to_exitcode(status)
-        out.seek(0)
-        err.seek(0)
-        stdout, stderr = out.read(), err.read()
-    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
-    WALL_SECONDS[name] = WALL_SECONDS.get(name, 0.0) + clock.monotonic() - start
+        stdout, stderr = "", ""
+        if log is None:
+            out.seek(0)
+            err.seek(0)
+            stdout, stderr = out.read(), err.read()
+    cpu = usage.ru_utime + usage.ru_stime
+    # steps of one name may run on several threads
+    with STEP_LOCK:
+        CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + cpu
+        WALL_SECONDS[name] = WALL_SECONDS.get(name, 0.0) + clock.monotonic() - start
     if process.returncode == -signal.SIGKILL:
-        raise BenchError(f"{name}: ran past {minutes} minutes")
-    return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
+        where = f", see {log}" if log is not None else ""
+        raise BenchError(f"{name}: ran past {minutes} minutes{where}")
+    result = subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
+    result.cpu_seconds = cpu
+    return result
 
 
 class StallError(BenchError):

@@ -84,3 +84,26 @@ def test_a_run_writes_deck_and_log_in_its_folder_under_its_step(tmp_path, monkey
         spice.run_ngspice(env, "carry", "deck text\n", 5, folder=seed, step="seed_01")
     assert calls == [("seed_01", seed / "carry.sp")]
     assert (seed / "carry.log").read_text() == GMIN
+
+
+def test_run_step_keeps_each_call_s_cpu_and_adds_it_to_the_step(tmp_path):
+    spin = [sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\n"
+            "print('out'); import sys; print('err', file=sys.stderr)"]
+    spice.CPU_SECONDS.pop("spin", None)
+    first = spice.run_step("spin", spin, tmp_path, 1)
+    second = spice.run_step("spin", spin, tmp_path, 1, log=tmp_path / "spin.log")
+    assert first.stdout == "out\n" and first.stderr == "err\n"
+    # with a log, both streams go to the file and none to the result
+    assert second.stdout == "" and second.stderr == ""
+    assert sorted((tmp_path / "spin.log").read_text().split()) == ["err", "out"]
+    for result in (first, second):
+        assert 0.25 < result.cpu_seconds < 1.5
+    assert spice.CPU_SECONDS["spin"] == pytest.approx(first.cpu_seconds + second.cpu_seconds)
+
+
+def test_run_step_fails_on_a_missing_program_or_one_past_its_minutes(tmp_path):
+    with pytest.raises(BenchError):
+        spice.run_step("missing", [str(tmp_path / "nothing")], tmp_path, 1, log=tmp_path / "missing.log")
+    with pytest.raises(BenchError, match="ran past"):
+        spice.run_step("slow", [sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, 0.02,
+                       log=tmp_path / "slow.log")
