@@ -10,6 +10,9 @@
 //   data slicers see y + x_a + x_b
 //   clock crossings move by -(x_c + x_d) / slope, rising or falling slope at the crossing
 //   T0 the first launch's boundary, X = neighbour_phase_ps, N = +gait_neighbour_bit
+//   x is periodic in t - T0 - X over the pattern's 511 UI and linear between the points where a
+//   table entry falls on some transition's age; where those lie on a grid of half a table step,
+//   each cell of that grid keeps x's line once it is first needed
 module gait_model_channel #(
   parameter PARAMS = ""
 ) (
@@ -61,6 +64,12 @@ module gait_model_channel #(
   real coupled [];
   real ui, coupled_start, coupled_step, coupled_span, neighbour_phase, slope_rise, slope_fall, clock_high;
   int coupled_last;
+  // cells of half a table step over the neighbours' period, one row a pair: x = cell_at + cell_slope (u - cell start)
+  real cell_width;
+  int cells = 0;
+  real cell_at [];
+  real cell_slope [];
+  bit cell_known [];
   int neighbour_bit = 0;
   real grid = 0.0;
   real last_rise = 0.0;
@@ -175,6 +184,14 @@ module gait_model_channel #(
       end
     end
     coupled_span = coupled_start + coupled_last * coupled_step;
+    // the cells hold x exactly only where every breakpoint falls on their grid; otherwise each instant sums its terms
+    cell_width = coupled_step / 2.0;
+    if (on_cells(ui) && on_cells(coupled_start)) begin
+      cells = int'($floor(PATTERN * ui / cell_width + 0.5));
+      cell_at = new[2 * cells];
+      cell_slope = new[2 * cells];
+      cell_known = new[2 * cells];
+    end
     shift_even = 0.0;
     shift_odd = 0.0;
   end
@@ -226,14 +243,12 @@ module gait_model_channel #(
     previous = value;
   endfunction
 
-  // a pair of neighbours on the same grid share each transition's age, so one pass serves both
-  function automatic real pair_crosstalk(input int first, input real t);
+  // a pair of neighbours on the same grid share each transition's age, so one pass serves both; u = t - T0 - X
+  function automatic real pair_sum(input int first, input real u);
     real sum, position, fraction, first_sign, second_sign;
     int earliest, latest, index, i, base, other;
-    if (!gridded)
-      return 0.0;
-    earliest = int'($floor((t - grid - coupled_span) / ui));
-    latest = int'($ceil((t - grid - coupled_start) / ui));
+    earliest = int'($floor((u - coupled_span) / ui));
+    latest = int'($ceil((u - coupled_start) / ui));
     index = (earliest + neighbour_bit) % PATTERN;
     if (index < 0)
       index += PATTERN;
@@ -244,7 +259,7 @@ module gait_model_channel #(
       first_sign = edge_sign[first * PATTERN + index];
       second_sign = edge_sign[(first + 1) * PATTERN + index];
       if (first_sign != 0.0 || second_sign != 0.0) begin
-        position = (t - grid - k * ui - coupled_start) / coupled_step;
+        position = (u - k * ui - coupled_start) / coupled_step;
         if (position >= 0.0 && position < coupled_last) begin
           i = int'($floor(position));
           fraction = position - i;
@@ -255,6 +270,36 @@ module gait_model_channel #(
       index = index == PATTERN - 1 ? 0 : index + 1;
     end
     return sum;
+  endfunction
+
+  function automatic bit on_cells(input real value);
+    real ratio;
+    ratio = value / cell_width;
+    return ratio - $floor(ratio + 0.5) < 1e-9 && $floor(ratio + 0.5) - ratio < 1e-9;
+  endfunction
+
+  // the pair's crosstalk at t, from its cell's line; a cell's line comes from two sums inside it
+  function automatic real pair_crosstalk(input int first, input real t);
+    real u, f1, f2;
+    int index, slot;
+    if (!gridded)
+      return 0.0;
+    if (cells == 0)
+      return pair_sum(first, t - grid);
+    u = t - grid;
+    u = u - PATTERN * ui * $floor(u / (PATTERN * ui));
+    index = int'($floor(u / cell_width));
+    if (index >= cells)
+      index = cells - 1;
+    slot = (first / 2) * cells + index;
+    if (!cell_known[slot]) begin
+      f1 = pair_sum(first, (index + 0.25) * cell_width);
+      f2 = pair_sum(first, (index + 0.75) * cell_width);
+      cell_slope[slot] = (f2 - f1) / (0.5 * cell_width);
+      cell_at[slot] = f1 - 0.25 * cell_width * cell_slope[slot];
+      cell_known[slot] = 1'b1;
+    end
+    return cell_at[slot] + cell_slope[slot] * (u - index * cell_width);
   endfunction
 
   always @(posedge ck8) begin : launch

@@ -1001,14 +1001,14 @@ SEEDS = {"a": 0x5A, "b": 0x1C3, "c": 0x0F1, "d": 0x133}
 CROSSTALK_AXIS = np.arange(-62.5, 688.0, 1.0)
 
 
-def with_neighbours(path, target, tables, phase=17.0, slopes=(5.0, -4.0)):
+def with_neighbours(path, target, tables, phase=17.0, slopes=(5.0, -4.0), start=-62.5):
     """The parameter file at path with the given crosstalk tables, zero where none is given."""
     replaced = {"xtalk_start_ps", "xtalk_step_ps", "neighbour_phase_ps", "clock_slope_rise_mv_ps",
                 "clock_slope_fall_mv_ps"}
     replaced |= {f"neighbour_seed_{name}" for name in SEEDS}
     replaced |= {f"xtalk_{name}_mv{end}" for name in SEEDS for end in ("", "_count")}
     kept = [line for line in path.read_text().splitlines() if not line.split() or line.split()[0] not in replaced]
-    lines = kept + ["xtalk_start_ps -62.5", "xtalk_step_ps 1", f"neighbour_phase_ps {phase}",
+    lines = kept + [f"xtalk_start_ps {start}", "xtalk_step_ps 1", f"neighbour_phase_ps {phase}",
                     f"clock_slope_rise_mv_ps {slopes[0]}", f"clock_slope_fall_mv_ps {slopes[1]}"]
     for name, seed in SEEDS.items():
         lines.append(f"neighbour_seed_{name} {seed}")
@@ -1019,33 +1019,37 @@ def with_neighbours(path, target, tables, phase=17.0, slopes=(5.0, -4.0)):
     return target
 
 
-def crosstalk_at(table, seed, grid, shift, time):
+def crosstalk_at(table, seed, grid, shift, time, axis=CROSSTALK_AXIS):
     """A neighbour's crosstalk at each instant, its n-th transition at grid + n UI carrying pattern bit n + shift."""
     ui = UI * 1e12
     pattern = spice.prbs(9, (9, 5), seed, 511)
     total = np.zeros(np.size(time))
     for index, instant in enumerate(np.atleast_1d(time)):
-        first = math.floor((instant - grid - CROSSTALK_AXIS[-1]) / ui)
-        last = math.ceil((instant - grid - CROSSTALK_AXIS[0]) / ui)
+        first = math.floor((instant - grid - axis[-1]) / ui)
+        last = math.ceil((instant - grid - axis[0]) / ui)
         for n in range(first, last + 1):
             was, now = pattern[(n - 1 + shift) % 511], pattern[(n + shift) % 511]
             if was != now:
                 age = instant - grid - n * ui
-                if CROSSTALK_AXIS[0] <= age < CROSSTALK_AXIS[-1]:
-                    total[index] += (1 if now else -1) * np.interp(age, CROSSTALK_AXIS, table)
+                if axis[0] <= age < axis[-1]:
+                    total[index] += (1 if now else -1) * np.interp(age, axis, table)
     return total
 
 
-@pytest.mark.parametrize("shift", [0, 5])
-def test_data_neighbours_add_their_step_responses_at_both_slicers(simulator, params, tmp_path, shift):
+# the model keeps the sum's line in cells of half a table step where the table's start and the UI
+# fall on them, and sums each instant's terms where they do not (start -62.3 ps); the 280-cycle
+# run passes the neighbours' 511-UI period
+@pytest.mark.parametrize("shift, start, cycles", [(0, -62.5, 60), (5, -62.5, 280), (5, -62.3, 60)])
+def test_data_neighbours_add_their_step_responses_at_both_slicers(simulator, params, tmp_path, shift, start, cycles):
     path, table = params
+    axis = CROSSTALK_AXIS - CROSSTALK_AXIS[0] + start
     # unequal shapes of both signs on a and b, so a swapped or misplaced table shows
-    tables = {"a": 20.0 * np.exp(-((CROSSTALK_AXIS - 40.0) / 15.0) ** 2),
-              "b": -8.0 * np.exp(-((CROSSTALK_AXIS - 110.0) / 30.0) ** 2)}
-    quiet = with_neighbours(path, tmp_path / "quiet.txt", {})
-    coupled = with_neighbours(path, tmp_path / "coupled.txt", tables)
-    base = simulate(simulator, "lane", quiet, "+mode=pulse", "+one=0", "+cycles=60")
-    lines = simulate(simulator, "lane", coupled, "+mode=pulse", "+one=0", "+cycles=60",
+    tables = {"a": 20.0 * np.exp(-((axis - 40.0) / 15.0) ** 2),
+              "b": -8.0 * np.exp(-((axis - 110.0) / 30.0) ** 2)}
+    quiet = with_neighbours(path, tmp_path / "quiet.txt", {}, start=start)
+    coupled = with_neighbours(path, tmp_path / "coupled.txt", tables, start=start)
+    base = simulate(simulator, "lane", quiet, "+mode=pulse", "+one=0", f"+cycles={cycles}")
+    lines = simulate(simulator, "lane", coupled, "+mode=pulse", "+one=0", f"+cycles={cycles}",
                      f"+gait_neighbour_bit={shift}")
     edges, _ = clocks(lines)
     grid = edges[0] + table["clock_period_ps"] + 17.0
@@ -1053,8 +1057,8 @@ def test_data_neighbours_add_their_step_responses_at_both_slicers(simulator, par
     for kind in ("even", "odd"):
         assert np.array_equal(before[kind][:, 0], after[kind][:, 0]) and before[kind].shape[0] > 40
         time = after[kind][:, 0]
-        expected = (crosstalk_at(tables["a"], SEEDS["a"], grid, shift, time)
-                    + crosstalk_at(tables["b"], SEEDS["b"], grid, shift, time))
+        expected = (crosstalk_at(tables["a"], SEEDS["a"], grid, shift, time, axis)
+                    + crosstalk_at(tables["b"], SEEDS["b"], grid, shift, time, axis))
         assert np.abs(expected).max() > 10.0
         assert after[kind][:, 1] - before[kind][:, 1] == pytest.approx(expected, abs=1e-3)
 

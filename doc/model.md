@@ -87,7 +87,7 @@ The data slicers see v + x_a + x_b. Neighbours c and d move the clock's crossing
 
     dt = -(x_c(c) + x_d(c)) / m
 
-at the crossing c, with m the clock's measured slope there, rising or falling. The move of the next rising crossing is worked out at the falling edge before it, and that of the falling crossing at the rising edge before it, and each delay line adds it to its path, so the move and the code are read at the same crossing.
+at the crossing c, with m the clock's measured slope there, rising or falling. Both neighbours' patterns repeat every 511 UI, and each pair's sum is linear in t between the instants where a transition's age falls on a table entry. With the table's start and the UI on a grid of half a table step, which the fitted files have (-62.5 ps, 1 ps step, 62.5 ps UI), those instants lie on that grid, so the model keeps each pair's sum over one pattern period in cells of half a step, each cell's line worked out from two full sums inside it the first time it is needed. The cells give the full sum to rounding, and a file whose start or UI falls off the grid has every instant summed in full. In the logic bench's Icarus Verilog cases the cells halved the CPU time, with every output file the same as the full sums'. The move of the next rising crossing is worked out at the falling edge before it, and that of the falling crossing at the rising edge before it, and each delay line adds it to its path, so the move and the code are read at the same crossing.
 
 Bias. Each slicer's trim current moves vb in proportion to its trip shift, and the data input follows vb through the coupling network:
 
