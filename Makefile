@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/gait.toml
+NICE := nice -n 10
 
 .PHONY: lane test build synth tests signoff pending channel figures bringup clean
 
@@ -9,7 +10,8 @@ lane:
 	signoff sim $(CONFIG) lane --corner typical
 
 # everything CI runs
-# synthesis and the project's tests share the cores with the sign-off run, whose slow lane sets the wall time
+# synthesis and the project's tests share the cores with the sign-off run, whose lane benches set
+# the wall time, so they run at nice 10, as the model, logic and slicer_trim benches do
 test: build
 	$(MAKE) --no-print-directory -j3 synth tests signoff
 
@@ -24,13 +26,13 @@ build:
 # gait_top through Yosys
 synth:
 	mkdir -p build/rtl
-	yosys -q -p "read_slang rtl/*.sv; synth -top gait_top" -l build/rtl/yosys.log
+	$(NICE) yosys -q -p "read_slang rtl/*.sv; synth -top gait_top" -l build/rtl/yosys.log
 	@echo "synth: gait_top synthesised, log in build/rtl/yosys.log"
 
 # the output is held until the end, so it does not mix with the sign-off run's
 tests:
 	mkdir -p build
-	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; status=$$?; cat build/pytest.log; exit $$status
+	$(NICE) $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; status=$$?; cat build/pytest.log; exit $$status
 
 signoff: pending
 	signoff run $(CONFIG)

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -32,25 +31,37 @@ def sources(top):
     return [str(f) for f in rtl + model_sources() + bench]
 
 
+# Verilator's C++ at -O2 for the lane bench, which runs some 150 times; the link bench's
+# sixteen lanes take five minutes of compiling at -O1, repaid by runs seven times faster than at -O0
+OPTIMISE = {"gait_train_lane": "OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O2",
+            "gait_link_bench": "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"}
+
+
+def timed(command, log, cwd=None):
+    """Runs command with its output in log; the exit code and its CPU seconds."""
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT, cwd=cwd)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
 def build(simulator, top, folder):
+    """The bench's command line and the CPU seconds of its build."""
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "build.log"
     if simulator == "verilator":
         # V3Gate stops with an internal error on the registers' indexed part-selects
         command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-fno-gate", "--top-module", top,
-                   "-Mdir", str(folder / "obj"), "-o", top,
-                   "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1" if top == "gait_train_lane" else
-                   "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"] + sources(top)
+                   "-Mdir", str(folder / "obj"), "-o", top, "-MAKEFLAGS", OPTIMISE[top]] + sources(top)
         binary = [str(folder / "obj" / top)]
     else:
         command = ["iverilog", "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp")] + sources(top)
         binary = ["vvp", "-n", str(folder / f"{top}.vvp")]
-    with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    if result.returncode != 0:
+    code, cpu = timed(command, log, cwd=folder)
+    if code != 0:
         sys.stdout.write(log.read_text()[-3000:])
         raise RuntimeError(f"{simulator} build of {top} failed, see {log}")
-    return binary
+    return binary, cpu
 
 
 def read_result(path):
@@ -72,12 +83,11 @@ def read_result(path):
 
 def run(binary, plusargs, out, log):
     command = binary + [f"+out={out}"] + plusargs
-    with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    code, cpu = timed(command, log)
     text = log.read_text()
     values, lines = read_result(out)
-    crashed = result.returncode != 0 or values is None or "$finish" not in text
-    return {"values": values or {}, "lines": lines, "crashed": crashed, "log": log}
+    crashed = code != 0 or values is None or "$finish" not in text
+    return {"values": values or {}, "lines": lines, "crashed": crashed, "log": log, "cpu": cpu}
 
 
 def run_jobs(execute, jobs, followers, workers=WORKERS):
@@ -483,26 +493,30 @@ def main():
     reference_phase = 20.0
 
     simulators = SIMULATORS if len(sys.argv) < 3 else tuple(sys.argv[2].split(","))
-    for simulator in simulators:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    def prepare(simulator, lane_binary):
+        """The simulator's leading jobs, its other jobs, their followers, and its cases from the results.
+
+        A job is (simulator:name, call); the followers' needs and makes see this simulator's results by name.
+        """
         top = folder / simulator
         full = simulator == "verilator"
-        with ThreadPoolExecutor(2) as pool:
-            lane_build = pool.submit(build, simulator, "gait_train_lane", top / "lane")
-            link_build = pool.submit(build, simulator, "gait_link_bench", top / "link") if full else None
-            lane_binary = lane_build.result()
-            link_binary = link_build.result() if full else None
         runs = top / "runs"
         runs.mkdir(parents=True, exist_ok=True)
 
         def job(name, plusargs, params=TYPICAL, binary=lane_binary):
-            return (name, binary, [f"+gait_params={params}"] + plusargs)
+            arguments = [f"+gait_params={params}"] + plusargs
+            return (f"{simulator}:{name}", lambda: run(binary, arguments, runs / f"{name}.txt", runs / f"{name}.log"))
 
-        def execute(item):
-            name, binary, plusargs = item
-            return name, run(binary, plusargs, runs / f"{name}.txt", runs / f"{name}.log")
+        def mine(results):
+            return {key.split(":", 1)[1]: value for key, value in results.items() if key.startswith(simulator + ":")}
 
-        # the links wait on settled's codes and run longest, so settled goes first
+        def follow(needs, make):
+            return ({f"{simulator}:{name}" for name in needs}, lambda results: make(mine(results)))
+
+        def link_build():
+            binary, cpu = build(simulator, "gait_link_bench", top / "link")
+            return {"binary": binary, "cpu": cpu}
+
         jobs = [
             job("settled", [f"+gait_phase_ps={reference_phase}", "+window_scan=64", "+clock_sweep"]),
             job("vb_idle", ["+stop_after_cal"]),
@@ -556,6 +570,7 @@ def main():
         def links(results):
             settled = results["settled"]["values"]
             codes = [f"+{k}={int(settled.get(k, 0))}" for k in ("code_even", "code_odd", "trim_even", "trim_odd")]
+            link_binary = results["link_build"]["binary"]
             return [job("link_marker_missing", ["+limit_ns=8000", f"+mute_lane={MUTED_LANE}"] + codes,
                         binary=link_binary),
                     job("link", ["+limit_ns=20000"] + codes, binary=link_binary),
@@ -563,130 +578,159 @@ def main():
                         binary=link_binary)]
 
         typical_names = {f"typical_{n}" for n in range(len(phases))} if full else set()
-        followers = [(typical_names, alias), ({"vb_idle"}, offset_job)]
+        followers = [follow(typical_names, alias), follow({"vb_idle"}, offset_job)]
         if full:
-            followers.append(({"settled"}, links))
-        results = run_jobs(execute, jobs, followers)
-        middle = alias_phase(results)
-        planted = planted_offset(results)
-
-        start = len(bench.results)
-
-        r = results["calibration"]
-        v = r["values"]
-        sweeps = [w for w in r["lines"] if w[0] in ("sweep", "pair")]
-        bench.case(simulator, "calibration_out_of_range", [
-            (not r["crashed"], f"ran ({r['log']})"),
-            (v.get("status") == 9 and v.get("fault") == 3,
-             f"status {v.get('status')}, fault {v.get('fault')} (stopped, trim at range end)"),
-            (v.get("trim_even") in (31, 63) or v.get("trim_odd") in (31, 63),
-             f"trims {v.get('trim_even')} {v.get('trim_odd')}"),
-            (not sweeps and "train_ns" not in v, f"never trained, {len(sweeps)} training dwells")])
-
-        r = results["idle"]
-        v = r["values"]
-        bench.case(simulator, "transmitter_idle", [
-            (not r["crashed"], f"ran ({r['log']})"),
-            (v.get("status") != 8 and "train_ns" not in v, f"never trained, status {v.get('status')}"),
-            (v.get("fault") in (4, 5), f"fault {v.get('fault')} (training time-out or no window)"),
-            (v.get("retries", 0) >= 1, f"{v.get('retries')} retries")])
-
-        r = results["receiver_first"]
-        v = r["values"]
-        bench.case(simulator, "receiver_released_first", [
-            (trained(r), describe(r)),
-            (v.get("retries", 0) >= 1, f"{v.get('retries')} retries before the transmitter's schedule met it")])
-
-        r, reference = results["no_settle"], results["settled"]
-        close = all(abs(r["values"].get(f"code_{l}", -99) - reference["values"].get(f"code_{l}", 99)) <= 1
-                    for l in ("even", "odd"))
-        bench.case(simulator, "prbs_without_settle", [
-            (not r["crashed"] and "train_ns" in r["values"], describe(r)),
-            (close, f"codes {r['values'].get('code_even')} {r['values'].get('code_odd')} against "
-                    f"{reference['values'].get('code_even')} {reference['values'].get('code_odd')} with the settle")])
-
-        r = results["settled"]
-        bench.case(simulator, "centre_against_data_scan", [(trained(r), describe(r))] + scan_checks(r, typical))
-
+            followers.append(follow({"settled", "link_build"}, links))
+        # the link bench's build and the run whose codes the links take lead a Verilator run, and
+        # the longest runs an Icarus one, so that neither is left alone at the end
+        lead = {"verilator": ("link_build", "settled"), "icarus": ("receiver_first", "settled")}[simulator]
         if full:
-            checks = sweep_checks("typical", [(p, results[f"typical_{n}"]) for n, p in enumerate(phases)], typical, 0.0)
-            if fast is None:
-                checks.append((False, f"fast table model/{FAST.name} is not committed"))
-            else:
-                checks += sweep_checks("fast", [(p, results[f"fast_{n}"]) for n, p in enumerate(phases)], fast, 0.0)
-            bench.case(simulator, "phase_sweep", checks)
+            jobs.insert(0, (f"{simulator}:link_build", link_build))
+        leading = [item for name in lead for item in jobs if item[0] == f"{simulator}:{name}"]
+        jobs = [item for item in jobs if item not in leading]
 
-            checks = sweep_checks("skew 16 ps", [(p, results[f"skew_{n}"]) for n, p in enumerate(phases)], typical, 16.0)
-            r = results["skew_scan"]
-            checks += [(trained(r), "scan run " + describe(r))] + scan_checks(r, typical)
-            bench.case(simulator, "skew_16ps", checks)
+        def evaluate(everything, build_cpu):
+            results = mine(everything)
+            middle = alias_phase(results)
+            planted = planted_offset(results)
 
-        if full:
-            bench.case(simulator, "corner_phase_sweep", eye_sweep_checks(results, eye_lanes))
+            start = len(bench.results)
 
-        alias = results["alias"]
-        v = alias["values"]
-        odd_passing = [int(w[1]) for w in alias["lines"] if w[0] == "sweep" and int(w[4]) == 0]
-        window = (v.get("code_odd", 0) - 24, v.get("code_odd", 0) + 24)
-        checks = sweep_checks("alias", [(middle, alias)], typical, 8.0)
-        checks.append((any(c < window[0] for c in odd_passing) and any(c > window[1] for c in odd_passing),
-                       f"odd also passes away from the chosen window, below and above it"))
-        bench.case(simulator, "odd_alias_in_range", checks)
-
-        r = results["settled"]
-        v = r["values"]
-        bench.case(simulator, "clock_across_range", [
-            (trained(r), describe(r)),
-            (v.get("fifo_flags") == 0, f"{v.get('fifo_flags')} words with a FIFO flag while the even code crossed its range")])
-
-        sweep = [w for w in r["lines"] if w[0] == "sweep"]
-        pair = [w for w in r["lines"] if w[0] == "pair"]
-        bench.case(simulator, "stepped_codes", [
-            (trained(r), describe(r)),
-            (bool(sweep) and int(sweep[-1][1]) == 127, f"sweep ends at code {sweep[-1][1] if sweep else None}"),
-            (bool(pair), f"{len(pair)} dwells from the chosen centre after it"),
-            (v.get("code_jumps") == 0, f"{v.get('code_jumps')} code jumps")])
-
-        if full:
-            r = results["link"]
+            r = results["calibration"]
             v = r["values"]
-            bench.case(simulator, "sixteen_lanes_aligned", [
+            sweeps = [w for w in r["lines"] if w[0] in ("sweep", "pair")]
+            bench.case(simulator, "calibration_out_of_range", [
                 (not r["crashed"], f"ran ({r['log']})"),
-                (v.get("link_up") == 1 and v.get("words", 0) >= 32, f"link up {v.get('link_up')}, {v.get('words')} words"),
-                (v.get("misaligned") == 0 and v.get("lanes_wrong") == 0,
-                 f"{v.get('misaligned')} words misaligned, {v.get('lanes_wrong')} lane words wrong")])
+                (v.get("status") == 9 and v.get("fault") == 3,
+                 f"status {v.get('status')}, fault {v.get('fault')} (stopped, trim at range end)"),
+                (v.get("trim_even") in (31, 63) or v.get("trim_odd") in (31, 63),
+                 f"trims {v.get('trim_even')} {v.get('trim_odd')}"),
+                (not sweeps and "train_ns" not in v, f"never trained, {len(sweeps)} training dwells")])
 
-        if full:
-            bench.case(simulator, "sixteen_lanes_staggered", staggered_checks(results["link_staggered"]))
-            bench.case(simulator, "sixteen_lanes_marker_missing", marker_missing_checks(results["link_marker_missing"]))
-
-        if planted is None:
-            checks = [(False, f"no idle input from the first calibration: {describe(results['vb_idle'])}")]
-        else:
-            r = results["vb"]
+            r = results["idle"]
             v = r["values"]
-            checks = [(not r["crashed"] and "train_ns" in v, f"calibrated: {describe(r)}"),
-                      (True, f"offset {planted:+.2f} mV against the {VB_LINE} slicer")]
-            for line in ("even", "odd"):
-                trim = int(v.get(f"trim_{line}", -1))
-                idle = v.get(f"idle_{line}_mv")
-                if trim in typical.trip[line] and isinstance(idle, float):
-                    # the slicer reads ones while the input stays above trip point plus offsets
-                    residual = typical.trip[line][trim] + typical.own[line] + planted - idle
-                    checks.append((abs(residual) <= typical.trim_step(line, trim),
-                                   f"{line} trim {trim}, residual offset {residual:+.2f} mV on an idle input of {idle:+.2f} mV"))
-                else:
-                    checks.append((False, f"{line} trim {trim} or its idle input missing"))
-        bench.case(simulator, "vb_settling", checks)
+            bench.case(simulator, "transmitter_idle", [
+                (not r["crashed"], f"ran ({r['log']})"),
+                (v.get("status") != 8 and "train_ns" not in v, f"never trained, status {v.get('status')}"),
+                (v.get("fault") in (4, 5), f"fault {v.get('fault')} (training time-out or no window)"),
+                (v.get("retries", 0) >= 1, f"{v.get('retries')} retries")])
 
-        cases = bench.results[start:]
-        failures = sum(1 for _, _, ok in cases if not ok)
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
-        print(f"{simulator}: {len(cases)} cases, {failures} failed, {cpu:.0f} CPU seconds", flush=True)
-        print(f"# cpu_seconds_{simulator}: {cpu:.0f}", flush=True)
-        print(f"failures = {failures}")
-        print(f"cases = {len(cases)}", flush=True)
+            r = results["receiver_first"]
+            v = r["values"]
+            bench.case(simulator, "receiver_released_first", [
+                (trained(r), describe(r)),
+                (v.get("retries", 0) >= 1, f"{v.get('retries')} retries before the transmitter's schedule met it")])
+
+            r, reference = results["no_settle"], results["settled"]
+            close = all(abs(r["values"].get(f"code_{l}", -99) - reference["values"].get(f"code_{l}", 99)) <= 1
+                        for l in ("even", "odd"))
+            bench.case(simulator, "prbs_without_settle", [
+                (not r["crashed"] and "train_ns" in r["values"], describe(r)),
+                (close, f"codes {r['values'].get('code_even')} {r['values'].get('code_odd')} against "
+                        f"{reference['values'].get('code_even')} {reference['values'].get('code_odd')} with the settle")])
+
+            r = results["settled"]
+            bench.case(simulator, "centre_against_data_scan", [(trained(r), describe(r))] + scan_checks(r, typical))
+
+            if full:
+                checks = sweep_checks("typical", [(p, results[f"typical_{n}"]) for n, p in enumerate(phases)], typical, 0.0)
+                if fast is None:
+                    checks.append((False, f"fast table model/{FAST.name} is not committed"))
+                else:
+                    checks += sweep_checks("fast", [(p, results[f"fast_{n}"]) for n, p in enumerate(phases)], fast, 0.0)
+                bench.case(simulator, "phase_sweep", checks)
+
+                checks = sweep_checks("skew 16 ps", [(p, results[f"skew_{n}"]) for n, p in enumerate(phases)], typical, 16.0)
+                r = results["skew_scan"]
+                checks += [(trained(r), "scan run " + describe(r))] + scan_checks(r, typical)
+                bench.case(simulator, "skew_16ps", checks)
+
+            if full:
+                bench.case(simulator, "corner_phase_sweep", eye_sweep_checks(results, eye_lanes))
+
+            alias = results["alias"]
+            v = alias["values"]
+            odd_passing = [int(w[1]) for w in alias["lines"] if w[0] == "sweep" and int(w[4]) == 0]
+            window = (v.get("code_odd", 0) - 24, v.get("code_odd", 0) + 24)
+            checks = sweep_checks("alias", [(middle, alias)], typical, 8.0)
+            checks.append((any(c < window[0] for c in odd_passing) and any(c > window[1] for c in odd_passing),
+                           f"odd also passes away from the chosen window, below and above it"))
+            bench.case(simulator, "odd_alias_in_range", checks)
+
+            r = results["settled"]
+            v = r["values"]
+            bench.case(simulator, "clock_across_range", [
+                (trained(r), describe(r)),
+                (v.get("fifo_flags") == 0, f"{v.get('fifo_flags')} words with a FIFO flag while the even code crossed its range")])
+
+            sweep = [w for w in r["lines"] if w[0] == "sweep"]
+            pair = [w for w in r["lines"] if w[0] == "pair"]
+            bench.case(simulator, "stepped_codes", [
+                (trained(r), describe(r)),
+                (bool(sweep) and int(sweep[-1][1]) == 127, f"sweep ends at code {sweep[-1][1] if sweep else None}"),
+                (bool(pair), f"{len(pair)} dwells from the chosen centre after it"),
+                (v.get("code_jumps") == 0, f"{v.get('code_jumps')} code jumps")])
+
+            if full:
+                r = results["link"]
+                v = r["values"]
+                bench.case(simulator, "sixteen_lanes_aligned", [
+                    (not r["crashed"], f"ran ({r['log']})"),
+                    (v.get("link_up") == 1 and v.get("words", 0) >= 32, f"link up {v.get('link_up')}, {v.get('words')} words"),
+                    (v.get("misaligned") == 0 and v.get("lanes_wrong") == 0,
+                     f"{v.get('misaligned')} words misaligned, {v.get('lanes_wrong')} lane words wrong")])
+
+            if full:
+                bench.case(simulator, "sixteen_lanes_staggered", staggered_checks(results["link_staggered"]))
+                bench.case(simulator, "sixteen_lanes_marker_missing", marker_missing_checks(results["link_marker_missing"]))
+
+            if planted is None:
+                checks = [(False, f"no idle input from the first calibration: {describe(results['vb_idle'])}")]
+            else:
+                r = results["vb"]
+                v = r["values"]
+                checks = [(not r["crashed"] and "train_ns" in v, f"calibrated: {describe(r)}"),
+                          (True, f"offset {planted:+.2f} mV against the {VB_LINE} slicer")]
+                for line in ("even", "odd"):
+                    trim = int(v.get(f"trim_{line}", -1))
+                    idle = v.get(f"idle_{line}_mv")
+                    if trim in typical.trip[line] and isinstance(idle, float):
+                        # the slicer reads ones while the input stays above trip point plus offsets
+                        residual = typical.trip[line][trim] + typical.own[line] + planted - idle
+                        checks.append((abs(residual) <= typical.trim_step(line, trim),
+                                       f"{line} trim {trim}, residual offset {residual:+.2f} mV on an idle input of {idle:+.2f} mV"))
+                    else:
+                        checks.append((False, f"{line} trim {trim} or its idle input missing"))
+            bench.case(simulator, "vb_settling", checks)
+
+            cases = bench.results[start:]
+            failures = sum(1 for _, _, ok in cases if not ok)
+            cpu = build_cpu + sum(result["cpu"] for result in results.values())
+            print(f"{simulator}: {len(cases)} cases, {failures} failed, {cpu:.0f} CPU seconds", flush=True)
+            print(f"# cpu_seconds_{simulator}: {cpu:.0f}", flush=True)
+            print(f"failures = {failures}")
+            print(f"cases = {len(cases)}", flush=True)
+
+        return leading, jobs, followers, evaluate
+
+    # both simulators' lane benches build at once; then every run of both shares one pool
+    with ThreadPoolExecutor(len(simulators)) as pool:
+        lane_builds = {simulator: pool.submit(build, simulator, "gait_train_lane", folder / simulator / "lane")
+                       for simulator in simulators}
+        lane_builds = {simulator: future.result() for simulator, future in lane_builds.items()}
+    plans = {simulator: prepare(simulator, lane_builds[simulator][0]) for simulator in simulators}
+    jobs = [item for plan in plans.values() for item in plan[0]] + [item for plan in plans.values() for item in plan[1]]
+    followers = [follower for plan in plans.values() for follower in plan[2]]
+
+    def execute(item):
+        key, call = item
+        return key, call()
+
+    results = run_jobs(execute, jobs, followers)
+    for simulator in simulators:
+        plans[simulator][3](results, lane_builds[simulator][1])
+    longest = sorted(results.items(), key=lambda item: -item[1]["cpu"])[:5]
+    print("# longest runs, CPU seconds: " + ", ".join(f"{key} {value['cpu']:.0f}" for key, value in longest), flush=True)
 
     return 0
 

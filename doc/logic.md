@@ -345,7 +345,7 @@ tb/gait_link_bench.sv runs 16 lanes into gait_top around 16 models whose receive
 
 Both benches take the lane models, die a's sequencer and transmit half, and the two core clocks from tb/gait_bench_lanes.sv, which must be compiled with them.
 
-tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (with model/params_fast.txt for the fast half of the phase sweep, and the slow and fast files in corner_phase_sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all fifteen cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 5 CPU seconds a simulated microsecond there against about 0.3 in Verilator, and one training is 18.9 us. The runs go on four workers at nice 10, so the lane benches keep their cores. The sixteen-lane links, the longest runs, take their codes from the case settled, which runs first, so they start beside the phase sweeps, while alias waits for the typical sweep and vb for vb_idle. On the working tree of commit 767c261, `signoff sim signoff/gait.toml logic` took 9.6 minutes on a shared machine (1,492 CPU seconds in Verilator and 240 in Icarus Verilog), where the bench on two workers, each case set waiting for the one before, took 20 to 21 minutes in the clean-clone run of 662a759. The trim-wait slip below failed vb_settling in Icarus Verilog on that working tree as before (even trim 47, residual offset -3.49 mV).
+tb/logic_bench.py is the logic bench (signoff bench logic). It builds the harnesses in Verilator and in Icarus Verilog, runs the cases on model/params_typical.txt (with model/params_fast.txt for the fast half of the phase sweep, and the slow and fast files in corner_phase_sweep) and prints, for each simulator, one line a case and `failures = N` and `cases = N`. Verilator runs all fifteen cases. Icarus Verilog runs the nine that do not need the phase sweeps or the sixteen lane models, because the lane model costs about 3 CPU seconds a simulated microsecond there (receiver_first took 97 CPU seconds for 34 us on the working tree of commit 0f581be) against about 0.3 in Verilator, and one training is 18.9 us. The runs of both simulators share four workers at nice 10, so the lane benches keep their cores. Both lane harnesses are built first, side by side, and the runs then start in this order: the sixteen-lane bench's build and the case settled, whose codes the links take, then Icarus Verilog's two longest runs (receiver_first and settled), then the rest. The links start once settled and their build are done, alias waits for the typical sweep and vb for vb_idle. Verilator compiles the one-lane harness at -O2, since it runs about 150 times, and the sixteen-lane bench at -O1: that build takes about 290 CPU seconds against 150 at -O0, and its link with the missing marker then ran in 34 CPU seconds against 241 (the same output file, both on commit 0f581be on an idle machine). On the working tree of commit 767c261, `signoff sim signoff/gait.toml logic` took 9.6 minutes on a shared machine (1,492 CPU seconds in Verilator and 240 in Icarus Verilog), where the bench on two workers, each case set waiting for the one before, took 20 to 21 minutes in the clean-clone run of 662a759. The trim-wait slip below failed vb_settling in Icarus Verilog on that working tree as before (even trim 47, residual offset -3.49 mV).
 
 | Case | Runs | Passes when |
 |---|---|---|
@@ -375,6 +375,8 @@ Results of `signoff sim signoff/gait.toml logic` on commit 8e3de9b, with the par
 | Icarus Verilog | 9 | 0 | 516 |
 
 Every case passed. In corner_phase_sweep three phases with 16 ps of skew trained the odd line 1.5 codes from the middle of its data window in the harness's 64-word scan, against the check's one code: slow phase 3 (5.86 ps, trained at 50, window 28 to 69), typical phase 17 (33.20 ps, 47 in 25 to 72) and fast phase 23 (44.92 ps, 55 in 32 to 81). The fine pass takes its edges from 32-word dwells while the free-running neighbours change from dwell to dwell, and the scan's longer dwells can close one side of the window further; the cause is not analysed beyond that. The three phases stay in as listed misses (LISTED_MISSES in tb/logic_bench.py, signoff/pending). The earlier listed miss, fast phase 7, passed, with the odd line trained at 29 in a window from 4 to 54. Icarus Verilog's cases took about three times their CPU without crosstalk, because the model sums the neighbours' transitions at every sample and every clock crossing. The same bench on commit 1746857, whose model summed each neighbour in a loop of its own, failed corner_phase_sweep at the same three phases and took 1,874 and 1,445 CPU seconds with three lane benches sharing the machine.
+
+On the working tree of commit 0f581be with both simulators' runs in one pool, the builds at -O2 and -O1 and the model's crosstalk cells (doc/model.md, Equations), the same bench on an idle machine took 6.5 minutes and 1,079 CPU seconds in Verilator and 276 in Icarus Verilog, against 1,731 and 484 in the clean-clone run of d2dc0b0. Every case gave the same result, and corner_phase_sweep the same trained codes and data windows at all 96 phases.
 
 Results of `signoff sim signoff/gait.toml logic` on the working tree of commit 69b0b72 with the fine pass's edge confirmation and the encoded PRBS7 step of 1,792 words, on a shared machine:
 
