@@ -102,8 +102,8 @@ def gap_end(edges, after, period):
     return later[gaps[0] + 1]
 
 
-def marker_delay(launches, arrivals, timing, ends=("line input", "line output")):
-    """Delay from the missing pulse, which both ends show as a gap."""
+def marker_edges(launches, arrivals, timing, ends=("line input", "line output")):
+    """The edges that end the missing pulse's gap at both ends."""
     period, marker = timing["period"], timing["marker"]
     launch = gap_end(launches, marker - period, period)
     if launch is None or launch > marker + 2.5 * period:
@@ -111,7 +111,32 @@ def marker_delay(launches, arrivals, timing, ends=("line input", "line output"))
     arrival = gap_end(arrivals, launch - 2 * period, period)
     if arrival is None or arrival > timing["settle"]:
         raise WaveformError(f"no marker gap at the {ends[1]} before the first code")
+    return launch, arrival
+
+
+def marker_delay(launches, arrivals, timing, ends=("line input", "line output")):
+    """Delay from the missing pulse, which both ends show as a gap."""
+    launch, arrival = marker_edges(launches, arrivals, timing, ends)
     return arrival - launch
+
+
+def tracked_delay(launches, arrivals, timing):
+    """The line's delay at the first code, carried edge by edge from the marker.
+
+    The first edge after the gap can run faster than the steady line, so each later edge is
+    matched to the launch nearest the delay of the edge before it, within a quarter period.
+    """
+    period = timing["period"]
+    launch, arrival = marker_edges(launches, arrivals, timing)
+    delay = arrival - launch
+    for later in arrivals[(arrivals > arrival) & (arrivals <= timing["settle"])]:
+        candidates = later - launches[launches < later]
+        nearest = candidates[int(np.argmin(np.abs(candidates - delay)))]
+        if abs(nearest - delay) > period / 4:
+            raise WaveformError(f"before the first code: delay jumps from {delay * 1e12:.1f} to {nearest * 1e12:.1f} ps"
+                                f" at {later * 1e9:.3f} ns, an edge was lost")
+        delay = nearest
+    return delay
 
 
 def line_delays(time, source, output, vdd, timing):
@@ -121,7 +146,7 @@ def line_delays(time, source, output, vdd, timing):
     arrivals = crossings(time, output, vdd / 2, "rise")
     falls = crossings(time, output, vdd / 2, "fall")
     delays, launch_times, duties = [], [], []
-    previous = marker_delay(launches, arrivals, timing)
+    previous = tracked_delay(launches, arrivals, timing)
     for code in range(timing["codes"]):
         start, end = window(timing, code)
         inside = np.nonzero((arrivals > start) & (arrivals <= end))[0]

@@ -77,7 +77,8 @@ Cck2 ck2 0 2f
 Cck2b ck2b 0 2f
 
 * a 1 ps step ceiling moved every figure by at most 0.02 ps against 0.5 ps at every corner
-.tran 0.5p 5.4n 0 1p
+* starts from zero under reset, because at ss and -20 C the operating point failed even with gmin and source stepping
+.tran 0.5p 5.4n 0 1p uic
 .control
 run
 wrdata tx.txt v(ck8) v(xlane.ck4) v(ck2) v(xlane.serial) v(xclock.serial) v(pad) v(clockpad) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

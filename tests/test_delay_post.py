@@ -35,8 +35,11 @@ def code_at(moment):
 
 
 def write_waves(folder, even_table, odd_table, fall_extra=(0.0, 0.0), inverted=False, timing=TIMING, marker=True,
-                currents=None, input_delay=(AMP_DELAY, AMP_DELAY)):
-    """Bench-like waveforms in which an edge reaching the output takes the delay of the code then held."""
+                currents=None, input_delay=(AMP_DELAY, AMP_DELAY), recovery=()):
+    """Bench-like waveforms in which an edge reaching the output takes the delay of the code then held.
+
+    recovery adds to the delays of the first edges after the marker, as a line that runs fast after a gap.
+    """
     stop = SETTLE + CODES * HOLD + 2e-12
     time = np.arange(0, stop, 1e-12)
     pad_rises = np.arange(PERIOD / 2, stop, PERIOD)
@@ -53,9 +56,13 @@ def write_waves(folder, even_table, odd_table, fall_extra=(0.0, 0.0), inverted=F
 
     def delayed(rises, table, extra):
         out_rises = []
+        after = 0
         for moment in rises:
             code = code_at(moment + table[code_at(moment)])
             delay = table[code] if code_at(moment + table[code]) == code else table[code_at(moment)]
+            if marker and moment > MARKER:
+                delay += recovery[after] if after < len(recovery) else 0.0
+                after += 1
             out_rises.append(moment + delay)
         out_rises = np.array(out_rises)
         out_falls = out_rises + PERIOD / 2 + extra
@@ -131,6 +138,22 @@ def test_insertion_past_one_period_is_placed_by_the_marker(tmp_path):
     assert result["insertion_ps"] == pytest.approx(260.0, abs=0.2)
     assert result["range_even_ps"] == pytest.approx(0.7 * 127, abs=0.2)
     assert result["reversals"] == 0
+
+
+# the first edges after the marker 34 ps and then 9 ps early, as the fourth line at ss, 110 C with
+# passives at 0.85 ran after its gap; more than a quarter period from the first code's delay
+def test_delay_is_tracked_from_the_marker_to_the_first_code(tmp_path):
+    path = write_waves(str(tmp_path), linear(150, 0.7), linear(260, 0.7), recovery=(-34e-12, -9e-12))
+    result, table = delay_post.analyse(path, VDD)
+    assert table["even"][0] * 1e12 == pytest.approx(150.0, abs=0.2)
+    assert result["insertion_odd_ps"] == pytest.approx(260.0, abs=0.2)
+    assert result["reversals"] == 0
+
+
+def test_an_edge_lost_between_the_marker_and_the_first_code_fails(tmp_path):
+    path = write_waves(str(tmp_path), linear(150, 0.7), linear(260, 0.7), recovery=(0.0, 0.0, 0.0, 60e-12))
+    with pytest.raises(delay_post.WaveformError, match="before the first code"):
+        delay_post.analyse(path, VDD)
 
 
 def test_pad_to_input_past_one_period_is_placed_by_the_marker(tmp_path):
