@@ -33,9 +33,9 @@ Cservo trip 0 1p
 Rservoleak trip 0 1g
 Bservo trip 0 I = {1e-3*1p/125p/vdd}*(v(q)-v(qb))*(time > 90p ? 1 : 0)
 Eservo insource vb trip 0 1
-Rinput insource in 1k
+Rinput insource in {1k*rscale}
 Cinput in 0 {200f*cscale}
-Rreference vb ref 1k
+Rreference vb ref {1k*rscale}
 
 Xslicer in ref ck t5 t4 t3 t2 t1 t0 q qb vdd vss slicer
 

@@ -207,9 +207,9 @@ EYE_SKEW_PS = 16.0
 # printed with its check, and does not fail the case, and one that passes is printed as passing
 LISTED_MISSES = {
     ("fast", 7): "the odd line's data window in the single-line scan runs to code 0, below the scan's reach",
-    ("slow", 3): "with the neighbours' crosstalk the odd line trains 1.5 codes from the middle of its data window",
-    ("typical", 17): "with the neighbours' crosstalk the odd line trains 1.5 codes from the middle of its data window",
-    ("fast", 23): "with the neighbours' crosstalk the odd line trains 1.5 codes from the middle of its data window",
+    ("slow", 3): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
+    ("typical", 17): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
+    ("fast", 23): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
 }
 
 
