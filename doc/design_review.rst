@@ -191,7 +191,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - With crosstalk in the model, a window edge found at the first failing dwell can land anywhere in a band of up to 4.4 ps at slow.
      - major
      - Each edge that the fine pass finds is confirmed by a 32-word dwell at its code and, while that fails, at up to three codes inwards, one at a time. With no clean dwell the line keeps its coarse centre. The coarse edges are not confirmed, since they act only through the coarse centre. The encoded PRBS7 step is 1,792 words, so the fine step's 1,760 words hold the worst-case fine pass of 1,707.
-     - Exists in part. tb/gait_eye_train_tb.sv (eye_train) holds the worst-case fine pass to its length, the first clean dwell as the edge, an unconfirmed edge keeping the coarse centre and the stop at the centre. The logic bench ran all its cases with no failure (15 in Verilator, 9 in Icarus Verilog), among them corner_phase_sweep, whose 96 runs take the whole sequence with the fine pass on the slow, typical and fast tables and centre within one code of their data-window scans with no code jump, and the one-lane harness trained to the same codes as before on the slow, typical and fast tables, where at slow the odd line's lower edge failed its first 32-word dwell and was confirmed one code inwards. On the parameter files refitted with the crosstalk run, three phases of corner_phase_sweep with 16 ps of skew trained the odd line 1.5 codes from the middle of its 64-word data window against the check's one code, and they stay listed misses (signoff/pending, logic_phase_crosstalk).
+     - Exists in part. tb/gait_eye_train_tb.sv (eye_train) holds the worst-case fine pass to its length, the first clean dwell as the edge, an unconfirmed edge keeping the coarse centre and the stop at the centre. The logic bench ran all its cases with no failure (15 in Verilator, 9 in Icarus Verilog), among them corner_phase_sweep, whose 96 runs take the whole sequence with the fine pass on the slow, typical and fast tables and centre within one code of their data-window scans with no code jump, and the one-lane harness trained to the same codes as before on the slow, typical and fast tables, where at slow the odd line's lower edge failed its first 32-word dwell and was confirmed one code inwards. On the parameter files refitted with the crosstalk run, three phases of corner_phase_sweep with 16 ps of skew trained the odd line 1.5 codes from the middle of the harness's window scan against the check's one code, and they stay listed misses (signoff/pending, logic_phase_crosstalk). The scan counts its words from 3 words after each code step while a code reaches the checked words about 8 words after it, so it passes codes at which most words fail and overreaches the fuzzy edge that the neighbours make. With the odd line held 1,024 words at each code, the error-free windows' middles at those three phases lie within one code of the trained codes (doc/logic.md). The harness's scan is not changed, so the check of the sweep still reports them.
    * - W11
      - A one-code first pass needs about 4,040 words of the train step's 3,520 at one phase in 60 on the fast table with 16 ps of skew.
      - minor

@@ -1,0 +1,70 @@
+# Crossed corners
+
+The locked corners pair slow transistors with the hot end, the low supply and high passives, and fast transistors with the cold end, the high supply and low passives. The specification's ranges (0.7 V plus or minus 5 %, -20 to 110 C, passives plus or minus 15 %) also allow the crossings below, which signoff/crossed.toml adds as corners of its own on top of the project's configuration. It runs outside CI, and the locked corners stay as they are.
+
+| Corner | Process | Supply | Temperature | Passives (rscale, cscale) |
+|---|---|---|---|---|
+| slow_cold | ss | 0.665 V | -20 C | 1.15 |
+| fast_hot_low | ff | 0.665 V | 110 C | 0.85 |
+| slow_passives_low | ss | 0.665 V | 110 C | 0.85 |
+| fast_passives_high | ff | 0.735 V | -20 C | 1.15 |
+
+Each block's shortest bench was run once at all four, with
+
+    signoff sim signoff/crossed.toml BENCH --corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high
+
+on the working tree of commit 94cca9c, and again after each mend below on the tree named there. clk_dist ran its clkwire 2 rows as well.
+
+## Results
+
+Verdicts are read from each run's table against the row's limit. A row that the configuration holds at one locked corner only (typical, slow or fast) is read at all four crossings, except the typical-only rows, whose reason ties them to the typical corner.
+
+| Row | Limit | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high | Unit | Verdict |
+|---|---|---|---|---|---|---|---|
+| driver_r | 38 to 66 | 57.8 | 43.07 | 48.57 | 53.59 | ohm | met |
+| driver_rise | at most 20 | 13.58 | 12.29 | 15.75 | 10.83 | ps | met |
+| tx_order | at most 0 | 0 | 0 | 0 | 0 | bits | met after the mend |
+| tx_mux_cq | at most 25 | 11.15 | 9.2 | 11.57 | 8.114 | ps | met after the mend |
+| tx_div_cq | at most 20 | 15.41 | 13.16 | 18.03 | 10.41 | ps | met after the mend |
+| tx_duty | at most 2 | 0.5485 | 0.7369 | 0.3336 | 0.3054 | ps | met after the mend |
+| clk_amp_swing | at least 600 | 709.2 | 702.3 | 692.8 | 788.4 | mV | met |
+| clk_amp_skew | at most 8 | 1.494 | 0.847 | 1.514 | 0.64 | ps | met |
+| clk_amp_power | at most 0.5 | 0.0342 | 0.0520 | 0.0404 | 0.0604 | mW | met |
+| clk_dist_duty | at most 2 | 1.468 | 0.996 | 1.449 | 1.464 | ps | met |
+| clk_dist_duty_wires_doubled (clkwire 2) | at most 2 | 2.022 | 1.098 | 1.404 | 1.968 | ps | missed at slow_cold, listed |
+| clk_dist_skew | at most 8 | 2.356 | 1.623 | 2.315 | 1.362 | ps | met |
+| clk_dist_skew_wires_doubled (clkwire 2) | at most 8 | 3.103 | 1.822 | 2.251 | 1.887 | ps | met |
+| delay_carry_monotonic | at most 0 | 0 | 0 | 0 | 0 | steps | met after the mend |
+| slicer_resolve | at most 50 | 33.29 | 24.06 | 33.56 | 20.02 | ps | met |
+| slicer_cq_fast | at least 10 | 16.95 | 12.67 | 17.64 | 10.75 | ps | met |
+| slicer_trim_range | at least 60 | 73.93 | 74.46 | 73.89 | 81.99 | mV | met after the mend |
+| slicer_trim_step | at most 4 | 3.185 | 3.097 | 3.109 | 3.34 | mV | met after the mend |
+| slicer_trim_monotonic | at most 0 | 0 | 0 | 0 | 0 | steps | met |
+| retime_setup | at least 15 | 38.11 | 44.87 | 40.13 | 46.92 | ps | met |
+| retime_hold | at least 15 | 41.76 | 46.56 | 39.7 | 49.3 | ps | met |
+| deser_order | at most 0 | 0 | 0 | 0 | 0 | bits | met |
+| deser_setup | at least 15 | 32 | 20 | 32 | 18 | ps | met |
+| deser_hold | at least 15 | 25 | 39 | 25 | 41 | ps | met |
+| rx_div_cq | at most 20 | 18.2 | 14.6 | 19.1 | 12.8 | ps | met |
+
+The carry steps of delay_carry ran from 0.29 to 2.24 ps at slow_cold, 1.15 to 1.54 ps at fast_hot_low, 1.27 to 1.72 ps at slow_passives_low and 0.56 to 1.90 ps at fast_passives_high. The aperture bench, whose figure feeds no row, gave 5.45, 2.85, 4.31 and 2.73 ps.
+
+Rows that belong to the typical corner alone were read but not judged: driver_r_typical (57.8, 43.07, 48.57 and 53.59 ohm against 45 to 55), channel_loss (3.667 dB with passives at 1.15 and 3.351 dB at 0.85 against 3.4 to 3.6, the package channel's loss, the same as at the slow and fast corners), and clk_dist_power_rx and clk_dist_power_tx (0.99 to 1.58 and 1.06 to 1.70 mW against 1 mW, already on the pending list at typical).
+
+## Failures and mends
+
+Three benches failed at a crossing, each in its measurement rather than in its block. Each is mended, and each case is kept as a row of signoff/gait.toml, run at a locked corner with the crossing's setting:
+
+| Bench | Crossing | Failure | Mend | Row kept |
+|---|---|---|---|---|
+| tx | slow_cold | no operating point; every node nan after gmin and source stepping | the transient starts from zero under reset (doc/failures/tx-cold-operating-point.md) | tx_order_slow_cold, slow at -20 C |
+| trim | fast_passives_high | range 0 and step 1000 mV, the servo's dither read as drift | settling judged on four-cycle means; the deck's input resistors scale with rscale (doc/failures/trim-servo-dither.md) | slicer_trim_range_fast_passives_high, fast with passives at 1.15 |
+| delay_carry | slow_passives_low | "delay jumps from 266.3 to 299.3 ps, an edge was lost" at the first code | the post carries the marker's delay edge by edge to the first code (doc/failures/delay-marker-first-edge.md) | delay_carry_monotonic_slow_passives_low, slow with passives at 0.85 |
+
+The crossing's figures in the table above come from the mended runs: tx on the working tree of 94cca9c with the tx change, trim with the settling change but before its input resistors scaled, and delay_carry at slow_passives_low rerun on its own on commit 3eacd4e. With the resistors scaled, the row slicer_trim_range_fast_passives_high read 82.42 mV. The three rows were checked with `signoff sim signoff/gait.toml tx --corner slow`, `trim` and `delay_carry --corner slow` on the tree of commit 3ab3f94: 0 bits, 82.42 mV and 0 steps.
+
+One row missed and is listed, not mended. With the clock wires doubled, clk_dist's duty error at slow_cold is 2.022 ps against 2 ps, where the locked corners with doubled wires give 1.35 to 1.69 ps (signoff/pending, crossed_clk_dist_duty).
+
+## Not yet run
+
+slicer_trim (the blocks rx_coupling and rx_bias, 20 seeds) and the model bench (the fit and the training on every block) were started at the four crossings and stopped unfinished, to leave the machine to a CI run. They are not yet recorded.
