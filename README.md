@@ -20,11 +20,12 @@ This release is the second: the logic and the real-number model, on the first re
 | real-number model and its fit from ngspice | model/ | doc/model.md |
 | model and lane benches | benches/lane.py and the modules beside it | doc/lane_chain.md |
 | review findings and what covers them | | doc/design_review.rst |
+| the blocks' benches at the crossings of the specification's ranges, outside CI | signoff/crossed.toml | doc/crossed_corners.md |
 | design failures, cause and fix | doc/failures/ | |
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit d2dc0b0 on 2026-12-22, with an empty HOME and nothing else running on the machine. Its spec check was open (58 of 65 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator on the parameter files refitted with the edge run, with one phase of corner_phase_sweep a listed miss, which passed in this run (doc/logic.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 3ab3f94 on 2026-12-23, with an empty HOME and nothing else running on the machine. Its spec check was open (61 of 68 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator and 9 in Icarus Verilog on the parameter files refitted with the crosstalk run, with four phases of corner_phase_sweep listed misses (doc/logic.md). Three rows hold mended cases of the crossed corners at a locked corner with the crossing's temperature or passives (doc/crossed_corners.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,12 +68,14 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 149.7 | ps | fast clkwire=2 | 149.7 | 149.7 | met on the schematic |
 | both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 1.008 | mW | typical | 1.008 | 1.008 | met on the schematic |
 | held codes across the carries of bits 4 to 6 whose delay does not increase, both lines (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
+| held codes across the carries of bits 4 to 6 whose delay does not increase, at ss, 0.665 V, 110 C with passives at 0.85 (transistor bench) | at most 0 | 0 | steps | slow cscale=0.85 rscale=0.85 | 0 | 0 | met on the schematic |
 | held codes across the carries of bits 4 to 6 whose delay does not increase, both lines, each mismatch seed, 10 mV sigma per device (transistor bench) | at most 0 | 0 | steps | fast | 0 | 0 | met on the schematic |
 | mismatch seeds run through the carry deck, fixed seeds | at least 10 | 10 | seeds | fast | 10 | 10 | met on the schematic |
 | serialiser sends d0 to d7 in order, 32 bits checked (transistor bench) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | last 2:1 multiplexer clock to q (transistor bench) | at most 25 | 12.13 | ps | slow | 12.13 | 12.13 | met on the schematic |
 | divider clock to q (transistor bench) | at most 20 | 18.27 | ps | slow | 18.27 | 18.27 | met on the schematic |
-| duty error of the forwarded clock at the pad (transistor bench) | at most 2 | 1.004 | ps | slow | 0.1195 | 1.004 | met on the schematic |
+| duty error of the forwarded clock at the pad (transistor bench) | at most 2 | 1 | ps | slow | 0.1195 | 1 | met on the schematic |
+| serialiser bit order at ss, 0.665 V, -20 C (transistor bench) | at most 0 | 0 | bits | slow temp=-20 | 0 | 0 | met on the schematic |
 | driver output resistance, worse of pull-up and pull-down (transistor bench) | at least 45, at most 55 | 49.486 | ohm | typical | 49.486 | 49.486 | met on the schematic |
 | driver output resistance over corners (transistor bench) | at least 38, at most 66 | 40.701 | ohm | fast | 40.701 | 61.003 | met on the schematic |
 | driver rise, 10 to 90 %, into the pad and 50 ohm (transistor bench) | at most 20 | 15.805 | ps | slow | 10.164 | 15.805 | met on the schematic |
@@ -81,9 +84,10 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | deserialiser hold slack beyond the 10 ps launch (transistor bench) | at least 15 | 21 | ps | slow | 21 | 45 | met on the schematic |
 | receive divider, falling edge of ckr to its outputs (transistor bench) | at most 20 | 19.8 | ps | slow | 19.8 | 19.8 | met on the schematic |
 | slicer clock to q with a large input, the retiming's hold needs at least 10 ps (transistor bench) | at least 10 | 10.36 | ps | fast | 10.36 | 10.36 | met on the schematic |
-| slicer offset trim range, smaller of the two signs (transistor bench) | at least 60 | 72.69 | mV | slow | 72.69 | 83.277 | met on the schematic |
-| largest slicer trim step (transistor bench) | at most 4 | 3.5034 | mV | fast | 3.0083 | 3.5034 | met on the schematic |
+| slicer offset trim range, smaller of the two signs (transistor bench) | at least 60 | 73.032 | mV | slow | 73.032 | 82.708 | met on the schematic |
+| largest slicer trim step (transistor bench) | at most 4 | 3.4176 | mV | fast | 3.0311 | 3.4176 | met on the schematic |
 | slicer trim steps that do not move the trip point the right way (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
+| trim range at ff, 0.735 V, -20 C with passives at 1.15 (transistor bench) | at least 60 | 82.42 | mV | fast cscale=1.15 rscale=1.15 | 82.42 | 82.42 | met on the schematic |
 | worst setup slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 36.994 | ps | slow | 36.994 | 47.549 | met on the schematic |
 | worst hold slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 36.369 | ps | slow | 36.369 | 50.904 | met on the schematic |
 | full swing on ck and ckb from 150 mV pp at the pad, 8 GHz, worse output (transistor bench) | at least 600 | 695.35 | mV | slow | 695.35 | 789.73 | met on the schematic |
@@ -118,26 +122,26 @@ The energy counts the data lane's transmitter, receiver and delay lines, a sixte
 
 ### CPU of the run
 
-.ci/run on the clean clone of commit d2dc0b0, with an empty HOME and nothing else running on the machine, exited after SIGNOFF OPEN with pytest's 449 tests passed, and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 5,221 s, with 39,232 CPU seconds over the bench runs. The spec phase took 4,380 s and the faults 837 s. The wall time is 121 s over the plan's 5,100 s, and it stays on the pending list (ci_wall_time).
+.ci/run on the clean clone of commit 3ab3f94, with an empty HOME and nothing else running on the machine, exited after SIGNOFF OPEN with pytest's 455 tests passed, and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 4,519 s, with 34,014 CPU seconds over the bench runs. The spec phase took 3,717 s and the faults 797 s, inside the plan's 5,100 s.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| lane (fit with the crosstalk run, training, SystemVerilog eye sweeps and transistor lane) | 3 | 12,686 |
-| delay (3 ps step ceiling, 2 ps at fast) | 6 | 6,443 |
-| model (fit, training and the model's eye sweep, at nice 10) | 3 | 3,920 |
-| slicer_trim (20 seeds, 12 trials each, at nice 10) | 3 | 3,283 |
-| logic (Verilator and Icarus Verilog, four workers at nice 10) | 1 | 2,215 |
-| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 1,443 |
-| deser | 3 | 1,233 |
-| clk_dist, delay_carry, trim, tx, retime | 6, 3, 3, 3, 3 | 453, 436, 431, 334, 224 |
-| slicer, clk_amp, driver, channel, reset | | 40 together |
-| planted faults: tx_mux2_select_pulldown_gate (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 3,399, 2,235, 457 |
+| lane (fit with the crosstalk run, training, SystemVerilog eye sweeps and transistor lane) | 3 | 11,454 |
+| delay (3 ps step ceiling, 2 ps at fast) | 6 | 5,621 |
+| model (fit, training and the model's eye sweep, at nice 10) | 3 | 3,628 |
+| slicer_trim (20 seeds, 12 trials each, at nice 10) | 3 | 2,591 |
+| logic (Verilator and Icarus Verilog on one pool of four workers at nice 10) | 1 | 1,507 |
+| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 1,196 |
+| deser | 3 | 1,094 |
+| delay_carry, trim, clk_dist, tx, retime (each with its crossed-corner row where it has one) | 4, 4, 6, 4, 3 | 477, 428, 355, 340, 190 |
+| slicer, clk_amp, driver, channel, reset | | 29 together |
+| planted faults: tx_mux2_select_pulldown_gate (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 3,233, 1,515, 354 |
 
-In the clean-clone run of ec0c18a the lane chain set the spec phase. Each lane bench's fit ended 12.5 to 12.9 minutes after the start, with its three clock-path runs beside the other fit runs, while the model benches waited at nice 10 and ended 35 to 40 minutes in. The three transistor decks (2,874 to 3,395 CPU seconds) ended 62.2 to 71.4 minutes in, and the logic bench, started at 49 minutes, closed the phase at 72.5. In the faults phase the margin fault's model runs took 7 and 7.3 minutes for two corners and 4.7 for the third. The clean clone of 662a759 took 6,240 s (spec 5,030 s, faults 1,206 s, 44,080 CPU seconds), and the attempts that brought the run inside the budget are in doc/failures/ci-cpu-budget.md.
+The lane chain took 59.4 minutes: the three lane benches' fits ended 10.1 to 11.3 minutes after the start, and their transistor decks (2,379 to 2,795 CPU seconds) 50.5 to 59.4 minutes in. The logic bench started 41 minutes in and closed the spec phase at 62 minutes. In the faults phase the margin fault's model runs ended 8.2 and 8.4 minutes in for two corners and 13.3 for the third, and the trim-wait fault's logic bench 9.0. Against the clean clone of d2dc0b0 (5,221 s, 39,232 CPU seconds) the logic bench and its fault took 1,428 CPU seconds less, with both simulators' runs on one pool, the lane harness at -O2, the sixteen-lane bench at -O1 and the model's crosstalk kept in cells, and the project's tests and synthesis ran at nice 10. The other benches' CPU fell by 5 to 22 % with the same decks; a deck run's figure is its elapsed time, which reads lower when the cores are less crowded, and the run-to-run spread of one commit is about 10 % (doc/failures/ci-cpu-budget.md).
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, one listed miss of corner_phase_sweep, the fit at slow with the clock path's wires doubled, where the odd delay line's pulse closes at code 127 under the seed, the delay line's limit of 128 device instances, and the plan's CPU budget.
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, four listed misses of corner_phase_sweep, clk_dist's duty with doubled wires at the slow and cold crossing, the fit at slow with the clock path's wires doubled, where the odd delay line's pulse closes at code 127 under the seed, and the delay line's limit of 128 device instances.
 
 ## Sign-off
 

@@ -55,3 +55,18 @@ A clean clone of 662a759 with nothing else running took 6,240 s wall (spec 5,030
 | model bench, slicer_trim and logic bench at nice 10, so the lane benches keep their cores; the fit's guards on a hung ngspice and the three benches' time-outs doubled for the wait | the clean-clone run of ec0c18a below | kept: the lane fits ended 12.5 to 12.9 minutes in against 17 to 19, and the model benches 35 to 40 minutes in, inside their 60-minute time-out |
 
 On a clean clone of ec0c18a with nothing else running, which carries these levers and the delay line's duty restore, .ci/run exited 0 in 5,053 s wall (spec 4,314 s, faults 694 s) with 38,455 CPU seconds over the bench runs, inside the budget of 5,100 s. The three lane decks ran from about 12.7 minutes to 62.2, 69.5 and 71.4 minutes, and the logic bench closed the spec phase at 72.5 minutes. In the faults phase the margin fault's first two model runs took about 7 minutes side by side and the third 4.7, and the trim-wait fault's logic bench 9.4 minutes. The margin is 47 s, so work added to the lane chain or the faults phase goes over it.
+
+## Attempts on the clean clone of d2dc0b0
+
+With the neighbours' crosstalk in the fit and the model, a clean clone of d2dc0b0 with nothing else running took 5,221 s wall (spec 4,380 s, faults 837 s, 39,232 CPU seconds), 121 s over the budget. The run folders' file times showed the logic bench closing the spec phase 5 minutes after the last lane deck, and the faults phase running two model runs, the logic bench's copy and two delay_carry runs on eight cores, so that both phases were bound by CPU as much as by the lane chain. The logic bench had grown from 1,553 to 2,215 CPU seconds, because the model summed the neighbours' transitions at every sample (Icarus Verilog from about 170 to 484), and its sixteen-lane link with a missing marker took 311 CPU seconds alone in a build at -O0.
+
+| Lever | Run | Result |
+|---|---|---|
+| Verilator's sixteen-lane bench at -O1 in place of -O0 | its build and the link with the missing marker on commit 0f581be, idle machine | kept: the build 300 CPU seconds against 148, the run 34 against 241, the same output file |
+| the one-lane harness at -O2 in place of -O1 | its build and one corner_phase_sweep run, twice each | kept: build 41 s; 5.1 and 5.9 CPU seconds a run against 6.8 and 7.4 |
+| the sixteen-lane bench at -O2 | its build | rejected: stopped after more than ten minutes of compiling |
+| the model's pair crosstalk kept in cells of half a table step (doc/model.md, Equations) | a corner_phase_sweep run in Verilator four times, the sixteen-lane link once, and Icarus Verilog's receiver_first and settled once each, on the same files | kept: Icarus Verilog's receiver_first 97 against 182 CPU seconds, settled 76 against 133, Verilator unchanged within its spread, every output file the same |
+| both simulators' runs on one pool, the link build and the longest Icarus Verilog runs first | `signoff sim signoff/gait.toml logic` on the working tree of 0f581be with the three levers above, idle machine | kept: 6.5 minutes, 1,079 and 276 CPU seconds against 1,731 and 484 in the CI run, every case and all 96 corner_phase_sweep results the same |
+| the project's tests and Yosys at nice 10 | the CI run below | kept: pytest took 38.7 minutes of wall time beside the sign-off run against 12.8, and ended 36 minutes before it |
+
+On a clean clone of 3ab3f94 with nothing else running, which carries these levers and three crossed-corner rows (doc/crossed_corners.md), .ci/run passed its tests and ended SIGNOFF OPEN in 4,519 s wall (spec 3,717 s, faults 797 s) with 34,014 CPU seconds over the bench runs. The logic bench took 1,507 CPU seconds and its fault 1,515, against 2,215 and 2,235. The lane decks ended 50.5 to 59.4 minutes in, against 68 minutes for d2dc0b0, with the same trained codes and the same figures; the logic bench, started at 41 minutes, still closed the spec phase at 62. The other benches took 5 to 22 % less CPU for the same decks, which is within the spread that this note records for one commit between runs, so the margin of 581 s is partly the machine's.
