@@ -65,6 +65,16 @@ The crossing's figures in the table above come from the mended runs: tx on the w
 
 One row missed and is listed, not mended. With the clock wires doubled, clk_dist's duty error at slow_cold is 2.022 ps against 2 ps, where the locked corners with doubled wires give 1.35 to 1.69 ps (signoff/pending, crossed_clk_dist_duty).
 
-## Not yet run
+## slicer_trim and the model bench
 
-slicer_trim (the blocks rx_coupling and rx_bias, 20 seeds) and the model bench (the fit and the training on every block) were started at the four crossings and stopped unfinished, to leave the machine to a CI run. They are not yet recorded.
+slicer_trim (rx_coupling and rx_bias with both slicers, 20 seeds) and the model bench (the fit on every block, the training and the model's margin) ran at the four crossings on commit 0197564 after the CI run, with the same command.
+
+| Row | Limit | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high | Unit | Verdict |
+|---|---|---|---|---|---|---|---|
+| slicer_offset (worst of 20 seeds) | at most 8 | no value | 3.938 | 2.812 | no value | mV | met where measured, two crossings fail to run |
+| margin | at least 0.25 | no value | 0.7625 | 0.7367 | 0.7556 | UI | met where measured, slow_cold fails to run |
+| training_time | at most 100 | no value | 18.85 | 18.85 | 18.85 | us | met where measured |
+
+All three failures are of the kind seen in the tx bench: at -20 C the operating point fails through dynamic gmin, true gmin and source stepping, and in the two slicer_trim trials the transient's own start then stops with "timestep too small, trouble with node vb"; the fit's trim run logged "DC solution failed" and "timestep too small". slicer_trim stopped at seed 1's first trial at slow_cold and at seed 12's first trial at fast_passives_high, and the model bench's fit stopped in its trim run at slow_cold. The trials start from the operating point with the latches steered by .nodeset. The likely cause, not confirmed node by node, is again the stacks of devices that are both off, here in the slicers' trim switches, whose leakage at -20 C falls far below gmin.
+
+A copy of slow_cold's seed 1 trial converged with `.option rshunt=1e10` (100 pS from every node to ground), and not with rshunt=1e12. That shunt is small against every resistor of the lane (the largest, the slicer's 2.27 Mohm trim resistor, by 0.02 %), but it would also move the locked corners' trims, offsets and fitted tables, so it is not taken without the three corners' runs beside it. The three cases stay on the pending list (crossed_cold_operating_point) until they are mended and kept as rows.
