@@ -1,11 +1,7 @@
 """Decided openings of the SystemVerilog model's slicers and of the transistor lane's, over a sweep of sampling offsets."""
 
 import math
-import os
 import re
-import signal
-import subprocess
-import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 

@@ -3,13 +3,15 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from collections import deque
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from spice import run_step  # noqa: E402
+
 UI_PS = 62.5
 PHASES = 16
 TYPICAL = ROOT / "model" / "params_typical.txt"
@@ -37,12 +39,8 @@ OPTIMISE = {"gait_train_lane": "OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O2",
             "gait_link_bench": "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"}
 
 
-def timed(command, log, cwd=None):
-    """Runs command with its output in log; the exit code and its CPU seconds."""
-    with open(log, "w") as handle:
-        process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT, cwd=cwd)
-        _, status, usage = os.wait4(process.pid, 0)
-    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+# a run past the bench's own hour is stopped
+MINUTES = 60
 
 
 def build(simulator, top, folder):
@@ -57,11 +55,11 @@ def build(simulator, top, folder):
     else:
         command = ["iverilog", "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp")] + sources(top)
         binary = ["vvp", "-n", str(folder / f"{top}.vvp")]
-    code, cpu = timed(command, log, cwd=folder)
-    if code != 0:
+    result = run_step(f"{simulator}_build", command, folder, MINUTES, log=log)
+    if result.returncode != 0:
         sys.stdout.write(log.read_text()[-3000:])
         raise RuntimeError(f"{simulator} build of {top} failed, see {log}")
-    return binary, cpu
+    return binary, result.cpu_seconds
 
 
 def read_result(path):
@@ -83,11 +81,11 @@ def read_result(path):
 
 def run(binary, plusargs, out, log):
     command = binary + [f"+out={out}"] + plusargs
-    code, cpu = timed(command, log)
+    result = run_step("run", command, None, MINUTES, log=log)
     text = log.read_text()
     values, lines = read_result(out)
-    crashed = code != 0 or values is None or "$finish" not in text
-    return {"values": values or {}, "lines": lines, "crashed": crashed, "log": log, "cpu": cpu}
+    crashed = result.returncode != 0 or values is None or "$finish" not in text
+    return {"values": values or {}, "lines": lines, "crashed": crashed, "log": log, "cpu": result.cpu_seconds}
 
 
 def run_jobs(execute, jobs, followers, workers=WORKERS):
@@ -493,6 +491,7 @@ def main():
     reference_phase = 20.0
 
     simulators = SIMULATORS if len(sys.argv) < 3 else tuple(sys.argv[2].split(","))
+
     def prepare(simulator, lane_binary):
         """The simulator's leading jobs, its other jobs, their followers, and its cases from the results.
 
