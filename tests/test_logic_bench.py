@@ -246,17 +246,17 @@ def test_eye_sweep_checks(lane, odd_one):
 
     # a listed miss is reported with its state and fails nothing, passing or failing
     results[f"eye_{names[1]}_7"] = eye_result()
-    results["eye_fast_7"] = eye_result(retries=1)
+    results["eye_fast_23"] = eye_result(retries=1)
     checks = logic_bench.eye_sweep_checks(results, lanes)
     assert all(ok for ok, _ in checks)
-    assert any(text.startswith("listed miss fails: fast 13.67 ps") for _, text in checks)
-    results["eye_fast_7"] = eye_result()
+    assert any(text.startswith("listed miss fails: fast 44.92 ps") for _, text in checks)
+    results["eye_fast_23"] = eye_result()
     checks = logic_bench.eye_sweep_checks(results, lanes)
-    assert any(text.startswith("listed miss passes: fast 13.67 ps") for _, text in checks)
+    assert any(text.startswith("listed miss passes: fast 44.92 ps") for _, text in checks)
     # the same failure one phase on is no listed miss
-    results["eye_fast_9"] = eye_result(retries=1)
+    results["eye_fast_25"] = eye_result(retries=1)
     checks = logic_bench.eye_sweep_checks(results, lanes)
-    assert [text.split(",")[0] for ok, text in checks if not ok] == ["fast 17.58 ps"]
+    assert [text.split(",")[0] for ok, text in checks if not ok] == ["fast 48.83 ps"]
 
     lanes.pop(names[0])
     assert not all(ok for ok, _ in logic_bench.eye_sweep_checks(results, lanes))

@@ -25,7 +25,7 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 3ab3f94 on 2026-12-23, with an empty HOME and nothing else running on the machine. Its spec check was open (61 of 68 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator and 9 in Icarus Verilog on the parameter files refitted with the crosstalk run, with four phases of corner_phase_sweep listed misses (doc/logic.md). Three rows hold mended cases of the crossed corners at a locked corner with the crossing's temperature or passives (doc/crossed_corners.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 3ab3f94 on 2026-12-23, with an empty HOME and nothing else running on the machine. Its spec check was open (61 of 68 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator and 9 in Icarus Verilog on the parameter files refitted with the crosstalk run, with three phases of corner_phase_sweep listed misses (doc/logic.md). Three rows hold mended cases of the crossed corners at a locked corner with the crossing's temperature or passives (doc/crossed_corners.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -141,7 +141,7 @@ The lane chain took 59.4 minutes: the three lane benches' fits ended 10.1 to 11.
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, four listed misses of corner_phase_sweep, clk_dist's duty with doubled wires at the slow and cold crossing, the operating point of slicer_trim and of the fit's trim run at -20 C, the fit at slow with the clock path's wires doubled, where the odd delay line's pulse closes at code 127 under the seed, and the delay line's limit of 128 device instances.
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, three listed misses of corner_phase_sweep, clk_dist's duty with doubled wires at the slow and cold crossing, the operating point of slicer_trim and of the fit's trim run at -20 C, the fit at slow with the clock path's wires doubled, where the odd delay line's pulse closes at code 127 under the seed, and the delay line's limit of 128 device instances.
 
 ## Sign-off
 

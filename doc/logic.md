@@ -374,7 +374,7 @@ Results of `signoff sim signoff/gait.toml logic` on commit 8e3de9b, with the par
 | Verilator | 15 | 0 | 1,336 |
 | Icarus Verilog | 9 | 0 | 516 |
 
-Every case passed. In corner_phase_sweep three phases with 16 ps of skew trained the odd line 1.5 codes from the middle of its data window in the harness's window scan, against the check's one code: slow phase 3 (5.86 ps, trained at 50, window 28 to 69), typical phase 17 (33.20 ps, 47 in 25 to 72) and fast phase 23 (44.92 ps, 55 in 32 to 81). The three phases stay in as listed misses (LISTED_MISSES in tb/logic_bench.py, signoff/pending). The earlier listed miss, fast phase 7, passed, with the odd line trained at 29 in a window from 4 to 54. Icarus Verilog's cases took about three times their CPU without crosstalk, because the model sums the neighbours' transitions at every sample and every clock crossing. The same bench on commit 1746857, whose model summed each neighbour in a loop of its own, failed corner_phase_sweep at the same three phases and took 1,874 and 1,445 CPU seconds with three lane benches sharing the machine.
+Every case passed. In corner_phase_sweep three phases with 16 ps of skew trained the odd line 1.5 codes from the middle of its data window in the harness's window scan, against the check's one code: slow phase 3 (5.86 ps, trained at 50, window 28 to 69), typical phase 17 (33.20 ps, 47 in 25 to 72) and fast phase 23 (44.92 ps, 55 in 32 to 81). The three phases stay in as listed misses (LISTED_MISSES in tb/logic_bench.py, signoff/pending). The earlier listed miss, fast phase 7, passed, with the odd line trained at 29 in a window from 4 to 54. It passed again in the spec run and in the trim-wait fault's copy of the clean-clone CI run of 3ab3f94, so it is no longer listed and is checked like every other phase. Icarus Verilog's cases took about three times their CPU without crosstalk, because the model sums the neighbours' transitions at every sample and every clock crossing. The same bench on commit 1746857, whose model summed each neighbour in a loop of its own, failed corner_phase_sweep at the same three phases and took 1,874 and 1,445 CPU seconds with three lane benches sharing the machine.
 
 The three misses come from the harness's window scan, not from the training. A delay code reaches the user words that the harness checks about 8 core words after it changes, but the scan counts them from 3 to 9 words after each step, so each record holds about five words of the code before and one of its own, and a code at which most words fail can pass. With the neighbours switching, one edge of the odd window can rise over three codes, and the scan overreaches such an edge further than a sharp one, which moves its middle. This was shown on commit 0f581be with the logic bench's harness in a copy that holds the odd line for 1,024 words at each code after training, at the settings of the three phases. At slow phase 3 codes 28, 29 and 30 failed 77, 34 and 2.6 % of their words and the scan passed all three, while codes 69 and 70 failed 0.1 and 95 %. A step onto a failing code showed its first bad word 7 to 9 core words later. The error-free windows of the holds ran from 31 to 68, 25 to 70 and 32 to 80, whose middles lie within one code of the trained codes 50, 47 and 55. With the scan's settle raised to 12 words and its count to 32, the three phases passed and slow phase 4 and fast phases 24, 26, 27 and 30 failed by 1.5 to 2 codes, each with the odd line trained low, in part because the fine pass rounds a half-code middle down. Neither change is made in the bench or the logic.
 
