@@ -141,7 +141,7 @@ The lane chain took 59.4 minutes: the three lane benches' fits ended 10.1 to 11.
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, three listed misses of corner_phase_sweep, clk_dist's duty with doubled wires at the slow and cold crossing, the operating point of slicer_trim and of the fit's trim run at -20 C, the fit at slow with the clock path's wires doubled, where the odd delay line's pulse closes at code 127 under the seed, and the delay line's limit of 128 device instances.
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, three listed misses of corner_phase_sweep, clk_dist's duty with doubled wires at the slow and cold crossing, the operating point of slicer_trim and of the fit's trim run at -20 C, and the delay line's limit of 128 device instances.
 
 ## Sign-off
 

@@ -83,7 +83,7 @@ Figures from `signoff sim signoff/gait.toml lane --corner typical`, `--corner sl
 | energy (pJ/bit), total | 0.269 | 0.216 | 0.335 |
 | CPU seconds: fit, transistor lane | 769, 2,666 | 709, 2,291 | 880, 2,679 |
 
-Every lane row and the own rows sample_error and launch_error are met at the three corners. The clock share is a sixteenth of the clock lane's transmitter and receiver and of both sides of both dies' trunks, 0.51 mW at typical, against 0.5 mW in the plan's budget. The agreement of the model with the transistors is worst at slow, 18.5 % against the 20 % row, because the model's eye carries no crosstalk (61.7 ps of sampling margin against 52.1 ps on transistors). The CPU seconds were taken with the three lane benches and other work sharing the cores; the lane's transistor run took 1,565 to 1,748 CPU seconds without the trunks on the clean-clone CI run of 9745976.
+Every lane row and the own rows sample_error and launch_error are met at the three corners. The clock share is a sixteenth of the clock lane's transmitter and receiver and of both sides of both dies' trunks, 0.51 mW at typical, against 0.5 mW in the plan's budget. In that run the agreement of the model with the transistors was worst at slow, 18.5 % against the 20 % row, because the model of that commit carried no crosstalk (61.7 ps of sampling margin against 52.1 ps on transistors). The model now carries the four neighbours' crosstalk at the data slicers and on both clock crossings (doc/model.md), and the README's results give its agreement from the current run. The CPU seconds were taken with the three lane benches and other work sharing the cores; the lane's transistor run took 1,565 to 1,748 CPU seconds without the trunks on the clean-clone CI run of 9745976.
 
 ## Delay line
 

@@ -115,6 +115,6 @@ doc/figures/training_typical.png is drawn by benches/plot_training.py from the s
 
 ## Results
 
-The lane bench at each corner, on the codes and trims that the logic found on the model, is in the README's results, from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 662a759 (schematic), with the lane under test at the far taps of both trunks and the seed lane1. Every lane row and the own rows sample_error, threshold_offset and launch_error are met at the three corners. The model's sampling margin is still the wider at every corner (57.8 to 59.2 ps against 51.6 to 57.0 ps on transistors), because its eye carries no crosstalk, and the agreement is worst at slow with 12.2 %, against 18.5 % with the pulse model (clean clone of 549a49a). The thresholds sit 0.71, 1.05 and 1.09 mV from the transistor input's mean at typical, slow and fast, against 7.8 to 11.9 mV from vb with the pulse model. The lane benches run side by side on commit ba1c53f (`signoff sim signoff/gait.toml lane --corner CORNER`), before the clock path was split into two runs, met the same rows with 0 errors in 424 bits, centring 1.26, 2.21 and 1.05 ps against 2.28, 0.70 and 1.05 ps here, agreement 6.3, 12.2 and 3.8 % and thresholds 0.75, 1.00 and 1.05 mV from the data's mean, at typical, slow and fast.
+The lane bench at each corner, on the codes and trims that the logic found on the model, is in the README's results, from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 3ab3f94 (schematic), with the lane under test at the far taps of both trunks and the seed lane1. Every lane row and the own rows sample_error, threshold_offset and launch_error are met at the three corners. The model carries the four neighbours' crosstalk, and its decided opening is within 1.9 to 3.0 ps of the transistors' (57.9, 54.5 and 57.9 ps against 56.0, 51.5 and 56.4 ps at typical, slow and fast), so the agreement is worst at slow with 5.7 %.
 
 Before training completed on the model, the lane was checked at typical and slow on codes picked from the fit's delay tables by a scratch file outside the project, on the third delay line, with the same deck: no bit errors in 424 and 416 bits, centring 1.10 and 1.26 ps, agreement 8.9 and 15.2 %.
