@@ -38,10 +38,21 @@ LANE_VECTORS = (["v(xrx.in)", "v(vb)", "v(vbc)", "v(xclkrx.in)", "v(rxpad)", "v(
 NEIGHBOURS = (("agg_a", 0x5A), ("agg_b", 0x1C3), ("agg_c", 0x0F1), ("agg_d", 0x133))
 
 
-def clock_sources(vdd):
+def clock_sources(vdd, marker=None):
+    """The 8 GHz pair from CLOCK_START; a marker, on a period of the source, cancels the one pulse that starts there."""
+    if marker is None:
+        return [
+            f"Vck8 ck8_src 0 pulse(0 {vdd} {CLOCK_START:.4e} 10p 10p {UI - 10e-12:.4e} {PERIOD:.4e})",
+            f"Vck8b ck8b_src 0 pulse({vdd} 0 {CLOCK_START:.4e} 10p 10p {UI - 10e-12:.4e} {PERIOD:.4e})",
+        ]
+    periods = (marker - CLOCK_START) / PERIOD
+    if periods < 0 or abs(periods - round(periods)) > 1e-6:
+        raise BenchError(f"clock marker at {marker:.4e} s is not on a period of the source")
     return [
-        f"Vck8 ck8_src 0 pulse(0 {vdd} {CLOCK_START:.4e} 10p 10p {UI - 10e-12:.4e} {PERIOD:.4e})",
-        f"Vck8b ck8b_src 0 pulse({vdd} 0 {CLOCK_START:.4e} 10p 10p {UI - 10e-12:.4e} {PERIOD:.4e})",
+        f"Vck8 ck8_pulses 0 pulse(0 {vdd} {CLOCK_START:.4e} 10p 10p {UI - 10e-12:.4e} {PERIOD:.4e})",
+        f"Vck8b ck8b_pulses 0 pulse({vdd} 0 {CLOCK_START:.4e} 10p 10p {UI - 10e-12:.4e} {PERIOD:.4e})",
+        f"Vck8_marker ck8_src ck8_pulses pulse(0 {-vdd} {marker:.6e} 10p 10p {UI - 10e-12:.4e} 1)",
+        f"Vck8b_marker ck8b_src ck8b_pulses pulse(0 {vdd} {marker:.6e} 10p 10p {UI - 10e-12:.4e} 1)",
     ]
 
 
@@ -66,14 +77,15 @@ def receive_trunk(tap, tapb):
     ]
 
 
-def transmit_centre(vdd):
+def transmit_centre(vdd, marker=None):
     """The transmit die's 8 GHz source, standing for its PLL, into the centre of its trunk.
 
     It drives through 50 ohm with 10 ps edges, and the centre carries the first segment of
-    the other side; the clock lane's tx_clock hangs on tck and tckb beside it.
+    the other side; the clock lane's tx_clock hangs on tck and tckb beside it. A marker
+    removes one pulse (clock_sources).
     """
     return [
-        *clock_sources(vdd),
+        *clock_sources(vdd, marker),
         "Rck8 ck8_src tck 50",
         "Rck8b ck8b_src tckb 50",
         "Cw_tck tck 0 {0.15f*cscale*clkwire}",

@@ -49,6 +49,13 @@ CODE_START = 2.5e-9
 SETTLED = 0.3e-12
 CODE_BITS = 7
 TABLE_TOLERANCE = 1.0e-12
+# whole periods: the lines' start-up swallows and adds edges, so the clock path cannot be counted
+# from its first crossing; one source pulse is removed after the last hold instead, and each line's
+# gap is paired with the reference's. The last hold's code reaches the slicer clock within about
+# six periods at slow, so eleven periods after the marker hold the gap and two periods after it
+MARKER_PERIODS = 11
+MARKER_AFTER = 2
+MARKER_TOLERANCE = 0.1 * PERIOD
 
 # edge run: ones from line bit 12 in runs of 15 and 16 bits, so rising and falling transitions
 # both fall on even and odd bits
@@ -595,6 +602,7 @@ def clock_path(env, name):
     """One part of the codes, CLOCK_PARTS[name], through the whole clock path: its waveforms and holds."""
     vdd = env["vdd"]
     holds = code_holds(CLOCK_PARTS[name])
+    marker = clock_marker(holds[-1][2])
     lines = [
         "gait model fit clock path",
         includes(env, ["lane/tx_clock.sp", "lane/clock_rx.sp", "lane/clock_trunk.sp", "channel/channel.sp",
@@ -607,7 +615,7 @@ def clock_path(env, name):
         "Vload vdd_load 0 {vdd}",
 
         # the clock lane at the transmit trunk's centre, which carries both sides' first segments
-        *transmit_centre(vdd),
+        *transmit_centre(vdd, marker),
         "Xtrunk_tx_first tck tckb tx_k1 tx_kb1 tx_t1 tx_tb1 vdd_trunk_tx 0 clk_dist",
         "Xtap_tx_first tx_t1 tx_tb1 vdd_load tx_tap_load",
         "Xtxc tck tckb txpad_clk vdd_txc 0 tx_clock",
@@ -629,10 +637,21 @@ def clock_path(env, name):
         *slicer_clock_load("load_odd", "cko", "vdd_dl"),
         # the latches have no unique operating point, so the run starts from these levels
         f".ic v(vb)={{vdd/2}} v(xclkrx.in)={{vdd/2}} v(rxpad_clk)={0.235 * vdd:.5f}",
-        *transient("1p", holds[-1][2], f"fit_{name}.txt", CLOCK_VECTORS),
+        *transient("1p", marker + MARKER_PERIODS * PERIOD, f"fit_{name}.txt", CLOCK_VECTORS),
     ]
     run_seeded(env, name, "\n".join(lines) + "\n", 60, "fit_done", CLOCK_ALIASES)
     return lanemeas.read_wrdata(env["folder"] / f"fit_{name}.txt", CLOCK_VECTORS), holds
+
+
+def clock_marker(end):
+    """The first pulse of the source at or after the last hold's end, which the clock-path run removes."""
+    return CLOCK_START + np.ceil((end - CLOCK_START) / PERIOD - 1e-9) * PERIOD
+
+
+def until(data, end):
+    """The waveforms up to the last hold's end, before the marker."""
+    keep = data["time"] <= end
+    return {name: values[keep] for name, values in data.items()}
 
 
 def clock_references(data):
@@ -693,8 +712,64 @@ def merge_parts(reads):
     return merged
 
 
+def gap_latency(references, edges, after):
+    """Crossing to line edge, paired across the gap that one missing pulse leaves in both after a given time.
+
+    The last crossing before the reference's gap launches the last edge before the line's gap. The
+    edges after both gaps must keep the same delay within MARKER_TOLERANCE.
+    """
+    def gap(instants, start):
+        later = instants[instants > start]
+        spacing = np.diff(later)
+        wide = np.nonzero(spacing > 1.5 * PERIOD)[0]
+        if wide.size == 0:
+            raise FitError("clock path: no gap after the marker")
+        first = wide[0]
+        # a second gap or a split period just after the first would pair the wrong edges
+        around = np.concatenate([spacing[:first], spacing[first + 1:first + 1 + MARKER_AFTER]])
+        if (not spacing[first] < 2.5 * PERIOD or spacing.size < first + 1 + MARKER_AFTER
+                or np.any((around < 0.5 * PERIOD) | (around > 1.5 * PERIOD))):
+            raise FitError(f"clock path: a gap of {spacing[first] * 1e12:.1f} ps at the marker without "
+                           f"{MARKER_AFTER} whole periods after it")
+        return later[first], later[first + 1]
+
+    before, after_gap = gap(references, after)
+    last, next_edge = gap(edges, before)
+    latency = last - before
+    if abs(next_edge - after_gap - latency) > MARKER_TOLERANCE:
+        raise FitError(f"clock path: the marker's edges lie {latency * 1e12:.1f} and "
+                       f"{(next_edge - after_gap) * 1e12:.1f} ps after their crossings")
+    return latency
+
+
+def whole_periods(parts, vdd, measured):
+    """Each line's whole periods beyond its table, the same from every part's marker after its last code."""
+    found = {"even": set(), "odd": set()}
+    for data, holds in parts:
+        code, _, end = holds[-1]
+        time = data["time"]
+        rise, fall = clock_references(data)
+        lines = {"even": (lanemeas.crossings(time, data["v(cke)"], vdd / 2, "rise"), rise),
+                 "odd": (lanemeas.crossings(time, data["v(cko)"], vdd / 2, "rise"), fall)}
+        for name, (edges, references) in lines.items():
+            # the crossing before the missing one may precede the hold's end by up to a period
+            beyond = (gap_latency(references, edges, end - 2 * PERIOD) - measured[name][code]) / PERIOD
+            if abs(beyond - round(beyond)) * PERIOD > MARKER_TOLERANCE or round(beyond) < 0:
+                raise FitError(f"clock path: the {name} line's marker edge lies {beyond:.2f} periods beyond "
+                               f"code {code}'s table delay")
+            found[name].add(int(round(beyond)))
+    figures = {}
+    for name, periods in found.items():
+        if len(periods) != 1:
+            raise FitError(f"clock path: the parts give the {name} line {sorted(periods)} whole periods")
+        figures[f"delay_periods_{name}"] = float(periods.pop())
+    return figures
+
+
 def analyse_clock(parts, vdd):
     """Figures of the clock-path runs, each a part's waveforms and holds."""
+    marked = parts
+    parts = [(until(data, holds[-1][2]), holds) for data, holds in parts]
     measured = {}
     for name, (codes, raw) in merge_parts([read_codes(data, vdd, holds) for data, holds in parts]).items():
         measured[name] = unwrap_codes(codes, raw)
@@ -737,6 +812,7 @@ def analyse_clock(parts, vdd):
         figures[f"delay_{name}_ps"] = table * 1e12
         figures[f"table_residual_{name}_ps"] = residual * 1e12
         figures[f"measured_{name}_ps"] = {code: value * 1e12 for code, value in measured[name].items()}
+    figures.update(whole_periods(marked, vdd, measured))
     return figures
 
 
@@ -1226,6 +1302,7 @@ SCALARS = [
     "aperture_ps", "slicer_cq_large_ps", "slicer_cq_small_ps", "slicer_cq_large_mv", "slicer_cq_small_mv",
     "replica_delay_ps", "flop_setup_ps", "flop_hold_ps", "flop_cq_ps", "divider_delay_ps", "deser_delay_ps",
     "coupling_tau_ns", "vb_per_trip", "vb_tau_ns", "input_tau_ns", "offset_even_mv", "offset_odd_mv",
+    "delay_periods_even", "delay_periods_odd",
 ]
 TABLES = ["edge_rise_mv", "edge_fall_mv", "delay_even_ps", "delay_odd_ps", "trip_even_mv", "trip_odd_mv"]
 FIGURES = ["vb_v", "mean_pad_v", "pad_level_v", "tx_phase_ps", "data_phase_ps", "tx_tap_delay_ps", "vb_step_mv",

@@ -8,7 +8,8 @@
 // neighbours, PRBS9 each, switching on the data's grid a UI apart
 //   x_n(t) = sum over neighbour transitions k of s_k c_n(t - t_k),  t_k = T0 + X + (k - N) UI
 //   data slicers see y + x_a + x_b
-//   clock crossings move by -(x_c + x_d) / slope, rising or falling slope at the crossing
+//   clock crossings move by -(x_c + x_d) / slope, rising or falling slope at the crossing; a line's
+//   edge at c_k + D(code) takes the move of crossing c_k - M T, M the line's whole periods beyond its table
 //   T0 the first launch's boundary, X = neighbour_phase_ps, N = +gait_neighbour_bit
 //   x is periodic in t - T0 - X over the pattern's 511 UI and linear between the points where a
 //   table entry falls on some transition's age; where those lie on a grid of half a table step,
@@ -24,7 +25,7 @@ module gait_model_channel #(
   // slicer input in mV about its bias, valid at the sampling instants
   output real        v_even,
   output real        v_odd,
-  // crosstalk's move of the next clock crossing that each line starts from
+  // crosstalk's move of the crossing that launched each line's next edge
   output real        shift_even,
   output real        shift_odd
 );
@@ -63,6 +64,8 @@ module gait_model_channel #(
   real edge_sign [NEIGHBOURS * PATTERN];
   real coupled [];
   real ui, coupled_start, coupled_step, coupled_span, neighbour_phase, slope_rise, slope_fall, clock_high;
+  // whole periods from the crossing to the edge it launches, beyond each line's table
+  int periods_even, periods_odd;
   int coupled_last;
   // cells of half a table step over the neighbours' period, one row a pair: x = cell_at + cell_slope (u - cell start)
   real cell_width;
@@ -154,6 +157,8 @@ module gait_model_channel #(
     assert (coupled_step > 0.0 && coupled_step <= 5.0 && coupled_start <= 0.0 && coupled_start > -200.0)
       else $fatal(1, "crosstalk tables from %f ps in steps of %f ps", coupled_start, coupled_step);
     assert (slope_rise > 0.5 && slope_fall < -0.5) else $fatal(1, "clock slopes %f and %f mV/ps", slope_rise, slope_fall);
+    periods_even = whole(number(PARAMS, "delay_periods_even"));
+    periods_odd = whole(number(PARAMS, "delay_periods_odd"));
     void'($value$plusargs("gait_neighbour_bit=%d", neighbour_bit));
     assert (neighbour_bit >= 0 && neighbour_bit < PATTERN) else $fatal(1, "neighbour bit %0d", neighbour_bit);
     for (int n = 0; n < NEIGHBOURS; n++) begin
@@ -195,6 +200,12 @@ module gait_model_channel #(
     shift_even = 0.0;
     shift_odd = 0.0;
   end
+
+  function automatic int whole(input real periods);
+    assert (periods >= 0.0 && periods <= 8.0 && periods == $floor(periods))
+      else $fatal(1, "clock path of %f whole periods beyond its table", periods);
+    return int'(periods);
+  endfunction
 
   function automatic real sign(input logic up);
     return up ? 1.0 : -1.0;
@@ -310,8 +321,9 @@ module gait_model_channel #(
       gridded = 1'b1;
     end
     last_rise = now;
-    // the odd line starts from this period's falling crossing
-    shift_odd = -pair_crosstalk(2, now + clock_high) / slope_fall;
+    // the odd line's next edge starts from this period's falling crossing, launched periods_odd earlier;
+    // the moves depend only on the crossing's instant, so the earlier one is read from the neighbours' sum
+    shift_odd = -pair_crosstalk(2, now + clock_high - periods_odd * period) / slope_fall;
     assert (!$isunknown(pair)) else $error("serialiser bits unknown");
     fold(now);
     launch_bit(pair[0], now + period + phase_ps, launch_rise_even, launch_fall_even);
@@ -329,12 +341,12 @@ module gait_model_channel #(
     return sum;
   endfunction
 
-  // the even line starts from the next rising crossing
+  // the even line's next edge starts from the next rising crossing, launched periods_even earlier
   always @(negedge ck8) begin : falling
     real coming;
     if (gridded) begin
       coming = last_rise + period;
-      shift_even = -pair_crosstalk(2, coming) / slope_rise;
+      shift_even = -pair_crosstalk(2, coming - periods_even * period) / slope_rise;
     end
   end
 

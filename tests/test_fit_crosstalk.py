@@ -194,3 +194,22 @@ def test_seeds_and_slopes_are_read_by_the_model_and_checks_are_not():
     assert {"clock_slope_rise_mv_ps", "clock_slope_fall_mv_ps", "neighbour_phase_ps", "xtalk_start_ps",
             "xtalk_step_ps"} <= set(fit.SCALARS)
     assert {"pad_to_slicer_ps", "xtalk_a_asymmetry_mv"} <= set(fit.FIGURES)
+
+
+def test_parameter_file_must_hold_each_line_s_whole_periods(tmp_path):
+    assert {"delay_periods_even", "delay_periods_odd"} <= set(fit.SCALARS)
+    values = {name: 1.0 for name in fit.SCALARS + fit.FIGURES}
+    values.update({name: np.linspace(0.0, 1.0, 128) for name in fit.TABLES})
+    values.update(delay_periods_even=2.0, delay_periods_odd=3.0)
+    path = fit.write_params(tmp_path / "p.txt", "typical", values, "by a test")
+    params = fit.read_params(path)
+    assert (params["delay_periods_even"], params["delay_periods_odd"]) == (2.0, 3.0)
+    text = path.read_text().splitlines()
+    for dropped in ("delay_periods_even", "delay_periods_odd"):
+        partial = tmp_path / f"{dropped}.txt"
+        partial.write_text("\n".join(line for line in text if not line.startswith(dropped)) + "\n")
+        with pytest.raises(fit.FitError, match=dropped):
+            fit.read_params(partial)
+    del values["delay_periods_odd"]
+    with pytest.raises(fit.FitError):
+        fit.write_params(tmp_path / "q.txt", "typical", values, "by a test")

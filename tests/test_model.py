@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
+import lanedeck  # noqa: E402
 import mismatch  # noqa: E402
 import spice  # noqa: E402
 
@@ -246,6 +247,85 @@ def test_read_codes_names_the_code_and_edge_count_of_a_line_that_stops():
     data, vdd = clock_waves(40e-12, 30e-12, holds[-1][2], closed_after=holds[1][1] + 3 * PERIOD)
     with pytest.raises(fit.FitError, match=r"too few odd edges while code 127 settled \(0 of 6\)"):
         fit.read_codes(data, vdd, holds)
+
+
+# whole periods of the clock path
+
+def marked_waves(latency_even, latency_odd, stop, missing, first_edge_after=0.0):
+    """Reference crossings every period with the pulse at missing removed, and each line's edges its latency after
+    the crossings that launch it (rising for even, falling for odd), none before first_edge_after."""
+    time = np.arange(0.0, stop, 0.5e-12)
+    vdd = 0.7
+    reference = np.sin(2 * np.pi * time / PERIOD)
+    reference = np.where((time > missing - 0.2 * PERIOD) & (time < missing + 0.7 * PERIOD), -1.0, reference)
+
+    def line(latency, crossings):
+        level = np.zeros(time.size)
+        for at in crossings:
+            begin = at + latency
+            if begin > first_edge_after:
+                level += vdd * ((time >= begin) & (time < begin + PERIOD / 2))
+        return level
+
+    rises = fit.lanemeas.crossings(time, reference, 0.0, "rise")
+    falls = fit.lanemeas.crossings(time, reference, 0.0, "fall")
+    return {"time": time, "v(xclkrx.in)": 0.35 + 0.1 * reference, "v(vb)": np.full(time.size, 0.35),
+            "v(cke)": line(latency_even, rises), "v(cko)": line(latency_odd, falls)}, vdd
+
+
+def test_gap_latency_pairs_the_edge_before_each_gap():
+    rises = np.arange(0, 40) * PERIOD
+    rises = rises[rises != 20 * PERIOD]
+    for latency in (0.3 * PERIOD, 3.4 * PERIOD, 5.9 * PERIOD):
+        edges = rises + latency
+        assert fit.gap_latency(rises, edges, 10 * PERIOD) == pytest.approx(latency)
+        # one edge too many or one more missing in the line shifts its gap, which the edges after it show
+        extra = np.sort(np.append(edges, 19.4 * PERIOD + latency))
+        for wrong in (extra, edges[edges != 19 * PERIOD + latency], edges[edges != 22 * PERIOD + latency]):
+            with pytest.raises(fit.FitError):
+                fit.gap_latency(rises, wrong, 10 * PERIOD)
+    with pytest.raises(fit.FitError, match="no gap"):
+        fit.gap_latency(np.arange(0, 40) * PERIOD, np.arange(0, 40) * PERIOD + PERIOD, 10 * PERIOD)
+
+
+def test_whole_periods_from_each_part_s_marker():
+    ps = 1e-12
+    parts, measured = [], {"even": {}, "odd": {}}
+    for codes in ((0, 3), (15, 63)):
+        holds = fit.code_holds(codes)
+        end = holds[-1][2]
+        missing = fit.clock_marker(end) + 60 * ps
+        # the start swallows the lines' first edges, which the marker leaves out of the count
+        parts.append((marked_waves(2 * PERIOD + 41 * ps, 3 * PERIOD + 52 * ps, end + 12 * PERIOD, missing,
+                                   first_edge_after=1e-9)[0], holds))
+        measured["even"][codes[-1]] = 41 * ps
+        # the odd table lies above a period at the last code, so its whole periods are one fewer
+        measured["odd"][codes[-1]] = PERIOD + 52 * ps
+    assert fit.whole_periods(parts, 0.7, measured) == {"delay_periods_even": 2.0, "delay_periods_odd": 2.0}
+    # a table half a period off the marker's edge, or parts that disagree, stop the fit
+    off = {"even": dict(measured["even"]), "odd": dict(measured["odd"])}
+    off["even"][63] += PERIOD / 2
+    with pytest.raises(fit.FitError, match="even line's marker edge"):
+        fit.whole_periods(parts, 0.7, off)
+    off = {"even": dict(measured["even"]), "odd": dict(measured["odd"])}
+    off["odd"][63] -= PERIOD
+    with pytest.raises(fit.FitError, match=r"odd line \[2, 3\] whole periods"):
+        fit.whole_periods(parts, 0.7, off)
+
+
+def test_clock_marker_removes_one_source_pulse_on_a_period_after_the_last_hold():
+    holds = fit.code_holds(fit.CLOCK_PARTS["clock_high"])
+    marker = fit.clock_marker(holds[-1][2])
+    assert 0 <= marker - holds[-1][2] < PERIOD
+    assert (marker - fit.CLOCK_START) / PERIOD == pytest.approx(round((marker - fit.CLOCK_START) / PERIOD), abs=1e-9)
+    assert fit.clock_marker(fit.CLOCK_START + 30 * PERIOD) == pytest.approx(fit.CLOCK_START + 30 * PERIOD)
+    lines = lanedeck.clock_sources(0.7, marker)
+    assert lanedeck.clock_sources(0.7)[0].split()[3:] == lines[0].split()[3:]
+    cancel = next(line for line in lines if line.startswith("Vck8_marker")).split()
+    assert cancel[1:3] == ["ck8_src", "ck8_pulses"] and cancel[3] == "pulse(0" and float(cancel[4]) == -0.7
+    assert float(cancel[5]) == pytest.approx(marker)
+    with pytest.raises(spice.BenchError):
+        lanedeck.clock_sources(0.7, marker + 10e-12)
 
 
 # trim
@@ -626,6 +706,8 @@ def synthetic_values():
         values[f"xtalk_{side}_mv"] = -(index + 2) * np.exp(-((axis - 60.0) / 12.0) ** 2)
     values.update(xtalk_start_ps=-62.5, xtalk_step_ps=1.0, clock_slope_rise_mv_ps=10.5, clock_slope_fall_mv_ps=-9.5,
                   neighbour_phase_ps=-20.0, pad_to_slicer_ps=70.0, **fit.neighbour_seeds())
+    # each line's edge launched two and three periods before its table's crossing, unequal so a swap shows
+    values.update(delay_periods_even=2.0, delay_periods_odd=3.0)
     return values
 
 
@@ -1063,7 +1145,7 @@ def test_data_neighbours_add_their_step_responses_at_both_slicers(simulator, par
         assert after[kind][:, 1] - before[kind][:, 1] == pytest.approx(expected, abs=1e-3)
 
 
-def test_clock_neighbours_move_each_line_s_crossing_over_its_own_slope(simulator, params, tmp_path):
+def test_clock_neighbours_move_each_edge_by_the_crossing_that_launched_it(simulator, params, tmp_path):
     path, table = params
     tables = {"c": 12.0 * np.exp(-((CROSSTALK_AXIS - 30.0) / 20.0) ** 2),
               "d": -5.0 * np.exp(-((CROSSTALK_AXIS - 80.0) / 25.0) ** 2)}
@@ -1074,14 +1156,42 @@ def test_clock_neighbours_move_each_line_s_crossing_over_its_own_slope(simulator
     period = table["clock_period_ps"]
     grid = edges[0] + period + 17.0
     found = samples(lines)
-    moved = 0.0
+    moved, apart = 0.0, 0.0
     for kind in ("even", "odd"):
         crossing = 0.0 if kind == "even" else table["clock_fall_ps"]
         nominal = crossing + table[f"delay_{kind}_ps"][64] + table["aperture_ps"]
-        # every crossing after the first carries its move
+        periods = table[f"delay_periods_{kind}"]
+        assert periods == (2 if kind == "even" else 3)
+        # every edge after the first carries the move of the crossing that launched it, periods earlier
         for instant in found[kind][1:, 0]:
             start = edges[np.argmin(np.abs(instant - nominal - edges))] + crossing
-            x = sum(crosstalk_at(tables[name], SEEDS[name], grid, 0, [start])[0] for name in "cd")
+            launched = start - periods * period
+            x = sum(crosstalk_at(tables[name], SEEDS[name], grid, 0, [launched])[0] for name in "cd")
             assert instant - start - (nominal - crossing) == pytest.approx(-x / slopes[kind], abs=1e-3)
             moved = max(moved, abs(x / slopes[kind]))
+            own = sum(crosstalk_at(tables[name], SEEDS[name], grid, 0, [start])[0] for name in "cd")
+            apart = max(apart, abs((x - own) / slopes[kind]))
     assert moved > 1.0
+    # the move of the table's own crossing would miss by more than 1 ps on some edges
+    assert apart > 1.0
+
+
+def test_clock_path_takes_whole_periods_from_the_file(simulator, params, tmp_path):
+    path, _ = params
+    text = path.read_text().splitlines()
+    for name, value in (("delay_periods_even", "-1"), ("delay_periods_odd", "2.5"), ("delay_periods_odd", "9")):
+        wrong = tmp_path / f"{name}_{value}.txt"
+        wrong.write_text("\n".join(f"{name} {value}" if line.startswith(f"{name} ") else line for line in text) + "\n")
+        fails(simulator, wrong)
+    for name in ("delay_periods_even", "delay_periods_odd"):
+        missing = tmp_path / f"no_{name}.txt"
+        missing.write_text("\n".join(line for line in text if not line.startswith(f"{name} ")) + "\n")
+        fails(simulator, missing)
+
+
+def fails(simulator, params_path):
+    _, builds = simulator
+    result = subprocess.run(builds["lane"] + [f"+gait_params={params_path}", "+mode=pulse", "+cycles=4"],
+                            capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0 or "FATAL" in output.upper() or "Assertion failed" in output
