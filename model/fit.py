@@ -50,9 +50,9 @@ SETTLED = 0.3e-12
 CODE_BITS = 7
 TABLE_TOLERANCE = 1.0e-12
 # whole periods: the lines' start-up swallows and adds edges, so the clock path cannot be counted
-# from its first crossing; one source pulse is removed after the last hold instead, and each line's
-# gap is paired with the reference's. The last hold's code reaches the slicer clock within about
-# six periods at slow, so eleven periods after the marker hold the gap and two periods after it
+# from its first crossing; one source pulse is removed after the last hold instead, and the first
+# edge that each line misses is found. The last hold's code reaches the slicer clock within about
+# six periods at slow, so eleven periods after the marker hold the missing edge
 MARKER_PERIODS = 11
 MARKER_AFTER = 2
 MARKER_TOLERANCE = 0.1 * PERIOD
@@ -712,34 +712,43 @@ def merge_parts(reads):
     return merged
 
 
-def gap_latency(references, edges, after):
-    """Crossing to line edge, paired across the gap that one missing pulse leaves in both after a given time.
+def marker_gap(references, after):
+    """The last reference crossing before the gap that the marker's missing pulse leaves after a given time."""
+    later = references[references > after]
+    spacing = np.diff(later)
+    wide = np.nonzero(spacing > 1.5 * PERIOD)[0]
+    if wide.size == 0:
+        raise FitError("clock path: no gap in the reference after the marker")
+    first = wide[0]
+    around = np.concatenate([spacing[:first], spacing[first + 1:first + 1 + MARKER_AFTER]])
+    if (not spacing[first] < 2.5 * PERIOD or spacing.size < first + 1 + MARKER_AFTER
+            or np.any((around < 0.5 * PERIOD) | (around > 1.5 * PERIOD))):
+        raise FitError(f"clock path: a reference gap of {spacing[first] * 1e12:.1f} ps at the marker without "
+                       f"{MARKER_AFTER} whole periods after it")
+    return later[first]
 
-    The last crossing before the reference's gap launches the last edge before the line's gap. The
-    edges after both gaps must keep the same delay within MARKER_TOLERANCE.
+
+def periods_beyond(before, edges, delay):
+    """Whole periods M by which a line's edges lag their crossings beyond delay, before being the last crossing
+    before the marker's gap.
+
+    The edge at before + delay + k periods is there for every k up to M, since its crossing precedes the
+    gap, and missing at M + 1, whose crossing is the missing one. The edges after that are left out,
+    because the line takes several periods to recover from the missing pulse.
     """
-    def gap(instants, start):
-        later = instants[instants > start]
-        spacing = np.diff(later)
-        wide = np.nonzero(spacing > 1.5 * PERIOD)[0]
-        if wide.size == 0:
-            raise FitError("clock path: no gap after the marker")
-        first = wide[0]
-        # a second gap or a split period just after the first would pair the wrong edges
-        around = np.concatenate([spacing[:first], spacing[first + 1:first + 1 + MARKER_AFTER]])
-        if (not spacing[first] < 2.5 * PERIOD or spacing.size < first + 1 + MARKER_AFTER
-                or np.any((around < 0.5 * PERIOD) | (around > 1.5 * PERIOD))):
-            raise FitError(f"clock path: a gap of {spacing[first] * 1e12:.1f} ps at the marker without "
-                           f"{MARKER_AFTER} whole periods after it")
-        return later[first], later[first + 1]
-
-    before, after_gap = gap(references, after)
-    last, next_edge = gap(edges, before)
-    latency = last - before
-    if abs(next_edge - after_gap - latency) > MARKER_TOLERANCE:
-        raise FitError(f"clock path: the marker's edges lie {latency * 1e12:.1f} and "
-                       f"{(next_edge - after_gap) * 1e12:.1f} ps after their crossings")
-    return latency
+    offsets = (edges[edges > before] - before - delay) / PERIOD
+    nearest = np.round(offsets)
+    filled = set(nearest[np.abs(offsets - nearest) * PERIOD < MARKER_TOLERANCE].astype(int))
+    first = int(np.ceil(-delay / PERIOD - 1e-9))
+    if first not in filled:
+        raise FitError(f"clock path: no line edge {delay * 1e12:.1f} ps after the crossing before the marker, "
+                       "modulo the period")
+    periods = first
+    while periods + 1 in filled:
+        periods += 1
+    if periods < 0 or periods > MARKER_PERIODS - 3:
+        raise FitError(f"clock path: the marker's gap lies {periods} whole periods beyond the table")
+    return periods
 
 
 def whole_periods(parts, vdd, measured):
@@ -753,11 +762,8 @@ def whole_periods(parts, vdd, measured):
                  "odd": (lanemeas.crossings(time, data["v(cko)"], vdd / 2, "rise"), fall)}
         for name, (edges, references) in lines.items():
             # the crossing before the missing one may precede the hold's end by up to a period
-            beyond = (gap_latency(references, edges, end - 2 * PERIOD) - measured[name][code]) / PERIOD
-            if abs(beyond - round(beyond)) * PERIOD > MARKER_TOLERANCE or round(beyond) < 0:
-                raise FitError(f"clock path: the {name} line's marker edge lies {beyond:.2f} periods beyond "
-                               f"code {code}'s table delay")
-            found[name].add(int(round(beyond)))
+            before = marker_gap(references, end - 2 * PERIOD)
+            found[name].add(periods_beyond(before, edges, measured[name][code]))
     figures = {}
     for name, periods in found.items():
         if len(periods) != 1:

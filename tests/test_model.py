@@ -273,19 +273,36 @@ def marked_waves(latency_even, latency_odd, stop, missing, first_edge_after=0.0)
             "v(cke)": line(latency_even, rises), "v(cko)": line(latency_odd, falls)}, vdd
 
 
-def test_gap_latency_pairs_the_edge_before_each_gap():
-    rises = np.arange(0, 40) * PERIOD
-    rises = rises[rises != 20 * PERIOD]
-    for latency in (0.3 * PERIOD, 3.4 * PERIOD, 5.9 * PERIOD):
-        edges = rises + latency
-        assert fit.gap_latency(rises, edges, 10 * PERIOD) == pytest.approx(latency)
-        # one edge too many or one more missing in the line shifts its gap, which the edges after it show
-        extra = np.sort(np.append(edges, 19.4 * PERIOD + latency))
-        for wrong in (extra, edges[edges != 19 * PERIOD + latency], edges[edges != 22 * PERIOD + latency]):
-            with pytest.raises(fit.FitError):
-                fit.gap_latency(rises, wrong, 10 * PERIOD)
+def test_marker_gap_is_the_crossing_before_one_missing_pulse():
+    rises = np.arange(0, 40) * PERIOD + 7e-12
+    assert fit.marker_gap(rises[rises != 20 * PERIOD + 7e-12], 10 * PERIOD) == pytest.approx(19 * PERIOD + 7e-12)
     with pytest.raises(fit.FitError, match="no gap"):
-        fit.gap_latency(np.arange(0, 40) * PERIOD, np.arange(0, 40) * PERIOD + PERIOD, 10 * PERIOD)
+        fit.marker_gap(rises, 10 * PERIOD)
+    # two pulses missing, a split period, or too few periods after the gap
+    for wrong in (rises[(rises < 20 * PERIOD) | (rises > 22 * PERIOD)],
+                  np.sort(np.append(rises[rises != 20 * PERIOD + 7e-12], 18.5 * PERIOD)),
+                  rises[(rises != 20 * PERIOD + 7e-12) & (rises < 22 * PERIOD)]):
+        with pytest.raises(fit.FitError, match="reference gap"):
+            fit.marker_gap(wrong, 10 * PERIOD)
+
+
+def test_periods_beyond_counts_the_edges_before_the_first_missing_one():
+    ps = 1e-12
+    rises = np.arange(0, 40) * PERIOD
+    before = 19 * PERIOD
+    for periods, delay in ((0, 40 * ps), (3, 40 * ps), (2, PERIOD + 52 * ps), (5, 3 * PERIOD + 20 * ps)):
+        latency = delay + periods * PERIOD
+        launched = rises[rises != 20 * PERIOD]
+        edges = launched + latency + 0.3 * ps
+        assert fit.periods_beyond(before, edges, delay) == periods
+        # the line recovers slowly: the edges after its gap come early or go missing, which the count ignores
+        late = edges > 20 * PERIOD + latency
+        shaken = np.where(late, edges - 30 * ps, edges)
+        shaken = shaken[shaken != edges[late][1] - 30 * ps]
+        assert fit.periods_beyond(before, shaken, delay) == periods
+        # a table a third of a period off finds no edge where the count starts
+        with pytest.raises(fit.FitError, match="no line edge"):
+            fit.periods_beyond(before, edges, delay + PERIOD / 3)
 
 
 def test_whole_periods_from_each_part_s_marker():
@@ -305,7 +322,7 @@ def test_whole_periods_from_each_part_s_marker():
     # a table half a period off the marker's edge, or parts that disagree, stop the fit
     off = {"even": dict(measured["even"]), "odd": dict(measured["odd"])}
     off["even"][63] += PERIOD / 2
-    with pytest.raises(fit.FitError, match="even line's marker edge"):
+    with pytest.raises(fit.FitError, match="no line edge"):
         fit.whole_periods(parts, 0.7, off)
     off = {"even": dict(measured["even"]), "odd": dict(measured["odd"])}
     off["odd"][63] -= PERIOD

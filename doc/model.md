@@ -87,7 +87,7 @@ The data slicers see v + x_a + x_b. Neighbours c and d move the clock's crossing
 
     dt = -(x_c(c) + x_d(c)) / m
 
-at the crossing c, with m the clock's measured slope there, rising or falling. Both neighbours' patterns repeat every 511 UI, and each pair's sum is linear in t between the instants where a transition's age falls on a table entry. With the table's start and the UI on a grid of half a table step, which the fitted files have (-62.5 ps, 1 ps step, 62.5 ps UI), those instants lie on that grid, so the model keeps each pair's sum over one pattern period in cells of half a step, each cell's line worked out from two full sums inside it the first time it is needed. The cells give the full sum to rounding, and a file whose start or UI falls off the grid has every instant summed in full. In the logic bench's Icarus Verilog cases the cells halved the CPU time, with every output file the same as the full sums'. The move of the next rising crossing is worked out at the falling edge before it, and that of the falling crossing at the rising edge before it, and each delay line adds it to its path, so the move and the code are read at the same crossing.
+at the crossing c, with m the clock's measured slope there, rising or falling. Both neighbours' patterns repeat every 511 UI, and each pair's sum is linear in t between the instants where a transition's age falls on a table entry. With the table's start and the UI on a grid of half a table step, which the fitted files have (-62.5 ps, 1 ps step, 62.5 ps UI), those instants lie on that grid, so the model keeps each pair's sum over one pattern period in cells of half a step, each cell's line worked out from two full sums inside it the first time it is needed. The cells give the full sum to rounding, and a file whose start or UI falls off the grid has every instant summed in full. In the logic bench's Icarus Verilog cases the cells halved the CPU time, with every output file the same as the full sums'. On transistors a slicer clock edge leaves the clock receiver several periods before it reaches the slicer, and a neighbour's dip moves that launching crossing, not the one that the delay table counts from. The model therefore gives each slicer clock edge the move of the crossing M periods before its table's crossing, M being the line's whole periods beyond its table (delay_periods_even and delay_periods_odd). The moves depend only on the crossing's instant, so the earlier crossing's move is read from the neighbours' sum at that instant and no history is kept. The move for the next rising crossing is worked out at the falling edge before it, and that for the falling crossing at the rising edge before it, and each delay line adds it to its path when it reads the code.
 
 Bias. Each slicer's trim current moves vb in proportion to its trip shift, and the data input follows vb through the coupling network:
 
@@ -97,7 +97,7 @@ Bias. Each slicer's trim current moves vb in proportion to its trip shift, and t
 
 s_even and s_odd are the two slicers' trip tables below and k the measured ratio of vb's step to the trip shift. The reference gate follows vb at once, so the slicer sees lag on top of its trip point. Both states are advanced exactly over each clock period.
 
-Clock path. The even slicer clock rises D_even(code_even) + dt + sample after the rising crossing c_k and the odd one D_odd(code_odd) + dt + skew + sample after the falling crossing, with dt the neighbours' move of that crossing and sample the +gait_sample_ps offset. A code is read at the crossing that launches the edge. Each slicer clock stays high for half a period.
+Clock path. The even slicer clock rises D_even(code_even) + dt + sample after the rising crossing c_k and the odd one D_odd(code_odd) + dt + skew + sample after the falling crossing, with sample the +gait_sample_ps offset. The delay tables are kept within a period or two of the crossing, and the edge's whole delay from the crossing that launched it is D + M T, so dt is the neighbours' move of the crossing c_k - M T (M_even for the even line, M_odd for the odd line). A code is read at the crossing that launches the edge. Each slicer clock stays high for half a period.
 
 Slicer. The sampling instant is the slicer clock crossing plus the aperture t_a. The decision and its clock to q are
 
@@ -126,6 +126,7 @@ The file is plain text. The first line is a comment that names the generator, th
 | edge_plateau_mv | mV | the mean of both directions' levels over the last UI of their tables; both tables end on it exactly |
 | edge_plateau_difference_mv, edge_parity_difference_mv, edge_settle_drift_mv | mV | the fit's checks: rise less fall plateau before the tilt, the largest difference between the even and odd transition of one direction, and the undrooped level's move from the table's end to 14.5 UI |
 | delay_even_ps, delay_odd_ps (tables) | ps | clock-path run: last rising slicer-clock edge of each measured code after the rising (even) or falling (odd) crossing, modulo the period and placed at or above code 0 |
+| delay_periods_even, delay_periods_odd | periods | clock-path runs: whole periods from the crossing that launches a slicer clock edge to that edge, beyond the line's table. The edge at a code leaves the clock receiver D(code) + M T before it reaches the slicer. Read from one source pulse removed after each run's last hold: the last crossing before the reference's gap is paired with the last edge before the line's gap, and every run must give the same M |
 | aperture_ps | ps | benches/aperture.sp as the lane bench runs it |
 | slicer_cq_large_ps, slicer_cq_small_ps (at slicer_cq_large_mv, slicer_cq_small_mv) | ps, mV | benches/slicer.sp: cq_min_ps (250 mV) and cq_17mv_ps |
 | trip_even_mv, trip_odd_mv (tables, index t5..t0) | mV | trim run: each slicer's reference-gate shift from its own ref at each of the 64 codes, one operating point each |
@@ -145,7 +146,7 @@ The decks are written by model/fit.py into the run folder and run at the corner 
 
 - Trunk run: the transmit die's source, standing for its PLL, drives the centre of its trunk through 50 ohm with 10 ps edges, as in the lane deck, with the clock lane's tx_clock at the centre (its pad into 50 ohm), one side of eight segments with every tap loaded and the other side's first segment; 1.5 ns.
 - Edge run: the same transmit trunk, and at its far tap the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the tap as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the edges. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge at the tap, placed by the trunk run's delay. Ones from line bit 12 in runs of 15, 16 and 15 bits give a rise into an even bit, a fall into an odd bit, a rise into an odd bit and a fall into an even bit, each 15 or 16 UI from the next; 5.6 ns with a 1 ps step ceiling. The coupling capacitor starts at the mean charge of a balanced stream. The edges are read once the vb run has given the coupling's time constant, and a time constant that is slightly off tilts the undrooped input linearly while the line holds a level, which the tilt onto one plateau takes out. A transition more than 2 UI from where the pattern puts it stops the fit.
-- Clock-path runs: the lane deck's clock lane (tx_clock at the transmit trunk's centre with both sides' first segments, channel, clock_rx with rx_bias) feeds one side of the receive trunk, and both delay lines at its far tap, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). The other taps and the other side's first segment are loaded as in the lane deck. The measured codes are split between three runs of this deck, which go side by side with the same start levels and the same draws: clock_low steps codes 0, 1, 2, 3, 4, 7, 8 and 11, clock_middle codes 15, 16, 31, 32, 47, 48 and 63, and clock_high codes 64, 95, 112 and 127, so each run holds 49 to 56 periods of codes. Each run holds its first code from the start, and from 2.5 ns steps its codes through 100 ohm, each held seven periods and codes 63, 95, 112 and 127 for fourteen. A code is read on the last two edges of its hold, which must agree within 0.3 ps, and each of the hold's last six periods must carry an edge, so a line that stops toggling stops the fit with the code and the count of edges it gave. Through the trunk with the seed, those four codes still moved by up to 0.5 ps a period at the end of seven periods at slow. Seven periods are needed because the line's longest delay from its input is about four periods at slow, and both measured edges must enter the line after the code changed. The start of 2.5 ns is for a slower clock edge: with 2.7 pF on the receive pad at slow, the clock path's own start took until about 2.7 ns to settle, and a first code read at 1.9 ns moved by 0.85 ps between its last two edges. The runs' delays are merged, read modulo the period and unwrapped in code order from code 0, since the line spans more than a period. The step ceiling stays at 1 ps: on the third delay line a 2 ps ceiling moved the table by up to 1.1 ps.
+- Clock-path runs: the lane deck's clock lane (tx_clock at the transmit trunk's centre with both sides' first segments, channel, clock_rx with rx_bias) feeds one side of the receive trunk, and both delay lines at its far tap, each loaded with the gates that a slicer hangs on its clock (the tail device and the precharge devices). The other taps and the other side's first segment are loaded as in the lane deck. The measured codes are split between three runs of this deck, which go side by side with the same start levels and the same draws: clock_low steps codes 0, 1, 2, 3, 4, 7, 8 and 11, clock_middle codes 15, 16, 31, 32, 47, 48 and 63, and clock_high codes 64, 95, 112 and 127, so each run holds 49 to 56 periods of codes. Each run holds its first code from the start, and from 2.5 ns steps its codes through 100 ohm, each held seven periods and codes 63, 95, 112 and 127 for fourteen. A code is read on the last two edges of its hold, which must agree within 0.3 ps, and each of the hold's last six periods must carry an edge, so a line that stops toggling stops the fit with the code and the count of edges it gave. Through the trunk with the seed, those four codes still moved by up to 0.5 ps a period at the end of seven periods at slow. Seven periods are needed because the line's longest delay from its input is about four periods at slow, and both measured edges must enter the line after the code changed. The start of 2.5 ns is for a slower clock edge: with 2.7 pF on the receive pad at slow, the clock path's own start took until about 2.7 ns to settle, and a first code read at 1.9 ns moved by 0.85 ps between its last two edges. The runs' delays are merged, read modulo the period and unwrapped in code order from code 0, since the line spans more than a period. Each run then holds its last code for eleven more periods, and a second source in series with the transmit source cancels the one pulse that starts at the source's first period after the last hold. From the last reference crossing before the gap, a line's edges lie at the table's delay of the last code plus 0, 1, 2 and more whole periods, up to the first one whose crossing is the missing one; the last edge found, each within a tenth of a period of its place, gives M. They cannot be counted from the run's first crossing, because the clock path's start swallows some of the lines' first edges and adds others (at typical the even line's first regular edge came from the third crossing), and the edges after the gap are not used, because the lines take several periods to recover from the missing pulse: at typical the first edges after it came up to 31 ps early, and at code 127 the line dropped the second. A reference gap other than one missing pulse with two whole periods after it, a missing edge where the count starts, or runs that give different M stop the fit. Every other figure is read before the marker, and the typical tables moved by less than 0.001 ps against a run without it. The step ceiling stays at 1 ps: on the third delay line a 2 ps ceiling moved the table by up to 1.1 ps.
 - The table of a line is built from code 0 and the single-bit weights. Bits 0 to 2 add their own weights and are checked on codes 3 and 7 (within 1 ps). Bits 3 to 6 add their weights and an interaction with the bits below them, zero with none set and read at codes 15, 31, 47, 48, 63, 95, 112 and 127, straight between them, and code 11 checks bit 3's (within 1 ps). With the seed the odd line's code 15 lay 1.17 ps above the sum of bits 0 to 3 at slow, which the additive bit 3 of the earlier table could not hold. The table must rise by at most 3 ps a code.
 - Trim run: both slicers, each with in at vb, its own ref from vb through 1 kohm and its own hold resistors on the latch, the clock low and one trim code on both, 64 operating points. The instances carry the lane's names (Xslicer_even and Xslicer_odd, as in lane/rx_lane.sp) and the lane's draws, so each table is the static shift of its own slicer's trim. The shift is set by the trim current in the reference resistor, so mismatch moves it little, and the input pair's and the latch's mismatch are not in it.
 - Offset run: both slicers with the lane's draws in the slicer_trim bench's trial deck (rx_bias, rx_coupling with its pad at 0 V through 50 ohm, ten clock cycles a trial, the last two decisions read), at no trim. Each slicer's reference is shifted by a bisected voltage within 48 mV of vb, nine trials, so the offset is found within 0.19 mV. An offset beyond the span stops the fit.
@@ -193,11 +194,12 @@ At slow with doubled wires (`signoff sim signoff/gait.toml model --corner slow -
 |---|---|
 | environment(source=os.environ) | the corner as a dict (header, netlist, folder, vdd, cscale, rscale, clkwire, corner); fails on a missing or non-numeric figure |
 | fit(env, jobs=4, origin=...) | path of the parameter file, after every run |
-| read_params(path) | scalars as floats and tables as numpy arrays; fails on a garbled, foreign or incomplete file. A file written before the crosstalk run, with none of its names, is read without them, and a file with only some of them fails |
+| read_params(path) | scalars as floats and tables as numpy arrays; fails on a garbled, foreign or incomplete file, including one without the crosstalk run's names or the lines' whole periods |
 | lane_figures(params) | in seconds and volts: aperture, even and odd tables, launch_even, launch_odd, clock_fall, mean_pad, pad_level, bias, tx_phase, data_phase, tap_delay |
 | aperture, trunk_delay, edge_run, trim, retime, slicer_timing, divider, bias_settling (env) | one run each and its figures (edge_run runs trunk_delay first and returns its waveform) |
 | clock_path(env, name) | the waveforms and code holds of one clock-path run, name a key of CLOCK_PARTS |
-| analyse_clock(halves, vdd) | the clock figures and both delay tables from every clock-path run's waveforms and holds |
+| analyse_clock(parts, vdd) | the clock figures, both delay tables and each line's whole periods from every clock-path run's waveforms and holds |
+| gap_latency(references, edges, after), whole_periods(parts, vdd, measured) | the delay from the crossing before the marker's gap to the edge before the line's gap; each line's whole periods beyond its table, the same from every run |
 | analyse_edges(data, tau), launch_offsets(launches, reference_phase) | the edge tables, plateau and launches of the edge run; the launches after the clock reference |
 | crosstalk(env), analyse_crosstalk(data, schedule) | the crosstalk run and its tables, schedule being xtalk_schedule()'s (neighbour, rise, fall) mid-ramps |
 | crossing_slopes(time, signal, edge, after), neighbour_phase(data_phase, reference_phase, launch_even, pad_to_slicer), pad_to_slicer(time, pad, launches) | the slopes at each crossing in V/s, and the neighbours' phase and the pad-to-slicer delay in seconds |
