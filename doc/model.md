@@ -169,6 +169,18 @@ The crosstalk run and the figures that go with it, from `signoff sim signoff/gai
 | neighbour_phase_ps (launch_even_ps less pad_to_slicer_ps) | -10.65 (-10.81) | 55.23 (55.25) | -52.32 (-50.18) |
 | crosstalk run, CPU seconds beside the clock-path runs | 36.7 | 50.2 | 40.7 |
 
+The lines' whole periods, from `signoff sim signoff/gait.toml model --corner CORNER` on commit 708fd98 (the committed parameter files). The delay from the crossing is the table's entry at the trained code plus the whole periods. The change of the sampling instants is the model's slicer clock edges with the whole periods against the same file with none, at the trained codes over 300 words of zeros (1,200 clock periods), which cover the neighbours' 511-UI pattern (tb/gait_model_tb.sv in Icarus Verilog):
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| delay_periods_even, delay_periods_odd | 3, 3 | 4, 4 | 2, 2 |
+| trained codes, even and odd | 86, 84 | 58, 57 | 85, 84 |
+| crossing to slicer clock at the trained codes, even and odd | 514.9 and 517.3 ps (4.12 and 4.14 periods) | 640.6 and 644.9 ps (5.12 and 5.16) | 411.8 and 414.5 ps (3.29 and 3.32) |
+| largest move of a crossing by the clock neighbours, rising and falling | 0.09 and 0.32 ps | 0.98 and 1.38 ps | 0.95 and 0.69 ps |
+| change of the sampling instants, even and odd, largest (rms) | 0.17 (0.05) and 0.61 (0.21) ps | 1.84 (0.60) and 2.67 (0.88) ps | 1.82 (0.60) and 1.29 (0.42) ps |
+
+A neighbour's dip alone would move a crossing by 0.74 ps at typical and 1.0 ps at slow, but the clock's crossings sit 10.6 ps (rising) and 7.5 ps (falling) after a neighbour's mid-ramp, modulo the UI, at typical, away from the dip at 59 ps, so the moves stay smaller there. The clock-path runs simulate 10.93, 10.93 and 10.05 ns with the marker, against 9.5, 9.5 and 8.63 ns before.
+
 The two clock-path runs replaced one run over every code, which held the same codes as long from 1 ns. `signoff sim signoff/gait.toml model --corner typical` was run on commit 8a1331a (one run) and on ac2b3ee (two runs), one after the other on a machine shared with other benches:
 
 | Figure at typical | One run (8a1331a) | Two runs (ac2b3ee) |
@@ -208,26 +220,27 @@ CPU_SECONDS is the runner's own, from benches/spice.py, and holds each run's CPU
 
 ## Typical fit
 
-The committed parameter files were written by the model bench, `signoff sim signoff/gait.toml model --corner CORNER` at typical, slow and fast on commit e21d15f, with the lane's trunks and the seed lane1, and copied into model/ with the first line naming that run. That commit read the clock path in one run. The two runs side by side that replaced it move the delay tables by at most 0.18 ps at typical and 0.26 ps at slow (clock-path runs above). All figures below are schematic.
+The committed parameter files were written by the model bench, `signoff sim signoff/gait.toml model --corner CORNER` at typical, slow and fast on commit 708fd98, one corner after the other, with the lane's trunks and the seed lane1, and copied into model/ with the first line naming that run. Against the files of the lane bench on commit 1746857 that they replace, they add the lines' whole periods, and no delay table entry moved by more than 0.03 ps (0.001 ps at typical). All figures below are schematic, from the typical file and its run.
 
 | Figure | Typical |
 |---|---|
-| forwarded clock at the coupling output | period 125.00 ps, high 59.37 ps |
-| transmit trunk, source to far tap | 178.9 ps, the data pad at 22.47 ps and the clock pad at 36.64 ps modulo the UI |
-| launches into an even bit, rise and fall | 49.99 ps and 48.97 ps, mean 49.48 ps |
-| launches into an odd bit, rise and fall | 113.08 ps and 110.68 ps, mean 111.88 ps |
-| edge responses | plateau 324.47 mV, both edges at 296 mV one UI after the launch; rise and fall plateaus 2.98 mV apart before the tilt, the even and odd transition of one direction at most 1.36 mV apart, 1.74 mV of settling between the table's end and 14.5 UI |
+| forwarded clock at the coupling output | period 125.00 ps, high 59.35 ps |
+| transmit trunk, source to far tap | 178.9 ps, the data pad at 22.47 ps and the clock pad at 36.61 ps modulo the UI |
+| launches into an even bit, rise and fall | 49.98 ps and 48.95 ps, mean 49.46 ps |
+| launches into an odd bit, rise and fall | 113.06 ps and 110.66 ps, mean 111.86 ps |
+| edge responses | plateau 324.47 mV, both edges at 295 to 296 mV one UI after the launch; rise and fall plateaus 2.98 mV apart before the tilt, the even and odd transition of one direction at most 1.36 mV apart, 1.74 mV of settling between the table's end and 14.5 UI |
 | aperture | 3.05 ps |
 | slicer clock to q | 13.85 ps at 250 mV, 18.64 ps at 17 mV |
 | slicer offsets with no trim | even 1.78 mV, odd -9.47 mV as measured, 1.76 mV and -9.49 mV less the trip tables' code 32 |
 | vb after a full-scale trim of the even slicer | 25.98 mV (0.351 of the trip shift), time constant 36.8 ns; the input follows with 8.01 ns |
-| even line, through the receive trunk | 38.53 ps at code 0 (modulo the period) to 197.05 ps at code 127, range 158.52 ps, steps 0.80 to 1.64 ps, check codes within 0.25 ps |
-| odd line, through the receive trunk | 40.38 ps to 199.30 ps, range 158.92 ps, steps 1.04 to 1.48 ps, check codes within 0.21 ps |
+| even line, through the receive trunk | 33.99 ps at code 0 to 189.63 ps at code 127, range 155.64 ps, steps 1.09 to 1.50 ps, check codes within 0.06 ps, 3 whole periods beyond the table |
+| odd line, through the receive trunk | 38.24 ps to 195.00 ps, range 156.76 ps, steps 1.10 to 1.38 ps, check codes within 0.05 ps, 3 whole periods beyond the table |
+| clock slopes at the crossings, rising and falling | 11.21 and -12.13 mV/ps |
 | retiming | replica delay 16.44 ps, flip-flop clock to q 22.48 ps, window from 0.67 ps before to 5.29 ps after the clock crossing |
 | divider and deserialiser delays | 13.78 ps and 37.47 ps |
-| CPU seconds | trunk 9.2, edges 91.4, aperture 68.1, clock path 640.5, retime 13.7, slicer 6.7, divider 12.6, trim 28.2, offset 32.2, vb 3.7; 906.3 in all |
+| CPU seconds | trunk 5.9, edges 48.1, aperture 34.3, clock path 525.8 (168.7, 176.1 and 181.0 for its three runs), retime 8.8, slicer 4.0, divider 7.0, trim 21.1, offset 16.1, crosstalk 21.8, vb 1.5; 694.5 in all |
 
-The CPU seconds were taken with the machine shared with other runs, three fits at a time. Every figure of the clock path, the slicer, the retiming and the bias is the same as in the parameter file that the pulse model used, since those runs did not change. The rise into an odd bit leaves 0.6 ps late and the fall into it 0.8 ps early against one UI after the even launches, so the serialiser's duty error at the slicer input is about 1.4 ps between rises and falls. The delay bench gives 158.6 ps of range at typical for the worse line (doc/clock_receiver.md).
+The CPU seconds were taken on a machine shared with other benches. The rise into an odd bit leaves 0.6 ps late and the fall into it 0.8 ps early against one UI after the even launches, so the serialiser's duty error at the slicer input is about 1.4 ps between rises and falls. The delay bench gives 158.6 ps of range at typical for the worse line through one trunk segment and without the seed (doc/clock_receiver.md).
 
 ## Limits of the model
 
@@ -237,5 +250,6 @@ The CPU seconds were taken with the machine shared with other runs, three fits a
 - The trip point of a trim code is the static shift of the reference gate. The trim bench's servo gives the dynamic trip point, whose full-scale range at typical (the smaller of the two signs) is 78.4 mV against 74.1 mV for the static shift, and whose largest step is 3.24 mV against 3.05 mV (doc/receiver.md).
 - A code takes effect from the clock crossing after it changes, and a trim change from the next clock period; the trim DAC's own 0.5 ns settling is left out.
 - The clock's duty at the coupling output is taken from the clock-path run, and each slicer clock is high for half a period.
+- The whole periods are read at the last code of each clock-path run (11, 63 and 127), which must agree, and hold for every code because each table is unwrapped from code 0. The move of a crossing travels the clock path unchanged, so crosstalk that would change the trunk's or the line's own delay is outside the model.
 - Both slicers take the aperture and clock to q of the even slicer's draws. Each slicer's trip table is its own.
 - In the clean-clone CI run of 662a759 a lane bench's fit took 1,129 to 1,376 CPU seconds at the three corners on shared cores, of which the two clock-path runs took 832 to 975, against the plan's share of about 300 s a fit; the delay line's 256 instances are most of the clock-path runs.
