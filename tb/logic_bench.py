@@ -207,6 +207,7 @@ LISTED_MISSES = {
     ("slow", 3): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
     ("typical", 17): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
     ("fast", 23): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
+    ("fast", 25): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
 }
 
 

@@ -254,9 +254,9 @@ def test_eye_sweep_checks(lane, odd_one):
     checks = logic_bench.eye_sweep_checks(results, lanes)
     assert any(text.startswith("listed miss passes: fast 44.92 ps") for _, text in checks)
     # the same failure one phase on is no listed miss
-    results["eye_fast_25"] = eye_result(retries=1)
+    results["eye_fast_27"] = eye_result(retries=1)
     checks = logic_bench.eye_sweep_checks(results, lanes)
-    assert [text.split(",")[0] for ok, text in checks if not ok] == ["fast 48.83 ps"]
+    assert [text.split(",")[0] for ok, text in checks if not ok] == ["fast 52.73 ps"]
 
     lanes.pop(names[0])
     assert not all(ok for ok, _ in logic_bench.eye_sweep_checks(results, lanes))

@@ -97,7 +97,7 @@ Bias. Each slicer's trim current moves vb in proportion to its trip shift, and t
 
 s_even and s_odd are the two slicers' trip tables below and k the measured ratio of vb's step to the trip shift. The reference gate follows vb at once, so the slicer sees lag on top of its trip point. Both states are advanced exactly over each clock period.
 
-Clock path. The even slicer clock rises D_even(code_even) + dt + sample after the rising crossing c_k and the odd one D_odd(code_odd) + dt + skew + sample after the falling crossing, with sample the +gait_sample_ps offset. The delay tables are kept within a period or two of the crossing, and the edge's whole delay from the crossing that launched it is D + M T, so dt is the neighbours' move of the crossing c_k - M T (M_even for the even line, M_odd for the odd line). A code is read at the crossing that launches the edge. Each slicer clock stays high for half a period.
+Clock path. The even slicer clock rises D_even(code_even) + dt + sample after the rising crossing c_k and the odd one D_odd(code_odd) + dt + skew + sample after the falling crossing, with sample the +gait_sample_ps offset. The delay tables are kept within a period or two of the crossing, and the edge's whole delay from the crossing that launched it is D + M T, so dt is the neighbours' move of the crossing c_k - M T (M_even for the even line, M_odd for the odd line). A code is read at the table's crossing c_k. Each slicer clock stays high for half a period.
 
 Slicer. The sampling instant is the slicer clock crossing plus the aperture t_a. The decision and its clock to q are
 
