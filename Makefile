@@ -6,8 +6,14 @@ NICE := nice -n 10
 .PHONY: lane test build synth tests signoff pending channel figures bringup clean
 
 # the lane at typical, on transistors
+# signoff prints the bench's output only at its end, so the bench's own log is followed while it runs;
+# the exit status is signoff's
+LANE_LOG := build/signoff/gait.sim.lane/spec/lane/typical/command.log
 lane:
-	signoff sim $(CONFIG) lane --corner typical
+	@rm -f $(LANE_LOG)
+	@signoff sim $(CONFIG) lane --corner typical & signoff=$$!; \
+	tail -n +1 -F --pid=$$signoff $(LANE_LOG) 2>/dev/null; \
+	wait $$signoff
 
 # everything CI runs
 # synthesis and the project's tests share the cores with the sign-off run, whose lane benches set

@@ -21,15 +21,26 @@ import mismatch  # noqa: E402
 import modelchain  # noqa: E402
 import modeleye  # noqa: E402
 import modelfiles  # noqa: E402
+import slicer_trim  # noqa: E402
 from laneanalysis import analyse_lane, clock_reference  # noqa: E402
-from lanedeck import EYE_FROM, EYE_TO, IDLE, LANE_VECTORS, PERIOD, SENT_FRAMES, UI, lane_deck, transmit_timing  # noqa: E402
-from spice import CPU_SECONDS, ROOT, WALL_SECONDS, BenchError, environment, run_ngspice, run_step  # noqa: E402
+from lanedeck import (EYE_FROM, EYE_TO, IDLE, LANE_VECTORS, PERIOD, SENT_FRAMES, STOP, UI, lane_deck,  # noqa: E402
+                      transmit_timing)
+from spice import (CPU_SECONDS, ROOT, WALL_SECONDS, BenchError, EchoProgress, SimulatedTime, announced,  # noqa: E402
+                   environment, progress, run_ngspice, run_step)
 
 MODES = ("model", "lane")
 
 # the model's eye: encoder words for the long stream, and bits left out at its start
 MODEL_WORDS = 100
 MODEL_SKIP = 40
+
+# each slicer's threshold on transistors at its trained trim, bracketed within the span and found in
+# 0.19 mV steps; the span holds about four sigma of a slicer with 10 mV on every device
+THRESHOLD_SPAN = 48e-3
+THRESHOLD_STEPS = 9
+
+# the lane deck's simulated time is printed every few nanoseconds while it runs
+DECK_PROGRESS = 2e-9
 
 
 def encoded_stream(env, words, name):
@@ -45,10 +56,11 @@ def encoded_stream(env, words, name):
 
 def streams(env, mode):
     """The model's long stream and, for the lane, the stream of the transistor run."""
-    found = {"model": encoded_stream(env, MODEL_WORDS, "model_stream")}
-    if mode == "lane":
-        words = math.ceil((SENT_FRAMES - 1) * 8 / 40) + 1
-        found["lane"] = np.concatenate([IDLE, encoded_stream(env, words, "encoded_prbs7")])
+    with announced("encoder"):
+        found = {"model": encoded_stream(env, MODEL_WORDS, "model_stream")}
+        if mode == "lane":
+            words = math.ceil((SENT_FRAMES - 1) * 8 / 40) + 1
+            found["lane"] = np.concatenate([IDLE, encoded_stream(env, words, "encoded_prbs7")])
     return found
 
 
@@ -59,15 +71,19 @@ def eye_bench(env):
     """The model's eye bench, built once a run."""
     folder = env["folder"] / "model_eye" / "build"
     if folder not in EYE_BENCHES:
-        EYE_BENCHES[folder], _ = modeleye.build(folder, "model_eye_build")
+        with announced("model eye build"):
+            EYE_BENCHES[folder], _ = modeleye.build(folder, "model_eye_build")
     return EYE_BENCHES[folder]
 
 
 def model_eye(env, params, bits, trained, name, neighbour_bit=0):
     """The SystemVerilog model's decisions over the sampling sweep."""
     # the runs' CPU adds up under the step; its wall time is the sweep's, not the sum of its runs'
-    records, _, wall = modeleye.sweep(eye_bench(env), env["folder"] / "model_eye" / name, params, bits, trained,
-                                      neighbour_bit, step=f"model_eye_{name}")
+    binary = eye_bench(env)
+    progress(f"model eye sweep {name} started, {modeleye.OFFSETS} runs on {bits.size} bits")
+    records, cpu, wall = modeleye.sweep(binary, env["folder"] / "model_eye" / name, params, bits, trained,
+                                        neighbour_bit, step=f"model_eye_{name}")
+    progress(f"model eye sweep {name} ended, {cpu:.0f} CPU s, {wall:.0f} s wall")
     WALL_SECONDS[f"model_eye_{name}"] = wall
     return modeleye.model_decisions(records, bits)
 
@@ -77,10 +93,14 @@ def model_figures(env, mode):
     # the encoder runs beside the fit, which is the longer of the two
     with ThreadPoolExecutor(max_workers=1) as pool:
         encoding = pool.submit(streams, env, mode)
-        params = modelchain.run_fit(env)
+        with announced("fit"):
+            params = modelchain.run_fit(env, watch=EchoProgress())
         found = encoding.result()
-    training, up = modelchain.run_training(env, params)
-    model, trained = modelchain.load(params, training, up)
+    with announced("training"):
+        training, up = modelchain.run_training(env, params)
+        model, trained = modelchain.load(params, training, up)
+        progress(f"training: link {'up' if trained['up'] else 'down'}, codes {trained['code_even']} and "
+                 f"{trained['code_odd']}, trims {trained['trim_even']} and {trained['trim_odd']} (even, odd)")
     bits = found["model"]
     details = {
         "link_up": trained["up"],
@@ -122,8 +142,30 @@ def model_figures(env, mode):
 
 
 def thresholds(model, trained):
-    """Each slicer's threshold against vb: its trip point at the trained trim plus its own offset."""
+    """The fit's threshold of each slicer against vb: its trip point at the trained trim plus its own offset."""
     return {name: model["trip"][name][trained[f"trim_{name}"]] + model["own_offset"][name] for name in modelchain.SLICERS}
+
+
+def slicer_thresholds(env, trims):
+    """Each slicer's trip point against vb at the given trims, on transistors with the lane's draws.
+
+    The fit's offset trials (benches/slicer_trim.py) run with these trims in place of no trim.
+    """
+    folder = env["folder"] / "threshold"
+    with announced("slicer thresholds"):
+        cells = slicer_trim.lane_cells(env, folder, "benches/lane.py")
+        levels = {name: slicer_trim.trim_level(trims[name]) for name in modelchain.SLICERS}
+        count = [0]
+
+        def decide(trial, shifts):
+            count[0] += 1
+            ones, _ = slicer_trim.run_trial(env, folder, cells, trial, shifts, f"trial_{count[0]:02d}")
+            return ones
+
+        found = slicer_trim.trip_points(decide, levels, THRESHOLD_SPAN, THRESHOLD_STEPS)
+        progress("slicer thresholds: " + ", ".join(f"{name} {found[name] * 1e3:+.2f} mV" for name in modelchain.SLICERS)
+                 + f" at trims {trims['even']} and {trims['odd']}, {count[0]} trials")
+    return found
 
 
 def lane_figures(env, model, trained, stream, params):
@@ -138,7 +180,14 @@ def lane_figures(env, model, trained, stream, params):
         "data_phase": model["data_phase"],
         "tap_delay": model["tap_delay"],
     }
-    run_ngspice(env, "lane", mismatch.lane_seeded(env, lane_deck(env, stream, setup)), 110)
+    deck = mismatch.lane_seeded(env, lane_deck(env, stream, setup))
+    # the threshold trials run beside the deck, which sets the wall time
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measuring = pool.submit(slicer_thresholds, env, {name: setup[f"trim_{name}"] for name in modelchain.SLICERS})
+        with announced("lane deck"):
+            run_ngspice(env, "lane", deck, 110, watch=SimulatedTime("lane deck", STOP, DECK_PROGRESS))
+        levels = measuring.result()
+    progress("lane analysis started")
     data = lanemeas.read_wrdata(env["folder"] / "lane.txt", LANE_VECTORS)
     first_frame = transmit_timing(model["tap_delay"])["first_frame"]
     figures, details, found = analyse_lane(env, data, stream, model["aperture"], first_frame)
@@ -146,19 +195,21 @@ def lane_figures(env, model, trained, stream, params):
     # sampling margin, model against transistors on the same bits, no jitter; each slicer's decisions
     # at its own clock edges, on the bits that the lane deck sends
     bits = stream[:SENT_FRAMES * 8]
-    levels = thresholds(model, trained)
     lane_decisions = modeleye.lane_decisions(data, bits, levels, model["aperture"], env["vdd"])
     measured, wanted = modeleye.lane_openings(lane_decisions, bits)
     shift, residue = modeleye.lane_neighbour_shift(data["time"], data["v(txpad)"], bits, model["data_phase"])
-    neighbour_bit, _ = modeleye.check_neighbours(eye_bench(env), env["folder"] / "model_eye" / "neighbours", params,
-                                                 bits, trained, shift)
+    binary = eye_bench(env)
+    with announced("model neighbour check"):
+        neighbour_bit, _ = modeleye.check_neighbours(binary, env["folder"] / "model_eye" / "neighbours", params, bits,
+                                                     trained, shift)
     model_decisions = model_eye(env, params, bits, trained, "lane", neighbour_bit)
     modelled = modeleye.model_openings(model_decisions, bits, wanted)
     model_width = min(modelled[name]["opening"] for name in modelchain.SLICERS)
     lane_width = min(measured[name]["opening"] for name in modelchain.SLICERS)
-    figures["margin_error_pct"] = 100 * abs(model_width - lane_width) / lane_width
+    agreement, agreement_slicer, agreements = modeleye.agreement(modelled, measured)
+    figures["margin_error_pct"] = agreement
 
-    # each slicer's threshold at its trained trim against the data's mean at the slicer input
+    # each slicer's measured threshold at its trained trim against the data's mean at the slicer input
     signal_lane = data["v(xrx.in)"] - data["v(vb)"]
     error, worst_threshold, data_mean = lanemeas.threshold_error(data["time"], signal_lane, levels, EYE_FROM, EYE_TO)
     figures["threshold_error_mv"] = error * 1e3
@@ -192,6 +243,9 @@ def lane_figures(env, model, trained, stream, params):
         "data_pad_after_clock_pad_ps": data_pad_phase * 1e12,
         "sampling_margin_model_ps": model_width * 1e12,
         "sampling_margin_lane_ps": lane_width * 1e12,
+        "margin_error_slicer": agreement_slicer,
+        # the row's figure before each slicer was held against its own, kept for one release
+        "margin_error_worse_of_each_pct": modeleye.worse_of_each(modelled, measured),
         "sample_error_slicer": worst,
         "threshold_error_slicer": worst_threshold,
         "data_mean_mv": data_mean * 1e3,
@@ -203,7 +257,11 @@ def lane_figures(env, model, trained, stream, params):
         "margin_bits": sum(index.size for index in wanted.values()),
         "model_eye_lane_wall_s": WALL_SECONDS["model_eye_lane"],
     })
+    fit_levels = thresholds(model, trained)
     for name in modelchain.SLICERS:
+        details[f"threshold_lane_{name}_mv"] = levels[name] * 1e3
+        details[f"threshold_fit_{name}_mv"] = fit_levels[name] * 1e3
+        details[f"margin_error_{name}_pct"] = agreements[name]
         details[f"opening_model_{name}_ps"] = modelled[name]["opening"] * 1e12
         details[f"opening_lane_{name}_ps"] = measured[name]["opening"] * 1e12
         details[f"centre_model_{name}_ps"] = modelled[name]["centre"] * 1e12
@@ -235,6 +293,7 @@ def main(argv):
                 details[f"model_{name}"] = value
             figures, lane_details = lane_figures(env, model, trained, found["lane"], params)
             details.update(lane_details)
+        progress("figures follow")
     except (BenchError, lanemeas.MeasureError, modelfiles.FileError, OSError, subprocess.SubprocessError) as error:
         print_cpu()
         print(f"{mode}: {error}", file=sys.stderr)

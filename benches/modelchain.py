@@ -36,11 +36,11 @@ SLICERS = ("even", "odd")
 FIT_STEPS = {}
 
 
-def run_fit(env):
+def run_fit(env, watch=None):
     out = env["folder"] / f"params_{env['corner']}.txt"
     if out.exists():
         out.unlink()
-    result = run_step("fit", ["python3", str(FIT)], ROOT, 90, env=dict(os.environ))
+    result = run_step("fit", ["python3", str(FIT)], ROOT, 90, env=dict(os.environ), watch=watch)
     (env["folder"] / "fit.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"fit failed (exit {result.returncode}), see {env['folder'] / 'fit.log'}")

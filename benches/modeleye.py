@@ -251,6 +251,48 @@ def worst_slicer(result):
     return min(SLICERS, key=lambda name: result[name]["width"] - result[name]["step"])
 
 
+# the model against the transistors
+
+def checked_openings(openings, side):
+    """Each slicer's decided opening in seconds, present and a number not below zero."""
+    if not isinstance(openings, dict) or set(openings) != set(SLICERS):
+        raise lanemeas.MeasureError(f"{side} openings: slicers {sorted(openings) if isinstance(openings, dict) else openings!r}")
+    found = {}
+    for name in SLICERS:
+        value = openings[name].get("opening") if isinstance(openings[name], dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) \
+                or value < 0:
+            raise lanemeas.MeasureError(f"{side} opening of the {name} slicer garbled: {value!r}")
+        found[name] = float(value)
+    return found
+
+
+def agreement(modelled, measured):
+    """Each slicer's model opening against its own transistor opening, in percent of the latter.
+
+    Returns the larger error, its slicer and both errors. A transistor slicer with no opening
+    leaves nothing to compare against, so it fails.
+    """
+    model = checked_openings(modelled, "model")
+    lane = checked_openings(measured, "transistor")
+    errors = {}
+    for name in SLICERS:
+        if lane[name] <= 0:
+            raise lanemeas.MeasureError(f"the {name} slicer has no decided opening on transistors")
+        errors[name] = 100 * abs(model[name] - lane[name]) / lane[name]
+    worst = max(SLICERS, key=lambda name: errors[name])
+    return errors[worst], worst, errors
+
+
+def worse_of_each(modelled, measured):
+    """The narrower model opening against the narrower transistor opening, whichever slicers they are, in percent."""
+    model = min(checked_openings(modelled, "model").values())
+    lane = min(checked_openings(measured, "transistor").values())
+    if lane <= 0:
+        raise lanemeas.MeasureError("a slicer has no decided opening on transistors")
+    return 100 * abs(model - lane) / lane
+
+
 # the model's side
 
 def model_decisions(records, bits):

@@ -7,8 +7,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from mismatch import SIGMA_V, subcircuit, with_mismatch  # noqa: E402
+from mismatch import LANE_SEED, SIGMA_V, subcircuit, with_mismatch  # noqa: E402
 from spice import CPU_SECONDS, BenchError, StallError, environment, run_ngspice  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
@@ -56,6 +58,15 @@ def trim_code(level):
     return NO_TRIM - level
 
 
+def trim_level(code):
+    """A search level that gait_offset_cal maps to the trim code; code 0, the reset value, has none."""
+    if not isinstance(code, (int, np.integer)) or not 1 <= code < 64:
+        raise BenchError(f"trim code {code!r} is not one that calibration sets")
+    if code >= NO_TRIM:
+        return int(code)
+    return NO_TRIM - int(code)
+
+
 def at_end(level):
     return level == 63 or level <= 1
 
@@ -90,6 +101,33 @@ def bisect_offset(decide, levels, span=OFFSET_SPAN_V, steps=OFFSET_STEPS):
             else:
                 low[name] = middle[name]
     return {name: 0.5 * (low[name] + high[name]) for name in SLICERS}
+
+
+def checked_ones(ones):
+    """A trial's answer: each slicer's count of ones among its samples."""
+    if not isinstance(ones, dict) or set(ones) != set(SLICERS):
+        raise BenchError(f"trial answer garbled: {ones!r}")
+    for name in SLICERS:
+        value = ones[name]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= SAMPLES:
+            raise BenchError(f"{name} slicer: {value!r} is not a count of ones out of {SAMPLES}")
+    return ones
+
+
+def trip_points(decide, levels, span, steps):
+    """Input level against the reference at which each slicer's decisions turn to ones, at its levels.
+
+    Both ends of the span are tried first and must read zeros below and ones above, so a trip
+    point outside the span, or a slicer stuck at one decision, fails rather than read as the
+    span's edge.
+    """
+    for shift, ones_wanted in ((-span, False), (span, True)):
+        ones = checked_ones(decide(levels, {name: shift for name in SLICERS}))
+        wrong = [name for name in SLICERS if (ones[name] > SAMPLES / 2) != ones_wanted]
+        if wrong:
+            raise BenchError(f"{' and '.join(wrong)} slicer: {'ones' if not ones_wanted else 'zeros'} at "
+                             f"{shift * 1e3:+.1f} mV, so the trip point is not within {span * 1e3:.1f} mV")
+    return bisect_offset(lambda trial, shifts: checked_ones(decide(trial, shifts)), levels, span, steps)
 
 
 # one trial on transistors
@@ -170,6 +208,20 @@ def run_trial(env, folder, cells, levels, shifts, name):
             (folder / f"{name}.log").replace(folder / f"{name}_stalled.log")
             continue
         return read_decisions(text, env["vdd"]), runs
+
+
+def lane_cells(env, folder, writer):
+    """Both lane slicers with the lane's draws, written into folder, which is made ready for trials."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((Path(env["folder"]) / ".spiceinit").read_text())
+    netlist = Path(env["netlist"]).read_text()
+    blocks = []
+    for name in SLICERS:
+        blocks += with_mismatch(subcircuit(netlist, "slicer"), f"slicer_{name}", LANE_SEED, f"xrx.xslicer_{name}")
+    cells = folder / "mismatch.spice"
+    cells.write_text(f"* mismatch of seed {LANE_SEED} on both lane slicers, written by {writer}\n"
+                     + "\n".join(blocks) + "\n")
+    return cells
 
 
 def seed_run(env, netlist, seed):

@@ -5,6 +5,7 @@ import subprocess
 import tempfile
 import threading
 import time as clock
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CPU_SECONDS = {}
 WALL_SECONDS = {}
 STEP_LOCK = threading.Lock()
+THREAD = threading.local()
+
+# progress lines count from the start of the outermost bench, which a child such as the fit inherits
+START = float(os.environ.setdefault("GAIT_PROGRESS_START", f"{clock.time():.3f}"))
+PROGRESS = re.compile(r"^# at \d\d:\d\d:\d\d UTC, \+\d+ s: ")
+WATCH_SECONDS = 2.0
 
 
 class BenchError(Exception):
@@ -56,16 +63,92 @@ def includes(env, levels=()):
     return "\n".join(lines)
 
 
+# progress, printed at once, since the bench's output is otherwise read only at its end
+
+def progress(text):
+    now = clock.time()
+    print(f"# at {clock.strftime('%H:%M:%S', clock.gmtime(now))} UTC, +{now - START:.0f} s: {text}", flush=True)
+
+
+def thread_cpu():
+    """CPU seconds of the child processes that this thread has run so far."""
+    return getattr(THREAD, "cpu", 0.0)
+
+
+@contextmanager
+def announced(name):
+    """Progress lines at the step's start and end, the end with the CPU of the runs it made on this thread."""
+    before = thread_cpu()
+    progress(f"{name} started")
+    try:
+        yield
+    except BaseException as error:
+        progress(f"{name} stopped after {thread_cpu() - before:.1f} CPU s: {error}")
+        raise
+    progress(f"{name} ended, {thread_cpu() - before:.1f} CPU s")
+
+
+class EchoProgress:
+    """Passes on the progress lines of a child's output, and nothing else."""
+
+    def __init__(self):
+        self.rest = ""
+
+    def __call__(self, text):
+        lines = (self.rest + text).split("\n")
+        self.rest = lines.pop()
+        for line in lines:
+            if PROGRESS.match(line):
+                print(line, flush=True)
+
+
+class SimulatedTime:
+    """Progress of an ngspice transient from the reference values that it prints while it runs."""
+
+    VALUE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+    def __init__(self, name, stop, every):
+        self.name, self.stop, self.every = name, stop, every
+        self.next = every
+
+    def __call__(self, text):
+        values = []
+        for found in self.VALUE.findall(text):
+            try:
+                values.append(float(found))
+            except ValueError:
+                continue
+        if values and values[-1] >= self.next:
+            progress(f"{self.name} at {values[-1] * 1e9:.1f} ns of {self.stop * 1e9:.2f} ns simulated")
+            self.next = (values[-1] // self.every + 1) * self.every
+
+
+def watched(out, watch, done):
+    """Hands watch the text that the child appends to out, every few seconds until done is set."""
+    position = 0
+    while True:
+        finished = done.wait(WATCH_SECONDS)
+        while True:
+            chunk = os.pread(out.fileno(), 1 << 16, position)
+            if not chunk:
+                break
+            position += len(chunk)
+            watch(chunk.decode(errors="replace"))
+        if finished:
+            return
+
+
 # child processes, each step's cpu time kept under its own name
 
-def run_step(name, command, cwd, minutes, env=None, log=None):
+def run_step(name, command, cwd, minutes, env=None, log=None, watch=None):
     """Runs command and adds its CPU time, with that of every process it waited for, to the step.
 
     With log, stdout and stderr go to that file together and the result's are empty. The result's
-    cpu_seconds holds this call's own CPU time.
+    cpu_seconds holds this call's own CPU time. watch, if given, is handed the child's output as it
+    comes, every few seconds, and the rest once it has ended.
     """
     start = clock.monotonic()
-    with (open(log, "w") if log is not None else tempfile.TemporaryFile("w+")) as out, \
+    with (open(log, "w+") if log is not None else tempfile.TemporaryFile("w+")) as out, \
             tempfile.TemporaryFile("w+") as err:
         try:
             process = subprocess.Popen(command, cwd=cwd, env=env, stdout=out,
@@ -74,11 +157,18 @@ def run_step(name, command, cwd, minutes, env=None, log=None):
             raise BenchError(f"{name}: {error}") from error
         timer = threading.Timer(minutes * 60, process.kill)
         timer.start()
+        done = threading.Event()
+        watcher = threading.Thread(target=watched, args=(out, watch, done), daemon=True) if watch else None
+        if watcher:
+            watcher.start()
         try:
             # wait4 gives this process's own usage while other steps may run beside it
             _, status, usage = os.wait4(process.pid, 0)
         finally:
             timer.cancel()
+            done.set()
+            if watcher:
+                watcher.join()
         process.returncode = os.waitstatus_to_exitcode(status)
         stdout, stderr = "", ""
         if log is None:
@@ -86,6 +176,7 @@ def run_step(name, command, cwd, minutes, env=None, log=None):
             err.seek(0)
             stdout, stderr = out.read(), err.read()
     cpu = usage.ru_utime + usage.ru_stime
+    THREAD.cpu = thread_cpu() + cpu
     # steps of one name may run on several threads
     with STEP_LOCK:
         CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + cpu
@@ -123,14 +214,15 @@ def check_ngspice(name, result, log, marker, resolved_singular=False):
     return text
 
 
-def run_ngspice(env, name, deck, minutes, marker="done", folder=None, step=None, resolved_singular=False):
+def run_ngspice(env, name, deck, minutes, marker="done", folder=None, step=None, resolved_singular=False, watch=None):
     """Runs deck as name.sp in folder, the run folder unless given, with its CPU time kept under step or name."""
     folder = env["folder"] if folder is None else folder
     step = name if step is None else step
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    result = run_step(step, ["ngspice", "-b", path.name], folder, minutes)
+    options = {"watch": watch} if watch is not None else {}
+    result = run_step(step, ["ngspice", "-b", path.name], folder, minutes, **options)
     log.write_text(result.stdout + result.stderr)
     return check_ngspice(step, result, log, marker, resolved_singular)
 

@@ -16,7 +16,7 @@ import mismatch  # noqa: E402
 import slicer_trim  # noqa: E402
 from lanedeck import (CLOCK_START, NEIGHBOURS, SEGMENTS, clock_sources, neighbour_channels, receive_trunk,  # noqa: E402
                       transmit_centre, transmit_trunk)
-from spice import CPU_SECONDS, WALL_SECONDS, BenchError, bit_pwl, includes, pwl, run_ngspice  # noqa: E402
+from spice import CPU_SECONDS, WALL_SECONDS, BenchError, announced, bit_pwl, includes, pwl, run_ngspice  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -468,16 +468,7 @@ def slicer_offsets(env):
     The trip table already holds the trim's own shift at the no-trim code, so it is taken out.
     """
     folder = Path(env["folder"]) / "offset"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((Path(env["folder"]) / ".spiceinit").read_text())
-    netlist = Path(env["netlist"]).read_text()
-    cells = folder / "mismatch.spice"
-    blocks = []
-    for name in SLICERS:
-        blocks += mismatch.with_mismatch(mismatch.subcircuit(netlist, "slicer"), f"slicer_{name}", mismatch.LANE_SEED,
-                                         f"xrx.xslicer_{name}")
-    cells.write_text(f"* mismatch of seed {mismatch.LANE_SEED} on both lane slicers, written by model/fit.py\n"
-                     + "\n".join(blocks) + "\n")
+    cells = slicer_trim.lane_cells(env, folder, "model/fit.py")
     count = [0]
 
     def decide(levels, shifts):
@@ -1315,20 +1306,25 @@ def lane_figures(params):
 
 # the fit
 
+def step_run(step, env, *args, name=None):
+    with announced(f"fit {name or step.__name__}"):
+        return step(env, *args)
+
+
 def fit(env, jobs=4, origin="with the SIGNOFF_ environment of the run"):
     """Runs every block simulation at the corner and writes params_CORNER.txt into the run folder."""
     # the clock path's parts take longest, so they start first and the other runs share the fourth worker
     order = [edge_run, aperture, retime, slicer_timing, divider, trim, slicer_offsets, crosstalk]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        parts = [pool.submit(clock_path, env, name) for name in CLOCK_PARTS]
-        futures = [pool.submit(step, env) for step in order]
+        parts = [pool.submit(step_run, clock_path, env, name, name=name) for name in CLOCK_PARTS]
+        futures = [pool.submit(step_run, step, env) for step in order]
         for future in futures:
             values.update(future.result())
         values.update(analyse_clock([part.result() for part in parts], env["vdd"]))
     values.update(own_offsets(values))
     # the vb run steps the even slicer's trim
-    values.update(bias_settling(env, values["trip_even_mv"][63] - values["trip_even_mv"][0]))
+    values.update(step_run(bias_settling, env, values["trip_even_mv"][63] - values["trip_even_mv"][0]))
     # the input's lag behind vb and the signal's high-pass share one pole, 40 kohm on the coupling
     # capacitor and the slicer inputs
     values["coupling_tau_ns"] = values["input_tau_ns"]

@@ -8,7 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
 import laneanalysis  # noqa: E402
 import lanedeck  # noqa: E402
+import slicer_trim  # noqa: E402
 import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 UI = lanedeck.UI
 VDD = 0.7
@@ -147,6 +149,39 @@ def test_bench_needs_its_mode(monkeypatch):
     assert lane.main([]) == 2
     assert lane.main(["schematic"]) == 2
     assert lane.main(["model", "lane"]) == 2
+
+
+# slicer thresholds on transistors
+
+def test_slicer_thresholds_run_the_trials_at_the_trained_trims(tmp_path, monkeypatch):
+    # trip points of 3 mV a level about -2.1 and +1.4 mV; codes 35 and 2 are levels 35 and 30
+    offsets = {"even": -2.1e-3, "odd": 1.4e-3}
+    seen = []
+
+    def run_trial(env, folder, cells, levels, shifts, name):
+        seen.append((dict(levels), name))
+        ones = {slicer: slicer_trim.SAMPLES if shifts[slicer] > offsets[slicer] + 3e-3 * (levels[slicer] - 32) else 0
+                for slicer in slicer_trim.SLICERS}
+        return ones, 1
+
+    monkeypatch.setattr(slicer_trim, "lane_cells", lambda env, folder, writer: folder / "mismatch.spice")
+    monkeypatch.setattr(slicer_trim, "run_trial", run_trial)
+    found = lane.slicer_thresholds({"folder": tmp_path}, {"even": 35, "odd": 2})
+    step = 2 * lane.THRESHOLD_SPAN / 2 ** lane.THRESHOLD_STEPS
+    assert found["even"] == pytest.approx(-2.1e-3 + 9e-3, abs=step / 2)
+    assert found["odd"] == pytest.approx(1.4e-3 - 6e-3, abs=step / 2)
+    assert all(levels == {"even": 35, "odd": 30} for levels, _ in seen)
+    assert len({name for _, name in seen}) == len(seen) == lane.THRESHOLD_STEPS + 2
+
+
+def test_slicer_thresholds_fail_on_the_reset_trim_or_an_unbracketed_trip(tmp_path, monkeypatch):
+    monkeypatch.setattr(slicer_trim, "lane_cells", lambda env, folder, writer: folder / "mismatch.spice")
+    monkeypatch.setattr(slicer_trim, "run_trial", lambda env, folder, cells, levels, shifts, name:
+                        ({slicer: slicer_trim.SAMPLES for slicer in slicer_trim.SLICERS}, 1))
+    with pytest.raises(BenchError):
+        lane.slicer_thresholds({"folder": tmp_path}, {"even": 0, "odd": 33})
+    with pytest.raises(BenchError, match="not within"):
+        lane.slicer_thresholds({"folder": tmp_path}, {"even": 33, "odd": 33})
 
 
 # deck

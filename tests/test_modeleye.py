@@ -168,6 +168,61 @@ def test_margins_pick_the_worse_slicer_in_both_orders():
         assert result[narrow]["step"] == pytest.approx(3e-12)
 
 
+# agreement of the model with the transistors
+
+def openings(even, odd):
+    return {"even": {"opening": even * 1e-12, "centre": 0.0}, "odd": {"opening": odd * 1e-12, "centre": 0.0}}
+
+
+def test_agreement_holds_each_slicer_against_its_own():
+    # the model's duty error on the wrong parity: the worse slicers agree within 6.7 %, the slicers do not
+    model, lane = openings(46.0, 57.9), openings(56.0, 43.1)
+    error, worst, errors = modeleye.agreement(model, lane)
+    assert worst == "odd"
+    assert error == pytest.approx(34.34, abs=0.01)
+    assert errors["even"] == pytest.approx(17.86, abs=0.01)
+    assert modeleye.worse_of_each(model, lane) == pytest.approx(6.73, abs=0.01)
+    # the same with the slicers swapped
+    error, worst, errors = modeleye.agreement(openings(57.9, 46.0), openings(43.1, 56.0))
+    assert worst == "even" and error == pytest.approx(34.34, abs=0.01)
+    assert errors["odd"] == pytest.approx(17.86, abs=0.01)
+
+
+def test_agreement_takes_the_larger_error_in_both_orders():
+    for first, second in (("even", "odd"), ("odd", "even")):
+        model = {first: {"opening": 50e-12}, second: {"opening": 40e-12}}
+        lane = {first: {"opening": 52e-12}, second: {"opening": 50e-12}}
+        error, worst, errors = modeleye.agreement(model, lane)
+        assert worst == second and error == pytest.approx(20.0)
+        assert errors[first] == pytest.approx(100 * 2 / 52)
+        # a model wider than the transistors counts alike
+        model[second] = {"opening": 60e-12}
+        assert modeleye.agreement(model, lane)[0] == pytest.approx(20.0)
+
+
+def test_agreement_of_a_closed_model_eye_is_100_percent():
+    assert modeleye.agreement(openings(0.0, 50.0), openings(50.0, 50.0))[0] == pytest.approx(100.0)
+
+
+def test_agreement_fails_on_a_missing_garbled_or_closed_opening():
+    good = openings(50.0, 50.0)
+    for bad in ({"even": {"opening": 50e-12}}, {**good, "third": {"opening": 50e-12}}, None,
+                {"even": {"opening": 50e-12}, "odd": {"opening": float("nan")}},
+                {"even": {"opening": 50e-12}, "odd": {"opening": -1e-12}},
+                {"even": {"opening": 50e-12}, "odd": {"opening": "50"}},
+                {"even": {"opening": 50e-12}, "odd": {}}, {"even": {"opening": 50e-12}, "odd": 50e-12}):
+        for model, lane in ((bad, good), (good, bad)):
+            with pytest.raises(lanemeas.MeasureError):
+                modeleye.agreement(model, lane)
+            with pytest.raises(lanemeas.MeasureError):
+                modeleye.worse_of_each(model, lane)
+    # a transistor slicer with no opening leaves nothing to agree with
+    with pytest.raises(lanemeas.MeasureError):
+        modeleye.agreement(good, openings(50.0, 0.0))
+    with pytest.raises(lanemeas.MeasureError):
+        modeleye.worse_of_each(good, openings(0.0, 50.0))
+
+
 # the model's side from its records
 
 def synthetic_records(bits, shift, widths, centre=2e-12, count=None):

@@ -58,6 +58,61 @@ def test_bisection_stops_at_the_edge_of_its_span():
     assert found["even"] > 0.95 * slicer_trim.OFFSET_SPAN_V and found["odd"] < -0.95 * slicer_trim.OFFSET_SPAN_V
 
 
+# threshold at a trained trim
+
+def test_trim_level_inverts_the_calibration_map():
+    for code in range(1, 64):
+        assert slicer_trim.trim_code(slicer_trim.trim_level(code)) == code
+    assert slicer_trim.trim_level(35) == 35 and slicer_trim.trim_level(1) == 31 and slicer_trim.trim_level(31) == 1
+    for code in (0, 64, -1, 2.0, "35"):
+        with pytest.raises(BenchError):
+            slicer_trim.trim_level(code)
+
+
+THRESHOLD_SPAN = 48e-3
+THRESHOLD_STEPS = 9
+THRESHOLD_STEP = 2 * THRESHOLD_SPAN / 2 ** THRESHOLD_STEPS
+
+
+def test_trip_points_read_each_trip_with_its_size_and_sign_in_both_orders():
+    # 3 mV a level: even at code 35 is 5.3 + 9 mV, odd at code 2 (level 30) is -2.1 - 6 mV
+    for even, odd in ((5.3e-3, -2.1e-3), (-2.1e-3, 5.3e-3)):
+        levels = {"even": slicer_trim.trim_level(35), "odd": slicer_trim.trim_level(2)}
+        found = slicer_trim.trip_points(slicers({"even": even, "odd": odd}), levels, THRESHOLD_SPAN, THRESHOLD_STEPS)
+        assert found["even"] == pytest.approx(even + 9e-3, abs=THRESHOLD_STEP / 2)
+        assert found["odd"] == pytest.approx(odd - 6e-3, abs=THRESHOLD_STEP / 2)
+
+
+def test_trip_points_fail_when_the_span_does_not_bracket_the_trip():
+    levels = {"even": 32, "odd": 32}
+    for offsets in ({"even": 60e-3, "odd": 0.0}, {"even": 0.0, "odd": -60e-3}):
+        with pytest.raises(BenchError, match="not within"):
+            slicer_trim.trip_points(slicers(offsets), levels, THRESHOLD_SPAN, THRESHOLD_STEPS)
+    for stuck in (0, slicer_trim.SAMPLES):
+        with pytest.raises(BenchError, match="not within"):
+            slicer_trim.trip_points(lambda trial, shifts: {"even": stuck, "odd": stuck}, levels, THRESHOLD_SPAN,
+                                    THRESHOLD_STEPS)
+
+
+def test_trip_points_fail_on_a_garbled_answer():
+    levels = {"even": 32, "odd": 32}
+    for answer in (None, {"even": 2}, {"even": 2, "odd": 3}, {"even": 2, "odd": -1}, {"even": 2, "odd": "2"},
+                   {"even": 1.5, "odd": 2}, {"even": True, "odd": 2}):
+        with pytest.raises(BenchError):
+            slicer_trim.trip_points(lambda trial, shifts: answer, levels, THRESHOLD_SPAN, THRESHOLD_STEPS)
+    # a garbled answer in the middle of the bisection fails as well
+    calls = []
+    known = slicers({"even": 1e-3, "odd": -1e-3})
+
+    def late(trial, shifts):
+        calls.append(shifts)
+        return known(trial, shifts) if len(calls) < 5 else {"even": 2}
+
+    with pytest.raises(BenchError, match="garbled"):
+        slicer_trim.trip_points(late, levels, THRESHOLD_SPAN, THRESHOLD_STEPS)
+    assert len(calls) == 5
+
+
 # reading a trial
 
 LOG = """even_0              =  7.000014e-01

@@ -1,5 +1,7 @@
+import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -107,3 +109,55 @@ def test_run_step_fails_on_a_missing_program_or_one_past_its_minutes(tmp_path):
     with pytest.raises(BenchError, match="ran past"):
         spice.run_step("slow", [sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, 0.02,
                        log=tmp_path / "slow.log")
+
+
+# progress
+
+def test_progress_of_a_child_is_passed_on_and_nothing_else(capsys):
+    echo = spice.EchoProgress()
+    echo("# at 07:31:02 UTC, +125 s: fit trim started\naperture_ps = 5.2\n# at 07:31:")
+    echo("09 UTC, +132 s: fit trim ended, 8 CPU s\n# cpu_seconds_trim: 8.0\n")
+    assert capsys.readouterr().out.splitlines() == ["# at 07:31:02 UTC, +125 s: fit trim started",
+                                                    "# at 07:31:09 UTC, +132 s: fit trim ended, 8 CPU s"]
+
+
+def test_progress_lines_are_ones_that_the_echo_passes_on(capsys):
+    spice.progress("lane deck started")
+    line = capsys.readouterr().out
+    echo = spice.EchoProgress()
+    echo(line)
+    assert capsys.readouterr().out == line
+    assert "=" not in line
+
+
+def test_simulated_time_is_printed_every_step_it_passes(capsys):
+    watch = spice.SimulatedTime("lane deck", 31.45e-9, 2e-9)
+    watch(" Reference value :  1.20000e-09\r Reference value :  2.10000e-09\r")
+    watch(" Reference value :  3.90000e-09\r")
+    watch(" Reference value :  6.50000e-09\rNo. of Data Rows : 200008\n")
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2
+    assert lines[0].endswith("lane deck at 2.1 ns of 31.45 ns simulated")
+    assert lines[1].endswith("lane deck at 6.5 ns of 31.45 ns simulated")
+
+
+def test_run_step_hands_the_output_to_its_watch_while_the_child_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "WATCH_SECONDS", 0.05)
+    seen = []
+    child = [sys.executable, "-c", "import time\nprint('first', flush=True)\ntime.sleep(1)\nprint('second')"]
+    spice.run_step("watched", child, tmp_path, 1, watch=lambda text: seen.append((time.monotonic(), text)))
+    assert "".join(text for _, text in seen) == "first\nsecond\n"
+    assert seen[0][1] == "first\n" and seen[-1][0] - seen[0][0] > 0.5
+
+
+def test_announced_steps_print_their_own_cpu_and_a_failure(tmp_path, capsys):
+    spin = [sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"]
+    with spice.announced("spin"):
+        spice.run_step("spin", spin, tmp_path, 1)
+    with pytest.raises(BenchError):
+        with spice.announced("missing"):
+            spice.run_step("missing", [str(tmp_path / "nothing")], tmp_path, 1)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(": ", 1)[1] for line in lines[:1]] == ["spin started"]
+    assert 0.2 < float(re.search(r"spin ended, ([0-9.]+) CPU s$", lines[1]).group(1)) < 1.5
+    assert "missing stopped" in lines[3]
