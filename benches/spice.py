@@ -2,6 +2,7 @@ import os
 import re
 import signal
 import subprocess
+import sys
 import tempfile
 import threading
 import time as clock
@@ -16,6 +17,7 @@ CPU_SECONDS = {}
 WALL_SECONDS = {}
 STEP_LOCK = threading.Lock()
 THREAD = threading.local()
+PRINT_LOCK = threading.Lock()
 
 # progress lines count from the start of the outermost bench, which a child such as the fit inherits
 START = float(os.environ.setdefault("GAIT_PROGRESS_START", f"{clock.time():.3f}"))
@@ -67,7 +69,14 @@ def includes(env, levels=()):
 
 def progress(text):
     now = clock.time()
-    print(f"# at {clock.strftime('%H:%M:%S', clock.gmtime(now))} UTC, +{now - START:.0f} s: {text}", flush=True)
+    emit(f"# at {clock.strftime('%H:%M:%S', clock.gmtime(now))} UTC, +{now - START:.0f} s: {text}")
+
+
+def emit(line):
+    # steps on several threads print, and print() writes the line and its end apart
+    with PRINT_LOCK:
+        sys.stdout.write(line + "\n")
+        sys.stdout.flush()
 
 
 def thread_cpu():
@@ -99,7 +108,7 @@ class EchoProgress:
         self.rest = lines.pop()
         for line in lines:
             if PROGRESS.match(line):
-                print(line, flush=True)
+                emit(line)
 
 
 class SimulatedTime:

@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -119,6 +120,17 @@ def test_progress_of_a_child_is_passed_on_and_nothing_else(capsys):
     echo("09 UTC, +132 s: fit trim ended, 8 CPU s\n# cpu_seconds_trim: 8.0\n")
     assert capsys.readouterr().out.splitlines() == ["# at 07:31:02 UTC, +125 s: fit trim started",
                                                     "# at 07:31:09 UTC, +132 s: fit trim ended, 8 CPU s"]
+
+
+def test_progress_lines_of_several_threads_stay_whole(capsys):
+    threads = [threading.Thread(target=lambda k=k: [spice.progress(f"step {k} line {n}") for n in range(50)])
+               for k in range(4)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 200 and all(spice.PROGRESS.match(line) and line.count("# at ") == 1 for line in lines)
 
 
 def test_progress_lines_are_ones_that_the_echo_passes_on(capsys):
