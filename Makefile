@@ -6,14 +6,15 @@ NICE := nice -n 10
 .PHONY: lane test build synth tests signoff pending channel figures bringup clean
 
 # the lane at typical, on transistors
-# signoff prints the bench's output only at its end, so the bench's own log is followed while it runs;
-# the exit status is signoff's
+# signoff prints the bench's output only at its end, so the bench's own log is followed while it runs.
+# signoff's own lines are held until the log's last lines are out, and the exit status is signoff's
 LANE_LOG := build/signoff/gait.sim.lane/spec/lane/typical/command.log
 lane:
 	@rm -f $(LANE_LOG)
-	@signoff sim $(CONFIG) lane --corner typical & signoff=$$!; \
+	@mkdir -p build
+	@signoff sim $(CONFIG) lane --corner typical > build/lane_signoff.txt 2>&1 & signoff=$$!; \
 	tail -n +1 -F --pid=$$signoff $(LANE_LOG) 2>/dev/null; \
-	wait $$signoff
+	wait $$signoff; status=$$?; cat build/lane_signoff.txt; exit $$status
 
 # everything CI runs
 # synthesis and the project's tests share the cores with the sign-off run, whose lane benches set

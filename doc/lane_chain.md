@@ -8,10 +8,13 @@ One script, benches/lane.py, serves the two command benches `model` and `lane`. 
 | train | tb/train_lane.sh | the logic around the model on that file, training.txt |
 | encoder | tb/encode_prbs7.sh | the RTL encoder's PRBS7 stream for the model's eye and for the lane |
 | lane | benches/lanedeck.py | the transistor lane, at least 400 compared bits |
+| thresholds | benches/slicer_trim.py | each slicer's threshold at its trained trim on transistors, beside the lane deck |
 | analysis | benches/laneanalysis.py, benches/marginmeas.py | figures of the run and the model against it |
 | eye | tb/gait_model_eye.sv, benches/modeleye.py | the SystemVerilog model's slicer decisions over the sampling sweep, and the transistor slicers' on the same bits |
 
 benches/spice.py holds the corner environment and the ngspice runner, which model/fit.py and the slicer_trim and delay_mismatch benches use as well, and benches/modelchain.py and benches/modelfiles.py read and check the fit's and the harness's files. A run fails on a non-zero exit, an error, an abort, a time step too small, a singular matrix or a missing end marker. Only slicer_trim sets the runner's option that accepts a singular matrix which gmin or source stepping resolves, since the operating point of its trials can start from one. Each step's CPU time is printed as `# cpu_seconds_STEP`, the fit's own block runs as `# cpu_seconds_fit_NAME`.
+
+While it runs, the bench prints a progress line, flushed at once, as each step starts and ends (`# at 07:25:33 UTC, +323 s: lane deck started`, the time counted from the bench's start). The end line carries the CPU seconds of the step's own runs. The fit's block runs, training with the trained codes and trims, the model's eye build, sweeps and neighbour check, the threshold trials and the lane deck each have their lines, and the lane deck adds its simulated time every 2 ns, read from the reference values that ngspice prints to its log while it runs. signoff prints a bench's output only when the bench ends, so `make lane` follows the bench's own log (build/signoff/gait.sim.lane/spec/lane/typical/command.log) while `signoff sim` runs and exits with signoff's status.
 
 ## Lane deck
 
@@ -29,14 +32,14 @@ Power is taken from separate supplies: the transmit lane, the receive lane witho
 |---|---|---|
 | margin_ui | model | width of the bathtub at 1e-15 of the SystemVerilog model's decided opening, less one code step, worse slicer |
 | train_us | model | time from the receive die's release to link up in the training harness, one lane |
-| margin_error_pct | lane | decided opening of the SystemVerilog model against the transistors on the same bits, worse slicer of each, 100 x abs(model - transistors) / transistors |
+| margin_error_pct | lane | decided opening of each slicer in the SystemVerilog model against the same slicer on transistors, on that slicer's bits, 100 x abs(model - transistors) / transistors, the larger of the two slicers' errors |
 | sample_error_ps | lane | sampling instant of the model against the transistors, worse slicer |
 | launch_error_ps | lane | data crossing after the forwarded clock's crossing, model against transistors |
-| threshold_error_mv | lane | each slicer's threshold at its trained trim against the time mean of v(xrx.in) less v(vb) over the compared bits, worse slicer |
+| threshold_error_mv | lane | each slicer's threshold at its trained trim, measured on the transistor slicer with the lane's draws, against the time mean of v(xrx.in) less v(vb) over the compared bits, worse slicer |
 
 The margin is an estimate from the SystemVerilog model's own slicer decisions. The eye bench tb/gait_model_eye.sv runs gait_model_lane with the trained codes and trims on 4,000 bits of the encoder's PRBS7 output, sent d0 first as the lane deck's serialiser sends them, with vb started where the trims settle it (+gait_bias_settled=1) and the neighbours switching with the fit's crosstalk tables. It writes every decision's sampling instant and margin, and every launch with its two bits. The parameter file must carry the crosstalk tables and the neighbours' seeds, or the model stops at time zero. benches/modeleye.py builds the bench once and runs it at 192 sampling offsets from -0.75 UI to +0.75 UI (+gait_sample_ps on both delay lines, a step of 0.49 ps), one run an offset and four at a time. The launches must carry the stream exactly once, and each slicer's decision n is taken to read stream bit 2n + shift, with the one shift that decides the offsets within an eighth of a UI of zero with at most 5 % errors while every other shift errs on at least 25 %. A run that cannot find such a shift fails. The decided opening is the longest run of offsets at which every bit of the window (from bit 40 to eight bits before the stream's end) is decided right, as the count of offsets times the step, and a run that reaches the end of the sweep fails. The threshold is the slicer's trip point at its trained trim, taken from that slicer's own trim table in the fit, plus its own offset from the fit's offset run. The bench prints this threshold against vb for each slicer as residual_offset_even_mv and residual_offset_odd_mv, with the seed's name (mismatch_seed). Calibration sets it to the level of the slicer input while the offset search runs, not to vb itself. The bathtub adds 0.5 ps rms Gaussian jitter to the sampling instant, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code.
 
-The sampling margin of the agreement row is the decided opening with no jitter and no code step, the worse slicer of each side, on the same bits. On the transistors each slicer decides v(xrx.in) less v(vb) at every rising crossing of its own clock (v(xrx.cke) or v(xrx.cko) at vdd/2) plus the aperture plus the offset, against the same threshold, for every clock edge whose whole sweep lies inside the eye window. The bits are those that the transistor slicers read there, found by the same shift rule, and the model runs on the lane's stream with the same sweep and must decide exactly those bits. Its neighbours are lined up with the lane deck's. The data pad's crossings (v(txpad) at mid swing) are matched against the stream's transitions, and the neighbour bit whose source is mid-ramp nearest the pad's crossing into a stream bit lines up with that bit. The model's +gait_neighbour_bit follows from the launch that sends the stream's first bit. Before the sweep a run with neighbour a's table set to a 50 mV pulse one UI wide, against a run with every table zero, must move each decision's margin by that neighbour's transition at the lined-up bit, within 1 mV, where the bits one either side would miss by 10 mV or more. The own row threshold_offset holds each slicer's threshold within the specification's 8 mV of offset after trim of the transistor input's mean over the compared bits, which is where the transistor lane slices.
+The agreement row compares each slicer with itself. Its sampling margin is the decided opening with no jitter and no code step, and each slicer's opening in the model is held against the same slicer's opening on transistors, over the bits that this slicer reads. The row is the larger of the two errors, and a transistor slicer with no opening fails the run, since there is nothing to compare against. The bench prints each slicer's error (margin_error_even_pct, margin_error_odd_pct) and the slicer that sets the row (margin_error_slicer). For this release it also prints the former figure, the narrower opening of the model against the narrower opening of the transistors, as margin_error_worse_of_each_pct. That figure can pass while the slicers disagree, because the two narrower openings need not belong to the same slicer: with a duty error that the model puts on the wrong parity, openings of 46.0 and 57.9 ps (even, odd) against 56.0 and 43.1 ps give 6.7 %, while the slicers differ by 17.9 and 34.3 %. On the transistors each slicer decides v(xrx.in) less v(vb) at every rising crossing of its own clock (v(xrx.cke) or v(xrx.cko) at vdd/2) plus the aperture plus the offset, against its threshold measured on transistors (below), for every clock edge whose whole sweep lies inside the eye window. The bits are those that the transistor slicers read there, found by the same shift rule, and the model runs on the lane's stream with the same sweep and must decide exactly those bits. Its neighbours are lined up with the lane deck's. The data pad's crossings (v(txpad) at mid swing) are matched against the stream's transitions, and the neighbour bit whose source is mid-ramp nearest the pad's crossing into a stream bit lines up with that bit. The model's +gait_neighbour_bit follows from the launch that sends the stream's first bit. Before the sweep a run with neighbour a's table set to a 50 mV pulse one UI wide, against a run with every table zero, must move each decision's margin by that neighbour's transition at the lined-up bit, within 1 mV, where the bits one either side would miss by 10 mV or more. The own row threshold_offset measures each slicer's threshold on transistors. Beside the lane deck, both slicers with the lane's draws (seed lane1 at their instance paths in the lane) run the trials of the fit's offset run (benches/slicer_trim.py) in the lane's bias environment, with the trained trims in place of no trim. Each trial lowers a slicer's reference below vb by a shift and reads the slicer's decisions in its last two clock cycles, so the threshold is the input level against vb at which the decisions turn to ones, with the sign of the model's thresholds. The two ends of a span of 48 mV either side must read zeros and ones, or the run fails, and nine bisections then find each threshold within 0.19 mV (11 trials, about 20 CPU seconds at typical). The row holds each threshold within the specification's 8 mV of offset after trim of the time mean of the transistor input over the compared bits, and the transistor slicers of the agreement row decide against the same thresholds. The bench prints them as threshold_lane_even_mv and threshold_lane_odd_mv, beside the fit's own figure, threshold_fit_even_mv and threshold_fit_odd_mv. The fit's figure is its static trip table at the trained trim plus its offset at no trim, which is where the model slices. Calibration on the model's flat idle line sets it to the model's idle level, so it stays close to the data's mean whatever the lane's slicers do and cannot stand in for the row. The measured threshold can differ from it because the trip table comes from operating points with the clock held low, while the trials clock the slicer.
 
 The launch row alone still takes the model's slicer input from the Python rebuilding of the channel equations (benches/marginmeas.py, edge_train), built from the fit's rising and falling edge responses with each transition launched at the fit's own instant for its direction and parity, the coupling's droop from the edges' common plateau, and the neighbours quiet. With every crosstalk table zero it agrees with the SystemVerilog model's slicer input at the same instants within 0.05 mV once the start's droop has decayed (tests/test_modeleye.py).
 
@@ -115,6 +118,8 @@ doc/figures/training_typical.png is drawn by benches/plot_training.py from the s
 
 ## Results
 
-The lane bench at each corner, on the codes and trims that the logic found on the model, is in the README's results, from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 662a759 (schematic), with the lane under test at the far taps of both trunks and the seed lane1. Every lane row and the own rows sample_error, threshold_offset and launch_error are met at the three corners. The model's sampling margin is still the wider at every corner (57.8 to 59.2 ps against 51.6 to 57.0 ps on transistors), because its eye carries no crosstalk, and the agreement is worst at slow with 12.2 %, against 18.5 % with the pulse model (clean clone of 549a49a). The thresholds sit 0.71, 1.05 and 1.09 mV from the transistor input's mean at typical, slow and fast, against 7.8 to 11.9 mV from vb with the pulse model. The lane benches run side by side on commit ba1c53f (`signoff sim signoff/gait.toml lane --corner CORNER`), before the clock path was split into two runs, met the same rows with 0 errors in 424 bits, centring 1.26, 2.21 and 1.05 ps against 2.28, 0.70 and 1.05 ps here, agreement 6.3, 12.2 and 3.8 % and thresholds 0.75, 1.00 and 1.05 mV from the data's mean, at typical, slow and fast.
+The lane bench at each corner, on the codes and trims that the logic found on the model, is in the README's results, from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 662a759 (schematic), with the lane under test at the far taps of both trunks and the seed lane1. Every lane row and the own rows sample_error, threshold_offset and launch_error are met at the three corners. The model's sampling margin is still the wider at every corner (57.8 to 59.2 ps against 51.6 to 57.0 ps on transistors), because its eye carries no crosstalk, and the agreement is worst at slow with 12.2 %, against 18.5 % with the pulse model (clean clone of 549a49a). The thresholds sit 0.71, 1.05 and 1.09 mV from the transistor input's mean at typical, slow and fast, against 7.8 to 11.9 mV from vb with the pulse model. These threshold and agreement figures are the rows as they were then, the fit's thresholds and the narrower opening of each side. The lane benches run side by side on commit ba1c53f (`signoff sim signoff/gait.toml lane --corner CORNER`), before the clock path was split into two runs, met the same rows with 0 errors in 424 bits, centring 1.26, 2.21 and 1.05 ps against 2.28, 0.70 and 1.05 ps here, agreement 6.3, 12.2 and 3.8 % and thresholds 0.75, 1.00 and 1.05 mV from the data's mean, at typical, slow and fast.
+
+The lane bench at typical with the thresholds measured on transistors and the agreement taken slicer by slicer ran as `make lane` (`signoff sim signoff/gait.toml lane --corner typical`) on commit 6908b46 in 33 minutes. Training ended with trims 1 and 35 (even, odd). The slicers' thresholds measured -1.41 and -0.47 mV against vb, beside the fit's -1.26 and -0.50 mV, with the data's mean at -1.14 mV, so threshold_error_mv was 0.67 mV (odd slicer), where the fit's thresholds give 0.64 mV. The same trials with the odd slicer at no trim (code 32) measured -9.47 mV, 8.3 mV from that mean, which the row fails; they ran alone at typical through a scratch configuration of `signoff sim` with the slicer, rx_bias and rx_coupling cells of commit b377aae. Each slicer's decided opening was 57.92 ps in the model and 55.96 ps on transistors, for the even and the odd slicer alike, so margin_error_pct and the former figure were both 3.51 %.
 
 Before training completed on the model, the lane was checked at typical and slow on codes picked from the fit's delay tables by a scratch file outside the project, on the third delay line, with the same deck: no bit errors in 424 and 416 bits, centring 1.10 and 1.26 ps, agreement 8.9 and 15.2 %.
