@@ -1027,25 +1027,48 @@ def pad_phase(time, pad):
     return circular_mean(edges, UI)
 
 
-def launch_offsets(launches, reference_phase):
-    """Launch of each kind of transition after the clock reference's rising crossing, modulo the period.
+def edge_boundaries():
+    """Line bit at which each kind of transition of the edge run starts."""
+    bits = edge_bits(EDGE_FIRST + sum(EDGE_RUNS) + 1)
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    kinds = [("rise" if bits[index] else "fall", "even" if index % 2 == 0 else "odd") for index in changes]
+    if kinds != list(EDGE_KINDS):
+        raise FitError(f"edge run: the pattern gives transitions {kinds}, not {list(EDGE_KINDS)}")
+    return {kind: int(index) for kind, index in zip(EDGE_KINDS, changes)}
 
-    launches maps (direction, parity) to the absolute instants. The even launch is the mean of the
-    even kinds, the odd one is kept about one UI after it, and each kind lies within half a period
-    of its parity's mean.
+
+def launch_offsets(launches, reference_phase):
+    """Launch of each kind of transition after the clock reference's rising crossing.
+
+    launches maps (direction, parity) to the absolute instant of its transition in the edge run.
+    Each is taken back by the whole periods before its pair in the pattern, so every kind keeps its
+    own delay from its bit boundary however far it lies from the other kind of its parity. The even
+    launch is the mean of the even kinds, placed in the period after the reference, and the odd launch
+    and each kind move with it by the same whole periods.
     """
-    kinds = [(direction, parity) for direction in ("rise", "fall") for parity in ("even", "odd")]
-    if sorted(launches) != sorted(kinds):
+    boundaries = edge_boundaries()
+    if sorted(launches) != sorted(boundaries):
         raise FitError(f"launches of {sorted(launches)}, not of every kind")
-    relative = {kind: np.atleast_1d(np.asarray(launches[kind], dtype=float)) - reference_phase for kind in kinds}
-    even = circular_mean(np.concatenate([relative[("rise", "even")], relative[("fall", "even")]]), PERIOD)
-    odd = circular_mean(np.concatenate([relative[("rise", "odd")], relative[("fall", "odd")]]), PERIOD)
-    odd = even + UI + wrap(odd - even - UI, PERIOD)
-    figures = {"launch_even_ps": even * 1e12, "launch_odd_ps": odd * 1e12}
-    for direction, parity in kinds:
-        centre = even if parity == "even" else odd
-        value = centre + wrap(circular_mean(relative[(direction, parity)], PERIOD) - centre, PERIOD)
-        figures[f"launch_{direction}_{parity}_ps"] = value * 1e12
+    try:
+        reference = float(reference_phase)
+        placed = {kind: float(launches[kind]) - reference - (bit - bit % 2) * UI for kind, bit in boundaries.items()}
+    except (TypeError, ValueError) as error:
+        raise FitError(f"launches: {error}") from error
+    if not np.all(np.isfinite(list(placed.values()))):
+        raise FitError("launches: an instant is not finite")
+    even = 0.5 * (placed[("rise", "even")] + placed[("fall", "even")])
+    odd = 0.5 * (placed[("rise", "odd")] + placed[("fall", "odd")])
+
+    # the edge run tells the runs apart within 2 UI, so kinds further apart than that from their
+    # boundaries belong to other bits
+    aligned = {kind: value - (UI if kind[1] == "odd" else 0.0) for kind, value in placed.items()}
+    spread = max(aligned.values()) - min(aligned.values())
+    if spread >= 2 * UI:
+        raise FitError(f"launches {spread * 1e12:.1f} ps apart from their bit boundaries, more than 2 UI")
+    shift = PERIOD * float(np.floor(even / PERIOD))
+    figures = {"launch_even_ps": (even - shift) * 1e12, "launch_odd_ps": (odd - shift) * 1e12}
+    for direction, parity in boundaries:
+        figures[f"launch_{direction}_{parity}_ps"] = (placed[(direction, parity)] - shift) * 1e12
     return figures
 
 

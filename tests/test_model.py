@@ -563,26 +563,87 @@ def test_hop_delay_fails_on_a_dead_segment_or_a_late_centre():
         fit.hop_delay(time, nodes, 0.35)
 
 
-def test_launch_offsets_wrap_on_the_clock_period():
-    base = 1000e-12
-    launches = {("rise", "even"): base + 119e-12, ("fall", "even"): base + 121e-12,
-                ("rise", "odd"): base + 120e-12 + UI + 3e-12, ("fall", "odd"): base + 120e-12 + UI - 1e-12}
-    offsets = fit.launch_offsets(launches, base)
+def kind_launches(delays, first=1.0e-9):
+    """Absolute instants of the edge run's transitions, each its own delay after the start of its pair of bits."""
+    return {kind: first + (bit - bit % 2 - fit.EDGE_FIRST) * UI + delays[kind] * 1e-12
+            for kind, bit in fit.edge_boundaries().items()}
+
+
+def test_edge_boundaries_follow_the_pattern():
+    assert fit.edge_boundaries() == {("rise", "even"): 12, ("fall", "odd"): 27, ("rise", "odd"): 43, ("fall", "even"): 58}
+
+
+def test_launch_offsets_place_each_kind_after_the_reference():
+    delays = {("rise", "even"): 119.0, ("fall", "even"): 121.0, ("rise", "odd"): 185.5, ("fall", "odd"): 181.5}
+    offsets = fit.launch_offsets(kind_launches(delays), 1.0e-9)
     assert offsets["launch_even_ps"] == pytest.approx(120.0)
     assert offsets["launch_odd_ps"] == pytest.approx(183.5)
-    assert offsets["launch_rise_even_ps"] == pytest.approx(119.0)
-    assert offsets["launch_fall_even_ps"] == pytest.approx(121.0)
-    assert offsets["launch_rise_odd_ps"] == pytest.approx(185.5)
-    assert offsets["launch_fall_odd_ps"] == pytest.approx(181.5)
-    # an even launch just past the period's start keeps its kinds on either side of it
-    late = {("rise", "even"): base + 1e-12, ("fall", "even"): base - 1e-12,
-            ("rise", "odd"): base + UI - 2e-12, ("fall", "odd"): base + UI - 2e-12}
-    late = fit.launch_offsets(late, base - 3 * PERIOD)
-    assert late["launch_even_ps"] == pytest.approx(0.0, abs=1e-9) or late["launch_even_ps"] == pytest.approx(125.0)
+    for (direction, parity), delay in delays.items():
+        assert offsets[f"launch_{direction}_{parity}_ps"] == pytest.approx(delay)
+    # whole periods of the reference drop out, and the even launch stays in the period after it
+    for periods in (-7, 3):
+        moved = fit.launch_offsets(kind_launches(delays), 1.0e-9 + periods * PERIOD)
+        assert moved == pytest.approx(offsets)
+    later = fit.launch_offsets(kind_launches(delays), 1.0e-9 + 100e-12)
+    assert later["launch_even_ps"] == pytest.approx(20.0)
+    assert later["launch_rise_odd_ps"] == pytest.approx(85.5)
+
+
+def test_launch_offsets_keep_an_even_launch_at_the_period_start_whole():
+    delays = {("rise", "even"): 1.0, ("fall", "even"): -1.0, ("rise", "odd"): UI * 1e12 - 2.0, ("fall", "odd"): UI * 1e12 - 2.0}
+    late = fit.launch_offsets(kind_launches(delays), 1.0e-9 - 3 * PERIOD)
+    assert late["launch_even_ps"] == pytest.approx(0.0, abs=1e-6) or late["launch_even_ps"] == pytest.approx(125.0)
     assert late["launch_rise_even_ps"] - late["launch_fall_even_ps"] == pytest.approx(2.0)
     assert late["launch_odd_ps"] - late["launch_even_ps"] == pytest.approx(UI * 1e12 - 2.0)
+
+
+def test_launch_offsets_keep_a_kind_more_than_half_a_period_from_its_parity():
+    # a rise into an odd bit 62 ps late lies 64.4 ps after the odd fall, more than half a period,
+    # and keeps its own bit boundary in place of falling a period early onto the even launch
+    delays = {("rise", "even"): 49.98, ("fall", "even"): 48.95, ("rise", "odd"): 175.06, ("fall", "odd"): 110.66}
+    offsets = fit.launch_offsets(kind_launches(delays), 1.0e-9)
+    for (direction, parity), delay in delays.items():
+        assert offsets[f"launch_{direction}_{parity}_ps"] == pytest.approx(delay)
+    assert offsets["launch_even_ps"] == pytest.approx(49.465)
+    assert offsets["launch_odd_ps"] == pytest.approx(142.86)
+    # the odd fall late instead, and the even fall late with the odd kinds together
+    delays = {("rise", "even"): 49.98, ("fall", "even"): 48.95, ("rise", "odd"): 113.06, ("fall", "odd"): 177.46}
+    offsets = fit.launch_offsets(kind_launches(delays), 1.0e-9)
+    assert offsets["launch_fall_odd_ps"] - offsets["launch_rise_odd_ps"] == pytest.approx(64.4)
+    assert offsets["launch_odd_ps"] == pytest.approx(145.26)
+    delays = {("rise", "even"): 20.0, ("fall", "even"): 85.0, ("rise", "odd"): 83.0, ("fall", "odd"): 82.0}
+    offsets = fit.launch_offsets(kind_launches(delays), 1.0e-9)
+    assert offsets["launch_even_ps"] == pytest.approx(52.5)
+    assert offsets["launch_rise_even_ps"] == pytest.approx(20.0)
+    assert offsets["launch_fall_even_ps"] == pytest.approx(85.0)
+    assert offsets["launch_odd_ps"] == pytest.approx(82.5)
+
+
+def test_launch_offsets_fail_on_a_missing_or_garbled_launch():
+    delays = {("rise", "even"): 119.0, ("fall", "even"): 121.0, ("rise", "odd"): 185.5, ("fall", "odd"): 181.5}
+    launches = kind_launches(delays)
     with pytest.raises(fit.FitError):
-        fit.launch_offsets({("rise", "even"): base}, base)
+        fit.launch_offsets({("rise", "even"): launches[("rise", "even")]}, 1.0e-9)
+    missing = {kind: at for kind, at in launches.items() if kind != ("fall", "odd")}
+    with pytest.raises(fit.FitError):
+        fit.launch_offsets(missing, 1.0e-9)
+    # two kinds swapped lie whole runs from their bit boundaries
+    swapped = dict(launches)
+    swapped[("rise", "odd")], swapped[("fall", "odd")] = launches[("fall", "odd")], launches[("rise", "odd")]
+    with pytest.raises(fit.FitError):
+        fit.launch_offsets(swapped, 1.0e-9)
+    # a kind more than 2 UI from its boundary belongs to another bit
+    far = dict(launches)
+    far[("fall", "even")] += 2.2 * UI
+    with pytest.raises(fit.FitError):
+        fit.launch_offsets(far, 1.0e-9)
+    for garbled in (float("nan"), "late", None, np.array([1.0e-9, 2.0e-9])):
+        broken = dict(launches)
+        broken[("rise", "odd")] = garbled
+        with pytest.raises(fit.FitError):
+            fit.launch_offsets(broken, 1.0e-9)
+    with pytest.raises(fit.FitError):
+        fit.launch_offsets(launches, float("nan"))
 
 
 def test_edge_delay_reads_the_right_edges():
