@@ -63,13 +63,13 @@ def eye_bench(env):
     return EYE_BENCHES[folder]
 
 
-def model_eye(env, params, bits, trained, name, neighbour_bit=0):
+def model_eye(env, params, bits, trained, name, neighbour_bit=0, paired=False):
     """The SystemVerilog model's decisions over the sampling sweep."""
     # the runs' CPU adds up under the step; its wall time is the sweep's, not the sum of its runs'
     records, _, wall = modeleye.sweep(eye_bench(env), env["folder"] / "model_eye" / name, params, bits, trained,
                                       neighbour_bit, step=f"model_eye_{name}")
     WALL_SECONDS[f"model_eye_{name}"] = wall
-    return modeleye.model_decisions(records, bits)
+    return modeleye.model_decisions(records, bits, paired)
 
 
 def model_figures(env, mode):
@@ -94,18 +94,23 @@ def model_figures(env, mode):
     }
     for name in modelchain.SLICERS:
         details[f"residual_offset_{name}_mv"] = thresholds(model, trained)[name] * 1e3
-    # a lane that the logic cannot bring up has no sampling point, so it has no margin
-    if not trained["up"]:
-        return {"margin_ui": 0.0}, details, model, trained, found, params
+    # main stops the lane bench on a link that is down, since the transistor lane has no codes
+    if not trained["up"] and mode == "lane":
+        return {}, details, model, trained, found, params
 
-    decisions = model_eye(env, params, bits, trained, "model")
+    # a link that is down is swept where its last pass centred, and a closed eye there is its margin
+    swept = trained
+    if not trained["up"]:
+        codes, reason = modelchain.pass_centre(trained)
+        swept = dict(trained, **codes)
+        details["margin_codes"] = f"{codes['code_even']} and {codes['code_odd']}, {reason}"
+    decisions = model_eye(env, params, bits, swept, "model", paired=not trained["up"])
     wanted = modeleye.slicer_bits(decisions, bits, MODEL_SKIP, bits.size - 8)
     openings = modeleye.model_openings(decisions, bits, wanted)
-    result, worst = modeleye.margins(openings, model["delay"], trained, marginmeas.JITTER_RMS)
-    figures = {
-        "margin_ui": (result[worst]["width"] - result[worst]["step"]) / UI,
-        "train_us": trained["train_ns"] * 1e-3,
-    }
+    result, worst = modeleye.margins(openings, model["delay"], swept, marginmeas.JITTER_RMS)
+    figures = {"margin_ui": (result[worst]["width"] - result[worst]["step"]) / UI}
+    if trained["up"]:
+        figures["train_us"] = trained["train_ns"] * 1e-3
     details.update({
         "model_bits": sum(index.size for index in wanted.values()),
         "margin_slicer": worst,

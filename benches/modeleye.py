@@ -253,8 +253,12 @@ def worst_slicer(result):
 
 # the model's side
 
-def model_decisions(records, bits):
-    """Each slicer's decisions at every offset with their shift, and the launch of bit 0."""
+def model_decisions(records, bits, paired=False):
+    """Each slicer's decisions at every offset with their shift, and the launch of bit 0.
+
+    With paired, a slicer whose own decisions give no clear shift takes it from the other slicer's
+    (paired_shift), as a link that did not train needs for a closed eye.
+    """
     grid = offsets()
     if len(records) != grid.size:
         raise lanemeas.MeasureError(f"{len(records)} records for {grid.size} offsets")
@@ -263,6 +267,7 @@ def model_decisions(records, bits):
         if launch_origin(run["launches"], bits) != origin:
             raise lanemeas.MeasureError("the stream's launches differ between offsets")
     found = {"origin": origin}
+    unclear = {}
     for name in SLICERS:
         counts = {run[name]["margin"].size for run in records}
         count = min(counts)
@@ -271,9 +276,47 @@ def model_decisions(records, bits):
         margin = np.stack([run[name]["margin"][:count] for run in records])
         instant = np.stack([run[name]["instant"][:count] for run in records])
         decided = margin > 0
-        found[name] = {"decided": decided, "margin": margin, "instant": instant,
-                       "shift": find_shift(decided, bits, grid)}
+        found[name] = {"decided": decided, "margin": margin, "instant": instant}
+        try:
+            found[name]["shift"] = find_shift(decided, bits, grid)
+        except lanemeas.MeasureError as error:
+            if not paired:
+                raise
+            unclear[name] = error
+    if len(unclear) == len(SLICERS):
+        raise lanemeas.MeasureError(f"neither slicer's decisions give a shift: {unclear['even']}; {unclear['odd']}")
+    for name in unclear:
+        other = found[next(slicer for slicer in SLICERS if slicer != name)]
+        found[name]["shift"] = paired_shift(found[name], other, bits)
     return found
+
+
+def paired_shift(own, other, bits, clear=2 / 3):
+    """Shift of a slicer from the other slicer's, for a slicer that errs on too many bits for find_shift.
+
+    Its decisions read the bits that lie its sampling instants' lag behind the other's, in UI, after
+    the other's. Of the shifts of the other parity within two bits of that, the one whose best
+    offset errs least must err on less than clear times as many bits as every other.
+    """
+    bits = np.asarray(bits, dtype=int)
+    count = min(own["decided"].shape[1], other["decided"].shape[1])
+    middle = own["instant"].shape[0] // 2
+    lag = float(np.median(own["instant"][middle, :count] - other["instant"][middle, :count])) / UI
+    target = other["shift"] + lag
+    rates = {}
+    for shift in range(math.floor(target) - 2, math.ceil(target) + 3):
+        if (shift - other["shift"]) % 2 == 0:
+            continue
+        index = 2 * np.arange(own["decided"].shape[1]) + shift
+        valid = (index >= 0) & (index < bits.size)
+        if np.count_nonzero(valid) < 8:
+            continue
+        wrong = own["decided"][:, valid] != (bits[index[valid]] == 1)[np.newaxis, :]
+        rates[shift] = float(wrong.mean(axis=1).min())
+    order = sorted(rates, key=rates.get)
+    if len(order) < 2 or not rates[order[0]] < clear * rates[order[1]]:
+        raise lanemeas.MeasureError(f"no clear shift from the other slicer's: errors at the best offset {rates}")
+    return order[0]
 
 
 def model_openings(found, bits, wanted):

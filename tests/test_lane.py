@@ -183,3 +183,68 @@ def test_lane_deck_fails_without_its_bias_shift(tmp_path):
     del setup["vb_shift"]
     with pytest.raises(spice.BenchError):
         lanedeck.lane_deck(env, np.zeros(lanedeck.SENT_FRAMES * 8, dtype=int), setup)
+
+
+# model figures of a link that the logic reported down
+
+def chain(monkeypatch, tmp_path, up, rows):
+    """The model chain's steps replaced, and the sweeps that model_figures asks for."""
+    import modelchain
+    import modeleye
+    sweeps = []
+    delay = {name: 100e-12 + 1.5e-12 * np.arange(128) for name in modelchain.SLICERS}
+    model = {"delay": delay, "trip": {name: np.zeros(64) for name in modelchain.SLICERS},
+             "own_offset": {name: 0.0 for name in modelchain.SLICERS}}
+    trained = {"up": up, "status": 8.0 if up else 4.0, "fault": 0.0 if up else 5.0, "rows": {"sweep": rows},
+               "code_even": 67, "code_odd": 67, "trim_even": 1, "trim_odd": 35}
+    if up:
+        trained["train_ns"] = 18900.0
+    monkeypatch.setattr(lane, "streams", lambda env, mode: {"model": np.zeros(400, dtype=int)})
+    monkeypatch.setattr(modelchain, "run_fit", lambda env: tmp_path / "params.txt")
+    monkeypatch.setattr(modelchain, "run_training", lambda env, params: (tmp_path / "training.txt", up))
+    monkeypatch.setattr(modelchain, "load", lambda params, training, link_up: (model, trained))
+
+    def sweep(env, params, bits, swept, name, neighbour_bit=0, paired=False):
+        sweeps.append((dict(swept), paired))
+        return {"even": {}, "odd": {}}
+
+    monkeypatch.setattr(lane, "model_eye", sweep)
+    monkeypatch.setattr(modeleye, "slicer_bits", lambda decisions, bits, first, stop: {"even": np.arange(3), "odd": np.arange(2)})
+    # the odd eye closed, the even one 40 ps wide
+    monkeypatch.setattr(modeleye, "model_openings", lambda decisions, bits, wanted: {
+        "even": {"opening": 40e-12, "centre": 0.0}, "odd": {"opening": 0.0, "centre": float("nan")}})
+    monkeypatch.setattr(lane, "WALL_SECONDS", {"model_eye_model": 1.0})
+    return sweeps
+
+
+def test_model_margin_of_a_link_reported_down_is_swept_at_its_last_pass_centre(monkeypatch, tmp_path):
+    rows = np.array([[code, code, 0 if 14 <= code <= 60 else 160, 40] for code in range(68)], dtype=float)
+    sweeps = chain(monkeypatch, tmp_path, False, rows)
+    figures, details, *_ = lane.model_figures({"folder": tmp_path}, "model")
+    assert len(sweeps) == 1
+    swept, paired = sweeps[0]
+    assert paired and swept["code_even"] == 37 and swept["code_odd"] == 37 and swept["trim_odd"] == 35
+    # a closed eye less its code step
+    assert figures["margin_ui"] == pytest.approx(-1.5e-12 / UI)
+    assert "train_us" not in figures
+    assert details["margin_slicer"] == "odd" and "fault 5" in details["margin_codes"]
+    # the lane bench sweeps nothing and stops in main
+    sweeps.clear()
+    figures, *_ = lane.model_figures({"folder": tmp_path}, "lane")
+    assert figures == {} and not sweeps
+
+
+def test_model_margin_of_a_link_reported_down_without_a_pass_fails(monkeypatch, tmp_path):
+    rows = np.array([[code, code, 160, 160] for code in range(128)], dtype=float)
+    sweeps = chain(monkeypatch, tmp_path, False, rows)
+    with pytest.raises(spice.BenchError):
+        lane.model_figures({"folder": tmp_path}, "model")
+    assert not sweeps
+
+
+def test_model_margin_of_a_link_that_came_up_keeps_its_codes(monkeypatch, tmp_path):
+    sweeps = chain(monkeypatch, tmp_path, True, np.zeros((0, 4)))
+    figures, details, *_ = lane.model_figures({"folder": tmp_path}, "model")
+    assert sweeps == [(sweeps[0][0], False)] and sweeps[0][0]["code_even"] == 67
+    assert figures["train_us"] == pytest.approx(18.9)
+    assert "margin_codes" not in details

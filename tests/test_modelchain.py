@@ -171,6 +171,49 @@ def test_load_of_a_link_reported_down(tmp_path):
         modelchain.load(params, training, up=False)
 
 
+def sweep_rows(passing, last=127, odd_offset=0, odd_errors=40):
+    """The logic's coarse pass up to code last, no even errors on the codes in passing."""
+    rows = [[code, min(127, code + odd_offset), 0 if code in passing else 160, odd_errors] for code in range(last + 1)]
+    return np.array(rows, dtype=float)
+
+
+def down(rows, status=4.0, fault=5.0):
+    return {"status": status, "fault": fault, "up": False, "rows": {"sweep": rows, "pair": np.array([])},
+            "code_even": 67, "code_odd": 67, "trim_even": 1, "trim_odd": 35}
+
+
+def test_pass_centre_of_a_link_reported_down():
+    # the fault's last pass: even errors nowhere from 14 to 60, stopped at code 67
+    codes, reason = modelchain.pass_centre(down(sweep_rows(range(14, 61), last=67)))
+    assert codes == {"code_even": 37, "code_odd": 37}
+    assert "step 4, fault 5" in reason and "14 to 60" in reason
+    # the odd code that the pass paired with the centre
+    codes, _ = modelchain.pass_centre(down(sweep_rows(range(30, 41), odd_offset=3)))
+    assert codes == {"code_even": 35, "code_odd": 38}
+    # the whole run nearest the middle of the range, in both orders
+    for first, second in ((range(10, 20), range(70, 90)), (range(70, 90), range(10, 20))):
+        codes, _ = modelchain.pass_centre(down(sweep_rows(list(first) + list(second))))
+        assert codes["code_even"] == 79
+    # runs at either end of the range, shorter than four codes or still open at the last row are not whole
+    codes, _ = modelchain.pass_centre(down(sweep_rows(list(range(0, 50)) + list(range(60, 64)) + list(range(100, 128)))))
+    assert codes["code_even"] == 61
+    for passing, last in ((range(0, 50), 127), (range(60, 63), 127), (range(100, 128), 127), (range(50, 68), 67)):
+        with pytest.raises(modelchain.BenchError):
+            modelchain.pass_centre(down(sweep_rows(passing, last=last)))
+
+
+def test_pass_centre_fails_without_settled_trims_or_sweep_rows():
+    rows = sweep_rows(range(14, 61))
+    for status in (0.0, 1.0, 2.0, 8.0, 9.0, None, "x"):
+        with pytest.raises(modelchain.BenchError):
+            modelchain.pass_centre(down(rows, status=status))
+    for garbled in (np.array([]), rows[:, :3], np.delete(rows, 30, axis=0)):
+        with pytest.raises(modelchain.BenchError):
+            modelchain.pass_centre(down(garbled))
+    with pytest.raises(modelchain.BenchError):
+        modelchain.pass_centre(down(sweep_rows([])))
+
+
 def test_margin_counts_only_phases_where_every_bit_is_decided():
     # a fall that takes two UI leaves a lone zero at mid level when the next one rises: at 20 mV
     # the zero is decided only from 0.8 UI to 0.52 ps past its interval, while the crossings

@@ -226,6 +226,57 @@ def test_model_decisions_fail_rather_than_guess_the_shift():
         modeleye.model_decisions(runs, bits)
 
 
+def lone_ones_lost(runs, bits, name, shift, lag):
+    """The slicer's decisions wrong at every offset on each one between two zeros, its instants lag after the other's."""
+    other = "odd" if name == "even" else "even"
+    for run in runs:
+        count = run[name]["margin"].size
+        index = np.clip(2 * np.arange(count) + shift, 1, bits.size - 2)
+        lone = (bits[index] == 1) & (bits[index - 1] == 0) & (bits[index + 1] == 0)
+        run[name]["margin"] = np.where(lone, -0.1, run[name]["margin"])
+        run[other]["instant"] = PERIOD * np.arange(run[other]["margin"].size)
+        run[name]["instant"] = PERIOD * np.arange(count) + lag
+    return runs
+
+
+def test_paired_decisions_take_a_closed_slicer_s_shift_from_the_other():
+    bits = stream(400)
+    for shifts, lag in (({"even": 0, "odd": 1}, UI), ({"even": 1, "odd": 0}, -UI), ({"even": -5, "odd": 2}, 7 * UI)):
+        runs = lone_ones_lost(synthetic_records(bits, shifts, {"even": 40e-12, "odd": 40e-12}), bits, "odd",
+                              shifts["odd"], lag)
+        with pytest.raises(lanemeas.MeasureError):
+            modeleye.model_decisions(runs, bits)
+        found = modeleye.model_decisions(runs, bits, paired=True)
+        assert found["even"]["shift"] == shifts["even"] and found["odd"]["shift"] == shifts["odd"]
+        wanted = modeleye.slicer_bits(found, bits, 20, 380)
+        result = modeleye.model_openings(found, bits, wanted)
+        assert result["odd"]["opening"] == 0.0
+        assert result["even"]["opening"] == pytest.approx(40e-12, abs=1.1 * STEP)
+    # the even slicer closed instead
+    runs = lone_ones_lost(synthetic_records(bits, {"even": 0, "odd": 1}, {"even": 40e-12, "odd": 40e-12}), bits, "even",
+                          0, -UI)
+    found = modeleye.model_decisions(runs, bits, paired=True)
+    assert found["even"]["shift"] == 0 and found["odd"]["shift"] == 1
+
+
+def test_paired_decisions_fail_without_a_clear_shift():
+    bits = stream(400)
+    # both slicers closed
+    runs = lone_ones_lost(synthetic_records(bits, {"even": 0, "odd": 1}, {"even": 40e-12, "odd": 40e-12}), bits, "odd", 1, UI)
+    runs = lone_ones_lost(runs, bits, "even", 0, 0.0)
+    with pytest.raises(lanemeas.MeasureError):
+        modeleye.model_decisions(runs, bits, paired=True)
+    # decisions that do not follow the stream
+    runs = synthetic_records(bits, {"even": 0, "odd": 1}, {"even": 40e-12, "odd": 40e-12})
+    noise = np.random.default_rng(9).integers(0, 2, runs[0]["odd"]["margin"].size) * 2 - 1
+    for run in runs:
+        run["odd"]["margin"] = noise * 0.1
+        run["odd"]["instant"] = PERIOD * np.arange(noise.size) + UI
+        run["even"]["instant"] = PERIOD * np.arange(run["even"]["margin"].size)
+    with pytest.raises(lanemeas.MeasureError):
+        modeleye.model_decisions(runs, bits, paired=True)
+
+
 def test_model_decisions_fail_on_a_stream_sent_out_of_order():
     bits = stream(400)
     runs = synthetic_records(bits, {"even": 0, "odd": 1}, {"even": 40e-12, "odd": 40e-12})
