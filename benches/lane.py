@@ -98,12 +98,13 @@ def model_figures(env, mode):
     if not trained["up"] and mode == "lane":
         return {}, details, model, trained, found, params
 
-    # a link that is down is swept where its last pass centred, and a closed eye there is its margin
+    # a link that is down is swept where its first pass centred last, and a closed eye there is its margin
     swept = trained
     if not trained["up"]:
-        codes, reason = modelchain.pass_centre(trained)
-        swept = dict(trained, **codes)
-        details["margin_codes"] = f"{codes['code_even']} and {codes['code_odd']}, {reason}"
+        setting, reason = modelchain.pass_centre(trained)
+        swept = dict(trained, **setting)
+        details["margin_codes"] = (f"codes {setting['code_even']} and {setting['code_odd']}, trims {setting['trim_even']}"
+                                   f" and {setting['trim_odd']}: {reason}")
     decisions = model_eye(env, params, bits, swept, "model", paired=not trained["up"])
     wanted = modeleye.slicer_bits(decisions, bits, MODEL_SKIP, bits.size - 8)
     openings = modeleye.model_openings(decisions, bits, wanted)

@@ -116,6 +116,15 @@ def load(params_path, training_path, up=True):
         trained[f"trim_{name}"] = modelfiles.integer(values, f"trim_{name}", 0, model["trip"][name].size - 1)
         if f"sample_{name}_ps" in values:
             trained[f"sample_{name}"] = float(values[f"sample_{name}_ps"]) * 1e-12
+    # the centre that the first pass picked last, recorded for a link that does not come up
+    centre = [f"centre_{kind}_{name}" for kind in ("code", "trim") for name in SLICERS]
+    if any(name in values for name in centre):
+        trained["centre"] = {}
+        for name in SLICERS:
+            trained["centre"][f"code_{name}"] = modelfiles.integer(values, f"centre_code_{name}", 0,
+                                                                   model["delay"][name].size - 1)
+            trained["centre"][f"trim_{name}"] = modelfiles.integer(values, f"centre_trim_{name}", 0,
+                                                                   model["trip"][name].size - 1)
     if not up:
         if not isinstance(trained["fault"], float) or trained["fault"] < 1:
             raise modelfiles.FileError(f"{training_path}: link down with no fault code")
@@ -126,55 +135,21 @@ def load(params_path, training_path, up=True):
     return model, trained
 
 
-# sequencer steps from the end of calibration to the marker, in which the trims hold its result
-CALIBRATED = (3, 4, 5, 6, 7)
-# the logic's first pass: runs of codes without even errors, whole inside the range and at least this long
-SHORTEST_RUN = 4
-TOP_CODE = 127
-
-
 def pass_centre(trained):
-    """Codes at which the model eye of a link reported down is swept, with the reason for them.
+    """Codes and trims at which the model eye of a link reported down is swept, and the reason for them.
 
-    The codes where the harness stopped lie wherever the logic's last pass had moved them, so both
-    lines go to the centre that the logic's first pass picks from the last pass's sweep rows: the
-    middle of the run of codes without even errors, clear of both ends of the range and at least
-    SHORTEST_RUN long, whose centre is nearest the middle of the range, with the odd code that the
-    pass paired with it. Without such a run, or before calibration has ended, there is no sampling
-    point, and that fails.
+    The codes where the harness stopped lie wherever the logic's last pass had moved them, and the
+    trims may be those of a calibration under way, so the eye is swept at the centre that the
+    logic's first pass picked last, with the trims of that attempt, as the harness records them.
+    A link whose first pass never picked a centre has no sampling point, and that fails.
     """
-    status, fault = trained["status"], trained["fault"]
-    if not isinstance(status, float) or status not in CALIBRATED:
-        raise BenchError(f"the link is down (step {status}, fault {fault}) with its trims not settled, so the"
-                         " model's eye has no sampling point for the margin")
-    rows = np.asarray(trained["rows"].get("sweep", []), dtype=float)
-    if rows.ndim != 2 or rows.shape[0] == 0 or rows.shape[1] != 4:
-        raise BenchError(f"the link is down (step {status:.0f}, fault {fault}) and the training record holds"
-                         " no sweep rows, so the model's eye has no sampling point for the margin")
-    codes, passing = rows[:, 0].astype(int), rows[:, 2] == 0
-    if np.any(np.diff(codes) != 1):
-        raise BenchError("the training record's sweep rows do not step by one code")
-
-    # runs that close inside the rows; one still open at the last row is not whole
-    runs, low = [], None
-    for code, clean in zip(codes, passing):
-        if clean and low is None:
-            low = code
-        elif not clean and low is not None:
-            runs.append((low, code - 1))
-            low = None
-    if low is not None and codes[-1] == TOP_CODE:
-        runs.append((low, TOP_CODE))
-    whole = [(low, high) for low, high in runs if low != 0 and high != TOP_CODE and high - low + 1 >= SHORTEST_RUN]
-    if not whole:
-        raise BenchError(f"the link is down (step {status:.0f}, fault {fault}) and its last pass found no run of"
-                         " codes without even errors, so the model's eye has no sampling point for the margin")
-    low, high = min(whole, key=lambda run: abs(run[0] + run[1] - TOP_CODE))
-    centre = (low + high) // 2
-    odd = int(rows[codes == centre, 1][0])
-    reason = (f"the link is down (step {status:.0f}, fault {fault:.0f}), so both lines are at the centre of the last"
-              f" pass's even run {low} to {high}, as the logic's first pass picks it")
-    return {"code_even": int(centre), "code_odd": odd}, reason
+    step, fault = (f"{value:.0f}" if isinstance(value, float) else str(value) for value in (trained["status"], trained["fault"]))
+    if "centre" not in trained:
+        raise BenchError(f"the link is down (step {step}, fault {fault}) and the logic's first pass picked no centre,"
+                         " so the model's eye has no sampling point for the margin")
+    reason = (f"the link is down (step {step}, fault {fault}), so the eye is swept at the centre that the logic's"
+              " first pass picked last, with that attempt's trims")
+    return dict(trained["centre"]), reason
 
 
 def vb_shift(model, trained):

@@ -191,12 +191,26 @@ module gait_train_lane;
   string      trace [$];
   logic [7:0] retries_seen;
 
+  // codes and trims at the centre that the first pass picked last, its first pair dwell, kept
+  // over every attempt for the margin of a link that does not come up
+  logic [2:0] kind_last;
+  int         centre_code_even, centre_code_odd, centre_trim_even, centre_trim_odd;
+  bit         centre_seen;
+
   always @(posedge clk_rx)
     if (trace_valid) begin
       if (retries != retries_seen && !train_only) begin
         trace.delete();
         retries_seen = retries;
       end
+      if (trace_kind == 3'd3 && kind_last == 3'd0) begin
+        centre_code_even = int'(trace_code_even);
+        centre_code_odd = int'(trace_code_odd);
+        centre_trim_even = int'(trim_even);
+        centre_trim_odd = int'(trim_odd);
+        centre_seen = 1'b1;
+      end
+      kind_last = trace_kind;
       case (trace_kind)
         3'd0: trace.push_back($sformatf("sweep %0d %0d %0d %0d", trace_code_even, trace_code_odd,
                                         trace_even_errors, trace_odd_errors));
@@ -302,6 +316,8 @@ module gait_train_lane;
     words_checked = 0;
     word_errors = 0;
     retries_seen = 0;
+    kind_last = 3'd7;
+    centre_seen = 1'b0;
     code_jumps = 0;
     train_words = 0;
     step_last = 3'd0;
@@ -418,6 +434,12 @@ module gait_train_lane;
     $fdisplay(file, "data_errors %0d", trained_errors);
     $fdisplay(file, "code_jumps %0d", code_jumps);
     $fdisplay(file, "train_words %0d", train_words);
+    if (centre_seen) begin
+      $fdisplay(file, "centre_code_even %0d", centre_code_even);
+      $fdisplay(file, "centre_code_odd %0d", centre_code_odd);
+      $fdisplay(file, "centre_trim_even %0d", centre_trim_even);
+      $fdisplay(file, "centre_trim_odd %0d", centre_trim_odd);
+    end
     if (clock_sweep)
       $fdisplay(file, "fifo_flags %0d", fifo_flags);
     if (stop_after_cal ? cal_done === 1'b1 : stop_after_train ? train_done === 1'b1 :

@@ -187,7 +187,7 @@ def test_lane_deck_fails_without_its_bias_shift(tmp_path):
 
 # model figures of a link that the logic reported down
 
-def chain(monkeypatch, tmp_path, up, rows):
+def chain(monkeypatch, tmp_path, up, centre):
     """The model chain's steps replaced, and the sweeps that model_figures asks for."""
     import modelchain
     import modeleye
@@ -195,8 +195,10 @@ def chain(monkeypatch, tmp_path, up, rows):
     delay = {name: 100e-12 + 1.5e-12 * np.arange(128) for name in modelchain.SLICERS}
     model = {"delay": delay, "trip": {name: np.zeros(64) for name in modelchain.SLICERS},
              "own_offset": {name: 0.0 for name in modelchain.SLICERS}}
-    trained = {"up": up, "status": 8.0 if up else 4.0, "fault": 0.0 if up else 5.0, "rows": {"sweep": rows},
-               "code_even": 67, "code_odd": 67, "trim_even": 1, "trim_odd": 35}
+    trained = {"up": up, "status": 8.0 if up else 4.0, "fault": 0.0 if up else 5.0,
+               "code_even": 67, "code_odd": 67, "trim_even": 2, "trim_odd": 30}
+    if centre:
+        trained["centre"] = centre
     if up:
         trained["train_ns"] = 18900.0
     monkeypatch.setattr(lane, "streams", lambda env, mode: {"model": np.zeros(400, dtype=int)})
@@ -217,13 +219,12 @@ def chain(monkeypatch, tmp_path, up, rows):
     return sweeps
 
 
-def test_model_margin_of_a_link_reported_down_is_swept_at_its_last_pass_centre(monkeypatch, tmp_path):
-    rows = np.array([[code, code, 0 if 14 <= code <= 60 else 160, 40] for code in range(68)], dtype=float)
-    sweeps = chain(monkeypatch, tmp_path, False, rows)
+def test_model_margin_of_a_link_reported_down_is_swept_at_its_last_centre(monkeypatch, tmp_path):
+    sweeps = chain(monkeypatch, tmp_path, False, {"code_even": 37, "code_odd": 38, "trim_even": 1, "trim_odd": 35})
     figures, details, *_ = lane.model_figures({"folder": tmp_path}, "model")
     assert len(sweeps) == 1
     swept, paired = sweeps[0]
-    assert paired and swept["code_even"] == 37 and swept["code_odd"] == 37 and swept["trim_odd"] == 35
+    assert paired and (swept["code_even"], swept["code_odd"], swept["trim_even"], swept["trim_odd"]) == (37, 38, 1, 35)
     # a closed eye less its code step
     assert figures["margin_ui"] == pytest.approx(-1.5e-12 / UI)
     assert "train_us" not in figures
@@ -234,16 +235,15 @@ def test_model_margin_of_a_link_reported_down_is_swept_at_its_last_pass_centre(m
     assert figures == {} and not sweeps
 
 
-def test_model_margin_of_a_link_reported_down_without_a_pass_fails(monkeypatch, tmp_path):
-    rows = np.array([[code, code, 160, 160] for code in range(128)], dtype=float)
-    sweeps = chain(monkeypatch, tmp_path, False, rows)
+def test_model_margin_of_a_link_reported_down_without_a_centre_fails(monkeypatch, tmp_path):
+    sweeps = chain(monkeypatch, tmp_path, False, None)
     with pytest.raises(spice.BenchError):
         lane.model_figures({"folder": tmp_path}, "model")
     assert not sweeps
 
 
 def test_model_margin_of_a_link_that_came_up_keeps_its_codes(monkeypatch, tmp_path):
-    sweeps = chain(monkeypatch, tmp_path, True, np.zeros((0, 4)))
+    sweeps = chain(monkeypatch, tmp_path, True, {"code_even": 37, "code_odd": 38, "trim_even": 1, "trim_odd": 35})
     figures, details, *_ = lane.model_figures({"folder": tmp_path}, "model")
     assert sweeps == [(sweeps[0][0], False)] and sweeps[0][0]["code_even"] == 67
     assert figures["train_us"] == pytest.approx(18.9)

@@ -171,47 +171,27 @@ def test_load_of_a_link_reported_down(tmp_path):
         modelchain.load(params, training, up=False)
 
 
-def sweep_rows(passing, last=127, odd_offset=0, odd_errors=40):
-    """The logic's coarse pass up to code last, no even errors on the codes in passing."""
-    rows = [[code, min(127, code + odd_offset), 0 if code in passing else 160, odd_errors] for code in range(last + 1)]
-    return np.array(rows, dtype=float)
-
-
-def down(rows, status=4.0, fault=5.0):
-    return {"status": status, "fault": fault, "up": False, "rows": {"sweep": rows, "pair": np.array([])},
-            "code_even": 67, "code_odd": 67, "trim_even": 1, "trim_odd": 35}
-
-
-def test_pass_centre_of_a_link_reported_down():
-    # the fault's last pass: even errors nowhere from 14 to 60, stopped at code 67
-    codes, reason = modelchain.pass_centre(down(sweep_rows(range(14, 61), last=67)))
-    assert codes == {"code_even": 37, "code_odd": 37}
-    assert "step 4, fault 5" in reason and "14 to 60" in reason
-    # the odd code that the pass paired with the centre
-    codes, _ = modelchain.pass_centre(down(sweep_rows(range(30, 41), odd_offset=3)))
-    assert codes == {"code_even": 35, "code_odd": 38}
-    # the whole run nearest the middle of the range, in both orders
-    for first, second in ((range(10, 20), range(70, 90)), (range(70, 90), range(10, 20))):
-        codes, _ = modelchain.pass_centre(down(sweep_rows(list(first) + list(second))))
-        assert codes["code_even"] == 79
-    # runs at either end of the range, shorter than four codes or still open at the last row are not whole
-    codes, _ = modelchain.pass_centre(down(sweep_rows(list(range(0, 50)) + list(range(60, 64)) + list(range(100, 128)))))
-    assert codes["code_even"] == 61
-    for passing, last in ((range(0, 50), 127), (range(60, 63), 127), (range(100, 128), 127), (range(50, 68), 67)):
-        with pytest.raises(modelchain.BenchError):
-            modelchain.pass_centre(down(sweep_rows(passing, last=last)))
-
-
-def test_pass_centre_fails_without_settled_trims_or_sweep_rows():
-    rows = sweep_rows(range(14, 61))
-    for status in (0.0, 1.0, 2.0, 8.0, 9.0, None, "x"):
-        with pytest.raises(modelchain.BenchError):
-            modelchain.pass_centre(down(rows, status=status))
-    for garbled in (np.array([]), rows[:, :3], np.delete(rows, 30, axis=0)):
-        with pytest.raises(modelchain.BenchError):
-            modelchain.pass_centre(down(garbled))
+def test_load_and_pass_centre_of_a_link_reported_down(tmp_path):
+    down = "trim_even 2\ntrim_odd 30\ncode_even 67\ncode_odd 67\nstatus 4\nfault 5\nretries 7\n"
+    centre = "centre_code_even 36\ncentre_code_odd 38\ncentre_trim_even 1\ncentre_trim_odd 35\n"
+    params, training = write_files(tmp_path, down + centre)
+    _, trained = modelchain.load(params, training, up=False)
+    setting, reason = modelchain.pass_centre(trained)
+    # the centre's codes and trims, not those where the harness stopped
+    assert setting == {"code_even": 36, "code_odd": 38, "trim_even": 1, "trim_odd": 35}
+    assert "step 4, fault 5" in reason
+    # a first pass that never picked a centre leaves no sampling point
+    training.write_text(down)
+    _, trained = modelchain.load(params, training, up=False)
     with pytest.raises(modelchain.BenchError):
-        modelchain.pass_centre(down(sweep_rows([])))
+        modelchain.pass_centre(trained)
+    # the centre whole and in range, or the record fails
+    for garbled in ("centre_code_even 36\ncentre_code_odd 38\ncentre_trim_even 1\n",
+                    centre.replace("centre_code_odd 38", "centre_code_odd 128"),
+                    centre.replace("centre_trim_even 1", "centre_trim_even 1.5")):
+        training.write_text(down + garbled)
+        with pytest.raises(Exception):
+            modelchain.load(params, training, up=False)
 
 
 def test_margin_counts_only_phases_where_every_bit_is_decided():

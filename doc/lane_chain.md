@@ -36,6 +36,8 @@ Power is taken from separate supplies: the transmit lane, the receive lane witho
 
 The margin is an estimate from the SystemVerilog model's own slicer decisions. The eye bench tb/gait_model_eye.sv runs gait_model_lane with the trained codes and trims on 4,000 bits of the encoder's PRBS7 output, sent d0 first as the lane deck's serialiser sends them, with vb started where the trims settle it (+gait_bias_settled=1) and the neighbours switching with the fit's crosstalk tables. It writes every decision's sampling instant and margin, and every launch with its two bits. The parameter file must carry the crosstalk tables and the neighbours' seeds, or the model stops at time zero. benches/modeleye.py builds the bench once and runs it at 192 sampling offsets from -0.75 UI to +0.75 UI (+gait_sample_ps on both delay lines, a step of 0.49 ps), one run an offset and four at a time. The launches must carry the stream exactly once, and each slicer's decision n is taken to read stream bit 2n + shift, with the one shift that decides the offsets within an eighth of a UI of zero with at most 5 % errors while every other shift errs on at least 25 %. A run that cannot find such a shift fails. The decided opening is the longest run of offsets at which every bit of the window (from bit 40 to eight bits before the stream's end) is decided right, as the count of offsets times the step, and a run that reaches the end of the sweep fails. The threshold is the slicer's trip point at its trained trim, taken from that slicer's own trim table in the fit, plus its own offset from the fit's offset run. The bench prints this threshold against vb for each slicer as residual_offset_even_mv and residual_offset_odd_mv, with the seed's name (mismatch_seed). Calibration sets it to the level of the slicer input while the offset search runs, not to vb itself. The bathtub adds 0.5 ps rms Gaussian jitter to the sampling instant, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code.
 
+A link that the logic reports down has no trained codes, and the codes at which the harness stopped lie wherever the logic's last pass had moved them. The model bench then sweeps the eye at the centre that the logic's first pass picks from the last pass's sweep rows in the training record. That is the middle of the run of codes without even errors, clear of both ends of the range and at least four codes long, whose centre is nearest the middle of the range, with the odd code that the pass paired with it. The bench prints these codes and the reason as margin_codes, and it prints no train_us. A closed eye gives its slicer no shift by the rule above, so on such a link that slicer takes its shift from the other slicer's. Of the shifts of the other parity within two bits of the other's shift plus the lag of its sampling instants in UI, the one whose best offset errs least must err on less than two thirds as many bits as every other. The bench fails on a link reported down whose record shows the trims unsettled (a step before wait), or no such run of codes, or on which neither slicer gives a shift. The lane bench stops on a link reported down before any sweep, because the transistor lane needs trained codes.
+
 The sampling margin of the agreement row is the decided opening with no jitter and no code step, the worse slicer of each side, on the same bits. On the transistors each slicer decides v(xrx.in) less v(vb) at every rising crossing of its own clock (v(xrx.cke) or v(xrx.cko) at vdd/2) plus the aperture plus the offset, against the same threshold, for every clock edge whose whole sweep lies inside the eye window. The bits are those that the transistor slicers read there, found by the same shift rule, and the model runs on the lane's stream with the same sweep and must decide exactly those bits. Its neighbours are lined up with the lane deck's. The data pad's crossings (v(txpad) at mid swing) are matched against the stream's transitions, and the neighbour bit whose source is mid-ramp nearest the pad's crossing into a stream bit lines up with that bit. The model's +gait_neighbour_bit follows from the launch that sends the stream's first bit. Before the sweep a run with neighbour a's table set to a 50 mV pulse one UI wide, against a run with every table zero, must move each decision's margin by that neighbour's transition at the lined-up bit, within 1 mV, where the bits one either side would miss by 10 mV or more. The own row threshold_offset holds each slicer's threshold within the specification's 8 mV of offset after trim of the transistor input's mean over the compared bits, which is where the transistor lane slices.
 
 The launch row alone still takes the model's slicer input from the Python rebuilding of the channel equations (benches/marginmeas.py, edge_train), built from the fit's rising and falling edge responses with each transition launched at the fit's own instant for its direction and parity, the coupling's droop from the edges' common plateau, and the neighbours quiet. With every crosstalk table zero it agrees with the SystemVerilog model's slicer input at the same instants within 0.05 mV once the start's droop has decayed (tests/test_modeleye.py).

@@ -118,8 +118,8 @@ The file is plain text. The first line is a comment that names the generator, th
 | Name | Unit | Fitted from |
 |---|---|---|
 | clock_period_ps, clock_fall_ps | ps | clock-path run: rising crossings of the clock coupling output at vb, and its high time |
-| launch_rise_even_ps, launch_fall_even_ps, launch_rise_odd_ps, launch_fall_odd_ps | ps | edge run: the undrooped slicer input's crossing of half its step at each kind of transition, after the clock-path run's rising crossing, modulo the period, each within half a period of its parity's mean |
-| launch_even_ps, launch_odd_ps | ps | the mean of the rise and fall launches into an even and into an odd bit, the odd one kept about a UI after the even one |
+| launch_rise_even_ps, launch_fall_even_ps, launch_rise_odd_ps, launch_fall_odd_ps | ps | edge run: the undrooped slicer input's crossing of half its step at each kind of transition, after the clock-path run's rising crossing, each taken back to the start of its pair of bits by the whole periods that the edge pattern puts before it, so a kind keeps its own delay however far it lies from the other kind of its parity; kinds more than 2 UI apart from their bit boundaries fail the fit |
+| launch_even_ps, launch_odd_ps | ps | the mean of the rise and fall launches into an even and into an odd bit; the even one lies in the period after the clock crossing, and the odd one and the four kinds move with it by the same whole periods |
 | tx_tap_delay_ps | ps | trunk run: the transmit source's first edge to the first rising edge that it makes at the far tap, each of the eight hops read on the last period |
 | data_phase_ps, tx_phase_ps | ps | edge run and clock-path run: crossings of the data pad and of the clock pad at their mid level, modulo the UI |
 | edge_rise_mv, edge_fall_mv (tables), edge_start_ps, edge_step_ps | mV, ps | edge run: the slicer input with the coupling's droop taken out (the input plus its integral over coupling_tau_ns), from 1 UI before to 11 UI after each launch in 1 ps steps, less its level 4 to 1.5 UI before, a fall with its sign turned; rise and fall each the mean of the even and odd transition, tilted linearly to end on edge_plateau_mv |
