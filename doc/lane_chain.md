@@ -36,7 +36,7 @@ Power is taken from separate supplies: the transmit lane, the receive lane witho
 
 The margin is an estimate from the SystemVerilog model's own slicer decisions. The eye bench tb/gait_model_eye.sv runs gait_model_lane with the trained codes and trims on 4,000 bits of the encoder's PRBS7 output, sent d0 first as the lane deck's serialiser sends them, with vb started where the trims settle it (+gait_bias_settled=1) and the neighbours switching with the fit's crosstalk tables. It writes every decision's sampling instant and margin, and every launch with its two bits. The parameter file must carry the crosstalk tables and the neighbours' seeds, or the model stops at time zero. benches/modeleye.py builds the bench once and runs it at 192 sampling offsets from -0.75 UI to +0.75 UI (+gait_sample_ps on both delay lines, a step of 0.49 ps), one run an offset and four at a time. The launches must carry the stream exactly once, and each slicer's decision n is taken to read stream bit 2n + shift, with the one shift that decides the offsets within an eighth of a UI of zero with at most 5 % errors while every other shift errs on at least 25 %. A run that cannot find such a shift fails. The decided opening is the longest run of offsets at which every bit of the window (from bit 40 to eight bits before the stream's end) is decided right, as the count of offsets times the step, and a run that reaches the end of the sweep fails. The threshold is the slicer's trip point at its trained trim, taken from that slicer's own trim table in the fit, plus its own offset from the fit's offset run. The bench prints this threshold against vb for each slicer as residual_offset_even_mv and residual_offset_odd_mv, with the seed's name (mismatch_seed). Calibration sets it to the level of the slicer input while the offset search runs, not to vb itself. The bathtub adds 0.5 ps rms Gaussian jitter to the sampling instant, so the width is the opening less about 2 x 7.94 x 0.5 ps. The code step is the larger of the two steps of the delay table beside the trained code.
 
-A link that the logic reports down has no trained codes, and the codes at which the harness stopped lie wherever the logic's last pass had moved them. The model bench then sweeps the eye at the centre that the logic's first pass picks from the last pass's sweep rows in the training record. That is the middle of the run of codes without even errors, clear of both ends of the range and at least four codes long, whose centre is nearest the middle of the range, with the odd code that the pass paired with it. The bench prints these codes and the reason as margin_codes, and it prints no train_us. A closed eye gives its slicer no shift by the rule above, so on such a link that slicer takes its shift from the other slicer's. Of the shifts of the other parity within two bits of the other's shift plus the lag of its sampling instants in UI, the one whose best offset errs least must err on less than two thirds as many bits as every other. The bench fails on a link reported down whose record shows the trims unsettled (a step before wait), or no such run of codes, or on which neither slicer gives a shift. The lane bench stops on a link reported down before any sweep, because the transistor lane needs trained codes.
+A link that the logic reports down has no trained codes. The codes at which the harness stopped lie wherever the logic's last pass had moved them, and the trims may belong to a calibration under way. The model bench then sweeps the eye at the centre that the logic's first coarse pass picked last, with the trims of that attempt, which the harness records as centre_code_even, centre_code_odd, centre_trim_even and centre_trim_odd (Logic, section Testbenches). It prints these and the reason as margin_codes, and it prints no train_us. A closed eye gives its slicer no shift by the rule above, so on such a link that slicer takes its shift from the other slicer's. Of the shifts of the other parity within two bits of the other's shift plus the lag of its sampling instants in UI, the one whose best offset errs least must err on less than two thirds as many bits as every other. The bench fails on a link reported down whose first pass never picked a centre, or on which neither slicer gives a shift. The lane bench stops on a link reported down before any sweep, because the transistor lane needs trained codes.
 
 The sampling margin of the agreement row is the decided opening with no jitter and no code step, the worse slicer of each side, on the same bits. On the transistors each slicer decides v(xrx.in) less v(vb) at every rising crossing of its own clock (v(xrx.cke) or v(xrx.cko) at vdd/2) plus the aperture plus the offset, against the same threshold, for every clock edge whose whole sweep lies inside the eye window. The bits are those that the transistor slicers read there, found by the same shift rule, and the model runs on the lane's stream with the same sweep and must decide exactly those bits. Its neighbours are lined up with the lane deck's. The data pad's crossings (v(txpad) at mid swing) are matched against the stream's transitions, and the neighbour bit whose source is mid-ramp nearest the pad's crossing into a stream bit lines up with that bit. The model's +gait_neighbour_bit follows from the launch that sends the stream's first bit. Before the sweep a run with neighbour a's table set to a 50 mV pulse one UI wide, against a run with every table zero, must move each decision's margin by that neighbour's transition at the lined-up bit, within 1 mV, where the bits one either side would miss by 10 mV or more. The own row threshold_offset holds each slicer's threshold within the specification's 8 mV of offset after trim of the transistor input's mean over the compared bits, which is where the transistor lane slices.
 
@@ -46,13 +46,15 @@ Sampling instants are measured from the forwarded clock's crossing of its bias a
 
 ## Planted fault
 
-The margin row's planted fault is tx_mux2_select_pulldown_gate (tests/faults/tx_mux2_select_pulldown_gate.patch). The data gate of the one branch's pull-down in tx_mux2's select stage is wired to vss in place of slavem, so a rise into an odd bit waits for the zero branch at the next rising clock edge. The forwarded clock's multiplexer ties d1 low and never turns that device on, so the clock path and every clock-path run of the fit are unchanged. The fit's edge run measures the rise into an odd bit 61.6 to 62.0 ps late at the three corners, and the fit places it a UI early, on top of the even launch (launch_rise_odd_ps 49.93, 116.91 and 9.71 ps at typical, slow and fast against 113.08, 180.34 and 72.72 ps without the slip). The model's eye then has no opening at either slicer, training times out with fault 5 after seven retries, and the bench prints a margin of 0 UI, below the row by value. Run with the patch on a copy of commit ba1c53f, one corner at a time (`signoff sim signoff/gait.toml model --corner CORNER`):
+The margin row's planted fault is tx_mux2_select_pulldown_gate (tests/faults/tx_mux2_select_pulldown_gate.patch). The data gate of the one branch's pull-down in tx_mux2's select stage is wired to vss in place of slavem, so a rise into an odd bit waits for the zero branch at the next rising clock edge, and an odd one between two even zeros is lost. The forwarded clock's multiplexer ties d1 low and never turns that device on, so the clock path and every clock-path run of the fit are unchanged. The fit's edge run measures the rise into an odd bit about a UI late, and the fit keeps it there, 64.1 to 64.5 ps after the odd fall (launch_rise_odd_ps 174.92, 241.90 and 134.69 ps at typical, slow and fast against 113.06, 180.34 and 72.70 ps without the slip). The model then loses the same odd ones, the logic finds no odd window, and after seven retries the harness stops with the link down (step 4, fault 5). The bench sweeps the model's eye at the centre that the logic's first pass picked last, where the odd slicer decides no offset of the sweep right on every odd bit, so the margin is that closed eye less its code step and misses the row by value. Run with the patch on a copy of commit 1f2ee4d, one corner at a time (`signoff sim signoff/gait.toml model --corner CORNER`):
 
-| Corner | margin_ui | Link | Codes, trims at the stop | Fit CPU s |
-|---|---|---|---|---|
-| typical | 0 | down, fault 5, 7 retries | 67 and 67, 1 and 35 | 690 |
-| slow | 0 | down, fault 5, 7 retries | 67 and 67, 1 and 34 | 702 |
-| fast | 0 | down, fault 5, 7 retries | 75 and 75, 1 and 34 | 934 |
+| Corner | margin_ui | Link | Centre codes, trims | Decided opening, even and odd (ps) | Fit CPU s |
+|---|---|---|---|---|---|
+| typical | -0.0212 | down, fault 5, 7 retries | 37 and 37, 1 and 35 | 53.0, 0 | 590 |
+| slow | -0.0250 | down, fault 5, 7 retries | 61 and 61, 1 and 34 | 51.0, 0 | 615 |
+| fast | -0.0185 | down, fault 5, 7 retries | 88 and 88, 1 and 34 | 54.0, 0 | 679 |
+
+Before the fit kept each kind at its own bit boundary, it placed the late rise a period early, on top of the even launch (49.93, 116.91 and 9.71 ps on commit ba1c53f), because it lay more than half a period from the odd fall, and the model's eye then corrupted even zeros in place of the lost odd ones. Training failed the same way, and the bench printed a margin of 0 UI without a sweep (failure note fit-launch-fold).
 
 Weaker devices in the same place do not close the eye at fast. Each slip below ran the fit's edge deck alone at the corner on the netlist of the model bench's run of e21d15f, with the line changed in both multiplexers' seeded copies, and the estimate is the decided opening of the model's eye over 4,000 bits of encoded PRBS7 at threshold 0, less the bathtub's tails of 0.5 ps jitter and a 1.3 ps code step (0.790, 0.775 and 0.797 UI without a slip at typical, slow and fast). Launch moves are against the clean edge run, in ps.
 

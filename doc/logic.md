@@ -331,6 +331,7 @@ tb/gait_train_lane.sv trains one lane end to end: die a's sequencer and transmit
 | fifo_flags | words with a FIFO overflow or underflow during the clock sweep |
 | train_ns | receiver's reset release to link up (to the end of calibration or training with the stop options), only if it was reached |
 | train_words | core words of the last attempt's train step, from the train command to the lane's result |
+| centre_code_even, centre_code_odd, centre_trim_even, centre_trim_odd | the codes of the first second-pass dwell after a first coarse pass, where that pass put its centre, and the trims then, from the last attempt that reached it; written only if one did |
 | sample_even_ps | the model's even sampling instant at the trained code, after the clock pad's rising crossing (delay table and aperture) |
 | sample_odd_ps | the same for the odd slicer, after the clock pad's falling crossing, skew included |
 | sweep CODE_EVEN CODE_ODD EVEN_ERRORS ODD_ERRORS | one dwell of the first coarse pass |
