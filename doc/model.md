@@ -198,7 +198,7 @@ At slow with doubled wires (`signoff sim signoff/gait.toml model --corner slow -
 | aperture, trunk_delay, edge_run, trim, retime, slicer_timing, divider, bias_settling (env) | one run each and its figures (edge_run runs trunk_delay first and returns its waveform) |
 | clock_path(env, name) | the waveforms and code holds of one clock-path run, name a key of CLOCK_PARTS |
 | analyse_clock(halves, vdd) | the clock figures and both delay tables from every clock-path run's waveforms and holds |
-| analyse_edges(data, tau), launch_offsets(launches, reference_phase) | the edge tables, plateau and launches of the edge run; the launches after the clock reference |
+| analyse_edges(data, tau), launch_offsets(launches, reference_phase), edge_boundaries() | the edge tables, plateau and launches of the edge run; the launches after the clock reference, each kind from its own bit boundary; the line bit at which the edge pattern starts each kind |
 | crosstalk(env), analyse_crosstalk(data, schedule) | the crosstalk run and its tables, schedule being xtalk_schedule()'s (neighbour, rise, fall) mid-ramps |
 | crossing_slopes(time, signal, edge, after), neighbour_phase(data_phase, reference_phase, launch_even, pad_to_slicer), pad_to_slicer(time, pad, launches) | the slopes at each crossing in V/s, and the neighbours' phase and the pad-to-slicer delay in seconds |
 

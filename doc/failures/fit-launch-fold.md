@@ -8,4 +8,5 @@ Each kind is now taken back to the start of its pair of bits by the whole period
 |---|---|---|
 | `signoff sim signoff/gait.toml model --corner typical` with the fault patch on a copy | ef451c8 | launch_rise_odd_ps 174.9 and launch_fall_odd_ps 110.6 (the old placement gives 49.9 on the same edge data); the link still does not come up (step 4, fault 5, 7 retries), since the model now loses the odd ones, and the bench printed 0 UI without a sweep |
 | `signoff sim signoff/gait.toml model --corner typical`, clean | ef451c8 | params_typical.txt equal to the committed file line for line after its first line; margin 0.76397 UI, training 18.852 us, codes 86 and 84, trims 1 and 35 |
+| `signoff sim signoff/gait.toml model --corner slow` and `--corner fast`, clean | working trees of 1f2ee4d and 5be9e50, the code of 1f2ee4d | params_slow.txt and params_fast.txt equal to the committed files line for line after their first lines; margin 0.71173 and 0.76509 UI, training 18.852 us, codes 58 and 57 and 86 and 84, trims 1 and 34 |
 | `signoff sim signoff/gait.toml model --corner CORNER` with the fault patch on a copy, typical, slow and fast | 1f2ee4d | link down (step 4, fault 5) at each corner; swept at the centre codes 37, 61 and 88 (both lines), odd opening 0 and even opening 53.0, 51.0 and 54.0 ps, margin -0.0212, -0.0250 and -0.0185 UI, the margin row missed by value |
