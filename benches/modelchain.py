@@ -116,6 +116,15 @@ def load(params_path, training_path, up=True):
         trained[f"trim_{name}"] = modelfiles.integer(values, f"trim_{name}", 0, model["trip"][name].size - 1)
         if f"sample_{name}_ps" in values:
             trained[f"sample_{name}"] = float(values[f"sample_{name}_ps"]) * 1e-12
+    # the centre that the first pass picked last, recorded for a link that does not come up
+    centre = [f"centre_{kind}_{name}" for kind in ("code", "trim") for name in SLICERS]
+    if any(name in values for name in centre):
+        trained["centre"] = {}
+        for name in SLICERS:
+            trained["centre"][f"code_{name}"] = modelfiles.integer(values, f"centre_code_{name}", 0,
+                                                                   model["delay"][name].size - 1)
+            trained["centre"][f"trim_{name}"] = modelfiles.integer(values, f"centre_trim_{name}", 0,
+                                                                   model["trip"][name].size - 1)
     if not up:
         if not isinstance(trained["fault"], float) or trained["fault"] < 1:
             raise modelfiles.FileError(f"{training_path}: link down with no fault code")
@@ -124,6 +133,23 @@ def load(params_path, training_path, up=True):
         raise modelfiles.FileError(f"{training_path}: no training time")
     trained["train_ns"] = float(values["train_ns"])
     return model, trained
+
+
+def pass_centre(trained):
+    """Codes and trims at which the model eye of a link reported down is swept, and the reason for them.
+
+    The codes where the harness stopped lie wherever the logic's last pass had moved them, and the
+    trims may be those of a calibration under way, so the eye is swept at the centre that the
+    logic's first pass picked last, with the trims of that attempt, as the harness records them.
+    A link whose first pass never picked a centre has no sampling point, and that fails.
+    """
+    step, fault = (f"{value:.0f}" if isinstance(value, float) else str(value) for value in (trained["status"], trained["fault"]))
+    if "centre" not in trained:
+        raise BenchError(f"the link is down (step {step}, fault {fault}) and the logic's first pass picked no centre,"
+                         " so the model's eye has no sampling point for the margin")
+    reason = (f"the link is down (step {step}, fault {fault}), so the eye is swept at the centre that the logic's"
+              " first pass picked last, with that attempt's trims")
+    return dict(trained["centre"]), reason
 
 
 def vb_shift(model, trained):

@@ -171,6 +171,29 @@ def test_load_of_a_link_reported_down(tmp_path):
         modelchain.load(params, training, up=False)
 
 
+def test_load_and_pass_centre_of_a_link_reported_down(tmp_path):
+    down = "trim_even 2\ntrim_odd 30\ncode_even 67\ncode_odd 67\nstatus 4\nfault 5\nretries 7\n"
+    centre = "centre_code_even 36\ncentre_code_odd 38\ncentre_trim_even 1\ncentre_trim_odd 35\n"
+    params, training = write_files(tmp_path, down + centre)
+    _, trained = modelchain.load(params, training, up=False)
+    setting, reason = modelchain.pass_centre(trained)
+    # the centre's codes and trims, not those where the harness stopped
+    assert setting == {"code_even": 36, "code_odd": 38, "trim_even": 1, "trim_odd": 35}
+    assert "step 4, fault 5" in reason
+    # a first pass that never picked a centre leaves no sampling point
+    training.write_text(down)
+    _, trained = modelchain.load(params, training, up=False)
+    with pytest.raises(modelchain.BenchError):
+        modelchain.pass_centre(trained)
+    # the centre whole and in range, or the record fails
+    for garbled in ("centre_code_even 36\ncentre_code_odd 38\ncentre_trim_even 1\n",
+                    centre.replace("centre_code_odd 38", "centre_code_odd 128"),
+                    centre.replace("centre_trim_even 1", "centre_trim_even 1.5")):
+        training.write_text(down + garbled)
+        with pytest.raises(Exception):
+            modelchain.load(params, training, up=False)
+
+
 def test_margin_counts_only_phases_where_every_bit_is_decided():
     # a fall that takes two UI leaves a lone zero at mid level when the next one rises: at 20 mV
     # the zero is decided only from 0.8 UI to 0.52 ps past its interval, while the crossings
