@@ -237,7 +237,7 @@ def chain(monkeypatch, tmp_path, up, centre):
     if up:
         trained["train_ns"] = 18900.0
     monkeypatch.setattr(lane, "streams", lambda env, mode: {"model": np.zeros(400, dtype=int)})
-    monkeypatch.setattr(modelchain, "run_fit", lambda env: tmp_path / "params.txt")
+    monkeypatch.setattr(modelchain, "run_fit", lambda env, watch=None: tmp_path / "params.txt")
     monkeypatch.setattr(modelchain, "run_training", lambda env, params: (tmp_path / "training.txt", up))
     monkeypatch.setattr(modelchain, "load", lambda params, training, link_up: (model, trained))
 
