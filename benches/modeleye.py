@@ -251,10 +251,56 @@ def worst_slicer(result):
     return min(SLICERS, key=lambda name: result[name]["width"] - result[name]["step"])
 
 
+# the model against the transistors
+
+def checked_openings(openings, side):
+    """Each slicer's decided opening in seconds, present and a number not below zero."""
+    if not isinstance(openings, dict) or set(openings) != set(SLICERS):
+        raise lanemeas.MeasureError(f"{side} openings: slicers {sorted(openings) if isinstance(openings, dict) else openings!r}")
+    found = {}
+    for name in SLICERS:
+        value = openings[name].get("opening") if isinstance(openings[name], dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) \
+                or value < 0:
+            raise lanemeas.MeasureError(f"{side} opening of the {name} slicer garbled: {value!r}")
+        found[name] = float(value)
+    return found
+
+
+def agreement(modelled, measured):
+    """Each slicer's model opening against its own transistor opening, in percent of the latter.
+
+    Returns the larger error, its slicer and both errors. A transistor slicer with no opening
+    leaves nothing to compare against, so it fails.
+    """
+    model = checked_openings(modelled, "model")
+    lane = checked_openings(measured, "transistor")
+    errors = {}
+    for name in SLICERS:
+        if lane[name] <= 0:
+            raise lanemeas.MeasureError(f"the {name} slicer has no decided opening on transistors")
+        errors[name] = 100 * abs(model[name] - lane[name]) / lane[name]
+    worst = max(SLICERS, key=lambda name: errors[name])
+    return errors[worst], worst, errors
+
+
+def worse_of_each(modelled, measured):
+    """The narrower model opening against the narrower transistor opening, whichever slicers they are, in percent."""
+    model = min(checked_openings(modelled, "model").values())
+    lane = min(checked_openings(measured, "transistor").values())
+    if lane <= 0:
+        raise lanemeas.MeasureError("a slicer has no decided opening on transistors")
+    return 100 * abs(model - lane) / lane
+
+
 # the model's side
 
-def model_decisions(records, bits):
-    """Each slicer's decisions at every offset with their shift, and the launch of bit 0."""
+def model_decisions(records, bits, paired=False):
+    """Each slicer's decisions at every offset with their shift, and the launch of bit 0.
+
+    With paired, a slicer whose own decisions give no clear shift takes it from the other slicer's
+    (paired_shift), as a link that did not train needs for a closed eye.
+    """
     grid = offsets()
     if len(records) != grid.size:
         raise lanemeas.MeasureError(f"{len(records)} records for {grid.size} offsets")
@@ -263,6 +309,7 @@ def model_decisions(records, bits):
         if launch_origin(run["launches"], bits) != origin:
             raise lanemeas.MeasureError("the stream's launches differ between offsets")
     found = {"origin": origin}
+    unclear = {}
     for name in SLICERS:
         counts = {run[name]["margin"].size for run in records}
         count = min(counts)
@@ -271,9 +318,47 @@ def model_decisions(records, bits):
         margin = np.stack([run[name]["margin"][:count] for run in records])
         instant = np.stack([run[name]["instant"][:count] for run in records])
         decided = margin > 0
-        found[name] = {"decided": decided, "margin": margin, "instant": instant,
-                       "shift": find_shift(decided, bits, grid)}
+        found[name] = {"decided": decided, "margin": margin, "instant": instant}
+        try:
+            found[name]["shift"] = find_shift(decided, bits, grid)
+        except lanemeas.MeasureError as error:
+            if not paired:
+                raise
+            unclear[name] = error
+    if len(unclear) == len(SLICERS):
+        raise lanemeas.MeasureError(f"neither slicer's decisions give a shift: {unclear['even']}; {unclear['odd']}")
+    for name in unclear:
+        other = found[next(slicer for slicer in SLICERS if slicer != name)]
+        found[name]["shift"] = paired_shift(found[name], other, bits)
     return found
+
+
+def paired_shift(own, other, bits, clear=2 / 3):
+    """Shift of a slicer from the other slicer's, for a slicer that errs on too many bits for find_shift.
+
+    Its decisions read the bits that lie its sampling instants' lag behind the other's, in UI, after
+    the other's. Of the shifts of the other parity within two bits of that, the one whose best
+    offset errs least must err on less than clear times as many bits as every other.
+    """
+    bits = np.asarray(bits, dtype=int)
+    count = min(own["decided"].shape[1], other["decided"].shape[1])
+    middle = own["instant"].shape[0] // 2
+    lag = float(np.median(own["instant"][middle, :count] - other["instant"][middle, :count])) / UI
+    target = other["shift"] + lag
+    rates = {}
+    for shift in range(math.floor(target) - 2, math.ceil(target) + 3):
+        if (shift - other["shift"]) % 2 == 0:
+            continue
+        index = 2 * np.arange(own["decided"].shape[1]) + shift
+        valid = (index >= 0) & (index < bits.size)
+        if np.count_nonzero(valid) < 8:
+            continue
+        wrong = own["decided"][:, valid] != (bits[index[valid]] == 1)[np.newaxis, :]
+        rates[shift] = float(wrong.mean(axis=1).min())
+    order = sorted(rates, key=rates.get)
+    if len(order) < 2 or not rates[order[0]] < clear * rates[order[1]]:
+        raise lanemeas.MeasureError(f"no clear shift from the other slicer's: errors at the best offset {rates}")
+    return order[0]
 
 
 def model_openings(found, bits, wanted):

@@ -16,7 +16,7 @@ import mismatch  # noqa: E402
 import slicer_trim  # noqa: E402
 from lanedeck import (CLOCK_START, NEIGHBOURS, SEGMENTS, clock_sources, neighbour_channels, receive_trunk,  # noqa: E402
                       transmit_centre, transmit_trunk)
-from spice import CPU_SECONDS, WALL_SECONDS, BenchError, bit_pwl, includes, pwl, run_ngspice  # noqa: E402
+from spice import CPU_SECONDS, WALL_SECONDS, BenchError, announced, bit_pwl, includes, pwl, run_ngspice  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -475,16 +475,7 @@ def slicer_offsets(env):
     The trip table already holds the trim's own shift at the no-trim code, so it is taken out.
     """
     folder = Path(env["folder"]) / "offset"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((Path(env["folder"]) / ".spiceinit").read_text())
-    netlist = Path(env["netlist"]).read_text()
-    cells = folder / "mismatch.spice"
-    blocks = []
-    for name in SLICERS:
-        blocks += mismatch.with_mismatch(mismatch.subcircuit(netlist, "slicer"), f"slicer_{name}", mismatch.LANE_SEED,
-                                         f"xrx.xslicer_{name}")
-    cells.write_text(f"* mismatch of seed {mismatch.LANE_SEED} on both lane slicers, written by model/fit.py\n"
-                     + "\n".join(blocks) + "\n")
+    cells = slicer_trim.lane_cells(env, folder, "model/fit.py")
     count = [0]
 
     def decide(levels, shifts):
@@ -1109,25 +1100,48 @@ def pad_phase(time, pad):
     return circular_mean(edges, UI)
 
 
-def launch_offsets(launches, reference_phase):
-    """Launch of each kind of transition after the clock reference's rising crossing, modulo the period.
+def edge_boundaries():
+    """Line bit at which each kind of transition of the edge run starts."""
+    bits = edge_bits(EDGE_FIRST + sum(EDGE_RUNS) + 1)
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    kinds = [("rise" if bits[index] else "fall", "even" if index % 2 == 0 else "odd") for index in changes]
+    if kinds != list(EDGE_KINDS):
+        raise FitError(f"edge run: the pattern gives transitions {kinds}, not {list(EDGE_KINDS)}")
+    return {kind: int(index) for kind, index in zip(EDGE_KINDS, changes)}
 
-    launches maps (direction, parity) to the absolute instants. The even launch is the mean of the
-    even kinds, the odd one is kept about one UI after it, and each kind lies within half a period
-    of its parity's mean.
+
+def launch_offsets(launches, reference_phase):
+    """Launch of each kind of transition after the clock reference's rising crossing.
+
+    launches maps (direction, parity) to the absolute instant of its transition in the edge run.
+    Each is taken back by the whole periods before its pair in the pattern, so every kind keeps its
+    own delay from its bit boundary however far it lies from the other kind of its parity. The even
+    launch is the mean of the even kinds, placed in the period after the reference, and the odd launch
+    and each kind move with it by the same whole periods.
     """
-    kinds = [(direction, parity) for direction in ("rise", "fall") for parity in ("even", "odd")]
-    if sorted(launches) != sorted(kinds):
+    boundaries = edge_boundaries()
+    if sorted(launches) != sorted(boundaries):
         raise FitError(f"launches of {sorted(launches)}, not of every kind")
-    relative = {kind: np.atleast_1d(np.asarray(launches[kind], dtype=float)) - reference_phase for kind in kinds}
-    even = circular_mean(np.concatenate([relative[("rise", "even")], relative[("fall", "even")]]), PERIOD)
-    odd = circular_mean(np.concatenate([relative[("rise", "odd")], relative[("fall", "odd")]]), PERIOD)
-    odd = even + UI + wrap(odd - even - UI, PERIOD)
-    figures = {"launch_even_ps": even * 1e12, "launch_odd_ps": odd * 1e12}
-    for direction, parity in kinds:
-        centre = even if parity == "even" else odd
-        value = centre + wrap(circular_mean(relative[(direction, parity)], PERIOD) - centre, PERIOD)
-        figures[f"launch_{direction}_{parity}_ps"] = value * 1e12
+    try:
+        reference = float(reference_phase)
+        placed = {kind: float(launches[kind]) - reference - (bit - bit % 2) * UI for kind, bit in boundaries.items()}
+    except (TypeError, ValueError) as error:
+        raise FitError(f"launches: {error}") from error
+    if not np.all(np.isfinite(list(placed.values()))):
+        raise FitError("launches: an instant is not finite")
+    even = 0.5 * (placed[("rise", "even")] + placed[("fall", "even")])
+    odd = 0.5 * (placed[("rise", "odd")] + placed[("fall", "odd")])
+
+    # the edge run tells the runs apart within 2 UI, so kinds further apart than that from their
+    # boundaries belong to other bits
+    aligned = {kind: value - (UI if kind[1] == "odd" else 0.0) for kind, value in placed.items()}
+    spread = max(aligned.values()) - min(aligned.values())
+    if spread >= 2 * UI:
+        raise FitError(f"launches {spread * 1e12:.1f} ps apart from their bit boundaries, more than 2 UI")
+    shift = PERIOD * float(np.floor(even / PERIOD))
+    figures = {"launch_even_ps": (even - shift) * 1e12, "launch_odd_ps": (odd - shift) * 1e12}
+    for direction, parity in boundaries:
+        figures[f"launch_{direction}_{parity}_ps"] = (placed[(direction, parity)] - shift) * 1e12
     return figures
 
 
@@ -1398,20 +1412,25 @@ def lane_figures(params):
 
 # the fit
 
+def step_run(step, env, *args, name=None):
+    with announced(f"fit {name or step.__name__}"):
+        return step(env, *args)
+
+
 def fit(env, jobs=4, origin="with the SIGNOFF_ environment of the run"):
     """Runs every block simulation at the corner and writes params_CORNER.txt into the run folder."""
     # the clock path's parts take longest, so they start first and the other runs share the fourth worker
     order = [edge_run, aperture, retime, slicer_timing, divider, trim, slicer_offsets, crosstalk]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        parts = [pool.submit(clock_path, env, name) for name in CLOCK_PARTS]
-        futures = [pool.submit(step, env) for step in order]
+        parts = [pool.submit(step_run, clock_path, env, name, name=name) for name in CLOCK_PARTS]
+        futures = [pool.submit(step_run, step, env) for step in order]
         for future in futures:
             values.update(future.result())
         values.update(analyse_clock([part.result() for part in parts], env["vdd"]))
     values.update(own_offsets(values))
     # the vb run steps the even slicer's trim
-    values.update(bias_settling(env, values["trip_even_mv"][63] - values["trip_even_mv"][0]))
+    values.update(step_run(bias_settling, env, values["trip_even_mv"][63] - values["trip_even_mv"][0]))
     # the input's lag behind vb and the signal's high-pass share one pole, 40 kohm on the coupling
     # capacitor and the slicer inputs
     values["coupling_tau_ns"] = values["input_tau_ns"]

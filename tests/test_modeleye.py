@@ -168,6 +168,61 @@ def test_margins_pick_the_worse_slicer_in_both_orders():
         assert result[narrow]["step"] == pytest.approx(3e-12)
 
 
+# agreement of the model with the transistors
+
+def openings(even, odd):
+    return {"even": {"opening": even * 1e-12, "centre": 0.0}, "odd": {"opening": odd * 1e-12, "centre": 0.0}}
+
+
+def test_agreement_holds_each_slicer_against_its_own():
+    # the model's duty error on the wrong parity: the worse slicers agree within 6.7 %, the slicers do not
+    model, lane = openings(46.0, 57.9), openings(56.0, 43.1)
+    error, worst, errors = modeleye.agreement(model, lane)
+    assert worst == "odd"
+    assert error == pytest.approx(34.34, abs=0.01)
+    assert errors["even"] == pytest.approx(17.86, abs=0.01)
+    assert modeleye.worse_of_each(model, lane) == pytest.approx(6.73, abs=0.01)
+    # the same with the slicers swapped
+    error, worst, errors = modeleye.agreement(openings(57.9, 46.0), openings(43.1, 56.0))
+    assert worst == "even" and error == pytest.approx(34.34, abs=0.01)
+    assert errors["odd"] == pytest.approx(17.86, abs=0.01)
+
+
+def test_agreement_takes_the_larger_error_in_both_orders():
+    for first, second in (("even", "odd"), ("odd", "even")):
+        model = {first: {"opening": 50e-12}, second: {"opening": 40e-12}}
+        lane = {first: {"opening": 52e-12}, second: {"opening": 50e-12}}
+        error, worst, errors = modeleye.agreement(model, lane)
+        assert worst == second and error == pytest.approx(20.0)
+        assert errors[first] == pytest.approx(100 * 2 / 52)
+        # a model wider than the transistors counts alike
+        model[second] = {"opening": 60e-12}
+        assert modeleye.agreement(model, lane)[0] == pytest.approx(20.0)
+
+
+def test_agreement_of_a_closed_model_eye_is_100_percent():
+    assert modeleye.agreement(openings(0.0, 50.0), openings(50.0, 50.0))[0] == pytest.approx(100.0)
+
+
+def test_agreement_fails_on_a_missing_garbled_or_closed_opening():
+    good = openings(50.0, 50.0)
+    for bad in ({"even": {"opening": 50e-12}}, {**good, "third": {"opening": 50e-12}}, None,
+                {"even": {"opening": 50e-12}, "odd": {"opening": float("nan")}},
+                {"even": {"opening": 50e-12}, "odd": {"opening": -1e-12}},
+                {"even": {"opening": 50e-12}, "odd": {"opening": "50"}},
+                {"even": {"opening": 50e-12}, "odd": {}}, {"even": {"opening": 50e-12}, "odd": 50e-12}):
+        for model, lane in ((bad, good), (good, bad)):
+            with pytest.raises(lanemeas.MeasureError):
+                modeleye.agreement(model, lane)
+            with pytest.raises(lanemeas.MeasureError):
+                modeleye.worse_of_each(model, lane)
+    # a transistor slicer with no opening leaves nothing to agree with
+    with pytest.raises(lanemeas.MeasureError):
+        modeleye.agreement(good, openings(50.0, 0.0))
+    with pytest.raises(lanemeas.MeasureError):
+        modeleye.worse_of_each(good, openings(0.0, 50.0))
+
+
 # the model's side from its records
 
 def synthetic_records(bits, shift, widths, centre=2e-12, count=None):
@@ -224,6 +279,57 @@ def test_model_decisions_fail_rather_than_guess_the_shift():
         run["odd"]["margin"] = noise * 0.1
     with pytest.raises(lanemeas.MeasureError):
         modeleye.model_decisions(runs, bits)
+
+
+def lone_ones_lost(runs, bits, name, shift, lag):
+    """The slicer's decisions wrong at every offset on each one between two zeros, its instants lag after the other's."""
+    other = "odd" if name == "even" else "even"
+    for run in runs:
+        count = run[name]["margin"].size
+        index = np.clip(2 * np.arange(count) + shift, 1, bits.size - 2)
+        lone = (bits[index] == 1) & (bits[index - 1] == 0) & (bits[index + 1] == 0)
+        run[name]["margin"] = np.where(lone, -0.1, run[name]["margin"])
+        run[other]["instant"] = PERIOD * np.arange(run[other]["margin"].size)
+        run[name]["instant"] = PERIOD * np.arange(count) + lag
+    return runs
+
+
+def test_paired_decisions_take_a_closed_slicer_s_shift_from_the_other():
+    bits = stream(400)
+    for shifts, lag in (({"even": 0, "odd": 1}, UI), ({"even": 1, "odd": 0}, -UI), ({"even": -5, "odd": 2}, 7 * UI)):
+        runs = lone_ones_lost(synthetic_records(bits, shifts, {"even": 40e-12, "odd": 40e-12}), bits, "odd",
+                              shifts["odd"], lag)
+        with pytest.raises(lanemeas.MeasureError):
+            modeleye.model_decisions(runs, bits)
+        found = modeleye.model_decisions(runs, bits, paired=True)
+        assert found["even"]["shift"] == shifts["even"] and found["odd"]["shift"] == shifts["odd"]
+        wanted = modeleye.slicer_bits(found, bits, 20, 380)
+        result = modeleye.model_openings(found, bits, wanted)
+        assert result["odd"]["opening"] == 0.0
+        assert result["even"]["opening"] == pytest.approx(40e-12, abs=1.1 * STEP)
+    # the even slicer closed instead
+    runs = lone_ones_lost(synthetic_records(bits, {"even": 0, "odd": 1}, {"even": 40e-12, "odd": 40e-12}), bits, "even",
+                          0, -UI)
+    found = modeleye.model_decisions(runs, bits, paired=True)
+    assert found["even"]["shift"] == 0 and found["odd"]["shift"] == 1
+
+
+def test_paired_decisions_fail_without_a_clear_shift():
+    bits = stream(400)
+    # both slicers closed
+    runs = lone_ones_lost(synthetic_records(bits, {"even": 0, "odd": 1}, {"even": 40e-12, "odd": 40e-12}), bits, "odd", 1, UI)
+    runs = lone_ones_lost(runs, bits, "even", 0, 0.0)
+    with pytest.raises(lanemeas.MeasureError):
+        modeleye.model_decisions(runs, bits, paired=True)
+    # decisions that do not follow the stream
+    runs = synthetic_records(bits, {"even": 0, "odd": 1}, {"even": 40e-12, "odd": 40e-12})
+    noise = np.random.default_rng(9).integers(0, 2, runs[0]["odd"]["margin"].size) * 2 - 1
+    for run in runs:
+        run["odd"]["margin"] = noise * 0.1
+        run["odd"]["instant"] = PERIOD * np.arange(noise.size) + UI
+        run["even"]["instant"] = PERIOD * np.arange(run["even"]["margin"].size)
+    with pytest.raises(lanemeas.MeasureError):
+        modeleye.model_decisions(runs, bits, paired=True)
 
 
 def test_model_decisions_fail_on_a_stream_sent_out_of_order():
