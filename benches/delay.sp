@@ -41,37 +41,39 @@ Cslice_odd odd 0 {1.1f*cscale}
 Cw_even even 0 {0.15f*cscale*clkwire}
 Cw_odd odd 0 {0.15f*cscale*clkwire}
 
-* binary count, code n held for 687.5 ps from 2 ns + n x 687.5 ps
+* binary count, code n held for 687.5 ps from 4.5 ns + n x 687.5 ps
 * the longest delay at slow with doubled wires is near 500 ps, and the measured edge
 * must enter the line after its code has settled
 * each bit repeats its own pattern, and every edge ends on a code boundary
-Vcode0 drive0 0 pwl(0 0 677.5p 0 687.5p {vdd} 1365p {vdd} 1375p 0) r=0 td=2n
+Vcode0 drive0 0 pwl(0 0 677.5p 0 687.5p {vdd} 1365p {vdd} 1375p 0) r=0 td=4.5n
 Rcode0 drive0 c0 {1k*rscale}
-Vcode1 drive1 0 pwl(0 0 1365p 0 1375p {vdd} 2740p {vdd} 2750p 0) r=0 td=2n
+Vcode1 drive1 0 pwl(0 0 1365p 0 1375p {vdd} 2740p {vdd} 2750p 0) r=0 td=4.5n
 Rcode1 drive1 c1 {1k*rscale}
-Vcode2 drive2 0 pwl(0 0 2740p 0 2750p {vdd} 5490p {vdd} 5500p 0) r=0 td=2n
+Vcode2 drive2 0 pwl(0 0 2740p 0 2750p {vdd} 5490p {vdd} 5500p 0) r=0 td=4.5n
 Rcode2 drive2 c2 {1k*rscale}
-Vcode3 drive3 0 pwl(0 0 5490p 0 5500p {vdd} 10990p {vdd} 11000p 0) r=0 td=2n
+Vcode3 drive3 0 pwl(0 0 5490p 0 5500p {vdd} 10990p {vdd} 11000p 0) r=0 td=4.5n
 Rcode3 drive3 c3 {1k*rscale}
-Vcode4 drive4 0 pwl(0 0 10990p 0 11000p {vdd} 21990p {vdd} 22000p 0) r=0 td=2n
+Vcode4 drive4 0 pwl(0 0 10990p 0 11000p {vdd} 21990p {vdd} 22000p 0) r=0 td=4.5n
 Rcode4 drive4 c4 {1k*rscale}
-Vcode5 drive5 0 pwl(0 0 21990p 0 22000p {vdd} 43990p {vdd} 44000p 0) r=0 td=2n
+Vcode5 drive5 0 pwl(0 0 21990p 0 22000p {vdd} 43990p {vdd} 44000p 0) r=0 td=4.5n
 Rcode5 drive5 c5 {1k*rscale}
-Vcode6 drive6 0 pwl(0 0 43990p 0 44000p {vdd} 87990p {vdd} 88000p 0) r=0 td=2n
+Vcode6 drive6 0 pwl(0 0 43990p 0 44000p {vdd} 87990p {vdd} 88000p 0) r=0 td=4.5n
 Rcode6 drive6 c6 {1k*rscale}
 
 * the self-biased amplifier holds its chain at mid-rail at dc, where the operating point fails
 * the run therefore starts from these levels, the coupling capacitor at its mean charge,
-* and the first 2 ns settle the clock path
+* and the first 4.5 ns settle the clock path
+* code 0 is read 4.1 ns after the marker, five time constants of the lines' duty restore at slow,
+* because the missing pulse moves the restore's bias, and code 0 read 1.7 ns after it was over 1 ps off
 * step ceiling 3 ps, and 2 ps at fast (0.735 V), where with the trunk segments in place a
 * 3 ps ceiling lost the time step within the first nanosecond
 .param ceiling={vdd > 0.72 ? 2p : 3p}
 .ic v(ck)=0 v(ckb)={vdd} v(pad)=-0.075 v(in)={vdd/2-0.075}
-.tran 1p 90n 0 {ceiling} uic
+.tran 1p 92.5n 0 {ceiling} uic
 .control
 run
 wrdata delay_waves.txt v(pad) v(tk) v(tkb) v(even) v(odd) i(Vamp) i(Veven) i(Vodd)
-echo "settle_ps = 2000" > delay_timing.txt
+echo "settle_ps = 4500" > delay_timing.txt
 echo "hold_ps = 687.5" >> delay_timing.txt
 echo "period_ps = 125" >> delay_timing.txt
 echo "codes = 128" >> delay_timing.txt

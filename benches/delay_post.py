@@ -11,7 +11,8 @@ measured edge.
 The pad clock misses one pulse during the settling time. The gap that this
 leaves at the pad, at the line input and at its output places the pad to input
 delay and the code 0 delay in their clock periods, so both are read in full
-even beyond one period. Power
+even beyond one period. The gap also moves the bias of the lines' duty restore,
+so the first code is held no sooner than 3.5 ns after it. Power
 is the mean over the last two clock periods of each hold, both lines together,
 at the code where it is largest.
 """
@@ -28,6 +29,10 @@ from lanemeas import MeasureError, crossings  # noqa: E402
 COLUMNS = ("pad", "tk", "tkb", "even", "odd", "i_amp", "i_even", "i_odd")
 TIMING_KEYS = ("settle_ps", "hold_ps", "period_ps", "codes", "marker_ps")
 REPORTED_CODES = (0, 32, 64, 96, 127)
+
+# held 1 ns after the marker, code 0 read about 1 ps off at slow with doubled wires, because the
+# lines' duty restore (100 kohm, about 0.8 ns at slow) was still recovering from the gap
+RESTORE_RECOVERY = 3.5e-9
 
 
 class WaveformError(Exception):
@@ -64,6 +69,9 @@ def read_timing(path):
         raise WaveformError(f"{path}: implausible timing {values}")
     if not timing["period"] < timing["marker"] < timing["settle"] - timing["period"]:
         raise WaveformError(f"{path}: the marker must fall inside the settling time, {values}")
+    if timing["settle"] - timing["marker"] < RESTORE_RECOVERY:
+        raise WaveformError(f"{path}: the first code is held {(timing['settle'] - timing['marker']) * 1e9:.2f} ns"
+                            f" after the marker, inside the duty restore's recovery of {RESTORE_RECOVERY * 1e9:.1f} ns")
     return timing
 
 

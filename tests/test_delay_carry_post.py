@@ -75,3 +75,12 @@ def test_missing_waveforms_fail(tmp_path):
     timing.write_text(waves.TIMING.replace("codes = 128", f"codes = {HOLDS}"))
     with pytest.raises(delay_carry_post.delay_post.WaveformError):
         delay_carry_post.analyse(str(tmp_path / "delay_waves.txt"), waves.VDD, str(timing))
+
+
+def test_the_deck_holds_its_first_code_after_the_recovery(tmp_path):
+    timing, delays = waves.deck_timing("delay_carry.sp")
+    (tmp_path / "delay_timing.txt").write_text(timing)
+    values = delay_carry_post.delay_post.read_timing(str(tmp_path / "delay_timing.txt"))
+    assert values["codes"] == HOLDS
+    assert delays == {values["settle"] * 1e12}
+    assert values["settle"] - values["marker"] >= delay_carry_post.delay_post.RESTORE_RECOVERY

@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import delay_mismatch  # noqa: E402
+import delay_post  # noqa: E402
 from mismatch import draw  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -47,6 +48,15 @@ def test_seed_deck_uses_the_drawn_cells_and_the_corner():
     assert any(line.startswith("Xeven ck ") and line.endswith(" delay_line_even") for line in lines)
     assert any(line.startswith("Xodd ckb ") and line.endswith(" delay_line_odd") for line in lines)
     assert lines.index(f"echo {delay_mismatch.MARKER}") == lines.index(".endc") - 1
+
+
+def test_seed_deck_keeps_the_carry_timing(tmp_path):
+    deck = delay_mismatch.seed_deck(delay_mismatch.DECK.read_text(), Path("/h/header.spice"), Path("/s/mismatch.spice"))
+    timing = "".join(line.split('"')[1] + "\n" for line in deck.splitlines() if line.startswith('echo "'))
+    (tmp_path / "delay_timing.txt").write_text(timing)
+    values = delay_post.read_timing(str(tmp_path / "delay_timing.txt"))
+    assert values["settle"] - values["marker"] >= delay_post.RESTORE_RECOVERY
+    assert sorted({word for word in deck.split() if word.startswith("td=")}) == [f"td={values['settle'] * 1e9:g}n"]
 
 
 @pytest.mark.parametrize("broken", [

@@ -11,12 +11,12 @@ import delay_post  # noqa: E402
 VDD = 0.7
 PERIOD = 125e-12
 HOLD = 500e-12
-SETTLE = 2e-9
+SETTLE = 4.625e-9
 CODES = 128
 EDGE = 10e-12
 AMP_DELAY = 25e-12
 MARKER = 1062.5e-12
-TIMING = "settle_ps = 2000\nhold_ps = 500\nperiod_ps = 125\ncodes = 128\nmarker_ps = 1062.5\n"
+TIMING = "settle_ps = 4625\nhold_ps = 500\nperiod_ps = 125\ncodes = 128\nmarker_ps = 1062.5\n"
 
 
 def square(time, rises, falls, low=0.0, high=VDD):
@@ -148,6 +148,47 @@ def test_delay_is_tracked_from_the_marker_to_the_first_code(tmp_path):
     assert table["even"][0] * 1e12 == pytest.approx(150.0, abs=0.2)
     assert result["insertion_odd_ps"] == pytest.approx(260.0, abs=0.2)
     assert result["reversals"] == 0
+
+
+# the duty restore's recovery, 4 ps falling with 0.8 ns as the even line at slow with doubled wires,
+# and its mirror image on the odd line
+def restore_recovery(start_ps):
+    after = np.arange(int((SETTLE + 2 * HOLD - MARKER) / PERIOD))
+    return tuple(start_ps * 1e-12 * np.exp(-after * PERIOD / 0.8e-9))
+
+
+def test_first_code_is_read_after_the_restore_has_recovered(tmp_path):
+    even, odd = linear(150, 1.6), linear(260, 1.1)
+    path = write_waves(str(tmp_path), even, odd, recovery=restore_recovery(4.0))
+    result, table = delay_post.analyse(path, VDD)
+    assert table["even"][0] * 1e12 == pytest.approx(150.0, abs=0.05)
+    assert (table["even"][1] - table["even"][0]) * 1e12 == pytest.approx(1.6, abs=0.05)
+    assert result["step_even_ps"] == pytest.approx(1.6, abs=0.05)
+    assert result["step_min_even_ps"] == pytest.approx(1.6, abs=0.05)
+    assert result["reversals"] == 0
+
+
+def test_first_code_held_inside_the_recovery_fails(tmp_path):
+    early = TIMING.replace("settle_ps = 4625", "settle_ps = 2000")
+    path = write_waves(str(tmp_path), linear(150, 1.6), linear(260, 1.1), timing=early)
+    with pytest.raises(delay_post.WaveformError, match="recovery"):
+        delay_post.analyse(path, VDD)
+
+
+def deck_timing(deck):
+    """The timing lines that a deck echoes, and the delays of its code sources in ps."""
+    text = open(os.path.join(os.path.dirname(__file__), "..", "benches", deck)).read()
+    timing = "".join(line.split('"')[1] + "\n" for line in text.splitlines() if line.startswith('echo "'))
+    delays = {float(word[3:-1]) * 1000 for word in text.split() if word.startswith("td=") and word.endswith("n")}
+    return timing, delays
+
+
+def test_the_deck_holds_code_0_after_the_recovery(tmp_path):
+    timing, delays = deck_timing("delay.sp")
+    (tmp_path / "delay_timing.txt").write_text(timing)
+    values = delay_post.read_timing(str(tmp_path / "delay_timing.txt"))
+    assert delays == {values["settle"] * 1e12}
+    assert values["settle"] - values["marker"] >= delay_post.RESTORE_RECOVERY
 
 
 def test_an_edge_lost_between_the_marker_and_the_first_code_fails(tmp_path):
@@ -292,8 +333,8 @@ def test_short_run_fails(tmp_path):
         delay_post.analyse(full, VDD)
 
 
-@pytest.mark.parametrize("timing", [None, "settle_ps = 2000\nhold_ps = 500\n", "settle_ps = 2000\nhold_ps = lots\n",
-                                    TIMING.replace("marker_ps = 1062.5", "marker_ps = 1950")])
+@pytest.mark.parametrize("timing", [None, "settle_ps = 4625\nhold_ps = 500\n", "settle_ps = 4625\nhold_ps = lots\n",
+                                    TIMING.replace("marker_ps = 1062.5", "marker_ps = 4600")])
 def test_missing_or_garbled_timing_fails(tmp_path, timing):
     path = write_waves(str(tmp_path), linear(40, 1.0), linear(45, 0.8), timing=None)
     if timing is not None:

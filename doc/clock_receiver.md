@@ -89,7 +89,7 @@ Every lane row and the own rows sample_error and launch_error are met at the thr
 
 Each slicer clock passes through its own delay line, the even line on ck and the odd line on ckb. A line is 28 equal inverter stages of 5-fin lvt devices followed by a two-inverter output buffer, so the output has the polarity of the input and both lines are read on rising edges. Every stage node carries the same bank of MOS capacitors, one-fin nmos_slvt units with the gate on the node and source and drain on the complement of a code bit. Bits 1 to 6 put 2^(k-1) units on every node (one instance with m = 2^(k-1)), and bit 0 puts one unit on 14 of the nodes, in adjacent pairs so that half of them load a rising edge and half a falling one. Bit k is therefore 14 x 2^k units spread evenly along the line. With c_k high the complement is low and the channel forms while the node is above threshold, so the bit adds load. Every unit is the same device at the same voltages, so the weights are binary at every corner and wire load, and because every node carries the same share of every bit, all nodes are equally loaded at every code and the curvature of delay against load cannot reverse a carry. No net is added for each bit and node. The complements are made inside the cell by one inverter a bit, with fins in proportion to the bit's weight (64 for bit 6), so every bit settles in about the same time after a code change. The line has 256 transistors.
 
-The input of every fourth stage and of the output buffer is AC-coupled through 5 fF from the node before it and biased through 100 kohm from its own stage output, so those stages slice at the mean of a loaded node. Without this restore the receive trunk's duty error under mismatch closed the odd line's narrow pulse at code 127 at slow with doubled wires (failure note "Model: the odd line's pulse closed at slow with doubled wires"). The bias takes about 0.7 ns at slow to settle, so the delay bench's first step, read 1.7 ns after its missing marker pulse, is off by about 1 ps.
+The input of every fourth stage and of the output buffer is AC-coupled through 5 fF from the node before it and biased through 100 kohm from its own stage output, so those stages slice at the mean of a loaded node. Without this restore the receive trunk's duty error under mismatch closed the odd line's narrow pulse at code 127 at slow with doubled wires (failure note "Model: the odd line's pulse closed at slow with doubled wires"). The bias settles with a time constant of about 0.8 ns at slow, and the missing marker pulse of the delay benches moves it, so they hold their first code 3.5 ns after the marker (failure note "delay benches: the first code was read while the duty restore recovered").
 
 The range of one node is its switched load over its drive, and the load a node can carry is set by settling: with every unit on, the node must still come close to its rail within half a clock period at slow with doubled wires. Smaller drivers with fewer units a node keep that time constant and give each unit more delay, while the power follows only the capacitance switched. The line therefore has more and smaller stages than the third design (8 fins and 127 units a node), 5 fins and 63 or 64 units a node. Stages of 4 fins reached further but reversed at the longest codes at slow. An off unit keeps its overlap and fringe capacitance, 0.023 fF a fin against 0.051 fF on (a standalone charge measurement of the unit at typical), so the insertion is about the range again plus the delay of the stages themselves.
 
@@ -102,11 +102,24 @@ The range of one node is its switched load over its drive, and the load a node c
 
 ## Delay line results
 
-The delay bench (benches/delay.sp) drives the 8 GHz clock at 150 mV peak to peak through the coupling network into clk_amp, which drives the first clk_dist segment of the trunk. The segment's tap drives both lines, the even line from tk and the odd line from tkb. Segments further out add only insertion delay, so one segment gives the lines the input edge that they see in the link. The segment's trunk wire ends on the next segment, and clk_amp also drives the other side's first segment, as in the trunk bench. The segments have a supply of their own, so the power figure counts the lines alone. Each output carries 1.1 fF of slicer clock input and its wire load, and tk and tkb carry their wire load as a receive tap does. The codes are counted up from 0 to 127 through 1 kohm with 10 ps edges, each held for 687.5 ps after 2 ns of settling, in one transient with a 3 ps ceiling on the time step, and 2 ps at fast, where 3 ps lost the time step. The run starts from set levels, ck at 0, ckb at vdd and the coupling capacitor at its mean charge, because the operating point of the self-biased amplifier chain does not converge. delay_post.py reads the waveforms and the timing that the deck writes beside them.
+The delay bench (benches/delay.sp) drives the 8 GHz clock at 150 mV peak to peak through the coupling network into clk_amp, which drives the first clk_dist segment of the trunk. The segment's tap drives both lines, the even line from tk and the odd line from tkb. Segments further out add only insertion delay, so one segment gives the lines the input edge that they see in the link. The segment's trunk wire ends on the next segment, and clk_amp also drives the other side's first segment, as in the trunk bench. The segments have a supply of their own, so the power figure counts the lines alone. Each output carries 1.1 fF of slicer clock input and its wire load, and tk and tkb carry their wire load as a receive tap does. The codes are counted up from 0 to 127 through 1 kohm with 10 ps edges, each held for 687.5 ps after 4.5 ns of settling, in one transient with a 3 ps ceiling on the time step, and 2 ps at fast, where 3 ps lost the time step. The run starts from set levels, ck at 0, ckb at vdd and the coupling capacitor at its mean charge, because the operating point of the self-biased amplifier chain does not converge. delay_post.py reads the waveforms and the timing that the deck writes beside them.
 
-The delay of a code is taken on the last rising output edge of its hold, from tk or tkb at vdd/2 to the output at vdd/2, and a code whose measured edge entered the line before the code changed fails the run. The insertion is the delay at code 0. It is longer than one clock period, so the pad clock misses one pulse at 1 ns, and the gap that this leaves at the pad and at the line's input and output fixes which input edge the code 0 edge belongs to and which pad edge each input edge comes from. The pad delay runs from the pad crossing 0 V to the line output, through clk_amp, the segment and the line. Power is the supply power of both lines over the last two clock periods of a hold, at the code where it is largest, which is code 127 at every corner.
+The delay of a code is taken on the last rising output edge of its hold, from tk or tkb at vdd/2 to the output at vdd/2, and a code whose measured edge entered the line before the code changed fails the run. The insertion is the delay at code 0. It is longer than one clock period, so the pad clock misses one pulse at 1 ns, and the gap that this leaves at the pad and at the line's input and output fixes which input edge the code 0 edge belongs to and which pad edge each input edge comes from. The gap also moves the bias of the lines' duty restore, so code 0 is held from 3.5 ns after it and read about 4.1 ns after it, five time constants of the restore at slow. Held from 2 ns, code 0 was read inside the recovery, and at slow with doubled wires the first step read 2.508 ps on the odd line and 0.384 ps on the even line. delay_post.py fails a timing file whose first code is held sooner than 3.5 ns after the marker. The pad delay runs from the pad crossing 0 V to the line output, through clk_amp, the segment and the line. Power is the supply power of both lines over the last two clock periods of a hold, at the code where it is largest, which is code 127 at every corner.
 
-Figures from `signoff sim signoff/gait.toml delay --corner typical`, `--corner slow` and `--corner fast` (schematic), each of which runs its corner with clkwire 1 and 2. The rows with a 3 ps ceiling are from the files of commit a020e3e, and those with 2 ps from the files of commit 656b60b, which differ only in the ceiling. At fast the 3 ps runs lost their time step within the first nanosecond (delay-fast-timestep in doc/failures). Each figure is the worse of the two lines, and power is that of both lines at code 127. The deck now chooses its ceiling by the corner's supply, 2 ps at fast (0.735 V) and 3 ps at the others, and its runs at typical and slow with clkwire 1 and 2 on the working tree of commit 767c261 gave the 3 ps rows again in range, steps, reversals, duty and power, with 39,146 to 39,152 time points a run against 53,674 at 2 ps.
+Figures from `signoff sim signoff/gait.toml delay --corner CORNER --at clkwire=1` and `--at clkwire=2` at each corner, one run at a time on the working tree of commit 7436781 with code 0 held from 4.5 ns (schematic). The first step is that from code 0 to code 1, and the other steps are the remaining 126 steps of the line. The range is that of the shorter line.
+
+| Corner | clkwire | First step, even / odd (ps) | Other steps, even (ps) | Other steps, odd (ps) | Largest step (ps) | Range (ps) | Reversals | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 1 | 1.513 / 1.438 | 0.880 to 1.568 | 0.838 to 1.698 | 1.698, odd, code 37 to 38 | 155.8 | 0 | 414 |
+| typical | 2 | 1.292 / 1.131 | 0.889 to 1.603 | 0.904 to 1.589 | 1.603, even, code 105 to 106 | 156.6 | 0 | 376 |
+| slow | 1 | 1.237 / 1.345 | 0.876 to 1.862 | 1.018 to 1.642 | 1.862, even, code 64 to 65 | 173.0 | 0 | 410 |
+| slow | 2 | 1.203 / 1.311 | 1.049 to 1.736 | 0.936 to 1.758 | 1.758, odd, code 95 to 96 | 172.7 | 0 | 467 |
+| fast | 1 | 1.169 / 1.353 | 0.857 to 1.508 | 0.913 to 1.478 | 1.508, even, code 5 to 6 | 149.4 | 0 | 565 |
+| fast | 2 | 0.985 / 0.932 | 0.942 to 1.483 | 0.930 to 1.432 | 1.483, even, code 25 to 26 | 149.9 | 0 | 553 |
+
+Every first step lies within the range of the line's other steps. On the clean-clone CI run of commit 3ab3f94, with code 0 held from 2 ns, the largest step was 2.093 ps at slow and 2.508 ps at slow with clkwire 2, the latter the odd line's first step, and the range was 149.1 ps at fast. A run now takes 40,226 time points at 3 ps and 55,154 at 2 ps, 2.8 % more than with code 0 held from 2 ns. The CPU seconds are ngspice's elapsed time on a machine shared with other runs.
+
+The step ceiling was chosen on earlier files of the line and the bench, with code 0 held from 2 ns. Figures from `signoff sim signoff/gait.toml delay --corner typical`, `--corner slow` and `--corner fast` (schematic), each of which runs its corner with clkwire 1 and 2. The rows with a 3 ps ceiling are from the files of commit a020e3e, and those with 2 ps from the files of commit 656b60b, which differ only in the ceiling. At fast the 3 ps runs lost their time step within the first nanosecond (delay-fast-timestep in doc/failures). Each figure is the worse of the two lines, and power is that of both lines at code 127. The deck now chooses its ceiling by the corner's supply, 2 ps at fast (0.735 V) and 3 ps at the others, and its runs at typical and slow with clkwire 1 and 2 on the working tree of commit 767c261 gave the 3 ps rows again in range, steps, reversals, duty and power, with 39,146 to 39,152 time points a run against 53,674 at 2 ps.
 
 | Corner | clkwire | Ceiling (ps) | Range (ps) | Largest step (ps) | Smallest step (ps) | Reversals | Duty (%) | Insertion (ps) | Pad delay, code 0 / 127 (ps) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -125,7 +138,7 @@ The runs took 591 and 597 CPU seconds at typical and 451 and 444 at slow with th
 
 With the lines on clk_amp's ck and ckb, as the bench had them before, the same commands on the working tree of commit 3065188 gave ranges within 0.2 ps of the 3 ps rows at typical and slow, largest steps within 0.08 ps, insertions within 0.5 ps and power within 0.01 mW, and with the 2 ps ceiling at every corner ranges within 0.2 ps, largest steps within 0.04 ps and insertions within 0.4 ps. From the pad to the line input the clock now takes 37 ps at typical and 50 ps at slow, where the clk_amp bench gives 25.7 and 35.1 ps from the pad to ck, and 43 and 59 ps with doubled wires. On that bench a 3 ps ceiling beside 2 ps moved the largest step by at most 0.27 ps and the range by at most 0.8 ps, left every code monotonic, and took 39,148 time points a run in place of 53,676. The carry benches keep the 2 ps ceiling, because their rows judge steps against zero.
 
-The carry bench (benches/delay_carry.sp, bench delay_carry) is the same deck with the lines still on clk_amp's ck and ckb and only the codes on either side of each carry of bits 4 to 6 held in turn (15 and 16, 31 and 32, up to 111 and 112), 11.7 ns in place of 90 ns, and delay_carry_post.py reads each hold as delay_post.py reads a code. Its row delay_carry_monotonic counts the holds whose delay does not rise. At typical it printed 1.18 to 1.40 ps at the carries and no reversal in 176 CPU seconds (`signoff sim signoff/gait.toml delay_carry --corner typical`, schematic), and with bit 4 at half its weight (the planted fault's patch applied to a copy) 8 reversals and -9.4 ps at a carry. The planted fault aims at this bench, because the whole delay bench costs about 30 CPU minutes a corner.
+The carry bench (benches/delay_carry.sp, bench delay_carry) is the same deck with the lines still on clk_amp's ck and ckb and only the codes on either side of each carry of bits 4 to 6 held in turn (15 and 16, 31 and 32, up to 111 and 112), 14.2 ns in place of 92.5 ns, with the first pair held from 4.5 ns as in the delay bench, and delay_carry_post.py reads each hold as delay_post.py reads a code. Its row delay_carry_monotonic counts the holds whose delay does not rise. At typical it printed 1.18 to 1.40 ps at the carries and no reversal in 176 CPU seconds (`signoff sim signoff/gait.toml delay_carry --corner typical`, schematic), and with bit 4 at half its weight (the planted fault's patch applied to a copy) 8 reversals and -9.4 ps at a carry. The planted fault aims at this bench, because the whole delay bench costs about 30 CPU minutes a corner.
 
 ## Delay line under mismatch
 
@@ -147,6 +160,21 @@ Figures from `signoff sim signoff/gait.toml delay_mismatch --corner fast` (schem
 | 10 | 0 | 0.926 | 1.552 |
 
 Without mismatch the carries step 1.07 to 1.42 ps at fast, so the worst seed takes away about 0.65 ps at the carry from 63 to 64. That carry moves the most load from the lower bits' units to bit 6's, and the spread of a carry grows with the root of the summed squares of the sizes of the instances that it switches. The run took 837 CPU seconds for the ten seeds, four at a time on a shared machine, and 723 in the clean-clone run of 956b8e3, which gave the same figures. The bench with its runs moved onto the runner of benches/spice.py gave the same figures again, and the same delay_timing.txt for every seed, in 888 CPU seconds on a loaded machine (the same command on commit e98750d).
+
+With the first pair held from 4.5 ns (failure note "delay benches: the first code was read while the duty restore recovered"), the same command on the working tree of commit 7436781 gave no reversal in any seed and a smallest carry step of 0.414 ps, at the carry from 63 to 64 of seed 2's odd line, in 653 CPU seconds for the ten seeds. The first carry, from 15 to 16, lies within the range of the line's other six carries in every seed and line but seed 9's odd line, where it is 1.004 ps against 1.020 to 1.807 ps.
+
+| Seed | Reversals | Smallest carry step (ps) | Largest carry step (ps) | First carry, even / odd (ps) |
+|---|---|---|---|---|
+| 1 | 0 | 0.631 | 1.438 | 1.212 / 1.303 |
+| 2 | 0 | 0.414 | 1.548 | 1.160 / 1.382 |
+| 3 | 0 | 0.836 | 1.475 | 1.085 / 0.889 |
+| 4 | 0 | 0.964 | 1.667 | 1.306 / 1.208 |
+| 5 | 0 | 0.805 | 1.405 | 1.291 / 1.124 |
+| 6 | 0 | 0.848 | 1.783 | 1.292 / 1.376 |
+| 7 | 0 | 1.170 | 1.593 | 1.265 / 1.472 |
+| 8 | 0 | 0.955 | 1.578 | 1.304 / 1.001 |
+| 9 | 0 | 1.004 | 1.807 | 1.177 / 1.004 |
+| 10 | 0 | 1.072 | 1.434 | 1.266 / 1.263 |
 
 ## Earlier designs
 

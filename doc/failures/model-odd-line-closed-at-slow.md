@@ -36,7 +36,7 @@ Over the first 18 stages the pulse lost only about 5 ps. Below about 48 ps a loa
 
 ## Fix
 
-The input of every fourth stage (stages 4, 8 and so on to 28) and the output buffer input are AC-coupled through 5 fF from the node before and biased through 100 kohm from their own stage output. At code 127 a loaded node's edges take nearly half a period, so a stage that slices at the mean of such a node removes most of its duty error, and four stages between restores leave the pulse no room to fall below 50 ps. At low codes the edges are sharp and a restore does little, but there the pulse does not shrink. The bias settles in about 0.7 ns at slow, long against a period, so it ripples little, and a code change moves it only as far as the node's mean moves. The time constant cannot be much shorter. With 50 kohm the bias drifted far enough during the delay benches' missing marker pulse to add an edge there. At 100 kohm it is still recovering from that pulse and from the cold start when the delay bench reads code 0, 1.7 ns later. The even line's delay fell from 75.0 to 72.2 ps over that hold, so the first step of each line is off by about 1 ps (0.38 ps on the even line and 2.51 ps on the odd line at slow with clkwire 2, where the other steps lie between 1.0 and 1.74 ps).
+The input of every fourth stage (stages 4, 8 and so on to 28) and the output buffer input are AC-coupled through 5 fF from the node before and biased through 100 kohm from their own stage output. At code 127 a loaded node's edges take nearly half a period, so a stage that slices at the mean of such a node removes most of its duty error, and four stages between restores leave the pulse no room to fall below 50 ps. At low codes the edges are sharp and a restore does little, but there the pulse does not shrink. The bias settles in about 0.7 ns at slow, long against a period, so it ripples little, and a code change moves it only as far as the node's mean moves. The time constant cannot be much shorter. With 50 kohm the bias drifted far enough during the delay benches' missing marker pulse to add an edge there. At 100 kohm it is still recovering from that pulse and from the cold start when the delay bench reads code 0, 1.7 ns later. The even line's delay fell from 75.0 to 72.2 ps over that hold, so the first step of each line is off by about 1 ps (0.38 ps on the even line and 2.51 ps on the odd line at slow with clkwire 2, where the other steps lie between 1.0 and 1.74 ps). The delay benches now hold their first code from 3.5 ns after the marker (delay-restore-recovery).
 
 With the fix the same deck, run for 8 ns, gave the odd output 64.5 ps high and 60.5 ps low and the even output 63.3 and 61.7 ps. The narrow pulse stayed between 57 and 62 ps at every node from n4 on and no longer drifted between 4 and 8 ns. A restore at the first stage input alone also held the odd line open, but the loaded stages took 4 ps of the pulse off again, so it was not kept.
 
