@@ -82,5 +82,5 @@ def test_the_deck_holds_its_first_code_after_the_recovery(tmp_path):
     (tmp_path / "delay_timing.txt").write_text(timing)
     values = delay_carry_post.delay_post.read_timing(str(tmp_path / "delay_timing.txt"))
     assert values["codes"] == HOLDS
-    assert delays == {values["settle"] * 1e12}
+    assert len(delays) == 1 and delays.pop() == pytest.approx(values["settle"] * 1e12)
     assert values["settle"] - values["marker"] >= delay_carry_post.delay_post.RESTORE_RECOVERY

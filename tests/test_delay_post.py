@@ -150,8 +150,8 @@ def test_delay_is_tracked_from_the_marker_to_the_first_code(tmp_path):
     assert result["reversals"] == 0
 
 
-# the duty restore's recovery, 4 ps falling with 0.8 ns as the even line at slow with doubled wires,
-# and its mirror image on the odd line
+# the duty restore's recovery on both lines, 4 ps after the gap and falling with 0.8 ns,
+# about as the even line ran at slow with doubled wires
 def restore_recovery(start_ps):
     after = np.arange(int((SETTLE + 2 * HOLD - MARKER) / PERIOD))
     return tuple(start_ps * 1e-12 * np.exp(-after * PERIOD / 0.8e-9))
@@ -165,6 +165,9 @@ def test_first_code_is_read_after_the_restore_has_recovered(tmp_path):
     assert (table["even"][1] - table["even"][0]) * 1e12 == pytest.approx(1.6, abs=0.05)
     assert result["step_even_ps"] == pytest.approx(1.6, abs=0.05)
     assert result["step_min_even_ps"] == pytest.approx(1.6, abs=0.05)
+    assert table["odd"][0] * 1e12 == pytest.approx(260.0, abs=0.1)
+    assert result["step_min_odd_ps"] == pytest.approx(1.1, abs=0.1)
+    assert result["step_odd_ps"] == pytest.approx(1.1, abs=0.1)
     assert result["reversals"] == 0
 
 
@@ -179,7 +182,8 @@ def deck_timing(deck):
     """The timing lines that a deck echoes, and the delays of its code sources in ps."""
     text = open(os.path.join(os.path.dirname(__file__), "..", "benches", deck)).read()
     timing = "".join(line.split('"')[1] + "\n" for line in text.splitlines() if line.startswith('echo "'))
-    delays = {float(word[3:-1]) * 1000 for word in text.split() if word.startswith("td=") and word.endswith("n")}
+    units = {"n": 1000.0, "p": 1.0}
+    delays = {float(word[3:-1]) * units[word[-1]] for word in text.split() if word.startswith("td=")}
     return timing, delays
 
 
@@ -187,7 +191,7 @@ def test_the_deck_holds_code_0_after_the_recovery(tmp_path):
     timing, delays = deck_timing("delay.sp")
     (tmp_path / "delay_timing.txt").write_text(timing)
     values = delay_post.read_timing(str(tmp_path / "delay_timing.txt"))
-    assert delays == {values["settle"] * 1e12}
+    assert len(delays) == 1 and delays.pop() == pytest.approx(values["settle"] * 1e12)
     assert values["settle"] - values["marker"] >= delay_post.RESTORE_RECOVERY
 
 
