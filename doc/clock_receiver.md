@@ -117,7 +117,7 @@ Figures from `signoff sim signoff/gait.toml delay --corner CORNER --at clkwire=1
 | fast | 1 | 1.169 / 1.353 | 0.857 to 1.508 | 0.913 to 1.478 | 1.508, even, code 5 to 6 | 149.4 | 0 | 565 |
 | fast | 2 | 0.985 / 0.932 | 0.942 to 1.483 | 0.930 to 1.432 | 1.483, even, code 25 to 26 | 149.9 | 0 | 553 |
 
-Every first step lies within the range of the line's other steps. On the clean-clone CI run of commit 3ab3f94, with code 0 held from 2 ns, the largest step was 2.093 ps at slow and 2.508 ps at slow with clkwire 2, the latter the odd line's first step, and the range was 149.1 ps at fast. A run now takes 40,226 time points at 3 ps and 55,154 at 2 ps, 2.8 % more than with code 0 held from 2 ns. The CPU seconds are ngspice's elapsed time on a machine shared with other runs.
+Every first step lies within the range of the line's other steps. On the clean-clone CI run of commit 3ab3f94, with code 0 held from 2 ns, the largest step was 2.093 ps at slow and 2.508 ps at slow with clkwire 2, the latter the odd line's first step, and the range was 149.1 ps at fast. A run now takes 40,226 time points at 3 ps and 55,154 at 2 ps, 2.8 % more than with code 0 held from 2 ns. The CPU seconds are ngspice's elapsed time on a machine shared with other runs. Later, on a quieter machine, the same run at slow with clkwire 2 gave the same figures in 332 CPU seconds, and the bench of 7436781 with code 0 held from 2 ns took 334, with first steps of 0.341 ps (even) and 2.507 ps (odd) and every other step as in the table.
 
 The step ceiling was chosen on earlier files of the line and the bench, with code 0 held from 2 ns. Figures from `signoff sim signoff/gait.toml delay --corner typical`, `--corner slow` and `--corner fast` (schematic), each of which runs its corner with clkwire 1 and 2. The rows with a 3 ps ceiling are from the files of commit a020e3e, and those with 2 ps from the files of commit 656b60b, which differ only in the ceiling. At fast the 3 ps runs lost their time step within the first nanosecond (delay-fast-timestep in doc/failures). Each figure is the worse of the two lines, and power is that of both lines at code 127. The deck now chooses its ceiling by the corner's supply, 2 ps at fast (0.735 V) and 3 ps at the others, and its runs at typical and slow with clkwire 1 and 2 on the working tree of commit 767c261 gave the 3 ps rows again in range, steps, reversals, duty and power, with 39,146 to 39,152 time points a run against 53,674 at 2 ps.
 
@@ -138,7 +138,7 @@ The runs took 591 and 597 CPU seconds at typical and 451 and 444 at slow with th
 
 With the lines on clk_amp's ck and ckb, as the bench had them before, the same commands on the working tree of commit 3065188 gave ranges within 0.2 ps of the 3 ps rows at typical and slow, largest steps within 0.08 ps, insertions within 0.5 ps and power within 0.01 mW, and with the 2 ps ceiling at every corner ranges within 0.2 ps, largest steps within 0.04 ps and insertions within 0.4 ps. From the pad to the line input the clock now takes 37 ps at typical and 50 ps at slow, where the clk_amp bench gives 25.7 and 35.1 ps from the pad to ck, and 43 and 59 ps with doubled wires. On that bench a 3 ps ceiling beside 2 ps moved the largest step by at most 0.27 ps and the range by at most 0.8 ps, left every code monotonic, and took 39,148 time points a run in place of 53,676. The carry benches keep the 2 ps ceiling, because their rows judge steps against zero.
 
-The carry bench (benches/delay_carry.sp, bench delay_carry) is the same deck with the lines still on clk_amp's ck and ckb and only the codes on either side of each carry of bits 4 to 6 held in turn (15 and 16, 31 and 32, up to 111 and 112), 14.2 ns in place of 92.5 ns, with the first pair held from 4.5 ns as in the delay bench, and delay_carry_post.py reads each hold as delay_post.py reads a code. Its row delay_carry_monotonic counts the holds whose delay does not rise. At typical it printed 1.18 to 1.40 ps at the carries and no reversal in 176 CPU seconds (`signoff sim signoff/gait.toml delay_carry --corner typical`, schematic), and with bit 4 at half its weight (the planted fault's patch applied to a copy) 8 reversals and -9.4 ps at a carry. The planted fault aims at this bench, because the whole delay bench costs about 30 CPU minutes a corner.
+The carry bench (benches/delay_carry.sp, bench delay_carry) is the same deck with the lines still on clk_amp's ck and ckb and only the codes on either side of each carry of bits 4 to 6 held in turn (15 and 16, 31 and 32, up to 111 and 112), 14.2 ns in place of 92.5 ns, with the first pair held from 4.5 ns as in the delay bench, and delay_carry_post.py reads each hold as delay_post.py reads a code. Its row delay_carry_monotonic counts the holds whose delay does not rise. At typical it printed 1.077 to 1.418 ps at the carries, 1.302 ps (even) and 1.242 ps (odd) at the first, from 15 to 16, and no reversal, in 68 CPU seconds (`signoff sim signoff/gait.toml delay_carry --corner typical` on the working tree of commit 7436781 with the first pair held from 4.5 ns, schematic). The same command also ran the crossed row's passives at 0.85 at typical, 1.011 to 1.384 ps and no reversal. With bit 4 at half its weight (the planted fault's patch applied to a copy of that tree) it printed 8 reversals and -9.291 ps at a carry. The planted fault aims at this bench, because the whole delay bench costs about 30 CPU minutes a corner.
 
 ## Delay line under mismatch
 

@@ -12,7 +12,7 @@ Two ngspice runs by hand of the delay deck cut to 10.5 ns at slow with doubled w
 | code 1, held from 4.5 ns | 5.77 / 5.83 | +0.03 | 0.00 | -0.03 | 0.00 |
 | code 0 a hold after code 127 | 9.14 / 9.08 | -0.02 | | +0.15 | |
 
-Times are even / odd. With code 0 held from 2 ns the table predicts first steps 0.89 ps short on the even line and 1.26 ps long on the odd line. The CI run's first steps lie 0.82 and 1.20 ps from those of the bench with the fix (below). The fast part of the recovery falls with about 0.5 ns, and a tail of 0.2 to 0.3 ps holds to about 4 ns and has gone by 6 ns.
+Times are even / odd. With code 0 held from 2 ns the table predicts first steps 0.89 ps short on the even line and 1.26 ps long on the odd line. The old bench, run again at slow with clkwire 2 from the files of 7436781, gave first steps of 0.341 ps (even) and 2.507 ps (odd), and the bench with the fix 1.203 and 1.311 ps, 0.86 ps up and 1.20 ps down. Every other step was the same in both runs, 1.049 to 1.736 ps on the even line and 0.936 to 1.758 ps on the odd line. The fast part of the recovery falls with about 0.5 ns, and a tail of 0.2 to 0.3 ps holds to about 4 ns and has gone by 6 ns.
 
 ## Fix
 
@@ -24,4 +24,4 @@ The carry bench (delay_carry, and the delay_mismatch bench that runs its deck) h
 
 ## Runs
 
-`signoff sim signoff/gait.toml delay` at each corner with `--at clkwire=1` and `--at clkwire=2`, one run at a time on the working tree of 7436781 with the new decks and post script (schematic), gave first steps of 1.203 ps (even) and 1.311 ps (odd) at slow with doubled wires, and every first step within the range of its line's other steps at every corner and clkwire (doc/clock_receiver.md, Delay line results). The largest step is now 1.862 ps at slow and 1.758 ps at slow with clkwire 2, with no reversal. A run takes 2.8 % more time points. `signoff sim signoff/gait.toml delay_carry --corner typical` gave 1.302 ps (even) and 1.242 ps (odd) at the first carry, within the 1.077 to 1.418 ps of all carries.
+`signoff sim signoff/gait.toml delay` at each corner with `--at clkwire=1` and `--at clkwire=2`, one run at a time on the working tree of 7436781 with the new decks and post script (schematic), gave first steps of 1.203 ps (even) and 1.311 ps (odd) at slow with doubled wires, and every first step within the range of its line's other steps at every corner and clkwire (doc/clock_receiver.md, Delay line results). The largest step is now 1.862 ps at slow and 1.758 ps at slow with clkwire 2, with no reversal. A run takes 2.8 % more time points. Side by side on a quieter machine, the old bench took 334 CPU seconds at slow with clkwire 2 and the new one 332, so the difference is within the spread between runs. `signoff sim signoff/gait.toml delay_carry --corner typical` gave 1.302 ps (even) and 1.242 ps (odd) at the first carry, within the 1.077 to 1.418 ps of all carries.
