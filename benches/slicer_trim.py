@@ -163,7 +163,7 @@ def run_trial(env, folder, cells, levels, shifts, name):
         try:
             # the operating point can start from a singular matrix that gmin or source stepping resolves
             text = run_ngspice(env, name, deck, 5, "trial_done", folder=folder, step=folder.name,
-                               resolved_singular=True)
+                               resolved_singular=True, shunted_retry=True)
         except StallError:
             if runs == len(ceilings):
                 raise
@@ -191,17 +191,33 @@ def seed_run(env, netlist, seed):
 
     levels = search(decide)
     offsets = bisect_offset(decide, levels)
-    return {"seed": seed, "levels": levels, "offsets": offsets, "trials": count[0], "rerun": count[1]}
+    shunted = len(list(folder.glob("*_no_operating_point.log")))
+    return {"seed": seed, "levels": levels, "offsets": offsets, "trials": count[0], "rerun": count[1],
+            "shunted": shunted}
 
 
-def main():
+def seeds_from(arguments):
+    """The seeds named on the command line, or every seed of the loop."""
+    if not arguments:
+        return SEEDS
     try:
+        seeds = tuple(int(argument) for argument in arguments)
+    except ValueError as error:
+        raise BenchError(f"seed not a number: {error}") from error
+    if any(seed not in SEEDS for seed in seeds) or len(set(seeds)) != len(seeds):
+        raise BenchError(f"seeds {' '.join(arguments)} are not distinct seeds of {SEEDS[0]} to {SEEDS[-1]}")
+    return seeds
+
+
+def main(arguments):
+    try:
+        seeds = seeds_from(arguments)
         env = environment()
         netlist = env["netlist"].read_text()
         if "rx_bias" not in netlist:
             raise BenchError("the netlist has no rx_bias")
         with ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(lambda seed: seed_run(env, netlist, seed), SEEDS))
+            results = list(pool.map(lambda seed: seed_run(env, netlist, seed), seeds))
     except (BenchError, OSError) as error:
         print(f"slicer_trim: {error}", file=sys.stderr)
         return 1
@@ -221,7 +237,8 @@ def main():
     print(f"samples = {len(trimmed)}")
     ceilings = ceilings_for(env["corner"])
     print(f"# trials: {sum(r['trials'] for r in results)} at a step ceiling of {ceilings[0] * 1e12:.0f} ps, "
-          f"{sum(r['rerun'] for r in results)} run again at {ceilings[-1] * 1e12:.0f} ps")
+          f"{sum(r['rerun'] for r in results)} run again at {ceilings[-1] * 1e12:.0f} ps, "
+          f"{sum(r['shunted'] for r in results)} with the shunt after their operating point failed")
     print(f"# cpu_seconds_seeds: {sum(CPU_SECONDS.values()):.1f}")
     return 0
 
@@ -229,4 +246,4 @@ def main():
 if __name__ == "__main__":
     # the lane bench's transistor deck sets the wall time of a whole run, so this bench yields the cores to it
     os.nice(10)
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

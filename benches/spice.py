@@ -102,9 +102,21 @@ class StallError(BenchError):
     pass
 
 
+class NoOperatingPointError(StallError):
+    pass
+
+
+# at -20 C the slicer decks' operating point can fail through gmin stepping, source stepping and
+# ngspice's transient start alike, while 100 pS from every node to ground lets it converge; the
+# shunt moves the trim tables by microvolts, so it is taken only for a run whose operating point failed
+OPERATING_POINT_SHUNT = ".option rshunt=1e10"
+
+
 def check_ngspice(name, result, log, marker, resolved_singular=False):
     """The log's text, once the run has ended cleanly with its marker."""
     text = result.stdout + result.stderr
+    if "operating point could not be simulated" in text:
+        raise NoOperatingPointError(f"{name}: ngspice found no operating point, see {log}")
     if "Timestep too small" in text:
         raise StallError(f"{name}: ngspice says 'Timestep too small', see {log}")
     if result.returncode != 0:
@@ -123,8 +135,13 @@ def check_ngspice(name, result, log, marker, resolved_singular=False):
     return text
 
 
-def run_ngspice(env, name, deck, minutes, marker="done", folder=None, step=None, resolved_singular=False):
-    """Runs deck as name.sp in folder, the run folder unless given, with its CPU time kept under step or name."""
+def run_ngspice(env, name, deck, minutes, marker="done", folder=None, step=None, resolved_singular=False,
+                shunted_retry=False):
+    """Runs deck as name.sp in folder, the run folder unless given, with its CPU time kept under step or name.
+
+    With shunted_retry, a run whose operating point fails is run again with the shunt, its first log
+    kept as name_no_operating_point.log.
+    """
     folder = env["folder"] if folder is None else folder
     step = name if step is None else step
     path = folder / f"{name}.sp"
@@ -132,7 +149,22 @@ def run_ngspice(env, name, deck, minutes, marker="done", folder=None, step=None,
     path.write_text(deck)
     result = run_step(step, ["ngspice", "-b", path.name], folder, minutes)
     log.write_text(result.stdout + result.stderr)
-    return check_ngspice(step, result, log, marker, resolved_singular)
+    try:
+        return check_ngspice(step, result, log, marker, resolved_singular)
+    except NoOperatingPointError:
+        if not shunted_retry:
+            raise
+    log.replace(folder / f"{name}_no_operating_point.log")
+    return run_ngspice(env, name, with_shunt(deck), minutes, marker, folder, step, resolved_singular)
+
+
+def with_shunt(deck):
+    """The deck with the shunt put before its first analysis or control block."""
+    lines = deck.splitlines()
+    for index, line in enumerate(lines):
+        if re.match(r"(?i)\s*\.(tran|op|dc|control)\b", line):
+            return "\n".join(lines[:index] + [OPERATING_POINT_SHUNT] + lines[index:]) + "\n"
+    raise BenchError("the deck has no analysis to put the shunt before")
 
 
 def transient(stop, out, vectors):

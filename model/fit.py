@@ -402,8 +402,10 @@ def trim(env):
         lines += ["op", f"echo trim_code {value}"]
         lines += [f"print {trim_shift(name)}" for name in SLICERS]
     lines += ["echo fit_done", ".endc", ".end"]
-    text = run_seeded(env, "trim", "\n".join(lines) + "\n", 15, "fit_done",
-                      {f"xslicer_{name}": f"xrx.xslicer_{name}" for name in SLICERS})
+    # at -20 C an operating point of this sweep can fail, and the run is repeated with the shunt
+    aliases = {f"xslicer_{name}": f"xrx.xslicer_{name}" for name in SLICERS}
+    deck = mismatch.lane_seeded(env, "\n".join(lines) + "\n", aliases)
+    text = run_ngspice(env, "trim", deck, 15, "fit_done", shunted_retry=True)
     sweep, shifts = trim_printed(text, sweep)
     return {f"trip_{name}_mv": trip_table(sweep, shifts[name]) for name in SLICERS}
 
