@@ -128,8 +128,13 @@ def check_ngspice(name, result, log, marker, resolved_singular=False):
     # a latch can start from a singular matrix that gmin or source stepping then resolves, which
     # resolved_singular accepts; a singular matrix left unresolved always fails
     for found in re.finditer("singular matrix", text):
-        if not (resolved_singular and re.search(r"(?i)stepping completed", text[found.end():])):
-            raise BenchError(f"{name}: ngspice says 'singular matrix', see {log}")
+        later = text[found.end():]
+        if resolved_singular and re.search(r"(?i)stepping completed", later):
+            continue
+        # every stepping failed and ngspice's own transient start stood in for them
+        if "Transient op finished successfully" in later:
+            raise NoOperatingPointError(f"{name}: ngspice found no operating point by stepping, see {log}")
+        raise BenchError(f"{name}: ngspice says 'singular matrix', see {log}")
     if marker not in text:
         raise BenchError(f"{name}: no end of analysis in {log}")
     return text

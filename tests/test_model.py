@@ -338,6 +338,28 @@ def test_trim_run_names_the_lane_slicers_and_keeps_their_tables_apart(monkeypatc
     assert drawn == pytest.approx(mismatch.draw(mismatch.LANE_SEED, "xrx.xslicer_odd." + device.split()[0]), rel=1e-5)
 
 
+def test_trim_run_without_an_operating_point_is_repeated_with_the_shunt(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully.\nfit_done\n"
+    texts = [failed, trim_log(range(-31, 33), 2.4e-3, 2.6e-3) + "fit_done\n"]
+    decks = []
+
+    def run_step(name, command, cwd, minutes):
+        decks.append((Path(cwd) / command[-1]).read_text())
+        return subprocess.CompletedProcess(command, 0, texts.pop(0), "")
+
+    monkeypatch.setattr(spice, "run_step", run_step)
+    env = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "vdd": 0.7, "folder": tmp_path}
+    env["header"].write_text("* no models\n")
+    env["netlist"].write_text((ROOT / "cells/slicer.sp").read_text())
+    tables = fit.trim(env)
+    assert tables["trip_odd_mv"][63] == pytest.approx(80.6)
+    assert [spice.OPERATING_POINT_SHUNT in deck.splitlines() for deck in decks] == [False, True]
+    assert (tmp_path / "trim_no_operating_point.log").read_text() == failed
+    texts[:] = [failed, failed]
+    with pytest.raises(spice.BenchError):
+        fit.trim(env)
+
+
 # retiming and divider
 
 def square(time, first, delay=0.0, period=PERIOD):

@@ -175,6 +175,33 @@ def test_a_trial_takes_a_singular_start_only_when_stepping_resolves_it(tmp_path,
         trial(tmp_path)
 
 
+NO_OPERATING_POINT = ("Error: The operating point could not be simulated successfully.\n"
+                      "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"vb\"\n"
+                      "run simulation(s) aborted\ntrial_done\n")
+
+
+def test_a_trial_without_an_operating_point_is_run_again_with_the_shunt(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [(1, NO_OPERATING_POINT), (0, LOG)])
+    assert trial(tmp_path) == ({"even": 2, "odd": 1}, 1)
+    assert [spice.OPERATING_POINT_SHUNT in deck for deck in decks] == [False, True]
+    assert [ceiling(deck) for deck in decks] == [pytest.approx(3e-12)] * 2
+    assert (tmp_path / "t_no_operating_point.log").read_text() == NO_OPERATING_POINT
+
+
+def test_a_trial_without_an_operating_point_even_with_the_shunt_fails_at_an_unnamed_corner(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, [(1, NO_OPERATING_POINT), (1, NO_OPERATING_POINT)])
+    with pytest.raises(BenchError):
+        trial(tmp_path, "hot")
+
+
+def test_seeds_on_the_command_line_are_distinct_seeds_of_the_loop():
+    assert slicer_trim.seeds_from([]) == slicer_trim.SEEDS
+    assert slicer_trim.seeds_from(["12", "1"]) == (12, 1)
+    for arguments in (["0"], ["21"], ["1", "1"], ["one"], ["1.5"]):
+        with pytest.raises(BenchError):
+            slicer_trim.seeds_from(arguments)
+
+
 def test_the_trial_deck_uses_the_netlist_rx_bias():
     env = {"vdd": 0.7, "header": Path("header.spice"), "netlist": Path("cells.spice")}
     deck = slicer_trim.trial_deck(env, Path("mismatch.spice"), {"even": 32, "odd": 32}, {"even": 0.0, "odd": 0.0},

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import spice  # noqa: E402
-from spice import BenchError, StallError  # noqa: E402
+from spice import BenchError, NoOperatingPointError, StallError  # noqa: E402
 
 END = "done\n"
 GMIN = "Warning: singular matrix:  check node xeven.xm\n\nNote: Starting dynamic gmin stepping\n" \
@@ -55,6 +55,26 @@ def test_a_stall_is_told_apart_whatever_the_exit_code():
     with pytest.raises(BenchError) as caught:
         check(END, 1)
     assert not isinstance(caught.value, StallError)
+
+
+NO_OPERATING_POINT = ("Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+                      "Error: The operating point could not be simulated successfully.\n"
+                      "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"vb\"\n" + END)
+
+
+def test_a_failed_operating_point_is_told_apart_from_a_stall_in_the_run():
+    for code in (0, 1):
+        with pytest.raises(NoOperatingPointError):
+            check(NO_OPERATING_POINT, code, resolved_singular=True)
+    with pytest.raises(StallError) as caught:
+        check("doAnalyses: TRAN:  Timestep too small; time = 1.075e-10\n" + END, 1)
+    assert not isinstance(caught.value, NoOperatingPointError)
+    # a singular matrix that only ngspice's transient start got past
+    transient_start = SOURCE.replace("Note: Source stepping completed\n", "Warning: source stepping failed\n"
+                                     "Note: Transient op started\nNote: Transient op finished successfully\n")
+    for option in (True, False):
+        with pytest.raises(NoOperatingPointError):
+            check(transient_start, resolved_singular=option)
 
 
 def fake_run_step(monkeypatch, code, text):
@@ -107,3 +127,51 @@ def test_run_step_fails_on_a_missing_program_or_one_past_its_minutes(tmp_path):
     with pytest.raises(BenchError, match="ran past"):
         spice.run_step("slow", [sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, 0.02,
                        log=tmp_path / "slow.log")
+
+
+def fake_run_steps(monkeypatch, texts):
+    """run_step stand-in that answers each run with the next text and keeps the decks it was given."""
+    decks = []
+
+    def run_step(name, command, cwd, minutes):
+        decks.append((Path(cwd) / command[-1]).read_text())
+        return subprocess.CompletedProcess(command, 0, texts.pop(0), "")
+
+    monkeypatch.setattr(spice, "run_step", run_step)
+    return decks
+
+
+DECK = "title\nR1 a 0 1k\n.tran 1p 1n\n.control\nrun\n.endc\n.end\n"
+
+
+def test_a_run_without_an_operating_point_is_repeated_with_the_shunt_only_when_asked(tmp_path, monkeypatch):
+    env = {"folder": tmp_path}
+    decks = fake_run_steps(monkeypatch, [NO_OPERATING_POINT, END])
+    assert spice.run_ngspice(env, "trial", DECK, 5, shunted_retry=True) == END
+    assert decks[0] == DECK
+    lines = decks[1].splitlines()
+    assert lines.index(spice.OPERATING_POINT_SHUNT) == lines.index(".tran 1p 1n") - 1
+    assert (tmp_path / "trial_no_operating_point.log").read_text() == NO_OPERATING_POINT
+    assert (tmp_path / "trial.log").read_text() == END
+    decks = fake_run_steps(monkeypatch, [NO_OPERATING_POINT, END])
+    with pytest.raises(NoOperatingPointError):
+        spice.run_ngspice(env, "plain", DECK, 5)
+    assert len(decks) == 1
+
+
+def test_a_shunted_run_that_still_fails_raises(tmp_path, monkeypatch):
+    env = {"folder": tmp_path}
+    decks = fake_run_steps(monkeypatch, [NO_OPERATING_POINT, NO_OPERATING_POINT])
+    with pytest.raises(NoOperatingPointError):
+        spice.run_ngspice(env, "trial", DECK, 5, shunted_retry=True)
+    assert len(decks) == 2
+    fake_run_steps(monkeypatch, [NO_OPERATING_POINT, "Error: no such vector\n" + END])
+    with pytest.raises(BenchError):
+        spice.run_ngspice(env, "trial", DECK, 5, shunted_retry=True)
+
+
+def test_the_shunt_goes_before_the_first_analysis_or_control_block():
+    lines = spice.with_shunt("title\nV1 a 0 1\n.control\nop\n.endc\n.end\n").splitlines()
+    assert lines[2:4] == [spice.OPERATING_POINT_SHUNT, ".control"]
+    with pytest.raises(BenchError):
+        spice.with_shunt("title\nV1 a 0 1\n.end\n")
