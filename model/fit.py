@@ -1132,9 +1132,10 @@ def crosstalk(env):
     lines.append(".option abstol=1e-10")
     # start from the operating point, the settled state of the static pads; a start from zero stalled at 0.4 ns
     lines += [line.replace(" uic", "") for line in transient("1p", stop, "fit_crosstalk.txt", XTALK_VECTORS)]
-    # at slow the operating point started singular on a quiet slicer's latch, which gmin stepping resolved
+    # at slow the operating point started singular on a quiet slicer's latch, which gmin stepping resolved;
+    # at -20 C it failed, and the run is repeated with the shunt
     run_ngspice(env, "crosstalk", mismatch.lane_seeded(env, "\n".join(lines) + "\n", XTALK_ALIASES), 20, "fit_done",
-                resolved_singular=True)
+                resolved_singular=True, shunted_retry=True)
     data = lanemeas.read_wrdata(env["folder"] / "fit_crosstalk.txt", XTALK_VECTORS)
     return analyse_crosstalk(data, schedule)
 
