@@ -108,7 +108,7 @@ class NoOperatingPointError(StallError):
 
 # at -20 C the slicer decks' operating point can fail through gmin stepping, source stepping and
 # ngspice's transient start alike, while 100 pS from every node to ground lets it converge; the
-# shunt moves the trim tables by microvolts, so it is taken only for a run whose operating point failed
+# shunt moved the fit's trim tables by up to 0.012 mV, so it is taken only for a run whose operating point failed
 OPERATING_POINT_SHUNT = ".option rshunt=1e10"
 
 

@@ -37,8 +37,8 @@ Verdicts are read from each run's table against the row's limit. A row that the 
 | delay_carry_monotonic | at most 0 | 0 | 0 | 0 | 0 | steps | met after the mend |
 | slicer_resolve | at most 50 | 33.29 | 24.06 | 33.56 | 20.02 | ps | met |
 | slicer_cq_fast | at least 10 | 16.95 | 12.67 | 17.64 | 10.75 | ps | met |
-| slicer_trim_range | at least 60 | 73.93 | 74.46 | 73.89 | 81.99 | mV | met after the mend |
-| slicer_trim_step | at most 4 | 3.185 | 3.097 | 3.109 | 3.34 | mV | met after the mend |
+| slicer_trim_range | at least 60 | 73.93 | 74.46 | 73.89 | 81.99 | mV | met after the mend; slow_cold fails again with the scaled input resistors (below) |
+| slicer_trim_step | at most 4 | 3.185 | 3.097 | 3.109 | 3.34 | mV | met after the mend; slow_cold fails again with the scaled input resistors (below) |
 | slicer_trim_monotonic | at most 0 | 0 | 0 | 0 | 0 | steps | met |
 | retime_setup | at least 15 | 38.11 | 44.87 | 40.13 | 46.92 | ps | met |
 | retime_hold | at least 15 | 41.76 | 46.56 | 39.7 | 49.3 | ps | met |
@@ -53,13 +53,14 @@ Rows that belong to the typical corner alone were read but not judged: driver_r_
 
 ## Failures and mends
 
-Three benches failed at a crossing, each in its measurement rather than in its block. Each is mended, and each case is kept as a row of signoff/gait.toml, run at a locked corner with the crossing's setting:
+Four benches failed at a crossing, each in its measurement rather than in its block. Each is mended, and each case is kept as a row of signoff/gait.toml, run at a locked corner with the crossing's setting:
 
 | Bench | Crossing | Failure | Mend | Row kept |
 |---|---|---|---|---|
 | tx | slow_cold | no operating point; every node nan after gmin and source stepping | the transient starts from zero under reset (doc/failures/tx-cold-operating-point.md) | tx_order_slow_cold, slow at -20 C |
 | trim | fast_passives_high | range 0 and step 1000 mV, the servo's dither read as drift | settling judged on four-cycle means; the deck's input resistors scale with rscale (doc/failures/trim-servo-dither.md) | slicer_trim_range_fast_passives_high, fast with passives at 1.15 |
 | delay_carry | slow_passives_low | "delay jumps from 266.3 to 299.3 ps, an edge was lost" at the first code | the post carries the marker's delay edge by edge to the first code (doc/failures/delay-marker-first-edge.md) | delay_carry_monotonic_slow_passives_low, slow with passives at 0.85 |
+| slicer_trim and the model bench's fit | slow_cold, fast_passives_high | no operating point in the slicer trials and in the fit's trim and crosstalk runs, through every stepping and ngspice's transient start | a run whose operating point fails is run once more with 100 pS from every node to ground (doc/failures/slicer-cold-operating-point.md) | slicer_offset_slow_cold, slow at -20 C, on seed 1 alone |
 
 The crossing's figures in the table above come from the mended runs: tx on the working tree of 94cca9c with the tx change, trim with the settling change but before its input resistors scaled, and delay_carry at slow_passives_low rerun on its own on commit 3eacd4e. With the resistors scaled, the row slicer_trim_range_fast_passives_high read 82.42 mV. The three rows were checked with `signoff sim signoff/gait.toml tx --corner slow`, `trim` and `delay_carry --corner slow` on the tree of commit 3ab3f94: 0 bits, 82.42 mV and 0 steps.
 
@@ -67,14 +68,36 @@ One row missed and is listed, not mended. With the clock wires doubled, clk_dist
 
 ## slicer_trim and the model bench
 
-slicer_trim (rx_coupling and rx_bias with both slicers, 20 seeds) and the model bench (the fit on every block, the training and the model's margin) ran at the four crossings on commit 0197564 after the CI run, with the same command.
+slicer_trim (rx_coupling and rx_bias with both slicers, 20 seeds) and the model bench (the fit on every block, the training and the model's margin) first ran at the four crossings on commit 0197564 after the CI run, with the same command. At -20 C the operating point failed in three places: slicer_trim stopped at seed 1's first trial at slow_cold and at seed 12's first trial at fast_passives_high, and the model bench's fit stopped in its trim run at slow_cold. Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient start all failed, the last with "timestep too small" at node vb in the trials and at node t0 in the trim run.
+
+A run whose operating point fails is now run once more with `.option rshunt=1e10`, and a run that converges is left as it was (doc/failures/slicer-cold-operating-point.md). The table holds the runs with that change, each made with `signoff sim signoff/crossed.toml BENCH --corner CORNER`, one corner at a time.
 
 | Row | Limit | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high | Unit | Verdict |
 |---|---|---|---|---|---|---|---|
-| slicer_offset (worst of 20 seeds) | at most 8 | no value | 3.938 | 2.812 | no value | mV | met where measured, two crossings fail to run |
-| margin | at least 0.25 | no value | 0.7625 | 0.7367 | 0.7556 | UI | met where measured, slow_cold fails to run |
-| training_time | at most 100 | no value | 18.85 | 18.85 | 18.85 | us | met where measured |
+| slicer_offset (worst of 20 seeds) | at most 8 | 2.812 | 3.938 | 2.812 | 3.188 | mV | met after the mend |
+| slicer_samples | at least 20 | 20 | 20 | 20 | 20 | samples | met |
+| margin | at least 0.25 | 0.7230 | 0.7625 | 0.7367 | 0.7556 | UI | met after the mend |
+| training_time | at most 100 | 18.85 | 18.85 | 18.85 | 18.85 | us | met |
 
-All three failures are of the kind seen in the tx bench: at -20 C the operating point fails through dynamic gmin, true gmin and source stepping, and in the two slicer_trim trials the transient's own start then stops with "timestep too small, trouble with node vb"; the fit's trim run logged "DC solution failed" and "timestep too small". slicer_trim stopped at seed 1's first trial at slow_cold and at seed 12's first trial at fast_passives_high, and the model bench's fit stopped in its trim run at slow_cold. The trials start from the operating point with the latches steered by .nodeset. The likely cause, not confirmed node by node, is again the stacks of devices that are both off, here in the slicers' trim switches, whose leakage at -20 C falls far below gmin.
+The least offset was 0.188 mV at every crossing. The trials that took the shunt are counted in each run's log.
 
-A copy of slow_cold's seed 1 trial converged with `.option rshunt=1e10` (100 pS from every node to ground), and not with rshunt=1e12. That shunt is small against every resistor of the lane (the largest, the slicer's 2.27 Mohm trim resistor, by 0.02 %), but it would also move the locked corners' trims, offsets and fitted tables, so it is not taken without the three corners' runs beside it. The three cases stay on the pending list (crossed_cold_operating_point) until they are mended and kept as rows.
+| Run | Tree | Result | Trials or runs with the shunt | Wall, CPU |
+|---|---|---|---|---|
+| slicer_trim, slow_cold | commit 2d7c9d9 | stopped at seed 9's first trial, a singular matrix that only ngspice's transient start got past | 41 before it stopped | 7.8 min, 749 s |
+| slicer_trim, slow_cold | working tree of 86aa5c3 | 0.188 to 2.812 mV | 62 of 240 trials | 6.4 min, 1,102 s |
+| model, slow_cold | working tree of 86aa5c3 | fit stopped in its crosstalk run, no operating point, with the trim run complete on the shunt | trim run, 2 of 9 offset trials | 5.8 min, 772 s |
+| model, slow_cold | working tree of e90547d | margin 0.7230 UI, training 18.85 us | trim and crosstalk runs, 2 of 9 offset trials | 5.4 min, 795 s |
+| slicer_trim, fast_passives_high | working tree of de6fa40 | 0.188 to 3.188 mV | 1 of 240 trials | 3.9 min, 873 s |
+| slicer_trim, fast_hot_low | working tree of de6fa40 | 0.188 to 3.938 mV, as before | none | 3.0 min, 707 s |
+| slicer_trim, slow_passives_low | working tree of de6fa40 | 0.188 to 2.812 mV, as before | none | 3.1 min, 733 s |
+| model, fast_passives_high | working tree of de6fa40 | margin 0.7556 UI, training 18.85 us, as before | not recorded; the trim and crosstalk runs took 33 and 21 s, a single run each | 3.5 min, 644 s |
+| model, fast_hot_low | working tree of de6fa40 | margin 0.7625 UI, training 18.85 us, as before | none | 3.4 min, 588 s |
+| model, slow_passives_low | working tree of de6fa40 | margin 0.7367 UI, training 18.85 us, as before | none | 3.3 min, 557 s |
+
+CPU is the user time of the signoff command. The working trees differed from their commits in the row of signoff/gait.toml that de6fa40 commits and in documents, which these benches do not read. At slow_cold the fit's own offsets of the lane's slicers (seed lane1) were 1.98 mV on the even slicer and -10.77 mV on the odd, and its trip tables reached 70.45 mV at code 63.
+
+At the locked corners no operating point failed, so the mend moves no figure there. `signoff sim signoff/gait.toml slicer_trim --corner typical` on the working tree of de6fa40 gave offsets of 0.188 to 3.938 mV over 20 samples, the figures of the clean-clone CI run of 3ab3f94, with no trial shunted (1.5 min, 361 s of CPU). The fit's trim run, run alone at typical, slow and fast with the environment that signoff gives, returned trip tables equal entry for entry to those of commit 7436781, and with the shunt forced on every run its tables moved by at most 0.012 mV.
+
+The case is kept as the row slicer_offset_slow_cold: slicer_trim on seed 1 alone (benches/slicer_trim.py 1, the bench slicer_trim_seed_1) at the slow corner with -20 C, which is the slow_cold crossing, under the 8 mV of slicer_offset. `signoff sim signoff/gait.toml slicer_trim_seed_1` runs it there alone and gave 2.438 mV, with 9 of its 12 trials shunted, in 59 s of wall time and 58.7 s of CPU on the tree that became commit de6fa40. On a copy of that tree without the retry it stopped at the first trial with "ngspice found no operating point". The fit's trim and crosstalk runs are not kept as rows of their own, because no bench runs them without the whole fit.
+
+The trim bench was run again at slow_cold with `signoff sim signoff/crossed.toml trim --corner slow_cold` on commit 7436781, to read the trim deck at -20 C. It gave a range of 0 and a largest step of 1000 mV, the figures that the deck sets when its servo has not settled. Codes -16 and 16 moved by 2.03 and 2.01 mV between the means of the first and last 0.5 ns of their windows, against the 2 mV that the deck allows, with every other code within 1.55 mV (code -31). The range was 74.27 mV down and 74.39 mV up, and the operating-point sweep's largest step 2.89 mV. The 73.93 mV of the table above came from the run before the deck's input resistors scaled with rscale, so the scaled 1.15 kohm and 230 fF on the servo's input are the likely cause. It is not mended.

@@ -141,7 +141,7 @@ The file is plain text. The first line is a comment that names the generator, th
 | neighbour_phase_ps | ps | the instant of a neighbour's mid-ramp after the clock crossing plus clock_period_ps, so that the neighbours keep the lane deck's phase to the data. With A = (data_phase_ps - r) modulo the UI, r being the clock-path runs' rising crossing of v(xclkrx.in) - v(vb) modulo the period, it is A + UI round((launch_even_ps - pad_to_slicer_ps - A) / UI), the neighbour edge nearest the pad edge of an even launch. The neighbours change every UI after it |
 | neighbour_seed_a to neighbour_seed_d | - | the PRBS9 seeds of the lane deck's neighbours (90, 451, 241 and 307, from NEIGHBOURS in benches/lanedeck.py) |
 
-The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, four at a time, the three clock-path runs first. Every device carries the threshold shift that the lane deck gives the same device under the seed lane1. A block run names its instances as the lane deck does, or draws them at the lane deck's path (the trim run's slicers at xrx.xslicer_even and xrx.xslicer_odd, for example). The aperture and clock-to-q runs take the even slicer's draws. The runs go through the ngspice runner of benches/spice.py, so each log must print the deck's own end marker and hold no error, abort, singular matrix or time-step failure, or the fit stops. Only the vb and crosstalk runs accept a singular matrix that gmin stepping resolves, because with the seed their latches' operating points started from one (the vb run's at fast, a quiet slicer's in the crosstalk run at slow).
+The decks are written by model/fit.py into the run folder and run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, four at a time, the three clock-path runs first. Every device carries the threshold shift that the lane deck gives the same device under the seed lane1. A block run names its instances as the lane deck does, or draws them at the lane deck's path (the trim run's slicers at xrx.xslicer_even and xrx.xslicer_odd, for example). The aperture and clock-to-q runs take the even slicer's draws. The runs go through the ngspice runner of benches/spice.py, so each log must print the deck's own end marker and hold no error, abort, singular matrix or time-step failure, or the fit stops. Only the vb and crosstalk runs accept a singular matrix that gmin stepping resolves, because with the seed their latches' operating points started from one (the vb run's at fast, a quiet slicer's in the crosstalk run at slow). The trim run and the crosstalk run, like the slicer_trim trials that the offset run borrows, are run once more with 100 pS from every node to ground when their operating point fails, as it did at ss and -20 C. No run at the three locked corners needs it, and forced on the trim run it moved the trip tables by at most 0.012 mV.
 
 - Trunk run: the transmit die's source, standing for its PLL, drives the centre of its trunk through 50 ohm with 10 ps edges, as in the lane deck, with the clock lane's tx_clock at the centre (its pad into 50 ohm), one side of eight segments with every tap loaded and the other side's first segment; 1.5 ns.
 - Edge run: the same transmit trunk, and at its far tap the transmit lane's last tx_mux2 and its tx_driver, with one tx_div2 on the tap as its load, drive the middle line of channel/channel.sp into rx_coupling with two slicers on the input, their clocks held low so that no kickback enters the edges. Both neighbours are quiet, each held low through 50 ohm. The earlier stages of the serialiser only present bits to the last multiplexer, which samples both inputs on the rising clock edge, so their sources change half a UI after each edge at the tap, placed by the trunk run's delay. Ones from line bit 12 in runs of 15, 16 and 15 bits give a rise into an even bit, a fall into an odd bit, a rise into an odd bit and a fall into an even bit, each 15 or 16 UI from the next; 5.6 ns with a 1 ps step ceiling. The coupling capacitor starts at the mean charge of a balanced stream. The edges are read once the vb run has given the coupling's time constant, and a time constant that is slightly off tilts the undrooped input linearly while the line holds a level, which the tilt onto one plateau takes out. A transition more than 2 UI from where the pattern puts it stops the fit.

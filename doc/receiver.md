@@ -18,7 +18,7 @@ The input pair is slvt NMOS, because in and ref sit at 0.35 V and leave lvt devi
 
 benches/slicer_trim.py runs the calibration's search against the transistor slicers at each corner, for 20 fixed seeds. Each seed gives every device of both slicers its own threshold shift (delvtrand), drawn from a normal distribution of 10 mV sigma that is seeded by the seed and the device's instance path (xeven.Ninput, for example). rx_bias and rx_coupling hold only resistors and capacitors, so they draw nothing. The slicers sit as in rx_lane: the input comes from rx_coupling on an idle pad, and the reference from the lane's own rx_bias, so the trim DAC's current moves vb as it does in the lane.
 
-Each trial is one ngspice run (`ngspice -b`) with its own deck, made of the corner's netlist of rx_bias and rx_coupling and the seed's two drawn slicers. It starts from the operating point at the trial's trim codes, which is vb and the coupled input fully settled, and clocks both slicers at 8 GHz for ten cycles. Both latches' outputs, the precharged nodes, the input and vb are given to the operating point as guesses (.nodeset), because gmin and source stepping failed at fast with the latch forced by .ic (failure note on the slicer_trim latch). The operating point can still meet a singular matrix on its first gmin steps. The trials run through the command benches' ngspice runner (benches/spice.py) with its option that accepts a singular matrix where gmin or source stepping completes after it, and a singular matrix left unresolved fails the bench as an error, an abort or a missing end marker does. The time step is held to at most 3 ps at typical and slow and 2 ps at fast, and a run that stops with a time step too small is repeated at 1 ps. Only the last two decisions of each slicer are read, because the kickback on refgate settles with about 0.4 ns and moves the first decisions by some mV (seed 6 at typical: 2.3 mV between the first decision and the tenth). A noiseless run repeats its settled decision, so two decisions stand for the 160 that the logic counts. The search is gait_offset_cal's: six trials, one bit of the level a trial from the top, the bit kept when the slicer reads more ones than zeros. The offset after trim is then found by bisecting a shift of each slicer's reference in six steps over plus and minus 12 mV, which resolves 0.375 mV. The printed offset_mv is its magnitude. The search keeps the last level whose trip point lies below the input, so a residual offset is negative and within about one trim step. A few read +0.19 mV, one bisection step above zero, because the other slicer's trim has moved the trip point since the search.
+Each trial is one ngspice run (`ngspice -b`) with its own deck, made of the corner's netlist of rx_bias and rx_coupling and the seed's two drawn slicers. It starts from the operating point at the trial's trim codes, which is vb and the coupled input fully settled, and clocks both slicers at 8 GHz for ten cycles. Both latches' outputs, the precharged nodes, the input and vb are given to the operating point as guesses (.nodeset), because gmin and source stepping failed at fast with the latch forced by .ic (failure note on the slicer_trim latch). The operating point can still meet a singular matrix on its first gmin steps. The trials run through the command benches' ngspice runner (benches/spice.py) with its option that accepts a singular matrix where gmin or source stepping completes after it, and a singular matrix left unresolved fails the bench as an error, an abort or a missing end marker does. The time step is held to at most 3 ps at typical and slow and 2 ps at fast, and a run that stops with a time step too small is repeated at 1 ps. At -20 C the operating point can fail through every stepping and ngspice's transient start, and such a trial is run once more with 100 pS from every node to ground (`.option rshunt=1e10`), which no trial at the three locked corners needs (failure note on the slicer decks at -20 C). Only the last two decisions of each slicer are read, because the kickback on refgate settles with about 0.4 ns and moves the first decisions by some mV (seed 6 at typical: 2.3 mV between the first decision and the tenth). A noiseless run repeats its settled decision, so two decisions stand for the 160 that the logic counts. The search is gait_offset_cal's: six trials, one bit of the level a trial from the top, the bit kept when the slicer reads more ones than zeros. The offset after trim is then found by bisecting a shift of each slicer's reference in six steps over plus and minus 12 mV, which resolves 0.375 mV. The printed offset_mv is its magnitude. The search keeps the last level whose trip point lies below the input, so a residual offset is negative and within about one trim step. A few read +0.19 mV, one bisection step above zero, because the other slicer's trim has moved the trip point since the search.
 
 Figures from `signoff sim signoff/gait.toml slicer_trim --corner X` on the working tree of 3065188, schematic, for X typical, slow and fast:
 
