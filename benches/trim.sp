@@ -100,9 +100,10 @@ while k lt 9
   let t1 = from_times[k]
   let t2 = to_times[k]
   meas tran level avg v(trip) from=$&t1 to=$&t2
-  * the servo dithers by a step either way, so settling is judged on the first and last 0.5 ns, four cycles each
-  let t1end = t1 + 0.5e-9
-  let t2start = t2 - 0.5e-9
+  * the servo dithers about the trip point in a cycle of up to eight clocks (at ss and -20 C with
+  * passives at 1.15), so settling is judged on the two halves of the window, 1 ns each
+  let t1end = t1 + 1e-9
+  let t2start = t2 - 1e-9
   meas tran level_start avg v(trip) from=$&t1 to=$&t1end
   meas tran level_end avg v(trip) from=$&t2start to=$&t2
   if abs(level_end - level_start) gt 2e-3

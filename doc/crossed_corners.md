@@ -37,8 +37,8 @@ Verdicts are read from each run's table against the row's limit. A row that the 
 | delay_carry_monotonic | at most 0 | 0 | 0 | 0 | 0 | steps | met after the mend |
 | slicer_resolve | at most 50 | 33.29 | 24.06 | 33.56 | 20.02 | ps | met |
 | slicer_cq_fast | at least 10 | 16.95 | 12.67 | 17.64 | 10.75 | ps | met |
-| slicer_trim_range | at least 60 | 73.93 | 74.46 | 73.89 | 81.99 | mV | met after the mend; slow_cold fails again with the scaled input resistors (below) |
-| slicer_trim_step | at most 4 | 3.185 | 3.097 | 3.109 | 3.34 | mV | met after the mend; slow_cold fails again with the scaled input resistors (below) |
+| slicer_trim_range | at least 60 | 74.27 | 73.88 | 73.43 | 82.42 | mV | met after the mends |
+| slicer_trim_step | at most 4 | 3.213 | 3.113 | 3.071 | 3.361 | mV | met after the mends |
 | slicer_trim_monotonic | at most 0 | 0 | 0 | 0 | 0 | steps | met |
 | retime_setup | at least 15 | 38.11 | 44.87 | 40.13 | 46.92 | ps | met |
 | retime_hold | at least 15 | 41.76 | 46.56 | 39.7 | 49.3 | ps | met |
@@ -60,9 +60,10 @@ Four benches failed at a crossing, each in its measurement rather than in its bl
 | tx | slow_cold | no operating point; every node nan after gmin and source stepping | the transient starts from zero under reset (doc/failures/tx-cold-operating-point.md) | tx_order_slow_cold, slow at -20 C |
 | trim | fast_passives_high | range 0 and step 1000 mV, the servo's dither read as drift | settling judged on four-cycle means; the deck's input resistors scale with rscale (doc/failures/trim-servo-dither.md) | slicer_trim_range_fast_passives_high, fast with passives at 1.15 |
 | delay_carry | slow_passives_low | "delay jumps from 266.3 to 299.3 ps, an edge was lost" at the first code | the post carries the marker's delay edge by edge to the first code (doc/failures/delay-marker-first-edge.md) | delay_carry_monotonic_slow_passives_low, slow with passives at 0.85 |
+| trim | slow_cold | range 0 and step 1000 mV once the deck's input resistors scaled, the servo's dither at codes -16 and 16 read as drift | settling judged on the two 1 ns halves of the window (doc/failures/trim-servo-dither.md) | slicer_trim_range_slow_cold, slow at -20 C |
 | slicer_trim and the model bench's fit | slow_cold, fast_passives_high | no operating point in the slicer trials and in the fit's trim and crosstalk runs, through every stepping and ngspice's transient start | a run whose operating point fails is run once more with 100 pS from every node to ground (doc/failures/slicer-cold-operating-point.md) | slicer_offset_slow_cold, slow at -20 C, on seed 1 alone |
 
-The crossing's figures in the table above come from the mended runs: tx on the working tree of 94cca9c with the tx change, trim with the settling change but before its input resistors scaled, and delay_carry at slow_passives_low rerun on its own on commit 3eacd4e. With the resistors scaled, the row slicer_trim_range_fast_passives_high read 82.42 mV. The three rows were checked with `signoff sim signoff/gait.toml tx --corner slow`, `trim` and `delay_carry --corner slow` on the tree of commit 3ab3f94: 0 bits, 82.42 mV and 0 steps.
+The crossing's figures in the table above come from the mended runs: tx on the working tree of 94cca9c with the tx change, trim from the run with the scaled input resistors and the settling judged on 1 ns halves (section slicer_trim and the model bench), and delay_carry at slow_passives_low rerun on its own on commit 3eacd4e. With the resistors scaled, the row slicer_trim_range_fast_passives_high read 82.42 mV. The three rows were checked with `signoff sim signoff/gait.toml tx --corner slow`, `trim` and `delay_carry --corner slow` on the tree of commit 3ab3f94: 0 bits, 82.42 mV and 0 steps.
 
 One row missed and is listed, not mended. With the clock wires doubled, clk_dist's duty error at slow_cold is 2.022 ps against 2 ps, where the locked corners with doubled wires give 1.35 to 1.69 ps (signoff/pending, crossed_clk_dist_duty).
 
@@ -100,4 +101,4 @@ At the locked corners no operating point failed, so the mend moves no figure the
 
 The case is kept as the row slicer_offset_slow_cold: slicer_trim on seed 1 alone (benches/slicer_trim.py 1, the bench slicer_trim_seed_1) at the slow corner with -20 C, which is the slow_cold crossing, under the 8 mV of slicer_offset. `signoff sim signoff/gait.toml slicer_trim_seed_1` runs it there alone and gave 2.438 mV, with 9 of its 12 trials shunted, in 59 s of wall time and 58.7 s of CPU on the tree that became commit de6fa40. On a copy of that tree without the retry it stopped at the first trial with "ngspice found no operating point". The fit's trim and crosstalk runs are not kept as rows of their own, because no bench runs them without the whole fit.
 
-The trim bench was run again at slow_cold with `signoff sim signoff/crossed.toml trim --corner slow_cold` on commit 7436781, to read the trim deck at -20 C. It gave a range of 0 and a largest step of 1000 mV, the figures that the deck sets when its servo has not settled. Codes -16 and 16 moved by 2.03 and 2.01 mV between the means of the first and last 0.5 ns of their windows, against the 2 mV that the deck allows, with every other code within 1.55 mV (code -31). The range was 74.27 mV down and 74.39 mV up, and the operating-point sweep's largest step 2.89 mV. The 73.93 mV of the table above came from the run before the deck's input resistors scaled with rscale, so the scaled 1.15 kohm and 230 fF on the servo's input are the likely cause. It is not mended.
+The trim bench was run again at slow_cold with `signoff sim signoff/crossed.toml trim --corner slow_cold` on commit 7436781, to read the trim deck at -20 C. It gave a range of 0 and a largest step of 1000 mV, the figures that the deck sets when its servo has not settled. Codes -16 and 16 moved by 2.03 and 2.01 mV between the means of the first and last 0.5 ns of their windows, against the 2 mV that the deck allows. The run before the deck's input resistors scaled with rscale had given 73.93 mV and 3.185 mV there. The servo had settled, and dithered about the trip point in a cycle of eight clocks (1 ns), so four-clock means at the two ends of the window fell on different halves of it (doc/failures/trim-servo-dither.md). With settling judged on the two 1 ns halves of the window, `signoff sim signoff/crossed.toml trim --corner typical,slow,fast,slow_cold,fast_hot_low,slow_passives_low,fast_passives_high` on the working tree of 6339b89 gave the trim figures of the table above at the four crossings (the others with the scaled resistors, against 74.46, 73.89 and 81.99 mV before them), and at slow and fast the figures of the clean-clone CI run of 3ab3f94 (ranges of 73.03 and 82.71 mV, largest steps of 3.031 and 3.418 mV), with 78.41 and 3.197 mV at typical (2.3 min wall, 830 s of CPU for its 14 runs). The case is kept as the row slicer_trim_range_slow_cold, the trim bench at the slow corner with -20 C, which `signoff sim signoff/gait.toml trim` on the same tree gave as 74.27 mV in 61 s.
