@@ -97,7 +97,7 @@ The least offset was 0.188 mV at every crossing. The trials that took the shunt 
 
 CPU is the user time of the signoff command. The working trees differed from their commits in the row of signoff/gait.toml that de6fa40 commits and in documents, which these benches do not read. At slow_cold the fit's own offsets of the lane's slicers (seed lane1) were 1.98 mV on the even slicer and -10.77 mV on the odd, and its trip tables reached 70.45 mV at code 63.
 
-At the locked corners no operating point failed, so the mend moves no figure there. `signoff sim signoff/gait.toml slicer_trim --corner typical` on the working tree of de6fa40 gave offsets of 0.188 to 3.938 mV over 20 samples, the figures of the clean-clone CI run of 3ab3f94, with no trial shunted (1.5 min, 361 s of CPU). The fit's trim run, run alone at typical, slow and fast with the environment that signoff gives, returned trip tables equal entry for entry to those of commit 7436781, and with the shunt forced on every run its tables moved by at most 0.012 mV.
+At the locked corners no operating point failed, so the mend moves no figure there. `signoff sim signoff/gait.toml slicer_trim --corner typical` on the working tree of de6fa40 gave offsets of 0.188 to 3.938 mV over 20 samples, the figures of the clean-clone CI run of 3ab3f94, with no trial shunted (1.5 min, 361 s of CPU). The fit's trim run, run alone at typical, slow and fast with the environment that signoff gives, returned trip tables equal entry for entry to those of commit 7436781, and with the shunt forced on every run its tables moved by at most 0.012 mV. `signoff sim signoff/gait.toml model --corner typical` on commit ebe0db1 wrote a parameter file equal line for line, comments aside, to the committed model/params_typical.txt, with a margin of 0.7640 UI and no run shunted (3.2 min, 592 s of CPU).
 
 The case is kept as the row slicer_offset_slow_cold: slicer_trim on seed 1 alone (benches/slicer_trim.py 1, the bench slicer_trim_seed_1) at the slow corner with -20 C, which is the slow_cold crossing, under the 8 mV of slicer_offset. `signoff sim signoff/gait.toml slicer_trim_seed_1` runs it there alone and gave 2.438 mV, with 9 of its 12 trials shunted, in 59 s of wall time and 58.7 s of CPU on the tree that became commit de6fa40. On a copy of that tree without the retry it stopped at the first trial with "ngspice found no operating point". The fit's trim and crosstalk runs are not kept as rows of their own, because no bench runs them without the whole fit.
 
