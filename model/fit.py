@@ -402,8 +402,10 @@ def trim(env):
         lines += ["op", f"echo trim_code {value}"]
         lines += [f"print {trim_shift(name)}" for name in SLICERS]
     lines += ["echo fit_done", ".endc", ".end"]
-    text = run_seeded(env, "trim", "\n".join(lines) + "\n", 15, "fit_done",
-                      {f"xslicer_{name}": f"xrx.xslicer_{name}" for name in SLICERS})
+    # at -20 C an operating point of this sweep can fail, and the run is repeated with the shunt
+    aliases = {f"xslicer_{name}": f"xrx.xslicer_{name}" for name in SLICERS}
+    deck = mismatch.lane_seeded(env, "\n".join(lines) + "\n", aliases)
+    text = run_ngspice(env, "trim", deck, 15, "fit_done", shunted_retry=True)
     sweep, shifts = trim_printed(text, sweep)
     return {f"trip_{name}_mv": trip_table(sweep, shifts[name]) for name in SLICERS}
 
@@ -1144,9 +1146,10 @@ def crosstalk(env):
     lines.append(".option abstol=1e-10")
     # start from the operating point, the settled state of the static pads; a start from zero stalled at 0.4 ns
     lines += [line.replace(" uic", "") for line in transient("1p", stop, "fit_crosstalk.txt", XTALK_VECTORS)]
-    # at slow the operating point started singular on a quiet slicer's latch, which gmin stepping resolved
+    # at slow the operating point started singular on a quiet slicer's latch, which gmin stepping resolved;
+    # at -20 C it failed, and the run is repeated with the shunt
     run_ngspice(env, "crosstalk", mismatch.lane_seeded(env, "\n".join(lines) + "\n", XTALK_ALIASES), 20, "fit_done",
-                resolved_singular=True)
+                resolved_singular=True, shunted_retry=True)
     data = lanemeas.read_wrdata(env["folder"] / "fit_crosstalk.txt", XTALK_VECTORS)
     return analyse_crosstalk(data, schedule)
 
