@@ -169,7 +169,7 @@ The crosstalk run and the figures that go with it, from `signoff sim signoff/gai
 | neighbour_phase_ps (launch_even_ps less pad_to_slicer_ps) | -10.65 (-10.81) | 55.23 (55.25) | -52.32 (-50.18) |
 | crosstalk run, CPU seconds beside the clock-path runs | 36.7 | 50.2 | 40.7 |
 
-The lines' whole periods, from `signoff sim signoff/gait.toml model --corner CORNER` on commit f688b2f (the committed parameter files). The delay from the crossing is the table's entry at the trained code plus the whole periods. The change of the sampling instants is the model's slicer clock edges with the whole periods against the same file with none, at the trained codes over 300 words of zeros (1,200 clock periods), which cover the neighbours' 511-UI pattern (tb/gait_model_tb.sv in Icarus Verilog):
+The lines' whole periods, from `signoff sim signoff/gait.toml model --corner CORNER` on commit 238d07d (the committed parameter files). The delay from the crossing is the table's entry at the trained code plus the whole periods. The change of the sampling instants is the model's slicer clock edges with the whole periods against the same file with none, at the trained codes over 300 words of zeros (1,200 clock periods), which cover the neighbours' 511-UI pattern (tb/gait_model_tb.sv in Icarus Verilog):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -220,7 +220,7 @@ CPU_SECONDS is the runner's own, from benches/spice.py, and holds each run's CPU
 
 ## Typical fit
 
-The committed parameter files were written by the model bench, `signoff sim signoff/gait.toml model --corner CORNER` at typical, slow and fast on commit f688b2f, one corner after the other, with the lane's trunks and the seed lane1, and copied into model/ with the first line naming that run. The same runs on commit 708fd98, before the launch placement from bit boundaries was merged, wrote the same files line for line after the first, with the same margins, codes and trims. Against the files of the lane bench on commit 1746857 that they replace, they add the lines' whole periods, and no delay table entry moved by more than 0.03 ps (0.001 ps at typical). All figures below are schematic, from the typical file and its run.
+The committed parameter files were written by the model bench, `signoff sim signoff/gait.toml model --corner CORNER` at typical, slow and fast on commit 238d07d, one corner after the other, with the lane's trunks and the seed lane1, and copied into model/ with the first line naming that run. The same runs on commits 708fd98 and f688b2f, before the launch placement from bit boundaries and the shunted retry of a failed operating point were merged, wrote the same files line for line after the first, with the same margins, codes and trims. Against the files of the lane bench on commit 1746857 that they replace, they add the lines' whole periods, and no delay table entry moved by more than 0.03 ps (0.001 ps at typical). All figures below are schematic, from the typical file and its run.
 
 | Figure | Typical |
 |---|---|
