@@ -240,7 +240,7 @@ The committed parameter files were written by the model bench, `signoff sim sign
 | divider and deserialiser delays | 13.78 ps and 37.47 ps |
 | CPU seconds | trunk 4.9, edges 41.5, aperture 28.1, clock path 442.8 (139.7, 146.8 and 156.3 for its three runs), retime 8.2, slicer 4.0, divider 7.0, trim 17.3, offset 12.8, crosstalk 18.6, vb 1.3; 586.5 in all |
 
-The CPU seconds are those of the typical run on f688b2f, on a machine shared with other benches (694.5 in all on 708fd98). The rise into an odd bit leaves 0.6 ps late and the fall into it 0.8 ps early against one UI after the even launches, so the serialiser's duty error at the slicer input is about 1.4 ps between rises and falls. The delay bench gives 158.6 ps of range at typical for the worse line through one trunk segment and without the seed (doc/clock_receiver.md).
+The CPU seconds are those of the typical run on f688b2f, on a machine shared with other benches (694.5 in all on 708fd98 and 555.3 on 238d07d). The rise into an odd bit leaves 0.6 ps late and the fall into it 0.8 ps early against one UI after the even launches, so the serialiser's duty error at the slicer input is about 1.4 ps between rises and falls. The delay bench gives 158.6 ps of range at typical for the worse line through one trunk segment and without the seed (doc/clock_receiver.md).
 
 ## Limits of the model
 
