@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported faults that they could show. A second reading of the plan added the cases S1 to S6, a reading of the plan revised after the first lane added V1 to V9, a reading after the logic and model added W1 to W16, and a reading after the trunks and the mismatch seed added X1 to X5, and a reading of the plan revised after it added Y1 to Y5. Each finding below was fixed in the plan, or is still open where the table says so. The last column names the test or run that covers the case and says whether it exists yet.
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported faults that they could show. A second reading of the plan added the cases S1 to S6, a reading of the plan revised after the first lane added V1 to V9, a reading after the logic and model added W1 to W16, a reading after the trunks and the mismatch seed added X1 to X5, a reading of the plan revised after it added Y1 to Y5, and a reading of the rows against the code after the one model added Z1 to Z5. Each finding below was fixed in the plan, or is still open where the table says so. The last column names the test or run that covers the case and says whether it exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The fault for the model's margin row is no catch: 2.7 pF on the receive pad also loads the clock lane, so at slow the fit's clock path does not settle and the bench stops without a figure.
      - major
      - A slip that moves the margin row by value at every corner while every fit still completes.
-     - Exists. The planted fault is tx_mux2_select_pulldown_gate, the data gate of the one branch's pull-down in tx_mux2's select stage wired to vss, which only data uses. Every fit completed and the model bench printed 0 UI at typical, slow and fast with the link down (lane chain manual, Planted fault). rx_coupling_pad_load left the configuration, and its runs stay recorded there.
+     - Exists. The planted fault is tx_mux2_select_pulldown_gate, the data gate of the one branch's pull-down in tx_mux2's select stage wired to vss, which only data uses. Every fit completed, the link stayed down, and the model bench, sweeping the model's eye at the centre that the logic's first pass picked last, printed -0.0212, -0.0250 and -0.0185 UI at typical, slow and fast with the odd opening closed (`signoff sim signoff/gait.toml model --corner CORNER` on a patched copy of 1f2ee4d; lane chain manual, Planted fault). rx_coupling_pad_load left the configuration, and its runs stay recorded there.
    * - W4
      - The decoder raises aligned two words before the first word decoded at the new offset, so flags are set in those words at 36 of 40 offsets while gait_eye_train counts violations.
      - minor
@@ -272,3 +272,13 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - major
      - Both edges settle to one plateau, the pad swing through the coupling divider, and the droop is computed from it.
      - Exists. The fit tilts both edge tables onto the mean of their plateaus, and both models compute each edge's droop from its own table and the one plateau. tests/test_modelchain.py holds the model of each committed parameter file flat within 0.5 mV on a constant line at every phase and its mean on 1010 and on encoded PRBS7 within 0.5 mV of the constant line's, and tests/test_model.py holds the SystemVerilog model's 1010 mean and its constant line alike.
+   * - Z1
+     - The row threshold_offset never measures a transistor threshold. Its threshold is the fit's static trip table at the trained trim plus the fit's offset at no trim, which calibration on the flat model line already put at the model's idle level, so an odd slicer left untrimmed in the lane deck (-9.47 mV at typical, 8.3 mV from the data's mean) would still print 0.64 mV.
+     - serious
+     - Each slicer's threshold at its trained trim is measured on transistors with the lane's draws, and the row holds it against the mean of the transistor input, with the fit's sum printed beside it.
+     - Exists. The lane bench bisects each slicer's trip point at its trained trim with the slicer_trim trial decks and the seed lane1, beside the lane deck, and the transistor side of the agreement row slices there. At typical the thresholds measured -1.41 and -0.47 mV (fit -1.26 and -0.50 mV) against a mean of -1.14 mV, 0.67 mV (`make lane` on 6908b46), and the same trials with the odd slicer at no trim measured -9.47 mV, which fails the row. tests/test_slicer_trim.py holds the search to known trips of both signs and fails a trip that cannot be bracketed or a garbled trial.
+   * - Z2
+     - The row model_agreement compares the worse slicer of the model with the worse slicer of the transistors. Openings of 46.0 and 57.9 ps (even, odd) in the model against 56.0 and 43.1 ps on transistors give 6.7 % and pass while the slicers disagree by 17.9 and 34.3 %.
+     - serious
+     - The row is the larger of the two slicers' errors, each slicer's model opening against its own transistor opening on its own bits.
+     - Exists. tests/test_modeleye.py holds that case at 34.3 %, with unequal openings in both orders and the worse slicer differing between the sides, and fails a missing, garbled or closed opening. The former figure is printed beside the row as margin_error_worse_of_each_pct. At typical both were 3.51 % (`make lane` on 6908b46).

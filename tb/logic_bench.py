@@ -204,9 +204,6 @@ EYE_SKEW_PS = 16.0
 # phases whose check fails on the committed parameter files; each stays in as a listed miss, is
 # printed with its check, and does not fail the case, and one that passes is printed as passing
 LISTED_MISSES = {
-    ("slow", 3): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
-    ("typical", 17): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
-    ("fast", 23): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
     ("fast", 25): "the window scan counts words of the code before and overreaches the odd window's fuzzy edge",
 }
 

@@ -246,13 +246,13 @@ def test_eye_sweep_checks(lane, odd_one):
 
     # a listed miss is reported with its state and fails nothing, passing or failing
     results[f"eye_{names[1]}_7"] = eye_result()
-    results["eye_fast_23"] = eye_result(retries=1)
+    results["eye_fast_25"] = eye_result(retries=1)
     checks = logic_bench.eye_sweep_checks(results, lanes)
     assert all(ok for ok, _ in checks)
-    assert any(text.startswith("listed miss fails: fast 44.92 ps") for _, text in checks)
-    results["eye_fast_23"] = eye_result()
+    assert any(text.startswith("listed miss fails: fast 48.83 ps") for _, text in checks)
+    results["eye_fast_25"] = eye_result()
     checks = logic_bench.eye_sweep_checks(results, lanes)
-    assert any(text.startswith("listed miss passes: fast 44.92 ps") for _, text in checks)
+    assert any(text.startswith("listed miss passes: fast 48.83 ps") for _, text in checks)
     # the same failure one phase on is no listed miss
     results["eye_fast_27"] = eye_result(retries=1)
     checks = logic_bench.eye_sweep_checks(results, lanes)

@@ -379,7 +379,7 @@ Every case passed. In corner_phase_sweep three phases with 16 ps of skew trained
 
 The three misses come from the harness's window scan, not from the training. A delay code reaches the user words that the harness checks about 8 core words after it changes, but the scan counts them from 3 to 9 words after each step, so each record holds about five words of the code before and one of its own, and a code at which most words fail can pass. With the neighbours switching, one edge of the odd window can rise over three codes, and the scan overreaches such an edge further than a sharp one, which moves its middle. This was shown on commit 0f581be with the logic bench's harness in a copy that holds the odd line for 1,024 words at each code after training, at the settings of the three phases. At slow phase 3 codes 28, 29 and 30 failed 77, 34 and 2.6 % of their words and the scan passed all three, while codes 69 and 70 failed 0.1 and 95 %. A step onto a failing code showed its first bad word 7 to 9 core words later. The error-free windows of the holds ran from 31 to 68, 25 to 70 and 32 to 80, whose middles lie within one code of the trained codes 50, 47 and 55. With the scan's settle raised to 12 words and its count to 32, the three phases passed and slow phase 4 and fast phases 24, 26, 27 and 30 failed by 1.5 to 2 codes, each with the odd line trained low, in part because the fine pass rounds a half-code middle down. Neither change is made in the bench or the logic.
 
-With each line's whole periods in the model (the parameter files refitted on commit 708fd98, doc/model.md), `signoff sim signoff/gait.toml logic` on commit c97258b, before fast phase 25 was listed, gave 15 Verilator cases with one failure (728 CPU seconds) and 9 Icarus Verilog cases with none (150 CPU seconds), on a machine shared with other benches. The three listed misses passed: slow phase 3 trained the odd line at 49 in a scan window from 29 to 69, typical phase 17 at 47 in 25 to 71 and fast phase 23 at 55 in 31 to 81. Fast phase 25 (48.83 ps, 16 ps of skew) failed, with the odd line trained at 58 in a scan window from 35 to 84. Its cause is the same window scan. The harness, in a copy that holds the odd line for 1,024 words at each code after a settle of 12 words, run by hand in Verilator on the same files and settings, found the error-free window from 36 to 82, whose middle lies within one code of 58, while the scan had passed codes 35, 83 and 84, which failed 10, 13 and 88 % of their held words. Fast phase 25 is therefore a listed miss as well. The same copy at fast phase 23 found 33 to 79 around its trained 55. On commits ca22dbf and bdd29de, with fast phase 25 listed and the same parameter files, the bench gave 15 Verilator cases and 9 Icarus Verilog cases with no failure (613 and 144 CPU seconds, and 584 and 146 on bdd29de), the first three listed misses passing and fast phase 25 failing as before, a longest train step of 4,005 words and a widest first-pass window of 57.8 ps.
+With each line's whole periods in the model (the parameter files refitted on commit 708fd98, doc/model.md), `signoff sim signoff/gait.toml logic` on commit c97258b, before fast phase 25 was listed, gave 15 Verilator cases with one failure (728 CPU seconds) and 9 Icarus Verilog cases with none (150 CPU seconds), on a machine shared with other benches. The three listed misses passed: slow phase 3 trained the odd line at 49 in a scan window from 29 to 69, typical phase 17 at 47 in 25 to 71 and fast phase 23 at 55 in 31 to 81. Fast phase 25 (48.83 ps, 16 ps of skew) failed, with the odd line trained at 58 in a scan window from 35 to 84. Its cause is the same window scan. The harness, in a copy that holds the odd line for 1,024 words at each code after a settle of 12 words, run by hand in Verilator on the same files and settings, found the error-free window from 36 to 82, whose middle lies within one code of 58, while the scan had passed codes 35, 83 and 84, which failed 10, 13 and 88 % of their held words. Fast phase 25 is therefore a listed miss as well. The same copy at fast phase 23 found 33 to 79 around its trained 55. On commits ca22dbf and bdd29de, with fast phase 25 listed and the same parameter files, the bench gave 15 Verilator cases and 9 Icarus Verilog cases with no failure (613 and 144 CPU seconds, and 584 and 146 on bdd29de), the first three listed misses passing and fast phase 25 failing as before, a longest train step of 4,005 words and a widest first-pass window of 57.8 ps. Since the first three pass on the committed parameter files, they are no longer listed and are checked like every other phase, and fast phase 25 is the one listed miss.
 
 On the working tree of commit 0f581be with both simulators' runs in one pool, the builds at -O2 and -O1 and the model's crosstalk cells (doc/model.md, Equations), the same bench on an idle machine took 6.5 minutes and 1,079 CPU seconds in Verilator and 276 in Icarus Verilog, against 1,731 and 484 in the clean-clone run of d2dc0b0. Every case gave the same result, and corner_phase_sweep the same trained codes and data windows at all 96 phases.
 
