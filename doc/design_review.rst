@@ -282,3 +282,18 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - serious
      - The row is the larger of the two slicers' errors, each slicer's model opening against its own transistor opening on its own bits.
      - Exists. tests/test_modeleye.py holds that case at 34.3 %, with unequal openings in both orders and the worse slicer differing between the sides, and fails a missing, garbled or closed opening. The former figure is printed beside the row as margin_error_worse_of_each_pct. At typical both were 3.51 % (`make lane` on 6908b46).
+   * - Z3
+     - The model moves the wrong slicer edge by the clock line's crosstalk. Its delay tables are kept modulo the period, so the slicer edge at c_k + D(code) takes the crosstalk of crossing c_k, while on transistors that edge was launched whole periods earlier through clk_amp, the receive trunk and the line.
+     - major
+     - The fit writes each line's whole periods and the model applies each crossing's move to the edge that the crossing launches.
+     - Exists. Each clock-path run of the fit removes one source pulse after its last hold and counts each line's edges up to the first missing one, so the parameter file carries delay_periods_even and delay_periods_odd (3, 4 and 2 at typical, slow and fast beyond the table, so the trained codes' edges leave the clock receiver 4.1, 5.1 and 3.3 periods before the slicer), and the model gives each slicer edge the move of the crossing that many periods earlier (doc/model.md). tests/test_model.py holds it with 2 and 3 periods in both simulators, against the old pairing. The model's sampling instants moved by at most 0.61, 2.67 and 1.82 ps, and the model bench's margin read 0.764, 0.704 and 0.765 UI (`signoff sim signoff/gait.toml model --corner CORNER` on 238d07d, whose fits are the committed files).
+   * - Z4
+     - The delay bench reads code 0 1.7 ns after its missing marker pulse, while the delay line's duty restore is still recovering (about 0.8 ns time constant at slow), so at slow with doubled wires the first step read 2.508 ps on the odd line and 0.384 ps on the even line, where every other step lies between 1.0 and 1.74 ps.
+     - major
+     - Code 0 is read at least five of the restore's time constants after the marker.
+     - Exists. The delay and carry decks hold their first code from 4.5 ns, 3.5 ns after the marker, and benches/delay_post.py fails a timing file whose first hold starts earlier (failure note "delay benches: the first code was read while the duty restore recovered"). Every first step lies within its line's other steps at the three corners with clkwire 1 and 2; the largest step is 1.862 ps at slow and 1.758 ps at slow with clkwire 2 (`signoff sim signoff/gait.toml delay --corner CORNER --at clkwire=N` on the working tree of 7436781 with the change). tests/test_delay_post.py reads a line recovering from 4 ps correctly on both lines.
+   * - Z5
+     - The fit folds a launch more than half a period from its parity's mean by a whole period, so under the planted margin fault the late rise into an odd bit lands a period early on the even launch, training times out, and the bench prints a margin of 0 without its sweep.
+     - minor
+     - Each launch kind is placed from the bit boundary that the edge pattern gives it, and a link that fails to train still gets its margin from a sweep.
+     - Exists. launch_offsets places each kind at its own boundary, and tests/test_model.py holds a parity whose rise and fall lie 64.4 ps apart. The committed parameter files come out unchanged at the three corners. A link reported down is swept at the centre that the logic's first pass picked last, which the training harness records, so the margin fault fails the row through the sweep at typical, slow and fast (W3).
