@@ -25,7 +25,7 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 3ab3f94 on 2026-12-23, with an empty HOME and nothing else running on the machine. Its spec check was open (61 of 68 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator and 9 in Icarus Verilog on the parameter files refitted with the crosstalk run, with three phases of corner_phase_sweep listed misses (doc/logic.md). Three rows hold mended cases of the crossed corners at a locked corner with the crossing's temperature or passives (doc/crossed_corners.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 3ab3f94 on 2026-12-23, with an empty HOME and nothing else running on the machine. Its spec check was open (61 of 68 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator and 9 in Icarus Verilog on the parameter files refitted with the crosstalk run, with three phases of corner_phase_sweep listed misses (doc/logic.md). Five rows hold mended cases of the crossed corners at a locked corner with the crossing's temperature or passives (doc/crossed_corners.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -151,7 +151,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the main job: the model chain and the transistor lane at typical through `signoff sim`, printing its figures; about 50 minutes with the trunks (on commit fda475e, with three lane benches side by side, the fit took 769 CPU seconds on two threads and the transistor run 2,666 on one). It prints one line at the start and the figures at the end. While it runs, build/signoff/gait.sim.lane/spec/lane/typical/ shows the progress: each step's deck appears there when the step starts (the fit's aperture, slicer, retime, divider, trim, offset, vb, clock_low, clock_middle, clock_high, trunk and edges runs, then training, then lane.sp for the transistor lane) and its log when it ends. It exits non-zero, and make reports Error 1, while rows of the lane bench are not built: ami_eye_height and ami_eye_width, because the receive AMI model does not exist yet (signoff/pending) |
+| `make lane` | the main job: the model chain and the transistor lane at typical through `signoff sim`. While it runs it prints the bench's log as it grows: a line as each step starts and ends, with its CPU seconds (each fit run, training with its codes and trims, the model's eye sweeps, the slicer threshold trials), and the lane deck's simulated time every 2 ns. signoff's own lines, the figures and the rows, follow at the end. It took 33 minutes on commit 6908b46, on a machine shared with other benches (fit 4.4 minutes, training and the model's eye 1 minute, the lane deck 27.5 minutes). It exits non-zero, and make reports an error, while rows of the lane bench are not built: ami_eye_height and ami_eye_width, because the receive AMI model does not exist yet (signoff/pending) |
 | `make test` | builds everything from source, then runs the project's own tests, synthesises gait_top with Yosys and runs `signoff run signoff/gait.toml`, the three side by side |
 | `make pending` | prints signoff/pending |
 | `make bringup TAG=name CELLS="tx_mux2 ..."` | the lane with the named cells as transistors and the rest as behavioural stand-ins |
