@@ -25,7 +25,7 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 3ab3f94 on 2026-12-23, with an empty HOME and nothing else running on the machine. Its spec check was open (61 of 68 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator and 9 in Icarus Verilog on the parameter files refitted with the crosstalk run, with three phases of corner_phase_sweep listed misses (doc/logic.md). Five rows hold mended cases of the crossed corners at a locked corner with the crossing's temperature or passives (doc/crossed_corners.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 57fbbc7 on 2026-12-23, with an empty HOME and nothing else running on the machine. Its spec check was open (63 of 70 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator and 9 in Icarus Verilog on the parameter files refitted with each delay line's whole periods, with one phase of corner_phase_sweep a listed miss (doc/logic.md). Five rows hold mended cases of the crossed corners at a locked corner with the crossing's temperature or passives (doc/crossed_corners.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,26 +33,26 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | bits compared with those sent in the transistor run | at least 400 | 424 | bits | typical | 424 | 424 | met on the schematic |
 | encoded PRBS7 received with no error at 16 Gb/s, both neighbours switching (transistors) | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | bits compared with those sent in the transistor run | at least 400 | 424 | bits | typical | 424 | 424 | met on the schematic |
-| inner eye height at the slicer input against its reference (transistors) | at least 50 | 203.31 | mV | slow | 203.31 | 246.68 | met on the schematic |
+| inner eye height at the slicer input against its reference (transistors) | at least 50 | 203.31 | mV | slow | 203.31 | 245.99 | met on the schematic |
 | eye width at the slicer reference level (transistors) | at least 0.55 | 0.82312 | UI | slow | 0.82312 | 0.91047 | met on the schematic |
-| worst distance of either slicer's sampling instant from its eye centre, trained codes (transistors) | at most 5 | 1.9793 | ps | typical | 0.98627 | 1.9793 | met on the schematic |
-| baseline wander at the slicer input, either sign, from the bias, encoded data (transistors) | at most 10 | 8.4891 | mV | fast | 5.5859 | 8.4891 | met on the schematic |
+| worst distance of either slicer's sampling instant from its eye centre, trained codes (transistors) | at most 5 | 1.9793 | ps | typical | 0.296 | 1.9793 | met on the schematic |
+| baseline wander at the slicer input, either sign, from the bias, encoded data (transistors) | at most 10 | 8.7188 | mV | fast | 5.5859 | 8.7188 | met on the schematic |
 | one data lane with its clock buffers and a sixteenth of the clock lane (transistors) | at most 0.6 | 0.27261 | pJ/bit | typical | 0.27261 | 0.27261 | met on the schematic |
-| real-number model against transistors on sampling margin, same bits and corner | at most 20 | 5.7143 | % | slow | 2.6087 | 5.7143 | met on the schematic |
+| real-number model against transistors on sampling margin, same bits and corner | at most 20 | 6.6667 | % | slow | 2.6087 | 6.6667 | met on the schematic |
 | receive AMI model through pyibis-ami against transistors on eye height | at most 20 |  | % |  |  |  | not measured |
 | receive AMI model through pyibis-ami against transistors on eye width | at most 20 |  | % |  |  |  | not measured |
-| horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.71173 | UI | slow | 0.71173 | 0.76509 | met on the schematic |
-| stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.71173 | UI | slow | 0.71173 | 0.76509 | met on the schematic (stretch) |
+| horizontal margin at the latch after offset and code step, estimated at 1e-15 with 0.5 ps rms clock-to-data jitter (model) | at least 0.25 | 0.70405 | UI | slow | 0.70405 | 0.76507 | met on the schematic |
+| stretch: the same margin at 0.35 UI (model) | at least 0.35 | 0.70405 | UI | slow | 0.70405 | 0.76507 | met on the schematic (stretch) |
 | stretch: all 16 lanes calibrated and trained (model) | at most 100 | 18.852 | us | typical | 18.852 | 18.852 | met on the schematic (stretch) |
-| delay line range over its codes, each edge's line (transistor bench) | at least 75 | 149.1 | ps | fast | 149.1 | 171.9 | met on the schematic |
-| largest delay step between adjacent codes (transistor bench) | at most 3 | 2.093 | ps | slow | 1.527 | 2.093 | met on the schematic |
+| delay line range over its codes, each edge's line (transistor bench) | at least 75 | 149.4 | ps | fast | 149.4 | 173 | met on the schematic |
+| largest delay step between adjacent codes (transistor bench) | at most 3 | 1.862 | ps | slow | 1.508 | 1.862 | met on the schematic |
 | code steps whose delay does not increase (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | input-referred slicer offset after trim, each sample of the mismatch loop, 10 mV sigma per device (transistor bench) | at most 8 | 3.938 | mV | typical | 0.188 | 3.938 | met on the schematic |
 | mismatch samples trimmed and measured, fixed seeds | at least 20 | 20 | samples | typical | 20 | 20 | met on the schematic |
 | clock edge to a full-swing decision for a 15 mV input (transistor bench) | at most 50 | 34.963 | ps | slow | 34.963 | 34.963 | met on the schematic |
 | victim insertion loss at 8 GHz between 50 ohm ports, 8 mm coupled RLGC model | at least 3.4, at most 3.6 | 3.5 | dB | typical | 3.5 | 3.5 | met |
-| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 | 149.7 | ps | fast clkwire=2 | 149.7 | 171.6 | met on the schematic |
-| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 | 2.508 | ps | slow clkwire=2 | 1.483 | 2.508 | met on the schematic |
+| delay line range with the clock path's wire loads doubled (transistor bench) | at least 75 | 149.9 | ps | fast clkwire=2 | 149.9 | 172.7 | met on the schematic |
+| largest delay step with the clock path's wire loads doubled (transistor bench) | at most 3 | 1.757 | ps | slow clkwire=2 | 1.483 | 1.757 | met on the schematic |
 | monotonic with the clock path's wire loads doubled (transistor bench) | at most 0 | 0 | steps | typical clkwire=2 | 0 | 0 | met on the schematic |
 | self-checking logic bench around the model, Verilator and Icarus Verilog | at most 0 | 0 | failures | typical | 0 | 0 | met |
 | cases run by each simulator, one where calibration can't succeed among them | at least 8 | 9 | cases | typical | 9 | 15 | met |
@@ -61,12 +61,12 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | worst setup slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed lane logic, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the lane logic on ASAP7 cells | at most 0 |  | violations |  |  |  | not measured |
-| model's sampling instant after the forwarded clock's crossing at the coupling output against the transistor lane's, worse slicer, trained codes | at most 2 | 0.6547 | ps | fast | 0.19812 | 0.6547 | met on the schematic |
-| each slicer's threshold at its trained trim against the mean of the transistor slicer input over the compared bits, worse slicer (transistors) | at most 8 | 1.1373 | mV | fast | 0.64117 | 1.1373 | met on the schematic |
-| model's data crossing at the slicer input after the forwarded clock's crossing against the transistor lane's, same bits | at most 2 | 1.3493 | ps | slow | 0.41037 | 1.3493 | met on the schematic |
-| delay line range, UI + widest window + 16 ps of skew + 2 steps, each edge's line (transistor bench) | at least 140 | 149.1 | ps | fast | 149.1 | 149.1 | met on the schematic |
-| delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 149.7 | ps | fast clkwire=2 | 149.7 | 149.7 | met on the schematic |
-| both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 1.008 | mW | typical | 1.008 | 1.008 | met on the schematic |
+| model's sampling instant after the forwarded clock's crossing at the coupling output against the transistor lane's, worse slicer, trained codes | at most 2 | 0.6487 | ps | fast | 0.19712 | 0.6487 | met on the schematic |
+| each slicer's threshold at its trained trim against the mean of the transistor slicer input over the compared bits, worse slicer (transistors) | at most 8 | 1.1516 | mV | slow | 0.67299 | 1.1516 | met on the schematic |
+| model's data crossing at the slicer input after the forwarded clock's crossing against the transistor lane's, same bits | at most 2 | 1.3493 | ps | slow | 0.41057 | 1.3493 | met on the schematic |
+| delay line range, UI + widest window + 16 ps of skew + 2 steps, each edge's line (transistor bench) | at least 140 | 149.4 | ps | fast | 149.4 | 149.4 | met on the schematic |
+| delay line range at fast with the clock path's wire loads doubled (transistor bench) | at least 140 | 149.9 | ps | fast clkwire=2 | 149.9 | 149.9 | met on the schematic |
+| both delay lines at 8 GHz, at the code of largest power (transistor bench) | at most 1.6 | 0.999 | mW | typical | 0.999 | 0.999 | met on the schematic |
 | held codes across the carries of bits 4 to 6 whose delay does not increase, both lines (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | held codes across the carries of bits 4 to 6 whose delay does not increase, at ss, 0.665 V, 110 C with passives at 0.85 (transistor bench) | at most 0 | 0 | steps | slow cscale=0.85 rscale=0.85 | 0 | 0 | met on the schematic |
 | held codes across the carries of bits 4 to 6 whose delay does not increase, both lines, each mismatch seed, 10 mV sigma per device (transistor bench) | at most 0 | 0 | steps | fast | 0 | 0 | met on the schematic |
@@ -88,8 +88,10 @@ Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on 
 | largest slicer trim step (transistor bench) | at most 4 | 3.4176 | mV | fast | 3.0311 | 3.4176 | met on the schematic |
 | slicer trim steps that do not move the trip point the right way (transistor bench) | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | trim range at ff, 0.735 V, -20 C with passives at 1.15 (transistor bench) | at least 60 | 82.42 | mV | fast cscale=1.15 rscale=1.15 | 82.42 | 82.42 | met on the schematic |
+| trim range at ss, 0.665 V, -20 C with passives at 1.15 (transistor bench) | at least 60 | 74.273 | mV | slow temp=-20 | 74.273 | 74.273 | met on the schematic |
 | worst setup slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 36.994 | ps | slow | 36.994 | 47.549 | met on the schematic |
 | worst hold slack in rx_retime, 17 mV and full-swing inputs (transistor bench) | at least 15 | 36.369 | ps | slow | 36.369 | 50.904 | met on the schematic |
+| input-referred slicer offset after trim at ss, 0.665 V, -20 C, mismatch seed 1 (transistor bench) | at most 8 | 2.438 | mV | slow temp=-20 | 0.563 | 2.438 | met on the schematic |
 | full swing on ck and ckb from 150 mV pp at the pad, 8 GHz, worse output (transistor bench) | at least 600 | 695.35 | mV | slow | 695.35 | 789.73 | met on the schematic |
 | ck to ckb skew (transistor bench) | at most 8 | 1.264 | ps | slow | 0.62 | 1.264 | met on the schematic |
 | clock amplifier supply power at 8 GHz (transistor bench) | at most 0.5 | 0.060442 | mW | fast | 0.039976 | 0.060442 | met on the schematic |
@@ -104,44 +106,45 @@ The lane on transistors, on the codes and trims that the logic found on the mode
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| trained codes, even and odd | 86, 84 | 58, 57 | 86, 84 |
+| trained codes, even and odd | 86, 84 | 58, 57 | 85, 84 |
 | trained trims, even and odd | 1, 35 | 1, 34 | 1, 34 |
-| slicer thresholds against vb at the trained trims, even and odd (mV), from the run of ec0c18a | -1.26, -0.50 | -0.59, -2.49 | -0.67, -2.20 |
-| mean of the slicer input against vb over the compared bits (mV), threshold error (mV), from the run of ec0c18a | -1.14, 0.64 | -1.38, 1.12 | -1.06, 1.14 |
+| slicer thresholds against vb at the trained trims, even and odd, measured on transistors (fit's sum) (mV) | -1.41, -0.47 (-1.26, -0.50) | -0.66, -2.53 (-0.59, -2.49) | -0.66, -2.16 (-0.67, -2.20) |
+| mean of the slicer input against vb over the compared bits (mV), threshold error (mV) | -1.14, 0.67 | -1.38, 1.15 | -1.05, 1.10 |
 | bit errors in bits compared | 0 in 424 | 0 in 424 | 0 in 424 |
-| eye height (mV) and width (UI) | 233.7, 0.884 | 203.3, 0.823 | 246.7, 0.910 |
-| centring error (ps) | 1.98 | 1.93 | 0.99 |
-| wander (mV) | 6.39 | 5.59 | 8.49 |
+| eye height (mV) and width (UI) | 233.7, 0.884 | 203.3, 0.823 | 246.0, 0.910 |
+| centring error (ps) | 1.98 | 1.93 | 0.30 |
+| wander (mV) | 6.39 | 5.59 | 8.72 |
 | energy (pJ/bit) | 0.273 | 0.218 | 0.340 |
 | energy split (pJ/bit): transmit, receive, delay lines, clock share, from the run of ec0c18a | 0.176, 0.011, 0.054, 0.032 | 0.140, 0.010, 0.040, 0.028 | 0.220, 0.013, 0.070, 0.037 |
-| decided opening, SystemVerilog model and transistors, same bits (ps) | 57.9, 56.0 | 54.5, 51.5 | 57.9, 56.4 |
-| model against transistors: margin (%), sampling instant (ps), launch (ps) | 3.5, 0.20, 0.92 | 5.7, 0.49, 1.35 | 2.6, 0.65, 0.41 |
-| model margin at 1e-15 (UI), training time (us) | 0.764, 18.9 | 0.712, 18.9 | 0.765, 18.9 |
+| decided opening, SystemVerilog model against transistors, even and odd slicer, same bits (ps) | 57.9/56.0, 57.9/56.0 | 55.0/51.5, 56.4/53.0 | 57.9/56.4, 58.4/56.9 |
+| model against transistors: margin, worse slicer's own error (%), sampling instant (ps), launch (ps) | 3.5, 0.20, 0.92 | 6.7, 0.49, 1.35 | 2.6, 0.65, 0.41 |
+| model margin at 1e-15 (UI), training time (us) | 0.764, 18.9 | 0.704, 18.9 | 0.765, 18.9 |
 
-The energy counts the data lane's transmitter, receiver and delay lines, a sixteenth of the clock lane's transmitter and receiver, and a sixteenth of both sides of both dies' trunks; the clock share is 0.51 mW at typical. The slicer thresholds are each slicer's trip point with its own offset at the trained trim, against vb. Calibration sets them to the level of the slicer input during the offset search, which the model's flat idle line puts at the data's mean, and the row threshold_offset holds each within 8 mV of the transistor input's mean over the compared bits (doc/lane_chain.md). Against the pulse model of the clean-clone run of 549a49a, the thresholds moved from as much as 11.9 mV off vb to within 2.5 mV, and the model's agreement with the transistors from 11.0 to 18.5 % to 3.8 to 12.2 %. doc/figures/training_typical.png is the training trace of the model bench at typical with the first pass at every code (doc/lane_chain.md names its run), doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
+The energy counts the data lane's transmitter, receiver and delay lines, a sixteenth of the clock lane's transmitter and receiver, and a sixteenth of both sides of both dies' trunks; the clock share is 0.51 mW at typical. The slicer thresholds are each slicer's trip point at its trained trim, bisected on the transistor slicer with the lane's draws beside the lane deck, against vb, with the fit's trip table and offset beside them. The row threshold_offset holds each within 8 mV of the transistor input's mean over the compared bits, and the transistor side of the agreement row slices there. The agreement row is the larger of the two slicers' errors, each slicer's model opening against its own transistor opening on its own bits (doc/lane_chain.md). doc/figures/training_typical.png is the training trace of the model bench at typical with the first pass at every code (doc/lane_chain.md names its run), doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
 
 ### CPU of the run
 
-.ci/run on the clean clone of commit 3ab3f94, with an empty HOME and nothing else running on the machine, exited after SIGNOFF OPEN with pytest's 455 tests passed, and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 4,519 s, with 34,014 CPU seconds over the bench runs. The spec phase took 3,717 s and the faults 797 s, inside the plan's 5,100 s.
+.ci/run on the clean clone of commit 57fbbc7, with an empty HOME and nothing else running on the machine, exited 0 after SIGNOFF OPEN with pytest's 501 tests passed, and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 2,599 s, with 19,301 CPU seconds over the bench runs. The spec phase took 2,048 s and the faults 547 s, inside the plan's 5,100 s.
 
-| Bench | Runs | CPU seconds |
-|---|---|---|
-| lane (fit with the crosstalk run, training, SystemVerilog eye sweeps and transistor lane) | 3 | 11,454 |
-| delay (3 ps step ceiling, 2 ps at fast) | 6 | 5,621 |
-| model (fit, training and the model's eye sweep, at nice 10) | 3 | 3,628 |
-| slicer_trim (20 seeds, 12 trials each, at nice 10) | 3 | 2,591 |
-| logic (Verilator and Icarus Verilog on one pool of four workers at nice 10) | 1 | 1,507 |
-| delay_mismatch (10 seeds of the carry deck, fast) | 1 | 1,196 |
-| deser | 3 | 1,094 |
-| delay_carry, trim, clk_dist, tx, retime (each with its crossed-corner row where it has one) | 4, 4, 6, 4, 3 | 477, 428, 355, 340, 190 |
-| slicer, clk_amp, driver, channel, reset | | 29 together |
-| planted faults: tx_mux2_select_pulldown_gate (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 7 | 3,233, 1,515, 354 |
+| Bench | CPU seconds |
+|---|---|
+| lane (fit, training, threshold trials, SystemVerilog eye sweeps and transistor lane), 3 corners | 6,417 |
+| delay, 3 corners and 3 with clkwire 2 | 2,865 |
+| model, 3 corners | 2,202 |
+| slicer_trim, 3 corners | 1,430 |
+| logic | 786 |
+| delay_mismatch | 689 |
+| deser | 508 |
+| trim, delay_carry, clk_dist, tx, retime (each with its crossed-corner rows) | 316, 286, 215, 164, 108 |
+| slicer_trim_seed_1 (slow at -20 C) | 48 |
+| slicer, clk_amp, driver, reset, channel | 15 together |
+| planted faults: tx_mux2_select_pulldown_gate (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 2,266, 789, 196 |
 
-The lane chain took 59.4 minutes: the three lane benches' fits ended 10.1 to 11.3 minutes after the start, and their transistor decks (2,379 to 2,795 CPU seconds) 50.5 to 59.4 minutes in. The logic bench started 41 minutes in and closed the spec phase at 62 minutes. In the faults phase the margin fault's model runs ended 8.2 and 8.4 minutes in for two corners and 13.3 for the third, and the trim-wait fault's logic bench 9.0. Against the clean clone of d2dc0b0 (5,221 s, 39,232 CPU seconds) the logic bench and its fault took 1,428 CPU seconds less, with both simulators' runs on one pool, the lane harness at -O2, the sixteen-lane bench at -O1 and the model's crosstalk kept in cells, and the project's tests and synthesis ran at nice 10. The other benches' CPU fell by 5 to 22 % with the same decks; a deck run's figure is its elapsed time, which reads lower when the cores are less crowded, and the run-to-run spread of one commit is about 10 % (doc/failures/ci-cpu-budget.md).
+The lane chain took 31 minutes: the three lane benches' logs closed 28.7 (slow), 30.8 (typical) and 32.6 (fast) minutes after the start. This machine ran the same benches faster than the one of the clean clone of 3ab3f94 (4,519 s, 34,014 CPU seconds); machines of this kind differ by about 1.4 times (doc/failures/ci-cpu-budget.md).
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, three listed misses of corner_phase_sweep, clk_dist's duty with doubled wires at the slow and cold crossing, the operating point of slicer_trim and of the fit's trim run at -20 C, and the delay line's limit of 128 device instances.
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, one listed miss of corner_phase_sweep, clk_dist's duty with doubled wires at the slow and cold crossing, the operating point of slicer_trim and of the fit's trim run at -20 C, and the delay line's limit of 128 device instances.
 
 ## Sign-off
 

@@ -122,7 +122,7 @@ doc/figures/training_typical.png is drawn by benches/plot_training.py from the s
 
 ## Results
 
-The lane bench at each corner, on the codes and trims that the logic found on the model, is in the README's results, from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 3ab3f94 (schematic), with the lane under test at the far taps of both trunks and the seed lane1. Every lane row and the own rows sample_error, threshold_offset and launch_error are met at the three corners. The model carries the four neighbours' crosstalk, and its decided opening is within 1.9 to 3.0 ps of the transistors' (57.9, 54.5 and 57.9 ps against 56.0, 51.5 and 56.4 ps at typical, slow and fast), so the agreement is worst at slow with 5.7 %.
+The lane bench at each corner, on the codes and trims that the logic found on the model, is in the README's results, from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 57fbbc7 (schematic), with the lane under test at the far taps of both trunks and the seed lane1. Every lane row and the own rows sample_error, threshold_offset and launch_error are met at the three corners. Each slicer's decided opening in the model lies 1.5 to 3.4 ps above its own on transistors, so the agreement, the worse slicer's own error, is worst at slow with 6.7 % (even slicer, 55.0 against 51.5 ps), where the former worse-against-worse figure gave the same. The thresholds measured on transistors lie within 0.15 mV of the fit's sums and 0.67, 1.15 and 1.10 mV from the data's mean at typical, slow and fast.
 
 The lane bench at typical with the thresholds measured on transistors and the agreement taken slicer by slicer ran as `make lane` (`signoff sim signoff/gait.toml lane --corner typical`) on commit 6908b46 in 33 minutes. Training ended with trims 1 and 35 (even, odd). The slicers' thresholds measured -1.41 and -0.47 mV against vb, beside the fit's -1.26 and -0.50 mV, with the data's mean at -1.14 mV, so threshold_error_mv was 0.67 mV (odd slicer), where the fit's thresholds give 0.64 mV. The same trials with the odd slicer at no trim (code 32) measured -9.47 mV, 8.3 mV from that mean, which the row fails; they ran alone at typical through a scratch configuration of `signoff sim` with the slicer, rx_bias and rx_coupling cells of commit b377aae. Each slicer's decided opening was 57.92 ps in the model and 55.96 ps on transistors, for the even and the odd slicer alike, so margin_error_pct and the former figure were both 3.51 %.
 
