@@ -166,9 +166,10 @@ def transient(step, stop, out, vectors, ceiling="1p"):
 
 # each run's minutes only guard against a hung ngspice, and allow for the model bench, which
 # runs at nice 10 beside the lane bench and may wait for cores
-def run_seeded(env, name, deck, minutes, marker, aliases=None):
+def run_seeded(env, name, deck, minutes, marker, aliases=None, shunted_retry=False):
     """An ngspice run with the lane's mismatch drawn on every device, aliases naming the lane's instances."""
-    return run_ngspice(env, name, mismatch.lane_seeded(env, deck, aliases), minutes, marker)
+    return run_ngspice(env, name, mismatch.lane_seeded(env, deck, aliases), minutes, marker,
+                       shunted_retry=shunted_retry)
 
 
 def code_ports(prefix, bits=CODE_BITS):
@@ -410,9 +411,8 @@ def trim(env):
         lines += [f"print {trim_shift(name)}" for name in SLICERS]
     lines += ["echo fit_done", ".endc", ".end"]
     # at -20 C an operating point of this sweep can fail, and the run is repeated with the shunt
-    aliases = {f"xslicer_{name}": f"xrx.xslicer_{name}" for name in SLICERS}
-    deck = mismatch.lane_seeded(env, "\n".join(lines) + "\n", aliases)
-    text = run_ngspice(env, "trim", deck, 15, "fit_done", shunted_retry=True)
+    text = run_seeded(env, "trim", "\n".join(lines) + "\n", 15, "fit_done",
+                      {f"xslicer_{name}": f"xrx.xslicer_{name}" for name in SLICERS}, shunted_retry=True)
     sweep, shifts = trim_printed(text, sweep)
     return {f"trip_{name}_mv": trip_table(sweep, shifts[name]) for name in SLICERS}
 
