@@ -30,10 +30,18 @@ COMPARE_FROM = 4.5e-9
 EYE_FROM = 4.0e-9
 EYE_TO = STOP - 0.5e-9
 
+# the far taps' other phases and the receive side's capture nodes, for duty and skew at the last
+# taps and for the timing windows of the retime flops and the deserialisers in the lane
+TIMING_VECTORS = (["v(xrx.dec_even)", "v(xrx.dec_odd)", "v(xrx.xretime.oddclock)", "v(xrx.ckr)",
+                   "v(xrx.xretime.qfirst)", "v(xrx.ret_even)", "v(xrx.ret_odd)", "v(xrx.ck4)", "v(xrx.ck4b)"]
+                  + [f"v(xrx.xdeser_{side}.{node})" for side in ("even", "odd")
+                     for node in ("sample", "word", "riseslave", "fallslave", "fallalign")])
+
 LANE_VECTORS = (["v(xrx.in)", "v(vb)", "v(vbc)", "v(xclkrx.in)", "v(rxpad)", "v(rxpad_clk)", "v(txpad)", "v(txpad_clk)",
                  "v(xrx.cke)", "v(xrx.cko)", "v(ck2r)", "v(ck2t)", "v(tx_tap)"]
                 + [f"v(e{k})" for k in range(4)] + [f"v(o{k})" for k in range(4)]
-                + ["i(vtx)", "i(vtxc)", "i(vrx)", "i(vdl)", "i(vrxc)", "i(vtrunk_rx)", "i(vtrunk_tx)"])
+                + ["i(vtx)", "i(vtxc)", "i(vrx)", "i(vdl)", "i(vrxc)", "i(vtrunk_rx)", "i(vtrunk_tx)"]
+                + ["v(tx_tapb)", "v(rx_tap)", "v(rx_tapb)"] + TIMING_VECTORS)
 
 NEIGHBOURS = (("agg_a", 0x5A), ("agg_b", 0x1C3), ("agg_c", 0x0F1), ("agg_d", 0x133))
 
