@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gait.toml
 NICE := nice -n 10
 
-.PHONY: lane test build synth tests signoff pending channel figures bringup clean
+.PHONY: lane test build synth tests signoff pending channel figures bringup supply clean
 
 # the lane at typical, on transistors
 # signoff prints the bench's output only at its end, so the bench's own log is followed while it runs.
@@ -57,6 +57,15 @@ figures:
 # lane bring-up with behavioural stand-ins, named cells as transistors
 bringup:
 	$(PYTHON) lane/standin/bringup.py $(TAG) $(CELLS)
+
+# the clock path's supply sensitivity at the locked corners, outside CI, and its tables
+# -j 1 runs one corner at a time, since the bench runs three ngspice decks at once
+SUPPLY_RUNS := build/signoff/studies.sim.supply/spec/supply
+supply:
+	@mkdir -p build
+	signoff sim signoff/studies.toml supply --corner typical,slow,fast -j 1
+	$(PYTHON) benches/supply_table.py $(SUPPLY_RUNS) typical slow fast > build/supply_table.md
+	@cat build/supply_table.md
 
 clean:
 	rm -rf build
