@@ -26,12 +26,12 @@ LINES = ("even", "odd")
 # receive die: the codes held in turn from time zero; the first hold covers the start of the clock
 # path and of the lines' duty restore, and every later one the restore's recovery after a code change
 # (about 3.5 ns at slow)
-FIRST_HOLD = 5.5e-9
-HOLD = 4.5e-9
-# launches are read over the 8 periods that end 0.7 ns before a hold's end, so every edge has left
-# the line (pad to slicer clock is about 0.55 ns at slow, code 127) before the code changes
+FIRST_HOLD = 6e-9
+HOLD = 5e-9
+# launches are read over the 8 periods that end 1 ns before a hold's end, so every edge has left
+# the line before the code changes; pad to slicer clock takes about 0.75 ns at slow, code 127
 READ_PERIODS = 8
-READ_BEFORE_END = 0.7e-9
+READ_BEFORE_END = 1e-9
 RECEIVE_STOP = FIRST_HOLD + (len(CODES) - 1) * HOLD
 
 # transmit die: the lane's last multiplexer takes static inputs, even high and odd low and then the
