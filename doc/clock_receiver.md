@@ -176,6 +176,46 @@ With the first pair held from 4.5 ns (failure note "delay benches: the first cod
 | 9 | 0 | 1.004 | 1.807 | 1.177 / 1.004 |
 | 10 | 0 | 1.072 | 1.434 | 1.266 / 1.263 |
 
+## Supply sensitivity
+
+Supply noise on the clock path moves the sampling instant and is not tracked by the data, because the clock passes clk_amp, the receive trunk and a delay line after the pad, and on the transmit die the lane under test launches from the far tap of its trunk while the clock lane launches from the centre. The supply bench (benches/supply.py, bench supply of signoff/studies.toml, which includes the project's configuration and is run by `make supply`, outside CI) measures these delays with every supply of one die 1 % below and 1 % above the corner's, in two runs, and gives each as its change over the change in supply, in ps per mV. A negative figure is a delay that shortens as the supply rises. The devices are nominal, with no mismatch draw and no seed.
+
+The receive deck is the fit's clock-path run with the lines held at static codes. The transmit die, at the corner's supply, drives the clock lane from its trunk's centre through the clock line to rxpad_clk. The receive die has clk_amp with its bias, one trunk side of 8 segments with every other tap loaded as in the lane, both lines at the far tap, and the clock gates of both slicers on the line outputs, and all of its supplies (vdd_rxc, vdd_trunk_rx, vdd_load and vdd_dl) move together. The codes 0, 64 and 127 are held in turn on both lines, the first for 6 ns and the others for 5 ns, and each is read over the launches of 8 periods that end 1 ns before its hold ends. Every pad edge is followed node by node through ck or ckb, the segments' outputs, the far tap, every fourth stage of the line and the line output, so the delays are whole and not folded into a period. The slicers sample on the rising edge of cke and cko, which follows the pad's rising edge through ck on the even line and its falling edge through ckb on the odd line. The falling output edges move within 0.01 ps per mV of the rising ones at every corner, code and line. The delay of a code must not drift by more than 0.1 ps between the first and second half of its launches, and it drifted by at most 0.022 ps. The data path on the receive die, from rxpad through rx_coupling to the slicer input, is passive and was not measured. The slicers' own decision time against their supply and the loads of rx_retime and rx_div on cke and cko are not in the deck.
+
+The transmit deck has the trunk side from the centre to the far tap with every other tap loaded, the lane's first tx_div2, last tx_mux2 and tx_driver at the far tap, and the clock lane at the centre, with both pads into 50 ohm and the 8 GHz source, which stands for the PLL on the same die, at the moved supply. The multiplexer takes static inputs, the even one high and then the odd one, so the data pad toggles like the clock pad and each edge at the centre is read with a rising and a falling data edge. The figure is the data pad's delay from an edge at the centre less the clock pad's delay from the same edge. Either run's high level on a full-swing output (the line outputs, the transmit far tap) must rise by at least half the supply step from the low run to the high one, which catches swapped runs or supplies.
+
+Figures from `make supply` (`signoff sim signoff/studies.toml supply --corner typical,slow,fast -j 1`, then benches/supply_table.py, which writes build/supply_table.md) on commit f85e2c9 (schematic), the rising (sampling) edge:
+
+| Corner | Code | Even: pad to cke | clk_amp | Trunk | Line | Odd: pad to cko | clk_amp | Trunk | Line | Pad to slicer clock (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 0 | -0.649 | -0.053 | -0.238 | -0.358 | -0.649 | -0.046 | -0.242 | -0.361 | 415 |
+| typical | 64 | -0.719 | -0.054 | -0.238 | -0.428 | -0.722 | -0.046 | -0.243 | -0.434 | 494 |
+| typical | 127 | -0.804 | -0.054 | -0.238 | -0.513 | -0.806 | -0.046 | -0.242 | -0.517 | 572 |
+| slow | 0 | -0.976 | -0.078 | -0.377 | -0.521 | -0.982 | -0.068 | -0.388 | -0.526 | 569 |
+| slow | 64 | -1.065 | -0.078 | -0.377 | -0.609 | -1.071 | -0.068 | -0.389 | -0.615 | 659 |
+| slow | 127 | -1.122 | -0.079 | -0.377 | -0.666 | -1.126 | -0.068 | -0.388 | -0.670 | 744 |
+| fast | 0 | -0.410 | -0.033 | -0.143 | -0.234 | -0.418 | -0.027 | -0.149 | -0.242 | 316 |
+| fast | 64 | -0.454 | -0.033 | -0.144 | -0.277 | -0.461 | -0.027 | -0.150 | -0.284 | 391 |
+| fast | 127 | -0.496 | -0.033 | -0.144 | -0.319 | -0.506 | -0.027 | -0.150 | -0.329 | 466 |
+
+The receive figures are in ps per mV of the receive supply. The delays in the last column of each table are those of the low run, the even line's on the receive die and those of the rising pair on the transmit die. On the transmit die, in ps per mV of the transmit supply, the ranges are over the four pairs of centre edge and data edge:
+
+| Corner | Trunk to far tap | Lane, tap to txpad | Clock lane to txpad_clk | Data pad against clock pad | Trunk delay (ps) |
+|---|---|---|---|---|---|
+| typical | -0.243 to -0.244 | -0.045 to -0.053 | -0.046 to -0.048 | -0.241 to -0.248 | 173 |
+| slow | -0.377 to -0.379 | -0.067 to -0.075 | -0.068 to -0.069 | -0.376 to -0.384 | 239 |
+| fast | -0.143 to -0.146 | -0.028 to -0.032 | -0.029 to -0.030 | -0.143 to -0.145 | 133 |
+
+The allowed noise takes the supply noise as slow against the path's delay, so a delay moves by its sensitivity times the supply's deviation, and gives the whole of the margin row's 0.5 ps rms of clock-to-data jitter to it. A die alone may carry 0.5 ps over its worst figure (the worse line at its worst code on the receive die, code 127 at every corner, and the worst edge pair on the transmit die). Both dies together, with independent noise of equal rms, may carry 0.5 ps over the root of the sum of the squares of the two figures.
+
+| Corner | Receive, worst (ps/mV) | Transmit, worst (ps/mV) | Receive die alone (mV rms) | Transmit die alone (mV rms) | Both dies (mV rms) | Both dies at code 64 (mV rms) |
+|---|---|---|---|---|---|---|
+| typical | -0.806 | -0.248 | 0.62 | 2.01 | 0.59 | 0.65 |
+| slow | -1.126 | -0.384 | 0.44 | 1.30 | 0.42 | 0.44 |
+| fast | -0.506 | -0.145 | 0.99 | 3.45 | 0.95 | 1.03 |
+
+The margin row's jitter therefore holds only for 0.42 mV rms of independent noise on each die at slow, and for 0.59 mV at typical. The plan's estimates agree at typical. clk_amp and one line move by 0.41 to 0.57 ps per mV over codes 0 to 127 here, against 0.44 to 0.56 over codes 15 to 112 on the carry deck without the trunk. The receive trunk adds 0.24 ps per mV, the transmit die gives 0.25 ps per mV against about 0.29, and the receive die comes to 0.72 ps per mV at code 64 against about 0.8, which allows 0.69 mV rms on its own and 0.65 mV on both dies against about 0.6. Slow is the worst corner, at 1.13 ps per mV on the receive die. Each corner took 415 to 497 CPU seconds of ngspice (two receive runs of 189 to 227 s and two transmit runs of about 20 s, three at a time) and 189 to 227 s of wall time, and the whole target 625 s of wall time, on a machine shared with other runs.
+
 ## Earlier designs
 
 Three designs came before this one. The first had sixteen stages with transmission-gate switches on the signal side and AC-coupled restore nodes, whose 0.5 ns settling lagged the code changes and whose switch asymmetry grew a duty error until the pulse closed at slow. The second had binary-weighted capacitors switched at their ground side, each on a plate net of its own, and the plates' wire loads unbalanced the binary weights (largest step 14.3 ps, 51.6 ps of range at fast). The third had the present MOS capacitor units on twelve stages of 8 fins, 127 units to a node, and met every delay row with 79.6 to 87.2 ps of range, too short for training to find a window that fails on both sides. A first cut of the present line with 4-fin stages reversed at the longest codes at slow, and its delay outran the bench's three-period hold. The notes delay_line-first-cut, delay_line-plate-wire-load, delay_line-four-fin-saturation and delay_line-long-line-bench in doc/failures give the causes and fixes. The fourth design has 256 instances a line, twice the plan's 128, and costs about 45 % of CI's CPU (delay_line-fourth-design-cost). Four tries at a fifth design within 128 instances missed their carries at one corner or more, and none is built (delay_line-fifth-design-attempts).
