@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeas  # noqa: E402
+import lanetiming  # noqa: E402
 import marginmeas  # noqa: E402
 import mismatch  # noqa: E402
 import modelchain  # noqa: E402
@@ -197,6 +198,12 @@ def lane_figures(env, model, trained, stream, params):
     data = lanemeas.read_wrdata(env["folder"] / "lane.txt", LANE_VECTORS)
     first_frame = transmit_timing(model["tap_delay"])["first_frame"]
     figures, details, found = analyse_lane(env, data, stream, model["aperture"], first_frame)
+
+    # duty and skew at both far taps and the receive side's capture windows, printed as details only;
+    # the lane run measures no requirement of the deserialiser's latches, so those keep their windows
+    timing = lanetiming.lane_timing(data, env["vdd"], lanetiming.retime_required(params))
+    details.update(lanetiming.figures(timing))
+    details["deser_requirement"] = "none in the lane run, windows only"
 
     # sampling margin, model against transistors on the same bits, no jitter; each slicer's decisions
     # at its own clock edges, on the bits that the lane deck sends
