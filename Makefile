@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gait.toml
 NICE := nice -n 10
 
-.PHONY: lane test build synth tests signoff pending channel figures bringup supply clean
+.PHONY: lane wires test build synth tests signoff pending channel figures bringup supply clean
 
 # the lane at typical, on transistors
 # signoff prints the bench's output only at its end, so the bench's own log is followed while it runs.
@@ -15,6 +15,16 @@ lane:
 	@signoff sim $(CONFIG) lane --corner typical > build/lane_signoff.txt 2>&1 & signoff=$$!; \
 	tail -n +1 -F --pid=$$signoff $(LANE_LOG) 2>/dev/null; \
 	wait $$signoff; status=$$?; cat build/lane_signoff.txt; exit $$status
+
+# the wires-doubled study, outside CI: the lane and the clock trunks at every corner with clkwire 1 and 2,
+# and the model's margin against added jitter and against the supply noise that make supply converts
+# signoff's status is left to the table's script, because rows that the lane does not print yet fail it
+wires: supply
+	@mkdir -p build/wires
+	-signoff sim $(CONFIG) lane --corner typical,slow,fast --at clkwire=1,2 > build/wires/lane_signoff.txt 2>&1
+	-signoff sim $(CONFIG) clk_dist --corner typical,slow,fast --at clkwire=1,2 > build/wires/clk_dist_signoff.txt 2>&1
+	$(PYTHON) benches/wires.py build/signoff/gait.sim.lane/spec/lane build/signoff/gait.sim.clk_dist/spec/clk_dist \
+		$(SUPPLY_RUNS) build/wires/table.md doc/figures "make wires on $$(git describe --always --dirty)"
 
 # everything CI runs
 # synthesis and the project's tests share the cores with the sign-off run, whose lane benches set

@@ -176,7 +176,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The clock path's delay moves 0.44 to 0.56 ps per mV of its supply, untracked by the data path, so the margin row's 0.5 ps rms of jitter holds only for about 1 mV rms of such noise.
      - major
      - The clock path's supply sensitivity is measured at codes 0, 64 and 127 at every corner and stated in the datasheet with the noise that the jitter allows, and a margin scan shows the margin against supply noise.
-     - Not built: make target and datasheet table.
+     - Exists in part. `make supply` (bench supply of signoff/studies.toml, outside CI) moves every supply of the receive die 1 % below and above the corner's and gives the delay from rxpad_clk to each slicer clock per mV, for the whole path and for clk_amp, the trunk and the line, on both lines at codes 0, 64 and 127: -0.41 to -1.13 ps per mV, worst at slow and code 127, of which the line gives -0.23 to -0.67 and the trunk -0.14 to -0.39 (on commit f85e2c9, doc/clock_receiver.md, Supply sensitivity, known-answer tests in tests/test_supplymeas.py). The noise on each die that uses up the 0.5 ps rms is 0.42, 0.59 and 0.95 mV rms at slow, typical and fast. `make wires` scans the model's margin against added jitter and against that noise (doc/wires_doubled.md), and the margin row's 0.25 UI holds up to 1.88, 2.93 and 4.71 mV rms on each die. The datasheet table is not built.
    * - W8
      - The revised budget did not close: the trunks add about 21 % to the lane deck and 29 % to the fit's clock-path run, and the whole specification comes to about 28,000 CPU seconds.
      - major
@@ -206,7 +206,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The supply-sensitivity target missed the transmit die, where 172 to 237 ps of the data's path lies outside the clock's.
      - minor
      - The make target measures both dies and states the allowed noise per die and for both, and a recorded scan shows the margin against sampling-edge jitter.
-     - Not built: make target and datasheet table.
+     - Exists in part. `make supply` also moves the transmit die's supplies and gives the data pad's delay against the clock pad per mV, with the lane launching from the far tap and the clock lane from the centre: -0.14 to -0.38 ps per mV, nearly all of it the trunk. The allowed noise is stated per die (receive 0.44 to 0.99, transmit 1.30 to 3.45 mV rms) and for both dies (0.42 to 0.95 mV rms), and the scan of the model's margin against 0.25 to 3 ps rms of added sampling-edge jitter is recorded at every corner with clkwire 1 and 2 (doc/wires_doubled.md, doc/figures/margin_jitter.png). The datasheet table is not built.
    * - W14
      - The margin rows are computed on a Python rebuilding of the channel equations while the logic trains on the SystemVerilog model, and nothing compares the two.
      - major
@@ -226,7 +226,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The fit stops at slow with the clock path's wires doubled ("too few odd edges while code 127 settled"), so the margin with doubled wires has no figure at its worst corner, and the same clock-path run stopped under the planted pad load at slow.
      - serious
      - The clock-path run reads every code at the slowest corner with doubled wires and with a slower clock edge, the long codes held until they settle.
-     - Exists. The clock path runs as three parts side by side, steps its codes from 2.5 ns for a slower clock edge, and names a code at which a line stops toggling with its count of edges. Under the seed lane1 the receive trunk's far tap carries tk high for 57.1 ps and tkb for 71.5 ps at slow with doubled wires, and the odd line's loaded stages closed that pulse at code 127. The delay line now restores its duty at every fourth stage input and at its buffer (5 fF in series, 100 kohm from the stage output), and `signoff sim signoff/gait.toml model --corner slow --at clkwire=2` completed with a margin of 0.746 UI (design failure "Model: the odd line's pulse closed at slow with doubled wires", attempts 1 to 14). The margin with doubled wires at the three corners is recorded by the wires study (wires_doubled_lane).
+     - Exists. The clock path runs as three parts side by side, steps its codes from 2.5 ns for a slower clock edge, and names a code at which a line stops toggling with its count of edges. Under the seed lane1 the receive trunk's far tap carries tk high for 57.1 ps and tkb for 71.5 ps at slow with doubled wires, and the odd line's loaded stages closed that pulse at code 127. The delay line now restores its duty at every fourth stage input and at its buffer (5 fF in series, 100 kohm from the stage output), and `signoff sim signoff/gait.toml model --corner slow --at clkwire=2` completed with a margin of 0.746 UI (design failure "Model: the odd line's pulse closed at slow with doubled wires", attempts 1 to 14). The margin with doubled wires at the three corners is recorded by `make wires` (doc/wires_doubled.md): 0.764, 0.699 and 0.780 UI at typical, slow and fast on commit c1942e5.
    * - X2
      - The model sums one pulse with the odd bits at their own launch offset, so a transmit duty error reaches it only as an offset. With the data-only halves of tx_mux2's select stage at one fin the transistor eye lost 12.9 ps at typical and the model's 1.3 ps, and a constant line carried an 8 GHz ripple that calibration read as slicer offset.
      - serious

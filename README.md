@@ -21,6 +21,8 @@ This release is the second: the logic and the real-number model, on the first re
 | model and lane benches | benches/lane.py and the modules beside it | doc/lane_chain.md |
 | review findings and what covers them | | doc/design_review.rst |
 | the blocks' benches at the crossings of the specification's ranges, outside CI | signoff/crossed.toml | doc/crossed_corners.md |
+| the lane and the trunks with the clock path's wires doubled, outside CI (`make wires`) | benches/wires.py | doc/wires_doubled.md |
+| the clock path's supply sensitivity on both dies, outside CI (`make supply`) | signoff/studies.toml, benches/supply.py | doc/clock_receiver.md, Supply sensitivity |
 | design failures, cause and fix | doc/failures/ | |
 
 ## Results
@@ -122,6 +124,21 @@ The lane on transistors, on the codes and trims that the logic found on the mode
 
 The energy counts the data lane's transmitter, receiver and delay lines, a sixteenth of the clock lane's transmitter and receiver, and a sixteenth of both sides of both dies' trunks; the clock share is 0.51 mW at typical. The slicer thresholds are each slicer's trip point at its trained trim, bisected on the transistor slicer with the lane's draws beside the lane deck, against vb, with the fit's trip table and offset beside them. The row threshold_offset holds each within 8 mV of the transistor input's mean over the compared bits, and the transistor side of the agreement row slices there. The agreement row is the larger of the two slicers' errors, each slicer's model opening against its own transistor opening on its own bits (doc/lane_chain.md). doc/figures/training_typical.png is the training trace of the model bench at typical with the first pass at every code (doc/lane_chain.md names its run), doc/figures/eye_typical.png the first release's eye at the slicer input, and doc/figures/channel_loss.png the channel's loss.
 
+The studies outside CI, each from its own run:
+
+| Figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| lane with the clock path's wires doubled (clkwire 2): bit errors in bits compared | 0 in 424 | 0 in 424 | 0 in 424 | `make wires`, lane runs on c1942e5 |
+| clkwire 2: eye height (mV) and width (UI), against clkwire 1 | 231.4, 0.869 (233.7, 0.884) | 201.7, 0.789 (203.3, 0.823) | 241.3, 0.912 (246.0, 0.910) | same |
+| clkwire 2: model margin at 1e-15 (UI), agreement (%), against clkwire 1 | 0.763, 4.5 (0.764, 3.5) | 0.699, 15.8 (0.704, 6.7) | 0.780, 3.4 (0.765, 2.6) | same |
+| clkwire 2: trained codes, even and odd | 68, 66 | 79, 76 | 74, 73 | same |
+| clock pad to slicer clock per mV of the receive supply, codes 0 to 127, worse line (ps/mV) | -0.65 to -0.81 | -0.98 to -1.13 | -0.41 to -0.51 | `make supply` on f85e2c9 |
+| data pad against clock pad per mV of the transmit supply (ps/mV) | -0.24 to -0.25 | -0.38 | -0.14 | same |
+| supply noise on each die that takes the margin's 0.5 ps rms (mV rms) | 0.59 | 0.42 | 0.95 | same |
+| supply noise on each die at which the model's margin reaches 0.25 UI (mV rms) | 2.93 | 1.88 | 4.71 | `make wires` with `make supply` |
+
+doc/wires_doubled.md has every figure of the lane with clkwire 1 and 2 side by side, the retime and deserialiser timing in the lane, duty and skew at the far taps, and the margin against added jitter and supply noise (doc/figures/wires_margin.png, doc/figures/margin_jitter.png). The receive far tap's duty error in the lane, 2.4 to 9.3 ps, is over the trunk rows' 2 ps and listed.
+
 ### CPU of the run
 
 .ci/run on the clean clone of commit 57fbbc7, with an empty HOME and nothing else running on the machine, exited 0 after SIGNOFF OPEN with pytest's 501 tests passed, and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 2,599 s, with 19,301 CPU seconds over the bench runs. The spec phase took 2,048 s and the faults 547 s, inside the plan's 5,100 s.
@@ -144,7 +161,7 @@ The lane chain took 31 minutes: the three lane benches' logs closed 28.7 (slow),
 
 ### Not yet met or not built
 
-`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the wires-doubled lane study, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, one listed miss of corner_phase_sweep, clk_dist's duty with doubled wires at the slow and cold crossing, the operating point of slicer_trim and of the fit's trim run at -20 C, and the delay line's limit of 128 device instances.
+`make pending` prints signoff/pending, which lists every row of the specification that is not met and every part not built: the OpenROAD flow of the logic and its slack rows, the trunks' power, IBIS and AMI, the datasheet, a planted layout fault, the six logic-bench cases that run in Verilator only, one listed miss of corner_phase_sweep, clk_dist's duty with doubled wires at the slow and cold crossing, the duty error at the receive trunk's far tap in the lane, and the delay line's limit of 128 device instances.
 
 ## Sign-off
 
@@ -156,6 +173,8 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 |---|---|
 | `make lane` | the main job: the model chain and the transistor lane at typical through `signoff sim`. While it runs it prints the bench's log as it grows: a line as each step starts and ends, with its CPU seconds (each fit run, training with its codes and trims, the model's eye sweeps, the slicer threshold trials), and the lane deck's simulated time every 2 ns. signoff's own lines, the figures and the rows, follow at the end. It took 33 minutes on commit 6908b46, on a machine shared with other benches (fit 4.4 minutes, training and the model's eye 1 minute, the lane deck 27.5 minutes). It exits non-zero, and make reports an error, while rows of the lane bench are not built: ami_eye_height and ami_eye_width, because the receive AMI model does not exist yet (signoff/pending) |
 | `make test` | builds everything from source, then runs the project's own tests, synthesises gait_top with Yosys and runs `signoff run signoff/gait.toml`, the three side by side |
+| `make wires` | the wires-doubled study, outside CI: `make supply`, then the lane and clk_dist benches at the three corners with clkwire 1 and 2, and benches/wires.py's table (build/wires/table.md) and figures. The recorded run took 35 minutes for the six lane runs side by side |
+| `make supply` | the clock path's supply sensitivity on both dies at the three corners, outside CI, and its tables (build/supply_table.md); about 10 minutes |
 | `make pending` | prints signoff/pending |
 | `make bringup TAG=name CELLS="tx_mux2 ..."` | the lane with the named cells as transistors and the rest as behavioural stand-ins |
 | `make channel` | writes the channel ladder and its bench from channel/gen_channel.py |
