@@ -87,3 +87,42 @@ The decisions change 10 to 70 ps after each rising edge of ckr, so rx_div counts
 The slow and fast slicer figures and every deserialiser figure are from `signoff run signoff/gait.toml` on the clean clone of commit 13a29c7. The trim and retime figures are from `signoff sim signoff/gait.toml trim --corner X` and `... retime --corner X` at each corner on the working tree of 3065188, with the trim deck's time step held to 2 ps and the retime deck's to 1 ps. The same runs at the former 0.5 ps gave the figures that 13a29c7 recorded (trim range 78.4, 72.7 and 83.1 mV, largest trim step 3.24, 3.02 and 3.42 mV, setup slack 44.1, 37.0 and 47.7 ps, hold slack 45.2, 36.3 and 50.9 ps), so the coarser steps moved the trim figures by at most 0.16 mV and the slacks by at most 0.12 ps, and took 48 % (trim) and 29 % (retime) less run time side by side. The run takes each slicer row only at its own corner, so the typical slicer figures and all aperture figures are from `signoff sim signoff/gait.toml slicer` and `... aperture` at each corner, on the same cells. Both slicers and rx_retime draw 70.6 uW at 8 GHz at typical, and rx_div with both deserialisers 85.8 uW, from the designers' own runs of the retime and deser decks with their supply currents (not kept as benches).
 
 The slicer, aperture, trim and retime figures are input-referred or taken at vdd/2 as their benches state in their labels. The retime slack is the margin from the flip-flop's data crossing to its clock crossing, less the flip-flop's own setup or hold measured on a spare rx_retime whose input steps 1 ps later each cycle. The deserialiser slack is how much later than 70 ps (setup) or earlier than 10 ps (hold) after ckr its input can change and still give the right bits.
+
+## Timing in the lane
+
+The lane bench also reads the capture timing of rx_retime and both deser4 and the duty and skew of both trunks' far taps from the transistor lane's saved waveforms (benches/lanetiming.py). Every crossing is taken at vdd/2 and every figure over the eye window, from 4 ns to 0.5 ns before the run's end. The bench prints them as details (`# name: value`), and no row holds them. `python3 benches/lanetiming.py FOLDER` prints the same figures as `name = value` lines for a finished lane run, with vdd from the run's header.spice and the retime requirement from its params_CORNER.txt, and fails on a missing file or vector.
+
+| Stage | Input | Clock | Capturing edge |
+|---|---|---|---|
+| retime evenfirst | dec_even | xretime.oddclock | rising |
+| retime evensecond | xretime.qfirst | ckr | rising |
+| retime odd | dec_odd | ckr | rising |
+| deser rise (first rank) | ret_even or ret_odd | sample | rising |
+| deser fall (first rank) | ret_even or ret_odd | sample | falling |
+| deser first (second rank) | fallalign | word | falling |
+| deser second (second rank) | riseslave | word | falling |
+| deser third (second rank) | fallalign | word | rising |
+| deser fourth (second rank) | riseslave | word | rising |
+
+The setup window of a capturing edge is the edge less the input's last crossing since the previous capturing edge, and the hold window is the input's first crossing before the next capturing edge less the edge. An edge whose input did not change on one side does not count on that side, and each stage gives the least window of each side. The slack is the window less the stage's own requirement. For the three retime flip-flops this is the fit's flop_setup_ps and flop_hold_ps, the capture boundary of the lane's own odd flip-flop with the lane's draws, applied to all three as the retime bench does. The lane run measures no requirement of the deserialiser's latches, so the bench prints their windows only. The deser bench measures the first rank's requirement at its worst latch without mismatch (setup_required_ps and hold_required_ps), and `--deser POST_LOG` applies it to the first-rank stages. The second rank has no requirement of its own and keeps its window. The fallslave to fallalign handover inside the first rank is the internal race of a master-slave pair and is not counted as a stage.
+
+Duty error and skew follow the clk_dist bench's definitions, taken cycle by cycle: the duty error is the larger distance of the high time of tap or tapb from 62.5 ps, and the skew is the larger of rising tap to falling tapb and falling tap to rising tapb. The worst cycle is printed as rx_tap_duty_error_ps and rx_tap_skew_ps (tx_tap_ for the transmit trunk), and the figures of the window's mean high times and offsets as the same names ending in _mean_ps. The mean figures compare with the clk_dist bench, which measures one settled cycle of a clean input.
+
+Figures from `python3 benches/lanetiming.py FOLDER --deser POST_LOG` on the lane runs of commit c1942e5 (lane bench at each corner with clkwire 1 and 2, schematic), with the deser bench's post.log of the same corner from the clean-clone run of 57fbbc7 (setup_required_ps 15.7, 23.3 and 11.9, hold_required_ps -9.4, -15.0 and -7.7 at typical, slow and fast). Each analysis took under a second.
+
+| Figure (ps) | typical | typical, clkwire 2 | slow | slow, clkwire 2 | fast | fast, clkwire 2 |
+|---|---|---|---|---|---|---|
+| retime setup slack, worst stage (evensecond) | 41.9 | 41.5 | 29.5 | 27.8 | 47.2 | 48.0 |
+| retime hold slack, worst stage (odd) | 45.6 | 45.5 | 36.9 | 28.5 | 49.7 | 50.6 |
+| deser first-rank setup slack | 67.4 | 67.3 | 68.7 | 65.8 | 64.6 | 65.3 |
+| deser first-rank hold slack (odd_fall) | 45.4 | 45.7 | 40.5 | 37.6 | 49.9 | 50.4 |
+| deser second-rank least setup window | 82.2 | 82.1 | 62.6 | 58.8 | 92.8 | 93.9 |
+| deser second-rank least hold window | 160.8 | 160.7 | 175.9 | 172.2 | 150.0 | 150.8 |
+| rx far tap duty error, mean and worst cycle | 4.0, 4.3 | 5.0, 5.6 | 6.3, 7.2 | 9.3, 12.4 | 2.4, 3.8 | 3.1, 3.6 |
+| rx far tap skew, mean and worst cycle | 2.1, 2.1 | 2.8, 2.9 | 2.7, 2.7 | 3.3, 3.4 | 1.6, 1.7 | 2.1, 2.2 |
+| tx far tap duty error, mean and worst cycle | 1.2, 1.7 | 1.4, 2.0 | 1.9, 2.5 | 3.7, 4.3 | 0.8, 1.3 | 0.7, 1.3 |
+| tx far tap skew, mean and worst cycle | 1.5, 2.0 | 1.6, 2.2 | 2.3, 2.8 | 3.8, 4.4 | 1.1, 1.6 | 1.0, 1.5 |
+
+Every retime and deserialiser slack is above the block rows' 15 ps. The retime slacks at typical and fast lie within 2.5 ps of the retime bench's. At slow the setup slack is 7.5 ps below the bench's 37.0 ps, because the lane's draws give the first even flip-flop 30 to 34 ps from the odd clock to qfirst and the fit a flop_setup_ps of 2.0 ps (the bench has -0.8 ps). With doubled wires at slow the hold slack of the odd flip-flop falls by 8.4 ps, because the even and odd slicer clocks then lie 54.8 to 66.7 ps apart from cycle to cycle (62.7 to 65.0 ps with clkwire 1). The deserialiser's slacks are larger than the deser rows' because those count from the budget's 70 ps and 10 ps launches, while ret_even and ret_odd change 25 to 37 ps after ckr in the lane. A duty error of ckr moves the sampling instants, so the first rank's hold is lowest at slow with doubled wires, where ckr is high for 55.0 to 66.8 ps.
+
+The far taps' duty error is larger than the clk_dist bench's (1.11 ps at typical on the receive side). The forwarded clock at clk_amp's input is high for 62.2 ps at typical and 62.8 ps at slow at its own mean level, so the error arises in clk_amp and the trunk. The lane deck gives every device of both trunks and of clk_amp the draws of seed lane1, which the clk_dist bench does not, and the transmit trunk, whose source is ideal in both benches, also reads more in the lane (1.2 against 0.66 ps at typical). v(ck) and v(ckb) are not saved, so clk_amp's share cannot be read from these runs. At slow with doubled wires the receive tap's high time varies by 1.7 ps rms from cycle to cycle, twice the 0.8 ps of the clock at clk_amp's input, with which it correlates at 0.94 three cycles later. The neighbours' crosstalk on the clock line therefore reaches the far tap amplified, which a clean input cannot show (failure note on the lane's far-tap duty).
