@@ -63,7 +63,7 @@ doc/figures/wires_margin.png: the model's margin at 1e-15 and the transistor eye
 
 The slow corner moves most. Its transistor sampling opening narrows by 4.9 ps (51.5 to 46.6 ps) while the model's moves by 1.5 ps, so model_agreement rises from 6.7 to 15.8 % against the row's 20 %. The clock's rising edges at the slicers wander more with doubled wires at slow: their period-to-period change is 4.7 ps rms at cke against 0.9 ps with clkwire 1, and 4.0 ps against 0.7 ps at the receive far tap, while at the clock receiver's input it is 2.7 ps against 1.2 ps (read from the runs' lane.txt, rising crossings from 4 ns to the end). The likely cause is the neighbours' crosstalk on the clock line, which the slower edges of clk_amp and the trunk turn into more timing movement than at the input. The model moves each crossing only by the neighbours' voltage over the clock's slope at clk_amp's input, so it would miss such a gain. This was not analysed beyond the edge statistics above. At typical and fast the opening moves by 1.5 ps or less and the agreement by at most 1 %.
 
-The receive far tap's duty error in the lane is larger than the trunk bench's at every corner, 4.01, 6.32 and 2.42 ps for the mean cycle at typical, slow and fast with clkwire 1 and 9.27 ps at slow with clkwire 2, against the trunk bench's 1.11 to 1.69 ps and the clk_dist rows' 2 ps. The lane's trunk carries the duty error that clk_amp delivers from the clock channel, which the trunk bench's ideal source does not have. The lines sample on the rising edges of their outputs alone, and the even and odd lines are trained each on its own edges, so the duty error moves no lane figure out of its row. It is listed (signoff/pending, lane_far_tap_duty), because the plan's 2 ps at the last tap does not hold in the lane. The transmit far tap, driven from the bench source that stands for the PLL, gives 1.18 to 1.91 ps with clkwire 1 and 3.73 ps at slow with clkwire 2 over the lane's cycles, against 0.51 to 0.94 ps in the trunk bench's one cycle.
+The receive far tap's duty error in the lane is larger than the trunk bench's at every corner, 4.01, 6.32 and 2.42 ps for the mean cycle at typical, slow and fast with clkwire 1 and 9.27 ps at slow with clkwire 2, against the trunk bench's 1.11 to 1.69 ps and the clk_dist rows' 2 ps. The forwarded clock at clk_amp's input is high for 62.2 to 62.8 ps, so the error arises in clk_amp and the trunk. The lane draws the mismatch of seed lane1 on every one of their devices, which the trunk bench does not, and that is the likely cause, though no run has separated it (doc/failures/lane-far-tap-duty.md). The lines sample on the rising edges of their outputs alone, and the even and odd lines are trained each on its own edges, so the duty error moves no lane figure out of its row. It is listed (signoff/pending, lane_far_tap_duty), because the plan's 2 ps at the last tap does not hold in the lane. The transmit far tap, driven from the bench source that stands for the PLL, gives 1.18 to 1.91 ps with clkwire 1 and 3.73 ps at slow with clkwire 2 over the lane's cycles, against 0.51 to 0.94 ps in the trunk bench's one cycle.
 
 The retime flip-flops keep at least 27.8 ps of setup slack and 28.5 ps of hold slack, both at slow with doubled wires, where the hold slack falls by 8.4 ps. The deserialisers' least windows fall by 3.8 ps (setup) and 2.9 ps (hold) at slow. Energy rises by 0.009 to 0.015 pJ/bit, nearly all of it the clock share of the doubled trunk wires.
 
