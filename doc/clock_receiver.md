@@ -214,7 +214,7 @@ The allowed noise takes the supply noise as slow against the path's delay, so a 
 | slow | -1.126 | -0.384 | 0.44 | 1.30 | 0.42 | 0.44 |
 | fast | -0.506 | -0.145 | 0.99 | 3.45 | 0.95 | 1.03 |
 
-The margin row's jitter therefore holds only for 0.42 mV rms of independent noise on each die at slow, and for 0.59 mV at typical. The plan's estimates agree at typical. clk_amp and one line move by 0.41 to 0.57 ps per mV over codes 0 to 127 here, against 0.44 to 0.56 over codes 15 to 112 on the carry deck without the trunk. The receive trunk adds 0.24 ps per mV, the transmit die gives 0.25 ps per mV against about 0.29, and the receive die comes to 0.72 ps per mV at code 64 against about 0.8, which allows 0.69 mV rms on its own and 0.65 mV on both dies against about 0.6. Slow is the worst corner, at 1.13 ps per mV on the receive die. Each corner took 415 to 497 CPU seconds of ngspice (two receive runs of 189 to 227 s and two transmit runs of about 20 s, three at a time) and 189 to 227 s of wall time, and the whole target 625 s of wall time, on a machine shared with other runs.
+The margin row's jitter therefore holds only for 0.42 mV rms of independent noise on each die at slow, and for 0.59 mV at typical. The plan's estimates agree at typical. clk_amp and one line move by 0.41 to 0.57 ps per mV over codes 0 to 127 here, against 0.44 to 0.56 over codes 15 to 112 on the carry deck without the trunk. The receive trunk adds 0.24 ps per mV, the transmit die gives 0.25 ps per mV against about 0.29, and the receive die comes to 0.72 ps per mV at code 64 against about 0.8, which allows 0.69 mV rms on its own and 0.65 mV on both dies against about 0.6. Slow is the worst corner, at 1.13 ps per mV on the receive die. The model's margin against added sampling-edge jitter of up to 3 ps rms, and against this noise on each die, is scanned by `make wires` (doc/wires_doubled.md, Margin against jitter and supply noise): the margin row's 0.25 UI holds up to 1.88, 2.93 and 4.71 mV rms on each die at slow, typical and fast. Each corner took 415 to 497 CPU seconds of ngspice (two receive runs of 189 to 227 s and two transmit runs of about 20 s, three at a time) and 189 to 227 s of wall time, and the whole target 625 s of wall time, on a machine shared with other runs.
 
 ## Earlier designs
 
