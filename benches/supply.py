@@ -13,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import lanemeas  # noqa: E402
 import marginmeas  # noqa: E402
 import supplymeas  # noqa: E402
-from fit import code_ports, code_sources, slicer_clock_load  # noqa: E402
-from lanedeck import PERIOD, SEGMENTS, receive_trunk, transmit_centre, transmit_trunk  # noqa: E402
+from fit import clock_path_body  # noqa: E402
+from lanedeck import PERIOD, SEGMENTS, transmit_centre, transmit_trunk  # noqa: E402
 from spice import (CPU_SECONDS, WALL_SECONDS, BenchError, SimulatedTime, announced, environment,  # noqa: E402
                    includes, progress, run_ngspice, transient)
 
@@ -89,28 +89,7 @@ def receive_deck(env, supply, name):
         f"Vdl vdd_dl 0 {supply:.6g}",
         f"Vtrunk_rx vdd_trunk_rx 0 {supply:.6g}",
         f"Vload vdd_load 0 {supply:.6g}",
-
-        # clock lane at the transmit trunk's centre
-        *centre,
-        "Xtrunk_tx_first tck tckb tx_k1 tx_kb1 tx_t1 tx_tb1 vdd_trunk_tx 0 clk_dist",
-        "Xtap_tx_first tx_t1 tx_tb1 vdd_load_tx tx_tap_load",
-        "Xtxc tck tckb txpad_clk vdd_txc 0 tx_clock",
-        "Rna1 agg_a_clk 0 50",
-        "Rnb1 agg_b_clk 0 50",
-        "Xchc agg_a_clk txpad_clk agg_b_clk far_a_clk rxpad_clk far_b_clk 0 channel3",
-        "Rfa far_a_clk 0 50",
-        "Rfb far_b_clk 0 50",
-
-        # receive clock path, the lines at the far tap
-        "Xbias vb vdd_rxc 0 rx_bias",
-        "Xclkrx rxpad_clk vb ck ckb vdd_rxc 0 clock_rx",
-        *receive_trunk("rx_tap", "rx_tapb"),
-        *code_sources("ce", holds, supply),
-        *code_sources("co", holds, supply),
-        f"Xline_even rx_tap {code_ports('ce')} cke vdd_dl 0 delay_line",
-        f"Xline_odd rx_tapb {code_ports('co')} cko vdd_dl 0 delay_line",
-        *slicer_clock_load("load_even", "cke", "vdd_dl"),
-        *slicer_clock_load("load_odd", "cko", "vdd_dl"),
+        *clock_path_body(centre, holds, supply, transmit_load="vdd_load_tx"),
         # the latches have no unique operating point, so the run starts from these levels
         f".ic v(vb)={supply / 2:.6g} v(xclkrx.in)={supply / 2:.6g} v(rxpad_clk)={0.235 * vdd:.5f}",
         *transient(RECEIVE_STOP, f"{name}.txt", receive_vectors()),

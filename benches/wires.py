@@ -26,6 +26,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeas  # noqa: E402
 import lanetiming  # noqa: E402
 import marginmeas  # noqa: E402
+import supplymeas  # noqa: E402
 from lanedeck import UI  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
@@ -36,8 +37,7 @@ MARGIN_FLOOR = 0.25
 # sampling-edge jitter added to the 0.5 ps rms that the margin assumes, in quadrature
 ADDED_JITTER = np.arange(0.0, 3.0001, 0.25) * 1e-12
 
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-DETAIL = re.compile(r"^# (\w+): (.*?)\s*$")
+DETAIL = re.compile(r"^# (\w+): (.*?)[ \t]*$", re.M)
 FAILURE = re.compile(r"(error|failed|stopped|no operating point|too few|timestep too small|traceback)", re.I)
 
 # label, unit, where it is read, name, digits
@@ -96,19 +96,12 @@ def read_log(path):
     path = Path(path)
     if not path.is_file():
         raise lanemeas.MeasureError(f"{path} is missing")
-    figures, details = {}, {}
-    for line in path.read_text(errors="replace").splitlines():
-        found = FIGURE.match(line)
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                raise lanemeas.MeasureError(f"{path}: figure line not a number: {line!r}") from None
-            continue
-        found = DETAIL.match(line)
-        if found:
-            details[found.group(1)] = found.group(2)
-    return figures, details
+    text = path.read_text(errors="replace")
+    try:
+        figures = supplymeas.read_figures(text)
+    except lanemeas.MeasureError as error:
+        raise lanemeas.MeasureError(f"{path}: {error}") from None
+    return figures, dict(DETAIL.findall(text))
 
 
 def failure_line(path):

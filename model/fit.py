@@ -587,6 +587,38 @@ def code_sources(prefix, holds, vdd, bits=CODE_BITS, resistance="100", edge=10e-
     return lines
 
 
+def clock_path_body(centre, holds, level, transmit_load="vdd_load"):
+    """The clock lane from the transmit trunk's centre into clk_amp, the receive trunk to its far tap
+    and both lines there with their slicers' clock gates, the codes held as in holds at level.
+
+    centre is the source with the trunk's centre (lanedeck.transmit_centre), and transmit_load the
+    rail of the transmit die's first tap load.
+    """
+    return [
+        # the clock lane at the transmit trunk's centre, which carries both sides' first segments
+        *centre,
+        "Xtrunk_tx_first tck tckb tx_k1 tx_kb1 tx_t1 tx_tb1 vdd_trunk_tx 0 clk_dist",
+        f"Xtap_tx_first tx_t1 tx_tb1 {transmit_load} tx_tap_load",
+        "Xtxc tck tckb txpad_clk vdd_txc 0 tx_clock",
+        "Rna1 agg_a_clk 0 50",
+        "Rnb1 agg_b_clk 0 50",
+        "Xchc agg_a_clk txpad_clk agg_b_clk far_a_clk rxpad_clk far_b_clk 0 channel3",
+        "Rfa far_a_clk 0 50",
+        "Rfb far_b_clk 0 50",
+
+        # the lines at the receive trunk's far tap
+        "Xbias vb vdd_rxc 0 rx_bias",
+        "Xclkrx rxpad_clk vb ck ckb vdd_rxc 0 clock_rx",
+        *receive_trunk("rx_tap", "rx_tapb"),
+        *code_sources("ce", holds, level),
+        *code_sources("co", holds, level),
+        f"Xline_even rx_tap {code_ports('ce')} cke vdd_dl 0 delay_line",
+        f"Xline_odd rx_tapb {code_ports('co')} cko vdd_dl 0 delay_line",
+        *slicer_clock_load("load_even", "cke", "vdd_dl"),
+        *slicer_clock_load("load_odd", "cko", "vdd_dl"),
+    ]
+
+
 CLOCK_ALIASES = {"xline_even": "xrx.xline_even", "xline_odd": "xrx.xline_odd", "xbias": "xbias_clock",
                  "xtrunk_tx_first": "xtrunk_tx.xsegment1", "xtap_tx_first": "xtap_tx1"}
 
@@ -607,27 +639,7 @@ def clock_path(env, name):
         "Vtrunk_tx vdd_trunk_tx 0 {vdd}",
         "Vload vdd_load 0 {vdd}",
 
-        # the clock lane at the transmit trunk's centre, which carries both sides' first segments
-        *transmit_centre(vdd, marker),
-        "Xtrunk_tx_first tck tckb tx_k1 tx_kb1 tx_t1 tx_tb1 vdd_trunk_tx 0 clk_dist",
-        "Xtap_tx_first tx_t1 tx_tb1 vdd_load tx_tap_load",
-        "Xtxc tck tckb txpad_clk vdd_txc 0 tx_clock",
-        "Rna1 agg_a_clk 0 50",
-        "Rnb1 agg_b_clk 0 50",
-        "Xchc agg_a_clk txpad_clk agg_b_clk far_a_clk rxpad_clk far_b_clk 0 channel3",
-        "Rfa far_a_clk 0 50",
-        "Rfb far_b_clk 0 50",
-
-        # the lines at the receive trunk's far tap
-        "Xbias vb vdd_rxc 0 rx_bias",
-        "Xclkrx rxpad_clk vb ck ckb vdd_rxc 0 clock_rx",
-        *receive_trunk("rx_tap", "rx_tapb"),
-        *code_sources("ce", holds, vdd),
-        *code_sources("co", holds, vdd),
-        f"Xline_even rx_tap {code_ports('ce')} cke vdd_dl 0 delay_line",
-        f"Xline_odd rx_tapb {code_ports('co')} cko vdd_dl 0 delay_line",
-        *slicer_clock_load("load_even", "cke", "vdd_dl"),
-        *slicer_clock_load("load_odd", "cko", "vdd_dl"),
+        *clock_path_body(transmit_centre(vdd, marker), holds, vdd),
         # the latches have no unique operating point, so the run starts from these levels
         f".ic v(vb)={{vdd/2}} v(xclkrx.in)={{vdd/2}} v(rxpad_clk)={0.235 * vdd:.5f}",
         *transient("1p", marker + MARKER_PERIODS * PERIOD, f"fit_{name}.txt", CLOCK_VECTORS),
