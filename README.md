@@ -27,7 +27,7 @@ This release is the second: the logic and the real-number model, on the first re
 
 ## Results
 
-Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit 38cdc60 on 2026-12-23, with an empty HOME and nothing else running on the machine. Its spec check was open (63 of 70 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator and 9 in Icarus Verilog on the parameter files refitted with each delay line's whole periods, with one phase of corner_phase_sweep a listed miss (doc/logic.md). Five rows hold mended cases of the crossed corners at a locked corner with the crossing's temperature or passives (doc/crossed_corners.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
+Every figure below is from `signoff run signoff/gait.toml` as .ci/run ran it on a clean clone of commit ee49ff0 on 2026-12-23, with an empty HOME and nothing else running on the machine. Its spec check was open (63 of 70 rows) with every failure on the pending list, the planted faults were 3 of 3 caught, and the verdict was SIGNOFF OPEN. The lane under test takes both dies' clocks from the far tap of their trunks and carries the mismatch of the seed lane1 on every device, and the fit runs the same devices with the same draws (doc/clock_receiver.md, Trunk in the lane). The model is built from a rising and a falling edge response (doc/model.md). The logic bench runs 15 cases in Verilator and 9 in Icarus Verilog on the parameter files refitted with each delay line's whole periods, with one phase of corner_phase_sweep a listed miss (doc/logic.md). Five rows hold mended cases of the crossed corners at a locked corner with the crossing's temperature or passives (doc/crossed_corners.md). Each figure is from the schematic, since no layout is drawn on ASAP7, and the lane, model, slicer_trim and delay_mismatch figures come from the project's own command benches. Worst is the worst value over the typical, slow and fast corners (and clkwire 2 where the row says so), at the corner named. A short transistor run proves no low error rate and ngspice's devices are silent in transient, so the bit counts are counts, not rates, and the margin is an estimate from the model with the 0.5 ps rms jitter that it assumes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -141,23 +141,23 @@ doc/wires_doubled.md has every figure of the lane with clkwire 1 and 2 side by s
 
 ### CPU of the run
 
-.ci/run on the clean clone of commit 38cdc60, with an empty HOME and nothing else running on the machine, exited 0 after SIGNOFF OPEN with pytest's 546 tests passed, and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 2,403 s, with 17,999 CPU seconds over the bench runs. The spec phase took 1,933 s and the faults 468 s, inside the plan's 5,100 s.
+.ci/run on the clean clone of commit ee49ff0, with an empty HOME and nothing else running on the machine, exited 0 after SIGNOFF OPEN with pytest's 546 tests passed, and printed the CPU seconds of each bench run (benches/cpu_table.py; a deck run counts ngspice's elapsed time on its one thread, a command bench its steps' child CPU) and a wall time of 2,571 s, with 19,332 CPU seconds over the bench runs. The spec phase took 2,103 s and the faults 465 s, inside the plan's 5,100 s.
 
 | Bench | CPU seconds |
 |---|---|
-| lane (fit, training, threshold trials, SystemVerilog eye sweeps, transistor lane and its timing), 3 corners | 6,076 |
-| delay, 3 corners and 3 with clkwire 2 | 2,703 |
-| model, 3 corners | 2,103 |
-| slicer_trim, 3 corners | 1,300 |
-| logic | 747 |
-| delay_mismatch | 660 |
-| deser | 510 |
-| trim, delay_carry, clk_dist, tx, retime (each with its crossed-corner rows) | 301, 270, 191, 162, 96 |
+| lane (fit, training, threshold trials, SystemVerilog eye sweeps, transistor lane and its timing), 3 corners | 6,842 |
+| delay, 3 corners and 3 with clkwire 2 | 2,950 |
+| model, 3 corners | 2,418 |
+| slicer_trim, 3 corners | 1,391 |
+| logic | 751 |
+| delay_mismatch | 647 |
+| deser | 476 |
+| trim, delay_carry, clk_dist, tx, retime (each with its crossed-corner rows) | 294, 256, 193, 153, 94 |
 | slicer_trim_seed_1 (slow at -20 C) | 46 |
-| slicer, clk_amp, driver, reset, channel | 17 together |
-| planted faults: tx_mux2_select_pulldown_gate (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 1,925, 707, 185 |
+| slicer, clk_amp, driver, reset, channel | 14 together |
+| planted faults: tx_mux2_select_pulldown_gate (model at 3 corners), logic_short_trim_wait (logic bench), delay_bit4_half_weight (delay_carry at 3 corners) | 1,912, 707, 188 |
 
-The lane chain took 31 minutes: the three lane benches' logs closed 26.2 (slow), 29.7 (typical) and 30.8 (fast) minutes after the start. Machines of this kind differ by about 1.4 times (doc/failures/ci-cpu-budget.md), and the clean clone of 3ab3f94 took 4,519 s with the same benches on another of them.
+The lane chain took 34 minutes: the three lane benches' logs closed 30.4 (slow), 32.7 (typical) and 33.9 (fast) minutes after the start. Machines of this kind differ by about 1.4 times (doc/failures/ci-cpu-budget.md), and the clean clone of 3ab3f94 took 4,519 s with the same benches on another of them.
 
 ### Not yet met or not built
 
