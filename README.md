@@ -2,7 +2,7 @@
 
 Gait is a 16 Gb/s single-ended die-to-die lane for the host link between an accelerator chiplet and its host's I/O die on an organic package. It is designed on ASAP7 predictive FinFET models at 0.7 V. Each data bit and a forwarded 8 GHz clock travel over 8 mm of package trace. The two dies run on separate supplies, so every receiver couples through an on-die 200 fF capacitor, and a four-byte parallel 8b/10b encoder with look-ahead running disparity keeps the stream DC-balanced so that the capacitor holds its bias.
 
-This release is the second: the logic and the real-number model, on the first release's transistor lane with a fourth delay line. The logic calibrates each slicer's trim and trains both delay lines on the model at the corner, and the transistor lane then carries the RTL encoder's PRBS7 output through the pads and the coupled channel on the codes and trims that the logic found, at the typical, slow and fast corners. The lane under test takes both dies' clocks from the far tap of their clock trunks and carries the device mismatch of the named seed lane1, and the fit that the logic trains on runs the same devices with the same draws. The model builds the slicer input from a rising and a falling edge response of the transistor driver, channel and coupling network, each kind of transition launched at its own measured instant, so that a constant line stays flat and a duty error of the serialiser narrows the model's eye as it narrows the transistors'.
+This release is the second: the logic and the real-number model, on the first release's transistor lane with a fourth delay line. The logic calibrates each slicer's trim and trains both delay lines on the model at the corner, and the transistor lane then carries the RTL encoder's PRBS7 output through the pads and the coupled channel on the codes and trims that the logic found, at the typical, slow and fast corners. The codes and trims are found once, at bring-up, and nothing tracks them afterwards. A link trained at 25 C and 0.7 V fails once the receive die warms to 110 C or its supply falls to 0.665 V, so the link must be brought up again after such a change, by a reset of the logic on both dies (doc/logic.md, Start-up). Retraining for drift is not built. The lane under test takes both dies' clocks from the far tap of their clock trunks and carries the device mismatch of the named seed lane1, and the fit that the logic trains on runs the same devices with the same draws. The model builds the slicer input from a rising and a falling edge response of the transistor driver, channel and coupling network, each kind of transition launched at its own measured instant, so that a constant line stays flat and a duty error of the serialiser narrows the model's eye as it narrows the transistors'.
 
 ```
  logic 2 GHz x8 -> tx_mux2 tree -> tx_driver -> pad = 8 mm channel = pad -> rx_coupling -> slicer even -+-> rx_retime -> deser4 x2 -> 8 bits at 2 GHz

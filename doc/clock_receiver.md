@@ -198,7 +198,7 @@ Figures from `make supply` (`signoff sim signoff/studies.toml supply --corner ty
 | fast | 64 | -0.454 | -0.033 | -0.144 | -0.277 | -0.461 | -0.027 | -0.150 | -0.284 | 391 |
 | fast | 127 | -0.496 | -0.033 | -0.144 | -0.319 | -0.506 | -0.027 | -0.150 | -0.329 | 466 |
 
-The receive figures are in ps per mV of the receive supply. The delays in the last column of each table are those of the low run, the even line's on the receive die and those of the rising pair on the transmit die. On the transmit die, in ps per mV of the transmit supply, the ranges are over the four pairs of centre edge and data edge:
+The receive figures are in ps per mV of the receive supply. A slow change of the receive supply after training moves the sampling instant by these figures too, and the trained codes do not follow it (logic manual, Start-up). The delays in the last column of each table are those of the low run, the even line's on the receive die and those of the rising pair on the transmit die. On the transmit die, in ps per mV of the transmit supply, the ranges are over the four pairs of centre edge and data edge:
 
 | Corner | Trunk to far tap | Lane, tap to txpad | Clock lane to txpad_clk | Data pad against clock pad | Trunk delay (ps) |
 |---|---|---|---|---|---|

@@ -222,6 +222,8 @@ The 32 words of latency cover the sideband and step synchronisers, the encoder, 
 
 From the receiver's reset to data the schedule takes about 7500 words, 18.9 us at typical (tb/train_lane.sh on model/params_typical.txt, 18.85 us, against 17.57 us with the former encoded PRBS7 step of 1,280 words). The slow and fast tables give the same time, since every step waits for its transmit step.
 
+The codes and trims are found once, at start-up, and held while the link is up. A link trained at 25 C and 0.7 V therefore fails once the receive die warms to 110 C or its supply falls to 0.665 V. It is brought up again by a reset of gait_top (rst_n) on both dies, as at power-up. A reset of one die alone is not enough, because it also restarts that die's transmit schedule, and the far die's receiver leaves the up step only through its own reset.
+
 ## Crossings
 
 The sequencer sends one receive step to every lane on three wires. Each lane synchronises them with two flops and takes a value only once it has held for two of its words, because the step changes at most once in hundreds of words. Each lane returns its results as levels that hold until the next attempt (settled, calibrated, trim at range end, trained, no window, aligned, fine done, fine failed, marker seen), and the sequencer synchronises each with two flops. Forced codes and trims from the registers cross with two flops on their enables and are static while forced. The FIFO crosses the data words, and its level, already on the core clock, starts it.
